@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------
+# Makefile   build, benches and tests of atiwakeclock
+# ------------------------------------------------------------------
+
+CONFIG  := signoff/atiwakeclock.toml
+CORNER  ?= tt_0v70_25c
+PYTHON  ?= python3
+SIM     := signoff sim $(CONFIG)
+
+BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp bbpd dac
+
+.PHONY: build test loop loop-behavioural signoff clean $(BLOCK_BENCHES)
+
+# ------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------
+
+build: build/cosim/loop_logic.vvp
+
+build/cosim/loop_logic.vvp: rtl/accumulator.sv benches/cosim/loop_logic.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s loop_logic $^
+
+# ------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------
+# Benches at one corner
+# ------------------------------------------------------------------
+
+$(BLOCK_BENCHES):
+	$(SIM) $@ --corner $(CORNER)
+
+loop:
+	$(SIM) loop --corner $(CORNER)
+
+loop-behavioural: build
+	$(PYTHON) benches/loop_behavioural.py
+
+# ------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
