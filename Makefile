@@ -7,7 +7,7 @@ CORNER  ?= tt_0v70_25c
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp bbpd dac
+BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch bbpd dac
 
 .PHONY: build test loop loop-behavioural signoff clean $(BLOCK_BENCHES)
 

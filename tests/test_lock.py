@@ -1,0 +1,118 @@
+# ------------------------------------------------------------------
+# test_lock.py   tests of the lock measurement
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from atiwake.lock import LockError, cycle_count, lock_figures, reference_offsets, settle_time
+
+T_REF = 4e-9
+RATIO = 18.4
+T_VCO = T_REF / RATIO
+
+
+def divider_edges(cycles, ratio=RATIO):
+    """VCO edges and the DIV edges of an ideal first-order divider."""
+    vco = np.arange(1, int(cycles * ratio) + 40) * T_VCO
+    counts, accumulator = [0], 0.0
+    for _ in range(cycles):
+        accumulator += ratio - int(ratio)
+        carry = int(accumulator >= 1 - 1e-9)
+        accumulator -= carry
+        counts.append(counts[-1] + int(ratio) + carry)
+    return vco, vco[np.array(counts)]
+
+
+def reference_edges(cycles):
+    return (np.arange(cycles) + 1) * T_REF
+
+
+# Offsets
+
+def test_offset_known_answer_and_sign():
+    reference = reference_edges(10)
+    assert np.allclose(reference_offsets(reference, reference + 5e-12), 5e-12)
+    assert np.allclose(reference_offsets(reference, reference - 5e-12), -5e-12)
+
+
+def test_offset_takes_nearest_edge_not_next():
+    reference = reference_edges(10)
+    late = np.concatenate([[reference[0] - 1e-9], reference + 3e-9])
+    assert np.allclose(reference_offsets(reference, late), -1e-9)
+
+
+def test_offset_missing_partner_fails():
+    reference = reference_edges(10)
+    with pytest.raises(LockError):
+        reference_offsets(reference, reference[:3] + 1e-12)
+
+
+@pytest.mark.parametrize("divided", [[], [np.nan, 1e-9], [2e-9, 1e-9]])
+def test_offset_garbled_input_fails(divided):
+    with pytest.raises(LockError):
+        reference_offsets(reference_edges(10), divided)
+
+
+# Settle time
+
+def test_settle_picks_last_excursion_in_either_order():
+    times = np.arange(6) * T_REF
+    early = [40e-12, -12e-12, 3e-12, 2e-12, -1e-12, 0.0]
+    late = [3e-12, 2e-12, 40e-12, -12e-12, -1e-12, 0.0]
+    assert settle_time(times, early, 10e-12) == pytest.approx(2 * T_REF)
+    assert settle_time(times, late, 10e-12) == pytest.approx(4 * T_REF)
+
+
+def test_settle_never_and_at_once():
+    times = np.arange(4) * T_REF
+    assert settle_time(times, [0, 0, 0, 20e-12], 10e-12) is None
+    assert settle_time(times, [1e-12, -1e-12, 0, 0], 10e-12) == pytest.approx(0.0)
+
+
+# Cycle count
+
+def test_cycle_count_known_answer():
+    vco = np.arange(1, 101) * T_VCO
+    assert cycle_count(vco, vco[9], vco[27]) == 18
+    assert cycle_count(vco, vco[9] - 1e-13, vco[27] + 1e-13) == 19
+    with pytest.raises(LockError):
+        cycle_count(vco, vco[27], vco[9])
+
+
+# Figures
+
+def test_figures_locked_loop():
+    cycles = 40
+    vco, div = divider_edges(cycles)
+    reference = div[1:] + 0.3e-12
+    divided = div[1:] + np.where(np.arange(cycles) % 2, 2e-12, -2e-12)
+    figures = lock_figures(reference, divided, div, vco, RATIO)
+    assert figures["locked"] == 1
+    assert figures["mean_offset"] == pytest.approx(-0.3e-12, abs=1e-15)
+    assert figures["offset_pp"] == pytest.approx(4e-12, rel=1e-6)
+    assert figures["count"] == pytest.approx(figures["expected_count"], abs=1)
+
+
+def test_figures_offset_out_of_window_and_sign():
+    cycles = 40
+    vco, div = divider_edges(cycles)
+    late = lock_figures(div[1:], div[1:] + 12e-12, div, vco, RATIO)
+    early = lock_figures(div[1:], div[1:] - 12e-12, div, vco, RATIO)
+    assert late["locked"] == 0 and early["locked"] == 0
+    assert late["mean_offset"] == pytest.approx(12e-12, rel=1e-6)
+    assert early["mean_offset"] == pytest.approx(-12e-12, rel=1e-6)
+
+
+def test_figures_wrong_ratio_is_not_locked():
+    cycles = 40
+    vco, div = divider_edges(cycles, ratio=18.0)
+    figures = lock_figures(div[1:], div[1:], div, vco, RATIO)
+    assert figures["locked"] == 0
+    assert figures["expected_count"] - figures["count"] > 10
+
+
+def test_figures_too_few_cycles_fails():
+    vco, div = divider_edges(20)
+    with pytest.raises(LockError):
+        lock_figures(div[1:], div[1:], div, vco, RATIO)
