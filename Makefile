@@ -9,7 +9,7 @@ SIM     := signoff sim $(CONFIG)
 
 BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch bbpd dac
 
-.PHONY: build test loop loop-behavioural signoff clean $(BLOCK_BENCHES)
+.PHONY: build test loop loop-behavioural plots signoff clean $(BLOCK_BENCHES)
 
 # ------------------------------------------------------------------
 # Build
@@ -17,7 +17,7 @@ BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch bbpd dac
 
 build: build/cosim/loop_logic.vvp
 
-build/cosim/loop_logic.vvp: rtl/accumulator.sv benches/cosim/loop_logic.sv
+build/cosim/loop_logic.vvp: benches/cosim/loop_logic.sv rtl/accumulator.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s loop_logic $^
 
@@ -40,6 +40,14 @@ loop:
 
 loop-behavioural: build
 	$(PYTHON) benches/loop_behavioural.py
+
+# ------------------------------------------------------------------
+# Plots from the last bench runs at tt
+# ------------------------------------------------------------------
+
+plots:
+	$(PYTHON) scripts/plot_ring.py
+	$(PYTHON) scripts/plot_lock.py
 
 # ------------------------------------------------------------------
 # Sign-off

@@ -103,3 +103,41 @@ def lock_figures(reference, divided, div, vco, ratio, cycles=32, tolerance=10e-1
         "expected_count": expected,
         "first_offset": float(offsets[0]),
     }
+
+
+# Open-loop probe
+
+def residues(count, frac_k, frac_m):
+    """Accumulator residue, in VCO periods, that the DTC adds at each DIV edge from reset."""
+    if frac_m < 1 or not 0 <= frac_k < frac_m:
+        raise LockError(f"fraction {frac_k}/{frac_m} is out of range")
+    return np.array([(index * frac_k % frac_m) / frac_m for index in range(count)])
+
+
+def probe_fit(div, divided, ratio, frac_k, frac_m, least=5):
+    """Frequency and DTC slope of an open-loop run from its DIV and DDIV edges.
+
+    DIV edge k comes the residue early, at first + period * (k - residue / ratio),
+    which gives the period, and the DTC delay against the residue gives the
+    DTC slope. dtc_ratio is that slope over one VCO period (1 when the DTC
+    gain is right), and first is where DDIV edge 0 would be with that gain.
+    """
+    div = _edges("div", div)
+    divided = _edges("divided", divided)
+    count = min(div.size, divided.size)
+    if count < least:
+        raise LockError(f"need {least} DIV and DDIV edges, got {div.size} and {divided.size}")
+    div, divided = div[:count], divided[:count]
+    delay = divided - div
+    fraction = residues(count, frac_k, frac_m)
+    period, start = np.polyfit(np.arange(count) - fraction / ratio, div, 1)
+    if np.any(delay < 0) or np.any(delay > period / 2):
+        raise LockError("DDIV edges do not follow their DIV edges")
+    slope, offset = np.polyfit(fraction, delay, 1)
+    line = start + period * np.arange(count)
+    return {
+        "period": float(period),
+        "first": float(start + offset),
+        "dtc_ratio": float(slope / (period / ratio)),
+        "residual": float(np.max(np.abs(div + offset + slope * fraction - (line + offset)))),
+    }

@@ -258,9 +258,9 @@ end
 * Power
 * ------------------------------------------------------------------
 * Supply current at code 7 and mid-range, weighted for UP and DN both
-* on for 50 ps of every 4 ns as in lock. The switching transient of
-* this bench stalls in ngspice, so the figure is built from the DC
-* points and leaves out the gate charge of the switches.
+* on for 50 ps of every 4 ns as in lock. The figure is built from the
+* DC points and leaves out the gate charge of the switches, which the
+* cp_switch bench includes.
 let duty = 50e-12/4e-9
 let idd  = idd_idle + duty*(idd_up - idd_idle) + duty*(idd_dn - idd_idle)
 

@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from atiwake import cosim  # noqa: E402
 from atiwake.edges import crossings, read_wrdata  # noqa: E402
 from atiwake.lock import lock_figures  # noqa: E402
 
@@ -52,12 +53,10 @@ def fail(message):
 
 
 def run(argv, folder, log):
-    with open(folder / log, "w") as handle:
-        done = subprocess.run([str(part) for part in argv], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace")
-    if done.returncode:
-        fail(f"{argv[0]} failed in {folder / log}:\n{text[-2000:]}")
-    return text
+    try:
+        return cosim.run(argv, folder, log)
+    except cosim.CosimError as error:
+        fail(str(error))
 
 
 # ------------------------------------------------------------------
@@ -113,60 +112,16 @@ def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
     flop_header = folder / "flop_header.spice"
-    flop_header.write_text(f".include {MODELS}\n.temp 25\n" + kit_cells(FLOP_CELLS))
+    flop_header.write_text(f".include {MODELS}\n.temp 25\n.param vdd={VDD} cwire=0.15f\n")
+    flop_cells = folder / "flop_cells.spice"
+    flop_cells.write_text(kit_cells(FLOP_CELLS))
 
     # The loop takes the kit's schematic buffers. With any XSPICE device in
     # the deck ngspice sets trtol to 1, and the parasitic network of the
     # extracted cells then holds the step near 10 fs.
     loop_header = folder / "loop_header.spice"
     loop_header.write_text(f".include {MODELS}\n.temp 25\n" + kit_schematics(LOOP_CELLS))
-    return flop_header, loop_header
-
-
-# ------------------------------------------------------------------
-# Flop timing for the logic bridges
-# ------------------------------------------------------------------
-
-FLOP_DECK = """flop timing for the logic bridges
-.include {header}
-.param vdd={vdd} cwire=0.15f
-vdd vdd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} 100p 10p 10p 390p 800p)
-vd   d_src   0 pulse(0 {{vdd}} 500p 10p 10p 790p 1.6n)
-xbc 0 vdd clk_src clk BUFx2_ASAP7_75t_R
-xbd 0 vdd d_src d BUFx2_ASAP7_75t_R
-xff 0 vdd clk d qn DFFHQNx1_ASAP7_75t_R
-xld 0 vdd qn y BUFx2_ASAP7_75t_R
-cw_clk clk 0 {{cwire}}
-cw_d   d   0 {{cwire}}
-cw_qn  qn  0 {{cwire}}
-cw_y   y   0 {{cwire}}
-.option method=trap
-.tran 1p 2.5n 0 1p
-.control
-run
-meas tran clk_to_qn_fall trig v(clk) val={half} rise=2 targ v(qn) val={half} fall=1
-meas tran clk_to_qn_rise trig v(clk) val={half} rise=3 targ v(qn) val={half} rise=1
-meas tran qn_fall_time trig v(qn) val={high} fall=1 targ v(qn) val={low} fall=1
-meas tran qn_rise_time trig v(qn) val={low} rise=1 targ v(qn) val={high} rise=1
-.endc
-.end
-"""
-
-
-def flop_timing(folder, header):
-    deck = folder / "flop.sp"
-    deck.write_text(FLOP_DECK.format(header=header, vdd=VDD, half=VDD / 2, low=0.1 * VDD, high=0.9 * VDD))
-    text = run(["ngspice", "-b", deck.name], folder, "flop.log")
-    found = {}
-    for name in ("clk_to_qn_fall", "clk_to_qn_rise", "qn_fall_time", "qn_rise_time"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
-        if not match:
-            fail(f"{name} not measured, see {folder / 'flop.log'}")
-        found[name] = float(match[1])
-    if not all(0 < value < 200e-12 for value in found.values()):
-        fail(f"flop timing out of range: {found}")
-    return found
+    return flop_header, flop_cells, loop_header
 
 
 # ------------------------------------------------------------------
@@ -174,14 +129,8 @@ def flop_timing(folder, header):
 # ------------------------------------------------------------------
 
 def logic_vvp(gain, latency):
-    COSIM.mkdir(parents=True, exist_ok=True)
-    target = COSIM / f"loop_logic_g{gain}_l{latency}.vvp"
     parameters = {"NINT": NINT, "FRAC_K": FRAC_K, "FRAC_M": FRAC_M, "DTC_GAIN": gain, "P_LATENCY": latency}
-    argv = ["iverilog", "-g2012", "-o", target, "-s", "loop_logic",
-            *(f"-Ploop_logic.{name}={value}" for name, value in parameters.items()),
-            ROOT / "benches" / "cosim" / "loop_logic.sv", ROOT / "rtl" / "accumulator.sv"]
-    run(argv, COSIM, f"loop_logic_g{gain}_l{latency}.log")
-    return target
+    return cosim.logic_vvp(COSIM, parameters)
 
 
 def divider_library(latency):
@@ -220,10 +169,8 @@ def loop_run(name, case, header, flop, divider, latency):
 
     # Output bridge: the ramp carries the flop's 10-90% edge and the model
     # delay makes up the rest of clock to Q, less the 1 ps input bridge.
-    edge = max(flop["qn_fall_time"], flop["qn_rise_time"])
-    ramp = edge / 0.8
-    clk_to_q = (flop["clk_to_qn_fall"] + flop["clk_to_qn_rise"]) / 2
-    delay = clk_to_q - ramp / 2 - 1e-12
+    bridge = cosim.bridge_timing(flop)
+    ramp, delay, clk_to_q = bridge["ramp"], bridge["delay"], bridge["clk_to_q"]
     buffer_delay = 15e-12
     fields = {
         "HEADER": header,
@@ -282,8 +229,8 @@ def main():
     options = parser.parse_args()
 
     RUN.mkdir(parents=True, exist_ok=True)
-    flop_header, loop_header = prepare(RUN)
-    flop = flop_timing(RUN, flop_header)
+    flop_header, flop_cells, loop_header = prepare(RUN)
+    flop = cosim.flop_timing(RUN, flop_header, flop_cells, VDD)
     print(f"clk_to_q_ps = {(flop['clk_to_qn_fall'] + flop['clk_to_qn_rise']) / 2 * 1e12:.2f}")
     print(f"clk_to_qn_fall_ps = {flop['clk_to_qn_fall'] * 1e12:.2f}")
     print(f"clk_to_qn_rise_ps = {flop['clk_to_qn_rise'] * 1e12:.2f}")

@@ -62,3 +62,45 @@ The findings are listed in the table below.
      - medium
      - loop run of 0.3 us from a 40 ps step, CPU time recorded
      - loop bench (cpu_s and time steps at each corner)
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave the cases below. Each was taken to the shortest run that can show it where the part exists. Where the part is not built yet, the rule that fixes the case is written here and in the part's entry of signoff/pending, and the case stays on that list.
+
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - State
+     - Fix or rule
+     - Covered by
+   * - R2-1
+     - In perfect lock a same-sign run of 16 BBPD decisions comes about every 65,535 REF cycles (262 us), more often with ring noise correlated over about ten cycles, so loss of lock is declared falsely
+     - not built
+     - a run of 16 only triggers a repeat of the dithered window test, and loss is declared when that test fails; the count check stays
+     - logic bench and a long locked run of the model, with the loss-of-lock detect (pending: lock_detect)
+   * - R2-2
+     - Wake after a change of temperature or supply, or after NINT was written in standby, reuses a band that no longer reaches the target, and the sequencer stops with a status bit
+     - not built
+     - wake that has not locked within a few microseconds, or a write of NINT during standby, clears the calibrated flag and runs a cold start
+     - logic bench case with drift during standby (pending: sequencer)
+   * - R2-3
+     - The comparator offset is stored in the tracked DAC code, so standby holds VC1 off by about two sigma of offset and relock takes over 1 us
+     - open
+     - at cold start the sequencer isolates VCTRL, steps the DAC until HIGHER flips and keeps the difference as a correction; the model's relock run carries a seeded comparator offset. The comparator as drawn has 6.25 mV sigma (8 fins at 84 nm, from the mismatch sigma of the repository), 25 MHz a sigma at the ring's 4 GHz/V
+     - DAC bench, and the model relock run (pending: sequencer, model, dac_comparator)
+   * - R2-4
+     - The DAC is too slow to preset C1 for the gain measurement, so Kv reads low and the pump code high
+     - open, shown
+     - a strong preset drive during cold start (a low-resistance string or a switched buffer) and 0.3 us of settling after each code change, the DAC resistance in the model, and bandwidth taken at the calibrated pump code
+     - DAC bench at tt: after a step from 0.35 to 0.22 V the preset leaves 118 mV on VCTRL at 32 ns and 81 mV at 300 ns (pending: dac_preset_drive)
+   * - R2-5
+     - At N = 18.5 with the DTC gain 40% off, EARLY alternates at every trim setting, so the offset trim learns nothing and LMS stalls
+     - not built
+     - the offset trim runs together with LMS until both settle, the lock dither is independent of the residue's parity, and the logic bench adds N = 18.5 and 18.25
+     - logic bench with the offset trim and LMS (pending: lms)

@@ -62,8 +62,8 @@ Npla    loadn   loadn   VDD     VDD pmos_slvt nfin=2  l=42n
 Nplb    vbp     loadn   VDD     VDD pmos_slvt nfin=2  l=42n
 
 Nptail  tailp   IREF    VDD     VDD pmos_slvt nfin=8  l=42n       $ 1.8 uA
-Npa     loadp   rep     tailp   VDD pmos_slvt nfin=4  l=42n
-Npb     vbp     VCTRL   tailp   VDD pmos_slvt nfin=4  l=42n
+Npa     loadp   rep     tailp   VDD pmos_rvt  nfin=4  l=42n
+Npb     vbp     VCTRL   tailp   VDD pmos_rvt  nfin=4  l=42n
 Nnla    loadp   loadp   VSS     VSS nmos_slvt nfin=2  l=42n
 Nnlb    vbp     loadp   VSS     VSS nmos_slvt nfin=2  l=42n
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from atiwake.lock import LockError, cycle_count, lock_figures, reference_offsets, settle_time
+from atiwake.lock import LockError, cycle_count, lock_figures, probe_fit, reference_offsets, residues, settle_time
 
 T_REF = 4e-9
 RATIO = 18.4
@@ -116,3 +116,49 @@ def test_figures_too_few_cycles_fails():
     vco, div = divider_edges(20)
     with pytest.raises(LockError):
         lock_figures(div[1:], div[1:], div, vco, RATIO)
+
+
+# Open-loop probe
+
+def probe_edges(count, dtc_ratio, period=T_REF, ratio=RATIO, delay=50e-12):
+    """DIV edges of a divider running N or N + 1 and DDIV edges from a DTC of given gain ratio."""
+    vco = period / ratio
+    fractions = np.array([(index * 2 % 5) / 5 for index in range(count)])
+    ideal = 1e-9 + np.arange(count) * period
+    div = ideal - fractions * vco
+    return div, div + delay + dtc_ratio * fractions * vco
+
+
+def test_probe_known_answer():
+    div, divided = probe_edges(8, 1.0)
+    found = probe_fit(div, divided, RATIO, 2, 5)
+    assert found["period"] == pytest.approx(T_REF, rel=1e-9)
+    assert found["dtc_ratio"] == pytest.approx(1.0, abs=1e-6)
+    assert found["first"] == pytest.approx(1e-9 + 50e-12, abs=1e-15)
+
+
+def test_probe_catches_double_and_half_gain():
+    assert probe_fit(*probe_edges(8, 2.0), RATIO, 2, 5)["dtc_ratio"] == pytest.approx(2.0, abs=1e-6)
+    assert probe_fit(*probe_edges(8, 0.5), RATIO, 2, 5)["dtc_ratio"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_probe_frequency_error_sign():
+    div, divided = probe_edges(8, 1.0, period=T_REF * 1.001)
+    assert probe_fit(div, divided, RATIO, 2, 5)["period"] > T_REF
+
+
+def test_probe_swapped_edges_fail():
+    div, divided = probe_edges(8, 1.0)
+    with pytest.raises(LockError):
+        probe_fit(divided, div, RATIO, 2, 5)
+
+
+def test_probe_too_few_edges_fail():
+    div, divided = probe_edges(3, 1.0)
+    with pytest.raises(LockError):
+        probe_fit(div, divided, RATIO, 2, 5)
+
+
+def test_residues_of_bad_fraction_fail():
+    with pytest.raises(LockError):
+        residues(4, 5, 5)

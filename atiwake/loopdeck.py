@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------
+# loopdeck.py   netlists of the closed loop and its probes
+# ------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REF_PERIOD = 4e-9
+KIT_BUF = "BUFx2_ASAP7_75t_R"
+KIT_TIEHI = "TIEHIx1_ASAP7_75t_R"
+KIT_TIELO = "TIELOx1_ASAP7_75t_R"
+KIT_INV = "INVx1_ASAP7_75t_R"
+PHASES = ["p0", "p45", "p90", "p135", "p180", "p225", "p270", "p315"]
+OUTPUTS = ["ck0", "ck90", "ck180", "ck270"]
+
+
+@dataclass
+class Preset:
+    """Codes and voltages that the loop starts from."""
+    band: int
+    pump_code: int
+    vctrl: float
+    nint: int = 18
+    frac_k: int = 2
+    frac_m: int = 5
+    dtc_gain: int = 0
+    bleed: int = 64
+    vcode: int = 128
+    ref_delay: float = 10e-9
+    pump_enable: bool = True
+
+
+@dataclass
+class Deck:
+    lines: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    alias: dict = field(default_factory=dict)
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def wire(self, *nets):
+        self.wires.extend(nets)
+
+    def text(self):
+        body = [self._rename(line) for line in self.lines]
+        body.append("")
+        body.append("* wire loads of the nets between blocks")
+        nets = [net for net in dict.fromkeys(self.wires) if net not in self.alias]
+        body.extend(f"Cw_{net} {net} 0 {{cwire}}" for net in nets)
+        return "\n".join(body) + "\n"
+
+    def _rename(self, line):
+        """Instance pins on a tied net go to the tie cell's output."""
+        if not line[:1] in "Xx" or not self.alias:
+            return line
+        return " ".join(self.alias.get(token, token) for token in line.split())
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def tie(deck, net, level):
+    """Tie a static input high or low through the deck's shared kit tie cells."""
+    rail = "tie_high" if level else "tie_low"
+    if rail not in deck.wires:
+        cell = KIT_TIEHI if level else KIT_TIELO
+        deck.add(f"X{rail} 0 vdd {rail} {cell}")
+        deck.wire(rail)
+    deck.alias[net] = rail
+
+
+def tie_word(deck, prefix, value, width):
+    for index, level in enumerate(bits(value, width)):
+        tie(deck, f"{prefix}{index}", level)
+
+
+def header(deck, title, header_path, netlist_path, root):
+    deck.add(
+        title,
+        f".include {header_path}",
+        f".include {netlist_path}",
+        f".include {Path(root) / 'spice' / 'mmd.sp'}",
+        f".include {Path(root) / 'spice' / 'mismatch.inc'}",
+        ".option method=trap",
+        "",
+        "vdd vdd 0 {vdd}",
+    )
+
+
+def reference(deck, delay):
+    """250 MHz reference through a kit buffer, first edge at delay."""
+    deck.add(
+        "",
+        "* reference",
+        f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} 15p 15p {REF_PERIOD / 2 - 15e-12:.6e} {REF_PERIOD:.6e})",
+        f"Xref_buffer 0 vdd ref_source ref {KIT_BUF}",
+    )
+    deck.wire("ref")
+
+
+def stimulus(deck, net, rise_time):
+    """Bench-level control that rises once, through a kit buffer."""
+    deck.add(
+        f"v{net} {net}_source 0 pwl(0 0 {rise_time:.6e} 0 {rise_time + 20e-12:.6e} {{vdd}})",
+        f"X{net}_buffer 0 vdd {net}_source {net} {KIT_BUF}",
+    )
+    deck.wire(net)
+
+
+def analog_blocks(deck, pump_enable_net="en"):
+    deck.add(
+        "",
+        "* analog blocks",
+        f"Xbias vdd 0 {pump_enable_net} iref bias",
+        "Xring vdd 0 vctrl en b0 b1 b2 b3 " + " ".join(PHASES) + " ring",
+        "Xoutbuf vdd 0 en " + " ".join(PHASES) + " " + " ".join(OUTPUTS) + " divin outbuf",
+        "Xmmd vdd 0 divin mp0 mp1 mp2 mp3 mmd_rst div mmd",
+        "Xdtc vdd 0 div " + " ".join(f"d{index}" for index in range(8)) + " en ddiv dtc",
+        "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 "
+        + " ".join(f"t{index}" for index in range(7)) + f" {pump_enable_net} vctrl cp",
+        "Xlpf vctrl vc1 0 lpf",
+        "Xbbpd vdd 0 ref ddiv early bbpd",
+        "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(8)) + " hold preset en ref vctrl vc1 higher dac",
+        "",
+        "* output loads",
+    )
+    deck.add(*(f"Cload_{net} {net} 0 30f" for net in OUTPUTS))
+    deck.wire("vctrl", "vc1", "iref", "divin", "div", "ddiv", "up", "upb", "dn", "dnb", "early", "higher")
+    deck.wire(*PHASES, *OUTPUTS)
+
+
+def logic(deck, vvp, bridge, release, vdd):
+    """DIV-domain logic in d_cosim, its bridges and the kit buffers to the analog inputs.
+
+    One input vector {DIV, RST_N} and one output vector {P[3:0], D[7:0]},
+    most significant bit first. The output bridges carry the kit flop's
+    clock to Q, and each output reaches its block through a kit buffer.
+    """
+    outputs = [f"mp{index}" for index in (3, 2, 1, 0)] + [f"d{index}" for index in range(7, -1, -1)]
+    deck.add(
+        "",
+        "* DIV-domain logic",
+        f"vrst_n rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        "Abridge_in [div rst_n] [div_logic rst_n_logic] logic_input",
+        "Alogic [div_logic rst_n_logic] [" + " ".join(f"{net}_logic" for net in outputs) + "] logic",
+        "Abridge_out [" + " ".join(f"{net}_logic" for net in outputs) + "] ["
+        + " ".join(f"{net}_flop" for net in outputs) + "] logic_output",
+    )
+    deck.add(*(f"X{net}_buffer 0 vdd {net}_flop {net} {KIT_BUF}" for net in outputs))
+    deck.add(
+        f".model logic_input  adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+        f".model logic_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise={bridge['ramp']:.4e} t_fall={bridge['ramp']:.4e}",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={bridge["delay"]:.4e} irreversible=1',
+    )
+    deck.wire(*outputs, *(f"{net}_flop" for net in outputs))
