@@ -65,6 +65,7 @@ Cw_vc1     vc1     0 {cwire}
 * The reset loop of the PFD has an unstable DC solution, so the
 * operating point starts from the idle state.
 .nodeset v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0
+
 * The filter starts from C1. An .ic on VCTRL as well makes the
 * transient operating point fail, and R1 brings VCTRL along anyway.
 .ic v(vc1)=0.35
