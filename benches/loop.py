@@ -39,6 +39,7 @@ DIVIDER_RELEASE = 1.5e-9
 LOGIC_RELEASE  = 1.0e-9
 MAX_STEP       = "2p"
 PROBE_CYCLES   = 6
+PUMP_SETTLE    = 1e-6
 
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
@@ -233,11 +234,73 @@ def dtc_lsb(setup, record):
     return span / 255, float(zero[1] - div[1])
 
 
+def internal_nodes(path):
+    """Local nets of the one subcircuit in path, from its device lines."""
+    nodes, ports = [], set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = {word.lower() for word in words[2:]}
+            continue
+        count = {"n": 4, "r": 2, "c": 2}.get(words[0][0].lower())
+        if count:
+            nodes.extend(word.lower() for word in words[1:1 + count])
+    return [node for node in dict.fromkeys(nodes) if node not in ports and node not in ("0", "gnd")]
+
+
+def pump_state(setup, preset, record):
+    """Node voltages of the bias and the idle pump after they have settled at the preset VCTRL.
+
+    The bias starts in about 20 ns and the pump's OTA settles for longer, so
+    the loop starts the pump from these voltages, as from a standby in which
+    the bias has been running.
+    """
+    deck = loopdeck.Deck()
+    loopdeck.header(deck, "* pump bias at rest", setup["header"], setup["netlist"], ROOT)
+    loopdeck.tie(deck, "pump_en", 1)
+    loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie_word(deck, "t", preset.bleed, 7)
+    for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        loopdeck.tie(deck, net, level)
+    names = {"cp": internal_nodes(ROOT / "spice" / "cp.sp"), "bias": internal_nodes(ROOT / "spice" / "bias.sp")}
+    probes = [f"v(x{block}.{node})" for block, nodes in names.items() for node in nodes] + ["v(iref)"]
+    deck.add(
+        "Xbias vdd 0 pump_en iref bias",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xlpf vctrl vc1 0 lpf",
+        f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
+        OPTIONS,
+        f".tran 10p {PUMP_SETTLE:.4e} 0 20p uic",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata waves.txt {' '.join(probes)}",
+        ".endc",
+        ".end",
+    )
+    deck.wire("vctrl", "vc1", "iref")
+    data, cost = simulate(setup, "pump_state", deck.text(), PUMP_SETTLE)
+    record["cpu"] += cost["cpu"]
+    state = {}
+    for probe_name in probes:
+        node = probe_name[2:-1]
+        values = data[probe_name]
+        # Settled means the last tenth of the run moved less than 1 mV
+        tail = values[data["time"] >= 0.9 * PUMP_SETTLE]
+        if np.ptp(tail) > 1e-3:
+            raise LoopError(f"pump bias not settled at {node}: {np.ptp(tail) * 1e3:.2f} mV in the last tenth")
+        state[node] = float(values[-1])
+    return state
+
+
 # ------------------------------------------------------------------
 # Loop deck
 # ------------------------------------------------------------------
 
-def loop_deck(setup, preset, bridge, vvp, stop, pump_enable):
+def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None):
     deck = loopdeck.Deck()
     loopdeck.header(deck, "* atiwakeclock closed loop", setup["header"], setup["netlist"], ROOT)
     loopdeck.reference(deck, preset.ref_delay)
@@ -245,12 +308,8 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable):
     deck.add(f"vmmd_rst mmd_rst_source 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} {DIVIDER_RELEASE + 20e-12:.4e} 0)",
              f"Xmmd_rst_buffer 0 vdd mmd_rst_source mmd_rst {loopdeck.KIT_BUF}")
     deck.wire("mmd_rst")
-    if pump_enable:
-        deck.add("* the pump shares the enable of the other blocks")
-        pump_net = "en"
-    else:
-        pump_net = "pump_en"
-        loopdeck.tie(deck, "pump_en", 0)
+    pump_net = "pump_en"
+    loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
 
     # Static presets through kit tie cells
     loopdeck.tie_word(deck, "b", preset.band, 4)
@@ -269,6 +328,7 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable):
         ".ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
         ".ic v(xbbpd.early_int)=0 v(xbbpd.early_int_n)={vdd}",
         ".ic v(higher)=0 v(xdac.higherb)={vdd}",
+        *(f".ic v({node})={value:.5f}" for node, value in (pump_preset or {}).items()),
         OPTIONS,
         f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic",
         ".control",
@@ -335,7 +395,8 @@ def main():
     # Closed loop, REF a phase step ahead of the first DDIV edge
     preset.ref_delay += measured["first"] - PHASE_STEP - measured["ref_first"]
     stop = preset.ref_delay + RUN_TIME
-    deck = loop_deck(setup, preset, bridge, vvp, stop, True)
+    pump_preset = pump_state(setup, preset, record)
+    deck = loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset)
     data, cost = simulate(setup, "loop", deck, stop)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data)

@@ -60,8 +60,8 @@ The findings are listed in the table below.
    * - DR-8
      - Transistor loop at 1 ps steps may take 110 minutes a corner
      - medium
-     - loop run of 0.3 us from a 40 ps step, CPU time recorded
-     - loop bench (cpu_s and time steps at each corner)
+     - loop run from a 40 ps step, CPU time recorded; the run was shortened to 200 ns after the first probe measured about 16 s of CPU a nanosecond (design note "CPU time of the transistor loop")
+     - loop bench (loop_cpu_s and loop_time_steps at each corner, in the README)
 
 2 Second review of the plan
 ===========================
