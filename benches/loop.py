@@ -41,6 +41,11 @@ MAX_STEP       = "2p"
 PROBE_CYCLES   = 6
 PUMP_SETTLE    = 1e-6
 
+# With every code bit low the pump's operating point fails and, in the
+# loop, it moved many times the charge of its pulses, so code 0 is not used
+# until the pump is mended.
+PUMP_CODE_MIN  = 1
+
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
 # colliding break points of the bridges from collapsing the step.
@@ -372,7 +377,7 @@ def main():
     vco_period = 1 / F_TARGET
     gain = round(256 * vco_period / (FRAC_M * lsb))
     icp = ICP_KV / kv
-    pump_code = int(min(15, max(0, round(math.log(icp / ICP_CODE0) / math.log(ICP_STEP)))))
+    pump_code = int(min(15, max(PUMP_CODE_MIN, round(math.log(icp / ICP_CODE0) / math.log(ICP_STEP)))))
     (setup["folder"] / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
     flop = cosim.flop_timing(setup["folder"], setup["header"], setup["netlist"], setup["vdd"])
     bridge = cosim.bridge_timing(flop)

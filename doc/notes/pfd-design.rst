@@ -43,7 +43,7 @@ The table below holds the pfd bench figures (schematic, ``benches/pfd.sp``).
 REF and DDIV come from pulse sources through BUFx2_ASAP7_75t_R, and each
 output is loaded with two INVx1_ASAP7_75t_R inputs and the wire load.
 The gains are the change of the UP width minus the DN width per picosecond
-of REF lead, from 0 to +20 ps (UP) and from -20 to 0 ps (DN). The lead
+of REF lead, from 0 to +20 ps (UP) and from -20 to 0 ps (DN). The frequency
 check passes when, with REF 2 ns ahead and a 1 ns REF pulse, UP is high for
 45 to 55% of the time and DN for under 5%.
 
