@@ -30,9 +30,9 @@ The table below holds every row of the specification. Every figure is from the s
 | Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.84 | 2.21 | ring, schematic |
 | DTC span | at least 275 ps | 360.0 | 437.6 | 306.2 | dtc, schematic |
 | DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.4 | 307.6 | dtc, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | 0 (pending) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | 0 (pending) | not run in the session | not run in the session | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 0, mean offset 28.7 ps (pending) | | | loop, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | not locked (pending) | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | not locked (pending) | see sign-off log | see sign-off log | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 0, mean offset 28.7 ps, code 0 run (pending) | | | loop, schematic |
 | Bandwidth, phase margin, jitter, spur, cold start, relock, area | see specification | not built | | | model, pending |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built | | | power, pending |
 | Logic bench, reset test, slack, routing | 0 failures, 0 slack | not built | | | logic and flow, pending |
@@ -52,7 +52,9 @@ Every package named by the specification is served here.
 
 ## 3 Transistor loop
 
-The loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c`) runs every analog block on transistors, about 780 FinFETs with the kit cells around the logic, and the accumulator and DTC code in Icarus through d_cosim. In the last completed run before the sign-off (tt_0v70_25c with the wire loads doubled, at a 3 ps maximum step, which the bench has since cut to 2 ps because 3 ps stops at the fast corner) the closed 200 ns took 2,329 s of CPU (39 minutes) over 68,968 time points, and the whole bench 2,669 s. That is over the 30 minutes a corner past which the specification's two-run form applies. The loop did not settle: REF led by 36 ps at the start, the offset grew to 122 ps while VCTRL fell, and it ended at -12 ps, a mean of 28.7 ps over the last 32 cycles. The pump's charge a cycle is the open fault (signoff/pending). The run at tt with the drawn wire loads stopped at 196 ns of 204 on a simulator abort and gave no figure. Since those runs the loop starts the pump and bias from their settled node voltages, because the bias takes about 20 ns to start. The figures of the sign-off run are in its log, build/atiwakeclock.signoff.log.
+The loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c`) runs every analog block on transistors, about 780 FinFETs with the kit cells around the logic, and the accumulator and DTC code in Icarus through d_cosim. It does not lock yet, and the three lock rows stand in signoff/pending.
+
+The last loop run that went to the end before the sign-off was at tt_0v70_25c with the wire loads doubled, a 3 ps maximum step and the pump at code 0. Its closed 200 ns took 2,329 s of CPU (39 minutes) over 68,968 time points, and the whole bench 2,669 s, which is over the 30 minutes a corner past which the specification's two-run form applies. REF led by 36 ps at the start, the offset grew to 122 ps while VCTRL fell, and it ended near -12 ps, a mean of 28.7 ps over the last 32 cycles. The bench now uses a 2 ps step (3 ps stops at the fast corner), starts the pump and bias from their settled node voltages and keeps the pump at code 1 or above. A 45 ns copy of the sign-off's tt run with those changes still ran away (33 ps to 154 ps in 11 cycles). The sign-off run's own figures are in its log, build/atiwakeclock.signoff.log.
 
 ## 4 Layout of the repository
 
