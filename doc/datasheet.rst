@@ -125,4 +125,4 @@ The DAC comparator does not yet resolve a 2 mV input at any corner (listed in si
 
 The loop bench runs every analog block as transistors with the accumulator and DTC code in SystemVerilog through d_cosim. It measures the ring's band and control voltage for 18.4 times 250 MHz, the DTC's span and the kit flop's clock to Q at its own corner, then runs the loop open for six reference cycles with the pump off to read the frequency and the DTC slope, corrects both, and closes the loop with REF 40 ps ahead of the first DDIV edge. The pump and bias start from the node voltages that a separate 1 us run of the idle pump settles to at the preset VCTRL.
 
-The loop does not lock yet. In the run at tt_0v70_25c with doubled wire loads (3 ps maximum step), REF led the first DDIV edge by 36 ps, the offset grew to 122 ps in 20 cycles while VCTRL fell by 2 mV, and the loop then pulled in and ended near -12 ps. Over the last 32 cycles the mean offset was 28.7 ps against the 10 ps of the lock test, and the VCO count matched (570 against 570.4). In the open-loop probe of that run the DTC slope was 0.995 of a VCO period and the frequency 5 MHz low before correction. A 26 ns copy of the closed run with the pump started from its settled voltages, and VCTRL started 6 mV above the bench's preset, showed VCTRL falling by about 0.76 mV a cycle while DDIV led by 17 to 82 ps, about twenty times the charge that 12.6 uA over the pulse-width difference gives. With the pump kept at code 1 or above and started from its settled voltages, a 45 ns copy of the loop at tt_0v70_25c ran away in the same way (33 ps to 154 ps in 11 cycles, VCTRL down by 3 mV), while the PFD, bias, pump and filter alone move the charge that the pulse widths predict. The one-at-a-time swap of behavioural blocks for transistors was not run: the loop went from the behavioural deck to all blocks on transistors at once.
+The loop does not lock yet. In the run at tt_0v70_25c with doubled wire loads (3 ps maximum step), REF led the first DDIV edge by 36 ps, the offset grew to 122 ps in 20 cycles while VCTRL fell by 2 mV, and the loop then pulled in and ended near -12 ps. Over the last 32 cycles the mean offset was 28.7 ps against the 10 ps of the lock test, and the VCO count matched (570 against 570.4). In the open-loop probe of that run the DTC slope was 0.995 of a VCO period and the frequency 5 MHz low before correction. A 26 ns copy of the closed run with the pump started from its settled voltages, and VCTRL started 6 mV above the bench's preset, showed VCTRL falling by about 0.76 mV a cycle while DDIV led by 17 to 82 ps, about twenty times the charge that 12.6 uA over the pulse-width difference gives. With the pump kept at code 1 or above and started from its settled voltages, a 45 ns copy of the loop at tt_0v70_25c ran away in the same way (33 ps to 154 ps in 11 cycles, VCTRL down by 3 mV), while the PFD, bias, pump and filter alone move the charge that the pulse widths predict. The runaway comes from the start of the deck: under `uic` the supply node starts at 0 V, so the pump's compensation capacitor to VDD lifts vbp to 1.18 V at the first step and holds the up source off while the OTA slews back. With `.ic v(vdd)` added, a 30 ns copy of the tt run held the offset between 33 and 37 ps. The bench does not carry that line yet. The one-at-a-time swap of behavioural blocks for transistors was not run: the loop went from the behavioural deck to all blocks on transistors at once.

@@ -54,7 +54,7 @@ Every package named by the specification is served here.
 
 The loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c`) runs every analog block on transistors, about 780 FinFETs with the kit cells around the logic, and the accumulator and DTC code in Icarus through d_cosim. It does not lock yet, and the three lock rows stand in signoff/pending.
 
-The last loop run that went to the end before the sign-off was at tt_0v70_25c with the wire loads doubled, a 3 ps maximum step and the pump at code 0. Its closed 200 ns took 2,329 s of CPU (39 minutes) over 68,968 time points, and the whole bench 2,669 s, which is over the 30 minutes a corner past which the specification's two-run form applies. REF led by 36 ps at the start, the offset grew to 122 ps while VCTRL fell, and it ended near -12 ps, a mean of 28.7 ps over the last 32 cycles. The bench now uses a 2 ps step (3 ps stops at the fast corner), starts the pump and bias from their settled node voltages and keeps the pump at code 1 or above. A 45 ns copy of the sign-off's tt run with those changes still ran away (33 ps to 154 ps in 11 cycles). The sign-off run's own figures are in its log, build/atiwakeclock.signoff.log.
+The last loop run that went to the end before the sign-off was at tt_0v70_25c with the wire loads doubled, a 3 ps maximum step and the pump at code 0. Its closed 200 ns took 2,329 s of CPU (39 minutes) over 68,968 time points, and the whole bench 2,669 s, which is over the 30 minutes a corner past which the specification's two-run form applies. REF led by 36 ps at the start, the offset grew to 122 ps while VCTRL fell, and it ended near -12 ps, a mean of 28.7 ps over the last 32 cycles. The bench now uses a 2 ps step (3 ps stops at the fast corner), starts the pump and bias from their settled node voltages and keeps the pump at code 1 or above. A 45 ns copy of the sign-off's tt run with those changes still ran away (33 ps to 154 ps in 11 cycles). The cause was then found in the start of the deck rather than in a block: under `uic` the supply node starts at 0 V, so every capacitor to VDD starts with the wrong voltage, and the pump's up source is held off while its OTA slews back. A 30 ns copy with `.ic v(vdd)` added held the offset between 33 and 37 ps (design note "Start of the loop from initial conditions"). That line is not yet in the bench, because it has not been through a whole loop run. The sign-off run's own figures are in its log, build/atiwakeclock.signoff.log.
 
 ## 4 Layout of the repository
 
