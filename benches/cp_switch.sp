@@ -6,6 +6,7 @@ Charge pump switching with the PFD and loop filter
 .param delay  = 20p
 .param period = 4n
 .param start  = 1n
+.param enable = 1
 
 * ------------------------------------------------------------------
 * Supplies
@@ -26,18 +27,23 @@ xdivbuf 0 vdd div_src ddiv BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 * Static controls
 * ------------------------------------------------------------------
-* Code 7, trim 64 and EN high. Lines of equal value share one buffer.
+* Code 7 and trim 64. Lines of equal value share one buffer. EN has
+* its own and falls after the operating point when the run parks the
+* pump, because the standby operating point of this deck does not
+* converge.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
+ven en_src 0 pwl(0 {vdd} {start/2} {vdd} {start/2+20p} {vdd*enable})
 xhibuf 0 vdd hi_src hi BUFx2_ASAP7_75t_R
 xlobuf 0 vdd lo_src lo BUFx2_ASAP7_75t_R
+xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------
 * Devices under test
 * ------------------------------------------------------------------
 xpfd  vdd_pfd  0 ref ddiv up upb dn dnb pfd
-xbias vdd_pump 0 hi iref bias
-xcp   vdd_pump 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo hi hi vctrl cp
+xbias vdd_pump 0 en iref bias
+xcp   vdd_pump 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo hi en vctrl cp
 xlpf  vctrl vc1 0 lpf
 
 * ------------------------------------------------------------------
@@ -47,10 +53,12 @@ Cw_ref_src ref_src 0 {cwire}
 Cw_div_src div_src 0 {cwire}
 Cw_hi_src  hi_src  0 {cwire}
 Cw_lo_src  lo_src  0 {cwire}
+Cw_en_src  en_src  0 {cwire}
 Cw_ref     ref     0 {cwire}
 Cw_ddiv    ddiv    0 {cwire}
 Cw_hi      hi      0 {cwire}
 Cw_lo      lo      0 {cwire}
+Cw_en      en      0 {cwire}
 Cw_up      up      0 {cwire}
 Cw_upb     upb     0 {cwire}
 Cw_dn      dn      0 {cwire}
@@ -82,35 +90,55 @@ Cw_vc1     vc1     0 {cwire}
 .control
 set num_threads=1
 
-let slope_at = vector(2)
-let delay_at = vector(2)
-let delay_at[0] = 20e-12
-let delay_at[1] = 0
+let slope_at     = vector(3)
+let charge_at    = vector(3)
+let delay_at     = vector(3)
+let enable_at    = vector(3)
+let delay_at[0]  = 20e-12
+let delay_at[1]  = 0
+let delay_at[2]  = 20e-12
+let enable_at[0] = 1
+let enable_at[1] = 1
+let enable_at[2] = 0
 let power   = 0
 let ripple  = 0
 let failed  = 0
 
 * ------------------------------------------------------------------
-* Runs at two phase offsets
+* Runs at two phase offsets and in standby
 * ------------------------------------------------------------------
-* VCTRL is sampled 0.2 ns before a REF edge, clear of the pump pulse,
-* from cycle 5 to cycle 39. Cycles 0 to 4 let the bias and OTA settle.
+* VCTRL and VC1 are sampled 0.2 ns before a REF edge, clear of the pump
+* pulse, from cycle 5 to cycle 39. Cycles 0 to 4 let the bias and OTA
+* settle. The third run parks the pump and bias while the PFD still
+* pulses at 20 ps.
 let run = 0
-while run < 2
+while run < 3
   let d = delay_at[run]
-  alterparam delay = $&d
+  let e = enable_at[run]
+  alterparam delay  = $&d
+  alterparam enable = $&e
   reset
   tran 1p 161n 0 1p
+  let cycles  = 39 - 5
   let t_first = 5*4e-9 + 0.8e-9
   let t_last  = 39*4e-9 + 0.8e-9
-  let v_first = -1
-  let v_last  = -1
-  meas tran v_first find v(vctrl) at=$&t_first
-  meas tran v_last  find v(vctrl) at=$&t_last
-  if (v_first lt 0) or (v_last lt 0)
+  let v_first   = -1
+  let v_last    = -1
+  let vc1_first = -1
+  let vc1_last  = -1
+  meas tran v_first   find v(vctrl) at=$&t_first
+  meas tran v_last    find v(vctrl) at=$&t_last
+  meas tran vc1_first find v(vc1)   at=$&t_first
+  meas tran vc1_last  find v(vc1)   at=$&t_last
+  if (v_first lt 0) or (v_last lt 0) or (vc1_first lt 0) or (vc1_last lt 0)
     let failed = 1
   end
   let slope_at[run] = (v_last - v_first)/(t_last - t_first)
+
+  * filter charge per cycle
+  let cap_c1 = @c.xlpf.c1[capacitance]
+  let cap_c2 = @c.xlpf.c2[capacitance]
+  let charge_at[run] = (cap_c1*(vc1_last - vc1_first) + cap_c2*(v_last - v_first))/cycles
 
   if run eq 0
     let i_pump = -1
@@ -145,11 +173,15 @@ let lock_offset_ps        = 1e12*(delay_at[1] - slope_at[1]*(delay_at[0] - delay
 let ripple_mv             = ripple*1e3
 let power_uw              = power*1e6
 let slope_zero_mv_per_us  = slope_at[1]*1e-3
+let charge_pulse_fc       = charge_at[1]*1e15
+let standby_charge_fc     = charge_at[2]*1e15
 echo vctrl_slope_mv_per_us = $&vctrl_slope_mv_per_us
 echo slope_zero_mv_per_us = $&slope_zero_mv_per_us
 echo lock_offset_ps = $&lock_offset_ps
 echo ripple_mv = $&ripple_mv
 echo power_uw = $&power_uw
+echo charge_pulse_fc = $&charge_pulse_fc
+echo standby_charge_fc = $&standby_charge_fc
 rusage cputime
 .endc
 

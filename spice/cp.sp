@@ -40,9 +40,26 @@ Cbn     vbn     VSS     {0.5p*cfactor}                            $ holds vbn ag
 * Output branch
 * ------------------------------------------------------------------
 Npsrc   upsrc   vbp     VDD     VDD pmos_slvt nfin=20 l=42n       $ 2 uA a fin at 40 uA, 0.1 V saturation
-Npsw    VCTRL   UPB     upsrc   VDD pmos_rvt  nfin=10             $ rvt, slvt leaks 65 nA into VCTRL in standby at ss
-Nnsw    VCTRL   DN      dnsrc   VSS nmos_rvt  nfin=10
+Npsw    VCTRL   upgate  upsrc   VDD pmos_rvt  nfin=10             $ rvt, slvt leaks 65 nA into VCTRL in standby at ss
+Nnsw    VCTRL   dngate  dnsrc   VSS nmos_rvt  nfin=10
 Nnsrc   dnsrc   vbn     VSS     VSS nmos_slvt nfin=20 l=42n
+
+* ------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------
+* EN gates both drives, so the PFD pulses that still arrive in standby
+* leave the switches off and their parked source nodes stay off VCTRL.
+* Each side has one gate with a two-high stack on its turn-on edge to
+* keep the up and down delays matched. The signal device sits at the
+* output and the static enable device at the rail.
+Nupn    upgate  UP      upmid   VSS nmos_rvt  nfin=4              $ two in series, turns on the 10-fin switch
+Nupen   upmid   EN      VSS     VSS nmos_rvt  nfin=4              $ as Nupn
+Nupp    upgate  UP      VDD     VDD pmos_rvt  nfin=2              $ turn-off edge, as Ndnn
+Nupoff  upgate  EN      VDD     VDD pmos_rvt  nfin=1              $ holds the switch off in standby only
+Ndnp    dngate  DNB     dnmid   VDD pmos_rvt  nfin=4              $ two in series, as Nupn
+Ndnen   dnmid   enb     VDD     VDD pmos_rvt  nfin=4              $ as Ndnp
+Ndnn    dngate  DNB     VSS     VSS nmos_rvt  nfin=2              $ turn-off edge, as Nupp
+Ndnoff  dngate  enb     VSS     VSS nmos_rvt  nfin=1              $ holds the switch off in standby only
 
 * ------------------------------------------------------------------
 * Replica and OTA
@@ -128,6 +145,10 @@ Cw_tap2   tap2   VSS {cwire}
 Cw_tap3   tap3   VSS {cwire}
 Cw_upsrc  upsrc  VSS {cwire}
 Cw_dnsrc  dnsrc  VSS {cwire}
+Cw_upgate upgate VSS {cwire}
+Cw_upmid  upmid  VSS {cwire}
+Cw_dngate dngate VSS {cwire}
+Cw_dnmid  dnmid  VSS {cwire}
 Cw_repp   repp   VSS {cwire}
 Cw_rep    rep    VSS {cwire}
 Cw_repn   repn   VSS {cwire}
