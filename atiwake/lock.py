@@ -24,12 +24,22 @@ def _edges(name, times, least=1):
 
 # Offsets
 
-def reference_offsets(reference, divided):
+def _later(name, times, after, least):
+    times = _edges(name, times, 0)
+    if after is not None:
+        if not np.isfinite(after):
+            raise LockError(f"{name}: the start time is not finite")
+        times = times[times > after]
+    return _edges(name, times, least)
+
+
+def reference_offsets(reference, divided, after=None):
     """Time from each reference edge to the nearest divided edge (positive when divided is late).
 
     Every reference edge must have a divided edge within half a reference period.
+    Reference edges at or before after are dropped first.
     """
-    reference = _edges("reference", reference, 2)
+    reference = _later("reference", reference, after, 2)
     divided = _edges("divided", divided)
     period = float(np.median(np.diff(reference)))
     index = np.searchsorted(divided, reference)
@@ -69,14 +79,17 @@ def cycle_count(vco, start, stop):
 
 # Figures
 
-def lock_figures(reference, divided, div, vco, ratio, cycles=32, tolerance=10e-12):
+def lock_figures(reference, divided, div, vco, ratio, cycles=32, tolerance=10e-12, after=None):
     """Lock figures over the last cycles reference edges.
 
     reference and divided are the PFD inputs (REF and DDIV), div the divider
     output before the DTC, vco the VCO edges and ratio the wanted N + K/M.
     Times are in seconds, and settle is counted from the first reference edge.
+    Reference edges at or before after are dropped, because a buffer in the
+    deck can cross its threshold a few ps from the start, before the source's
+    first edge.
     """
-    reference = _edges("reference", reference, cycles + 1)
+    reference = _later("reference", reference, after, cycles + 1)
     div = _edges("div", div, 2)
     if not ratio > 0:
         raise LockError("the ratio must be positive")
@@ -105,6 +118,93 @@ def lock_figures(reference, divided, div, vco, ratio, cycles=32, tolerance=10e-1
     }
 
 
+# Filter charge
+
+def _waveform(time, *values):
+    arrays = [np.asarray(array, dtype=float) for array in (time, *values)]
+    if any(array.ndim != 1 for array in arrays) or len({array.size for array in arrays}) != 1:
+        raise LockError("waveform arrays must be one-dimensional and of one length")
+    if arrays[0].size < 2:
+        raise LockError(f"need at least 2 waveform points, got {arrays[0].size}")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise LockError("waveform values that are not finite")
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise LockError("waveform time does not rise")
+    return arrays
+
+
+def _inside(time, points, what):
+    points = np.asarray(points, dtype=float)
+    if not np.all(np.isfinite(points)):
+        raise LockError(f"{what} not finite")
+    outside = (points < time[0]) | (points > time[-1])
+    if np.any(outside):
+        raise LockError(
+            f"{what} at {points[np.argmax(outside)]:.4g} s is outside the waveform "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    return points
+
+
+def filter_charges(time, vc1, vctrl, c1, c2, reference, divided):
+    """Charge put on the loop filter over each reference cycle, with that cycle's REF to DDIV offset.
+
+    A cycle runs from a quarter of the median reference period before one
+    reference edge to the same point before the next, so both samples lie
+    clear of the pump pulses. The charge is c1 times the change of vc1 plus
+    c2 times the change of vctrl, in coulombs, and the offset is the one
+    reference_offsets gives for the edge that opens the cycle.
+    """
+    time, vc1, vctrl = _waveform(time, vc1, vctrl)
+    for name, value in (("c1", c1), ("c2", c2)):
+        if not (np.isfinite(value) and value > 0):
+            raise LockError(f"{name} must be positive, not {value}")
+    offsets = reference_offsets(reference, divided)
+    reference = np.asarray(reference, dtype=float)
+
+    guard = 0.25 * float(np.median(np.diff(reference)))
+    samples = _inside(time, reference - guard, "the sample before a reference edge")
+    stored = c1 * np.interp(samples, time, vc1) + c2 * np.interp(samples, time, vctrl)
+    return {"charge": np.diff(stored), "offset": offsets[:-1]}
+
+
+def correction_figures(charges, offsets, deadband=1e-12):
+    """Count of cycles whose filter charge has the sign that reduces the phase error.
+
+    A positive offset (DDIV late) calls for positive charge and a negative one
+    for negative charge. Cycles whose offset is within the deadband are not
+    judged and are counted apart.
+    """
+    charges = np.asarray(charges, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if charges.ndim != 1 or charges.shape != offsets.shape or charges.size == 0:
+        raise LockError("charges and offsets must be non-empty and of one length")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(offsets))):
+        raise LockError("charges or offsets that are not finite")
+    if not (np.isfinite(deadband) and deadband >= 0):
+        raise LockError(f"the deadband must be zero or more, not {deadband}")
+
+    judged = np.abs(offsets) > deadband
+    right = judged & (((offsets > 0) & (charges > 0)) | ((offsets < 0) & (charges < 0)))
+    wrong = np.nonzero(judged & ~right)[0]
+    count, good = int(np.sum(judged)), int(np.sum(right))
+    return {
+        "right": good,
+        "judged": count,
+        "unjudged": int(charges.size - count),
+        "wrong_first": int(wrong[0]) if wrong.size else None,
+        "all_right": int(count >= 1 and good == count),
+    }
+
+
+def drift(time, value, start, stop):
+    """Change of value from start to stop, by linear interpolation."""
+    time, value = _waveform(time, value)
+    start, stop = _inside(time, [start, stop], "the drift window")
+    if not stop > start:
+        raise LockError("the drift window must end after it starts")
+    return float(np.interp(stop, time, value) - np.interp(start, time, value))
+
+
 # Open-loop probe
 
 def residues(count, frac_k, frac_m):
@@ -114,27 +214,30 @@ def residues(count, frac_k, frac_m):
     return np.array([(index * frac_k % frac_m) / frac_m for index in range(count)])
 
 
-def probe_fit(div, divided, ratio, frac_k, frac_m, least=5):
+def probe_fit(div, divided, ratio, frac_k, frac_m, least=5, skip=0):
     """Frequency and DTC slope of an open-loop run from its DIV and DDIV edges.
 
     DIV edge k comes the residue early, at first + period * (k - residue / ratio),
     which gives the period, and the DTC delay against the residue gives the
     DTC slope. dtc_ratio is that slope over one VCO period (1 when the DTC
     gain is right), and first is where DDIV edge 0 would be with that gain.
+    The first skip edge pairs are left out of the fit but keep their place
+    in the residue sequence.
     """
     div = _edges("div", div)
     divided = _edges("divided", divided)
     count = min(div.size, divided.size)
-    if count < least:
-        raise LockError(f"need {least} DIV and DDIV edges, got {div.size} and {divided.size}")
-    div, divided = div[:count], divided[:count]
+    if skip < 0 or count - skip < least:
+        raise LockError(f"need {least} DIV and DDIV edges after {skip}, got {div.size} and {divided.size}")
+    index = np.arange(skip, count)
+    div, divided = div[skip:count], divided[skip:count]
     delay = divided - div
-    fraction = residues(count, frac_k, frac_m)
-    period, start = np.polyfit(np.arange(count) - fraction / ratio, div, 1)
+    fraction = residues(count, frac_k, frac_m)[skip:]
+    period, start = np.polyfit(index - fraction / ratio, div, 1)
     if np.any(delay < 0) or np.any(delay > period / 2):
         raise LockError("DDIV edges do not follow their DIV edges")
     slope, offset = np.polyfit(fraction, delay, 1)
-    line = start + period * np.arange(count)
+    line = start + period * index
     return {
         "period": float(period),
         "first": float(start + offset),

@@ -32,14 +32,14 @@ def reference_edges(cycles):
 
 def test_offset_known_answer_and_sign():
     reference = reference_edges(10)
-    assert np.allclose(reference_offsets(reference, reference + 5e-12), 5e-12)
-    assert np.allclose(reference_offsets(reference, reference - 5e-12), -5e-12)
+    assert np.allclose(reference_offsets(reference, reference + 5e-12), 5e-12, rtol=1e-6, atol=0)
+    assert np.allclose(reference_offsets(reference, reference - 5e-12), -5e-12, rtol=1e-6, atol=0)
 
 
 def test_offset_takes_nearest_edge_not_next():
     reference = reference_edges(10)
     late = np.concatenate([[reference[0] - 1e-9], reference + 3e-9])
-    assert np.allclose(reference_offsets(reference, late), -1e-9)
+    assert np.allclose(reference_offsets(reference, late), -1e-9, rtol=1e-6, atol=0)
 
 
 def test_offset_missing_partner_fails():
@@ -112,6 +112,20 @@ def test_figures_wrong_ratio_is_not_locked():
     assert figures["expected_count"] - figures["count"] > 10
 
 
+def test_figures_drop_reference_crossing_before_start():
+    cycles = 40
+    vco, div = divider_edges(cycles)
+    reference, divided = div[1:] + 3e-12, div[1:]
+    spurious = np.concatenate([[4e-12], reference])
+    clean = lock_figures(reference, divided, div, vco, RATIO)
+    assert lock_figures(spurious, divided, div, vco, RATIO, after=1e-9) == clean
+    assert lock_figures(reference, divided, div, vco, RATIO, after=1e-9) == clean
+    assert clean["first_offset"] == pytest.approx(-3e-12, rel=1e-6)
+    assert reference_offsets(spurious, divided, after=1e-9).size == cycles
+    with pytest.raises(LockError):
+        lock_figures(spurious, divided, div, vco, RATIO)
+
+
 def test_figures_too_few_cycles_fails():
     vco, div = divider_edges(20)
     with pytest.raises(LockError):
@@ -151,6 +165,27 @@ def test_probe_swapped_edges_fail():
     div, divided = probe_edges(8, 1.0)
     with pytest.raises(LockError):
         probe_fit(divided, div, RATIO, 2, 5)
+
+
+def test_probe_skip_keeps_residue_places():
+    div, divided = probe_edges(10, 0.5, period=T_REF * 1.001)
+    div[:3] += [60e-12, 40e-12, 20e-12]
+    divided[:3] += [60e-12, 40e-12, 80e-12]
+    found = probe_fit(div, divided, RATIO, 2, 5, skip=3)
+    assert found["period"] == pytest.approx(T_REF * 1.001, rel=1e-9)
+    assert found["dtc_ratio"] == pytest.approx(0.5, abs=1e-6)
+    assert found["first"] == pytest.approx(1e-9 + 50e-12, abs=1e-15)
+    whole = probe_fit(div, divided, RATIO, 2, 5)
+    assert whole["period"] != pytest.approx(T_REF * 1.001, rel=1e-4)
+    assert whole["dtc_ratio"] != pytest.approx(0.5, abs=1e-2)
+
+
+def test_probe_skip_leaving_too_few_fails():
+    div, divided = probe_edges(8, 1.0)
+    with pytest.raises(LockError):
+        probe_fit(div, divided, RATIO, 2, 5, skip=4)
+    with pytest.raises(LockError):
+        probe_fit(div, divided, RATIO, 2, 5, skip=-1)
 
 
 def test_probe_too_few_edges_fail():
