@@ -53,6 +53,9 @@ Cw_early_q  early_q  0 {cwire}
 
 * The operating point fails at ff_0v735_m40c, so every run starts with uic
 * from these values. The first REF edge at 0.3 ns is not measured.
+* The supplies get their own initial condition, because under uic they
+* would start at 0 V and jump every capacitor to VDD at the first step.
+.ic v(vdd)={vdd} v(vdd_bbpd)={vdd}
 .ic v(xdut.early_int)=0 v(xdut.early_int_n)={vdd}
 
 .option method=trap

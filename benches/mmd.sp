@@ -26,6 +26,10 @@ mmd bench: ratio steps, DIV high time, top frequency and power
 vdd  vdd  0 {vdd}
 vmmd vmmd 0 {vdd}
 
+* Under uic the supplies would start at 0 V, and every capacitor to VDD
+* would then jump by VDD at the first step.
+.ic v(vdd)={vdd} v(vmmd)={vdd}
+
 * ---- input clock and reset -----------------------------------------
 * DIVIN stands in for the ring's buffer chain, RST for the logic.
 vclock clock_in 0 pulse(0 {vdd} 0 {tedge} {tedge} {tin/2-tedge} {tin})

@@ -112,7 +112,9 @@ xdl2   0 vdd divin dl2 BUFx2_ASAP7_75t_R
 xdl3   0 vdd divin dl3 BUFx2_ASAP7_75t_R
 
 * The operating point fails at ff and -40 C, so every run starts from
-* zero with uic while EN is held low.
+* zero with uic while EN is held low. The supplies get their own initial
+* condition, because under uic they too would start at 0 V.
+.ic v(vdd)={{vdd}} v(vdr)={{vdd}} v(vdb)={{vdd}}
 .option method=trap abstol=1e-10 vntol=1e-5
 .tran 0.5p {stop_ns:.3f}n 0 {step_ps}p uic
 

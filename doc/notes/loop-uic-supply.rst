@@ -31,8 +31,11 @@ The loop decks must give the supply its own initial condition,
 voltages across them. A 30 ns copy of the tt run with that one line added
 kept the offset between 33 and 37 ps over its seven cycles, with VCTRL
 turning upwards by the end, where the same run without it had reached
-about 100 ps. The bench has not yet been changed, because the change has
-not been through a whole loop run and a sign-off.
+about 100 ps. Every deck that starts with `uic` now carries that line,
+the loop decks, the flop timing run and the ring, MMD and BBPD testbenches
+among them. The closed loop decks have since moved from `uic` to the
+operating point (design note "Loop start from the operating point"), and
+keep the line there too.
 
 4. Run
 ------
