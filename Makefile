@@ -9,17 +9,17 @@ SIM     := signoff sim $(CONFIG)
 
 BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch bbpd dac
 
-.PHONY: build test loop loop-behavioural plots signoff clean $(BLOCK_BENCHES)
+.PHONY: build test loop loop-full loop-behavioural plots signoff clean $(BLOCK_BENCHES)
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
 
-build: build/cosim/loop_logic.vvp
+build: build/cosim/loop_logic.vvp build/cosim/settle_logic.vvp
 
-build/cosim/loop_logic.vvp: benches/cosim/loop_logic.sv rtl/accumulator.sv
+build/cosim/%.vvp: benches/cosim/%.sv rtl/accumulator.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s loop_logic $^
+	iverilog -g2012 -o $@ -s $* $^
 
 # ------------------------------------------------------------------
 # Tests
@@ -37,6 +37,10 @@ $(BLOCK_BENCHES):
 
 loop:
 	$(SIM) loop --corner $(CORNER)
+
+# Whole transistor loop from the phase step, about an hour of CPU
+loop-full:
+	ATIWAKE_LOOP=full $(SIM) loop --corner tt_0v70_25c --out build/loop_full
 
 loop-behavioural: build
 	$(PYTHON) benches/loop_behavioural.py

@@ -2,6 +2,7 @@
 # cosim.py   logic build and bridge timing for d_cosim
 # ------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -24,6 +25,19 @@ def run(argv, folder, log):
     return text
 
 
+def run_timed(argv, folder, log):
+    """As run, and also the CPU seconds of that one process, so that runs can go side by side."""
+    folder = Path(folder)
+    with open(folder / log, "w") as handle:
+        process = subprocess.Popen([str(part) for part in argv], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / log).read_text(errors="replace")
+    if process.returncode:
+        raise CosimError(f"{argv[0]} failed, see {folder / log}:\n{text[-2000:]}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def check_ngspice_log(text, where):
     """An aborted ngspice run can still exit 0, so read its log."""
     if re.search(r"(?i)timestep too small|simulation\(s\) aborted|simulation interrupted|^\s*error\b", text, re.M):
@@ -34,16 +48,16 @@ def check_ngspice_log(text, where):
 # Logic
 # ------------------------------------------------------------------
 
-def logic_vvp(folder, parameters):
-    """Compile the d_cosim top with its parameters fixed by iverilog -P."""
+def logic_vvp(folder, parameters, top="loop_logic"):
+    """Compile a d_cosim top of benches/cosim with its parameters fixed by iverilog -P."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tag = "_".join(f"{value}" for value in parameters.values())
-    target = folder / f"loop_logic_{tag}.vvp"
-    argv = ["iverilog", "-g2012", "-o", target, "-s", "loop_logic",
-            *(f"-Ploop_logic.{name}={value}" for name, value in parameters.items()),
-            ROOT / "benches" / "cosim" / "loop_logic.sv", ROOT / "rtl" / "accumulator.sv"]
-    run(argv, folder, f"loop_logic_{tag}.log")
+    target = folder / f"{top}_{tag}.vvp"
+    argv = ["iverilog", "-g2012", "-o", target, "-s", top,
+            *(f"-P{top}.{name}={value}" for name, value in parameters.items()),
+            ROOT / "benches" / "cosim" / f"{top}.sv", ROOT / "rtl" / "accumulator.sv"]
+    run(argv, folder, f"{top}_{tag}.log")
     return target
 
 
@@ -55,6 +69,7 @@ FLOP_DECK = """flop timing for the logic bridges
 .include {header}
 .include {netlist}
 vdd vdd 0 {{vdd}}
+.ic v(vdd)={{vdd}}
 vclk clk_src 0 pulse(0 {{vdd}} 100p 10p 10p 390p 800p)
 vd   d_src   0 pulse(0 {{vdd}} 500p 10p 10p 790p 1.6n)
 xbc 0 vdd clk_src clk BUFx2_ASAP7_75t_R

@@ -86,6 +86,10 @@ def header(deck, title, header_path, netlist_path, root):
         ".option method=trap",
         "",
         "vdd vdd 0 {vdd}",
+        "",
+        "* Under uic the supply node would start at 0 V, and every capacitor",
+        "* to VDD would then lift its inner node by VDD at the first step.",
+        ".ic v(vdd)={vdd}",
     )
 
 
@@ -109,14 +113,20 @@ def stimulus(deck, net, rise_time):
     deck.wire(net)
 
 
-def analog_blocks(deck, pump_enable_net="en"):
+def analog_blocks(deck, pump_enable_net="en", ring=True):
+    """Every analog block, or every one but the ring, its buffers and the MMD."""
     deck.add(
         "",
         "* analog blocks",
         f"Xbias vdd 0 {pump_enable_net} iref bias",
-        "Xring vdd 0 vctrl en b0 b1 b2 b3 " + " ".join(PHASES) + " ring",
-        "Xoutbuf vdd 0 en " + " ".join(PHASES) + " " + " ".join(OUTPUTS) + " divin outbuf",
-        "Xmmd vdd 0 divin mp0 mp1 mp2 mp3 mmd_rst div mmd",
+    )
+    if ring:
+        deck.add(
+            "Xring vdd 0 vctrl en b0 b1 b2 b3 " + " ".join(PHASES) + " ring",
+            "Xoutbuf vdd 0 en " + " ".join(PHASES) + " " + " ".join(OUTPUTS) + " divin outbuf",
+            "Xmmd vdd 0 divin mp0 mp1 mp2 mp3 mmd_rst div mmd",
+        )
+    deck.add(
         "Xdtc vdd 0 div " + " ".join(f"d{index}" for index in range(8)) + " en ddiv dtc",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
         "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 "
@@ -124,12 +134,65 @@ def analog_blocks(deck, pump_enable_net="en"):
         "Xlpf vctrl vc1 0 lpf",
         "Xbbpd vdd 0 ref ddiv early bbpd",
         "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(8)) + " hold preset en ref vctrl vc1 higher dac",
-        "",
-        "* output loads",
     )
-    deck.add(*(f"Cload_{net} {net} 0 30f" for net in OUTPUTS))
-    deck.wire("vctrl", "vc1", "iref", "divin", "div", "ddiv", "up", "upb", "dn", "dnb", "early", "higher")
-    deck.wire(*PHASES, *OUTPUTS)
+    deck.wire("vctrl", "vc1", "iref", "div", "ddiv", "up", "upb", "dn", "dnb", "early", "higher")
+    if ring:
+        deck.add("", "* output loads", *(f"Cload_{net} {net} 0 30f" for net in OUTPUTS))
+        deck.wire("divin", *PHASES, *OUTPUTS)
+
+
+def phase_oscillator(deck, fit, lead, vdd, width=13):
+    """Behavioural ring, buffers and MMD around the phase of the ring.
+
+    The phase is held in VCO cycles on a 1 pF capacitor, charged by the
+    fitted frequency against VCTRL, so the ring's own edges never reach
+    the solver. DIV is high while the phase is past the logic's count
+    RISE_AT, less lead cycles, and FALL_DUE rises 8 cycles after that.
+    fit is the polynomial of frequency (Hz) against VCTRL, highest power first.
+    """
+    frequency = " + ".join(f"({coefficient:.9e})*pow(v(vctrl),{len(fit) - 1 - power})"
+                           for power, coefficient in enumerate(fit))
+    count = " + ".join(f"{1 << bit}*v(rise{bit})" for bit in range(width))
+    deck.add(
+        "",
+        "* behavioural oscillator and divider",
+        f"Bphase 0 phase i = 1p*({frequency})",
+        "Cphase phase 0 1p",
+        f"Brise_at rise_at 0 v = ({count})/{vdd:.6f}",
+        f"Bdiv div_raw 0 v = {vdd / 2:.6f}*(1 + tanh(40*(v(phase) - v(rise_at) + {lead:.6f})))",
+        f"Bfall fall_due 0 v = {vdd / 2:.6f}*(1 + tanh(40*(v(phase) - v(rise_at) - 8 + {lead:.6f})))",
+        f"Xdiv_buffer 0 vdd div_raw div {KIT_BUF}",
+    )
+    deck.wire("div_raw")
+
+
+def settle_logic(deck, vvp, bridge, release, vdd, width=13):
+    """Accumulator and phase divider in d_cosim, with kit buffers on the DTC code.
+
+    One input vector {FALL_DUE, DIV, RST_N} and one output vector
+    {RISE_AT[12:0], D[7:0]}, most significant bit first.
+    """
+    counts = [f"rise{bit}" for bit in range(width - 1, -1, -1)]
+    codes = [f"d{index}" for index in range(7, -1, -1)]
+    deck.add(
+        "",
+        "* logic and phase divider",
+        f"vrst_n rst_n 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})",
+        "Abridge_in [fall_due div rst_n] [fall_logic div_logic rst_n_logic] logic_input",
+        "Alogic [fall_logic div_logic rst_n_logic] ["
+        + " ".join(f"{net}_logic" for net in counts + codes) + "] logic",
+        "Abridge_count [" + " ".join(f"{net}_logic" for net in counts) + "] [" + " ".join(counts) + "] count_output",
+        "Abridge_code [" + " ".join(f"{net}_logic" for net in codes) + "] ["
+        + " ".join(f"{net}_flop" for net in codes) + "] logic_output",
+    )
+    deck.add(*(f"X{net}_buffer 0 vdd {net}_flop {net} {KIT_BUF}" for net in codes))
+    deck.add(
+        f".model logic_input  adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+        f".model logic_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise={bridge['ramp']:.4e} t_fall={bridge['ramp']:.4e}",
+        f".model count_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={bridge["delay"]:.4e} irreversible=1',
+    )
+    deck.wire(*codes, *(f"{net}_flop" for net in codes))
 
 
 def logic(deck, vvp, bridge, release, vdd):

@@ -6,9 +6,9 @@
 import math
 import os
 import re
-import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,33 +18,39 @@ sys.path.insert(0, str(ROOT))
 
 from atiwake import cosim, loopdeck  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
-from atiwake.lock import lock_figures, probe_fit  # noqa: E402
+from atiwake.lock import correction_figures, drift, filter_charges, lock_figures, probe_fit  # noqa: E402
 
 # ------------------------------------------------------------------
 # Loop constants
 # ------------------------------------------------------------------
 
-F_REF          = 250e6
-NINT           = 18
-FRAC_K, FRAC_M = 2, 5
-RATIO          = NINT + FRAC_K / FRAC_M
-F_TARGET       = RATIO * F_REF
-PHASE_STEP     = 40e-12
-RUN_TIME       = 200e-9
-ICP_KV         = 38e-6 * 1e9
-ICP_CODE0      = 12.6e-6
-ICP_STEP       = 1.08
-ENABLE_AT      = 0.2e-9
-DIVIDER_RELEASE = 1.5e-9
-LOGIC_RELEASE  = 1.0e-9
-MAX_STEP       = "2p"
-PROBE_CYCLES   = 6
-PUMP_SETTLE    = 1e-6
+F_REF             = 250e6
+NINT              = 18
+FRAC_K, FRAC_M    = 2, 5
+RATIO             = NINT + FRAC_K / FRAC_M
+F_TARGET          = RATIO * F_REF
+PHASE_STEP        = 40e-12
+SETTLE_TIME       = 200e-9
+FULL_TIME         = 300e-9
+TRANSISTOR_CYCLES = 10
+ICP_KV            = 38e-6 * 1e9
+ICP_CODE0         = 12.6e-6
+ICP_STEP          = 1.08
+ENABLE_AT         = 0.2e-9
+DIVIDER_RELEASE   = 1.5e-9
+LOGIC_RELEASE     = 1.0e-9
+MAX_STEP          = "2p"
+SETTLE_STEP       = "2p"
+PROBE_CYCLES      = 6
+PROBE_SKIP        = 4
+PUMP_SETTLE       = 0.3e-6
+C1                = 24e-12
+C2                = 1.2e-12
 
 # With every code bit low the pump's operating point fails and, in the
 # loop, it moved many times the charge of its pulses, so code 0 is not used
 # until the pump is mended.
-PUMP_CODE_MIN  = 1
+PUMP_CODE_MIN     = 1
 
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
@@ -62,6 +68,7 @@ def setting():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        cfactor = float(os.environ["SIGNOFF_CFACTOR"])
     except (KeyError, ValueError) as error:
         raise LoopError(f"signoff environment incomplete: {error}") from error
     osdi = None
@@ -73,7 +80,8 @@ def setting():
         raise LoopError(f"no BSIM-CMG osdi beside the models named in {header}")
     # Control range ends and middle, as the ring bench tunes them
     points = (0.20, vdd / 2, vdd - 0.20)
-    return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "osdi": osdi, "points": points}
+    return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "cfactor": cfactor, "osdi": osdi,
+            "points": points}
 
 
 def simulate(setup, name, text, stop):
@@ -87,16 +95,14 @@ def simulate(setup, name, text, stop):
     waves = folder / "waves.txt"
     if waves.exists():
         waves.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = cosim.run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
     cosim.check_ngspice_log(log, folder / "run.log")
     data = read_wrdata(waves)
     if data["time"][-1] < stop * 0.999:
         raise LoopError(f"{name}: the run stopped at {data['time'][-1]:.4g} s, see {folder / 'run.log'}")
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     return data, {
-        "cpu": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        "cpu": cpu,
         "points": int(points[1]) if points else 0,
     }
 
@@ -118,7 +124,9 @@ def ring_deck(setup, band, stop, window):
         "",
     )
     loopdeck.stimulus(deck, "en", ENABLE_AT)
-    deck.add(f"vrst mmd_rst 0 {{vdd}}")
+    # The divider is released before the ring starts, as in the loop
+    deck.add("vmmd_rst mmd_rst_source 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)",
+             f"Xmmd_rst_buffer 0 vdd mmd_rst_source mmd_rst {loopdeck.KIT_BUF}")
     loopdeck.tie_word(deck, "b", band, 4)
     loopdeck.tie_word(deck, "mp", NINT - 16, 4)
     deck.add(
@@ -132,15 +140,16 @@ def ring_deck(setup, band, stop, window):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt v(ck0)",
+        "wrdata waves.txt v(ck0) v(divin) v(div)",
         ".endc",
         ".end",
     )
-    deck.wire("vctrl", "divin", "div", *loopdeck.PHASES, *loopdeck.OUTPUTS)
+    deck.wire("vctrl", "divin", "div", "mmd_rst", *loopdeck.PHASES, *loopdeck.OUTPUTS)
     return deck.text()
 
 
 def ring_tuning(setup, band, record):
+    """Frequency at the three control points, and the MMD's delay from a DIVIN fall to DIV."""
     window = 1.6e-9
     stop = 3 * window
     data, cost = simulate(setup, f"ring_band{band:02d}", ring_deck(setup, band, stop, window), stop)
@@ -152,6 +161,13 @@ def ring_tuning(setup, band, record):
         if len(rising) < 3:
             raise LoopError(f"band {band}: too few ring edges at VCTRL = {setup['points'][index]} V")
         frequencies.append((len(rising) - 1) / (rising[-1] - rising[0]))
+    half = setup["vdd"] / 2
+    falls = crossings(data["time"], data["v(divin)"], half, "fall")
+    rises = crossings(data["time"], data["v(div)"], half)
+    delays = [rise - falls[falls < rise][-1] for rise in rises if np.any(falls < rise)]
+    if not delays:
+        raise LoopError(f"band {band}: no DIV edge after a DIVIN edge")
+    record.setdefault("mmd_delay", {})[band] = float(np.mean(delays))
     return frequencies
 
 
@@ -184,7 +200,7 @@ def band_search(setup, record):
         raise LoopError(f"band {code}: no control voltage gives the target")
     vctrl = roots[0]
     kv = float(np.polyval(np.polyder(fit), vctrl))
-    return code, vctrl, kv, table
+    return code, vctrl, kv, fit
 
 
 def dtc_deck(setup):
@@ -255,7 +271,7 @@ def internal_nodes(path):
     return [node for node in dict.fromkeys(nodes) if node not in ports and node not in ("0", "gnd")]
 
 
-def pump_state(setup, preset, record):
+def pump_state(setup, preset, record, name="pump_state"):
     """Node voltages of the bias and the idle pump after they have settled at the preset VCTRL.
 
     The bias starts in about 20 ns and the pump's OTA settles for longer, so
@@ -277,7 +293,9 @@ def pump_state(setup, preset, record):
         "Xlpf vctrl vc1 0 lpf",
         f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
         OPTIONS,
-        f".tran 10p {PUMP_SETTLE:.4e} 0 20p uic",
+        # From the operating point, because under uic the tie cells switch
+        # within picoseconds of the start and the step stalls in that edge.
+        f".tran 10p {PUMP_SETTLE:.4e} 0 10p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -287,7 +305,7 @@ def pump_state(setup, preset, record):
         ".end",
     )
     deck.wire("vctrl", "vc1", "iref")
-    data, cost = simulate(setup, "pump_state", deck.text(), PUMP_SETTLE)
+    data, cost = simulate(setup, name, deck.text(), PUMP_SETTLE)
     record["cpu"] += cost["cpu"]
     state = {}
     for probe_name in probes:
@@ -301,11 +319,56 @@ def pump_state(setup, preset, record):
     return state
 
 
+def dac_level(setup, code, record):
+    """VCTRL that the DAC's preset drive holds at code, from the operating point."""
+    deck = loopdeck.Deck()
+    loopdeck.header(deck, "* dac preset level", setup["header"], setup["netlist"], ROOT)
+    loopdeck.tie(deck, "en", 1)
+    loopdeck.tie(deck, "preset", 1)
+    loopdeck.tie(deck, "hold", 0)
+    loopdeck.tie(deck, "clk", 0)
+    loopdeck.tie_word(deck, "v", code, 8)
+    deck.add(
+        "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(8)) + " hold preset en clk vctrl vc1 higher dac",
+        "Xlpf vctrl vc1 0 lpf",
+        ".nodeset v(higher)=0 v(xdac.higherb)={vdd}",
+        OPTIONS,
+        ".op",
+        ".control",
+        "run",
+        "print v(vctrl)",
+        ".endc",
+        ".end",
+    )
+    deck.wire("vctrl", "vc1", "higher")
+    folder = setup["folder"] / "dac_level"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
+    (folder / "run.sp").write_text(deck.text())
+    log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
+    record["cpu"] += cpu
+    cosim.check_ngspice_log(log, folder / "run.log")
+    found = re.search(r"^v\(vctrl\)\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise LoopError(f"dac preset level not printed, see {folder / 'run.log'}")
+    level = float(found[1])
+    if not 0.1 < level < setup["vdd"] - 0.1:
+        raise LoopError(f"dac preset level {level:.4f} V at code {code} is outside the control range")
+    return level
+
+
 # ------------------------------------------------------------------
-# Loop deck
+# Transistor loop
 # ------------------------------------------------------------------
 
-def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None):
+def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, hold=False):
+    """Every block on transistors.
+
+    With hold the DAC holds VC1 and its preset drive holds VCTRL at
+    preset.vcode, as in standby and at the start of a wake. HOLD also keeps
+    the ladder alive before EN rises, so VCTRL does not follow the unpowered
+    ladder down at the start.
+    """
     deck = loopdeck.Deck()
     loopdeck.header(deck, "* atiwakeclock closed loop", setup["header"], setup["netlist"], ROOT)
     loopdeck.reference(deck, preset.ref_delay)
@@ -313,7 +376,6 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None):
     deck.add(f"vmmd_rst mmd_rst_source 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} {DIVIDER_RELEASE + 20e-12:.4e} 0)",
              f"Xmmd_rst_buffer 0 vdd mmd_rst_source mmd_rst {loopdeck.KIT_BUF}")
     deck.wire("mmd_rst")
-    pump_net = "pump_en"
     loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
 
     # Static presets through kit tie cells
@@ -321,49 +383,281 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None):
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     loopdeck.tie_word(deck, "v", preset.vcode, 8)
-    loopdeck.tie(deck, "hold", 0)
-    loopdeck.tie(deck, "preset", 0)
+    loopdeck.tie(deck, "hold", 1 if hold else 0)
+    loopdeck.tie(deck, "preset", 1 if hold else 0)
 
     loopdeck.logic(deck, vvp, bridge, LOGIC_RELEASE, setup["vdd"])
-    loopdeck.analog_blocks(deck, pump_net)
+    loopdeck.analog_blocks(deck, "pump_en")
     deck.add(
         "",
         "* start from reset with the control voltage preset",
         f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
-        ".ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
-        ".ic v(xbbpd.early_int)=0 v(xbbpd.early_int_n)={vdd}",
-        ".ic v(higher)=0 v(xdac.higherb)={vdd}",
-        *(f".ic v({node})={value:.5f}" for node, value in (pump_preset or {}).items()),
+        *start_state(pump_preset),
         OPTIONS,
-        f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic",
+        # From the operating point with the initial conditions held, not from
+        # uic: under uic the inner nodes of every device start at 0 V, which
+        # kicks the pump's bleed mirror 0.7 V above VDD, and it takes tens of
+        # nanoseconds to come back on 31 nA.
+        f".tran 0.5p {stop:.4e} 0 {MAX_STEP}",
         ".control",
         "run",
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt v(ref) v(ddiv) v(div) v(divin) v(vctrl) v(early)",
+        "wrdata waves.txt v(ref) v(ddiv) v(div) v(divin) v(vctrl) v(vc1) v(early)",
         ".endc",
         ".end",
     )
     return deck.text()
 
 
-def edges_of(setup, data):
+def start_state(pump_preset):
+    return [
+        ".ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
+        ".ic v(xbbpd.early_int)=0 v(xbbpd.early_int_n)={vdd}",
+        ".ic v(higher)=0 v(xdac.higherb)={vdd}",
+        *(f".ic v({node})={value:.5f}" for node, value in (pump_preset or {}).items()),
+    ]
+
+
+def edges_of(setup, data, nets=("ref", "ddiv", "div", "divin")):
     half = setup["vdd"] / 2
-    return {net: crossings(data["time"], data[f"v({net})"], half) for net in ("ref", "ddiv", "div", "divin")}
+    return {net: crossings(data["time"], data[f"v({net})"], half) for net in nets}
 
 
 def probe(setup, preset, bridge, vvp, record, name):
-    """Open-loop run with the pump off: frequency, DTC slope and the first DDIV and REF edges."""
-    stop = DIVIDER_RELEASE + PROBE_CYCLES / F_REF
-    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False), stop)
+    """Open-loop run, pump off and VCTRL held by the DAC: frequency, DTC slope, first edges and drift.
+
+    VCTRL moves by a few millivolts while the blocks start, and the DAC's
+    preset drive (17.5 k) takes some 20 ns to restore it, so the fit leaves
+    out the first PROBE_SKIP DIV edges.
+    """
+    stop = DIVIDER_RELEASE + (PROBE_SKIP + PROBE_CYCLES) / F_REF
+    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False, hold=True), stop)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data)
-    if found["ref"].size < 1:
-        raise LoopError(f"{name}: no REF edge")
-    fit = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M)
+    if found["ref"].size < 1 or found["ddiv"].size < 1:
+        raise LoopError(f"{name}: no REF or no DDIV edge")
+    fit = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M, skip=PROBE_SKIP)
     fit["ref_first"] = float(found["ref"][0])
+    fit["first_edge"] = float(found["ddiv"][0])
+    first, last = found["div"][PROBE_SKIP], found["div"][-1]
+    fit["vctrl"] = float(np.mean(data["v(vctrl)"][(data["time"] >= first) & (data["time"] <= last)]))
+    fit["drift"] = drift(data["time"], data["v(vctrl)"], first, last)
     return fit
+
+
+def loop_vvp(setup, gain):
+    return cosim.logic_vvp(setup["folder"] / "cosim",
+                           {"NINT": NINT, "FRAC_K": FRAC_K, "FRAC_M": FRAC_M, "DTC_GAIN": gain, "P_LATENCY": 0})
+
+
+def corrected_start(setup, preset, bridge, gain, kv, record):
+    """Open-loop cycles at the DAC level nearest the preset, then VCTRL and the DTC gain corrected by them."""
+    preset.vcode = int(min(255, max(0, round(preset.vctrl / setup["vdd"] * 256))))
+    preset.vctrl = dac_level(setup, preset.vcode, record)
+    preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
+    measured = probe(setup, preset, bridge, loop_vvp(setup, gain), record, "probe")
+    measured["error"] = 1 / measured["period"] - F_REF
+    preset.vctrl = measured["vctrl"] - measured["error"] * RATIO / kv
+    preset.dtc_gain = round(gain / measured["dtc_ratio"])
+
+    # REF a phase step ahead of the first DDIV edge
+    preset.ref_delay += measured["first_edge"] - PHASE_STEP - measured["ref_first"]
+    return measured
+
+
+def transistor_run(setup, preset, bridge, gain, kv, record):
+    """Open-loop cycles to correct VCTRL and the DTC gain, then ten closed cycles from the phase step."""
+    measured = corrected_start(setup, preset, bridge, gain, kv, record)
+    vvp = loop_vvp(setup, preset.dtc_gain)
+
+    # Closed loop
+    stop = preset.ref_delay + TRANSISTOR_CYCLES / F_REF + 0.5e-9
+    pump_preset = pump_state(setup, preset, record)
+    data, cost = simulate(setup, "transistor", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop)
+    record["cpu"] += cost["cpu"]
+    found = edges_of(setup, data)
+    reference = found["ref"][found["ref"] > preset.ref_delay]
+    charges = filter_charges(data["time"], data["v(vc1)"], data["v(vctrl)"], C1 * setup["cfactor"],
+                             C2 * setup["cfactor"], reference, found["ddiv"])
+    signs = correction_figures(charges["charge"], charges["offset"])
+    div = found["div"][found["div"] > reference[0] - 0.5 / F_REF]
+    if div.size < TRANSISTOR_CYCLES + 1:
+        raise LoopError(f"transistor run: {div.size} DIV edges after the first REF edge")
+    count = int(np.count_nonzero((found["divin"] > div[0]) & (found["divin"] <= div[TRANSISTOR_CYCLES])))
+    expected = TRANSISTOR_CYCLES * RATIO
+    first_cycle = found["divin"][(found["divin"] > div[0]) & (found["divin"] <= div[1])]
+    return {
+        "locked": int(signs["all_right"] == 1 and abs(count - expected) < 0.5),
+        "count": count,
+        "expected": expected,
+        "signs": signs,
+        "charges": charges,
+        "probe": measured,
+        "close_error": (first_cycle.size - 1) / (first_cycle[-1] - first_cycle[0]) - F_TARGET,
+        "cost": cost,
+    }
+
+
+# ------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------
+
+def settle_deck(setup, preset, bridge, vvp, fit, lead, stop, pump_enable, pump_preset=None):
+    """Every block on transistors but the ring, its buffers and the MMD, which follow their fits."""
+    deck = loopdeck.Deck()
+    loopdeck.header(deck, "* atiwakeclock settling run", setup["header"], setup["netlist"], ROOT)
+    loopdeck.reference(deck, preset.ref_delay)
+    loopdeck.stimulus(deck, "en", ENABLE_AT)
+    loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
+    loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie_word(deck, "t", preset.bleed, 7)
+    loopdeck.tie_word(deck, "v", preset.vcode, 8)
+    loopdeck.tie(deck, "hold", 0)
+    loopdeck.tie(deck, "preset", 0)
+    loopdeck.phase_oscillator(deck, fit, lead, setup["vdd"])
+    loopdeck.settle_logic(deck, vvp, bridge, LOGIC_RELEASE, setup["vdd"])
+    loopdeck.analog_blocks(deck, "pump_en", ring=False)
+    deck.add(
+        "",
+        "* start from reset with the control voltage preset",
+        f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f} v(phase)=-2",
+        *start_state(pump_preset),
+        OPTIONS,
+        f".tran 0.5p {stop:.4e} 0 {SETTLE_STEP}",
+        ".control",
+        "run",
+        "rusage all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata waves.txt v(ref) v(ddiv) v(div) v(phase) v(rise_at) v(vctrl) v(vc1)",
+        ".endc",
+        ".end",
+    )
+    return deck.text()
+
+
+def phase_edges(data):
+    """Times at which the behavioural phase passes each whole cycle, as the ring's edges."""
+    phase = data["phase"] if "phase" in data else data["v(phase)"]
+    if np.any(np.diff(phase) < 0):
+        raise LoopError("the behavioural phase runs backwards")
+    whole = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    keep = np.concatenate([[True], np.diff(phase) > 0])
+    return np.interp(whole, phase[keep], data["time"][keep])
+
+
+def settle_vvp(setup, gain, first):
+    return cosim.logic_vvp(setup["folder"] / "cosim",
+                           {"NINT": NINT, "FRAC_K": FRAC_K, "FRAC_M": FRAC_M, "DTC_GAIN": gain, "FIRST": first},
+                           top="settle_logic")
+
+
+def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
+    """Settling run from the phase step, with the ring and MMD behavioural."""
+    frequency = float(np.polyval(fit, preset.vctrl))
+    first = int(np.ceil(frequency * DIVIDER_RELEASE - 2)) + 12
+    vvp = settle_vvp(setup, gain, first)
+
+    # Open loop: the divider's latency without lead, and the DTC slope
+    preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
+    stop = (first + 2 + PROBE_CYCLES * RATIO) / frequency
+    data, cost = simulate(setup, "settle_probe", settle_deck(setup, preset, bridge, vvp, fit, 0.0, stop, False), stop)
+    record["cpu"] += cost["cpu"]
+    found = edges_of(setup, data, ("ref", "ddiv", "div"))
+    measured = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M)
+    rise_at = np.interp(found["div"], data["time"], data["v(rise_at)"])
+    crossing = np.interp(np.round(rise_at), data["v(phase)"], data["time"])
+    latency = float(np.mean(found["div"] - crossing))
+    lead = (latency - mmd_delay) * frequency
+    gain = round(gain / measured["dtc_ratio"])
+    vvp = settle_vvp(setup, gain, first)
+
+    # Closed, REF a phase step ahead of the first DDIV edge once the lead applies
+    ref_first = float(found["ref"][0])
+    preset.ref_delay += measured["first"] - (latency - mmd_delay) - PHASE_STEP - ref_first
+    stop = preset.ref_delay + SETTLE_TIME
+    pump_preset = pump_state(setup, preset, record, "settle_pump_state")
+    deck = settle_deck(setup, preset, bridge, vvp, fit, lead, stop, True, pump_preset)
+    data, cost = simulate(setup, "settle", deck, stop)
+    record["cpu"] += cost["cpu"]
+    found = edges_of(setup, data, ("ref", "ddiv", "div"))
+    figures = lock_figures(found["ref"], found["ddiv"], found["div"], phase_edges(data), RATIO,
+                           after=preset.ref_delay)
+    figures.update(latency=latency, lead=lead, gain=gain, cost=cost, dtc_ratio=measured["dtc_ratio"])
+    return figures
+
+
+# ------------------------------------------------------------------
+# Whole transistor run
+# ------------------------------------------------------------------
+
+def full_run(setup, preset, bridge, gain, kv, record):
+    """Every block on transistors, closed from the phase step until it settles."""
+    measured = corrected_start(setup, preset, bridge, gain, kv, record)
+    vvp = loop_vvp(setup, preset.dtc_gain)
+    stop = preset.ref_delay + FULL_TIME
+    pump_preset = pump_state(setup, preset, record)
+    data, cost = simulate(setup, "full", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop)
+    record["cpu"] += cost["cpu"]
+    found = edges_of(setup, data)
+    figures = lock_figures(found["ref"], found["ddiv"], found["div"], found["divin"], RATIO, after=preset.ref_delay)
+    figures.update(cost=cost, probe=measured)
+    return figures
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+
+def print_settle(settle):
+    settled = settle["settle"]
+    print(f"settle_locked = {settle['locked']}")
+    print(f"settle_mean_offset_ps = {settle['mean_offset'] * 1e12:.3f}")
+    print(f"settle_offset_pp_ps = {settle['offset_pp'] * 1e12:.3f}")
+    print(f"settle_initial_offset_ps = {settle['first_offset'] * 1e12:.2f}")
+    print(f"settle_settle_ns = {settled * 1e9:.2f}" if settled is not None else "settle_settle_ns = nan")
+    print(f"settle_vco_count = {settle['count']}")
+    print(f"settle_expected_count = {settle['expected_count']:.1f}")
+    print(f"settle_divider_latency_ps = {settle['latency'] * 1e12:.2f}")
+    print(f"settle_dtc_slope_ratio = {settle['dtc_ratio']:.4f}")
+    print(f"settle_time_steps = {settle['cost']['points']}")
+    print(f"settle_cpu_s = {settle['cost']['cpu']:.0f}")
+
+
+def print_transistor(transistor):
+    signs = transistor["signs"]
+    charges = transistor["charges"]
+    print(f"transistor_locked = {transistor['locked']}")
+    print(f"transistor_vco_count = {transistor['count']}")
+    print(f"transistor_expected_count = {transistor['expected']:.1f}")
+    print(f"transistor_right_signs = {signs['right']}")
+    print(f"transistor_judged_cycles = {signs['judged']}")
+    print(f"transistor_first_offset_ps = {charges['offset'][0] * 1e12:.2f}")
+    print(f"transistor_last_offset_ps = {charges['offset'][-1] * 1e12:.2f}")
+    print(f"transistor_first_charge_fc = {charges['charge'][0] * 1e15:.3f}")
+    print(f"transistor_probe_drift_mv = {transistor['probe']['drift'] * 1e3:.3f}")
+    print(f"transistor_probe_error_mhz = {transistor['probe']['error'] * RATIO / 1e6:.2f}")
+    print(f"transistor_close_error_mhz = {transistor['close_error'] / 1e6:.2f}")
+    print(f"transistor_dtc_slope_ratio = {transistor['probe']['dtc_ratio']:.4f}")
+    print(f"transistor_time_steps = {transistor['cost']['points']}")
+    print(f"transistor_cpu_s = {transistor['cost']['cpu']:.0f}")
+
+
+def print_full(figures):
+    settled = figures["settle"]
+    print(f"full_locked = {figures['locked']}")
+    print(f"full_mean_offset_ps = {figures['mean_offset'] * 1e12:.3f}")
+    print(f"full_offset_pp_ps = {figures['offset_pp'] * 1e12:.3f}")
+    print(f"full_initial_offset_ps = {figures['first_offset'] * 1e12:.2f}")
+    print(f"full_settle_ns = {settled * 1e9:.2f}" if settled is not None else "full_settle_ns = nan")
+    print(f"full_vco_count = {figures['count']}")
+    print(f"full_expected_count = {figures['expected_count']:.1f}")
+    print(f"full_probe_drift_mv = {figures['probe']['drift'] * 1e3:.3f}")
+    print(f"full_probe_error_mhz = {figures['probe']['error'] * RATIO / 1e6:.2f}")
+    print(f"full_time_steps = {figures['cost']['points']}")
+    print(f"full_cpu_s = {figures['cost']['cpu']:.0f}")
 
 
 def main():
@@ -371,63 +665,67 @@ def main():
     started = time.time()
     record = {"cpu": 0.0}
 
+    # ATIWAKE_LOOP=full runs the whole transistor loop instead of the two
+    # runs, and =settle or =transistor runs one of the two alone.
+    form = os.environ.get("ATIWAKE_LOOP", "two-run")
+    if form not in ("two-run", "full", "settle", "transistor"):
+        raise LoopError(f"ATIWAKE_LOOP={form} is none of two-run, full, settle, transistor")
+
     # Presets measured at this corner
-    band, vctrl, kv, table = band_search(setup, record)
-    lsb, dtc_delay = dtc_lsb(setup, record)
-    vco_period = 1 / F_TARGET
-    gain = round(256 * vco_period / (FRAC_M * lsb))
+    band, vctrl, kv, fit = band_search(setup, record)
+    mmd_delay = record["mmd_delay"][band]
+    lsb, _ = dtc_lsb(setup, record)
+    gain = round(256 / F_TARGET / (FRAC_M * lsb))
     icp = ICP_KV / kv
     pump_code = int(min(15, max(PUMP_CODE_MIN, round(math.log(icp / ICP_CODE0) / math.log(ICP_STEP)))))
     (setup["folder"] / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
     flop = cosim.flop_timing(setup["folder"], setup["header"], setup["netlist"], setup["vdd"])
     bridge = cosim.bridge_timing(flop)
-    vvp = cosim.logic_vvp(setup["folder"] / "cosim",
-                          {"NINT": NINT, "FRAC_K": FRAC_K, "FRAC_M": FRAC_M, "DTC_GAIN": gain, "P_LATENCY": 0})
-    preset = loopdeck.Preset(band=band, pump_code=pump_code, vctrl=vctrl, dtc_gain=gain)
 
-    # Open-loop probe. The corrections move the first DDIV edge by a few ps
-    # only, because that edge comes twelve VCO periods after reset with code 0.
-    preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
-    measured = probe(setup, preset, bridge, vvp, record, "probe")
-    error = 1 / measured["period"] - F_REF
-    slope_ratio = measured["dtc_ratio"]
-    preset.vctrl -= error * RATIO / kv
-    gain = round(gain / slope_ratio)
-    preset.dtc_gain = gain
-    vvp = cosim.logic_vvp(setup["folder"] / "cosim",
-                          {"NINT": NINT, "FRAC_K": FRAC_K, "FRAC_M": FRAC_M, "DTC_GAIN": gain, "P_LATENCY": 0})
-
-    # Closed loop, REF a phase step ahead of the first DDIV edge
-    preset.ref_delay += measured["first"] - PHASE_STEP - measured["ref_first"]
-    stop = preset.ref_delay + RUN_TIME
-    pump_preset = pump_state(setup, preset, record)
-    deck = loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset)
-    data, cost = simulate(setup, "loop", deck, stop)
-    record["cpu"] += cost["cpu"]
-    found = edges_of(setup, data)
-    figures = lock_figures(found["ref"], found["ddiv"], found["div"], found["divin"], RATIO)
-
-    settle = figures["settle"]
-    print(f"locked = {figures['locked']}")
-    print(f"mean_offset_ps = {figures['mean_offset'] * 1e12:.3f}")
-    print(f"offset_pp_ps = {figures['offset_pp'] * 1e12:.3f}")
-    print(f"initial_offset_ps = {figures['first_offset'] * 1e12:.2f}")
-    print(f"settle_ns = {settle * 1e9:.2f}" if settle is not None else "settle_ns = nan")
-    print(f"vco_count = {figures['count']}")
-    print(f"expected_count = {figures['expected_count']:.1f}")
     print(f"band_code = {band}")
     print(f"pump_code = {pump_code}")
-    print(f"vctrl_preset_v = {preset.vctrl:.4f}")
     print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"vctrl_fit_v = {vctrl:.4f}")
+    print(f"mmd_delay_ps = {mmd_delay * 1e12:.2f}")
     print(f"dtc_lsb_ps = {lsb * 1e12:.3f}")
-    print(f"dtc_gain_word = {gain}")
-    print(f"probe_error_mhz = {error * RATIO / 1e6:.2f}")
-    print(f"probe_residual_ps = {measured['residual'] * 1e12:.2f}")
-    print(f"probe_dtc_slope_ratio = {slope_ratio:.4f}")
-    print(f"loop_time_steps = {cost['points']}")
-    print(f"loop_cpu_s = {cost['cpu']:.0f}")
+
+    def preset():
+        return loopdeck.Preset(band=band, pump_code=pump_code, vctrl=vctrl)
+
+    # Runs side by side, one ngspice process each, each with its own CPU record
+    runs = {}
+    if form == "full":
+        runs["full"] = lambda own: full_run(setup, preset(), bridge, gain, kv, own)
+    if form in ("two-run", "settle"):
+        runs["settle"] = lambda own: settling_run(setup, preset(), bridge, gain, fit, mmd_delay, own)
+    if form in ("two-run", "transistor"):
+        runs["transistor"] = lambda own: transistor_run(setup, preset(), bridge, gain, kv, own)
+    records = {name: {"cpu": 0.0} for name in runs}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run, records[name]) for name, run in runs.items()}
+    results, failures = {}, []
+    for name, future in futures.items():
+        try:
+            results[name] = future.result()
+        except (LoopError, WaveformError, cosim.CosimError) as error:
+            failures.append(f"{name} run: {error}")
+    record["cpu"] += sum(own["cpu"] for own in records.values())
+
+    if "full" in results:
+        print_full(results["full"])
+    if "settle" in results:
+        print_settle(results["settle"])
+    if "transistor" in results:
+        print_transistor(results["transistor"])
     print(f"cpu_s = {record['cpu']:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
+
+    # A run that gave no figures fails the bench, after the other's figures
+    if failures:
+        raise LoopError("; ".join(failures))
+    if form == "two-run":
+        both = results["settle"]["locked"] == 1 and results["transistor"]["locked"] == 1
+        print(f"locked = {int(both)}")
 
 
 if __name__ == "__main__":

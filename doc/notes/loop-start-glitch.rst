@@ -20,9 +20,13 @@ that crossing as a reference edge. The ff stop was not traced.
 3. Fix
 ------
 
-Not yet made. The measurement must drop edges before the reference source
-starts, together with the `.ic v(vdd)` start of the loop decks. The lock
-rows stay on the pending list until both have been through a loop run.
+The lock measurement takes an ``after`` time and drops every reference
+crossing at or before it. The loop bench passes the delay of the reference
+source, so only edges of the source itself are counted. The tests in
+tests/test_lock.py put a spurious crossing at 4 ps and show that it is
+dropped with ``after`` and fails the measurement without it. The ff stop
+of this run was not traced. The loop decks have since changed to start from
+the operating point (design note "Loop start from the operating point").
 
 4. Run
 ------
