@@ -36,7 +36,7 @@ $(BLOCK_BENCHES):
 	$(SIM) $@ --corner $(CORNER)
 
 loop:
-	$(SIM) loop --corner $(CORNER)
+	$(SIM) loop --corner $(CORNER) --out build/loop
 
 # Whole transistor loop from the phase step, about an hour of CPU
 loop-full:
@@ -51,7 +51,8 @@ loop-behavioural: build
 
 plots:
 	$(PYTHON) scripts/plot_ring.py
-	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_lock.py --waves build/loop/spec/loop/tt_0v70_25c/settle/waves.txt \
+		--title "Settling run (behavioural ring and MMD), N = 18.4, tt_0v70_25c, schematic"
 
 # ------------------------------------------------------------------
 # Sign-off

@@ -186,13 +186,18 @@ def settle_logic(deck, vvp, bridge, release, vdd, width=13):
         + " ".join(f"{net}_flop" for net in codes) + "] logic_output",
     )
     deck.add(*(f"X{net}_buffer 0 vdd {net}_flop {net} {KIT_BUF}" for net in codes))
+    bridge_models(deck, vvp, bridge, vdd)
+    deck.add(f".model count_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p")
+    deck.wire(*codes, *(f"{net}_flop" for net in codes))
+
+
+def bridge_models(deck, vvp, bridge, vdd):
+    """Bridge and d_cosim models, with the kit flop's timing on every logic output."""
     deck.add(
         f".model logic_input  adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
         f".model logic_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise={bridge['ramp']:.4e} t_fall={bridge['ramp']:.4e}",
-        f".model count_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={bridge["delay"]:.4e} irreversible=1',
     )
-    deck.wire(*codes, *(f"{net}_flop" for net in codes))
 
 
 def logic(deck, vvp, bridge, release, vdd):
@@ -213,9 +218,5 @@ def logic(deck, vvp, bridge, release, vdd):
         + " ".join(f"{net}_flop" for net in outputs) + "] logic_output",
     )
     deck.add(*(f"X{net}_buffer 0 vdd {net}_flop {net} {KIT_BUF}" for net in outputs))
-    deck.add(
-        f".model logic_input  adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f".model logic_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise={bridge['ramp']:.4e} t_fall={bridge['ramp']:.4e}",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={bridge["delay"]:.4e} irreversible=1',
-    )
+    bridge_models(deck, vvp, bridge, vdd)
     deck.wire(*outputs, *(f"{net}_flop" for net in outputs))

@@ -120,9 +120,70 @@ dac standby_uw                     7.02      5.97      9.09
 
 The DAC comparator does not yet resolve a 2 mV input at any corner (listed in signoff/pending).
 
+The cp_switch bench runs the PFD, bias, pump (code 7) and filter at a fixed phase offset. Its charges are taken a reference cycle from C1 and C2. It was run at tt_0v70_25c only after the pump's switch drives were gated by EN.
+
+=================================  ========  ============
+Figure (bench cp_switch)           tt        Note
+=================================  ========  ============
+lock_offset_ps                     -0.88
+charge_pulse_fc                    0.0217    EN high, REF and DDIV aligned
+standby_charge_fc                  0.0004    EN low, DDIV 20 ps late
+=================================  ========  ============
+
+
 5 Closed loop
 =============
 
-The loop bench runs every analog block as transistors with the accumulator and DTC code in SystemVerilog through d_cosim. It measures the ring's band and control voltage for 18.4 times 250 MHz, the DTC's span and the kit flop's clock to Q at its own corner, then runs the loop open for six reference cycles with the pump off to read the frequency and the DTC slope, corrects both, and closes the loop with REF 40 ps ahead of the first DDIV edge. The pump and bias start from the node voltages that a separate 1 us run of the idle pump settles to at the preset VCTRL.
+5.1 Lock on transistors
+-----------------------
 
-The loop does not lock yet. In the run at tt_0v70_25c with doubled wire loads (3 ps maximum step), REF led the first DDIV edge by 36 ps, the offset grew to 122 ps in 20 cycles while VCTRL fell by 2 mV, and the loop then pulled in and ended near -12 ps. Over the last 32 cycles the mean offset was 28.7 ps against the 10 ps of the lock test, and the VCO count matched (570 against 570.4). In the open-loop probe of that run the DTC slope was 0.995 of a VCO period and the frequency 5 MHz low before correction. A 26 ns copy of the closed run with the pump started from its settled voltages, and VCTRL started 6 mV above the bench's preset, showed VCTRL falling by about 0.76 mV a cycle while DDIV led by 17 to 82 ps, about twenty times the charge that 12.6 uA over the pulse-width difference gives. With the pump kept at code 1 or above and started from its settled voltages, a 45 ns copy of the loop at tt_0v70_25c ran away in the same way (33 ps to 154 ps in 11 cycles, VCTRL down by 3 mV), while the PFD, bias, pump and filter alone move the charge that the pulse widths predict. The runaway comes from the start of the deck: under `uic` the supply node starts at 0 V, so the pump's compensation capacitor to VDD lifts vbp to 1.18 V at the first step and holds the up source off while the OTA slews back. With `.ic v(vdd)` added, a 30 ns copy of the tt run held the offset between 33 and 37 ps. The bench does not carry that line yet. The one-at-a-time swap of behavioural blocks for transistors was not run: the loop went from the behavioural deck to all blocks on transistors at once.
+The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so lock is shown by the specification's two runs at each corner, both made by the loop bench (`signoff sim signoff/atiwakeclock.toml loop --corner C`). The bench first measures, at its own corner, the ring's frequency against VCTRL in the bands of a successive-approximation search for 18.4 times 250 MHz, the MMD's delay, the DTC's span and the kit flop's clock to Q. Both runs start from the operating point with the band, pump code (Icp Kv near 38 uA GHz/V, code 1 or above), bleed trim 64 and VCTRL preset, and with REF 40 ps ahead of the first DDIV edge.
+
+- The settling run holds every block on transistors except the ring, its buffers and the MMD. These are a behavioural phase in VCO cycles, charged at the fitted frequency of the chosen band, and a divider that takes its count from the accumulator (design note "Settling run of the loop"). It runs 200 ns from the phase step and is locked when, over the last 32 REF cycles, the mean REF to DDIV offset is within 10 ps and the VCO count matches N.
+- The transistor run holds every block on transistors. It first runs ten REF cycles open, with the pump off and the DAC holding VCTRL and VC1, and fits the ring's frequency and the DTC slope over the last six. VCTRL and the DTC gain are corrected by them, and the loop is closed for ten REF cycles. It shows lock when the VCO count over the ten cycles is 184 and in every cycle the charge on the filter (C1 times the change of VC1 plus C2 times that of VCTRL) has the sign that reduces the offset.
+
+The bench prints locked = 1 only when both runs show lock. The figures below are from the schematic.
+
+The figures of the two runs at each corner are listed below. The tt columns are from `signoff sim` at tt_0v70_25c with the wire loads as drawn and doubled. The ss column is from a run of the same bench before the pump's bias run moved to the operating point and the DAC held VC1 in the open-loop cycles, and the ff column from the settling run alone.
+
+==============================================  =========  =========  =========  ============
+Figure                                          tt         tt, 2x     ss         ff
+                                                           wires
+==============================================  =========  =========  =========  ============
+Band, pump code                                 8, 1       8, 1       12, 1      8, 1
+Kv at the preset, GHz/V                         5.00       4.87       2.71       5.57
+MMD delay, ps                                   20.4       25.6       26.9       16.0
+Settling run, locked                            1          1          0          no figure
+Settling run, first offset, ps                  39.5       39.1       39.0
+Settling run, mean of the last 32 cycles, ps    -4.7       -5.2       -11.1
+Settling run, within 10 ps from, ns             36         36         never
+Settling run, time points                       102,983    102,945    102,967
+Settling run, CPU, s                            980        1,021      1,094
+Transistor run, locked                          1          1          1          no figure
+Transistor run, right signs of 10 cycles        10         10         10
+Transistor run, offset first and last, ps       37.6, 5.9  35.8, 5.4  31.1, 15.1
+Transistor run, VCO count (184)                 184        184        184
+Open-loop VCTRL drift, mV                       0.008      0.008      0.61
+Open-loop frequency error, MHz                  -3.1       -5.4       -2.1
+Frequency error at the close, MHz               1.17       1.01       0.63
+Transistor run, time points                     22,453     22,462     22,514
+Transistor run, CPU, s                          750        739        766
+Whole bench, CPU and wall time, s               2949/1783  2977/1762  3020/1749
+==============================================  =========  =========  =========  ============
+
+At ss the settling run settles with DDIV 11.1 ps ahead of REF, outside the 10 ps of the lock test. That is about the 6 ps that the pump's 7.4% up and down mismatch gives with the 81.5 ps PFD reset pulse, plus the pump's leakage at 125 °C. At ff the operating point of the whole transistor deck does not converge, and the settling run stopped with "timestep too small" at 176 ns of 204. Both stand in signoff/pending.
+
+The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by `make plots` from the run of `make loop`).
+
+.. image:: img/lock_transient.png
+
+
+5.2 Whole transistor run
+------------------------
+
+`make loop-full` runs the whole transistor loop at tt_0v70_25c from the same 40 ps step for 300 ns, after the same open-loop correction as the transistor run. Its result is not recorded yet.
+
+5.3 First loop
+--------------
+
+The first transistor loop ran away from its phase step. Under `uic` the supply node started at 0 V, and the pump's compensation capacitor to VDD lifted vbp to 1.18 V at the first step (design note "Start of the loop from initial conditions"). With the supply's initial condition added, the open-loop cycles moved VCTRL at every REF edge through the disabled pump's switches, and the loop started 45 MHz off (design note "Pump switch charge in standby"). With EN gating the switches, the first ten-cycle run still lost charge for five cycles while REF led, because `uic` leaves the inner nodes of every device at 0 V and that kicked the bleed mirror above VDD (design note "Loop start from the operating point"). The loop decks now start from the operating point.

@@ -61,7 +61,7 @@ The findings are listed in the table below.
      - Transistor loop at 1 ps steps may take 110 minutes a corner
      - medium
      - loop run from a 40 ps step, CPU time recorded; the run was shortened to 200 ns after the first probe measured about 16 s of CPU a nanosecond (design note "CPU time of the transistor loop")
-     - loop bench (loop_cpu_s and loop_time_steps at each corner, in the README)
+     - loop bench (settle_cpu_s, transistor_cpu_s and their time steps at each corner), and ``make loop-full`` at tt for the whole transistor run (datasheet, section 5)
 
 2 Second review of the plan
 ===========================
@@ -104,3 +104,83 @@ The cases are listed in the table below.
      - not built
      - the offset trim runs together with LMS until both settle, the lock dither is independent of the residue's parity, and the logic bench adds N = 18.5 and 18.25
      - logic bench with the offset trim and LMS (pending: lms)
+
+3 Review of the first loop
+==========================
+
+The first transistor loop was reviewed from its netlists, benches and sign-off log, and its bench was rerun at tt with the supply's initial condition added. The revised plan was then read once more against the specification. The findings are listed in the table below, each with the test or run that covers it. Where a finding belongs to a part that is not built yet, that part is named in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 6 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-9
+     - Under ``uic`` the supply node starts at 0 V, the pump's compensation capacitor lifts vbp to 1.18 V, and every closed run runs away from its 40 ps step
+     - high
+     - every deck that starts with ``uic`` gives its supplies ``.ic v(vdd)={vdd}`` (loop decks, flop timing, ring, MMD and BBPD benches)
+     - loop bench at every corner (settling and transistor runs), ``make loop-full`` at tt
+   * - DR-10
+     - Kv of the bands in use is 3.7 to 5.3 GHz/V at tt and 5.5 to 6.8 at ff, so the lowest pump code gives 9.5 to 13 MHz of bandwidth
+     - high
+     - lower Kv to at most 3.2 GHz/V by the V-to-I degeneration and widen the bank to 2.7:1
+     - not built yet (pending: ring_kv, ring_bank_span); the loop bench prints the Kv of the band it uses (kv_ghz_per_v)
+   * - DR-11
+     - The closed transistor loop takes 51 minutes of CPU at tt, so four loop runs do not fit CI
+     - high
+     - the specification's two-run form at every corner, the whole run kept as ``make loop-full``
+     - loop bench (settle_cpu_s, transistor_cpu_s, cpu_s), README section 3
+   * - DR-12
+     - The DAC comparator reads HIGHER = 1 at a 2 mV underdrive and kicks VCTRL at each decision
+     - high
+     - isolate the comparator from VCTRL and the DAC output, clock it only while tracking
+     - not built yet (pending: dac_comparator)
+   * - DR-13
+     - The pump's operating point fails at code 0, and up and down currents differ by 7.4% at ss
+     - medium
+     - a defined path for every code tap, the replica's match mended at ss
+     - not built yet (pending: cp_code0, cp_matching_ss)
+   * - DR-14
+     - The BBPD bench stops at the operating point at ff
+     - medium
+     - mend the latch's operating point at ff
+     - not built yet (pending: bbpd_ff)
+   * - DR-15
+     - No SPICE top of the IP, so every deck can wire the blocks differently
+     - medium
+     - spice/atiwakeclock.sp wires every analog block, and decks include it
+     - not built yet (pending: analog_top); the loop decks are still wired by atiwake/loopdeck.py
+   * - DR-16
+     - Wake holds C1 within an 8-bit step and an uncorrected drive offset, relock 1.05 to 1.23 us at ss
+     - high
+     - offsets measured apart and applied where each acts, a finer hold step, divider restart on one REF edge
+     - not built yet (pending: sequencer, model, dac_comparator)
+   * - DR-17
+     - The band-move window is narrower than a band step, so the sequencer can move bands without end
+     - medium
+     - move a band only within 20 mV of either end of the control range
+     - not built yet (pending: sequencer)
+   * - DR-18
+     - A band move leaves a stale DAC code behind the calibrated flag
+     - medium
+     - a DAC-code-valid bit, cleared by a band move, and tracking finished before standby
+     - not built yet (pending: sequencer)
+   * - DR-19
+     - The model is compared only with runs fitted to the same data
+     - high
+     - the model starts from the transistor run's own state and is compared with it cycle by cycle
+     - not built yet (pending: model_agreement); the transistor run already prints its offsets and charges cycle by cycle
+   * - DR-20
+     - Ten transistor cycles from 10 ps can't show the sign of the correction
+     - medium
+     - the start VCTRL corrected by open-loop cycles of the transistor ring, a 40 ps start, and the sign judged in each cycle from the filter charge against the edge order
+     - loop bench transistor run (transistor_right_signs of transistor_judged_cycles), tests/test_correction.py with a pump of swapped UP and DN
+   * - DR-21
+     - The open-loop probe's VCTRL rises 6.5 mV at every REF edge through the disabled pump's switches, so the loop starts 45 MHz off
+     - high
+     - EN gates the pump's switch drives, the DAC's preset drive holds VCTRL during the open-loop cycles, the lock measurement drops crossings before the reference source starts
+     - cp_switch bench (standby_charge_fc, charge_pulse_fc), loop bench (transistor_probe_drift_mv, transistor_close_error_mhz), tests of ``after`` in tests/test_lock.py

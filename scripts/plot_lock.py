@@ -16,20 +16,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from atiwake.edges import crossings, read_wrdata  # noqa: E402
 from atiwake.lock import reference_offsets  # noqa: E402
 
-DEFAULT_WAVES = "build/signoff/atiwakeclock.sim.loop/spec/loop/tt_0v70_25c/loop/waves.txt"
 DEFAULT_IMAGE = "doc/img/lock_transient.png"
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the lock transient of a loop bench run")
-    parser.add_argument("--waves", default=DEFAULT_WAVES)
+    parser.add_argument("--waves", required=True, help="waves.txt of a settling, transistor or whole run")
     parser.add_argument("--image", default=DEFAULT_IMAGE)
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--after", type=float, default=1e-9, help="REF crossings before this time are dropped")
+    parser.add_argument("--title", default="Transistor loop, N = 18.4, tt_0v70_25c, schematic")
     options = parser.parse_args()
 
     data = read_wrdata(options.waves)
     time = data["time"]
     reference = crossings(time, data["v(ref)"], options.vdd / 2)
+    reference = reference[reference > options.after]
     divided = crossings(time, data["v(ddiv)"], options.vdd / 2)
     offsets = reference_offsets(reference, divided)
 
@@ -43,7 +45,7 @@ def main():
     lower.set_ylabel("VCTRL (mV)")
     lower.set_xlabel("time from the first REF edge (ns)")
     lower.grid(True, linewidth=0.3)
-    figure.suptitle("Transistor loop, N = 18.4, tt_0v70_25c, schematic", fontsize=9)
+    figure.suptitle(options.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(options.image)
 

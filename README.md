@@ -30,9 +30,9 @@ The table below holds every row of the specification. Every figure is from the s
 | Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.84 | 2.21 | ring, schematic |
 | DTC span | at least 275 ps | 360.0 | 437.6 | 306.2 | dtc, schematic |
 | DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.4 | 307.6 | dtc, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | not locked (pending) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | not locked (pending) | see sign-off log | see sign-off log | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 0, mean offset 28.7 ps, code 0 run (pending) | | | loop, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run -4.7 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -11.1 ps (pending) | no figure, see section 3 (pending) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 1 (settling run -5.2 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Bandwidth, phase margin, jitter, spur, cold start, relock, area | see specification | not built | | | model, pending |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built | | | power, pending |
 | Logic bench, reset test, slack, routing | 0 failures, 0 slack | not built | | | logic and flow, pending |
@@ -52,9 +52,26 @@ Every package named by the specification is served here.
 
 ## 3 Transistor loop
 
-The loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c`) runs every analog block on transistors, about 780 FinFETs with the kit cells around the logic, and the accumulator and DTC code in Icarus through d_cosim. It does not lock yet, and the three lock rows stand in signoff/pending.
+The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-The last loop run that went to the end before the sign-off was at tt_0v70_25c with the wire loads doubled, a 3 ps maximum step and the pump at code 0. Its closed 200 ns took 2,329 s of CPU (39 minutes) over 68,968 time points, and the whole bench 2,669 s, which is over the 30 minutes a corner past which the specification's two-run form applies. REF led by 36 ps at the start, the offset grew to 122 ps while VCTRL fell, and it ended near -12 ps, a mean of 28.7 ps over the last 32 cycles. The bench now uses a 2 ps step (3 ps stops at the fast corner), starts the pump and bias from their settled node voltages and keeps the pump at code 1 or above. A 45 ns copy of the sign-off's tt run with those changes still ran away (33 ps to 154 ps in 11 cycles). The cause was then found in the start of the deck rather than in a block: under `uic` the supply node starts at 0 V, so every capacitor to VDD starts with the wrong voltage, and the pump's up source is held off while its OTA slews back. A 30 ns copy with `.ic v(vdd)` added held the offset between 33 and 37 ps (design note "Start of the loop from initial conditions"). That line is not yet in the bench, because it has not been through a whole loop run. The sign-off run's own figures are in its log, build/atiwakeclock.signoff.log.
+The figures below are from the loop bench at each corner, on the schematic. The tt figures are those of `signoff sim` at tt_0v70_25c, with the wire loads as drawn and doubled.
+
+| Figure | tt_0v70_25c | tt, wire loads doubled | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|---|
+| locked (both runs) | 1 | 1 | 0 | no figure |
+| settling run, mean offset over the last 32 cycles (ps) | -4.7 | -5.2 | -11.1 | stopped at 176 ns of 204 |
+| settling run, offset within 10 ps from (ns) | 36 | 36 | never | |
+| settling run, CPU (s) | 980 | 1,021 | 1,094 | |
+| transistor run, right signs of 10 cycles | 10 | 10 | 10 | operating point fails |
+| transistor run, offset in the first and last cycle (ps) | 37.6, 5.9 | 35.8, 5.4 | 31.1, 15.1 | |
+| transistor run, VCO count (184) | 184 | 184 | 184 | |
+| transistor run, VCTRL drift in the open-loop cycles (mV) | 0.008 | 0.008 | 0.61 | |
+| transistor run, CPU (s) | 750 | 739 | 766 | |
+| whole bench, CPU and wall time (s) | 2,949 and 1,783 | 2,977 and 1,762 | 3,020 and 1,749 | |
+
+The ss figures are from a run of the same bench before two later changes, which moved the pump's bias run to the operating point and let the DAC hold VC1 in the open-loop cycles. The ff figures are from a run of the settling run alone. The sign-off run's own figures at every corner are in its log, build/atiwakeclock.signoff.log. At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7.4% mismatch gives with the 81.5 ps reset pulse plus the pump's leakage. At ff the operating point of the transistor deck does not converge, and the settling run stopped with "timestep too small". Both stand in signoff/pending.
+
+The whole transistor run at tt from the same step is `make loop-full` (about 80 minutes of CPU). Its figures are in the datasheet, section 5.2.
 
 ## 4 Layout of the repository
 
