@@ -144,13 +144,13 @@ The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so loc
 
 The bench prints locked = 1 only when both runs show lock. The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below. The tt columns are from `signoff sim` at tt_0v70_25c with the wire loads as drawn and doubled. The ss column is from a run of the same bench before the pump's bias run moved to the operating point and the DAC held VC1 in the open-loop cycles, and the ff column from the settling run alone.
+The figures of the two runs at each corner are listed below. They are from the loop bench in the sign-off of a clean-clone run of `.ci/run` (commit f33a9de). The CPU times are those of a machine loaded with the whole sign-off and a whole transistor run. `signoff sim` of the same bench at tt on a less loaded machine gave the same figures, with 980 s of CPU for the settling run and 750 s for the transistor run.
 
 ==============================================  =========  =========  =========  ============
 Figure                                          tt         tt, 2x     ss         ff
                                                            wires
 ==============================================  =========  =========  =========  ============
-Band, pump code                                 8, 1       8, 1       12, 1      8, 1
+Band, pump code                                 8, 1       8, 1       12, 1      0, 1
 Kv at the preset, GHz/V                         5.00       4.87       2.71       5.57
 MMD delay, ps                                   20.4       25.6       26.9       16.0
 Settling run, locked                            1          1          0          no figure
@@ -158,17 +158,17 @@ Settling run, first offset, ps                  39.5       39.1       39.0
 Settling run, mean of the last 32 cycles, ps    -4.7       -5.2       -11.1
 Settling run, within 10 ps from, ns             36         36         never
 Settling run, time points                       102,983    102,945    102,967
-Settling run, CPU, s                            980        1,021      1,094
+Settling run, CPU, s                            1,357      1,341      1,332
 Transistor run, locked                          1          1          1          no figure
 Transistor run, right signs of 10 cycles        10         10         10
-Transistor run, offset first and last, ps       37.6, 5.9  35.8, 5.4  31.1, 15.1
+Transistor run, offset first and last, ps       37.6, 5.9  35.8, 5.4  39.1, 19.3
 Transistor run, VCO count (184)                 184        184        184
-Open-loop VCTRL drift, mV                       0.008      0.008      0.61
-Open-loop frequency error, MHz                  -3.1       -5.4       -2.1
-Frequency error at the close, MHz               1.17       1.01       0.63
-Transistor run, time points                     22,453     22,462     22,514
-Transistor run, CPU, s                          750        739        766
-Whole bench, CPU and wall time, s               2949/1783  2977/1762  3020/1749
+Open-loop VCTRL drift, mV                       0.008      0.008      0.028
+Open-loop frequency error, MHz                  -3.1       -5.4       -1.1
+Frequency error at the close, MHz               1.17       1.01       0.82
+Transistor run, time points                     22,453     22,462     22,512
+Transistor run, CPU, s                          962        991        986
+Whole bench, CPU and wall time, s               3685/2507  3701/2532  3650/2504  456/2060
 ==============================================  =========  =========  =========  ============
 
 At ss the settling run settles with DDIV 11.1 ps ahead of REF, outside the 10 ps of the lock test. That is about the 6 ps that the pump's 7.4% up and down mismatch gives with the 81.5 ps PFD reset pulse, plus the pump's leakage at 125 °C. At ff the operating point of the whole transistor deck does not converge, and the settling run stopped with "timestep too small" at 176 ns of 204. Both stand in signoff/pending.

@@ -32,9 +32,9 @@ fitted delay by a fractional lead on RISE_AT.
 2. Failure
 ----------
 
-The plan allows the settling run 5 minutes of CPU. At tt_0v70_25c its
-204 ns closed run took 1,002 s for 102,986 time points, about 10 ms a
-point, which is 3.3 times that budget. Longer steps were tried on copies
+The settling run has a budget of 5 minutes of CPU. At tt_0v70_25c its
+204 ns closed run took 980 s for 102,983 time points in the loop bench
+of `signoff sim`, about 10 ms a point, which is 3.3 times that budget. Longer steps were tried on copies
 of its open-loop deck. A 10 ps step limit stopped with "timestep too
 small" 9 ps into the run and a 5 ps limit at the first DDIV edge. A step
 limiter made of a gated sinusoid on a capacitor of its own held 40 ps
@@ -55,7 +55,7 @@ part of every reference period.
 ------
 
 None yet. The run keeps a 2 ps step limit and 200 ns from the phase step,
-which leaves 32 reference cycles for the lock test after the 72 ns that
+which leaves 32 reference cycles for the lock test after the 36 ns that
 the offset takes to stay within 10 ps at tt_0v70_25c. The loop bench runs
 it beside the transistor run, so the bench's wall time is that of the
 longer of the two.

@@ -20,7 +20,7 @@ atiwakeclock is a fractional-N clock PLL for the forwarded clock of a die-to-die
 
 ## 1 Results
 
-The table below holds every row of the specification. Every figure is from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in its row. Nothing is drawn or extracted. Figures not yet measured are listed in signoff/pending with their reason. The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner, and the loop figures from the loop bench described in the datasheet, section 5 (doc/).
+The table below holds every row of the specification. Every figure is from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in its row. Nothing is drawn or extracted. Figures not yet measured are listed in signoff/pending with their reason. The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner, and the loop figures from the loop bench in the sign-off of a clean-clone run of `.ci/run` (section 3).
 
 | Row | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | Bench, source |
 |---|---|---|---|---|---|
@@ -30,9 +30,9 @@ The table below holds every row of the specification. Every figure is from the s
 | Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.84 | 2.21 | ring, schematic |
 | DTC span | at least 275 ps | 360.0 | 437.6 | 306.2 | dtc, schematic |
 | DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.4 | 307.6 | dtc, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run -4.7 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -11.1 ps (pending) | no figure, see section 3 (pending) | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 1 (settling run -5.2 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run -4.7 ps in 23 CPU minutes, transistor run 10 of 10 signs in 16) | | | loop, schematic, sign-off run |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -11.1 ps (pending) | no figure, see section 3 (pending) | loop, schematic, sign-off run |
+| Loop locks, wire loads doubled | locked = 1 | 1 (settling run -5.2 ps, transistor run 10 of 10 signs) | | | loop, schematic, sign-off run |
 | Bandwidth, phase margin, jitter, spur, cold start, relock, area | see specification | not built | | | model, pending |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built | | | power, pending |
 | Logic bench, reset test, slack, routing | 0 failures, 0 slack | not built | | | logic and flow, pending |
@@ -54,22 +54,24 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-The figures below are from the loop bench at each corner, on the schematic. The tt figures are those of `signoff sim` at tt_0v70_25c, with the wire loads as drawn and doubled.
+The figures below are from the loop bench in the sign-off of a clean-clone run of `.ci/run` (commit f33a9de), on the schematic. The four loop runs went side by side with the rest of the sign-off and a whole transistor run, so the CPU times are those of a loaded machine. `signoff sim` of the same bench at tt on a less loaded machine gave the same figures, with 980 s of CPU for the settling run and 750 s for the transistor run.
 
 | Figure | tt_0v70_25c | tt, wire loads doubled | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 0 | no figure |
 | settling run, mean offset over the last 32 cycles (ps) | -4.7 | -5.2 | -11.1 | stopped at 176 ns of 204 |
 | settling run, offset within 10 ps from (ns) | 36 | 36 | never | |
-| settling run, CPU (s) | 980 | 1,021 | 1,094 | |
+| settling run, CPU (s) | 1,357 | 1,341 | 1,332 | |
 | transistor run, right signs of 10 cycles | 10 | 10 | 10 | operating point fails |
-| transistor run, offset in the first and last cycle (ps) | 37.6, 5.9 | 35.8, 5.4 | 31.1, 15.1 | |
+| transistor run, offset in the first and last cycle (ps) | 37.6, 5.9 | 35.8, 5.4 | 39.1, 19.3 | |
 | transistor run, VCO count (184) | 184 | 184 | 184 | |
-| transistor run, VCTRL drift in the open-loop cycles (mV) | 0.008 | 0.008 | 0.61 | |
-| transistor run, CPU (s) | 750 | 739 | 766 | |
-| whole bench, CPU and wall time (s) | 2,949 and 1,783 | 2,977 and 1,762 | 3,020 and 1,749 | |
+| transistor run, VCTRL drift in the open-loop cycles (mV) | 0.008 | 0.008 | 0.028 | |
+| transistor run, CPU (s) | 962 | 991 | 986 | |
+| whole bench, CPU and wall time (s) | 3,685 and 2,507 | 3,701 and 2,532 | 3,650 and 2,504 | 456 and 2,060 |
 
-The ss figures are from a run of the same bench before two later changes, which moved the pump's bias run to the operating point and let the DAC hold VC1 in the open-loop cycles. The ff figures are from a run of the settling run alone. The sign-off run's own figures at every corner are in its log, build/atiwakeclock.signoff.log. At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7.4% mismatch gives with the 81.5 ps reset pulse plus the pump's leakage. At ff the operating point of the transistor deck does not converge, and the settling run stopped with "timestep too small". Both stand in signoff/pending.
+At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7.4% mismatch gives with the 81.5 ps reset pulse plus the pump's leakage. At ff the operating point of the transistor deck does not converge, and the settling run stopped with "timestep too small". Both stand in signoff/pending.
+
+That clean-clone run of `.ci/run` took 2,749 s (46 minutes) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The loop bench sets that time: its four runs take about 42 minutes of wall time each.
 
 The whole transistor run at tt from the same step is `make loop-full` (about 80 minutes of CPU). Its figures are in the datasheet, section 5.2.
 
