@@ -574,7 +574,7 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
     gain = round(gain / measured["dtc_ratio"])
     vvp = settle_vvp(setup, gain, first)
 
-    # Closed, REF a phase step ahead of the first DDIV edge once the lead applies
+    # Closed, REF a phase step ahead of the first DDIV edge with the fitted divider delay
     ref_first = float(found["ref"][0])
     preset.ref_delay += measured["first"] - (latency - mmd_delay) - PHASE_STEP - ref_first
     stop = preset.ref_delay + SETTLE_TIME

@@ -173,7 +173,7 @@ Whole bench, CPU and wall time, s               3685/2507  3701/2532  3650/2504 
 
 At ss the settling run settles with DDIV 11.1 ps ahead of REF, outside the 10 ps of the lock test. That is about the 6 ps that the pump's 7.4% up and down mismatch gives with the 81.5 ps PFD reset pulse, plus the pump's leakage at 125 °C. At ff the operating point of the whole transistor deck does not converge, and the settling run stopped with "timestep too small" at 176 ns of 204. Both stand in signoff/pending.
 
-The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by `make plots` from the run of `make loop`).
+The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py through `make plots` from the settling run of the loop bench at tt_0v70_25c).
 
 .. image:: img/lock_transient.png
 
