@@ -181,7 +181,7 @@ The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lo
 5.2 Whole transistor run
 ------------------------
 
-`make loop-full` runs the whole transistor loop at tt_0v70_25c from the same 40 ps step for 300 ns, after the same open-loop correction as the transistor run. Its result is not recorded yet.
+`make loop-full` runs the whole transistor loop at tt_0v70_25c from the same 40 ps step for 300 ns, after the same open-loop correction as the transistor run. It was run once, and gave no figure. The closed run reached 249 ns of its 304 ns after 93 minutes, when the 110-minute time-out of the loop bench in `signoff sim` ended the bench. The machine was also running two clean-clone runs of `.ci/run` for most of that time. The run writes its waveforms only at the end, so nothing of it was kept (design note "Whole transistor run and the bench time-out").
 
 5.3 First loop
 --------------

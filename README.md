@@ -73,7 +73,7 @@ At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7
 
 That clean-clone run of `.ci/run` took 2,749 s (46 minutes) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The loop bench sets that time: its four runs take about 42 minutes of wall time each.
 
-The whole transistor run at tt from the same step is `make loop-full` (about 80 minutes of CPU). Its figures are in the datasheet, section 5.2.
+The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
 ## 4 Layout of the repository
 
