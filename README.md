@@ -71,7 +71,7 @@ The figures below are from the loop bench in the sign-off of a clean-clone run o
 
 At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7.4% mismatch gives with the 81.5 ps reset pulse plus the pump's leakage. At ff the operating point of the transistor deck does not converge, and the settling run stopped with "timestep too small". Both stand in signoff/pending.
 
-That clean-clone run of `.ci/run` took 2,749 s (46 minutes) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The loop bench sets that time: its four runs take about 42 minutes of wall time each.
+That clean-clone run of `.ci/run` took 2,749 s (46 minutes) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The loop bench sets that time: its four runs took about 42 minutes of wall time each on the loaded machine. A later clean-clone run of commit 17b690e, on a machine running nothing else, took 1,754 s (29 minutes), ended SIGNOFF OPEN with the same lock figures, and its loop runs took about 26 minutes of wall time each.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
