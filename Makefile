@@ -7,19 +7,33 @@ CORNER  ?= tt_0v70_25c
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch bbpd dac
+BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch cp_code0 bbpd bbpd_lock dac model
+CORNERS       := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 
-.PHONY: build test loop loop-full loop-behavioural plots signoff clean $(BLOCK_BENCHES)
+.PHONY: build test loop loop-full loop-behavioural model-params plots signoff clean $(BLOCK_BENCHES)
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
 
-build: build/cosim/loop_logic.vvp build/cosim/settle_logic.vvp
+RTL   := $(sort $(wildcard rtl/*.sv))
+MODEL := $(addprefix model/,model_params.sv bias.sv ring.sv mmd.sv dtc.sv pfd.sv cp.sv lpf.sv bbpd.sv dac.sv \
+           atiwakeclock_model.sv)
+
+build: build/cosim/loop_logic.vvp build/cosim/settle_logic.vvp build/rtl/atiwakeclock_logic.vvp \
+       build/model/atiwakeclock_model.vvp
 
 build/cosim/%.vvp: benches/cosim/%.sv rtl/accumulator.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s $* $^
+
+build/rtl/atiwakeclock_logic.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s atiwakeclock_logic $^
+
+build/model/atiwakeclock_model.vvp: $(MODEL) $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s atiwakeclock_model $^
 
 # ------------------------------------------------------------------
 # Tests
@@ -44,6 +58,17 @@ loop-full:
 
 loop-behavioural: build
 	$(PYTHON) benches/loop_behavioural.py
+
+# Parameter step of the model bench at each corner, kept as model/params.
+# signoff reports the model rows as not measured in this step, so its exit
+# status is not used. A corner whose bench failed leaves no params.txt, and
+# the copy then stops the target.
+model-params:
+	mkdir -p model/params
+	for corner in $(CORNERS); do \
+		ATIWAKE_MODEL=params $(SIM) model --corner $$corner --out build/model_params/$$corner; \
+		cp build/model_params/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
+	done
 
 # ------------------------------------------------------------------
 # Plots from the last bench runs at tt

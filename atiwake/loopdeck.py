@@ -82,6 +82,7 @@ def header(deck, title, header_path, netlist_path, root):
         f".include {header_path}",
         f".include {netlist_path}",
         f".include {Path(root) / 'spice' / 'mmd.sp'}",
+        f".include {Path(root) / 'spice' / 'atiwakeclock.sp'}",
         f".include {Path(root) / 'spice' / 'mismatch.inc'}",
         ".option method=trap",
         "",
@@ -114,31 +115,55 @@ def stimulus(deck, net, rise_time):
 
 
 def analog_blocks(deck, pump_enable_net="en", ring=True):
-    """Every analog block, or every one but the ring, its buffers and the MMD."""
-    deck.add(
-        "",
-        "* analog blocks",
-        f"Xbias vdd 0 {pump_enable_net} iref bias",
+    """The analog top, or its core without the ring, its buffers and the MMD.
+
+    Bias and pump follow pump_enable_net, every other block EN. The 8-bit
+    loop code drives the upper bits of the 10-bit DAC, and the comparator is
+    clocked in every REF cycle. PRESET holds VCTRL through the plain ladder
+    switch, as in the first loop, because the strong drive throws VCTRL
+    about 0.2 V for some 25 ns while it starts with EN.
+    """
+    controls = (
+        [f"d{index}" for index in range(8)]
+        + [f"c{index}" for index in range(4)]
+        + [f"t{index}" for index in range(7)]
+        + [f"v{index}" for index in range(10)]
     )
+    enables = {"bias_en": pump_enable_net, "ring_en": "en", "cp_en": pump_enable_net, "dtc_en": "en",
+               "dac_en": "en", "preset": "preset", "strong": "strong", "hold": "hold", "cmp_en": "cmp_en",
+               "zero": "zero"}
+    tie(deck, "strong", 0)
+    tie(deck, "cmp_en", 1)
+    tie(deck, "zero", 0)
+    deck.add("", "* analog top" if ring else "* analog core")
     if ring:
+        order = ["bias_en", "ring_en", "cp_en", "dtc_en", "dac_en", "preset", "strong", "hold", "cmp_en", "zero"]
         deck.add(
-            "Xring vdd 0 vctrl en b0 b1 b2 b3 " + " ".join(PHASES) + " ring",
-            "Xoutbuf vdd 0 en " + " ".join(PHASES) + " " + " ".join(OUTPUTS) + " divin outbuf",
-            "Xmmd vdd 0 divin mp0 mp1 mp2 mp3 mmd_rst div mmd",
+            "Xtop vdd 0 ref " + " ".join(OUTPUTS) + " div early higher b0 b1 b2 b3 mp0 mp1 mp2 mp3 mmd_rst "
+            + " ".join(controls) + " " + " ".join(enables[name] for name in order) + " atiwakeclock",
+            "",
+            "* output loads",
+            *(f"Cload_{net} {net} 0 30f" for net in OUTPUTS),
         )
-    deck.add(
-        "Xdtc vdd 0 div " + " ".join(f"d{index}" for index in range(8)) + " en ddiv dtc",
-        "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 "
-        + " ".join(f"t{index}" for index in range(7)) + f" {pump_enable_net} vctrl cp",
-        "Xlpf vctrl vc1 0 lpf",
-        "Xbbpd vdd 0 ref ddiv early bbpd",
-        "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(8)) + " hold preset en ref vctrl vc1 higher dac",
-    )
-    deck.wire("vctrl", "vc1", "iref", "div", "ddiv", "up", "upb", "dn", "dnb", "early", "higher")
-    if ring:
-        deck.add("", "* output loads", *(f"Cload_{net} {net} 0 30f" for net in OUTPUTS))
-        deck.wire("divin", *PHASES, *OUTPUTS)
+        deck.wire(*OUTPUTS)
+    else:
+        order = ["bias_en", "cp_en", "dtc_en", "dac_en", "preset", "strong", "hold", "cmp_en", "zero"]
+        deck.add(
+            "Xcore vdd 0 ref div vctrl ddiv early higher " + " ".join(controls) + " "
+            + " ".join(enables[name] for name in order) + " atiwakeclock_core",
+        )
+        deck.wire("div")
+
+
+def node(name, ring=True):
+    """Deck name of a net of the analog top: vctrl, vc1, ddiv, divin, iref, or BLOCK.NODE of the core."""
+    if name in ("vctrl", "ddiv"):
+        return f"xtop.{name}" if ring else name
+    if name == "divin":
+        if not ring:
+            raise ValueError("the settling deck has no ring divider input")
+        return "xtop.divin"
+    return ("xtop.xcore." if ring else "xcore.") + name
 
 
 def phase_oscillator(deck, fit, lead, vdd, width=13):

@@ -14,12 +14,13 @@ class RingError(ValueError):
 # Tuning table
 
 def check_table(table):
-    """Return the bands of table in order, each with a (low, mid, high) triple.
+    """Return the bands of table in order as an array of tuning curves.
 
-    table maps the band code to the frequencies at VCTRL = 0.20 V,
-    VCTRL = VDD / 2 and VCTRL = VDD - 0.20 V. The codes must run from 0
-    without a gap, every frequency must be positive, and each band must
-    tune upwards with VCTRL.
+    table maps the band code to the frequencies at an odd number (at least
+    three) of rising control voltages, the first at VCTRL = 0.20 V, the
+    middle one at VDD / 2 and the last at VDD - 0.20 V. The codes must run
+    from 0 without a gap, every band must have the same number of points,
+    every frequency must be positive, and each band must tune upwards.
     """
     if not table:
         raise RingError("empty tuning table")
@@ -29,12 +30,20 @@ def check_table(table):
     rows = []
     for code in codes:
         row = np.asarray(table[code], dtype=float)
-        if row.shape != (3,) or not np.all(np.isfinite(row)) or np.any(row <= 0):
-            raise RingError(f"band {code}: frequencies {table[code]!r} are not three positive numbers")
-        if not (row[0] < row[1] < row[2]):
+        if row.ndim != 1 or row.size < 3 or row.size % 2 == 0:
+            raise RingError(f"band {code}: {table[code]!r} is not an odd number of points, at least three")
+        if not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise RingError(f"band {code}: frequencies {table[code]!r} are not all positive numbers")
+        if np.any(np.diff(row) <= 0):
             raise RingError(f"band {code}: frequency does not rise with VCTRL")
+        if rows and row.size != rows[0].size:
+            raise RingError(f"band {code}: {row.size} points, not {rows[0].size}")
         rows.append(row)
     return np.array(rows)
+
+
+def middle(rows):
+    return rows[:, rows.shape[1] // 2]
 
 
 def band_steps(table):
@@ -42,7 +51,7 @@ def band_steps(table):
     rows = check_table(table)
     if len(rows) < 2:
         raise RingError("fewer than two bands")
-    step = np.diff(rows[:, 1])
+    step = np.diff(middle(rows))
     if np.any(step <= 0):
         raise RingError("a higher band code is not faster at mid VCTRL")
     return step
@@ -56,7 +65,7 @@ def band_overlaps_pct(table):
     """
     rows = check_table(table)
     step = band_steps(table)
-    overlap = rows[:-1, 2] - rows[1:, 0]
+    overlap = rows[:-1, -1] - rows[1:, 0]
     return 100.0 * overlap / step
 
 
@@ -65,41 +74,84 @@ def band_overlap_pct(table):
     return float(np.min(band_overlaps_pct(table)))
 
 
-def kv_range(table, span, low=4.0e9, high=4.8e9):
-    """Least and largest Kv (Hz/V) of the bands whose range meets low to high.
+def bank_span(table):
+    """Mid frequency of the fastest band over that of the slowest."""
+    band_steps(table)
+    mids = middle(check_table(table))
+    return float(mids[-1] / mids[0])
 
-    Kv of a band is its frequency change from VCTRL low to VCTRL high
-    divided by span, the control range in volts.
+
+def fine_range_steps(table):
+    """Fine range of each band in band steps.
+
+    The fine range is f(VCTRL high) - f(VCTRL low), and the step is the
+    larger of the mid-frequency steps to the neighbouring bands.
     """
-    if not span > 0:
-        raise RingError(f"control span {span!r} is not positive")
     rows = check_table(table)
-    used = (rows[:, 2] >= low) & (rows[:, 0] <= high)
-    if not np.any(used):
-        raise RingError("no band reaches the output range")
-    kv = (rows[used, 2] - rows[used, 0]) / span
-    return float(np.min(kv)), float(np.max(kv))
+    step = band_steps(table)
+    larger = np.maximum(np.concatenate([step[:1], step]), np.concatenate([step, step[-1:]]))
+    return {code: float((rows[code, -1] - rows[code, 0]) / larger[code]) for code in range(len(rows))}
+
+
+def bands_in_use(table, low=4.0e9, high=4.8e9):
+    """Band codes that the band search can keep for targets low to high.
+
+    The search finds the first band whose mid frequency is at or above the
+    target (the fastest band when none is) and then keeps either that band
+    or the one below it.
+    """
+    if not low <= high:
+        raise RingError(f"output range {low!r} to {high!r} is not in order")
+    rows = check_table(table)
+    band_steps(table)
+    mids = middle(rows)
+    last = len(mids) - 1
+    above = [min(int(np.searchsorted(mids, target)), last) for target in (low, high)]
+    return list(range(max(above[0] - 1, 0), above[1] + 1))
+
+
+def kv_slopes(table, vctrl):
+    """Slope (Hz/V) of every segment of each band's tuning curve."""
+    rows = check_table(table)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if vctrl.shape != (rows.shape[1],) or np.any(np.diff(vctrl) <= 0):
+        raise RingError(f"control voltages {vctrl!r} do not match the tuning points or do not rise")
+    return {code: np.diff(rows[code]) / np.diff(vctrl) for code in range(len(rows))}
+
+
+def kv_range(table, vctrl, bands):
+    """Least and steepest segment slope (Hz/V) over the listed bands."""
+    slopes = kv_slopes(table, vctrl)
+    if not bands or any(band not in slopes for band in bands):
+        raise RingError(f"bands {bands!r} are not in the tuning table")
+    chosen = np.concatenate([slopes[band] for band in bands])
+    return float(np.min(chosen)), float(np.max(chosen))
 
 
 def operating_point(table, vctrl, target):
-    """Band code and VCTRL that give target, by quadratic interpolation.
+    """Band code and VCTRL that give target.
 
-    vctrl holds the three control voltages of the table. The band whose
-    mid frequency is nearest to target is taken among those that reach it.
+    The band whose mid frequency is nearest to target is taken among those
+    that reach it. VCTRL comes from a quadratic through three neighbouring
+    points that include the segment holding the target.
     """
     rows = check_table(table)
     vctrl = np.asarray(vctrl, dtype=float)
-    if vctrl.shape != (3,) or not (vctrl[0] < vctrl[1] < vctrl[2]):
-        raise RingError(f"control voltages {vctrl!r} are not three rising values")
-    reach = np.nonzero((rows[:, 0] <= target) & (rows[:, 2] >= target))[0]
+    if vctrl.shape != (rows.shape[1],) or np.any(np.diff(vctrl) <= 0):
+        raise RingError(f"control voltages {vctrl!r} do not match the tuning points or do not rise")
+    reach = np.nonzero((rows[:, 0] <= target) & (rows[:, -1] >= target))[0]
     if reach.size == 0:
         raise RingError(f"no band reaches {target / 1e9:.3f} GHz")
-    code = int(reach[np.argmin(np.abs(rows[reach, 1] - target))])
-    fit = np.polyfit(vctrl, rows[code], 2)
+    code = int(reach[np.argmin(np.abs(middle(rows)[reach] - target))])
+    row = rows[code]
+    segment = min(int(np.searchsorted(row, target)), len(row) - 1) - 1
+    segment = max(segment, 0)
+    first = min(segment, len(row) - 3)
+    fit = np.polyfit(vctrl[first:first + 3], row[first:first + 3], 2)
     fit[-1] -= target
     roots = np.roots(fit)
     roots = roots[np.isreal(roots)].real
-    roots = roots[(roots >= vctrl[0] - 1e-9) & (roots <= vctrl[2] + 1e-9)]
+    roots = roots[(roots >= vctrl[segment] - 1e-9) & (roots <= vctrl[segment + 1] + 1e-9)]
     if roots.size == 0:
         raise RingError(f"band {code}: no control voltage gives the target")
     return code, float(roots[0])

@@ -132,6 +132,7 @@ let leak       = 0
 let idd_idle   = 0
 let idd_up     = 0
 let idd_dn     = 0
+let trim_off   = 127
 
 * ------------------------------------------------------------------
 * Pump current at every code
@@ -149,6 +150,12 @@ while code < 16
   alterparam dnon = 0
   reset
   dc vctl 0.2 0.55 0.005
+  let points = 0
+  let points = length(v(vctrl))
+  if points lt 71
+    echo error: no operating point at code $&code
+    quit 1
+  end
   let idle = i(vctl)
   let idd  = i(vmeas)
   set idle_plot = $curplot
@@ -156,6 +163,12 @@ while code < 16
   alterparam upon = 1
   reset
   dc vctl 0.2 0.55 0.005
+  let points = 0
+  let points = length(v(vctrl))
+  if points lt 71
+    echo error: no operating point at code $&code
+    quit 1
+  end
   let iup = i(vctl) - {$idle_plot}.idle
   let idd = i(vmeas)
   set up_plot = $curplot
@@ -164,6 +177,12 @@ while code < 16
   alterparam dnon = 1
   reset
   dc vctl 0.2 0.55 0.005
+  let points = 0
+  let points = length(v(vctrl))
+  if points lt 71
+    echo error: no operating point at code $&code
+    quit 1
+  end
   let idn  = {$idle_plot}.idle - i(vctl)
   let iup  = {$up_plot}.iup
   let vtop = v(vdd)[0]
@@ -203,11 +222,10 @@ while code < 16
   if code eq 15
     let icp_max = icp
   end
-  if (code eq 0) or (code eq 15)
-    let mism = vecmax(200*abs(iup - idn)/(iup + idn)*in_range)
-    if mism gt mism_max
-      let mism_max = mism
-    end
+  let mism = vecmax(200*abs(iup - idn)/(iup + idn)*in_range)
+  echo code $&code mismatch $&mism
+  if mism gt mism_max
+    let mism_max = mism
   end
   let code = code + 1
 end
@@ -239,19 +257,29 @@ let bleed_zero = bleed
 * ------------------------------------------------------------------
 * Standby leakage
 * ------------------------------------------------------------------
-* Worst over the control range with every trim bit set, so that all
-* bleed switches conduct. With the trim cleared the standby operating
-* point does not converge in ngspice, and that case is not measured.
+* Worst over the control range, with every bleed switch on and with
+* every one off.
 alterparam enable = 0
-alterparam trim   = 127
-reset
-dc vctl 0.2 0.55 0.005
-let in_range = (v(vctrl) le vtop - 0.2 + 1e-6)
-let leak_hi  = vecmax(i(vctl)*in_range)
-let leak_lo  = vecmin(i(vctl)*in_range)
-let leak     = leak_hi
-if abs(leak_lo) gt abs(leak_hi)
-  let leak = leak_lo
+while trim_off ge 0
+  alterparam trim = $&trim_off
+  reset
+  dc vctl 0.2 0.55 0.005
+  let points = 0
+  let points = length(v(vctrl))
+  if points lt 71
+    echo error: no standby operating point at trim $&trim_off
+    quit 1
+  end
+  let in_range = (v(vctrl) le vtop - 0.2 + 1e-6)
+  let leak_hi  = vecmax(i(vctl)*in_range)
+  let leak_lo  = vecmin(i(vctl)*in_range)
+  if abs(leak_hi) gt abs(leak)
+    let leak = leak_hi
+  end
+  if abs(leak_lo) gt abs(leak)
+    let leak = leak_lo
+  end
+  let trim_off = trim_off - 127
 end
 
 * ------------------------------------------------------------------

@@ -7,6 +7,12 @@ Charge pump switching with the PFD and loop filter
 .param period = 4n
 .param start  = 1n
 .param enable = 1
+.param code   = 7
+
+.param c0 = {code - 2*floor(code/2)}
+.param c1 = {floor(code/2) - 2*floor(code/4)}
+.param c2 = {floor(code/4) - 2*floor(code/8)}
+.param c3 = {floor(code/8) - 2*floor(code/16)}
 
 * ------------------------------------------------------------------
 * Supplies
@@ -27,15 +33,23 @@ xdivbuf 0 vdd div_src ddiv BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 * Static controls
 * ------------------------------------------------------------------
-* Code 7 and trim 64. Lines of equal value share one buffer. EN has
-* its own and falls after the operating point when the run parks the
-* pump, because the standby operating point of this deck does not
-* converge.
+* Trim 64 and code 7. Lines of equal value share one buffer, and each
+* code bit has its own. EN has its own and falls after the operating
+* point when the run parks the pump, because the standby operating point
+* of this deck failed with the earlier pump.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
+vc0 c0_src 0 {vdd*c0}
+vc1 c1_src 0 {vdd*c1}
+vc2 c2_src 0 {vdd*c2}
+vc3 c3_src 0 {vdd*c3}
 ven en_src 0 pwl(0 {vdd} {start/2} {vdd} {start/2+20p} {vdd*enable})
 xhibuf 0 vdd hi_src hi BUFx2_ASAP7_75t_R
 xlobuf 0 vdd lo_src lo BUFx2_ASAP7_75t_R
+xc0buf 0 vdd c0_src c0 BUFx2_ASAP7_75t_R
+xc1buf 0 vdd c1_src c1 BUFx2_ASAP7_75t_R
+xc2buf 0 vdd c2_src c2 BUFx2_ASAP7_75t_R
+xc3buf 0 vdd c3_src c3 BUFx2_ASAP7_75t_R
 xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------
@@ -43,7 +57,7 @@ xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd_pfd  0 ref ddiv up upb dn dnb pfd
 xbias vdd_pump 0 en iref bias
-xcp   vdd_pump 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo hi en vctrl cp
+xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 lo lo lo lo lo lo hi en vctrl cp
 xlpf  vctrl vc1 0 lpf
 
 * ------------------------------------------------------------------
@@ -54,6 +68,14 @@ Cw_div_src div_src 0 {cwire}
 Cw_hi_src  hi_src  0 {cwire}
 Cw_lo_src  lo_src  0 {cwire}
 Cw_en_src  en_src  0 {cwire}
+Cw_c0_src  c0_src  0 {cwire}
+Cw_c1_src  c1_src  0 {cwire}
+Cw_c2_src  c2_src  0 {cwire}
+Cw_c3_src  c3_src  0 {cwire}
+Cw_c0      c0      0 {cwire}
+Cw_c1      c1      0 {cwire}
+Cw_c2      c2      0 {cwire}
+Cw_c3      c3      0 {cwire}
 Cw_ref     ref     0 {cwire}
 Cw_ddiv    ddiv    0 {cwire}
 Cw_hi      hi      0 {cwire}
@@ -71,8 +93,13 @@ Cw_vc1     vc1     0 {cwire}
 * Initial state
 * ------------------------------------------------------------------
 * The reset loop of the PFD has an unstable DC solution, so the
-* operating point starts from the idle state.
+* operating point starts from the idle state. Every PFD node is set,
+* because with three of them the solution failed at single pump codes
+* with singular matrix warnings at the reset node.
 .nodeset v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0
++ v(xpfd.up_arm)={vdd} v(xpfd.dn_arm)={vdd} v(xpfd.up_arm_n)=0 v(xpfd.dn_arm_n)=0
++ v(xpfd.up_int)=0 v(xpfd.dn_int)=0 v(xpfd.rst_n)={vdd} v(xpfd.rst_d1)=0 v(xpfd.rst_d2)={vdd}
++ v(xpfd.up_pass)={vdd} v(xpfd.dn_pass)={vdd} v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}
 
 * The filter starts from C1. An .ic on VCTRL as well makes the
 * transient operating point fail, and R1 brings VCTRL along anyway.
@@ -103,6 +130,8 @@ let enable_at[2] = 0
 let power   = 0
 let ripple  = 0
 let failed  = 0
+let run     = 0
+
 
 * ------------------------------------------------------------------
 * Runs at two phase offsets and in standby
@@ -111,7 +140,6 @@ let failed  = 0
 * pulse, from cycle 5 to cycle 39. Cycles 0 to 4 let the bias and OTA
 * settle. The third run parks the pump and bias while the PFD still
 * pulses at 20 ps.
-let run = 0
 while run < 3
   let d = delay_at[run]
   let e = enable_at[run]

@@ -1,4 +1,4 @@
-* dac bench: static codes, comparator, preset settling, standby hold
+* dac bench: static codes, comparator, preset drive, standby hold
 * ------------------------------------------------------------------
 * dac.sp   testbench of the control-voltage DAC
 * ------------------------------------------------------------------
@@ -12,17 +12,20 @@
 * ==================================================================
 * Each run sets these with alterparam and reset
 
-.param sweep   = 1
-.param code    = 0
-.param en_on   = 1
-.param hold_on = 0
-.param pre_on  = 0
-.param clk_on  = 0
-.param r_force = 1e9
-.param v_force = 0.35
-.param v_step  = 0
-.param v_init  = 0.35
-.param v_init1 = 0.35
+.param sweep     = 1
+.param code      = 0
+.param en_on     = 1
+.param hold_on   = 0
+.param pre_on    = 0
+.param strong_on = 0
+.param zero_on   = 0
+.param clk_on    = 0
+.param r_force   = 1e9
+.param v_force   = 0.35
+.param v_step    = 0
+.param v_init    = 0.35
+.param v_init1   = 0.35
+.param h_init    = 0
 
 * ==================================================================
 * Supplies
@@ -36,70 +39,42 @@ vdda vdda 0 {vdd}
 * ==================================================================
 * Code, mode and clock drivers
 * ==================================================================
-* Static codes, 5 ns each: 0, every single bit, the major carries, 85,
-* 170, 81 and 176. A DC code is added in series for the other runs.
+* Static codes, 3 ns each: 0, every single bit, the major carries, full
+* scale, 341, 682 and the two preset levels 322 and 686. A DC code is
+* added in series for the other runs.
 
-vs0 s0 0 pwl(0 0 5n 0 5.05n {vdd*sweep} 10n {vdd*sweep} 10.05n 0 15n 0
-+ 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0
-+ 40n 0 40.05n 0 45n 0 45.05n {vdd*sweep} 50n {vdd*sweep}
-+ 50.05n {vdd*sweep} 55n {vdd*sweep} 55.05n {vdd*sweep}
-+ 60n {vdd*sweep} 60.05n {vdd*sweep} 65n {vdd*sweep}
-+ 65.05n {vdd*sweep} 70n {vdd*sweep} 70.05n {vdd*sweep}
-+ 75n {vdd*sweep} 75.05n {vdd*sweep} 80n {vdd*sweep}
-+ 80.05n {vdd*sweep} 85n {vdd*sweep} 85.05n 0 90n 0 90.05n {vdd*sweep}
-+ 95n {vdd*sweep} 95.05n 0 100n 0)
-vs1 s1 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n {vdd*sweep} 15n {vdd*sweep}
-+ 15.05n 0 20n 0 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0
-+ 40n 0 40.05n 0 45n 0 45.05n {vdd*sweep} 50n {vdd*sweep}
-+ 50.05n {vdd*sweep} 55n {vdd*sweep} 55.05n {vdd*sweep}
-+ 60n {vdd*sweep} 60.05n {vdd*sweep} 65n {vdd*sweep}
-+ 65.05n {vdd*sweep} 70n {vdd*sweep} 70.05n {vdd*sweep}
-+ 75n {vdd*sweep} 75.05n {vdd*sweep} 80n {vdd*sweep} 80.05n 0 85n 0
-+ 85.05n {vdd*sweep} 90n {vdd*sweep} 90.05n 0 95n 0 95.05n 0 100n 0)
-vs2 s2 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n {vdd*sweep}
-+ 20n {vdd*sweep} 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0
-+ 35.05n 0 40n 0 40.05n 0 45n 0 45.05n 0 50n 0 50.05n {vdd*sweep}
-+ 55n {vdd*sweep} 55.05n {vdd*sweep} 60n {vdd*sweep}
-+ 60.05n {vdd*sweep} 65n {vdd*sweep} 65.05n {vdd*sweep}
-+ 70n {vdd*sweep} 70.05n {vdd*sweep} 75n {vdd*sweep}
-+ 75.05n {vdd*sweep} 80n {vdd*sweep} 80.05n {vdd*sweep}
-+ 85n {vdd*sweep} 85.05n 0 90n 0 90.05n 0 95n 0 95.05n 0 100n 0)
-vs3 s3 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n 0 20n 0
-+ 20.05n {vdd*sweep} 25n {vdd*sweep} 25.05n 0 30n 0 30.05n 0 35n 0
-+ 35.05n 0 40n 0 40.05n 0 45n 0 45.05n 0 50n 0 50.05n 0 55n 0
-+ 55.05n {vdd*sweep} 60n {vdd*sweep} 60.05n {vdd*sweep}
-+ 65n {vdd*sweep} 65.05n {vdd*sweep} 70n {vdd*sweep}
-+ 70.05n {vdd*sweep} 75n {vdd*sweep} 75.05n {vdd*sweep}
-+ 80n {vdd*sweep} 80.05n 0 85n 0 85.05n {vdd*sweep} 90n {vdd*sweep}
-+ 90.05n 0 95n 0 95.05n 0 100n 0)
-vs4 s4 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n 0 20n 0
-+ 20.05n 0 25n 0 25.05n {vdd*sweep} 30n {vdd*sweep} 30.05n 0 35n 0
-+ 35.05n 0 40n 0 40.05n 0 45n 0 45.05n 0 50n 0 50.05n 0 55n 0 55.05n 0
-+ 60n 0 60.05n {vdd*sweep} 65n {vdd*sweep} 65.05n {vdd*sweep}
-+ 70n {vdd*sweep} 70.05n {vdd*sweep} 75n {vdd*sweep}
-+ 75.05n {vdd*sweep} 80n {vdd*sweep} 80.05n {vdd*sweep}
-+ 85n {vdd*sweep} 85.05n 0 90n 0 90.05n {vdd*sweep} 95n {vdd*sweep}
-+ 95.05n {vdd*sweep} 100n {vdd*sweep})
-vs5 s5 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n 0 20n 0
-+ 20.05n 0 25n 0 25.05n 0 30n 0 30.05n {vdd*sweep} 35n {vdd*sweep}
-+ 35.05n 0 40n 0 40.05n 0 45n 0 45.05n 0 50n 0 50.05n 0 55n 0 55.05n 0
-+ 60n 0 60.05n 0 65n 0 65.05n {vdd*sweep} 70n {vdd*sweep}
-+ 70.05n {vdd*sweep} 75n {vdd*sweep} 75.05n {vdd*sweep}
-+ 80n {vdd*sweep} 80.05n 0 85n 0 85.05n {vdd*sweep} 90n {vdd*sweep}
-+ 90.05n 0 95n 0 95.05n {vdd*sweep} 100n {vdd*sweep})
-vs6 s6 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n 0 20n 0
-+ 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n {vdd*sweep}
-+ 40n {vdd*sweep} 40.05n 0 45n 0 45.05n 0 50n 0 50.05n 0 55n 0
-+ 55.05n 0 60n 0 60.05n 0 65n 0 65.05n 0 70n 0 70.05n {vdd*sweep}
-+ 75n {vdd*sweep} 75.05n {vdd*sweep} 80n {vdd*sweep}
-+ 80.05n {vdd*sweep} 85n {vdd*sweep} 85.05n 0 90n 0 90.05n {vdd*sweep}
-+ 95n {vdd*sweep} 95.05n 0 100n 0)
-vs7 s7 0 pwl(0 0 5n 0 5.05n 0 10n 0 10.05n 0 15n 0 15.05n 0 20n 0
-+ 20.05n 0 25n 0 25.05n 0 30n 0 30.05n 0 35n 0 35.05n 0 40n 0
-+ 40.05n {vdd*sweep} 45n {vdd*sweep} 45.05n 0 50n 0 50.05n 0 55n 0
-+ 55.05n 0 60n 0 60.05n 0 65n 0 65.05n 0 70n 0 70.05n 0 75n 0
-+ 75.05n {vdd*sweep} 80n {vdd*sweep} 80.05n 0 85n 0 85.05n {vdd*sweep}
-+ 90n {vdd*sweep} 90.05n 0 95n 0 95.05n {vdd*sweep} 100n {vdd*sweep})
+vs0 s0 0 pwl(0 0 3n 0 3.05n {vdd*sweep} 6n {vdd*sweep} 6.05n 0 33n 0
++ 33.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 72n 0)
+vs1 s1 0 pwl(0 0 6n 0 6.05n {vdd*sweep} 9n {vdd*sweep} 9.05n 0 33n 0
++ 33.05n {vdd*sweep} 60n {vdd*sweep} 60.05n 0 63n 0 63.05n {vdd*sweep}
++ 72n {vdd*sweep})
+vs2 s2 0 pwl(0 0 9n 0 9.05n {vdd*sweep} 12n {vdd*sweep} 12.05n 0 36n 0
++ 36.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 69n 0 69.05n {vdd*sweep}
++ 72n {vdd*sweep})
+vs3 s3 0 pwl(0 0 12n 0 12.05n {vdd*sweep} 15n {vdd*sweep} 15.05n 0
++ 39n 0 39.05n {vdd*sweep} 60n {vdd*sweep} 60.05n 0 63n 0
++ 63.05n {vdd*sweep} 66n {vdd*sweep} 66.05n 0 69n 0 69.05n {vdd*sweep}
++ 72n {vdd*sweep})
+vs4 s4 0 pwl(0 0 15n 0 15.05n {vdd*sweep} 18n {vdd*sweep} 18.05n 0
++ 42n 0 42.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 72n 0)
+vs5 s5 0 pwl(0 0 18n 0 18.05n {vdd*sweep} 21n {vdd*sweep} 21.05n 0
++ 45n 0 45.05n {vdd*sweep} 60n {vdd*sweep} 60.05n 0 63n 0
++ 63.05n {vdd*sweep} 66n {vdd*sweep} 66.05n 0 69n 0 69.05n {vdd*sweep}
++ 72n {vdd*sweep})
+vs6 s6 0 pwl(0 0 21n 0 21.05n {vdd*sweep} 24n {vdd*sweep} 24.05n 0
++ 48n 0 48.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 66n 0
++ 66.05n {vdd*sweep} 69n {vdd*sweep} 69.05n 0 72n 0)
+vs7 s7 0 pwl(0 0 24n 0 24.05n {vdd*sweep} 27n {vdd*sweep} 27.05n 0
++ 51n 0 51.05n {vdd*sweep} 60n {vdd*sweep} 60.05n 0 63n 0
++ 63.05n {vdd*sweep} 66n {vdd*sweep} 66.05n 0 69n 0 69.05n {vdd*sweep}
++ 72n {vdd*sweep})
+vs8 s8 0 pwl(0 0 27n 0 27.05n {vdd*sweep} 30n {vdd*sweep} 30.05n 0
++ 54n 0 54.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 66n 0
++ 66.05n {vdd*sweep} 69n {vdd*sweep} 69.05n 0 72n 0)
+vs9 s9 0 pwl(0 0 30n 0 30.05n {vdd*sweep} 33n {vdd*sweep} 33.05n 0
++ 57n 0 57.05n {vdd*sweep} 60n {vdd*sweep} 60.05n 0 63n 0
++ 63.05n {vdd*sweep} 66n {vdd*sweep} 66.05n 0 69n 0 69.05n {vdd*sweep}
++ 72n {vdd*sweep})
 
 vc0 c0 s0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vc1 c1 s1 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -109,10 +84,14 @@ vc4 c4 s4 {vdd*(floor(code/16) - 2*floor(code/32))}
 vc5 c5 s5 {vdd*(floor(code/32) - 2*floor(code/64))}
 vc6 c6 s6 {vdd*(floor(code/64) - 2*floor(code/128))}
 vc7 c7 s7 {vdd*(floor(code/128) - 2*floor(code/256))}
+vc8 c8 s8 {vdd*(floor(code/256) - 2*floor(code/512))}
+vc9 c9 s9 {vdd*(floor(code/512) - 2*floor(code/1024))}
 
 ven     en_in     0 {vdd*en_on}
 vhold   hold_in   0 {vdd*hold_on}
 vpreset preset_in 0 {vdd*pre_on}
+vstrong strong_in 0 {vdd*strong_on}
+vzero   zero_in   0 {vdd*zero_on}
 vclk    clk_in    0 pulse(0 {vdd*clk_on} 1n 50p 50p 1.95n 4n)
 
 xb0 0 vdd c0        v0     BUFx2_ASAP7_75t_R
@@ -123,9 +102,13 @@ xb4 0 vdd c4        v4     BUFx2_ASAP7_75t_R
 xb5 0 vdd c5        v5     BUFx2_ASAP7_75t_R
 xb6 0 vdd c6        v6     BUFx2_ASAP7_75t_R
 xb7 0 vdd c7        v7     BUFx2_ASAP7_75t_R
+xb8 0 vdd c8        v8     BUFx2_ASAP7_75t_R
+xb9 0 vdd c9        v9     BUFx2_ASAP7_75t_R
 xbe 0 vdd en_in     en     BUFx2_ASAP7_75t_R
 xbh 0 vdd hold_in   hold   BUFx2_ASAP7_75t_R
 xbp 0 vdd preset_in preset BUFx2_ASAP7_75t_R
+xbs 0 vdd strong_in strong BUFx2_ASAP7_75t_R
+xbz 0 vdd zero_in   zero   BUFx2_ASAP7_75t_R
 xbc 0 vdd clk_in    clk    BUFx2_ASAP7_75t_R
 
 * ==================================================================
@@ -133,13 +116,13 @@ xbc 0 vdd clk_in    clk    BUFx2_ASAP7_75t_R
 * ==================================================================
 * HIGHER drives one INVx1, about the D pin of the logic flop that
 * samples it. VCTRL can be forced through 100 ohm for the comparator
-* run and is left on 1 G otherwise.
+* runs and is left on 1 G otherwise.
 
-xdut vdda 0 v0 v1 v2 v3 v4 v5 v6 v7 hold preset en clk vctrl vc1 higher dac
+xdut vdda 0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 hold preset strong zero en clk vctrl vc1 higher dac
 xflt vctrl vc1 0 lpf
 xld  0 vdd higher higher_load INVx1_ASAP7_75t_R
 
-vforce force 0 pulse({v_force} {v_force-v_step} 10n 50p 50p 8.5n 1u)
+vforce force 0 pulse({v_force} {v_force-v_step} 3n 50p 50p 3.9n 1u)
 rforce force vctrl {r_force*rfactor}
 
 Cw_v0          v0          0 {cwire}
@@ -150,9 +133,13 @@ Cw_v4          v4          0 {cwire}
 Cw_v5          v5          0 {cwire}
 Cw_v6          v6          0 {cwire}
 Cw_v7          v7          0 {cwire}
+Cw_v8          v8          0 {cwire}
+Cw_v9          v9          0 {cwire}
 Cw_en          en          0 {cwire}
 Cw_hold        hold        0 {cwire}
 Cw_preset      preset      0 {cwire}
+Cw_strong      strong      0 {cwire}
+Cw_zero        zero        0 {cwire}
 Cw_clk         clk         0 {cwire}
 Cw_vctrl       vctrl       0 {cwire}
 Cw_vc1         vc1         0 {cwire}
@@ -163,12 +150,15 @@ Cw_higher_load higher_load 0 {cwire}
 * Initial state
 * ==================================================================
 * The filter starts from v_init and v_init1 and the code is already
-* applied at time zero. A code step through the kit buffers stalls the
-* solver unless the step is held near 10 ps, which makes a 300 ns
-* settling run too long.
+* applied at time zero, because a code step through the kit buffers
+* stalls the solver unless the step is held near 10 ps. The output
+* latch is bistable while the comparator is precharged, so HIGHER
+* starts from h_init (low unless a run expects a low decision) in every
+* run and operating point.
 
 .ic v(vctrl)={v_init} v(vc1)={v_init1}
-.nodeset v(higher)=0 v(xdut.higherb)={vdd}
+.ic v(higher)={h_init} v(xdut.higherb)={vdd-h_init}
+.nodeset v(higher)={h_init} v(xdut.higherb)={vdd-h_init}
 
 .control
 set num_threads=1
@@ -179,13 +169,13 @@ set num_threads=1
 * The full transfer is rebuilt from the bit weights, and the solved
 * composite codes show how far the ladder departs from superposition.
 
-tran 1p 100n 0 5p
-compose codes values 0 1 2 4 8 16 32 64 128 3 7 15 31 63 127 255 85 170 81 176
-let vcode = vector(20)
-let pcode = vector(20)
+tran 1p 72n 0 5p
+compose codes values 0 1 2 4 8 16 32 64 128 256 512 3 7 15 31 63 127 255 511 1023 341 682 322 686
+let vcode = vector(24)
+let pcode = vector(24)
 let n = 0
-while n < 20
-  let tk = 5n*n + 4.8n
+while n < 24
+  let tk = 3n*n + 2.8n
   meas tran vstatic find v(xdut.out) at=$&tk
   meas tran istatic find i(vdda)     at=$&tk
   let vcode[n] = vstatic
@@ -195,28 +185,23 @@ while n < 20
   let n = n + 1
 end
 
-let lsb    = (vcode[15] - vcode[0])/255
-let weight = vcode[1,8] - vcode[0]
-let vfull  = vector(256)
-let k = 0
-while k < 256
-  let vk = vcode[0]
-  let i = 0
-  while i < 8
-    let vk = vk + weight[i]*(floor(k/2^i) % 2)
-    let i = i + 1
-  end
-  let vfull[k] = vk
-  let k = k + 1
+let lsb    = (vcode[19] - vcode[0])/1023
+let weight = vcode[1,10] - vcode[0]
+let index  = vector(1024)
+let vfull  = vcode[0] + 0*index
+let i = 0
+while i < 10
+  let vfull = vfull + weight[i]*(floor(index/2^i) % 2)
+  let i = i + 1
 end
-let dnl_full  = (vfull[1,255] - vfull[0,254])/lsb - 1
-let carries   = vcode[3,8] - vcode[9,14]
+let dnl_full  = (vfull[1,1023] - vfull[0,1022])/lsb - 1
+let carries   = vcode[3,10] - vcode[11,18]
 let dnl_carry = carries/lsb - 1
-let composite = vcode[9,19]
-let rebuilt   = vector(11)
+let composite = vcode[11,23]
+let rebuilt   = vector(13)
 let m = 0
-while m < 11
-  let code = codes[m+9]
+while m < 13
+  let code = codes[m+11]
   let rebuilt[m] = vfull[code]
   let m = m + 1
 end
@@ -226,35 +211,37 @@ let dnl_b = vecmax(abs(dnl_carry))
 let dnl_c = vecmin(dnl_full)
 let dnl_d = vecmin(dnl_carry)
 let dac_lsb_mv       = lsb*1e3
+let dac_offset_mv    = vcode[0]*1e3
 let dac_dnl_max_lsb  = max(dnl_a, dnl_b)
 let dac_dnl_min_lsb  = min(dnl_c, dnl_d)
 let dac_power_max_uw = vecmax(pcode)*1e6
-let vout81  = vcode[18]
-let vout128 = vcode[8]
-let vout176 = vcode[19]
+let vout322 = vcode[22]
+let vout512 = vcode[10]
+let vout686 = vcode[23]
 echo dac_lsb_mv = $&dac_lsb_mv
+echo dac_offset_mv = $&dac_offset_mv
 echo dac_dnl_max_lsb = $&dac_dnl_max_lsb
 echo dac_dnl_min_lsb = $&dac_dnl_min_lsb
 echo dac_superposition_error_lsb = $&superposition
-echo dac_code81_v = $&vout81
-echo dac_code128_v = $&vout128
-echo dac_code176_v = $&vout176
+echo dac_code322_v = $&vout322
+echo dac_code512_v = $&vout512
+echo dac_code686_v = $&vout686
 echo dac_power_max_uw = $&dac_power_max_uw
-set level81  = "$&vout81"
-set level128 = "$&vout128"
-set level176 = "$&vout176"
-let vabove = vout128 + 2m
+set level322 = "$&vout322"
+set level512 = "$&vout512"
+set level686 = "$&vout686"
 
 * ==================================================================
 * Comparator at 2 mV overdrive
 * ==================================================================
-* Code 128. VCTRL is forced 2 mV above OUT, 2 mV below it from 10 ns
-* and above it again from 18.5 ns. The clock rises at 1, 5, 9 ... 21 ns.
-* The decision time is read at the first edge, where HIGHER leaves the
-* low state set by the nodeset.
+* Code 512. VCTRL is forced 2 mV above OUT, 2 mV below it from 3 ns
+* and above it again from 7 ns. The clock rises at 1, 5 and 9 ns. The
+* decision time is read at the first edge. Values that later runs
+* need are kept in shell variables, because each run starts a new plot.
 
+let vabove = $level512 + 2m
 alterparam sweep   = 0
-alterparam code    = 128
+alterparam code    = 512
 alterparam clk_on  = 1
 alterparam r_force = 100
 alterparam v_force = $&vabove
@@ -263,124 +250,265 @@ alterparam v_init  = $&vabove
 alterparam v_init1 = $&vabove
 reset
 
-tran 0.5p 24n 0 1p
+tran 1p 12.5n 0 2p
 let vhalf = vsup/2
 let vhigh = 0.9*vsup
 let vlow  = 0.1*vsup
 meas tran cmp_first trig v(clk) val=$&vhalf rise=1 targ v(higher) val=$&vhigh rise=1
-meas tran hi_before find v(higher) at=12.9n
-meas tran lo_after  find v(higher) at=20.9n
-meas tran hi_after  find v(higher) at=24n
+meas tran hi_before find v(higher) at=4.9n
+meas tran lo_after  find v(higher) at=8.9n
+meas tran hi_after  find v(higher) at=12.5n
 let cmp_decision_ps = cmp_first*1e12
 let cmp_ok = (hi_before gt vhigh)*(lo_after lt vlow)*(hi_after gt vhigh)
 echo cmp_decision_ps = $&cmp_decision_ps
 echo cmp_ok = $&cmp_ok
 
 * ==================================================================
-* Preset settling with the filter attached
+* Comparator kick on VCTRL
 * ==================================================================
-* PRESET asserted, the filter at the code 128 level and code 81 applied
-* at time zero. The second step to code 176 starts from the filter
-* state 340 ns after the first.
+* VCTRL sits on the filter alone, 1 mV above OUT. Each decision's kick
+* is the largest excursion of VCTRL between its clock edge and the
+* next, against VCTRL 20 ps before the edge. The first edge is left out
+* because the initial state is released at time zero.
 
-alterparam clk_on  = 0
+let vkick = $level512 + 1m
 alterparam r_force = 1e9
-alterparam v_force = $level128
 alterparam v_step  = 0
-alterparam pre_on  = 1
-alterparam code    = 81
-alterparam v_init  = $level128
-alterparam v_init1 = $level128
+alterparam v_force = $&vkick
+alterparam v_init  = $&vkick
+alterparam v_init1 = $&vkick
 reset
 
-tran 100p 340n 0 2n
-meas tran plain_vctrl_a32  find v(vctrl) at=32n
-meas tran plain_vc1_a32    find v(vc1)   at=32n
-meas tran plain_vctrl_a300 find v(vctrl) at=300n
-meas tran plain_vc1_a300   find v(vc1)   at=300n
-meas tran plain_vctrl_a340 find v(vctrl) at=340n
-meas tran plain_vc1_a340   find v(vc1)   at=340n
-set vctrl_a = "$&plain_vctrl_a340"
-set vc1_a   = "$&plain_vc1_a340"
-set ea_vctrl_32  = "$&plain_vctrl_a32"
-set ea_vc1_32    = "$&plain_vc1_a32"
-set ea_vctrl_300 = "$&plain_vctrl_a300"
-set ea_vc1_300   = "$&plain_vc1_a300"
-
-alterparam code    = 176
-alterparam v_init  = $vctrl_a
-alterparam v_init1 = $vc1_a
-reset
-
-tran 100p 300n 0 2n
-meas tran plain_vctrl_b32  find v(vctrl) at=32n
-meas tran plain_vc1_b32    find v(vc1)   at=32n
-meas tran plain_vctrl_b300 find v(vctrl) at=300n
-meas tran plain_vc1_b300   find v(vc1)   at=300n
-let e_vctrl_32  = max(abs($ea_vctrl_32 - $level81),  abs(plain_vctrl_b32 - $level176))*1e3
-let e_vc1_32    = max(abs($ea_vc1_32 - $level81),    abs(plain_vc1_b32 - $level176))*1e3
-let e_vctrl_300 = max(abs($ea_vctrl_300 - $level81), abs(plain_vctrl_b300 - $level176))*1e3
-let e_vc1_300   = max(abs($ea_vc1_300 - $level81),   abs(plain_vc1_b300 - $level176))*1e3
-let preset_error_32ns_mv  = max(e_vctrl_32, e_vc1_32)
-let preset_error_300ns_mv = max(e_vctrl_300, e_vc1_300)
-echo preset_vctrl_error_32ns_mv = $&e_vctrl_32
-echo preset_vc1_error_32ns_mv = $&e_vc1_32
-echo preset_vctrl_error_300ns_mv = $&e_vctrl_300
-echo preset_vc1_error_300ns_mv = $&e_vc1_300
-echo preset_error_32ns_mv = $&preset_error_32ns_mv
-echo preset_error_300ns_mv = $&preset_error_300ns_mv
+tran 1p 13n 0 2p
+let kicks = vector(2)
+let k = 1
+while k < 3
+  let t_edge = 1n + 4n*k
+  let t_ref  = t_edge - 20p
+  let t_end  = t_edge + 3.96n
+  meas tran v_ref  find v(vctrl) at=$&t_ref
+  meas tran v_high max  v(vctrl) from=$&t_edge to=$&t_end
+  meas tran v_low  min  v(vctrl) from=$&t_edge to=$&t_end
+  let kicks[k-1] = max(v_high - v_ref, v_ref - v_low)
+  unlet v_ref
+  unlet v_high
+  unlet v_low
+  let k = k + 1
+end
+let cmp_kick_mv = vecmax(kicks)*1e3
+echo cmp_kick_mv = $&cmp_kick_mv
 
 * ==================================================================
-* Preset with HOLD also asserted
+* Comparator offset
 * ==================================================================
+* Bisection on VCTRL - OUT, one decision a step at the 1 ns edge. The
+* offset is the input at which HIGHER turns high.
 
-alterparam hold_on = 1
-alterparam code    = 81
-alterparam v_init  = $level128
-alterparam v_init1 = $level128
+alterparam r_force = 100
+set x_low  = -4m
+set x_high = 4m
+repeat 4
+  let x_try = ($x_low + $x_high)/2
+  set x_try = "$&x_try"
+  let v_try = $level512 + $x_try
+  alterparam v_force = $&v_try
+  alterparam v_init  = $&v_try
+  alterparam v_init1 = $&v_try
+  reset
+  tran 1p 2n 0 2p
+  meas tran h_end find v(higher) at=2n
+  if h_end gt vsup/2
+    set x_high = "$x_try"
+  else
+    set x_low = "$x_try"
+  end
+end
+let cmp_offset_mv = ($x_low + $x_high)/2*1e3
+echo cmp_offset_mv = $&cmp_offset_mv
+
+* ==================================================================
+* Offset check with ZERO
+* ==================================================================
+* ZERO moves the VCTRL input onto OUT, so VCTRL is forced 20 mV the
+* wrong way and a 3 mV threshold shift is put on the VCTRL-side input
+* device. A positive delvtrand raises that device's current, which
+* reads as VCTRL higher, so HIGHER must follow the sign of the shift.
+
+alterparam zero_on = 1
+let v_wrong = $level512 - 20m
+alterparam v_force = $&v_wrong
+alterparam v_init  = $&v_wrong
+alterparam v_init1 = $&v_wrong
 reset
+alter @n.xdut.npip[delvtrand] = 3m
+tran 1p 2n 0 2p
+meas tran zero_plus find v(higher) at=2n
+set zero_plus = "$&zero_plus"
 
-tran 100p 340n 0 2n
-meas tran both_vctrl_a32  find v(vctrl) at=32n
-meas tran both_vc1_a32    find v(vc1)   at=32n
-meas tran both_vctrl_a300 find v(vctrl) at=300n
-meas tran both_vc1_a300   find v(vc1)   at=300n
-meas tran both_vctrl_a340 find v(vctrl) at=340n
-meas tran both_vc1_a340   find v(vc1)   at=340n
-set vctrl_a = "$&both_vctrl_a340"
-set vc1_a   = "$&both_vc1_a340"
-let fa_32  = max(abs(both_vctrl_a32 - $level81),  abs(both_vc1_a32 - $level81))
-let fa_300 = max(abs(both_vctrl_a300 - $level81), abs(both_vc1_a300 - $level81))
-set fa_32  = "$&fa_32"
-set fa_300 = "$&fa_300"
-
-alterparam code    = 176
-alterparam v_init  = $vctrl_a
-alterparam v_init1 = $vc1_a
+let v_wrong = $level512 + 20m
+alterparam v_force = $&v_wrong
+alterparam v_init  = $&v_wrong
+alterparam v_init1 = $&v_wrong
+alterparam h_init  = $&vsup
 reset
+alter @n.xdut.npip[delvtrand] = -3m
+tran 1p 2n 0 2p
+meas tran zero_minus find v(higher) at=2n
+let cmp_zero_ok = ($zero_plus gt 0.9*vsup)*(zero_minus lt 0.1*vsup)
+echo cmp_zero_ok = $&cmp_zero_ok
 
-tran 100p 300n 0 2n
-meas tran both_vctrl_b32  find v(vctrl) at=32n
-meas tran both_vc1_b32    find v(vc1)   at=32n
-meas tran both_vctrl_b300 find v(vctrl) at=300n
-meas tran both_vc1_b300   find v(vc1)   at=300n
-let fb_32  = max(abs(both_vctrl_b32 - $level176),  abs(both_vc1_b32 - $level176))
-let fb_300 = max(abs(both_vctrl_b300 - $level176), abs(both_vc1_b300 - $level176))
-let hold_preset_error_32ns_mv  = max($fa_32, fb_32)*1e3
-let hold_preset_error_300ns_mv = max($fa_300, fb_300)*1e3
-echo hold_preset_error_32ns_mv = $&hold_preset_error_32ns_mv
-echo hold_preset_error_300ns_mv = $&hold_preset_error_300ns_mv
+* ==================================================================
+* Designed offset sigma
+* ==================================================================
+* Mismatch rule of 25 mV for one fin at 21 nm, pair offset sqrt(2)
+* times the device sigma. The latch pair counts through the gain of the
+* preamplifier, read with the clock stopped and VCTRL 1 mV either side
+* of OUT. The drive counts its mirror at full weight. Short runs stand
+* in for operating points, which fail in this deck at the kit buffers.
+
+alterparam zero_on = 0
+alterparam clk_on  = 0
+alterparam h_init  = 0
+let v_try = $level512 + 1m
+alterparam v_force = $&v_try
+alterparam v_init  = $&v_try
+alterparam v_init1 = $&v_try
+reset
+tran 100p 5n 0 100p
+meas tran pb_plus find v(xdut.pb) at=5n
+meas tran pa_plus find v(xdut.pa) at=5n
+let split_plus = pb_plus - pa_plus
+set split_plus = "$&split_plus"
+
+let v_try = $level512 - 1m
+alterparam v_force = $&v_try
+alterparam v_init  = $&v_try
+alterparam v_init1 = $&v_try
+reset
+tran 100p 5n 0 100p
+meas tran pb_minus find v(xdut.pb) at=5n
+meas tran pa_minus find v(xdut.pa) at=5n
+let split_minus = pb_minus - pa_minus
+let cmp_preamp_gain = ($split_plus - split_minus)/2m
+let sigma_preamp = sqrt(2)*25/sqrt(16*84/21)
+let sigma_latch  = sqrt(2)*25/sqrt(4*42/21)
+let cmp_offset_sigma_mv   = sqrt(sigma_preamp^2 + (sigma_latch/cmp_preamp_gain)^2)
+let drive_offset_sigma_mv = sqrt(2)*sqrt((25/sqrt(16*84/21))^2 + (25/sqrt(8*168/21))^2)
+echo cmp_preamp_gain = $&cmp_preamp_gain
+echo cmp_offset_sigma_mv = $&cmp_offset_sigma_mv
+echo drive_offset_sigma_mv = $&drive_offset_sigma_mv
+
+* ==================================================================
+* Strong preset drive
+* ==================================================================
+* PRESET and STRONG with the filter attached. The drive first settles
+* at code 512 (0.35 V) for 100 ns, which gives its offset. VCTRL starts
+* 20 mV below that level, because the initial operating point failed
+* with VCTRL held within a millivolt of it or 20 mV above it. The filter
+* then starts at that level with code 322 (0.22 V) already applied. The
+* drive starts saturated against the held VCTRL, with its compensation
+* capacitor charged to match, which is harsher than a code step from a
+* settled drive. The error is taken against the ladder's own level at
+* the new code.
+
+let v_start = $level512 - 20m
+alterparam r_force   = 1e9
+alterparam pre_on    = 1
+alterparam strong_on = 1
+alterparam code      = 512
+alterparam v_init    = $&v_start
+alterparam v_init1   = $level512
+reset
+tran 1n 100n 0 1n
+meas tran settled_vctrl find v(vctrl)     at=100n
+meas tran settled_out   find v(xdut.out) at=100n
+let drive_offset_mv = (settled_vctrl - settled_out)*1e3
+echo drive_offset_mv = $&drive_offset_mv
+
+alterparam code    = 322
+alterparam v_init  = $&settled_vctrl
+alterparam v_init1 = $&settled_vctrl
+reset
+tran 100p 300n 0 1n
+meas tran down_vctrl find v(vctrl) at=300n
+meas tran down_vc1   find v(vc1)   at=300n
+let settle_error = abs(v(vctrl) - $level322)
+let settle_bad   = settle_error gt 2m
+let settle_index = vector(length(settle_bad))
+let settle_last  = vecmax(settle_bad*settle_index)
+let settle_pick  = min(settle_last + 1, length(settle_bad) - 1)
+let preset_settle_ns = time[settle_pick]*1e9
+let preset_strong_error_300ns_mv = abs(down_vctrl - $level322)*1e3
+let preset_strong_vc1_error_300ns_mv = abs(down_vc1 - $level322)*1e3
+echo preset_strong_error_300ns_mv = $&preset_strong_error_300ns_mv
+echo preset_strong_vc1_error_300ns_mv = $&preset_strong_vc1_error_300ns_mv
+echo preset_settle_ns = $&preset_settle_ns
+
+* ==================================================================
+* Seeded mismatch case
+* ==================================================================
+* One draw of delvtrand under the run's seed. The draw holds through
+* the resets below. With ZERO high HIGHER must read the sign of the
+* comparator's own offset (high for a negative offset).
+
+let v_start = $level512 - 20m
+alterparam mismatch  = 1
+alterparam code      = 512
+alterparam v_init    = $&v_start
+alterparam v_init1   = $level512
+reset
+tran 1n 100n 0 1n
+meas tran seed_vctrl find v(vctrl)     at=100n
+meas tran seed_out   find v(xdut.out) at=100n
+let drive_offset_seed_mv = (seed_vctrl - seed_out)*1e3
+echo drive_offset_seed_mv = $&drive_offset_seed_mv
+
+alterparam pre_on    = 0
+alterparam strong_on = 0
+alterparam clk_on    = 1
+alterparam r_force   = 100
+set x_low  = -24m
+set x_high = 24m
+repeat 6
+  let x_try = ($x_low + $x_high)/2
+  set x_try = "$&x_try"
+  let v_try = $level512 + $x_try
+  alterparam v_force = $&v_try
+  alterparam v_init  = $&v_try
+  alterparam v_init1 = $&v_try
+  reset
+  tran 1p 2n 0 2p
+  meas tran h_end find v(higher) at=2n
+  if h_end gt vsup/2
+    set x_high = "$x_try"
+  else
+    set x_low = "$x_try"
+  end
+end
+let cmp_offset_seed_mv = ($x_low + $x_high)/2*1e3
+echo cmp_offset_seed_mv = $&cmp_offset_seed_mv
+set offset_seed = "$&cmp_offset_seed_mv"
+
+alterparam zero_on = 1
+reset
+tran 1p 2n 0 2p
+meas tran zero_seed find v(higher) at=2n
+let cmp_zero_seed_ok = (zero_seed gt vsup/2) eq ($offset_seed lt 0)
+echo cmp_zero_seed_ok = $&cmp_zero_seed_ok
 
 * ==================================================================
 * Standby hold
 * ==================================================================
-* Code 128, EN low and HOLD high from the operating point
+* Code 512, EN low and HOLD high from the operating point
 
-alterparam en_on   = 0
-alterparam pre_on  = 0
-alterparam code    = 128
-alterparam v_init  = $level128
-alterparam v_init1 = $level128
+alterparam mismatch = 0
+alterparam zero_on  = 0
+alterparam clk_on   = 0
+alterparam r_force  = 1e9
+alterparam en_on    = 0
+alterparam hold_on  = 1
+alterparam v_init   = $level512
+alterparam v_init1  = $level512
 reset
 
 tran 100p 1.1u 0 2n

@@ -47,15 +47,22 @@ PUMP_SETTLE       = 0.3e-6
 C1                = 24e-12
 C2                = 1.2e-12
 
-# With every code bit low the pump's operating point fails and, in the
-# loop, it moved many times the charge of its pulses, so code 0 is not used
-# until the pump is mended.
+# With every code bit low the first pump's operating point failed and, in
+# the loop, it moved many times the charge of its pulses. The mended pump
+# solves at code 0 (cp_code0 bench), but the loop has not been run there
+# yet, so the lock runs stay at code 1 or above.
 PUMP_CODE_MIN     = 1
 
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
 # colliding break points of the bridges from collapsing the step.
 OPTIONS = ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9 minbreak=10f"
+OPTRAN  = "optran 1 1 1 2p 10n 0"
+
+
+# Nets inside the analog top that the transistor runs read
+LOOP_NAMES   = {name: loopdeck.node(name) for name in ("ddiv", "divin", "vctrl", "vc1")}
+SETTLE_NAMES = {"vc1": loopdeck.node("vc1", ring=False)}
 
 
 class LoopError(RuntimeError):
@@ -84,13 +91,20 @@ def setting():
             "points": points}
 
 
-def simulate(setup, name, text, stop):
-    """Run one deck in a folder of its own and return its waveforms and CPU seconds."""
+def simulate(setup, name, text, stop, names=None):
+    """Run one deck in a folder of its own and return its waveforms and CPU seconds.
+
+    names maps a plain net name to its column in the deck, for nets inside
+    the analog top.
+    """
     folder = setup["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     # XSPICE parts set trtol to 1 unless xtrtol says otherwise, and the
-    # extracted kit cells then hold the step near 10 fs.
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset xtrtol=7\nosdi {setup['osdi']}\n")
+    # extracted kit cells then hold the step near 10 fs. Where gmin and
+    # source stepping both fail, the operating point comes from 10 ns of
+    # transient at a 2 ps step with the sources held (optran).
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset xtrtol=7\n{OPTRAN}\n"
+                                       f"osdi {setup['osdi']}\n")
     (folder / "run.sp").write_text(text)
     waves = folder / "waves.txt"
     if waves.exists():
@@ -98,6 +112,10 @@ def simulate(setup, name, text, stop):
     log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
     cosim.check_ngspice_log(log, folder / "run.log")
     data = read_wrdata(waves)
+    for plain, inner in (names or {}).items():
+        if f"v({inner})" not in data:
+            raise LoopError(f"{name}: no column v({inner}) in {waves}")
+        data[f"v({plain})"] = data[f"v({inner})"]
     if data["time"][-1] < stop * 0.999:
         raise LoopError(f"{name}: the run stopped at {data['time'][-1]:.4g} s, see {folder / 'run.log'}")
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
@@ -325,11 +343,14 @@ def dac_level(setup, code, record):
     loopdeck.header(deck, "* dac preset level", setup["header"], setup["netlist"], ROOT)
     loopdeck.tie(deck, "en", 1)
     loopdeck.tie(deck, "preset", 1)
+    loopdeck.tie(deck, "strong", 0)
     loopdeck.tie(deck, "hold", 0)
+    loopdeck.tie(deck, "zero", 0)
     loopdeck.tie(deck, "clk", 0)
-    loopdeck.tie_word(deck, "v", code, 8)
+    loopdeck.tie_word(deck, "v", code << 2, 10)
     deck.add(
-        "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(8)) + " hold preset en clk vctrl vc1 higher dac",
+        "Xdac vdd 0 " + " ".join(f"v{index}" for index in range(10))
+        + " hold preset strong zero en clk vctrl vc1 higher dac",
         "Xlpf vctrl vc1 0 lpf",
         ".nodeset v(higher)=0 v(xdac.higherb)={vdd}",
         OPTIONS,
@@ -382,17 +403,18 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     loopdeck.tie_word(deck, "b", preset.band, 4)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
-    loopdeck.tie_word(deck, "v", preset.vcode, 8)
+    loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 1 if hold else 0)
     loopdeck.tie(deck, "preset", 1 if hold else 0)
 
     loopdeck.logic(deck, vvp, bridge, LOGIC_RELEASE, setup["vdd"])
     loopdeck.analog_blocks(deck, "pump_en")
+    vctrl, vc1 = loopdeck.node("vctrl"), loopdeck.node("vc1")
     deck.add(
         "",
         "* start from reset with the control voltage preset",
-        f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
-        *start_state(pump_preset),
+        f".ic v({vctrl})={preset.vctrl:.5f} v({vc1})={preset.vctrl:.5f}",
+        *start_state(pump_preset, ring=True),
         OPTIONS,
         # From the operating point with the initial conditions held, not from
         # uic: under uic the inner nodes of every device start at 0 V, which
@@ -404,19 +426,23 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt v(ref) v(ddiv) v(div) v(divin) v(vctrl) v(vc1) v(early)",
+        "wrdata waves.txt v(ref) v(div) v(early) "
+        + " ".join(f"v({net})" for net in LOOP_NAMES.values()),
         ".endc",
         ".end",
     )
     return deck.text()
 
 
-def start_state(pump_preset):
+def start_state(pump_preset, ring):
+    def inner(name):
+        return loopdeck.node(name, ring)
+
     return [
-        ".ic v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
-        ".ic v(xbbpd.early_int)=0 v(xbbpd.early_int_n)={vdd}",
-        ".ic v(higher)=0 v(xdac.higherb)={vdd}",
-        *(f".ic v({node})={value:.5f}" for node, value in (pump_preset or {}).items()),
+        f".ic v({inner('xpfd.up_n')})={{vdd}} v({inner('xpfd.dn_n')})={{vdd}} v({inner('xpfd.rst')})=0",
+        f".ic v({inner('xbbpd.early_int')})=0 v({inner('xbbpd.early_int_n')})={{vdd}}",
+        f".ic v(higher)=0 v({inner('xdac.higherb')})={{vdd}}",
+        *(f".ic v({inner(node)})={value:.5f}" for node, value in (pump_preset or {}).items()),
     ]
 
 
@@ -433,7 +459,8 @@ def probe(setup, preset, bridge, vvp, record, name):
     out the first PROBE_SKIP DIV edges.
     """
     stop = DIVIDER_RELEASE + (PROBE_SKIP + PROBE_CYCLES) / F_REF
-    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False, hold=True), stop)
+    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False, hold=True), stop,
+                          LOOP_NAMES)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data)
     if found["ref"].size < 1 or found["ddiv"].size < 1:
@@ -475,7 +502,8 @@ def transistor_run(setup, preset, bridge, gain, kv, record):
     # Closed loop
     stop = preset.ref_delay + TRANSISTOR_CYCLES / F_REF + 0.5e-9
     pump_preset = pump_state(setup, preset, record)
-    data, cost = simulate(setup, "transistor", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop)
+    data, cost = simulate(setup, "transistor", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop,
+                          LOOP_NAMES)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data)
     reference = found["ref"][found["ref"] > preset.ref_delay]
@@ -513,17 +541,18 @@ def settle_deck(setup, preset, bridge, vvp, fit, lead, stop, pump_enable, pump_p
     loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
-    loopdeck.tie_word(deck, "v", preset.vcode, 8)
+    loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 0)
     loopdeck.tie(deck, "preset", 0)
     loopdeck.phase_oscillator(deck, fit, lead, setup["vdd"])
     loopdeck.settle_logic(deck, vvp, bridge, LOGIC_RELEASE, setup["vdd"])
     loopdeck.analog_blocks(deck, "pump_en", ring=False)
+    vc1 = loopdeck.node("vc1", ring=False)
     deck.add(
         "",
         "* start from reset with the control voltage preset",
-        f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f} v(phase)=-2",
-        *start_state(pump_preset),
+        f".ic v(vctrl)={preset.vctrl:.5f} v({vc1})={preset.vctrl:.5f} v(phase)=-2",
+        *start_state(pump_preset, ring=False),
         OPTIONS,
         f".tran 0.5p {stop:.4e} 0 {SETTLE_STEP}",
         ".control",
@@ -531,7 +560,7 @@ def settle_deck(setup, preset, bridge, vvp, fit, lead, stop, pump_enable, pump_p
         "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata waves.txt v(ref) v(ddiv) v(div) v(phase) v(rise_at) v(vctrl) v(vc1)",
+        f"wrdata waves.txt v(ref) v(ddiv) v(div) v(phase) v(rise_at) v(vctrl) v({vc1})",
         ".endc",
         ".end",
     )
@@ -563,7 +592,8 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
     # Open loop: the divider's latency without lead, and the DTC slope
     preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
     stop = (first + 2 + PROBE_CYCLES * RATIO) / frequency
-    data, cost = simulate(setup, "settle_probe", settle_deck(setup, preset, bridge, vvp, fit, 0.0, stop, False), stop)
+    data, cost = simulate(setup, "settle_probe", settle_deck(setup, preset, bridge, vvp, fit, 0.0, stop, False), stop,
+                          SETTLE_NAMES)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data, ("ref", "ddiv", "div"))
     measured = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M)
@@ -580,7 +610,7 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
     stop = preset.ref_delay + SETTLE_TIME
     pump_preset = pump_state(setup, preset, record, "settle_pump_state")
     deck = settle_deck(setup, preset, bridge, vvp, fit, lead, stop, True, pump_preset)
-    data, cost = simulate(setup, "settle", deck, stop)
+    data, cost = simulate(setup, "settle", deck, stop, SETTLE_NAMES)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data, ("ref", "ddiv", "div"))
     figures = lock_figures(found["ref"], found["ddiv"], found["div"], phase_edges(data), RATIO,
@@ -599,7 +629,8 @@ def full_run(setup, preset, bridge, gain, kv, record):
     vvp = loop_vvp(setup, preset.dtc_gain)
     stop = preset.ref_delay + FULL_TIME
     pump_preset = pump_state(setup, preset, record)
-    data, cost = simulate(setup, "full", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop)
+    data, cost = simulate(setup, "full", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop,
+                          LOOP_NAMES)
     record["cpu"] += cost["cpu"]
     found = edges_of(setup, data)
     figures = lock_figures(found["ref"], found["ddiv"], found["div"], found["divin"], RATIO, after=preset.ref_delay)

@@ -15,14 +15,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from atiwake import edges, ring  # noqa: E402
 
-WORKERS       = 3
+WORKERS       = 1
 SEEDS         = range(1, 31)
 TARGET_HZ     = 4.8e9
+OUTPUT_LOW    = 4.0e9
+OUTPUT_HIGH   = 4.8e9
 VCTRL_MARGIN  = 0.20
+LEVELS        = 5
 START_NS      = 0.15
 SETTLE_NS     = 0.25
 STARTUP_NS    = 0.45
-FLOOR_HZ      = 1.6e9
+FLOOR_HZ      = 1.2e9
 FLOOR_SLOPE   = 0.1
 DONE          = "ring_bench_run_complete"
 
@@ -155,12 +158,14 @@ def simulate(setup, name, text, waves):
 def tuning_run(setup, band, vctrl):
     # Each level holds for 1.4 periods of a frequency floor below the slowest
     # corner, which leaves one output with two rising edges after settling.
+    # Windows are whole multiples of 10 ps. A stop time a fraction of a
+    # femtosecond past the last step ends the run with "timestep too small".
     floor = FLOOR_HZ * (1 + FLOOR_SLOPE * band)
-    window = SETTLE_NS + 1.4 / floor * 1e9
+    window = round(SETTLE_NS + 1.4 / floor * 1e9, 2)
     first = START_NS + 0.15
-    ends = [first + window * (index + 1) for index in range(3)]
+    ends = [first + window * (index + 1) for index in range(len(vctrl))]
     points = [f"0 {vctrl[0]:.4f}"]
-    for index in range(1, 3):
+    for index in range(1, len(vctrl)):
         start = first + window * index
         points.append(f"{start:.3f}n {vctrl[index - 1]:.4f} {start + 0.01:.3f}n {vctrl[index]:.4f}")
     source = "pwl(" + " ".join(points) + ")"
@@ -169,7 +174,7 @@ def tuning_run(setup, band, vctrl):
 
     time = waves["time"]
     result = []
-    for index in range(3):
+    for index, level in enumerate(vctrl):
         keep = (time >= (ends[index] - window + SETTLE_NS) * 1e-9) & (time <= ends[index] * 1e-9)
         periods = []
         for phase in (0, 90, 180, 270):
@@ -177,7 +182,7 @@ def tuning_run(setup, band, vctrl):
             if len(rising) >= 2:
                 periods.append((rising[-1] - rising[0]) / (len(rising) - 1))
         if not periods:
-            raise BenchError(f"band {band}: no output with two edges at VCTRL = {vctrl[index]:.3f} V")
+            raise BenchError(f"band {band}: no output with two edges at VCTRL = {level:.3f} V")
         result.append(1.0 / np.mean(periods))
     return band, result
 
@@ -207,22 +212,33 @@ def quadrature_run(setup, band, vctrl, seed):
 def main():
     setup = setting()
     vdd = setup["vdd"]
-    vctrl = [VCTRL_MARGIN, vdd / 2, vdd - VCTRL_MARGIN]
-    span = vctrl[2] - vctrl[0]
+    vctrl = np.linspace(VCTRL_MARGIN, vdd - VCTRL_MARGIN, LEVELS)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         table = dict(pool.map(lambda band: tuning_run(setup, band, vctrl), range(16)))
     lines = ["band,vctrl_v,frequency_ghz"]
     for band in range(16):
-        low, mid, high = (value / 1e9 for value in table[band])
-        print(f"band {band:2d}: {low:.3f} {mid:.3f} {high:.3f} GHz")
+        curve = " ".join(f"{value / 1e9:.3f}" for value in table[band])
+        print(f"band {band:2d}: {curve} GHz")
         lines += [f"{band},{level:.4f},{value / 1e9:.5f}" for level, value in zip(vctrl, table[band])]
     (setup["folder"] / "tuning.csv").write_text("\n".join(lines) + "\n")
 
+    # Bands in use are those the search can keep for 4.0 to 4.8 GHz, the
+    # first band at or above the target at mid VCTRL or the one below it.
+    # Kv is the steepest segment of a band's curve over the whole control
+    # range, because a band move can leave the lock point anywhere in it.
+    used = ring.bands_in_use(table, OUTPUT_LOW, OUTPUT_HIGH)
+    slopes = ring.kv_slopes(table, vctrl)
+    fine = ring.fine_range_steps(table)
+    for band in range(16):
+        mark = "in use" if band in used else ""
+        print(f"band {band:2d}: Kv {slopes[band].min() / 1e9:.3f} to {slopes[band].max() / 1e9:.3f} GHz/V, "
+              f"fine range {fine[band]:.2f} steps {mark}")
+
     f_min = table[0][0]
-    f_max = table[15][2]
+    f_max = table[15][-1]
     overlap = ring.band_overlap_pct(table)
-    kv_min, kv_max = ring.kv_range(table, span)
+    kv_min, kv_max = ring.kv_range(table, vctrl, used)
     band, level = ring.operating_point(table, vctrl, TARGET_HZ)
     print(f"quadrature point: band {band}, VCTRL {level:.4f} V")
 
@@ -244,6 +260,8 @@ def main():
     print(f"f_min_ghz = {f_min / 1e9:.4f}")
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"band_overlap_pct = {overlap:.2f}")
+    print(f"bank_span = {ring.bank_span(table):.4f}")
+    print(f"fine_range_min_steps = {min(fine.values()):.4f}")
     print(f"quad_error_3sigma_deg = {ring.three_sigma(errors):.4f}")
     print(f"kv_min_ghz_per_v = {kv_min / 1e9:.4f}")
     print(f"kv_max_ghz_per_v = {kv_max / 1e9:.4f}")

@@ -42,11 +42,11 @@ tspc23   VDD VSS CKIN MODIN P CKOUT MODOUT                                      
 mmd      VDD VSS DIVIN P0 P1 P2 P3 RST DIV                                           150
 dtc      VDD VSS DIV D0 .. D7 EN DDIV                                                20
 pfd      VDD VSS REF DDIV UP UPB DN DNB                                              58
-cp       VDD VSS UP UPB DN DNB IREF C0 .. C3 T0 .. T6 EN VCTRL                       65
+cp       VDD VSS UP UPB DN DNB IREF C0 .. C3 T0 .. T6 EN VCTRL                       95
 bias     VDD VSS EN IREF                                                             12
 lpf      VCTRL VC1 VSS                                                               0
-bbpd     VDD VSS REF DDIV EARLY                                                      37
-dac      VDD VSS V0 .. V7 HOLD PRESET EN CLK VCTRL VC1 HIGHER                        75
+bbpd     VDD VSS REF DDIV EARLY                                                      36
+dac      VDD VSS V0 .. V9 HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER            135
 =======  ==========================================================================  =======
 
 The codes and controls have these meanings:
@@ -57,6 +57,10 @@ The codes and controls have these meanings:
 - C[3:0] sets the pump current from 12.6 to 39.4 uA (tt) in steps of 7.2 to 8.7%. T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
 - EN high runs a block. EN low stops the ring with P0 to P135 high and P180 to P315 low.
 - RST high holds the divider with DIV low. DIV then first rises on the twelfth falling edge of DIVIN after release.
+- V[9:0] sets the DAC level, about VDD times V / 1024. PRESET connects it to VCTRL through the ladder's switch, and STRONG adds a unity-gain drive. HOLD connects it to VC1 through a weak switch for standby. ZERO shorts the comparator's inputs. HIGHER is 1 when VCTRL is above the DAC level, decided at each rising edge of CLK.
+- EARLY is 1 when the REF edge came before the DDIV edge.
+
+The analog top, spice/atiwakeclock.sp, wires every block. Its subcircuit atiwakeclock_core holds every block but the ring, its buffers and the MMD, and the top atiwakeclock adds those three. The top's ports are REF, the four CK outputs, DIV, EARLY and HIGHER to the logic, and every control of the table above, each driven by the logic (section 6). The comparator's clock is REF through a kit AND2 cell with CMP_EN, which the logic launches from the falling REF edge.
 
 4 Block results
 ===============
@@ -66,20 +70,23 @@ The figures below come from the block benches run with `signoff sim` at each cor
 4.1 Ring and output buffers
 ---------------------------
 
-The ring bench sweeps every band at three control voltages and runs 30 seeds of threshold mismatch at 4.8 GHz.
+The ring bench sweeps every band at five control voltages from 0.20 V to VDD - 0.20 V and runs 30 seeds of threshold mismatch at 4.8 GHz. Kv is the steepest segment of those five points in the bands that the band search can keep for 4.0 to 4.8 GHz.
 
 =================================  ========  ========  ========  ============
 Figure (bench ring)                tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
-f_min_ghz                          2.662     1.987     3.511     at most 4.0
-f_max_ghz                          8.278     6.339     10.156    at least 4.8
-band_overlap_pct                   242.9     70.5      498.6     at least 30
-quad_error_3sigma_deg              2.40      2.84      2.21      at most 3
-Kv over the bands in use, GHz/V    3.7–5.3   2.7–3.2   5.5–6.8
-Ring and buffers at 4.8 GHz, mW    1.69      1.32      2.19
+f_min_ghz                          2.719     1.954     3.699     at most 4.0
+f_max_ghz                          7.087     5.252     8.980     at least 4.8
+band_overlap_pct                   180.1     40.7      383.8     at least 30
+quad_error_3sigma_deg              2.40      2.63      2.22      at most 3
+kv_max_ghz_per_v                   3.91      2.87      4.72      at most 3.2
+kv_min_ghz_per_v                   1.92      1.21      2.79
+bank_span                          2.12      2.37      1.84      target 2.7
+fine_range_min_steps               2.71      1.35      4.74      target 1.6
+Ring and buffers at 4.8 GHz, mW    1.68      1.39      2.18
 =================================  ========  ========  ========  ============
 
-Kv is above 3.2 GHz/V, the most that the pump code is sized for, at tt and ff, and the bank spans less than its 2.7:1 target. Both are listed in signoff/pending.
+Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each ring node, but it is still above 3.2 GHz/V at tt and ff after three recorded attempts (design note "Ring oscillator gain"), and the bank spans less than its 2.7:1 target. Both are listed in signoff/pending.
 
 4.2 Divider, DTC, PFD and BBPD
 ------------------------------
@@ -97,8 +104,10 @@ dtc lsb_ps                         1.412     1.716     1.201
 dtc_step step_error_max_lsb        0.057     0.443     0.020     at most 0.5
 pfd reset_pulse_ps                 59.1      81.5      44.4
 pfd complement_skew_ps             1.43      1.64      1.24
-bbpd offset_ps                     -0.75     -0.75     not run
-bbpd decision_ps                   92.1      123.0     not run
+bbpd threshold_ps                  0.94      1.25      0.94
+bbpd decision_ps                   76.5      127.9     53.2
+bbpd_lock pump_lock_point_ps       -1.04     -7.46     -0.63
+bbpd_lock bbpd_offset_ps           2.09      8.90      1.60
 =================================  ========  ========  ========  ============
 
 4.3 Pump, bias and DAC
@@ -109,18 +118,22 @@ The pump bench holds VCTRL with a source and steps it over the control range.
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
-cp icp_min_ua (code 0)             12.57     12.07     15.27
-cp icp_max_ua (code 15)            39.37     36.17     48.18
-cp mismatch_max_pct                3.87      7.42      2.74      target 5
-cp leak_off_na                     0.07      6.28      -0.05
-dac dac_lsb_mv                     2.734     2.595     2.871
-dac dac_dnl_max_lsb                0.030     0.301     0.161
-dac standby_uw                     7.02      5.97      9.09
+cp icp_min_ua (code 0)             12.56     11.92     15.27
+cp icp_max_ua (code 15)            39.36     36.10     48.18
+cp mismatch_max_pct, every code    1.04      3.63      0.39      at most 5
+cp leak_off_na                     0.07      6.51      -0.05
+cp_code0 code0_ok                  1         1         1         at least 1
+dac dac_lsb_mv                     0.684     0.646     not run
+dac dac_dnl_max_lsb                0.27      2.75      not run
+dac cmp_ok (±2 mV)                 1         1         not run   at least 1
+dac cmp_kick_mv                    0.047     0.030     not run   at most 0.1
+dac preset_strong_error_300ns_mv   0.43      0.60      not run   at most 2
+dac standby_uw                     7.0       6.1       not run
 =================================  ========  ========  ========  ============
 
-The DAC comparator does not yet resolve a 2 mV input at any corner (listed in signoff/pending).
+The DAC is 10 bits. A preamplifier isolates the clocked comparator from VCTRL and the DAC output, and a two-stage unity-gain drive presets VCTRL when STRONG is high. The dac bench does not reach its operating point at ff_0v735_m40c, and at ss_0v665_125c its DNL reads 2.75 LSB with VCTRL held at 0.35 V, which switch leakage is suspected to cause. Both are listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at every code, 0 included; all 16 codes converge at every corner.
 
-The cp_switch bench runs the PFD, bias, pump (code 7) and filter at a fixed phase offset. Its charges are taken a reference cycle from C1 and C2. It was run at tt_0v70_25c only after the pump's switch drives were gated by EN.
+The cp_switch bench runs the PFD, bias, pump (code 7) and filter at a fixed phase offset. Its charges are taken a reference cycle from C1 and C2. The figures below are from its run at tt_0v70_25c after the pump's switch drives were gated by EN, before the tap pull-ups that mend code 0 were added.
 
 =================================  ========  ============
 Figure (bench cp_switch)           tt        Note
@@ -137,41 +150,39 @@ standby_charge_fc                  0.0004    EN low, DDIV 20 ps late
 5.1 Lock on transistors
 -----------------------
 
-The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so lock is shown by the specification's two runs at each corner, both made by the loop bench (`signoff sim signoff/atiwakeclock.toml loop --corner C`). The bench first measures, at its own corner, the ring's frequency against VCTRL in the bands of a successive-approximation search for 18.4 times 250 MHz, the MMD's delay, the DTC's span and the kit flop's clock to Q. Both runs start from the operating point with the band, pump code (Icp Kv near 38 uA GHz/V, code 1 or above), bleed trim 64 and VCTRL preset, and with REF 40 ps ahead of the first DDIV edge.
+The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so lock is shown by the specification's two runs at each corner, both made by the loop bench (`signoff sim signoff/atiwakeclock.toml loop --corner C`). The bench first measures, at its own corner, the ring's frequency against VCTRL in the bands of a successive-approximation search for 18.4 times 250 MHz, the MMD's delay, the DTC's span and the kit flop's clock to Q. Both runs start from the operating point with the band, pump code (Icp Kv near 38 uA GHz/V, code 1 or above), bleed trim 64 and VCTRL preset through the DAC's plain ladder switch, and with REF 40 ps ahead of the first DDIV edge.
 
 - The settling run holds every block on transistors except the ring, its buffers and the MMD. These are a behavioural phase in VCO cycles, charged at the fitted frequency of the chosen band, and a divider that takes its count from the accumulator (design note "Settling run of the loop"). It runs 200 ns from the phase step and is locked when, over the last 32 REF cycles, the mean REF to DDIV offset is within 10 ps and the VCO count matches N.
 - The transistor run holds every block on transistors. It first runs ten REF cycles open, with the pump off and the DAC holding VCTRL and VC1, and fits the ring's frequency and the DTC slope over the last six. VCTRL and the DTC gain are corrected by them, and the loop is closed for ten REF cycles. It shows lock when the VCO count over the ten cycles is 184 and in every cycle the charge on the filter (C1 times the change of VC1 plus C2 times that of VCTRL) has the sign that reduces the offset.
 
 The bench prints locked = 1 only when both runs show lock. The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below. They are from the loop bench in the sign-off of a clean-clone run of `.ci/run` (commit f33a9de). The CPU times are those of a machine loaded with the whole sign-off and a whole transistor run. `signoff sim` of the same bench at tt on a less loaded machine gave the same figures, with 980 s of CPU for the settling run and 750 s for the transistor run.
+The figures of the two runs at each corner are listed below. They are from `signoff sim signoff/atiwakeclock.toml loop --corner C` on the analog top (spice/atiwakeclock.sp) at each corner, run side by side with the model bench's parameter runs, so the CPU times are those of a loaded machine. The doubled wire loads were not rerun with the analog top; their last figures (settling run -5.2 ps, transistor run 10 of 10 signs) are from the first loop's blocks.
 
-==============================================  =========  =========  =========  ============
-Figure                                          tt         tt, 2x     ss         ff
-                                                           wires
-==============================================  =========  =========  =========  ============
-Band, pump code                                 8, 1       8, 1       12, 1      0, 1
-Kv at the preset, GHz/V                         5.00       4.87       2.71       5.57
-MMD delay, ps                                   20.4       25.6       26.9       16.0
-Settling run, locked                            1          1          0          no figure
-Settling run, first offset, ps                  39.5       39.1       39.0
-Settling run, mean of the last 32 cycles, ps    -4.7       -5.2       -11.1
-Settling run, within 10 ps from, ns             36         36         never
-Settling run, time points                       102,983    102,945    102,967
-Settling run, CPU, s                            1,357      1,341      1,332
-Transistor run, locked                          1          1          1          no figure
-Transistor run, right signs of 10 cycles        10         10         10
-Transistor run, offset first and last, ps       37.6, 5.9  35.8, 5.4  39.1, 19.3
-Transistor run, VCO count (184)                 184        184        184
-Open-loop VCTRL drift, mV                       0.008      0.008      0.028
-Open-loop frequency error, MHz                  -3.1       -5.4       -1.1
-Frequency error at the close, MHz               1.17       1.01       0.82
-Transistor run, time points                     22,453     22,462     22,512
-Transistor run, CPU, s                          962        991        986
-Whole bench, CPU and wall time, s               3685/2507  3701/2532  3650/2504  456/2060
-==============================================  =========  =========  =========  ============
+==============================================  =========  =========  ============
+Figure                                          tt         ss         ff
+==============================================  =========  =========  ============
+Band, pump code                                 9, 1       14, 5      1, 1
+Kv at the preset, GHz/V                         3.00       2.08       3.75
+MMD delay, ps                                   20.4       26.9       16.0
+Settling run, locked                            1          0          no figure
+Settling run, first offset, ps                  39.7       39.1
+Settling run, mean of the last 32 cycles, ps    0.57       -10.29
+Settling run, within 10 ps from, ns             60         never
+Settling run, time points                       102,982    102,975
+Settling run, CPU, s                            1,314      1,308
+Transistor run, locked                          1          1          no figure
+Transistor run, right signs of 10 cycles        10         10
+Transistor run, offset first and last, ps       39.8, 19.5 38.6, 17.3
+Transistor run, VCO count (184)                 184        184
+Open-loop VCTRL drift, mV                       0.006      0.019
+Open-loop frequency error, MHz                  -0.33      -1.60
+Frequency error at the close, MHz               0.80       1.10
+Transistor run, CPU, s                          1,088      1,033
+Whole bench, CPU and wall time, s               3592/2109  3493/2023  1269/1416
+==============================================  =========  =========  ============
 
-At ss the settling run settles with DDIV 11.1 ps ahead of REF, outside the 10 ps of the lock test. That is about the 6 ps that the pump's 7.4% up and down mismatch gives with the 81.5 ps PFD reset pulse, plus the pump's leakage at 125 °C. At ff the operating point of the whole transistor deck does not converge, and the settling run stopped with "timestep too small" at 176 ns of 204. Both stand in signoff/pending.
+At ss the settling run settles with DDIV 10.3 ps ahead of REF, just outside the 10 ps of the lock test. The bbpd_lock bench puts the pump's lock point at -7.5 ps there, and the lock runs preset the bleed trim at 64, where the logic's offset trim would move the lock point onto the BBPD threshold (the model's cold start at ss ends at trim 44). At ff the transistor deck reaches an operating point only through ngspice's transient operating point, which leaves VCTRL at 0.136 V against the 0.382 V preset, so the open-loop cycles give too few edges, and the settling run stops with "timestep too small" (design note "Loop at the fast corner"). Both stand in signoff/pending. The lower Kv of the mended ring slows the settling at tt, which now comes within 10 ps at 60 ns against 36 ns before.
 
 The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py through `make plots` from the settling run of the loop bench at tt_0v70_25c).
 
@@ -187,3 +198,84 @@ The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lo
 --------------
 
 The first transistor loop ran away from its phase step. Under `uic` the supply node started at 0 V, and the pump's compensation capacitor to VDD lifted vbp to 1.18 V at the first step (design note "Start of the loop from initial conditions"). With the supply's initial condition added, the open-loop cycles moved VCTRL at every REF edge through the disabled pump's switches, and the loop started 45 MHz off (design note "Pump switch charge in standby"). With EN gating the switches, the first ten-cycle run still lost charge for five cycles while REF led, because `uic` leaves the inner nodes of every device at 0 V and that kicked the bleed mirror above VDD (design note "Loop start from the operating point"). The loop decks now start from the operating point.
+
+6 Logic
+=======
+
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 9,421 generic cells with about 680 flops (`synth -top atiwakeclock_logic; stat`); the kit's flow is not run yet.
+
+6.1 Registers
+-------------
+
+The registers are listed below. Registers 4 to 8 read the live values and accept a write only with their force bit set. A write out of range, or a refused write, is ignored and sets STATUS bit 6.
+
+=======  ==========  ===========  ===================================================  =========  =======
+Address  Register    Bits         Field                                                Range      Reset
+=======  ==========  ===========  ===================================================  =========  =======
+0        CTRL        0, 1, 2, 3   enable, LMS enable, force BAND and ICP,              0 or 1     1,1,0,0
+                                  force OFFSET, DTC_GAIN and VCODE
+1        NINT        4:0          integer part of N                                    16 to 19   18
+2        FRAC_K      7:0          K                                                    below M    2
+3        FRAC_M      7:0          M                                                    K+1..255   5
+4        BAND        3:0          ring band                                            0 to 15    8
+5        ICP         3:0          pump code                                            0 to 15    0
+6        OFFSET      6:0          bleed trim, 64 for zero                              0 to 127   64
+7        DTC_GAIN    15:0         DTC gain                                             any        9275
+8        VCODE       9:0          tracked VCTRL code, comparator offset removed        0 to 1023  512
+9        STATUS      0 to 6,      lock, loss of lock (sticky), calibrated, DAC code                0
+                     11:8         valid, search failure, calibration failure,
+                                  register failure (sticky), state
+10       LMS_STEP    3:0          LMS step as a shift: gain / 2^LMS_STEP an update     1 to 15    9
+=======  ==========  ===========  ===================================================  =========  =======
+
+6.2 Sequencer
+-------------
+
+The sequencer's states are listed below with their codes in STATUS bits 11:8.
+
+====  ==============  ===========================================================================================
+Code  State           Work and exit
+====  ==============  ===========================================================================================
+0     reset           waits for CTRL enable
+1     bias start      bias and ring on, VCTRL preset at mid-code, comparator offset; with the force bits, the written codes are preset and the loop goes to phase lock
+2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
+3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code from N over Kv; a gain more than six codes beyond the pump's range fails
+4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
+5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
+6     locked          DAC tracking, lock and loss-of-lock tests, band move within 20 mV of either end of the control range, SLEEP
+7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
+8     wake            preset through the drive with its offset, MMD and DTC on one REF edge, phase walk, pump on; back to cold start after 4 us without lock
+9     fail            ring at the last band, pump off; left by a CTRL write or reset
+====  ==============  ===========================================================================================
+
+6.3 Logic bench and reset test
+------------------------------
+
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, and repeats a cold start and the band-edge case with those of ss_0v665_125c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, a locked run of 1 ms of model time, and every out-of-range register value. The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. In its last run on this tree the bench printed failures = 0 and unknown_outputs = 0.
+
+7 Model
+=======
+
+The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with Kv at the model's locked VCTRL and the pump code that the logic picked.
+
+The model rows at each corner are listed below. They are from the model step of the model bench run on the committed parameter files (model/params, written by `make model-params` on this tree), so they are model figures. Code -1 and +1 are the loop equations with the pump code one step either side of the one that the logic picked; code 0 has no step below it.
+
+==================================  ==========  ==========  ==========  ===============
+Figure (bench model)                tt          ss          ff          Limit
+==================================  ==========  ==========  ==========  ===============
+Band, pump code picked              9, 0        14, 6       2, 0
+Kv at the lock point, GHz/V         3.03        2.08        4.14
+bandwidth_mhz                       4.88        5.79        6.98        3.0 to 7.0
+bandwidth, code -1 and +1, MHz      -, 5.33     5.37, 6.21  -, 7.64
+phase_margin_deg                    63.1        60.9        62.2        at least 55
+phase margin, code -1 and +1, deg   -, 62.8     61.6, 60.1  -, 61.8
+cold_start_us                       12.98       18.10       13.74       at most 20
+relock_us                           0.87        0.81        0.63        at most 1.0
+relock_phase_ps                     10.95       12.49       6.71        at most 10
+spur_dbc                            -36.2       -29.9       -51.7       at most -35
+area_estimate_um2                   14,602      16,786      12,418      stretch
+==================================  ==========  ==========  ==========  ===============
+
+The relock phase misses its limit at tt and ss, and the spur at ss, and both are listed in signoff/pending. Relock is above the stretch target of 0.5 us at every corner. At ff the pump code the logic wants is below code 0, because the ring's Kv is 4.1 GHz/V there, so the logic clamps it to code 0 and the bandwidth comes to 6.98 MHz. No jitter figure is given yet, because the noise budget is not built.
+
+The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.

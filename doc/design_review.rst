@@ -128,7 +128,7 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - Kv of the bands in use is 3.7 to 5.3 GHz/V at tt and 5.5 to 6.8 at ff, so the lowest pump code gives 9.5 to 13 MHz of bandwidth
      - high
      - lower Kv to at most 3.2 GHz/V by the V-to-I degeneration and widen the bank to 2.7:1
-     - not built yet (pending: ring_kv, ring_bank_span); the loop bench prints the Kv of the band it uses (kv_ghz_per_v)
+     - ring bench row ring_kv (largest Kv of the bands in use over five control levels): 3.91 GHz/V at tt, 2.87 at ss, 4.72 at ff after three recorded attempts (design note "Ring oscillator gain"), pending with ring_bank_span; model bench bandwidth and phase margin at every corner with the calibrated pump code and one code either side
    * - DR-11
      - The closed transistor loop takes 51 minutes of CPU at tt, so four loop runs do not fit CI
      - high
@@ -138,42 +138,42 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - The DAC comparator reads HIGHER = 1 at a 2 mV underdrive and kicks VCTRL at each decision
      - high
      - isolate the comparator from VCTRL and the DAC output, clock it only while tracking
-     - not built yet (pending: dac_comparator)
+     - dac bench rows dac_comparator, dac_kick and dac_preset_drive, met at tt and ss; the bench does not reach its operating point at ff (pending: dac_ff)
    * - DR-13
      - The pump's operating point fails at code 0, and up and down currents differ by 7.4% at ss
      - medium
      - a defined path for every code tap, the replica's match mended at ss
-     - not built yet (pending: cp_code0, cp_matching_ss)
+     - cp bench row cp_matching (every code over 0.2 V to VDD - 0.2 V: 1.04% at tt, 3.63% at ss, 0.39% at ff) and cp_code0 bench row cp_code0 (PFD, pump and filter solved at all 16 codes at every corner); the loop runs still use code 1 or above
    * - DR-14
      - The BBPD bench stops at the operating point at ff
      - medium
      - mend the latch's operating point at ff
-     - not built yet (pending: bbpd_ff)
+     - bbpd bench (ok, threshold_ps) and bbpd_lock bench (bbpd_offset_ps against the pump's lock point), rows bbpd_runs and bbpd_lock_runs at every corner
    * - DR-15
      - No SPICE top of the IP, so every deck can wire the blocks differently
      - medium
      - spice/atiwakeclock.sp wires every analog block, and decks include it
-     - not built yet (pending: analog_top); the loop decks are still wired by atiwake/loopdeck.py
+     - spice/atiwakeclock.sp, instantiated by both loop runs (atiwakeclock in the transistor run, atiwakeclock_core in the settling run)
    * - DR-16
      - Wake holds C1 within an 8-bit step and an uncorrected drive offset, relock 1.05 to 1.23 us at ss
      - high
      - offsets measured apart and applied where each acts, a finer hold step, divider restart on one REF edge
-     - not built yet (pending: sequencer, model, dac_comparator)
+     - 10-bit DAC (dac bench, dac_lsb_mv), offsets applied apart in rtl/sequencer.sv and rtl/dac_control.sv, divider restart and phase walk on wake (rtl/phase_walk.sv); model bench relock_us and relock_phase_ps at every corner after 10 us, 1 ms and 100 ms of standby with seeded offsets; logic bench standby cases. The DAC's ZERO gives only the comparator offset's sign, while the logic reads a held level (pending: dac_zero_offset)
    * - DR-17
      - The band-move window is narrower than a band step, so the sequencer can move bands without end
      - medium
      - move a band only within 20 mV of either end of the control range
-     - not built yet (pending: sequencer)
+     - logic bench cases band_edge_t and band_edge_s (lock point 0.45 of a band step from a band centre, tt and ss parameters)
    * - DR-18
      - A band move leaves a stale DAC code behind the calibrated flag
      - medium
      - a DAC-code-valid bit, cleared by a band move, and tracking finished before standby
-     - not built yet (pending: sequencer)
+     - logic bench case band_move_sleep
    * - DR-19
      - The model is compared only with runs fitted to the same data
      - high
      - the model starts from the transistor run's own state and is compared with it cycle by cycle
-     - not built yet (pending: model_agreement); the transistor run already prints its offsets and charges cycle by cycle
+     - the model's step scenario (atiwake/modelsim.py) exists, but the loop bench does not run it yet (pending: model_agreement); the transistor run prints its offsets and charges cycle by cycle
    * - DR-20
      - Ten transistor cycles from 10 ps can't show the sign of the correction
      - medium

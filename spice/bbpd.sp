@@ -33,8 +33,9 @@ Ndn2 data    data_n  VSS VSS nmos_rvt nfin=4
 Ntail tail clock VSS VSS nmos_rvt nfin=4   ; 4 fins: matches the sense pair
 
 * sense pair
-Nin_p fall_p data   tail VSS nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, avt/sqrt(4), 1)}   ; 4 fins: 12.5 mV sigma
-Nin_n fall_n data_n tail VSS nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, avt/sqrt(4), 1)}   ; 4 fins: 12.5 mV sigma
+* DDIV still low at the REF edge sets EARLY, so EARLY high means REF came first.
+Nin_p fall_p data_n tail VSS nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, avt/sqrt(4), 1)}   ; 4 fins: 12.5 mV sigma
+Nin_n fall_n data   tail VSS nmos_lvt nfin=4 delvtrand={mismatch*agauss(0, avt/sqrt(4), 1)}   ; 4 fins: 12.5 mV sigma
 
 * regenerative pairs
 Nlat_p set_n   reset_n fall_p VSS nmos_rvt nfin=2 delvtrand={mismatch*agauss(0, avt/sqrt(2), 1)}   ; 2 fins: half the sense pair
@@ -49,26 +50,32 @@ Npre3 fall_p  clock VDD VDD pmos_rvt nfin=1
 Npre4 fall_n  clock VDD VDD pmos_rvt nfin=1
 
 * ------------------------------------------------------------------
-* SR latch and output
+* Output latch
 * ------------------------------------------------------------------
 
 * Inverters give the sense nodes a load that does not depend on the latch
 * state. Driving the latch gates directly left 1 ps of hysteresis.
-Nsp0 set         set_n       VDD       VDD pmos_rvt nfin=1   ; 1 fin: light load on the sense nodes
-Nsn0 set         set_n       VSS       VSS nmos_rvt nfin=1
-Nqp0 reset       reset_n     VDD       VDD pmos_rvt nfin=1
-Nqn0 reset       reset_n     VSS       VSS nmos_rvt nfin=1
+Nsp0 set       set_n     VDD VDD pmos_rvt nfin=1   ; 1 fin: light load on the sense nodes
+Nsn0 set       set_n     VSS VSS nmos_rvt nfin=1
+Nqp0 reset     reset_n   VDD VDD pmos_rvt nfin=1
+Nqn0 reset     reset_n   VSS VSS nmos_rvt nfin=1
 
-* NOR latch
-Nsp1 early_int   reset       set_mid   VDD pmos_rvt nfin=2   ; 2 fins: stack of two
-Nsp2 set_mid     early_int_n VDD       VDD pmos_rvt nfin=2
-Nsn1 early_int   reset       VSS       VSS nmos_rvt nfin=1   ; 1 fin: parallel pull-down
-Nsn2 early_int   early_int_n VSS       VSS nmos_rvt nfin=1
+* set and reset pull-downs
+Nset   early_int_n set   VSS VSS nmos_rvt nfin=2   ; 2 fins: overrides the long keeper
+Nreset early_int   reset VSS VSS nmos_rvt nfin=2
 
-Nqp1 early_int_n set         reset_mid VDD pmos_rvt nfin=2   ; 2 fins: as Nsp1
-Nqp2 reset_mid   early_int   VDD       VDD pmos_rvt nfin=2
-Nqn1 early_int_n set         VSS       VSS nmos_rvt nfin=1   ; 1 fin: as Nsn1
-Nqn2 early_int_n early_int   VSS       VSS nmos_rvt nfin=1
+* keeper
+Nkp1 early_int   early_int_n VDD VDD pmos_rvt nfin=1 l=42n   ; long: loses to Nreset
+Nkn1 early_int   early_int_n VSS VSS nmos_rvt nfin=1
+Nkp2 early_int_n early_int   VDD VDD pmos_rvt nfin=1 l=42n   ; long: loses to Nset
+Nkn2 early_int_n early_int   VSS VSS nmos_rvt nfin=1
+
+* The keeper has two stable states and a third, unstable one that Newton
+* reaches from a symmetric start. Nrest pulls towards EARLY low while REF
+* is low, so the operating point lands in that state. It is off while REF
+* is high and never meets a decision. While EARLY is high and REF is low
+* it draws a crowbar current through Nkn2, which holds the state.
+Nrest early_int_n clock VDD VDD pmos_sram nfin=1 l=42n   ; sram and long: weakest single device
 
 Nop  EARLY early_int_n VDD VDD pmos_rvt nfin=2   ; 2 fins: flop input and wire
 Non  EARLY early_int_n VSS VSS nmos_rvt nfin=2
@@ -92,7 +99,5 @@ Cw_set         set         VSS {cwire}
 Cw_reset       reset       VSS {cwire}
 Cw_early_int   early_int   VSS {cwire}
 Cw_early_int_n early_int_n VSS {cwire}
-Cw_set_mid     set_mid     VSS {cwire}
-Cw_reset_mid   reset_mid   VSS {cwire}
 
 .ends bbpd

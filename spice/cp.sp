@@ -37,6 +37,17 @@ Nn3     vbn     vbn     VSS     VSS nmos_slvt nfin=10 l=42n       $ 20/10 to the
 Cbn     vbn     VSS     {0.5p*cfactor}                            $ holds vbn against the switch kick
 
 * ------------------------------------------------------------------
+* Off taps
+* ------------------------------------------------------------------
+* Each off tap is tied to VDD. Left to its mirror alone it has no
+* defined current, and the operating point of the pump with the PFD and
+* filter failed at code 0.
+Ntie0   tap0    C0      VDD     VDD pmos_rvt  nfin=1
+Ntie1   tap1    C1      VDD     VDD pmos_rvt  nfin=1
+Ntie2   tap2    C2      VDD     VDD pmos_rvt  nfin=1              $ from VDD, so C2 needs no inverter
+Ntie3   tap3    C3      VDD     VDD pmos_rvt  nfin=1
+
+* ------------------------------------------------------------------
 * Output branch
 * ------------------------------------------------------------------
 Npsrc   upsrc   vbp     VDD     VDD pmos_slvt nfin=20 l=42n       $ 2 uA a fin at 40 uA, 0.1 V saturation
@@ -79,7 +90,7 @@ Npla    loadn   loadn   VDD     VDD pmos_slvt nfin=2  l=42n
 Nplb    vbp     loadn   VDD     VDD pmos_slvt nfin=2  l=42n
 
 Nptail  tailp   IREF    VDD     VDD pmos_slvt nfin=8  l=42n       $ 1.8 uA
-Npa     loadp   rep     tailp   VDD pmos_rvt  nfin=4  l=42n
+Npa     loadp   rep     tailp   VDD pmos_rvt  nfin=4  l=42n       $ rvt lifts tailp, so vbp reaches the up bias at ss
 Npb     vbp     VCTRL   tailp   VDD pmos_rvt  nfin=4  l=42n
 Nnla    loadp   loadp   VSS     VSS nmos_slvt nfin=2  l=42n
 Nnlb    vbp     loadp   VSS     VSS nmos_slvt nfin=2  l=42n
@@ -118,9 +129,11 @@ Nbleeden VCTRL  EN      bleed   VSS nmos_slvt nfin=2
 * ------------------------------------------------------------------
 * Standby
 * ------------------------------------------------------------------
-* Every source gate is parked off. The nodes beside VCTRL are also
-* lifted to VDD, because nodes held only by off devices stall the
-* operating point and the switches leak least with negative Vgs.
+* Every source gate is parked off and every other inner node is pulled
+* to a rail, because nodes held only by off devices stall the operating
+* point (at ff_0v735_m40c among others). The nodes beside VCTRL go to
+* VDD, where the switches leak least with negative Vgs. The tail pull-ups
+* leave both OTA input pairs off whatever VCTRL is.
 Noff0   IREF    EN      VDD     VDD pmos_rvt  nfin=1
 Noff1   ref1    enb     VSS     VSS nmos_rvt  nfin=1
 Noff2   ref2    EN      VDD     VDD pmos_rvt  nfin=1
@@ -130,6 +143,24 @@ Noff5   bleedn  enb     VSS     VSS nmos_rvt  nfin=1
 Noff6   bleedp  EN      VDD     VDD pmos_rvt  nfin=1
 Noff7   bleed   EN      VDD     VDD pmos_rvt  nfin=1              $ parks high, so the output switches see negative Vgs
 Noff8   sink    EN      VDD     VDD pmos_rvt  nfin=1
+Noff9   upsrc   EN      VDD     VDD pmos_rvt  nfin=1
+Noff10  dnsrc   enb     VSS     VSS nmos_rvt  nfin=1
+Noff11  repp    EN      VDD     VDD pmos_rvt  nfin=1
+Noff12  repn    enb     VSS     VSS nmos_rvt  nfin=1
+Noff13  rep     EN      VDD     VDD pmos_rvt  nfin=1
+Noff14  tailn   EN      VDD     VDD pmos_rvt  nfin=1
+Noff15  tailp   EN      VDD     VDD pmos_rvt  nfin=1
+Noff16  loadp   enb     VSS     VSS nmos_rvt  nfin=1
+Noff17  loadn   EN      VDD     VDD pmos_rvt  nfin=1
+Noff18  upmid   EN      VDD     VDD pmos_rvt  nfin=1
+Noff19  dnmid   enb     VSS     VSS nmos_rvt  nfin=1
+Noffb0  bit0    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb1  bit1    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb2  bit2    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb3  bit3    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb4  bit4    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb5  bit5    EN      VDD     VDD pmos_rvt  nfin=1
+Noffb6  bit6    EN      VDD     VDD pmos_rvt  nfin=1
 
 * ------------------------------------------------------------------
 * Wire loads

@@ -1,64 +1,99 @@
 * ------------------------------------------------------------------
-* dac.sp   control-voltage DAC, hold and preset switches, comparator
+* dac.sp   control-voltage DAC, preset drive and comparator
 * ------------------------------------------------------------------
-* The DAC is an R-2R ladder rather than a 256-tap string. A string with
-* a binary switch tree needs about 1000 devices, while the ladder needs
-* two gates a bit and has the same 17.5 k source resistance as the
-* middle of a 70 k string. An R-2R ladder is monotonic only while every
-* leg matches 2R, so each 2R leg is written 450 ohm short to leave room
-* for its driver, and the drivers are sized to about 450 ohm in both
-* states.
+* The DAC is an R-2R ladder, which needs two gates a bit where a string
+* with a switch tree would need thousands of devices. Its source
+* resistance is 17.5 k at every code. The ladder is monotonic only while
+* every leg matches 2R, so each 2R leg is written 450 ohm short and its
+* driver is sized to about 450 ohm in both states.
 *
-* Input-referred offset of the comparator pair (8 fins, l = 84n):
-* sqrt(2) * 25 mV / sqrt(8 * 84 / 21) = 6.25 mV (2.3 LSB at 0.7 V).
+* Input-referred offset sigma by the mismatch rule (25 mV for one fin
+* at 21n, times sqrt(2) for a pair). A load mirror counts at the weight
+* of the pair, an upper bound while its gm/Id is no higher.
+*   comparator preamplifier pair, 16 fins at 84n:  4.42 mV
+*   latch pair, 4 fins at 42n:                     12.5 mV, over the preamplifier gain
+*   drive pair, 16 fins at 84n, with its mirror:   6.25 mV
 
-.subckt dac VDD VSS V0 V1 V2 V3 V4 V5 V6 V7 HOLD PRESET EN CLK VCTRL VC1 HIGHER
+.subckt dac VDD VSS V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER
 
 * ==================================================================
-* Ladder enable
+* Mode decode
 * ==================================================================
-* ON = EN or HOLD. HOLD alone keeps the ladder alive in standby.
 
-Nnorp1 NORMID EN   VDD VDD pmos_lvt nfin=1
-Nnorp2 OFF    HOLD NORMID VDD pmos_lvt nfin=1
-Nnorn1 OFF    EN   VSS VSS nmos_lvt nfin=1
-Nnorn2 OFF    HOLD VSS VSS nmos_lvt nfin=1
-Nonp   ON     OFF  VDD VDD pmos_lvt nfin=1
-Nonn   ON     OFF  VSS VSS nmos_lvt nfin=1
+* ON = EN or HOLD, so HOLD alone keeps the ladder alive in standby
+Nnorp1 NORMID  EN      VDD     VDD pmos_lvt nfin=1
+Nnorp2 OFF     HOLD    NORMID  VDD pmos_lvt nfin=1
+Nnorn1 OFF     EN      VSS     VSS nmos_lvt nfin=1
+Nnorn2 OFF     HOLD    VSS     VSS nmos_lvt nfin=1
+Nonp   ON      OFF     VDD     VDD pmos_lvt nfin=1
+Nonn   ON      OFF     VSS     VSS nmos_lvt nfin=1
+
+Nenp   ENB     EN      VDD     VDD pmos_lvt nfin=1
+Nenn   ENB     EN      VSS     VSS nmos_lvt nfin=1
+Nprip  PRESETB PRESET  VDD     VDD pmos_lvt nfin=1
+Nprin  PRESETB PRESET  VSS     VSS nmos_lvt nfin=1
+Nholp  HOLDB   HOLD    VDD     VDD pmos_lvt nfin=1
+Nholn  HOLDB   HOLD    VSS     VSS nmos_lvt nfin=1
+Nzerp  ZEROB   ZERO    VDD     VDD pmos_lvt nfin=1
+Nzern  ZEROB   ZERO    VSS     VSS nmos_lvt nfin=1
+
+* Plain preset, PRESET without STRONG
+Npap1  PASSMID PRESETB VDD     VDD pmos_lvt nfin=1
+Npap2  PASS    STRONG  PASSMID VDD pmos_lvt nfin=1
+Npan1  PASS    PRESETB VSS     VSS nmos_lvt nfin=1
+Npan2  PASS    STRONG  VSS     VSS nmos_lvt nfin=1
+Npbp   PASSB   PASS    VDD     VDD pmos_lvt nfin=1
+Npbn   PASSB   PASS    VSS     VSS nmos_lvt nfin=1
+
+* Strong drive, EN and PRESET and STRONG
+Ndrp1  DRIVEB  EN      VDD     VDD pmos_lvt nfin=1
+Ndrp2  DRIVEB  PRESET  VDD     VDD pmos_lvt nfin=1
+Ndrp3  DRIVEB  STRONG  VDD     VDD pmos_lvt nfin=1
+Ndrn1  DRIVEB  EN      DRMID1  VSS nmos_lvt nfin=1
+Ndrn2  DRMID1  PRESET  DRMID2  VSS nmos_lvt nfin=1
+Ndrn3  DRMID2  STRONG  VSS     VSS nmos_lvt nfin=1
+Ndvp   DRIVE   DRIVEB  VDD     VDD pmos_lvt nfin=1
+Ndvn   DRIVE   DRIVEB  VSS     VSS nmos_lvt nfin=1
 
 * ==================================================================
 * Bit gates
 * ==================================================================
 * NAND of each code bit with ON, sharing one footer. While ON is low
-* every NB node is pulled high, every leg is driven low and the ladder
-* carries no current.
+* every NB node is high, every leg is low and the ladder carries no
+* current.
 
-Nfoot FOOT ON VSS VSS nmos_lvt nfin=4
+Nfoot FOOT ON VSS VSS nmos_lvt nfin=5
 
-Npa0 NB0 V0 VDD VDD pmos_lvt nfin=1
-Npb0 NB0 ON VDD VDD pmos_lvt nfin=1
+Npa0 NB0 V0 VDD  VDD pmos_lvt nfin=1
+Npb0 NB0 ON VDD  VDD pmos_lvt nfin=1
 Nna0 NB0 V0 FOOT VSS nmos_lvt nfin=1
-Npa1 NB1 V1 VDD VDD pmos_lvt nfin=1
-Npb1 NB1 ON VDD VDD pmos_lvt nfin=1
+Npa1 NB1 V1 VDD  VDD pmos_lvt nfin=1
+Npb1 NB1 ON VDD  VDD pmos_lvt nfin=1
 Nna1 NB1 V1 FOOT VSS nmos_lvt nfin=1
-Npa2 NB2 V2 VDD VDD pmos_lvt nfin=1
-Npb2 NB2 ON VDD VDD pmos_lvt nfin=1
+Npa2 NB2 V2 VDD  VDD pmos_lvt nfin=1
+Npb2 NB2 ON VDD  VDD pmos_lvt nfin=1
 Nna2 NB2 V2 FOOT VSS nmos_lvt nfin=1
-Npa3 NB3 V3 VDD VDD pmos_lvt nfin=1
-Npb3 NB3 ON VDD VDD pmos_lvt nfin=1
+Npa3 NB3 V3 VDD  VDD pmos_lvt nfin=1
+Npb3 NB3 ON VDD  VDD pmos_lvt nfin=1
 Nna3 NB3 V3 FOOT VSS nmos_lvt nfin=1
-Npa4 NB4 V4 VDD VDD pmos_lvt nfin=1
-Npb4 NB4 ON VDD VDD pmos_lvt nfin=1
+Npa4 NB4 V4 VDD  VDD pmos_lvt nfin=1
+Npb4 NB4 ON VDD  VDD pmos_lvt nfin=1
 Nna4 NB4 V4 FOOT VSS nmos_lvt nfin=1
-Npa5 NB5 V5 VDD VDD pmos_lvt nfin=1
-Npb5 NB5 ON VDD VDD pmos_lvt nfin=1
+Npa5 NB5 V5 VDD  VDD pmos_lvt nfin=1
+Npb5 NB5 ON VDD  VDD pmos_lvt nfin=1
 Nna5 NB5 V5 FOOT VSS nmos_lvt nfin=1
-Npa6 NB6 V6 VDD VDD pmos_lvt nfin=1
-Npb6 NB6 ON VDD VDD pmos_lvt nfin=1
+Npa6 NB6 V6 VDD  VDD pmos_lvt nfin=1
+Npb6 NB6 ON VDD  VDD pmos_lvt nfin=1
 Nna6 NB6 V6 FOOT VSS nmos_lvt nfin=1
-Npa7 NB7 V7 VDD VDD pmos_lvt nfin=1
-Npb7 NB7 ON VDD VDD pmos_lvt nfin=1
+Npa7 NB7 V7 VDD  VDD pmos_lvt nfin=1
+Npb7 NB7 ON VDD  VDD pmos_lvt nfin=1
 Nna7 NB7 V7 FOOT VSS nmos_lvt nfin=1
+Npa8 NB8 V8 VDD  VDD pmos_lvt nfin=1
+Npb8 NB8 ON VDD  VDD pmos_lvt nfin=1
+Nna8 NB8 V8 FOOT VSS nmos_lvt nfin=1
+Npa9 NB9 V9 VDD  VDD pmos_lvt nfin=1
+Npb9 NB9 ON VDD  VDD pmos_lvt nfin=1
+Nna9 NB9 V9 FOOT VSS nmos_lvt nfin=1
 
 * ==================================================================
 * Leg drivers
@@ -81,81 +116,156 @@ Ndp6 LEG6 NB6 VDD VDD pmos_lvt nfin=16
 Ndn6 LEG6 NB6 VSS VSS nmos_lvt nfin=12
 Ndp7 LEG7 NB7 VDD VDD pmos_lvt nfin=16
 Ndn7 LEG7 NB7 VSS VSS nmos_lvt nfin=12
+Ndp8 LEG8 NB8 VDD VDD pmos_lvt nfin=16
+Ndn8 LEG8 NB8 VSS VSS nmos_lvt nfin=12
+Ndp9 LEG9 NB9 VDD VDD pmos_lvt nfin=16
+Ndn9 LEG9 NB9 VSS VSS nmos_lvt nfin=12
 
 * ==================================================================
 * R-2R ladder
 * ==================================================================
 
-Rleg0  LEG0 LAD0 {34.55k*rfactor}
-Rleg1  LEG1 LAD1 {34.55k*rfactor}
-Rleg2  LEG2 LAD2 {34.55k*rfactor}
-Rleg3  LEG3 LAD3 {34.55k*rfactor}
-Rleg4  LEG4 LAD4 {34.55k*rfactor}
-Rleg5  LEG5 LAD5 {34.55k*rfactor}
-Rleg6  LEG6 LAD6 {34.55k*rfactor}
-Rleg7  LEG7 OUT  {34.55k*rfactor}
-Rterm  LAD0 VSS  {35k*rfactor}
-Rser0  LAD0 LAD1 {17.5k*rfactor}
-Rser1  LAD1 LAD2 {17.5k*rfactor}
-Rser2  LAD2 LAD3 {17.5k*rfactor}
-Rser3  LAD3 LAD4 {17.5k*rfactor}
-Rser4  LAD4 LAD5 {17.5k*rfactor}
-Rser5  LAD5 LAD6 {17.5k*rfactor}
-Rser6  LAD6 OUT  {17.5k*rfactor}
+Rleg0 LEG0 LAD0 {34.55k*rfactor}
+Rleg1 LEG1 LAD1 {34.55k*rfactor}
+Rleg2 LEG2 LAD2 {34.55k*rfactor}
+Rleg3 LEG3 LAD3 {34.55k*rfactor}
+Rleg4 LEG4 LAD4 {34.55k*rfactor}
+Rleg5 LEG5 LAD5 {34.55k*rfactor}
+Rleg6 LEG6 LAD6 {34.55k*rfactor}
+Rleg7 LEG7 LAD7 {34.55k*rfactor}
+Rleg8 LEG8 LAD8 {34.55k*rfactor}
+Rleg9 LEG9 OUT  {34.55k*rfactor}
+Rterm LAD0 VSS  {35k*rfactor}
+Rser0 LAD0 LAD1 {17.5k*rfactor}
+Rser1 LAD1 LAD2 {17.5k*rfactor}
+Rser2 LAD2 LAD3 {17.5k*rfactor}
+Rser3 LAD3 LAD4 {17.5k*rfactor}
+Rser4 LAD4 LAD5 {17.5k*rfactor}
+Rser5 LAD5 LAD6 {17.5k*rfactor}
+Rser6 LAD6 LAD7 {17.5k*rfactor}
+Rser7 LAD7 LAD8 {17.5k*rfactor}
+Rser8 LAD8 OUT  {17.5k*rfactor}
 
 * ==================================================================
-* Preset and hold switches
+* Hold and plain preset switches
 * ==================================================================
 
-Nprip PRESETB PRESET VDD VDD pmos_lvt nfin=1
-Nprin PRESETB PRESET VSS VSS nmos_lvt nfin=1
-Nholp HOLDB   HOLD   VDD VDD pmos_lvt nfin=1
-Nholn HOLDB   HOLD   VSS VSS nmos_lvt nfin=1
-
-* 4 fins: about 2 k mid-range, small beside the ladder
-Nprep VCTRL PRESETB OUT VDD pmos_lvt nfin=4
-Npren VCTRL PRESET  OUT VSS nmos_lvt nfin=4
-* 1 fin: C1 needs only leakage current in standby
-Nhldp VC1   HOLDB   OUT VDD pmos_lvt nfin=1
-Nhldn VC1   HOLD    OUT VSS nmos_lvt nfin=1
+Nhldp VC1   HOLDB OUT VDD pmos_lvt nfin=1  $ 1 fin: C1 needs only leakage current in standby
+Nhldn VC1   HOLD  OUT VSS nmos_lvt nfin=1
+Nprep VCTRL PASSB OUT VDD pmos_lvt nfin=4  $ about 2 k mid-range, small beside the ladder
+Npren VCTRL PASS  OUT VSS nmos_lvt nfin=4
 
 * ==================================================================
-* Comparator
+* Bias
 * ==================================================================
-* StrongARM, precharged while CLK is low. OP stays high when VCTRL is
-* above OUT.
+* About 4 uA from the resistor while EN is high, shared by the
+* comparator preamplifier and the preset drive
 
-* EN in series with the clocked tail stops the comparator in standby
-Nten  TAILEN EN  VSS    VSS nmos_lvt  nfin=8
+Nbsw  BIASR ENB   VDD VDD pmos_lvt nfin=2
+Rbias BIASR NBIAS {100k*rfactor}
+Nbdio NBIAS NBIAS VSS VSS nmos_lvt nfin=2 l=84n  $ reference for the tail and sink mirrors
+Nboff NBIAS ENB   VSS VSS nmos_lvt nfin=1
+
+* ==================================================================
+* Preset drive
+* ==================================================================
+* Two-stage Miller amplifier in unity gain. The feedback input senses
+* VCTRL beyond the output switches, so their drop carries no error.
+
+Ngon  DBIAS DRIVE  NBIAS VSS nmos_lvt nfin=2
+Ngoff DBIAS DRIVEB VSS   VSS nmos_lvt nfin=1
+
+Ndtl  DTAIL DBIAS VSS VSS nmos_lvt nfin=4 l=84n  $ 8 uA sets the slew into Ccomp
+Ndin  DX1   OUT   DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}  $ slvt pair in weak inversion reaches 0.2 V input
+Ndfb  DXD   VCTRL DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}
+Ndml  DXD   DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt/sqrt(8*168/21), 1)}  $ long mirror keeps its share of the offset down
+Ndmr  DX1   DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt/sqrt(8*168/21), 1)}
+Ndoff DX1   DRIVE VDD   VDD pmos_lvt nfin=1
+
+* While the drive is idle, header and footer cut its output stage off,
+* and the node between the two output switches is parked on OUT. The
+* switch on VCTRL then sees only the few mV between VCTRL and OUT. A
+* single switch with DRV at a rail leaked 35 nA at ss. DRV itself is
+* not parked, because its 0.5 pF would slow OUT to 9 ns.
+Nhdr  DHEAD DRIVEB VDD   VDD pmos_rvt nfin=24         $ rvt for low leakage, 24 fins for a small drop
+Ndsrc DRV   DX1    DHEAD VDD pmos_slvt nfin=48 l=84n  $ near the mirror's current density at 40 uA
+Ndsnk DRV   DBIAS  DFOOT VSS nmos_lvt nfin=20 l=84n   $ 40 uA sinks the C1 current of a 0.13 V step down
+Nftr  DFOOT DRIVE  VSS   VSS nmos_rvt nfin=24
+Rcomp DX1   DCOMP {3k*rfactor}
+Ccomp DCOMP DRV   {0.3p*cfactor}
+
+Nsan  DRV  DRIVE  TMID  VSS nmos_lvt nfin=8  $ inside the loop: sized to keep their pole with C2 above crossover
+Nsap  DRV  DRIVEB TMID  VDD pmos_lvt nfin=8
+Nsbn  TMID DRIVE  VCTRL VSS nmos_lvt nfin=12
+Nsbp  TMID DRIVEB VCTRL VDD pmos_lvt nfin=12
+Npkn  TMID DRIVEB OUT   VSS nmos_lvt nfin=1
+Npkp  TMID DRIVE  OUT   VDD pmos_lvt nfin=1
+
+* ==================================================================
+* Comparator input select
+* ==================================================================
+* ZERO moves the VCTRL input of the preamplifier onto OUT, so both
+* inputs sit on the DAC output and the decision gives the offset.
+
+Nsvn  CINP ZEROB VCTRL VSS nmos_lvt nfin=2
+Nsvp  CINP ZERO  VCTRL VDD pmos_lvt nfin=2
+Nszn  CINP ZERO  OUT   VSS nmos_lvt nfin=2
+Nszp  CINP ZEROB OUT   VDD pmos_lvt nfin=2
+
+* ==================================================================
+* Comparator preamplifier
+* ==================================================================
+* Runs while EN is high and keeps the latch kick off VCTRL. Gain about 4
+* at tt.
+
+Nptl  PTAIL NBIAS VSS   VSS nmos_lvt nfin=2 l=84n  $ 4 uA
+Npip  PA    CINP  PTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}  $ sets the comparator offset
+Npin  PB    OUT   PTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}
+Rpla  VDD   PA    {80k*rfactor}  $ about 0.13 V drop keeps the pair saturated up to 0.5 V input
+Rplb  VDD   PB    {80k*rfactor}
+
+* ==================================================================
+* Comparator latch
+* ==================================================================
+* StrongARM, precharged while CLK is low. PB rises above PA when VCTRL
+* is above OUT, and OM then falls first.
+
+Nten  TAILEN EN  VSS    VSS nmos_lvt  nfin=8  $ EN in series stops the latch in standby
 Ntail TAIL   CLK TAILEN VSS nmos_slvt nfin=8
 
-* 8 fins at l = 84n: offset 6.25 mV sigma, decision well inside 2 ns
-Ninp DX VCTRL TAIL VSS nmos_slvt nfin=8 l=84n delvtrand={agauss(0, avt/sqrt(32)*mismatch, 1)}
-Ninn DY OUT   TAIL VSS nmos_slvt nfin=8 l=84n delvtrand={agauss(0, avt/sqrt(32)*mismatch, 1)}
+Ninp DX PB TAIL VSS nmos_slvt nfin=4 l=42n delvtrand={mismatch*agauss(0, avt/sqrt(4*42/21), 1)}  $ 4 fins: little kick into PA and PB
+Ninn DY PA TAIL VSS nmos_slvt nfin=4 l=42n delvtrand={mismatch*agauss(0, avt/sqrt(4*42/21), 1)}
 
 Nlnm OM OP DX  VSS nmos_slvt nfin=2
 Nlnp OP OM DY  VSS nmos_slvt nfin=2
 Nlpm OM OP VDD VDD pmos_slvt nfin=2
 Nlpp OP OM VDD VDD pmos_slvt nfin=2
 
-Nrom OM  CLK VDD VDD pmos_slvt nfin=1
-Nrop OP  CLK VDD VDD pmos_slvt nfin=1
-Nrdx DX  CLK VDD VDD pmos_slvt nfin=1
-Nrdy DY  CLK VDD VDD pmos_slvt nfin=1
+Nrom OM CLK VDD VDD pmos_slvt nfin=1
+Nrop OP CLK VDD VDD pmos_slvt nfin=1
+Nrdx DX CLK VDD VDD pmos_slvt nfin=1
+Nrdy DY CLK VDD VDD pmos_slvt nfin=1
 
 * ==================================================================
 * Output latch
 * ==================================================================
-* NAND set-reset pair holds HIGHER through the precharge phase
+* Inverters give OM and OP equal loads. A set-reset latch hung on them
+* directly loads the two sides by its state and held its last decision
+* against a 9 mV input.
 
-Nsp1 HIGHER OM     VDD     VDD pmos_lvt nfin=2
-Nsp2 HIGHER HIGHERB VDD    VDD pmos_lvt nfin=2
-Nsn1 HIGHER OM     SETMID  VSS nmos_lvt nfin=2
-Nsn2 SETMID HIGHERB VSS    VSS nmos_lvt nfin=2
-Nrp1 HIGHERB OP    VDD     VDD pmos_lvt nfin=2
-Nrp2 HIGHERB HIGHER VDD    VDD pmos_lvt nfin=2
-Nrn1 HIGHERB OP    RESMID  VSS nmos_lvt nfin=2
-Nrn2 RESMID HIGHER VSS     VSS nmos_lvt nfin=2
+Nomp OMB OM VDD VDD pmos_lvt nfin=1
+Nomn OMB OM VSS VSS nmos_lvt nfin=1
+Nopp OPB OP VDD VDD pmos_lvt nfin=1
+Nopn OPB OP VSS VSS nmos_lvt nfin=1
+
+Nsp1 SETMID  OPB     VDD    VDD pmos_lvt nfin=2
+Nsp2 HIGHER  HIGHERB SETMID VDD pmos_lvt nfin=2
+Nsn1 HIGHER  OPB     VSS    VSS nmos_lvt nfin=1
+Nsn2 HIGHER  HIGHERB VSS    VSS nmos_lvt nfin=1
+Nrp1 RESMID  OMB     VDD    VDD pmos_lvt nfin=2
+Nrp2 HIGHERB HIGHER  RESMID VDD pmos_lvt nfin=2
+Nrn1 HIGHERB OMB     VSS    VSS nmos_lvt nfin=1
+Nrn2 HIGHERB HIGHER  VSS    VSS nmos_lvt nfin=1
 
 * ==================================================================
 * Wire loads
@@ -164,6 +274,17 @@ Nrn2 RESMID HIGHER VSS     VSS nmos_lvt nfin=2
 Cw_NORMID  NORMID  VSS {cwire}
 Cw_OFF     OFF     VSS {cwire}
 Cw_ON      ON      VSS {cwire}
+Cw_ENB     ENB     VSS {cwire}
+Cw_PRESETB PRESETB VSS {cwire}
+Cw_HOLDB   HOLDB   VSS {cwire}
+Cw_ZEROB   ZEROB   VSS {cwire}
+Cw_PASSMID PASSMID VSS {cwire}
+Cw_PASS    PASS    VSS {cwire}
+Cw_PASSB   PASSB   VSS {cwire}
+Cw_DRIVEB  DRIVEB  VSS {cwire}
+Cw_DRMID1  DRMID1  VSS {cwire}
+Cw_DRMID2  DRMID2  VSS {cwire}
+Cw_DRIVE   DRIVE   VSS {cwire}
 Cw_FOOT    FOOT    VSS {cwire}
 Cw_NB0     NB0     VSS {cwire}
 Cw_NB1     NB1     VSS {cwire}
@@ -173,6 +294,8 @@ Cw_NB4     NB4     VSS {cwire}
 Cw_NB5     NB5     VSS {cwire}
 Cw_NB6     NB6     VSS {cwire}
 Cw_NB7     NB7     VSS {cwire}
+Cw_NB8     NB8     VSS {cwire}
+Cw_NB9     NB9     VSS {cwire}
 Cw_LEG0    LEG0    VSS {cwire}
 Cw_LEG1    LEG1    VSS {cwire}
 Cw_LEG2    LEG2    VSS {cwire}
@@ -181,6 +304,8 @@ Cw_LEG4    LEG4    VSS {cwire}
 Cw_LEG5    LEG5    VSS {cwire}
 Cw_LEG6    LEG6    VSS {cwire}
 Cw_LEG7    LEG7    VSS {cwire}
+Cw_LEG8    LEG8    VSS {cwire}
+Cw_LEG9    LEG9    VSS {cwire}
 Cw_LAD0    LAD0    VSS {cwire}
 Cw_LAD1    LAD1    VSS {cwire}
 Cw_LAD2    LAD2    VSS {cwire}
@@ -188,15 +313,32 @@ Cw_LAD3    LAD3    VSS {cwire}
 Cw_LAD4    LAD4    VSS {cwire}
 Cw_LAD5    LAD5    VSS {cwire}
 Cw_LAD6    LAD6    VSS {cwire}
+Cw_LAD7    LAD7    VSS {cwire}
+Cw_LAD8    LAD8    VSS {cwire}
 Cw_OUT     OUT     VSS {cwire}
-Cw_PRESETB PRESETB VSS {cwire}
-Cw_HOLDB   HOLDB   VSS {cwire}
+Cw_BIASR   BIASR   VSS {cwire}
+Cw_NBIAS   NBIAS   VSS {cwire}
+Cw_DBIAS   DBIAS   VSS {cwire}
+Cw_DTAIL   DTAIL   VSS {cwire}
+Cw_DX1     DX1     VSS {cwire}
+Cw_DXD     DXD     VSS {cwire}
+Cw_DCOMP   DCOMP   VSS {cwire}
+Cw_DRV     DRV     VSS {cwire}
+Cw_DHEAD   DHEAD   VSS {cwire}
+Cw_TMID    TMID    VSS {cwire}
+Cw_DFOOT   DFOOT   VSS {cwire}
+Cw_CINP    CINP    VSS {cwire}
+Cw_PTAIL   PTAIL   VSS {cwire}
+Cw_PA      PA      VSS {cwire}
+Cw_PB      PB      VSS {cwire}
 Cw_TAILEN  TAILEN  VSS {cwire}
 Cw_TAIL    TAIL    VSS {cwire}
 Cw_DX      DX      VSS {cwire}
 Cw_DY      DY      VSS {cwire}
 Cw_OM      OM      VSS {cwire}
 Cw_OP      OP      VSS {cwire}
+Cw_OMB     OMB     VSS {cwire}
+Cw_OPB     OPB     VSS {cwire}
 Cw_HIGHERB HIGHERB VSS {cwire}
 Cw_SETMID  SETMID  VSS {cwire}
 Cw_RESMID  RESMID  VSS {cwire}

@@ -43,6 +43,7 @@ Nn2 A B VSS  VSS nmos_slvt nfin=32 l=42n delvtrand={mismatch*agauss(0, avt/sqrt(
 * code 15 has every capacitor off and is the fastest band.
 
 .subckt ring_bank VSS NODE S0 S1 S2 S3
+Cx  NODE VSS {4f*cfactor}   $ fixed load: a smaller top band step at ss, so the fine range can shrink
 C0  NODE D0 {2.4f*cfactor}
 C1  NODE D1 {4.8f*cfactor}
 C2  NODE D2 {9.6f*cfactor}
@@ -64,11 +65,11 @@ Cw_D3 D3 VSS {cwire}
 .subckt ring VDD VSS VCTRL EN B0 B1 B2 B3 P0 P45 P90 P135 P180 P225 P270 P315
 
 * fine tune
-Ndio PB   PB    VDD  VDD pmos_slvt nfin=12  l=42n delvtrand={mismatch*agauss(0, avt/sqrt(12*42/21), 1)}  $ 12 fins: PB 0.34 to 0.41 V at tt
+Ndio PB   PB    VDD  VDD pmos_slvt nfin=12  l=42n delvtrand={mismatch*agauss(0, avt/sqrt(12*42/21), 1)}  $ 12 fins: PB 0.34 to 0.39 V at tt
 Nhdr VDDR PB    VDD  VDD pmos_slvt nfin=300 l=42n delvtrand={mismatch*agauss(0, avt/sqrt(300*42/21), 1)} $ 25 times Ndio: saturated, VDDR near 0.51 V at tt
 Nv   PB   VCTRL VS   VSS nmos_slvt nfin=24  l=42n delvtrand={mismatch*agauss(0, avt/sqrt(24*42/21), 1)}  $ wide, so Rdeg sets the slope
-Rdeg VS   TAIL  {4k*rfactor}
-Rfix PB   TAIL  {16k*rfactor}
+Rdeg VS   TAIL  {5.5k*rfactor}  $ V-to-I step 0.75 of the first cut, as far as the band overlap at ss allows
+Rfix PB   TAIL  {12k*rfactor}   $ keeps the first cut's mid-range current, which sets VDDR at 4.8 GHz
 Nen  TAIL EN    VSS  VSS nmos_rvt  nfin=16  l=21n delvtrand={mismatch*agauss(0, avt/sqrt(16*21/21), 1)}  $ 16 fins: small against Rdeg
 
 * standby

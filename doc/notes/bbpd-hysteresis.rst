@@ -19,8 +19,8 @@ the load on SET_N and RESET_N followed the stored state.
 3. Fix
 ------
 
-Each sense node now drives one 1-fin inverter, and the inverters set a NOR
-latch. The load on both sense nodes is the same in either state.
+Each sense node now drives one 1-fin inverter, and the inverters set the
+output latch. The load on both sense nodes is the same in either state.
 
 4. Run
 ------

@@ -19,9 +19,11 @@ fast corner Newton found none of their stable points.
 3. Fix
 ------
 
-Every transient of the bench starts with ``uic`` and an ``.ic`` that puts
-EARLY low. The first REF edge is not measured, so the start-up settles
-before the test edges.
+Every transient of the bench first started with ``uic`` and an ``.ic``
+that put EARLY low, with the first REF edge left unmeasured. That was
+replaced by a fix in the circuit and a change of the testbench load,
+described in the note BBPD at the fast corner (sections 2 and 3), and
+every run now starts from the operating point.
 
 4. Run
 ------

@@ -16,7 +16,7 @@ The dummies were BSIM-CMG devices with drain and source both tied to VCTRL. In s
 
 The dummies were removed, so UP and DNB are not connected inside the pump. In standby the bleed summing node and the sink drain are pulled to VDD by Noff7 and Noff8, which also puts the VCTRL switches at negative Vgs. The standby sweep then converges with every trim bit set.
 
-4 Open case
------------
+4 Trim cleared
+--------------
 
-With every trim bit cleared the standby operating point still fails in the cp bench with kit buffers on the inputs, although it converges with ideal inputs. Adding 1 G resistors on several internal nodes at once (replica, OTA and tap nodes) made it converge, while no single group did. The cp bench therefore measures standby leakage with the trim at 127 only.
+With every trim bit cleared the standby operating point still failed in the cp bench with kit buffers on the inputs, although it converged with ideal inputs. Adding 1 G resistors on several internal nodes at once (replica, OTA and tap nodes) made it converge, while no single group did. Every inner node of the pump is now pulled to a rail while EN is low, the bleed bit nodes among them (design note "Pump up/down matching"), and the cp bench measures standby leakage with the trim at 127 and at 0 at every corner.

@@ -30,13 +30,14 @@ comparator then read VCTRL as lower in both cases, and the forced
 VCTRL averaged 0.296 V and 0.134 V in place of 0.348 V. That result is
 not understood, so the capacitor was not kept in spice/dac.sp.
 
-4 Open
-------
+4 Fix
+-----
 
-The kickback offset is not mended, and the bench prints cmp_ok = 0 at
-every corner. The next fixes to try are a capacitor on OUT with the
-comparator test referenced to OUT as measured while clocked, and a
-smaller input pair behind cascode isolation devices. Note that a
-capacitor on OUT slows the ladder settling seen by the comparator
-(17.5 ns at 1 pF), so the tracking logic would have to wait after each
-code change.
+The comparator was rebuilt with a preamplifier between both inputs and
+the latch, and with inverters between the latch and its set-reset
+latch (see the note "DAC comparator: preamplifier, latch and offset
+check"). The rebuild found a second cause that this comparator shares.
+Its NAND set-reset latch loads OM and OP according to its own state,
+so the side that won the last decision discharges faster. In a scratch
+run of the new preamplifier with this output latch, HIGHER held its
+last decision against a 9 mV split at the latch input.

@@ -29,15 +29,12 @@ hold switch. In the same bench the larger error after 300 ns was 112 mV
 at the typical corner, so the 1-fin hold switch and the 17.5 k source
 still set the time constant. This option is not enough.
 
-4 Open
-------
+4 Fix
+-----
 
-The preset is not mended. Either of these is needed before the gain
-measurement can use the DAC:
-
-1. The sequencer waits about 4 us after each gain-measurement code
-   change. The two waits add about 8 us to the 14.5 us cold-start
-   budget, which then exceeds the 20 us limit of the specification.
-2. A unity-gain buffer, switched in during calibration, drives VCTRL
-   and VC1 together. Its offset then adds to the preset error, and its
-   input range must cover 0.20 V to VDD - 0.20 V.
+The second option was built. With STRONG and PRESET asserted, a
+two-stage amplifier in unity gain drives VCTRL from the ladder output
+(see the note "DAC preset drive: strong buffer into the filter"). The
+plain preset stays for PRESET alone. The dac bench no longer runs the
+plain preset into the filter, so the figures above are the last ones
+for it.

@@ -49,3 +49,51 @@ step is applied at time zero. These runs use a 2 ns step limit.
 
 The whole bench ran to the end at the typical corner in
 ``signoff sim signoff/atiwakeclock.toml dac --corner tt_0v70_25c``.
+
+4 Ten-bit bench
+---------------
+
+The bench of the 10-bit DAC, with its preset drive and preamplified
+comparator, met these further problems at the typical corner.
+
+1. The first try of the strong preset run started the drive from its
+   settled state by initial conditions on its output DRV and its first
+   stage node DX1. The transient operating point then failed (singular
+   matrix) in the other runs, where the idle drive pulls DX1 to VDD,
+   with DX1 set at VDD less 1 mV, and again when DRV was held against
+   its park switch. The preset runs now hold only VCTRL and VC1, so the
+   drive starts saturated.
+2. The kick run stopped with "timestep too small" at the gate node of
+   the kit buffer on V0 after 17 ns at a 5 ps step limit, although no
+   code changed. Every clocked run now uses 2 ps and is kept to a few
+   decisions, because the deck costs about 10 s of CPU a simulated
+   nanosecond at that step.
+3. Plain operating points (op) failed in this deck, with "timestep too
+   small" at the gate node of the kit buffer on V0, both with the
+   clock stopped and with PRESET and STRONG asserted. Short transient
+   runs from the initial conditions stand in for them. With the strong
+   drive on at code 512, the initial operating point also failed when
+   VCTRL was held within a millivolt of the drive's level or 20 mV
+   above it, and converged with VCTRL 20 to 50 mV below it. The run
+   that reads the drive's offset starts 20 mV below. The
+   output latch is bistable while the clock is low, so HIGHER and
+   HIGHERB carry both an initial condition and a nodeset.
+4. A vector made by let belongs to the plot of the last run, so values
+   that a later run needs (levels, bisection limits) are kept in shell
+   variables.
+
+5. At ff_0v735_m40c the first operating point of the deck failed
+   ("timestep too small" at the kit buffer on V0), while the same bench
+   with the 8-bit DAC converged. Removing any one part of the new DAC
+   (drive, preamplifier, latch, bias, the new gates, bits 8 and 9) did
+   not help, nor did more iterations, gmin or source steps or a lower
+   abstol. A shunt of 100 G from every node (``rshunt=1e11``) let the
+   static run converge, and 1 T did not. With that shunt the first
+   comparator run then failed at ff, although the same run converged
+   alone in a fresh deck, and the drive runs failed at tt. The shunt
+   was not kept, the cause is not found, and the bench does not run at
+   ff_0v735_m40c.
+
+The static codes are 24 codes at 3 ns each, because OUT now settles
+within 0.5 ns.
+

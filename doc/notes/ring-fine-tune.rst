@@ -33,7 +33,8 @@ headroom and its control range is only 0.265 V. The least overlap is
 70% at ss_0v665_125c, 243% at tt_0v70_25c and 499% at ff_0v735_m40c.
 The same range gives Kv of 3.7 to 5.3 GHz/V at tt and 5.5 to 6.8 GHz/V
 at ff over the bands that reach 4.0 to 4.8 GHz, above the 3.2 GHz/V that
-the pump code covers. That part is not mended.
+the pump code covers. Rdeg, Rfix and the node load were changed later for
+that reason (note "Ring oscillator gain").
 
 4. Run
 ------

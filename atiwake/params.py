@@ -1,0 +1,870 @@
+# ------------------------------------------------------------------
+# params.py   model parameter file, block decks and their fits
+# ------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+REF_PERIOD   = 4e-9
+VCTRL_MARGIN = 0.20
+RING_POINTS  = 5
+DTC_CODES    = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+KIT_BUF      = "BUFx2_ASAP7_75t_R"
+KIT_INV      = "INVx1_ASAP7_75t_R"
+KIT_TIEHI    = "TIEHIx1_ASAP7_75t_R"
+KIT_TIELO    = "TIELOx1_ASAP7_75t_R"
+SOURCE_OHMS  = 1000
+PHASES       = ("p0", "p45", "p90", "p135", "p180", "p225", "p270", "p315")
+OUTPUTS      = ("ck0", "ck90", "ck180", "ck270")
+
+# Options of every block deck. The 10 pA current tolerance and the 1 Gohm
+# shunt keep Newton off the gate leakage of the kit cells.
+OPTIONS = ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9"
+
+
+class ParamsError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------
+
+SCALARS = (
+    "vdd", "mmd_delay_s", "bleed_step_a", "pfd_reset_s", "pump_lock_offset_s", "bbpd_offset_s",
+    "dac_lsb_v", "dac_offset_v", "dac_source_ohm", "cmp_offset_v", "drive_offset_v",
+    "cmp_offset_sigma_v", "drive_offset_sigma_v", "preset_settle_s", "leak_vc1_v_per_s",
+    "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "bias_start_s", "ring_start_s", "ring_jitter_s", "ref_jitter_s",
+)
+TABLES = {"ring": 3, "dtc": 2, "cp_up": 3, "cp_dn": 3}
+
+# Keys that must be positive; the offsets and the drift carry a sign
+POSITIVE = {
+    "vdd", "mmd_delay_s", "pfd_reset_s", "dac_lsb_v", "dac_source_ohm", "cmp_offset_sigma_v",
+    "drive_offset_sigma_v", "preset_settle_s", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "bias_start_s",
+    "ring_start_s", "ring_jitter_s", "ref_jitter_s",
+}
+
+
+def check_params(params):
+    """Raise ParamsError unless params holds every key of the file in range."""
+    if not isinstance(params.get("corner"), str) or not re.fullmatch(r"\w+", params["corner"]):
+        raise ParamsError("corner missing or not one word")
+    missing = [key for key in (*SCALARS, *TABLES) if key not in params]
+    if missing:
+        raise ParamsError(f"keys missing: {', '.join(missing)}")
+    for key in SCALARS:
+        value = params[key]
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise ParamsError(f"{key}: {value!r} is not a finite number")
+        if key in POSITIVE and not value > 0:
+            raise ParamsError(f"{key}: {value!r} is not positive")
+    vdd = params["vdd"]
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+
+    # Ring: every band, at least RING_POINTS levels over the control range
+    ring = _table(params, "ring")
+    for band in range(16):
+        rows = ring[ring[:, 0] == band]
+        if len(rows) < RING_POINTS:
+            raise ParamsError(f"ring band {band}: {len(rows)} points, at least {RING_POINTS} needed")
+        _covers(f"ring band {band}", rows[:, 1], low, high)
+        order = np.argsort(rows[:, 1])
+        if np.any(rows[:, 2] <= 0) or np.any(np.diff(rows[order, 2]) <= 0):
+            raise ParamsError(f"ring band {band}: frequency does not rise with VCTRL")
+    if set(np.unique(ring[:, 0])) != set(range(16)):
+        raise ParamsError("ring bands other than 0 to 15")
+
+    # DTC: the single bits, 0 and 255
+    dtc = _table(params, "dtc")
+    codes = set(dtc[:, 0].astype(int))
+    needed = {0, 255, *(1 << bit for bit in range(8))}
+    if not needed <= codes:
+        raise ParamsError(f"dtc codes {sorted(needed - codes)} missing")
+    if np.any(dtc[:, 1] <= 0):
+        raise ParamsError("dtc delay not positive")
+
+    # Pump: every code, up and down at the same points
+    for key in ("cp_up", "cp_dn"):
+        table = _table(params, key)
+        for code in range(16):
+            rows = table[table[:, 0] == code]
+            if len(rows) < RING_POINTS:
+                raise ParamsError(f"{key} code {code}: {len(rows)} points, at least {RING_POINTS} needed")
+            _covers(f"{key} code {code}", rows[:, 1], low, high)
+            if np.any(rows[:, 2] <= 0):
+                raise ParamsError(f"{key} code {code}: current not positive")
+    up, down = _table(params, "cp_up"), _table(params, "cp_dn")
+    if up.shape != down.shape or not np.allclose(up[:, :2], down[:, :2]):
+        raise ParamsError("cp_up and cp_dn are not at the same codes and levels")
+    return params
+
+
+def _table(params, key):
+    table = np.asarray(params[key], dtype=float)
+    if table.ndim != 2 or table.shape[1] != TABLES[key] or not len(table):
+        raise ParamsError(f"{key}: rows of {TABLES[key]} numbers expected")
+    if not np.all(np.isfinite(table)):
+        raise ParamsError(f"{key}: values that are not finite")
+    return table
+
+
+def _covers(name, levels, low, high):
+    if levels.min() > low + 1e-6 or levels.max() < high - 1e-6:
+        raise ParamsError(f"{name}: levels {levels.min():.3f} to {levels.max():.3f} V do not span "
+                          f"{low:.3f} to {high:.3f} V")
+
+
+def format_params(params, command, notes=()):
+    """Text of the parameter file, its first line naming the command that wrote it."""
+    check_params(params)
+    lines = [f"# written by: {command}", *(f"# {note}" for note in notes), f"corner {params['corner']}"]
+    for key in SCALARS:
+        lines.append(f"{key} {params[key]:.6e}")
+    for key, width in TABLES.items():
+        for row in params[key]:
+            numbers = [f"{int(row[0])}"] + [f"{value:.6e}" for value in row[1:]]
+            lines.append(f"{key} {' '.join(numbers)}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """Parse and check a parameter file."""
+    params = {key: [] for key in TABLES}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParamsError(f"{path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key, values = words[0], words[1:]
+        if key == "corner":
+            if len(values) != 1:
+                raise ParamsError(f"{path}:{number}: corner takes one word")
+            params["corner"] = values[0]
+            continue
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError as error:
+            raise ParamsError(f"{path}:{number}: unparsed line {line!r}") from error
+        if key in TABLES:
+            if len(numbers) != TABLES[key]:
+                raise ParamsError(f"{path}:{number}: {key} takes {TABLES[key]} numbers")
+            params[key].append(numbers)
+        elif key in SCALARS:
+            if len(numbers) != 1 or key in params:
+                raise ParamsError(f"{path}:{number}: {key} takes one number, once")
+            params[key] = numbers[0]
+        else:
+            raise ParamsError(f"{path}:{number}: unknown key {key}")
+    return check_params(params)
+
+
+# ------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------
+
+def _finite(*arrays, least=2):
+    result = [np.asarray(array, dtype=float) for array in arrays]
+    if any(array.ndim != 1 for array in result) or len({array.size for array in result}) != 1:
+        raise ParamsError("arrays of one dimension and one length expected")
+    if result[0].size < least:
+        raise ParamsError(f"at least {least} points needed, got {result[0].size}")
+    if not all(np.all(np.isfinite(array)) for array in result):
+        raise ParamsError("values that are not finite")
+    return result
+
+
+def band_curve(ring, band):
+    """Levels and frequencies of one band, in rising VCTRL."""
+    ring = np.asarray(ring, dtype=float)
+    rows = ring[ring[:, 0] == band]
+    if len(rows) < 3:
+        raise ParamsError(f"band {band}: fewer than three points")
+    rows = rows[np.argsort(rows[:, 1])]
+    return rows[:, 1], rows[:, 2]
+
+
+def kv_at(ring, band, vctrl):
+    """Oscillator gain (Hz/V) of band at vctrl, from a quadratic through the band's points."""
+    levels, frequencies = band_curve(ring, band)
+    if not levels[0] - 1e-6 <= vctrl <= levels[-1] + 1e-6:
+        raise ParamsError(f"VCTRL {vctrl:.4f} V is outside band {band}'s points")
+    fit = np.polyfit(levels, frequencies, 2)
+    return float(np.polyval(np.polyder(fit), vctrl))
+
+
+def lock_point(ring, target):
+    """Band and VCTRL that give target: of the bands that reach it, the one nearest mid-range."""
+    ring = np.asarray(ring, dtype=float)
+    best = None
+    for band in sorted(set(ring[:, 0].astype(int))):
+        levels, frequencies = band_curve(ring, band)
+        if not frequencies[0] <= target <= frequencies[-1]:
+            continue
+        vctrl = float(np.interp(target, frequencies, levels))
+        fit = np.polyfit(levels, frequencies - target, 2)
+        roots = [root.real for root in np.roots(fit)
+                 if abs(root.imag) < 1e-9 and levels[0] - 1e-6 <= root.real <= levels[-1] + 1e-6]
+        if roots:
+            vctrl = min(roots, key=lambda root: abs(root - vctrl))
+        middle = (levels[0] + levels[-1]) / 2
+        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+            best = (band, vctrl)
+    if best is None:
+        raise ParamsError(f"no band reaches {target / 1e9:.4f} GHz")
+    return best
+
+
+def linear_root(x, y):
+    """Root and slope of the least-squares line through (x, y)."""
+    x, y = _finite(x, y, least=3)
+    slope, intercept = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise ParamsError("flat line has no root")
+    return float(-intercept / slope), float(slope)
+
+
+def flip_point(levels, decisions):
+    """Level at which a swept decision changes, the mean of the last level before and the first after.
+
+    levels runs in one direction, and decisions (0 or 1) must change exactly once.
+    """
+    levels, decisions = _finite(levels, decisions)
+    if not set(np.unique(decisions)) <= {0.0, 1.0}:
+        raise ParamsError("decisions other than 0 and 1")
+    step = np.diff(levels)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise ParamsError("levels do not run in one direction")
+    changes = np.nonzero(np.diff(decisions))[0]
+    if changes.size != 1:
+        raise ParamsError(f"the decision changes {changes.size} times, once expected")
+    index = changes[0]
+    return float((levels[index] + levels[index + 1]) / 2)
+
+
+def threshold(levels_up, decisions_up, levels_down, decisions_down):
+    """Threshold and hysteresis from a rising and a falling sweep."""
+    rising = flip_point(levels_up, decisions_up)
+    falling = flip_point(levels_down, decisions_down)
+    return (rising + falling) / 2, rising - falling
+
+
+def line_fit(x, y):
+    """Slope and intercept of the least-squares line, and its largest residual."""
+    x, y = _finite(x, y, least=3)
+    slope, intercept = np.polyfit(x, y, 1)
+    residual = float(np.max(np.abs(y - (slope * x + intercept))))
+    return float(slope), float(intercept), residual
+
+
+def settle_time(time, value, final, tolerance, start):
+    """Time from start after which value stays within tolerance of final."""
+    time, value = _finite(time, value)
+    keep = time >= start
+    if not np.any(keep):
+        raise ParamsError("no samples after the start")
+    time, value = time[keep], value[keep]
+    outside = np.nonzero(np.abs(value - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise ParamsError(f"still {abs(value[-1] - final) * 1e3:.2f} mV off at the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+def drift_rate(time, value, start, stop):
+    """Signed slope of the least-squares line over start to stop."""
+    time, value = _finite(time, value)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise ParamsError("fewer than three samples in the drift window")
+    return float(np.polyfit(time[keep], value[keep], 1)[0])
+
+
+def charges(time, current, centres, before, after):
+    """Charge of current over before to after about each centre, by the trapezoid rule."""
+    time, current = _finite(time, current)
+    result = []
+    for centre in centres:
+        start, stop = centre - before, centre + after
+        if start < time[0] or stop > time[-1]:
+            raise ParamsError(f"charge window at {centre:.4g} s runs outside the waveform")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(grid, time, current)
+        result.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))))
+    return np.array(result)
+
+
+def overlap(time, first, second, level, start, stop):
+    """Time within start to stop during which both first and second are above level."""
+    time, first, second = _finite(time, first, second)
+    keep = (time >= start) & (time <= stop)
+    both = (first[keep] > level) & (second[keep] > level)
+    if not np.any(both):
+        raise ParamsError("the two signals are never high together")
+    grid = time[keep]
+    widths = np.diff(grid)
+    return float(np.sum(widths[both[:-1] & both[1:]]))
+
+
+def period_jitter(integrated, bandwidth, frequency):
+    """Rms jitter a period of a free-running oscillator from its integrated jitter outside the loop.
+
+    White frequency noise, L(f) = c f0^2 / f^2, integrates above the loop
+    bandwidth fc to c / (2 pi^2 fc), and its period jitter is sqrt(c / f0).
+    """
+    if not (integrated > 0 and bandwidth > 0 and frequency > 0):
+        raise ParamsError("jitter, bandwidth and frequency must be positive")
+    c = 2 * math.pi ** 2 * bandwidth * integrated ** 2
+    return math.sqrt(c / frequency)
+
+
+def value_of(expression, factors):
+    """Value of a netlist value such as 10k, {24p*cfactor} or {1.2p * cfactor}."""
+    text = expression.strip().strip("{}").replace(" ", "")
+    parts = text.split("*")
+    total = 1.0
+    for part in parts:
+        if part in factors:
+            total *= factors[part]
+        else:
+            total *= spice_number(part)
+    return total
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not found:
+        raise ParamsError(f"unparsed value {text!r}")
+    return float(found[1]) * SUFFIX.get(found[2] or "", 1.0)
+
+
+# ------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------
+
+def subckt_ports(netlist_text, name):
+    """Ports of subcircuit name, continuation lines joined."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.upper() for word in words[2:] if "=" not in word]
+    raise ParamsError(f"no subcircuit {name} in the netlist")
+
+
+def subckt_body(netlist_text, name):
+    """Device lines of subcircuit name."""
+    inside, body = False, []
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return body
+        if inside and not words[0].startswith("*"):
+            body.append(line)
+    raise ParamsError(f"no subcircuit {name} in the netlist")
+
+
+def filter_values(netlist_text, factors):
+    """R, C1 and C2 of the loop filter: R between VCTRL and VC1, C1 at VC1, C2 at VCTRL."""
+    ports = subckt_ports(netlist_text, "lpf")
+    if ports[:2] != ["VCTRL", "VC1"]:
+        raise ParamsError(f"lpf ports {ports} do not start with VCTRL VC1")
+    found = {}
+    for line in subckt_body(netlist_text, "lpf"):
+        words = line.split()
+        kind = words[0][0].lower()
+        nodes = {words[1].upper(), words[2].upper()}
+        value = value_of(words[3], factors)
+        if kind == "r" and nodes == {"VCTRL", "VC1"}:
+            found["lpf_r_ohm"] = found.get("lpf_r_ohm", 0.0) + value
+        elif kind == "c" and "VC1" in nodes and "VCTRL" not in nodes:
+            found["lpf_c1_f"] = found.get("lpf_c1_f", 0.0) + value
+        elif kind == "c" and "VCTRL" in nodes and "VC1" not in nodes:
+            found["lpf_c2_f"] = found.get("lpf_c2_f", 0.0) + value
+    if set(found) != {"lpf_r_ohm", "lpf_c1_f", "lpf_c2_f"}:
+        raise ParamsError(f"loop filter not read as R, C1 and C2: {found}")
+    return found
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+class Deck:
+    """Lines of one deck, with a wire load on each net between blocks."""
+
+    def __init__(self, setup, title, divider=False):
+        self.lines = [f"* {title}", f".include {setup['header']}", f".include {setup['netlist']}"]
+        if divider:
+            self.lines.append(f".include {ROOT / 'spice' / 'mmd.sp'}")
+        self.lines += [f".include {ROOT / 'spice' / 'mismatch.inc'}", OPTIONS, "", "vdd vdd 0 {vdd}"]
+        self.wires = []
+        self.ties = set()
+        self.alias = {}
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def wire(self, *nets):
+        self.wires.extend(nets)
+
+    def tie(self, level):
+        """Net of a kit tie cell, one cell for each level."""
+        net = "tie_high" if level else "tie_low"
+        if net not in self.ties:
+            self.add(f"X{net} 0 vdd {net} {KIT_TIEHI if level else KIT_TIELO}")
+            self.ties.add(net)
+            self.wire(net)
+        return net
+
+    def buffer(self, source, net):
+        self.add(f"X{net}_buffer 0 vdd {source} {net} {KIT_BUF}")
+        self.wire(net)
+
+    def static(self, net, level):
+        """A static control straight from a kit tie cell, as the loop decks tie them."""
+        self.alias[net] = self.tie(level)
+
+    def drive(self, net, expression, ohms=SOURCE_OHMS):
+        """A bench clock from a source through a resistor, which keeps kit cells out of fast decks."""
+        self.add(f"v{net} {net}_source 0 {expression}", f"R{net} {net}_source {net} {{{ohms:g}*rfactor}}")
+        self.wire(net)
+
+    def source(self, net, expression):
+        """A bench control from a source through a kit buffer."""
+        self.add(f"v{net} {net}_source 0 {expression}")
+        self.buffer(f"{net}_source", net)
+        self.wire(f"{net}_source")
+
+    def text(self, control):
+        body = [self._rename(line) for line in self.lines]
+        body += ["", "* wire loads of the nets between blocks"]
+        body += [f"Cw_{net} {net} 0 {{cwire}}" for net in dict.fromkeys(self.wires)]
+        body += ["", ".control", *control, "echo params_run_complete", ".endc", ".end"]
+        return "\n".join(body) + "\n"
+
+    def _rename(self, line):
+        if not line[:1] in "Xx" or not self.alias:
+            return line
+        return " ".join(self.alias.get(word, word) for word in line.split())
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def wrdata(name, *vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(vectors)}"]
+
+
+def ring_levels(vdd, count=RING_POINTS):
+    return np.linspace(VCTRL_MARGIN, vdd - VCTRL_MARGIN, count)
+
+
+RING_ENABLE = 0.1e-9
+MMD_RELEASE = 0.3e-9
+RING_START  = 1.0e-9
+RING_SETTLE = 0.3e-9
+FLOOR_HZ    = 1.6e9
+FLOOR_SLOPE = 0.1
+
+
+def ring_schedule(levels, band):
+    """Start of each level and the window over which its frequency is measured.
+
+    Each window holds 1.3 periods of a frequency floor below the slowest
+    corner, so at least one of the four outputs, a quarter period apart,
+    shows two rising edges in it.
+    """
+    measure = 1.3 / (FLOOR_HZ * (1 + FLOOR_SLOPE * band))
+    starts, windows = [0.0], [(RING_START, RING_START + measure)]
+    for _ in levels[1:]:
+        start = windows[-1][1]
+        starts.append(start)
+        windows.append((start + RING_SETTLE, start + RING_SETTLE + measure))
+    return starts, windows
+
+
+def ring_deck(setup, band, levels):
+    """Ring and buffers at one band, VCTRL stepped through levels from a stiff source.
+
+    Two kit inverters on DIVIN stand in for the input gate of the MMD.
+    """
+    deck = Deck(setup, f"ring tuning, band {band}")
+    starts, windows = ring_schedule(levels, band)
+    points = [f"0 {levels[0]:.5f}"]
+    for index in range(1, len(levels)):
+        points.append(f"{starts[index]:.5e} {levels[index - 1]:.5f} {starts[index] + 10e-12:.5e} {levels[index]:.5f}")
+    deck.add(f"vctrl vctrl 0 pwl({' '.join(points)})")
+    deck.source("en", f"pwl(0 0 {RING_ENABLE:.4e} 0 {RING_ENABLE + 20e-12:.4e} {{vdd}})")
+    for bit, level in enumerate(bits(band, 4)):
+        deck.static(f"b{bit}", level)
+    deck.add(
+        "Xring vdd 0 vctrl en b0 b1 b2 b3 " + " ".join(PHASES) + " ring",
+        "Xoutbuf vdd 0 en " + " ".join(PHASES) + " " + " ".join(OUTPUTS) + " divin outbuf",
+        *(f"Cload_{net} {net} 0 {{30f*cfactor}}" for net in OUTPUTS),
+        f"Xdivin_load1 0 vdd divin divin_load1 {KIT_INV}",
+        f"Xdivin_load2 0 vdd divin divin_load2 {KIT_INV}",
+        "* Under uic the supply would start at 0 V and lift every node",
+        "* tied to it through a capacitor at the first step.",
+        ".ic v(vdd)={vdd}",
+        # The run goes on past the last window, because one run at ss_0v665_125c
+        # stopped with "timestep too small" on its very last step.
+        f".tran 1p {windows[-1][1] + 30e-12:.5e} 0 2p uic",
+    )
+    deck.wire("vctrl", "divin", "divin_load1", "divin_load2", *PHASES, *OUTPUTS)
+    probes = ["v(en)", *(f"v({net})" for net in OUTPUTS)]
+    return deck.text(["run", *wrdata("waves.txt", *probes)])
+
+
+def divider_deck(setup, frequency, nint=18, ramp=20e-12):
+    """MMD at N = nint, DIVIN at frequency through the output resistance of the buffer chain."""
+    deck = Deck(setup, "mmd delay", divider=True)
+    period = 1 / frequency
+    stop = MMD_RELEASE + (nint + 3) * period
+    deck.drive("divin", f"pulse(0 {{vdd}} 0 {ramp:.3e} {ramp:.3e} {period / 2 - ramp:.5e} {period:.5e})")
+    deck.source("mmd_rst", f"pwl(0 {{vdd}} {MMD_RELEASE:.4e} {{vdd}} {MMD_RELEASE + 20e-12:.4e} 0)")
+    for bit, level in enumerate(bits(nint - 16, 4)):
+        deck.static(f"mp{bit}", level)
+    deck.add(
+        "Xmmd vdd 0 divin mp0 mp1 mp2 mp3 mmd_rst div mmd",
+        # DIV drives the DTC and the clock of the logic
+        f"Xdiv_dtc 0 vdd div div_dtc {KIT_INV}",
+        f"Xdiv_logic 0 vdd div div_logic {KIT_INV}",
+        ".ic v(vdd)={vdd}",
+        f".tran 1p {stop:.5e} 0 2p uic",
+    )
+    deck.wire("div", "div_dtc", "div_logic")
+    return deck.text(["run", *wrdata("waves.txt", "v(divin)", "v(div)")])
+
+
+DTC_EDGE = 0.1e-9
+DTC_STOP = 0.8e-9
+
+
+def dtc_deck(setup, codes=DTC_CODES, ramp=20e-12):
+    """One DTC for each code, each with its own DIV buffer, code drivers and PFD and BBPD loads.
+
+    The run starts from the operating point with DIV low, the state that a
+    long low time leaves, and times the first DIV edge.
+    """
+    deck = Deck(setup, "dtc delay against code")
+    deck.add(f"vdiv div_source 0 pwl(0 0 {DTC_EDGE:.4e} 0 {DTC_EDGE + ramp:.4e} {{vdd}})")
+    enable = deck.tie(1)
+    rest = []
+    for code in codes:
+        deck.buffer("div_source", f"div_{code}")
+        for bit, level in enumerate(bits(code, 8)):
+            deck.buffer(deck.tie(level), f"d{code}_{bit}")
+        deck.add(
+            f"Xdtc_{code} vdd 0 div_{code} " + " ".join(f"d{code}_{bit}" for bit in range(8))
+            + f" {enable} ddiv_{code} dtc",
+            f"Xpfd_load_{code} 0 vdd ddiv_{code} pfd_load_{code} {KIT_INV}",
+            f"Xbbpd_load_{code} 0 vdd ddiv_{code} bbpd_load_{code} {KIT_INV}",
+        )
+        deck.wire(f"ddiv_{code}", f"pfd_load_{code}", f"bbpd_load_{code}")
+        rest.append(f".nodeset v(xdtc_{code}.start)={{vdd}} v(xdtc_{code}.sharp)={{vdd}} v(xdtc_{code}.ramp)=0 "
+                    f"v(xdtc_{code}.gated)=0 v(ddiv_{code})=0")
+    deck.wire("div_source")
+    deck.add("* Idle nodes held only by leakage need a start for the operating point", *rest,
+             f".tran 1p {DTC_STOP:.4e} 0 2p")
+    probes = [f"v(div_{code})" for code in codes] + [f"v(ddiv_{code})" for code in codes]
+    return deck.text(["run", *wrdata("waves.txt", *probes)])
+
+
+def pump_deck(setup, vdd, points=RING_POINTS):
+    """DC sweeps of VCTRL for every pump code: idle, UP alone and DN alone, then the bleed ends."""
+    deck = Deck(setup, "pump currents against VCTRL")
+    deck.add(".param code=0 trim=64 upon=0 dnon=0")
+    for bit in range(4):
+        deck.source(f"c{bit}", f"dc {{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}")
+    for bit in range(7):
+        deck.source(f"t{bit}", f"dc {{vdd*(floor(trim/{1 << bit}) - 2*floor(trim/{2 << bit}))}}")
+    deck.source("up", "dc {vdd*upon}")
+    deck.source("dn", "dc {vdd*dnon}")
+    deck.add(f"vupb_source upb_source 0 dc {{vdd*(1 - upon)}}", f"vdnb_source dnb_source 0 dc {{vdd*(1 - dnon)}}")
+    deck.buffer("upb_source", "upb")
+    deck.buffer("dnb_source", "dnb")
+    enable = deck.tie(1)
+    deck.add(
+        f"Xbias vdd 0 {enable} iref bias",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "* A stiff source holds VCTRL so that the pump current reads from it",
+        "vctl vctrl 0 dc {vdd/2}",
+    )
+    deck.wire("iref", "vctrl", "upb_source", "dnb_source")
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    step = (high - low) / (points - 1)
+    sweep = f"dc vctl {low:.5f} {high + step / 10:.5f} {step:.6f}"
+    control = []
+    for code in range(16):
+        for mode, up, down in (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
+            control += [f"alterparam code={code}", f"alterparam upon={up}", f"alterparam dnon={down}", "reset",
+                        sweep, *wrdata(f"cp_{code}_{mode}.txt", "i(vctl)")]
+    for trim in (0, 64, 127):
+        control += ["alterparam code=7", "alterparam upon=0", "alterparam dnon=0", f"alterparam trim={trim}",
+                    "reset", sweep, *wrdata(f"bleed_{trim}.txt", "i(vctl)")]
+    return deck.text(control)
+
+
+LOCK_STEP = 2e-12
+
+
+def lock_schedule(pump_skews, bbpd_skews, start=1e-9):
+    """REF edge times and the skews of DDIV behind them: a settling cycle, the pump's, then the BBPD's."""
+    skews = [0.0, *pump_skews, *bbpd_skews]
+    edges = [start + REF_PERIOD * index for index in range(len(skews))]
+    return np.array(edges), np.array(skews)
+
+
+def lock_deck(setup, pump_code, vctrl, edges, skews, period=REF_PERIOD, ramp=20e-12, step=LOCK_STEP):
+    """PFD, pump and BBPD on one REF and DDIV, with DDIV skewed behind REF by each cycle's skew.
+
+    A stiff source holds VCTRL, so the pump's charge a cycle reads from its
+    current.
+    """
+    deck = Deck(setup, "pump lock point and BBPD threshold")
+    high = period / 2 - ramp
+    deck.drive("ref", f"pulse(0 {{vdd}} {edges[0]:.6e} {ramp:.3e} {ramp:.3e} {high:.6e} {period:.6e})")
+    points = ["0 0"]
+    for edge, skew in zip(edges, skews):
+        rise = edge + skew
+        points.append(f"{rise:.7e} 0 {rise + ramp:.7e} {{vdd}} {rise + ramp + high:.7e} {{vdd}} "
+                      f"{rise + 2 * ramp + high:.7e} 0")
+    deck.drive("ddiv", f"pwl({' '.join(points)})")
+    enable = deck.tie(1)
+    for bit, level in enumerate(bits(pump_code, 4)):
+        deck.static(f"c{bit}", level)
+    for bit, level in enumerate(bits(64, 7)):
+        deck.static(f"t{bit}", level)
+    deck.add(
+        f"Xbias vdd 0 {enable} iref bias",
+        "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "Xbbpd vdd 0 ref ddiv early bbpd",
+        f"Xearly_load 0 vdd early early_load {KIT_INV}",
+        f"vctl vctrl 0 dc {vctrl:.5f}",
+        "* The reset loop of the PFD has a DC solution other than rest",
+        ".nodeset v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
+        f".tran 1p {edges[-1] + period * 0.9:.6e} 0 {step:.3e}",
+    )
+    deck.wire("iref", "vctrl", "up", "upb", "dn", "dnb", "early", "early_load")
+    return deck.text(["run", *wrdata("waves.txt", "v(ref)", "v(ddiv)", "v(up)", "v(dn)", "v(early)", "i(vctl)")])
+
+
+# ------------------------------------------------------------------
+# DAC decks
+# ------------------------------------------------------------------
+
+DAC_MODES = ("en", "preset", "strong", "hold", "zero")
+
+
+def dac_ports(netlist_text):
+    """Code width and the mode pins that the DAC has."""
+    ports = subckt_ports(netlist_text, "dac")
+    width = len([port for port in ports if re.fullmatch(r"V\d+", port)])
+    if width < 8 or ports[2:2 + width] != [f"V{bit}" for bit in range(width)]:
+        raise ParamsError(f"dac ports {ports} do not start with VDD VSS V0 upwards")
+    for needed in ("HOLD", "PRESET", "EN", "CLK", "VCTRL", "VC1", "HIGHER"):
+        if needed not in ports:
+            raise ParamsError(f"dac has no {needed} port")
+    return {"ports": ports, "width": width, "strong": "STRONG" in ports, "zero": "ZERO" in ports}
+
+
+def dac_deck(setup, layout, title, clock=None, force=None, pump=False, fixed=None):
+    """DAC with the loop filter.
+
+    Without fixed, the code and modes come from sources through kit buffers
+    and are parameters for alterparam. fixed holds the code and modes of a
+    transient, tied by kit tie cells, because the static kit buffers stall
+    the step at every clock edge. clock is the CLK source, driven through
+    the source resistor, or None to tie it low. force drives VCTRL through
+    100 ohm from a source. pump adds the bias and the pump, both off, on VCTRL.
+    """
+    deck = Deck(setup, title)
+    width = layout["width"]
+    deck.add(".param code=0 en_on=1 preset_on=0 strong_on=0 hold_on=0 zero_on=0 iload=0",
+             "vdac vdd_dac 0 {vdd}")
+    if fixed is None:
+        for bit in range(width):
+            deck.source(f"v{bit}", f"dc {{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}")
+        for mode in DAC_MODES:
+            deck.source(mode, f"dc {{vdd*{mode}_on}}")
+    else:
+        for bit, level in enumerate(bits(fixed["code"], width)):
+            deck.static(f"v{bit}", level)
+        for mode in DAC_MODES:
+            deck.static(mode, fixed.get(mode, 0))
+    if clock is None:
+        deck.static("clk", 0)
+    else:
+        deck.drive("clk", clock)
+    nets = {"VDD": "vdd_dac", "VSS": "0", "HOLD": "hold", "PRESET": "preset", "STRONG": "strong", "ZERO": "zero",
+            "EN": "en", "CLK": "clk", "VCTRL": "vctrl", "VC1": "vc1", "HIGHER": "higher",
+            **{f"V{bit}": f"v{bit}" for bit in range(width)}}
+    deck.add("Xdac " + " ".join(nets[port] for port in layout["ports"]) + " dac",
+             "Xlpf vctrl vc1 0 lpf",
+             # HIGHER drives the D pin of the logic flop that samples it
+             f"Xhigher_load 0 vdd higher higher_load {KIT_INV}",
+             "iprobe 0 vctrl dc {iload}")
+    if force is not None:
+        deck.add(f"vforce force 0 {force}", "Rforce force vctrl {100*rfactor}")
+    if pump:
+        off = deck.tie(0)
+        for bit, level in enumerate(bits(7, 4)):
+            deck.static(f"c{bit}", level)
+        for bit, level in enumerate(bits(64, 7)):
+            deck.static(f"t{bit}", level)
+        deck.static("up", 0)
+        deck.static("dn", 0)
+        deck.static("upb", 1)
+        deck.static("dnb", 1)
+        deck.add(f"Xbias vdd 0 {off} iref bias",
+                 "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7))
+                 + f" {off} vctrl cp")
+        deck.wire("iref")
+    deck.add(".nodeset v(higher)=0")
+    deck.wire("vctrl", "vc1", "higher", "higher_load")
+    return deck
+
+
+def dac_static_control(layout, codes, middle, strong_codes):
+    """Operating points: levels through the plain preset, source resistance, levels through the strong drive."""
+    control = []
+
+    def point(name, **settings):
+        control.extend(f"alterparam {key}={value}" for key, value in settings.items())
+        control.extend(["reset", "op", "let level = v(vctrl)", f"echo {name} = $&level"])
+
+    for code in codes:
+        point(f"plain_{code}", code=code, preset_on=1, strong_on=0, iload=0)
+    for index, current in enumerate((1e-6, -1e-6)):
+        point(f"probe_{index}", code=middle, preset_on=1, strong_on=0, iload=f"{current:g}")
+    if layout["strong"]:
+        for code in strong_codes:
+            point(f"strong_{code}", code=code, preset_on=1, strong_on=1, iload=0)
+    return control
+
+
+def staircase(levels, edges, lead):
+    """PWL text that holds each level from lead before its clock edge."""
+    points = [f"0 {levels[0]:.6f}"]
+    for level, previous, edge in zip(levels[1:], levels[:-1], edges[1:]):
+        change = edge - lead
+        points.append(f"{change:.6e} {previous:.6f} {change + 10e-12:.6e} {level:.6f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# ------------------------------------------------------------------
+# Bias start
+# ------------------------------------------------------------------
+
+BIAS_ENABLE = 2e-9
+BIAS_STOP   = 300e-9
+
+
+def bias_deck(setup, vctrl, pump_code=7):
+    """Bias and pump from standby, EN rising at BIAS_ENABLE, the reference current read on its way."""
+    deck = Deck(setup, "bias start")
+    # EN is written in 1 ps points for 200 ps, which holds the step short
+    # while the bias and pump turn on. Without them the run stopped at the
+    # edge at ff_0v735_m40c with any step above 1 ps.
+    points = [f"0 0 {BIAS_ENABLE:.4e} 0"]
+    for index in range(1, 201):
+        level = min(1.0, index / 20)
+        points.append(f"{BIAS_ENABLE + index * 1e-12:.4e} {{vdd*{level:.3f}}}")
+    deck.drive("en", f"pwl({' '.join(points)})")
+    for bit, level in enumerate(bits(pump_code, 4)):
+        deck.static(f"c{bit}", level)
+    for bit, level in enumerate(bits(64, 7)):
+        deck.static(f"t{bit}", level)
+    deck.static("up", 0)
+    deck.static("dn", 0)
+    deck.static("upb", 1)
+    deck.static("dnb", 1)
+    deck.add(
+        "Xbias vdd 0 en iref_bias bias",
+        "viref iref_bias iref dc 0",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + " en vctrl cp",
+        f"vctl vctrl 0 dc {vctrl:.5f}",
+        f".tran 10p {BIAS_STOP:.4e} 0 100p",
+    )
+    deck.wire("iref", "iref_bias", "vctrl")
+    return deck.text(["run", *wrdata("waves.txt", "v(en)", "i(viref)")])
+
+
+# ------------------------------------------------------------------
+# Mismatch of the DAC pairs
+# ------------------------------------------------------------------
+
+def device_lines(netlist_text, name):
+    """Transistors of subcircuit name as (name, drain, gate, source, fins, length, mismatch)."""
+    devices = []
+    for line in subckt_body(netlist_text, name):
+        words = line.split("$")[0].split(";")[0].split()
+        if not words or words[0][0].lower() != "n" or len(words) < 6:
+            continue
+        settings = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        fins = int(float(settings.get("nfin", "1")))
+        length = spice_number(settings.get("l", "21n"))
+        devices.append((words[0], words[1].upper(), words[2].upper(), words[3].upper(), fins, length,
+                        "delvtrand" in line.lower()))
+    return devices
+
+
+def device_sigma(fins, length, avt=25e-3):
+    """Threshold sigma of one device by the project's rule: avt / sqrt(fins * L / 21 nm)."""
+    return avt / math.sqrt(fins * length / 21e-9)
+
+
+def pair_sigmas(netlist_text, has_drive, name="dac", output="OUT", feedback="VCTRL"):
+    """Designed input-referred offset sigma of the comparator pair and of the drive pair.
+
+    A pair is two matched devices with mismatch on one source node, one of
+    them gated by the DAC output. The drive's pair senses VCTRL on its other
+    gate. Without a drive, a pair on VCTRL is the comparator's. The matched devices that load the pair's drains are counted at the
+    pair's weight, an upper bound while they run at a gm/Id no higher.
+    """
+    devices = [device for device in device_lines(netlist_text, name) if device[6]]
+    pairs = []
+    for first in devices:
+        for second in devices:
+            if first[0] < second[0] and first[3] == second[3] and first[4:6] == second[4:6] \
+                    and output in (first[2], second[2]):
+                pairs.append((first, second))
+    sigmas = {}
+    for first, second in pairs:
+        other = second[2] if first[2] == output else first[2]
+        kind = "drive" if other == feedback and has_drive else "comparator"
+        drains = {first[1], second[1]}
+        loads = [device for device in devices if device not in (first, second) and device[1] in drains]
+        total = 2 * device_sigma(*first[4:6]) ** 2
+        if len(loads) == 2 and loads[0][4:6] == loads[1][4:6]:
+            total += 2 * device_sigma(*loads[0][4:6]) ** 2
+        if kind in sigmas:
+            raise ParamsError(f"more than one {kind} pair in {name}")
+        sigmas[kind] = math.sqrt(total)
+    return sigmas

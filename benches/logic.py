@@ -1,0 +1,107 @@
+# ------------------------------------------------------------------
+# logic.py   logic bench and reset test in Icarus
+# ------------------------------------------------------------------
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from atiwake.modelsim import MODEL_FILES  # noqa: E402
+
+BENCH = ROOT / "tests" / "cases" / "logic_bench_tb.sv"
+RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
+RUN_SECONDS = 900
+
+# Runs of the bench: corner of the parameters and the cases it runs there.
+# A cold start and the band-edge case are repeated with the slow corner's
+# ring, pump and filter.
+RUNS = [
+    ("tt_0v70_25c", []),
+    ("ss_0v665_125c", ["+only=corner"]),
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figure(text, name, source):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{source} printed {len(found)} lines of {name}\n{text[-3000:]}")
+    return int(found[0])
+
+
+def compile_program(sources, top, program):
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top] + [str(s) for s in sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog of {top} failed:\n{done.stderr[-3000:]}")
+
+
+def simulate(program, arguments, source):
+    try:
+        done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True,
+                              timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{source} ran past {RUN_SECONDS} s") from error
+    if done.returncode != 0:
+        raise BenchError(f"{source}: vvp exited with {done.returncode}\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+    return done.stdout + done.stderr
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench and reset test")
+    parser.add_argument("--params", type=Path, default=ROOT / "model" / "params",
+                        help="folder of the model's CORNER.txt parameter files")
+    options = parser.parse_args()
+
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    for path in [BENCH, RESET] + rtl:
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+    model = [ROOT / "model" / name for name in MODEL_FILES]
+
+    with tempfile.TemporaryDirectory(prefix="logic_bench_") as folder:
+        folder = Path(folder)
+        failures = 0
+
+        # Self-checking bench around the model
+        program = folder / "logic_bench.vvp"
+        compile_program(model + rtl + [BENCH], "logic_bench_tb", program)
+        for corner, extra in RUNS:
+            params = options.params / f"{corner}.txt"
+            if not params.is_file():
+                raise BenchError(f"no model parameters for {corner} in {options.params}")
+            text = simulate(program, [f"+params={params}", "+seed=1"] + extra, f"logic bench at {corner}")
+            print(f"# logic bench with {corner} parameters")
+            for line in text.splitlines():
+                if line.startswith(("miss ", "case ", "ERROR", "FATAL", "model_error")):
+                    print(f"#   {line}")
+                elif line.startswith("listed_miss = "):
+                    print(f"#   listed miss {line.split(' = ', 1)[1]}")
+            assertions = sum(line.startswith(("ERROR", "FATAL")) for line in text.splitlines())
+            failures += figure(text, "failures", f"logic bench at {corner}") + assertions
+
+        # Reset test of the RTL alone
+        program = folder / "logic_reset.vvp"
+        compile_program(rtl + [RESET], "logic_reset_tb", program)
+        text = simulate(program, [], "reset test")
+        unknown = figure(text, "unknown_outputs", "reset test")
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# model.py   model parameters from block runs, then model rows
+# ------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from atiwake import area, cosim, loopeq, params  # noqa: E402
+from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
+
+# ------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------
+
+F_REF          = 250e6
+N_LOCK         = 18.4
+ICP_KV         = 38e-6 * 1e9
+SAMPLING_DELAY = 2e-9
+PUMP_SKEWS     = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)
+COARSE_SKEWS   = tuple(step * 1e-12 for step in range(-8, 9, 2))
+FINE_STEP      = 0.5e-12
+FINE_SPAN      = 1.0e-12
+BBPD_PERIOD    = 1e-9
+CMP_SPAN       = 4e-3
+CMP_STEP       = 0.5e-3
+CMP_PERIOD     = 2e-9
+CMP_CODE_LEVEL = 0.35
+SETTLE_FROM    = 0.35
+SETTLE_TO      = 0.22
+SETTLE_WITHIN  = 2e-3
+SETTLE_STOP    = 0.8e-6
+LEAK_START     = 0.1e-6
+LEAK_STOP      = 1.1e-6
+START_WITHIN   = 0.02
+DONE           = "params_run_complete"
+
+# Noise budget shares behind the model's seeded jitter (estimates, not runs)
+RING_JITTER_BUDGET = 1.0e-12
+REF_JITTER_BUDGET  = 0.4e-12
+BUDGET_BANDWIDTH   = 5e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Setting and runs
+# ------------------------------------------------------------------
+
+def setting():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        factors = {"rfactor": float(os.environ["SIGNOFF_RFACTOR"]),
+                   "cfactor": float(os.environ["SIGNOFF_CFACTOR"])}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff environment incomplete: {error}") from error
+    osdi = None
+    for line in header.read_text().splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)/ngspice/\S+\.pm", line, re.I)
+        if found:
+            osdi = Path(found.group(1)) / "osdi" / "bsimcmg.osdi"
+    if osdi is None or not osdi.exists():
+        raise BenchError(f"no BSIM-CMG osdi beside the models named in {header}")
+    return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "corner": corner,
+            "factors": factors, "osdi": osdi, "cpu": 0.0, "text": netlist.read_text()}
+
+
+def simulate(setup, name, text, waves="waves.txt"):
+    """Run one deck in a folder of its own and return its log, and its waveforms if it writes them."""
+    folder = setup["folder"] / "blocks" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
+    (folder / "run.sp").write_text(text)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    try:
+        log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
+        cosim.check_ngspice_log(log, folder / "run.log")
+    except cosim.CosimError as error:
+        raise BenchError(f"{name}: {str(error).splitlines()[0]}") from error
+    setup["cpu"] += cpu
+    if DONE not in log or re.search(r"(?i)singular matrix.*\n.*aborted|no convergence", log):
+        raise BenchError(f"{name}: the run did not finish, see {folder / 'run.log'}")
+    print(f"run {name}: {cpu:.1f} s CPU")
+    data = read_wrdata(folder / waves) if waves else None
+    return log, data, folder
+
+
+def echoed(log, name, where):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{where}: {name} printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise BenchError(f"{where}: {name} = {found[0]} is not a number") from error
+
+
+# ------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------
+
+def window_frequency(setup, data, start, stop):
+    """Mean frequency over the rising edges of the four outputs between start and stop."""
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    periods = []
+    for net in params.OUTPUTS:
+        rising = crossings(data["time"][keep], data[f"v({net})"][keep], setup["vdd"] / 2)
+        if len(rising) >= 2:
+            periods.append((rising[-1] - rising[0]) / (len(rising) - 1))
+    if not periods:
+        raise BenchError(f"no output with two rising edges in {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return 1.0 / float(np.mean(periods))
+
+
+def ring_table(setup):
+    """Frequency at each level of every band, and the start time of each band from EN."""
+    levels = params.ring_levels(setup["vdd"])
+    half = setup["vdd"] / 2
+    rows, start = [], {}
+    for band in range(16):
+        _, windows = params.ring_schedule(levels, band)
+        _, data, _ = simulate(setup, f"ring_band{band:02d}", params.ring_deck(setup, band, levels))
+        for level, (begin, end) in zip(levels, windows):
+            rows.append((band, float(level), window_frequency(setup, data, begin, end)))
+        enable = crossings(data["time"], data["v(en)"], half)
+        rising = crossings(data["time"], data["v(ck0)"], half)
+        if enable.size != 1 or not np.any(rising > enable[0]):
+            raise BenchError(f"band {band}: no enable edge or no CK0 edge after it")
+        start[band] = float(rising[rising > enable[0]][0] - enable[0])
+        print(f"band {band:2d}: " + " ".join(f"{row[2] / 1e9:.3f}" for row in rows[-len(levels):])
+              + f" GHz, first CK0 edge {start[band] * 1e12:.0f} ps after EN")
+    return np.array(rows), start
+
+
+def divider_delay(setup, frequency):
+    """Time from a falling DIVIN edge to the rising DIV edge that it clocks, N = 18."""
+    _, data, _ = simulate(setup, "divider", params.divider_deck(setup, frequency))
+    half = setup["vdd"] / 2
+    falls = crossings(data["time"], data["v(divin)"], half, "fall")
+    rises = crossings(data["time"], data["v(div)"], half)
+    delays = [rise - falls[falls < rise][-1] for rise in rises if np.any(falls < rise)]
+    if not delays:
+        raise BenchError("divider run: no DIV edge after a DIVIN edge")
+    return float(np.mean(delays))
+
+
+# ------------------------------------------------------------------
+# DTC
+# ------------------------------------------------------------------
+
+def dtc_table(setup):
+    _, data, _ = simulate(setup, "dtc", params.dtc_deck(setup))
+    half = setup["vdd"] / 2
+    rows = []
+    for code in params.DTC_CODES:
+        div = crossings(data["time"], data[f"v(div_{code})"], half)
+        ddiv = crossings(data["time"], data[f"v(ddiv_{code})"], half)
+        if div.size != 1 or ddiv.size != 1:
+            raise BenchError(f"dtc code {code}: {div.size} DIV and {ddiv.size} DDIV edges, one each expected")
+        rows.append((code, float(ddiv[0] - div[0])))
+    delays = np.array(rows)
+    if np.any(np.diff(delays[np.argsort(delays[:, 0]), 1]) <= 0):
+        raise BenchError("dtc delay does not rise with code")
+    return delays
+
+
+# ------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------
+
+def pump_tables(setup):
+    _, _, folder = simulate(setup, "pump", params.pump_deck(setup, setup["vdd"]), waves=None)
+
+    def sweep(name):
+        data = read_wrdata(folder / name)
+        return data["v-sweep"], data["i(vctl)"]
+
+    up_rows, down_rows = [], []
+    for code in range(16):
+        levels, idle = sweep(f"cp_{code}_idle.txt")
+        _, up = sweep(f"cp_{code}_up.txt")
+        _, down = sweep(f"cp_{code}_dn.txt")
+        for level, current_up, current_down in zip(levels, up - idle, idle - down):
+            if not (current_up > 0 and current_down > 0):
+                raise BenchError(f"pump code {code}: no current at VCTRL = {level:.3f} V")
+            up_rows.append((code, float(level), float(current_up)))
+            down_rows.append((code, float(level), float(current_down)))
+    middle = setup["vdd"] / 2
+    bleed = {}
+    for trim in (0, 64, 127):
+        levels, current = sweep(f"bleed_{trim}.txt")
+        bleed[trim] = float(np.interp(middle, levels, current))
+    step = (bleed[127] - bleed[0]) / 127
+    print(f"bleed at trim 0, 64, 127: {bleed[0] * 1e9:.2f} {bleed[64] * 1e9:.2f} {bleed[127] * 1e9:.2f} nA")
+    return np.array(up_rows), np.array(down_rows), step
+
+
+def pump_current(table, code, vctrl):
+    rows = table[table[:, 0] == code]
+    return float(np.interp(vctrl, rows[:, 1], rows[:, 2]))
+
+
+# ------------------------------------------------------------------
+# Lock point of the pump and threshold of the BBPD
+# ------------------------------------------------------------------
+
+def edge_skews(setup, data, after):
+    """REF edges after after, and the time from each to the nearest DDIV edge."""
+    half = setup["vdd"] / 2
+    ref = crossings(data["time"], data["v(ref)"], half)
+    ddiv = crossings(data["time"], data["v(ddiv)"], half)
+    ref = ref[ref > after]
+    if ref.size == 0 or ddiv.size == 0:
+        raise BenchError("no REF or no DDIV edge")
+    nearest = ddiv[np.argmin(np.abs(ddiv[None, :] - ref[:, None]), axis=1)]
+    return ref, nearest - ref
+
+
+def decisions(setup, data, ref, period):
+    """EARLY just before each next REF edge, 1 when DDIV led."""
+    level = np.interp(ref + 0.9 * period, data["time"], data["v(early)"])
+    return (level > setup["vdd"] / 2).astype(float)
+
+
+def lock_runs(setup, pump_code, vctrl):
+    """Pump lock point, PFD reset overlap and BBPD threshold, all on REF to DDIV time at the block inputs."""
+    edges, skews = params.lock_schedule(PUMP_SKEWS, [])
+    _, data, _ = simulate(setup, "lock_pump", params.lock_deck(setup, pump_code, vctrl, edges, skews))
+    ref, measured = edge_skews(setup, data, 0.5e-9)
+    if ref.size != len(skews):
+        raise BenchError(f"lock run: {ref.size} REF edges, {len(skews)} expected")
+    charge = params.charges(data["time"], data["i(vctl)"], ref[1:], 1e-9, 3e-9)
+    lock_offset, slope = params.linear_root(measured[1:], charge)
+    print("pump charge a cycle: " + ", ".join(f"{s * 1e12:+.2f} ps {q * 1e15:+.3f} fC"
+                                              for s, q in zip(measured[1:], charge)))
+    zero = 1 + int(np.argmin(np.abs(measured[1:])))
+    reset = params.overlap(data["time"], data["v(up)"], data["v(dn)"], setup["vdd"] / 2,
+                           ref[zero] - 0.5e-9, ref[zero] + 1.5e-9)
+
+    # BBPD threshold: a coarse sweep, then a fine one up and down about it
+    coarse = [*COARSE_SKEWS]
+    text = bbpd_text(setup, pump_code, vctrl, coarse)
+    _, data, _ = simulate(setup, "lock_bbpd_coarse", text)
+    ref, measured = edge_skews(setup, data, 0.5e-9)
+    found = decisions(setup, data, ref, BBPD_PERIOD)
+    rough = params.flip_point(measured[1:], found[1:])
+    count = int(round(FINE_SPAN / FINE_STEP))
+    rising = [rough + FINE_STEP * (index - count) for index in range(2 * count + 1)]
+    fine = [rising[0] - 10e-12, *rising, rising[-1] + 10e-12, *rising[::-1]]
+    _, data, _ = simulate(setup, "lock_bbpd_fine", bbpd_text(setup, pump_code, vctrl, fine))
+    ref, measured = edge_skews(setup, data, 0.5e-9)
+    found = decisions(setup, data, ref, BBPD_PERIOD)
+    up = slice(2, 2 + len(rising))
+    down = slice(3 + len(rising), 3 + 2 * len(rising))
+    flip, hysteresis = params.threshold(measured[up], found[up], measured[down], found[down])
+    print(f"pump lock point {lock_offset * 1e12:+.3f} ps, slope {slope * 1e6:.2f} uA, "
+          f"BBPD flip {flip * 1e12:+.3f} ps, hysteresis {hysteresis * 1e12:.2f} ps")
+    return {"pump_lock_offset_s": lock_offset, "bbpd_offset_s": flip - lock_offset, "pfd_reset_s": reset,
+            "charge_slope": slope}
+
+
+def bbpd_text(setup, pump_code, vctrl, skews):
+    """The lock deck at BBPD_PERIOD with a settling cycle first."""
+    edges = np.array([1e-9 + BBPD_PERIOD * index for index in range(len(skews) + 1)])
+    # At a 2 ps step the 1 ns cycles stop with "timestep too small" at a REF
+    # edge at ff_0v735_m40c, so these runs take 1 ps.
+    return params.lock_deck(setup, pump_code, vctrl, edges, np.array([0.0, *skews]), period=BBPD_PERIOD,
+                            step=1e-12)
+
+
+# ------------------------------------------------------------------
+# DAC
+# ------------------------------------------------------------------
+
+def dac_parameters(setup, found, missing):
+    layout = params.dac_ports(setup["text"])
+    width = layout["width"]
+    top = (1 << width) - 1
+    codes = [round(top * index / 5) for index in range(6)]
+    middle = 1 << (width - 1)
+
+    # Levels through the plain preset, then the codes nearest the settling step
+    guess = setup["vdd"] / (1 << width)
+    step_codes = [round(SETTLE_FROM / guess), round(SETTLE_TO / guess), round(CMP_CODE_LEVEL / guess)]
+    deck = params.dac_deck(setup, layout, "dac levels and drive")
+    strong_codes = sorted({middle, *step_codes})
+    control = params.dac_static_control(layout, codes, middle, strong_codes)
+    log, _, _ = simulate(setup, "dac_static", deck.text(control), waves=None)
+    plain = {code: echoed(log, f"plain_{code}", "dac_static") for code in codes}
+    slope, intercept, residual = params.line_fit(codes, [plain[code] for code in codes])
+    found["dac_lsb_v"] = slope
+    found["dac_offset_v"] = plain[0]
+    probe = [echoed(log, f"probe_{index}", "dac_static") for index in range(2)]
+    found["dac_source_ohm"] = (probe[0] - probe[1]) / 2e-6
+    print(f"dac: {width} bits, lsb {slope * 1e3:.4f} mV, offset {plain[0] * 1e3:.2f} mV, "
+          f"largest residual {residual * 1e3:.2f} mV, source {found['dac_source_ohm'] / 1e3:.2f} kohm")
+    sigmas = params.pair_sigmas(setup["text"], layout["strong"])
+    if "comparator" in sigmas:
+        found["cmp_offset_sigma_v"] = sigmas["comparator"]
+    else:
+        missing["cmp_offset_sigma_v"] = "no comparator input pair found in the dac subcircuit"
+
+    # Strong drive: its offset, settling and the level it settles to
+    if not layout["strong"]:
+        reason = "the dac subcircuit has no STRONG port, so there is no strong preset drive to measure"
+        for key in ("drive_offset_v", "drive_offset_sigma_v", "preset_settle_s"):
+            missing[key] = reason
+    else:
+        strong = {code: echoed(log, f"strong_{code}", "dac_static") for code in strong_codes}
+        found["drive_offset_v"] = strong[middle] - plain_level(plain, codes, middle, slope, intercept)
+        if "drive" in sigmas:
+            found["drive_offset_sigma_v"] = sigmas["drive"]
+        else:
+            missing["drive_offset_sigma_v"] = "no drive input pair found in the dac subcircuit"
+        found["preset_settle_s"] = preset_settle(setup, layout, step_codes, strong)
+
+    # Comparator offset, VCTRL forced about the level of a code near 0.35 V
+    if "ZERO" not in layout["ports"]:
+        print("note: the dac subcircuit has no ZERO port; the comparator offset is read from a VCTRL sweep")
+    code = step_codes[2]
+    level = plain_level(plain, codes, code, slope, intercept)
+    found["cmp_offset_v"] = comparator_offset(setup, layout, code, level)
+
+    # Standby drift of VC1 with the hold on and the pump off
+    found["leak_vc1_v_per_s"] = standby_drift(setup, layout, middle, plain_level(plain, codes, middle, slope,
+                                                                                 intercept))
+
+
+def plain_level(plain, codes, code, slope, intercept):
+    return plain[code] if code in plain else slope * code + intercept
+
+
+def preset_settle(setup, layout, step_codes, strong):
+    first, second = step_codes[0], step_codes[1]
+    deck = params.dac_deck(setup, layout, "dac strong preset step", pump=True,
+                           fixed={"code": second, "en": 1, "preset": 1, "strong": 1})
+    deck.add(f".ic v(vctrl)={strong[first]:.6f} v(vc1)={strong[first]:.6f}", f".tran 1n {SETTLE_STOP:.4e} 0 2n")
+    control = ["run", *params.wrdata("waves.txt", "v(vctrl)")]
+    _, data, _ = simulate(setup, "dac_settle", deck.text(control))
+    settle = params.settle_time(data["time"], data["v(vctrl)"], strong[second], SETTLE_WITHIN, 0.0)
+    print(f"strong preset {strong[first]:.4f} to {strong[second]:.4f} V: within 2 mV after {settle * 1e9:.1f} ns")
+    return settle
+
+
+def comparator_offset(setup, layout, code, level):
+    """Offset that the model adds to VCTRL - level before the decision (positive reads HIGHER early)."""
+    count = int(round(CMP_SPAN / CMP_STEP))
+    rising = [level + CMP_STEP * (index - count) for index in range(2 * count + 1)]
+    levels = [rising[0] - 10e-3, *rising, rising[-1] + 10e-3, *rising[::-1]]
+    first = 2e-9
+    edges = [first + CMP_PERIOD * index for index in range(len(levels))]
+    clock = f"pulse(0 {{vdd}} {first:.4e} 20p 20p {CMP_PERIOD / 2 - 20e-12:.4e} {CMP_PERIOD:.4e})"
+    deck = params.dac_deck(setup, layout, "dac comparator offset", clock=clock,
+                           force=params.staircase(levels, edges, CMP_PERIOD / 2), fixed={"code": code, "en": 1})
+    stop = edges[-1] + CMP_PERIOD * 0.95
+    # A 5 ps step stopped with "timestep too small" at a clock edge at ff_0v735_m40c
+    deck.add(f".ic v(vctrl)={levels[0]:.6f} v(vc1)={level:.6f}", f".tran 1p {stop:.4e} 0 2p")
+    control = ["run", *params.wrdata("waves.txt", "v(vctrl)", "v(higher)")]
+    _, data, _ = simulate(setup, "dac_comparator", deck.text(control))
+    sampled = np.interp(np.array(edges) + 0.9 * CMP_PERIOD, data["time"], data["v(higher)"])
+    higher = (sampled > setup["vdd"] / 2).astype(float)
+    forced = np.interp(np.array(edges), data["time"], data["v(vctrl)"]) - level
+    up = slice(1, 1 + len(rising))
+    down = slice(2 + len(rising), 2 + 2 * len(rising))
+    try:
+        flip, hysteresis = params.threshold(forced[up], higher[up], forced[down], higher[down])
+    except params.ParamsError as error:
+        raise BenchError(f"comparator: no single decision change within +-{CMP_SPAN * 1e3:.1f} mV "
+                         f"of the DAC level ({error})") from error
+    print(f"comparator flips {flip * 1e3:+.3f} mV from the DAC level, hysteresis {hysteresis * 1e3:.3f} mV")
+    return -flip
+
+
+def standby_drift(setup, layout, code, level):
+    """Drift of VC1 held in standby, from the standby operating point.
+
+    The hold switch pulls VC1 onto its own standby level, a little off the
+    preset level, with a time constant of microseconds. That offset is
+    printed, and the drift is read from the settled state.
+    """
+    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1})
+    deck.add(f".tran 1n {LEAK_STOP:.4e} 0 2n")
+    control = ["run", *params.wrdata("waves.txt", "v(vc1)")]
+    _, data, _ = simulate(setup, "dac_standby", deck.text(control))
+    rate = params.drift_rate(data["time"], data["v(vc1)"], LEAK_START, LEAK_STOP)
+    offset = float(data["v(vc1)"][0] - level)
+    print(f"standby: VC1 held {offset * 1e6:+.1f} uV off the preset level, drifting {rate * 1e-3:+.5f} mV/us")
+    return rate
+
+
+# ------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------
+
+def bias_start(setup, vctrl):
+    _, data, _ = simulate(setup, "bias_start", params.bias_deck(setup, vctrl))
+    enable = crossings(data["time"], data["v(en)"], setup["vdd"] / 2)
+    if enable.size != 1:
+        raise BenchError("bias run: no enable edge")
+    current = -data["i(viref)"]
+    final = float(current[-1])
+    if not final > 0:
+        raise BenchError(f"bias run: reference current {final:.3g} A at the end")
+    start = params.settle_time(data["time"], current, final, START_WITHIN * final, enable[0])
+    print(f"bias: {final * 1e6:.3f} uA, within 2% {start * 1e9:.1f} ns after EN")
+    return start
+
+
+# ------------------------------------------------------------------
+# Parameter step
+# ------------------------------------------------------------------
+
+def parameter_step(setup):
+    found = {"corner": setup["corner"], "vdd": setup["vdd"]}
+    missing = {}
+
+    found["ring"], starts = ring_table(setup)
+    band, vctrl = params.lock_point(found["ring"], N_LOCK * F_REF)
+    kv = params.kv_at(found["ring"], band, vctrl)
+    print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
+    found["ring_start_s"] = starts[band]
+    found["mmd_delay_s"] = divider_delay(setup, N_LOCK * F_REF)
+    found["dtc"] = dtc_table(setup)
+    found["cp_up"], found["cp_dn"], found["bleed_step_a"] = pump_tables(setup)
+
+    # Pump code that the gain calibration would pick for this Kv
+    wanted = ICP_KV / kv
+    mean = [(pump_current(found["cp_up"], code, vctrl) + pump_current(found["cp_dn"], code, vctrl)) / 2
+            for code in range(16)]
+    pump_code = int(np.argmin(np.abs(np.log(np.array(mean) / wanted))))
+    print(f"pump code {pump_code} for Icp {wanted * 1e6:.2f} uA at Kv {kv / 1e9:.3f} GHz/V")
+    lock = lock_runs(setup, pump_code, vctrl)
+    # The charge a cycle must grow with the skew at about the pump current
+    if not 0.5 < lock["charge_slope"] / mean[pump_code] < 2.0:
+        raise BenchError(f"lock run: charge slope {lock['charge_slope'] * 1e6:.2f} uA against a pump current "
+                         f"of {mean[pump_code] * 1e6:.2f} uA")
+    found.update({key: value for key, value in lock.items() if key in params.SCALARS})
+
+    dac_parameters(setup, found, missing)
+    found["bias_start_s"] = bias_start(setup, vctrl)
+    found.update(params.filter_values(setup["text"], setup["factors"]))
+    found["ring_jitter_s"] = params.period_jitter(RING_JITTER_BUDGET, BUDGET_BANDWIDTH, N_LOCK * F_REF)
+    found["ref_jitter_s"] = REF_JITTER_BUDGET
+    for key in params.SCALARS:
+        if key in found:
+            found[key] = float(found[key])
+    print(f"parameter_cpu_s = {setup['cpu']:.0f}")
+    return found, missing
+
+
+def write_parameters(setup, found, missing, mode):
+    command = (f"{'ATIWAKE_MODEL=params ' if mode == 'params' else ''}signoff sim signoff/atiwakeclock.toml model"
+               f" --corner {setup['corner']} (benches/model.py, parameter step)")
+    notes = ["Block runs on the schematic at this corner; ring_jitter_s and ref_jitter_s are estimates",
+             "from the noise budget, not simulated.",
+             "Sigmas of the comparator and drive offsets are designed values from the device sizes."]
+    if missing:
+        partial = setup["folder"] / "params_partial.txt"
+        lines = [f"# partial, not for the model: {command}"]
+        for key, value in found.items():
+            if key in params.SCALARS:
+                lines.append(f"{key} {value:.6e}")
+        partial.write_text("\n".join(lines) + "\n")
+        for key, reason in missing.items():
+            print(f"parameter {key} not measured: {reason}", file=sys.stderr)
+        raise BenchError(f"{len(missing)} parameters not measured, no params.txt written "
+                         f"(measured ones in {partial})")
+    path = setup["folder"] / "params.txt"
+    path.write_text(params.format_params(found, command, notes))
+    params.read_params(path)
+    print(f"parameters written to {path}")
+    return path
+
+
+# ------------------------------------------------------------------
+# Model rows
+# ------------------------------------------------------------------
+
+def loop_rows(values, code, band, vctrl):
+    """Bandwidth and phase margin at the lock point, with code and the codes either side."""
+    ring = np.asarray(values["ring"])
+    kv = params.kv_at(ring, band, vctrl)
+    figures = {}
+    for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
+        if not 0 <= trial <= 15:
+            continue
+        icp = (pump_current(np.asarray(values["cp_up"]), trial, vctrl)
+               + pump_current(np.asarray(values["cp_dn"]), trial, vctrl)) / 2
+        loop = loopeq.Loop(icp=icp, kv=kv, n=N_LOCK, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
+                           c2=values["lpf_c2_f"], delay=SAMPLING_DELAY)
+        figures[f"bandwidth{name}_mhz"] = loopeq.bandwidth(loop) / 1e6
+        figures[f"phase_margin{name}_deg"] = loopeq.phase_margin(loop)
+        if not name:
+            figures["icp_lock_ua"] = icp * 1e6
+    figures["kv_lock_ghz_per_v"] = kv / 1e9
+    return figures
+
+
+def model_step(setup, path):
+    """Cold, relock and spur scenarios of the model, each row printed as soon as it is known."""
+    try:
+        from atiwake import modelsim
+    except ImportError as error:
+        raise BenchError(f"the model's runner atiwake/modelsim.py can't be imported: {error}") from error
+    values = params.read_params(path)
+    workdir = setup["folder"] / "model"
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def scenario(name):
+        try:
+            return modelsim.run(path, name, workdir)
+        except modelsim.ModelError as error:
+            raise BenchError(f"model, {name} scenario: {str(error).splitlines()[0]}") from error
+
+    cold = scenario("cold")
+    code, band = int(round(cold["pump_code"])), int(round(cold["band"]))
+    # The model prints its locked VCTRL. The DAC level of the tracked code
+    # stands in where it does not.
+    if "vctrl_v" in cold:
+        vctrl = cold["vctrl_v"]
+    else:
+        vctrl = values["dac_offset_v"] + values["dac_lsb_v"] * cold["dac_code"]
+    rows = loop_rows(values, code, band, vctrl)
+    print(f"icp_code = {code}")
+    print(f"band = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"kv_lock_ghz_per_v = {rows['kv_lock_ghz_per_v']:.4f}")
+    print(f"model_kv_ghz_per_v = {cold['kv_ghz_per_v']:.4f}")
+    print(f"icp_lock_ua = {rows['icp_lock_ua']:.3f}")
+    for name in sorted(rows):
+        if name.startswith(("bandwidth", "phase_margin")):
+            print(f"{name} = {rows[name]:.4f}")
+    print(f"cold_start_us = {cold['cold_start_us']:.4f}")
+
+    relock = scenario("relock")
+    # The row bounds the size of the mean phase error, and the sign is kept apart
+    print(f"relock_us = {relock['relock_us']:.4f}")
+    print(f"relock_phase_ps = {abs(relock['relock_phase_ps']):.4f}")
+    print(f"relock_phase_signed_ps = {relock['relock_phase_ps']:.4f}")
+
+    spur = scenario("spur")
+    print(f"spur_dbc = {spur['spur_dbc']:.3f}")
+
+
+def main():
+    setup = setting()
+    mode = os.environ.get("ATIWAKE_MODEL", "all")
+    if mode not in ("all", "params"):
+        raise BenchError(f"ATIWAKE_MODEL={mode} is neither all nor params")
+
+    estimate = area.estimate(setup["text"], setup["factors"])
+    print(f"area_estimate_um2 = {estimate['total_um2']:.1f}")
+    print(f"area summed over: {estimate['source']}")
+    for part, value in sorted(estimate["parts"].items()):
+        print(f"area of {part}: {value:.1f} um2")
+
+    found, missing = parameter_step(setup)
+    path = write_parameters(setup, found, missing, mode)
+    if mode == "params":
+        return
+    model_step(setup, path)
+    print(f"cpu_s = {setup['cpu']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, params.ParamsError, loopeq.LoopError, WaveformError, OSError) as error:
+        sys.exit(f"model: {error}")

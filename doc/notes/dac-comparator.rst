@@ -1,0 +1,137 @@
+DAC comparator: preamplifier, latch and offset check
+====================================================
+
+1 Design
+--------
+
+The comparator decides whether VCTRL is above the DAC output OUT. A
+continuous preamplifier (an slvt pair of 16 fins at 84 nm with 80 k
+loads, about 4 uA, gain 3 to 6) sits between both inputs and the
+StrongARM latch, so the latch's kick reaches VCTRL only through the
+gate-drain capacitance of the preamplifier pair. The latch is clocked
+by CLK, which the analog top gates from REF while the DAC tracks. Two
+inverters buffer the latch outputs into a NOR set-reset latch that
+drives HIGHER. The preamplifier and the latch tail stop while EN is
+low.
+
+ZERO moves the preamplifier's VCTRL input onto OUT through a pair of
+transmission gates, so both inputs sit on the DAC output and the
+decision gives the sign of the comparator's own offset. A magnitude
+needs a second input level, for example VCTRL held by the plain preset
+at one code and compared with OUT at neighbouring codes.
+
+2 Failure
+---------
+
+The first comparator put the StrongARM pair directly on VCTRL and OUT.
+It read HIGHER = 1 at a 2 mV underdrive at every corner (cmp_ok = 0 in
+the dac bench). The note on kickback offset records that failure.
+
+3 Attempts
+----------
+
+Every attempt below was run at the typical corner in a scratch deck of
+the DAC and filter with ideal code and clock sources (schematic, no
+mismatch). The attempts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Preamplifier added ahead of the latch, latch pair 16 fins at
+       42 nm, NAND set-reset latch on OM and OP as before
+     - The preamplifier split PA and PB by 8.7 mV the right way at
+       each sign, but HIGHER stayed high at -2 mV
+   * - 2
+     - Two inverters between OM, OP and a NOR set-reset latch
+     - Right decisions at +2, -2 and +2 mV. Peak move of VCTRL
+       +0.086 mV at the precharge edge and -0.047 mV at evaluation
+   * - 3
+     - Latch pair 4 fins at 42 nm
+     - Right decisions, peak move of VCTRL about 0.05 mV
+
+In attempt 1 the NAND latch loaded OM and OP by its own state (one NAND
+had its pull-down stack conducting, the other floating), so the side
+that had won last time discharged faster and the latch held its last
+decision against a 9 mV split. Equal inverter loads removed that. The
+smaller latch pair in attempt 3 couples less charge back into PA and
+PB, and from there into VCTRL. Its larger offset (12.5 mV sigma) is
+divided by the preamplifier gain.
+
+4 Results
+---------
+
+The comparator is tested at code 512 (0.35 V). VCTRL is forced through
+100 ohm 2 mV above OUT, then 2 mV below and 2 mV above again, one
+decision each, and cmp_ok is 1 when all three decisions are right. The
+kick is the largest excursion of VCTRL within a clock cycle with VCTRL
+on the filter alone. The offset is found by bisection of VCTRL - OUT,
+one decision a step (0.5 mV resolution, 0.75 mV in the seeded case).
+With ZERO high, a threshold shift of +3 mV and then -3 mV on the VCTRL
+side input device must give HIGHER high and then low while VCTRL is
+forced 20 mV the other way (cmp_zero_ok). In the seeded case (seed 1)
+HIGHER with ZERO high must match the sign of the offset found by
+bisection (cmp_zero_seed_ok). The designed sigma counts the latch pair
+through the measured preamplifier gain.
+
+The bench results are listed in the table below (schematic, no
+mismatch except in the seeded case). Each column comes from
+``signoff sim signoff/atiwakeclock.toml dac --corner CORNER`` with
+the bench as it stands. At ff_0v735_m40c the bench stops at the first
+operating point, so that column is empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - cmp_ok
+     - 1.00
+     - 1.00
+     - no figure
+   * - cmp_decision_ps
+     - 58.3
+     - 82.8
+     - no figure
+   * - cmp_kick_mv
+     - 0.0472
+     - 0.0296
+     - no figure
+   * - cmp_offset_mv
+     - 0.25
+     - 0.25
+     - no figure
+   * - cmp_zero_ok
+     - 1.00
+     - 1.00
+     - no figure
+   * - cmp_preamp_gain
+     - 4.40
+     - 3.16
+     - no figure
+   * - cmp_offset_sigma_mv
+     - 5.26
+     - 5.93
+     - no figure
+   * - cmp_offset_seed_mv
+     - -4.12
+     - -4.88
+     - no figure
+   * - cmp_zero_seed_ok
+     - 1.00
+     - 1.00
+     - no figure
+
+5 Open
+------
+
+1. The bench does not run at ff_0v735_m40c (see the note on DAC bench
+   solver stalls). A fresh deck holding only the comparator run at ff,
+   with a shunt option, converged and decided right at +2 mV.
+2. ZERO gives only the sign of the offset. The logic's offset
+   measurement needs a second input level to find its size.

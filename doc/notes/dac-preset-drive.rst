@@ -1,0 +1,192 @@
+DAC preset drive: strong buffer into the filter
+===============================================
+
+1 Design
+--------
+
+With PRESET and STRONG asserted (and EN high), a two-stage Miller
+amplifier in unity gain drives VCTRL from the ladder output OUT. Its
+first stage is an slvt pair of 16 fins at 84 nm on an 8 uA tail, so
+the input works down to 0.20 V, with an slvt mirror of 8 fins at
+168 nm. The second stage is a 48-fin slvt source against a 40 uA sink.
+Compensation is 0.3 pF with 3 k in series. The feedback input senses
+VCTRL itself, beyond the two output switches, so the switch drop
+carries no error. The 4 uA bias comes from a 100 k resistor and is
+shared with the comparator preamplifier.
+
+With PRESET alone the ladder drives VCTRL through the plain preset
+switch, as before. HOLD connects OUT to VC1 through the weak switch in
+standby and keeps the ladder alive without EN.
+
+While the drive is idle, a header and a footer cut its output stage
+off, and the node between the two output switches is parked on OUT.
+The switch on VCTRL then sees only the few millivolts between VCTRL and
+OUT. DRV itself is not parked on OUT, because its 0.5 pF would slow
+OUT's settling to about 9 ns.
+
+2 Failure
+---------
+
+The R-2R ladder alone has 17.5 k of source resistance, so the plain
+preset left 81 mV on VCTRL 300 ns after a step from code 128 to 81 at
+the typical corner. The note on preset settling records that failure.
+
+3 Attempts
+----------
+
+Each attempt was run in a scratch deck of the DAC and filter with
+ideal code sources (schematic, no mismatch) at the three corners. The
+step runs from 0.35 V to 0.22 V (code 512 to 322) with the filter
+attached, and the error is VCTRL at 300 ns against the ladder level.
+The attempts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Error at 300 ns (tt, ss, ff)
+   * - 1
+     - Tail 4 uA, sink 24 uA, 0.4 pF, lvt mirror and source
+     - 0.69, 1.78, 0.30 mV (drive started from its settled state)
+   * - 2
+     - Tail 8 uA, sink 40 uA, 0.3 pF
+     - 0.35, 0.51, 0.23 mV. A step up to 0.445 V at ss left 1.93 mV
+   * - 3
+     - slvt mirror and source
+     - Step up at ss 0.43 mV, step down at ss 0.40 mV
+   * - 4
+     - Header, footer and parked middle node
+     - Leakage into VCTRL with the drive idle 10 pA at ss, against
+       30 nA with one switch and DRV at a rail
+
+In attempt 1 the slew into the compensation capacitor (5.8 V/us at ss)
+and the current that C1 still draws through the filter resistor at
+300 ns set the error. At 0.445 V and ss in attempt 2 the input pair had
+only 0.1 V across it, and the first stage gain fell to about 9. The
+slvt mirror lifts the pair's drains by about 60 mV.
+
+4 Results
+---------
+
+The bench first lets the drive settle at code 512 for 100 ns, which
+gives its offset against OUT. The filter then starts at that level
+with code 322 (0.22 V) applied, and the drive starts saturated, which
+is harsher than a step from a settled drive. The error is VCTRL at
+300 ns against the ladder's level at code 322, and the settling time is
+the last time VCTRL is more than 2 mV from it. VC1 still lags by tens
+of millivolts at 300 ns, because C1 charges through the filter
+resistor, so VCTRL moves toward VC1 once the drive lets go.
+
+The results are listed in the table below (schematic, no mismatch
+except in the seeded case, seed 1). The columns come from the runs
+named in the note on the DAC comparator, section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - preset_strong_error_300ns_mv
+     - 0.433
+     - 0.596
+     - no figure
+   * - preset_strong_vc1_error_300ns_mv
+     - 36.2
+     - 47.2
+     - no figure
+   * - preset_settle_ns
+     - 35.0
+     - 51.2
+     - no figure
+   * - drive_offset_mv
+     - 0.0065
+     - 0.0552
+     - no figure
+   * - drive_offset_sigma_mv
+     - 6.25
+     - 6.25
+     - no figure
+   * - drive_offset_seed_mv
+     - -3.79
+     - -3.84
+     - no figure
+
+A step up from 0.22 V to 0.47 V (code 686) was also run and left
+0.08 mV at 300 ns at tt. The bench no longer runs it, because its
+initial operating point failed in one run at tt.
+
+5 Ladder and hold
+-----------------
+
+The 10-bit ladder and the hold were measured in the same runs. The
+static codes are read with VCTRL parked at 0.35 V, so the off switches
+between VCTRL and OUT see up to 0.35 V. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - dac_lsb_mv
+     - 0.684
+     - 0.646
+     - no figure
+   * - dac_offset_mv
+     - 0.0344
+     - 0.936
+     - no figure
+   * - dac_dnl_max_lsb
+     - 0.266
+     - 2.75
+     - no figure
+   * - dac_dnl_min_lsb
+     - -0.00207
+     - -1.24
+     - no figure
+   * - dac_superposition_error_lsb
+     - 0.287
+     - 3.99
+     - no figure
+   * - dac_code322_v
+     - 0.22
+     - 0.209
+     - no figure
+   * - dac_code512_v
+     - 0.35
+     - 0.332
+     - no figure
+   * - dac_code686_v
+     - 0.469
+     - 0.445
+     - no figure
+   * - dac_power_max_uw
+     - 39.0
+     - 30.9
+     - no figure
+   * - hold_drift_mv_per_us
+     - 0.0065
+     - 0.104
+     - no figure
+   * - standby_uw
+     - 7.02
+     - 6.12
+     - no figure
+
+With the shunt option described in the note on DAC bench solver
+stalls, the static run at ff_0v735_m40c gave an LSB of 0.718 mV, DNL
+from -0.004 to 0.66 LSB and a superposition error of 0.38 LSB.
+
+At ss_0v665_125c the DNL (2.75 LSB), the superposition error (4 LSB),
+the level at code 0 (0.94 mV) and the hold drift (0.10 mV/us) are well
+above tt. The likely cause, not yet confirmed by a run, is leakage of
+the off switches into OUT at 125 C, which depends on the voltage
+between VCTRL and OUT. In tracking and in standby OUT sits within a few
+millivolts of VCTRL, which the static run does not reproduce. The hold
+drift is read over the first microsecond, where VC1 may still be
+settling toward OUT with a time constant near 1 us. Both need a longer
+standby run and a static run with VCTRL near each level.

@@ -1,0 +1,494 @@
+Control logic: sequencer, calibration and registers
+===================================================
+
+1. Design
+---------
+
+The logic (``rtl/``, top ``atiwakeclock_logic``) runs in two clock
+domains. The DIV domain holds the accumulator, ``lms`` (the sign-sign
+update of the DTC gain against the residue and the dither of the lock
+test) and ``phase_walk``, which moves the divider's phase after a wake.
+The REF domain holds the sequencer, the band counter, the DAC control
+with its offset measurement and tracking, the offset trim, lock detect
+and the registers. Each domain has its own reset synchroniser, so
+``rst_n`` asserts every flop at once and is released on two edges of the
+domain's own clock. DIV stops while the MMD is held in reset, and the DIV
+domain keeps its state through standby.
+
+Signals cross as follows. Single bits (SLEEP, HIGHER, run, settle and
+walk flags, load and snapshot toggles) pass two-flop synchronisers. The
+DIV count and the lock-test request and echo cross as Gray codes. Buses that travel with a
+toggle (gain load, gain read-back) are held still for several cycles of
+the receiving clock after the toggle. The DIV-domain settings (N, K, M
+and the LMS step) are changed only while the MMD has been held in reset
+for at least 20 REF cycles, so DIV is stopped when they change.
+
+EARLY is taken on the falling REF edge. In lock that is half a period
+away from the REF edge at which the BBPD decides and from the DIV rising
+edge, so the REF domain and the DIV domain both sample it with a full
+half period of margin. The decision on an edge reaches the LMS three DIV
+edges later, and the LMS keeps the residue sign and the dither sign of
+each edge in a three-stage pipe to match.
+
+2. Ports
+--------
+
+The ports are listed below in module order.
+
+===========  =========  =====  ===========================================
+Port         Direction  Width  Function
+===========  =========  =====  ===========================================
+ref_clk      in         1      REF, 250 MHz
+div_clk      in         1      DIV from the MMD, stops in standby
+rst_n        in         1      asynchronous reset, active low
+sleep        in         1      standby request
+early        in         1      BBPD output, 1 when REF came first
+higher       in         1      comparator output, 1 when VCTRL is above
+                               the DAC level
+reg_addr     in         4      register address
+reg_wdata    in         16     register write data
+reg_we       in         1      register write, sampled on ref_clk
+reg_rdata    out        16     read data, combinational from reg_addr
+lock         out        1      lock detect
+band         out        4      ring band, 15 is the fastest
+mmd_p        out        4      MMD code, N = 16 + P
+mmd_rst      out        1      MMD reset, released on one REF edge
+dtc_code     out        8      DTC code, changes on the falling DIV edge
+icp          out        4      pump code
+trim         out        7      bleed trim, 64 is zero
+vcode        out        10     DAC code
+dac_en       out        1      DAC and comparator enable
+dac_preset   out        1      DAC drives VCTRL
+dac_strong   out        1      strong preset drive
+dac_hold     out        1      weak hold of VC1 (standby)
+cmp_en       out        1      comparator clock enable, one REF cycle a
+                               decision
+cmp_zero     out        1      comparator offset measurement
+bias_en      out        1      bias enable
+ring_en      out        1      ring and output buffer enable
+cp_en        out        1      pump enable
+dtc_en       out        1      DTC enable
+===========  =========  =====  ===========================================
+
+Every output except ``reg_rdata``, ``mmd_p`` and ``dtc_code`` leaves a
+flop. ``mmd_p`` is the accumulator's code, changed by one during a step
+of the phase walk, and it settles after the DIV rising edge as the
+accumulator's own code does. ``cmp_en`` leaves a falling-edge flop, so REF gated by it gives
+whole high phases. ``dtc_code`` is the accumulator code plus the dither
+and its pedestal (section 5.6), added after two falling-edge flops, and
+it settles while DIV is low.
+
+3. Registers
+------------
+
+The registers are listed below. Registers 4 to 8 read the values in use
+and accept a write only while the matching force bit is set. A write of
+a value out of range, to a read-only field or to addresses 11 to 15 is
+ignored and sets the register failure bit.
+
+=======  =========  ======  ====================  ===================  =======
+Address  Register   Bits    Field                 Range                Reset
+=======  =========  ======  ====================  ===================  =======
+0        CTRL       0       enable                0, 1                 1
+0        CTRL       1       LMS enable            0, 1                 1
+0        CTRL       2       force band and ICP    0, 1                 0
+0        CTRL       3       force OFFSET,         0, 1                 0
+                            DTC_GAIN and VCODE
+0        CTRL       15:4    none                  0                    0
+1        NINT       4:0     integer part N        16 to 19             18
+2        FRAC_K     7:0     numerator K           below M              2
+3        FRAC_M     7:0     modulus M             K + 1 to 255         5
+4        BAND       3:0     band                  0 to 15              8
+5        ICP        3:0     pump code             0 to 15              0
+6        OFFSET     6:0     bleed trim            0 to 127             64
+7        DTC_GAIN   15:0    DTC gain              0 to 65535           9275
+8        VCODE      9:0     VCTRL as a DAC code,  0 to 1023            512
+                            comparator offset
+                            removed
+9        STATUS     0       lock                  read only            0
+9        STATUS     1       loss of lock,         write 1 to clear     0
+                            sticky
+9        STATUS     2       calibrated            read only            0
+9        STATUS     3       DAC code valid        read only            0
+9        STATUS     4       search failure        read only            0
+9        STATUS     5       calibration failure   read only            0
+9        STATUS     6       register failure,     write 1 to clear     0
+                            sticky
+9        STATUS     11:8    sequencer state       read only            0
+10       LMS_STEP   3:0     LMS step, gain        1 to 15              9
+                            divided by 2^step
+=======  =========  ======  ====================  ===================  =======
+
+The written values of registers 4 to 8 reset to 8, 5, 64, 9275 and 512.
+The range of FRAC_K and FRAC_M is checked against the other one as it
+stands, so a new fraction is written as M first when K grows past the old
+M. A valid write of NINT, FRAC_K or FRAC_M restarts the cold start in
+every active state, and in standby it clears the calibrated flag. A write
+of CTRL restarts the sequencer from reset when it leaves the fail state
+or changes the enable or force bits. A change of the LMS enable alone
+acts at once. The LMS step and the fraction reach the DIV domain at the
+next loop start.
+
+4. Sequencer
+------------
+
+4.1 States
+~~~~~~~~~~
+
+The states and their exits are listed below. The code is the value of
+STATUS bits 11:8.
+
+====  ============  ==================================  ========================================
+Code  State         Action                              Exit
+====  ============  ==================================  ========================================
+0     reset         everything off, MMD held            enable set: bias start
+1     bias start    bias, ring and DAC on, VCTRL        comparator offset measured: band search;
+                    preset at mid-code; initial DTC     with force band, 550 more cycles of
+                    gain = 46377 / M; comparator        preset and the drive offset, then phase
+                    offset                              lock; an offset out of reach: fail
+2     band search   N = 18, DAC at mid-code with the    pair done: gain measurement; band 15
+                    strong drive, four SAR steps of     still slow: fail (search failure)
+                    128 cycles, then 256-cycle counts
+                    of the SAR band and the next one
+3     gain          512-cycle counts at codes 300 and   pump code chosen: phase lock; count
+      measurement   720, 75 cycles of settling each,    difference not positive, drive offset
+                    then the drive offset at 720        out of reach or pump code beyond the
+                                                        table: fail
+4     phase lock    preset for 25 cycles with the MMD   cold start: trim after 375 cycles;
+                    held, settings loaded, then MMD,    relock: lock test passed: locked;
+                    DTC and pump on one REF edge        64 us without lock: fail
+5     trim          offset trim and LMS                 both settled and lock test passed:
+                                                        locked; trim or gain at a limit, or
+                                                        64 us without lock: fail
+6     locked        LMS, DAC tracking, lock monitor     loss declared: phase lock (relock);
+                                                        VCTRL code within the band-move window:
+                                                        next band, phase lock; SLEEP with the
+                                                        DAC code valid: standby; SLEEP without
+                                                        it: standby once valid or after 100
+                                                        cycles (then not calibrated)
+7     standby       ring, pump, DTC and bias off, MMD   SLEEP low: wake if calibrated, else bias
+                    held, VC1 held at the code          start
+8     wake          bias, ring and preset for 20        lock test passed: locked; SLEEP: standby;
+                    cycles, MMD and DTC on with the     1000 cycles without lock: bias start
+                    preset held and the phase walked,   (not calibrated)
+                    then pump on and preset off on
+                    one REF edge, tests after 25
+                    cycles
+9     fail          ring at the last band, bias on,     write of CTRL or reset: reset
+                    pump and DTC off, MMD held,
+                    VCTRL preset at mid-code
+====  ============  ==================================  ========================================
+
+SLEEP in bias start, band search, gain measurement, phase lock or trim
+of a cold start goes to standby at once, and the next wake runs a cold
+start. A relock of a calibrated loop (band move or loss) is finished
+first, so that standby keeps a tracked code for the band in use. The
+calibrated flag is set on entering the locked state and is cleared by a
+cold start, by a restart from CTRL, by a wake that has not locked within
+1000 cycles, by a settings write and by SLEEP that found no valid DAC
+code.
+
+4.2 Cold start and wake times
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The steps of the cold start and wake are listed below against the timing
+budget (atiwakeclock architecture, section 5). The offset measurements
+and the trim end on conditions, so their times are those of the directed
+bench of section 8.
+
+=================================  ==========  ============  ===========
+Step                               REF cycles  Logic (us)    Budget (us)
+=================================  ==========  ============  ===========
+bias start, comparator offset      107         0.43          0.4
+band search                        1090        4.36          4.3
+gain measurement, drive offset     1260        5.04          4.8
+preset and phase lock              402         1.61          1.6
+trim, LMS and lock test            560 to 940  2.2 to 3.8    4.1
+wake: start and preset             20          0.08          0.08
+wake: phase walk of three steps    about 21    0.08
+wake: settling before tests        25          0.1           0.5
+=================================  ==========  ============  ===========
+
+5. Calibration
+--------------
+
+5.1 Band search and pump code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A band is slow when its count C over W REF cycles at N = 18 satisfies
+18 M C < W (NINT M + K). The search finds the highest slow band by four
+successive-approximation steps, and the pair then keeps whichever of
+that band and the next one has the smaller error. Band 15 still slow
+ends the search with a failure.
+
+The pump code follows from the count difference D between codes 720 and
+300. At VDD = 0.7 V one count is 30.6 MHz/V, and Icp Kv / N = 38 / 18.4
+uA GHz/V gives Icp = 67.46 N / D uA. The code is the nearest on the
+8% scale from 12.6 uA, found by comparing 23 thresholds at half steps
+from code -3.5 to 18.5. A code outside 0 to 15 is clamped, and one
+beyond the table fails the calibration. Because the DAC levels scale with
+VDD, Kv is read 5% high at 0.665 V and the pump code then comes out about
+0.6 step low.
+
+5.2 Offsets
+~~~~~~~~~~~
+
+The comparator offset is measured with ``cmp_zero`` high. The DAC sits at
+code 512 for at least 50 cycles before ``cmp_zero`` rises. The logic
+expects the comparator's VCTRL input to be disconnected from VCTRL and
+to hold the DAC level that it was shorted to as ``cmp_zero`` rose, while
+the DAC steps seven successive-approximation codes from 448 to 575 on its
+other input. The code at which HIGHER changes, less 512, is the
+comparator offset in DAC codes.
+
+The drive offset is measured at the end of the gain measurement. The
+strong drive has then held VCTRL at code 720 for 587 cycles (2.35 us,
+7.4 time constants of R C1 at the slow corner), so C1 has followed it.
+The drive is released and the same search around 720 on VCTRL gives the
+sum of the two offsets. A search right after a short preset would read
+VCTRL after it has fallen back towards a VC1 that is still charging (see
+the note "Logic bench: drive offset measured before C1 settles"). A
+forced start has no gain measurement, so it holds the preset for 550
+more cycles (2.2 us) in the bias start instead. A result at either end
+of a search (-64 or +63 codes) fails the calibration.
+
+The offsets are applied where they act. The tracked code carries the
+comparator offset, and the VCODE register, the VC1 hold and the band-move
+window use the code with it removed. Presets through the drive subtract
+the drive offset from the code. The hold never carries the drive offset.
+
+5.3 Offset trim
+~~~~~~~~~~~~~~~
+
+In the trim state the bleed trim counts EARLY over windows of 64 REF
+cycles. More than 36 ones raise the trim by one, fewer than 28 lower it.
+A higher trim sources more bleed current, which the loop cancels with a
+longer DN pulse, so DDIV moves earlier and EARLY falls. The trim has
+settled after a window inside the dead band or after four reversals of
+its direction. A trim at 0 or 127 fails the calibration.
+
+5.4 LMS
+~~~~~~~
+
+On each DIV edge the DTC code is compared with the code of the mean
+residue, (M - 1) gain / 512. A code more than half a code above it is a
+high residue, one more than half a code below it a low residue, and
+others give no update. A high residue with EARLY low means the DTC
+corrected too little, so the gain rises by gain / 2^LMS_STEP (at least
+1), and the other three cases follow by sign. The gain has settled when
+the updates of a 64-cycle window sum to 16 or less in magnitude. The
+initial gain is 46377 / M, which is 256 times the VCO period over the
+1.2 ps LSB at N = 18.4.
+
+5.5 DAC tracking and the valid bit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC code is decided every 6 REF cycles. The comparator is clocked
+three cycles before the decision, which leaves the DAC two cycles to
+settle and the synchroniser two. The step starts at 16 codes, halves at
+every change of HIGHER and doubles (up to 64) after three decisions of
+one sign, so a code one band step away is caught in about 0.3 us. In the
+locked state four changes of HIGHER at a step of one code set the DAC
+code valid bit. A band move and a cold start clear it.
+
+In lock, a code (offset removed) below 322 or above 702 moves the band
+down or up by one and relocks from mid-code. These are 0.22 V and
+VDD - 0.22 V at 0.7 V.
+
+5.6 Lock detect
+~~~~~~~~~~~~~~~
+
+A lock test is requested from the REF domain by a two-bit Gray count,
+and the DIV domain echoes the count of the test that it has finished
+(see the note "Logic bench: wake took the result of a lock test cut
+short by standby"). While a test runs
+the DTC code carries +7 or -7 codes (about 8.4 ps) with the sign from a
+15-bit LFSR, which is independent of the residue. The test passes when
+EARLY agrees with the sign on at least 28 of the last 32 dithered edges.
+A retest in lock ends after 32 edges. A test during acquisition (phase
+lock, trim, wake) slides over up to 16 windows of 32 edges and passes as
+soon as one qualifies. So that the dither can go both ways at residue 0,
+every code carries a pedestal of 7, which the loop absorbs as a fixed
+delay. The LMS is frozen during a test.
+
+In lock, a run of 16 equal EARLY decisions or a 128-cycle count of DIV
+off 128 by more than 1 starts a retest. A retest that fails declares the
+loss (sticky STATUS bit 1) and the sequencer relocks. After a retest that
+passed, the run check rests for 256 cycles (see the note "Lock retest
+hold-off").
+
+6. Standby and wake
+-------------------
+
+Standby keeps the band, pump code, trims, DTC gain, accumulator and DAC
+code. The ring, pump, DTC and bias are off, the MMD is held in reset and
+``dac_hold`` holds VC1 at the tracked code with the comparator offset
+removed (10 bits). ``dac_en`` stays on for the hold.
+
+Wake turns on bias and ring and presets VCTRL through the strong drive
+with the drive offset removed. After 20 cycles the MMD and the DTC start,
+while the pump is still off and the preset still holds VCTRL. The first
+DIV edge after the reset of the MMD comes a fixed number of DIVIN periods
+after the release rather than one REF period later, so the DIV-domain
+block ``phase_walk`` reads the sign of the first BBPD decisions and
+shortens or lengthens one divider cycle by one VCO period (P - 1 or
+P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
+The pump then starts and the preset lets go on one REF edge, with the
+error within one VCO period (see the note "Wake start error of the
+divider"). Lock tests start 25 cycles later.
+
+7. Parameters
+-------------
+
+The parameters of the top and their values are listed below. Each is
+passed to the module named.
+
+====================  =======  ============  ===============================
+Parameter             Value    Module        Meaning
+====================  =======  ============  ===============================
+BIAS_CYCLES           50       sequencer     bias and ring start
+PRESET_CYCLES         25       sequencer     strong preset before a loop
+                                             start
+DRIVE_SETTLE_CYCLES   550      sequencer     forced start: preset before
+                                             the drive offset
+BAND_SETTLE_CYCLES    8        sequencer     settling after a band change
+SEARCH_WINDOW         128      sequencer     SAR count window
+PAIR_WINDOW           256      sequencer     pair count window
+GAIN_WINDOW           512      sequencer     gain count window
+GAIN_SETTLE_CYCLES    75       sequencer     settling after a code change
+PHASE_LOCK_CYCLES     375      sequencer     settling before the trim
+TRIM_MIN_CYCLES       256      sequencer     trim time before a lock test
+LOCK_TIMEOUT_CYCLES   16000    sequencer     no lock: fail
+WAKE_START_CYCLES     20       sequencer     bias, ring and preset at wake
+WALK_TIMEOUT_CYCLES   150      sequencer     longest phase walk
+WAKE_LOCK_CYCLES      25       sequencer     settling before wake tests
+WAKE_TIMEOUT_CYCLES   1000     sequencer     wake without lock: cold start
+SLEEP_TRACK_CYCLES    100      sequencer     tracking before standby
+CHECK_WINDOW          128      sequencer,    lock count check window
+                               lock_detect
+GAIN_CODE_LOW         300      sequencer     lower gain code
+GAIN_CODE_HIGH        720      sequencer     upper gain code
+PUMP_TARGET           6746     sequencer     Icp D / N in 10 nA
+DTC_FULL_GAIN         46377    sequencer     initial gain times M
+MID_CODE              512      sequencer,    mid-code, comparator offset
+                               dac_control   base
+GAIN_RESET            9275     registers,    DTC gain after reset
+                               lms
+BAND_MOVE_LOW         322      sequencer     band-move window, low end
+BAND_MOVE_HIGH        702      sequencer     band-move window, high end
+DAC_STEP_CYCLES       6        dac_control   cycles a DAC decision
+DAC_SETTLE_CYCLES     16       dac_control   first decision of a mode
+TRACK_START_STEP      16       dac_control   first tracking step (codes)
+VALID_CHANGES         4        dac_control   changes for DAC code valid
+TRIM_WINDOW           64       offset_trim   EARLY window
+TRIM_DEADBAND         4        offset_trim   dead band around 32
+TRIM_REVERSALS        4        offset_trim   reversals to settle
+DITHER_CODE           7        lms           dither and pedestal (codes)
+TEST_CYCLES           32       lms           dithered edges a test
+TEST_MATCHES          28       lms           matches to pass
+LONG_WINDOWS          16       lms           windows of an acquisition
+                                             test
+TEST_TIMEOUT          640      lock_detect   test without answer: fail
+RUN_LIMIT             16       lock_detect   equal decisions to retest
+RETEST_HOLDOFF        256      lock_detect   rest after a passed retest
+LMS_SETTLE_WINDOW     64       lms           settle window (DIV cycles)
+LMS_SETTLE_NET        16       lms           settled net updates
+P_LATENCY             0        accumulator   divider latency
+====================  =======  ============  ===============================
+
+The modules also have these fixed parameters: ``lock_detect``
+COUNT_ERROR = 1, ``lms`` SNAPSHOT_EVERY = 8, ``phase_walk``
+SETTLE_EDGES = 5, MAX_STEPS = 24 and MAX_WAITS = 8, ``sync_bit``
+RESET_VALUE = 0, and the reset values of ``registers`` (section 3).
+
+8. Verification
+---------------
+
+``tests/cases/logic_reset_tb.sv`` asserts ``rst_n`` with every input at
+X, 0 and 1, each with the clocks stopped and running, and releases it
+for the 0 and 1 cases. It checks all 65 output bits after each step.
+
+``tests/cases/rtl_loop_tb.sv`` closes the loops around a behavioural
+plant of its own: bands 0.25 GHz apart from 3.0 GHz at 0.35 V, Kv 2
+GHz/V, the filter's R and C1 with a drive that holds VCTRL while C1
+follows, a pump of 12.6 uA times 1.08 to the code,
+a 1.2 ps DTC LSB, a 3 ps BBPD offset, comparator and drive offsets of +4
+and -6 mV, 0.5 ps rms of white jitter a DIV period, a VC1 leak of 200 V/s
+in standby, a PFD that runs whenever REF and DDIV do, and a divider whose
+first edge after its reset comes 12 VCO periods after the release. The
+plant is not fitted to any block run, and its times are not figures of
+the PLL. The cases and their results are listed below.
+
+====  =============================================================  ========
+Case  Content                                                        Failures
+====  =============================================================  ========
+0     cold start at N = 18.4 (13.9 us), 40 us of lock, standby of    0
+      2 us, wake (0.52 us)
+1     no band reaches the count: fail state, then a CTRL write       0
+2     SLEEP in the band search, wake as a cold start, NINT write in  0
+      standby, lock at N = 17.4
+3     forced start in band 7, band move to band 6, SLEEP right       0
+      after it, wake
+4     N = 18.5, wake after a 1 GHz drift of the ring falls back to   0
+      a cold start, N = 18.25
+5     out-of-range writes of every register                          0
+6     N = 19.2, 16 and 17 + 200/255                                  0
+7     SLEEP in bias start, band search, gain measurement, phase      0
+      lock, trim and wake, each followed by a wake
+====  =============================================================  ========
+
+The RTL was also run in the model bench (``model/model_bench.sv``) with
+the development parameter files of the model at N = 18.4, seed 1. These
+are model figures from parameter files that were not made by the sign-off
+bench, and they are listed below as a check of the logic only.
+
+=================  ========  ================================  ============
+Corner             Scenario  Result                            Lock phase
+=================  ========  ================================  ============
+tt_0v70_25c        cold      12.65 us, band 9, pump code 10    -1.9 ps
+ss_0v665_125c      cold      15.21 us, band 11, pump code 11   -7.5 ps
+tt_0v70_25c        relock    0.59 to 0.86 us (6 cases)         within 6.7 ps
+ss_0v665_125c      relock    0.59 to 0.84 us (6 cases)         within 13.8 ps
+ff_0v735_m40c      relock    0.59 to 0.87 us (6 cases)         within 6.1 ps
+=================  ========  ================================  ============
+
+The logic bench (``tests/cases/logic_bench_tb.sv``) was run group by
+group with the same parameter files, because the whole bench ran past its
+900 s limit on the shared machine. Every group except the 1 ms locked run
+(``long``) was run, with 321 checks and no failure: cold, lms, fail,
+sleep, standby, band_move, registers and band_edge at tt_0v70_25c, and
+the corner group at ss_0v665_125c.
+
+The results of the reset test and of synthesis are listed below.
+
+==============================================================  ==========
+Run                                                             Result
+==============================================================  ==========
+``iverilog -g2012 -s logic_reset_tb``, unknown_outputs          0
+``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    9421 cells
+==============================================================  ==========
+
+9. Open points
+--------------
+
+The comparator offset measurement relies on the behaviour of
+``cmp_zero`` given in section 5.2, which the model follows. The DAC
+subcircuit as it stands connects the comparator's VCTRL input to the DAC
+output while ZERO is high and holds nothing, so HIGHER gives only the
+sign of the offset, the search ends at one end and a cold start on the
+transistor DAC would stop in the fail state. The DAC must hold the level
+sampled as ZERO rises, or the measurement must change.
+
+After the phase walk the wake error is still up to one VCO period
+(217 ps at N = 18.4), not the "well under one VCO period" of the plan,
+because a step is a whole VCO period and the ring's restart phase and the
+kept residue are not known to the logic. The walk also assumes
+P_LATENCY = 0. With P_LATENCY = 1 a step shows one edge later than the
+walk reads it, and the walk would overshoot by one step.
+
+In the model bench's relock scenario (development parameter files,
+N = 18.4) the wake took 0.59 to 0.86 us at tt_0v70_25c and ss_0v665_125c,
+of which 0.2 us is the model's bias start. The bias is off in standby as
+the plan asks, and keeping it on would shorten every wake by that time
+at the cost of its standby current. The mean phase that the bench
+reported after relock at ss_0v665_125c was -10.4 to -13.8 ps.

@@ -1,0 +1,52 @@
+// ------------------------------------------------------------------
+// cp.sv   charge pump with bleed trim
+// ------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module cp (
+    input  logic       up,
+    input  logic       dn,
+    input  logic [3:0] code,
+    input  logic [6:0] trim,
+    input  logic       en,
+    input  logic       bias_ready,
+    input  real        vctrl,
+    output real        i_out
+);
+
+    import model_params::*;
+
+    // The sources lose their headroom over the last 0.1 V to each rail
+    localparam real HEADROOM_V = 0.1;
+
+    function automatic real clip(input real x);
+        return (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
+    endfunction
+
+    // Current into VCTRL, taken at the VCTRL of the moment a switch moves
+    always @(up or dn or code or trim or en or bias_ready) begin
+        real i_up, i_dn, i_bleed;
+        if (en === 1'b1 && bias_ready === 1'b1 && loaded) begin
+            i_up    = up ? pump_up(int'(code), vctrl) * clip((vdd - vctrl) / HEADROOM_V) : 0.0;
+            i_dn    = dn ? pump_down(int'(code), vctrl) * clip(vctrl / HEADROOM_V) : 0.0;
+            i_bleed = (real'(trim) - 64.0) * bleed_step_a;
+            i_out   = i_up - i_dn + i_bleed;
+        end else begin
+            i_out = 0.0;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------
+
+    always @(code or trim or en)
+        if ($time > 0 && en === 1'b1 && (^{code, trim}) === 1'bx)
+            $error("cp: code %b or trim %b unknown while enabled", code, trim);
+
+    always @(en)
+        if ($time > 0 && (^en) === 1'bx)
+            $error("cp: EN unknown");
+
+endmodule

@@ -1,0 +1,496 @@
+// ------------------------------------------------------------------
+// atiwakeclock_logic.sv   logic top of the PLL
+// ------------------------------------------------------------------
+
+module atiwakeclock_logic #(
+    // Sequencer timing in REF cycles
+    parameter int BIAS_CYCLES         = 50,
+    parameter int PRESET_CYCLES       = 25,
+    parameter int DRIVE_SETTLE_CYCLES = 550,
+    parameter int BAND_SETTLE_CYCLES  = 8,
+    parameter int SEARCH_WINDOW       = 128,
+    parameter int PAIR_WINDOW         = 256,
+    parameter int GAIN_WINDOW         = 512,
+    parameter int GAIN_SETTLE_CYCLES  = 75,
+    parameter int PHASE_LOCK_CYCLES   = 375,
+    parameter int TRIM_MIN_CYCLES     = 256,
+    parameter int LOCK_TIMEOUT_CYCLES = 16000,
+    parameter int WAKE_START_CYCLES   = 20,
+    parameter int WALK_TIMEOUT_CYCLES = 150,
+    parameter int WAKE_LOCK_CYCLES    = 25,
+    parameter int WAKE_TIMEOUT_CYCLES = 1000,
+    parameter int SLEEP_TRACK_CYCLES  = 100,
+    parameter int CHECK_WINDOW        = 128,
+
+    // Calibration values
+    parameter int GAIN_CODE_LOW       = 300,
+    parameter int GAIN_CODE_HIGH      = 720,
+    parameter int PUMP_TARGET         = 6746,
+    parameter int DTC_FULL_GAIN       = 46377,
+    parameter int MID_CODE            = 512,
+    parameter int GAIN_RESET          = 9275,
+    parameter int BAND_MOVE_LOW       = 322,
+    parameter int BAND_MOVE_HIGH      = 702,
+
+    // DAC, trim, lock detect and LMS
+    parameter int DAC_STEP_CYCLES     = 6,
+    parameter int DAC_SETTLE_CYCLES   = 16,
+    parameter int TRACK_START_STEP    = 16,
+    parameter int VALID_CHANGES       = 4,
+    parameter int TRIM_WINDOW         = 64,
+    parameter int TRIM_DEADBAND       = 4,
+    parameter int TRIM_REVERSALS      = 4,
+    parameter int DITHER_CODE         = 7,
+    parameter int TEST_CYCLES         = 32,
+    parameter int TEST_MATCHES        = 28,
+    parameter int LONG_WINDOWS        = 16,
+    parameter int TEST_TIMEOUT        = 640,
+    parameter int RUN_LIMIT           = 16,
+    parameter int RETEST_HOLDOFF      = 256,
+    parameter int LMS_SETTLE_WINDOW   = 64,
+    parameter int LMS_SETTLE_NET      = 16,
+    parameter int P_LATENCY           = 0
+) (
+    input  logic        ref_clk,
+    input  logic        div_clk,
+    input  logic        rst_n,
+    input  logic        sleep,
+    input  logic        early,
+    input  logic        higher,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic        lock,
+    output logic [3:0]  band,
+    output logic [3:0]  mmd_p,
+    output logic        mmd_rst,
+    output logic [7:0]  dtc_code,
+    output logic [3:0]  icp,
+    output logic [6:0]  trim,
+    output logic [9:0]  vcode,
+    output logic        dac_en,
+    output logic        dac_preset,
+    output logic        dac_strong,
+    output logic        dac_hold,
+    output logic        cmp_en,
+    output logic        cmp_zero,
+    output logic        bias_en,
+    output logic        ring_en,
+    output logic        cp_en,
+    output logic        dtc_en
+);
+
+    // ==============================================================
+    // Resets and input sampling
+    // ==============================================================
+
+    logic ref_rst_n;
+    logic div_rst_n;
+    logic sleep_sync;
+
+    reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .sync_rst_n(ref_rst_n));
+    reset_sync div_reset (.clk(div_clk), .rst_n(rst_n), .sync_rst_n(div_rst_n));
+
+    sync_bit sleep_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(sleep), .q(sleep_sync));
+
+    // BBPD sample
+    // EARLY leaves the BBPD just after the rising REF edge, so the falling
+    // edge takes it half a period later. That flop feeds the REF domain and
+    // is also the launch point for the DIV domain.
+    logic early_fall;
+    logic early_ref;
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            early_fall <= 1'b0;
+        else
+            early_fall <= early;
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            early_ref <= 1'b0;
+        else
+            early_ref <= early_fall;
+    end
+
+    // ==============================================================
+    // Registers
+    // ==============================================================
+
+    logic        enable;
+    logic        lms_enable;
+    logic        force_band;
+    logic        force_trims;
+    logic [4:0]  nint;
+    logic [7:0]  frac_k;
+    logic [7:0]  frac_m;
+    logic [3:0]  band_set;
+    logic [3:0]  icp_set;
+    logic [6:0]  trim_set;
+    logic [15:0] gain_set;
+    logic [9:0]  vcode_set;
+    logic [3:0]  lms_step;
+    logic        ctrl_written;
+    logic        config_written;
+
+    logic [3:0]  state;
+    logic        calibrated;
+    logic        search_fail;
+    logic        cal_fail;
+    logic        loss;
+    logic        dac_valid;
+    logic [9:0]  true_code;
+    logic [15:0] gain_ref;
+
+    registers #(
+        .TRIM_RESET  (64),
+        .GAIN_RESET  (GAIN_RESET),
+        .VCODE_RESET (MID_CODE)
+    ) registers (
+        .clk            (ref_clk),
+        .rst_n          (ref_rst_n),
+        .addr           (reg_addr),
+        .wdata          (reg_wdata),
+        .we             (reg_we),
+        .rdata          (reg_rdata),
+        .lock           (lock),
+        .loss_event     (loss),
+        .calibrated     (calibrated),
+        .dac_valid      (dac_valid),
+        .search_fail    (search_fail),
+        .cal_fail       (cal_fail),
+        .state          (state),
+        .band_live      (band),
+        .icp_live       (icp),
+        .trim_live      (trim),
+        .gain_live      (gain_ref),
+        .vcode_live     (true_code),
+        .enable         (enable),
+        .lms_enable     (lms_enable),
+        .force_band     (force_band),
+        .force_trims    (force_trims),
+        .nint           (nint),
+        .frac_k         (frac_k),
+        .frac_m         (frac_m),
+        .band_set       (band_set),
+        .icp_set        (icp_set),
+        .trim_set       (trim_set),
+        .gain_set       (gain_set),
+        .vcode_set      (vcode_set),
+        .lms_step       (lms_step),
+        .ctrl_written   (ctrl_written),
+        .config_written (config_written)
+    );
+
+    // ==============================================================
+    // Sequencer
+    // ==============================================================
+
+    logic        counter_start;
+    logic [9:0]  counter_window;
+    logic        counter_busy;
+    logic        counter_done;
+    logic [9:0]  counter_count;
+    logic        dac_done;
+    logic        dac_fail;
+    logic [2:0]  dac_mode;
+    logic [9:0]  preset_code;
+    logic        clear_offsets;
+    logic        invalidate;
+    logic        count_changes;
+    logic        trim_settled;
+    logic        trim_at_limit;
+    logic        trim_run;
+    logic        trim_load;
+    logic [6:0]  trim_load_value;
+    logic        lms_settled_ref;
+    logic        lms_at_limit_ref;
+    logic        lms_run;
+    logic        gain_load_toggle;
+    logic [15:0] gain_load_value;
+    logic        test_valid;
+    logic        test_pass_ref;
+    logic        start_test;
+    logic        monitor;
+    logic [4:0]  div_nint;
+    logic [7:0]  div_frac_k;
+    logic [7:0]  div_frac_m;
+    logic [3:0]  div_lms_step;
+    logic        walk;
+    logic        walk_done_ref;
+
+    sequencer #(
+        .BIAS_CYCLES         (BIAS_CYCLES),
+        .PRESET_CYCLES       (PRESET_CYCLES),
+        .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
+        .BAND_SETTLE_CYCLES  (BAND_SETTLE_CYCLES),
+        .SEARCH_WINDOW       (SEARCH_WINDOW),
+        .PAIR_WINDOW         (PAIR_WINDOW),
+        .GAIN_WINDOW         (GAIN_WINDOW),
+        .GAIN_SETTLE_CYCLES  (GAIN_SETTLE_CYCLES),
+        .GAIN_CODE_LOW       (GAIN_CODE_LOW),
+        .GAIN_CODE_HIGH      (GAIN_CODE_HIGH),
+        .PUMP_TARGET         (PUMP_TARGET),
+        .DTC_FULL_GAIN       (DTC_FULL_GAIN),
+        .MID_CODE            (MID_CODE),
+        .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),
+        .TRIM_MIN_CYCLES     (TRIM_MIN_CYCLES),
+        .LOCK_TIMEOUT_CYCLES (LOCK_TIMEOUT_CYCLES),
+        .WAKE_START_CYCLES   (WAKE_START_CYCLES),
+        .WALK_TIMEOUT_CYCLES (WALK_TIMEOUT_CYCLES),
+        .WAKE_LOCK_CYCLES    (WAKE_LOCK_CYCLES),
+        .WAKE_TIMEOUT_CYCLES (WAKE_TIMEOUT_CYCLES),
+        .SLEEP_TRACK_CYCLES  (SLEEP_TRACK_CYCLES),
+        .BAND_MOVE_LOW       (BAND_MOVE_LOW),
+        .BAND_MOVE_HIGH      (BAND_MOVE_HIGH),
+        .CHECK_WINDOW        (CHECK_WINDOW)
+    ) sequencer (
+        .clk              (ref_clk),
+        .rst_n            (ref_rst_n),
+        .sleep            (sleep_sync),
+        .enable           (enable),
+        .lms_enable       (lms_enable),
+        .force_band       (force_band),
+        .force_trims      (force_trims),
+        .ctrl_written     (ctrl_written),
+        .config_written   (config_written),
+        .nint             (nint),
+        .frac_k           (frac_k),
+        .frac_m           (frac_m),
+        .lms_step         (lms_step),
+        .band_set         (band_set),
+        .icp_set          (icp_set),
+        .trim_set         (trim_set),
+        .gain_set         (gain_set),
+        .vcode_set        (vcode_set),
+        .counter_busy     (counter_busy),
+        .counter_done     (counter_done),
+        .counter_count    (counter_count),
+        .counter_start    (counter_start),
+        .counter_window   (counter_window),
+        .dac_done         (dac_done),
+        .dac_fail         (dac_fail),
+        .dac_valid        (dac_valid),
+        .true_code        (true_code),
+        .dac_mode         (dac_mode),
+        .preset_code      (preset_code),
+        .clear_offsets    (clear_offsets),
+        .invalidate       (invalidate),
+        .count_changes    (count_changes),
+        .trim_settled     (trim_settled),
+        .trim_at_limit    (trim_at_limit),
+        .lms_settled      (lms_settled_ref),
+        .lms_at_limit     (lms_at_limit_ref),
+        .trim_run         (trim_run),
+        .trim_load        (trim_load),
+        .trim_load_value  (trim_load_value),
+        .lms_run          (lms_run),
+        .gain_load_toggle (gain_load_toggle),
+        .gain_load_value  (gain_load_value),
+        .walk_done        (walk_done_ref),
+        .walk             (walk),
+        .test_valid       (test_valid),
+        .test_pass        (test_pass_ref),
+        .loss             (loss),
+        .start_test       (start_test),
+        .monitor          (monitor),
+        .div_nint         (div_nint),
+        .div_frac_k       (div_frac_k),
+        .div_frac_m       (div_frac_m),
+        .div_lms_step     (div_lms_step),
+        .state            (state),
+        .lock             (lock),
+        .calibrated       (calibrated),
+        .search_fail      (search_fail),
+        .cal_fail         (cal_fail),
+        .band             (band),
+        .icp              (icp),
+        .mmd_rst          (mmd_rst),
+        .dac_en           (dac_en),
+        .dac_preset       (dac_preset),
+        .dac_strong       (dac_strong),
+        .dac_hold         (dac_hold),
+        .cmp_zero         (cmp_zero),
+        .bias_en          (bias_en),
+        .ring_en          (ring_en),
+        .cp_en            (cp_en),
+        .dtc_en           (dtc_en)
+    );
+
+    // ==============================================================
+    // REF-domain blocks
+    // ==============================================================
+
+    band_counter band_counter (
+        .div_clk       (div_clk),
+        .div_rst_n     (div_rst_n),
+        .ref_clk       (ref_clk),
+        .ref_rst_n     (ref_rst_n),
+        .start         (counter_start),
+        .window_cycles (counter_window),
+        .busy          (counter_busy),
+        .done          (counter_done),
+        .count         (counter_count)
+    );
+
+    dac_control #(
+        .STEP_CYCLES   (DAC_STEP_CYCLES),
+        .SETTLE_CYCLES (DAC_SETTLE_CYCLES),
+        .RESET_CODE    (MID_CODE),
+        .START_STEP    (TRACK_START_STEP),
+        .VALID_CHANGES (VALID_CHANGES)
+    ) dac_control (
+        .clk           (ref_clk),
+        .rst_n         (ref_rst_n),
+        .higher        (higher),
+        .mode          (dac_mode),
+        .preset_code   (preset_code),
+        .clear_offsets (clear_offsets),
+        .invalidate    (invalidate),
+        .count_changes (count_changes),
+        .vcode         (vcode),
+        .cmp_en        (cmp_en),
+        .true_code     (true_code),
+        .valid         (dac_valid),
+        .measure_done  (dac_done),
+        .measure_fail  (dac_fail)
+    );
+
+    offset_trim #(
+        .WINDOW    (TRIM_WINDOW),
+        .DEADBAND  (TRIM_DEADBAND),
+        .REVERSALS (TRIM_REVERSALS)
+    ) offset_trim (
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .early      (early_ref),
+        .run        (trim_run),
+        .load       (trim_load),
+        .load_value (trim_load_value),
+        .trim       (trim),
+        .settled    (trim_settled),
+        .at_limit   (trim_at_limit)
+    );
+
+    logic [1:0] test_request;
+    logic       test_long;
+    logic [1:0] test_echo;
+    logic       test_pass_div;
+
+    lock_detect #(
+        .RUN_LIMIT    (RUN_LIMIT),
+        .CHECK_WINDOW (CHECK_WINDOW),
+        .COUNT_ERROR  (1),
+        .TEST_TIMEOUT (TEST_TIMEOUT),
+        .HOLDOFF      (RETEST_HOLDOFF)
+    ) lock_detect (
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .early        (early_ref),
+        .monitor      (monitor),
+        .start_test   (start_test),
+        .count_done   (counter_done),
+        .count        (counter_count),
+        .test_echo    (test_echo),
+        .test_pass    (test_pass_div),
+        .test_request (test_request),
+        .test_long    (test_long),
+        .result_valid (test_valid),
+        .result_pass  (test_pass_ref),
+        .loss         (loss)
+    );
+
+    // ==============================================================
+    // DIV domain
+    // ==============================================================
+
+    logic [7:0]  residue_code;
+    logic [3:0]  accumulator_p;
+    logic        walk_done;
+    logic [15:0] dtc_gain;
+    logic [15:0] gain_snapshot;
+    logic        snapshot_toggle;
+    logic        lms_settled;
+    logic        lms_at_limit;
+
+    accumulator #(.P_LATENCY(P_LATENCY)) accumulator (
+        .div      (div_clk),
+        .rst_n    (div_rst_n),
+        .nint     (div_nint),
+        .frac_k   (div_frac_k),
+        .frac_m   (div_frac_m),
+        .dtc_gain (dtc_gain),
+        .mmd_p    (accumulator_p),
+        .dtc_code (residue_code)
+    );
+
+    lms #(
+        .DITHER_CODE   (DITHER_CODE),
+        .TEST_CYCLES   (TEST_CYCLES),
+        .TEST_MATCHES  (TEST_MATCHES),
+        .LONG_WINDOWS  (LONG_WINDOWS),
+        .SETTLE_WINDOW (LMS_SETTLE_WINDOW),
+        .SETTLE_NET    (LMS_SETTLE_NET),
+        .GAIN_RESET    (GAIN_RESET)
+    ) lms (
+        .div_clk         (div_clk),
+        .div_rst_n       (div_rst_n),
+        .early_fall      (early_fall),
+        .run             (lms_run),
+        .step_shift      (div_lms_step),
+        .frac_m          (div_frac_m),
+        .load_toggle     (gain_load_toggle),
+        .load_value      (gain_load_value),
+        .test_request    (test_request),
+        .test_long       (test_long),
+        .residue_code    (residue_code),
+        .dtc_gain        (dtc_gain),
+        .dtc_code        (dtc_code),
+        .gain_snapshot   (gain_snapshot),
+        .snapshot_toggle (snapshot_toggle),
+        .settled         (lms_settled),
+        .at_limit        (lms_at_limit),
+        .test_echo       (test_echo),
+        .test_pass       (test_pass_div)
+    );
+
+    phase_walk phase_walk (
+        .div_clk    (div_clk),
+        .div_rst_n  (div_rst_n),
+        .early_fall (early_fall),
+        .run        (walk),
+        .p_in       (accumulator_p),
+        .p_out      (mmd_p),
+        .done       (walk_done)
+    );
+
+    // ==============================================================
+    // Crossings from DIV
+    // ==============================================================
+
+    sync_bit walk_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(walk_done), .q(walk_done_ref));
+
+    sync_bit settled_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(lms_settled),  .q(lms_settled_ref));
+    sync_bit limit_synchroniser   (.clk(ref_clk), .rst_n(ref_rst_n), .d(lms_at_limit), .q(lms_at_limit_ref));
+
+    // Gain read-back
+    // The snapshot is still for several DIV cycles after its toggle, so it
+    // is taken as a bus once the toggle has passed the synchroniser.
+    logic snapshot_sync;
+    logic snapshot_seen;
+
+    sync_bit snapshot_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(snapshot_toggle), .q(snapshot_sync));
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            snapshot_seen <= 1'b0;
+            gain_ref      <= 16'(GAIN_RESET);
+        end else if (snapshot_sync != snapshot_seen) begin
+            snapshot_seen <= snapshot_sync;
+            gain_ref      <= gain_snapshot;
+        end
+    end
+
+endmodule

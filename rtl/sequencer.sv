@@ -1,0 +1,866 @@
+// ------------------------------------------------------------------
+// sequencer.sv   cold start, lock, standby and wake
+// ------------------------------------------------------------------
+
+module sequencer #(
+    parameter int BIAS_CYCLES         = 50,
+    parameter int PRESET_CYCLES       = 25,
+    parameter int DRIVE_SETTLE_CYCLES = 550,
+    parameter int BAND_SETTLE_CYCLES  = 8,
+    parameter int SEARCH_WINDOW       = 128,
+    parameter int PAIR_WINDOW         = 256,
+    parameter int GAIN_WINDOW         = 512,
+    parameter int GAIN_SETTLE_CYCLES  = 75,
+    parameter int GAIN_CODE_LOW       = 300,
+    parameter int GAIN_CODE_HIGH      = 720,
+    parameter int PUMP_TARGET         = 6746,
+    parameter int DTC_FULL_GAIN       = 46377,
+    parameter int MID_CODE            = 512,
+    parameter int PHASE_LOCK_CYCLES   = 375,
+    parameter int TRIM_MIN_CYCLES     = 256,
+    parameter int LOCK_TIMEOUT_CYCLES = 16000,
+    parameter int WAKE_START_CYCLES   = 20,
+    parameter int WALK_TIMEOUT_CYCLES = 150,
+    parameter int WAKE_LOCK_CYCLES    = 25,
+    parameter int WAKE_TIMEOUT_CYCLES = 1000,
+    parameter int SLEEP_TRACK_CYCLES  = 100,
+    parameter int BAND_MOVE_LOW       = 322,
+    parameter int BAND_MOVE_HIGH      = 702,
+    parameter int CHECK_WINDOW        = 128
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        sleep,
+
+    // Registers
+    input  logic        enable,
+    input  logic        lms_enable,
+    input  logic        force_band,
+    input  logic        force_trims,
+    input  logic        ctrl_written,
+    input  logic        config_written,
+    input  logic [4:0]  nint,
+    input  logic [7:0]  frac_k,
+    input  logic [7:0]  frac_m,
+    input  logic [3:0]  lms_step,
+    input  logic [3:0]  band_set,
+    input  logic [3:0]  icp_set,
+    input  logic [6:0]  trim_set,
+    input  logic [15:0] gain_set,
+    input  logic [9:0]  vcode_set,
+
+    // Band counter
+    input  logic        counter_busy,
+    input  logic        counter_done,
+    input  logic [9:0]  counter_count,
+    output logic        counter_start,
+    output logic [9:0]  counter_window,
+
+    // DAC control
+    input  logic        dac_done,
+    input  logic        dac_fail,
+    input  logic        dac_valid,
+    input  logic [9:0]  true_code,
+    output logic [2:0]  dac_mode,
+    output logic [9:0]  preset_code,
+    output logic        clear_offsets,
+    output logic        invalidate,
+    output logic        count_changes,
+
+    // Offset trim and LMS
+    input  logic        trim_settled,
+    input  logic        trim_at_limit,
+    input  logic        lms_settled,
+    input  logic        lms_at_limit,
+    output logic        trim_run,
+    output logic        trim_load,
+    output logic [6:0]  trim_load_value,
+    output logic        lms_run,
+    output logic        gain_load_toggle,
+    output logic [15:0] gain_load_value,
+
+    // Divider phase walk
+    input  logic        walk_done,
+    output logic        walk,
+
+    // Lock detect
+    input  logic        test_valid,
+    input  logic        test_pass,
+    input  logic        loss,
+    output logic        start_test,
+    output logic        monitor,
+
+    // DIV-domain settings, changed only while the MMD is held in reset
+    output logic [4:0]  div_nint,
+    output logic [7:0]  div_frac_k,
+    output logic [7:0]  div_frac_m,
+    output logic [3:0]  div_lms_step,
+
+    // Status
+    output logic [3:0]  state,
+    output logic        lock,
+    output logic        calibrated,
+    output logic        search_fail,
+    output logic        cal_fail,
+
+    // Analog controls
+    output logic [3:0]  band,
+    output logic [3:0]  icp,
+    output logic        mmd_rst,
+    output logic        dac_en,
+    output logic        dac_preset,
+    output logic        dac_strong,
+    output logic        dac_hold,
+    output logic        cmp_zero,
+    output logic        bias_en,
+    output logic        ring_en,
+    output logic        cp_en,
+    output logic        dtc_en
+);
+
+    // ==============================================================
+    // States
+    // ==============================================================
+
+    localparam logic [3:0] S_RESET      = 4'd0;
+    localparam logic [3:0] S_BIAS_START = 4'd1;
+    localparam logic [3:0] S_BAND       = 4'd2;
+    localparam logic [3:0] S_GAIN       = 4'd3;
+    localparam logic [3:0] S_PHASE_LOCK = 4'd4;
+    localparam logic [3:0] S_TRIM       = 4'd5;
+    localparam logic [3:0] S_LOCKED     = 4'd6;
+    localparam logic [3:0] S_STANDBY    = 4'd7;
+    localparam logic [3:0] S_WAKE       = 4'd8;
+    localparam logic [3:0] S_FAIL       = 4'd9;
+
+    localparam logic [2:0] MODE_PRESET = 3'd0;
+    localparam logic [2:0] MODE_CMP    = 3'd1;
+    localparam logic [2:0] MODE_DRIVE  = 3'd2;
+    localparam logic [2:0] MODE_TRACK  = 3'd3;
+    localparam logic [2:0] MODE_HOLD   = 3'd4;
+
+    localparam int SEARCH_N = 18;
+
+    // Steps inside a state
+    localparam logic [2:0] BIAS_WAIT    = 3'd0;
+    localparam logic [2:0] BIAS_CMP     = 3'd1;
+    localparam logic [2:0] BIAS_PRESET  = 3'd2;
+    localparam logic [2:0] BIAS_DRIVE   = 3'd3;
+
+    localparam logic [2:0] BAND_PAIR_A  = 3'd4;
+    localparam logic [2:0] BAND_PAIR_B  = 3'd5;
+
+    localparam logic [2:0] GAIN_LOW     = 3'd0;
+    localparam logic [2:0] GAIN_HIGH    = 3'd1;
+    localparam logic [2:0] GAIN_DRIVE   = 3'd2;
+    localparam logic [2:0] GAIN_PUMP    = 3'd3;
+    localparam logic [2:0] GAIN_CHOOSE  = 3'd4;
+
+    localparam logic [2:0] LOOP_PRESET  = 3'd0;
+    localparam logic [2:0] LOOP_SETTLE  = 3'd1;
+    localparam logic [2:0] LOOP_TEST    = 3'd2;
+    localparam logic [2:0] LOOP_WALK    = 3'd3;
+
+    localparam logic [2:0] LOCKED_RUN   = 3'd0;
+    localparam logic [2:0] LOCKED_SLEEP = 3'd1;
+
+    logic [2:0]  step;
+    logic [15:0] timer;
+    logic [15:0] lock_timer;
+    logic        counting;
+    logic        testing;
+    logic        cold;
+    logic [3:0]  band_kept;
+    logic [9:0]  relock_code;
+    logic [2:0]  ctrl_seen;
+
+    // ==============================================================
+    // Initial DTC gain
+    // ==============================================================
+
+    // DTC_FULL_GAIN / M by restoring division, one bit a cycle during
+    // the bias start.
+    logic        divide_start;
+    logic [4:0]  divide_count;
+    logic [7:0]  remainder;
+    logic [15:0] quotient;
+    logic [8:0]  shifted;
+
+    assign shifted = {remainder, quotient[15]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            divide_count <= 5'd0;
+            remainder    <= 8'd0;
+            quotient     <= 16'd0;
+        end else if (divide_start) begin
+            divide_count <= 5'd16;
+            remainder    <= 8'd0;
+            quotient     <= 16'(DTC_FULL_GAIN);
+        end else if (divide_count != 5'd0) begin
+            divide_count <= divide_count - 5'd1;
+            if (shifted >= {1'b0, frac_m}) begin
+                remainder <= 8'(shifted - {1'b0, frac_m});
+                quotient  <= {quotient[14:0], 1'b1};
+            end else begin
+                remainder <= shifted[7:0];
+                quotient  <= {quotient[14:0], 1'b0};
+            end
+        end
+    end
+
+    // ==============================================================
+    // Band search arithmetic
+    // ==============================================================
+
+    // Counts at N = 18 are compared with W * (NINT + K/M) / 18, both sides
+    // multiplied by 18 M.
+    logic [12:0] n_scaled;
+    logic [23:0] count_scaled;
+    logic [23:0] search_target;
+    logic [23:0] pair_target;
+    logic [23:0] pair_error;
+    logic [23:0] error_kept;
+    logic        search_slow;
+
+    assign n_scaled      = 13'(nint) * 13'(frac_m) + 13'(frac_k);
+    assign count_scaled  = 24'(counter_count) * 24'(SEARCH_N) * 24'(frac_m);
+    assign search_target = 24'(n_scaled) * 24'(SEARCH_WINDOW);
+    assign pair_target   = 24'(n_scaled) * 24'(PAIR_WINDOW);
+    assign search_slow   = count_scaled < search_target;
+    assign pair_error    = (count_scaled > pair_target) ? count_scaled - pair_target
+                                                        : pair_target - count_scaled;
+
+    // ==============================================================
+    // Pump code
+    // ==============================================================
+
+    // Icp Kv / N is held at 38 uA GHz/V over 18.4. With 512-cycle counts at
+    // N = 18 and codes 300 and 720 at VDD = 0.7 V, one count of difference
+    // is 30.6 MHz/V, so the wanted current is PUMP_TARGET / 100 * N over
+    // the count difference (uA). Each threshold below is 12.6 uA * 1.08^(j
+    // - 0.5) in units of 10 nA for j = -6 to 21, and the code is the number
+    // passed less seven. A gain up to six codes beyond the pump's range is
+    // clamped to the end code, which leaves the loop some 60% off its
+    // bandwidth at worst, and only a gain beyond the table fails.
+    function automatic logic [12:0] pump_threshold(input logic [4:0] index);
+        case (index)
+            5'd0:    return 13'd764;
+            5'd1:    return 13'd825;
+            5'd2:    return 13'd891;
+            5'd3:    return 13'd962;
+            5'd4:    return 13'd1039;
+            5'd5:    return 13'd1123;
+            5'd6:    return 13'd1212;
+            5'd7:    return 13'd1309;
+            5'd8:    return 13'd1414;
+            5'd9:    return 13'd1527;
+            5'd10:   return 13'd1650;
+            5'd11:   return 13'd1781;
+            5'd12:   return 13'd1924;
+            5'd13:   return 13'd2078;
+            5'd14:   return 13'd2244;
+            5'd15:   return 13'd2424;
+            5'd16:   return 13'd2618;
+            5'd17:   return 13'd2827;
+            5'd18:   return 13'd3053;
+            5'd19:   return 13'd3297;
+            5'd20:   return 13'd3561;
+            5'd21:   return 13'd3846;
+            5'd22:   return 13'd4154;
+            5'd23:   return 13'd4486;
+            5'd24:   return 13'd4845;
+            5'd25:   return 13'd5233;
+            5'd26:   return 13'd5651;
+            default: return 13'd6103;
+        endcase
+    endfunction
+
+    localparam logic [4:0] PUMP_STEPS = 5'd28;
+
+    logic [9:0]  count_low;
+    logic [9:0]  count_high;
+    logic [10:0] count_delta;
+    logic [17:0] delta_scaled;
+    logic [31:0] pump_left;
+    logic [31:0] pump_right;
+    logic [4:0]  pump_index;
+    logic [4:0]  pump_passed;
+
+    assign count_delta  = {1'b0, count_high} - {1'b0, count_low};
+    assign delta_scaled = 18'(count_delta[9:0]) * 18'(frac_m);
+    assign pump_left    = 32'(pump_threshold(pump_index)) * 32'(delta_scaled);
+    assign pump_right   = 32'(n_scaled) * 32'(PUMP_TARGET);
+
+    // ==============================================================
+    // Sequence
+    // ==============================================================
+
+    logic sleep_taken;
+    logic ctrl_restart;
+    logic band_move_down;
+    logic band_move_up;
+
+    assign ctrl_restart   = ctrl_written
+                         && (state == S_FAIL || ctrl_seen != {force_trims, force_band, enable});
+    assign band_move_down = dac_valid && true_code < 10'(BAND_MOVE_LOW)  && band != 4'd0;
+    assign band_move_up   = dac_valid && true_code > 10'(BAND_MOVE_HIGH) && band != 4'd15;
+
+    // Sleep is honoured at once in a cold start. A relock of a calibrated
+    // loop (band move or loss) finishes first, so that standby keeps a
+    // tracked code for the new band.
+    assign sleep_taken = sleep && !calibrated;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= S_RESET;
+            step             <= 3'd0;
+            timer            <= 16'd0;
+            lock_timer       <= 16'd0;
+            counting         <= 1'b0;
+            testing          <= 1'b0;
+            cold             <= 1'b0;
+            band_kept        <= 4'd0;
+            band             <= 4'd8;
+            icp              <= 4'd0;
+            relock_code      <= 10'(MID_CODE);
+            ctrl_seen        <= 3'd0;
+            calibrated       <= 1'b0;
+            search_fail      <= 1'b0;
+            cal_fail         <= 1'b0;
+            count_low        <= 10'd0;
+            count_high       <= 10'd0;
+            error_kept       <= 24'd0;
+            pump_index       <= 5'd0;
+            pump_passed      <= 5'd0;
+            divide_start     <= 1'b0;
+            clear_offsets    <= 1'b0;
+            invalidate       <= 1'b0;
+            counter_start    <= 1'b0;
+            counter_window   <= 10'(SEARCH_WINDOW);
+            start_test       <= 1'b0;
+            trim_load        <= 1'b0;
+            trim_load_value  <= 7'd64;
+            gain_load_toggle <= 1'b0;
+            gain_load_value  <= 16'd0;
+            div_nint         <= 5'(SEARCH_N);
+            div_frac_k       <= 8'd0;
+            div_frac_m       <= 8'd1;
+            div_lms_step     <= 4'd9;
+        end else begin
+            ctrl_seen     <= {force_trims, force_band, enable};
+            divide_start  <= 1'b0;
+            clear_offsets <= 1'b0;
+            invalidate    <= 1'b0;
+            counter_start <= 1'b0;
+            start_test    <= 1'b0;
+            trim_load     <= 1'b0;
+
+            if (timer != 16'd0)
+                timer <= timer - 16'd1;
+            if (lock_timer != 16'hFFFF)
+                lock_timer <= lock_timer + 16'd1;
+
+            // ------------------------------------------------------
+            // Restart, settings and sleep
+            // ------------------------------------------------------
+            if (ctrl_restart || !enable) begin
+                state       <= S_RESET;
+                step        <= 3'd0;
+                calibrated  <= 1'b0;
+                search_fail <= 1'b0;
+                cal_fail    <= 1'b0;
+
+            end else if (config_written && state != S_RESET && state != S_FAIL
+                         && state != S_STANDBY) begin
+                calibrated <= 1'b0;
+                state      <= S_BIAS_START;
+                step       <= BIAS_WAIT;
+                timer      <= 16'(BIAS_CYCLES);
+                divide_start  <= 1'b1;
+                clear_offsets <= 1'b1;
+                invalidate    <= 1'b1;
+
+            end else if (sleep_taken && (state == S_BIAS_START || state == S_BAND
+                         || state == S_GAIN || state == S_PHASE_LOCK || state == S_TRIM)) begin
+                state <= S_STANDBY;
+                step  <= 3'd0;
+
+            end else begin
+                case (state)
+
+                    // --------------------------------------------------
+                    S_RESET: begin
+                        if (enable) begin
+                            state         <= S_BIAS_START;
+                            step          <= BIAS_WAIT;
+                            timer         <= 16'(BIAS_CYCLES);
+                            divide_start  <= 1'b1;
+                            clear_offsets <= 1'b1;
+                            invalidate    <= 1'b1;
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_BIAS_START: begin
+                        case (step)
+                            // The DAC clears its done flag two cycles after
+                            // a step change, so the flag is read after three.
+                            BIAS_WAIT: if (timer == 16'd0) begin
+                                step  <= BIAS_CMP;
+                                timer <= 16'd3;
+                            end
+                            // Without a gain measurement to hold VCTRL, a forced
+                            // start drives it long enough for C1 to follow
+                            // before the drive offset is measured.
+                            BIAS_CMP: if (timer == 16'd0 && dac_done) begin
+                                if (dac_fail) begin
+                                    state    <= S_FAIL;
+                                    cal_fail <= 1'b1;
+                                end else if (force_band) begin
+                                    step  <= BIAS_PRESET;
+                                    timer <= 16'(DRIVE_SETTLE_CYCLES);
+                                end else begin
+                                    div_nint   <= 5'(SEARCH_N);
+                                    div_frac_k <= 8'd0;
+                                    div_frac_m <= 8'd1;
+                                    band_kept  <= 4'd0;
+                                    band       <= 4'd8;
+                                    state      <= S_BAND;
+                                    step       <= 3'd0;
+                                    timer      <= 16'(BAND_SETTLE_CYCLES);
+                                    counting   <= 1'b0;
+                                end
+                            end
+                            BIAS_PRESET: if (timer == 16'd0) begin
+                                step  <= BIAS_DRIVE;
+                                timer <= 16'd3;
+                            end
+                            default: if (timer == 16'd0 && dac_done) begin
+                                if (dac_fail) begin
+                                    state    <= S_FAIL;
+                                    cal_fail <= 1'b1;
+                                end else begin
+                                    band        <= band_set;
+                                    icp         <= icp_set;
+                                    cold        <= 1'b1;
+                                    relock_code <= force_trims ? vcode_set : 10'(MID_CODE);
+                                    state       <= S_PHASE_LOCK;
+                                    step        <= LOOP_PRESET;
+                                    timer       <= 16'(PRESET_CYCLES);
+                                    lock_timer  <= 16'd0;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // --------------------------------------------------
+                    S_BAND: begin
+                        if (timer == 16'd0 && !counting && !counter_busy) begin
+                            counter_start  <= 1'b1;
+                            counter_window <= (step < BAND_PAIR_A) ? 10'(SEARCH_WINDOW)
+                                                                   : 10'(PAIR_WINDOW);
+                            counting       <= 1'b1;
+                        end else if (counting && counter_done) begin
+                            counting <= 1'b0;
+                            timer    <= 16'(BAND_SETTLE_CYCLES);
+                            step     <= step + 3'd1;
+                            case (step)
+                                3'd0, 3'd1, 3'd2: begin
+                                    if (search_slow) begin
+                                        band_kept <= band;
+                                        band      <= band | (4'd4 >> step);
+                                    end else begin
+                                        band      <= band_kept | (4'd4 >> step);
+                                    end
+                                end
+                                3'd3: begin
+                                    if (search_slow && band == 4'd15) begin
+                                        state       <= S_FAIL;
+                                        search_fail <= 1'b1;
+                                    end else if (search_slow) begin
+                                        band_kept <= band;
+                                    end else begin
+                                        band      <= band_kept;
+                                    end
+                                end
+                                BAND_PAIR_A: begin
+                                    error_kept <= pair_error;
+                                    band       <= band_kept + 4'd1;
+                                end
+                                BAND_PAIR_B: begin
+                                    if (pair_error < error_kept)
+                                        band_kept <= band;
+                                    else
+                                        band      <= band_kept;
+                                    state <= S_GAIN;
+                                    step  <= GAIN_LOW;
+                                    timer <= 16'(GAIN_SETTLE_CYCLES);
+                                end
+                                default: ;
+                            endcase
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_GAIN: begin
+                        case (step)
+                            GAIN_LOW, GAIN_HIGH: begin
+                                if (timer == 16'd0 && !counting && !counter_busy) begin
+                                    counter_start  <= 1'b1;
+                                    counter_window <= 10'(GAIN_WINDOW);
+                                    counting       <= 1'b1;
+                                end else if (counting && counter_done) begin
+                                    counting <= 1'b0;
+                                    if (step == GAIN_LOW) begin
+                                        count_low <= counter_count;
+                                        step      <= GAIN_HIGH;
+                                        timer     <= 16'(GAIN_SETTLE_CYCLES);
+                                    end else begin
+                                        count_high <= counter_count;
+                                        step       <= GAIN_DRIVE;
+                                        timer      <= 16'd3;
+                                    end
+                                end
+                            end
+
+                            // The drive has held VCTRL at the upper code for
+                            // the whole count, so C1 has followed it and VCTRL
+                            // stays put when the drive lets go.
+                            GAIN_DRIVE: if (timer == 16'd0 && dac_done) begin
+                                if (dac_fail) begin
+                                    state    <= S_FAIL;
+                                    cal_fail <= 1'b1;
+                                end else begin
+                                    step        <= GAIN_PUMP;
+                                    pump_index  <= 5'd0;
+                                    pump_passed <= 5'd0;
+                                end
+                            end
+                            GAIN_PUMP: begin
+                                if (count_delta[10] || count_delta == 11'd0) begin
+                                    state    <= S_FAIL;
+                                    cal_fail <= 1'b1;
+                                end else begin
+                                    if (pump_left < pump_right)
+                                        pump_passed <= pump_passed + 5'd1;
+                                    if (pump_index == PUMP_STEPS - 5'd1)
+                                        step <= GAIN_CHOOSE;
+                                    else
+                                        pump_index <= pump_index + 5'd1;
+                                end
+                            end
+                            default: begin
+                                if (pump_passed == 5'd0 || pump_passed == PUMP_STEPS) begin
+                                    state    <= S_FAIL;
+                                    cal_fail <= 1'b1;
+                                end else begin
+                                    if (pump_passed < 5'd7)
+                                        icp <= 4'd0;
+                                    else if (pump_passed > 5'd22)
+                                        icp <= 4'd15;
+                                    else
+                                        icp <= 4'(pump_passed - 5'd7);
+                                    cold       <= 1'b1;
+                                    state      <= S_PHASE_LOCK;
+                                    step       <= LOOP_PRESET;
+                                    timer      <= 16'(PRESET_CYCLES);
+                                    lock_timer <= 16'd0;
+                                    relock_code <= force_trims ? vcode_set : 10'(MID_CODE);
+                                end
+                            end
+                        endcase
+                    end
+
+                    // --------------------------------------------------
+                    S_PHASE_LOCK: begin
+                        case (step)
+                            LOOP_PRESET: begin
+                                // The MMD has been held for most of the preset,
+                                // so the DIV domain takes its settings now.
+                                if (timer == 16'd1) begin
+                                    div_nint     <= nint;
+                                    div_frac_k   <= frac_k;
+                                    div_frac_m   <= frac_m;
+                                    div_lms_step <= lms_step;
+                                    if (cold) begin
+                                        gain_load_value  <= force_trims ? gain_set : quotient;
+                                        gain_load_toggle <= !gain_load_toggle;
+                                        trim_load        <= 1'b1;
+                                        trim_load_value  <= force_trims ? trim_set : 7'd64;
+                                    end
+                                end
+                                if (timer == 16'd0) begin
+                                    step  <= LOOP_SETTLE;
+                                    timer <= 16'(PHASE_LOCK_CYCLES);
+                                end
+                            end
+                            LOOP_SETTLE: if (timer == 16'd0) begin
+                                if (cold) begin
+                                    state <= S_TRIM;
+                                    step  <= 3'd0;
+                                    timer <= 16'(TRIM_MIN_CYCLES);
+                                end else begin
+                                    step    <= LOOP_TEST;
+                                    testing <= 1'b0;
+                                end
+                            end
+                            default: begin
+                                if (!testing) begin
+                                    start_test <= 1'b1;
+                                    testing    <= 1'b1;
+                                end else if (test_valid) begin
+                                    testing <= 1'b0;
+                                    if (test_pass) begin
+                                        state      <= S_LOCKED;
+                                        step       <= LOCKED_RUN;
+                                        calibrated <= 1'b1;
+                                    end
+                                end
+                            end
+                        endcase
+                        if (lock_timer >= 16'(LOCK_TIMEOUT_CYCLES)) begin
+                            state    <= S_FAIL;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_TRIM: begin
+                        if (step == 3'd0) begin
+                            if (timer == 16'd0 && (trim_settled || force_trims)
+                                && (lms_settled || !lms_enable)) begin
+                                step    <= 3'd1;
+                                testing <= 1'b0;
+                            end
+                        end else if (!testing) begin
+                            start_test <= 1'b1;
+                            testing    <= 1'b1;
+                        end else if (test_valid) begin
+                            testing <= 1'b0;
+                            if (test_pass) begin
+                                state      <= S_LOCKED;
+                                step       <= LOCKED_RUN;
+                                calibrated <= 1'b1;
+                                cold       <= 1'b0;
+                            end else begin
+                                step  <= 3'd0;
+                                timer <= 16'(TRIM_MIN_CYCLES);
+                            end
+                        end
+                        if ((trim_at_limit && !force_trims) || (lms_at_limit && lms_enable)
+                            || lock_timer >= 16'(LOCK_TIMEOUT_CYCLES)) begin
+                            state    <= S_FAIL;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_LOCKED: begin
+                        cold <= 1'b0;
+                        if (!counter_busy && !counter_start) begin
+                            counter_start  <= 1'b1;
+                            counter_window <= 10'(CHECK_WINDOW);
+                        end
+
+                        if (loss) begin
+                            state       <= S_PHASE_LOCK;
+                            step        <= LOOP_PRESET;
+                            timer       <= 16'(PRESET_CYCLES);
+                            lock_timer  <= 16'd0;
+                            relock_code <= dac_valid ? true_code : 10'(MID_CODE);
+                        end else if (step == LOCKED_RUN && !sleep
+                                     && (band_move_down || band_move_up)) begin
+                            band        <= band_move_up ? band + 4'd1 : band - 4'd1;
+                            invalidate  <= 1'b1;
+                            state       <= S_PHASE_LOCK;
+                            step        <= LOOP_PRESET;
+                            timer       <= 16'(PRESET_CYCLES);
+                            lock_timer  <= 16'd0;
+                            relock_code <= 10'(MID_CODE);
+                        end else if (step == LOCKED_RUN && sleep) begin
+                            if (dac_valid) begin
+                                state <= S_STANDBY;
+                                step  <= 3'd0;
+                            end else begin
+                                step  <= LOCKED_SLEEP;
+                                timer <= 16'(SLEEP_TRACK_CYCLES);
+                            end
+                        end else if (step == LOCKED_SLEEP) begin
+                            if (!sleep) begin
+                                step <= LOCKED_RUN;
+                            end else if (dac_valid || timer == 16'd0) begin
+                                // A code that is still not valid would wake
+                                // the loop a band step away, so the next wake
+                                // runs a cold start instead.
+                                calibrated <= dac_valid;
+                                state      <= S_STANDBY;
+                                step       <= 3'd0;
+                            end
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_STANDBY: begin
+                        if (config_written)
+                            calibrated <= 1'b0;
+                        if (!sleep) begin
+                            if (calibrated && !config_written) begin
+                                state      <= S_WAKE;
+                                step       <= LOOP_PRESET;
+                                timer      <= 16'(WAKE_START_CYCLES);
+                                lock_timer <= 16'd0;
+                            end else begin
+                                state         <= S_BIAS_START;
+                                step          <= BIAS_WAIT;
+                                timer         <= 16'(BIAS_CYCLES);
+                                divide_start  <= 1'b1;
+                                clear_offsets <= 1'b1;
+                                invalidate    <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    S_WAKE: begin
+                        case (step)
+                            // The divider and DTC start with the pump still
+                            // off and VCTRL held, and the divider's phase is
+                            // walked to the REF edge before the pump starts.
+                            LOOP_PRESET: if (timer == 16'd0) begin
+                                step  <= LOOP_WALK;
+                                timer <= 16'(WALK_TIMEOUT_CYCLES);
+                            end
+                            LOOP_WALK: if (walk_done || timer == 16'd0) begin
+                                step  <= LOOP_SETTLE;
+                                timer <= 16'(WAKE_LOCK_CYCLES);
+                            end
+                            LOOP_SETTLE: if (timer == 16'd0) begin
+                                step    <= LOOP_TEST;
+                                testing <= 1'b0;
+                            end
+                            default: begin
+                                if (!testing) begin
+                                    start_test <= 1'b1;
+                                    testing    <= 1'b1;
+                                end else if (test_valid) begin
+                                    testing <= 1'b0;
+                                    if (test_pass) begin
+                                        state <= S_LOCKED;
+                                        step  <= LOCKED_RUN;
+                                    end
+                                end
+                            end
+                        endcase
+                        if (sleep) begin
+                            state <= S_STANDBY;
+                            step  <= 3'd0;
+                        end else if (lock_timer >= 16'(WAKE_TIMEOUT_CYCLES)) begin
+                            calibrated    <= 1'b0;
+                            state         <= S_BIAS_START;
+                            step          <= BIAS_WAIT;
+                            timer         <= 16'(BIAS_CYCLES);
+                            divide_start  <= 1'b1;
+                            clear_offsets <= 1'b1;
+                            invalidate    <= 1'b1;
+                        end
+                    end
+
+                    // --------------------------------------------------
+                    default: begin
+                        // Fail holds until a reset or a write of CTRL
+                    end
+                endcase
+            end
+        end
+    end
+
+    // ==============================================================
+    // Controls
+    // ==============================================================
+
+    // Every control leaves a flop, so the analog blocks see no decode
+    // glitch, and mmd_rst, cp_en and dtc_en change on one REF edge.
+    logic loop_closed;
+    logic loop_open_preset;
+
+    logic walking;
+
+    assign walking     = state == S_WAKE && step == LOOP_WALK;
+    assign loop_closed = ((state == S_PHASE_LOCK || state == S_WAKE) && step != LOOP_PRESET && !walking)
+                      || state == S_TRIM || state == S_LOCKED;
+    assign loop_open_preset = ((state == S_PHASE_LOCK || state == S_WAKE) && step == LOOP_PRESET)
+                           || walking;
+
+    logic drive_on;
+
+    assign drive_on = state == S_BAND || state == S_FAIL || loop_open_preset
+                   || (state == S_GAIN && step != GAIN_DRIVE)
+                   || (state == S_BIAS_START && (step == BIAS_WAIT || step == BIAS_PRESET));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en       <= 1'b0;
+            ring_en       <= 1'b0;
+            cp_en         <= 1'b0;
+            dtc_en        <= 1'b0;
+            walk          <= 1'b0;
+            mmd_rst       <= 1'b1;
+            dac_en        <= 1'b0;
+            dac_preset    <= 1'b0;
+            dac_strong    <= 1'b0;
+            dac_hold      <= 1'b0;
+            cmp_zero      <= 1'b0;
+            dac_mode      <= MODE_PRESET;
+            preset_code   <= 10'(MID_CODE);
+            lock          <= 1'b0;
+            monitor       <= 1'b0;
+            trim_run      <= 1'b0;
+            lms_run       <= 1'b0;
+            count_changes <= 1'b0;
+        end else begin
+            bias_en       <= state != S_RESET && state != S_STANDBY;
+            ring_en       <= state != S_RESET && state != S_STANDBY;
+            dac_en        <= state != S_RESET;
+            cp_en         <= loop_closed;
+            dtc_en        <= loop_closed || walking;
+            walk          <= walking;
+            mmd_rst       <= !(loop_closed || walking || state == S_BAND || state == S_GAIN);
+            dac_hold      <= state == S_STANDBY;
+            lock          <= state == S_LOCKED;
+            monitor       <= state == S_LOCKED;
+            trim_run      <= state == S_TRIM && !force_trims;
+            lms_run       <= (state == S_TRIM || state == S_LOCKED) && lms_enable;
+            count_changes <= state == S_LOCKED;
+
+            // Preset drive
+            dac_preset <= drive_on;
+            dac_strong <= drive_on;
+
+            cmp_zero <= state == S_BIAS_START && step == BIAS_CMP;
+
+            // DAC code source
+            if (state == S_BIAS_START && step == BIAS_CMP)
+                dac_mode <= MODE_CMP;
+            else if ((state == S_BIAS_START && step == BIAS_DRIVE)
+                     || (state == S_GAIN && step == GAIN_DRIVE))
+                dac_mode <= MODE_DRIVE;
+            else if (state == S_STANDBY || (state == S_WAKE && !loop_open_preset))
+                dac_mode <= MODE_HOLD;
+            else if (loop_closed)
+                dac_mode <= MODE_TRACK;
+            else
+                dac_mode <= MODE_PRESET;
+
+            if (state == S_GAIN)
+                preset_code <= (step == GAIN_LOW) ? 10'(GAIN_CODE_LOW) : 10'(GAIN_CODE_HIGH);
+            else if (state == S_WAKE)
+                preset_code <= true_code;
+            else if (state == S_PHASE_LOCK)
+                preset_code <= relock_code;
+            else
+                preset_code <= 10'(MID_CODE);
+        end
+    end
+
+endmodule

@@ -1,0 +1,627 @@
+// ------------------------------------------------------------------
+// logic_bench_tb.sv   logic closed around the real-number model
+// ------------------------------------------------------------------
+
+`timescale 1ns/1fs
+
+module logic_bench_tb;
+
+    import model_params::*;
+
+    // ------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------
+
+    localparam logic [3:0] CTRL     = 4'd0;
+    localparam logic [3:0] NINT     = 4'd1;
+    localparam logic [3:0] FRAC_K   = 4'd2;
+    localparam logic [3:0] FRAC_M   = 4'd3;
+    localparam logic [3:0] BAND     = 4'd4;
+    localparam logic [3:0] ICP      = 4'd5;
+    localparam logic [3:0] OFFSET   = 4'd6;
+    localparam logic [3:0] DTC_GAIN = 4'd7;
+    localparam logic [3:0] VCODE    = 4'd8;
+    localparam logic [3:0] STATUS   = 4'd9;
+    localparam logic [3:0] LMS_STEP = 4'd10;
+
+    // STATUS bits and states
+    localparam int LOSS_BIT       = 1;
+    localparam int CALIBRATED_BIT = 2;
+    localparam int SEARCH_BIT     = 4;
+    localparam int CAL_FAIL_BIT   = 5;
+    localparam int REGISTER_BIT   = 6;
+
+    localparam int BIAS_STATE    = 1;
+    localparam int BAND_STATE    = 2;
+    localparam int GAIN_STATE    = 3;
+    localparam int PHASE_STATE   = 4;
+    localparam int TRIM_STATE    = 5;
+    localparam int LOCKED_STATE  = 6;
+    localparam int STANDBY_STATE = 7;
+    localparam int WAKE_STATE    = 8;
+    localparam int FAIL_STATE    = 9;
+
+    localparam real REF_HZ        = 250e6;
+    localparam real COLD_LIMIT_US = 20.0;
+
+    // ------------------------------------------------------------------
+    // Model
+    // ------------------------------------------------------------------
+
+    logic        rst_n;
+    logic        sleep     = 1'b0;
+    logic [3:0]  reg_addr  = STATUS;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we    = 1'b0;
+    logic        ref_clk;
+    logic [15:0] reg_rdata;
+    logic        lock;
+
+    atiwakeclock_model model (.*);
+
+    // ------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------
+
+    int    failures = 0;
+    int    checks   = 0;
+    string misses [$];
+
+    function automatic void check(input string name, input bit pass, input string detail);
+        checks++;
+        if (!pass) begin
+            failures++;
+            misses.push_back(name);
+            $display("miss %s: %s (at %.3f us)", name, detail, $realtime * 1e-3);
+        end
+    endfunction
+
+    // Over the 32 REF cycles after LOCK rises, the mean phase error must sit
+    // within 10 ps of the BBPD's threshold, where the lock test centres it.
+    // The window before LOCK would carry the test's DTC dither. A LOCK that
+    // falls again within the window (a reset or standby) is not judged.
+    localparam int  WINDOW       = 32;
+    localparam real LOCK_PHASE_S = 10e-12;
+
+    always @(posedge lock) begin
+        real sum, offset;
+        int  count;
+        sum   = 0.0;
+        count = 0;
+        while (count < WINDOW && lock === 1'b1) begin
+            @(model.phase_sampled or negedge lock);
+            if (lock === 1'b1) begin
+                sum += model.phase_error_s;
+                count++;
+            end
+        end
+        offset = sum / WINDOW - (pump_lock_offset_s + bbpd_offset_s);
+        if (count == WINDOW)
+            check("lock_phase", offset < LOCK_PHASE_S && offset > -LOCK_PHASE_S,
+                  $sformatf("mean phase %.1f ps from the BBPD threshold after LOCK rose", offset * 1e12));
+    end
+
+    // The state is read through STATUS, which the bench leaves addressed
+    function automatic int state();
+        return int'(reg_rdata[11:8]);
+    endfunction
+
+    function automatic bit status_bit(input int index);
+        return reg_rdata[index];
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Bus
+    // ------------------------------------------------------------------
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+        @(negedge ref_clk);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_we    = 1'b1;
+        @(negedge ref_clk);
+        reg_we    = 1'b0;
+        reg_addr  = STATUS;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+        @(negedge ref_clk);
+        reg_addr = address;
+        #1;
+        value    = reg_rdata;
+        reg_addr = STATUS;
+        #1;
+    endtask
+
+    // K is cleared first so that any new M is accepted
+    task automatic write_ratio(input int n, input int k, input int m);
+        write_register(NINT, 16'(n));
+        write_register(FRAC_K, 16'd0);
+        write_register(FRAC_M, 16'(m));
+        write_register(FRAC_K, 16'(k));
+    endtask
+
+    task automatic clear_register_fail();
+        write_register(STATUS, 16'h0042);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------
+
+    // Every case starts from power-up, with the filter discharged
+    real released_at;
+
+    task automatic reset_logic();
+        sleep            = 1'b0;
+        model.ring_drift = 0.0;
+        model.lpf.set_state(0.0, 0.0);
+        rst_n = 1'bx;
+        #1;
+        rst_n = 1'b0;
+        #20;
+        rst_n       = 1'b1;
+        released_at = $realtime;
+
+        // The register block leaves reset two REF edges after RST_N
+        repeat (4) @(negedge ref_clk);
+    endtask
+
+    task automatic wait_state(input int wanted, input real limit_us, output bit reached);
+        real start = $realtime;
+        reached = 0;
+        while ($realtime - start < limit_us * 1e3) begin
+            @(negedge ref_clk);
+            if (state() == wanted) begin
+                reached = 1;
+                return;
+            end
+        end
+    endtask
+
+    task automatic wait_lock(input real limit_us, output real taken_us);
+        real start = $realtime;
+        taken_us = -1.0;
+        while ($realtime - start < limit_us * 1e3) begin
+            @(posedge ref_clk);
+            if (lock === 1'b1) begin
+                taken_us = ($realtime - start) * 1e-3;
+                return;
+            end
+        end
+    endtask
+
+    // LOCK high without a break for the given time
+    task automatic wait_steady_lock(input real steady_us, input real limit_us, output bit reached);
+        real start = $realtime, since = $realtime;
+        reached = 0;
+        while ($realtime - start < limit_us * 1e3) begin
+            @(negedge ref_clk);
+            if (lock !== 1'b1)
+                since = $realtime;
+            else if ($realtime - since >= steady_us * 1e3) begin
+                reached = 1;
+                return;
+            end
+        end
+    endtask
+
+    function automatic real wanted_hz(input int n, input int k, input int m);
+        return (real'(n) + ((m == 0) ? 0.0 : real'(k) / real'(m))) * REF_HZ;
+    endfunction
+
+    // Lock at the wanted frequency, VCTRL inside the control range
+    task automatic check_locked(input string name, input int n, input int k, input int m);
+        real error;
+        error = (model.frequency - wanted_hz(n, k, m)) / wanted_hz(n, k, m);
+        check({name, "_lock"}, lock === 1'b1, "LOCK low");
+        check({name, "_state"}, state() == LOCKED_STATE, $sformatf("state %0d", state()));
+        check({name, "_calibrated"}, status_bit(CALIBRATED_BIT), "calibrated bit low");
+        check({name, "_frequency"}, error < 1e-3 && error > -1e-3,
+              $sformatf("%.5f GHz against %.5f GHz", model.frequency * 1e-9, wanted_hz(n, k, m) * 1e-9));
+        check({name, "_vctrl"}, model.vctrl > 0.2 && model.vctrl < vdd - 0.2,
+              $sformatf("VCTRL %.4f V outside the control range", model.vctrl));
+    endtask
+
+    task automatic cold_start(input string name, input int n, input int k, input int m, output bit locked);
+        real taken_us;
+        reset_logic();
+        write_ratio(n, k, m);
+        wait_lock(3.0 * COLD_LIMIT_US, taken_us);
+        locked = taken_us >= 0.0;
+        if (locked)
+            taken_us = ($realtime - released_at) * 1e-3;
+        check({name, "_cold_start"}, locked && taken_us <= COLD_LIMIT_US,
+              $sformatf("cold start %.3f us (state %0d)", taken_us, state()));
+        if (locked) begin
+            #(2000.0);
+            check_locked(name, n, k, m);
+        end
+        $display("case %s: cold start %.3f us, band %0d, pump %0d, trim %0d, DAC %0d, VCTRL %.4f V",
+                 name, taken_us, model.band, model.icp, model.trim, model.vcode, model.vctrl);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------
+
+    task automatic cold_starts();
+        bit locked;
+        cold_start("cold_16_25", 16, 1, 4, locked);
+        cold_start("cold_18_4", 18, 2, 5, locked);
+        cold_start("cold_19_2", 19, 1, 5, locked);
+    endtask
+
+    // Trim and LMS together; the gain must reach the DTC's own slope
+    task automatic trim_and_lms(input string name, input int n, input int k, input int m);
+        bit          locked;
+        logic [15:0] gain;
+        real         ideal, lsb_s;
+        cold_start(name, n, k, m, locked);
+        if (!locked)
+            return;
+        #(10000.0);
+        read_register(DTC_GAIN, gain);
+        lsb_s = (dtc_delay_of(255) - dtc_delay_of(0)) / 255.0;
+        ideal = 256.0 / (wanted_hz(n, k, m) * real'(m) * lsb_s);
+        check({name, "_lms_gain"}, real'(gain) > 0.9 * ideal && real'(gain) < 1.1 * ideal,
+              $sformatf("DTC gain %0d against %.0f", gain, ideal));
+        check({name, "_keeps_lock"}, lock === 1'b1 && !status_bit(LOSS_BIT), "lock lost after LMS");
+    endtask
+
+    // No band reaches the wanted count when the ring runs at 60% of its table
+    task automatic impossible_calibration();
+        bit reached;
+        reset_logic();
+        model.ring_drift = -0.4;
+        wait_state(FAIL_STATE, 40.0, reached);
+        #(1000.0);
+        check("fail_state", state() == FAIL_STATE, $sformatf("state %0d", state()));
+        check("fail_status", status_bit(SEARCH_BIT) || status_bit(CAL_FAIL_BIT), "no failure bit");
+        check("fail_ring_on", model.ring_en === 1'b1 && model.frequency > 0.0, "ring stopped");
+        check("fail_last_band", model.band == 4'd15, $sformatf("band %0d", model.band));
+        check("fail_pump_off", model.cp_en === 1'b0, "pump enabled");
+        check("fail_no_lock", lock === 1'b0, "LOCK high");
+        model.ring_drift = 0.0;
+    endtask
+
+    // Standby keeps the ring, pump and DTC off and VC1 held
+    task automatic check_standby(input string name);
+        check({name, "_standby_state"}, state() == STANDBY_STATE, $sformatf("state %0d", state()));
+        check({name, "_standby_outputs"},
+              model.ring_en === 1'b0 && model.cp_en === 1'b0 && model.dtc_en === 1'b0
+              && model.mmd_rst === 1'b1 && model.dac_hold === 1'b1 && lock === 1'b0,
+              $sformatf("ring %b pump %b DTC %b MMD reset %b hold %b", model.ring_en, model.cp_en,
+                        model.dtc_en, model.mmd_rst, model.dac_hold));
+    endtask
+
+    task automatic sleep_and_wake(input string name, input bit expect_cold);
+        bit reached, searched;
+        sleep = 1'b1;
+        wait_state(STANDBY_STATE, 4.0, reached);
+        #(1000.0);
+        check_standby(name);
+        @(negedge ref_clk);
+        sleep = 1'b0;
+
+        // A wake without a calibration must search again
+        searched = 0;
+        for (int cycle = 0; cycle < 40 * 250 && lock !== 1'b1; cycle++) begin
+            @(negedge ref_clk);
+            if (state() == BAND_STATE)
+                searched = 1;
+        end
+        check({name, "_wake_path"}, searched == expect_cold,
+              expect_cold ? "no band search after an uncalibrated standby" : "band search after a calibrated standby");
+        check({name, "_relock"}, lock === 1'b1, $sformatf("no lock after wake (state %0d)", state()));
+    endtask
+
+    // The search runs four counts of 128 REF cycles and a pair of 256, each
+    // after 8 cycles of settling. SLEEP lands in the middle of the chosen one.
+    function automatic int search_step_middle(input int search_step);
+        return (search_step < 4) ? 136 * search_step + 68 : 544 + 264 * (search_step - 4) + 132;
+    endfunction
+
+    task automatic sleep_in_state(input string name, input int wanted, input int search_step);
+        bit reached;
+        reset_logic();
+        write_ratio(18, 2, 5);
+        wait_state(wanted, 30.0, reached);
+        check({name, "_reached"}, reached, $sformatf("state %0d never reached", wanted));
+        if (!reached)
+            return;
+        if (wanted == BAND_STATE)
+            repeat (search_step_middle(search_step)) @(negedge ref_clk);
+        else
+            #(100.0);
+        check({name, "_still_there"}, state() == wanted, $sformatf("state %0d when SLEEP came", state()));
+        sleep_and_wake(name, wanted != LOCKED_STATE);
+    endtask
+
+    task automatic sleep_everywhere();
+        bit reached;
+        sleep_in_state("sleep_bias", BIAS_STATE, 0);
+        for (int band_step = 0; band_step < 6; band_step++)
+            sleep_in_state($sformatf("sleep_band_step_%0d", band_step), BAND_STATE, band_step);
+        sleep_in_state("sleep_gain", GAIN_STATE, 0);
+        sleep_in_state("sleep_phase_lock", PHASE_STATE, 0);
+        sleep_in_state("sleep_trim", TRIM_STATE, 0);
+        sleep_in_state("sleep_locked", LOCKED_STATE, 0);
+
+        // Sleep again during the wake
+        sleep_in_state("sleep_wake", LOCKED_STATE, 0);
+        #(3000.0);
+        sleep = 1'b1;
+        wait_state(STANDBY_STATE, 4.0, reached);
+        #(500.0);
+        sleep = 1'b0;
+        wait_state(WAKE_STATE, 1.0, reached);
+        check("sleep_wake_entered", reached, "no wake state");
+        sleep_and_wake("sleep_wake", 0);
+    endtask
+
+    // A 40 ps REF step in lock gives a run of EARLY that starts a window
+    // test about 16 cycles later. SLEEP follows the step after 8 to 28 cycles,
+    // so that for some delay the standby cuts the test short before the DIV
+    // domain has seen it. The wake must then run a test of its own.
+    task automatic sleep_during_retest();
+        bit  locked, reached;
+        real taken_us;
+        cold_start("sleep_retest", 18, 2, 5, locked);
+        if (!locked)
+            return;
+        for (int delay = 8; delay <= 28; delay++) begin
+            wait_steady_lock(2.0, 20.0, reached);
+            check("sleep_retest_steady", reached, $sformatf("no steady lock before delay %0d", delay));
+            @(negedge ref_clk);
+            model.ref_shift_s = model.ref_shift_s - 40e-12;
+            repeat (delay) @(negedge ref_clk);
+            sleep = 1'b1;
+            wait_state(STANDBY_STATE, 4.0, reached);
+            #(1000.0);
+            @(negedge ref_clk);
+            sleep = 1'b0;
+            wait_lock(8.0, taken_us);
+            check("sleep_retest_relock", taken_us >= 0.0, $sformatf("no lock after the wake, delay %0d", delay));
+        end
+        model.ref_shift_s = 0.0;
+    endtask
+
+    // NINT written in standby, and a ring that drifts in standby
+    task automatic standby_changes();
+        bit  locked, reached, searched;
+        real taken_us;
+
+        cold_start("standby_nint", 18, 2, 5, locked);
+        if (locked) begin
+            #(3000.0);
+            sleep = 1'b1;
+            wait_state(STANDBY_STATE, 4.0, reached);
+            write_register(NINT, 16'd19);
+            #(2000.0);
+            @(negedge ref_clk);
+            sleep = 1'b0;
+            searched = 0;
+            for (int cycle = 0; cycle < 40 * 250 && lock !== 1'b1; cycle++) begin
+                @(negedge ref_clk);
+                if (state() == BAND_STATE)
+                    searched = 1;
+            end
+            check("standby_nint_cold_start", searched, "wake after a NINT write did not search");
+            #(2000.0);
+            check_locked("standby_nint", 19, 2, 5);
+        end
+
+        cold_start("standby_drift", 18, 2, 5, locked);
+        if (locked) begin
+            #(3000.0);
+            sleep = 1'b1;
+            wait_state(STANDBY_STATE, 4.0, reached);
+            model.ring_drift = 0.04;
+            #(2000.0);
+            @(negedge ref_clk);
+            sleep = 1'b0;
+            wait_lock(45.0, taken_us);
+            #(3000.0);
+            check_locked("standby_drift", 18, 2, 5);
+            model.ring_drift = 0.0;
+        end
+    endtask
+
+    // ------------------------------------------------------------------
+    // Band moves
+    // ------------------------------------------------------------------
+
+    // Fastest band whose centre lies below 4.4 GHz, so that the point between
+    // it and the next band falls inside the output range at every corner
+    function automatic int middle_band();
+        middle_band = 0;
+        for (int band = 0; band < 15; band++)
+            if (ring_frequency(band, vdd / 2.0) <= 4.4e9)
+                middle_band = band;
+    endfunction
+
+    // N whose lock point sits the given share of a band step above a band centre
+    task automatic between_bands(input int band, input real share, output int n, output int k, output int m);
+        real centre, next, target, ratio;
+        centre = ring_frequency(band, vdd / 2.0);
+        next   = ring_frequency(band + 1, vdd / 2.0);
+        target = centre + share * (next - centre);
+        ratio  = target / REF_HZ;
+        n = int'($floor(ratio));
+        m = 32;
+        k = int'((ratio - n) * m);
+    endtask
+
+    task automatic band_edge(input string name);
+        bit  locked;
+        int  n, k, m, moves;
+        logic [3:0] last_band;
+        between_bands(middle_band(), 0.45, n, k, m);
+        cold_start(name, n, k, m, locked);
+        if (!locked)
+            return;
+        moves     = 0;
+        last_band = model.band;
+        repeat (20000) begin
+            @(posedge ref_clk);
+            if (model.band != last_band) begin
+                moves++;
+                last_band = model.band;
+            end
+        end
+        check({name, "_band_moves"}, moves <= 1, $sformatf("%0d band moves in 80 us", moves));
+        check({name, "_keeps_lock"}, lock === 1'b1, "LOCK low at the end");
+    endtask
+
+    // SLEEP right after a band move must not keep the old band's code
+    task automatic sleep_after_band_move();
+        bit         locked, reached;
+        logic [3:0] band_before;
+        real        kept_v, taken_us;
+        cold_start("band_move_sleep", 18, 2, 5, locked);
+        if (!locked)
+            return;
+        #(3000.0);
+
+        // The ring speeds up by 4% at once, which the loop may take as a loss
+        // and relock, then by up to 12% more over 240 us, so the tracked code
+        // walks down to the band-move window. The ramp leaves about 6 ps of
+        // static phase error in the model, close to the 8 ps of the lock test,
+        // so it can't be made faster.
+        band_before = model.band;
+        model.ring_drift = 0.04;
+        #(10000.0);
+        for (int ramp = 1; ramp <= 2400 && model.band == band_before; ramp++) begin
+            model.ring_drift = 0.04 + 0.12 * ramp / 2400.0;
+            #(100.0);
+        end
+        check("band_move_sleep_moved", model.band != band_before, "no band move after the drift");
+        sleep = 1'b1;
+        wait_state(STANDBY_STATE, 8.0, reached);
+        check("band_move_sleep_standby", reached, "no standby");
+        kept_v = dac_offset_v + real'(model.vcode) * dac_lsb_v;
+        check("band_move_sleep_code", kept_v > 0.2 && kept_v < vdd - 0.2 && (kept_v - model.vc1 < 0.01)
+              && (model.vc1 - kept_v < 0.01),
+              $sformatf("held level %.4f V, VC1 %.4f V", kept_v, model.vc1));
+        #(1000.0);
+        @(negedge ref_clk);
+        sleep = 1'b0;
+        wait_lock(4.0, taken_us);
+        check("band_move_sleep_relock", taken_us >= 0.0 && taken_us < 2.0,
+              $sformatf("relock %.3f us", taken_us));
+        model.ring_drift = 0.0;
+    endtask
+
+    // ------------------------------------------------------------------
+    // Long lock and registers
+    // ------------------------------------------------------------------
+
+    task automatic long_lock(input real length_us);
+        bit  locked;
+        int  drops = 0;
+        cold_start("long_lock", 18, 2, 5, locked);
+        if (!locked)
+            return;
+        fork
+            begin : watch
+                forever begin
+                    @(negedge lock);
+                    drops++;
+                end
+            end
+            #(length_us * 1e3);
+        join_any
+        disable watch;
+        check("long_lock_keeps_lock", drops == 0 && lock === 1'b1, $sformatf("LOCK fell %0d times", drops));
+        check("long_lock_no_loss", !status_bit(LOSS_BIT), "sticky loss of lock set");
+        $display("case long_lock: %.0f us of model time locked, %0d drops", length_us, drops);
+    endtask
+
+    task automatic expect_refused(input string name, input logic [3:0] address, input logic [15:0] value);
+        logic [15:0] old_value, new_value, status;
+        read_register(address, old_value);
+        write_register(address, value);
+        read_register(address, new_value);
+        read_register(STATUS, status);
+        check({name, "_flag"}, status[REGISTER_BIT], $sformatf("write of %h to %0d not flagged", value, address));
+        if (address == STATUS) begin
+            old_value[REGISTER_BIT] = 1'b0;
+            new_value[REGISTER_BIT] = 1'b0;
+        end
+        check({name, "_kept"}, new_value == old_value, $sformatf("register %0d went from %h to %h", address, old_value, new_value));
+        clear_register_fail();
+        read_register(STATUS, status);
+        check({name, "_cleared"}, !status[REGISTER_BIT], "failure bit not cleared");
+    endtask
+
+    task automatic out_of_range_registers();
+        reset_logic();
+        write_register(CTRL, 16'd0);
+        write_ratio(18, 2, 5);
+        expect_refused("reg_ctrl", CTRL, 16'h0010);
+        expect_refused("reg_nint_low", NINT, 16'd15);
+        expect_refused("reg_nint_high", NINT, 16'd20);
+        expect_refused("reg_frac_k_equal", FRAC_K, 16'd5);
+        expect_refused("reg_frac_k_wide", FRAC_K, 16'h0102);
+        expect_refused("reg_frac_m_zero", FRAC_M, 16'd0);
+        expect_refused("reg_frac_m_below_k", FRAC_M, 16'd2);
+        expect_refused("reg_frac_m_wide", FRAC_M, 16'h0105);
+        expect_refused("reg_band_unforced", BAND, 16'd3);
+        expect_refused("reg_icp_unforced", ICP, 16'd3);
+        expect_refused("reg_offset_unforced", OFFSET, 16'd70);
+        expect_refused("reg_gain_unforced", DTC_GAIN, 16'd1000);
+        expect_refused("reg_vcode_unforced", VCODE, 16'd100);
+        expect_refused("reg_lms_step_zero", LMS_STEP, 16'd0);
+        expect_refused("reg_lms_step_wide", LMS_STEP, 16'h0100);
+        expect_refused("reg_status", STATUS, 16'h0001);
+        write_register(CTRL, 16'h000C);
+        expect_refused("reg_band_wide", BAND, 16'd16);
+        expect_refused("reg_icp_wide", ICP, 16'd16);
+        expect_refused("reg_offset_wide", OFFSET, 16'd128);
+        expect_refused("reg_vcode_wide", VCODE, 16'd1024);
+        expect_refused("reg_unmapped", 4'd12, 16'd1);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------
+
+    string only = "";
+    real   long_us = 1000.0;
+
+    function automatic bit wanted(input string group);
+        return only == "" || only == group;
+    endfunction
+
+    initial begin
+        void'($value$plusargs("only=%s", only));
+        void'($value$plusargs("long_us=%f", long_us));
+        wait (loaded);
+        $display("corner = %s", corner);
+        $display("jitter_note = ring %.3f ps and REF %.3f ps rms, estimates from the noise budget",
+                 ring_jitter_s * 1e12, ref_jitter_s * 1e12);
+
+        if (wanted("cold"))      cold_starts();
+        if (wanted("lms"))       begin trim_and_lms("n_18_5", 18, 1, 2); trim_and_lms("n_18_25", 18, 1, 4); end
+        if (wanted("fail"))      impossible_calibration();
+        if (wanted("sleep"))     sleep_everywhere();
+        if (wanted("standby"))   begin standby_changes(); sleep_during_retest(); end
+        if (wanted("band_edge")) band_edge($sformatf("band_edge_%s", corner.substr(0, 1)));
+        if (only == "corner") begin
+            bit locked;
+            cold_start($sformatf("cold_18_4_%s", corner.substr(0, 1)), 18, 2, 5, locked);
+            band_edge($sformatf("band_edge_%s", corner.substr(0, 1)));
+        end
+        if (wanted("band_move")) sleep_after_band_move();
+        if (wanted("registers")) out_of_range_registers();
+        if (wanted("long"))      long_lock(long_us);
+
+        foreach (misses[index])
+            $display("listed_miss = %s", misses[index]);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,236 @@
+# ------------------------------------------------------------------
+# test_params.py   parameter file and block fits against known answers
+# ------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from atiwake import params
+
+
+def full_params(vdd=0.7):
+    """A complete parameter set of round numbers."""
+    levels = params.ring_levels(vdd)
+    values = {key: 1e-9 for key in params.SCALARS}
+    values.update(corner="tt_0v70_25c", vdd=vdd, bleed_step_a=2e-9, dac_offset_v=0.01, cmp_offset_v=-1e-3,
+                  leak_vc1_v_per_s=-50.0)
+    values["ring"] = [(band, level, 3e9 + 0.1e9 * band + 2e9 * level) for band in range(16) for level in levels]
+    values["dtc"] = [(code, 150e-12 + 1.4e-12 * code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)]
+    values["cp_up"] = [(code, level, 12.6e-6 * 1.08 ** code) for code in range(16) for level in levels]
+    values["cp_dn"] = [(code, level, 12.6e-6 * 1.08 ** code * 0.98) for code in range(16) for level in levels]
+    return values
+
+
+# Parameter file
+
+def test_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(params.format_params(full_params(), "make model-params"))
+    text = path.read_text()
+    assert text.splitlines()[0] == "# written by: make model-params"
+    read = params.read_params(path)
+    assert read["corner"] == "tt_0v70_25c"
+    assert read["bleed_step_a"] == pytest.approx(2e-9)
+    assert read["leak_vc1_v_per_s"] == pytest.approx(-50.0)
+    assert len(read["ring"]) == 16 * params.RING_POINTS
+
+
+def test_missing_key_fails(tmp_path):
+    values = full_params()
+    del values["bbpd_offset_s"]
+    with pytest.raises(params.ParamsError, match="bbpd_offset_s"):
+        params.format_params(values, "x")
+
+
+@pytest.mark.parametrize("line", ["mmd_delay_s 1.2e-10 3", "mmd_delay_s fast", "ring 3 0.3", "widget 1.0",
+                                  "mmd_delay_s 1e-10"])
+def test_garbled_line_fails(tmp_path, line):
+    path = tmp_path / "params.txt"
+    path.write_text(params.format_params(full_params(), "x") + line + "\n")
+    with pytest.raises(params.ParamsError):
+        params.read_params(path)
+
+
+def test_band_with_too_few_points_fails():
+    values = full_params()
+    values["ring"] = [row for row in values["ring"] if not (row[0] == 7 and row[1] > 0.45)]
+    with pytest.raises(params.ParamsError, match="band 7"):
+        params.check_params(values)
+
+
+def test_falling_ring_fails():
+    values = full_params()
+    values["ring"] = [(band, level, 5e9 - level * 1e9) for band, level, _ in values["ring"]]
+    with pytest.raises(params.ParamsError, match="rise"):
+        params.check_params(values)
+
+
+def test_negative_delay_fails():
+    values = full_params()
+    values["mmd_delay_s"] = -1e-10
+    with pytest.raises(params.ParamsError, match="mmd_delay_s"):
+        params.check_params(values)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.read_params(tmp_path / "none.txt")
+
+
+# Ring fits
+
+def quadratic_ring():
+    """Band b: f = 3 GHz + 0.2 GHz b + 4 GHz/V v + 2 GHz/V^2 v^2."""
+    return np.array([(band, level, 3e9 + 0.2e9 * band + 4e9 * level + 2e9 * level ** 2)
+                     for band in range(16) for level in params.ring_levels(0.7)])
+
+
+def test_kv_known():
+    assert params.kv_at(quadratic_ring(), 5, 0.30) == pytest.approx(4e9 + 4e9 * 0.30, rel=1e-9)
+
+
+def test_kv_outside_the_points_fails():
+    with pytest.raises(params.ParamsError):
+        params.kv_at(quadratic_ring(), 5, 0.6)
+
+
+def test_lock_point_nearest_mid_range():
+    ring = quadratic_ring()
+    band, vctrl = params.lock_point(ring, 4.6e9)
+    frequency = 3e9 + 0.2e9 * band + 4e9 * vctrl + 2e9 * vctrl ** 2
+    assert frequency == pytest.approx(4.6e9, rel=1e-9)
+    assert abs(vctrl - 0.35) < 0.05
+    with pytest.raises(params.ParamsError):
+        params.lock_point(ring, 9e9)
+
+
+# Lock point, thresholds and settling
+
+def test_linear_root_known_and_signed():
+    skew = np.array([-20e-12, -10e-12, 0, 10e-12, 20e-12])
+    assert params.linear_root(skew, 20e-6 * (skew - 3e-12))[0] == pytest.approx(3e-12, rel=1e-9)
+    assert params.linear_root(skew, 20e-6 * (skew + 3e-12))[0] == pytest.approx(-3e-12, rel=1e-9)
+    with pytest.raises(params.ParamsError):
+        params.linear_root(skew, np.zeros(5))
+
+
+def test_flip_point_and_hysteresis_in_both_orders():
+    up = np.arange(-2, 2.5, 0.5)
+    down = up[::-1]
+    decide_up = (up > 0.6).astype(float)
+    decide_down = (down > 0.1).astype(float)
+    assert params.flip_point(up, decide_up) == pytest.approx(0.75)
+    middle, hysteresis = params.threshold(up, decide_up, down, decide_down)
+    assert middle == pytest.approx((0.75 + 0.25) / 2)
+    assert hysteresis == pytest.approx(0.5)
+    middle, hysteresis = params.threshold(up, (up > 0.1).astype(float), down, (down > 0.6).astype(float))
+    assert hysteresis == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 0, 0], [0, 1, 0, 1], [0, 2, 1, 1]])
+def test_flip_point_garbled_fails(decisions):
+    with pytest.raises(params.ParamsError):
+        params.flip_point([0, 1, 2, 3], decisions)
+
+
+def test_settle_time_known():
+    time = np.linspace(0, 1e-6, 10001)
+    value = 0.22 + 0.13 * np.exp(-time / 50e-9)
+    expected = 50e-9 * math.log(0.13 / 2e-3)
+    assert params.settle_time(time, value, 0.22, 2e-3, 0.0) == pytest.approx(expected, abs=0.2e-9)
+    with pytest.raises(params.ParamsError):
+        params.settle_time(time, 0.22 + 0.13 * np.exp(-time / 500e-9), 0.22, 2e-3, 0.0)
+
+
+def test_drift_rate_signed():
+    time = np.linspace(0, 1.1e-6, 200)
+    assert params.drift_rate(time, 0.35 - 40.0 * time, 0.1e-6, 1.1e-6) == pytest.approx(-40.0)
+    assert params.drift_rate(time, 0.35 + 40.0 * time, 0.1e-6, 1.1e-6) == pytest.approx(40.0)
+
+
+def test_charge_of_a_pulse():
+    time = np.linspace(0, 8e-9, 8001)
+    current = np.where((time > 1e-9) & (time < 1.05e-9), 20e-6, 0.0) + 1e-9
+    found = params.charges(time, current, [1e-9, 5e-9], 0.5e-9, 2e-9)
+    assert found[0] == pytest.approx(20e-6 * 50e-12 + 1e-9 * 2.5e-9, rel=2e-2)
+    assert found[1] == pytest.approx(1e-9 * 2.5e-9, rel=1e-6)
+    with pytest.raises(params.ParamsError):
+        params.charges(time, current, [7e-9], 0.5e-9, 2e-9)
+
+
+def test_overlap_known():
+    time = np.linspace(0, 1e-9, 10001)
+    up = np.where((time > 0.2e-9) & (time < 0.5e-9), 0.7, 0.0)
+    down = np.where((time > 0.3e-9) & (time < 0.6e-9), 0.7, 0.0)
+    assert params.overlap(time, up, down, 0.35, 0, 1e-9) == pytest.approx(0.2e-9, rel=1e-2)
+
+
+def test_period_jitter_known():
+    # c = 2 pi^2 5 MHz (1 ps)^2 = 9.87e-17 s, period jitter sqrt(c / 4.6 GHz)
+    assert params.period_jitter(1e-12, 5e6, 4.6e9) == pytest.approx(0.1465e-12, rel=1e-3)
+
+
+# Netlist values
+
+def test_values_of_the_netlist():
+    assert params.spice_number("24p") == pytest.approx(24e-12)
+    assert params.spice_number("1Meg") == pytest.approx(1e6)
+    assert params.value_of("{10k*rfactor}", {"rfactor": 1.15}) == pytest.approx(11.5e3)
+    with pytest.raises(params.ParamsError):
+        params.value_of("{10k*wfactor}", {"rfactor": 1.0})
+
+
+LPF = """.subckt lpf VCTRL VC1 VSS
+R1 VCTRL VC1 {10k*rfactor}
+C1 VC1   VSS {24p*cfactor}
+C2 VCTRL VSS {1.2p*cfactor}
+.ends lpf
+"""
+
+
+def test_filter_values_known():
+    found = params.filter_values(LPF, {"rfactor": 0.85, "cfactor": 1.15})
+    assert found == pytest.approx({"lpf_r_ohm": 8.5e3, "lpf_c1_f": 27.6e-12, "lpf_c2_f": 1.38e-12})
+    with pytest.raises(params.ParamsError):
+        params.filter_values(LPF.replace("C2 VCTRL", "C2 VC1"), {"rfactor": 1.0, "cfactor": 1.0})
+
+
+DAC = """.subckt dac VDD VSS V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER
+Ndin DX1 OUT   DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt, 1)}
+Ndfb DXD VCTRL DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt, 1)}
+Ndml DXD DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt, 1)}
+Ndmr DX1 DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt, 1)}
+Npip PA  CINP  PTAIL VSS nmos_slvt nfin=4 l=21n delvtrand={mismatch*agauss(0, avt, 1)}
+Npin PB  OUT   PTAIL VSS nmos_slvt nfin=4 l=21n delvtrand={mismatch*agauss(0, avt, 1)}
+Nten TAILEN EN VSS VSS nmos_lvt nfin=8
+.ends dac
+"""
+
+
+def test_pair_sigmas_known():
+    sigmas = params.pair_sigmas(DAC, has_drive=True)
+    # comparator: sqrt(2) 25 mV / sqrt(4); drive: pair and mirror, each 3.125 mV a device
+    assert sigmas["comparator"] == pytest.approx(math.sqrt(2) * 12.5e-3)
+    assert sigmas["drive"] == pytest.approx(math.sqrt(4) * 3.125e-3)
+    layout = params.dac_ports(DAC)
+    assert layout["width"] == 10 and layout["strong"] and layout["zero"]
+
+
+def test_dac_without_enough_bits_fails():
+    with pytest.raises(params.ParamsError):
+        params.dac_ports(".subckt dac VDD VSS V0 V1 HOLD PRESET EN CLK VCTRL VC1 HIGHER\n.ends dac\n")
+
+
+def linear_band(band, at_target, target=4.6e9, kv=2e9):
+    return [(band, level, target + kv * (level - at_target)) for level in params.ring_levels(0.7)]
+
+
+def test_lock_point_takes_the_band_nearer_mid_range_in_either_order():
+    lower_band_far = np.array(linear_band(3, 0.26) + linear_band(4, 0.37))
+    lower_band_far_above = np.array(linear_band(3, 0.42) + linear_band(4, 0.33))
+    assert params.lock_point(lower_band_far, 4.6e9) == (4, pytest.approx(0.37))
+    assert params.lock_point(lower_band_far_above, 4.6e9) == (4, pytest.approx(0.33))
+    upper_band_far = np.array(linear_band(3, 0.34) + linear_band(4, 0.45))
+    assert params.lock_point(upper_band_far, 4.6e9) == (3, pytest.approx(0.34))

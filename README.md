@@ -13,29 +13,45 @@ atiwakeclock is a fractional-N clock PLL for the forwarded clock of a die-to-die
        │      │ EARLY        │ D[7:0]        │ ICP[3:0] │ DAC and │          │ B[3:0]         │ P[3:0]
        │      ▼              │               │ TRIM     │ cmp     │          │                │
        │   ┌─────────────────┴───────────────┴──────────┴─▲───┬───┴──────────┴────────────────┴──┐
-       └──►│ logic: accumulator and DTC code in the DIV domain (built); sequencer, calibration,  │
-           │ LMS, lock detect and registers (not built yet)                                      │
+       └──►│ logic: accumulator, DTC code and LMS in the DIV domain; sequencer, calibration,     │
+           │ offset trim, DAC tracking, lock detect and registers in the REF domain              │
            └─────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## 1 Results
 
-The table below holds every row of the specification. Every figure is from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in its row. Nothing is drawn or extracted. Figures not yet measured are listed in signoff/pending with their reason. The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner, and the loop figures from the loop bench in the sign-off of a clean-clone run of `.ci/run` (section 3).
+The table below holds every row of the specification and the project's own rows of the block repairs. Block and loop figures are from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in the row. Model figures are from the real-number model in Icarus with parameters measured by the model bench at each corner. Nothing is drawn or extracted. Every row not met is listed in signoff/pending with its reason.
 
 | Row | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | Bench, source |
 |---|---|---|---|---|---|
-| Output range, lowest band | at most 4.0 GHz | 2.66 | 1.99 | 3.51 | ring, schematic |
-| Output range, highest band | at least 4.8 GHz | 8.28 | 6.34 | 10.16 | ring, schematic |
-| Band overlap | at least 30% of a step | 243% | 70% | 499% | ring, schematic |
-| Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.84 | 2.21 | ring, schematic |
+| Output range, lowest band | at most 4.0 GHz | 2.72 | 1.95 | 3.70 | ring, schematic |
+| Output range, highest band | at least 4.8 GHz | 7.09 | 5.25 | 8.98 | ring, schematic |
+| Band overlap | at least 30% of a step | 180% | 41% | 384% | ring, schematic |
+| Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.63 | 2.22 | ring, schematic |
+| Largest Kv of the bands in use (project row) | at most 3.2 GHz/V | 3.91 (pending) | 2.87 | 4.72 (pending) | ring, schematic |
 | DTC span | at least 275 ps | 360.0 | 437.6 | 306.2 | dtc, schematic |
 | DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.4 | 307.6 | dtc, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run -4.7 ps in 23 CPU minutes, transistor run 10 of 10 signs in 16) | | | loop, schematic, sign-off run |
-| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -11.1 ps (pending) | no figure, see section 3 (pending) | loop, schematic, sign-off run |
-| Loop locks, wire loads doubled | locked = 1 | 1 (settling run -5.2 ps, transistor run 10 of 10 signs) | | | loop, schematic, sign-off run |
-| Bandwidth, phase margin, jitter, spur, cold start, relock, area | see specification | not built | | | model, pending |
-| Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built | | | power, pending |
-| Logic bench, reset test, slack, routing | 0 failures, 0 slack | not built | | | logic and flow, pending |
+| Pump up and down mismatch, every code (project row) | at most 5% | 1.04 | 3.63 | 0.39 | cp, schematic |
+| Pump solved at code 0 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
+| DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.047, 0.43 | 1, 0.030, 0.60 | bench does not run (pending) | dac, schematic |
+| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 2.09 ps | 1, 8.90 ps | 1, 1.60 ps | bbpd and bbpd_lock, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.57 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -10.29 ps (pending) | no figure (pending) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 1 in the last run with the first loop's blocks; rerun in CI | | | loop, schematic |
+| Model against transistors | at most 20% | not run yet (pending) | | | loop and model |
+| Bandwidth | 3.0 to 7.0 MHz | 4.88 | 5.79 | 6.98 | model |
+| Phase margin | at least 55° | 63.1 | 60.9 | 62.2 | model |
+| Cold start to lock | at most 20 us | 12.98 | 18.10 | 13.74 | model |
+| Relock from standby | at most 1.0 us (stretch 0.5) | 0.87 | 0.81 | 0.63 | model |
+| Mean phase at relock | at most 10 ps | 10.95 (pending) | 12.49 (pending) | 6.71 | model |
+| Fractional spur, N = 18 + 1/64 | at most -35 dBc | -36.2 | -29.9 (pending) | -51.7 | model |
+| Area estimate | stretch | 14,602 um² | 16,786 um² | 12,418 um² | model bench, estimate |
+| Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
+| Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built (pending) | | | power |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
+| Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
+
+The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on this design, the loop figures from the loop bench at each corner (datasheet, section 5), and the model figures from the model bench's model step on the committed parameter files (datasheet, section 7). The sign-off run of `.ci/run` repeats all of them.
 
 ## 2 Set-up
 
@@ -54,24 +70,11 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-The figures below are from the loop bench in the sign-off of a clean-clone run of `.ci/run` (commit f33a9de), on the schematic. The four loop runs went side by side with the rest of the sign-off and a whole transistor run, so the CPU times are those of a loaded machine. `signoff sim` of the same bench at tt on a less loaded machine gave the same figures, with 980 s of CPU for the settling run and 750 s for the transistor run.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. The latest figures of each corner are in the datasheet, section 5.1. At tt both runs lock (settling run 0.57 ps over the last 32 cycles, transistor run 10 of 10 signs). At ss the settling run holds -10.29 ps, just outside the 10 ps of the lock test, and at ff neither run gives a figure; both are in signoff/pending.
 
-| Figure | tt_0v70_25c | tt, wire loads doubled | ss_0v665_125c | ff_0v735_m40c |
-|---|---|---|---|---|
-| locked (both runs) | 1 | 1 | 0 | no figure |
-| settling run, mean offset over the last 32 cycles (ps) | -4.7 | -5.2 | -11.1 | stopped at 176 ns of 204 |
-| settling run, offset within 10 ps from (ns) | 36 | 36 | never | |
-| settling run, CPU (s) | 1,357 | 1,341 | 1,332 | |
-| transistor run, right signs of 10 cycles | 10 | 10 | 10 | operating point fails |
-| transistor run, offset in the first and last cycle (ps) | 37.6, 5.9 | 35.8, 5.4 | 39.1, 19.3 | |
-| transistor run, VCO count (184) | 184 | 184 | 184 | |
-| transistor run, VCTRL drift in the open-loop cycles (mV) | 0.008 | 0.008 | 0.028 | |
-| transistor run, CPU (s) | 962 | 991 | 986 | |
-| whole bench, CPU and wall time (s) | 3,685 and 2,507 | 3,701 and 2,532 | 3,650 and 2,504 | 456 and 2,060 |
+The loop bench takes 3,493 to 3,592 s of CPU a corner (1,308 to 1,314 s of it in the settling run) on a loaded machine, against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-At ss the loop settles with DDIV 11.1 ps ahead, about the 6 ps that the pump's 7.4% mismatch gives with the 81.5 ps reset pulse plus the pump's leakage. At ff the operating point of the transistor deck does not converge, and the settling run stopped with "timestep too small". Both stand in signoff/pending.
-
-That clean-clone run of `.ci/run` took 2,749 s (46 minutes) on 8 cores, with an empty HOME, and ended SIGNOFF OPEN. The loop bench sets that time: its four runs took about 42 minutes of wall time each on the loaded machine. A later clean-clone run of commit 17b690e, on a machine running nothing else, took 1,754 s (29 minutes), ended SIGNOFF OPEN with the same lock figures, and its loop runs took about 26 minutes of wall time each.
+CI_TIME
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
@@ -79,8 +82,9 @@ The whole transistor run at tt from the same step is `make loop-full`. Its one r
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block |
-| rtl/ | SystemVerilog logic |
+| spice/ | one subcircuit a block, and the analog top atiwakeclock.sp |
+| rtl/ | SystemVerilog logic, top atiwakeclock_logic |
+| model/ | real-number models of the analog blocks around the logic, and their measured parameters |
 | benches/ | ngspice decks and bench scripts |
 | atiwake/ | measurement code of the benches |
 | tests/ | tests of the measurement code, test inputs in tests/cases/ |
