@@ -74,7 +74,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench takes 3,493 to 3,592 s of CPU a corner (1,308 to 1,314 s of it in the settling run) on a loaded machine, against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-A clean-clone run of `.ci/run` on commit 14d3546 (8 cores, empty HOME) started at 23:51 UTC. After 72 minutes its sign-off was still running the bbpd_lock bench at two corners, with the faults still to come, so CI now takes well over its 60-minute budget. Its loop bench gave the same lock figures as above (tt locked, settling run CPU 1,637 s, transistor run 1,180 s, bench 4,260 s of CPU and 3,187 s of wall time). The ring bench (one ngspice at a time), the dac bench and the bbpd_lock bench take 10 to 25 minutes a corner each, and the model-row fault reruns the model bench at every corner.
+A clean-clone run of `.ci/run` on commit 14d3546 (8 cores, empty HOME) started at 23:51 UTC. After 72 minutes its sign-off was still running the bbpd_lock bench at two corners, with the faults still to come, so CI now takes well over its 60-minute budget. Its spec check then printed ERROR (18 of 32 items passed in 4,427 s). Every item that missed was on the pending list except bbpd_lock_runs, whose deck failed its operating point at ff in that run; it has been added to signoff/pending since. Its loop bench gave the same lock figures as above (tt locked, settling run CPU 1,637 s, transistor run 1,180 s, bench 4,260 s of CPU and 3,187 s of wall time). The ring bench (one ngspice at a time), the dac bench and the bbpd_lock bench take 10 to 25 minutes a corner each, and the model-row fault reruns the model bench at every corner.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
