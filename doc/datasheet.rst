@@ -86,6 +86,10 @@ fine_range_min_steps               2.71      1.35      4.74      target 1.6
 Ring and buffers at 4.8 GHz, mW    1.68      1.39      2.18
 =================================  ========  ========  ========  ============
 
+The tuning curves of every band at tt_0v70_25c are shown below (doc/img/ring_tuning.png, written by scripts/plot_ring.py from the ring bench's run at tt_0v70_25c, schematic).
+
+.. image:: img/ring_tuning.png
+
 Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each ring node, but it is still above 3.2 GHz/V at tt and ff after three recorded attempts (design note "Ring oscillator gain"), and the bank spans less than its 2.7:1 target. Both are listed in signoff/pending.
 
 4.2 Divider, DTC, PFD and BBPD
