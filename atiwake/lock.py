@@ -244,3 +244,43 @@ def probe_fit(div, divided, ratio, frac_k, frac_m, least=5, skip=0):
         "dtc_ratio": float(slope / (period / ratio)),
         "residual": float(np.max(np.abs(div + offset + slope * fraction - (line + offset)))),
     }
+
+
+# Bleed trim
+
+def bleed_trim(codes, currents, offsets, charges, period, measured_code, target=0.0, top=127):
+    """Bleed code that moves the pump's lock point to target.
+
+    currents is the idle pump's current into VCTRL at each code, charges the
+    net filter charge of one period at each REF to DDIV offset, measured at
+    measured_code. The lock point is where the charge line crosses zero, and
+    every code step adds its current times period to each cycle.
+    """
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    for name, first, second in (("codes and currents", codes, currents), ("offsets and charges", offsets, charges)):
+        if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+            raise LockError(f"{name} must be of one length, two or more")
+        if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+            raise LockError(f"{name} that are not finite")
+        if np.ptp(first) == 0:
+            raise LockError(f"{name}: every point at one place")
+    if not (np.isfinite(period) and period > 0):
+        raise LockError(f"the period must be positive, not {period}")
+
+    step = float(np.polyfit(codes, currents, 1)[0])
+    if not step > 0:
+        raise LockError(f"the bleed current does not rise with its code ({step:.3g} A a step)")
+    slope, intercept = (float(value) for value in np.polyfit(offsets, charges, 1))
+    if not slope > 0:
+        raise LockError(f"the pump's charge does not rise with DDIV late ({slope:.3g} C/s)")
+
+    shift = (slope * target + intercept) / (step * period)
+    return {
+        "trim": int(min(top, max(0, round(measured_code - shift)))),
+        "step": step,
+        "slope": slope,
+        "lock": -intercept / slope,
+    }

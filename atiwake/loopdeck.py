@@ -27,6 +27,7 @@ class Preset:
     bleed: int = 64
     vcode: int = 128
     ref_delay: float = 10e-9
+    lead: float = 0.0
     pump_enable: bool = True
 
 

@@ -22,7 +22,7 @@ REQUIRED = {
     "relock": ["relock_us", "relock_phase_ps", "case_standby_us", "case_restart_phase", "case_relock_us",
                "case_phase_ps"],
     "spur":   ["output_phase_cycles", "period_cycles"],
-    "step":   ["step_error_ps", "step_cycles"],
+    "step":   ["step_error_ps", "step_cycles", "step_start_hz"],
 }
 
 
@@ -147,7 +147,9 @@ def run(params_path, scenario, workdir, seed=1, **options):
 
     options: n (N, default 18.4, 18 + 1/64 for spur), jitter (0 or 1), timeout_us,
     lms_step (written to LMS_STEP when given), periods and settle_us (spur), and
-    for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles.
+    for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles, and
+    ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF, and
+    the VCTRL it was measured at) to start the ring off its own table.
     """
     if scenario not in SCENARIOS:
         raise ModelError(f"unknown scenario {scenario}")

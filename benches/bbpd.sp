@@ -80,6 +80,8 @@ let hysteresis  = 0
 * The second edge decides after EARLY low (rising threshold) and the
 * fourth after EARLY high (falling threshold). Steps 0 and 1 check the
 * decisions at -8 and +8 ps.
+* The bisection runs take a 2 ps step limit, the limit of the loop decks
+* through the same kit cells. The decision time keeps 1 ps.
 let rising_low   = -8
 let rising_high  = 8
 let falling_low  = -8
@@ -101,7 +103,7 @@ while (step < 9) and (failed eq 0)
   alterparam second_ps = $&second_at
   alterparam fourth_ps = $&fourth_at
   reset
-  tran 1p 13.3n 0 1p
+  tran 1p 13.3n 0 2p
   let half = v(vdd)[0]/2
   let before_second = -1
   let before_fourth = -1

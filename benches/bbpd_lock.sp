@@ -14,7 +14,7 @@ BBPD threshold against the pump's lock point
 .param third     = {third_ps*1p}
 .param delay     = {delay_ps*1p}
 .param ramp      = 20p
-.param start     = 1n
+.param start     = 0.3n
 
 * ------------------------------------------------------------------
 * Supplies
@@ -91,9 +91,18 @@ Cw_early_load   early_load   0 {cwire}
 * ------------------------------------------------------------------
 * Initial state
 * ------------------------------------------------------------------
-* The PFD reset loop has an unstable DC solution, so the operating
-* point starts from its idle state. C1 starts at mid-range.
-.nodeset v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0
+* The operating point holds the PFD in its idle state and the BBPD latch
+* in its rest state, with REF and DDIV low. With nodesets alone Newton
+* stopped on a singular matrix in the PFD after small edits of the deck,
+* mostly at ff_0v735_m40c. The held values sit 1 mV inside the rails and
+* are released at the first time step. C1 starts at mid-range.
+.ic v(xpfd.up_stack_p)={vdd-1m} v(xpfd.up_arm)={vdd-1m} v(xpfd.up_n)={vdd-1m} v(xpfd.up_pass)={vdd-1m}
+.ic v(xpfd.dn_stack_p)={vdd-1m} v(xpfd.dn_arm)={vdd-1m} v(xpfd.dn_n)={vdd-1m} v(xpfd.dn_pass)={vdd-1m}
+.ic v(xpfd.up_arm_n)=1m v(xpfd.up_stack_n)=1m v(xpfd.up_int)=1m
+.ic v(xpfd.dn_arm_n)=1m v(xpfd.dn_stack_n)=1m v(xpfd.dn_int)=1m
+.ic v(xpfd.rst_n)={vdd-1m} v(xpfd.nand_mid)=1m v(xpfd.rst_d1)=1m v(xpfd.rst_d2)={vdd-1m} v(xpfd.rst)=1m
+.ic v(up)=1m v(upb)={vdd-1m} v(dn)=1m v(dnb)={vdd-1m}
+.ic v(xbbpd.early_int)=1m v(xbbpd.early_int_n)={vdd-1m}
 .ic v(vc1)=0.35
 
 * ------------------------------------------------------------------
@@ -101,18 +110,15 @@ Cw_early_load   early_load   0 {cwire}
 * ------------------------------------------------------------------
 * 10 pA of current tolerance lets Newton settle the leakage-held nodes
 * of the kit buffers. It is far below the pump current.
-* With the default pivot threshold the operating point at tt_0v70_25c
-* stops in the REF buffer, whose extracted netlist holds resistors down
-* to 0.03 ohm. A tenfold pivot threshold gets it through at every corner.
-.option method=trap abstol=1e-11 pivrel=1e-2
+.option method=trap abstol=1e-11
 
 .control
 set num_threads=1
 save v(vdd) v(early) i(vsense)
 let failed     = 0
 let delay_at   = 0
-let second_at  = 0
-let fourth_at  = 0
+let rising_at  = 0
+let falling_at = 0
 let lock_point = 0
 let rising     = 0
 let falling    = 0
@@ -122,7 +128,7 @@ let hysteresis = 0
 * ------------------------------------------------------------------
 * Pump lock point
 * ------------------------------------------------------------------
-* Net filter charge a cycle over cycles 4 to 15, with DDIV 10 ps ahead
+* Net filter charge a cycle over cycles 1 and 2, with DDIV 10 ps ahead
 * of REF and 10 ps behind. EARLY must be low in the first run and high
 * in the second.
 let pump_delay  = vector(2)
@@ -137,12 +143,12 @@ while run < 2
   alterparam third_ps  = $&delay_at
   alterparam delay_ps  = $&delay_at
   reset
-  tran 1p 65n 0 1p
+  tran 1p 12.2n 0 1p
   let half = v(vdd)[0]/2
   let charge  = 1
   let early_v = -1
-  meas tran charge  integ i(vsense) from=16.8n to=64.8n
-  meas tran early_v find v(early) at=64.8n
+  meas tran charge  integ i(vsense) from=4.1n to=12.1n
+  meas tran early_v find v(early) at=12.1n
   if (charge eq 1) or (early_v lt -0.5)
     let failed = 1
   end
@@ -154,7 +160,7 @@ while run < 2
     echo bbpd_lock bench: EARLY low with DDIV 10 ps late
     let failed = 1
   end
-  let pump_charge[run] = charge/12
+  let pump_charge[run] = charge/2
   destroy all
   let run = run + 1
 end
@@ -169,7 +175,10 @@ let lock_point = pump_delay[0] - pump_charge[0]*(pump_delay[1] - pump_delay[0])/
 * ------------------------------------------------------------------
 * Two bisections between -10 and +10 ps share the runs. The second edge
 * decides after EARLY low (rising threshold) and the fourth after EARLY
-* high (falling threshold). The pump runs above bound both.
+* high (falling threshold). The pump runs above bound both. The runs
+* take a 2 ps step limit, the limit of the loop decks through the same
+* blocks and kit cells. The pump runs keep 1 ps, because at 2 ps the
+* charge of the short reset pulses came out 3.5% high.
 alterparam first_ps = -50
 alterparam third_ps = 50
 let rising_low   = -10
@@ -178,21 +187,21 @@ let falling_low  = -10
 let falling_high = 10
 let step = 0
 while (step < 8) and (failed eq 0)
-  let second_at = (rising_low + rising_high)/2
-  let fourth_at = (falling_low + falling_high)/2
-  alterparam second_ps = $&second_at
-  alterparam delay_ps  = $&fourth_at
+  let rising_at  = (rising_low + rising_high)/2
+  let falling_at = (falling_low + falling_high)/2
+  alterparam second_ps = $&rising_at
+  alterparam delay_ps  = $&falling_at
   reset
-  tran 1p 14.6n 0 1p
+  tran 1p 13.4n 0 2p
   let half = v(vdd)[0]/2
   let before_second = -1
   let before_fourth = -1
   let second_v = -1
   let fourth_v = -1
-  meas tran before_second find v(early) at=4.8n
-  meas tran before_fourth find v(early) at=12.8n
-  meas tran second_v      find v(early) at=6.5n
-  meas tran fourth_v      find v(early) at=14.5n
+  meas tran before_second find v(early) at=4.1n
+  meas tran before_fourth find v(early) at=12.1n
+  meas tran second_v      find v(early) at=5.3n
+  meas tran fourth_v      find v(early) at=13.3n
   if (before_second lt -0.5) or (before_fourth lt -0.5) or (second_v lt -0.5) or (fourth_v lt -0.5)
     let failed = 1
   end
@@ -201,14 +210,14 @@ while (step < 8) and (failed eq 0)
     let failed = 1
   end
   if second_v gt half
-    let rising_high = second_at
+    let rising_high = rising_at
   else
-    let rising_low = second_at
+    let rising_low = rising_at
   end
   if fourth_v gt half
-    let falling_high = fourth_at
+    let falling_high = falling_at
   else
-    let falling_low = fourth_at
+    let falling_low = falling_at
   end
   destroy all
   let step = step + 1

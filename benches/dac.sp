@@ -92,7 +92,7 @@ vhold   hold_in   0 {vdd*hold_on}
 vpreset preset_in 0 {vdd*pre_on}
 vstrong strong_in 0 {vdd*strong_on}
 vzero   zero_in   0 {vdd*zero_on}
-vclk    clk_in    0 pulse(0 {vdd*clk_on} 1n 50p 50p 1.95n 4n)
+vclk    clk_in    0 pulse(0 {vdd*clk_on} 0.5n 50p 50p 1.95n 4n)
 
 xb0 0 vdd c0        v0     BUFx2_ASAP7_75t_R
 xb1 0 vdd c1        v1     BUFx2_ASAP7_75t_R
@@ -235,8 +235,8 @@ set level686 = "$&vout686"
 * Comparator at 2 mV overdrive
 * ==================================================================
 * Code 512. VCTRL is forced 2 mV above OUT, 2 mV below it from 3 ns
-* and above it again from 7 ns. The clock rises at 1, 5 and 9 ns. The
-* decision time is read at the first edge. Values that later runs
+* and above it again from 7 ns. The clock rises at 0.5, 4.5 and 8.5 ns.
+* The decision time is read at the first edge. Values that later runs
 * need are kept in shell variables, because each run starts a new plot.
 
 let vabove = $level512 + 2m
@@ -250,14 +250,14 @@ alterparam v_init  = $&vabove
 alterparam v_init1 = $&vabove
 reset
 
-tran 1p 12.5n 0 2p
+tran 1p 9.55n 0 2p
 let vhalf = vsup/2
 let vhigh = 0.9*vsup
 let vlow  = 0.1*vsup
 meas tran cmp_first trig v(clk) val=$&vhalf rise=1 targ v(higher) val=$&vhigh rise=1
-meas tran hi_before find v(higher) at=4.9n
-meas tran lo_after  find v(higher) at=8.9n
-meas tran hi_after  find v(higher) at=12.5n
+meas tran hi_before find v(higher) at=4.4n
+meas tran lo_after  find v(higher) at=8.4n
+meas tran hi_after  find v(higher) at=9.5n
 let cmp_decision_ps = cmp_first*1e12
 let cmp_ok = (hi_before gt vhigh)*(lo_after lt vlow)*(hi_after gt vhigh)
 echo cmp_decision_ps = $&cmp_decision_ps
@@ -266,10 +266,10 @@ echo cmp_ok = $&cmp_ok
 * ==================================================================
 * Comparator kick on VCTRL
 * ==================================================================
-* VCTRL sits on the filter alone, 1 mV above OUT. Each decision's kick
-* is the largest excursion of VCTRL between its clock edge and the
-* next, against VCTRL 20 ps before the edge. The first edge is left out
-* because the initial state is released at time zero.
+* VCTRL sits on the filter alone, 1 mV above OUT. The kick is the
+* largest excursion of VCTRL between the second clock edge and the
+* third, against VCTRL 20 ps before the edge. The first edge is left
+* out because the initial state is released at time zero.
 
 let vkick = $level512 + 1m
 alterparam r_force = 1e9
@@ -279,30 +279,18 @@ alterparam v_init  = $&vkick
 alterparam v_init1 = $&vkick
 reset
 
-tran 1p 13n 0 2p
-let kicks = vector(2)
-let k = 1
-while k < 3
-  let t_edge = 1n + 4n*k
-  let t_ref  = t_edge - 20p
-  let t_end  = t_edge + 3.96n
-  meas tran v_ref  find v(vctrl) at=$&t_ref
-  meas tran v_high max  v(vctrl) from=$&t_edge to=$&t_end
-  meas tran v_low  min  v(vctrl) from=$&t_edge to=$&t_end
-  let kicks[k-1] = max(v_high - v_ref, v_ref - v_low)
-  unlet v_ref
-  unlet v_high
-  unlet v_low
-  let k = k + 1
-end
-let cmp_kick_mv = vecmax(kicks)*1e3
+tran 1p 8.5n 0 2p
+meas tran v_ref  find v(vctrl) at=4.48n
+meas tran v_high max  v(vctrl) from=4.5n to=8.46n
+meas tran v_low  min  v(vctrl) from=4.5n to=8.46n
+let cmp_kick_mv = max(v_high - v_ref, v_ref - v_low)*1e3
 echo cmp_kick_mv = $&cmp_kick_mv
 
 * ==================================================================
 * Comparator offset
 * ==================================================================
-* Bisection on VCTRL - OUT, one decision a step at the 1 ns edge. The
-* offset is the input at which HIGHER turns high.
+* Bisection on VCTRL - OUT, one decision a step at the 0.5 ns edge.
+* The offset is the input at which HIGHER turns high.
 
 alterparam r_force = 100
 set x_low  = -4m
@@ -315,8 +303,8 @@ repeat 4
   alterparam v_init  = $&v_try
   alterparam v_init1 = $&v_try
   reset
-  tran 1p 2n 0 2p
-  meas tran h_end find v(higher) at=2n
+  tran 1p 1.05n 0 2p
+  meas tran h_end find v(higher) at=1n
   if h_end gt vsup/2
     set x_high = "$x_try"
   else
@@ -341,8 +329,8 @@ alterparam v_init  = $&v_wrong
 alterparam v_init1 = $&v_wrong
 reset
 alter @n.xdut.npip[delvtrand] = 3m
-tran 1p 2n 0 2p
-meas tran zero_plus find v(higher) at=2n
+tran 1p 1.05n 0 2p
+meas tran zero_plus find v(higher) at=1n
 set zero_plus = "$&zero_plus"
 
 let v_wrong = $level512 + 20m
@@ -352,8 +340,8 @@ alterparam v_init1 = $&v_wrong
 alterparam h_init  = $&vsup
 reset
 alter @n.xdut.npip[delvtrand] = -3m
-tran 1p 2n 0 2p
-meas tran zero_minus find v(higher) at=2n
+tran 1p 1.05n 0 2p
+meas tran zero_minus find v(higher) at=1n
 let cmp_zero_ok = ($zero_plus gt 0.9*vsup)*(zero_minus lt 0.1*vsup)
 echo cmp_zero_ok = $&cmp_zero_ok
 
@@ -477,8 +465,8 @@ repeat 6
   alterparam v_init  = $&v_try
   alterparam v_init1 = $&v_try
   reset
-  tran 1p 2n 0 2p
-  meas tran h_end find v(higher) at=2n
+  tran 1p 1.05n 0 2p
+  meas tran h_end find v(higher) at=1n
   if h_end gt vsup/2
     set x_high = "$x_try"
   else
@@ -491,8 +479,8 @@ set offset_seed = "$&cmp_offset_seed_mv"
 
 alterparam zero_on = 1
 reset
-tran 1p 2n 0 2p
-meas tran zero_seed find v(higher) at=2n
+tran 1p 1.05n 0 2p
+meas tran zero_seed find v(higher) at=1n
 let cmp_zero_seed_ok = (zero_seed gt vsup/2) eq ($offset_seed lt 0)
 echo cmp_zero_seed_ok = $&cmp_zero_seed_ok
 

@@ -107,7 +107,12 @@ Cw_d7     d7     0 {cwire}
 .control
 set num_threads=1
 set failed = 0
-tran 1p 34.5n 0 1p
+
+* The step stays at its limit through every edge, so the limit sets the
+* run time. 2 ps is the limit of the loop decks through the same kit
+* cells. The run stops 0.4 ns after the last DIV edge, almost twice the
+* slowest code-0 delay (0.22 ns at ss_0v665_125c).
+tran 1p 33.6n 0 2p
 let half = v(vdd)[0]/2
 
 * ------------------------------------------------------------------

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,14 +18,13 @@ from atiwake.modelsim import MODEL_FILES  # noqa: E402
 BENCH = ROOT / "tests" / "cases" / "logic_bench_tb.sv"
 RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 RUN_SECONDS = 900
+WORKERS     = 4
 
-# Runs of the bench: corner of the parameters and the cases it runs there.
-# A cold start and the band-edge case are repeated with the slow corner's
-# ring, pump and filter.
-RUNS = [
-    ("tt_0v70_25c", []),
-    ("ss_0v665_125c", ["+only=corner"]),
-]
+# Runs of the bench: corner of the parameters and the group of cases it runs
+# there, each group in a simulator of its own, longest first. A cold start and
+# the band-edge case are repeated with the slow corner's ring, pump and filter.
+GROUPS = ("long", "sleep", "cold", "lms", "standby", "band_move", "band_edge", "fail", "registers")
+RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner")]
 
 
 class BenchError(RuntimeError):
@@ -75,19 +75,27 @@ def main():
         # Self-checking bench around the model
         program = folder / "logic_bench.vvp"
         compile_program(model + rtl + [BENCH], "logic_bench_tb", program)
-        for corner, extra in RUNS:
-            params = options.params / f"{corner}.txt"
-            if not params.is_file():
+        for corner, _ in RUNS:
+            if not (options.params / f"{corner}.txt").is_file():
                 raise BenchError(f"no model parameters for {corner} in {options.params}")
-            text = simulate(program, [f"+params={params}", "+seed=1"] + extra, f"logic bench at {corner}")
-            print(f"# logic bench with {corner} parameters")
+
+        def run(corner, group):
+            params = options.params / f"{corner}.txt"
+            return simulate(program, [f"+params={params}", "+seed=1", f"+only={group}"],
+                            f"logic bench at {corner}, {group} cases")
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = [pool.submit(run, corner, group) for corner, group in RUNS]
+        for (corner, group), future in zip(RUNS, futures):
+            text = future.result()
+            print(f"# logic bench with {corner} parameters, {group} cases")
             for line in text.splitlines():
                 if line.startswith(("miss ", "case ", "ERROR", "FATAL", "model_error")):
                     print(f"#   {line}")
                 elif line.startswith("listed_miss = "):
                     print(f"#   listed miss {line.split(' = ', 1)[1]}")
             assertions = sum(line.startswith(("ERROR", "FATAL")) for line in text.splitlines())
-            failures += figure(text, "failures", f"logic bench at {corner}") + assertions
+            failures += figure(text, "failures", f"logic bench at {corner}, {group} cases") + assertions
 
         # Reset test of the RTL alone
         program = folder / "logic_reset.vvp"

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,9 +17,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import cosim, loopdeck  # noqa: E402
+from atiwake import agreement, cosim, loopdeck, modelsim  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
-from atiwake.lock import correction_figures, drift, filter_charges, lock_figures, probe_fit  # noqa: E402
+from atiwake.lock import (LockError, bleed_trim, correction_figures, drift, filter_charges,  # noqa: E402
+                          lock_figures, probe_fit, reference_offsets)
 
 # ------------------------------------------------------------------
 # Loop constants
@@ -39,13 +41,19 @@ ICP_STEP          = 1.08
 ENABLE_AT         = 0.2e-9
 DIVIDER_RELEASE   = 1.5e-9
 LOGIC_RELEASE     = 1.0e-9
+REST_LEAD         = 20e-9
 MAX_STEP          = "2p"
 SETTLE_STEP       = "2p"
-PROBE_CYCLES      = 6
-PROBE_SKIP        = 4
+PROBE_CYCLES      = 5
+PROBE_SKIP        = 2
+SETTLE_CYCLES     = 6
+TRIM_ZERO         = 64
+TRIM_CODES        = (32, 64, 96)
+TRIM_SKEWS        = (0.0, -10e-12, 0.0, 10e-12)
 PUMP_SETTLE       = 0.3e-6
 C1                = 24e-12
 C2                = 1.2e-12
+REF_HIGH          = 2e-9 - 15e-12
 
 # With every code bit low the first pump's operating point failed and, in
 # the loop, it moved many times the charge of its pulses. The mended pump
@@ -69,6 +77,37 @@ class LoopError(RuntimeError):
     pass
 
 
+class OperatingPointError(LoopError):
+    pass
+
+
+def spend(record, piece, cpu):
+    record["cpu"] += cpu
+    pieces = record.setdefault("pieces", {})
+    pieces[piece] = pieces.get(piece, 0.0) + cpu
+
+
+class Shared:
+    """A result that both runs need, made once by whichever run asks first."""
+
+    def __init__(self, work):
+        self.work = work
+        self.lock = threading.Lock()
+        self.result = None
+        self.error = None
+
+    def get(self, record):
+        with self.lock:
+            if self.result is None and self.error is None:
+                try:
+                    self.result = self.work(record)
+                except Exception as error:
+                    self.error = error
+        if self.error is not None:
+            raise self.error
+        return self.result
+
+
 def setting():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -76,6 +115,7 @@ def setting():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         cfactor = float(os.environ["SIGNOFF_CFACTOR"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
         raise LoopError(f"signoff environment incomplete: {error}") from error
     osdi = None
@@ -88,10 +128,10 @@ def setting():
     # Control range ends and middle, as the ring bench tunes them
     points = (0.20, vdd / 2, vdd - 0.20)
     return {"folder": folder, "header": header, "netlist": netlist, "vdd": vdd, "cfactor": cfactor, "osdi": osdi,
-            "points": points}
+            "points": points, "corner": corner}
 
 
-def simulate(setup, name, text, stop, names=None):
+def simulate(setup, name, text, stop, names=None, optran=True):
     """Run one deck in a folder of its own and return its waveforms and CPU seconds.
 
     names maps a plain net name to its column in the deck, for nets inside
@@ -102,15 +142,22 @@ def simulate(setup, name, text, stop, names=None):
     # XSPICE parts set trtol to 1 unless xtrtol says otherwise, and the
     # extracted kit cells then hold the step near 10 fs. Where gmin and
     # source stepping both fail, the operating point comes from 10 ns of
-    # transient at a 2 ps step with the sources held (optran).
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset xtrtol=7\n{OPTRAN}\n"
-                                       f"osdi {setup['osdi']}\n")
+    # transient at a 2 ps step with the sources held (optran). A deck run
+    # without it stops at a failed operating point within minutes.
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset xtrtol=7\n"
+                                       + (f"{OPTRAN}\n" if optran else "") + f"osdi {setup['osdi']}\n")
     (folder / "run.sp").write_text(text)
     waves = folder / "waves.txt"
     if waves.exists():
         waves.unlink()
-    log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
-    cosim.check_ngspice_log(log, folder / "run.log")
+    try:
+        log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
+        cosim.check_ngspice_log(log, folder / "run.log")
+    except cosim.CosimError as error:
+        text = (folder / "run.log").read_text(errors="replace")
+        if not optran and re.search(r"source stepping failed", text, re.I):
+            raise OperatingPointError(f"{name}: the operating point failed, see {folder / 'run.log'}") from error
+        raise
     data = read_wrdata(waves)
     for plain, inner in (names or {}).items():
         if f"v({inner})" not in data:
@@ -122,6 +169,7 @@ def simulate(setup, name, text, stop, names=None):
     return data, {
         "cpu": cpu,
         "points": int(points[1]) if points else 0,
+        "op_failed": bool(re.search(r"source stepping failed", log, re.I)),
     }
 
 
@@ -171,7 +219,7 @@ def ring_tuning(setup, band, record):
     window = 1.6e-9
     stop = 3 * window
     data, cost = simulate(setup, f"ring_band{band:02d}", ring_deck(setup, band, stop, window), stop)
-    record["cpu"] += cost["cpu"]
+    spend(record, "band_search", cost["cpu"])
     frequencies = []
     for index in range(3):
         keep = (data["time"] >= window * index + 0.6e-9) & (data["time"] <= window * (index + 1))
@@ -260,7 +308,7 @@ def dtc_deck(setup):
 
 def dtc_lsb(setup, record):
     data, cost = simulate(setup, "dtc_span", dtc_deck(setup), 9e-9)
-    record["cpu"] += cost["cpu"]
+    spend(record, "dtc_span", cost["cpu"])
     half = setup["vdd"] / 2
     div = crossings(data["time"], data["v(div)"], half)
     zero = crossings(data["time"], data["v(ddiv_zero)"], half)
@@ -324,7 +372,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     )
     deck.wire("vctrl", "vc1", "iref")
     data, cost = simulate(setup, name, deck.text(), PUMP_SETTLE)
-    record["cpu"] += cost["cpu"]
+    spend(record, name, cost["cpu"])
     state = {}
     for probe_name in probes:
         node = probe_name[2:-1]
@@ -335,6 +383,21 @@ def pump_state(setup, preset, record, name="pump_state"):
             raise LoopError(f"pump bias not settled at {node}: {np.ptp(tail) * 1e3:.2f} mV in the last tenth")
         state[node] = float(values[-1])
     return state
+
+
+def operating_point(setup, name, text, vector, piece, record):
+    """One printed vector of an operating-point deck run in a folder of its own."""
+    folder = setup["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
+    (folder / "run.sp").write_text(text)
+    log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
+    spend(record, piece, cpu)
+    cosim.check_ngspice_log(log, folder / "run.log")
+    found = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise LoopError(f"{name}: {vector} not printed, see {folder / 'run.log'}")
+    return float(found[1])
 
 
 def dac_level(setup, code, record):
@@ -362,39 +425,133 @@ def dac_level(setup, code, record):
         ".end",
     )
     deck.wire("vctrl", "vc1", "higher")
-    folder = setup["folder"] / "dac_level"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {setup['osdi']}\n")
-    (folder / "run.sp").write_text(deck.text())
-    log, cpu = cosim.run_timed(["ngspice", "-b", "run.sp"], folder, "run.log")
-    record["cpu"] += cpu
-    cosim.check_ngspice_log(log, folder / "run.log")
-    found = re.search(r"^v\(vctrl\)\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise LoopError(f"dac preset level not printed, see {folder / 'run.log'}")
-    level = float(found[1])
+    level = operating_point(setup, "dac_level", deck.text(), "v(vctrl)", "dac_level", record)
     if not 0.1 < level < setup["vdd"] - 0.1:
         raise LoopError(f"dac preset level {level:.4f} V at code {code} is outside the control range")
     return level
 
 
 # ------------------------------------------------------------------
+# Bleed trim preset
+# ------------------------------------------------------------------
+
+def idle_current(setup, vctrl, pump_code, trim, record):
+    """Net current of the enabled, idle pump into VCTRL held at vctrl, from the operating point."""
+    deck = loopdeck.Deck()
+    loopdeck.header(deck, f"* idle pump current, trim {trim}", setup["header"], setup["netlist"], ROOT)
+    loopdeck.tie(deck, "pump_en", 1)
+    loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie_word(deck, "t", trim, 7)
+    for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        loopdeck.tie(deck, net, level)
+    deck.add(
+        "Xbias vdd 0 pump_en iref bias",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        f"vctl vctrl 0 dc {vctrl:.5f}",
+        OPTIONS,
+        ".op",
+        ".control",
+        "run",
+        "print i(vctl)",
+        ".endc",
+        ".end",
+    )
+    deck.wire("vctrl", "iref")
+    # The source takes what the pump puts into VCTRL
+    return operating_point(setup, f"idle_trim{trim:03d}", deck.text(), "i(vctl)", "bleed_trim", record)
+
+
+def lock_point_deck(setup, vctrl, pump_code, trim, first, stop):
+    deck = loopdeck.Deck()
+    loopdeck.header(deck, f"* pump lock point, trim {trim}", setup["header"], setup["netlist"], ROOT)
+    loopdeck.reference(deck, first)
+    ramp, high = 15e-12, REF_HIGH
+    points = ["0 0"]
+    for index, skew in enumerate(TRIM_SKEWS):
+        rise = first + index / F_REF + skew
+        points.append(f"{rise:.7e} 0 {rise + ramp:.7e} {{vdd}} {rise + ramp + high:.7e} {{vdd}} "
+                      f"{rise + 2 * ramp + high:.7e} 0")
+    deck.add(f"vddiv ddiv_source 0 pwl({' '.join(points)})",
+             f"Xddiv_buffer 0 vdd ddiv_source ddiv {loopdeck.KIT_BUF}")
+    loopdeck.tie(deck, "pump_en", 1)
+    loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie_word(deck, "t", trim, 7)
+
+    # REF and DDIV carry the loads they see in the core
+    deck.add(
+        "Xbias vdd 0 pump_en iref bias",
+        "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        f"Xref_load_bbpd 0 vdd ref ref_bbpd {loopdeck.KIT_INV}",
+        f"Xref_load_gate 0 vdd ref ref_gate {loopdeck.KIT_INV}",
+        f"Xddiv_load_bbpd 0 vdd ddiv ddiv_bbpd {loopdeck.KIT_INV}",
+        f"vctl vctrl 0 dc {vctrl:.5f}",
+        ".nodeset v(xpfd.up_n)={vdd} v(xpfd.dn_n)={vdd} v(xpfd.rst)=0",
+        OPTIONS,
+        f".tran 0.5p {stop:.4e} 0 {MAX_STEP}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata waves.txt v(ref) v(ddiv) i(vctl)",
+        ".endc",
+        ".end",
+    )
+    deck.wire("ddiv", "iref", "vctrl", "up", "upb", "dn", "dnb", "ref_bbpd", "ref_gate", "ddiv_bbpd")
+    return deck.text()
+
+
+def bleed_preset(setup, vctrl, pump_code, record):
+    """Bleed trim that puts the pump's lock point at zero offset, at this corner and VCTRL.
+
+    The logic's offset trim would move the bleed there in its first locked
+    cycles. This preset is the value that its CTRL force bits would write.
+    """
+    # Bleed step from the idle pump at three codes
+    currents = [idle_current(setup, vctrl, pump_code, trim, record) for trim in TRIM_CODES]
+
+    # Charge a cycle against REF to DDIV offset at the middle code
+    first = 1e-9
+    stop = first + len(TRIM_SKEWS) / F_REF
+    data, cost = simulate(setup, "lock_point", lock_point_deck(setup, vctrl, pump_code, TRIM_ZERO, first, stop), stop)
+    spend(record, "bleed_trim", cost["cpu"])
+    found = edges_of(setup, data, ("ref", "ddiv"))
+    reference = found["ref"][found["ref"] > first - 0.5 / F_REF]
+    if reference.size != len(TRIM_SKEWS):
+        raise LoopError(f"lock point run: {reference.size} REF edges, {len(TRIM_SKEWS)} expected")
+    offsets = reference_offsets(reference, found["ddiv"])
+    charges = []
+    for edge in reference[1:]:
+        start, end = edge - 1e-9, edge + 3e-9
+        inside = (data["time"] > start) & (data["time"] < end)
+        grid = np.concatenate([[start], data["time"][inside], [end]])
+        charges.append(float(np.trapezoid(np.interp(grid, data["time"], data["i(vctl)"]), grid)))
+
+    # The first cycle settles the PFD and is left out
+    found = bleed_trim(TRIM_CODES, currents, offsets[1:], charges, 1 / F_REF, TRIM_ZERO)
+    found["idle"] = currents[TRIM_CODES.index(TRIM_ZERO)]
+    return found
+
+
+# ------------------------------------------------------------------
 # Transistor loop
 # ------------------------------------------------------------------
 
-def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, hold=False):
+def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, hold=False, lead=0.0):
     """Every block on transistors.
 
     With hold the DAC holds VC1 and its preset drive holds VCTRL at
     preset.vcode, as in standby and at the start of a wake. HOLD also keeps
     the ladder alive before EN rises, so VCTRL does not follow the unpowered
-    ladder down at the start.
+    ladder down at the start. A lead other than zero starts the deck from
+    its initial conditions (uic) and holds every stimulus for lead first.
     """
     deck = loopdeck.Deck()
     loopdeck.header(deck, "* atiwakeclock closed loop", setup["header"], setup["netlist"], ROOT)
     loopdeck.reference(deck, preset.ref_delay)
-    loopdeck.stimulus(deck, "en", ENABLE_AT)
-    deck.add(f"vmmd_rst mmd_rst_source 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} {DIVIDER_RELEASE + 20e-12:.4e} 0)",
+    loopdeck.stimulus(deck, "en", lead + ENABLE_AT)
+    release = lead + DIVIDER_RELEASE
+    deck.add(f"vmmd_rst mmd_rst_source 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 20e-12:.4e} 0)",
              f"Xmmd_rst_buffer 0 vdd mmd_rst_source mmd_rst {loopdeck.KIT_BUF}")
     deck.wire("mmd_rst")
     loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
@@ -407,7 +564,7 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     loopdeck.tie(deck, "hold", 1 if hold else 0)
     loopdeck.tie(deck, "preset", 1 if hold else 0)
 
-    loopdeck.logic(deck, vvp, bridge, LOGIC_RELEASE, setup["vdd"])
+    loopdeck.logic(deck, vvp, bridge, lead + LOGIC_RELEASE, setup["vdd"])
     loopdeck.analog_blocks(deck, "pump_en")
     vctrl, vc1 = loopdeck.node("vctrl"), loopdeck.node("vc1")
     deck.add(
@@ -419,8 +576,9 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
         # From the operating point with the initial conditions held, not from
         # uic: under uic the inner nodes of every device start at 0 V, which
         # kicks the pump's bleed mirror 0.7 V above VDD, and it takes tens of
-        # nanoseconds to come back on 31 nA.
-        f".tran 0.5p {stop:.4e} 0 {MAX_STEP}",
+        # nanoseconds to come back on 31 nA. Where the operating point fails,
+        # the lead gives the mirror that time before any stimulus moves.
+        f".tran 0.5p {stop:.4e} 0 {MAX_STEP}" + (" uic" if lead > 0 else ""),
         ".control",
         "run",
         "rusage all",
@@ -446,23 +604,29 @@ def start_state(pump_preset, ring):
     ]
 
 
-def edges_of(setup, data, nets=("ref", "ddiv", "div", "divin")):
+def edges_of(setup, data, nets=("ref", "ddiv", "div", "divin"), after=0.0):
+    """Rising edges of nets, those within the rest lead-in left out."""
     half = setup["vdd"] / 2
-    return {net: crossings(data["time"], data[f"v({net})"], half) for net in nets}
+    found = {net: crossings(data["time"], data[f"v({net})"], half) for net in nets}
+    if after > 0:
+        found = {net: times[times > after] for net, times in found.items()}
+    return found
 
 
-def probe(setup, preset, bridge, vvp, record, name):
+def probe(setup, preset, bridge, vvp, record, name, lead=0.0):
     """Open-loop run, pump off and VCTRL held by the DAC: frequency, DTC slope, first edges and drift.
 
-    VCTRL moves by a few millivolts while the blocks start, and the DAC's
-    preset drive (17.5 k) takes some 20 ns to restore it, so the fit leaves
-    out the first PROBE_SKIP DIV edges.
+    VCTRL dips by some 0.2 mV while the blocks start and the DAC's preset
+    drive (17.5 k) restores it within about 10 ns, so the fit leaves out the
+    first PROBE_SKIP DIV edges.
     """
-    stop = DIVIDER_RELEASE + (PROBE_SKIP + PROBE_CYCLES) / F_REF
-    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False, hold=True), stop,
-                          LOOP_NAMES)
-    record["cpu"] += cost["cpu"]
-    found = edges_of(setup, data)
+    stop = lead + DIVIDER_RELEASE + (PROBE_SKIP + PROBE_CYCLES) / F_REF
+    data, cost = simulate(setup, name, loop_deck(setup, preset, bridge, vvp, stop, False, hold=True, lead=lead), stop,
+                          LOOP_NAMES, optran=False)
+    spend(record, "probe", cost["cpu"])
+    if cost["op_failed"]:
+        raise OperatingPointError(f"{name}: the operating point failed, see {setup['folder'] / name / 'run.log'}")
+    found = edges_of(setup, data, after=lead)
     if found["ref"].size < 1 or found["ddiv"].size < 1:
         raise LoopError(f"{name}: no REF or no DDIV edge")
     fit = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M, skip=PROBE_SKIP)
@@ -484,7 +648,15 @@ def corrected_start(setup, preset, bridge, gain, kv, record):
     preset.vcode = int(min(255, max(0, round(preset.vctrl / setup["vdd"] * 256))))
     preset.vctrl = dac_level(setup, preset.vcode, record)
     preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
-    measured = probe(setup, preset, bridge, loop_vvp(setup, gain), record, "probe")
+    # ngspice's transient operating point ignores the initial conditions,
+    # so a deck whose operating point fails is run again from them.
+    try:
+        measured = probe(setup, preset, bridge, loop_vvp(setup, gain), record, "probe")
+    except OperatingPointError:
+        preset.lead = REST_LEAD
+        preset.ref_delay += REST_LEAD
+        measured = probe(setup, preset, bridge, loop_vvp(setup, gain), record, "probe_rest", REST_LEAD)
+    measured["lead"] = preset.lead
     measured["error"] = 1 / measured["period"] - F_REF
     preset.vctrl = measured["vctrl"] - measured["error"] * RATIO / kv
     preset.dtc_gain = round(gain / measured["dtc_ratio"])
@@ -494,18 +666,19 @@ def corrected_start(setup, preset, bridge, gain, kv, record):
     return measured
 
 
-def transistor_run(setup, preset, bridge, gain, kv, record):
+def transistor_run(setup, preset, bridge, gain, kv, trim, record):
     """Open-loop cycles to correct VCTRL and the DTC gain, then ten closed cycles from the phase step."""
     measured = corrected_start(setup, preset, bridge, gain, kv, record)
     vvp = loop_vvp(setup, preset.dtc_gain)
+    preset.bleed = trim.get(record)["trim"]
 
     # Closed loop
     stop = preset.ref_delay + TRANSISTOR_CYCLES / F_REF + 0.5e-9
     pump_preset = pump_state(setup, preset, record)
-    data, cost = simulate(setup, "transistor", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop,
-                          LOOP_NAMES)
-    record["cpu"] += cost["cpu"]
-    found = edges_of(setup, data)
+    deck = loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset, lead=preset.lead)
+    data, cost = simulate(setup, "transistor", deck, stop, LOOP_NAMES)
+    spend(record, "transistor", cost["cpu"])
+    found = edges_of(setup, data, after=preset.lead)
     reference = found["ref"][found["ref"] > preset.ref_delay]
     charges = filter_charges(data["time"], data["v(vc1)"], data["v(vctrl)"], C1 * setup["cfactor"],
                              C2 * setup["cfactor"], reference, found["ddiv"])
@@ -516,6 +689,10 @@ def transistor_run(setup, preset, bridge, gain, kv, record):
     count = int(np.count_nonzero((found["divin"] > div[0]) & (found["divin"] <= div[TRANSISTOR_CYCLES])))
     expected = TRANSISTOR_CYCLES * RATIO
     first_cycle = found["divin"][(found["divin"] > div[0]) & (found["divin"] <= div[1])]
+
+    # Start state of the closed run, from which the model is run alike
+    state = start_of(data, reference, preset, preset.dtc_gain, charges["offset"][0],
+                     measured["error"] * RATIO, measured["vctrl"])
     return {
         "locked": int(signs["all_right"] == 1 and abs(count - expected) < 0.5),
         "count": count,
@@ -525,6 +702,24 @@ def transistor_run(setup, preset, bridge, gain, kv, record):
         "probe": measured,
         "close_error": (first_cycle.size - 1) / (first_cycle[-1] - first_cycle[0]) - F_TARGET,
         "cost": cost,
+        "state": state,
+        "offsets": charges["offset"][:TRANSISTOR_CYCLES],
+    }
+
+
+def start_of(data, reference, preset, gain, start, ring_error, ring_vctrl):
+    """Filter voltages a quarter period before the first closed REF edge, with the codes of the run."""
+    sample = reference[0] - 0.25 * float(np.median(np.diff(reference)))
+    return {
+        "vctrl": float(np.interp(sample, data["time"], data["v(vctrl)"])),
+        "vc1": float(np.interp(sample, data["time"], data["v(vc1)"])),
+        "band": preset.band,
+        "pump_code": preset.pump_code,
+        "trim": preset.bleed,
+        "dtc_gain": gain,
+        "start": float(start),
+        "ring_error_hz": float(ring_error),
+        "ring_vctrl": float(ring_vctrl),
     }
 
 
@@ -583,7 +778,7 @@ def settle_vvp(setup, gain, first):
                            top="settle_logic")
 
 
-def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
+def settling_run(setup, preset, bridge, gain, fit, mmd_delay, trim, record):
     """Settling run from the phase step, with the ring and MMD behavioural."""
     frequency = float(np.polyval(fit, preset.vctrl))
     first = int(np.ceil(frequency * DIVIDER_RELEASE - 2)) + 12
@@ -591,10 +786,10 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
 
     # Open loop: the divider's latency without lead, and the DTC slope
     preset.ref_delay = DIVIDER_RELEASE + 12 / F_TARGET
-    stop = (first + 2 + PROBE_CYCLES * RATIO) / frequency
+    stop = (first + 2 + SETTLE_CYCLES * RATIO) / frequency
     data, cost = simulate(setup, "settle_probe", settle_deck(setup, preset, bridge, vvp, fit, 0.0, stop, False), stop,
                           SETTLE_NAMES)
-    record["cpu"] += cost["cpu"]
+    spend(record, "settle_probe", cost["cpu"])
     found = edges_of(setup, data, ("ref", "ddiv", "div"))
     measured = probe_fit(found["div"], found["ddiv"], RATIO, FRAC_K, FRAC_M)
     rise_at = np.interp(found["div"], data["time"], data["v(rise_at)"])
@@ -608,14 +803,25 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
     ref_first = float(found["ref"][0])
     preset.ref_delay += measured["first"] - (latency - mmd_delay) - PHASE_STEP - ref_first
     stop = preset.ref_delay + SETTLE_TIME
+    preset.bleed = trim.get(record)["trim"]
     pump_preset = pump_state(setup, preset, record, "settle_pump_state")
     deck = settle_deck(setup, preset, bridge, vvp, fit, lead, stop, True, pump_preset)
     data, cost = simulate(setup, "settle", deck, stop, SETTLE_NAMES)
-    record["cpu"] += cost["cpu"]
+    spend(record, "settle", cost["cpu"])
     found = edges_of(setup, data, ("ref", "ddiv", "div"))
     figures = lock_figures(found["ref"], found["ddiv"], found["div"], phase_edges(data), RATIO,
                            after=preset.ref_delay)
     figures.update(latency=latency, lead=lead, gain=gain, cost=cost, dtc_ratio=measured["dtc_ratio"])
+
+    # Start state and first cycles, for the model's comparison
+    reference = found["ref"][found["ref"] > preset.ref_delay]
+    try:
+        offsets = reference_offsets(reference, found["ddiv"])[:TRANSISTOR_CYCLES]
+    except LockError as error:
+        figures["compare_error"] = str(error)
+        return figures
+    figures["state"] = start_of(data, reference, preset, gain, offsets[0], frequency - F_TARGET, preset.vctrl)
+    figures["offsets"] = offsets
     return figures
 
 
@@ -623,16 +829,17 @@ def settling_run(setup, preset, bridge, gain, fit, mmd_delay, record):
 # Whole transistor run
 # ------------------------------------------------------------------
 
-def full_run(setup, preset, bridge, gain, kv, record):
+def full_run(setup, preset, bridge, gain, kv, trim, record):
     """Every block on transistors, closed from the phase step until it settles."""
     measured = corrected_start(setup, preset, bridge, gain, kv, record)
     vvp = loop_vvp(setup, preset.dtc_gain)
+    preset.bleed = trim.get(record)["trim"]
     stop = preset.ref_delay + FULL_TIME
     pump_preset = pump_state(setup, preset, record)
-    data, cost = simulate(setup, "full", loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset), stop,
-                          LOOP_NAMES)
-    record["cpu"] += cost["cpu"]
-    found = edges_of(setup, data)
+    deck = loop_deck(setup, preset, bridge, vvp, stop, True, pump_preset, lead=preset.lead)
+    data, cost = simulate(setup, "full", deck, stop, LOOP_NAMES)
+    spend(record, "full", cost["cpu"])
+    found = edges_of(setup, data, after=preset.lead)
     figures = lock_figures(found["ref"], found["ddiv"], found["div"], found["divin"], RATIO, after=preset.ref_delay)
     figures.update(cost=cost, probe=measured)
     return figures
@@ -668,12 +875,36 @@ def print_transistor(transistor):
     print(f"transistor_first_offset_ps = {charges['offset'][0] * 1e12:.2f}")
     print(f"transistor_last_offset_ps = {charges['offset'][-1] * 1e12:.2f}")
     print(f"transistor_first_charge_fc = {charges['charge'][0] * 1e15:.3f}")
+    print(f"transistor_rest_lead_ns = {transistor['probe']['lead'] * 1e9:.1f}")
     print(f"transistor_probe_drift_mv = {transistor['probe']['drift'] * 1e3:.3f}")
     print(f"transistor_probe_error_mhz = {transistor['probe']['error'] * RATIO / 1e6:.2f}")
+    print(f"transistor_probe_residual_ps = {transistor['probe']['residual'] * 1e12:.3f}")
     print(f"transistor_close_error_mhz = {transistor['close_error'] / 1e6:.2f}")
     print(f"transistor_dtc_slope_ratio = {transistor['probe']['dtc_ratio']:.4f}")
     print(f"transistor_time_steps = {transistor['cost']['points']}")
     print(f"transistor_cpu_s = {transistor['cost']['cpu']:.0f}")
+
+
+def print_trim(trim):
+    print(f"bleed_trim = {trim['trim']}")
+    print(f"bleed_step_na = {trim['step'] * 1e9:.3f}")
+    print(f"pump_idle_na = {trim['idle'] * 1e9:.2f}")
+    print(f"pump_lock_offset_ps = {trim['lock'] * 1e12:.2f}")
+    print(f"pump_charge_slope_ua = {trim['slope'] * 1e6:.2f}")
+
+
+def print_pieces(record, records):
+    """CPU of every block run and of each run's own chain, the presets counted in both."""
+    pieces = dict(record.get("pieces", {}))
+    for own in records.values():
+        for piece, cpu in own.get("pieces", {}).items():
+            pieces[piece] = pieces.get(piece, 0.0) + cpu
+    for piece in ("settle", "transistor", "full"):
+        pieces.pop(piece, None)
+    for piece, cpu in pieces.items():
+        print(f"{piece}_cpu_s = {cpu:.0f}")
+    for name, own in records.items():
+        print(f"{name}_path_cpu_s = {record['cpu'] - sum(other['cpu'] for other in records.values()) + own['cpu']:.0f}")
 
 
 def print_full(figures):
@@ -691,6 +922,32 @@ def print_full(figures):
     print(f"full_cpu_s = {figures['cost']['cpu']:.0f}")
 
 
+def compare_model(setup, results):
+    """The model's step response from each run's own start state, cycle by cycle against the run.
+
+    A comparison that fails prints why and no figure, so its row fails
+    while the lock figures stand.
+    """
+    params_path = ROOT / "model" / "params" / f"{setup['corner']}.txt"
+    for name, figure in (("transistor", "model_error_pct"), ("settle", "settle_model_error_pct")):
+        if name not in results:
+            continue
+        run = results[name]
+        if "state" not in run:
+            print(f"# no {figure}: {run.get('compare_error', 'no start state')}")
+            continue
+        try:
+            compared = agreement.compare(params_path, run["state"], run["offsets"], setup["folder"] / "agreement",
+                                         name, n=RATIO)
+        except modelsim.ModelError as error:
+            print(f"# no {figure}: {str(error).splitlines()[0]}")
+            continue
+        print(f"{figure} = {compared['error_pct']:.2f}")
+        print(f"{name}_model_worst_cycle = {compared['worst_cycle']}")
+        print(f"# {name} run offsets, ps: " + " ".join(f"{value * 1e12:.2f}" for value in run["offsets"]))
+        print(f"# model from its state, ps: " + " ".join(f"{value * 1e12:.2f}" for value in compared["model_offsets"]))
+
+
 def main():
     setup = setting()
     started = time.time()
@@ -702,10 +959,14 @@ def main():
     if form not in ("two-run", "full", "settle", "transistor"):
         raise LoopError(f"ATIWAKE_LOOP={form} is none of two-run, full, settle, transistor")
 
-    # Presets measured at this corner
-    band, vctrl, kv, fit = band_search(setup, record)
+    # Presets measured at this corner, the DTC span beside the band search
+    span_record = {"cpu": 0.0}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        span = pool.submit(dtc_lsb, setup, span_record)
+        band, vctrl, kv, fit = band_search(setup, record)
+    lsb, _ = span.result()
+    spend(record, "dtc_span", span_record["cpu"])
     mmd_delay = record["mmd_delay"][band]
-    lsb, _ = dtc_lsb(setup, record)
     gain = round(256 / F_TARGET / (FRAC_M * lsb))
     icp = ICP_KV / kv
     pump_code = int(min(15, max(PUMP_CODE_MIN, round(math.log(icp / ICP_CODE0) / math.log(ICP_STEP)))))
@@ -723,14 +984,18 @@ def main():
     def preset():
         return loopdeck.Preset(band=band, pump_code=pump_code, vctrl=vctrl)
 
+    # The pump runs of the trim need no open-loop result, so the first run
+    # that comes to its closed deck makes them while the other probes.
+    trim = Shared(lambda own: bleed_preset(setup, vctrl, pump_code, own))
+
     # Runs side by side, one ngspice process each, each with its own CPU record
     runs = {}
     if form == "full":
-        runs["full"] = lambda own: full_run(setup, preset(), bridge, gain, kv, own)
+        runs["full"] = lambda own: full_run(setup, preset(), bridge, gain, kv, trim, own)
     if form in ("two-run", "settle"):
-        runs["settle"] = lambda own: settling_run(setup, preset(), bridge, gain, fit, mmd_delay, own)
+        runs["settle"] = lambda own: settling_run(setup, preset(), bridge, gain, fit, mmd_delay, trim, own)
     if form in ("two-run", "transistor"):
-        runs["transistor"] = lambda own: transistor_run(setup, preset(), bridge, gain, kv, own)
+        runs["transistor"] = lambda own: transistor_run(setup, preset(), bridge, gain, kv, trim, own)
     records = {name: {"cpu": 0.0} for name in runs}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(run, records[name]) for name, run in runs.items()}
@@ -742,12 +1007,16 @@ def main():
             failures.append(f"{name} run: {error}")
     record["cpu"] += sum(own["cpu"] for own in records.values())
 
+    if trim.result is not None:
+        print_trim(trim.result)
     if "full" in results:
         print_full(results["full"])
     if "settle" in results:
         print_settle(results["settle"])
     if "transistor" in results:
         print_transistor(results["transistor"])
+    compare_model(setup, results)
+    print_pieces(record, records)
     print(f"cpu_s = {record['cpu']:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
 
@@ -762,5 +1031,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, WaveformError, cosim.CosimError) as error:
+    except (LoopError, WaveformError, cosim.CosimError, modelsim.ModelError) as error:
         sys.exit(f"loop: {error}")

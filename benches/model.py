@@ -6,6 +6,8 @@
 import os
 import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +43,7 @@ LEAK_START     = 0.1e-6
 LEAK_STOP      = 1.1e-6
 START_WITHIN   = 0.02
 DONE           = "params_run_complete"
+WORKERS        = 4
 
 # Noise budget shares behind the model's seeded jitter (estimates, not runs)
 RING_JITTER_BUDGET = 1.0e-12
@@ -50,6 +53,36 @@ BUDGET_BANDWIDTH   = 5e6
 
 class BenchError(RuntimeError):
     pass
+
+
+# Block runs go side by side. Each keeps its printed lines until the main
+# thread prints them in a fixed order, so the log reads the same every run.
+_output = threading.local()
+_cpu_lock = threading.Lock()
+
+
+def say(text):
+    lines = getattr(_output, "lines", None)
+    if lines is None:
+        print(text)
+    else:
+        lines.append(text)
+
+
+def quiet(function, *arguments):
+    _output.lines = []
+    try:
+        result = function(*arguments)
+    finally:
+        lines, _output.lines = _output.lines, None
+    return result, lines
+
+
+def shown(future):
+    result, lines = future.result()
+    for line in lines:
+        print(line)
+    return result
 
 
 # ------------------------------------------------------------------
@@ -91,10 +124,11 @@ def simulate(setup, name, text, waves="waves.txt"):
         cosim.check_ngspice_log(log, folder / "run.log")
     except cosim.CosimError as error:
         raise BenchError(f"{name}: {str(error).splitlines()[0]}") from error
-    setup["cpu"] += cpu
+    with _cpu_lock:
+        setup["cpu"] += cpu
     if DONE not in log or re.search(r"(?i)singular matrix.*\n.*aborted|no convergence", log):
         raise BenchError(f"{name}: the run did not finish, see {folder / 'run.log'}")
-    print(f"run {name}: {cpu:.1f} s CPU")
+    say(f"run {name}: {cpu:.1f} s CPU")
     data = read_wrdata(folder / waves) if waves else None
     return log, data, folder
 
@@ -126,14 +160,19 @@ def window_frequency(setup, data, start, stop):
     return 1.0 / float(np.mean(periods))
 
 
-def ring_table(setup):
+def ring_run(setup, band, levels):
+    _, data, _ = simulate(setup, f"ring_band{band:02d}", params.ring_deck(setup, band, levels))
+    return data
+
+
+def ring_table(setup, runs):
     """Frequency at each level of every band, and the start time of each band from EN."""
     levels = params.ring_levels(setup["vdd"])
     half = setup["vdd"] / 2
     rows, start = [], {}
     for band in range(16):
         _, windows = params.ring_schedule(levels, band)
-        _, data, _ = simulate(setup, f"ring_band{band:02d}", params.ring_deck(setup, band, levels))
+        data = shown(runs[band])
         for level, (begin, end) in zip(levels, windows):
             rows.append((band, float(level), window_frequency(setup, data, begin, end)))
         enable = crossings(data["time"], data["v(en)"], half)
@@ -205,7 +244,7 @@ def pump_tables(setup):
         levels, current = sweep(f"bleed_{trim}.txt")
         bleed[trim] = float(np.interp(middle, levels, current))
     step = (bleed[127] - bleed[0]) / 127
-    print(f"bleed at trim 0, 64, 127: {bleed[0] * 1e9:.2f} {bleed[64] * 1e9:.2f} {bleed[127] * 1e9:.2f} nA")
+    say(f"bleed at trim 0, 64, 127: {bleed[0] * 1e9:.2f} {bleed[64] * 1e9:.2f} {bleed[127] * 1e9:.2f} nA")
     return np.array(up_rows), np.array(down_rows), step
 
 
@@ -245,7 +284,7 @@ def lock_runs(setup, pump_code, vctrl):
         raise BenchError(f"lock run: {ref.size} REF edges, {len(skews)} expected")
     charge = params.charges(data["time"], data["i(vctl)"], ref[1:], 1e-9, 3e-9)
     lock_offset, slope = params.linear_root(measured[1:], charge)
-    print("pump charge a cycle: " + ", ".join(f"{s * 1e12:+.2f} ps {q * 1e15:+.3f} fC"
+    say("pump charge a cycle: " + ", ".join(f"{s * 1e12:+.2f} ps {q * 1e15:+.3f} fC"
                                               for s, q in zip(measured[1:], charge)))
     zero = 1 + int(np.argmin(np.abs(measured[1:])))
     reset = params.overlap(data["time"], data["v(up)"], data["v(dn)"], setup["vdd"] / 2,
@@ -267,7 +306,7 @@ def lock_runs(setup, pump_code, vctrl):
     up = slice(2, 2 + len(rising))
     down = slice(3 + len(rising), 3 + 2 * len(rising))
     flip, hysteresis = params.threshold(measured[up], found[up], measured[down], found[down])
-    print(f"pump lock point {lock_offset * 1e12:+.3f} ps, slope {slope * 1e6:.2f} uA, "
+    say(f"pump lock point {lock_offset * 1e12:+.3f} ps, slope {slope * 1e6:.2f} uA, "
           f"BBPD flip {flip * 1e12:+.3f} ps, hysteresis {hysteresis * 1e12:.2f} ps")
     return {"pump_lock_offset_s": lock_offset, "bbpd_offset_s": flip - lock_offset, "pfd_reset_s": reset,
             "charge_slope": slope}
@@ -306,7 +345,7 @@ def dac_parameters(setup, found, missing):
     found["dac_offset_v"] = plain[0]
     probe = [echoed(log, f"probe_{index}", "dac_static") for index in range(2)]
     found["dac_source_ohm"] = (probe[0] - probe[1]) / 2e-6
-    print(f"dac: {width} bits, lsb {slope * 1e3:.4f} mV, offset {plain[0] * 1e3:.2f} mV, "
+    say(f"dac: {width} bits, lsb {slope * 1e3:.4f} mV, offset {plain[0] * 1e3:.2f} mV, "
           f"largest residual {residual * 1e3:.2f} mV, source {found['dac_source_ohm'] / 1e3:.2f} kohm")
     sigmas = params.pair_sigmas(setup["text"], layout["strong"])
     if "comparator" in sigmas:
@@ -330,7 +369,7 @@ def dac_parameters(setup, found, missing):
 
     # Comparator offset, VCTRL forced about the level of a code near 0.35 V
     if "ZERO" not in layout["ports"]:
-        print("note: the dac subcircuit has no ZERO port; the comparator offset is read from a VCTRL sweep")
+        say("note: the dac subcircuit has no ZERO port; the comparator offset is read from a VCTRL sweep")
     code = step_codes[2]
     level = plain_level(plain, codes, code, slope, intercept)
     found["cmp_offset_v"] = comparator_offset(setup, layout, code, level)
@@ -352,7 +391,7 @@ def preset_settle(setup, layout, step_codes, strong):
     control = ["run", *params.wrdata("waves.txt", "v(vctrl)")]
     _, data, _ = simulate(setup, "dac_settle", deck.text(control))
     settle = params.settle_time(data["time"], data["v(vctrl)"], strong[second], SETTLE_WITHIN, 0.0)
-    print(f"strong preset {strong[first]:.4f} to {strong[second]:.4f} V: within 2 mV after {settle * 1e9:.1f} ns")
+    say(f"strong preset {strong[first]:.4f} to {strong[second]:.4f} V: within 2 mV after {settle * 1e9:.1f} ns")
     return settle
 
 
@@ -381,7 +420,7 @@ def comparator_offset(setup, layout, code, level):
     except params.ParamsError as error:
         raise BenchError(f"comparator: no single decision change within +-{CMP_SPAN * 1e3:.1f} mV "
                          f"of the DAC level ({error})") from error
-    print(f"comparator flips {flip * 1e3:+.3f} mV from the DAC level, hysteresis {hysteresis * 1e3:.3f} mV")
+    say(f"comparator flips {flip * 1e3:+.3f} mV from the DAC level, hysteresis {hysteresis * 1e3:.3f} mV")
     return -flip
 
 
@@ -398,7 +437,7 @@ def standby_drift(setup, layout, code, level):
     _, data, _ = simulate(setup, "dac_standby", deck.text(control))
     rate = params.drift_rate(data["time"], data["v(vc1)"], LEAK_START, LEAK_STOP)
     offset = float(data["v(vc1)"][0] - level)
-    print(f"standby: VC1 held {offset * 1e6:+.1f} uV off the preset level, drifting {rate * 1e-3:+.5f} mV/us")
+    say(f"standby: VC1 held {offset * 1e6:+.1f} uV off the preset level, drifting {rate * 1e-3:+.5f} mV/us")
     return rate
 
 
@@ -416,7 +455,7 @@ def bias_start(setup, vctrl):
     if not final > 0:
         raise BenchError(f"bias run: reference current {final:.3g} A at the end")
     start = params.settle_time(data["time"], current, final, START_WITHIN * final, enable[0])
-    print(f"bias: {final * 1e6:.3f} uA, within 2% {start * 1e9:.1f} ns after EN")
+    say(f"bias: {final * 1e6:.3f} uA, within 2% {start * 1e9:.1f} ns after EN")
     return start
 
 
@@ -428,30 +467,40 @@ def parameter_step(setup):
     found = {"corner": setup["corner"], "vdd": setup["vdd"]}
     missing = {}
 
-    found["ring"], starts = ring_table(setup)
-    band, vctrl = params.lock_point(found["ring"], N_LOCK * F_REF)
-    kv = params.kv_at(found["ring"], band, vctrl)
-    print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
-    found["ring_start_s"] = starts[band]
-    found["mmd_delay_s"] = divider_delay(setup, N_LOCK * F_REF)
-    found["dtc"] = dtc_table(setup)
-    found["cp_up"], found["cp_dn"], found["bleed_step_a"] = pump_tables(setup)
+    # Runs that need nothing from another, side by side
+    levels = params.ring_levels(setup["vdd"])
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        dac = pool.submit(quiet, dac_parameters, setup, found, missing)
+        pump = pool.submit(quiet, pump_tables, setup)
+        dtc = pool.submit(quiet, dtc_table, setup)
+        divider = pool.submit(quiet, divider_delay, setup, N_LOCK * F_REF)
+        rings = {band: pool.submit(quiet, ring_run, setup, band, levels) for band in range(16)}
 
-    # Pump code that the gain calibration would pick for this Kv
-    wanted = ICP_KV / kv
-    mean = [(pump_current(found["cp_up"], code, vctrl) + pump_current(found["cp_dn"], code, vctrl)) / 2
-            for code in range(16)]
-    pump_code = int(np.argmin(np.abs(np.log(np.array(mean) / wanted))))
-    print(f"pump code {pump_code} for Icp {wanted * 1e6:.2f} uA at Kv {kv / 1e9:.3f} GHz/V")
-    lock = lock_runs(setup, pump_code, vctrl)
-    # The charge a cycle must grow with the skew at about the pump current
-    if not 0.5 < lock["charge_slope"] / mean[pump_code] < 2.0:
-        raise BenchError(f"lock run: charge slope {lock['charge_slope'] * 1e6:.2f} uA against a pump current "
-                         f"of {mean[pump_code] * 1e6:.2f} uA")
-    found.update({key: value for key, value in lock.items() if key in params.SCALARS})
+        found["ring"], starts = ring_table(setup, rings)
+        band, vctrl = params.lock_point(found["ring"], N_LOCK * F_REF)
+        kv = params.kv_at(found["ring"], band, vctrl)
+        print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
+        bias = pool.submit(quiet, bias_start, setup, vctrl)
+        found["ring_start_s"] = starts[band]
+        found["mmd_delay_s"] = shown(divider)
+        found["dtc"] = shown(dtc)
+        found["cp_up"], found["cp_dn"], found["bleed_step_a"] = shown(pump)
 
-    dac_parameters(setup, found, missing)
-    found["bias_start_s"] = bias_start(setup, vctrl)
+        # Pump code that the gain calibration would pick for this Kv
+        wanted = ICP_KV / kv
+        mean = [(pump_current(found["cp_up"], code, vctrl) + pump_current(found["cp_dn"], code, vctrl)) / 2
+                for code in range(16)]
+        pump_code = int(np.argmin(np.abs(np.log(np.array(mean) / wanted))))
+        print(f"pump code {pump_code} for Icp {wanted * 1e6:.2f} uA at Kv {kv / 1e9:.3f} GHz/V")
+        lock = shown(pool.submit(quiet, lock_runs, setup, pump_code, vctrl))
+        # The charge a cycle must grow with the skew at about the pump current
+        if not 0.5 < lock["charge_slope"] / mean[pump_code] < 2.0:
+            raise BenchError(f"lock run: charge slope {lock['charge_slope'] * 1e6:.2f} uA against a pump current "
+                             f"of {mean[pump_code] * 1e6:.2f} uA")
+        found.update({key: value for key, value in lock.items() if key in params.SCALARS})
+
+        shown(dac)
+        found["bias_start_s"] = shown(bias)
     found.update(params.filter_values(setup["text"], setup["factors"]))
     found["ring_jitter_s"] = params.period_jitter(RING_JITTER_BUDGET, BUDGET_BANDWIDTH, N_LOCK * F_REF)
     found["ref_jitter_s"] = REF_JITTER_BUDGET

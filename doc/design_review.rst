@@ -173,7 +173,7 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - The model is compared only with runs fitted to the same data
      - high
      - the model starts from the transistor run's own state and is compared with it cycle by cycle
-     - the model's step scenario (atiwake/modelsim.py) exists, but the loop bench does not run it yet (pending: model_agreement); the transistor run prints its offsets and charges cycle by cycle
+     - loop bench model_error_pct (the model's step scenario from the transistor run's state, atiwake/agreement.py) and settle_model_error_pct, tests/test_agreement.py; no figure at ff_0v735_m40c, where the loop bench gives none (pending: model_agreement)
    * - DR-20
      - Ten transistor cycles from 10 ps can't show the sign of the correction
      - medium

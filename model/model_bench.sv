@@ -250,10 +250,18 @@ module model_bench;
         $display("lock_at_end = %0d", lock);
     endtask
 
-    // Closed loop from a given state with the logic's registers forced
+    localparam int STEADY_PERIODS = 2000;
+
+    // Closed loop from a given state with the logic's registers forced.
+    // ring_error_hz, when given, is a measured ring frequency less N F_REF at
+    // ring_vctrl (the start VCTRL by default). The band's table is then scaled
+    // through ring_drift to pass through that point, which keeps its Kv.
     task automatic step();
-        real vctrl_v = 0.35, vc1_v = 0.35, start_ps = 40.0, taken_us;
-        int  band = 8, pump = 5, trim = 64, gain = 9275, vcode, cycles = 64;
+        real vctrl_v = 0.35, vc1_v = 0.35, start_ps = 40.0, ring_error_hz, ring_vctrl_v, taken_us;
+        real residue_error_s, residue_delay_s, change_s, locked_hz, start_hz, crossing_s, shift_s;
+        bit  measured_ring, steady;
+        int  band = 8, pump = 5, trim = 64, gain = 9275, vcode, cycles = 64, disturbed = 0;
+        logic [3:0] state;
         void'($value$plusargs("vctrl=%f", vctrl_v));
         void'($value$plusargs("vc1=%f", vc1_v));
         void'($value$plusargs("band=%d", band));
@@ -262,6 +270,9 @@ module model_bench;
         void'($value$plusargs("dtc_gain=%d", gain));
         void'($value$plusargs("start_ps=%f", start_ps));
         void'($value$plusargs("cycles=%d", cycles));
+        measured_ring = $value$plusargs("ring_error_hz=%f", ring_error_hz);
+        if (!$value$plusargs("ring_vctrl=%f", ring_vctrl_v))
+            ring_vctrl_v = vctrl_v;
         vcode = int'(vctrl_v / dac_lsb_v);
 
         reset_logic();
@@ -279,16 +290,69 @@ module model_bench;
             $display("model_error = the forced loop did not lock within %.1f us", timeout_us);
             return;
         end
+
+        // The loss monitor is held off from LOCK on, as the loop runs have no
+        // lock detect. Where the lock point sits outside the 8 ps window, its
+        // retests fail and restart the lock every few microseconds.
+        force model.logic_top.lock_detect.monitor = 1'b0;
         #(1000.0);
 
-        // Step on the REF edge after a DDIV edge
-        @(model.phase_sampled);
-        #(1.0);
+        // The first sampled edge has residue 0, as after a reset. The REF shift
+        // is taken from the last edge of that residue, so that the model's own
+        // residue pattern does not enter the first sample. Without jitter that
+        // edge must repeat the one a fraction period before within 10 fs.
+        residue_error_s = 1.0;
+        steady = 1'b0;
+        for (int period = 0; period < STEADY_PERIODS && !steady; period++) begin
+            do
+                @(model.phase_sampled);
+            while (int'(model.logic_top.accumulator.acc) != frac_k % frac_m);
+            change_s        = model.phase_error_s - residue_error_s;
+            steady          = jitter != 0 || (change_s < 0.0 ? -change_s : change_s) < 10e-15;
+            residue_error_s = model.phase_error_s;
+            residue_delay_s = mmd_delay_s + dtc_delay_of(int'(model.dtc_code));
+        end
+        if (!steady) begin
+            $display("model_error = the forced loop was not steady after %0d fraction periods", STEADY_PERIODS);
+            return;
+        end
+        do
+            @(model.phase_sampled);
+        while (int'(model.logic_top.accumulator.acc) != 0);
+
+        // State 0.2 ns after a DDIV edge, once its pump pulse has ended
+        #(0.2);
+        locked_hz = model.frequency;
         model.lpf.set_state(vctrl_v, vc1_v);
-        model.ref_shift_s = model.ref_shift_s - start_ps * 1e-12 + model.phase_error_s;
+        if (measured_ring)
+            model.ring_drift = ((real'(nint) + real'(frac_k) / real'(frac_m)) / REF_PERIOD_S + ring_error_hz)
+                               / ring_frequency(band, ring_vctrl_v) - 1.0;
+
+        // The next DDIV edge already carries the new frequency up to its divider
+        // crossing. That shift is predicted and put into the REF edge, so the
+        // first sample is the start error itself, as in a run from reset.
+        crossing_s = model.ref_rise_s + REF_PERIOD_S + residue_error_s - residue_delay_s;
+        start_hz   = ring_frequency(band, vctrl_v) * (1.0 + model.ring_drift);
+        shift_s    = (crossing_s - $realtime * 1e-9) * (locked_hz - start_hz) / start_hz;
+        model.ref_shift_s = model.ref_shift_s - start_ps * 1e-12 + residue_error_s + shift_s;
+        state = model.logic_top.state;
+        $display("step_ring_drift = %.6e", model.ring_drift);
+        $display("step_start_hz = %.6e", start_hz);
+
+        // A lock test dither or a change of the forced codes spoils the record
         repeat (cycles) begin
             @(model.phase_sampled);
             $display("step_error_ps = %.4f", model.phase_error_s * 1e12);
+            if (model.logic_top.lms.dither_on !== 1'b0 || model.logic_top.dtc_gain !== 16'(gain)
+                || model.trim !== 7'(trim) || model.band !== 4'(band) || model.icp !== 4'(pump)
+                || model.mmd_p !== model.logic_top.accumulator_p || model.logic_top.state !== state)
+                disturbed++;
+        end
+        release model.logic_top.lock_detect.monitor;
+        if (disturbed > 0) begin
+            $display("model_error = the logic dithered, left its state or moved a code in %0d of %0d step cycles",
+                     disturbed, cycles);
+            return;
         end
         $display("step_cycles = %0d", cycles);
     endtask

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from atiwake.lock import LockError, cycle_count, lock_figures, probe_fit, reference_offsets, residues, settle_time
+from atiwake.lock import (LockError, bleed_trim, cycle_count, lock_figures, probe_fit, reference_offsets, residues,
+                          settle_time)
 
 T_REF = 4e-9
 RATIO = 18.4
@@ -197,3 +198,49 @@ def test_probe_too_few_edges_fail():
 def test_residues_of_bad_fraction_fail():
     with pytest.raises(LockError):
         residues(4, 5, 5)
+
+
+# ------------------------------------------------------------------
+# Bleed trim
+# ------------------------------------------------------------------
+
+def pump_case(step=2e-9, lock=-8e-12, slope=18e-6):
+    codes = [32, 64, 96]
+    currents = [step * (code - 64) + 30e-9 for code in codes]
+    offsets = np.array([-10e-12, 0.0, 10e-12])
+    return codes, currents, offsets, slope * (offsets - lock)
+
+
+def test_bleed_trim_moves_lock_point_to_zero():
+    found = bleed_trim(*pump_case(), T_REF, 64)
+    assert found["trim"] == 46
+    assert found["lock"] == pytest.approx(-8e-12)
+    assert found["step"] == pytest.approx(2e-9)
+
+
+def test_bleed_trim_follows_step_and_sign():
+    assert bleed_trim(*pump_case(step=4e-9), T_REF, 64)["trim"] == 55
+    assert bleed_trim(*pump_case(lock=8e-12), T_REF, 64)["trim"] == 82
+
+
+def test_bleed_trim_to_a_threshold():
+    assert bleed_trim(*pump_case(), T_REF, 64, target=-2e-12)["trim"] == 50
+
+
+def test_bleed_trim_clips_at_the_ends():
+    assert bleed_trim(*pump_case(lock=-100e-12), T_REF, 64)["trim"] == 0
+    assert bleed_trim(*pump_case(lock=100e-12), T_REF, 64)["trim"] == 127
+
+
+def test_bleed_trim_of_swapped_or_bad_input_fails():
+    codes, currents, offsets, charges = pump_case()
+    with pytest.raises(LockError):
+        bleed_trim(codes, currents[::-1], offsets, charges, T_REF, 64)
+    with pytest.raises(LockError):
+        bleed_trim(codes, currents, offsets, charges[::-1], T_REF, 64)
+    with pytest.raises(LockError):
+        bleed_trim(codes, currents, offsets, [0.0, np.nan, 1e-16], T_REF, 64)
+    with pytest.raises(LockError):
+        bleed_trim(codes[:1], currents[:1], offsets, charges, T_REF, 64)
+    with pytest.raises(LockError):
+        bleed_trim(codes, currents, offsets, charges, 0.0, 64)

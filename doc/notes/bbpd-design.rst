@@ -65,23 +65,33 @@ The bbpd_lock testbench (``benches/bbpd_lock.sp``) drives the PFD, the
 bias, the pump (code 7, trim 64, EN high), the loop filter and the BBPD
 from the same REF and DDIV. The lock point is the zero of the straight
 line through the net filter charge a cycle, read through a 0 V source
-over 12 cycles, at delays of -10 and +10 ps. Both thresholds are
-bisected between those delays to 0.08 ps in the same deck.
+over the second and third cycles, at delays of -10 and +10 ps. Both
+thresholds are bisected between those delays to 0.08 ps in the same
+deck. The operating point holds the PFD idle and the latch at rest
+(design note "BBPD lock deck operating point").
+
+The threshold runs of both testbenches take a 2 ps step limit, and the
+pump runs and the decision-time run keep 1 ps. At 2 ps the pump charge
+a cycle came out 3.5% high, because the reset pulses are short.
 
 The table below holds the figures of both testbenches (schematic, runs
-of ``signoff sim signoff/atiwakeclock.toml BENCH --corner CORNER``).
+of ``signoff sim signoff/atiwakeclock.toml BENCH --corner CORNER``). The
+bbpd_lock rows and the bbpd column at tt_0v70_25c come from runs with
+the 2 ps step limit in the threshold runs (design note "BBPD bench run
+times"), and the bbpd columns at ss_0v665_125c and ff_0v735_m40c from
+runs at 1 ps.
 
 ==============================  ===========  =============  =============
 Figure                          tt_0v70_25c  ss_0v665_125c  ff_0v735_m40c
 ==============================  ===========  =============  =============
-bbpd threshold_ps               0.94         1.25           0.94
-bbpd hysteresis_ps              0.25         0.38           0.25
-bbpd decision_ps                76.5         127.9          53.2
-bbpd power_uw                   6.59         4.03           11.33
-bbpd_lock bbpd_threshold_ps     1.05         1.45           0.98
-bbpd_lock bbpd_hysteresis_ps    0.16         0.16           0.16
-bbpd_lock pump_lock_point_ps    -1.04        -7.46          -0.63
-bbpd_lock bbpd_offset_ps        2.09         8.90           1.60
+bbpd threshold_ps               1.00         1.25           0.94
+bbpd hysteresis_ps              0.38         0.38           0.25
+bbpd decision_ps                76.2         127.9          53.2
+bbpd power_uw                   6.54         4.03           11.33
+bbpd_lock bbpd_threshold_ps     1.13         1.33           1.05
+bbpd_lock bbpd_hysteresis_ps    0.16         0.08           0.16
+bbpd_lock pump_lock_point_ps    -1.02        -7.56          -0.64
+bbpd_lock bbpd_offset_ps        2.16         8.89           1.69
 ==============================  ===========  =============  =============
 
 At ss_0v665_125c the pump's lock point lies 7.5 ps on the side of DDIV

@@ -91,8 +91,11 @@ comparator, met these further problems at the typical corner.
    static run converge, and 1 T did not. With that shunt the first
    comparator run then failed at ff, although the same run converged
    alone in a fresh deck, and the drive runs failed at tt. The shunt
-   was not kept, the cause is not found, and the bench does not run at
-   ff_0v735_m40c.
+   was not kept, and the bench does not run at ff_0v735_m40c. The
+   idle drive's stack node DHEAD, held only by leakage, was later found
+   to fail every scratch case tried, and keepers on it were tried and
+   taken out again (design note "DAC at the fast corner and the dac
+   bench's run time").
 
 The static codes are 24 codes at 3 ns each, because OUT now settles
 within 0.5 ns.

@@ -38,9 +38,56 @@ first REF edge instead of 300 ns, which still leaves the 32 cycles of the
 lock window after the 40 ps step has settled (settle_ns is printed). The
 CPU seconds and time points of every run are printed by the loop bench.
 
+The open-loop probe of the transistor run was later cut from 4 skipped
+and 6 fitted DIV edges (41.5 ns) to 2 and 5 (29.5 ns). VCTRL dips by
+about 0.2 mV while the blocks start and is back within 10 ns, so the
+third edge is already clear of it. Refitting the stored probe waveforms of
+a loop bench run with the shorter window moved the fitted REF frequency
+by 0.5 kHz at tt_0v70_25c and 1.3 kHz at ss_0v665_125c (under 25 kHz at
+the VCO), the first DDIV edge by 0.01 and 0.10 ps, and the DTC slope
+ratio by under 0.001. The residual of the fit went from 0.82 to 0.89 ps
+at tt_0v70_25c and from 2.39 to 2.22 ps at ss_0v665_125c. The DTC span run now goes beside the band search, and the bleed
+trim runs (about 50 s) are made by whichever lock run reaches its closed
+deck first, while the other probes. The bench prints the CPU seconds of
+each piece (band_search_cpu_s, probe_cpu_s and the like) and of each
+run's chain with the presets (settle_path_cpu_s, transistor_path_cpu_s).
+
 4. Run
 ------
 
 Copies of the probe deck at tt_0v70_25c with 2, 3 and 4 ps maximum steps,
 trap, gear and xmu = 0.45, and abstol of 1e-11 and 1e-10, each run once;
 the ring tuning deck at ff_0v735_m40c at 2 and 3 ps.
+
+The two-run bench at tt_0v70_25c with the shorter probe
+(``signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c``, the
+doubled-wire run stopped so that two ngspice processes ran at a time)
+printed the CPU seconds below. The probe gave the same correction as the
+longer one (-0.32 MHz against -0.33 MHz in the last run with 41.5 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - CPU (s)
+   * - Band search, four ring decks
+     - 163
+   * - DTC span (beside the band search)
+     - 26
+   * - Bleed trim runs
+     - 49
+   * - Open-loop probe, 29.5 ns, 14,875 time points
+     - 741
+   * - Pump state
+     - 68
+   * - Closed transistor run, 22,453 time points
+     - 961
+   * - Transistor chain with the presets
+     - 1,961
+   * - Settling chain with the presets
+     - 2,012
+
+The bench took 2,052 s of wall time. The closed transistor run took 961 s
+against 1,180 s in the earlier run for the same 22,453 time points, so
+part of the drop comes from a less loaded machine.
+

@@ -149,8 +149,8 @@ relock    cold start, then standby of 10 us, 1 ms and 100 ms,     relock_us, rel
           where the kept residue is M - 1                         case_relock_us, case_phase_ps each case
 spur      N = 18 + 1/64, settle after LOCK, output phase at       spur_dbc (computed in Python)
           every REF edge over whole periods of the fraction
-step      registers forced, lock, then VCTRL and VC1 set and      step_error_ps, one a REF cycle
-          REF moved by the start error
+step      registers forced, lock, then VCTRL and VC1 set and      step_error_ps, one a REF cycle;
+          REF moved by the start error                            step_start_hz, step_ring_drift
 ========  ======================================================  ========================================
 
 A standby longer than 10 us is simulated as 10 us with ``standby_scale`` set,
@@ -158,9 +158,9 @@ so that VC1 drifts as it would over the whole time. The REF-domain logic is
 idle in standby, so the shortened run changes nothing else. The spur is the
 largest line at a multiple of the fraction's frequency in the FFT of the
 phase deviation, after the mean frequency is removed, taken as
-20 log10(phi_peak / 2). In the step scenario the logic still runs its lock
-test, so the DTC dither of the window test appears in the phase error once
-the sequencer starts a test.
+20 log10(phi_peak / 2). In the step scenario the loss monitor is held off
+from LOCK on, and a dither or code change in a sampled cycle stops the run
+(design note "Model agreement with the loop runs").
 
 7. Speed
 --------
