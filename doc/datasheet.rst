@@ -105,13 +105,13 @@ mmd power_uw                       12.7      11.1      15.5
 dtc range_ps                       360.0     437.6     306.2     at least 275
 dtc range_ps, wire loads doubled   361.6     439.4     307.6     at least 275
 dtc lsb_ps                         1.412     1.716     1.201
-dtc_step step_error_max_lsb        0.057     0.443     0.020     at most 0.5
+dtc_step step_error_max_lsb        0.053     0.467     0.015     at most 0.5
 pfd reset_pulse_ps                 59.1      81.5      44.4
 pfd complement_skew_ps             1.43      1.64      1.24
-bbpd threshold_ps                  0.94      1.25      0.94
-bbpd decision_ps                   76.5      127.9     53.2
-bbpd_lock pump_lock_point_ps       -1.04     -7.46     -0.63
-bbpd_lock bbpd_offset_ps           2.09      8.90      1.60
+bbpd threshold_ps                  1.00      1.31      0.88
+bbpd decision_ps                   76.2      137.1     53.2
+bbpd_lock pump_lock_point_ps       -1.02     -7.56     -0.64
+bbpd_lock bbpd_offset_ps           2.16      8.89      1.69
 =================================  ========  ========  ========  ============
 
 4.3 Pump, bias and DAC
@@ -154,39 +154,46 @@ standby_charge_fc                  0.0004    EN low, DDIV 20 ps late
 5.1 Lock on transistors
 -----------------------
 
-The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so lock is shown by the specification's two runs at each corner, both made by the loop bench (`signoff sim signoff/atiwakeclock.toml loop --corner C`). The bench first measures, at its own corner, the ring's frequency against VCTRL in the bands of a successive-approximation search for 18.4 times 250 MHz, the MMD's delay, the DTC's span and the kit flop's clock to Q. Both runs start from the operating point with the band, pump code (Icp Kv near 38 uA GHz/V, code 1 or above), bleed trim 64 and VCTRL preset through the DAC's plain ladder switch, and with REF 40 ps ahead of the first DDIV edge.
+The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so lock is shown by the specification's two runs at each corner, both made by the loop bench (`signoff sim signoff/atiwakeclock.toml loop --corner C`). The bench first measures, at its own corner, the ring's frequency against VCTRL in the bands of a successive-approximation search for 18.4 times 250 MHz, the MMD's delay, the DTC's span and the kit flop's clock to Q. Both runs start from the operating point with the band, pump code (Icp Kv near 38 uA GHz/V, code 1 or above) and VCTRL preset through the DAC's plain ladder switch, and with REF 40 ps ahead of the first DDIV edge. The bleed trim is the one that the logic's offset trim would reach, found at the corner from operating points of the idle pump at three trims and a short run of the bias, PFD and pump that gives the pump's charge against the REF to DDIV offset (design note "Bleed trim preset of the lock runs"). These presets are what the CTRL force bits of the logic write. Where the transistor deck's operating point fails (ff_0v735_m40c), its decks start from their initial conditions under uic with every stimulus held for 20 ns first (design note "Loop at the fast corner").
 
 - The settling run holds every block on transistors except the ring, its buffers and the MMD. These are a behavioural phase in VCO cycles, charged at the fitted frequency of the chosen band, and a divider that takes its count from the accumulator (design note "Settling run of the loop"). It runs 200 ns from the phase step and is locked when, over the last 32 REF cycles, the mean REF to DDIV offset is within 10 ps and the VCO count matches N.
-- The transistor run holds every block on transistors. It first runs ten REF cycles open, with the pump off and the DAC holding VCTRL and VC1, and fits the ring's frequency and the DTC slope over the last six. VCTRL and the DTC gain are corrected by them, and the loop is closed for ten REF cycles. It shows lock when the VCO count over the ten cycles is 184 and in every cycle the charge on the filter (C1 times the change of VC1 plus C2 times that of VCTRL) has the sign that reduces the offset.
+- The transistor run holds every block on transistors. It first runs seven REF cycles open, with the pump off and the DAC holding VCTRL and VC1, and fits the ring's frequency and the DTC slope over the last five. VCTRL and the DTC gain are corrected by them, and the loop is closed for ten REF cycles. It shows lock when the VCO count over the ten cycles is 184 and in every cycle the charge on the filter (C1 times the change of VC1 plus C2 times that of VCTRL) has the sign that reduces the offset.
 
-The bench prints locked = 1 only when both runs show lock. The figures below are from the schematic.
+The bench prints locked = 1 only when both runs show lock. It then runs the model's step scenario from each run's own state at its first closed REF edge (filter voltages, codes, DTC gain, start offset, and the ring's frequency error that the open-loop cycles measured) and prints the largest difference of the two phase errors over the ten cycles as a percentage of the 40 ps step, model_error_pct for the transistor run and settle_model_error_pct for the settling run (design note "Model agreement with the loop runs"). The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below. They are from `signoff sim signoff/atiwakeclock.toml loop --corner C` on the analog top (spice/atiwakeclock.sp) at each corner, run side by side with the model bench's parameter runs, so the CPU times are those of a loaded machine. The doubled wire loads were not rerun with the analog top; their last figures (settling run -5.2 ps, transistor run 10 of 10 signs) are from the first loop's blocks.
+The figures of the two runs at each corner are listed below. They are from the sign-off run of a clean-clone `.ci/run` on the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The doubled wire loads (lock_wire2, tt) locked in the same run (settling run 0.70 ps, transistor run 10 of 10 signs, trim 67).
 
 ==============================================  =========  =========  ============
 Figure                                          tt         ss         ff
 ==============================================  =========  =========  ============
-Band, pump code                                 9, 1       14, 5      1, 1
+Band, pump code, bleed trim                     9, 1, 65   14, 5, 49  1, 1, 68
 Kv at the preset, GHz/V                         3.00       2.08       3.75
 MMD delay, ps                                   20.4       26.9       16.0
-Settling run, locked                            1          0          no figure
-Settling run, first offset, ps                  39.7       39.1
-Settling run, mean of the last 32 cycles, ps    0.57       -10.29
-Settling run, within 10 ps from, ns             60         never
-Settling run, time points                       102,982    102,975
-Settling run, CPU, s                            1,314      1,308
-Transistor run, locked                          1          1          no figure
-Transistor run, right signs of 10 cycles        10         10
-Transistor run, offset first and last, ps       39.8, 19.5 38.6, 17.3
-Transistor run, VCO count (184)                 184        184
-Open-loop VCTRL drift, mV                       0.006      0.019
-Open-loop frequency error, MHz                  -0.33      -1.60
-Frequency error at the close, MHz               0.80       1.10
-Transistor run, CPU, s                          1,088      1,033
-Whole bench, CPU and wall time, s               3592/2109  3493/2023  1269/1416
+Idle pump current at trim 64, nA                1.74       33.60      -1.96
+Pump lock point at trim 64, ps                  0.85       -7.94      2.28
+Settling run, locked                            1          1          no figure
+Settling run, first offset, ps                  39.7       39.2       
+Settling run, mean of the last 32 cycles, ps    0.33       -1.14      
+Settling run, within 10 ps from, ns             60         60         
+Settling run, time points                       102,982    102,975    
+Settling run, CPU, s                            1,679      1,663      
+Transistor run, locked                          1          1          1
+Transistor run, right signs of 10 cycles        10         10         10
+Transistor run, offset first and last, ps       39.8, 19.6 38.7, 20.0 48.3, 35.8
+Transistor run, VCO count (184)                 184        184        184
+Open-loop VCTRL drift, mV                       0.029      0.050      0.009
+Open-loop frequency error, MHz                  -0.32      -1.63      4.71
+Frequency error at the close, MHz               0.79       0.81       -4.51
+Transistor run, CPU, s                          1,206      1,147      1,207
+model_error_pct (transistor run)                3.97       7.58       41.69
+settle_model_error_pct                          4.75       8.05       
+Settling path, transistor path, CPU, s          2260/2289  2225/2186  603/2428
+Whole bench, CPU and wall time, s               4341/3352  4213/3318  2815/3620
 ==============================================  =========  =========  ============
 
-At ss the settling run settles with DDIV 10.3 ps ahead of REF, just outside the 10 ps of the lock test. The bbpd_lock bench puts the pump's lock point at -7.5 ps there, and the lock runs preset the bleed trim at 64, where the logic's offset trim would move the lock point onto the BBPD threshold (the model's cold start at ss ends at trim 44). At ff the transistor deck reaches an operating point only through ngspice's transient operating point, which leaves VCTRL at 0.136 V against the 0.382 V preset, so the open-loop cycles give too few edges, and the settling run stops with "timestep too small" (design note "Loop at the fast corner"). Both stand in signoff/pending. The lower Kv of the mended ring slows the settling at tt, which now comes within 10 ps at 60 ns against 36 ns before.
+The bleed trim preset brought the ss settling run from -10.29 ps (trim 64) to -1.14 ps, so both runs lock at tt and ss. The largest difference between the model and the transistor run is 1.6 ps at tt and 3.0 ps at ss, against the 8 ps that the 20% of the row allows (design note "Model agreement with the loop runs").
+
+At ff the transistor deck's operating point fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 4.5 MHz slow and its first offset is 48.3 ps instead of 40 ps, and the model, started from that state, differs from it by 41.69%. The settling run stops with "timestep too small" at 192.2 ns, so the bench gives no locked figure (design note "Loop at the fast corner"). The CPU of that failed settling run (about 2,400 s) and of the failed first open-loop run (about 80 s) are not in the path and bench figures at ff. Both rows stand in signoff/pending.
 
 The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py through `make plots` from the settling run of the loop bench at tt_0v70_25c).
 

@@ -84,8 +84,10 @@ ss_0v665_125c``) gave the figures below with the preset.
      - 0
      - 1
 
-The trim runs took 48 s of CPU in that bench. The transistor run at
-ss_0v665_125c was not rerun with the preset.
+The trim runs took 48 s of CPU in that bench. In the sign-off run of a
+clean-clone CI run of the same design, the two-run bench at
+ss_0v665_125c gave trim 49 again, settle_mean_offset_ps = -1.144,
+transistor_right_signs = 10 of 10 and locked = 1.
 
 At tt_0v70_25c the two-run bench
 (``signoff sim signoff/atiwakeclock.toml loop --corner tt_0v70_25c``)

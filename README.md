@@ -34,11 +34,11 @@ The table below holds every row of the specification and the project's own rows 
 | Pump up and down mismatch, every code (project row) | at most 5% | 1.04 | 3.63 | 0.39 | cp, schematic |
 | Pump solved at code 0 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.047, 0.43 | 1, 0.030, 0.60 | bench does not run (pending) | dac, schematic |
-| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 2.09 ps | 1, 8.90 ps | 1, 1.60 ps | bbpd and bbpd_lock, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.57 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 0, settling run -10.29 ps (pending) | no figure (pending) | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 1 in the last run with the first loop's blocks; rerun in CI | | | loop, schematic |
-| Model against transistors | at most 20% | not run yet (pending) | | | loop and model |
+| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 2.16 ps | 1, 8.89 ps | 1, 1.69 ps | bbpd and bbpd_lock, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.33 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -1.14 ps, transistor run 10 of 10 signs) | no figure, settling run stops at 192 ns (pending) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.70 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Model against transistors | at most 20% | 3.97 | 7.58 | 41.69, no bench figure (pending) | loop and model |
 | Bandwidth | 3.0 to 7.0 MHz | 4.88 | 5.79 | 6.98 | model |
 | Phase margin | at least 55° | 63.1 | 60.9 | 62.2 | model |
 | Cold start to lock | at most 20 us | 12.98 | 18.10 | 13.74 | model |
@@ -70,11 +70,11 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. The latest figures of each corner are in the datasheet, section 5.1. At tt both runs lock (settling run 0.57 ps over the last 32 cycles, transistor run 10 of 10 signs). At ss the settling run holds -10.29 ps, just outside the 10 ps of the lock test, and at ff neither run gives a figure; both are in signoff/pending.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. At tt and ss both runs lock (settling run 0.33 and -1.14 ps over the last 32 cycles, transistor run 10 of 10 signs), and the model started from each transistor run's state stays within 3.97% and 7.58% of the 40 ps step. At ff the transistor run locks from a start at rest, and the settling run stops with "timestep too small" at 192 ns; both are in signoff/pending.
 
-The loop bench takes 3,493 to 3,592 s of CPU a corner (1,308 to 1,314 s of it in the settling run) on a loaded machine, against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
+The loop bench takes 4,213 to 4,341 s of CPU a corner in CI (its settling path 2,225 to 2,291 s and its transistor path 2,186 to 2,428 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-A clean-clone run of `.ci/run` on commit 14d3546 (8 cores, empty HOME) started at 23:51 UTC. After 72 minutes its sign-off was still running the bbpd_lock bench at two corners, with the faults still to come, so CI now takes well over its 60-minute budget. Its spec check then printed ERROR (18 of 32 items passed in 4,427 s). Every item that missed was on the pending list except bbpd_lock_runs, whose deck failed its operating point at ff in that run; it has been added to signoff/pending since. Its loop bench gave the same lock figures as above (tt locked, settling run CPU 1,637 s, transistor run 1,180 s, bench 4,260 s of CPU and 3,187 s of wall time). The ring bench (one ngspice at a time), the dac bench and the bbpd_lock bench take 10 to 25 minutes a corner each, and the model-row fault reruns the model bench at every corner.
+A clean-clone run of `.ci/run` on commit e28b74b (8 cores, empty HOME) took 4,828 s (80 minutes) and ended SIGNOFF OPEN. Its spec check printed OPEN (19 of 32 items passed in 4,313 s), and every item that missed is on the pending list. The faults took 496 s after it, and both were caught. CI is over its 60-minute budget (ci_time in signoff/pending): the four loop benches (three corners and the doubled wire loads) take about 15,700 s of CPU between them (the failed settling run at ff not counted) and 55 to 60 minutes of wall time each.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
