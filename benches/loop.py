@@ -577,7 +577,7 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
         # uic: under uic the inner nodes of every device start at 0 V, which
         # kicks the pump's bleed mirror 0.7 V above VDD, and it takes tens of
         # nanoseconds to come back on 31 nA. Where the operating point fails,
-        # the lead gives the mirror that time before any stimulus moves.
+        # the rest period gives the mirror that time before any stimulus moves.
         f".tran 0.5p {stop:.4e} 0 {MAX_STEP}" + (" uic" if lead > 0 else ""),
         ".control",
         "run",

@@ -94,10 +94,10 @@ The rest run of attempt 3 showed that the deck settles at ff from its
 initial conditions when every stimulus is held. The loop bench now reads
 the log of the open-loop run, and where gmin and source stepping have
 failed it runs the open-loop and closed decks again from their initial
-conditions (uic) with every stimulus held for the first 20 ns. The lead
+conditions (uic) with every stimulus held for the first 20 ns. The rest period
 gives the pump's bleed mirror, which uic kicks above VDD (design note
 "Loop start from the operating point"), time to come back before EN
-rises. The bench prints the lead it used (transistor_rest_lead_ns), which
+rises. The bench prints the rest period it used (transistor_rest_lead_ns), which
 is zero where the operating point solves.
 
 5. Run
@@ -107,7 +107,7 @@ A 27 ns copy of the open-loop deck at ff_0v735_m40c with the 20 ns lead
 (band 1, DAC code 133, VCTRL 0.382 V) ran in 414 s of CPU for 13,546 time
 points. VCTRL rose to 0.3831 V at the first step, from the uic kick, was
 back at 0.3820 V by 15 ns and stayed within 0.2 mV of it after EN rose.
-The first DIV edge came 3.89 ns after the lead (3.94 ns at tt_0v70_25c),
+The first DIV edge came 3.89 ns after the rest period (3.94 ns at tt_0v70_25c),
 so the ring ran at the preset. With the project's transient operating
 point (optran of 10 ns at a 2 ps step) the failed first open-loop run
 still went on to the end, which cost about 700 s at this corner. The
@@ -154,7 +154,7 @@ an error and prints no locked figure.
 
 The closed run started 4.5 MHz slow where the open-loop run had
 corrected a 4.7 MHz fast ring, so its step began at 48.3 ps instead of
-40 ps. VCTRL of the closed deck is not held during the lead while the
+40 ps. VCTRL of the closed deck is not held during the rest period while the
 enabled pump recovers from the uic kick, which is the likely cause, but
 this was not measured.
 
