@@ -65,7 +65,7 @@ The analog top, spice/atiwakeclock.sp, wires every block. Its subcircuit atiwake
 4 Block results
 ===============
 
-The figures below come from the block benches run with `signoff sim` at each corner. The bench that made each figure is named in the first column.
+The figures below come from the block benches on the schematic, run with `signoff sim` at each corner. The dtc_step, bbpd and bbpd_lock figures are from the sign-off run of the clean-clone `.ci/run` on commit e28b74b. The bench that made each figure is named in the first column.
 
 4.1 Ring and output buffers
 ---------------------------
@@ -161,7 +161,7 @@ The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so loc
 
 The bench prints locked = 1 only when both runs show lock. It then runs the model's step scenario from each run's own state at its first closed REF edge (filter voltages, codes, DTC gain, start offset, and the ring's frequency error that the open-loop cycles measured) and prints the largest difference of the two phase errors over the ten cycles as a percentage of the 40 ps step, model_error_pct for the transistor run and settle_model_error_pct for the settling run (design note "Model agreement with the loop runs"). The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below. They are from the sign-off run of a clean-clone `.ci/run` on the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The doubled wire loads (lock_wire2, tt) locked in the same run (settling run 0.70 ps, transistor run 10 of 10 signs, trim 67).
+The figures of the two runs at each corner are listed below. They are from the sign-off run of the clean-clone `.ci/run` on commit e28b74b, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The doubled wire loads (lock_wire2, tt) locked in the same run (settling run 0.70 ps, transistor run 10 of 10 signs, trim 67).
 
 ==============================================  =========  =========  ============
 Figure                                          tt         ss         ff

@@ -51,7 +51,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on this design, the loop figures from the loop bench at each corner (datasheet, section 5), and the model figures from the model bench's model step on the committed parameter files (datasheet, section 7). The sign-off run of `.ci/run` repeats all of them.
+The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on this design (the BBPD figures from the sign-off run of the clean-clone `.ci/run` on commit e28b74b), the loop and model-against-transistor figures from the loop bench at each corner in that same sign-off run (datasheet, section 5), and the model figures from the model bench's model step on the committed parameter files (datasheet, section 7). The sign-off run of `.ci/run` repeats all of them.
 
 ## 2 Set-up
 
