@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -17,14 +18,19 @@ from atiwake.modelsim import MODEL_FILES  # noqa: E402
 
 BENCH = ROOT / "tests" / "cases" / "logic_bench_tb.sv"
 RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
+BOOST = ROOT / "tests" / "cases" / "logic_bench_boost.sv"
 RUN_SECONDS = 900
 WORKERS     = 4
 
 # Runs of the bench: corner of the parameters and the group of cases it runs
 # there, each group in a simulator of its own, longest first. A cold start and
-# the band-edge case are repeated with the slow corner's ring, pump and filter.
-GROUPS = ("long", "sleep", "cold", "lms", "standby", "band_move", "band_edge", "fail", "registers")
-RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner")]
+# the band-edge case are repeated with the slow corner's ring, pump and filter,
+# and the pump's low range is taken with the fast corner's. The boost group
+# runs in a build with the raised wake current switched on.
+GROUPS = ("long", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail", "registers",
+          "boost")
+RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
+                                                        ("ff_0v735_m40c", "low_range")]
 
 
 class BenchError(RuntimeError):
@@ -38,11 +44,23 @@ def figure(text, name, source):
     return int(found[0])
 
 
-def compile_program(sources, top, program):
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", top] + [str(s) for s in sources],
-                          capture_output=True, text=True)
+def params_folder(argument, environment):
+    """Folder of the parameter files: the option, else ATIWAKE_LOGIC_PARAMS, else model/params."""
+    if argument is not None:
+        return Path(argument)
+    if environment.get("ATIWAKE_LOGIC_PARAMS"):
+        return Path(environment["ATIWAKE_LOGIC_PARAMS"])
+    return ROOT / "model" / "params"
+
+
+def compile_program(sources, tops, program):
+    tops = [tops] if isinstance(tops, str) else list(tops)
+    command = ["iverilog", "-g2012", "-o", str(program)]
+    for top in tops:
+        command += ["-s", top]
+    done = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
     if done.returncode != 0:
-        raise BenchError(f"iverilog of {top} failed:\n{done.stderr[-3000:]}")
+        raise BenchError(f"iverilog of {' and '.join(tops)} failed:\n{done.stderr[-3000:]}")
 
 
 def simulate(program, arguments, source):
@@ -58,12 +76,14 @@ def simulate(program, arguments, source):
 
 def main():
     parser = argparse.ArgumentParser(description="logic bench and reset test")
-    parser.add_argument("--params", type=Path, default=ROOT / "model" / "params",
-                        help="folder of the model's CORNER.txt parameter files")
+    parser.add_argument("--params", type=Path, default=None,
+                        help="folder of the model's CORNER.txt parameter files "
+                             "(default $ATIWAKE_LOGIC_PARAMS, then model/params)")
     options = parser.parse_args()
+    options.params = params_folder(options.params, os.environ)
 
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
-    for path in [BENCH, RESET] + rtl:
+    for path in [BENCH, RESET, BOOST] + rtl:
         if not path.is_file():
             raise BenchError(f"missing {path}")
     model = [ROOT / "model" / name for name in MODEL_FILES]
@@ -75,13 +95,16 @@ def main():
         # Self-checking bench around the model
         program = folder / "logic_bench.vvp"
         compile_program(model + rtl + [BENCH], "logic_bench_tb", program)
+        boost_program = folder / "logic_bench_boost.vvp"
+        compile_program(model + rtl + [BENCH, BOOST], ["logic_bench_tb", "logic_bench_boost"], boost_program)
         for corner, _ in RUNS:
             if not (options.params / f"{corner}.txt").is_file():
                 raise BenchError(f"no model parameters for {corner} in {options.params}")
 
         def run(corner, group):
             params = options.params / f"{corner}.txt"
-            return simulate(program, [f"+params={params}", "+seed=1", f"+only={group}"],
+            return simulate(boost_program if group == "boost" else program,
+                            [f"+params={params}", "+seed=1", f"+only={group}"],
                             f"logic bench at {corner}, {group} cases")
 
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -88,7 +88,7 @@ module atiwakeclock_model #(
 
     logic       div, ddiv, early, higher;
     logic [3:0] band, mmd_p, icp;
-    logic       mmd_rst;
+    logic       mmd_rst, icp_low;
     logic [7:0] dtc_code;
     logic [6:0] trim;
     logic [9:0] vcode;
@@ -112,6 +112,7 @@ module atiwakeclock_model #(
         .mmd_rst    (mmd_rst),
         .dtc_code   (dtc_code),
         .icp        (icp),
+        .icp_low    (icp_low),
         .trim       (trim),
         .vcode      (vcode),
         .dac_en     (dac_en),
@@ -159,7 +160,7 @@ module atiwakeclock_model #(
     pfd pfd (.ref_clk(ref_clk), .ddiv(ddiv), .rst(mmd_rst), .up(up), .dn(dn));
 
     cp cp (
-        .up(up), .dn(dn), .code(icp), .trim(trim), .en(cp_en), .bias_ready(bias_ready),
+        .up(up), .dn(dn), .code(icp), .low(icp_low), .trim(trim), .en(cp_en), .bias_ready(bias_ready),
         .vctrl(vctrl), .i_out(i_pump)
     );
 
@@ -206,8 +207,8 @@ module atiwakeclock_model #(
     // Checks
     // ------------------------------------------------------------------
 
-    logic [48:0] logic_outputs;
-    assign logic_outputs = {band, mmd_p, dtc_code, icp, trim, vcode, dac_en, dac_preset, dac_strong, dac_hold,
+    logic [49:0] logic_outputs;
+    assign logic_outputs = {band, mmd_p, dtc_code, icp, icp_low, trim, vcode, dac_en, dac_preset, dac_strong, dac_hold,
                             cmp_en, cmp_zero, bias_en, ring_en, cp_en, dtc_en, mmd_rst, lock};
 
     always @(posedge ref_clk)

@@ -8,6 +8,7 @@ module cp (
     input  logic       up,
     input  logic       dn,
     input  logic [3:0] code,
+    input  logic       low,
     input  logic [6:0] trim,
     input  logic       en,
     input  logic       bias_ready,
@@ -24,12 +25,17 @@ module cp (
         return (x < 0.0) ? 0.0 : (x > 1.0) ? 1.0 : x;
     endfunction
 
+    // Tables hold the low range at code 16 + c
+    function automatic int table_code();
+        return int'({low, code});
+    endfunction
+
     // Current into VCTRL, taken at the VCTRL of the moment a switch moves
-    always @(up or dn or code or trim or en or bias_ready) begin
+    always @(up or dn or code or low or trim or en or bias_ready) begin
         real i_up, i_dn, i_bleed;
         if (en === 1'b1 && bias_ready === 1'b1 && loaded) begin
-            i_up    = up ? pump_up(int'(code), vctrl) * clip((vdd - vctrl) / HEADROOM_V) : 0.0;
-            i_dn    = dn ? pump_down(int'(code), vctrl) * clip(vctrl / HEADROOM_V) : 0.0;
+            i_up    = up ? pump_up(table_code(), vctrl) * clip((vdd - vctrl) / HEADROOM_V) : 0.0;
+            i_dn    = dn ? pump_down(table_code(), vctrl) * clip(vctrl / HEADROOM_V) : 0.0;
             i_bleed = (real'(trim) - 64.0) * bleed_step_a;
             i_out   = i_up - i_dn + i_bleed;
         end else begin
@@ -41,9 +47,14 @@ module cp (
     // Checks
     // ------------------------------------------------------------------
 
-    always @(code or trim or en)
-        if ($time > 0 && en === 1'b1 && (^{code, trim}) === 1'bx)
-            $error("cp: code %b or trim %b unknown while enabled", code, trim);
+    always @(code or low or trim or en)
+        if ($time > 0 && en === 1'b1 && (^{low, code, trim}) === 1'bx)
+            $error("cp: code %b, range %b or trim %b unknown while enabled", code, low, trim);
+
+    // A code without a table stops the run rather than read a neighbour
+    always @(code or low or en)
+        if (en === 1'b1 && (^{low, code}) !== 1'bx && loaded)
+            pump_table_check(table_code());
 
     always @(en)
         if ($time > 0 && (^en) === 1'bx)

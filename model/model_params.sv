@@ -7,7 +7,8 @@
 package model_params;
 
     localparam int BANDS      = 16;
-    localparam int CODES      = 16;
+    localparam int CODES      = 32;
+    localparam int HIGH_CODES = 16;
     localparam int MAX_POINTS = 64;
 
     // ------------------------------------------------------------------
@@ -15,7 +16,8 @@ package model_params;
     // ------------------------------------------------------------------
 
     // Every table is one row of table_x and table_y: ring bands first, then
-    // the up and down currents of each pump code, then the DTC.
+    // the up and down currents of each pump code, then the DTC. Pump code
+    // 16 + c is code c in the low range.
     localparam int RING_TABLE = 0;
     localparam int UP_TABLE   = RING_TABLE + BANDS;
     localparam int DOWN_TABLE = UP_TABLE + CODES;
@@ -98,7 +100,7 @@ package model_params;
                 corner = text;
             end else if (key == "ring" || key == "cp_up" || key == "cp_dn") begin
                 fields = $sscanf(line, "%s %f %f %f", key, a, b, c);
-                if (fields != 4 || a < 0 || a > 15 || a != $floor(a))
+                if (fields != 4 || a < 0 || a > ((key == "ring") ? BANDS - 1 : CODES - 1) || a != $floor(a))
                     fail($sformatf("line %0d of %s: bad %s row", line_number, path, key));
                 if (key == "ring")
                     add_point(RING_TABLE + int'(a), b, c, "ring");
@@ -168,8 +170,11 @@ package model_params;
         for (int band = 0; band < BANDS; band++)
             if (table_n[RING_TABLE + band] < 5)
                 fail($sformatf("ring band %0d has %0d points, at least 5 needed", band, table_n[RING_TABLE + band]));
+        // The low range may be left out, and fails only when the logic
+        // selects it (pump_table_check)
         for (int code = 0; code < CODES; code++)
-            if (table_n[UP_TABLE + code] < 5 || table_n[DOWN_TABLE + code] < 5)
+            if ((code < HIGH_CODES || table_n[UP_TABLE + code] > 0 || table_n[DOWN_TABLE + code] > 0)
+                && (table_n[UP_TABLE + code] < 5 || table_n[DOWN_TABLE + code] < 5))
                 fail($sformatf("pump code %0d has too few points", code));
         if (table_n[DTC_TABLE] < 2 || table_x[DTC_TABLE][0] != 0 || table_x[DTC_TABLE][table_n[DTC_TABLE]-1] != 255)
             fail("the dtc table must run from code 0 to 255");
@@ -198,6 +203,12 @@ package model_params;
     function automatic real ring_gain(input int band, input real vctrl);
         real dv = 5e-3;
         return (ring_frequency(band, vctrl + dv) - ring_frequency(band, vctrl - dv)) / (2.0 * dv);
+    endfunction
+
+    function automatic void pump_table_check(input int code);
+        if (code < 0 || code >= CODES || table_n[UP_TABLE + code] < 5 || table_n[DOWN_TABLE + code] < 5)
+            fail($sformatf("the parameter file has no pump table for code %0d (low range %0d, code %0d)", code,
+                           code / HIGH_CODES, code % HIGH_CODES));
     endfunction
 
     function automatic real pump_up(input int code, input real vctrl);

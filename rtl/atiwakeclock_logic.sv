@@ -18,6 +18,7 @@ module atiwakeclock_logic #(
     parameter int WAKE_START_CYCLES   = 20,
     parameter int WALK_TIMEOUT_CYCLES = 150,
     parameter int WAKE_LOCK_CYCLES    = 25,
+    parameter int WAKE_BOOST_CYCLES   = 0,
     parameter int WAKE_TIMEOUT_CYCLES = 1000,
     parameter int SLEEP_TRACK_CYCLES  = 100,
     parameter int CHECK_WINDOW        = 128,
@@ -67,6 +68,7 @@ module atiwakeclock_logic #(
     output logic        mmd_rst,
     output logic [7:0]  dtc_code,
     output logic [3:0]  icp,
+    output logic        icp_low,
     output logic [6:0]  trim,
     output logic [9:0]  vcode,
     output logic        dac_en,
@@ -127,7 +129,7 @@ module atiwakeclock_logic #(
     logic [7:0]  frac_k;
     logic [7:0]  frac_m;
     logic [3:0]  band_set;
-    logic [3:0]  icp_set;
+    logic [4:0]  icp_set;
     logic [6:0]  trim_set;
     logic [15:0] gain_set;
     logic [9:0]  vcode_set;
@@ -139,6 +141,8 @@ module atiwakeclock_logic #(
     logic        calibrated;
     logic        search_fail;
     logic        cal_fail;
+    logic        pump_clamp;
+    logic [4:0]  pump_live;
     logic        loss;
     logic        dac_valid;
     logic [9:0]  true_code;
@@ -161,9 +165,10 @@ module atiwakeclock_logic #(
         .dac_valid      (dac_valid),
         .search_fail    (search_fail),
         .cal_fail       (cal_fail),
+        .pump_clamp     (pump_clamp),
         .state          (state),
         .band_live      (band),
-        .icp_live       (icp),
+        .icp_live       (pump_live),
         .trim_live      (trim),
         .gain_live      (gain_ref),
         .vcode_live     (true_code),
@@ -241,6 +246,7 @@ module atiwakeclock_logic #(
         .WAKE_START_CYCLES   (WAKE_START_CYCLES),
         .WALK_TIMEOUT_CYCLES (WALK_TIMEOUT_CYCLES),
         .WAKE_LOCK_CYCLES    (WAKE_LOCK_CYCLES),
+        .WAKE_BOOST_CYCLES   (WAKE_BOOST_CYCLES),
         .WAKE_TIMEOUT_CYCLES (WAKE_TIMEOUT_CYCLES),
         .SLEEP_TRACK_CYCLES  (SLEEP_TRACK_CYCLES),
         .BAND_MOVE_LOW       (BAND_MOVE_LOW),
@@ -305,8 +311,11 @@ module atiwakeclock_logic #(
         .calibrated       (calibrated),
         .search_fail      (search_fail),
         .cal_fail         (cal_fail),
+        .pump_clamp       (pump_clamp),
+        .pump_live        (pump_live),
         .band             (band),
         .icp              (icp),
+        .icp_low          (icp_low),
         .mmd_rst          (mmd_rst),
         .dac_en           (dac_en),
         .dac_preset       (dac_preset),

@@ -28,9 +28,10 @@ module registers #(
     input  logic        dac_valid,
     input  logic        search_fail,
     input  logic        cal_fail,
+    input  logic        pump_clamp,
     input  logic [3:0]  state,
     input  logic [3:0]  band_live,
-    input  logic [3:0]  icp_live,
+    input  logic [4:0]  icp_live,
     input  logic [6:0]  trim_live,
     input  logic [15:0] gain_live,
     input  logic [9:0]  vcode_live,
@@ -44,7 +45,7 @@ module registers #(
     output logic [7:0]  frac_k,
     output logic [7:0]  frac_m,
     output logic [3:0]  band_set,
-    output logic [3:0]  icp_set,
+    output logic [4:0]  icp_set,
     output logic [6:0]  trim_set,
     output logic [15:0] gain_set,
     output logic [9:0]  vcode_set,
@@ -77,11 +78,13 @@ module registers #(
 
     logic accept;
     logic fits_4;
+    logic fits_5;
     logic fits_7;
     logic fits_8;
     logic fits_10;
 
     assign fits_4  = wdata < 16'd16;
+    assign fits_5  = wdata < 16'd32;
     assign fits_7  = wdata < 16'd128;
     assign fits_8  = wdata < 16'd256;
     assign fits_10 = wdata < 16'd1024;
@@ -93,7 +96,7 @@ module registers #(
             ADDR_FRAC_K:   accept = wdata < {8'd0, frac_m};
             ADDR_FRAC_M:   accept = fits_8 && wdata > {8'd0, frac_k};
             ADDR_BAND:     accept = force_band && fits_4;
-            ADDR_ICP:      accept = force_band && fits_4;
+            ADDR_ICP:      accept = force_band && fits_5;
             ADDR_OFFSET:   accept = force_trims && fits_7;
             ADDR_DTC_GAIN: accept = force_trims;
             ADDR_VCODE:    accept = force_trims && fits_10;
@@ -117,7 +120,7 @@ module registers #(
             frac_k         <= 8'(FRAC_K_RESET);
             frac_m         <= 8'(FRAC_M_RESET);
             band_set       <= 4'(BAND_RESET);
-            icp_set        <= 4'(ICP_RESET);
+            icp_set        <= 5'(ICP_RESET);
             trim_set       <= 7'(TRIM_RESET);
             gain_set       <= 16'(GAIN_RESET);
             vcode_set      <= 10'(VCODE_RESET);
@@ -154,7 +157,7 @@ module registers #(
                         config_written <= 1'b1;
                     end
                     ADDR_BAND:     band_set  <= wdata[3:0];
-                    ADDR_ICP:      icp_set   <= wdata[3:0];
+                    ADDR_ICP:      icp_set   <= wdata[4:0];
                     ADDR_OFFSET:   trim_set  <= wdata[6:0];
                     ADDR_DTC_GAIN: gain_set  <= wdata;
                     ADDR_VCODE:    vcode_set <= wdata[9:0];
@@ -185,11 +188,11 @@ module registers #(
             ADDR_FRAC_K:   rdata = {8'd0, frac_k};
             ADDR_FRAC_M:   rdata = {8'd0, frac_m};
             ADDR_BAND:     rdata = {12'd0, band_live};
-            ADDR_ICP:      rdata = {12'd0, icp_live};
+            ADDR_ICP:      rdata = {11'd0, icp_live};
             ADDR_OFFSET:   rdata = {9'd0, trim_live};
             ADDR_DTC_GAIN: rdata = gain_live;
             ADDR_VCODE:    rdata = {6'd0, vcode_live};
-            ADDR_STATUS:   rdata = {4'd0, state, 1'b0, register_fail, cal_fail, search_fail,
+            ADDR_STATUS:   rdata = {4'd0, state, pump_clamp, register_fail, cal_fail, search_fail,
                                     dac_valid, calibrated, loss_sticky, lock};
             ADDR_LMS_STEP: rdata = {12'd0, lms_step};
             default:       rdata = 16'd0;

@@ -22,6 +22,7 @@ module sequencer #(
     parameter int WAKE_START_CYCLES   = 20,
     parameter int WALK_TIMEOUT_CYCLES = 150,
     parameter int WAKE_LOCK_CYCLES    = 25,
+    parameter int WAKE_BOOST_CYCLES   = 0,
     parameter int WAKE_TIMEOUT_CYCLES = 1000,
     parameter int SLEEP_TRACK_CYCLES  = 100,
     parameter int BAND_MOVE_LOW       = 322,
@@ -44,7 +45,7 @@ module sequencer #(
     input  logic [7:0]  frac_m,
     input  logic [3:0]  lms_step,
     input  logic [3:0]  band_set,
-    input  logic [3:0]  icp_set,
+    input  logic [4:0]  icp_set,
     input  logic [6:0]  trim_set,
     input  logic [15:0] gain_set,
     input  logic [9:0]  vcode_set,
@@ -102,10 +103,13 @@ module sequencer #(
     output logic        calibrated,
     output logic        search_fail,
     output logic        cal_fail,
+    output logic        pump_clamp,
+    output logic [4:0]  pump_live,
 
     // Analog controls
     output logic [3:0]  band,
     output logic [3:0]  icp,
+    output logic        icp_low,
     output logic        mmd_rst,
     output logic        dac_en,
     output logic        dac_preset,
@@ -238,45 +242,57 @@ module sequencer #(
     // Icp Kv / N is held at 38 uA GHz/V over 18.4. With 512-cycle counts at
     // N = 18 and codes 300 and 720 at VDD = 0.7 V, one count of difference
     // is 30.6 MHz/V, so the wanted current is PUMP_TARGET / 100 * N over
-    // the count difference (uA). Each threshold below is 12.6 uA * 1.08^(j
-    // - 0.5) in units of 10 nA for j = -6 to 21, and the code is the number
-    // passed less seven. A gain up to six codes beyond the pump's range is
-    // clamped to the end code, which leaves the loop some 60% off its
-    // bandwidth at worst, and only a gain beyond the table fails.
-    function automatic logic [12:0] pump_threshold(input logic [4:0] index);
+    // the count difference (uA). The low range halves every code, so its
+    // code c sits on the high range's scale at c - 9, and the two ranges
+    // together give 25 steps of 8% from 6.3 to 40 uA. Each threshold below
+    // is 12.6 uA * 1.08^(j - 0.5) in units of 10 nA for j = -15 to 21, and
+    // the number passed less 16 is the wanted step j. Steps 0 to 6 exist in
+    // both ranges and take the high one. A step up to six beyond either end
+    // is clamped, and a clamp of more than one step is flagged in STATUS.
+    // Only a gain beyond the table fails.
+    function automatic logic [12:0] pump_threshold(input logic [5:0] index);
         case (index)
-            5'd0:    return 13'd764;
-            5'd1:    return 13'd825;
-            5'd2:    return 13'd891;
-            5'd3:    return 13'd962;
-            5'd4:    return 13'd1039;
-            5'd5:    return 13'd1123;
-            5'd6:    return 13'd1212;
-            5'd7:    return 13'd1309;
-            5'd8:    return 13'd1414;
-            5'd9:    return 13'd1527;
-            5'd10:   return 13'd1650;
-            5'd11:   return 13'd1781;
-            5'd12:   return 13'd1924;
-            5'd13:   return 13'd2078;
-            5'd14:   return 13'd2244;
-            5'd15:   return 13'd2424;
-            5'd16:   return 13'd2618;
-            5'd17:   return 13'd2827;
-            5'd18:   return 13'd3053;
-            5'd19:   return 13'd3297;
-            5'd20:   return 13'd3561;
-            5'd21:   return 13'd3846;
-            5'd22:   return 13'd4154;
-            5'd23:   return 13'd4486;
-            5'd24:   return 13'd4845;
-            5'd25:   return 13'd5233;
-            5'd26:   return 13'd5651;
+            6'd0:     return 13'd382;
+            6'd1:     return 13'd413;
+            6'd2:     return 13'd446;
+            6'd3:     return 13'd481;
+            6'd4:     return 13'd520;
+            6'd5:     return 13'd562;
+            6'd6:     return 13'd607;
+            6'd7:     return 13'd655;
+            6'd8:     return 13'd707;
+            6'd9:     return 13'd764;
+            6'd10:    return 13'd825;
+            6'd11:    return 13'd891;
+            6'd12:    return 13'd962;
+            6'd13:    return 13'd1039;
+            6'd14:    return 13'd1123;
+            6'd15:    return 13'd1212;
+            6'd16:    return 13'd1309;
+            6'd17:    return 13'd1414;
+            6'd18:    return 13'd1527;
+            6'd19:    return 13'd1650;
+            6'd20:    return 13'd1781;
+            6'd21:    return 13'd1924;
+            6'd22:    return 13'd2078;
+            6'd23:    return 13'd2244;
+            6'd24:    return 13'd2424;
+            6'd25:    return 13'd2618;
+            6'd26:    return 13'd2827;
+            6'd27:    return 13'd3053;
+            6'd28:    return 13'd3297;
+            6'd29:    return 13'd3561;
+            6'd30:    return 13'd3846;
+            6'd31:    return 13'd4154;
+            6'd32:    return 13'd4486;
+            6'd33:    return 13'd4845;
+            6'd34:    return 13'd5233;
+            6'd35:    return 13'd5651;
             default: return 13'd6103;
         endcase
     endfunction
 
-    localparam logic [4:0] PUMP_STEPS = 5'd28;
+    localparam logic [5:0] PUMP_STEPS = 6'd37;
 
     logic [9:0]  count_low;
     logic [9:0]  count_high;
@@ -284,13 +300,31 @@ module sequencer #(
     logic [17:0] delta_scaled;
     logic [31:0] pump_left;
     logic [31:0] pump_right;
-    logic [4:0]  pump_index;
-    logic [4:0]  pump_passed;
+    logic [5:0]  pump_index;
+    logic [5:0]  pump_passed;
+    logic [3:0]  pump_code;
+    logic        pump_low;
 
     assign count_delta  = {1'b0, count_high} - {1'b0, count_low};
     assign delta_scaled = 18'(count_delta[9:0]) * 18'(frac_m);
     assign pump_left    = 32'(pump_threshold(pump_index)) * 32'(delta_scaled);
     assign pump_right   = 32'(n_scaled) * 32'(PUMP_TARGET);
+
+    // Wake current
+    // For the first WAKE_BOOST_CYCLES after the pump starts at a wake it runs
+    // nine steps (about twice the current) above its calibrated code, which
+    // is the high range at the same code when the loop runs in the low range.
+    // The raised current ends within WAKE_LOCK_CYCLES, before the lock test.
+    // It is off by default, because the slow part of a relock is the charge
+    // that the start error leaves on C1, which a raised current does not
+    // shorten (design note "Raised pump current at wake").
+    logic [3:0] boost_code;
+
+    assign boost_code = pump_low ? pump_code
+                      : (pump_code > 4'd6) ? 4'd15 : pump_code + 4'd9;
+
+    // ICP reads the calibrated code, never the raised one
+    assign pump_live = {pump_low, pump_code};
 
     // ==============================================================
     // Sequence
@@ -322,17 +356,19 @@ module sequencer #(
             cold             <= 1'b0;
             band_kept        <= 4'd0;
             band             <= 4'd8;
-            icp              <= 4'd0;
+            pump_code        <= 4'd0;
+            pump_low         <= 1'b0;
             relock_code      <= 10'(MID_CODE);
             ctrl_seen        <= 3'd0;
             calibrated       <= 1'b0;
             search_fail      <= 1'b0;
             cal_fail         <= 1'b0;
+            pump_clamp       <= 1'b0;
             count_low        <= 10'd0;
             count_high       <= 10'd0;
             error_kept       <= 24'd0;
-            pump_index       <= 5'd0;
-            pump_passed      <= 5'd0;
+            pump_index       <= 6'd0;
+            pump_passed      <= 6'd0;
             divide_start     <= 1'b0;
             clear_offsets    <= 1'b0;
             invalidate       <= 1'b0;
@@ -370,6 +406,7 @@ module sequencer #(
                 calibrated  <= 1'b0;
                 search_fail <= 1'b0;
                 cal_fail    <= 1'b0;
+                pump_clamp  <= 1'b0;
 
             end else if (config_written && state != S_RESET && state != S_FAIL
                          && state != S_STANDBY) begin
@@ -442,7 +479,9 @@ module sequencer #(
                                     cal_fail <= 1'b1;
                                 end else begin
                                     band        <= band_set;
-                                    icp         <= icp_set;
+                                    pump_code   <= icp_set[3:0];
+                                    pump_low    <= icp_set[4];
+                                    pump_clamp  <= 1'b0;
                                     cold        <= 1'b1;
                                     relock_code <= force_trims ? vcode_set : 10'(MID_CODE);
                                     state       <= S_PHASE_LOCK;
@@ -533,8 +572,8 @@ module sequencer #(
                                     cal_fail <= 1'b1;
                                 end else begin
                                     step        <= GAIN_PUMP;
-                                    pump_index  <= 5'd0;
-                                    pump_passed <= 5'd0;
+                                    pump_index  <= 6'd0;
+                                    pump_passed <= 6'd0;
                                 end
                             end
                             GAIN_PUMP: begin
@@ -543,24 +582,28 @@ module sequencer #(
                                     cal_fail <= 1'b1;
                                 end else begin
                                     if (pump_left < pump_right)
-                                        pump_passed <= pump_passed + 5'd1;
-                                    if (pump_index == PUMP_STEPS - 5'd1)
+                                        pump_passed <= pump_passed + 6'd1;
+                                    if (pump_index == PUMP_STEPS - 6'd1)
                                         step <= GAIN_CHOOSE;
                                     else
-                                        pump_index <= pump_index + 5'd1;
+                                        pump_index <= pump_index + 6'd1;
                                 end
                             end
                             default: begin
-                                if (pump_passed == 5'd0 || pump_passed == PUMP_STEPS) begin
+                                if (pump_passed == 6'd0 || pump_passed == PUMP_STEPS) begin
                                     state    <= S_FAIL;
                                     cal_fail <= 1'b1;
                                 end else begin
-                                    if (pump_passed < 5'd7)
-                                        icp <= 4'd0;
-                                    else if (pump_passed > 5'd22)
-                                        icp <= 4'd15;
+                                    pump_low   <= pump_passed < 6'd16;
+                                    pump_clamp <= pump_passed < 6'd6 || pump_passed > 6'd32;
+                                    if (pump_passed < 6'd7)
+                                        pump_code <= 4'd0;
+                                    else if (pump_passed < 6'd16)
+                                        pump_code <= 4'(pump_passed - 6'd7);
+                                    else if (pump_passed > 6'd31)
+                                        pump_code <= 4'd15;
                                     else
-                                        icp <= 4'(pump_passed - 5'd7);
+                                        pump_code <= 4'(pump_passed - 6'd16);
                                     cold       <= 1'b1;
                                     state      <= S_PHASE_LOCK;
                                     step       <= LOOP_PRESET;
@@ -792,6 +835,11 @@ module sequencer #(
     assign loop_open_preset = ((state == S_PHASE_LOCK || state == S_WAKE) && step == LOOP_PRESET)
                            || walking;
 
+    logic boosting;
+
+    assign boosting = state == S_WAKE && step == LOOP_SETTLE
+                   && 32'(timer) + 32'(WAKE_BOOST_CYCLES) > 32'(WAKE_LOCK_CYCLES);
+
     logic drive_on;
 
     assign drive_on = state == S_BAND || state == S_FAIL || loop_open_preset
@@ -818,6 +866,8 @@ module sequencer #(
             trim_run      <= 1'b0;
             lms_run       <= 1'b0;
             count_changes <= 1'b0;
+            icp           <= 4'd0;
+            icp_low       <= 1'b0;
         end else begin
             bias_en       <= state != S_RESET && state != S_STANDBY;
             ring_en       <= state != S_RESET && state != S_STANDBY;
@@ -832,6 +882,10 @@ module sequencer #(
             trim_run      <= state == S_TRIM && !force_trims;
             lms_run       <= (state == S_TRIM || state == S_LOCKED) && lms_enable;
             count_changes <= state == S_LOCKED;
+
+            // Pump code, raised at the start of a wake
+            icp     <= boosting ? boost_code : pump_code;
+            icp_low <= pump_low && !boosting;
 
             // Preset drive
             dac_preset <= drive_on;

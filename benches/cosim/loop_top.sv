@@ -9,7 +9,9 @@
 // inputs {REF, DIV, RST_N, EARLY, HIGHER, SLEEP} and outputs {P[3:0],
 // D[7:0], MMD_RST, B[3:0], C[3:0], T[6:0], BIAS_EN, RING_EN, CP_EN, DTC_EN}.
 // The Icarus shim of d_cosim passes at most 32 bits a port, so the DAC
-// code, the DAC and comparator lines and LOCK stay inside.
+// code, the DAC and comparator lines and LOCK stay inside. The pump's
+// low range has no bit in the vector either, so the decks tie CP_LOW low
+// and ICP keeps to the high range.
 module loop_top #(
     // Presets
     parameter int NINT       = 18,
@@ -73,7 +75,7 @@ module loop_top #(
         if (DTC_GAIN < 0 || DTC_GAIN > 65535)
             $fatal(1, "loop_top: DTC_GAIN = %0d is outside 16 bits", DTC_GAIN);
         if (BAND < 0 || BAND > 15 || ICP < 0 || ICP > 15)
-            $fatal(1, "loop_top: BAND = %0d or ICP = %0d is outside 0 to 15", BAND, ICP);
+            $fatal(1, "loop_top: BAND = %0d or ICP = %0d is outside 0 to 15 (high range only)", BAND, ICP);
         if (TRIM < 0 || TRIM > 127 || VCODE < 0 || VCODE > 1023)
             $fatal(1, "loop_top: TRIM = %0d or VCODE = %0d is out of range", TRIM, VCODE);
         if (LMS_ENABLE != 0 && LMS_ENABLE != 1)
@@ -91,6 +93,7 @@ module loop_top #(
     wire        mmd_rst;
     wire [7:0]  dtc_code;
     wire [3:0]  icp;
+    wire        icp_low;
     wire [6:0]  trim;
     wire [9:0]  vcode;
     wire        dac_en;
@@ -134,6 +137,7 @@ module loop_top #(
         .mmd_rst    (mmd_rst),
         .dtc_code   (dtc_code),
         .icp        (icp),
+        .icp_low    (icp_low),
         .trim       (trim),
         .vcode      (vcode),
         .dac_en     (dac_en),
@@ -149,5 +153,9 @@ module loop_top #(
     );
 
     assign outputs = {mmd_p, dtc_code, mmd_rst, band, icp, trim, bias_en, ring_en, cp_en, dtc_en};
+
+    always @(icp_low)
+        if (icp_low === 1'b1)
+            $fatal(1, "loop_top: the logic chose the pump's low range, which the output vector can't carry");
 
 endmodule

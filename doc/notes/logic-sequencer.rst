@@ -55,6 +55,7 @@ mmd_p        out        4      MMD code, N = 16 + P
 mmd_rst      out        1      MMD reset, released on one REF edge
 dtc_code     out        8      DTC code, changes on the falling DIV edge
 icp          out        4      pump code
+icp_low      out        1      pump low range, halves every code
 trim         out        7      bleed trim, 64 is zero
 vcode        out        10     DAC code
 dac_en       out        1      DAC and comparator enable
@@ -100,6 +101,7 @@ Address  Register   Bits    Field                 Range                Reset
 3        FRAC_M     7:0     modulus M             K + 1 to 255         5
 4        BAND       3:0     band                  0 to 15              8
 5        ICP        3:0     pump code             0 to 15              0
+5        ICP        4       pump low range        0, 1                 0
 6        OFFSET     6:0     bleed trim            0 to 127             64
 7        DTC_GAIN   15:0    DTC gain              0 to 65535           9275
 8        VCODE      9:0     VCTRL as a DAC code,  0 to 1023            512
@@ -114,12 +116,17 @@ Address  Register   Bits    Field                 Range                Reset
 9        STATUS     5       calibration failure   read only            0
 9        STATUS     6       register failure,     write 1 to clear     0
                             sticky
+9        STATUS     7       pump code clamped by  read only            0
+                            more than one step
 9        STATUS     11:8    sequencer state       read only            0
 10       LMS_STEP   3:0     LMS step, gain        1 to 15              9
                             divided by 2^step
 =======  =========  ======  ====================  ===================  =======
 
 The written values of registers 4 to 8 reset to 8, 5, 64, 9275 and 512.
+ICP reads the calibrated code and range. STATUS bit 7 is written at every
+choice of the pump code, cleared by a forced start and by a restart from
+CTRL.
 The range of FRAC_K and FRAC_M is checked against the other one as it
 stands, so a new fraction is written as M first when K grows past the old
 M. A valid write of NINT, FRAC_K or FRAC_M restarts the cold start in
@@ -223,12 +230,17 @@ ends the search with a failure.
 
 The pump code follows from the count difference D between codes 720 and
 300. At VDD = 0.7 V one count is 30.6 MHz/V, and Icp Kv / N = 38 / 18.4
-uA GHz/V gives Icp = 67.46 N / D uA. The code is the nearest on the
-8% scale from 12.6 uA, found by comparing 23 thresholds at half steps
-from code -3.5 to 18.5. A code outside 0 to 15 is clamped, and one
-beyond the table fails the calibration. Because the DAC levels scale with
-VDD, Kv is read 5% high at 0.665 V and the pump code then comes out about
-0.6 step low.
+uA GHz/V gives Icp = 67.46 N / D uA. The wanted step j is the nearest on
+the 8% scale from 12.6 uA, found by comparing 37 thresholds at half steps
+from step -15.5 to 20.5, one a cycle. The high range's code c is step c
+and the low range's code c is step c - 9, and steps 0 to 6, which both
+ranges hold, take the high range. A step below -9 or above 15 is clamped
+to the end code, and a clamp of more than one step sets STATUS bit 7. A
+step beyond the table fails the calibration. The mapping and its results
+in the model are in the design note "Pump low range in the logic".
+Because the DAC levels scale with VDD, Kv is read 5% low at 0.665 V and
+5% high at 0.735 V. The design note "Gain measurement and the supply"
+weighs this against the other terms of the loop gain.
 
 5.2 Offsets
 ~~~~~~~~~~~
@@ -406,12 +418,13 @@ RESET_VALUE = 0, and the reset values of ``registers`` (section 3).
 
 ``tests/cases/logic_reset_tb.sv`` asserts ``rst_n`` with every input at
 X, 0 and 1, each with the clocks stopped and running, and releases it
-for the 0 and 1 cases. It checks all 65 output bits after each step.
+for the 0 and 1 cases. It checks all 66 output bits after each step.
 
 ``tests/cases/rtl_loop_tb.sv`` closes the loops around a behavioural
 plant of its own: bands 0.25 GHz apart from 3.0 GHz at 0.35 V, Kv 2
 GHz/V, the filter's R and C1 with a drive that holds VCTRL while C1
-follows, a pump of 12.6 uA times 1.08 to the code,
+follows, a pump of 12.6 uA times 1.08 to the code (half in the low
+range),
 a 1.2 ps DTC LSB, a 3 ps BBPD offset, comparator and drive offsets of +4
 and -6 mV, 0.5 ps rms of white jitter a DIV period, a VC1 leak of 200 V/s
 in standby, a PFD that runs whenever REF and DDIV do, and a divider whose

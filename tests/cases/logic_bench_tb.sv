@@ -30,6 +30,7 @@ module logic_bench_tb;
     localparam int SEARCH_BIT     = 4;
     localparam int CAL_FAIL_BIT   = 5;
     localparam int REGISTER_BIT   = 6;
+    localparam int CLAMP_BIT      = 7;
 
     localparam int BIAS_STATE    = 1;
     localparam int BAND_STATE    = 2;
@@ -100,6 +101,14 @@ module logic_bench_tb;
             check("lock_phase", offset < LOCK_PHASE_S && offset > -LOCK_PHASE_S,
                   $sformatf("mean phase %.1f ps from the BBPD threshold after LOCK rose", offset * 1e12));
     end
+
+    // A ternary of two string literals of different lengths is padded in
+    // Icarus, so the range goes through a function
+    function automatic string range_name(input logic low);
+        if (low === 1'b1)
+            return " low";
+        return "";
+    endfunction
 
     // The state is read through STATUS, which the bench leaves addressed
     function automatic int state();
@@ -237,8 +246,9 @@ module logic_bench_tb;
             #(2000.0);
             check_locked(name, n, k, m);
         end
-        $display("case %s: cold start %.3f us, band %0d, pump %0d, trim %0d, DAC %0d, VCTRL %.4f V",
-                 name, taken_us, model.band, model.icp, model.trim, model.vcode, model.vctrl);
+        $display("case %s: cold start %.3f us, band %0d, pump %0d%s, trim %0d, DAC %0d, VCTRL %.4f V",
+                 name, taken_us, model.band, model.icp, range_name(model.icp_low), model.trim, model.vcode,
+                 model.vctrl);
     endtask
 
     // ------------------------------------------------------------------
@@ -577,10 +587,152 @@ module logic_bench_tb;
         expect_refused("reg_status", STATUS, 16'h0001);
         write_register(CTRL, 16'h000C);
         expect_refused("reg_band_wide", BAND, 16'd16);
-        expect_refused("reg_icp_wide", ICP, 16'd16);
+        expect_refused("reg_icp_wide", ICP, 16'd32);
         expect_refused("reg_offset_wide", OFFSET, 16'd128);
         expect_refused("reg_vcode_wide", VCODE, 16'd1024);
         expect_refused("reg_unmapped", 4'd12, 16'd1);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Pump code
+    // ------------------------------------------------------------------
+
+    // A gain that the high range can't reach without a clamp (the fast
+    // corner's ring) runs in the low range, unclamped
+    task automatic low_range(input string name, input int n, input int k, input int m);
+        bit          locked;
+        logic [15:0] code;
+        cold_start(name, n, k, m, locked);
+        if (!locked)
+            return;
+        read_register(ICP, code);
+        check({name, "_low_range"}, model.icp_low === 1'b1, $sformatf("pump code %0d in the high range", model.icp));
+        check({name, "_no_clamp"}, !status_bit(CLAMP_BIT), "pump clamp flagged");
+        check({name, "_icp_reads"}, code == {11'd0, model.icp_low, model.icp},
+              $sformatf("ICP reads %0d", code));
+    endtask
+
+    // Count difference that asks for step j of the pump's 8% scale, where
+    // the low range's code c is step c - 9 and the high range's code c is
+    // step c. Icp = 67.46 N / D uA at 12.6 uA * 1.08^j.
+    function automatic real count_for_step(input real step, input real n);
+        return 67.46 * n / (12.6 * (1.08 ** step));
+    endfunction
+
+    // The ring is sped up by the bench during the upper count of the gain
+    // measurement only, so that the count difference reads as the gain of
+    // the given step.
+    task automatic measured_step(input real step, input real n);
+        real low_hz, wanted_hz;
+        wait (model.logic_top.state == GAIN_STATE && model.logic_top.sequencer.step == 3'd1);
+        low_hz = model.frequency;
+        repeat (60) @(negedge ref_clk);
+        wanted_hz = low_hz + count_for_step(step, n) * 18.0 * REF_HZ / 512.0;
+        model.ring_drift = wanted_hz / ring_frequency(int'(model.band), model.vctrl) - 1.0;
+        wait (model.logic_top.sequencer.step != 3'd1);
+        model.ring_drift = 0.0;
+    endtask
+
+    task automatic pump_step(input string name, input real step, input bit low, input logic [3:0] code,
+                             input bit clamped);
+        bit  reached;
+        real taken_us;
+        reset_logic();
+        write_ratio(18, 2, 5);
+        measured_step(step, 18.4);
+        wait_state(PHASE_STATE, 4.0, reached);
+        repeat (4) @(negedge ref_clk);
+        check({name, "_code"}, model.icp_low === low && model.icp === code,
+              $sformatf("pump code %0d%s, wanted %0d%s", model.icp, range_name(model.icp_low), code,
+                        range_name(low)));
+        check({name, "_flag"}, status_bit(CLAMP_BIT) == clamped,
+              $sformatf("clamp bit %0d for step %.0f", status_bit(CLAMP_BIT), step));
+        check({name, "_no_fail"}, state() != FAIL_STATE && !status_bit(CAL_FAIL_BIT), "calibration failed");
+        wait_lock(3.0 * COLD_LIMIT_US, taken_us);
+        check({name, "_locks"}, taken_us >= 0.0, $sformatf("no lock (state %0d)", state()));
+        $display("case %s: step %.0f, pump %0d%s, clamp %0d", name, step, model.icp, range_name(model.icp_low),
+                 status_bit(CLAMP_BIT));
+    endtask
+
+    // A wake with WAKE_BOOST_CYCLES set starts the pump nine steps up and
+    // returns to the calibrated code before the lock test. Without it the
+    // code stays put.
+    task automatic wake_boost(input string name);
+        bit         locked, reached;
+        logic [3:0] code, boosted;
+        logic       low, boosted_low;
+        int         cycles, raised, at_test, boost_cycles;
+        real        taken_us;
+        boost_cycles = model.logic_top.WAKE_BOOST_CYCLES;
+        cold_start(name, 18, 2, 5, locked);
+        if (!locked)
+            return;
+        code = model.icp;
+        low  = model.icp_low;
+        #(3000.0);
+        sleep = 1'b1;
+        wait_state(STANDBY_STATE, 4.0, reached);
+        #(1000.0);
+        @(negedge ref_clk);
+        sleep = 1'b0;
+        wait (model.cp_en === 1'b1);
+        @(negedge ref_clk);
+        boosted     = model.icp;
+        boosted_low = model.icp_low;
+        raised  = 0;
+        cycles  = 0;
+        at_test = -1;
+        while (lock !== 1'b1 && at_test < 0 && cycles < 1000) begin
+            if (model.icp !== code || model.icp_low !== low)
+                raised = cycles + 1;
+            if (model.logic_top.lms.dither_on === 1'b1)
+                at_test = cycles;
+            @(negedge ref_clk);
+            cycles++;
+        end
+        if (boost_cycles == 0)
+            check({name, "_code"}, boosted === code && boosted_low === low,
+                  $sformatf("pump %0d%s at the wake, calibrated %0d%s", boosted, range_name(boosted_low), code,
+                            range_name(low)));
+        else
+            check({name, "_code"}, boosted_low === 1'b0
+                  && boosted === (low ? code : (code > 4'd6) ? 4'd15 : code + 4'd9),
+                  $sformatf("pump %0d%s at the wake, calibrated %0d%s", boosted, range_name(boosted_low), code,
+                            range_name(low)));
+        check({name, "_length"}, raised <= boost_cycles,
+              $sformatf("raised code for %0d cycles against %0d", raised, boost_cycles));
+        check({name, "_before_test"}, at_test >= 0 && at_test >= raised,
+              $sformatf("lock test at cycle %0d, raised code until %0d", at_test, raised));
+        wait_lock(4.0, taken_us);
+        check({name, "_relock"}, lock === 1'b1, "no lock after the wake");
+        $display("case %s: raised code for %0d cycles, lock test from cycle %0d", name, raised, at_test);
+    endtask
+
+    task automatic pump_cases();
+        pump_step("pump_one_step", -10.0, 1'b1, 4'd0, 1'b0);
+        pump_step("pump_clamp_low", -12.0, 1'b1, 4'd0, 1'b1);
+        pump_step("pump_clamp_high", 18.0, 1'b0, 4'd15, 1'b1);
+        wake_boost("wake_code");
+    endtask
+
+    // Low range forced through ICP
+    task automatic forced_low_range();
+        bit          reached;
+        logic [15:0] code;
+        reset_logic();
+        write_register(CTRL, 16'd0);
+        write_ratio(18, 2, 5);
+        write_register(CTRL, 16'h000C);
+        write_register(ICP, 16'd19);
+        read_register(STATUS, code);
+        check("reg_icp_low_accepted", !code[REGISTER_BIT], "write of 19 to ICP flagged");
+        write_register(CTRL, 16'h000D);
+        wait_state(PHASE_STATE, 10.0, reached);
+        repeat (4) @(negedge ref_clk);
+        read_register(ICP, code);
+        check("reg_icp_low_forced", reached && model.icp_low === 1'b1 && model.icp === 4'd3 && code == 16'd19,
+              $sformatf("pump %0d%s, ICP reads %0d (state %0d)", model.icp, range_name(model.icp_low), code,
+                        state()));
     endtask
 
     // ------------------------------------------------------------------
@@ -614,7 +766,14 @@ module logic_bench_tb;
             band_edge($sformatf("band_edge_%s", corner.substr(0, 1)));
         end
         if (wanted("band_move")) sleep_after_band_move();
-        if (wanted("registers")) out_of_range_registers();
+        if (wanted("registers")) begin out_of_range_registers(); forced_low_range(); end
+        if (wanted("pump"))      pump_cases();
+        if (only == "boost")     wake_boost("wake_boost");
+        if (only == "low_range") begin
+            low_range("low_range_16_25", 16, 1, 4);
+            low_range("low_range_18_4", 18, 2, 5);
+            low_range("low_range_19_2", 19, 1, 5);
+        end
         if (wanted("long"))      long_lock(long_us);
 
         foreach (misses[index])

@@ -27,6 +27,7 @@ module logic_reset_tb;
     logic        mmd_rst;
     logic [7:0]  dtc_code;
     logic [3:0]  icp;
+    logic        icp_low;
     logic [6:0]  trim;
     logic [9:0]  vcode;
     logic        dac_en;
@@ -57,6 +58,7 @@ module logic_reset_tb;
         .mmd_rst    (mmd_rst),
         .dtc_code   (dtc_code),
         .icp        (icp),
+        .icp_low    (icp_low),
         .trim       (trim),
         .vcode      (vcode),
         .dac_en     (dac_en),
@@ -71,11 +73,11 @@ module logic_reset_tb;
         .dtc_en     (dtc_en)
     );
 
-    localparam int OUTPUT_BITS = 16 + 1 + 4 + 4 + 1 + 8 + 4 + 7 + 10 + 10;
+    localparam int OUTPUT_BITS = 16 + 1 + 4 + 4 + 1 + 8 + 4 + 1 + 7 + 10 + 10;
 
     logic [OUTPUT_BITS-1:0] outputs;
 
-    assign outputs = {reg_rdata, lock, band, mmd_p, mmd_rst, dtc_code, icp, trim, vcode,
+    assign outputs = {reg_rdata, lock, band, mmd_p, mmd_rst, dtc_code, icp, icp_low, trim, vcode,
                       dac_en, dac_preset, dac_strong, dac_hold, cmp_en, cmp_zero,
                       bias_en, ring_en, cp_en, dtc_en};
 

@@ -54,6 +54,7 @@ module rtl_loop_tb;
     logic        mmd_rst;
     logic [7:0]  dtc_code;
     logic [3:0]  icp;
+    logic        icp_low;
     logic [6:0]  trim;
     logic [9:0]  vcode;
     logic        dac_en, dac_preset, dac_strong, dac_hold, cmp_en, cmp_zero;
@@ -80,8 +81,8 @@ module rtl_loop_tb;
         return VDD * code / 1024.0;
     endfunction
 
-    function automatic real pump_a(input logic [3:0] code);
-        return 12.6e-6 * (1.08 ** code);
+    function automatic real pump_a(input logic [3:0] code, input logic low);
+        return (low ? 6.3e-6 : 12.6e-6) * (1.08 ** code);
     endfunction
 
     function automatic real vco_hz();
@@ -112,7 +113,7 @@ module rtl_loop_tb;
     always @(posedge ref_clk) begin
         t_ref = $realtime;
         if (pending == 2) begin
-            charge(-pump_a(icp) * pulse_ps(t_ref) * 1.0e-12);
+            charge(-pump_a(icp, icp_low) * pulse_ps(t_ref) * 1.0e-12);
             pending = 0;
         end else if (pending == 0) begin
             pending   = 1;
@@ -174,7 +175,7 @@ module rtl_loop_tb;
             if (dtc_en) begin
                 t_ddiv = $realtime;
                 if (pending == 1) begin
-                    charge(pump_a(icp) * pulse_ps(t_ddiv) * 1.0e-12);
+                    charge(pump_a(icp, icp_low) * pulse_ps(t_ddiv) * 1.0e-12);
                     pending = 0;
                 end else if (pending == 0) begin
                     pending   = 2;
@@ -247,8 +248,8 @@ module rtl_loop_tb;
 
     always @(posedge ref_clk) begin
         if (dut.state != last_state)
-            $display("%9.3f us  state %0d  band %0d icp %0d trim %0d vcode %0d vctrl %.4f gain %0d",
-                     $realtime / 1.0e6, dut.state, band, icp, trim, vcode, vctrl, dut.dtc_gain);
+            $display("%9.3f us  state %0d  band %0d icp %0d low %0d trim %0d vcode %0d vctrl %.4f gain %0d",
+                     $realtime / 1.0e6, dut.state, band, icp, icp_low, trim, vcode, vctrl, dut.dtc_gain);
         last_state = dut.state;
     end
 
