@@ -347,7 +347,9 @@ shortens or lengthens one divider cycle by one VCO period (P - 1 or
 P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
 The pump then starts and the preset lets go on one REF edge, with the
 error within one VCO period (see the note "Wake start error of the
-divider"). Lock tests start 25 cycles later.
+divider"). Lock tests start 25 cycles later. A pump current raised by
+nine steps for the first ``WAKE_BOOST_CYCLES`` of those cycles is in the
+logic and off by default (see the note "Raised pump current at wake").
 
 7. Parameters
 -------------
@@ -374,6 +376,8 @@ LOCK_TIMEOUT_CYCLES   16000    sequencer     no lock: fail
 WAKE_START_CYCLES     20       sequencer     bias, ring and preset at wake
 WALK_TIMEOUT_CYCLES   150      sequencer     longest phase walk
 WAKE_LOCK_CYCLES      25       sequencer     settling before wake tests
+WAKE_BOOST_CYCLES     0        sequencer     raised pump current at wake,
+                                             at most WAKE_LOCK_CYCLES
 WAKE_TIMEOUT_CYCLES   1000     sequencer     wake without lock: cold start
 SLEEP_TRACK_CYCLES    100      sequencer     tracking before standby
 CHECK_WINDOW          128      sequencer,    lock count check window
@@ -435,7 +439,7 @@ the PLL. The cases and their results are listed below.
 ====  =============================================================  ========
 Case  Content                                                        Failures
 ====  =============================================================  ========
-0     cold start at N = 18.4 (13.9 us), 40 us of lock, standby of    0
+0     cold start at N = 18.4 (14.5 us), 40 us of lock, standby of    0
       2 us, wake (0.52 us)
 1     no band reaches the count: fail state, then a CTRL write       0
 2     SLEEP in the band search, wake as a cold start, NINT write in  0
@@ -472,13 +476,34 @@ group with the same parameter files, because the whole bench ran past its
 sleep, standby, band_move, registers and band_edge at tt_0v70_25c, and
 the corner group at ss_0v665_125c.
 
+With the logic of the pump's low range, the groups cold, lms, fail,
+sleep, standby, band_move and band_edge at tt_0v70_25c and corner at
+ss_0v665_125c were run again one at a time on the stand-in files below,
+with 261 checks and no failure.
+
+The groups of the pump's low range were run one at a time on copies of
+the parameter files to which the low range was added at half the current
+of the high range (model figures, not an extraction of the pump), each
+with no failure. The group ``pump`` (tt_0v70_25c, 23 checks) makes the
+gain measurement read the gain of steps -10, -12 and 18 by speeding the
+ring up during the upper count, and checks the code, the clamp bit and
+lock, and that a wake keeps the calibrated code. The group ``boost``
+(tt_0v70_25c, 11 checks, a build with ``WAKE_BOOST_CYCLES`` = 25) checks
+the raised code and its return before the lock test. The group
+``low_range`` (ff_0v735_m40c, 30 checks) locks at N = 16.25, 18.4 and
+19.2 in the low range without a clamp. The group ``registers`` (65
+checks) now also writes ICP = 32, which is refused, and a forced start at
+ICP = 19 (low range, code 3). With the committed parameter files, which
+hold no low range, the ``low_range`` group stops at its first cold start
+("no pump table for code 20").
+
 The results of the reset test and of synthesis are listed below.
 
 ==============================================================  ==========
 Run                                                             Result
 ==============================================================  ==========
 ``iverilog -g2012 -s logic_reset_tb``, unknown_outputs          0
-``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    9421 cells
+``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    9586 cells
 ==============================================================  ==========
 
 9. Open points
