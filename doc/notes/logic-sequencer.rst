@@ -477,9 +477,10 @@ sleep, standby, band_move, registers and band_edge at tt_0v70_25c, and
 the corner group at ss_0v665_125c.
 
 With the logic of the pump's low range, the groups cold, lms, fail,
-sleep, standby, band_move and band_edge at tt_0v70_25c and corner at
-ss_0v665_125c were run again one at a time on the stand-in files below,
-with 261 checks and no failure.
+sleep, standby, band_move, band_edge and long at tt_0v70_25c and corner
+at ss_0v665_125c were run again one at a time on the stand-in files
+below, with 270 checks and no failure. The long group alone took 205 s
+of CPU.
 
 The groups of the pump's low range were run one at a time on copies of
 the parameter files to which the low range was added at half the current
