@@ -55,6 +55,7 @@ mmd_p        out        4      MMD code, N = 16 + P
 mmd_rst      out        1      MMD reset, released on one REF edge
 dtc_code     out        8      DTC code, changes on the falling DIV edge
 icp          out        4      pump code
+icp_low      out        1      pump low range, halves every code
 trim         out        7      bleed trim, 64 is zero
 vcode        out        10     DAC code
 dac_en       out        1      DAC and comparator enable
@@ -100,6 +101,7 @@ Address  Register   Bits    Field                 Range                Reset
 3        FRAC_M     7:0     modulus M             K + 1 to 255         5
 4        BAND       3:0     band                  0 to 15              8
 5        ICP        3:0     pump code             0 to 15              0
+5        ICP        4       pump low range        0, 1                 0
 6        OFFSET     6:0     bleed trim            0 to 127             64
 7        DTC_GAIN   15:0    DTC gain              0 to 65535           9275
 8        VCODE      9:0     VCTRL as a DAC code,  0 to 1023            512
@@ -114,12 +116,17 @@ Address  Register   Bits    Field                 Range                Reset
 9        STATUS     5       calibration failure   read only            0
 9        STATUS     6       register failure,     write 1 to clear     0
                             sticky
+9        STATUS     7       pump code clamped by  read only            0
+                            more than one step
 9        STATUS     11:8    sequencer state       read only            0
 10       LMS_STEP   3:0     LMS step, gain        1 to 15              9
                             divided by 2^step
 =======  =========  ======  ====================  ===================  =======
 
 The written values of registers 4 to 8 reset to 8, 5, 64, 9275 and 512.
+ICP reads the calibrated code and range. STATUS bit 7 is written at every
+choice of the pump code, cleared by a forced start and by a restart from
+CTRL.
 The range of FRAC_K and FRAC_M is checked against the other one as it
 stands, so a new fraction is written as M first when K grows past the old
 M. A valid write of NINT, FRAC_K or FRAC_M restarts the cold start in
@@ -223,12 +230,17 @@ ends the search with a failure.
 
 The pump code follows from the count difference D between codes 720 and
 300. At VDD = 0.7 V one count is 30.6 MHz/V, and Icp Kv / N = 38 / 18.4
-uA GHz/V gives Icp = 67.46 N / D uA. The code is the nearest on the
-8% scale from 12.6 uA, found by comparing 23 thresholds at half steps
-from code -3.5 to 18.5. A code outside 0 to 15 is clamped, and one
-beyond the table fails the calibration. Because the DAC levels scale with
-VDD, Kv is read 5% high at 0.665 V and the pump code then comes out about
-0.6 step low.
+uA GHz/V gives Icp = 67.46 N / D uA. The wanted step j is the nearest on
+the 8% scale from 12.6 uA, found by comparing 37 thresholds at half steps
+from step -15.5 to 20.5, one a cycle. The high range's code c is step c
+and the low range's code c is step c - 9, and steps 0 to 6, which both
+ranges hold, take the high range. A step below -9 or above 15 is clamped
+to the end code, and a clamp of more than one step sets STATUS bit 7. A
+step beyond the table fails the calibration. The mapping and its results
+in the model are in the design note "Pump low range in the logic".
+Because the DAC levels scale with VDD, Kv is read 5% low at 0.665 V and
+5% high at 0.735 V. The design note "Gain measurement and the supply"
+weighs this against the other terms of the loop gain.
 
 5.2 Offsets
 ~~~~~~~~~~~
@@ -335,7 +347,9 @@ shortens or lengthens one divider cycle by one VCO period (P - 1 or
 P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
 The pump then starts and the preset lets go on one REF edge, with the
 error within one VCO period (see the note "Wake start error of the
-divider"). Lock tests start 25 cycles later.
+divider"). Lock tests start 25 cycles later. A pump current raised by
+nine steps for the first ``WAKE_BOOST_CYCLES`` of those cycles is in the
+logic and off by default (see the note "Raised pump current at wake").
 
 7. Parameters
 -------------
@@ -362,6 +376,8 @@ LOCK_TIMEOUT_CYCLES   16000    sequencer     no lock: fail
 WAKE_START_CYCLES     20       sequencer     bias, ring and preset at wake
 WALK_TIMEOUT_CYCLES   150      sequencer     longest phase walk
 WAKE_LOCK_CYCLES      25       sequencer     settling before wake tests
+WAKE_BOOST_CYCLES     0        sequencer     raised pump current at wake,
+                                             at most WAKE_LOCK_CYCLES
 WAKE_TIMEOUT_CYCLES   1000     sequencer     wake without lock: cold start
 SLEEP_TRACK_CYCLES    100      sequencer     tracking before standby
 CHECK_WINDOW          128      sequencer,    lock count check window
@@ -406,12 +422,13 @@ RESET_VALUE = 0, and the reset values of ``registers`` (section 3).
 
 ``tests/cases/logic_reset_tb.sv`` asserts ``rst_n`` with every input at
 X, 0 and 1, each with the clocks stopped and running, and releases it
-for the 0 and 1 cases. It checks all 65 output bits after each step.
+for the 0 and 1 cases. It checks all 66 output bits after each step.
 
 ``tests/cases/rtl_loop_tb.sv`` closes the loops around a behavioural
 plant of its own: bands 0.25 GHz apart from 3.0 GHz at 0.35 V, Kv 2
 GHz/V, the filter's R and C1 with a drive that holds VCTRL while C1
-follows, a pump of 12.6 uA times 1.08 to the code,
+follows, a pump of 12.6 uA times 1.08 to the code (half in the low
+range),
 a 1.2 ps DTC LSB, a 3 ps BBPD offset, comparator and drive offsets of +4
 and -6 mV, 0.5 ps rms of white jitter a DIV period, a VC1 leak of 200 V/s
 in standby, a PFD that runs whenever REF and DDIV do, and a divider whose
@@ -422,7 +439,7 @@ the PLL. The cases and their results are listed below.
 ====  =============================================================  ========
 Case  Content                                                        Failures
 ====  =============================================================  ========
-0     cold start at N = 18.4 (13.9 us), 40 us of lock, standby of    0
+0     cold start at N = 18.4 (14.5 us), 40 us of lock, standby of    0
       2 us, wake (0.52 us)
 1     no band reaches the count: fail state, then a CTRL write       0
 2     SLEEP in the band search, wake as a cold start, NINT write in  0
@@ -459,13 +476,35 @@ group with the same parameter files, because the whole bench ran past its
 sleep, standby, band_move, registers and band_edge at tt_0v70_25c, and
 the corner group at ss_0v665_125c.
 
+With the logic of the pump's low range, the groups cold, lms, fail,
+sleep, standby, band_move, band_edge and long at tt_0v70_25c and corner
+at ss_0v665_125c were run again one at a time on the stand-in files
+below, with 270 checks and no failure. The long group alone took 205 s
+of CPU.
+
+The groups of the pump's low range were run one at a time on copies of
+the parameter files to which the low range was added at half the current
+of the high range (model figures, not an extraction of the pump), each
+with no failure. The group ``pump`` (tt_0v70_25c, 23 checks) makes the
+gain measurement read the gain of steps -10, -12 and 18 by speeding the
+ring up during the upper count, and checks the code, the clamp bit and
+lock, and that a wake keeps the calibrated code. The group ``boost``
+(tt_0v70_25c, 11 checks, a build with ``WAKE_BOOST_CYCLES`` = 25) checks
+the raised code and its return before the lock test. The group
+``low_range`` (ff_0v735_m40c, 30 checks) locks at N = 16.25, 18.4 and
+19.2 in the low range without a clamp. The group ``registers`` (65
+checks) now also writes ICP = 32, which is refused, and a forced start at
+ICP = 19 (low range, code 3). With the committed parameter files, which
+hold no low range, the ``low_range`` group stops at its first cold start
+("no pump table for code 20").
+
 The results of the reset test and of synthesis are listed below.
 
 ==============================================================  ==========
 Run                                                             Result
 ==============================================================  ==========
 ``iverilog -g2012 -s logic_reset_tb``, unknown_outputs          0
-``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    9421 cells
+``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    9586 cells
 ==============================================================  ==========
 
 9. Open points
