@@ -127,6 +127,7 @@ def analog_blocks(deck, pump_enable_net="en", ring=True):
     controls = (
         [f"d{index}" for index in range(8)]
         + [f"c{index}" for index in range(4)]
+        + ["cp_low"]
         + [f"t{index}" for index in range(7)]
         + [f"v{index}" for index in range(10)]
     )

@@ -43,6 +43,10 @@ SCALARS = (
 )
 TABLES = {"ring": 3, "dtc": 2, "cp_up": 3, "cp_dn": 3}
 
+# Pump table codes: code 16 + c is code c with the low range on
+PUMP_CODES = 32
+PUMP_LOW   = 16
+
 # Keys that must be positive; the offsets and the drift carry a sign
 POSITIVE = {
     "vdd", "mmd_delay_s", "pfd_reset_s", "dac_lsb_v", "dac_source_ohm", "cmp_offset_sigma_v",
@@ -89,10 +93,12 @@ def check_params(params):
     if np.any(dtc[:, 1] <= 0):
         raise ParamsError("dtc delay not positive")
 
-    # Pump: every code, up and down at the same points
+    # Pump: every code of both ranges, up and down at the same points
     for key in ("cp_up", "cp_dn"):
         table = _table(params, key)
-        for code in range(16):
+        if set(np.unique(table[:, 0])) != set(range(PUMP_CODES)):
+            raise ParamsError(f"{key} codes other than 0 to {PUMP_CODES - 1}")
+        for code in range(PUMP_CODES):
             rows = table[table[:, 0] == code]
             if len(rows) < RING_POINTS:
                 raise ParamsError(f"{key} code {code}: {len(rows)} points, at least {RING_POINTS} needed")
@@ -221,6 +227,44 @@ def lock_point(ring, target):
     if best is None:
         raise ParamsError(f"no band reaches {target / 1e9:.4f} GHz")
     return best
+
+
+def pump_means(up, down, vctrl):
+    """Mean of the up and down pump currents of every table code at vctrl."""
+    means = []
+    for code in range(PUMP_CODES):
+        currents = []
+        for table in (up, down):
+            table = np.asarray(table, dtype=float)
+            rows = table[table[:, 0] == code]
+            if len(rows) < 2:
+                raise ParamsError(f"pump code {code}: fewer than two points")
+            rows = rows[np.argsort(rows[:, 1])]
+            if not rows[0, 1] - 1e-6 <= vctrl <= rows[-1, 1] + 1e-6:
+                raise ParamsError(f"VCTRL {vctrl:.4f} V is outside pump code {code}'s points")
+            current = float(np.interp(vctrl, rows[:, 1], rows[:, 2]))
+            if not (math.isfinite(current) and current > 0):
+                raise ParamsError(f"pump code {code}: current not positive at {vctrl:.4f} V")
+            currents.append(current)
+        means.append(sum(currents) / 2)
+    return np.array(means)
+
+
+def pump_choice(up, down, vctrl, wanted):
+    """Table code whose mean current at vctrl is nearest wanted, by ratio.
+
+    The high range is kept wherever it comes within half a code step of
+    wanted, and the low range is taken only below that.
+    """
+    if not (isinstance(wanted, (int, float)) and math.isfinite(wanted) and wanted > 0):
+        raise ParamsError(f"wanted pump current {wanted!r} is not positive")
+    means = pump_means(up, down, vctrl)
+    error = np.abs(np.log(means / wanted))
+    high, low = error[:PUMP_LOW], error[PUMP_LOW:]
+    half_step = math.log(means[PUMP_LOW - 1] / means[0]) / (PUMP_LOW - 1) / 2
+    if high.min() <= half_step or high.min() <= low.min():
+        return int(np.argmin(high)), means
+    return PUMP_LOW + int(np.argmin(low)), means
 
 
 def linear_root(x, y):
@@ -596,11 +640,15 @@ def dtc_deck(setup, codes=DTC_CODES, ramp=20e-12):
 
 
 def pump_deck(setup, vdd, points=RING_POINTS):
-    """DC sweeps of VCTRL for every pump code: idle, UP alone and DN alone, then the bleed ends."""
+    """DC sweeps of VCTRL for every pump code of both ranges: idle, UP alone and DN alone, then the bleed ends.
+
+    code runs from 0 to 31, and its bit 4 drives LOW.
+    """
     deck = Deck(setup, "pump currents against VCTRL")
     deck.add(".param code=0 trim=64 upon=0 dnon=0")
     for bit in range(4):
         deck.source(f"c{bit}", f"dc {{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}")
+    deck.source("low", "dc {vdd*(floor(code/16) - 2*floor(code/32))}")
     for bit in range(7):
         deck.source(f"t{bit}", f"dc {{vdd*(floor(trim/{1 << bit}) - 2*floor(trim/{2 << bit}))}}")
     deck.source("up", "dc {vdd*upon}")
@@ -611,7 +659,7 @@ def pump_deck(setup, vdd, points=RING_POINTS):
     enable = deck.tie(1)
     deck.add(
         f"Xbias vdd 0 {enable} iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
         "* A stiff source holds VCTRL so that the pump current reads from it",
         "vctl vctrl 0 dc {vdd/2}",
     )
@@ -620,7 +668,7 @@ def pump_deck(setup, vdd, points=RING_POINTS):
     step = (high - low) / (points - 1)
     sweep = f"dc vctl {low:.5f} {high + step / 10:.5f} {step:.6f}"
     control = []
-    for code in range(16):
+    for code in range(PUMP_CODES):
         for mode, up, down in (("idle", 0, 0), ("up", 1, 0), ("dn", 0, 1)):
             control += [f"alterparam code={code}", f"alterparam upon={up}", f"alterparam dnon={down}", "reset",
                         sweep, *wrdata(f"cp_{code}_{mode}.txt", "i(vctl)")]
@@ -644,7 +692,7 @@ def lock_deck(setup, pump_code, vctrl, edges, skews, period=REF_PERIOD, ramp=20e
     """PFD, pump and BBPD on one REF and DDIV, with DDIV skewed behind REF by each cycle's skew.
 
     A stiff source holds VCTRL, so the pump's charge a cycle reads from its
-    current.
+    current. pump_code is a table code, 16 and above in the low range.
     """
     deck = Deck(setup, "pump lock point and BBPD threshold")
     high = period / 2 - ramp
@@ -656,14 +704,17 @@ def lock_deck(setup, pump_code, vctrl, edges, skews, period=REF_PERIOD, ramp=20e
                       f"{rise + 2 * ramp + high:.7e} 0")
     deck.drive("ddiv", f"pwl({' '.join(points)})")
     enable = deck.tie(1)
+    if not 0 <= pump_code < PUMP_CODES:
+        raise ParamsError(f"pump code {pump_code} is outside 0 to {PUMP_CODES - 1}")
     for bit, level in enumerate(bits(pump_code, 4)):
         deck.static(f"c{bit}", level)
+    deck.static("low", pump_code // PUMP_LOW)
     for bit, level in enumerate(bits(64, 7)):
         deck.static(f"t{bit}", level)
     deck.add(
         f"Xbias vdd 0 {enable} iref bias",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
         "Xbbpd vdd 0 ref ddiv early bbpd",
         f"Xearly_load 0 vdd early early_load {KIT_INV}",
         f"vctl vctrl 0 dc {vctrl:.5f}",
@@ -736,6 +787,7 @@ def dac_deck(setup, layout, title, clock=None, force=None, pump=False, fixed=Non
         off = deck.tie(0)
         for bit, level in enumerate(bits(7, 4)):
             deck.static(f"c{bit}", level)
+        deck.static("low", 0)
         for bit, level in enumerate(bits(64, 7)):
             deck.static(f"t{bit}", level)
         deck.static("up", 0)
@@ -743,7 +795,7 @@ def dac_deck(setup, layout, title, clock=None, force=None, pump=False, fixed=Non
         deck.static("upb", 1)
         deck.static("dnb", 1)
         deck.add(f"Xbias vdd 0 {off} iref bias",
-                 "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7))
+                 "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7))
                  + f" {off} vctrl cp")
         deck.wire("iref")
     deck.add(".nodeset v(higher)=0")
@@ -799,6 +851,7 @@ def bias_deck(setup, vctrl, pump_code=7):
     deck.drive("en", f"pwl({' '.join(points)})")
     for bit, level in enumerate(bits(pump_code, 4)):
         deck.static(f"c{bit}", level)
+    deck.static("low", pump_code // PUMP_LOW)
     for bit, level in enumerate(bits(64, 7)):
         deck.static(f"t{bit}", level)
     deck.static("up", 0)
@@ -808,7 +861,7 @@ def bias_deck(setup, vctrl, pump_code=7):
     deck.add(
         "Xbias vdd 0 en iref_bias bias",
         "viref iref_bias iref dc 0",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{bit}" for bit in range(7)) + " en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + " en vctrl cp",
         f"vctl vctrl 0 dc {vctrl:.5f}",
         f".tran 10p {BIAS_STOP:.4e} 0 100p",
     )

@@ -1,4 +1,4 @@
-Charge pump operating point at every code with the PFD and loop filter
+Charge pump operating point at every code of both ranges with the PFD and loop filter
 * ------------------------------------------------------------------
 * cp_code0.sp   PFD, pump and filter solved at every code
 * ------------------------------------------------------------------
@@ -13,6 +13,7 @@ Charge pump operating point at every code with the PFD and loop filter
 .param c1 = {floor(code/2) - 2*floor(code/4)}
 .param c2 = {floor(code/4) - 2*floor(code/8)}
 .param c3 = {floor(code/8) - 2*floor(code/16)}
+.param lowbit = {floor(code/16) - 2*floor(code/32)}
 
 * ------------------------------------------------------------------
 * Supplies
@@ -27,20 +28,25 @@ vpfd  vdd vdd_pfd  0
 * DDIV trails REF by delay, so a positive delay pumps VCTRL up.
 vref ref_src 0 pulse(0 {vdd} {start}       20p 20p 1.98n {period})
 vdiv div_src 0 pulse(0 {vdd} {start+delay} 20p 20p 1.98n {period})
-xrefbuf 0 vdd ref_src ref  BUFx2_ASAP7_75t_R
-xdivbuf 0 vdd div_src ddiv BUFx2_ASAP7_75t_R
+* Both come through resistors, not kit buffers. With the buffers the
+* operating point failed at single codes at tt, with NaN at the buffers'
+* inner nodes, and the failing code moved with every change to the pump.
+Rref ref_src ref  {1000*rfactor}
+Rdiv div_src ddiv {1000*rfactor}
 
 * ------------------------------------------------------------------
 * Static controls
 * ------------------------------------------------------------------
 * Trim 64, whose lines of equal value share one buffer, and the code
-* under test, each bit through its own buffer. EN is high.
+* under test, each bit through its own buffer. Codes 16 to 31 are codes
+* 0 to 15 with LOW high. EN is high.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
 vc0 c0_src 0 {vdd*c0}
 vc1 c1_src 0 {vdd*c1}
 vc2 c2_src 0 {vdd*c2}
 vc3 c3_src 0 {vdd*c3}
+vlow low_src 0 {vdd*lowbit}
 ven en_src 0 pwl(0 {vdd} {start/2} {vdd} {start/2+20p} {vdd*enable})
 xhibuf 0 vdd hi_src hi BUFx2_ASAP7_75t_R
 xlobuf 0 vdd lo_src lo BUFx2_ASAP7_75t_R
@@ -48,6 +54,7 @@ xc0buf 0 vdd c0_src c0 BUFx2_ASAP7_75t_R
 xc1buf 0 vdd c1_src c1 BUFx2_ASAP7_75t_R
 xc2buf 0 vdd c2_src c2 BUFx2_ASAP7_75t_R
 xc3buf 0 vdd c3_src c3 BUFx2_ASAP7_75t_R
+xlowbuf 0 vdd low_src low BUFx2_ASAP7_75t_R
 xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------
@@ -55,7 +62,7 @@ xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd_pfd  0 ref ddiv up upb dn dnb pfd
 xbias vdd_pump 0 en iref bias
-xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 lo lo lo lo lo lo hi en vctrl cp
+xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 low lo lo lo lo lo lo hi en vctrl cp
 xlpf  vctrl vc1 0 lpf
 
 * ------------------------------------------------------------------
@@ -70,10 +77,12 @@ Cw_c0_src  c0_src  0 {cwire}
 Cw_c1_src  c1_src  0 {cwire}
 Cw_c2_src  c2_src  0 {cwire}
 Cw_c3_src  c3_src  0 {cwire}
+Cw_low_src low_src 0 {cwire}
 Cw_c0      c0      0 {cwire}
 Cw_c1      c1      0 {cwire}
 Cw_c2      c2      0 {cwire}
 Cw_c3      c3      0 {cwire}
+Cw_low     low     0 {cwire}
 Cw_ref     ref     0 {cwire}
 Cw_ddiv    ddiv    0 {cwire}
 Cw_hi      hi      0 {cwire}
@@ -115,15 +124,15 @@ Cw_vc1     vc1     0 {cwire}
 .control
 set num_threads=1
 let code    = 0
-let code_ok = vector(16)*0
+let code_ok = vector(32)*0
 
 * ------------------------------------------------------------------
-* Operating point at every code
+* Operating point at every code of both ranges
 * ------------------------------------------------------------------
 * Each code is solved as a loop deck starts, with C1 at its initial
 * condition and the options of the loop decks. Plots are cleared first,
 * so that a failed solution leaves no vector of an earlier code behind.
-while code < 16
+while code < 32
   alterparam code = $&code
   reset
   destroy all
@@ -141,11 +150,13 @@ while code < 16
   let code = code + 1
 end
 
-let code0_ok = code_ok[0]
+let code0_ok = code_ok[0]*code_ok[16]
 let op_codes = mean(code_ok)*length(code_ok)
 echo code0_ok = $&code0_ok
 echo op_codes = $&op_codes
-rusage cputime
+* rusage cputime prints nothing in this ngspice build, so the CPU
+* seconds of the run are read from /proc.
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); print(); print('cpu_s', '=', round((int(stat(pid)[11]) + int(stat(pid)[12])) / os.sysconf('SC_CLK_TCK'), 1))"
 .endc
 
 .end

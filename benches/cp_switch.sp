@@ -33,10 +33,10 @@ xdivbuf 0 vdd div_src ddiv BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 * Static controls
 * ------------------------------------------------------------------
-* Trim 64 and code 7. Lines of equal value share one buffer, and each
-* code bit has its own. EN has its own and falls after the operating
-* point when the run parks the pump, because the standby operating point
-* of this deck failed with the earlier pump.
+* Trim 64 and code 7 of the high range. Lines of equal value share one
+* buffer, and each code bit has its own. EN has its own and falls after
+* the operating point when the run parks the pump, because the standby
+* operating point of this deck failed with the earlier pump.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
 vc0 c0_src 0 {vdd*c0}
@@ -57,7 +57,7 @@ xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd_pfd  0 ref ddiv up upb dn dnb pfd
 xbias vdd_pump 0 en iref bias
-xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 lo lo lo lo lo lo hi en vctrl cp
+xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 lo lo lo lo lo lo lo hi en vctrl cp
 xlpf  vctrl vc1 0 lpf
 
 * ------------------------------------------------------------------
@@ -210,7 +210,9 @@ echo ripple_mv = $&ripple_mv
 echo power_uw = $&power_uw
 echo charge_pulse_fc = $&charge_pulse_fc
 echo standby_charge_fc = $&standby_charge_fc
-rusage cputime
+* rusage cputime prints nothing in this ngspice build, so the CPU
+* seconds of the run are read from /proc.
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); print(); print('cpu_s', '=', round((int(stat(pid)[11]) + int(stat(pid)[12])) / os.sysconf('SC_CLK_TCK'), 1))"
 .endc
 
 .end

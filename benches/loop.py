@@ -348,6 +348,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     loopdeck.header(deck, "* pump bias at rest", setup["header"], setup["netlist"], ROOT)
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
         loopdeck.tie(deck, net, level)
@@ -355,7 +356,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     probes = [f"v(x{block}.{node})" for block, nodes in names.items() for node in nodes] + ["v(iref)"]
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         "Xlpf vctrl vc1 0 lpf",
         f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
         OPTIONS,
@@ -441,12 +442,13 @@ def idle_current(setup, vctrl, pump_code, trim, record):
     loopdeck.header(deck, f"* idle pump current, trim {trim}", setup["header"], setup["netlist"], ROOT)
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie(deck, "cp_low", pump_code >> 4)
     loopdeck.tie_word(deck, "t", trim, 7)
     for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
         loopdeck.tie(deck, net, level)
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         f"vctl vctrl 0 dc {vctrl:.5f}",
         OPTIONS,
         ".op",
@@ -475,13 +477,14 @@ def lock_point_deck(setup, vctrl, pump_code, trim, first, stop):
              f"Xddiv_buffer 0 vdd ddiv_source ddiv {loopdeck.KIT_BUF}")
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie(deck, "cp_low", pump_code >> 4)
     loopdeck.tie_word(deck, "t", trim, 7)
 
     # REF and DDIV carry the loads they see in the core
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         f"Xref_load_bbpd 0 vdd ref ref_bbpd {loopdeck.KIT_INV}",
         f"Xref_load_gate 0 vdd ref ref_gate {loopdeck.KIT_INV}",
         f"Xddiv_load_bbpd 0 vdd ddiv ddiv_bbpd {loopdeck.KIT_INV}",
@@ -559,6 +562,7 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     # Static presets through kit tie cells
     loopdeck.tie_word(deck, "b", preset.band, 4)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 1 if hold else 0)
@@ -735,6 +739,7 @@ def settle_deck(setup, preset, bridge, vvp, fit, lead, stop, pump_enable, pump_p
     loopdeck.stimulus(deck, "en", ENABLE_AT)
     loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 0)

@@ -229,7 +229,7 @@ def pump_tables(setup):
         return data["v-sweep"], data["i(vctl)"]
 
     up_rows, down_rows = [], []
-    for code in range(16):
+    for code in range(params.PUMP_CODES):
         levels, idle = sweep(f"cp_{code}_idle.txt")
         _, up = sweep(f"cp_{code}_up.txt")
         _, down = sweep(f"cp_{code}_dn.txt")
@@ -239,6 +239,9 @@ def pump_tables(setup):
             up_rows.append((code, float(level), float(current_up)))
             down_rows.append((code, float(level), float(current_down)))
     middle = setup["vdd"] / 2
+    for name, first in (("high", 0), ("low", params.PUMP_LOW)):
+        ends = [pump_current(np.array(up_rows), code, middle) for code in (first, first + params.PUMP_LOW - 1)]
+        say(f"pump {name} range at {middle:.3f} V: {ends[0] * 1e6:.2f} to {ends[1] * 1e6:.2f} uA up")
     bleed = {}
     for trim in (0, 64, 127):
         levels, current = sweep(f"bleed_{trim}.txt")
@@ -486,12 +489,12 @@ def parameter_step(setup):
         found["dtc"] = shown(dtc)
         found["cp_up"], found["cp_dn"], found["bleed_step_a"] = shown(pump)
 
-        # Pump code that the gain calibration would pick for this Kv
+        # Pump code that the gain calibration would pick for this Kv, over both ranges
         wanted = ICP_KV / kv
-        mean = [(pump_current(found["cp_up"], code, vctrl) + pump_current(found["cp_dn"], code, vctrl)) / 2
-                for code in range(16)]
-        pump_code = int(np.argmin(np.abs(np.log(np.array(mean) / wanted))))
-        print(f"pump code {pump_code} for Icp {wanted * 1e6:.2f} uA at Kv {kv / 1e9:.3f} GHz/V")
+        pump_code, mean = params.pump_choice(found["cp_up"], found["cp_dn"], vctrl, wanted)
+        side = "low" if pump_code >= params.PUMP_LOW else "high"
+        print(f"pump code {pump_code} ({side} range, {mean[pump_code] * 1e6:.2f} uA) for Icp {wanted * 1e6:.2f} uA "
+              f"at Kv {kv / 1e9:.3f} GHz/V")
         lock = shown(pool.submit(quiet, lock_runs, setup, pump_code, vctrl))
         # The charge a cycle must grow with the skew at about the pump current
         if not 0.5 < lock["charge_slope"] / mean[pump_code] < 2.0:
@@ -544,8 +547,9 @@ def loop_rows(values, code, band, vctrl):
     ring = np.asarray(values["ring"])
     kv = params.kv_at(ring, band, vctrl)
     figures = {}
+    # The codes either side stay in the range of code
     for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
-        if not 0 <= trial <= 15:
+        if not 0 <= trial < params.PUMP_CODES or trial // params.PUMP_LOW != code // params.PUMP_LOW:
             continue
         icp = (pump_current(np.asarray(values["cp_up"]), trial, vctrl)
                + pump_current(np.asarray(values["cp_dn"]), trial, vctrl)) / 2

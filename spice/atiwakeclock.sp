@@ -12,14 +12,14 @@
 * oscillator and divider, so VCTRL and DIV are ports here.
 
 .subckt atiwakeclock_core VDD VSS REF DIV VCTRL DDIV EARLY HIGHER
-+ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 T0 T1 T2 T3 T4 T5 T6
++ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6
 + V0 V1 V2 V3 V4 V5 V6 V7 V8 V9
 + BIAS_EN CP_EN DTC_EN DAC_EN PRESET STRONG HOLD CMP_EN ZERO
 
 Xbias VDD VSS BIAS_EN IREF bias
 Xdtc  VDD VSS DIV D0 D1 D2 D3 D4 D5 D6 D7 DTC_EN DDIV dtc
 Xpfd  VDD VSS REF DDIV UP UPB DN DNB pfd
-Xcp   VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 T0 T1 T2 T3 T4 T5 T6 CP_EN VCTRL cp
+Xcp   VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6 CP_EN VCTRL cp
 Xlpf  VCTRL VC1 VSS lpf
 Xbbpd VDD VSS REF DDIV EARLY bbpd
 Xdac  VDD VSS V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 HOLD PRESET STRONG ZERO DAC_EN CMP_CLK VCTRL VC1 HIGHER dac
@@ -49,7 +49,7 @@ Cw_cmp_clk CMP_CLK VSS {cwire}
 
 .subckt atiwakeclock VDD VSS REF CK0 CK90 CK180 CK270 DIV EARLY HIGHER
 + B0 B1 B2 B3 P0 P1 P2 P3 MMD_RST
-+ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 T0 T1 T2 T3 T4 T5 T6
++ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6
 + V0 V1 V2 V3 V4 V5 V6 V7 V8 V9
 + BIAS_EN RING_EN CP_EN DTC_EN DAC_EN PRESET STRONG HOLD CMP_EN ZERO
 
@@ -57,7 +57,7 @@ Xring   VDD VSS VCTRL RING_EN B0 B1 B2 B3 PH0 PH45 PH90 PH135 PH180 PH225 PH270 
 Xoutbuf VDD VSS RING_EN PH0 PH45 PH90 PH135 PH180 PH225 PH270 PH315 CK0 CK90 CK180 CK270 DIVIN outbuf
 Xmmd    VDD VSS DIVIN P0 P1 P2 P3 MMD_RST DIV mmd
 Xcore   VDD VSS REF DIV VCTRL DDIV EARLY HIGHER
-+ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 T0 T1 T2 T3 T4 T5 T6
++ D0 D1 D2 D3 D4 D5 D6 D7 C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6
 + V0 V1 V2 V3 V4 V5 V6 V7 V8 V9
 + BIAS_EN CP_EN DTC_EN DAC_EN PRESET STRONG HOLD CMP_EN ZERO atiwakeclock_core
 

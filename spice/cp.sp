@@ -2,7 +2,7 @@
 * cp.sp   replica charge pump with code and bleed DAC
 * ------------------------------------------------------------------
 
-.subckt cp VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 T0 T1 T2 T3 T4 T5 T6 EN VCTRL
+.subckt cp VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 LOW T0 T1 T2 T3 T4 T5 T6 EN VCTRL
 
 * ------------------------------------------------------------------
 * Enable
@@ -35,6 +35,19 @@ Nsw3    vbn     C3      tap3    VSS nmos_slvt nfin=4
 
 Nn3     vbn     vbn     VSS     VSS nmos_slvt nfin=10 l=42n       $ 20/10 to the output, 12.6 uA at code 0
 Cbn     vbn     VSS     {0.5p*cfactor}                            $ holds vbn against the switch kick
+
+* ------------------------------------------------------------------
+* Low range
+* ------------------------------------------------------------------
+* LOW puts a second diode finger beside Nn3, so the output and replica
+* sinks both halve and the OTA brings the up source down with them. The
+* finger is switched at its gate, which carries no current, so no switch
+* drop enters the ratio. In the high range its gate is held at VSS.
+Nlowp   lowb    LOW     VDD     VDD pmos_rvt  nfin=1
+Nlown   lowb    LOW     VSS     VSS nmos_rvt  nfin=1
+Nn3l    vbn     vbl     VSS     VSS nmos_slvt nfin=10 l=42n       $ as Nn3, halves the output
+Nlowsw  vbn     LOW     vbl     VSS nmos_slvt nfin=1              $ slvt, lvt failed the operating point at code 2
+Nlowoff vbl     lowb    VSS     VSS nmos_rvt  nfin=1              $ holds the finger off in the high range
 
 * ------------------------------------------------------------------
 * Off taps
@@ -170,10 +183,12 @@ Cw_ref1   ref1   VSS {cwire}
 Cw_ref2   ref2   VSS {cwire}
 Cw_vbn    vbn    VSS {cwire}
 Cw_vbp    vbp    VSS {cwire}
+Cw_lowb   lowb   VSS {cwire}
 Cw_tap0   tap0   VSS {cwire}
 Cw_tap1   tap1   VSS {cwire}
 Cw_tap2   tap2   VSS {cwire}
 Cw_tap3   tap3   VSS {cwire}
+Cw_vbl    vbl    VSS {cwire}
 Cw_upsrc  upsrc  VSS {cwire}
 Cw_dnsrc  dnsrc  VSS {cwire}
 Cw_upgate upgate VSS {cwire}

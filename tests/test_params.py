@@ -18,9 +18,16 @@ def full_params(vdd=0.7):
                   leak_vc1_v_per_s=-50.0)
     values["ring"] = [(band, level, 3e9 + 0.1e9 * band + 2e9 * level) for band in range(16) for level in levels]
     values["dtc"] = [(code, 150e-12 + 1.4e-12 * code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)]
-    values["cp_up"] = [(code, level, 12.6e-6 * 1.08 ** code) for code in range(16) for level in levels]
-    values["cp_dn"] = [(code, level, 12.6e-6 * 1.08 ** code * 0.98) for code in range(16) for level in levels]
+    values["cp_up"], values["cp_dn"] = pump_tables(levels)
     return values
+
+
+def pump_tables(levels, down_share=0.98):
+    """Code c: 12.6 uA times 1.08^c, halved at codes 16 to 31; down a share of up."""
+    up = [(code, level, 12.6e-6 * 1.08 ** (code % 16) / (2 if code >= 16 else 1))
+          for code in range(32) for level in levels]
+    down = [(code, level, current * down_share) for code, level, current in up]
+    return up, down
 
 
 # Parameter file
@@ -77,6 +84,80 @@ def test_negative_delay_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(params.ParamsError):
         params.read_params(tmp_path / "none.txt")
+
+
+def test_pump_table_needs_the_low_range():
+    values = full_params()
+    for key in ("cp_up", "cp_dn"):
+        values[key] = [row for row in values[key] if row[0] < 16]
+    with pytest.raises(params.ParamsError, match="codes other than 0 to 31"):
+        params.check_params(values)
+
+
+def test_pump_code_past_the_low_range_fails():
+    values = full_params()
+    for key in ("cp_up", "cp_dn"):
+        values[key] = values[key] + [(32, level, 5e-6) for level in params.ring_levels(0.7)]
+    with pytest.raises(params.ParamsError, match="codes other than 0 to 31"):
+        params.check_params(values)
+
+
+def test_pump_low_code_with_too_few_points_fails():
+    values = full_params()
+    for key in ("cp_up", "cp_dn"):
+        values[key] = [row for row in values[key] if not (row[0] == 21 and row[1] > 0.45)]
+    with pytest.raises(params.ParamsError, match="code 21"):
+        params.check_params(values)
+
+
+# Pump code choice
+
+@pytest.mark.parametrize("wanted, code", [
+    (30e-6, 11),    # high range alone
+    (15e-6, 2),     # both ranges reach, high kept (low would be 27)
+    (8e-6, 19),     # below the high range: low code 3
+    (3e-6, 16),     # below both: low code 0
+    (100e-6, 15),   # above both: high code 15
+])
+def test_pump_choice_known(wanted, code):
+    up, down = pump_tables(params.ring_levels(0.7))
+    assert params.pump_choice(up, down, 0.35, wanted)[0] == code
+
+
+def test_pump_choice_edge_of_the_high_range():
+    up, down = pump_tables(params.ring_levels(0.7), down_share=1.0)
+    # Half a step below code 0 of the high range, either side
+    assert params.pump_choice(up, down, 0.35, 12.6e-6 / 1.08 ** 0.45)[0] == 0
+    assert params.pump_choice(up, down, 0.35, 12.6e-6 / 1.08 ** 0.55)[0] == 16 + 8
+
+
+def test_pump_choice_means_up_and_down_in_either_order():
+    levels = params.ring_levels(0.7)
+    up, down = pump_tables(levels, down_share=0.9)
+    code, means = params.pump_choice(up, down, 0.35, 20e-6)
+    swapped_code, swapped = params.pump_choice(down, up, 0.35, 20e-6)
+    assert code == swapped_code
+    assert means[7] == pytest.approx(12.6e-6 * 1.08 ** 7 * 0.95)
+    assert means[23] == pytest.approx(means[7] / 2)
+    assert swapped == pytest.approx(means)
+    reversed_code, _ = params.pump_choice(up[::-1], down[::-1], 0.35, 20e-6)
+    assert reversed_code == code
+
+
+@pytest.mark.parametrize("garble", ["missing", "negative", "outside", "wanted"])
+def test_pump_choice_garbled_fails(garble):
+    up, down = pump_tables(params.ring_levels(0.7))
+    vctrl, wanted = 0.35, 20e-6
+    if garble == "missing":
+        up = [row for row in up if row[0] != 20]
+    elif garble == "negative":
+        down = [(code, level, -current if code == 3 else current) for code, level, current in down]
+    elif garble == "outside":
+        vctrl = 0.6
+    else:
+        wanted = float("nan")
+    with pytest.raises(params.ParamsError):
+        params.pump_choice(up, down, vctrl, wanted)
 
 
 # Ring fits
