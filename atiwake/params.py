@@ -840,13 +840,15 @@ def device_sigma(fins, length, avt=25e-3):
     return avt / math.sqrt(fins * length / 21e-9)
 
 
-def pair_sigmas(netlist_text, has_drive, name="dac", output="OUT", feedback="VCTRL"):
+def pair_sigmas(netlist_text, has_drive, name="dac", output="OUT", feedback=("VCTRL", "FB")):
     """Designed input-referred offset sigma of the comparator pair and of the drive pair.
 
     A pair is two matched devices with mismatch on one source node, one of
     them gated by the DAC output. The drive's pair senses VCTRL on its other
-    gate. Without a drive, a pair on VCTRL is the comparator's. The matched devices that load the pair's drains are counted at the
-    pair's weight, an upper bound while they run at a gm/Id no higher.
+    gate, directly or through its feedback select (FB). Without a drive, a
+    pair on VCTRL is the comparator's. The matched devices that load the
+    pair's drains are counted at the pair's weight, an upper bound while
+    they run at a gm/Id no higher.
     """
     devices = [device for device in device_lines(netlist_text, name) if device[6]]
     pairs = []
@@ -858,7 +860,7 @@ def pair_sigmas(netlist_text, has_drive, name="dac", output="OUT", feedback="VCT
     sigmas = {}
     for first, second in pairs:
         other = second[2] if first[2] == output else first[2]
-        kind = "drive" if other == feedback and has_drive else "comparator"
+        kind = "drive" if other in feedback and has_drive else "comparator"
         drains = {first[1], second[1]}
         loads = [device for device in devices if device not in (first, second) and device[1] in drains]
         total = 2 * device_sigma(*first[4:6]) ** 2

@@ -1,10 +1,16 @@
-* dac bench: static codes, comparator, preset drive, standby hold
+* dac bench: static codes, comparator, preset drive and its start, offset search, standby hold
 * ------------------------------------------------------------------
 * dac.sp   testbench of the control-voltage DAC
 * ------------------------------------------------------------------
 
 .include spice/mismatch.inc
 .option method=trap xmu=0.45 abstol=1e-11
+
+* The kit buffers' operating points still stopped in Newton steps at
+* some codes and modes, so every node gets 100 G to ground. That is
+* 3.5 pA at 0.35 V, 2% of the hold drift at tt_0v70_25c and below
+* 0.1% at the other corners.
+.option rshunt=1e11
 .csparam vsup = {vdd}
 
 * ==================================================================
@@ -26,6 +32,14 @@
 .param v_init    = 0.35
 .param v_init1   = 0.35
 .param h_init    = 0
+.param t_mode    = 1
+.param hold_to   = 0
+.param pre_to    = 0
+.param strong_to = 0
+.param zero_to   = 0
+.param t_code    = 1
+.param code_to   = 0
+.param t_clk     = 0.5n
 
 * ==================================================================
 * Supplies
@@ -40,8 +54,9 @@ vdda vdda 0 {vdd}
 * Code, mode and clock drivers
 * ==================================================================
 * Static codes, 3 ns each: 0, every single bit, the major carries, full
-* scale, 341, 682 and the two preset levels 322 and 686. A DC code is
-* added in series for the other runs.
+* scale, 341, 682 and the two preset levels 322 and 686. A code is
+* added in series for the other runs, which moves from code to code_to
+* at t_code. The mode lines move to their _to levels at t_mode.
 
 vs0 s0 0 pwl(0 0 3n 0 3.05n {vdd*sweep} 6n {vdd*sweep} 6.05n 0 33n 0
 + 33.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 72n 0)
@@ -76,23 +91,33 @@ vs9 s9 0 pwl(0 0 30n 0 30.05n {vdd*sweep} 33n {vdd*sweep} 33.05n 0
 + 63.05n {vdd*sweep} 66n {vdd*sweep} 66.05n 0 69n 0 69.05n {vdd*sweep}
 + 72n {vdd*sweep})
 
-vc0 c0 s0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vc1 c1 s1 {vdd*(floor(code/2) - 2*floor(code/4))}
-vc2 c2 s2 {vdd*(floor(code/4) - 2*floor(code/8))}
-vc3 c3 s3 {vdd*(floor(code/8) - 2*floor(code/16))}
-vc4 c4 s4 {vdd*(floor(code/16) - 2*floor(code/32))}
-vc5 c5 s5 {vdd*(floor(code/32) - 2*floor(code/64))}
-vc6 c6 s6 {vdd*(floor(code/64) - 2*floor(code/128))}
-vc7 c7 s7 {vdd*(floor(code/128) - 2*floor(code/256))}
-vc8 c8 s8 {vdd*(floor(code/256) - 2*floor(code/512))}
-vc9 c9 s9 {vdd*(floor(code/512) - 2*floor(code/1024))}
+vc0 c0 s0 pwl(0 {vdd*(floor(code/1) - 2*floor(code/2))} {t_code} {vdd*(floor(code/1) - 2*floor(code/2))}
++ {t_code+50p} {vdd*(floor(code_to/1) - 2*floor(code_to/2))})
+vc1 c1 s1 pwl(0 {vdd*(floor(code/2) - 2*floor(code/4))} {t_code} {vdd*(floor(code/2) - 2*floor(code/4))}
++ {t_code+50p} {vdd*(floor(code_to/2) - 2*floor(code_to/4))})
+vc2 c2 s2 pwl(0 {vdd*(floor(code/4) - 2*floor(code/8))} {t_code} {vdd*(floor(code/4) - 2*floor(code/8))}
++ {t_code+50p} {vdd*(floor(code_to/4) - 2*floor(code_to/8))})
+vc3 c3 s3 pwl(0 {vdd*(floor(code/8) - 2*floor(code/16))} {t_code} {vdd*(floor(code/8) - 2*floor(code/16))}
++ {t_code+50p} {vdd*(floor(code_to/8) - 2*floor(code_to/16))})
+vc4 c4 s4 pwl(0 {vdd*(floor(code/16) - 2*floor(code/32))} {t_code} {vdd*(floor(code/16) - 2*floor(code/32))}
++ {t_code+50p} {vdd*(floor(code_to/16) - 2*floor(code_to/32))})
+vc5 c5 s5 pwl(0 {vdd*(floor(code/32) - 2*floor(code/64))} {t_code} {vdd*(floor(code/32) - 2*floor(code/64))}
++ {t_code+50p} {vdd*(floor(code_to/32) - 2*floor(code_to/64))})
+vc6 c6 s6 pwl(0 {vdd*(floor(code/64) - 2*floor(code/128))} {t_code} {vdd*(floor(code/64) - 2*floor(code/128))}
++ {t_code+50p} {vdd*(floor(code_to/64) - 2*floor(code_to/128))})
+vc7 c7 s7 pwl(0 {vdd*(floor(code/128) - 2*floor(code/256))} {t_code} {vdd*(floor(code/128) - 2*floor(code/256))}
++ {t_code+50p} {vdd*(floor(code_to/128) - 2*floor(code_to/256))})
+vc8 c8 s8 pwl(0 {vdd*(floor(code/256) - 2*floor(code/512))} {t_code} {vdd*(floor(code/256) - 2*floor(code/512))}
++ {t_code+50p} {vdd*(floor(code_to/256) - 2*floor(code_to/512))})
+vc9 c9 s9 pwl(0 {vdd*(floor(code/512) - 2*floor(code/1024))} {t_code} {vdd*(floor(code/512) - 2*floor(code/1024))}
++ {t_code+50p} {vdd*(floor(code_to/512) - 2*floor(code_to/1024))})
 
 ven     en_in     0 {vdd*en_on}
-vhold   hold_in   0 {vdd*hold_on}
-vpreset preset_in 0 {vdd*pre_on}
-vstrong strong_in 0 {vdd*strong_on}
-vzero   zero_in   0 {vdd*zero_on}
-vclk    clk_in    0 pulse(0 {vdd*clk_on} 0.5n 50p 50p 1.95n 4n)
+vhold   hold_in   0 pwl(0 {vdd*hold_on} {t_mode} {vdd*hold_on} {t_mode+50p} {vdd*hold_to})
+vpreset preset_in 0 pwl(0 {vdd*pre_on} {t_mode} {vdd*pre_on} {t_mode+50p} {vdd*pre_to})
+vstrong strong_in 0 pwl(0 {vdd*strong_on} {t_mode} {vdd*strong_on} {t_mode+50p} {vdd*strong_to})
+vzero   zero_in   0 pwl(0 {vdd*zero_on} {t_mode} {vdd*zero_on} {t_mode+50p} {vdd*zero_to})
+vclk    clk_in    0 pulse(0 {vdd*clk_on} {t_clk} 50p 50p 1.95n 4n)
 
 xb0 0 vdd c0        v0     BUFx2_ASAP7_75t_R
 xb1 0 vdd c1        v1     BUFx2_ASAP7_75t_R
@@ -160,6 +185,14 @@ Cw_higher_load higher_load 0 {cwire}
 .ic v(higher)={h_init} v(xdut.higherb)={vdd-h_init}
 .nodeset v(higher)={h_init} v(xdut.higherb)={vdd-h_init}
 
+* Newton from a cold start stopped with NaN on every node at some codes
+* and modes, and any small change of the deck moved a case between
+* converging and failing. The drive's amplifier, which runs in every
+* operating point, is therefore given a start near its solution.
+.param out_guess = {vdd*code/1024}
+.nodeset v(xdut.out)={out_guess} v(xdut.drv)={out_guess} v(xdut.fb)={out_guess} v(xdut.tmid)={out_guess}
+.nodeset v(xdut.dtail)={max(out_guess - 0.2, 0)} v(xdut.dx1)={vdd - 0.25} v(xdut.dxd)={vdd - 0.25}
+
 .control
 set num_threads=1
 
@@ -169,6 +202,7 @@ set num_threads=1
 * The full transfer is rebuilt from the bit weights, and the solved
 * composite codes show how far the ladder departs from superposition.
 
+reset
 tran 1p 72n 0 5p
 compose codes values 0 1 2 4 8 16 32 64 128 256 512 3 7 15 31 63 127 255 511 1023 341 682 322 686
 let vcode = vector(24)
@@ -230,6 +264,7 @@ echo dac_power_max_uw = $&dac_power_max_uw
 set level322 = "$&vout322"
 set level512 = "$&vout512"
 set level686 = "$&vout686"
+set lsb_v = "$&lsb"
 
 * ==================================================================
 * Comparator at 2 mV overdrive
@@ -249,7 +284,6 @@ alterparam v_step  = 4m
 alterparam v_init  = $&vabove
 alterparam v_init1 = $&vabove
 reset
-
 tran 1p 9.55n 0 2p
 let vhalf = vsup/2
 let vhigh = 0.9*vsup
@@ -278,7 +312,6 @@ alterparam v_force = $&vkick
 alterparam v_init  = $&vkick
 alterparam v_init1 = $&vkick
 reset
-
 tran 1p 8.5n 0 2p
 meas tran v_ref  find v(vctrl) at=4.48n
 meas tran v_high max  v(vctrl) from=4.5n to=8.46n
@@ -317,12 +350,18 @@ echo cmp_offset_mv = $&cmp_offset_mv
 * ==================================================================
 * Offset check with ZERO
 * ==================================================================
-* ZERO moves the VCTRL input onto OUT, so VCTRL is forced 20 mV the
-* wrong way and a 3 mV threshold shift is put on the VCTRL-side input
-* device. A positive delvtrand raises that device's current, which
-* reads as VCTRL higher, so HIGHER must follow the sign of the shift.
+* Each run starts with the strong preset at code 512 and VCTRL 20 mV
+* the wrong way on the filter. At 0.1 ns PRESET and STRONG fall as ZERO
+* rises, as the logic does, and a 3 mV threshold shift is put on the
+* VCTRL-side input device. A positive delvtrand raises that device's
+* current, which reads as the held level higher, so HIGHER must follow
+* the sign of the shift and not VCTRL.
 
-alterparam zero_on = 1
+alterparam r_force   = 1e9
+alterparam pre_on    = 1
+alterparam strong_on = 1
+alterparam t_mode    = 0.1n
+alterparam zero_to   = 1
 let v_wrong = $level512 - 20m
 alterparam v_force = $&v_wrong
 alterparam v_init  = $&v_wrong
@@ -345,6 +384,11 @@ meas tran zero_minus find v(higher) at=1n
 let cmp_zero_ok = ($zero_plus gt 0.9*vsup)*(zero_minus lt 0.1*vsup)
 echo cmp_zero_ok = $&cmp_zero_ok
 
+alterparam pre_on    = 0
+alterparam strong_on = 0
+alterparam t_mode    = 1
+alterparam zero_to   = 0
+
 * ==================================================================
 * Designed offset sigma
 * ==================================================================
@@ -354,7 +398,6 @@ echo cmp_zero_ok = $&cmp_zero_ok
 * of OUT. The drive counts its mirror at full weight. Short runs stand
 * in for operating points, which fail in this deck at the kit buffers.
 
-alterparam zero_on = 0
 alterparam clk_on  = 0
 alterparam h_init  = 0
 let v_try = $level512 + 1m
@@ -433,11 +476,52 @@ echo preset_strong_vc1_error_300ns_mv = $&preset_strong_vc1_error_300ns_mv
 echo preset_settle_ns = $&preset_settle_ns
 
 * ==================================================================
+* Drive start from standby
+* ==================================================================
+* Code 512 in standby (EN and HOLD high, as the logic keeps them), with
+* VCTRL and VC1 on the filter at the DAC level. At 1 ns HOLD falls as
+* PRESET and STRONG rise, as at every wake. The dip is the largest
+* excursion of VCTRL beyond its levels before the edge and 20 ns after
+* it, so the drive's own offset, which the logic corrects, is left out.
+
+alterparam code      = 512
+alterparam pre_on    = 0
+alterparam strong_on = 0
+alterparam hold_on   = 1
+alterparam t_mode    = 1n
+alterparam hold_to   = 0
+alterparam pre_to    = 1
+alterparam strong_to = 1
+alterparam v_init    = $level512
+alterparam v_init1   = $level512
+reset
+tran 1p 21n 0 5p
+meas tran start_vctrl find v(vctrl) at=0.95n
+meas tran end_vctrl   find v(vctrl) at=21n
+meas tran low_vctrl   min  v(vctrl) from=1n to=21n
+meas tran high_vctrl  max  v(vctrl) from=1n to=21n
+meas tran start_vc1   find v(vc1)   at=0.95n
+meas tran end_vc1     find v(vc1)   at=21n
+let drive_dip_mv = max(0, max(min(start_vctrl, end_vctrl) - low_vctrl, high_vctrl - max(start_vctrl, end_vctrl)))*1e3
+let drive_start_shift_mv = (end_vctrl - start_vctrl)*1e3
+let drive_start_vc1_mv   = (end_vc1 - start_vc1)*1e3
+echo drive_dip_mv = $&drive_dip_mv
+echo drive_start_shift_mv = $&drive_start_shift_mv
+echo drive_start_vc1_mv = $&drive_start_vc1_mv
+
+alterparam hold_on   = 0
+alterparam pre_on    = 1
+alterparam strong_on = 1
+alterparam t_mode    = 1
+alterparam hold_to   = 0
+alterparam pre_to    = 0
+alterparam strong_to = 0
+
+* ==================================================================
 * Seeded mismatch case
 * ==================================================================
 * One draw of delvtrand under the run's seed. The draw holds through
-* the resets below. With ZERO high HIGHER must read the sign of the
-* comparator's own offset (high for a negative offset).
+* the resets below.
 
 let v_start = $level512 - 20m
 alterparam mismatch  = 1
@@ -449,6 +533,7 @@ tran 1n 100n 0 1n
 meas tran seed_vctrl find v(vctrl)     at=100n
 meas tran seed_out   find v(xdut.out) at=100n
 let drive_offset_seed_mv = (seed_vctrl - seed_out)*1e3
+set seed_level = "$&seed_vctrl"
 echo drive_offset_seed_mv = $&drive_offset_seed_mv
 
 alterparam pre_on    = 0
@@ -477,28 +562,72 @@ let cmp_offset_seed_mv = ($x_low + $x_high)/2*1e3
 echo cmp_offset_seed_mv = $&cmp_offset_seed_mv
 set offset_seed = "$&cmp_offset_seed_mv"
 
-alterparam zero_on = 1
-reset
-tran 1p 1.05n 0 2p
-meas tran zero_seed find v(higher) at=1n
-let cmp_zero_seed_ok = (zero_seed gt vsup/2) eq ($offset_seed lt 0)
-echo cmp_zero_seed_ok = $&cmp_zero_seed_ok
+* Offset search with ZERO, as the logic makes it. Each step starts in
+* the strong preset at code 512 with VCTRL where the seeded drive left
+* it. PRESET and STRONG fall as ZERO rises at 0.1 ns, the code moves to
+* 448 plus the trial value at 0.6 ns, and the clock rises at 1.2 ns.
+* HIGHER high keeps the trial bit. The offset found is the middle of
+* the last code step, against the bisection above.
+
+alterparam r_force   = 1e9
+alterparam clk_on    = 1
+alterparam pre_on    = 1
+alterparam strong_on = 1
+alterparam t_mode    = 0.1n
+alterparam zero_to   = 1
+alterparam t_code    = 0.6n
+alterparam t_clk     = 1.2n
+alterparam h_init    = 0
+alterparam v_force   = $seed_level
+alterparam v_init    = $seed_level
+alterparam v_init1   = $seed_level
+set sar_value = 0
+set sar_bit   = 64
+repeat 7
+  let trial = $sar_value + $sar_bit
+  set trial = "$&trial"
+  let code_try = 448 + $trial
+  alterparam code_to = $&code_try
+  reset
+  tran 1p 1.75n 0 2p
+  meas tran h_sar find v(higher) at=1.7n
+  if h_sar gt vsup/2
+    set sar_value = "$trial"
+  end
+  let next_bit = floor($sar_bit/2)
+  set sar_bit = "$&next_bit"
+end
+let sar_found = $sar_value
+let sar_end   = (sar_found eq 0) + (sar_found eq 127)
+let cmp_offset_zero_mv   = -(sar_found - 64 + 0.5)*$lsb_v*1e3
+let cmp_zero_error_lsb   = abs(cmp_offset_zero_mv - $offset_seed)/($lsb_v*1e3)
+let cmp_zero_search_ok   = (sar_end eq 0)*(cmp_zero_error_lsb le 1.5)
+echo cmp_zero_code_offset = $&sar_found
+echo cmp_offset_zero_mv = $&cmp_offset_zero_mv
+echo cmp_zero_error_lsb = $&cmp_zero_error_lsb
+echo cmp_zero_search_ok = $&cmp_zero_search_ok
+
+alterparam t_mode  = 1
+alterparam zero_to = 0
+alterparam t_code  = 1
+alterparam t_clk   = 0.5n
 
 * ==================================================================
 * Standby hold
 * ==================================================================
-* Code 512, EN low and HOLD high from the operating point
+* Code 512, EN and HOLD high from the operating point, as the logic
+* keeps them in standby
 
-alterparam mismatch = 0
-alterparam zero_on  = 0
-alterparam clk_on   = 0
-alterparam r_force  = 1e9
-alterparam en_on    = 0
-alterparam hold_on  = 1
+alterparam mismatch  = 0
+alterparam clk_on    = 0
+alterparam pre_on    = 0
+alterparam strong_on = 0
+alterparam r_force   = 1e9
+alterparam hold_on   = 1
+alterparam code      = 512
 alterparam v_init   = $level512
 alterparam v_init1  = $level512
 reset
-
 tran 100p 1.1u 0 2n
 meas tran vc1_start find v(vc1) at=100n
 meas tran vc1_end   find v(vc1) at=1.1u

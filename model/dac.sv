@@ -123,9 +123,10 @@ module dac (
     // Comparator
     // ------------------------------------------------------------------
     //
-    // HIGHER = 1 when VCTRL is above the DAC level. ZERO shorts the VCTRL
-    // input to the DAC output and leaves it there on the input's sampling
-    // capacitor, so a sweep of the code from that level finds the offset.
+    // HIGHER = 1 when VCTRL is above the DAC level. While ZERO is high the
+    // VCTRL input stays on its hold capacitor at the DAC level of the last
+    // preset, which the logic leaves a cycle before it steps the code, so a
+    // sweep of the code from that level finds the offset.
 
     real zero_level;
 

@@ -25,6 +25,7 @@ Nnorp1 NORMID  EN      VDD     VDD pmos_lvt nfin=1
 Nnorp2 OFF     HOLD    NORMID  VDD pmos_lvt nfin=1
 Nnorn1 OFF     EN      VSS     VSS nmos_lvt nfin=1
 Nnorn2 OFF     HOLD    VSS     VSS nmos_lvt nfin=1
+Nnork  NORMID  EN      VSS     VSS nmos_lvt nfin=1  $ parks the stack node, which leakage alone held at -40 C
 Nonp   ON      OFF     VDD     VDD pmos_lvt nfin=1
 Nonn   ON      OFF     VSS     VSS nmos_lvt nfin=1
 
@@ -34,14 +35,13 @@ Nprip  PRESETB PRESET  VDD     VDD pmos_lvt nfin=1
 Nprin  PRESETB PRESET  VSS     VSS nmos_lvt nfin=1
 Nholp  HOLDB   HOLD    VDD     VDD pmos_lvt nfin=1
 Nholn  HOLDB   HOLD    VSS     VSS nmos_lvt nfin=1
-Nzerp  ZEROB   ZERO    VDD     VDD pmos_lvt nfin=1
-Nzern  ZEROB   ZERO    VSS     VSS nmos_lvt nfin=1
 
 * Plain preset, PRESET without STRONG
 Npap1  PASSMID PRESETB VDD     VDD pmos_lvt nfin=1
 Npap2  PASS    STRONG  PASSMID VDD pmos_lvt nfin=1
 Npan1  PASS    PRESETB VSS     VSS nmos_lvt nfin=1
 Npan2  PASS    STRONG  VSS     VSS nmos_lvt nfin=1
+Npak   PASSMID PRESETB VSS     VSS nmos_lvt nfin=1  $ parks the stack node
 Npbp   PASSB   PASS    VDD     VDD pmos_lvt nfin=1
 Npbn   PASSB   PASS    VSS     VSS nmos_lvt nfin=1
 
@@ -52,6 +52,8 @@ Ndrp3  DRIVEB  STRONG  VDD     VDD pmos_lvt nfin=1
 Ndrn1  DRIVEB  EN      DRMID1  VSS nmos_lvt nfin=1
 Ndrn2  DRMID1  PRESET  DRMID2  VSS nmos_lvt nfin=1
 Ndrn3  DRMID2  STRONG  VSS     VSS nmos_lvt nfin=1
+Ndrk1  DRMID1  PRESET  VDD     VDD pmos_lvt nfin=1  $ parks the stack nodes
+Ndrk2  DRMID2  STRONG  VDD     VDD pmos_lvt nfin=1
 Ndvp   DRIVE   DRIVEB  VDD     VDD pmos_lvt nfin=1
 Ndvn   DRIVE   DRIVEB  VSS     VSS nmos_lvt nfin=1
 
@@ -171,28 +173,36 @@ Nboff NBIAS ENB   VSS VSS nmos_lvt nfin=1
 * ==================================================================
 * Two-stage Miller amplifier in unity gain. The feedback input senses
 * VCTRL beyond the output switches, so their drop carries no error.
+* The amplifier runs whenever EN is high. While the drive is idle its
+* feedback input is moved onto its own output DRV, so DRV sits settled
+* on OUT when the output switches close, and no node of the drive is
+* left to leakage.
 
-Ngon  DBIAS DRIVE  NBIAS VSS nmos_lvt nfin=2
-Ngoff DBIAS DRIVEB VSS   VSS nmos_lvt nfin=1
+Ngon  DBIAS EN     NBIAS VSS nmos_lvt nfin=2
+Ngoff DBIAS ENB    VSS   VSS nmos_lvt nfin=1
 
 Ndtl  DTAIL DBIAS VSS VSS nmos_lvt nfin=4 l=84n  $ 8 uA sets the slew into Ccomp
 Ndin  DX1   OUT   DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}  $ slvt pair in weak inversion reaches 0.2 V input
-Ndfb  DXD   VCTRL DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}
+Ndfb  DXD   FB    DTAIL VSS nmos_slvt nfin=16 l=84n delvtrand={mismatch*agauss(0, avt/sqrt(16*84/21), 1)}
 Ndml  DXD   DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt/sqrt(8*168/21), 1)}  $ long mirror keeps its share of the offset down
 Ndmr  DX1   DXD   VDD   VDD pmos_slvt nfin=8 l=168n delvtrand={mismatch*agauss(0, avt/sqrt(8*168/21), 1)}
-Ndoff DX1   DRIVE VDD   VDD pmos_lvt nfin=1
+Ndoff DX1   EN    VDD   VDD pmos_lvt nfin=1
 
-* While the drive is idle, header and footer cut its output stage off,
-* and the node between the two output switches is parked on OUT. The
-* switch on VCTRL then sees only the few mV between VCTRL and OUT. A
-* single switch with DRV at a rail leaked 35 nA at ss. DRV itself is
-* not parked, because its 0.5 pF would slow OUT to 9 ns.
-Nhdr  DHEAD DRIVEB VDD   VDD pmos_rvt nfin=24         $ rvt for low leakage, 24 fins for a small drop
-Ndsrc DRV   DX1    DHEAD VDD pmos_slvt nfin=48 l=84n  $ near the mirror's current density at 40 uA
-Ndsnk DRV   DBIAS  DFOOT VSS nmos_lvt nfin=20 l=84n   $ 40 uA sinks the C1 current of a 0.13 V step down
-Nftr  DFOOT DRIVE  VSS   VSS nmos_rvt nfin=24
+Ndsrc DRV   DX1    VDD   VDD pmos_slvt nfin=48 l=84n  $ near the mirror's current density at 40 uA
+Ndsnk DRV   DBIAS  VSS   VSS nmos_lvt nfin=20 l=84n   $ 40 uA sinks the C1 current of a 0.13 V step down
+Ndprk DRV   ENB    VSS   VSS nmos_lvt nfin=1          $ defines DRV while EN is low
 Rcomp DX1   DCOMP {3k*rfactor}
 Ccomp DCOMP DRV   {0.3p*cfactor}
+
+* Feedback select
+Nfvn  FB    DRIVE  VCTRL VSS nmos_lvt nfin=2
+Nfvp  FB    DRIVEB VCTRL VDD pmos_lvt nfin=2
+Nfdn  FB    DRIVEB DRV   VSS nmos_lvt nfin=2
+Nfdp  FB    DRIVE  DRV   VDD pmos_lvt nfin=2
+
+* While the drive is idle the node between the two output switches is
+* parked on OUT, so the switch on VCTRL sees only the few mV between
+* VCTRL and OUT. A single switch with DRV at a rail leaked 35 nA at ss.
 
 Nsan  DRV  DRIVE  TMID  VSS nmos_lvt nfin=8  $ inside the loop: sized to keep their pole with C2 above crossover
 Nsap  DRV  DRIVEB TMID  VDD pmos_lvt nfin=8
@@ -204,13 +214,26 @@ Npkp  TMID DRIVE  OUT   VDD pmos_lvt nfin=1
 * ==================================================================
 * Comparator input select
 * ==================================================================
-* ZERO moves the VCTRL input of the preamplifier onto OUT, so both
-* inputs sit on the DAC output and the decision gives the offset.
+* The VCTRL input CINP follows OUT while PRESET is high and VCTRL while
+* PRESET and ZERO are both low. While ZERO is high it is left on Chold,
+* so it keeps the DAC level of the last preset while the code steps,
+* and the decisions measure the comparator offset against that level.
+* The logic lowers PRESET and raises ZERO on one clock edge and changes
+* the code a cycle later.
 
-Nsvn  CINP ZEROB VCTRL VSS nmos_lvt nfin=2
-Nsvp  CINP ZERO  VCTRL VDD pmos_lvt nfin=2
-Nszn  CINP ZERO  OUT   VSS nmos_lvt nfin=2
-Nszp  CINP ZEROB OUT   VDD pmos_lvt nfin=2
+Nsvp1 SVMID ZERO   VDD   VDD pmos_lvt nfin=1
+Nsvp2 SELV  PRESET SVMID VDD pmos_lvt nfin=1
+Nsvk  SVMID ZERO   VSS   VSS nmos_lvt nfin=1  $ parks the stack node
+Nsvn1 SELV  ZERO   VSS   VSS nmos_lvt nfin=1
+Nsvn2 SELV  PRESET VSS   VSS nmos_lvt nfin=1
+Nsvbp SELVB SELV   VDD   VDD pmos_lvt nfin=1
+Nsvbn SELVB SELV   VSS   VSS nmos_lvt nfin=1
+
+Nsvn  CINP SELV    VCTRL VSS nmos_lvt nfin=2
+Nsvp  CINP SELVB   VCTRL VDD pmos_lvt nfin=2
+Nszn  CINP PRESET  OUT   VSS nmos_lvt nfin=1  $ 1 fin: little charge left on Chold as it opens
+Nszp  CINP PRESETB OUT   VDD pmos_lvt nfin=1
+Chold CINP VSS {30f*cfactor}                  $ 2.5% of C2 on VCTRL while tracking
 
 * ==================================================================
 * Comparator preamplifier
@@ -277,7 +300,9 @@ Cw_ON      ON      VSS {cwire}
 Cw_ENB     ENB     VSS {cwire}
 Cw_PRESETB PRESETB VSS {cwire}
 Cw_HOLDB   HOLDB   VSS {cwire}
-Cw_ZEROB   ZEROB   VSS {cwire}
+Cw_SVMID   SVMID   VSS {cwire}
+Cw_SELV    SELV    VSS {cwire}
+Cw_SELVB   SELVB   VSS {cwire}
 Cw_PASSMID PASSMID VSS {cwire}
 Cw_PASS    PASS    VSS {cwire}
 Cw_PASSB   PASSB   VSS {cwire}
@@ -324,9 +349,8 @@ Cw_DX1     DX1     VSS {cwire}
 Cw_DXD     DXD     VSS {cwire}
 Cw_DCOMP   DCOMP   VSS {cwire}
 Cw_DRV     DRV     VSS {cwire}
-Cw_DHEAD   DHEAD   VSS {cwire}
+Cw_FB      FB      VSS {cwire}
 Cw_TMID    TMID    VSS {cwire}
-Cw_DFOOT   DFOOT   VSS {cwire}
 Cw_CINP    CINP    VSS {cwire}
 Cw_PTAIL   PTAIL   VSS {cwire}
 Cw_PA      PA      VSS {cwire}

@@ -218,6 +218,17 @@ def test_pair_sigmas_known():
     assert layout["width"] == 10 and layout["strong"] and layout["zero"]
 
 
+def test_pair_sigmas_with_feedback_select():
+    sigmas = params.pair_sigmas(DAC.replace("Ndfb DXD VCTRL", "Ndfb DXD FB   "), has_drive=True)
+    assert sigmas["comparator"] == pytest.approx(math.sqrt(2) * 12.5e-3)
+    assert sigmas["drive"] == pytest.approx(math.sqrt(4) * 3.125e-3)
+
+
+def test_pair_sigmas_two_comparator_pairs_fail():
+    with pytest.raises(params.ParamsError):
+        params.pair_sigmas(DAC.replace("Ndfb DXD VCTRL", "Ndfb DXD CINP "), has_drive=True)
+
+
 def test_dac_without_enough_bits_fails():
     with pytest.raises(params.ParamsError):
         params.dac_ports(".subckt dac VDD VSS V0 V1 HOLD PRESET EN CLK VCTRL VC1 HIGHER\n.ends dac\n")

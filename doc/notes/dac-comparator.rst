@@ -14,11 +14,18 @@ inverters buffer the latch outputs into a NOR set-reset latch that
 drives HIGHER. The preamplifier and the latch tail stop while EN is
 low.
 
-ZERO moves the preamplifier's VCTRL input onto OUT through a pair of
-transmission gates, so both inputs sit on the DAC output and the
-decision gives the sign of the comparator's own offset. A magnitude
-needs a second input level, for example VCTRL held by the plain preset
-at one code and compared with OUT at neighbouring codes.
+The preamplifier's VCTRL-side input CINP carries a 30 fF hold
+capacitor and is selected by two transmission gates. It follows OUT
+while PRESET is high, and VCTRL while PRESET and ZERO are both low.
+While ZERO is high both gates are open, so CINP keeps the DAC level of
+the last preset while the logic steps the code, and its seven-step
+search finds the code at which HIGHER changes, which is the offset in
+codes. The logic lowers PRESET and raises ZERO on one clock edge and
+moves the code a cycle later. If PRESET fell first, CINP would meet
+VCTRL (at the drive's level) for the skew between the two edges, and
+move toward it with a time constant estimated at 0.1 to 0.2 ns (not
+simulated). The
+hold capacitor is 2.5% of C2 on VCTRL while the comparator tracks.
 
 2 Failure
 ---------
@@ -70,12 +77,20 @@ decision each, and cmp_ok is 1 when all three decisions are right. The
 kick is the largest excursion of VCTRL within a clock cycle with VCTRL
 on the filter alone. The offset is found by bisection of VCTRL - OUT,
 one decision a step (0.5 mV resolution, 0.75 mV in the seeded case).
-With ZERO high, a threshold shift of +3 mV and then -3 mV on the VCTRL
-side input device must give HIGHER high and then low while VCTRL is
-forced 20 mV the other way (cmp_zero_ok). In the seeded case (seed 1)
-HIGHER with ZERO high must match the sign of the offset found by
-bisection (cmp_zero_seed_ok). The designed sigma counts the latch pair
-through the measured preamplifier gain.
+For the ZERO check the bench starts in the strong preset at code 512
+with VCTRL 20 mV off on the filter, and lowers PRESET and STRONG as
+ZERO rises at 0.1 ns. A threshold shift of +3 mV and then -3 mV on the
+VCTRL-side input device must give HIGHER high and then low while VCTRL
+sits 20 mV the other way (cmp_zero_ok). In the seeded case (seed 1) the
+bench makes the logic's search: each step starts in the strong preset
+at code 512 with VCTRL where the seeded drive settled, ZERO rises as
+PRESET falls, the code moves to 448 plus the trial value, and one
+decision keeps or drops the trial bit. The offset found
+(cmp_offset_zero_mv, the middle of the last code step) is compared
+with the bisection (cmp_zero_error_lsb), and cmp_zero_search_ok is 1
+when the search ends inside its range and within 1.5 LSB of the
+bisection, whose own resolution is 0.75 mV. The designed sigma counts
+the latch pair through the measured preamplifier gain.
 
 The bench results are listed in the table below (schematic, no
 mismatch except in the seeded case). Each column comes from
@@ -130,8 +145,5 @@ operating point, so that column is empty.
 5 Open
 ------
 
-1. The bench does not run at ff_0v735_m40c (see the note on DAC bench
-   solver stalls). A fresh deck holding only the comparator run at ff,
-   with a shunt option, converged and decided right at +2 mV.
-2. ZERO gives only the sign of the offset. The logic's offset
-   measurement needs a second input level to find its size.
+1. The logic's search has not been run with the transistor DAC in the
+   loop decks.

@@ -4,11 +4,13 @@ DAC at the fast corner and the dac bench's run time
 1 Design
 --------
 
-While the strong preset drive is idle (DRIVEB high), its output stage
-is cut off at both ends. The rvt header Nhdr opens the source of the
-48-fin slvt device Ndsrc, whose gate DX1 is also pulled to VDD, and the
-rvt footer Nftr opens the 20-fin sink Ndsnk, whose gate DBIAS is pulled
-to VSS. The stack nodes DHEAD and DFOOT are then held only by leakage.
+In the first drive, while the strong preset drive was idle (DRIVEB
+high), its output stage was cut off at both ends. The rvt header Nhdr
+opened the source of the 48-fin slvt device Ndsrc, whose gate DX1 was
+also pulled to VDD, and the rvt footer Nftr opened the 20-fin sink
+Ndsnk, whose gate DBIAS was pulled to VSS. The stack nodes DHEAD and
+DFOOT were then held only by leakage. Section 7 gives the drive that
+replaced it.
 
 2 Failure
 ---------
@@ -108,7 +110,96 @@ operating point (``uic`` with every state node given) was found to be
 robust, and that has not been tried. The dac bench stays without a
 figure at ff_0v735_m40c (dac_ff in the pending list).
 
-5 Run time
+5 Nodes held by leakage
+-----------------------
+
+The failure was reproduced in a short deck of the DAC and filter alone
+with ideal code and mode sources at ff_0v735_m40c (operating point
+only, 35 s of CPU), which stopped with "timestep too small" at NORMID.
+The committed bench at ff_0v735_m40c stopped at its first operating
+point as before (``signoff sim signoff/atiwakeclock.toml dac --corner
+ff_0v735_m40c``, run ff0). Every node was then read for a path through
+an on device or a resistor in each mode of the bench. The nodes held
+only by leakage or by off devices are listed in the table below with
+the change made to each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - State that leaves it to leakage
+     - Change
+   * - DHEAD, DFOOT
+     - drive idle: header and Ndsrc, or footer and Ndsnk, both off
+     - header and footer removed, the amplifier runs whenever EN is
+       high (section 7)
+   * - DRV
+     - drive idle: every device on it off
+     - driven by the amplifier closed on itself while idle, parked on
+       VSS by a 1-fin nmos while EN is low
+   * - DTAIL, DXD
+     - drive idle: no tail current
+     - tail current flows whenever EN is high
+   * - NORMID
+     - EN high: the top pmos off, the lower one passing a low level
+     - 1-fin nmos to VSS, gate EN
+   * - PASSMID
+     - PRESET low
+     - 1-fin nmos to VSS, gate PRESETB
+   * - DRMID1, DRMID2
+     - PRESET or STRONG low
+     - 1-fin pmos to VDD on each, gates PRESET and STRONG
+   * - SVMID (new input select)
+     - ZERO high
+     - 1-fin nmos to VSS, gate ZERO
+   * - TAIL of the latch
+     - CLK low: tail device off, input pair without current
+     - none kept (below)
+
+With these changes the short deck converged by dynamic gmin stepping in
+under 1 s at every corner, in eight states: idle with VCTRL at 0.1,
+0.35 and 0.7 V, standby (EN and HOLD high), plain and strong preset,
+EN low with HOLD high and both low.
+
+6 Bench operating points
+------------------------
+
+The whole bench still stopped at some operating points. At
+ff_0v735_m40c the comparator run (code 512, VCTRL forced through
+100 ohm) failed by gmin and source stepping, with NaN on every node and
+"timestep too small" at the input gate of the kit buffer on V0. A
+1-fin pmos that precharged TAIL with the clock made that operating
+point converge, but then the first operating point at tt_0v70_25c
+failed the same way, and at ff_0v735_m40c the comparator run stopped
+with "timestep too small" 47 ps after the clock edge, while the clock
+buffer's output was rising. It was taken out.
+
+The bench now carries ``.option rshunt=1e11``. In short decks cut from
+the bench it made the first operating point at tt_0v70_25c converge
+(rshunt 1e10 also did, gmin of 1e-10 or 1e-14 and KLU did not), and the
+comparator run at ff_0v735_m40c converge and decide right (cmp_ok = 1,
+43.7 ps). The shunt is 3.5 pA at 0.35 V, far below the hold and switch
+leakage that the bench measures (section 9). The earlier attempt with
+rshunt=1e11 (note on DAC bench solver stalls) failed while DHEAD and
+DRV were still held by leakage alone.
+
+7 Drive that runs with EN
+-------------------------
+
+The preset drive's amplifier now runs whenever EN is high. While the
+drive is idle its feedback input FB is moved from VCTRL onto its own
+output DRV by a pair of transmission gates, so the amplifier holds DRV
+on OUT. When PRESET and STRONG rise, FB moves to VCTRL and the output
+switches close with DRV already at the level that VCTRL should take.
+This removes the start from off that threw VCTRL at every wake (design
+note "Strong preset drive at enable"). While EN is low the bias, tail
+and sink are off, DX1 is pulled to VDD and DRV is parked on VSS.
+
+The amplifier's 8 uA tail and 40 uA sink now flow whenever EN is high,
+about 35 uW at 0.7 V. The logic keeps EN high in standby, so this is
+part of the standby power (stretch limit 0.3 mW for the whole IP).
+
+8 Run time
 ----------
 
 The bench's CPU time is spent mostly in the clocked runs, which need a
@@ -177,7 +268,7 @@ command, with other runs beside it).
    * - ff_0v735_m40c
      - 485 s, operating points failed
 
-6 Results
+9 Results
 ---------
 
 The row figures of those runs are listed in the table below (schematic,
@@ -207,18 +298,3 @@ With the keepers of attempt 1 and the bench before the cuts (run ff1),
 the three rows at ff gave cmp_ok = 1, a kick of 0.0767 mV and a preset
 error of 0.272 mV, while the seeded runs after them failed their
 operating points.
-
-7 Offset against a held level
------------------------------
-
-The comparator offset measurement of the logic (seven
-successive-approximation steps of the DAC code around the preset code,
-with ZERO high) needs the VCTRL-side input to keep the level that it
-had when ZERO rose. As built, ZERO moves that input onto OUT, so both
-inputs follow the code and HIGHER keeps one value at every step. The
-search then ends at an end value, which the logic treats as a failed
-measurement. No run of the logic with the transistor DAC was made to
-confirm this. VCTRL itself can serve as the held level, because with
-the pump and the drive off it sits on the filter. For this the input
-select would leave CINP on VCTRL, and VCTRL would be preset through the
-plain switch at the preset code before the search.

@@ -18,11 +18,13 @@ With PRESET alone the ladder drives VCTRL through the plain preset
 switch, as before. HOLD connects OUT to VC1 through the weak switch in
 standby and keeps the ladder alive without EN.
 
-While the drive is idle, a header and a footer cut its output stage
-off, and the node between the two output switches is parked on OUT.
-The switch on VCTRL then sees only the few millivolts between VCTRL and
-OUT. DRV itself is not parked on OUT, because its 0.5 pF would slow
-OUT's settling to about 9 ns.
+The amplifier runs whenever EN is high. While the drive is idle its
+feedback input is moved from VCTRL onto DRV, so it holds DRV on OUT,
+and the node between the two output switches is parked on OUT. The
+switch on VCTRL then sees only the few millivolts between VCTRL and
+OUT. An earlier drive cut its output stage off with a header and a
+footer while idle, which left their stack nodes to leakage (note "DAC
+at the fast corner and the dac bench's run time").
 
 2 Failure
 ---------
