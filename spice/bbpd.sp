@@ -43,6 +43,19 @@ Nlat_n reset_n set_n   fall_n VSS nmos_rvt nfin=2 delvtrand={mismatch*agauss(0, 
 Nhold_p set_n  reset_n VDD    VDD pmos_rvt nfin=2 delvtrand={mismatch*agauss(0, avt/sqrt(2), 1)}   ; 2 fins: holds the decision
 Nhold_n reset_n set_n  VDD    VDD pmos_rvt nfin=2 delvtrand={mismatch*agauss(0, avt/sqrt(2), 1)}
 
+* Late tail paths
+* Near the threshold the data swap turns off the input device of the side
+* that had begun to fall, and its sense node then stays part-way down,
+* held by off devices, for the rest of REF high. Both fall nodes are tied
+* to the tail a little after REF rises, so that the pair always
+* regenerates to the rails.
+Nlp1 clock_n clock   VDD VDD pmos_rvt nfin=1   ; 1 fin: delay stage
+Nln1 clock_n clock   VSS VSS nmos_rvt nfin=1
+Nlp2 late    clock_n VDD VDD pmos_rvt nfin=1   ; 1 fin: delay stage
+Nln2 late    clock_n VSS VSS nmos_rvt nfin=1
+Nlate_p fall_p late tail VSS nmos_rvt nfin=1   ; 1 fin: completes the decision, not part of it
+Nlate_n fall_n late tail VSS nmos_rvt nfin=1
+
 * precharge while REF is low
 Npre1 set_n   clock VDD VDD pmos_rvt nfin=1   ; 1 fin: resets within REF low
 Npre2 reset_n clock VDD VDD pmos_rvt nfin=1
@@ -91,6 +104,8 @@ Cw_delay_2     delay_2     VSS {cwire}
 Cw_data_n      data_n      VSS {cwire}
 Cw_data        data        VSS {cwire}
 Cw_tail        tail        VSS {cwire}
+Cw_clock_n     clock_n     VSS {cwire}
+Cw_late        late        VSS {cwire}
 Cw_fall_p      fall_p      VSS {cwire}
 Cw_fall_n      fall_n      VSS {cwire}
 Cw_set_n       set_n       VSS {cwire}
