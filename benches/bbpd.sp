@@ -59,7 +59,10 @@ Cw_early_load early_load 0 {cwire}
 * ------------------------------------------------------------------
 * Every run starts from the operating point, with EARLY low at rest.
 * 10 pA of current tolerance lets Newton settle the leakage-held nodes
-* of the kit buffers.
+* of the kit buffers. In REF low the sense tail is held only by an input
+* device near its threshold, and without the nodeset the operating point
+* failed at tt_0v70_25c.
+.nodeset v(xdut.tail)={vdd-40m}
 .option method=trap abstol=1e-11
 
 * ------------------------------------------------------------------

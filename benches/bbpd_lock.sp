@@ -95,7 +95,9 @@ Cw_early_load   early_load   0 {cwire}
 * in its rest state, with REF and DDIV low. With nodesets alone Newton
 * stopped on a singular matrix in the PFD after small edits of the deck,
 * mostly at ff_0v735_m40c. The held values sit 1 mV inside the rails and
-* are released at the first time step. C1 starts at mid-range.
+* are released at the first time step. C1 starts at mid-range. The BBPD
+* tail, held only by an input device near its threshold in REF low, gets
+* a nodeset.
 .ic v(xpfd.up_stack_p)={vdd-1m} v(xpfd.up_arm)={vdd-1m} v(xpfd.up_n)={vdd-1m} v(xpfd.up_pass)={vdd-1m}
 .ic v(xpfd.dn_stack_p)={vdd-1m} v(xpfd.dn_arm)={vdd-1m} v(xpfd.dn_n)={vdd-1m} v(xpfd.dn_pass)={vdd-1m}
 .ic v(xpfd.up_arm_n)=1m v(xpfd.up_stack_n)=1m v(xpfd.up_int)=1m
@@ -103,6 +105,7 @@ Cw_early_load   early_load   0 {cwire}
 .ic v(xpfd.rst_n)={vdd-1m} v(xpfd.nand_mid)=1m v(xpfd.rst_d1)=1m v(xpfd.rst_d2)={vdd-1m} v(xpfd.rst)=1m
 .ic v(up)=1m v(upb)={vdd-1m} v(dn)=1m v(dnb)={vdd-1m}
 .ic v(xbbpd.early_int)=1m v(xbbpd.early_int_n)={vdd-1m}
+.nodeset v(xbbpd.tail)={vdd-40m}
 .ic v(vc1)=0.35
 
 * ------------------------------------------------------------------

@@ -8,13 +8,12 @@ BBPD and PFD decisions with DDIV near REF
 * ------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------
-* DDIV trails REF by first_ps plus step_ps for each cycle up to cycle
-* steps - 1, then steps back down in the same steps, so that every delay
-* is decided once after each sweep direction. The sweep is set in the
-* control section. A negative delay puts DDIV first. REF
-* has the loop's 15 ps edges, and both edges pass a kit buffer. The period
-* is cut to 1 ns to keep the run short, which still leaves the precharge
-* and the PFD's rearm done within REF low.
+* DDIV trails REF by first_ps, plus step_ps for each cycle up to cycle
+* steps - 1, and then steps back down, so that every delay is decided once
+* in each sweep direction. A negative delay puts DDIV first. The control
+* section sets the sweep. REF has the loop's 15 ps edges, and both edges
+* pass a kit buffer. The period is cut to 1 ns to keep the run short,
+* which still leaves the precharge and the PFD's rearm done in REF low.
 .param first_ps = 0
 .param step_ps  = 0
 .param steps    = 1
@@ -144,6 +143,7 @@ while (cycle < cycles) and (failed eq 0)
   let up_peak = -1
   let dn_peak = -1
   let early_at = -1
+  let delay_at = -1
   meas tran delay_at find v(delay) at=$&read
   meas tran early_v  find v(early) at=$&read
   meas tran up_v     find v(up)    at=$&read
@@ -151,6 +151,10 @@ while (cycle < cycles) and (failed eq 0)
   meas tran up_peak  max  v(up)    from=$&edge to=$&read
   meas tran dn_peak  max  v(dn)    from=$&edge to=$&read
   let delay_ps = 1e12*delay_at
+  if (delay_at eq -1) or (early_v lt -0.5) or (up_v lt -0.5) or (dn_v lt -0.5) or (up_peak lt -0.5) or (dn_peak lt -0.5)
+    echo bbpd_near bench: no reading in cycle $&cycle
+    let failed = 1
+  end
   if (early_v gt margin) and (early_v lt top)
     echo bbpd_near bench: EARLY undecided at $&delay_ps ps
     let failed = 1
@@ -162,6 +166,10 @@ while (cycle < cycles) and (failed eq 0)
   let state = early_v gt half
   if state ne previous
     meas tran early_at when v(early)=$&half cross=1 td=$&edge
+    if early_at lt edge
+      echo bbpd_near bench: no crossing of EARLY in cycle $&cycle
+      let failed = 1
+    end
     let decision = early_at - edge
     if decision gt slowest
       let slowest = decision

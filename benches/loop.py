@@ -64,12 +64,13 @@ PUMP_CODE_MIN     = 1
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
 # colliding break points of the bridges from collapsing the step.
-# rshunt puts 1 Gohm from every node to ground. It draws about 0.4 nA from
-# each filter node, a quarter of one bleed trim step (about 1.7 nA), which
-# the loop meets with a static phase offset of at most 0.1 ps (1.6 fC a REF
-# cycle against 15 uA or more of pump current). Over the open-loop probes,
-# which hold VC1 for about 30 ns, it moves VC1 by under 1 uV.
-OPTIONS = ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9 minbreak=10f"
+# rshunt puts 1 Gohm from every node to ground, and every deck says why
+# that is negligible there. 1.6 fC a REF cycle against 15 uA or more of
+# pump current is 0.1 ps, and 0.4 nA for 30 ns on C1 is under 1 uV.
+OPTIONS = ("* rshunt draws about 0.4 nA from each filter node, a quarter of one bleed trim\n"
+           "* step (about 1.7 nA), at most 0.1 ps of static phase offset in lock and\n"
+           "* under 1 uV of VC1 over an open-loop probe.\n"
+           ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9 minbreak=10f")
 OPTRAN  = "optran 1 1 1 2p 10n 0"
 
 

@@ -30,46 +30,77 @@ latch between its states.
 A delay of two 1-fin inverters after the sense clock (``late``) turns on
 two 1-fin devices, Nlate_p and Nlate_n, that tie each fall node to the
 tail. Once they are on, the cross-coupled pair always regenerates to the
-rails. They switch after the input has set the imbalance, and they are
-alike on both sides, so they complete the decision without taking part
-in it.
+rails. They are alike on both sides and switch after the input has begun
+to set the imbalance, but they shorten the time in which the input can
+still move the decision, and the threshold moved (table below).
 
-With them the sweep gave the figures below (old PFD, ``signoff sim
-signoff/atiwakeclock.toml bbpd_near --corner CORNER``). Rising and falling
-are the first steps of the up and down sweeps at which EARLY changed, so
-they are only good to 1/8 ps. The threshold moved about 0.7 ps towards
-REF against the sense amplifier as it was (bbpd bench figures in the
-design note on the BBPD design), which the bleed trim of the loop takes
-up.
+The bbpd bench at tt_0v70_25c gave the figures below with the late tail
+paths (``signoff sim signoff/atiwakeclock.toml bbpd --corner
+tt_0v70_25c``), beside those of the design note on the BBPD design. The
+threshold moved 0.7 ps closer to zero delay and the hysteresis went. The
+bleed trim of the loop is found at each corner against the BBPD in use,
+and the bbpd_lock bench has not been rerun with this latch. In REF low the tail is held only by
+an input device near its threshold, and the bbpd bench's operating point
+at tt_0v70_25c failed until it was given a nodeset on the tail (the
+bbpd_lock bench has the same nodeset).
 
-.. list-table::
-   :header-rows: 1
+==================  ==========  =================
+Figure              Before      Late tail paths
+==================  ==========  =================
+threshold_ps        1.00        0.31
+hysteresis_ps       0.38        0
+decision_ps         76.2        68.5
+power_uw            6.54        6.37
+==================  ==========  =================
 
-   * - Figure
-     - tt_0v70_25c
-     - ff_0v735_m40c
-   * - ok
-     - 1
-     - see the bench row
-   * - rising_ps
-     - 0.375
-     -
-   * - falling_ps
-     - 0.125
-     -
-   * - decision_ps (slowest change of EARLY)
-     - 103.5
-     -
+The bbpd_near figures at each corner are in the run section below.
 
 4. Attempts
 -----------
 
 A precharge device on the tail (1 fin, gated by the sense clock) was tried
 first, because with rshunt the tail sat 70 mV lower at the operating point
-than without it, held up only by the input device in weak inversion. At
-ff_0v735_m40c the sweep then stopped with "timestep too small" (2.5e-24 s)
-40 ps after a REF edge with DDIV within 1.5 ps of it, in 4 of 4 runs whose
-sweeps started 14 fs apart, and without the shunt it also moved the
-threshold out of the sweep. It was taken out. The same sweep with the
-sense amplifier as it was reached its end in 3 of 3 runs at that corner,
-so the tail precharge, not the shunt, held the step there.
+than without it. At ff_0v735_m40c the sweep then stopped with "timestep
+too small" (2.5e-24 s) 40 ps after a REF edge with DDIV within 1.5 ps of
+it, in 4 of 4 runs whose sweeps started 14 fs apart, and without the
+shunt it also moved the threshold out of the sweep. It was taken out.
+The same sweep with the sense amplifier as it was reached its end in 3 of
+3 runs at that corner.
+
+The late devices were then tied to VSS instead of the tail, to keep two
+more off devices off the tail at rest. That sweep stopped the same way at
+ff_0v735_m40c, 40 ps after the REF edge with DDIV 1.0 ps behind, in its one
+run, so the tie to the tail was kept. The step collapse comes in cycles
+with DDIV within 1.5 ps of REF, at the time the PFD's reset and the
+BBPD's decision overlap, but which device holds the step was not found.
+
+5. Run
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bbpd_near)
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ok
+     - TT_OK
+     - SS_OK
+     - FF_OK
+   * - rising_ps
+     - TT_RISE
+     - SS_RISE
+     - FF_RISE
+   * - falling_ps
+     - TT_FALL
+     - SS_FALL
+     - FF_FALL
+   * - decision_ps
+     - TT_DEC
+     - SS_DEC
+     - FF_DEC
+   * - analysis CPU seconds
+     - TT_CPU
+     - SS_CPU
+     - FF_CPU
