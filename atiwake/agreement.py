@@ -10,10 +10,11 @@ import numpy as np
 
 from atiwake import modelsim
 
-PHASE_STEP  = 40e-12
-REF_PERIOD  = 4e-9
-LEAST       = 5
-SEED        = 1
+PHASE_STEP   = 40e-12
+REF_PERIOD   = 4e-9
+LEAST        = 5
+SEED         = 1
+FIRST_CYCLES = 4
 
 # Start state: name, type, lowest, highest
 STATE = {
@@ -90,6 +91,47 @@ def worst_difference(model, run, step=PHASE_STEP):
     return float(difference[worst] / step * 100), worst
 
 
+def cycle_frequencies(offsets, n, period=REF_PERIOD):
+    """VCO frequency less N F_REF (Hz) over each REF cycle, from the change of the REF to DDIV offset.
+
+    A DDIV edge that comes d earlier each cycle means a DIV period of
+    period - d, so the VCO runs at N / (period - d).
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise AgreementError("at least two finite offsets in one row are needed for a frequency")
+    if isinstance(n, bool) or not isinstance(n, numbers.Real) or not n > 1:
+        raise AgreementError(f"division ratio {n!r} is not a number above 1")
+    n = float(n)
+    return n / (period + np.diff(offsets)) - n / period
+
+
+def first_cycles(model, run, n, count=FIRST_CYCLES):
+    """Largest phase and VCO frequency differences, model less run, over the first count closed cycles.
+
+    The phase is compared at the first count + 1 samples and the frequency
+    over the count cycles between them. Each worst keeps its sign.
+    """
+    model = np.asarray(model, dtype=float)
+    run = np.asarray(run, dtype=float)
+    if model.shape != run.shape or model.ndim != 1 or model.size < count + 1:
+        raise AgreementError(f"{count + 1} samples of each record needed, got {model.size} and {run.size}")
+    phase = model[:count + 1] - run[:count + 1]
+    model_hz = cycle_frequencies(model[:count + 1], n)
+    run_hz = cycle_frequencies(run[:count + 1], n)
+    frequency = model_hz - run_hz
+    phase_cycle = int(np.argmax(np.abs(phase)))
+    frequency_cycle = int(np.argmax(np.abs(frequency)))
+    return {
+        "phase_error_s": float(phase[phase_cycle]),
+        "phase_cycle": phase_cycle,
+        "frequency_error_hz": float(frequency[frequency_cycle]),
+        "frequency_cycle": frequency_cycle,
+        "model_hz": model_hz,
+        "run_hz": run_hz,
+    }
+
+
 def compare(params_path, state, offsets, workdir, name, n=18.4):
     """Model's step scenario from a run's start state, against that run's offsets.
 
@@ -125,4 +167,5 @@ def compare(params_path, state, offsets, workdir, name, n=18.4):
         "worst_cycle": worst,
         "model_offsets": model,
         "start_hz": figures["step_start_hz"],
+        "first": first_cycles(model, offsets, n),
     }

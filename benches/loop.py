@@ -942,8 +942,17 @@ def compare_model(setup, results):
         except modelsim.ModelError as error:
             print(f"# no {figure}: {str(error).splitlines()[0]}")
             continue
+        first = compared["first"]
+        prefix = figure.replace("_error_pct", "")
         print(f"{figure} = {compared['error_pct']:.2f}")
         print(f"{name}_model_worst_cycle = {compared['worst_cycle']}")
+        print(f"{prefix}_first_phase_error_ps = {abs(first['phase_error_s']) * 1e12:.3f}")
+        print(f"{prefix}_first_freq_error_mhz = {abs(first['frequency_error_hz']) / 1e6:.3f}")
+        print(f"# first {agreement.FIRST_CYCLES} closed cycles, model less {name} run: phase "
+              f"{first['phase_error_s'] * 1e12:+.3f} ps at sample {first['phase_cycle']}, VCO frequency "
+              f"{first['frequency_error_hz'] / 1e6:+.3f} MHz in cycle {first['frequency_cycle']}")
+        print(f"# {name} run VCO less N F_REF, MHz: " + " ".join(f"{value / 1e6:+.2f}" for value in first["run_hz"]))
+        print(f"# model from its state, MHz: " + " ".join(f"{value / 1e6:+.2f}" for value in first["model_hz"]))
         print(f"# {name} run offsets, ps: " + " ".join(f"{value * 1e12:.2f}" for value in run["offsets"]))
         print(f"# model from its state, ps: " + " ".join(f"{value * 1e12:.2f}" for value in compared["model_offsets"]))
 

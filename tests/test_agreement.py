@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from atiwake import modelsim
-from atiwake.agreement import AgreementError, compare, worst_difference
+from atiwake.agreement import AgreementError, compare, cycle_frequencies, first_cycles, worst_difference
 
 PARAMS = Path(__file__).resolve().parents[1] / "model" / "params" / "tt_0v70_25c.txt"
 
@@ -90,6 +90,69 @@ def test_model_count_that_does_not_match_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(modelsim, "run", short_run)
     with pytest.raises(AgreementError, match="9 cycles"):
         compare(PARAMS, STATE, DECAY, tmp_path, "short")
+
+
+# First closed cycles
+
+def test_falling_offset_reads_as_a_fast_vco():
+    # 1 ps earlier each cycle at N = 18.4 is 18.4 / 3.999 ns - 4.6 GHz
+    offsets = 40e-12 - 1e-12 * np.arange(4)
+    assert cycle_frequencies(offsets, 18.4) == pytest.approx(np.full(3, 1.15029e6), rel=1e-4)
+    assert cycle_frequencies(offsets[::-1], 18.4) == pytest.approx(np.full(3, -1.14971e6), rel=1e-4)
+
+
+def test_first_cycles_pick_the_worst_with_its_sign():
+    run = np.full(10, 40e-12)
+    model = 40e-12 - np.cumsum([0, 1, 3, 2, 2, 9, 9, 9, 9, 9]) * 1e-12
+    first = first_cycles(model, run, 18.4)
+    assert first["phase_error_s"] == pytest.approx(-8e-12)
+    assert first["phase_cycle"] == 4
+    assert first["frequency_error_hz"] == pytest.approx(3.4526e6, rel=1e-4)
+    assert first["frequency_cycle"] == 1
+    assert first["run_hz"] == pytest.approx(np.zeros(4), abs=1e-3)
+    swapped = first_cycles(run, model, 18.4)
+    assert swapped["frequency_error_hz"] == pytest.approx(-3.4526e6, rel=1e-4)
+    assert swapped["phase_error_s"] == pytest.approx(8e-12)
+
+
+def test_first_cycles_in_either_order_of_size():
+    run = np.full(6, 20e-12)
+    model = run + np.array([0, 2, 2, -3, -3, -3]) * 1e-12
+    first = first_cycles(model, run, 18.4)
+    assert (first["phase_error_s"], first["phase_cycle"]) == pytest.approx((-3e-12, 3))
+    assert first["frequency_cycle"] == 2
+    model = run + np.array([0, -2, -2, 3, 3, 3]) * 1e-12
+    first = first_cycles(model, run, 18.4)
+    assert (first["phase_error_s"], first["phase_cycle"]) == pytest.approx((3e-12, 3))
+    assert first["frequency_cycle"] == 2
+
+
+def test_kv_error_shows_in_the_first_cycles():
+    # A correction 30% faster moves the first cycles' frequency by about 30%
+    cycles = np.arange(10)
+    run = 40e-12 * np.exp(-cycles / 14.0)
+    model = 40e-12 * np.exp(-1.3 * cycles / 14.0)
+    first = first_cycles(model, run, 18.4)
+    assert first["frequency_error_hz"] / first["run_hz"][0] == pytest.approx(0.3, abs=0.05)
+    assert first["phase_error_s"] < -1e-12
+
+
+@pytest.mark.parametrize("model, run, n", [(np.zeros(4), np.zeros(4), 18.4), (np.zeros(5), np.zeros(6), 18.4),
+                                           (np.append(np.zeros(4), np.nan), np.zeros(5), 18.4),
+                                           (np.zeros(5), np.zeros(5), "18.4"), (np.zeros(5), np.zeros(5), 0.5)])
+def test_short_or_garbled_first_cycles_fail(model, run, n):
+    with pytest.raises(AgreementError):
+        first_cycles(model, run, n)
+
+
+def test_compare_returns_the_first_cycles(monkeypatch, tmp_path):
+    record = DECAY - 1e-12 * np.arange(10)
+    def fixed_run(*arguments, **options):
+        return {"step_error_ps": list(record * 1e12), "step_cycles": 10.0, "step_start_hz": 4.6e9}
+    monkeypatch.setattr(modelsim, "run", fixed_run)
+    first = compare(PARAMS, STATE, DECAY, tmp_path, "fixed")["first"]
+    assert first["phase_error_s"] == pytest.approx(-4e-12)
+    assert first["frequency_error_hz"] == pytest.approx(1.15e6, rel=0.01)
 
 
 # Bad input

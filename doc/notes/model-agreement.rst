@@ -14,6 +14,27 @@ The same comparison against the settling run is printed under that run's
 name. Both records give the REF to DDIV offset with DDIV late positive, as
 the loop bench measures it.
 
+model_error_pct follows the loop's gain only weakly. A Kv 30% off moves
+the ten-cycle correction by about 6 ps, 15% of the step. The first closed
+cycles are therefore also compared, as the figures below. The frequency of
+a cycle is N / (T_REF + d), where d is the change of the offset over that
+REF cycle, so a Kv 30% off moves it by about 30% of the run's own change
+(unit test ``test_kv_error_shows_in_the_first_cycles``).
+
+===================================  ====================================================
+Figure                               Definition
+===================================  ====================================================
+model_first_phase_error_ps           largest difference of the offsets, model less run,
+                                     over samples 0 to 4
+model_first_freq_error_mhz           largest difference of the VCO frequency, model less
+                                     run, over the four cycles between those samples
+settle_model_first_phase_error_ps    the same against the settling run
+settle_model_first_freq_error_mhz    the same against the settling run
+===================================  ====================================================
+
+The figures are sizes. The bench log gives each worst with its sign and
+cycle, and the frequencies of both records cycle by cycle.
+
 The model runs without jitter (seed 1), with the logic's registers forced
 to the run's band, pump code, bleed trim and DTC gain. It is closed and
 locked, and waits until its phase error is steady. Then the filter is set
@@ -52,7 +73,8 @@ is the fit at the start VCTRL less N F_REF, with ``ring_vctrl`` equal to
 ``vctrl``.
 
 The function returns ``error_pct``, ``worst_cycle``, the model's offsets
-``model_offsets`` (s) and the model's start frequency ``start_hz``. It
+``model_offsets`` (s), the model's start frequency ``start_hz`` and the
+comparison of the first cycles ``first`` (from ``first_cycles``). It
 raises ``AgreementError`` on a missing, unknown or out-of-range key, on
 fewer than five offsets, on an offset that is not finite or reaches half a
 REF period, when the model run fails, and when the model prints a
@@ -159,6 +181,24 @@ the difference is within 0.35 ps either way over the last three cycles.
 With the deck's initial VCTRL and VC1 (0.36353 V both) instead of the
 sampled ones, model_error_pct at tt_0v70_25c reads 5.34 %, because VCTRL
 has fallen 0.2 mV below VC1 by the first closed edge.
+
+The first-cycle figures were not printed by that run. ``first_cycles``
+applied to the offsets of the table above (two decimals, N = 18.4) gives
+the values below.
+
+=============  ==========  ===========================  ===========================
+Corner         Against     first phase error (ps)       first frequency error (MHz)
+=============  ==========  ===========================  ===========================
+tt_0v70_25c    transistor  -1.46 at sample 1            +1.62 in cycle 0
+tt_0v70_25c    settling    -1.57 at sample 3            +1.50 in cycle 0
+ss_0v665_125c  transistor  -2.72 at sample 3            +2.27 in cycle 0
+ss_0v665_125c  settling    -2.55 at sample 3            +2.01 in cycle 0
+=============  ==========  ===========================  ===========================
+
+In cycle 0 the model's VCO runs 1.5 to 2.3 MHz faster than the runs',
+which run -1.2 to +0.9 MHz off N F_REF in that cycle. The model thus
+leaves the step faster than the runs, as section 4 found from the
+offsets.
 
 5. Ring frequency
 -----------------
