@@ -252,7 +252,10 @@ echo bbpd_offset_ps = $&bbpd_offset_ps
 echo charge_early_fc = $&charge_early_fc
 echo charge_late_fc = $&charge_late_fc
 echo ok = 1
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

@@ -317,6 +317,10 @@ echo bleed_max_na = $&bleed_max_na
 echo bleed_zero_na = $&bleed_zero_na
 echo leak_off_na = $&leak_off_na
 echo power_uw = $&power_uw
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

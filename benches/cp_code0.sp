@@ -145,7 +145,10 @@ let code0_ok = code_ok[0]
 let op_codes = mean(code_ok)*length(code_ok)
 echo code0_ok = $&code0_ok
 echo op_codes = $&op_codes
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

@@ -210,7 +210,10 @@ echo ripple_mv = $&ripple_mv
 echo power_uw = $&power_uw
 echo charge_pulse_fc = $&charge_pulse_fc
 echo standby_charge_fc = $&standby_charge_fc
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

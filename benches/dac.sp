@@ -507,7 +507,10 @@ let hold_drift_mv_per_us = abs(vc1_end - vc1_start)*1e3
 let standby_uw = -i_standby*vsup*1e6
 echo hold_drift_mv_per_us = $&hold_drift_mv_per_us
 echo standby_uw = $&standby_uw
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

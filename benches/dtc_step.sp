@@ -159,5 +159,9 @@ if $failed = 0
   echo step_255_0_lsb = $&step_255_0
   echo step_lsb_ps = $&lsb_ps
 end
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 .end

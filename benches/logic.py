@@ -4,6 +4,7 @@
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
 import tempfile
@@ -56,6 +57,15 @@ def simulate(program, arguments, source):
     return done.stdout + done.stderr
 
 
+def cpu_seconds():
+    """CPU of this process and of every simulator run it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     parser = argparse.ArgumentParser(description="logic bench and reset test")
     parser.add_argument("--params", type=Path, default=ROOT / "model" / "params",
@@ -105,6 +115,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

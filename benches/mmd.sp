@@ -196,6 +196,10 @@ while trial < 2
 end
 let fmax_ok_ghz = fmax/1e9
 echo fmax_ok_ghz = $&fmax_ok_ghz
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

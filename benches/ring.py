@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -212,6 +213,15 @@ def quadrature_run(setup, band, vctrl, seed):
 # Main
 # ------------------------------------------------------------------
 
+def cpu_seconds():
+    """CPU of this process and of every simulator run it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def main():
     setup = setting()
     vdd = setup["vdd"]
@@ -269,6 +279,7 @@ def main():
     print(f"kv_min_ghz_per_v = {kv_min / 1e9:.4f}")
     print(f"kv_max_ghz_per_v = {kv_max / 1e9:.4f}")
     print(f"power_mw = {ring_mw + buffer_mw:.4f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
