@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 REF_PERIOD   = 4e-9
 VCTRL_MARGIN = 0.20
 RING_POINTS  = 5
-DTC_CODES    = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
+LOCK_SPAN    = 10e-3
+LOCK_CLEAR   = 30e-3
+DTC_CODES    = tuple(range(256))
 KIT_BUF      = "BUFx2_ASAP7_75t_R"
 KIT_INV      = "INVx1_ASAP7_75t_R"
 KIT_TIEHI    = "TIEHIx1_ASAP7_75t_R"
@@ -80,12 +82,10 @@ def check_params(params):
     if set(np.unique(ring[:, 0])) != set(range(16)):
         raise ParamsError("ring bands other than 0 to 15")
 
-    # DTC: the single bits, 0 and 255
+    # DTC: every code once, in order
     dtc = _table(params, "dtc")
-    codes = set(dtc[:, 0].astype(int))
-    needed = {0, 255, *(1 << bit for bit in range(8))}
-    if not needed <= codes:
-        raise ParamsError(f"dtc codes {sorted(needed - codes)} missing")
+    if len(dtc) != len(DTC_CODES) or np.any(dtc[:, 0] != np.arange(len(DTC_CODES))):
+        raise ParamsError(f"dtc rows must be codes 0 to {len(DTC_CODES) - 1} once each, in order")
     if np.any(dtc[:, 1] <= 0):
         raise ParamsError("dtc delay not positive")
 
@@ -193,12 +193,78 @@ def band_curve(ring, band):
 
 
 def kv_at(ring, band, vctrl):
-    """Oscillator gain (Hz/V) of band at vctrl, from a quadratic through the band's points."""
+    """Oscillator gain (Hz/V) of band at vctrl.
+
+    Within 2 LOCK_SPAN of the lock point, where the band holds the pair of
+    lock points, it is the slope between them, which is also the slope of
+    the model's table there. Elsewhere it is the slope of a quadratic
+    through the band's points.
+    """
     levels, frequencies = band_curve(ring, band)
     if not levels[0] - 1e-6 <= vctrl <= levels[-1] + 1e-6:
         raise ParamsError(f"VCTRL {vctrl:.4f} V is outside band {band}'s points")
+    pair = lock_pair(ring, band)
+    if pair is not None and abs(vctrl - pair[0]) <= 2 * LOCK_SPAN:
+        return pair[1]
     fit = np.polyfit(levels, frequencies, 2)
     return float(np.polyval(np.polyder(fit), vctrl))
+
+
+def lock_pair(ring, band):
+    """Centre and slope of the two neighbouring points 2 LOCK_SPAN apart in band, or None."""
+    levels, frequencies = band_curve(ring, band)
+    spacing = np.diff(levels)
+    found = np.nonzero(np.abs(spacing - 2 * LOCK_SPAN) < 1e-5)[0]
+    if found.size > 1:
+        raise ParamsError(f"band {band} holds {found.size} lock pairs")
+    if found.size == 0:
+        return None
+    index = found[0]
+    slope = (frequencies[index + 1] - frequencies[index]) / spacing[index]
+    return float((levels[index] + levels[index + 1]) / 2), float(slope)
+
+
+def lock_levels(vctrl, span=LOCK_SPAN):
+    """Levels of the lock run: below, at and above the lock VCTRL."""
+    return np.array([vctrl - span, vctrl, vctrl + span])
+
+
+def lock_gain(levels, frequencies, target):
+    """Kv between the outer two of three lock levels, and the VCTRL at which the middle one reaches target.
+
+    The middle level must lie within LOCK_SPAN of the VCTRL found, so that
+    the gain is measured at the lock point.
+    """
+    levels, frequencies = _finite(levels, frequencies, least=3)
+    if levels.size != 3 or not (levels[0] < levels[1] < levels[2]):
+        raise ParamsError("three rising lock levels expected")
+    kv = float((frequencies[2] - frequencies[0]) / (levels[2] - levels[0]))
+    if not kv > 0:
+        raise ParamsError(f"frequency does not rise over the lock levels (Kv {kv / 1e9:.3f} GHz/V)")
+    vctrl = float(levels[1] + (target - frequencies[1]) / kv)
+    if abs(vctrl - levels[1]) > levels[2] - levels[1]:
+        raise ParamsError(f"the lock run reaches {target / 1e9:.4f} GHz at {vctrl:.4f} V, outside its levels "
+                          f"{levels[0]:.4f} to {levels[2]:.4f} V")
+    return kv, vctrl
+
+
+def with_lock_pair(ring, band, levels, frequencies, clear=LOCK_CLEAR):
+    """Ring table with the outer lock points added to band, sorted by band and VCTRL.
+
+    Inner points of the band within clear of the lock level give way to
+    the pair, so that no short segment joins two runs. The band's end
+    points stay, to keep the control range covered.
+    """
+    ring = np.asarray(ring, dtype=float)
+    levels, frequencies = _finite(levels, frequencies, least=3)
+    centre = levels[1]
+    rows = ring[ring[:, 0] == band]
+    ends = (rows[:, 1].min(), rows[:, 1].max())
+    keep = [row for row in rows if row[1] in ends or abs(row[1] - centre) > clear]
+    added = [(band, levels[0], frequencies[0]), (band, levels[2], frequencies[2])]
+    table = np.vstack([ring[ring[:, 0] != band], np.array(keep), np.array(added)])
+    order = np.lexsort((table[:, 1], table[:, 0]))
+    return table[order]
 
 
 def lock_point(ring, target):
@@ -263,6 +329,27 @@ def line_fit(x, y):
     slope, intercept = np.polyfit(x, y, 1)
     residual = float(np.max(np.abs(y - (slope * x + intercept))))
     return float(slope), float(intercept), residual
+
+
+def dtc_linearity(codes, delays):
+    """LSB of a least-squares line through delay against code, and INL and DNL against it in LSB.
+
+    codes must run up by one. The DNL of code k is the step from code k - 1.
+    Each worst is taken by size and keeps its sign.
+    """
+    codes, delays = _finite(codes, delays, least=3)
+    if np.any(np.diff(codes) != 1):
+        raise ParamsError("dtc codes must run up by one")
+    lsb, offset = np.polyfit(codes, delays, 1)
+    if not lsb > 0:
+        raise ParamsError(f"dtc delay falls with code (lsb {lsb * 1e12:.4f} ps)")
+    inl = (delays - (offset + lsb * codes)) / lsb
+    dnl = np.diff(delays) / lsb - 1
+    worst_inl = int(np.argmax(np.abs(inl)))
+    worst_dnl = int(np.argmax(np.abs(dnl)))
+    return {"lsb": float(lsb), "offset": float(offset), "inl": inl, "dnl": dnl,
+            "inl_max": float(inl[worst_inl]), "inl_code": int(codes[worst_inl]),
+            "dnl_max": float(dnl[worst_dnl]), "dnl_code": int(codes[worst_dnl + 1])}
 
 
 def settle_time(time, value, final, tolerance, start):
@@ -492,29 +579,29 @@ FLOOR_HZ    = 1.6e9
 FLOOR_SLOPE = 0.1
 
 
-def ring_schedule(levels, band):
+def ring_schedule(levels, band, periods=1.3, settle=RING_SETTLE):
     """Start of each level and the window over which its frequency is measured.
 
-    Each window holds 1.3 periods of a frequency floor below the slowest
-    corner, so at least one of the four outputs, a quarter period apart,
-    shows two rising edges in it.
+    Each window holds periods periods of a frequency floor below the slowest
+    corner. With the default 1.3 at least one of the four outputs, a quarter
+    period apart, shows two rising edges in it.
     """
-    measure = 1.3 / (FLOOR_HZ * (1 + FLOOR_SLOPE * band))
+    measure = periods / (FLOOR_HZ * (1 + FLOOR_SLOPE * band))
     starts, windows = [0.0], [(RING_START, RING_START + measure)]
     for _ in levels[1:]:
         start = windows[-1][1]
         starts.append(start)
-        windows.append((start + RING_SETTLE, start + RING_SETTLE + measure))
+        windows.append((start + settle, start + settle + measure))
     return starts, windows
 
 
-def ring_deck(setup, band, levels):
+def ring_deck(setup, band, levels, periods=1.3, settle=RING_SETTLE):
     """Ring and buffers at one band, VCTRL stepped through levels from a stiff source.
 
     Two kit inverters on DIVIN stand in for the input gate of the MMD.
     """
     deck = Deck(setup, f"ring tuning, band {band}")
-    starts, windows = ring_schedule(levels, band)
+    starts, windows = ring_schedule(levels, band, periods, settle)
     points = [f"0 {levels[0]:.5f}"]
     for index in range(1, len(levels)):
         points.append(f"{starts[index]:.5e} {levels[index - 1]:.5f} {starts[index] + 10e-12:.5e} {levels[index]:.5f}")
@@ -561,38 +648,45 @@ def divider_deck(setup, frequency, nint=18, ramp=20e-12):
     return deck.text(["run", *wrdata("waves.txt", "v(divin)", "v(div)")])
 
 
-DTC_EDGE = 0.1e-9
-DTC_STOP = 0.8e-9
+DTC_EDGE   = 0.1e-9
+DTC_STOP   = 0.8e-9
+DTC_MARGIN = 40e-12
 
 
-def dtc_deck(setup, codes=DTC_CODES, ramp=20e-12):
-    """One DTC for each code, each with its own DIV buffer, code drivers and PFD and BBPD loads.
+def dtc_deck(setup, codes, ramp=20e-12):
+    """One DTC with its DIV buffer, code drivers and PFD and BBPD loads, run from the operating point at each code.
 
-    The run starts from the operating point with DIV low, the state that a
-    long low time leaves, and times the first DIV edge.
+    Decks of many DTCs spent most of their time in the operating point, so
+    each code gets its own run in one deck instead. A run stops DTC_MARGIN
+    after the DIV edge plus the delay of the code before, and is repeated
+    to DTC_STOP when DDIV has not risen by then.
     """
     deck = Deck(setup, "dtc delay against code")
-    deck.add(f"vdiv div_source 0 pwl(0 0 {DTC_EDGE:.4e} 0 {DTC_EDGE + ramp:.4e} {{vdd}})")
+    deck.add(".param code=0", f"vdiv div_source 0 pwl(0 0 {DTC_EDGE:.4e} 0 {DTC_EDGE + ramp:.4e} {{vdd}})")
+    deck.buffer("div_source", "div")
+    for bit in range(8):
+        deck.source(f"d{bit}", f"dc {{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}")
     enable = deck.tie(1)
-    rest = []
+    deck.add(
+        "Xdtc vdd 0 div " + " ".join(f"d{bit}" for bit in range(8)) + f" {enable} ddiv dtc",
+        f"Xpfd_load 0 vdd ddiv pfd_load {KIT_INV}",
+        f"Xbbpd_load 0 vdd ddiv bbpd_load {KIT_INV}",
+        "* Idle nodes held only by leakage need a start for the operating point",
+        ".nodeset v(xdtc.start)={vdd} v(xdtc.sharp)={vdd} v(xdtc.ramp)=0 v(xdtc.gated)=0 v(ddiv)=0",
+    )
+    deck.wire("div_source", "ddiv", "pfd_load", "bbpd_load")
+    control = [f"let stop = {DTC_STOP:.4e}"]
     for code in codes:
-        deck.buffer("div_source", f"div_{code}")
-        for bit, level in enumerate(bits(code, 8)):
-            deck.buffer(deck.tie(level), f"d{code}_{bit}")
-        deck.add(
-            f"Xdtc_{code} vdd 0 div_{code} " + " ".join(f"d{code}_{bit}" for bit in range(8))
-            + f" {enable} ddiv_{code} dtc",
-            f"Xpfd_load_{code} 0 vdd ddiv_{code} pfd_load_{code} {KIT_INV}",
-            f"Xbbpd_load_{code} 0 vdd ddiv_{code} bbpd_load_{code} {KIT_INV}",
-        )
-        deck.wire(f"ddiv_{code}", f"pfd_load_{code}", f"bbpd_load_{code}")
-        rest.append(f".nodeset v(xdtc_{code}.start)={{vdd}} v(xdtc_{code}.sharp)={{vdd}} v(xdtc_{code}.ramp)=0 "
-                    f"v(xdtc_{code}.gated)=0 v(ddiv_{code})=0")
-    deck.wire("div_source")
-    deck.add("* Idle nodes held only by leakage need a start for the operating point", *rest,
-             f".tran 1p {DTC_STOP:.4e} 0 2p")
-    probes = [f"v(div_{code})" for code in codes] + [f"v(ddiv_{code})" for code in codes]
-    return deck.text(["run", *wrdata("waves.txt", *probes)])
+        control += [
+            f"alterparam code={code}", "reset", "tran 1p $&stop 0 2p",
+            "let half = v(vdd)[0]/2",
+            "if vecmax(v(ddiv)) < half", f"tran 1p {DTC_STOP:.4e} 0 2p", "let half = v(vdd)[0]/2", "end",
+            "let delay = -1",
+            "meas tran delay trig v(div) val=$&half rise=1 targ v(ddiv) val=$&half rise=1",
+            f"echo dtc_{code} = $&delay",
+            f"let stop = delay + {DTC_EDGE + DTC_MARGIN:.4e}",
+        ]
+    return deck.text(control)
 
 
 def pump_deck(setup, vdd, points=RING_POINTS):

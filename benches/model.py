@@ -42,6 +42,9 @@ SETTLE_STOP    = 0.8e-6
 LEAK_START     = 0.1e-6
 LEAK_STOP      = 1.1e-6
 START_WITHIN   = 0.02
+LOCK_PERIODS   = 5.0
+LOCK_SETTLE    = 0.5e-9
+DTC_GROUPS     = 4
 DONE           = "params_run_complete"
 WORKERS        = 4
 
@@ -185,6 +188,18 @@ def ring_table(setup, runs):
     return np.array(rows), start
 
 
+def ring_lock(setup, band, vctrl):
+    """Lock band at the lock VCTRL and LOCK_SPAN either side, over windows of LOCK_PERIODS floor periods."""
+    levels = params.lock_levels(vctrl)
+    deck = params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE)
+    _, data, _ = simulate(setup, "ring_lock", deck)
+    _, windows = params.ring_schedule(levels, band, LOCK_PERIODS, LOCK_SETTLE)
+    frequencies = np.array([window_frequency(setup, data, begin, end) for begin, end in windows])
+    say(f"lock run, band {band}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in frequencies)
+        + " GHz at " + " ".join(f"{level:.4f}" for level in levels) + " V")
+    return levels, frequencies
+
+
 def divider_delay(setup, frequency):
     """Time from a falling DIVIN edge to the rising DIV edge that it clocks, N = 18."""
     _, data, _ = simulate(setup, "divider", params.divider_deck(setup, frequency))
@@ -201,19 +216,30 @@ def divider_delay(setup, frequency):
 # DTC
 # ------------------------------------------------------------------
 
-def dtc_table(setup):
-    _, data, _ = simulate(setup, "dtc", params.dtc_deck(setup))
-    half = setup["vdd"] / 2
+def dtc_delays(setup, group):
+    """Delay of every code of one group of DTC codes, each from its own operating point."""
+    codes = params.DTC_CODES[group::DTC_GROUPS]
+    name = f"dtc_{group}"
+    log, _, _ = simulate(setup, name, params.dtc_deck(setup, codes), waves=None)
     rows = []
-    for code in params.DTC_CODES:
-        div = crossings(data["time"], data[f"v(div_{code})"], half)
-        ddiv = crossings(data["time"], data[f"v(ddiv_{code})"], half)
-        if div.size != 1 or ddiv.size != 1:
-            raise BenchError(f"dtc code {code}: {div.size} DIV and {ddiv.size} DDIV edges, one each expected")
-        rows.append((code, float(ddiv[0] - div[0])))
+    for code in codes:
+        delay = echoed(log, f"dtc_{code}", name)
+        if not 0 < delay < params.DTC_STOP:
+            raise BenchError(f"dtc code {code}: no DDIV edge within the run ({delay:.4g} s)")
+        rows.append((code, delay))
+    return rows
+
+
+def dtc_table(setup, groups):
+    """The whole DTC table from its groups, with its linearity."""
+    rows = sorted(row for group in groups for row in shown(group))
     delays = np.array(rows)
-    if np.any(np.diff(delays[np.argsort(delays[:, 0]), 1]) <= 0):
-        raise BenchError("dtc delay does not rise with code")
+    linearity = params.dtc_linearity(delays[:, 0], delays[:, 1])
+    print(f"dtc: {delays[0, 1] * 1e12:.2f} ps at code 0, lsb {linearity['lsb'] * 1e12:.4f} ps, "
+          f"INL {linearity['inl_max']:.3f} LSB at code {linearity['inl_code']}, "
+          f"DNL {linearity['dnl_max']:.3f} LSB at code {linearity['dnl_code']}")
+    if not delays[-1, 1] > delays[0, 1]:
+        raise BenchError("dtc delay at code 255 is not above that at code 0")
     return delays
 
 
@@ -472,18 +498,23 @@ def parameter_step(setup):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         dac = pool.submit(quiet, dac_parameters, setup, found, missing)
         pump = pool.submit(quiet, pump_tables, setup)
-        dtc = pool.submit(quiet, dtc_table, setup)
+        dtc = [pool.submit(quiet, dtc_delays, setup, group) for group in range(DTC_GROUPS)]
         divider = pool.submit(quiet, divider_delay, setup, N_LOCK * F_REF)
         rings = {band: pool.submit(quiet, ring_run, setup, band, levels) for band in range(16)}
 
+        # Lock point from the band tables, then Kv and the lock VCTRL from its own run
         found["ring"], starts = ring_table(setup, rings)
-        band, vctrl = params.lock_point(found["ring"], N_LOCK * F_REF)
-        kv = params.kv_at(found["ring"], band, vctrl)
-        print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
+        band, guess = params.lock_point(found["ring"], N_LOCK * F_REF)
+        fitted = params.kv_at(found["ring"], band, guess)
+        levels, frequencies = shown(pool.submit(quiet, ring_lock, setup, band, guess))
+        kv, vctrl = params.lock_gain(levels, frequencies, N_LOCK * F_REF)
+        found["ring"] = params.with_lock_pair(found["ring"], band, levels, frequencies)
+        print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
+              f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
         bias = pool.submit(quiet, bias_start, setup, vctrl)
         found["ring_start_s"] = starts[band]
         found["mmd_delay_s"] = shown(divider)
-        found["dtc"] = shown(dtc)
+        found["dtc"] = dtc_table(setup, dtc)
         found["cp_up"], found["cp_dn"], found["bleed_step_a"] = shown(pump)
 
         # Pump code that the gain calibration would pick for this Kv

@@ -8,7 +8,8 @@ package model_params;
 
     localparam int BANDS      = 16;
     localparam int CODES      = 16;
-    localparam int MAX_POINTS = 64;
+    localparam int DTC_CODES  = 256;
+    localparam int MAX_POINTS = DTC_CODES;
 
     // ------------------------------------------------------------------
     // Tables and scalars
@@ -171,8 +172,11 @@ package model_params;
         for (int code = 0; code < CODES; code++)
             if (table_n[UP_TABLE + code] < 5 || table_n[DOWN_TABLE + code] < 5)
                 fail($sformatf("pump code %0d has too few points", code));
-        if (table_n[DTC_TABLE] < 2 || table_x[DTC_TABLE][0] != 0 || table_x[DTC_TABLE][table_n[DTC_TABLE]-1] != 255)
-            fail("the dtc table must run from code 0 to 255");
+        if (table_n[DTC_TABLE] != DTC_CODES)
+            fail($sformatf("the dtc table has %0d codes, %0d needed", table_n[DTC_TABLE], DTC_CODES));
+        for (int code = 0; code < DTC_CODES; code++)
+            if (table_x[DTC_TABLE][code] != code)
+                fail($sformatf("the dtc table holds no row for code %0d", code));
         if (vdd <= 0.4 || lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || dac_lsb_v <= 0 || dac_source_ohm <= 0)
             fail("a supply, filter or DAC value is out of range");
     endfunction
@@ -191,6 +195,8 @@ package model_params;
                * (x - table_x[row][low]) / (table_x[row][low+1] - table_x[row][low]);
     endfunction
 
+    // The lock band holds a pair of points 20 mV apart about the lock VCTRL,
+    // so the ring runs there at the Kv of the loop equations.
     function automatic real ring_frequency(input int band, input real vctrl);
         return interpolate(RING_TABLE + band, vctrl);
     endfunction
@@ -208,8 +214,9 @@ package model_params;
         return interpolate(DOWN_TABLE + code, vctrl);
     endfunction
 
+    // Every code has its own row, so the DNL at the carries reaches the loop
     function automatic real dtc_delay_of(input int code);
-        return interpolate(DTC_TABLE, real'(code));
+        return table_y[DTC_TABLE][code];
     endfunction
 
     // ------------------------------------------------------------------

@@ -17,7 +17,7 @@ def full_params(vdd=0.7):
     values.update(corner="tt_0v70_25c", vdd=vdd, bleed_step_a=2e-9, dac_offset_v=0.01, cmp_offset_v=-1e-3,
                   leak_vc1_v_per_s=-50.0)
     values["ring"] = [(band, level, 3e9 + 0.1e9 * band + 2e9 * level) for band in range(16) for level in levels]
-    values["dtc"] = [(code, 150e-12 + 1.4e-12 * code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)]
+    values["dtc"] = [(code, 150e-12 + 1.4e-12 * code) for code in range(256)]
     values["cp_up"] = [(code, level, 12.6e-6 * 1.08 ** code) for code in range(16) for level in levels]
     values["cp_dn"] = [(code, level, 12.6e-6 * 1.08 ** code * 0.98) for code in range(16) for level in levels]
     return values
@@ -74,6 +74,21 @@ def test_negative_delay_fails():
         params.check_params(values)
 
 
+@pytest.mark.parametrize("change", ["drop", "swap", "repeat"])
+def test_dtc_table_without_every_code_in_order_fails(change):
+    values = full_params()
+    rows = list(values["dtc"])
+    if change == "drop":
+        del rows[37]
+    elif change == "swap":
+        rows[36], rows[37] = rows[37], rows[36]
+    else:
+        rows[37] = rows[36]
+    values["dtc"] = rows
+    with pytest.raises(params.ParamsError, match="dtc"):
+        params.check_params(values)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(params.ParamsError):
         params.read_params(tmp_path / "none.txt")
@@ -104,6 +119,135 @@ def test_lock_point_nearest_mid_range():
     assert abs(vctrl - 0.35) < 0.05
     with pytest.raises(params.ParamsError):
         params.lock_point(ring, 9e9)
+
+
+# Kv at the lock point
+
+def lock_run(vctrl, kv=4.6e9, curve=2e9, target=4.6e9):
+    """Three lock levels on f = target + kv (v - vctrl) + curve (v - vctrl)^2."""
+    levels = params.lock_levels(vctrl)
+    return levels, target + kv * (levels - vctrl) + curve * (levels - vctrl) ** 2
+
+
+def test_lock_gain_known():
+    levels, frequencies = lock_run(0.347)
+    kv, vctrl = params.lock_gain(levels, frequencies, 4.6e9)
+    assert kv == pytest.approx(4.6e9, rel=1e-9)
+    assert vctrl == pytest.approx(0.347, abs=1e-9)
+    # 4.6 MHz above the middle level is 1 mV above it
+    kv, vctrl = params.lock_gain(levels, frequencies, 4.6046e9)
+    assert vctrl == pytest.approx(0.348, abs=1e-6)
+    kv, vctrl = params.lock_gain(levels, frequencies, 4.5954e9)
+    assert vctrl == pytest.approx(0.346, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["falling", "far", "two", "order", "nan"])
+def test_lock_gain_garbled_fails(case):
+    levels, frequencies = lock_run(0.347)
+    target = 4.6e9
+    if case == "falling":
+        frequencies = frequencies[::-1]
+    elif case == "far":
+        target = 4.7e9
+    elif case == "two":
+        levels, frequencies = levels[:2], frequencies[:2]
+    elif case == "order":
+        levels = levels[::-1]
+    else:
+        frequencies = np.array([frequencies[0], np.nan, frequencies[2]])
+    with pytest.raises(params.ParamsError):
+        params.lock_gain(levels, frequencies, target)
+
+
+def test_lock_pair_sets_kv_about_the_lock_point():
+    ring = quadratic_ring()
+    fitted = params.kv_at(ring, 5, 0.33)
+    levels = params.lock_levels(0.33)
+    # A lock run whose slope differs from the band's quadratic by a known amount
+    frequencies = 3e9 + 1e9 + 4e9 * levels + 2e9 * levels ** 2 + np.array([-1e6, 0, 1e6])
+    table = params.with_lock_pair(ring, 5, levels, frequencies)
+    expected = (frequencies[2] - frequencies[0]) / 0.02
+    assert expected == pytest.approx(fitted + 0.1e9, rel=1e-6)
+    for vctrl in (0.312, 0.33, 0.348):
+        assert params.kv_at(table, 5, vctrl) == pytest.approx(expected, rel=1e-9)
+    # Away from the pair, and in other bands, the quadratic still holds
+    assert params.kv_at(table, 5, 0.45) == pytest.approx(4e9 + 4e9 * 0.45, rel=2e-2)
+    assert params.kv_at(table, 6, 0.33) == pytest.approx(fitted, rel=1e-9)
+    # The model's table gives the same slope between the pair
+    curve = params.band_curve(table, 5)
+    slope = np.diff(np.interp([0.325, 0.335], *curve)) / 0.01
+    assert slope[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_lock_pair_replaces_near_points_and_keeps_the_ends():
+    ring = quadratic_ring()
+    coarse = params.ring_levels(0.7)
+    for vctrl in (coarse[2] + 0.005, coarse[0] + 0.012, coarse[-1] - 0.012):
+        levels = params.lock_levels(vctrl)
+        frequencies = 3e9 + 1e9 + 4e9 * levels + 2e9 * levels ** 2
+        table = params.with_lock_pair(ring, 5, levels, frequencies)
+        band_levels, _ = params.band_curve(table, 5)
+        assert band_levels[0] == pytest.approx(min(coarse[0], levels[0]))
+        assert band_levels[-1] == pytest.approx(max(coarse[-1], levels[2]))
+        inner = band_levels[1:-1]
+        assert not np.any((np.abs(inner - vctrl) < params.LOCK_CLEAR) & ~np.isin(inner, levels))
+        assert levels[0] in band_levels and levels[2] in band_levels
+        assert len(table) >= len(ring) + 1
+    # The table stays sorted by band and level, which the model's reader needs
+    assert np.all(np.diff(table[:, 0]) >= 0)
+    values = full_params()
+    values["ring"] = params.with_lock_pair(values["ring"], 8, params.lock_levels(0.35),
+                                           [3.8e9 + 0.69e9, 3.8e9 + 0.7e9, 3.8e9 + 0.71e9])
+    params.check_params(values)
+
+
+def test_two_lock_pairs_fail():
+    ring = quadratic_ring()
+    levels = params.lock_levels(0.3)
+    table = params.with_lock_pair(ring, 5, levels, 4e9 + 4e9 * levels)
+    levels = params.lock_levels(0.45)
+    table = params.with_lock_pair(table, 5, levels, 4e9 + 4e9 * levels)
+    with pytest.raises(params.ParamsError, match="lock pairs"):
+        params.kv_at(table, 5, 0.3)
+
+
+# DTC linearity
+
+def test_dtc_linearity_known_step_at_the_carry():
+    codes = np.arange(256)
+    delays = 150e-12 + 1.4e-12 * codes
+    delays[128:] += 0.7e-12
+    found = params.dtc_linearity(codes, delays)
+    # The line through a half-LSB step at mid-code leaves a quarter LSB at each side
+    assert found["lsb"] == pytest.approx(1.4e-12 + 0.7e-12 * 3 * 128 * 128 / (256 ** 3 - 256), rel=1e-3)
+    assert abs(found["inl_max"]) == pytest.approx(0.25, abs=0.01)
+    assert found["dnl_max"] == pytest.approx(0.5, abs=0.01)
+    assert found["dnl_code"] == 128
+    delays[128:] -= 1.4e-12
+    found = params.dtc_linearity(codes, delays)
+    assert found["dnl_max"] == pytest.approx(-0.5, abs=0.01)
+    assert found["dnl_code"] == 128
+
+
+def test_dtc_linearity_worst_in_either_order():
+    codes = np.arange(64)
+    delays = 1e-12 * codes
+    delays[10] += 0.3e-12
+    delays[50] -= 0.4e-12
+    found = params.dtc_linearity(codes, delays)
+    assert found["inl_code"] == 50 and found["inl_max"] < -0.35
+    delays = 1e-12 * codes
+    delays[10] -= 0.4e-12
+    delays[50] += 0.3e-12
+    found = params.dtc_linearity(codes, delays)
+    assert found["inl_code"] == 10 and found["inl_max"] < -0.35
+
+
+@pytest.mark.parametrize("codes, delays", [([0, 1, 3], [1e-12, 2e-12, 3e-12]), ([0, 1, 2], [3e-12, 2e-12, 1e-12]),
+                                           ([0, 1], [1e-12, 2e-12]), ([0, 1, 2], [1e-12, np.nan, 3e-12])])
+def test_dtc_linearity_garbled_fails(codes, delays):
+    with pytest.raises(params.ParamsError):
+        params.dtc_linearity(codes, delays)
 
 
 # Lock point, thresholds and settling

@@ -22,7 +22,7 @@ time.
 Every parameter comes from the corner's parameter file
 (``model/params/CORNER.txt``), read at time 0 from ``+params=PATH``.
 A missing key, a band or pump code with fewer than five points, or a DTC
-table that does not run from code 0 to 255 stops the run with
+table without a row for every code from 0 to 255 stops the run with
 ``model_error``.
 
 2. Blocks
@@ -35,14 +35,15 @@ File           Model
 =============  ======================================================================
 bias.sv        READY rises ``bias_start_s`` after EN and falls with it.
 ring.sv        f is the band's table at VCTRL (linear between points) times
-               1 + drift, and the phase is its trapezoid integral. EN low
+               1 + drift, and the phase is its trapezoid integral. The lock
+               band's pair of points 20 mV apart gives the measured Kv
+               about the lock point. EN low
                holds the phase, and the ring restarts at the next whole cycle
                plus ``restart_phase``, ``ring_start_s`` after EN.
 mmd.sv         DIV rises ``mmd_delay_s`` after the phase crosses the count.
                The first edge comes 12 cycles after RST, DIV stays high for
                8 cycles, and P is latched 4 cycles after the edge.
-dtc.sv         DDIV is DIV delayed by the DTC table at the code (linear
-               between the listed codes).
+dtc.sv         DDIV is DIV delayed by the DTC table's row for the code.
 pfd.sv         Tri-state PFD. UP and DN reset ``pfd_reset_s`` after both are
                high, with a path skew fitted to the pump's lock point.
 cp.sv          I = Iup(code, VCTRL) UP - Idn(code, VCTRL) DN

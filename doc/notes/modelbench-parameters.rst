@@ -32,9 +32,12 @@ Run                Deck                                                        P
 =================  ==========================================================  =========================================
 ring_band00..15    ring and outbuf, VCTRL stepped through 5 levels from 0.20   ring, ring_start_s (lock band)
                    V to VDD - 0.20 V by a stiff source, 30 fF on each output
+ring_lock          the same deck at the lock band, VCTRL at the lock point     ring (lock pair), Kv at the lock
+                   and 10 mV either side, windows of 5 floor periods           point
 divider            MMD at N = 18, DIVIN at 4.6 GHz through 1 kohm              mmd_delay_s
-dtc                one DTC a code, code lines through kit buffers, PFD and     dtc
-                   BBPD inputs as loads, from the operating point
+dtc_0..3           one DTC, code lines through kit buffers, PFD and BBPD       dtc
+                   inputs as loads, each code of the group (every fourth)
+                   from its own operating point
 pump               bias and pump, DC sweeps of a stiff VCTRL source at every   cp_up, cp_dn, bleed_step_a
                    code (idle, UP, DN) and at trims 0, 64 and 127
 lock_pump          PFD, bias, pump and BBPD on one REF and DDIV, six 4 ns      pump_lock_offset_s, pfd_reset_s
@@ -74,7 +77,10 @@ Key                    Definition
 =====================  ================================================================================
 ring_start_s           EN to the first CK0 rising edge, lock band, lowest VCTRL
 mmd_delay_s            falling DIVIN to the rising DIV that it clocks
-dtc                    DIV rising to DDIV rising, first edge from the operating point with DIV low
+ring (lock pair)       frequency at the lock VCTRL - 10 mV and + 10 mV of the lock band, which replaces
+                       that band's inner points within 30 mV of the lock VCTRL
+dtc                    DIV rising to DDIV rising, first edge from the operating point with DIV low,
+                       every code from 0 to 255
 cp_up, cp_dn           current into and out of VCTRL with UP or DN held, less the idle current
 bleed_step_a           (I(trim 127) - I(trim 0)) / 127 into VCTRL at VDD / 2, code 7
 pump_lock_offset_s     DDIV minus REF time at which the charge a cycle (the integral of the VCTRL
@@ -117,7 +123,7 @@ in its cold, relock and spur scenarios and prints the rows. Bandwidth and
 phase margin come from ``atiwake/loopeq.py``: the open loop
 G(s) = (Icp / 2 pi) Z(s) 2 pi Kv / (N s) with the second-order filter and
 2 ns of sampling delay, at N = 18.4, with Kv of the lock band at the
-model's locked VCTRL from a quadratic through that band's points and Icp
+model's locked VCTRL and Icp
 the mean of up and down at the pump code that the logic picked. The
 figures are repeated with the code one step either side. The area
 estimate is printed first (``atiwake/area.py``).
