@@ -659,7 +659,8 @@ def dtc_deck(setup, codes, ramp=20e-12):
     Decks of many DTCs spent most of their time in the operating point, so
     each code gets its own run in one deck instead. A run stops DTC_MARGIN
     after the DIV edge plus the delay of the code before, and is repeated
-    to DTC_STOP when DDIV has not risen by then.
+    to DTC_STOP when DDIV has not risen by then. Each run prints the summed
+    error of its code lines at the start, which checks the operating point.
     """
     deck = Deck(setup, "dtc delay against code")
     deck.add(".param code=0", f"vdiv div_source 0 pwl(0 0 {DTC_EDGE:.4e} 0 {DTC_EDGE + ramp:.4e} {{vdd}})")
@@ -673,6 +674,10 @@ def dtc_deck(setup, codes, ramp=20e-12):
         f"Xbbpd_load 0 vdd ddiv bbpd_load {KIT_INV}",
         "* Idle nodes held only by leakage need a start for the operating point",
         ".nodeset v(xdtc.start)={vdd} v(xdtc.sharp)={vdd} v(xdtc.ramp)=0 v(xdtc.gated)=0 v(ddiv)=0",
+        "* Without a start on the code lines the operating point at ff_0v735_m40c",
+        "* left D7 at 1.0 V at code 225, 38 ps slow.",
+        ".nodeset " + " ".join(f"v(d{bit})={{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}"
+                               for bit in range(8)),
     )
     deck.wire("div_source", "ddiv", "pfd_load", "bbpd_load")
     control = [f"let stop = {DTC_STOP:.4e}"]
@@ -681,6 +686,9 @@ def dtc_deck(setup, codes, ramp=20e-12):
             f"alterparam code={code}", "reset", "tran 1p $&stop 0 2p",
             "let half = v(vdd)[0]/2",
             "if vecmax(v(ddiv)) < half", f"tran 1p {DTC_STOP:.4e} 0 2p", "let half = v(vdd)[0]/2", "end",
+            "let line_error = " + " + ".join(f"abs(v(d{bit})[0] - {level}*v(vdd)[0])"
+                                             for bit, level in enumerate(bits(code, 8))),
+            f"echo lines_{code} = $&line_error",
             "let delay = -1",
             "meas tran delay trig v(div) val=$&half rise=1 targ v(ddiv) val=$&half rise=1",
             f"echo dtc_{code} = $&delay",

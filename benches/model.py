@@ -45,6 +45,7 @@ START_WITHIN   = 0.02
 LOCK_PERIODS   = 5.0
 LOCK_SETTLE    = 0.5e-9
 DTC_GROUPS     = 4
+DTC_LINE_ERROR = 5e-3
 DONE           = "params_run_complete"
 WORKERS        = 4
 
@@ -226,6 +227,9 @@ def dtc_delays(setup, group):
         delay = echoed(log, f"dtc_{code}", name)
         if not 0 < delay < params.DTC_STOP:
             raise BenchError(f"dtc code {code}: no DDIV edge within the run ({delay:.4g} s)")
+        lines = echoed(log, f"lines_{code}", name)
+        if not lines < DTC_LINE_ERROR:
+            raise BenchError(f"dtc code {code}: the code lines start {lines * 1e3:.2f} mV off their levels")
         rows.append((code, delay))
     return rows
 
@@ -506,9 +510,9 @@ def parameter_step(setup):
         found["ring"], starts = ring_table(setup, rings)
         band, guess = params.lock_point(found["ring"], N_LOCK * F_REF)
         fitted = params.kv_at(found["ring"], band, guess)
-        levels, frequencies = shown(pool.submit(quiet, ring_lock, setup, band, guess))
-        kv, vctrl = params.lock_gain(levels, frequencies, N_LOCK * F_REF)
-        found["ring"] = params.with_lock_pair(found["ring"], band, levels, frequencies)
+        lock_levels, lock_frequencies = shown(pool.submit(quiet, ring_lock, setup, band, guess))
+        kv, vctrl = params.lock_gain(lock_levels, lock_frequencies, N_LOCK * F_REF)
+        found["ring"] = params.with_lock_pair(found["ring"], band, lock_levels, lock_frequencies)
         print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
               f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
         bias = pool.submit(quiet, bias_start, setup, vctrl)
