@@ -366,9 +366,10 @@ echo bleed_max_na = $&bleed_max_na
 echo bleed_zero_na = $&bleed_zero_na
 echo leak_off_na = $&leak_off_na
 echo power_uw = $&power_uw
-* rusage cputime prints nothing in this ngspice build, so the CPU
-* seconds of the run are read from /proc.
-shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); print(); print('cpu_s', '=', round((int(stat(pid)[11]) + int(stat(pid)[12])) / os.sysconf('SC_CLK_TCK'), 1))"
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end
