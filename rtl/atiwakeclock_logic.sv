@@ -40,13 +40,15 @@ module atiwakeclock_logic #(
     parameter int TRIM_WINDOW         = 64,
     parameter int TRIM_DEADBAND       = 4,
     parameter int TRIM_REVERSALS      = 4,
-    parameter int DITHER_CODE         = 7,
+    parameter int TRIM_LOCK_DEADBAND  = 16,
+    parameter int DITHER_PEDESTAL     = 7,
+    parameter int DITHER_FS           = 6000,
     parameter int TEST_CYCLES         = 32,
     parameter int TEST_MATCHES        = 28,
     parameter int LONG_WINDOWS        = 16,
     parameter int TEST_TIMEOUT        = 640,
-    parameter int RUN_LIMIT           = 16,
-    parameter int RETEST_HOLDOFF      = 256,
+    parameter int LEAK_SHIFT          = 8,
+    parameter int LEAK_LIMIT          = 160,
     parameter int LMS_SETTLE_WINDOW   = 64,
     parameter int LMS_SETTLE_NET      = 16,
     parameter int P_LATENCY           = 0
@@ -358,15 +360,22 @@ module atiwakeclock_logic #(
         .measure_fail  (dac_fail)
     );
 
+    // The trim keeps running in lock unless it is forced
+    logic trim_active;
+
+    assign trim_active = trim_run || (monitor && !force_trims);
+
     offset_trim #(
-        .WINDOW    (TRIM_WINDOW),
-        .DEADBAND  (TRIM_DEADBAND),
-        .REVERSALS (TRIM_REVERSALS)
+        .WINDOW        (TRIM_WINDOW),
+        .DEADBAND      (TRIM_DEADBAND),
+        .LOCK_DEADBAND (TRIM_LOCK_DEADBAND),
+        .REVERSALS     (TRIM_REVERSALS)
     ) offset_trim (
         .clk        (ref_clk),
         .rst_n      (ref_rst_n),
         .early      (early_ref),
-        .run        (trim_run),
+        .run        (trim_active),
+        .locked     (monitor),
         .load       (trim_load),
         .load_value (trim_load_value),
         .trim       (trim),
@@ -380,11 +389,11 @@ module atiwakeclock_logic #(
     logic       test_pass_div;
 
     lock_detect #(
-        .RUN_LIMIT    (RUN_LIMIT),
+        .LEAK_SHIFT   (LEAK_SHIFT),
+        .LEAK_LIMIT   (LEAK_LIMIT),
         .CHECK_WINDOW (CHECK_WINDOW),
         .COUNT_ERROR  (1),
-        .TEST_TIMEOUT (TEST_TIMEOUT),
-        .HOLDOFF      (RETEST_HOLDOFF)
+        .TEST_TIMEOUT (TEST_TIMEOUT)
     ) lock_detect (
         .clk          (ref_clk),
         .rst_n        (ref_rst_n),
@@ -427,7 +436,8 @@ module atiwakeclock_logic #(
     );
 
     lms #(
-        .DITHER_CODE   (DITHER_CODE),
+        .PEDESTAL_CODE (DITHER_PEDESTAL),
+        .DITHER_FS     (DITHER_FS),
         .TEST_CYCLES   (TEST_CYCLES),
         .TEST_MATCHES  (TEST_MATCHES),
         .LONG_WINDOWS  (LONG_WINDOWS),
@@ -440,6 +450,8 @@ module atiwakeclock_logic #(
         .early_fall      (early_fall),
         .run             (lms_run),
         .step_shift      (div_lms_step),
+        .nint            (div_nint),
+        .frac_k          (div_frac_k),
         .frac_m          (div_frac_m),
         .load_toggle     (gain_load_toggle),
         .load_value      (gain_load_value),

@@ -3,7 +3,9 @@
 // ------------------------------------------------------------------
 
 module lms #(
-    parameter int DITHER_CODE    = 7,
+    parameter int PEDESTAL_CODE  = 7,
+    parameter int DITHER_FS      = 6000,
+    parameter int REF_PERIOD_FS  = 4000000,
     parameter int TEST_CYCLES    = 32,
     parameter int TEST_MATCHES   = 28,
     parameter int LONG_WINDOWS   = 16,
@@ -19,6 +21,8 @@ module lms #(
     input  logic        early_fall,
     input  logic        run,
     input  logic [3:0]  step_shift,
+    input  logic [4:0]  nint,
+    input  logic [7:0]  frac_k,
     input  logic [7:0]  frac_m,
     input  logic        load_toggle,
     input  logic [15:0] load_value,
@@ -80,10 +84,55 @@ module lms #(
     // Dither for the lock test
     // ==============================================================
 
+    // Dither size
+    // One DTC code is Tref 256 / (M N gain), so DITHER_FS takes
+    // DITHER_FS M N gain / (256 Tref) codes. M N is M NINT + K. The product
+    // is formed in two registered steps, as the gain changes slowly, and the
+    // result is rounded and held within 1 to PEDESTAL_CODE codes (at most 7).
+    localparam int SCALE_SHIFT  = 18;
+    localparam int SCALE_DROP   = 12;
+    localparam int DITHER_SCALE = int'(real'(DITHER_FS) * 2.0 ** (SCALE_SHIFT + SCALE_DROP - 8)
+                                       / real'(REF_PERIOD_FS));
+    localparam int SCALE_BITS   = $clog2(DITHER_SCALE + 1);
+    localparam int PRODUCT_BITS = 17 + SCALE_BITS;
+
+    logic [7:0]              modulus;
+    logic [12:0]             ratio_mn;
+    logic [28:0]             gain_mn;
+    logic [PRODUCT_BITS-1:0] dither_product;
+    logic [PRODUCT_BITS-1:0] dither_rounded;
+    logic [2:0]              dither_code;
+
+    assign modulus        = (frac_m == 8'd0) ? 8'd1 : frac_m;
+    assign dither_rounded = (dither_product + PRODUCT_BITS'(1 << (SCALE_SHIFT - 1))) >> SCALE_SHIFT;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            ratio_mn       <= '0;
+            gain_mn        <= '0;
+            dither_product <= '0;
+        end else begin
+            ratio_mn       <= {5'd0, modulus} * {8'd0, nint} + ((frac_k < frac_m) ? {5'd0, frac_k} : 13'd0);
+            gain_mn        <= {13'd0, dtc_gain} * {16'd0, ratio_mn};
+            dither_product <= PRODUCT_BITS'(gain_mn[28:SCALE_DROP]) * PRODUCT_BITS'(DITHER_SCALE);
+        end
+    end
+
+    always_comb begin
+        if (dither_rounded == '0)
+            dither_code = 3'd1;
+        else if (dither_rounded > PRODUCT_BITS'(PEDESTAL_CODE))
+            dither_code = 3'(PEDESTAL_CODE);
+        else
+            dither_code = 3'(dither_rounded);
+    end
+
+    // Dither sign from a 15-bit LFSR, independent of the residue
     logic [14:0] lfsr;
     logic        dither_active;
     logic        dither_on;
     logic        dither_positive;
+    logic [2:0]  dither_held;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n)
@@ -97,25 +146,29 @@ module lms #(
         if (!div_rst_n) begin
             dither_on       <= 1'b0;
             dither_positive <= 1'b0;
+            dither_held     <= 3'd1;
         end else begin
             dither_on       <= dither_active;
             dither_positive <= lfsr[0];
+            dither_held     <= dither_code;
         end
     end
 
     // DTC code
-    // The code carries a pedestal of DITHER_CODE so that the dither can go
-    // both ways at residue 0. The sum is combinational after two falling-edge
-    // flops and settles while DIV is low, well before the next rising edge.
+    // The code carries a fixed pedestal of PEDESTAL_CODE so that the dither
+    // can go both ways at residue 0. The pedestal does not follow the dither
+    // size, because each change of it would be a phase step. The sum is
+    // combinational after falling-edge flops and settles while DIV is low,
+    // well before the next rising edge.
     logic [8:0] code_sum;
 
     always_comb begin
         if (!dither_on)
-            code_sum = {1'b0, residue_code} + 9'(DITHER_CODE);
+            code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE);
         else if (dither_positive)
-            code_sum = {1'b0, residue_code} + 9'(2 * DITHER_CODE);
+            code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE) + {6'd0, dither_held};
         else
-            code_sum = {1'b0, residue_code};
+            code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE) - {6'd0, dither_held};
     end
 
     assign dtc_code = code_sum[8] ? 8'd255 : code_sum[7:0];
@@ -269,28 +322,43 @@ module lms #(
     // Settle test
     // Over each window the updates should cancel once the gain sits at its
     // optimum. A window with no update at all (M = 1) also counts as settled.
+    // Without noise, sign-sign updates at a long modulus settle into a cycle
+    // of two windows whose nets are large and of opposite sign (+-29 at
+    // M = 64), so two successive reversals of the net's sign also count.
     localparam int WINDOW_BITS = $clog2(SETTLE_WINDOW);
 
     logic [WINDOW_BITS-1:0] window_count;
     logic [WINDOW_BITS+1:0] net;
     logic [WINDOW_BITS+1:0] net_magnitude;
+    logic                   net_negative;
+    logic                   last_negative;
+    logic                   reversed;
+    logic                   reversal;
 
     assign net_magnitude = net[WINDOW_BITS+1] ? -net : net;
+    assign net_negative  = net[WINDOW_BITS+1];
+    assign reversal      = net_negative != last_negative && net != '0;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            window_count <= '0;
-            net          <= '0;
-            settled      <= 1'b0;
+            window_count  <= '0;
+            net           <= '0;
+            settled       <= 1'b0;
+            last_negative <= 1'b0;
+            reversed      <= 1'b0;
         end else if (!run_div) begin
-            window_count <= '0;
-            net          <= '0;
-            settled      <= 1'b0;
+            window_count  <= '0;
+            net           <= '0;
+            settled       <= 1'b0;
+            last_negative <= 1'b0;
+            reversed      <= 1'b0;
         end else begin
             window_count <= window_count + 1'b1;
             if (window_count == WINDOW_BITS'(SETTLE_WINDOW - 1)) begin
-                settled <= (net_magnitude <= (WINDOW_BITS+2)'(SETTLE_NET));
-                net     <= '0;
+                settled       <= (net_magnitude <= (WINDOW_BITS+2)'(SETTLE_NET)) || (reversal && reversed);
+                reversed      <= reversal;
+                last_negative <= net_negative;
+                net           <= '0;
             end else if (update) begin
                 net <= increase ? net + 1'b1 : net - 1'b1;
             end

@@ -3,11 +3,11 @@
 // ------------------------------------------------------------------
 
 module lock_detect #(
-    parameter int RUN_LIMIT     = 16,
+    parameter int LEAK_SHIFT    = 8,
+    parameter int LEAK_LIMIT    = 160,
     parameter int CHECK_WINDOW  = 128,
     parameter int COUNT_ERROR   = 1,
-    parameter int TEST_TIMEOUT  = 640,
-    parameter int HOLDOFF       = 256
+    parameter int TEST_TIMEOUT  = 640
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -43,15 +43,28 @@ module lock_detect #(
     // Loss monitor
     // ==============================================================
 
-    localparam int RUN_BITS = $clog2(RUN_LIMIT + 1);
+    // Leaky up-down count of the BBPD decisions
+    // balance(k+1) = balance(k) + 2^LEAK_SHIFT early_sign(k) - balance(k) / 2^LEAK_SHIFT
+    // It is kept in units of 2^-LEAK_SHIFT of a decision, so the leak keeps
+    // its resolution. A fraction p of EARLY held long enough settles at
+    // (2p - 1) 2^LEAK_SHIFT decisions, so LEAK_LIMIT = 160 with a shift of 8
+    // needs more than 81% of one sign for a few time constants, or a run
+    // of 250 equal decisions from zero. Noise and the fraction's own error
+    // pattern give runs well short of that.
+    localparam int BALANCE_BITS = 2 * LEAK_SHIFT + 3;
+    localparam int LIMIT_SCALED = LEAK_LIMIT << LEAK_SHIFT;
 
-    logic [RUN_BITS-1:0] run_length;
-    logic                last_early;
-    logic                count_off;
-    logic                trigger;
+    logic signed [BALANCE_BITS-1:0] balance;
+    logic signed [BALANCE_BITS-1:0] balance_next;
+    logic                           count_off;
+    logic                           imbalance;
+    logic                           trigger;
 
-    assign count_off = (count > 10'(CHECK_WINDOW + COUNT_ERROR))
-                    || (count < 10'(CHECK_WINDOW - COUNT_ERROR));
+    assign balance_next = balance + (early ? BALANCE_BITS'(1 << LEAK_SHIFT) : -BALANCE_BITS'(1 << LEAK_SHIFT))
+                        - (balance >>> LEAK_SHIFT);
+    assign imbalance    = balance > BALANCE_BITS'(LIMIT_SCALED) || balance < -BALANCE_BITS'(LIMIT_SCALED);
+    assign count_off    = (count > 10'(CHECK_WINDOW + COUNT_ERROR))
+                       || (count < 10'(CHECK_WINDOW - COUNT_ERROR));
 
     // ==============================================================
     // Window test
@@ -64,17 +77,7 @@ module lock_detect #(
     logic                    retest;
     logic [TIMEOUT_BITS-1:0] timeout;
 
-    // After a retest that passed, the run monitor rests for HOLDOFF cycles.
-    // A loop whose lock point sits a fraction of a picosecond off the BBPD
-    // threshold gives long runs in normal lock, and without the rest the
-    // dither would be on for half the time.
-    localparam int HOLDOFF_BITS = $clog2(HOLDOFF + 2);
-
-    logic [HOLDOFF_BITS-1:0] holdoff;
-
-    assign trigger = monitor && !busy
-                  && ((run_length == RUN_BITS'(RUN_LIMIT - 1) && holdoff == '0)
-                      || (count_done && count_off));
+    assign trigger = monitor && !busy && (imbalance || (count_done && count_off));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -84,15 +87,12 @@ module lock_detect #(
             collect      <= 1'b0;
             retest       <= 1'b0;
             timeout      <= '0;
-            holdoff      <= '0;
             result_valid <= 1'b0;
             result_pass  <= 1'b0;
             loss         <= 1'b0;
         end else begin
             result_valid <= 1'b0;
             loss         <= 1'b0;
-            if (holdoff != '0)
-                holdoff <= holdoff - 1'b1;
 
             // Request
             if (!busy && (start_test || trigger)) begin
@@ -109,8 +109,7 @@ module lock_detect #(
                     busy    <= 1'b0;
                     collect <= 1'b0;
                     if (retest) begin
-                        loss    <= monitor && !(collect && pass_sync);
-                        holdoff <= HOLDOFF_BITS'(HOLDOFF);
+                        loss <= monitor && !(collect && pass_sync);
                     end else begin
                         result_valid <= 1'b1;
                         result_pass  <= collect && pass_sync;
@@ -123,18 +122,15 @@ module lock_detect #(
         end
     end
 
-    // Same-sign run
+    // Balance
+    // The count starts again from zero after each test and outside lock.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            run_length <= '0;
-            last_early <= 1'b0;
-        end else begin
-            last_early <= early;
-            if (!monitor || busy || early != last_early)
-                run_length <= '0;
-            else if (run_length != RUN_BITS'(RUN_LIMIT - 1))
-                run_length <= run_length + 1'b1;
-        end
+        if (!rst_n)
+            balance <= '0;
+        else if (!monitor || busy)
+            balance <= '0;
+        else
+            balance <= balance_next;
     end
 
 endmodule

@@ -4,13 +4,15 @@
 
 module offset_trim #(
     parameter int WINDOW    = 64,
-    parameter int DEADBAND  = 4,
-    parameter int REVERSALS = 4
+    parameter int DEADBAND      = 4,
+    parameter int LOCK_DEADBAND = 16,
+    parameter int REVERSALS     = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       early,
     input  logic       run,
+    input  logic       locked,
     input  logic       load,
     input  logic [6:0] load_value,
     output logic [6:0] trim,
@@ -29,13 +31,20 @@ module offset_trim #(
     logic                   last_up;
     logic                   moved_before;
     logic [2:0]             reversals;
+    logic [WINDOW_BITS:0]   band;
 
     // A majority of EARLY means DDIV lags the BBPD threshold. A higher trim
     // sources more bleed current, which the loop cancels with a longer DN
     // pulse, so DDIV moves earlier.
+    // In lock the trim keeps running with a wider dead band. It holds the
+    // lock point on the BBPD threshold while the LMS gain settles further,
+    // which moves the loop's charge balance by several picoseconds at a long
+    // modulus. Without it a noise-free loop can sit where EARLY never
+    // changes, and the LMS and the lock test then see no error.
+    assign band       = locked ? (WINDOW_BITS+1)'(LOCK_DEADBAND) : (WINDOW_BITS+1)'(DEADBAND);
     assign ones_final = ones + (WINDOW_BITS+1)'(early);
-    assign move_up    = ones_final > (WINDOW_BITS+1)'(HALF + DEADBAND);
-    assign move_down  = ones_final < (WINDOW_BITS+1)'(HALF - DEADBAND);
+    assign move_up    = ones_final > (WINDOW_BITS+1)'(HALF) + band;
+    assign move_down  = ones_final + band < (WINDOW_BITS+1)'(HALF);
     assign at_limit   = (trim == 7'd0) || (trim == 7'd127);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,20 +71,27 @@ module offset_trim #(
             ones         <= '0;
 
             // Step and settle
+            // The trim has settled after a window inside the dead band, or
+            // while it reverses at every step. A step in the same direction
+            // as the last one clears both.
             if (move_up || move_down) begin
                 if (move_up && trim != 7'd127)
                     trim <= trim + 7'd1;
                 else if (move_down && trim != 7'd0)
                     trim <= trim - 7'd1;
-                if (moved_before && move_up != last_up && reversals != 3'(REVERSALS))
-                    reversals <= reversals + 3'd1;
+                if (moved_before && move_up != last_up) begin
+                    if (reversals != 3'(REVERSALS))
+                        reversals <= reversals + 3'd1;
+                    settled <= reversals >= 3'(REVERSALS - 1);
+                end else begin
+                    reversals <= 3'd0;
+                    settled   <= 1'b0;
+                end
                 last_up      <= move_up;
                 moved_before <= 1'b1;
             end else begin
                 settled <= 1'b1;
             end
-            if (reversals == 3'(REVERSALS))
-                settled <= 1'b1;
         end else begin
             window_count <= window_count + 1'b1;
             ones         <= ones_final;
