@@ -69,7 +69,8 @@ reg_*                  every out-of-range write (CTRL bits above 3, NINT 15 and 
                        STATUS bits other than the clear bits, address 12): failure bit
                        set, old value kept, bit cleared by its write
 long_lock              1 ms of model time at N = 18.4 with the seeded jitter: LOCK never
-                       falls, no loss bit
+                       falls, no loss flag and no retest, counted in the logic
+long_lock_64           as above for 300 us at N = 18 + 1/64 with the jitter off
 lock_phase             at every rising edge of LOCK in any case: the mean phase error over
                        the next 32 REF cycles within 10 ps of the BBPD's threshold
 =====================  ======================================================================

@@ -160,8 +160,8 @@ Code  State         Action                              Exit
 5     trim          offset trim and LMS                 both settled and lock test passed:
                                                         locked; trim or gain at a limit, or
                                                         64 us without lock: fail
-6     locked        LMS, DAC tracking, lock monitor     loss declared: phase lock (relock);
-                                                        VCTRL code within the band-move window:
+6     locked        LMS, offset trim, DAC tracking,     loss declared: phase lock (relock);
+                    lock monitor                        VCTRL code within the band-move window:
                                                         next band, phase lock; SLEEP with the
                                                         DAC code valid: standby; SLEEP without
                                                         it: standby once valid or after 100
@@ -264,8 +264,17 @@ In the trim state the bleed trim counts EARLY over windows of 64 REF
 cycles. More than 36 ones raise the trim by one, fewer than 28 lower it.
 A higher trim sources more bleed current, which the loop cancels with a
 longer DN pulse, so DDIV moves earlier and EARLY falls. The trim has
-settled after a window inside the dead band or after four reversals of
-its direction. A trim at 0 or 127 fails the calibration.
+settled after a window inside the dead band or while it reverses at
+every step (four reversals in a row). A step in the same direction as
+the one before clears the settled flag, so a lock test never starts
+while the trim is still walking. A trim at 0 or 127 fails the
+calibration.
+
+In the locked state the trim keeps running with a dead band of 16
+(fewer than 16 or more than 48 ones in a window), unless OFFSET is
+forced. It holds the lock point on the BBPD threshold while the LMS
+gain keeps moving (see the note "Slip in lock and stall in the trim
+state").
 
 5.4 LMS
 ~~~~~~~
@@ -276,9 +285,11 @@ high residue, one more than half a code below it a low residue, and
 others give no update. A high residue with EARLY low means the DTC
 corrected too little, so the gain rises by gain / 2^LMS_STEP (at least
 1), and the other three cases follow by sign. The gain has settled when
-the updates of a 64-cycle window sum to 16 or less in magnitude. The
-initial gain is 46377 / M, which is 256 times the VCO period over the
-1.2 ps LSB at N = 18.4.
+the updates of a 64-cycle window sum to 16 or less in magnitude, or when
+the sign of that sum has reversed in two successive windows. The second
+rule covers the noise-free cycle of two windows that sign-sign updates
+fall into at a long modulus. The initial gain is 46377 / M, which is 256
+times the VCO period over the 1.2 ps LSB at N = 18.4.
 
 5.5 DAC tracking and the valid bit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -301,21 +312,30 @@ VDD - 0.22 V at 0.7 V.
 A lock test is requested from the REF domain by a two-bit Gray count,
 and the DIV domain echoes the count of the test that it has finished
 (see the note "Logic bench: wake took the result of a lock test cut
-short by standby"). While a test runs
-the DTC code carries +7 or -7 codes (about 8.4 ps) with the sign from a
-15-bit LFSR, which is independent of the residue. The test passes when
-EARLY agrees with the sign on at least 28 of the last 32 dithered edges.
-A retest in lock ends after 32 edges. A test during acquisition (phase
-lock, trim, wake) slides over up to 16 windows of 32 edges and passes as
-soon as one qualifies. So that the dither can go both ways at residue 0,
-every code carries a pedestal of 7, which the loop absorbs as a fixed
-delay. The LMS is frozen during a test.
+short by standby"). While a test runs the DTC code carries a dither of
+plus or minus D codes with the sign from a 15-bit LFSR, which is
+independent of the residue. D is sized from the gain that the LMS holds,
 
-In lock, a run of 16 equal EARLY decisions or a 128-cycle count of DIV
-off 128 by more than 1 starts a retest. A retest that fails declares the
-loss (sticky STATUS bit 1) and the sequencer relocks. After a retest that
-passed, the run check rests for 256 cycles (see the note "Lock retest
-hold-off").
+    D = round(DITHER_FS M N gain / (256 Tref)),
+
+held within 1 to 7 codes, so the dither is about 6 ps at every corner
+(4, 3 and 5 codes at the typical, slow and fast corners of the model).
+The test passes when EARLY agrees with the sign on at least 28 of the
+last 32 dithered edges. A retest in lock ends after 32 edges. A test
+during acquisition (phase lock, trim, wake) slides over up to 16
+windows of 32 edges and passes as soon as one qualifies. So that the
+dither can go both ways at residue 0, every code carries a fixed
+pedestal of 7 codes, which the loop absorbs as a fixed delay. The LMS is
+frozen during a test.
+
+In lock, a leaky up-down count of the EARLY decisions starts a retest
+when it passes 160 decisions either way. The count adds +1 or -1 a REF
+cycle and loses 1/256 of itself, so a run of about 250 equal decisions,
+or more than 81% of one sign held for several time constants, starts a
+retest. A 128-cycle count of DIV off 128 by more than 1 also starts one.
+A retest that fails declares the loss (sticky STATUS bit 1) and the
+sequencer relocks. The count restarts from zero after every test (see
+the note "Loss-of-lock monitor").
 
 6. Standby and wake
 -------------------
@@ -383,22 +403,26 @@ VALID_CHANGES         4        dac_control   changes for DAC code valid
 TRIM_WINDOW           64       offset_trim   EARLY window
 TRIM_DEADBAND         4        offset_trim   dead band around 32
 TRIM_REVERSALS        4        offset_trim   reversals to settle
-DITHER_CODE           7        lms           dither and pedestal (codes)
+TRIM_LOCK_DEADBAND    16       offset_trim   dead band in lock
+DITHER_PEDESTAL       7        lms           pedestal, largest dither
+                                             (codes)
+DITHER_FS             6000     lms           lock test dither (fs)
 TEST_CYCLES           32       lms           dithered edges a test
 TEST_MATCHES          28       lms           matches to pass
 LONG_WINDOWS          16       lms           windows of an acquisition
                                              test
 TEST_TIMEOUT          640      lock_detect   test without answer: fail
-RUN_LIMIT             16       lock_detect   equal decisions to retest
-RETEST_HOLDOFF        256      lock_detect   rest after a passed retest
+LEAK_SHIFT            8        lock_detect   leak of the decision count,
+                                             1/256 a cycle
+LEAK_LIMIT            160      lock_detect   decision count to retest
 LMS_SETTLE_WINDOW     64       lms           settle window (DIV cycles)
 LMS_SETTLE_NET        16       lms           settled net updates
 P_LATENCY             0        accumulator   divider latency
 ====================  =======  ============  ===============================
 
 The modules also have these fixed parameters: ``lock_detect``
-COUNT_ERROR = 1, ``lms`` SNAPSHOT_EVERY = 8, ``phase_walk``
-SETTLE_EDGES = 5, MAX_STEPS = 24 and MAX_WAITS = 8, ``sync_bit``
+COUNT_ERROR = 1, ``lms`` SNAPSHOT_EVERY = 8 and REF_PERIOD_FS =
+4000000, ``phase_walk`` SETTLE_EDGES = 5, MAX_STEPS = 24 and MAX_WAITS = 8, ``sync_bit``
 RESET_VALUE = 0, and the reset values of ``registers`` (section 3).
 
 8. Verification

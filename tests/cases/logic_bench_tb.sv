@@ -517,12 +517,18 @@ module logic_bench_tb;
     // Long lock and registers
     // ------------------------------------------------------------------
 
-    task automatic long_lock(input real length_us);
+    // Retests and loss flags are counted in the logic, as the sticky STATUS
+    // bit would hide a loss that relocked at once
+    task automatic long_lock(input string name, input int n, input int k, input int m, input bit jitter,
+                             input real length_us);
         bit  locked;
-        int  drops = 0;
-        cold_start("long_lock", 18, 2, 5, locked);
-        if (!locked)
+        int  drops = 0, retests = 0, losses = 0, dithered = 0;
+        model.jitter_on = jitter;
+        cold_start(name, n, k, m, locked);
+        if (!locked) begin
+            model.jitter_on = 1'b1;
             return;
+        end
         fork
             begin : watch
                 forever begin
@@ -530,12 +536,29 @@ module logic_bench_tb;
                     drops++;
                 end
             end
+            begin : count
+                forever begin
+                    @(posedge ref_clk);
+                    if (model.logic_top.lock_detect.monitor === 1'b1 && model.logic_top.lock_detect.trigger === 1'b1
+                        && model.logic_top.lock_detect.busy === 1'b0)
+                        retests++;
+                    if (model.logic_top.loss === 1'b1)
+                        losses++;
+                    if (model.logic_top.lms.dither_on === 1'b1)
+                        dithered++;
+                end
+            end
             #(length_us * 1e3);
         join_any
         disable watch;
-        check("long_lock_keeps_lock", drops == 0 && lock === 1'b1, $sformatf("LOCK fell %0d times", drops));
-        check("long_lock_no_loss", !status_bit(LOSS_BIT), "sticky loss of lock set");
-        $display("case long_lock: %.0f us of model time locked, %0d drops", length_us, drops);
+        disable count;
+        check({name, "_keeps_lock"}, drops == 0 && lock === 1'b1, $sformatf("LOCK fell %0d times", drops));
+        check({name, "_no_loss"}, losses == 0 && !status_bit(LOSS_BIT),
+              $sformatf("%0d loss flags, sticky bit %0d", losses, status_bit(LOSS_BIT)));
+        check({name, "_no_retest"}, retests == 0, $sformatf("%0d retests", retests));
+        $display("case %s: %.0f us of model time locked, jitter %0d, %0d drops, %0d retests, %0d loss flags, %0d dithered REF cycles",
+                 name, length_us, jitter, drops, retests, losses, dithered);
+        model.jitter_on = 1'b1;
     endtask
 
     task automatic expect_refused(input string name, input logic [3:0] address, input logic [15:0] value);
@@ -589,6 +612,7 @@ module logic_bench_tb;
 
     string only = "";
     real   long_us = 1000.0;
+    real   long_64_us = 300.0;
 
     function automatic bit wanted(input string group);
         return only == "" || only == group;
@@ -597,6 +621,7 @@ module logic_bench_tb;
     initial begin
         void'($value$plusargs("only=%s", only));
         void'($value$plusargs("long_us=%f", long_us));
+        void'($value$plusargs("long_64_us=%f", long_64_us));
         wait (loaded);
         $display("corner = %s", corner);
         $display("jitter_note = ring %.3f ps and REF %.3f ps rms, estimates from the noise budget",
@@ -615,7 +640,10 @@ module logic_bench_tb;
         end
         if (wanted("band_move")) sleep_after_band_move();
         if (wanted("registers")) out_of_range_registers();
-        if (wanted("long"))      long_lock(long_us);
+        if (wanted("long"))      begin
+            long_lock("long_lock", 18, 2, 5, 1'b1, long_us);
+            long_lock("long_lock_64", 18, 1, 64, 1'b0, long_64_us);
+        end
 
         foreach (misses[index])
             $display("listed_miss = %s", misses[index]);
