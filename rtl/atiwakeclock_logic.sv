@@ -418,6 +418,7 @@ module atiwakeclock_logic #(
     logic [7:0]  residue_code;
     logic [3:0]  accumulator_p;
     logic        walk_done;
+    logic        walk_probe;
     logic [15:0] dtc_gain;
     logic [15:0] gain_snapshot;
     logic        snapshot_toggle;
@@ -457,6 +458,7 @@ module atiwakeclock_logic #(
         .load_value      (gain_load_value),
         .test_request    (test_request),
         .test_long       (test_long),
+        .probe           (walk_probe),
         .residue_code    (residue_code),
         .dtc_gain        (dtc_gain),
         .dtc_code        (dtc_code),
@@ -475,6 +477,7 @@ module atiwakeclock_logic #(
         .run        (walk),
         .p_in       (accumulator_p),
         .p_out      (mmd_p),
+        .probe      (walk_probe),
         .done       (walk_done)
     );
 

@@ -62,7 +62,9 @@ module dac_control #(
     logic [9:0] preset_drive;
     logic [9:0] preset_raw;
 
-    assign true_code    = clamp_code($signed({3'd0, raw_code}) - 13'(cmp_offset));
+    logic [9:0] mean_code;
+
+    assign true_code    = clamp_code($signed({3'd0, mean_code}) - 13'(cmp_offset));
     assign preset_drive = clamp_code($signed({3'd0, preset_code}) - 13'(drive_offset));
     assign preset_raw   = clamp_code($signed({3'd0, preset_code}) + 13'(cmp_offset));
 
@@ -210,6 +212,31 @@ module dac_control #(
                 valid <= 1'b1;
             end
         end
+    end
+
+    // Mean of the tracked code
+    // In fine tracking the code steps by one LSB about VCTRL at every
+    // decision, so the code of one decision can be a whole LSB (0.68 mV)
+    // off, and a hold from it leaves the wake with a VC1 error that drains
+    // for most of a microsecond. The code that leaves the block is a mean
+    // over about eight fine decisions, in 1/16 LSB, rounded. Outside fine
+    // tracking the mean follows the code at once.
+    logic        [13:0] code_mean;
+    logic        [9:0]  raw_next;
+    logic signed [14:0] mean_error;
+
+    assign raw_next   = higher_sync ? track_up : track_down;
+    assign mean_error = $signed({1'b0, raw_next, 4'd0}) - $signed({1'b0, code_mean});
+    assign mean_code  = (code_mean[13:4] == 10'd1023) ? 10'd1023 : code_mean[13:4] + {9'd0, code_mean[3]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            code_mean <= {10'(RESET_CODE), 4'd0};
+        else if (mode == MODE_TRACK && !mode_entry && step == 7'd1) begin
+            if (decide)
+                code_mean <= 14'($signed({1'b0, code_mean}) + (mean_error >>> 3));
+        end else if (mode != MODE_HOLD)
+            code_mean <= {raw_code, 4'd0};
     end
 
     // ==============================================================

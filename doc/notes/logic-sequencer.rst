@@ -302,6 +302,12 @@ one sign, so a code one band step away is caught in about 0.3 us. In the
 locked state four changes of HIGHER at a step of one code set the DAC
 code valid bit. A band move and a cold start clear it.
 
+At a step of one code the tracked code moves by one LSB at every
+decision. The code that the block gives out (the held code, the wake
+preset, the band-move test and VCODE) is therefore a mean over about
+eight such decisions, kept in 1/16 LSB and rounded, with the comparator
+offset removed. Outside fine tracking the mean follows the code at once.
+
 In lock, a code (offset removed) below 322 or above 702 moves the band
 down or up by one and relocks from mid-code. These are 0.22 V and
 VDD - 0.22 V at 0.7 V.
@@ -353,9 +359,14 @@ after the release rather than one REF period later, so the DIV-domain
 block ``phase_walk`` reads the sign of the first BBPD decisions and
 shortens or lengthens one divider cycle by one VCO period (P - 1 or
 P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
-The pump then starts and the preset lets go on one REF edge, with the
-error within one VCO period (see the note "Wake start error of the
-divider"). Lock tests start 25 cycles later.
+A walk that crossed from early to late takes one step back, so DDIV is
+then early by less than one VCO period. One probe edge carries half a
+VCO period of extra DTC delay, M gain / 512 codes, and if DDIV is still
+early on it, one more step puts the error on the late side. The pump
+then starts and the preset lets go on one REF edge, with the error
+within half a VCO period (see the notes "Wake start error of the
+divider" and "Lock test dither in picoseconds"). Lock tests start 25
+cycles later.
 
 7. Parameters
 -------------
@@ -503,10 +514,11 @@ sign of the offset, the search ends at one end and a cold start on the
 transistor DAC would stop in the fail state. The DAC must hold the level
 sampled as ZERO rises, or the measurement must change.
 
-After the phase walk the wake error is still up to one VCO period
-(217 ps at N = 18.4), not the "well under one VCO period" of the plan,
-because a step is a whole VCO period and the ring's restart phase and the
-kept residue are not known to the logic. The walk also assumes
+After the phase walk the wake error is still up to half a VCO period
+(109 ps at N = 18.4), not the "well under one VCO period" of the plan,
+because a step is a whole VCO period and the DTC's range (255 codes,
+1.4 VCO periods at ff_0v735_m40c) leaves no room to hold a sub-period
+offset on top of the residue. The walk also assumes
 P_LATENCY = 0. With P_LATENCY = 1 a step shows one edge later than the
 walk reads it, and the walk would overshoot by one step.
 

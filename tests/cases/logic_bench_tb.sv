@@ -561,6 +561,32 @@ module logic_bench_tb;
         model.jitter_on = 1'b1;
     endtask
 
+    // A REF phase step of half a period holds EARLY at one sign while the
+    // loop slews, which the decision count must take to a retest and a loss
+    task automatic loss_on_phase_step();
+        bit  locked;
+        real step_at, retest_us = -1.0, loss_us = -1.0, taken_us;
+        cold_start("loss_step", 18, 2, 5, locked);
+        if (!locked)
+            return;
+        #(3000.0);
+        @(negedge ref_clk);
+        model.ref_shift_s = model.ref_shift_s + 2e-9;
+        step_at = $realtime;
+        while ($realtime - step_at < 4000.0 && loss_us < 0.0) begin
+            @(posedge ref_clk);
+            if (retest_us < 0.0 && model.logic_top.lock_detect.trigger === 1'b1)
+                retest_us = ($realtime - step_at) * 1e-3;
+            if (model.logic_top.loss === 1'b1)
+                loss_us = ($realtime - step_at) * 1e-3;
+        end
+        check("loss_step_flagged", loss_us >= 0.0, "no loss of lock within 4 us of a 2 ns REF step");
+        wait_lock(20.0, taken_us);
+        check("loss_step_relock", taken_us >= 0.0, "no lock within 20 us after the loss");
+        $display("case loss_step: retest %.3f us and loss %.3f us after the step, lock again %.3f us later",
+                 retest_us, loss_us, taken_us);
+    endtask
+
     task automatic expect_refused(input string name, input logic [3:0] address, input logic [15:0] value);
         logic [15:0] old_value, new_value, status;
         read_register(address, old_value);
@@ -643,6 +669,7 @@ module logic_bench_tb;
         if (wanted("long"))      begin
             long_lock("long_lock", 18, 2, 5, 1'b1, long_us);
             long_lock("long_lock_64", 18, 1, 64, 1'b0, long_64_us);
+            loss_on_phase_step();
         end
 
         foreach (misses[index])
