@@ -2,8 +2,12 @@
 # modelsim.py   Icarus runs of the real-number model
 # ------------------------------------------------------------------
 
+import os
 import re
 import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
@@ -12,22 +16,28 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = ["model_params.sv", "bias.sv", "ring.sv", "mmd.sv", "dtc.sv", "pfd.sv", "cp.sv",
                "lpf.sv", "bbpd.sv", "dac.sv", "atiwakeclock_model.sv"]
-SCENARIOS = ("cold", "relock", "spur", "step")
+SCENARIOS = ("cold", "relock", "spur", "locked", "step")
+SPUR_N = 18 + Fraction(1, 64)
 RUN_SECONDS = 1800
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 # Figures each scenario must print
 REQUIRED = {
     "cold":   ["cold_start_us", "pump_code", "band", "dac_code", "kv_ghz_per_v"],
-    "relock": ["relock_us", "relock_phase_ps", "case_standby_us", "case_restart_phase", "case_relock_us",
-               "case_phase_ps"],
-    "spur":   ["output_phase_cycles", "period_cycles"],
+    "relock": ["cold_start_us", "relock_us", "relock_phase_ps", "case_standby_us", "case_restart_phase",
+               "case_relock_us", "case_phase_ps"],
+    "spur":   ["cold_start_us", "output_phase_cycles", "period_cycles"],
+    "locked": ["cold_start_us", "locked_span_us", "retests", "losses", "lock_at_end"],
     "step":   ["step_error_ps", "step_cycles", "step_start_hz"],
 }
 
 
 class ModelError(RuntimeError):
-    pass
+    """A failed model run. figures holds what a run printed before it reported its own failure."""
+
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = figures or {}
 
 
 # ------------------------------------------------------------------
@@ -59,7 +69,7 @@ def parse_figures(text):
 def check_figures(figures, scenario, log=""):
     """Raise unless the run finished and printed every figure of its scenario as a number."""
     if "model_error" in figures:
-        raise ModelError(f"{scenario}: {figures['model_error']}\n{log[-2000:]}")
+        raise ModelError(f"{scenario}: {figures['model_error']}\n{log[-2000:]}", figures)
     if figures.get("model_done") != 1.0:
         raise ModelError(f"{scenario}: the model run did not finish\n{log[-2000:]}")
     for name in REQUIRED[scenario]:
@@ -75,36 +85,68 @@ def check_figures(figures, scenario, log=""):
 # Spur
 # ------------------------------------------------------------------
 
-def spur_dbc(phase_cycles, period):
-    """Largest fractional spur (dBc) from the output phase sampled once a REF cycle.
+MIN_PERIODS = 512
 
-    The phase is taken over whole periods of the fraction. Its mean slope
-    (frequency offset) is removed, the deviation in radians goes through an
-    FFT, and each line of amplitude phi_peak gives 20 log10(phi_peak / 2).
-    Only the lines at multiples of the fraction's frequency count.
+
+def spur_lines(phase_cycles, period, min_periods=MIN_PERIODS):
+    """Fractional spur lines and the noise floor beside each, from the output phase once a REF cycle.
+
+    The phase (cycles) is taken over whole periods of the fraction, its mean
+    slope (the frequency) is removed, and the rest is folded (averaged) over
+    the period. Line j of the folded mean, of amplitude phi_peak radians,
+    reads 20 log10(phi_peak / 2) dBc. The residual about the folded mean gives
+    the floor: the rms of its spectrum within half a line spacing of line j,
+    scaled as a line, which is the level a line would read from noise alone.
+    Returns a list of (harmonic, level_dbc, floor_dbc), lowest harmonic first.
     """
-    phase = np.asarray(phase_cycles, dtype=float)
-    period = int(period)
+    try:
+        phase = np.asarray(phase_cycles, dtype=float)
+        period = int(period)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"spur: the phase record or its period is not numeric ({error})") from error
+    if phase.ndim != 1:
+        raise ModelError("spur: the phase record is not one list of samples")
     if period < 2:
         raise ModelError(f"spur: a fraction period of {period} REF cycles has no spur")
     periods = phase.size // period
-    if periods < 2 or not np.all(np.isfinite(phase)):
-        raise ModelError(f"spur: need two whole periods of {period} finite samples, got {phase.size}")
+    if periods < min_periods:
+        raise ModelError(f"spur: need {min_periods} whole periods of {period} samples, got {phase.size} samples")
+    if not np.all(np.isfinite(phase)):
+        raise ModelError("spur: the phase record holds a sample that is not a finite number")
+
+    # Detrend and fold
     phase = phase[:periods * period]
     index = np.arange(phase.size)
     slope, offset = np.polyfit(index, phase, 1)
     deviation = 2 * np.pi * (phase - (slope * index + offset))
-    spectrum = np.fft.rfft(deviation) / phase.size
-    lines = np.arange(periods, spectrum.size, periods)
-    if lines.size == 0:
-        raise ModelError("spur: no fractional line in the spectrum")
-    amplitude = 2 * np.abs(spectrum[lines])
-    if period % 2 == 0 and lines[-1] == phase.size // 2:
-        amplitude[-1] /= 2
-    largest = float(np.max(amplitude))
-    if largest <= 0:
+    folded = deviation.reshape(periods, period).mean(axis=0)
+    residual = deviation - np.tile(folded, periods)
+
+    # Lines and floor, both as peak amplitudes in radians
+    lines = np.fft.rfft(folded) / period
+    noise = np.abs(np.fft.rfft(residual) / phase.size)
+    half = max(periods // 2, 1)
+    found = []
+    for harmonic in range(1, period // 2 + 1):
+        nyquist = 2 * harmonic == period
+        amplitude = np.abs(lines[harmonic]) * (1 if nyquist else 2)
+        centre = harmonic * periods
+        near = np.r_[max(centre - half + 1, 1):centre, centre + 1:min(centre + half, noise.size)]
+        floor = np.sqrt(np.mean(noise[near] ** 2)) * (1 if nyquist else 2)
+        found.append((harmonic, decibels(amplitude), decibels(floor)))
+    if not found or all(level == -np.inf for _, level, _ in found):
         raise ModelError("spur: the phase has no fractional line at all")
-    return float(20 * np.log10(largest / 2))
+    return found
+
+
+def decibels(amplitude_rad):
+    return float(20 * np.log10(amplitude_rad / 2)) if amplitude_rad > 0 else -np.inf
+
+
+def spur_dbc(phase_cycles, period, min_periods=MIN_PERIODS):
+    """Largest fractional line (dBc) and the floor beside it."""
+    harmonic, level, floor = max(spur_lines(phase_cycles, period, min_periods), key=lambda line: line[1])
+    return level, floor, harmonic
 
 
 # ------------------------------------------------------------------
@@ -142,42 +184,153 @@ def compile_model(workdir, rtl=None):
     return program
 
 
-def run(params_path, scenario, workdir, seed=1, **options):
-    """Run one scenario of the model and return its figures.
+def run(params_path, scenario, workdir, seed=1, program=None, **options):
+    """Run one scenario of the model and return its figures, cpu_s among them.
 
-    options: n (N, default 18.4, 18 + 1/64 for spur), jitter (0 or 1), timeout_us,
-    lms_step (written to LMS_STEP when given), periods and settle_us (spur), and
-    for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles, and
-    ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF, and
-    the VCTRL it was measured at) to start the ring off its own table.
+    options: n (N, default 18.4, 18 + 1/64 for spur), jitter (scale of the
+    jitter estimates, default 1), timeout_us, lms_step (written to LMS_STEP
+    when given), periods, settle_us and hold_us (spur), hold_us (locked), and
+    for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles,
+    and ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF,
+    and the VCTRL it was measured at) to start the ring off its own table.
+    The model is compiled into workdir unless program names a compiled one.
     """
     if scenario not in SCENARIOS:
         raise ModelError(f"unknown scenario {scenario}")
-    params_path = Path(params_path)
+    params_path = Path(params_path).resolve()
     if not params_path.is_file():
         raise ModelError(f"no parameter file {params_path}")
-    program = compile_model(workdir)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    program = Path(program) if program else compile_model(workdir)
 
-    n = options.pop("n", 18 + Fraction(1, 64) if scenario == "spur" else 18.4)
+    n = options.pop("n", SPUR_N if scenario == "spur" else 18.4)
     nint, frac_k, frac_m = ratio(n)
     arguments = [f"+params={params_path}", f"+scenario={scenario}", f"+seed={int(seed)}",
                  f"+nint={nint}", f"+frac_k={frac_k}", f"+frac_m={frac_m}"]
     arguments += [f"+{name}={value}" for name, value in options.items()]
 
-    log = Path(workdir) / f"{scenario}_{seed}.log"
-    try:
-        done = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True,
-                              timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise ModelError(f"{scenario}: the model ran past {RUN_SECONDS} s") from error
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"{scenario}: vvp exited with {done.returncode}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    errors = [line for line in done.stdout.splitlines() if line.startswith(("ERROR", "FATAL"))]
+    log = workdir / f"{scenario}_{seed}.log"
+    stdout, cpu = timed(["vvp", "-n", str(program)] + arguments, workdir, log, scenario)
+    errors = [line for line in stdout.splitlines() if line.startswith(("ERROR", "FATAL"))]
     if errors:
         raise ModelError(f"{scenario}: {len(errors)} model assertions failed, first: {errors[0]}")
 
-    figures = check_figures(parse_figures(done.stdout), scenario, done.stdout)
+    figures = check_figures(parse_figures(stdout), scenario, stdout)
     if scenario == "spur":
-        figures["spur_dbc"] = spur_dbc(figures["output_phase_cycles"], figures["period_cycles"])
+        lines = spur_lines(figures.pop("output_phase_cycles"), figures["period_cycles"])
+        figures["spur_lines"] = lines
+        _, figures["spur_dbc"], figures["spur_floor_dbc"] = max(lines, key=lambda line: line[1])
+    figures["cpu_s"] = cpu
     return figures
+
+
+def timed(argv, workdir, log, scenario):
+    """Run argv in workdir with its output in log, and return that output and the CPU seconds of the run."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(argv, cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+        started = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > RUN_SECONDS:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise ModelError(f"{scenario}: the model ran past {RUN_SECONDS} s")
+            time.sleep(0.05)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = Path(log).read_text(errors="replace")
+    if process.returncode != 0:
+        raise ModelError(f"{scenario}: vvp exited with {process.returncode}\n{text[-2000:]}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    """One model run: a scenario at one N, seed and jitter scale, with its extra options."""
+    scenario: str
+    n: float
+    seed: int
+    jitter: float
+    options: tuple = ()
+
+    @property
+    def name(self):
+        return f"{self.scenario}_n{float(self.n):.4f}_s{self.seed}_j{self.jitter:g}".replace(".", "p")
+
+    def label(self):
+        return f"{self.scenario:6s} N {float(self.n):7.4f} seed {self.seed} jitter {self.jitter:g}"
+
+
+@dataclass
+class Outcome:
+    """Figures of a case, or why it has none. locked is False only for a run that did not lock."""
+    case: Case
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+    locked: bool = True
+
+    @property
+    def ok(self):
+        return not self.error
+
+
+NO_LOCK = re.compile(r"\bno (re)?lock\b")
+
+
+def run_case(params_path, case, workdir, program):
+    folder = Path(workdir) / case.name
+    try:
+        figures = run(params_path, case.scenario, folder, seed=case.seed, program=program, n=case.n,
+                      jitter=case.jitter, **dict(case.options))
+    except ModelError as error:
+        text = str(error).splitlines()[0]
+        return Outcome(case, dict(error.figures), error=text, locked=not NO_LOCK.search(text))
+    return Outcome(case, figures)
+
+
+def run_cases(params_path, cases, workdir, workers=4):
+    """Run the cases side by side, each in a folder of its own, and return their outcomes in order."""
+    if not cases:
+        raise ModelError("no model cases to run")
+    if len({case.name for case in cases}) != len(cases):
+        raise ModelError("two model cases share a name")
+    workdir = Path(workdir)
+    program = compile_model(workdir / "build")
+    with ThreadPoolExecutor(max_workers=max(1, int(workers))) as pool:
+        futures = [pool.submit(run_case, params_path, case, workdir, program) for case in cases]
+        return [future.result() for future in futures]
+
+
+def worst(outcomes, name, key=abs):
+    """Outcome with the worst value of figure name (largest key), or None when any outcome lacks it.
+
+    A run that reported its own failure keeps the figures it printed before,
+    so a relock case that failed after its cold start still counts for the
+    cold start.
+    """
+    values = [outcome.figures.get(name) for outcome in outcomes]
+    if not outcomes or not all(isinstance(value, float) and np.isfinite(value) for value in values):
+        return None
+    return max(outcomes, key=lambda outcome: key(outcome.figures[name]))
+
+
+def worst_bandwidth(values, low, high):
+    """Of the bandwidths, the one furthest outside low to high, or nearest an edge when all are inside."""
+    values = list(values)
+    if not values or not all(np.isfinite(value) for value in values):
+        raise ModelError("bandwidth: no figures, or one that is not a number")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def event_rate(figures, name):
+    """Count of name a millisecond of locked time."""
+    span_us = figures.get("locked_span_us")
+    if name not in figures or not isinstance(span_us, float) or not span_us > 0:
+        raise ModelError(f"locked run: no {name} or no locked time")
+    return figures[name] / span_us * 1e3

@@ -3,10 +3,12 @@
 # model.py   model parameters from block runs, then model rows
 # ------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import area, cosim, loopeq, params  # noqa: E402
+from atiwake import area, cosim, loopeq, modelsim, params  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -539,17 +541,66 @@ def write_parameters(setup, found, missing, mode):
 # Model rows
 # ------------------------------------------------------------------
 
-def loop_rows(values, code, band, vctrl):
-    """Bandwidth and phase margin at the lock point, with code and the codes either side."""
+LOOP_N      = (16.25, 18.4, 19.2)
+SEEDS       = (1, 2, 3, 4, 5)
+JITTERS     = (0.0, 1.0, 2.0)
+SPUR_N      = 18 + 1 / 64
+HOLD_US     = 1000.0
+LIMITS_FILE = ROOT / "signoff" / "atiwakeclock.limits.toml"
+
+# Relock runs cost about four cold starts each, so they cover each axis
+# without the whole cross product: every seed at N = 18.4, every jitter
+# scale there, and N = 16.25 and 19.2 once each at the outer scales.
+RELOCK_CASES = ([(N_LOCK, seed, 1.0) for seed in SEEDS]
+                + [(N_LOCK, 1, 0.0), (N_LOCK, 1, 2.0), (16.25, 2, 2.0), (19.2, 3, 0.0)])
+
+# Cold starts: every N and seed with the jitter on, every N at the outer
+# scales for seeds 1 and 4. Relock, spur and locked runs start cold as well.
+COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
+              + [(n, seed, scale) for n in LOOP_N for seed in (1, 4) for scale in (0.0, 2.0)])
+
+
+def model_cases():
+    """The model step's runs, longest first so that side-by-side runs end together."""
+    cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),)),
+             modelsim.Case("spur", SPUR_N, 1, 1.0, (("hold_us", HOLD_US),))]
+    cases += [modelsim.Case("spur", SPUR_N, seed, scale) for seed, scale in
+              [(seed, 1.0) for seed in SEEDS[1:]] + [(1, 0.0), (1, 2.0)]]
+    cases += [modelsim.Case("relock", n, seed, scale) for n, seed, scale in RELOCK_CASES]
+    started = {(case.n, case.seed, case.jitter) for case in cases}
+    cases += [modelsim.Case("cold", n, seed, scale) for n, seed, scale in COLD_CASES
+              if (n, seed, scale) not in started]
+    return cases
+
+
+def bandwidth_limits():
+    try:
+        rows = tomllib.loads(LIMITS_FILE.read_text())["spec"]
+        row = next(row for row in rows if row.get("name") == "bandwidth")
+        return float(row["min"]), float(row["max"])
+    except (OSError, KeyError, StopIteration, ValueError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no bandwidth limits in {LIMITS_FILE}: {error}") from error
+
+
+def pump_code_of(figures):
+    """Pump code as the parameter tables number it, 16 up for the low range."""
+    return int(round(figures["pump_code"])) + 16 * int(round(figures.get("pump_low", 0.0)))
+
+
+def loop_rows(values, code, band, vctrl, n=N_LOCK):
+    """Bandwidth and phase margin at a lock point, with code and the codes either side."""
     ring = np.asarray(values["ring"])
+    up, down = np.asarray(values["cp_up"]), np.asarray(values["cp_dn"])
+    codes = set(up[:, 0].astype(int))
+    if code not in codes:
+        raise BenchError(f"pump code {code} is not in the parameter tables")
     kv = params.kv_at(ring, band, vctrl)
     figures = {}
     for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
-        if not 0 <= trial <= 15:
+        if trial not in codes or trial // 16 != code // 16:
             continue
-        icp = (pump_current(np.asarray(values["cp_up"]), trial, vctrl)
-               + pump_current(np.asarray(values["cp_dn"]), trial, vctrl)) / 2
-        loop = loopeq.Loop(icp=icp, kv=kv, n=N_LOCK, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
+        icp = (pump_current(up, trial, vctrl) + pump_current(down, trial, vctrl)) / 2
+        loop = loopeq.Loop(icp=icp, kv=kv, n=n, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
                            c2=values["lpf_c2_f"], delay=SAMPLING_DELAY)
         figures[f"bandwidth{name}_mhz"] = loopeq.bandwidth(loop) / 1e6
         figures[f"phase_margin{name}_deg"] = loopeq.phase_margin(loop)
@@ -559,53 +610,184 @@ def loop_rows(values, code, band, vctrl):
     return figures
 
 
+def lock_vctrl(values, figures):
+    # The DAC level of the tracked code stands in where the model prints no VCTRL
+    if "vctrl_v" in figures:
+        return figures["vctrl_v"]
+    return values["dac_offset_v"] + values["dac_lsb_v"] * figures["dac_code"]
+
+
+def case_line(outcome, text):
+    print(f"case {outcome.case.label()}: {text}")
+
+
+def withheld(row, outcomes):
+    failed = [outcome for outcome in outcomes if not outcome.ok]
+    reasons = "; ".join(f"{outcome.case.label()}: {outcome.error}" for outcome in failed[:3])
+    print(f"{row} not printed: {len(failed)} of {len(outcomes)} cases have no figure ({reasons})")
+
+
+def cold_rows(outcomes):
+    for outcome in outcomes:
+        if "cold_start_us" in outcome.figures:
+            case_line(outcome, f"cold start {outcome.figures['cold_start_us']:.3f} us, "
+                               f"pump code {pump_code_of(outcome.figures)}, band {outcome.figures['band']:.0f}")
+        else:
+            case_line(outcome, f"no cold start figure ({outcome.error})")
+    found = modelsim.worst(outcomes, "cold_start_us")
+    if found is None:
+        withheld("cold_start_us", outcomes)
+        return
+    print(f"cold start worst of {len(outcomes)} cases: {found.case.label()}")
+    print(f"cold_start_us = {found.figures['cold_start_us']:.4f}")
+
+
+def bandwidth_rows(values, outcomes):
+    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed."""
+    low, high = bandwidth_limits()
+    bandwidths, margins = [], []
+    for n in LOOP_N:
+        locked = [outcome for outcome in outcomes if outcome.case.n == n and "pump_code" in outcome.figures]
+        if not locked:
+            print(f"bandwidth_mhz not printed: no cold start locked at N = {n}")
+            return
+        found = []
+        for outcome in locked:
+            figures = outcome.figures
+            rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
+                             lock_vctrl(values, figures), n)
+            found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+        bandwidth = modelsim.worst_bandwidth([value for value, _ in found], low, high)
+        margin = min(value for _, value in found)
+        codes = sorted({pump_code_of(outcome.figures) for outcome in locked})
+        print(f"loop at N = {n}: bandwidth {bandwidth:.3f} MHz, phase margin {margin:.2f} deg, "
+              f"pump codes {codes}, over {len(locked)} locked cold starts")
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+    print(f"bandwidth_mhz = {modelsim.worst_bandwidth(bandwidths, low, high):.4f}")
+    print(f"phase_margin_deg = {min(margins):.4f}")
+
+
+def relock_rows(outcomes):
+    for outcome in outcomes:
+        figures = outcome.figures
+        if "relock_us" in figures:
+            case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps")
+        else:
+            case_line(outcome, f"no relock figure ({outcome.error})")
+    found = modelsim.worst(outcomes, "relock_us")
+    phase = modelsim.worst(outcomes, "relock_phase_ps")
+    if found is None or phase is None:
+        withheld("relock_us and relock_phase_ps", outcomes)
+        return
+    print(f"relock worst of {len(outcomes)} cases: {found.case.label()}, phase {phase.case.label()}")
+    # The row bounds the size of the mean phase error, and the sign is kept apart
+    print(f"relock_us = {found.figures['relock_us']:.4f}")
+    print(f"relock_phase_ps = {abs(phase.figures['relock_phase_ps']):.4f}")
+    print(f"relock_phase_signed_ps = {phase.figures['relock_phase_ps']:.4f}")
+
+
+def spur_rows(outcomes):
+    for outcome in outcomes:
+        figures = outcome.figures
+        if "spur_dbc" in figures:
+            case_line(outcome, f"largest line {figures['spur_dbc']:.2f} dBc, floor beside it "
+                               f"{figures['spur_floor_dbc']:.2f} dBc, lock at end {figures['lock_at_end']:.0f}")
+        else:
+            case_line(outcome, f"no spur figure ({outcome.error})")
+    found = modelsim.worst(outcomes, "spur_dbc", key=lambda value: value)
+    if found is None:
+        withheld("spur_dbc", outcomes)
+        return
+    unlocked = [outcome for outcome in outcomes if outcome.figures.get("lock_at_end") != 1.0]
+    period = int(found.figures["period_cycles"])
+    print(f"spur lines of the worst case, {found.case.label()} (512 fraction periods, folded):")
+    for harmonic, level, floor in found.figures["spur_lines"]:
+        print(f"  line {harmonic:2d} at {harmonic * F_REF / period / 1e6:7.3f} MHz: {level:7.2f} dBc, "
+              f"floor {floor:7.2f} dBc")
+    if unlocked:
+        print(f"spur_dbc not printed: LOCK was low at the end of {len(unlocked)} of {len(outcomes)} spur cases")
+        return
+    print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
+
+
+def lock_event_rows(outcomes):
+    for outcome, suffix in outcomes:
+        figures = outcome.figures
+        try:
+            retests = modelsim.event_rate(figures, "retests")
+            losses = modelsim.event_rate(figures, "losses")
+        except modelsim.ModelError as error:
+            case_line(outcome, f"no lock event figures ({outcome.error or error})")
+            continue
+        case_line(outcome, f"{figures['retests']:.0f} retests and {figures['losses']:.0f} losses of lock "
+                           f"in {figures['locked_span_us']:.1f} us after LOCK")
+        print(f"retests_per_ms{suffix} = {retests:.3f}")
+        print(f"losses_per_ms{suffix} = {losses:.3f}")
+
+
 def model_step(setup, path):
-    """Cold, relock and spur scenarios of the model, each row printed as soon as it is known."""
-    try:
-        from atiwake import modelsim
-    except ImportError as error:
-        raise BenchError(f"the model's runner atiwake/modelsim.py can't be imported: {error}") from error
+    """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
     values = params.read_params(path)
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
+    workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
+    cases = model_cases()
+    print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
+          f"with the jitter at 1, and at 0 and 2 for seeds 1 and 4; relock at N = {N_LOCK} for every seed at 1, "
+          f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
+          f"for every seed at 1, and seed 1 at 0 and 2; 1 ms locked at N = {N_LOCK} and 18 + 1/64 (seed 1, 1). "
+          f"Jitter scales multiply the ring and REF jitter estimates")
+    try:
+        outcomes = modelsim.run_cases(path, cases, workdir, workers)
+    except modelsim.ModelError as error:
+        raise BenchError(f"model: {str(error).splitlines()[0]}") from error
+    cpu = sum(outcome.figures.get("cpu_s", 0.0) for outcome in outcomes)
+    broken = [outcome for outcome in outcomes if not outcome.ok and outcome.locked]
 
-    def scenario(name):
-        try:
-            return modelsim.run(path, name, workdir)
-        except modelsim.ModelError as error:
-            raise BenchError(f"model, {name} scenario: {str(error).splitlines()[0]}") from error
+    def scenario(*names):
+        return [outcome for outcome in outcomes if outcome.case.scenario in names]
 
-    cold = scenario("cold")
-    code, band = int(round(cold["pump_code"])), int(round(cold["band"]))
-    # The model prints its locked VCTRL. The DAC level of the tracked code
-    # stands in where it does not.
-    if "vctrl_v" in cold:
-        vctrl = cold["vctrl_v"]
-    else:
-        vctrl = values["dac_offset_v"] + values["dac_lsb_v"] * cold["dac_code"]
-    rows = loop_rows(values, code, band, vctrl)
-    print(f"icp_code = {code}")
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"kv_lock_ghz_per_v = {rows['kv_lock_ghz_per_v']:.4f}")
-    print(f"model_kv_ghz_per_v = {cold['kv_ghz_per_v']:.4f}")
-    print(f"icp_lock_ua = {rows['icp_lock_ua']:.3f}")
-    for name in sorted(rows):
-        if name.startswith(("bandwidth", "phase_margin")):
-            print(f"{name} = {rows[name]:.4f}")
-    print(f"cold_start_us = {cold['cold_start_us']:.4f}")
+    # Lock point at N = 18.4, seed 1
+    nominal = next(outcome for outcome in outcomes if outcome.case == cases[0])
+    if "pump_code" in nominal.figures:
+        figures = nominal.figures
+        code, band, vctrl = pump_code_of(figures), int(round(figures["band"])), lock_vctrl(values, figures)
+        rows = loop_rows(values, code, band, vctrl)
+        print(f"icp_code = {code}")
+        print(f"band = {band}")
+        print(f"vctrl_lock_v = {vctrl:.4f}")
+        print(f"kv_lock_ghz_per_v = {rows['kv_lock_ghz_per_v']:.4f}")
+        print(f"model_kv_ghz_per_v = {figures['kv_ghz_per_v']:.4f}")
+        print(f"icp_lock_ua = {rows['icp_lock_ua']:.3f}")
+        for name in sorted(rows):
+            if name.startswith(("bandwidth_code", "phase_margin_code")):
+                print(f"{name} = {rows[name]:.4f}")
 
-    relock = scenario("relock")
-    # The row bounds the size of the mean phase error, and the sign is kept apart
-    print(f"relock_us = {relock['relock_us']:.4f}")
-    print(f"relock_phase_ps = {abs(relock['relock_phase_ps']):.4f}")
-    print(f"relock_phase_signed_ps = {relock['relock_phase_ps']:.4f}")
+    bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
+    cold_rows(outcomes)
+    relock_rows(scenario("relock"))
+    spur_rows(scenario("spur"))
+    lock_event_rows([(nominal, ""), (outcomes[1], "_spur")])
 
-    spur = scenario("spur")
-    print(f"spur_dbc = {spur['spur_dbc']:.3f}")
+    print(f"model_cpu_s = {cpu:.0f}")
+    setup["cpu"] += cpu
+    if broken:
+        raise BenchError(f"{len(broken)} model runs failed other than by not locking, first "
+                         f"{broken[0].case.label()}: {broken[0].error}")
 
 
 def main():
+    arguments = argparse.ArgumentParser(description="model parameters from block runs, then model rows")
+    arguments.add_argument("--params", type=Path, help="run only the model step on this parameter file")
+    arguments.add_argument("--out", type=Path, help="work folder of a model step run on its own")
+    options = arguments.parse_args()
+    if options.params:
+        if not options.out:
+            raise BenchError("--params needs --out")
+        model_step({"folder": options.out, "cpu": 0.0}, options.params)
+        return
+
     setup = setting()
     mode = os.environ.get("ATIWAKE_MODEL", "all")
     if mode not in ("all", "params"):

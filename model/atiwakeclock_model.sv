@@ -26,13 +26,14 @@ module atiwakeclock_model #(
     //
     // Benches set these by hierarchical name. ref_shift_s moves every later
     // REF edge (a phase step), ring_drift scales the ring's frequency,
-    // standby_scale stretches the VC1 drift of a shortened standby.
+    // standby_scale stretches the VC1 drift of a shortened standby, and
+    // jitter_scale multiplies the ring and REF jitter estimates (0 for none).
 
     real ring_drift    = 0.0;
     real restart_phase = 0.0;
     real standby_scale = 1.0;
     real ref_shift_s   = 0.0;
-    bit  jitter_on     = 1'b1;
+    real jitter_scale  = 1.0;
     real cmp_offset;
     real drive_offset;
 
@@ -71,8 +72,8 @@ module atiwakeclock_model #(
         forever begin
             ref_count++;
             next_s = real'(ref_count) * REF_PERIOD_S + ref_shift_s;
-            if (jitter_on)
-                next_s += ref_jitter_s * gauss(REF_NOISE);
+            if (jitter_scale > 0.0)
+                next_s += jitter_scale * ref_jitter_s * gauss(REF_NOISE);
             if (next_s > $realtime * 1e-9)
                 #((next_s - $realtime * 1e-9) * 1e9);
             ref_rise_s = $realtime * 1e-9;
@@ -146,7 +147,7 @@ module atiwakeclock_model #(
     ring ring (
         .en(ring_en), .bias_ready(bias_ready), .band(band), .vctrl(vctrl),
         .vctrl_updated(filter_updated), .drift(ring_drift), .restart_phase(restart_phase),
-        .jitter_on(jitter_on),        .phase(phase), .phase_time(phase_time), .frequency(frequency), .updated(ring_updated)
+        .jitter_scale(jitter_scale), .phase(phase), .phase_time(phase_time), .frequency(frequency), .updated(ring_updated)
     );
 
     mmd #(.LOOKAHEAD_S(2.0 * STEP_S)) mmd (

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// model_bench.sv   model scenarios: cold, relock, spur, step
+// model_bench.sv   model scenarios: cold, relock, spur, locked, step
 // ------------------------------------------------------------------
 
 `timescale 1ns/1fs
@@ -44,7 +44,7 @@ module model_bench;
 
     string scenario;
     int    nint = 18, frac_k = 2, frac_m = 5;
-    int    jitter = 1;
+    real   jitter = 1.0;
     int    lms_step = 0;
     real   timeout_us = 60.0;
 
@@ -54,10 +54,12 @@ module model_bench;
         void'($value$plusargs("nint=%d", nint));
         void'($value$plusargs("frac_k=%d", frac_k));
         void'($value$plusargs("frac_m=%d", frac_m));
-        void'($value$plusargs("jitter=%d", jitter));
+        void'($value$plusargs("jitter=%f", jitter));
         void'($value$plusargs("lms_step=%d", lms_step));
         void'($value$plusargs("timeout_us=%f", timeout_us));
-        model.jitter_on = (jitter != 0);
+        if (jitter < 0.0)
+            jitter = 0.0;
+        model.jitter_scale = jitter;
     end
 
     // ------------------------------------------------------------------
@@ -111,6 +113,36 @@ module model_bench;
     endtask
 
     // ------------------------------------------------------------------
+    // Lock events
+    // ------------------------------------------------------------------
+    //
+    // From the first LOCK on, each rising edge of the lock test's dither while
+    // LOCK is high counts as a retest, and each fall of LOCK as a loss.
+
+    real first_lock_ns = -1.0;
+    int  retests = 0;
+    int  losses  = 0;
+
+    always @(posedge lock)
+        if (first_lock_ns < 0.0)
+            first_lock_ns = $realtime;
+
+    always @(posedge model.logic_top.lms.dither_on)
+        if (first_lock_ns >= 0.0 && lock === 1'b1)
+            retests++;
+
+    always @(negedge lock)
+        if (first_lock_ns >= 0.0)
+            losses++;
+
+    task automatic report_lock_events();
+        $display("locked_span_us = %.4f", (first_lock_ns < 0.0) ? 0.0 : ($realtime - first_lock_ns) * 1e-3);
+        $display("retests = %0d", retests);
+        $display("losses = %0d", losses);
+        $display("lock_at_end = %0d", lock);
+    endtask
+
+    // ------------------------------------------------------------------
     // Phase error record
     // ------------------------------------------------------------------
 
@@ -144,18 +176,36 @@ module model_bench;
     // Scenarios
     // ------------------------------------------------------------------
 
-    task automatic cold();
+    // Every scenario but step starts this way, so each one prints a cold start
+    task automatic cold_start(output bit locked);
         real taken_us;
         reset_logic();
         write_ratio(nint, frac_k, frac_m);
         wait_lock(timeout_us, taken_us);
-        if (taken_us < 0.0) begin
+        locked = taken_us >= 0.0;
+        if (!locked) begin
             $display("model_error = no lock within %.1f us (state %0d)", timeout_us, reg_state());
             return;
         end
         $display("cold_start_us = %.4f", ($realtime - released_at) * 1e-3);
         $display("lock_phase_ps = %.3f", recent_mean_ps());
         report_lock_point();
+    endtask
+
+    task automatic cold();
+        bit locked;
+        cold_start(locked);
+    endtask
+
+    task automatic locked_run();
+        real hold_us = 1000.0;
+        bit  locked;
+        void'($value$plusargs("hold_us=%f", hold_us));
+        cold_start(locked);
+        if (!locked)
+            return;
+        #(hold_us * 1e3);
+        report_lock_events();
     endtask
 
     function automatic int reg_state();
@@ -168,14 +218,11 @@ module model_bench;
         real taken_us, standby_us, simulated_us, worst_us, worst_phase_ps, phase_ps;
         real standby_cases [0:2] = '{10.0, 1000.0, 100000.0};
         real restart_cases [0:1] = '{0.0, 0.5};
+        bit  locked;
 
-        reset_logic();
-        write_ratio(nint, frac_k, frac_m);
-        wait_lock(timeout_us, taken_us);
-        if (taken_us < 0.0) begin
-            $display("model_error = no lock at cold start within %.1f us", timeout_us);
+        cold_start(locked);
+        if (!locked)
             return;
-        end
 
         worst_us       = 0.0;
         worst_phase_ps = 0.0;
@@ -225,21 +272,20 @@ module model_bench;
         @(negedge ref_clk);
     endtask
 
+    // The phase record starts settle_us after LOCK. With +hold_us the run goes
+    // on to that time after LOCK and reports its lock events.
     task automatic spur();
-        real taken_us, settle_us;
-        int  periods = 32;
+        real settle_us = 20.0, hold_us = 0.0, end_ns;
+        int  periods = 512;
+        bit  locked;
         void'($value$plusargs("periods=%d", periods));
-        settle_us = 20.0;
         void'($value$plusargs("settle_us=%f", settle_us));
+        void'($value$plusargs("hold_us=%f", hold_us));
 
-        reset_logic();
-        write_ratio(nint, frac_k, frac_m);
-        wait_lock(timeout_us, taken_us);
-        if (taken_us < 0.0) begin
-            $display("model_error = no lock within %.1f us", timeout_us);
+        cold_start(locked);
+        if (!locked)
             return;
-        end
-        $display("cold_start_us = %.4f", ($realtime - released_at) * 1e-3);
+        end_ns = $realtime + hold_us * 1e3;
         #(settle_us * 1e3);
         $display("dtc_gain = %0d", int'(model.logic_top.dtc_gain));
         $display("period_cycles = %0d", frac_m);
@@ -247,7 +293,12 @@ module model_bench;
             @(model.output_sampled);
             $display("output_phase_cycles = %.9f", model.output_phase);
         end
-        $display("lock_at_end = %0d", lock);
+        if (hold_us > 0.0) begin
+            if (end_ns > $realtime)
+                #(end_ns - $realtime);
+            report_lock_events();
+        end else
+            $display("lock_at_end = %0d", lock);
     endtask
 
     localparam int STEADY_PERIODS = 2000;
@@ -308,7 +359,7 @@ module model_bench;
                 @(model.phase_sampled);
             while (int'(model.logic_top.accumulator.acc) != frac_k % frac_m);
             change_s        = model.phase_error_s - residue_error_s;
-            steady          = jitter != 0 || (change_s < 0.0 ? -change_s : change_s) < 10e-15;
+            steady          = jitter > 0.0 || (change_s < 0.0 ? -change_s : change_s) < 10e-15;
             residue_error_s = model.phase_error_s;
             residue_delay_s = mmd_delay_s + dtc_delay_of(int'(model.dtc_code));
         end
@@ -365,6 +416,7 @@ module model_bench;
         wait (loaded);
         $display("corner = %s", corner);
         $display("seed = %0d", model.seed);
+        $display("jitter_scale = %.2f", model.jitter_scale);
         $display("jitter_note = ring %.3f ps and REF %.3f ps rms, estimates from the noise budget",
                  ring_jitter_s * 1e12, ref_jitter_s * 1e12);
         if (scenario == "cold")
@@ -373,6 +425,8 @@ module model_bench;
             relock();
         else if (scenario == "spur")
             spur();
+        else if (scenario == "locked")
+            locked_run();
         else if (scenario == "step")
             step();
         else

@@ -12,7 +12,7 @@ module ring (
     input  logic       vctrl_updated,
     input  real        drift,
     input  real        restart_phase,
-    input  logic       jitter_on,
+    input  real        jitter_scale,
     output real        phase,
     output real        phase_time,
     output real        frequency,
@@ -27,8 +27,8 @@ module ring (
     //
     // phase is the ring's phase in VCO cycles at phase_time (seconds). Between
     // updates it is integrated by the trapezoid rule from the band's table at
-    // VCTRL. The jitter is white a VCO period (ring_jitter_s rms, an estimate
-    // from the noise budget), so it adds a random walk of
+    // VCTRL. The jitter is white a VCO period (jitter_scale times ring_jitter_s
+    // rms, an estimate from the noise budget), so it adds a random walk of
     // ring_jitter_s * f * sqrt(n) cycles over n cycles. It is drawn once for
     // the cycles of at least JITTER_INTERVAL_S, to keep the draws few.
 
@@ -59,8 +59,8 @@ module ring (
                 cycles = frequency * dt;
             phase += cycles;
             unjittered_cycles += cycles;
-            if (jitter_on && frequency > 0.0 && unjittered_cycles >= frequency * JITTER_INTERVAL_S) begin
-                phase += ring_jitter_s * frequency * $sqrt(unjittered_cycles) * gauss(RING_NOISE);
+            if (jitter_scale > 0.0 && frequency > 0.0 && unjittered_cycles >= frequency * JITTER_INTERVAL_S) begin
+                phase += jitter_scale * ring_jitter_s * frequency * $sqrt(unjittered_cycles) * gauss(RING_NOISE);
                 unjittered_cycles = 0.0;
             end
         end

@@ -2,10 +2,13 @@
 # test_modelsim.py   tests of the model's output parsing and spur
 # ------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from atiwake.modelsim import ModelError, check_figures, compile_model, parse_figures, ratio, run, spur_dbc
+from atiwake.modelsim import (NO_LOCK, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
+                              parse_figures, ratio, run, run_cases, spur_dbc, spur_lines, worst, worst_bandwidth)
 
 COLD_OUTPUT = """\
 corner = tt_0v70_25c
@@ -81,35 +84,118 @@ def test_ratio_of_fractional_n():
 
 # Spur
 
-def sine_phase(amplitude_rad, line, period=64, periods=16, slope=18.015625):
-    index = np.arange(period * periods)
-    return slope * index + amplitude_rad / (2 * np.pi) * np.sin(2 * np.pi * line * index / period)
+PERIOD, PERIODS = 64, 512
+
+
+def sine_phase(amplitude_rad, line, periods=PERIODS, slope=18.015625, noise_rad=0.0, seed=3):
+    index = np.arange(PERIOD * periods)
+    noise = np.random.default_rng(seed).normal(0.0, noise_rad, index.size)
+    return slope * index + (amplitude_rad * np.sin(2 * np.pi * line * index / PERIOD) + noise) / (2 * np.pi)
 
 
 def test_spur_of_a_known_line():
-    # 20 log10(0.02 / 2) = -40 dBc, a factor of 2 is 6 dB
-    assert spur_dbc(sine_phase(0.02, 1), 64) == pytest.approx(-40.0, abs=0.05)
-    assert spur_dbc(sine_phase(0.04, 3), 64) == pytest.approx(-33.98, abs=0.05)
+    # 20 log10(0.02 / 2) = -40 dBc
+    level, _, harmonic = spur_dbc(sine_phase(0.02, 1), PERIOD)
+    assert level == pytest.approx(-40.0, abs=0.5)
+    assert harmonic == 1
+
+
+def test_spur_shows_a_factor_of_two():
+    single, _, _ = spur_dbc(sine_phase(0.02, 3), PERIOD)
+    double, _, _ = spur_dbc(sine_phase(0.04, 3), PERIOD)
+    assert double - single == pytest.approx(6.02, abs=0.5)
+
+
+def test_spur_in_noise_and_its_floor():
+    # White noise of 0.01 rad over 32768 samples reads 20 log10(0.01 / sqrt(32768)) = -85.2 dBc a line
+    level, floor, _ = spur_dbc(sine_phase(5e-3, 5, noise_rad=0.01), PERIOD)
+    assert level == pytest.approx(20 * np.log10(5e-3 / 2), abs=0.5)
+    assert floor == pytest.approx(-85.15, abs=1.0)
+    lines = spur_lines(sine_phase(0.0, 5, noise_rad=0.02), PERIOD)
+    floors = [floor for _, _, floor in lines[:-1]]
+    assert np.mean(floors) == pytest.approx(-79.13, abs=0.5)
+    assert max(level for _, level, _ in lines) < -70
 
 
 def test_spur_picks_the_largest_line_in_either_order():
-    small, large = sine_phase(0.01, 1), sine_phase(0.03, 5)
-    both = small + large - sine_phase(0.0, 0)
-    assert spur_dbc(both, 64) == pytest.approx(20 * np.log10(0.015), abs=0.05)
-    small, large = sine_phase(0.03, 1), sine_phase(0.01, 5)
-    both = small + large - sine_phase(0.0, 0)
-    assert spur_dbc(both, 64) == pytest.approx(20 * np.log10(0.015), abs=0.05)
+    base = sine_phase(0.0, 0)
+    both = sine_phase(0.01, 1) + sine_phase(0.03, 5) - base
+    assert spur_dbc(both, PERIOD)[:3:2] == (pytest.approx(20 * np.log10(0.015), abs=0.5), 5)
+    both = sine_phase(0.03, 1) + sine_phase(0.01, 5) - base
+    assert spur_dbc(both, PERIOD)[:3:2] == (pytest.approx(20 * np.log10(0.015), abs=0.5), 1)
 
 
 def test_spur_ignores_the_frequency_offset():
-    assert spur_dbc(sine_phase(0.02, 2, slope=18.02), 64) == pytest.approx(-40.0, abs=0.05)
+    assert spur_dbc(sine_phase(0.02, 2, slope=18.02), PERIOD)[0] == pytest.approx(-40.0, abs=0.5)
 
 
-def test_spur_needs_whole_periods():
+def test_spur_needs_512_whole_periods_of_finite_numbers():
+    with pytest.raises(ModelError, match="512 whole periods"):
+        spur_dbc(sine_phase(0.02, 1, periods=511), PERIOD)
+    broken = sine_phase(0.02, 1)
+    broken[100] = np.nan
+    with pytest.raises(ModelError, match="finite"):
+        spur_dbc(broken, PERIOD)
+    with pytest.raises(ModelError, match="not numeric"):
+        spur_dbc(["0.1", "x"] * 20000, PERIOD)
     with pytest.raises(ModelError):
-        spur_dbc(sine_phase(0.02, 1)[:100], 64)
+        spur_dbc(sine_phase(0.02, 1), 1)
+
+
+# Cases and rows
+
+def outcome(value, name="relock_us", scenario="relock", seed=1, error=""):
+    figures = {} if value is None else {name: value}
+    return Outcome(Case(scenario, 18.4, seed, 1.0), figures, error=error)
+
+
+def test_worst_in_either_order():
+    small, large = outcome(0.4, seed=1), outcome(0.9, seed=2)
+    assert worst([small, large], "relock_us") is large
+    assert worst([large, small], "relock_us") is large
+    negative = outcome(-11.0, "relock_phase_ps", seed=3)
+    assert worst([outcome(6.0, "relock_phase_ps"), negative], "relock_phase_ps") is negative
+    assert worst([negative, outcome(-20.0, "relock_phase_ps")], "relock_phase_ps", key=lambda v: v) is negative
+
+
+def test_worst_fails_on_a_case_without_its_figure():
+    assert worst([outcome(0.4), outcome(None, error="relock: no relock after 10 us")], "relock_us") is None
+    assert worst([], "relock_us") is None
+    # A run that failed later keeps what it printed before
+    kept = outcome(12.9, "cold_start_us", error="relock: no relock after 10 us")
+    assert worst([kept, outcome(13.1, "cold_start_us")], "cold_start_us").figures["cold_start_us"] == 13.1
+
+
+def test_worst_bandwidth_in_either_order():
+    assert worst_bandwidth([2.5, 5.0, 6.9], 3.0, 7.0) == 2.5
+    assert worst_bandwidth([6.9, 5.0, 2.5], 3.0, 7.0) == 2.5
+    assert worst_bandwidth([3.2, 6.9], 3.0, 7.0) == 6.9
+    assert worst_bandwidth([6.9, 3.2], 3.0, 7.0) == 6.9
+    assert worst_bandwidth([5.0, 7.5], 3.0, 7.0) == 7.5
     with pytest.raises(ModelError):
-        spur_dbc([0.0, float("nan")] * 100, 64)
+        worst_bandwidth([5.0, float("nan")], 3.0, 7.0)
+    with pytest.raises(ModelError):
+        worst_bandwidth([], 3.0, 7.0)
+
+
+def test_event_rate():
+    assert event_rate({"retests": 78.0, "locked_span_us": 100.0}, "retests") == pytest.approx(780.0)
+    assert event_rate({"retests": 78.0, "locked_span_us": 200.0}, "retests") == pytest.approx(390.0)
+    with pytest.raises(ModelError):
+        event_rate({"retests": 3.0, "locked_span_us": 0.0}, "retests")
+    with pytest.raises(ModelError):
+        event_rate({"locked_span_us": 100.0}, "retests")
+
+
+def test_case_names_and_lock_failures():
+    assert Case("cold", 18.4, 2, 0.0).name != Case("cold", 18.4, 2, 2.0).name
+    assert NO_LOCK.search("cold: no lock within 60.0 us (state 5)")
+    assert NO_LOCK.search("relock: no relock after 1000 us of standby")
+    assert not NO_LOCK.search("cold: vvp exited with 1")
+    with pytest.raises(ModelError, match="share a name"):
+        run_cases("absent.txt", [Case("cold", 18.4, 1, 1.0)] * 2, "unused")
+    with pytest.raises(ModelError, match="no model cases"):
+        run_cases("absent.txt", [], "unused")
 
 
 # Build
@@ -117,6 +203,14 @@ def test_spur_needs_whole_periods():
 def test_model_compiles_with_the_rtl(tmp_path):
     program = compile_model(tmp_path)
     assert program.is_file()
+
+
+def test_jitter_scale_reaches_the_model(tmp_path):
+    params = Path(__file__).resolve().parent.parent / "model" / "params" / "tt_0v70_25c.txt"
+    figures = run(params, "cold", tmp_path, seed=2, jitter=2)
+    assert figures["jitter_scale"] == 2.0
+    assert figures["cpu_s"] > 0
+    assert figures["cold_start_us"] > 0
 
 
 def test_garbled_parameter_file_fails_in_the_model(tmp_path):

@@ -87,8 +87,10 @@ The ring carries white period jitter of ``ring_jitter_s`` rms a VCO period,
 which accumulates as a random walk of the phase (drawn once for every 4 ns
 or more of phase). REF edges carry white jitter of ``ref_jitter_s`` rms on an
 absolute grid. Both values are estimates from the noise budget, and every run
-prints them as such on its ``jitter_note`` line. Without them the BBPD would
-see no dither, and LMS and the lock test would stall. The seeds are fixed
+prints them as such on its ``jitter_note`` line. ``jitter_scale``
+(``+jitter=``, default 1) multiplies both, so a run can take them at 0, 1 or
+2 times the estimate. Without jitter the BBPD sees no dither, and LMS and the
+lock test rely on the loop's own limit cycle. The seeds are fixed
 (``+seed=N``, default 1), one stream for the ring, one for REF and one for the
 offsets.
 
@@ -125,7 +127,7 @@ Variable            Default       Use
 ``restart_phase``   0             phase (cycles) at which the ring restarts
 ``standby_scale``   1             VC1 drift time over simulated standby time
 ``ref_shift_s``     0             shift of every later REF edge (a phase step)
-``jitter_on``       1             ring and REF jitter
+``jitter_scale``    1             multiple of the ring and REF jitter estimates
 ==================  ============  ==================================================
 
 The filter's state can be set with ``lpf.set_state(vctrl, vc1)``.
@@ -135,9 +137,11 @@ The filter's state can be set with ``lpf.set_state(vctrl, vc1)``.
 
 ``model/model_bench.sv`` runs one scenario, chosen by ``+scenario=``, and
 prints ``name = value`` lines that ``atiwake/modelsim.py`` reads
-(``run(params_path, scenario, workdir, seed=1, **options)``). A run that stops,
-prints ``model_error`` or an assertion, or misses a figure raises
-``ModelError``.
+(``run(params_path, scenario, workdir, seed=1, program=None, **options)``).
+A run that stops, prints ``model_error`` or an assertion, or misses a figure
+raises ``ModelError``, which keeps the figures printed before a
+``model_error``. Every scenario but step begins with the cold start and
+prints its figures.
 
 ========  ======================================================  ========================================
 Scenario  Run                                                     Figures
@@ -147,18 +151,29 @@ cold      RST_N released, N written, until LOCK                   cold_start_us,
 relock    cold start, then standby of 10 us, 1 ms and 100 ms,     relock_us, relock_phase_ps (worst), and
           each with ring restart phase 0 and 0.5. SLEEP lands     case_standby_us, case_restart_phase,
           where the kept residue is M - 1                         case_relock_us, case_phase_ps each case
-spur      N = 18 + 1/64, settle after LOCK, output phase at       spur_dbc (computed in Python)
-          every REF edge over whole periods of the fraction
+spur      N = 18 + 1/64, 20 us after LOCK, output phase at        spur_dbc, spur_floor_dbc and each line
+          every REF edge over 512 periods of the fraction;        with its floor (computed in Python);
+          with ``+hold_us`` the run goes on to that time          with ``+hold_us`` the lock events too
+          after LOCK
+locked    cold start, then ``+hold_us`` (default 1000) more       locked_span_us, retests, losses,
+                                                                  lock_at_end
 step      registers forced, lock, then VCTRL and VC1 set and      step_error_ps, one a REF cycle;
           REF moved by the start error                            step_start_hz, step_ring_drift
 ========  ======================================================  ========================================
 
 A standby longer than 10 us is simulated as 10 us with ``standby_scale`` set,
 so that VC1 drifts as it would over the whole time. The REF-domain logic is
-idle in standby, so the shortened run changes nothing else. The spur is the
-largest line at a multiple of the fraction's frequency in the FFT of the
-phase deviation, after the mean frequency is removed, taken as
-20 log10(phi_peak / 2). In the step scenario the loss monitor is held off
+idle in standby, so the shortened run changes nothing else.
+
+The spur is read from the output phase with its mean frequency removed,
+folded (averaged) over the fraction's period for 512 periods or more. Line j
+of the folded mean, of peak amplitude phi_peak, reads 20 log10(phi_peak / 2)
+dBc. The residual about the folded mean is the noise that folding leaves
+out, and the rms of its spectrum within half a line spacing of line j,
+scaled as a line, is printed beside it as the floor. A line near its floor
+is noise, and a line well above it is a spur. From the first LOCK on, each
+rising edge of ``logic_top.lms.dither_on`` while LOCK is high counts as a
+retest, and each fall of LOCK as a loss of lock. In the step scenario the loss monitor is held off
 from LOCK on, and a dither or code change in a sampled cycle stops the run
 (design note "Model agreement with the loop runs").
 
