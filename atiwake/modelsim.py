@@ -86,6 +86,7 @@ def check_figures(figures, scenario, log=""):
 # ------------------------------------------------------------------
 
 MIN_PERIODS = 512
+SLIP_LIMIT  = 0.5
 
 
 def spur_lines(phase_cycles, period, min_periods=MIN_PERIODS):
@@ -137,6 +138,20 @@ def spur_lines(phase_cycles, period, min_periods=MIN_PERIODS):
     if not found or all(level == -np.inf for _, level, _ in found):
         raise ModelError("spur: the phase has no fractional line at all")
     return found
+
+
+def slip_cycles(phase_cycles, n):
+    """Peak-to-peak excursion (cycles) of the output phase from N cycles a REF cycle.
+
+    A locked loop stays within a small part of a cycle, and a slip of the loop
+    moves the phase by whole cycles, which the folded spur alone would read as
+    a raised floor.
+    """
+    phase = np.asarray(phase_cycles, dtype=float)
+    if phase.ndim != 1 or phase.size < 2 or not np.all(np.isfinite(phase)):
+        raise ModelError("slip: the phase record is not a list of finite samples")
+    deviation = phase - float(n) * np.arange(phase.size)
+    return float(deviation.max() - deviation.min())
 
 
 def decibels(amplitude_rad):
@@ -212,15 +227,20 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
 
     log = workdir / f"{scenario}_{seed}.log"
     stdout, cpu = timed(["vvp", "-n", str(program)] + arguments, workdir, log, scenario)
-    errors = [line for line in stdout.splitlines() if line.startswith(("ERROR", "FATAL"))]
-    if errors:
-        raise ModelError(f"{scenario}: {len(errors)} model assertions failed, first: {errors[0]}")
-
-    figures = check_figures(parse_figures(stdout), scenario, stdout)
-    if scenario == "spur":
-        lines = spur_lines(figures.pop("output_phase_cycles"), figures["period_cycles"])
-        figures["spur_lines"] = lines
-        _, figures["spur_dbc"], figures["spur_floor_dbc"] = max(lines, key=lambda line: line[1])
+    try:
+        errors = [line for line in stdout.splitlines() if line.startswith(("ERROR", "FATAL"))]
+        if errors:
+            raise ModelError(f"{scenario}: {len(errors)} model assertions failed, first: {errors[0]}")
+        figures = check_figures(parse_figures(stdout), scenario, stdout)
+        if scenario == "spur":
+            phase = figures.pop("output_phase_cycles")
+            lines = spur_lines(phase, figures["period_cycles"])
+            figures["spur_lines"] = lines
+            _, figures["spur_dbc"], figures["spur_floor_dbc"] = max(lines, key=lambda line: line[1])
+            figures["slip_cycles"] = slip_cycles(phase, nint + Fraction(frac_k, frac_m))
+    except ModelError as error:
+        error.figures["cpu_s"] = cpu
+        raise
     figures["cpu_s"] = cpu
     return figures
 
@@ -242,7 +262,8 @@ def timed(argv, workdir, log, scenario):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log).read_text(errors="replace")
     if process.returncode != 0:
-        raise ModelError(f"{scenario}: vvp exited with {process.returncode}\n{text[-2000:]}")
+        raise ModelError(f"{scenario}: vvp exited with {process.returncode}\n{text[-2000:]}",
+                         {"cpu_s": usage.ru_utime + usage.ru_stime})
     return text, usage.ru_utime + usage.ru_stime
 
 

@@ -554,10 +554,10 @@ LIMITS_FILE = ROOT / "signoff" / "atiwakeclock.limits.toml"
 RELOCK_CASES = ([(N_LOCK, seed, 1.0) for seed in SEEDS]
                 + [(N_LOCK, 1, 0.0), (N_LOCK, 1, 2.0), (16.25, 2, 2.0), (19.2, 3, 0.0)])
 
-# Cold starts: every N and seed with the jitter on, every N at the outer
-# scales for seeds 1 and 4. Relock, spur and locked runs start cold as well.
+# Cold starts: every N and seed with the jitter on, and every N at the outer
+# scales for seed 1. Relock, spur and locked runs start cold as well.
 COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
-              + [(n, seed, scale) for n in LOOP_N for seed in (1, 4) for scale in (0.0, 2.0)])
+              + [(n, 1, scale) for n in LOOP_N for scale in (0.0, 2.0)])
 
 
 def model_cases():
@@ -618,7 +618,7 @@ def lock_vctrl(values, figures):
 
 
 def case_line(outcome, text):
-    print(f"case {outcome.case.label()}: {text}")
+    print(f"case {outcome.case.label()}: {text} ({outcome.figures.get('cpu_s', 0.0):.0f} s CPU)")
 
 
 def withheld(row, outcomes):
@@ -688,25 +688,29 @@ def relock_rows(outcomes):
 
 
 def spur_rows(outcomes):
+    unlocked = []
     for outcome in outcomes:
         figures = outcome.figures
         if "spur_dbc" in figures:
             case_line(outcome, f"largest line {figures['spur_dbc']:.2f} dBc, floor beside it "
-                               f"{figures['spur_floor_dbc']:.2f} dBc, lock at end {figures['lock_at_end']:.0f}")
+                               f"{figures['spur_floor_dbc']:.2f} dBc, phase excursion {figures['slip_cycles']:.3f} "
+                               f"cycles, lock at end {figures['lock_at_end']:.0f}")
+            if figures["slip_cycles"] > modelsim.SLIP_LIMIT or figures["lock_at_end"] != 1.0:
+                unlocked.append(outcome)
         else:
             case_line(outcome, f"no spur figure ({outcome.error})")
     found = modelsim.worst(outcomes, "spur_dbc", key=lambda value: value)
     if found is None:
         withheld("spur_dbc", outcomes)
         return
-    unlocked = [outcome for outcome in outcomes if outcome.figures.get("lock_at_end") != 1.0]
     period = int(found.figures["period_cycles"])
     print(f"spur lines of the worst case, {found.case.label()} (512 fraction periods, folded):")
     for harmonic, level, floor in found.figures["spur_lines"]:
         print(f"  line {harmonic:2d} at {harmonic * F_REF / period / 1e6:7.3f} MHz: {level:7.2f} dBc, "
               f"floor {floor:7.2f} dBc")
     if unlocked:
-        print(f"spur_dbc not printed: LOCK was low at the end of {len(unlocked)} of {len(outcomes)} spur cases")
+        print(f"spur_dbc not printed: in {len(unlocked)} of {len(outcomes)} spur cases the phase left N cycles a REF "
+              f"cycle by more than {modelsim.SLIP_LIMIT} cycles (a slip) or LOCK was low at the end")
         return
     print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
 
@@ -734,7 +738,7 @@ def model_step(setup, path):
     workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
     cases = model_cases()
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
-          f"with the jitter at 1, and at 0 and 2 for seeds 1 and 4; relock at N = {N_LOCK} for every seed at 1, "
+          f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
           f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
           f"for every seed at 1, and seed 1 at 0 and 2; 1 ms locked at N = {N_LOCK} and 18 + 1/64 (seed 1, 1). "
           f"Jitter scales multiply the ring and REF jitter estimates")

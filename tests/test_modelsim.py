@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from atiwake.modelsim import (NO_LOCK, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
-                              parse_figures, ratio, run, run_cases, spur_dbc, spur_lines, worst, worst_bandwidth)
+                              parse_figures, ratio, run, run_cases, slip_cycles, spur_dbc, spur_lines, worst, worst_bandwidth)
 
 COLD_OUTPUT = """\
 corner = tt_0v70_25c
@@ -140,6 +140,17 @@ def test_spur_needs_512_whole_periods_of_finite_numbers():
         spur_dbc(["0.1", "x"] * 20000, PERIOD)
     with pytest.raises(ModelError):
         spur_dbc(sine_phase(0.02, 1), 1)
+
+
+def test_slip_shows_as_a_phase_excursion():
+    clean = sine_phase(0.02, 1)
+    assert slip_cycles(clean, 18.015625) < 0.01
+    slipped = clean.copy()
+    slipped[20000:] += 1.0
+    assert slip_cycles(slipped, 18.015625) == pytest.approx(1.0, abs=0.01)
+    assert slip_cycles(clean, 18.03125) > 100
+    with pytest.raises(ModelError):
+        slip_cycles([0.0, float("inf")], 18.0)
 
 
 # Cases and rows
