@@ -546,6 +546,7 @@ SEEDS       = (1, 2, 3, 4, 5)
 JITTERS     = (0.0, 1.0, 2.0)
 SPUR_N      = 18 + 1 / 64
 HOLD_US     = 1000.0
+SHARE_US    = 200.0
 LIMITS_FILE = ROOT / "signoff" / "atiwakeclock.limits.toml"
 
 # Relock runs cost about four cold starts each, so they cover each axis
@@ -560,12 +561,15 @@ COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
               + [(n, 1, scale) for n in LOOP_N for scale in (0.0, 2.0)])
 
 
+# Locked time: one run of HOLD_US at N = 18.4. At N = 18 + 1/64 the five
+# spur runs with the jitter at its estimate each go on to SHARE_US after
+# LOCK, which gives the same locked time over five seeds. A sixth run of
+# 1 ms there would take the step past its CPU budget.
 def model_cases():
     """The model step's runs, longest first so that side-by-side runs end together."""
-    cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),)),
-             modelsim.Case("spur", SPUR_N, 1, 1.0, (("hold_us", HOLD_US),))]
-    cases += [modelsim.Case("spur", SPUR_N, seed, scale) for seed, scale in
-              [(seed, 1.0) for seed in SEEDS[1:]] + [(1, 0.0), (1, 2.0)]]
+    cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
+    cases += [modelsim.Case("spur", SPUR_N, seed, 1.0, (("hold_us", SHARE_US),)) for seed in SEEDS]
+    cases += [modelsim.Case("spur", SPUR_N, 1, scale) for scale in (0.0, 2.0)]
     cases += [modelsim.Case("relock", n, seed, scale) for n, seed, scale in RELOCK_CASES]
     started = {(case.n, case.seed, case.jitter) for case in cases}
     cases += [modelsim.Case("cold", n, seed, scale) for n, seed, scale in COLD_CASES
@@ -715,19 +719,21 @@ def spur_rows(outcomes):
     print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
 
 
-def lock_event_rows(outcomes):
-    for outcome, suffix in outcomes:
+def lock_event_rows(outcomes, suffix):
+    """Retests and losses of lock a millisecond, summed over the locked time of the outcomes."""
+    total = {"retests": 0.0, "losses": 0.0, "locked_span_us": 0.0}
+    for outcome in outcomes:
         figures = outcome.figures
-        try:
-            retests = modelsim.event_rate(figures, "retests")
-            losses = modelsim.event_rate(figures, "losses")
-        except modelsim.ModelError as error:
-            case_line(outcome, f"no lock event figures ({outcome.error or error})")
-            continue
+        if not all(isinstance(figures.get(name), float) for name in total):
+            case_line(outcome, f"no lock event figures ({outcome.error or 'not printed'})")
+            print(f"retests_per_ms{suffix} and losses_per_ms{suffix} not printed")
+            return
         case_line(outcome, f"{figures['retests']:.0f} retests and {figures['losses']:.0f} losses of lock "
                            f"in {figures['locked_span_us']:.1f} us after LOCK")
-        print(f"retests_per_ms{suffix} = {retests:.3f}")
-        print(f"losses_per_ms{suffix} = {losses:.3f}")
+        for name in total:
+            total[name] += figures[name]
+    print(f"retests_per_ms{suffix} = {modelsim.event_rate(total, 'retests'):.3f}")
+    print(f"losses_per_ms{suffix} = {modelsim.event_rate(total, 'losses'):.3f}")
 
 
 def model_step(setup, path):
@@ -740,7 +746,8 @@ def model_step(setup, path):
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
           f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
-          f"for every seed at 1, and seed 1 at 0 and 2; 1 ms locked at N = {N_LOCK} and 18 + 1/64 (seed 1, 1). "
+          f"for every seed at 1, and seed 1 at 0 and 2; locked {HOLD_US:.0f} us at N = {N_LOCK} (seed 1, 1) and "
+          f"{SHARE_US:.0f} us in each spur run at 1. "
           f"Jitter scales multiply the ring and REF jitter estimates")
     try:
         outcomes = modelsim.run_cases(path, cases, workdir, workers)
@@ -772,7 +779,8 @@ def model_step(setup, path):
     cold_rows(outcomes)
     relock_rows(scenario("relock"))
     spur_rows(scenario("spur"))
-    lock_event_rows([(nominal, ""), (outcomes[1], "_spur")])
+    lock_event_rows([nominal], "")
+    lock_event_rows([outcome for outcome in scenario("spur") if dict(outcome.case.options).get("hold_us")], "_spur")
 
     print(f"model_cpu_s = {cpu:.0f}")
     setup["cpu"] += cpu

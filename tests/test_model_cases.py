@@ -42,9 +42,13 @@ def test_spur_runs_five_seeds_and_both_outer_scales():
     assert {n for n, _, _ in spur} == {bench.SPUR_N}
 
 
-def test_locked_runs_hold_one_millisecond_at_both_n():
-    held = [case for case in bench.model_cases() if dict(case.options).get("hold_us") == 1000.0]
-    assert sorted(case.n for case in held) == sorted([bench.N_LOCK, bench.SPUR_N])
+def test_locked_time_is_one_millisecond_at_both_n():
+    held = {}
+    for case in bench.model_cases():
+        if case.jitter == 1.0:
+            held[case.n] = held.get(case.n, 0.0) + dict(case.options).get("hold_us", 0.0)
+    assert held[bench.N_LOCK] >= 1000.0
+    assert held[bench.SPUR_N] >= 1000.0
 
 
 def test_cases_have_distinct_names():
