@@ -621,14 +621,19 @@ def lock_vctrl(values, figures):
     return values["dac_offset_v"] + values["dac_lsb_v"] * figures["dac_code"]
 
 
+# An error text can hold "name = value", which must not read as a figure
+def plain(text):
+    return text.replace(" = ", " is ")
+
+
 def case_line(outcome, text):
-    print(f"case {outcome.case.label()}: {text} ({outcome.figures.get('cpu_s', 0.0):.0f} s CPU)")
+    print(plain(f"case {outcome.case.label()}: {text} ({outcome.figures.get('cpu_s', 0.0):.0f} s CPU)"))
 
 
 def withheld(row, outcomes):
     failed = [outcome for outcome in outcomes if not outcome.ok]
     reasons = "; ".join(f"{outcome.case.label()}: {outcome.error}" for outcome in failed[:3])
-    print(f"{row} not printed: {len(failed)} of {len(outcomes)} cases have no figure ({reasons})")
+    print(plain(f"{row} not printed: {len(failed)} of {len(outcomes)} cases have no figure ({reasons})"))
 
 
 def cold_rows(outcomes):
@@ -692,7 +697,7 @@ def relock_rows(outcomes):
 
 
 def spur_rows(outcomes):
-    unlocked = []
+    slipped, missing = [], []
     for outcome in outcomes:
         figures = outcome.figures
         if "spur_dbc" in figures:
@@ -700,21 +705,25 @@ def spur_rows(outcomes):
                                f"{figures['spur_floor_dbc']:.2f} dBc, phase excursion {figures['slip_cycles']:.3f} "
                                f"cycles, lock at end {figures['lock_at_end']:.0f}")
             if figures["slip_cycles"] > modelsim.SLIP_LIMIT or figures["lock_at_end"] != 1.0:
-                unlocked.append(outcome)
+                slipped.append(outcome)
         else:
             case_line(outcome, f"no spur figure ({outcome.error})")
-    found = modelsim.worst(outcomes, "spur_dbc", key=lambda value: value)
-    if found is None:
+            missing.append(outcome)
+
+    read = [outcome for outcome in outcomes if "spur_dbc" in outcome.figures]
+    if read:
+        found = modelsim.worst(read, "spur_dbc", key=lambda value: value)
+        period = int(found.figures["period_cycles"])
+        print(f"spur lines of the worst case read, {found.case.label()} (512 fraction periods, folded):")
+        for harmonic, level, floor in found.figures["spur_lines"]:
+            print(f"  line {harmonic:2d} at {harmonic * F_REF / period / 1e6:7.3f} MHz: {level:7.2f} dBc, "
+                  f"floor {floor:7.2f} dBc")
+    if missing:
         withheld("spur_dbc", outcomes)
-        return
-    period = int(found.figures["period_cycles"])
-    print(f"spur lines of the worst case, {found.case.label()} (512 fraction periods, folded):")
-    for harmonic, level, floor in found.figures["spur_lines"]:
-        print(f"  line {harmonic:2d} at {harmonic * F_REF / period / 1e6:7.3f} MHz: {level:7.2f} dBc, "
-              f"floor {floor:7.2f} dBc")
-    if unlocked:
-        print(f"spur_dbc not printed: in {len(unlocked)} of {len(outcomes)} spur cases the phase left N cycles a REF "
+    if slipped:
+        print(f"spur_dbc not printed: in {len(slipped)} of {len(outcomes)} spur cases the phase left N cycles a REF "
               f"cycle by more than {modelsim.SLIP_LIMIT} cycles (a slip) or LOCK was low at the end")
+    if missing or slipped:
         return
     print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
 

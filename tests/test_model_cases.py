@@ -86,3 +86,82 @@ def test_loop_rows_follow_n_and_the_pump_code():
 
 def test_bandwidth_limits_come_from_the_specification():
     assert bench.bandwidth_limits() == (3.0, 7.0)
+
+
+def test_error_text_prints_no_figure():
+    assert bench.plain("cold: N = 21.5 is outside 16 to 19.99") == "cold: N is 21.5 is outside 16 to 19.99"
+
+
+# Row figures from cases
+
+def spur_case(seed, level, slip=0.1, lock_at_end=1.0, error=""):
+    figures = {} if level is None else {
+        "spur_dbc": level, "spur_floor_dbc": level - 15.0, "slip_cycles": slip, "lock_at_end": lock_at_end,
+        "period_cycles": 64.0, "spur_lines": [(1, level, level - 15.0)], "cpu_s": 1.0}
+    return bench.modelsim.Outcome(bench.modelsim.Case("spur", bench.SPUR_N, seed, 1.0), figures, error=error)
+
+
+def printed(capsys, name):
+    found = [line.split(" = ")[1] for line in capsys.readouterr().out.splitlines() if line.startswith(f"{name} = ")]
+    return [float(value) for value in found]
+
+
+def test_spur_row_is_the_largest_line_in_either_order(capsys):
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -38.0)])
+    assert printed(capsys, "spur_dbc") == [-38.0]
+    bench.spur_rows([spur_case(2, -38.0), spur_case(1, -45.0)])
+    assert printed(capsys, "spur_dbc") == [-38.0]
+
+
+def test_spur_row_fails_on_a_slip_a_lost_lock_or_a_case_without_lock(capsys):
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -50.0, slip=12.0)])
+    assert printed(capsys, "spur_dbc") == []
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -50.0, lock_at_end=0.0)])
+    assert printed(capsys, "spur_dbc") == []
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, None, error="spur: no lock within 60.0 us")])
+    assert printed(capsys, "spur_dbc") == []
+
+
+def relock_case(seed, relock_us, phase_ps, error=""):
+    figures = {} if relock_us is None else {"relock_us": relock_us, "relock_phase_ps": phase_ps}
+    return bench.modelsim.Outcome(bench.modelsim.Case("relock", bench.N_LOCK, seed, 1.0), figures, error=error)
+
+
+def test_relock_rows_take_each_worst_in_either_order(capsys):
+    cases = [relock_case(1, 0.9, -11.2), relock_case(2, 0.95, 6.0)]
+    for order in (cases, cases[::-1]):
+        bench.relock_rows(order)
+        out = capsys.readouterr().out
+        assert "relock_us = 0.9500" in out
+        assert "relock_phase_ps = 11.2000" in out
+        assert "relock_phase_signed_ps = -11.2000" in out
+
+
+def test_relock_rows_fail_on_a_case_that_did_not_relock(capsys):
+    bench.relock_rows([relock_case(1, 0.9, -3.0), relock_case(2, None, None, error="relock: no relock after 10 us")])
+    assert printed(capsys, "relock_us") == []
+    assert printed(capsys, "relock_phase_ps") == []
+
+
+def test_lock_events_sum_over_runs(capsys):
+    runs = [bench.modelsim.Outcome(bench.modelsim.Case("spur", bench.SPUR_N, seed, 1.0),
+                                   {"retests": count, "losses": lost, "locked_span_us": 200.0})
+            for seed, count, lost in ((1, 150.0, 0.0), (2, 160.0, 2.0))]
+    bench.lock_event_rows(runs, "_spur")
+    out = capsys.readouterr().out
+    assert "retests_per_ms_spur = 775.000" in out
+    assert "losses_per_ms_spur = 5.000" in out
+    bench.lock_event_rows(runs + [bench.modelsim.Outcome(runs[0].case, {}, error="spur: no lock")], "_spur")
+    assert "retests_per_ms_spur =" not in capsys.readouterr().out
+
+
+def test_bandwidth_rows_print_the_worst_n_and_fail_without_one(capsys):
+    values = loop_values(current=60e-6)
+    lock = {"pump_code": 4.0, "band": 9.0, "vctrl_v": 0.35}
+    runs = [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, 1, 1.0), dict(lock)) for n in bench.LOOP_N]
+    expected = [bench.loop_rows(values, 4, 9, 0.35, n)["bandwidth_mhz"] for n in bench.LOOP_N]
+    bench.bandwidth_rows(values, runs)
+    assert printed(capsys, "bandwidth_mhz") == [pytest.approx(bench.modelsim.worst_bandwidth(expected, 3.0, 7.0),
+                                                              abs=1e-4)]
+    bench.bandwidth_rows(values, runs[:2])
+    assert printed(capsys, "bandwidth_mhz") == []
