@@ -8,8 +8,9 @@ At twice the jitter estimate the spur record at N = 18 + 1/64 (seed 1,
 model step of ``benches/model.py`` on ``model/params/tt_0v70_25c.txt``)
 read a largest line of -39.2 dBc beside a floor of -26.2 dBc, where the
 records at 1 times the estimate read floors of -54.4 to -54.8 dBc. The
-output phase left N cycles a REF cycle by about 12 VCO cycles 48 us into
-the record, and LOCK was high again at its end.
+output phase left N cycles a REF cycle by 40.8 VCO cycles peak to peak,
+with the first jump of about 12 cycles 48 us into the record, and LOCK was
+high again at its end.
 
 2. Cause
 --------
@@ -17,10 +18,16 @@ the record, and LOCK was high again at its end.
 At 81.2 us the lock monitor's retest failed and the sequencer left
 S_LOCKED for S_PHASE_LOCK. Its loop preset resets the MMD, so the output
 phase restarts at an arbitrary cycle, and LOCK was back 1.8 us later. The
-same happened at 136.6 and 150.4 us. The 1 ms locked run at the same N
-with the jitter at its estimate saw one loss as well. The retests come
-from the loss monitor (design review finding DR-25), and a retest that
-fails in steady lock is a false loss.
+same happened at 136.6 and 150.4 us. The retests come from the loss
+monitor (design review finding DR-25), and a retest that fails in steady
+lock is a false loss.
+
+At ss_0v665_125c the five spur runs at the jitter estimate lost lock 124
+times in their 1 ms of locked time together. Four of their five records
+and both outer-scale records slipped by 69 to 472 cycles, while the 1 ms
+run at N = 18.4 did not lose lock. The design review found a slip of this
+kind in the record behind the earlier single-record figure of -29.9 dBc at
+ss (finding DR-24).
 
 3. Fix
 ------
