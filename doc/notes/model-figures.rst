@@ -77,11 +77,25 @@ The model step runs alone on a parameter file with::
 
     python3 benches/model.py --params model/params/tt_0v70_25c.txt --out build/model_step
 
-and prints ``model_cpu_s``, the CPU seconds of all its runs. With the
-1 ms locked run at both N (37 runs at tt_0v70_25c, 31 at ss_0v665_125c, two
-runs at a time on a machine loaded to about 11 of its 8 cores), the step
-took 625 s at tt and 730 s at ss, where the budget is about 600 s a
+and prints ``model_cpu_s``, the CPU seconds of all its runs. A first set
+with a 1 ms locked run at both N (37 runs at tt_0v70_25c, 31 at
+ss_0v665_125c, two at a time on a machine loaded to about 11 of its 8
+cores) took 625 s at tt and 730 s at ss, against a budget of about 600 s a
 corner. The runs cost 0.17 to 0.21 s of CPU a microsecond of locked model
 time, so the two 1 ms runs alone took 426 s at ss. The locked time at
 N = 18 + 1/64 is therefore taken from the five spur runs, which go on to
 200 us after LOCK, rather than from a run of its own.
+
+The CPU and wall time of the model step in its present form (31 runs, two
+at a time, same machine load) are listed below.
+
+==============  ==========  ==========
+Corner          CPU, s      Wall, s
+==============  ==========  ==========
+tt_0v70_25c     552         318
+ss_0v665_125c   621         432
+ff_0v735_m40c   487         279
+==============  ==========  ==========
+
+The 1 ms locked run at N = 18.4 takes 171 to 226 s of these and sets the
+step's shortest wall time at four runs at a time.
