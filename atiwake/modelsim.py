@@ -217,7 +217,8 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
         raise ModelError(f"no parameter file {params_path}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    program = Path(program) if program else compile_model(workdir)
+    # vvp runs in workdir, so the program's path must not be relative
+    program = Path(program or compile_model(workdir)).resolve()
 
     n = options.pop("n", SPUR_N if scenario == "spur" else 18.4)
     nint, frac_k, frac_m = ratio(n)

@@ -216,9 +216,10 @@ def test_model_compiles_with_the_rtl(tmp_path):
     assert program.is_file()
 
 
-def test_jitter_scale_reaches_the_model(tmp_path):
+def test_jitter_scale_reaches_the_model(tmp_path, monkeypatch):
     params = Path(__file__).resolve().parent.parent / "model" / "params" / "tt_0v70_25c.txt"
-    figures = run(params, "cold", tmp_path, seed=2, jitter=2)
+    monkeypatch.chdir(tmp_path)
+    figures = run(params, "cold", "relative", seed=2, jitter=2)
     assert figures["jitter_scale"] == 2.0
     assert figures["cpu_s"] > 0
     assert figures["cold_start_us"] > 0
