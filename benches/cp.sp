@@ -334,22 +334,22 @@ let idd  = idd_idle + duty*(idd_up - idd_idle) + duty*(idd_dn - idd_idle)
 * ------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------
-let icp_up_ua        = icp_up7*1e6
-let icp_dn_ua        = icp_dn7*1e6
-let mismatch_max_pct = mism_max
-let mismatch_high_pct = mism_high
-let mismatch_low_pct = mism_low
-let icp_min_ua       = icp_min*1e6
-let icp_max_ua       = icp_max*1e6
-let icp_low_min_ua   = low_min*1e6
-let icp_low_max_ua   = low_max*1e6
+let icp_up_ua           = icp_up7*1e6
+let icp_dn_ua           = icp_dn7*1e6
+let mismatch_max_pct    = mism_max
+let mismatch_high_pct   = mism_high
+let mismatch_low_pct    = mism_low
+let icp_min_ua          = icp_min*1e6
+let icp_max_ua          = icp_max*1e6
+let icp_low_min_ua      = low_min*1e6
+let icp_low_max_ua      = low_max*1e6
 let low_ratio_error_pct = ratio_max
-let step_max_pct     = step_max
-let bleed_min_na     = bleed_lo*1e9
-let bleed_max_na     = bleed_hi*1e9
-let bleed_zero_na    = bleed_zero*1e9
-let leak_off_na      = leak*1e9
-let power_uw         = idd*vtop*1e6
+let step_max_pct        = step_max
+let bleed_min_na        = bleed_lo*1e9
+let bleed_max_na        = bleed_hi*1e9
+let bleed_zero_na       = bleed_zero*1e9
+let leak_off_na         = leak*1e9
+let power_uw            = idd*vtop*1e6
 echo icp_up_ua = $&icp_up_ua
 echo icp_dn_ua = $&icp_dn_ua
 echo mismatch_max_pct = $&mismatch_max_pct

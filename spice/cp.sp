@@ -43,10 +43,10 @@ Cbn     vbn     VSS     {0.5p*cfactor}                            $ holds vbn ag
 * sinks both halve and the OTA brings the up source down with them. The
 * finger is switched at its gate, which carries no current, so no switch
 * drop enters the ratio. In the high range its gate is held at VSS.
-Nlowp   lowb    LOW     VDD     VDD pmos_rvt  nfin=1
+Nlowp   lowb    LOW     VDD     VDD pmos_rvt  nfin=1              $ static inverter, one fin each
 Nlown   lowb    LOW     VSS     VSS nmos_rvt  nfin=1
 Nn3l    vbn     vbl     VSS     VSS nmos_slvt nfin=10 l=42n       $ as Nn3, halves the output
-Nlowsw  vbn     LOW     vbl     VSS nmos_slvt nfin=1              $ slvt, lvt failed the operating point at code 2
+Nlowsw  vbn     LOW     vbl     VSS nmos_slvt nfin=1              $ carries no current, slvt passes vbn at ss
 Nlowoff vbl     lowb    VSS     VSS nmos_rvt  nfin=1              $ holds the finger off in the high range
 
 * ------------------------------------------------------------------

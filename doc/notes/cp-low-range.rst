@@ -58,3 +58,15 @@ tt_0v70_25c            1           32          46.9
 ss_0v665_125c          1           32          51.2
 ff_0v735_m40c          1           32          74.3
 =====================  ==========  ==========  ==========
+
+The table gives the cp bench (schematic) with the fix, ``signoff sim signoff/atiwakeclock.toml cp`` at each corner. Currents are the mean of up and down at VCTRL = VDD/2, mismatch is the worst over 0.2 V to VDD - 0.2 V and every code of the range, and the last column is the largest departure of a low-range code from half the same code of the high range.
+
+=====================  ============  ============  ============  ============  ==========  ==========  ==========
+Corner                 High code 0   High code 15  Low code 0    Low code 15   High (%)    Low (%)     Half (%)
+=====================  ============  ============  ============  ============  ==========  ==========  ==========
+tt_0v70_25c            12.55 uA      39.35 uA      6.40 uA       20.27 uA      1.04        1.19        3.0
+ss_0v665_125c          11.81 uA      36.00 uA      6.15 uA       18.91 uA      3.60        4.01        5.0
+ff_0v735_m40c          15.27 uA      48.18 uA      7.77 uA       24.68 uA      0.39        0.38        2.4
+=====================  ============  ============  ============  ============  ==========  ==========  ==========
+
+The worst mismatch is low code 0 at ss_0v665_125c, 1.0 percentage point inside the limit. At ss_0v665_125c the high range runs 0.9% lower at code 0 than before the change (11.92 uA), and 0.3% lower at code 15 (36.10 uA). Leakage of the off finger at 125 C is the likely cause, but it was not measured apart. The tt and ff figures of the high range moved by less than 0.1%. The bench took 274.7, 201.8 and 205.5 s of CPU at tt, ss and ff on the shared machine, against 94 s at tt for the high range alone before the change.
