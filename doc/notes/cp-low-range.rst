@@ -70,3 +70,8 @@ ff_0v735_m40c          15.27 uA      48.18 uA      7.77 uA       24.68 uA      0
 =====================  ============  ============  ============  ============  ==========  ==========  ==========
 
 The worst mismatch is low code 0 at ss_0v665_125c, 1.0 percentage point inside the limit. At ss_0v665_125c the high range runs 0.9% lower at code 0 than before the change (11.92 uA), and 0.3% lower at code 15 (36.10 uA). Leakage of the off finger at 125 C is the likely cause, but it was not measured apart. The tt and ff figures of the high range moved by less than 0.1%. The bench took 274.7, 201.8 and 205.5 s of CPU at tt, ss and ff on the shared machine, against 94 s at tt for the high range alone before the change.
+
+5 Loop decks
+------------
+
+Every loop deck ties CP_LOW low, and the loop bench still presets its pump code in the high range only. Short runs of the loop's decks were made at tt_0v70_25c from a scratch script that calls the deck writers of the loop bench, with band 9, code 1, trim 64 and VCTRL 0.363 V (schematic). The idle pump operating point and 1.5 ns of the pump lock-point deck solved. The transistor deck solved its operating point with gmin stepping and ran 0.4 ns in 69 s of CPU. The settling deck's operating point failed gmin and source stepping and came from the transient start, and the deck ran 0.4 ns in 412 s of CPU. The pump as it was before the change failed the same two steps in the same script, and that run was stopped during its transient start. The operating points of the cp_switch and bbpd_lock decks at tt_0v70_25c were solved from scratch copies cut to 2 ps, and the whole of those two benches was not run.
