@@ -315,3 +315,21 @@ def test_lock_point_takes_the_band_nearer_mid_range_in_either_order():
     assert params.lock_point(lower_band_far_above, 4.6e9) == (4, pytest.approx(0.33))
     upper_band_far = np.array(linear_band(3, 0.34) + linear_band(4, 0.45))
     assert params.lock_point(upper_band_far, 4.6e9) == (3, pytest.approx(0.34))
+
+
+# Pump decks
+
+def pump_line(text):
+    return next(line.split() for line in text.splitlines() if line.startswith("Xcp "))
+
+
+def test_lock_deck_ties_the_low_range_from_bit_4():
+    setup = {"header": "header.spice", "netlist": "cells.spice"}
+    edges, skews = params.lock_schedule([0.0], [])
+    # Code 19 is low-range code 3: C0 and C1 high, C2 and C3 low, LOW high
+    words = pump_line(params.lock_deck(setup, 19, 0.35, edges, skews))
+    assert words[8:13] == ["tie_high", "tie_high", "tie_low", "tie_low", "tie_high"]
+    words = pump_line(params.lock_deck(setup, 3, 0.35, edges, skews))
+    assert words[8:13] == ["tie_high", "tie_high", "tie_low", "tie_low", "tie_low"]
+    with pytest.raises(params.ParamsError):
+        params.lock_deck(setup, 32, 0.35, edges, skews)
