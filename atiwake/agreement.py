@@ -21,7 +21,7 @@ STATE = {
     "vctrl":         (float, 0.0, 1.0),
     "vc1":           (float, 0.0, 1.0),
     "band":          (int, 0, 15),
-    "pump_code":     (int, 0, 15),
+    "pump_code":     (int, 0, 31),
     "trim":          (int, 0, 127),
     "dtc_gain":      (int, 1, 65535),
     "start":         (float, -REF_PERIOD / 2, REF_PERIOD / 2),

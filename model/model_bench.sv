@@ -166,6 +166,7 @@ module model_bench;
     task automatic report_lock_point();
         $display("band = %0d", model.band);
         $display("pump_code = %0d", model.icp);
+        $display("pump_low = %0d", model.icp_low);
         $display("dac_code = %0d", model.vcode);
         $display("trim = %0d", model.trim);
         $display("vctrl_v = %.4f", model.vctrl);
@@ -331,7 +332,7 @@ module model_bench;
         write_ratio(nint, frac_k, frac_m);
         write_register(CTRL, CTRL_FORCE_BAND | CTRL_FORCE_TRIMS);
         write_register(BAND, 16'(band));
-        write_register(ICP, 16'(pump));
+        write_register(ICP, 16'(pump));  // bit 4 is the low range
         write_register(OFFSET, 16'(trim));
         write_register(DTC_GAIN, 16'(gain));
         write_register(VCODE, 16'(vcode));
@@ -395,7 +396,7 @@ module model_bench;
             @(model.phase_sampled);
             $display("step_error_ps = %.4f", model.phase_error_s * 1e12);
             if (model.logic_top.lms.dither_on !== 1'b0 || model.logic_top.dtc_gain !== 16'(gain)
-                || model.trim !== 7'(trim) || model.band !== 4'(band) || model.icp !== 4'(pump)
+                || model.trim !== 7'(trim) || model.band !== 4'(band) || {model.icp_low, model.icp} !== 5'(pump)
                 || model.mmd_p !== model.logic_top.accumulator_p || model.logic_top.state !== state)
                 disturbed++;
         end
