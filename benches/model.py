@@ -8,7 +8,6 @@ import os
 import re
 import sys
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -585,7 +584,10 @@ JITTERS     = (0.0, 1.0, 2.0)
 SPUR_N      = 18 + 1 / 64
 HOLD_US     = 1000.0
 SHARE_US    = 200.0
-LIMITS_FILE = ROOT / "signoff" / "atiwakeclock.limits.toml"
+# Bandwidth of the design, 5 MHz +-40%; the worst N is the one nearest
+# either end of that band
+BANDWIDTH        = 5.0
+BANDWIDTH_SPREAD = 0.4
 
 # Relock runs cost about four cold starts each, so they cover each axis
 # without the whole cross product: every seed at N = 18.4, every jitter
@@ -613,15 +615,6 @@ def model_cases():
     cases += [modelsim.Case("cold", n, seed, scale) for n, seed, scale in COLD_CASES
               if (n, seed, scale) not in started]
     return cases
-
-
-def bandwidth_limits():
-    try:
-        rows = tomllib.loads(LIMITS_FILE.read_text())["spec"]
-        row = next(row for row in rows if row.get("name") == "bandwidth")
-        return float(row["min"]), float(row["max"])
-    except (OSError, KeyError, StopIteration, ValueError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"no bandwidth limits in {LIMITS_FILE}: {error}") from error
 
 
 def pump_code_of(figures):
@@ -692,7 +685,7 @@ def cold_rows(outcomes):
 
 def bandwidth_rows(values, outcomes):
     """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed."""
-    low, high = bandwidth_limits()
+    low, high = BANDWIDTH * (1 - BANDWIDTH_SPREAD), BANDWIDTH * (1 + BANDWIDTH_SPREAD)
     bandwidths, margins = [], []
     for n in LOOP_N:
         locked = [outcome for outcome in outcomes if outcome.case.n == n and "pump_code" in outcome.figures]
