@@ -6,11 +6,13 @@
 .include spice/mismatch.inc
 .option method=trap xmu=0.45 abstol=1e-11
 
-* The kit buffers' operating points still stopped in Newton steps at
-* some codes and modes, so every node gets 100 G to ground. That is
-* 3.5 pA at 0.35 V, 2% of the hold drift at tt_0v70_25c and below
-* 0.1% at the other corners.
-.option rshunt=1e11
+* Without a shunt, or with 100 G, operating points stopped with NaN on
+* every node at some codes and modes, and the warnings name the inner
+* nodes of single devices as singular. Every node therefore gets 1 G to
+* ground. That draws 0.35 nA from each of VC1 and VCTRL at 0.35 V, which
+* the standby hold supplies through its switch, so the standby figures
+* carry it.
+.option rshunt=1e9
 .csparam vsup = {vdd}
 
 * ==================================================================

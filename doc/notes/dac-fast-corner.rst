@@ -164,24 +164,54 @@ EN low with HOLD high and both low.
 6 Bench operating points
 ------------------------
 
-The whole bench still stopped at some operating points. At
-ff_0v735_m40c the comparator run (code 512, VCTRL forced through
-100 ohm) failed by gmin and source stepping, with NaN on every node and
-"timestep too small" at the input gate of the kit buffer on V0. A
-1-fin pmos that precharged TAIL with the clock made that operating
-point converge, but then the first operating point at tt_0v70_25c
-failed the same way, and at ff_0v735_m40c the comparator run stopped
-with "timestep too small" 47 ps after the clock edge, while the clock
-buffer's output was rising. It was taken out.
+With the nodes of section 5 defined, the whole bench still stopped at
+some operating points, with NaN on every node and "timestep too small"
+at the input gate of the kit buffer on V0. Which runs failed changed
+with every small change of the deck: removing the INVx1 load, the code
+buffers or the mode buffers each made the first operating point at
+ff_0v735_m40c converge, and the DAC alone with ideal sources converged
+in every state tried. The warnings of the converging runs name the
+inner nodes of single devices (``n.xdut.nsn1#t``, ``n.xdut.nsap#t``,
+``n.xdut.nfdn#di``) as singular. The attempts are listed in the table
+below. Each was run in decks cut from the bench, at the corner named.
 
-The bench now carries ``.option rshunt=1e11``. In short decks cut from
-the bench it made the first operating point at tt_0v70_25c converge
-(rshunt 1e10 also did, gmin of 1e-10 or 1e-14 and KLU did not), and the
-comparator run at ff_0v735_m40c converge and decide right (cmp_ok = 1,
-43.7 ps). The shunt is 3.5 pA at 0.35 V, far below the hold and switch
-leakage that the bench measures (section 9). The earlier attempt with
-rshunt=1e11 (note on DAC bench solver stalls) failed while DHEAD and
-DRV were still held by leakage alone.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1-fin pmos precharging the latch TAIL with the clock
+     - comparator run at ff converges, first operating point at tt
+       fails, and at ff the comparator run stops 47 ps after the clock
+       edge, while the clock buffer's output rises. Taken out
+   * - ``rshunt=1e11``
+     - tt first operating point and ff comparator run converge, ff
+       first operating point fails
+   * - ``rshunt=1e10``
+     - ff first operating point converges, ff comparator run fails
+   * - gmin of 1e-10 or 1e-14, KLU, ``pivrel=1e-2``, ``abstol=1e-12``,
+       ``.optran``
+     - none made both failing cases converge
+   * - a second try of a failed run with another nodeset
+     - the second try converged, but signoff counts the first failure's
+       error lines against the whole bench. Taken out
+   * - nodesets on the drive's nodes near their solution, with 1e11
+     - ff first operating point converges. In the whole bench at ff the
+       comparator run failed (run r6), and at tt three runs failed
+   * - as above, ``gminfactor=2``
+     - 2 of 28 operating points fail at ff
+   * - as above, ``rshunt=1e9``
+     - 28 of 28 operating points converge at each corner
+
+The last row was tried in a copy of the bench with every run cut to
+10 ps after its operating point and the levels set from the static run.
+The bench carries ``.option rshunt=1e9`` and the nodesets. The shunt
+draws 0.35 nA from each of VC1 and VCTRL at 0.35 V, which the hold
+supplies in standby, so the standby figures carry it. On the 30 fF
+hold capacitor of the comparator input it moves the held level by about
+0.02 mV in the 1.6 ns that one step of the offset search holds it. The
+other figures measure currents of microamperes or charges that settle
+within nanoseconds, against which 1 G is negligible.
 
 7 Drive that runs with EN
 -------------------------
