@@ -431,7 +431,8 @@ def standby_drift(setup, layout, code, level):
     preset level, with a time constant of microseconds. That offset is
     printed, and the drift is read from the settled state.
     """
-    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1})
+    # EN stays high through standby, as the logic keeps it
+    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1, "en": 1})
     deck.add(f".tran 1n {LEAK_STOP:.4e} 0 2n")
     control = ["run", *params.wrdata("waves.txt", "v(vc1)")]
     _, data, _ = simulate(setup, "dac_standby", deck.text(control))

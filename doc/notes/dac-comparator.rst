@@ -94,9 +94,9 @@ the latch pair through the measured preamplifier gain.
 
 The bench results are listed in the table below (schematic, no
 mismatch except in the seeded case). Each column comes from
-``signoff sim signoff/atiwakeclock.toml dac --corner CORNER`` with
-the bench as it stands. At ff_0v735_m40c the bench stops at the first
-operating point, so that column is empty.
+``signoff sim signoff/atiwakeclock.toml dac --corner CORNER`` with the bench as
+committed with this note (runs r7). The offset search with ZERO finds
+the bisection's offset within 0.5 LSB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -106,41 +106,53 @@ operating point, so that column is empty.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - cmp_ok
-     - 1.00
-     - 1.00
-     - no figure
+     - 1
+     - 1
+     - 1
    * - cmp_decision_ps
-     - 58.3
-     - 82.8
-     - no figure
+     - 58.50
+     - 83.48
+     - 43.56
    * - cmp_kick_mv
-     - 0.0472
-     - 0.0296
-     - no figure
+     - 0.0096
+     - 0.0089
+     - 0.0184
    * - cmp_offset_mv
      - 0.25
+     - 0.75
      - 0.25
-     - no figure
    * - cmp_zero_ok
-     - 1.00
-     - 1.00
-     - no figure
+     - 1
+     - 1
+     - 1
    * - cmp_preamp_gain
-     - 4.40
+     - 4.39
      - 3.16
-     - no figure
+     - 5.89
    * - cmp_offset_sigma_mv
      - 5.26
      - 5.93
-     - no figure
+     - 4.9
    * - cmp_offset_seed_mv
      - -4.12
      - -4.88
-     - no figure
-   * - cmp_zero_seed_ok
-     - 1.00
-     - 1.00
-     - no figure
+     - -4.12
+   * - cmp_zero_code_offset
+     - 70
+     - 71
+     - 69
+   * - cmp_offset_zero_mv
+     - -4.44
+     - -4.85
+     - -3.95
+   * - cmp_zero_error_lsb
+     - 0.462
+     - 0.0447
+     - 0.249
+   * - cmp_zero_search_ok
+     - 1
+     - 1
+     - 1
 
 5 Open
 ------

@@ -107,8 +107,8 @@ the bench no longer ran cleanly at tt_0v70_25c, where it had met its
 rows before. They were therefore taken out again, with the nodesets,
 and the DAC is as it was. Nothing short of a start that needs no
 operating point (``uic`` with every state node given) was found to be
-robust, and that has not been tried. The dac bench stays without a
-figure at ff_0v735_m40c (dac_ff in the pending list).
+robust, and that has not been tried. Sections 5 to 7 give the changes
+that made the bench run at ff_0v735_m40c.
 
 5 Nodes held by leakage
 -----------------------
@@ -298,11 +298,30 @@ command, with other runs beside it).
    * - ff_0v735_m40c
      - 485 s, operating points failed
 
+The bench with the drive start case, the offset search and the shunt
+(runs r7) took the times in the table below, read as the wall time of
+its ngspice process, which ps showed near one whole core at ss
+(587 s of CPU in 589 s). ``rusage cputime`` at the end of the deck
+prints nothing in this ngspice build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time of the ngspice run
+   * - tt_0v70_25c
+     - 696 s
+   * - ss_0v665_125c
+     - 634 s
+   * - ff_0v735_m40c
+     - 757 s
+
 9 Results
 ---------
 
-The row figures of those runs are listed in the table below (schematic,
-no mismatch). They equal the figures before the cuts.
+The row figures of runs r7 are listed in the table below (schematic, no
+mismatch except cmp_zero_search_ok, seed 1). Every row of the dac bench
+is met at every corner, and no operating point failed.
 
 .. list-table::
    :header-rows: 1
@@ -314,17 +333,26 @@ no mismatch). They equal the figures before the cuts.
    * - cmp_ok
      - 1
      - 1
-     - no figure
+     - 1
    * - cmp_kick_mv
-     - 0.0472
-     - 0.0295
-     - no figure
+     - 0.0096
+     - 0.0089
+     - 0.0184
    * - preset_strong_error_300ns_mv
-     - 0.433
-     - 0.596
-     - no figure
+     - 0.365
+     - 0.443
+     - 0.15
+   * - drive_dip_mv
+     - 0.0496
+     - 0.0379
+     - 0.127
+   * - cmp_zero_search_ok
+     - 1
+     - 1
+     - 1
 
-With the keepers of attempt 1 and the bench before the cuts (run ff1),
-the three rows at ff gave cmp_ok = 1, a kick of 0.0767 mV and a preset
+Before the changes the bench gave no figure at ff_0v735_m40c. With the
+keepers of attempt 1 and the bench before the time cuts (run ff1), the
+three rows at ff gave cmp_ok = 1, a kick of 0.0767 mV and a preset
 error of 0.272 mV, while the seeded runs after them failed their
 operating points.

@@ -81,8 +81,9 @@ of millivolts at 300 ns, because C1 charges through the filter
 resistor, so VCTRL moves toward VC1 once the drive lets go.
 
 The results are listed in the table below (schematic, no mismatch
-except in the seeded case, seed 1). The columns come from the runs
-named in the note on the DAC comparator, section 4.
+except in the seeded case, seed 1). The columns come from ``signoff sim signoff/atiwakeclock.toml dac --corner CORNER``
+with the bench committed with the note "DAC at the fast corner and the
+dac bench's run time" (runs r7).
 
 .. list-table::
    :header-rows: 1
@@ -92,29 +93,29 @@ named in the note on the DAC comparator, section 4.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - preset_strong_error_300ns_mv
-     - 0.433
-     - 0.596
-     - no figure
+     - 0.365
+     - 0.443
+     - 0.15
    * - preset_strong_vc1_error_300ns_mv
-     - 36.2
-     - 47.2
-     - no figure
+     - 36.13
+     - 47.14
+     - 23.45
    * - preset_settle_ns
-     - 35.0
-     - 51.2
-     - no figure
+     - 34.07
+     - 48.50
+     - 22.50
    * - drive_offset_mv
-     - 0.0065
-     - 0.0552
-     - no figure
+     - 0.0846
+     - 0.272
+     - 0.0411
    * - drive_offset_sigma_mv
      - 6.25
      - 6.25
-     - no figure
+     - 6.25
    * - drive_offset_seed_mv
-     - -3.79
-     - -3.84
-     - no figure
+     - -3.72
+     - -3.63
+     - -3.68
 
 A step up from 0.22 V to 0.47 V (code 686) was also run and left
 0.08 mV at 300 ns at tt. The bench no longer runs it, because its
@@ -135,57 +136,59 @@ between VCTRL and OUT see up to 0.35 V. The results are listed below.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - dac_lsb_mv
-     - 0.684
+     - 0.683
      - 0.646
-     - no figure
+     - 0.718
    * - dac_offset_mv
-     - 0.0344
-     - 0.936
-     - no figure
+     - 0.0303
+     - 0.676
+     - 0.00133
    * - dac_dnl_max_lsb
-     - 0.266
-     - 2.75
-     - no figure
+     - 0.228
+     - 2.53
+     - 0.662
    * - dac_dnl_min_lsb
-     - -0.00207
-     - -1.24
-     - no figure
+     - -0.0061
+     - -1.43
+     - -0.00377
    * - dac_superposition_error_lsb
-     - 0.287
-     - 3.99
-     - no figure
+     - 0.226
+     - 3.96
+     - 0.424
    * - dac_code322_v
      - 0.22
      - 0.209
-     - no figure
+     - 0.231
    * - dac_code512_v
      - 0.35
-     - 0.332
-     - no figure
+     - 0.331
+     - 0.368
    * - dac_code686_v
      - 0.469
      - 0.445
-     - no figure
+     - 0.492
    * - dac_power_max_uw
-     - 39.0
-     - 30.9
-     - no figure
+     - 64.04
+     - 48.08
+     - 87.65
    * - hold_drift_mv_per_us
-     - 0.0065
-     - 0.104
-     - no figure
+     - 0.0659
+     - 0.0717
+     - 0.0852
    * - standby_uw
-     - 7.02
-     - 6.12
-     - no figure
+     - 41.00
+     - 32.12
+     - 55.00
 
-With the shunt option described in the note on DAC bench solver
-stalls, the static run at ff_0v735_m40c gave an LSB of 0.718 mV, DNL
-from -0.004 to 0.66 LSB and a superposition error of 0.38 LSB.
+The standby run now keeps EN high with HOLD, as the logic does, so
+standby_uw includes the bias, the comparator preamplifier and the
+drive's amplifier (about 35 uW at 0.7 V), and the bench carries the
+1 G shunt of the note on the DAC at the fast corner, which the hold
+supplies. The hold drift is still read over the first microsecond.
 
-At ss_0v665_125c the DNL (2.75 LSB), the superposition error (4 LSB),
-the level at code 0 (0.94 mV) and the hold drift (0.10 mV/us) are well
-above tt. The likely cause, not yet confirmed by a run, is leakage of
+At ss_0v665_125c the DNL (2.53 LSB), the superposition error (3.96 LSB)
+and the level at code 0 (0.68 mV) are well above tt. The likely cause,
+not yet confirmed by a run, is leakage of
 the off switches into OUT at 125 C, which depends on the voltage
 between VCTRL and OUT. In tracking and in standby OUT sits within a few
 millivolts of VCTRL, which the static run does not reproduce. The hold

@@ -94,8 +94,10 @@ comparator, met these further problems at the typical corner.
    was not kept, and the bench does not run at ff_0v735_m40c. The
    idle drive's stack node DHEAD, held only by leakage, was later found
    to fail every scratch case tried, and keepers on it were tried and
-   taken out again (design note "DAC at the fast corner and the dac
-   bench's run time").
+   taken out again. The drive now runs with EN, so that no node of it
+   is left to leakage, and the bench carries a 1 G shunt, with which it
+   runs at every corner (design note "DAC at the fast corner and the
+   dac bench's run time").
 
 The static codes are 24 codes at 3 ns each, because OUT now settles
 within 0.5 ns.
