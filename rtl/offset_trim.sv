@@ -41,10 +41,16 @@ module offset_trim #(
     // which moves the loop's charge balance by several picoseconds at a long
     // modulus. Without it a noise-free loop can sit where EARLY never
     // changes, and the LMS and the lock test then see no error.
+    // Outside lock a window beyond the lock dead band takes two steps,
+    // since the trim has some 20 codes to walk at the slow corner.
+    logic coarse;
+
     assign band       = locked ? (WINDOW_BITS+1)'(LOCK_DEADBAND) : (WINDOW_BITS+1)'(DEADBAND);
     assign ones_final = ones + (WINDOW_BITS+1)'(early);
     assign move_up    = ones_final > (WINDOW_BITS+1)'(HALF) + band;
     assign move_down  = ones_final + band < (WINDOW_BITS+1)'(HALF);
+    assign coarse     = !locked && (ones_final > (WINDOW_BITS+1)'(HALF + LOCK_DEADBAND)
+                                    || ones_final + (WINDOW_BITS+1)'(LOCK_DEADBAND) < (WINDOW_BITS+1)'(HALF));
     assign at_limit   = (trim == 7'd0) || (trim == 7'd127);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,9 +82,9 @@ module offset_trim #(
             // as the last one clears both.
             if (move_up || move_down) begin
                 if (move_up && trim != 7'd127)
-                    trim <= trim + 7'd1;
+                    trim <= (coarse && trim != 7'd126) ? trim + 7'd2 : trim + 7'd1;
                 else if (move_down && trim != 7'd0)
-                    trim <= trim - 7'd1;
+                    trim <= (coarse && trim != 7'd1) ? trim - 7'd2 : trim - 7'd1;
                 if (moved_before && move_up != last_up) begin
                     if (reversals != 3'(REVERSALS))
                         reversals <= reversals + 3'd1;

@@ -71,6 +71,8 @@ reg_*                  every out-of-range write (CTRL bits above 3, NINT 15 and 
 long_lock              1 ms of model time at N = 18.4 with the seeded jitter: LOCK never
                        falls, no loss flag and no retest, counted in the logic
 long_lock_64           as above for 300 us at N = 18 + 1/64 with the jitter off
+loss_step              a REF phase step of 2 ns in lock: a retest within 4 us, LOCK again
+                       within 20 us
 lock_phase             at every rising edge of LOCK in any case: the mean phase error over
                        the next 32 REF cycles within 10 ps of the BBPD's threshold
 =====================  ======================================================================

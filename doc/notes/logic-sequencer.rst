@@ -261,7 +261,8 @@ the drive offset from the code. The hold never carries the drive offset.
 ~~~~~~~~~~~~~~~
 
 In the trim state the bleed trim counts EARLY over windows of 64 REF
-cycles. More than 36 ones raise the trim by one, fewer than 28 lower it.
+cycles. More than 36 ones raise the trim by one, fewer than 28 lower it,
+and more than 48 or fewer than 16 move it by two.
 A higher trim sources more bleed current, which the loop cancels with a
 longer DN pulse, so DDIV moves earlier and EARLY falls. The trim has
 settled after a window inside the dead band or while it reverses at
@@ -325,7 +326,8 @@ independent of the residue. D is sized from the gain that the LMS holds,
     D = round(DITHER_FS M N gain / (256 Tref)),
 
 held within 1 to 7 codes, so the dither is about 6 ps at every corner
-(4, 3 and 5 codes at the typical, slow and fast corners of the model).
+(4 codes at the typical corner of the model, 3 or 4 at the slow and 5 at
+the fast).
 The test passes when EARLY agrees with the sign on at least 28 of the
 last 32 dithered edges. A retest in lock ends after 32 edges. A test
 during acquisition (phase lock, trim, wake) slides over up to 16

@@ -49,7 +49,11 @@ loss. The band, the DAC tracking and the model were not involved (band
   the dead band or it reverses at every step, and it keeps running in
   lock with a dead band of 16 of 64 (``rtl/offset_trim.sv``, wired in
   ``rtl/atiwakeclock_logic.sv``), so the lock point stays on the BBPD
-  threshold while the gain moves.
+  threshold while the gain moves. Outside lock a window with more than
+  48 or fewer than 16 ones moves the trim by two codes. The trim now walks
+  some 20 codes at ss before the test can pass, and single steps had
+  taken the cold start there to 19.4 us (worst of five seeds, N = 18.4,
+  jitter on) against 16.1 us with the double step.
 * The lock test dither is sized in picoseconds, and the loss monitor
   retests only on a leaky decision count (notes "Lock test dither in
   picoseconds" and "Loss-of-lock monitor").
