@@ -48,7 +48,7 @@ module atiwakeclock_logic #(
     parameter int LONG_WINDOWS        = 16,
     parameter int TEST_TIMEOUT        = 640,
     parameter int LEAK_SHIFT          = 8,
-    parameter int LEAK_LIMIT          = 160,
+    parameter int LEAK_LIMIT          = 144,
     parameter int LMS_SETTLE_WINDOW   = 64,
     parameter int LMS_SETTLE_NET      = 16,
     parameter int P_LATENCY           = 0

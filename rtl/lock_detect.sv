@@ -4,7 +4,7 @@
 
 module lock_detect #(
     parameter int LEAK_SHIFT    = 8,
-    parameter int LEAK_LIMIT    = 160,
+    parameter int LEAK_LIMIT    = 144,
     parameter int CHECK_WINDOW  = 128,
     parameter int COUNT_ERROR   = 1,
     parameter int TEST_TIMEOUT  = 640
@@ -47,9 +47,9 @@ module lock_detect #(
     // balance(k+1) = balance(k) + 2^LEAK_SHIFT early_sign(k) - balance(k) / 2^LEAK_SHIFT
     // It is kept in units of 2^-LEAK_SHIFT of a decision, so the leak keeps
     // its resolution. A fraction p of EARLY held long enough settles at
-    // (2p - 1) 2^LEAK_SHIFT decisions, so LEAK_LIMIT = 160 with a shift of 8
-    // needs more than 81% of one sign for a few time constants, or a run
-    // of 250 equal decisions from zero. Noise and the fraction's own error
+    // (2p - 1) 2^LEAK_SHIFT decisions, so LEAK_LIMIT = 144 with a shift of 8
+    // needs more than 78% of one sign for a few time constants, or a run
+    // of 212 equal decisions from zero. Noise and the fraction's own error
     // pattern give runs well short of that.
     localparam int BALANCE_BITS = 2 * LEAK_SHIFT + 3;
     localparam int LIMIT_SCALED = LEAK_LIMIT << LEAK_SHIFT;

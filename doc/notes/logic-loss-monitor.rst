@@ -28,41 +28,56 @@ holds one sign for up to half of that period without any loss.
 
     balance(k+1) = balance(k) + s(k) - balance(k) / 256,   s = +1 or -1,
 
-and starts a retest when its magnitude passes 160. A run of about 250
-equal decisions from zero, or more than 81% of one sign held for several
+and starts a retest when its magnitude passes 144. A run of about 212
+equal decisions from zero, or more than 78% of one sign held for several
 time constants of 256 cycles, starts a retest. The count restarts from
 zero after every test and outside lock, so no hold-off is needed. The
 128-cycle count check is kept, and loss is still declared only when the
 retest fails. The offset trim now also runs in lock (same note as
 above), which keeps EARLY balanced while the LMS gain moves.
 
-A frequency loss that the count check does not see (less than one count
-in 128 cycles, below 2 MHz at the output) holds EARLY at one sign and
-reaches the limit after about 250 REF cycles (1 us). A phase step of REF
-that the loop does not absorb within some 250 cycles does the same.
+The first limit was 160 (a run of 250). The logic bench's loss_step
+case, a REF phase step of 2 ns in lock, started a retest 1.1 us after
+the step on the RTL of commit 0152716, but on the final RTL of the wake
+(commit 083ef50) the count peaked at 159 and no retest ran, although the
+phase error stayed above 10 ps for most of a microsecond. A 2 ns step is
+the largest that the PFD can see, so the limit was lowered to 144.
 
 4. Results
 ----------
 
 The logic bench's long group (``tests/cases/logic_bench_tb.sv``, model
-with the committed parameter files, seed 1) counted the retests and loss
-flags of the logic over each locked run. The largest magnitude of the
-count was read by an extra monitor module compiled with the bench. The
-figures are listed below.
+with the committed parameter files, seed 1, limit 144) counted the
+retests and loss flags of the logic over each locked run. The largest
+magnitude of the count was read by an extra monitor module compiled
+with the bench. The runs are listed below.
 
 ==============  ============  ======  ==========  ========  ==========  ========
 Corner          N             Jitter  Locked for  Retests   Loss flags  Largest
                                                                         count
 ==============  ============  ======  ==========  ========  ==========  ========
 tt_0v70_25c     18.4          on      1000 us     0         0           106
-tt_0v70_25c     18 + 1/64     off     1000 us     0         0           41
+tt_0v70_25c     18 + 1/64     off     300 us      0         0           45
+ss_0v665_125c   18.4          on      1000 us     0         0           100
+ff_0v735_m40c   18.4          on      1000 us     0         0           103
 ==============  ============  ======  ==========  ========  ==========  ========
 
 The jitter is the model's estimate from the noise budget, not a
-simulated device noise.
+simulated device noise. No run with twice that jitter was made.
+
+In the loss_step case the 2 ns REF step started a retest 0.90 us after
+the step at tt and 1.06 us after it at ss. The loop had pulled the phase
+back by then, so the retests passed and no loss was declared, as the
+plan asks. At ff the loop took the step out faster, the count peaked at
+106, the same as the locked run's largest count with jitter, and no
+retest ran (listed miss loss_step_retest of that run). A decision count
+can't tell that step from the model's locked noise at ff, so a phase
+step absorbed within about 0.5 us is left to the loop itself there. The
+logic bench as run by its script takes the long group at tt only.
 
 5. Run
 ------
 
 ``vvp`` of the logic bench with ``+only=long`` and the extra monitor
-module, before the long run was cut to 300 us for the noise-free case.
+module at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c (the noise-free
+case cut to 1 us at ss and ff), on the RTL with the limit of 144.

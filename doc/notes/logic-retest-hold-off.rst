@@ -29,6 +29,9 @@ check still runs during the rest, and a failed retest is still a loss.
 With the rest the same runs gave 31 retests and 9.9% dither at 0.5 ps,
 and 33 retests, 10.5% dither and no loss at 1 ps.
 
+The run trigger and its rest were later replaced by a leaky count of the
+decisions (note "Loss-of-lock monitor").
+
 4. Run
 ------
 

@@ -337,9 +337,9 @@ pedestal of 7 codes, which the loop absorbs as a fixed delay. The LMS is
 frozen during a test.
 
 In lock, a leaky up-down count of the EARLY decisions starts a retest
-when it passes 160 decisions either way. The count adds +1 or -1 a REF
-cycle and loses 1/256 of itself, so a run of about 250 equal decisions,
-or more than 81% of one sign held for several time constants, starts a
+when it passes 144 decisions either way. The count adds +1 or -1 a REF
+cycle and loses 1/256 of itself, so a run of about 212 equal decisions,
+or more than 78% of one sign held for several time constants, starts a
 retest. A 128-cycle count of DIV off 128 by more than 1 also starts one.
 A retest that fails declares the loss (sticky STATUS bit 1) and the
 sequencer relocks. The count restarts from zero after every test (see
@@ -427,7 +427,7 @@ LONG_WINDOWS          16       lms           windows of an acquisition
 TEST_TIMEOUT          640      lock_detect   test without answer: fail
 LEAK_SHIFT            8        lock_detect   leak of the decision count,
                                              1/256 a cycle
-LEAK_LIMIT            160      lock_detect   decision count to retest
+LEAK_LIMIT            144      lock_detect   decision count to retest
 LMS_SETTLE_WINDOW     64       lms           settle window (DIV cycles)
 LMS_SETTLE_NET        16       lms           settled net updates
 P_LATENCY             0        accumulator   divider latency

@@ -135,11 +135,11 @@ module lock_monitor_tb;
         frac_m    = 8'd5;
         #10 div_rst_n = 1'b1;
 
-        // Runs: 251 equal decisions reach the limit of 160, either sign
+        // Runs: 212 equal decisions reach the limit of 144, either sign
         cycles_to_retest(1, 1, 1'b0, 1000, taken);
-        check("run_ones", taken >= 245 && taken <= 258, $sformatf("retest after %0d ones", taken));
+        check("run_ones", taken >= 206 && taken <= 220, $sformatf("retest after %0d ones", taken));
         cycles_to_retest(1, 1, 1'b1, 1000, taken);
-        check("run_zeros", taken >= 245 && taken <= 258, $sformatf("retest after %0d zeros", taken));
+        check("run_zeros", taken >= 206 && taken <= 220, $sformatf("retest after %0d zeros", taken));
 
         // Balanced or mildly biased decisions never reach it
         cycles_to_retest(1, 2, 1'b0, 20000, taken);
