@@ -273,7 +273,8 @@ the drive offset from the code. The hold never carries the drive offset.
 ~~~~~~~~~~~~~~~
 
 In the trim state the bleed trim counts EARLY over windows of 64 REF
-cycles. More than 36 ones raise the trim by one, fewer than 28 lower it.
+cycles. More than 36 ones raise the trim by one, fewer than 28 lower it,
+and more than 48 or fewer than 16 move it by two.
 A higher trim sources more bleed current, which the loop cancels with a
 longer DN pulse, so DDIV moves earlier and EARLY falls. The trim has
 settled after a window inside the dead band or while it reverses at
@@ -337,7 +338,8 @@ independent of the residue. D is sized from the gain that the LMS holds,
     D = round(DITHER_FS M N gain / (256 Tref)),
 
 held within 1 to 7 codes, so the dither is about 6 ps at every corner
-(4, 3 and 5 codes at the typical, slow and fast corners of the model).
+(4 codes at the typical corner of the model, 3 or 4 at the slow and 5 at
+the fast).
 The test passes when EARLY agrees with the sign on at least 28 of the
 last 32 dithered edges. A retest in lock ends after 32 edges. A test
 during acquisition (phase lock, trim, wake) slides over up to 16
@@ -347,9 +349,9 @@ pedestal of 7 codes, which the loop absorbs as a fixed delay. The LMS is
 frozen during a test.
 
 In lock, a leaky up-down count of the EARLY decisions starts a retest
-when it passes 160 decisions either way. The count adds +1 or -1 a REF
-cycle and loses 1/256 of itself, so a run of about 250 equal decisions,
-or more than 81% of one sign held for several time constants, starts a
+when it passes 144 decisions either way. The count adds +1 or -1 a REF
+cycle and loses 1/256 of itself, so a run of about 212 equal decisions,
+or more than 78% of one sign held for several time constants, starts a
 retest. A 128-cycle count of DIV off 128 by more than 1 also starts one.
 A retest that fails declares the loss (sticky STATUS bit 1) and the
 sequencer relocks. The count restarts from zero after every test (see
@@ -441,7 +443,7 @@ LONG_WINDOWS          16       lms           windows of an acquisition
 TEST_TIMEOUT          640      lock_detect   test without answer: fail
 LEAK_SHIFT            8        lock_detect   leak of the decision count,
                                              1/256 a cycle
-LEAK_LIMIT            160      lock_detect   decision count to retest
+LEAK_LIMIT            144      lock_detect   decision count to retest
 LMS_SETTLE_WINDOW     64       lms           settle window (DIV cycles)
 LMS_SETTLE_NET        16       lms           settled net updates
 P_LATENCY             0        accumulator   divider latency
