@@ -269,8 +269,33 @@ def with_lock_pair(ring, band, levels, frequencies, clear=LOCK_CLEAR):
 
 def lock_point(ring, target):
     """Band and VCTRL that give target: of the bands that reach it, the one nearest mid-range."""
+    candidates = lock_candidates(ring, target)
+    if not candidates:
+        raise ParamsError(f"no band reaches {target / 1e9:.4f} GHz")
+    return candidates[0]
+
+
+def lock_candidates(ring, target):
+    """Bands that reach target, with their VCTRL: the nearest mid-range first, then the nearest on its other side.
+
+    The logic's band search can end in either of the two, so both get a
+    lock run.
+    """
+    roots = band_roots(ring, target)
+    if not roots:
+        return []
     ring = np.asarray(ring, dtype=float)
-    best = None
+    middle = float(np.mean(band_curve(ring, roots[0][0])[0][[0, -1]]))
+    ordered = sorted(roots, key=lambda root: abs(root[1] - middle))
+    first = ordered[0]
+    other = [root for root in ordered[1:] if (root[1] - middle) * (first[1] - middle) <= 0]
+    return [first] + other[:1]
+
+
+def band_roots(ring, target):
+    """Band and VCTRL of every band that reaches target, from a quadratic through its points."""
+    ring = np.asarray(ring, dtype=float)
+    found = []
     for band in sorted(set(ring[:, 0].astype(int))):
         levels, frequencies = band_curve(ring, band)
         if not frequencies[0] <= target <= frequencies[-1]:
@@ -281,12 +306,8 @@ def lock_point(ring, target):
                  if abs(root.imag) < 1e-9 and levels[0] - 1e-6 <= root.real <= levels[-1] + 1e-6]
         if roots:
             vctrl = min(roots, key=lambda root: abs(root - vctrl))
-        middle = (levels[0] + levels[-1]) / 2
-        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-            best = (band, vctrl)
-    if best is None:
-        raise ParamsError(f"no band reaches {target / 1e9:.4f} GHz")
-    return best
+        found.append((band, float(vctrl)))
+    return found
 
 
 def linear_root(x, y):

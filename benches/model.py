@@ -193,7 +193,7 @@ def ring_lock(setup, band, vctrl):
     """Lock band at the lock VCTRL and LOCK_SPAN either side, over windows of LOCK_PERIODS floor periods."""
     levels = params.lock_levels(vctrl)
     deck = params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE)
-    _, data, _ = simulate(setup, "ring_lock", deck)
+    _, data, _ = simulate(setup, f"ring_lock_band{band:02d}", deck)
     _, windows = params.ring_schedule(levels, band, LOCK_PERIODS, LOCK_SETTLE)
     frequencies = np.array([window_frequency(setup, data, begin, end) for begin, end in windows])
     say(f"lock run, band {band}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in frequencies)
@@ -506,15 +506,23 @@ def parameter_step(setup):
         divider = pool.submit(quiet, divider_delay, setup, N_LOCK * F_REF)
         rings = {band: pool.submit(quiet, ring_run, setup, band, levels) for band in range(16)}
 
-        # Lock point from the band tables, then Kv and the lock VCTRL from its own run
+        # Lock points from the band tables, then Kv and the lock VCTRL from their own runs
         found["ring"], starts = ring_table(setup, rings)
-        band, guess = params.lock_point(found["ring"], N_LOCK * F_REF)
-        fitted = params.kv_at(found["ring"], band, guess)
-        lock_levels, lock_frequencies = shown(pool.submit(quiet, ring_lock, setup, band, guess))
-        kv, vctrl = params.lock_gain(lock_levels, lock_frequencies, N_LOCK * F_REF)
-        found["ring"] = params.with_lock_pair(found["ring"], band, lock_levels, lock_frequencies)
-        print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
-              f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
+        candidates = params.lock_candidates(found["ring"], N_LOCK * F_REF)
+        if not candidates:
+            raise BenchError(f"no band reaches {N_LOCK * F_REF / 1e9:.4f} GHz")
+        locks = {band: pool.submit(quiet, ring_lock, setup, band, guess) for band, guess in candidates}
+        for index, (band, guess) in enumerate(candidates):
+            fitted = params.kv_at(found["ring"], band, guess)
+            lock_levels, lock_frequencies = shown(locks[band])
+            lock_kv, lock_vctrl = params.lock_gain(lock_levels, lock_frequencies, N_LOCK * F_REF)
+            found["ring"] = params.with_lock_pair(found["ring"], band, lock_levels, lock_frequencies)
+            print(f"{'lock point' if index == 0 else 'other lock'} at N = {N_LOCK}: band {band}, "
+                  f"VCTRL {lock_vctrl:.4f} V, Kv {lock_kv / 1e9:.3f} GHz/V "
+                  f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
+            if index == 0:
+                kv, vctrl = lock_kv, lock_vctrl
+        band = candidates[0][0]
         bias = pool.submit(quiet, bias_start, setup, vctrl)
         found["ring_start_s"] = starts[band]
         found["mmd_delay_s"] = shown(divider)

@@ -378,3 +378,24 @@ def test_lock_point_takes_the_band_nearer_mid_range_in_either_order():
     assert params.lock_point(lower_band_far_above, 4.6e9) == (4, pytest.approx(0.33))
     upper_band_far = np.array(linear_band(3, 0.34) + linear_band(4, 0.45))
     assert params.lock_point(upper_band_far, 4.6e9) == (3, pytest.approx(0.34))
+
+
+def test_lock_candidates_take_the_nearest_band_each_side_of_mid_range():
+    # Mid-range is 0.35 V. Band 1 locks 13 mV above it, band 2 20 mV below, band 3 further below.
+    ring = np.array(linear_band(1, 0.363) + linear_band(2, 0.33) + linear_band(3, 0.25))
+    assert params.lock_candidates(ring, 4.6e9) == [(1, pytest.approx(0.363)), (2, pytest.approx(0.33))]
+    ring = np.array(linear_band(1, 0.37) + linear_band(2, 0.343) + linear_band(3, 0.25))
+    assert params.lock_candidates(ring, 4.6e9) == [(2, pytest.approx(0.343)), (1, pytest.approx(0.37))]
+    # Every band on one side: one candidate
+    ring = np.array(linear_band(1, 0.36) + linear_band(2, 0.45))
+    assert params.lock_candidates(ring, 4.6e9) == [(1, pytest.approx(0.36))]
+    assert params.lock_candidates(ring, 9e9) == []
+
+
+def test_kv_at_follows_the_band_that_holds_the_pair():
+    ring = np.array(linear_band(1, 0.363, kv=4.0e9) + linear_band(2, 0.33, kv=4.6e9))
+    for band, vctrl, kv in ((1, 0.363, 4.05e9), (2, 0.33, 4.62e9)):
+        levels = params.lock_levels(vctrl)
+        ring = params.with_lock_pair(ring, band, levels, 4.6e9 + kv * (levels - vctrl))
+    assert params.kv_at(ring, 1, 0.365) == pytest.approx(4.05e9)
+    assert params.kv_at(ring, 2, 0.331) == pytest.approx(4.62e9)

@@ -50,6 +50,21 @@ Windows, settling  Frequencies (GHz)            Kv (GHz/V)  Lock VCTRL    CPU (s
 10 periods, 1 ns   4.57419, 4.60626, 4.63732    3.1565      0.36352 V     59.0
 =================  ===========================  ==========  ============  =======
 
+The parameter step (``ATIWAKE_MODEL=params signoff sim
+signoff/atiwakeclock.toml model --corner C``, schematic) gave the lock
+points below.
+
+=============  ====  ==========================  ==========================
+Corner         Band  Quadratic: VCTRL, Kv        Lock run: VCTRL, Kv
+=============  ====  ==========================  ==========================
+tt_0v70_25c    9     0.3655 V, 3.027 GHz/V       0.3636 V, 3.164 GHz/V
+ff_0v735_m40c  1     0.3829 V, 3.802 GHz/V       0.3808 V, 4.025 GHz/V
+=============  ====  ==========================  ==========================
+
+With the tt_0v70_25c file the model's cold start locked in band 9 at
+0.3637 V and printed a Kv of 3.1644 GHz/V, and the loop equations took
+3.1643 GHz/V there (5.11 MHz, 63.0 degrees at pump code 0, model).
+
 At 0.3634 V the lock run gives 4.5995 GHz. The transistor loop's ring ran
 at 4.5997 GHz there in the open-loop cycles of the CI run of commit
 14d3546, where the committed five-point table gave 4.5951 GHz (design

@@ -1,0 +1,98 @@
+# ------------------------------------------------------------------
+# test_model_bench.py   DTC and lock runs of the model bench
+# ------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atiwake import params
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(model)
+
+SETUP = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 0.7}
+
+
+def fake_log(codes, delay=lambda code: 150e-12 + 1.4e-12 * code, lines=lambda code: 6e-5, skip=()):
+    text = []
+    for code in codes:
+        if code in skip:
+            continue
+        text += [f"lines_{code} = {lines(code):.5E}", f"dtc_{code} = {delay(code):.5E}"]
+    return "\n".join(text) + "\n"
+
+
+@pytest.fixture
+def runs(monkeypatch):
+    logs = {}
+
+    def simulate(setup, name, text, waves="waves.txt"):
+        assert waves is None
+        return logs[name], None, None
+    monkeypatch.setattr(model, "simulate", simulate)
+    return logs
+
+
+# DTC runs
+
+def test_dtc_groups_give_every_code_in_order(runs):
+    for group in range(model.DTC_GROUPS):
+        runs[f"dtc_{group}"] = fake_log(params.DTC_CODES[group::model.DTC_GROUPS])
+    groups = [model.quiet(model.dtc_delays, SETUP, group) for group in range(model.DTC_GROUPS)]
+
+    class Done:
+        def __init__(self, value):
+            self.value = value
+
+        def result(self):
+            return self.value
+    table = model.dtc_table(SETUP, [Done(group) for group in groups])
+    assert np.array_equal(table[:, 0], np.arange(256))
+    assert table[37, 1] == pytest.approx(150e-12 + 1.4e-12 * 37, rel=1e-5)
+    assert table[255, 1] == pytest.approx(507e-12, rel=1e-5)
+
+
+@pytest.mark.parametrize("change", [{"lines": lambda code: 0.265 if code == 225 else 6e-5},
+                                    {"delay": lambda code: -1.0 if code == 9 else 1.5e-10},
+                                    {"delay": lambda code: 0.9e-9},
+                                    {"skip": (13,)}])
+def test_dtc_run_with_a_bad_or_missing_code_fails(runs, change):
+    runs["dtc_1"] = fake_log(params.DTC_CODES[1::model.DTC_GROUPS], **change)
+    with pytest.raises(model.BenchError):
+        model.dtc_delays(SETUP, 1)
+
+
+def test_dtc_deck_starts_and_checks_its_code_lines():
+    text = params.dtc_deck(SETUP, [5, 225])
+    assert "v(d7)={vdd*(floor(code/128) - 2*floor(code/256))}" in text
+    assert "abs(v(d0)[0] - 1*v(vdd)[0]) + abs(v(d1)[0] - 0*v(vdd)[0])" in text
+    assert "abs(v(d7)[0] - 1*v(vdd)[0])" in text
+    assert text.count("alterparam code=") == 2
+    assert f"tran 1p {params.DTC_STOP:.4e} 0 2p" in text
+
+
+# Lock run
+
+def test_ring_lock_reads_each_window(monkeypatch):
+    band, vctrl = 9, 0.3655
+    levels = params.lock_levels(vctrl)
+    starts, windows = params.ring_schedule(levels, band, model.LOCK_PERIODS, model.LOCK_SETTLE)
+    time = np.arange(0, windows[-1][1] + 50e-12, 1e-12)
+    steps = np.array([4.5742e9, 4.6061e9, 4.6374e9])
+    frequency = steps[np.searchsorted(starts, time, side="right") - 1]
+    phase = np.cumsum(frequency) * 1e-12
+    data = {"time": time}
+    for index, net in enumerate(params.OUTPUTS):
+        data[f"v({net})"] = 0.35 + 0.35 * np.sin(2 * np.pi * (phase - index / 4))
+    monkeypatch.setattr(model, "simulate", lambda setup, name, text: (None, data, None))
+    found_levels, frequencies = model.quiet(model.ring_lock, SETUP, band, vctrl)[0]
+    assert found_levels == pytest.approx(levels)
+    assert frequencies == pytest.approx(steps, rel=2e-5)
+    kv, lock = params.lock_gain(found_levels, frequencies, 4.6e9)
+    assert kv == pytest.approx((4.6374e9 - 4.5742e9) / 0.02, rel=1e-3)
+    assert lock == pytest.approx(vctrl - 0.0061e9 / kv, abs=1e-5)
