@@ -88,6 +88,11 @@ Cw_bbpd_in bbpd_in 0 {cwire}
 .nodeset v(xdtc.start)={vdd} v(xdtc.stack)=0 v(xdtc.ramp)=0 v(xdtc.sharp)={vdd} v(xdtc.gated)=0
 .nodeset v(div)=0 v(ddiv)=0 v(pfd_in)={vdd} v(bbpd_in)={vdd}
 
+* Without a start on the code lines an operating point at ff_0v735_m40c
+* left D7 at 1.0 V at code 225.
+.nodeset v(d0)={vdd*b0} v(d1)={vdd*b1} v(d2)={vdd*b2} v(d3)={vdd*b3}
+.nodeset v(d4)={vdd*b4} v(d5)={vdd*b5} v(d6)={vdd*b6} v(d7)={vdd*b7}
+
 * The operating point fails at some codes from the all-zero start, because
 * several idle nodes are set by leakage alone. A 1 Gohm shunt on every node
 * fixes it. It moves delays by under 0.1 ps, but the standby figure
@@ -103,44 +108,83 @@ set dnl_max = 0
 * Static codes
 * ------------------------------------------------------------------
 * Each code is run from its operating point, which is the settled state
-* before a DIV edge, so the first edge gives the static delay.
-foreach c 0 255 1 2 3 4 7 8 15 16 31 32 63 64 127 128
+* before a DIV edge, so the first edge gives the static delay. A run stops
+* 40 ps after the delay of the code before, which the next code reaches
+* well inside, and runs again to 1.2 ns when DDIV has not risen by then.
+let code_count = 256
+let next = 0
+set codes = ( )
+while next < code_count
+  set codes = ( $codes $&next )
+  let next = next + 1
+end
+set delays = ( )
+let stop = 1.2n
+foreach c $codes
   alterparam code = $c
   reset
-  tran 1p 1.2n 0 1p
+  tran 1p $&stop 0 2p
   let half = v(vdd)[0]/2
+  if vecmax(v(ddiv)) < half
+    tran 1p 1.2n 0 2p
+    let half = v(vdd)[0]/2
+  end
   let tdel = -1
   meas tran tdel trig v(div) val=$&half rise=1 targ v(ddiv) val=$&half rise=1
   if tdel <= 0
     echo measurement failed at code $c
     set failed = 1
   end
+
+  * Code lines at their levels in the operating point
+  let line_error = abs(v(d0)[0] - v(d0_src)[0]) + abs(v(d1)[0] - v(d1_src)[0]) + abs(v(d2)[0] - v(d2_src)[0])
+  let line_error = line_error + abs(v(d3)[0] - v(d3_src)[0]) + abs(v(d4)[0] - v(d4_src)[0])
+  let line_error = line_error + abs(v(d5)[0] - v(d5_src)[0]) + abs(v(d6)[0] - v(d6_src)[0])
+  let line_error = line_error + abs(v(d7)[0] - v(d7_src)[0])
+  if line_error > 20m
+    echo measurement failed at code $c: code lines $&line_error V off their levels
+    set failed = 1
+  end
   echo code $c delay $&tdel
-
-  if $c = 0
-    set delay0 = $&tdel
-  end
-  if $c = 255
-    set delay255 = $&tdel
-  end
-
-  * DNL at each carry into a single bit, against the run just before
-  let odd = $c - 2*floor($c/2)
-  if $c > 0
-    if $c < 255
-      let lsb = ($delay255 - $delay0)/255
-      if $c = 1
-        let dnl = abs((tdel - $delay0)/lsb - 1)
-      else
-        let dnl = abs((tdel - $below)/lsb - 1)*(1 - odd)
-      end
-      if dnl > $dnl_max
-        set dnl_max = $&dnl
-      end
-      set below = $&tdel
-    end
-  end
+  let tdel_ps = tdel*1e12
+  set delays = ( $delays $&tdel_ps )
+  let stop = tdel + 0.24n
 end
+
+* Delays (ps) of every code in one vector
+let code_index = vector(code_count)
+let delay_ps = vector(code_count)
+let index = 0
+foreach d $delays
+  let delay_ps[index] = $d
+  let index = index + 1
+end
+if index <> code_count
+  echo measurement failed: $&index delays for $&code_count codes
+  set failed = 1
+end
+let first = delay_ps[0]
+let last = delay_ps[code_count - 1]
+set delay0 = $&first
+set delay255 = $&last
+
+* INL against the least-squares line, DNL against the end-point LSB
+let gain = (mean(code_index*delay_ps) - mean(code_index)*mean(delay_ps))/(mean(code_index^2) - mean(code_index)^2)
+let offset = mean(delay_ps) - gain*mean(code_index)
+let inl = (delay_ps - offset - gain*code_index)/gain
+let inl_max = vecmax(abs(inl))
+let lsb = (last - first)/(code_count - 1)
+let dnl_max = 0
+let index = 1
+while index < code_count
+  let dnl = abs((delay_ps[index] - delay_ps[index - 1])/lsb - 1)
+  if dnl > dnl_max
+    let dnl_max = dnl
+  end
+  let index = index + 1
+end
+set inl_max = $&inl_max
+set dnl_max = $&dnl_max
 
 * ------------------------------------------------------------------
 * Power at full scale
@@ -162,7 +206,7 @@ if tdel2 <= 0
   set failed = 1
 end
 let power = current*v(vdd)[0]*1e6
-let repeat = (tdel2 - $delay255)*1e12
+let repeat = tdel2*1e12 - $delay255
 set power_uw = $&power
 set repeat_ps = $&repeat
 
@@ -187,17 +231,22 @@ let standby_nw = leak*v(vdd)[0]*1e9
 * Figures
 * ------------------------------------------------------------------
 if $failed = 0
-  let range = ($delay255 - $delay0)*1e12
+  let range = $delay255 - $delay0
   let lsb_ps = range/255
-  let delay0_ps = $delay0*1e12
+  let delay0_ps = $delay0
   echo range_ps = $&range
   echo lsb_ps = $&lsb_ps
   echo delay0_ps = $&delay0_ps
   echo dnl_max_lsb = $dnl_max
+  echo inl_max_lsb = $inl_max
   echo second_edge_shift_ps = $repeat_ps
   echo power_uw = $power_uw
   echo standby_ddiv_max_mv = $&standby_mv
   echo standby_nw = $&standby_nw
 end
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 .end

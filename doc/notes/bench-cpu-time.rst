@@ -43,6 +43,7 @@ the simulator runs it waited for.
 4. Run
 ------
 
-The scratch deck printed ``cpu_s = 0`` with the final line. The dtc bench
-printed its figure in ``signoff sim signoff/atiwakeclock.toml dtc --corner
-tt_0v70_25c`` (see "DTC table over every code").
+The scratch deck of one resistor printed ``cpu_s = 0`` with the final
+line, and a scratch copy of the new dtc deck cut to three codes printed
+``cpu_s = 42`` at tt_0v70_25c. No signoff run of a deck bench with the
+line has finished yet (see "DTC table over every code").

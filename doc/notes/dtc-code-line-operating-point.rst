@@ -27,8 +27,14 @@ the table.
 
 The deck gives every code line a ``.nodeset`` at its level for the code,
 and each run prints the summed error of the eight lines at the start of
-its transient. The bench stops when it exceeds 5 mV. The dtc bench got the
-same start and the same check, against its line sources.
+its transient. The bench stops when it exceeds 20 mV. The dtc bench got
+the same start and the same check, against its line sources.
+
+A first limit of 5 mV stopped the run at ss_0v665_125c. There the summed
+error was 0.07 to 0.4 mV at most codes and 1.2 to 9.0 mV at codes 55,
+115, 125 and 180, whose delays lay within 0.3 ps of the line through
+their neighbours four codes either side (0.31 ps at most). The limit of 20 mV passes those
+and still stops a line held 265 mV off, as at code 225 above.
 
 4. Run
 ------

@@ -69,3 +69,18 @@ At 0.3634 V the lock run gives 4.5995 GHz. The transistor loop's ring ran
 at 4.5997 GHz there in the open-loop cycles of the CI run of commit
 14d3546, where the committed five-point table gave 4.5951 GHz (design
 note "Model agreement with the loop runs", section 5).
+
+5. Band of the model's lock
+---------------------------
+
+The first version ran the lock run in the band that ``params.lock_point``
+picks, the one whose lock VCTRL is nearest mid-range. At ff_0v735_m40c
+that was band 1 (0.3808 V), but the model's band search, started from the
+file of that run, locked in band 2 at 0.3468 V. Band 2 had no lock pair,
+so the loop equations took 4.137 GHz/V from its quadratic while the
+model's ring ran at 4.596 GHz/V on its segment (6.98 MHz, 62.2 degrees at
+pump code 0, model). The search keeps whichever of two neighbouring bands
+has the smaller frequency error at mid-code, so the step now makes a lock
+run in the nearest band on each side of mid-range
+(``params.lock_candidates``) and puts a pair in both. The first of them
+still sets the lock VCTRL of the other block runs.

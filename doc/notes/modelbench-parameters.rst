@@ -32,8 +32,10 @@ Run                Deck                                                        P
 =================  ==========================================================  =========================================
 ring_band00..15    ring and outbuf, VCTRL stepped through 5 levels from 0.20   ring, ring_start_s (lock band)
                    V to VDD - 0.20 V by a stiff source, 30 fF on each output
-ring_lock          the same deck at the lock band, VCTRL at the lock point     ring (lock pair), Kv at the lock
-                   and 10 mV either side, windows of 5 floor periods           point
+ring_lock_bandNN   the same deck at the band whose lock VCTRL is nearest       ring (lock pairs), Kv at the lock
+                   mid-range and at the nearest on the other side, VCTRL at    point
+                   its lock point and 10 mV either side, windows of 5 floor
+                   periods
 divider            MMD at N = 18, DIVIN at 4.6 GHz through 1 kohm              mmd_delay_s
 dtc_0..3           one DTC, code lines through kit buffers, PFD and BBPD       dtc
                    inputs as loads, each code of the group (every fourth)
@@ -77,8 +79,8 @@ Key                    Definition
 =====================  ================================================================================
 ring_start_s           EN to the first CK0 rising edge, lock band, lowest VCTRL
 mmd_delay_s            falling DIVIN to the rising DIV that it clocks
-ring (lock pair)       frequency at the lock VCTRL - 10 mV and + 10 mV of the lock band, which replaces
-                       that band's inner points within 30 mV of the lock VCTRL
+ring (lock pairs)      frequency at the lock VCTRL - 10 mV and + 10 mV of each band with a lock run,
+                       which replaces that band's inner points within 30 mV of the lock VCTRL
 dtc                    DIV rising to DDIV rising, first edge from the operating point with DIV low,
                        every code from 0 to 255
 cp_up, cp_dn           current into and out of VCTRL with UP or DN held, less the idle current
