@@ -84,8 +84,9 @@ def test_loop_rows_follow_n_and_the_pump_code():
         bench.loop_rows(values, 16, 9, 0.35)
 
 
-def test_bandwidth_limits_come_from_the_specification():
-    assert bench.bandwidth_limits() == (3.0, 7.0)
+def test_bandwidth_band_is_5_mhz_plus_minus_40_percent():
+    low, high = bench.BANDWIDTH * (1 - bench.BANDWIDTH_SPREAD), bench.BANDWIDTH * (1 + bench.BANDWIDTH_SPREAD)
+    assert (low, high) == pytest.approx((3.0, 7.0))
 
 
 def test_error_text_prints_no_figure():
