@@ -187,11 +187,36 @@ drive's amplifier (about 35 uW at 0.7 V), and the bench carries the
 supplies. The hold drift is still read over the first microsecond.
 
 At ss_0v665_125c the DNL (2.53 LSB), the superposition error (3.96 LSB)
-and the level at code 0 (0.68 mV) are well above tt. The likely cause,
-not yet confirmed by a run, is leakage of
-the off switches into OUT at 125 C, which depends on the voltage
-between VCTRL and OUT. In tracking and in standby OUT sits within a few
-millivolts of VCTRL, which the static run does not reproduce. The hold
-drift is read over the first microsecond, where VC1 may still be
-settling toward OUT with a time constant near 1 us. Both need a longer
-standby run and a static run with VCTRL near each level.
+and the level at code 0 (0.68 mV) are well above tt. The static run
+holds VCTRL and VC1 at 0.35 V, so the off switches between them and
+OUT see up to 0.35 V. A copy of the static run of run r7 at ss with
+those switches taken out of the netlist (plain preset, drive output,
+comparator input, hold and drive feedback) was made to test this. The
+results are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Static run at ss_0v665_125c
+     - Level at code 0
+     - DNL
+     - Superposition error
+   * - DAC as built (run r7)
+     - 0.68 mV
+     - -1.43 to 2.53 LSB
+     - 3.96 LSB
+   * - drive output switch to VCTRL taken out
+     - 0.28 mV
+     - -1.43 to 1.43 LSB
+     - 2.38 LSB
+   * - every switch on VCTRL or VC1 taken out
+     - 0.07 mV
+     - -1.43 to 1.43 LSB
+     - 1.57 LSB
+
+The switches carry the level at code 0 and part of the superposition
+error, and the drive's 12-fin output switch carries most of it. A DNL
+of 1.43 LSB either way remains without them, so a second cause sits in
+the ladder itself at 125 C, not yet found. In tracking and in standby
+OUT sits within a few millivolts of VCTRL, which the static run does
+not reproduce.
