@@ -67,12 +67,36 @@ drive's own offset, which the logic corrects through the drive offset
 measurement, is left out. drive_start_shift_mv gives that move, and
 drive_start_vc1_mv the move of VC1.
 
-The architecture holds VC1 within 1 mV through standby, because an
-8-bit step alone (2.7 mV) gave a relock of 1.0 to 1.2 us at ss. The
-row allows half of that, 0.5 mV, to the drive's start. At the Kv of the
-bands in use, which the ring bench reads as 3.91 GHz/V at tt_0v70_25c
-and 4.72 GHz/V at ff_0v735_m40c, 0.5 mV is 2.0 to 2.4 MHz. The bench results are in the note on the DAC comparator,
-section 4.
+The architecture's budgets (section 5) hold VC1 within 1 mV through
+standby, because an 8-bit step alone (2.7 mV) gave a relock of 1.0 to
+1.2 us at ss. The row allows half of that, 0.5 mV, to the drive's
+start. At the Kv of the bands in use, which the ring bench reads as
+3.91 GHz/V at tt_0v70_25c and 4.72 GHz/V at ff_0v735_m40c, 0.5 mV is
+2.0 to 2.4 MHz.
+
+The bench results are listed in the table below (schematic, no
+mismatch), each column from ``signoff sim signoff/atiwakeclock.toml
+dac --corner CORNER`` (runs r7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - drive_dip_mv
+     - 0.0496
+     - 0.0379
+     - 0.127
+   * - drive_start_shift_mv
+     - 0.177
+     - 0.581
+     - 0.0733
+   * - drive_start_vc1_mv
+     - 0.0075
+     - 0.021
+     - 0.0023
 
 The loop decks still preset VCTRL through the plain ladder switch with
 STRONG low. They can now use the strong drive, which has not been run
