@@ -90,4 +90,6 @@ parameter files.
 
 ``atiwake.modelsim.run`` with the relock and cold scenarios at the three
 corners, N = 18.4 and 18 + 1/64, seeds 1 to 5, with the model's jitter
-on and off, 120 runs a version of the RTL (about 560 s of CPU a sweep).
+on and off, 120 runs a version of the RTL (about 500 s of CPU a sweep).
+The table is from the RTL of commit 0854d61, and the RTL of commit
+083ef50 gave the same figures.
