@@ -541,7 +541,7 @@ The results of the reset test and of synthesis are listed below.
 Run                                                             Result
 ==============================================================  ==========
 ``iverilog -g2012 -s logic_reset_tb``, unknown_outputs          0
-``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    12654 cells
+``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    12767 cells
 ==============================================================  ==========
 
 9. Open points
