@@ -184,3 +184,53 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - high
      - EN gates the pump's switch drives, the DAC's preset drive holds VCTRL during the open-loop cycles, the lock measurement drops crossings before the reference source starts
      - cp_switch bench (standby_charge_fc, charge_pulse_fc), loop bench (transistor_probe_drift_mv, transistor_close_error_mhz), tests of ``after`` in tests/test_lock.py
+
+4 Review of the logic, model and corners
+========================================
+
+The design as landed (netlists, RTL, model and benches) was read once more, and short runs of the model on copies were checked by reruns of the model and the loop equations on the committed parameter files. A model figure now counts as met only when it holds over N = 16.25 to 19.2, over five seeds, and with the jitter at 0 to 2 times its estimate. The findings are listed in the table below with the test or run that covers each. Figures named there are in the datasheet with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 6 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - At ff the logic wants a pump code below 0 and clamps, and the bandwidth row is met only through the fit of Kv (7.8 to 9.0 MHz over N = 16.25 to 19.2 with the segment's 4.60 GHz/V)
+     - high
+     - a pump low range (LOW halves the output mirror, 6.3 to 20 uA), chosen by the logic where the high range can't reach its target; STATUS bit 7 for a clamp of more than one step; one Kv from a ring run at the lock VCTRL and ±10 mV for both the model's ring and the loop equations
+     - cp bench (both ranges, mismatch_max_pct) and cp_code0 bench (codes 0 and 16); model bench bandwidth_mhz and phase_margin_deg as the worst over N = 16.25, 18.4 and 19.2 at every corner; logic bench groups pump and low_range
+   * - DR-23
+     - The lock test's dither is 7 DTC codes (8.4 to 12.0 ps), so LOCK asserts with the mean phase above 10 ps
+     - high
+     - dither sized from the DTC gain that the LMS holds, about 6 ps at every corner; wake error brought within half a VCO period by a DTC probe edge; a raised pump current at wake was built and left off, because it did not shorten the relock (design note "Raised pump current at wake")
+     - model bench relock_us and relock_phase_ps as the worst of nine relock cases (seeds 1 to 5, N = 16.25 to 19.2, jitter 0 to 2 times its estimate) at every corner
+   * - DR-24
+     - The spur figure reads a noise floor and depends on the seed, and the noise-free model slips cycles in lock
+     - high
+     - the slip came from a sticky offset-trim flag and a stalled LMS settle test in the logic (design note "Slip in lock"); the spur is read from the detrended phase folded over 512 fraction periods, with its floor printed, as the worst of five seeds and of the jitter at 0 and 2 times
+     - model bench spur_dbc (seven cases a corner), tests/test_modelsim.py; logic bench long_lock_64 (300 us at N = 18 + 1/64, no jitter)
+   * - DR-25
+     - The loss-of-lock monitor retests every 1.2 us in steady lock
+     - medium
+     - a leaky up-down count of BBPD decisions (time constant 256 cycles, retest beyond 144) and the count check trigger a retest, and loss is declared only when it fails
+     - logic bench long_lock (no retest and no loss in 1 ms), tests/cases/lock_monitor_tb.sv; model bench retests_per_ms and losses_per_ms; a 2 ns REF step at ff does not start a retest (pending: lock_monitor_ff)
+   * - DR-26
+     - Every wake starts the strong drive with its output switches closed, and ZERO gives only the sign of the comparator's offset
+     - high
+     - the drive's amplifier runs whenever EN is high with its feedback on its own output while idle; the comparator's VCTRL-side input holds the last preset level while ZERO is high
+     - dac bench row dac_drive_start (drive_dip_mv) and the offset search case (cmp_zero_search_ok) at every corner; the transistor wake run is not built yet (pending: wake_transistors)
+   * - DR-27
+     - The fast corner stops the solver: the dac bench's and the loop deck's operating points and the settling run's time step at a near-zero REF to DDIV offset
+     - high
+     - stack nodes of the DAC parked by devices, and the dac bench solved with rshunt 1 G (its standby figures carry that load); BBPD tail paths so that a near-threshold decision regenerates to the rails
+     - bbpd_near bench (BBPD and PFD with DDIV 0 to 1 ps from REF in both orders) at every corner; dac bench at ff; loop bench rows lock_corners and model_agreement at ff
+   * - DR-28
+     - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
+     - low
+     - the DTC table holds every code and the dtc bench prints its INL; the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
+     - model bench parameter step (dtc table), dtc bench inl_max_lsb, loop bench first-cycle figures; the VC1 hold is not yet fitted from the dac bench (pending: model_vc1_hold); README records the CI time
