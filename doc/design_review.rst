@@ -212,7 +212,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
    * - DR-24
      - The spur figure reads a noise floor and depends on the seed, and the noise-free model slips cycles in lock
      - high
-     - the slip came from a sticky offset-trim flag and a stalled LMS settle test in the logic (design note "Slip in lock"); the spur is read from the detrended phase folded over 512 fraction periods, with its floor printed, as the worst of five seeds and of the jitter at 0 and 2 times
+     - the slip came from a sticky offset-trim flag and a stalled LMS settle test in the logic (design note "Slip in lock and stall in the trim state"); the spur is read from the detrended phase folded over 512 fraction periods, with its floor printed, as the worst of five seeds and of the jitter at 0 and 2 times
      - model bench spur_dbc (seven cases a corner), tests/test_modelsim.py; logic bench long_lock_64 (300 us at N = 18 + 1/64, no jitter)
    * - DR-25
      - The loss-of-lock monitor retests every 1.2 us in steady lock
