@@ -695,8 +695,10 @@ def dtc_deck(setup, codes, ramp=20e-12):
         f"Xbbpd_load 0 vdd ddiv bbpd_load {KIT_INV}",
         "* Idle nodes held only by leakage need a start for the operating point",
         ".nodeset v(xdtc.start)={vdd} v(xdtc.sharp)={vdd} v(xdtc.ramp)=0 v(xdtc.gated)=0 v(ddiv)=0",
-        "* Without a start on the code lines the operating point at ff_0v735_m40c",
-        "* left D7 at 1.0 V at code 225, 38 ps slow.",
+        "* Gmin stepping left code lines up to 265 mV off their levels (D7 at 1.0 V",
+        "* at code 145 at ff_0v735_m40c, 26 ps slow), so the operating point goes",
+        "* to source stepping instead, with the code lines started at their levels.",
+        ".option gminsteps=0",
         ".nodeset " + " ".join(f"v(d{bit})={{vdd*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))}}"
                                for bit in range(8)),
     )

@@ -88,8 +88,10 @@ Cw_bbpd_in bbpd_in 0 {cwire}
 .nodeset v(xdtc.start)={vdd} v(xdtc.stack)=0 v(xdtc.ramp)=0 v(xdtc.sharp)={vdd} v(xdtc.gated)=0
 .nodeset v(div)=0 v(ddiv)=0 v(pfd_in)={vdd} v(bbpd_in)={vdd}
 
-* Without a start on the code lines an operating point at ff_0v735_m40c
-* left D7 at 1.0 V at code 225.
+* Gmin stepping left code lines up to 265 mV off their levels (D7 at 1.0 V
+* at ff_0v735_m40c), so the operating point goes to source stepping
+* instead, with the code lines started at their levels.
+.option gminsteps=0
 .nodeset v(d0)={vdd*b0} v(d1)={vdd*b1} v(d2)={vdd*b2} v(d3)={vdd*b3}
 .nodeset v(d4)={vdd*b4} v(d5)={vdd*b5} v(d6)={vdd*b6} v(d7)={vdd*b7}
 
@@ -141,7 +143,7 @@ foreach c $codes
   let line_error = line_error + abs(v(d3)[0] - v(d3_src)[0]) + abs(v(d4)[0] - v(d4_src)[0])
   let line_error = line_error + abs(v(d5)[0] - v(d5_src)[0]) + abs(v(d6)[0] - v(d6_src)[0])
   let line_error = line_error + abs(v(d7)[0] - v(d7_src)[0])
-  if line_error > 20m
+  if line_error > 5m
     echo measurement failed at code $c: code lines $&line_error V off their levels
     set failed = 1
   end

@@ -45,7 +45,7 @@ START_WITHIN   = 0.02
 LOCK_PERIODS   = 5.0
 LOCK_SETTLE    = 0.5e-9
 DTC_GROUPS     = 4
-DTC_LINE_ERROR = 20e-3
+DTC_LINE_ERROR = 5e-3
 DONE           = "params_run_complete"
 WORKERS        = 4
 
