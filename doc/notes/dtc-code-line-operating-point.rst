@@ -54,3 +54,20 @@ tt_0v70_25c    69    247.026 (committed file)  247.421, 0.10
 At the other codes tried with both (ss 111, 119; tt 68, 70) the two
 solutions agreed within 0.002 ps. With source stepping the summed line
 error stayed at 0.04 to 0.31 mV.
+
+5. State of the parameter files
+-------------------------------
+
+Reruns of every corner could not all be finished on the loaded machine.
+The files in model/params come from these runs:
+
+=============  ============================================  ==========================================
+Corner         Run                                           Known DTC errors
+=============  ============================================  ==========================================
+tt_0v70_25c    first run, one lock band, no line check        code 69, 0.40 ps low
+ss_0v665_125c  lock runs on both sides, gmin stepping, 20 mV   codes 55, 115, 125 and 180, up to 0.25 ps
+               line limit                                     (code 115)
+ff_0v735_m40c  lock runs on both sides, source stepping        none found by the check
+=============  ============================================  ==========================================
+
+``make model-params`` with the committed bench rewrites all three.
