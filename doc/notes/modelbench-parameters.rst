@@ -133,39 +133,47 @@ estimate is printed first (``atiwake/area.py``).
 5. Results
 ----------
 
-The committed files ``model/params/CORNER.txt`` were written by
-``make model-params``. The ff_0v735_m40c corner was run again on its own
-with the same command after the fixes of the comparator and bias decks
-(design note "Time step of the block decks"). Selected values of the
-files are listed below (schematic). The lock point is the bench's own,
-used for the pump code of the lock decks and for the ring start.
+The committed files ``model/params/CORNER.txt`` were written by the
+parameter step (``ATIWAKE_MODEL=params signoff sim
+signoff/atiwakeclock.toml model --corner C``) at each corner, by the
+versions of the bench listed in the design note "DTC code lines in the
+operating point", section 5. Selected values of the files are listed
+below (schematic). The lock point is the bench's own, used for the pump
+code of the lock decks and for the ring start.
 
 ==============================  =============  =============  =============
 Figure                          tt_0v70_25c    ss_0v665_125c  ff_0v735_m40c
 ==============================  =============  =============  =============
-lock band, Kv (GHz/V)           8, 4.00        14, 2.09       1, 3.80
-ring_start_s (ps)               295            287            98
+lock band, Kv (GHz/V)           9, 3.164       14, 2.158      1, 4.025
+other lock band, Kv (GHz/V)     (not run)      (none)         2, 4.480
+ring_start_s (ps)               96             287            98
 mmd_delay_s (ps)                28.4           36.5           23.0
-DTC at code 0, span (ps)        150.2, 359.9   223.7, 437.4   100.3, 306.0
-pump_lock_offset_s (ps)         -4.45          -9.02          +1.61
-bbpd_offset_s (ps)              +5.46          +9.78          -0.35
+DTC at code 0, span (ps)        150.2, 359.9   223.6, 437.7   100.3, 306.2
+DTC INL, DNL (LSB)              -0.38, +0.38   -0.39, -0.33   -0.75, -0.74
+pump_lock_offset_s (ps)         -0.55          -9.70          +1.46
+bbpd_offset_s (ps)              +1.56          +10.46         -0.20
 pfd_reset_s (ps)                56             80             42
-bleed_step_a (nA)               2.17           2.31           2.52
+bleed_step_a (nA)               2.15           2.34           2.52
 dac_lsb_v (mV)                  0.683          0.648          0.718
 dac_source_ohm (kohm)           19.5           23.1           16.2
-cmp_offset_v (mV)               -0.246         +0.249         -0.246
+cmp_offset_v (mV)               -0.246         -0.246         -0.246
 drive_offset_v (mV)             +0.180         -0.333         +0.404
 preset_settle_s (ns)            36.6           48.6           26.6
-standby level offset (uV)       -57            -372           +218
-leak_vc1_v_per_s (V/s)          +0.009         -0.025         +0.005
-bias_start_s (ns)               21.4           37.8           11.6
-CPU of the step (s)             609            479            796
+standby level offset (uV)       -57            -366           +218
+leak_vc1_v_per_s (V/s)          +0.014         -0.016         +0.005
+bias_start_s (ns)               21.1           36.4           11.6
+CPU of the DTC runs (s)         492            1,126          243
+CPU of the step (s)             1,353          1,912          1,055
 ==============================  =============  =============  =============
 
-The CPU times were taken with the machine fully loaded by other runs. An
-earlier version of the step, with shorter ring windows, took 406 s at
-tt_0v70_25c on a lighter load. The target of about 8 minutes a corner is
-not met under load. The ring's 16 bands take about half of the time.
+INL is against a least-squares line and DNL the largest step error, both
+in LSB of that line (``params.dtc_linearity``). At ff_0v735_m40c both
+worst values are at the step to code 128. The CPU times were taken with
+the machine loaded by other runs, at ss_0v665_125c most heavily. The same
+step with ten DTC codes took 892 s at tt_0v70_25c on the same machine.
+The target of about 8 minutes a corner is not met. The DTC runs take
+about a quarter to a half of the time, and the ring's 16 bands most of
+the rest.
 
 The model rows below come from the model step of the bench run on the
 committed files (model, with the parameters of the schematic runs).
