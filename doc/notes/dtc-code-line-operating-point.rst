@@ -65,9 +65,9 @@ The files in model/params come from these runs:
 Corner         Run                                           Known DTC errors
 =============  ============================================  ==========================================
 tt_0v70_25c    first run, one lock band, no line check        code 69, 0.40 ps low
-ss_0v665_125c  lock runs on both sides, gmin stepping, 20 mV   codes 55, 115, 125 and 180, up to 0.25 ps
-               line limit                                     (code 115)
-ff_0v735_m40c  lock runs on both sides, source stepping        none found by the check
+ss_0v665_125c  lock run in band 14 only, gmin stepping,        codes 55, 115, 125 and 180, up to 0.25 ps
+               20 mV line limit                               (code 115)
+ff_0v735_m40c  lock runs in bands 1 and 2, source stepping     none found by the check (0.14 mV at most)
 =============  ============================================  ==========================================
 
 ``make model-params`` with the committed bench rewrites all three.

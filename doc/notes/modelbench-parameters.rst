@@ -172,8 +172,14 @@ worst values are at the step to code 128. The CPU times were taken with
 the machine loaded by other runs, at ss_0v665_125c most heavily. The same
 step with ten DTC codes took 892 s at tt_0v70_25c on the same machine.
 The target of about 8 minutes a corner is not met. The DTC runs take
-about a quarter to a half of the time, and the ring's 16 bands most of
-the rest.
+23 to 59% of the time, and the ring's 16 bands most of the rest.
+
+The model rows below predate the files above. With the new files the
+model's cold start locked in band 9 at 0.3637 V (tt_0v70_25c), band 14 at
+0.3229 V (ss_0v665_125c) and band 2 at 0.3459 V (ff_0v735_m40c), and the
+loop equations gave 5.11, 6.01 and 7.60 MHz with Kv of 3.164, 2.158 and
+4.480 GHz/V, equal to the model's own (model, scratch runs of
+``modelsim.run`` and ``loop_rows``).
 
 The model rows below come from the model step of the bench run on the
 committed files (model, with the parameters of the schematic runs).
