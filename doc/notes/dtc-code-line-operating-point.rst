@@ -53,7 +53,10 @@ tt_0v70_25c    69    247.026 (committed file)  247.421, 0.10
 
 At the other codes tried with both (ss 111, 119; tt 68, 70) the two
 solutions agreed within 0.002 ps. With source stepping the summed line
-error stayed at 0.04 to 0.31 mV.
+error stayed at 0.04 to 0.31 mV. Scratch copies of the dtc bench cut to
+three codes ran with the options in ngspice at tt_0v70_25c (codes 0 to 2)
+and ff_0v735_m40c (codes 144 to 146, 273.665 ps at code 145), their power
+and standby runs included.
 
 5. State of the parameter files
 -------------------------------
