@@ -77,6 +77,12 @@ BBPD's decision overlap, but which device holds the step was not found.
 5. Run
 ------
 
+``signoff sim signoff/atiwakeclock.toml bbpd_near --corner CORNER`` with
+the late tail paths and the PFD as it was, on the schematic. Rising and
+falling are the first steps of the up and down sweeps at which EARLY
+changed, so they are good to 1/8 ps. The CPU seconds are ngspice's
+analysis time.
+
 .. list-table::
    :header-rows: 1
 
@@ -85,22 +91,22 @@ BBPD's decision overlap, but which device holds the step was not found.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - ok
-     - TT_OK
-     - SS_OK
-     - FF_OK
+     - 1
+     - 1
+     - 1
    * - rising_ps
-     - TT_RISE
-     - SS_RISE
-     - FF_RISE
+     - 0.375
+     - 0
+     - 0.5
    * - falling_ps
-     - TT_FALL
-     - SS_FALL
-     - FF_FALL
+     - 0.125
+     - -0.25
+     - 0.375
    * - decision_ps
-     - TT_DEC
-     - SS_DEC
-     - FF_DEC
+     - 103.5
+     - 143.3
+     - 83.3
    * - analysis CPU seconds
-     - TT_CPU
-     - SS_CPU
-     - FF_CPU
+     - 65.9
+     - 64.9
+     - 71.0

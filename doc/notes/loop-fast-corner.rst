@@ -158,3 +158,62 @@ corrected a 4.7 MHz fast ring, so its step began at 48.3 ps instead of
 enabled pump recovers from the uic kick, which is the likely cause, but
 this was not measured.
 
+
+6. Rerun with the late tail paths of the BBPD
+---------------------------------------------
+
+The short deck of the PFD and BBPD (bbpd_near bench) found that the BBPD
+left EARLY part-way between the rails for the rest of REF high when DDIV
+came within about 1 ps of its threshold (design note "BBPD decision near
+the threshold"). With the late tail paths that mend it, the two-run bench
+at ff_0v735_m40c (``signoff sim -j 1 signoff/atiwakeclock.toml loop
+--corner ff_0v735_m40c``, the doubled-wire run stopped) ran the settling
+run to its end and printed ``locked = 1``. The figures are from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_0v735_m40c
+   * - settle_locked
+     - 1
+   * - settle_mean_offset_ps, settle_offset_pp_ps
+     - -2.247, 3.234
+   * - settle_settle_ns
+     - 44.00
+   * - settle_vco_count (570.4 expected)
+     - 570
+   * - settle_cpu_s (102,959 time points)
+     - 1,557
+   * - settle_model_error_pct
+     - 5.31
+   * - transistor_locked, transistor_right_signs (of 10)
+     - 1, 10
+   * - transistor_first_offset_ps, transistor_last_offset_ps
+     - 48.30, 35.81
+   * - transistor_probe_error_mhz, transistor_close_error_mhz
+     - +4.71, -4.51
+   * - model_error_pct
+     - 41.69
+   * - settle_path_cpu_s, transistor_path_cpu_s
+     - 2,042, 2,328
+   * - cpu_s, wall_s
+     - 4,204, 2,654
+
+The loop decks leave EARLY unconnected, so the BBPD reaches these runs
+only through its loads and the solver. The step collapse of the earlier
+run was not reproduced in a short deck with the BBPD as it was, and
+stops of the same kind (2.5e-24 s, 40 ps after a REF edge with DDIV
+within 1.5 ps) came and went in the short deck with small changes of the
+BBPD. That the settling run now reaches its end is therefore not proof
+that the cause is gone. The transistor run, which starts from its
+initial conditions, gave the same figures as before to the printed
+digits, and the model still differs from it by 41.69% because its start
+is 4.5 MHz slow (section 5).
+
+The operating point of the transistor deck still fails at this corner.
+Its singular-matrix warnings name devices on the PFD's ``up_n``, the
+BBPD's ``early_int_n`` (both held as initial conditions) and the DTC's
+load devices Nc2 and Nc3, and no node of the DAC. The settling deck solved
+by dynamic gmin stepping.
