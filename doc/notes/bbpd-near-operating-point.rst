@@ -25,9 +25,10 @@ its unstable point (design note "PFD idle state under the shunt"). With
 the loop's held initial conditions it failed with the shunt and solved
 without it, and the plain operating point did the reverse. Dropping the
 shunt or the held initial conditions, or adding nodesets, did not make it
-solve in every form of the deck. The DTC with its input buffer failed in
-every form tried, which is consistent with the DTC load devices named in
-the warnings of the loop deck (design note "Loop at the fast corner").
+solve in every form of the deck. The DTC with its input buffer failed both
+with and without the shunt, which is consistent with the DTC load devices
+named in the warnings of the loop deck (design note "Loop at the fast
+corner").
 
 3. Fix
 ------

@@ -9,8 +9,10 @@ it in steps of 1/8 ps, up and back down, and reads EARLY 50 ps before REF
 falls. With the sense amplifier as it was, ``signoff sim
 signoff/atiwakeclock.toml bbpd_near --corner tt_0v70_25c`` stopped with
 EARLY undecided at 1 ps, 450 ps after the REF edge, and the run at
-ss_0v665_125c stopped the same way at 0.75 ps. At ff_0v735_m40c the
-slowest change of EARLY came 437 ps after its REF edge. In the loop EARLY
+ss_0v665_125c stopped the same way at 0.75 ps. Those two runs had the
+PFD rest pull-ups of the design note "PFD idle state under the shunt",
+which do not reach EARLY. At ff_0v735_m40c, with both blocks as they
+were, the slowest change of EARLY came 437 ps after its REF edge. In the loop EARLY
 then reaches the logic's sampling flop part-way between the rails.
 
 2. Cause
@@ -34,24 +36,27 @@ rails. They are alike on both sides and switch after the input has begun
 to set the imbalance, but they shorten the time in which the input can
 still move the decision, and the threshold moved (table below).
 
-The bbpd bench at tt_0v70_25c gave the figures below with the late tail
-paths (``signoff sim signoff/atiwakeclock.toml bbpd --corner
-tt_0v70_25c``), beside those of the design note on the BBPD design. The
-threshold moved 0.7 ps closer to zero delay and the hysteresis went. The
-bleed trim of the loop is found at each corner against the BBPD in use,
-and the bbpd_lock bench has not been rerun with this latch. In REF low the tail is held only by
-an input device near its threshold, and the bbpd bench's operating point
-at tt_0v70_25c failed until it was given a nodeset on the tail (the
+The bbpd and bbpd_lock benches gave the figures below with the late tail
+paths (``signoff sim signoff/atiwakeclock.toml bbpd --corner CORNER`` and
+the same for bbpd_lock, on the schematic), beside those of the design note
+on the BBPD design in parentheses. The threshold moved 0.5 to 1.25 ps
+closer to zero delay and the hysteresis fell. In REF low the tail is held
+only by an input device near its threshold, and the bbpd bench's operating
+point at tt_0v70_25c failed until it was given a nodeset on the tail (the
 bbpd_lock bench has the same nodeset).
 
-==================  ==========  =================
-Figure              Before      Late tail paths
-==================  ==========  =================
-threshold_ps        1.00        0.31
-hysteresis_ps       0.38        0
-decision_ps         76.2        68.5
-power_uw            6.54        6.37
-==================  ==========  =================
+==============================  ==============  ==============  ==============
+Figure                          tt_0v70_25c     ss_0v665_125c   ff_0v735_m40c
+==============================  ==============  ==============  ==============
+bbpd threshold_ps               0.31 (1.00)     0 (1.25)        0.44 (0.94)
+bbpd hysteresis_ps              0 (0.38)        0.13 (0.38)     0 (0.25)
+bbpd decision_ps                68.5 (76.2)     97.2 (127.9)    49.3 (53.2)
+bbpd power_uw                   6.37 (6.54)     3.80 (4.03)     11.29 (11.33)
+bbpd_lock bbpd_threshold_ps     0.39 (1.13)     LSS_T           LFF_T
+bbpd_lock bbpd_hysteresis_ps    0.23 (0.16)     LSS_H           LFF_H
+bbpd_lock pump_lock_point_ps    -1.02 (-1.02)   LSS_P           LFF_P
+bbpd_lock bbpd_offset_ps        1.41 (2.16)     LSS_O           LFF_O
+==============================  ==============  ==============  ==============
 
 The bbpd_near figures at each corner are in the run section below.
 
