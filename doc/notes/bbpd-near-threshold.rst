@@ -40,7 +40,8 @@ The bbpd and bbpd_lock benches gave the figures below with the late tail
 paths (``signoff sim signoff/atiwakeclock.toml bbpd --corner CORNER`` and
 the same for bbpd_lock, on the schematic), beside those of the design note
 on the BBPD design in parentheses. The threshold moved 0.5 to 1.25 ps
-closer to zero delay and the hysteresis fell. In REF low the tail is held
+closer to zero delay, and the bbpd offset against the pump fell at every
+corner. In REF low the tail is held
 only by an input device near its threshold, and the bbpd bench's operating
 point at tt_0v70_25c failed until it was given a nodeset on the tail (the
 bbpd_lock bench has the same nodeset).
@@ -52,10 +53,10 @@ bbpd threshold_ps               0.31 (1.00)     0 (1.25)        0.44 (0.94)
 bbpd hysteresis_ps              0 (0.38)        0.13 (0.38)     0 (0.25)
 bbpd decision_ps                68.5 (76.2)     97.2 (127.9)    49.3 (53.2)
 bbpd power_uw                   6.37 (6.54)     3.80 (4.03)     11.29 (11.33)
-bbpd_lock bbpd_threshold_ps     0.39 (1.13)     LSS_T           LFF_T
-bbpd_lock bbpd_hysteresis_ps    0.23 (0.16)     LSS_H           LFF_H
-bbpd_lock pump_lock_point_ps    -1.02 (-1.02)   LSS_P           LFF_P
-bbpd_lock bbpd_offset_ps        1.41 (2.16)     LSS_O           LFF_O
+bbpd_lock bbpd_threshold_ps     0.39 (1.13)     0.12 (1.33)     0.39 (1.05)
+bbpd_lock bbpd_hysteresis_ps    0.23 (0.16)     0.16 (0.08)     0.08 (0.16)
+bbpd_lock pump_lock_point_ps    -1.02 (-1.02)   -7.56 (-7.56)   -0.64 (-0.64)
+bbpd_lock bbpd_offset_ps        1.41 (2.16)     7.68 (8.89)     1.03 (1.69)
 ==============================  ==============  ==============  ==============
 
 The bbpd_near figures at each corner are in the run section below.
