@@ -41,10 +41,10 @@ paths (``signoff sim signoff/atiwakeclock.toml bbpd --corner CORNER`` and
 the same for bbpd_lock, on the schematic), beside those of the design note
 on the BBPD design in parentheses. The threshold moved 0.5 to 1.25 ps
 closer to zero delay, and the bbpd offset against the pump fell at every
-corner. In REF low the tail is held
-only by an input device near its threshold, and the bbpd bench's operating
-point at tt_0v70_25c failed until it was given a nodeset on the tail (the
-bbpd_lock bench has the same nodeset).
+corner. In REF low the tail is held only by an input device near its
+threshold, and the bbpd bench's operating point at tt_0v70_25c failed
+until it was given a nodeset on the tail (the bbpd_lock bench has the same
+nodeset).
 
 ==============================  ==============  ==============  ==============
 Figure                          tt_0v70_25c     ss_0v665_125c   ff_0v735_m40c
