@@ -53,7 +53,7 @@ Nlp1 clock_n clock   VDD VDD pmos_rvt nfin=1   ; 1 fin: delay stage
 Nln1 clock_n clock   VSS VSS nmos_rvt nfin=1
 Nlp2 late    clock_n VDD VDD pmos_rvt nfin=1   ; 1 fin: delay stage
 Nln2 late    clock_n VSS VSS nmos_rvt nfin=1
-Nlate_p fall_p late tail VSS nmos_rvt nfin=1   ; 1 fin: completes the decision, not part of it
+Nlate_p fall_p late tail VSS nmos_rvt nfin=1   ; 1 fin: weak, finishes a slow decision
 Nlate_n fall_n late tail VSS nmos_rvt nfin=1
 
 * precharge while REF is low
