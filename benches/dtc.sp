@@ -110,15 +110,18 @@ set dnl_max = 0
 * Static codes
 * ------------------------------------------------------------------
 * Each code is run from its operating point, which is the settled state
-* before a DIV edge, so the first edge gives the static delay. A run stops
-* 40 ps after the delay of the code before, which the next code reaches
-* well inside, and runs again to 1.2 ns when DDIV has not risen by then.
-let code_count = 256
-let next = 0
-set codes = ( )
-while next < code_count
-  set codes = ( $codes $&next )
-  let next = next + 1
+* before a DIV edge, so the first edge gives the static delay. The codes
+* are those on both sides of every carry into a single bit, in rising
+* order. A run stops 240 ps after the delay of the code before and runs
+* again to 1.2 ns when DDIV has not risen by then. The model bench's
+* parameter step measures every code.
+set codes = ( 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 )
+let code_count = 16
+let code_index = vector(code_count)
+let index = 0
+foreach c $codes
+  let code_index[index] = $c
+  let index = index + 1
 end
 set delays = ( )
 let stop = 1.2n
@@ -153,8 +156,7 @@ foreach c $codes
   let stop = tdel + 0.24n
 end
 
-* Delays (ps) of every code in one vector
-let code_index = vector(code_count)
+* Delays (ps) of the codes in one vector
 let delay_ps = vector(code_count)
 let index = 0
 foreach d $delays
@@ -170,22 +172,19 @@ let last = delay_ps[code_count - 1]
 set delay0 = $&first
 set delay255 = $&last
 
-* INL against the least-squares line, DNL against the end-point LSB
-let gain = (mean(code_index*delay_ps) - mean(code_index)*mean(delay_ps))/(mean(code_index^2) - mean(code_index)^2)
-let offset = mean(delay_ps) - gain*mean(code_index)
-let inl = (delay_ps - offset - gain*code_index)/gain
-let inl_max = vecmax(abs(inl))
-let lsb = (last - first)/(code_count - 1)
+* DNL at each carry, against the end-point LSB
+let lsb = (last - first)/255
 let dnl_max = 0
 let index = 1
 while index < code_count
-  let dnl = abs((delay_ps[index] - delay_ps[index - 1])/lsb - 1)
-  if dnl > dnl_max
-    let dnl_max = dnl
+  if code_index[index] - code_index[index - 1] = 1
+    let dnl = abs((delay_ps[index] - delay_ps[index - 1])/lsb - 1)
+    if dnl > dnl_max
+      let dnl_max = dnl
+    end
   end
   let index = index + 1
 end
-set inl_max = $&inl_max
 set dnl_max = $&dnl_max
 
 * ------------------------------------------------------------------
@@ -240,7 +239,6 @@ if $failed = 0
   echo lsb_ps = $&lsb_ps
   echo delay0_ps = $&delay0_ps
   echo dnl_max_lsb = $dnl_max
-  echo inl_max_lsb = $inl_max
   echo second_edge_shift_ps = $repeat_ps
   echo power_uw = $power_uw
   echo standby_ddiv_max_mv = $&standby_mv

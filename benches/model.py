@@ -243,6 +243,8 @@ def dtc_table(setup, groups):
     print(f"dtc: {delays[0, 1] * 1e12:.2f} ps at code 0, lsb {linearity['lsb'] * 1e12:.4f} ps, "
           f"INL {linearity['inl_max']:.3f} LSB at code {linearity['inl_code']}, "
           f"DNL {linearity['dnl_max']:.3f} LSB at code {linearity['dnl_code']}")
+    print(f"dtc_inl_max_lsb = {abs(linearity['inl_max']):.4f}")
+    print(f"dtc_dnl_max_lsb = {abs(linearity['dnl_max']):.4f}")
     if not delays[-1, 1] > delays[0, 1]:
         raise BenchError("dtc delay at code 255 is not above that at code 0")
     return delays

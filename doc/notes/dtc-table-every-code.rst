@@ -36,10 +36,10 @@ the code with ``alterparam``, each code from its own operating point. The
 codes are split into four groups of every fourth code, run side by side.
 A run stops 40 ps after the DIV edge plus the delay of the code before,
 and runs again to 0.8 ns when DDIV has not risen by then. The dtc bench
-runs all 256 codes the same way, in rising order, and prints the INL
-against a least-squares line (``inl_max_lsb``) and the DNL over every step
-against the end-point LSB (``dnl_max_lsb``, which before covered the
-carries into single bits only).
+prints the INL and DNL of the whole table as ``dtc_inl_max_lsb`` and
+``dtc_dnl_max_lsb``. The dtc bench runs the 16 codes on both sides of
+every carry into a single bit the same way, in rising order, and prints
+the DNL at those carries (``dnl_max_lsb``).
 
 The dtc bench's code runs use the 2 ps step limit of the loop decks and
 the parameter step, where they used 1 ps. In scratch decks at tt_0v70_25c
@@ -65,6 +65,8 @@ operating point" (0.4 ps, 0.28 LSB).
 ran the wire-load variant through codes 0 to 195 in about 7.5 minutes of
 CPU on the loaded machine, 2.3 s a code, with no failed measurement, and
 was then stopped to free the machine for the parameter runs. The bench's
-figures with every code (range_ps, inl_max_lsb, cpu_s) have not been
-produced yet. From that rate the bench takes about 620 s of CPU a run
-against about 90 s with 16 codes at 1 ps.
+figures with every code have not been produced. From that rate the bench
+would take about 620 s of CPU a run, six runs a sign-off, so the dtc bench
+went back to its 16 carry codes (69 s of CPU a run at tt_0v70_25c) and the
+whole table's INL is printed by the model bench, which measures every
+code anyway.
