@@ -201,7 +201,10 @@ echo rising_ps = $&rising
 echo falling_ps = $&falling
 echo decision_ps = $&decision_ps
 echo ok = 1
-rusage time
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end
