@@ -533,10 +533,10 @@ module logic_bench_tb;
                              input real length_us);
         bit  locked;
         int  drops = 0, retests = 0, losses = 0, dithered = 0;
-        model.jitter_on = jitter;
+        model.jitter_scale = jitter ? 1.0 : 0.0;
         cold_start(name, n, k, m, locked);
         if (!locked) begin
-            model.jitter_on = 1'b1;
+            model.jitter_scale = 1.0;
             return;
         end
         fork
@@ -568,7 +568,7 @@ module logic_bench_tb;
         check({name, "_no_retest"}, retests == 0, $sformatf("%0d retests", retests));
         $display("case %s: %.0f us of model time locked, jitter %0d, %0d drops, %0d retests, %0d loss flags, %0d dithered REF cycles",
                  name, length_us, jitter, drops, retests, losses, dithered);
-        model.jitter_on = 1'b1;
+        model.jitter_scale = 1.0;
     endtask
 
     // A REF phase step of half a period holds EARLY at one sign while the
