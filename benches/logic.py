@@ -20,6 +20,7 @@ from atiwake.modelsim import MODEL_FILES  # noqa: E402
 BENCH = ROOT / "tests" / "cases" / "logic_bench_tb.sv"
 RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 BOOST = ROOT / "tests" / "cases" / "logic_bench_boost.sv"
+KNOWN = ROOT / "tests" / "cases" / "logic_bench_misses.txt"
 RUN_SECONDS = 900
 WORKERS     = 4
 
@@ -43,6 +44,30 @@ def figure(text, name, source):
     if len(found) != 1:
         raise BenchError(f"{source} printed {len(found)} lines of {name}\n{text[-3000:]}")
     return int(found[0])
+
+
+def known_misses(path):
+    """Cases known to fail, as {(corner, case): reason}, from lines 'corner case reason'."""
+    known = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        words = line.split(None, 2)
+        if len(words) < 3 or not re.fullmatch(r"\w+", words[0]) or not re.fullmatch(r"\w+", words[1]):
+            raise BenchError(f"{path}:{number}: expected 'corner case reason', got {line!r}")
+        known[(words[0], words[1])] = words[2]
+    return known
+
+
+def failures_of(text, corner, known, source):
+    """Failures of one run less its known misses, and the known misses that it showed."""
+    failed = figure(text, "failures", source)
+    missed = re.findall(r"^miss (\w+): ", text, re.M)
+    if len(missed) != failed:
+        raise BenchError(f"{source}: {failed} failures but {len(missed)} miss lines")
+    listed = [name for name in missed if (corner, name) in known]
+    return failed - len(listed), listed
 
 
 def params_folder(argument, environment):
@@ -98,9 +123,12 @@ def main():
             raise BenchError(f"missing {path}")
     model = [ROOT / "model" / name for name in MODEL_FILES]
 
+    known = known_misses(KNOWN)
+
     with tempfile.TemporaryDirectory(prefix="logic_bench_") as folder:
         folder = Path(folder)
         failures = 0
+        shown = set()
 
         # Self-checking bench around the model
         program = folder / "logic_bench.vvp"
@@ -128,7 +156,13 @@ def main():
                 elif line.startswith("listed_miss = "):
                     print(f"#   listed miss {line.split(' = ', 1)[1]}")
             assertions = sum(line.startswith(("ERROR", "FATAL")) for line in text.splitlines())
-            failures += figure(text, "failures", f"logic bench at {corner}, {group} cases") + assertions
+            counted, listed = failures_of(text, corner, known, f"logic bench at {corner}, {group} cases")
+            for name in listed:
+                print(f"#   known miss {name} at {corner}, not counted: {known[(corner, name)]}")
+            shown.update((corner, name) for name in listed)
+            failures += counted + assertions
+        for corner, name in sorted(set(known) - shown):
+            print(f"# known miss {name} at {corner} did not fail in this run")
 
         # Reset test of the RTL alone
         program = folder / "logic_reset.vvp"

@@ -41,3 +41,33 @@ def test_every_run_has_a_group_of_the_bench():
     for corner, group in logic.RUNS:
         assert (ROOT / "model" / "params" / f"{corner}.txt").is_file()
         assert f'"{group}"' in text, group
+
+
+# Known misses
+
+def test_known_misses_are_read_by_corner_and_case(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# comment\n\ntt_0v70_25c loss_step_retest no retest after the step\n")
+    assert logic.known_misses(path) == {("tt_0v70_25c", "loss_step_retest"): "no retest after the step"}
+
+
+def test_known_misses_refuse_a_line_without_a_reason(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("tt_0v70_25c loss_step_retest\n")
+    with pytest.raises(logic.BenchError):
+        logic.known_misses(path)
+
+
+def test_only_known_misses_of_the_same_corner_are_left_out():
+    text = "miss loss_step_retest: no retest\nmiss cold_18_4_lock: LOCK low\nfailures = 2\n"
+    known = {("tt_0v70_25c", "loss_step_retest"): "reason"}
+    assert logic.failures_of(text, "tt_0v70_25c", known, "bench") == (1, ["loss_step_retest"])
+    assert logic.failures_of(text, "ss_0v665_125c", known, "bench") == (2, [])
+    assert logic.failures_of("failures = 0\n", "tt_0v70_25c", known, "bench") == (0, [])
+
+
+def test_failures_must_match_the_miss_lines():
+    with pytest.raises(logic.BenchError):
+        logic.failures_of("miss a: x\nfailures = 2\n", "tt_0v70_25c", {}, "bench")
+    with pytest.raises(logic.BenchError):
+        logic.failures_of("miss a: x\n", "tt_0v70_25c", {}, "bench")
