@@ -593,7 +593,7 @@ LOOP_N      = (16.25, 18.4, 19.2)
 SEEDS       = (1, 2, 3, 4, 5)
 JITTERS     = (0.0, 1.0, 2.0)
 SPUR_N      = 18 + 1 / 64
-HOLD_US     = 1000.0
+HOLD_US     = 300.0
 SHARE_US    = 200.0
 # Bandwidth of the design, 5 MHz +-40%; the worst N is the one nearest
 # either end of that band
@@ -614,8 +614,9 @@ COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
 
 # Locked time: one run of HOLD_US at N = 18.4. At N = 18 + 1/64 the five
 # spur runs with the jitter at its estimate each go on to SHARE_US after
-# LOCK, which gives the same locked time over five seeds. A sixth run of
-# 1 ms there would take the step past its CPU budget.
+# LOCK, 1 ms over five seeds. The run at 18.4 is held to 300 us because the
+# bench runs six times a sign-off; the logic bench's long group holds lock
+# for 1 ms at that N.
 def model_cases():
     """The model step's runs, longest first so that side-by-side runs end together."""
     cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
