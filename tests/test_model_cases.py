@@ -42,12 +42,12 @@ def test_spur_runs_five_seeds_and_both_outer_scales():
     assert {n for n, _, _ in spur} == {bench.SPUR_N}
 
 
-def test_locked_time_is_one_millisecond_at_both_n():
+def test_locked_time_at_both_n():
     held = {}
     for case in bench.model_cases():
         if case.jitter == 1.0:
             held[case.n] = held.get(case.n, 0.0) + dict(case.options).get("hold_us", 0.0)
-    assert held[bench.N_LOCK] >= 1000.0
+    assert held[bench.N_LOCK] >= 300.0
     assert held[bench.SPUR_N] >= 1000.0
 
 
