@@ -218,7 +218,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - The loss-of-lock monitor retests every 1.2 us in steady lock
      - medium
      - a leaky up-down count of BBPD decisions (time constant 256 cycles, retest beyond 144) and the count check trigger a retest, and loss is declared only when it fails
-     - logic bench long_lock (no retest and no loss in 1 ms), tests/cases/lock_monitor_tb.sv; model bench retests_per_ms and losses_per_ms; a 2 ns REF step at ff does not start a retest (pending: lock_monitor_ff)
+     - logic bench long_lock (no retest and no loss in 1 ms), tests/cases/lock_monitor_tb.sv; model bench retests_per_ms and losses_per_ms; a 2 ns REF step does not start a retest (listed miss loss_step_retest, pending: lock_monitor_step)
    * - DR-26
      - Every wake starts the strong drive with its output switches closed, and ZERO gives only the sign of the comparator's offset
      - high
