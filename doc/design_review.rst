@@ -232,5 +232,5 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
    * - DR-28
      - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
      - low
-     - the DTC table holds every code and the dtc bench prints its INL; the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
-     - model bench parameter step (dtc table), dtc bench inl_max_lsb, loop bench first-cycle figures; the VC1 hold is not yet fitted from the dac bench (pending: model_vc1_hold); README records the CI time
+     - the DTC table holds every code and the model bench prints its INL and DNL (the dtc bench keeps its 16 carry codes to save CPU); the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
+     - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the VC1 hold is not yet fitted from the dac bench (pending: model_vc1_hold); README records the CI time
