@@ -59,7 +59,10 @@ Cw_early_load early_load 0 {cwire}
 * ------------------------------------------------------------------
 * Every run starts from the operating point, with EARLY low at rest.
 * 10 pA of current tolerance lets Newton settle the leakage-held nodes
-* of the kit buffers.
+* of the kit buffers. In REF low the sense tail is held only by an input
+* device near its threshold, and without the nodeset the operating point
+* failed at tt_0v70_25c.
+.nodeset v(xdut.tail)={vdd-40m}
 .option method=trap abstol=1e-11
 
 * ------------------------------------------------------------------
@@ -186,7 +189,10 @@ echo hysteresis_ps = $&hysteresis_ps
 echo decision_ps = $&decision_ps
 echo power_uw = $&power_uw
 echo ok = 1
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

@@ -45,7 +45,7 @@ xdivbuf 0 vdd div_src ddiv BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 * Static controls
 * ------------------------------------------------------------------
-* Code 7, trim 64 and EN high
+* Code 7 of the high range, trim 64 and EN high
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
 xhibuf 0 vdd hi_src hi BUFx2_ASAP7_75t_R
@@ -56,7 +56,7 @@ xlobuf 0 vdd lo_src lo BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd 0 ref ddiv up upb dn dnb pfd
 xbias vdd 0 hi iref bias
-xcp   vdd 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo hi hi vctrl cp
+xcp   vdd 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo lo hi hi vctrl cp
 xbbpd vdd 0 ref ddiv early bbpd
 
 * The filter charge is read through vsense.
@@ -95,7 +95,9 @@ Cw_early_load   early_load   0 {cwire}
 * in its rest state, with REF and DDIV low. With nodesets alone Newton
 * stopped on a singular matrix in the PFD after small edits of the deck,
 * mostly at ff_0v735_m40c. The held values sit 1 mV inside the rails and
-* are released at the first time step. C1 starts at mid-range.
+* are released at the first time step. C1 starts at mid-range. The BBPD
+* tail, held only by an input device near its threshold in REF low, gets
+* a nodeset.
 .ic v(xpfd.up_stack_p)={vdd-1m} v(xpfd.up_arm)={vdd-1m} v(xpfd.up_n)={vdd-1m} v(xpfd.up_pass)={vdd-1m}
 .ic v(xpfd.dn_stack_p)={vdd-1m} v(xpfd.dn_arm)={vdd-1m} v(xpfd.dn_n)={vdd-1m} v(xpfd.dn_pass)={vdd-1m}
 .ic v(xpfd.up_arm_n)=1m v(xpfd.up_stack_n)=1m v(xpfd.up_int)=1m
@@ -103,6 +105,7 @@ Cw_early_load   early_load   0 {cwire}
 .ic v(xpfd.rst_n)={vdd-1m} v(xpfd.nand_mid)=1m v(xpfd.rst_d1)=1m v(xpfd.rst_d2)={vdd-1m} v(xpfd.rst)=1m
 .ic v(up)=1m v(upb)={vdd-1m} v(dn)=1m v(dnb)={vdd-1m}
 .ic v(xbbpd.early_int)=1m v(xbbpd.early_int_n)={vdd-1m}
+.nodeset v(xbbpd.tail)={vdd-40m}
 .ic v(vc1)=0.35
 
 * ------------------------------------------------------------------
@@ -252,7 +255,10 @@ echo bbpd_offset_ps = $&bbpd_offset_ps
 echo charge_early_fc = $&charge_early_fc
 echo charge_late_fc = $&charge_late_fc
 echo ok = 1
-rusage cputime
+* CPU seconds of this run. rusage prints no CPU time in batch mode, so the
+* process table is read. ngspice expands $$ to its own process id only
+* when a character follows it, hence /proc/$$/.
+shell basename /proc/$$/ | xargs ps --no-headers -o times -p | xargs printf "cpu_s \\075 %s\\n"
 .endc
 
 .end

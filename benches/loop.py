@@ -64,7 +64,13 @@ PUMP_CODE_MIN     = 1
 # Options that every deck with these blocks needs. The tolerances cut the
 # Newton iterations of the kit models about eight-fold, and minbreak keeps
 # colliding break points of the bridges from collapsing the step.
-OPTIONS = ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9 minbreak=10f"
+# rshunt puts 1 Gohm from every node to ground, and every deck says why
+# that is negligible there. 1.6 fC a REF cycle against 15 uA or more of
+# pump current is 0.1 ps, and 0.4 nA for 30 ns on C1 is under 1 uV.
+OPTIONS = ("* rshunt draws about 0.4 nA from each filter node, a quarter of one bleed trim\n"
+           "* step (about 1.7 nA), at most 0.1 ps of static phase offset in lock and\n"
+           "* under 1 uV of VC1 over an open-loop probe.\n"
+           ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9 minbreak=10f")
 OPTRAN  = "optran 1 1 1 2p 10n 0"
 
 
@@ -348,6 +354,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     loopdeck.header(deck, "* pump bias at rest", setup["header"], setup["netlist"], ROOT)
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
         loopdeck.tie(deck, net, level)
@@ -355,7 +362,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     probes = [f"v(x{block}.{node})" for block, nodes in names.items() for node in nodes] + ["v(iref)"]
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         "Xlpf vctrl vc1 0 lpf",
         f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
         OPTIONS,
@@ -441,12 +448,13 @@ def idle_current(setup, vctrl, pump_code, trim, record):
     loopdeck.header(deck, f"* idle pump current, trim {trim}", setup["header"], setup["netlist"], ROOT)
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie(deck, "cp_low", pump_code >> 4)
     loopdeck.tie_word(deck, "t", trim, 7)
     for net, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
         loopdeck.tie(deck, net, level)
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         f"vctl vctrl 0 dc {vctrl:.5f}",
         OPTIONS,
         ".op",
@@ -475,13 +483,14 @@ def lock_point_deck(setup, vctrl, pump_code, trim, first, stop):
              f"Xddiv_buffer 0 vdd ddiv_source ddiv {loopdeck.KIT_BUF}")
     loopdeck.tie(deck, "pump_en", 1)
     loopdeck.tie_word(deck, "c", pump_code, 4)
+    loopdeck.tie(deck, "cp_low", pump_code >> 4)
     loopdeck.tie_word(deck, "t", trim, 7)
 
     # REF and DDIV carry the loads they see in the core
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
         f"Xref_load_bbpd 0 vdd ref ref_bbpd {loopdeck.KIT_INV}",
         f"Xref_load_gate 0 vdd ref ref_gate {loopdeck.KIT_INV}",
         f"Xddiv_load_bbpd 0 vdd ddiv ddiv_bbpd {loopdeck.KIT_INV}",
@@ -559,6 +568,7 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     # Static presets through kit tie cells
     loopdeck.tie_word(deck, "b", preset.band, 4)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 1 if hold else 0)
@@ -735,6 +745,7 @@ def settle_deck(setup, preset, bridge, vvp, fit, lead, stop, pump_enable, pump_p
     loopdeck.stimulus(deck, "en", ENABLE_AT)
     loopdeck.tie(deck, "pump_en", 1 if pump_enable else 0)
     loopdeck.tie_word(deck, "c", preset.pump_code, 4)
+    loopdeck.tie(deck, "cp_low", preset.pump_code >> 4)
     loopdeck.tie_word(deck, "t", preset.bleed, 7)
     loopdeck.tie_word(deck, "v", preset.vcode << 2, 10)
     loopdeck.tie(deck, "hold", 0)
@@ -942,8 +953,17 @@ def compare_model(setup, results):
         except modelsim.ModelError as error:
             print(f"# no {figure}: {str(error).splitlines()[0]}")
             continue
+        first = compared["first"]
+        prefix = figure.replace("_error_pct", "")
         print(f"{figure} = {compared['error_pct']:.2f}")
         print(f"{name}_model_worst_cycle = {compared['worst_cycle']}")
+        print(f"{prefix}_first_phase_error_ps = {abs(first['phase_error_s']) * 1e12:.3f}")
+        print(f"{prefix}_first_freq_error_mhz = {abs(first['frequency_error_hz']) / 1e6:.3f}")
+        print(f"# first {agreement.FIRST_CYCLES} closed cycles, model less {name} run: phase "
+              f"{first['phase_error_s'] * 1e12:+.3f} ps at sample {first['phase_cycle']}, VCO frequency "
+              f"{first['frequency_error_hz'] / 1e6:+.3f} MHz in cycle {first['frequency_cycle']}")
+        print(f"# {name} run VCO less N F_REF, MHz: " + " ".join(f"{value / 1e6:+.2f}" for value in first["run_hz"]))
+        print(f"# model from its state, MHz: " + " ".join(f"{value / 1e6:+.2f}" for value in first["model_hz"]))
         print(f"# {name} run offsets, ps: " + " ".join(f"{value * 1e12:.2f}" for value in run["offsets"]))
         print(f"# model from its state, ps: " + " ".join(f"{value * 1e12:.2f}" for value in compared["model_offsets"]))
 

@@ -3,6 +3,7 @@
 # model.py   model parameters from block runs, then model rows
 # ------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import sys
@@ -15,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import area, cosim, loopeq, params  # noqa: E402
+from atiwake import area, cosim, loopeq, modelsim, params  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -42,6 +43,10 @@ SETTLE_STOP    = 0.8e-6
 LEAK_START     = 0.1e-6
 LEAK_STOP      = 1.1e-6
 START_WITHIN   = 0.02
+LOCK_PERIODS   = 5.0
+LOCK_SETTLE    = 0.5e-9
+DTC_GROUPS     = 4
+DTC_LINE_ERROR = 5e-3
 DONE           = "params_run_complete"
 WORKERS        = 4
 
@@ -185,6 +190,18 @@ def ring_table(setup, runs):
     return np.array(rows), start
 
 
+def ring_lock(setup, band, vctrl):
+    """Lock band at the lock VCTRL and LOCK_SPAN either side, over windows of LOCK_PERIODS floor periods."""
+    levels = params.lock_levels(vctrl)
+    deck = params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE)
+    _, data, _ = simulate(setup, f"ring_lock_band{band:02d}", deck)
+    _, windows = params.ring_schedule(levels, band, LOCK_PERIODS, LOCK_SETTLE)
+    frequencies = np.array([window_frequency(setup, data, begin, end) for begin, end in windows])
+    say(f"lock run, band {band}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in frequencies)
+        + " GHz at " + " ".join(f"{level:.4f}" for level in levels) + " V")
+    return levels, frequencies
+
+
 def divider_delay(setup, frequency):
     """Time from a falling DIVIN edge to the rising DIV edge that it clocks, N = 18."""
     _, data, _ = simulate(setup, "divider", params.divider_deck(setup, frequency))
@@ -201,19 +218,35 @@ def divider_delay(setup, frequency):
 # DTC
 # ------------------------------------------------------------------
 
-def dtc_table(setup):
-    _, data, _ = simulate(setup, "dtc", params.dtc_deck(setup))
-    half = setup["vdd"] / 2
+def dtc_delays(setup, group):
+    """Delay of every code of one group of DTC codes, each from its own operating point."""
+    codes = params.DTC_CODES[group::DTC_GROUPS]
+    name = f"dtc_{group}"
+    log, _, _ = simulate(setup, name, params.dtc_deck(setup, codes), waves=None)
     rows = []
-    for code in params.DTC_CODES:
-        div = crossings(data["time"], data[f"v(div_{code})"], half)
-        ddiv = crossings(data["time"], data[f"v(ddiv_{code})"], half)
-        if div.size != 1 or ddiv.size != 1:
-            raise BenchError(f"dtc code {code}: {div.size} DIV and {ddiv.size} DDIV edges, one each expected")
-        rows.append((code, float(ddiv[0] - div[0])))
+    for code in codes:
+        delay = echoed(log, f"dtc_{code}", name)
+        if not 0 < delay < params.DTC_STOP:
+            raise BenchError(f"dtc code {code}: no DDIV edge within the run ({delay:.4g} s)")
+        lines = echoed(log, f"lines_{code}", name)
+        if not lines < DTC_LINE_ERROR:
+            raise BenchError(f"dtc code {code}: the code lines start {lines * 1e3:.2f} mV off their levels")
+        rows.append((code, delay))
+    return rows
+
+
+def dtc_table(setup, groups):
+    """The whole DTC table from its groups, with its linearity."""
+    rows = sorted(row for group in groups for row in shown(group))
     delays = np.array(rows)
-    if np.any(np.diff(delays[np.argsort(delays[:, 0]), 1]) <= 0):
-        raise BenchError("dtc delay does not rise with code")
+    linearity = params.dtc_linearity(delays[:, 0], delays[:, 1])
+    print(f"dtc: {delays[0, 1] * 1e12:.2f} ps at code 0, lsb {linearity['lsb'] * 1e12:.4f} ps, "
+          f"INL {linearity['inl_max']:.3f} LSB at code {linearity['inl_code']}, "
+          f"DNL {linearity['dnl_max']:.3f} LSB at code {linearity['dnl_code']}")
+    print(f"dtc_inl_max_lsb = {abs(linearity['inl_max']):.4f}")
+    print(f"dtc_dnl_max_lsb = {abs(linearity['dnl_max']):.4f}")
+    if not delays[-1, 1] > delays[0, 1]:
+        raise BenchError("dtc delay at code 255 is not above that at code 0")
     return delays
 
 
@@ -229,7 +262,7 @@ def pump_tables(setup):
         return data["v-sweep"], data["i(vctl)"]
 
     up_rows, down_rows = [], []
-    for code in range(16):
+    for code in range(params.PUMP_CODES):
         levels, idle = sweep(f"cp_{code}_idle.txt")
         _, up = sweep(f"cp_{code}_up.txt")
         _, down = sweep(f"cp_{code}_dn.txt")
@@ -239,6 +272,9 @@ def pump_tables(setup):
             up_rows.append((code, float(level), float(current_up)))
             down_rows.append((code, float(level), float(current_down)))
     middle = setup["vdd"] / 2
+    for name, first in (("high", 0), ("low", params.PUMP_LOW)):
+        ends = [pump_current(np.array(up_rows), code, middle) for code in (first, first + params.PUMP_LOW - 1)]
+        say(f"pump {name} range at {middle:.3f} V: {ends[0] * 1e6:.2f} to {ends[1] * 1e6:.2f} uA up")
     bleed = {}
     for trim in (0, 64, 127):
         levels, current = sweep(f"bleed_{trim}.txt")
@@ -431,7 +467,8 @@ def standby_drift(setup, layout, code, level):
     preset level, with a time constant of microseconds. That offset is
     printed, and the drift is read from the settled state.
     """
-    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1})
+    # EN stays high through standby, as the logic keeps it
+    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1, "en": 1})
     deck.add(f".tran 1n {LEAK_STOP:.4e} 0 2n")
     control = ["run", *params.wrdata("waves.txt", "v(vc1)")]
     _, data, _ = simulate(setup, "dac_standby", deck.text(control))
@@ -472,26 +509,39 @@ def parameter_step(setup):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         dac = pool.submit(quiet, dac_parameters, setup, found, missing)
         pump = pool.submit(quiet, pump_tables, setup)
-        dtc = pool.submit(quiet, dtc_table, setup)
+        dtc = [pool.submit(quiet, dtc_delays, setup, group) for group in range(DTC_GROUPS)]
         divider = pool.submit(quiet, divider_delay, setup, N_LOCK * F_REF)
         rings = {band: pool.submit(quiet, ring_run, setup, band, levels) for band in range(16)}
 
+        # Lock points from the band tables, then Kv and the lock VCTRL from their own runs
         found["ring"], starts = ring_table(setup, rings)
-        band, vctrl = params.lock_point(found["ring"], N_LOCK * F_REF)
-        kv = params.kv_at(found["ring"], band, vctrl)
-        print(f"lock point at N = {N_LOCK}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V")
+        candidates = params.lock_candidates(found["ring"], N_LOCK * F_REF)
+        if not candidates:
+            raise BenchError(f"no band reaches {N_LOCK * F_REF / 1e9:.4f} GHz")
+        locks = {band: pool.submit(quiet, ring_lock, setup, band, guess) for band, guess in candidates}
+        for index, (band, guess) in enumerate(candidates):
+            fitted = params.kv_at(found["ring"], band, guess)
+            lock_levels, lock_frequencies = shown(locks[band])
+            lock_kv, lock_vctrl = params.lock_gain(lock_levels, lock_frequencies, N_LOCK * F_REF)
+            found["ring"] = params.with_lock_pair(found["ring"], band, lock_levels, lock_frequencies)
+            print(f"{'lock point' if index == 0 else 'other lock'} at N = {N_LOCK}: band {band}, "
+                  f"VCTRL {lock_vctrl:.4f} V, Kv {lock_kv / 1e9:.3f} GHz/V "
+                  f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
+            if index == 0:
+                kv, vctrl = lock_kv, lock_vctrl
+        band = candidates[0][0]
         bias = pool.submit(quiet, bias_start, setup, vctrl)
         found["ring_start_s"] = starts[band]
         found["mmd_delay_s"] = shown(divider)
-        found["dtc"] = shown(dtc)
+        found["dtc"] = dtc_table(setup, dtc)
         found["cp_up"], found["cp_dn"], found["bleed_step_a"] = shown(pump)
 
-        # Pump code that the gain calibration would pick for this Kv
+        # Pump code that the gain calibration would pick for this Kv, over both ranges
         wanted = ICP_KV / kv
-        mean = [(pump_current(found["cp_up"], code, vctrl) + pump_current(found["cp_dn"], code, vctrl)) / 2
-                for code in range(16)]
-        pump_code = int(np.argmin(np.abs(np.log(np.array(mean) / wanted))))
-        print(f"pump code {pump_code} for Icp {wanted * 1e6:.2f} uA at Kv {kv / 1e9:.3f} GHz/V")
+        pump_code, mean = params.pump_choice(found["cp_up"], found["cp_dn"], vctrl, wanted)
+        side = "low" if pump_code >= params.PUMP_LOW else "high"
+        print(f"pump code {pump_code} ({side} range, {mean[pump_code] * 1e6:.2f} uA) for Icp {wanted * 1e6:.2f} uA "
+              f"at Kv {kv / 1e9:.3f} GHz/V")
         lock = shown(pool.submit(quiet, lock_runs, setup, pump_code, vctrl))
         # The charge a cycle must grow with the skew at about the pump current
         if not 0.5 < lock["charge_slope"] / mean[pump_code] < 2.0:
@@ -539,17 +589,66 @@ def write_parameters(setup, found, missing, mode):
 # Model rows
 # ------------------------------------------------------------------
 
-def loop_rows(values, code, band, vctrl):
-    """Bandwidth and phase margin at the lock point, with code and the codes either side."""
+LOOP_N      = (16.25, 18.4, 19.2)
+SEEDS       = (1, 2, 3, 4, 5)
+JITTERS     = (0.0, 1.0, 2.0)
+SPUR_N      = 18 + 1 / 64
+HOLD_US     = 300.0
+SHARE_US    = 200.0
+# Bandwidth of the design, 5 MHz +-40%; the worst N is the one nearest
+# either end of that band
+BANDWIDTH        = 5.0
+BANDWIDTH_SPREAD = 0.4
+
+# Relock runs cost about four cold starts each, so they cover each axis
+# without the whole cross product: every seed at N = 18.4, every jitter
+# scale there, and N = 16.25 and 19.2 once each at the outer scales.
+RELOCK_CASES = ([(N_LOCK, seed, 1.0) for seed in SEEDS]
+                + [(N_LOCK, 1, 0.0), (N_LOCK, 1, 2.0), (16.25, 2, 2.0), (19.2, 3, 0.0)])
+
+# Cold starts: every N and seed with the jitter on, and every N at the outer
+# scales for seed 1. Relock, spur and locked runs start cold as well.
+COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
+              + [(n, 1, scale) for n in LOOP_N for scale in (0.0, 2.0)])
+
+
+# Locked time: one run of HOLD_US at N = 18.4. At N = 18 + 1/64 the five
+# spur runs with the jitter at its estimate each go on to SHARE_US after
+# LOCK, 1 ms over five seeds. The run at 18.4 is held to 300 us because the
+# bench runs six times a sign-off; the logic bench's long group holds lock
+# for 1 ms at that N.
+def model_cases():
+    """The model step's runs, longest first so that side-by-side runs end together."""
+    cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
+    cases += [modelsim.Case("spur", SPUR_N, seed, 1.0, (("hold_us", SHARE_US),)) for seed in SEEDS]
+    cases += [modelsim.Case("spur", SPUR_N, 1, scale) for scale in (0.0, 2.0)]
+    cases += [modelsim.Case("relock", n, seed, scale) for n, seed, scale in RELOCK_CASES]
+    started = {(case.n, case.seed, case.jitter) for case in cases}
+    cases += [modelsim.Case("cold", n, seed, scale) for n, seed, scale in COLD_CASES
+              if (n, seed, scale) not in started]
+    return cases
+
+
+def pump_code_of(figures):
+    """Pump code as the parameter tables number it, 16 up for the low range."""
+    return int(round(figures["pump_code"])) + 16 * int(round(figures.get("pump_low", 0.0)))
+
+
+def loop_rows(values, code, band, vctrl, n=N_LOCK):
+    """Bandwidth and phase margin at a lock point, with code and the codes either side."""
     ring = np.asarray(values["ring"])
+    up, down = np.asarray(values["cp_up"]), np.asarray(values["cp_dn"])
+    codes = set(up[:, 0].astype(int))
+    if code not in codes:
+        raise BenchError(f"pump code {code} is not in the parameter tables")
     kv = params.kv_at(ring, band, vctrl)
     figures = {}
+    # The codes either side stay in the range of code
     for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
-        if not 0 <= trial <= 15:
+        if trial not in codes or trial // 16 != code // 16:
             continue
-        icp = (pump_current(np.asarray(values["cp_up"]), trial, vctrl)
-               + pump_current(np.asarray(values["cp_dn"]), trial, vctrl)) / 2
-        loop = loopeq.Loop(icp=icp, kv=kv, n=N_LOCK, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
+        icp = (pump_current(up, trial, vctrl) + pump_current(down, trial, vctrl)) / 2
+        loop = loopeq.Loop(icp=icp, kv=kv, n=n, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
                            c2=values["lpf_c2_f"], delay=SAMPLING_DELAY)
         figures[f"bandwidth{name}_mhz"] = loopeq.bandwidth(loop) / 1e6
         figures[f"phase_margin{name}_deg"] = loopeq.phase_margin(loop)
@@ -559,53 +658,201 @@ def loop_rows(values, code, band, vctrl):
     return figures
 
 
+def lock_vctrl(values, figures):
+    # The DAC level of the tracked code stands in where the model prints no VCTRL
+    if "vctrl_v" in figures:
+        return figures["vctrl_v"]
+    return values["dac_offset_v"] + values["dac_lsb_v"] * figures["dac_code"]
+
+
+# An error text can hold "name = value", which must not read as a figure
+def plain(text):
+    return text.replace(" = ", " is ")
+
+
+def case_line(outcome, text):
+    print(plain(f"case {outcome.case.label()}: {text} ({outcome.figures.get('cpu_s', 0.0):.0f} s CPU)"))
+
+
+def withheld(row, outcomes):
+    failed = [outcome for outcome in outcomes if not outcome.ok]
+    reasons = "; ".join(f"{outcome.case.label()}: {outcome.error}" for outcome in failed[:3])
+    print(plain(f"{row} not printed: {len(failed)} of {len(outcomes)} cases have no figure ({reasons})"))
+
+
+def cold_rows(outcomes):
+    for outcome in outcomes:
+        if "cold_start_us" in outcome.figures:
+            case_line(outcome, f"cold start {outcome.figures['cold_start_us']:.3f} us, "
+                               f"pump code {pump_code_of(outcome.figures)}, band {outcome.figures['band']:.0f}")
+        else:
+            case_line(outcome, f"no cold start figure ({outcome.error})")
+    found = modelsim.worst(outcomes, "cold_start_us")
+    if found is None:
+        withheld("cold_start_us", outcomes)
+        return
+    print(f"cold start worst of {len(outcomes)} cases: {found.case.label()}")
+    print(f"cold_start_us = {found.figures['cold_start_us']:.4f}")
+
+
+def bandwidth_rows(values, outcomes):
+    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed."""
+    low, high = BANDWIDTH * (1 - BANDWIDTH_SPREAD), BANDWIDTH * (1 + BANDWIDTH_SPREAD)
+    bandwidths, margins = [], []
+    for n in LOOP_N:
+        locked = [outcome for outcome in outcomes if outcome.case.n == n and "pump_code" in outcome.figures]
+        if not locked:
+            print(f"bandwidth_mhz not printed: no cold start locked at N = {n}")
+            return
+        found = []
+        for outcome in locked:
+            figures = outcome.figures
+            rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
+                             lock_vctrl(values, figures), n)
+            found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+        bandwidth = modelsim.worst_bandwidth([value for value, _ in found], low, high)
+        margin = min(value for _, value in found)
+        codes = sorted({pump_code_of(outcome.figures) for outcome in locked})
+        print(f"loop at N = {n}: bandwidth {bandwidth:.3f} MHz, phase margin {margin:.2f} deg, "
+              f"pump codes {codes}, over {len(locked)} locked cold starts")
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+    print(f"bandwidth_mhz = {modelsim.worst_bandwidth(bandwidths, low, high):.4f}")
+    print(f"phase_margin_deg = {min(margins):.4f}")
+
+
+def relock_rows(outcomes):
+    for outcome in outcomes:
+        figures = outcome.figures
+        if "relock_us" in figures:
+            case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps")
+        else:
+            case_line(outcome, f"no relock figure ({outcome.error})")
+    found = modelsim.worst(outcomes, "relock_us")
+    phase = modelsim.worst(outcomes, "relock_phase_ps")
+    if found is None or phase is None:
+        withheld("relock_us and relock_phase_ps", outcomes)
+        return
+    print(f"relock worst of {len(outcomes)} cases: {found.case.label()}, phase {phase.case.label()}")
+    # The row bounds the size of the mean phase error, and the sign is kept apart
+    print(f"relock_us = {found.figures['relock_us']:.4f}")
+    print(f"relock_phase_ps = {abs(phase.figures['relock_phase_ps']):.4f}")
+    print(f"relock_phase_signed_ps = {phase.figures['relock_phase_ps']:.4f}")
+
+
+def spur_rows(outcomes):
+    slipped, missing = [], []
+    for outcome in outcomes:
+        figures = outcome.figures
+        if "spur_dbc" in figures:
+            case_line(outcome, f"largest line {figures['spur_dbc']:.2f} dBc, floor beside it "
+                               f"{figures['spur_floor_dbc']:.2f} dBc, phase excursion {figures['slip_cycles']:.3f} "
+                               f"cycles, lock at end {figures['lock_at_end']:.0f}")
+            if figures["slip_cycles"] > modelsim.SLIP_LIMIT or figures["lock_at_end"] != 1.0:
+                slipped.append(outcome)
+        else:
+            case_line(outcome, f"no spur figure ({outcome.error})")
+            missing.append(outcome)
+
+    read = [outcome for outcome in outcomes if "spur_dbc" in outcome.figures]
+    if read:
+        found = modelsim.worst(read, "spur_dbc", key=lambda value: value)
+        period = int(found.figures["period_cycles"])
+        print(f"spur lines of the worst case read, {found.case.label()} (512 fraction periods, folded):")
+        for harmonic, level, floor in found.figures["spur_lines"]:
+            print(f"  line {harmonic:2d} at {harmonic * F_REF / period / 1e6:7.3f} MHz: {level:7.2f} dBc, "
+                  f"floor {floor:7.2f} dBc")
+    if missing:
+        withheld("spur_dbc", outcomes)
+    if slipped:
+        print(f"spur_dbc not printed: in {len(slipped)} of {len(outcomes)} spur cases the phase left N cycles a REF "
+              f"cycle by more than {modelsim.SLIP_LIMIT} cycles (a slip) or LOCK was low at the end")
+    if missing or slipped:
+        return
+    print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
+
+
+def lock_event_rows(outcomes, suffix):
+    """Retests and losses of lock a millisecond, summed over the locked time of the outcomes."""
+    total = {"retests": 0.0, "losses": 0.0, "locked_span_us": 0.0}
+    for outcome in outcomes:
+        figures = outcome.figures
+        if not all(isinstance(figures.get(name), float) for name in total):
+            case_line(outcome, f"no lock event figures ({outcome.error or 'not printed'})")
+            print(f"retests_per_ms{suffix} and losses_per_ms{suffix} not printed")
+            return
+        case_line(outcome, f"{figures['retests']:.0f} retests and {figures['losses']:.0f} losses of lock "
+                           f"in {figures['locked_span_us']:.1f} us after LOCK")
+        for name in total:
+            total[name] += figures[name]
+    print(f"retests_per_ms{suffix} = {modelsim.event_rate(total, 'retests'):.3f}")
+    print(f"losses_per_ms{suffix} = {modelsim.event_rate(total, 'losses'):.3f}")
+
+
 def model_step(setup, path):
-    """Cold, relock and spur scenarios of the model, each row printed as soon as it is known."""
-    try:
-        from atiwake import modelsim
-    except ImportError as error:
-        raise BenchError(f"the model's runner atiwake/modelsim.py can't be imported: {error}") from error
+    """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
     values = params.read_params(path)
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
+    workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
+    cases = model_cases()
+    print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
+          f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
+          f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
+          f"for every seed at 1, and seed 1 at 0 and 2; locked {HOLD_US:.0f} us at N = {N_LOCK} (seed 1, 1) and "
+          f"{SHARE_US:.0f} us in each spur run at 1. "
+          f"Jitter scales multiply the ring and REF jitter estimates")
+    try:
+        outcomes = modelsim.run_cases(path, cases, workdir, workers)
+    except modelsim.ModelError as error:
+        raise BenchError(f"model: {str(error).splitlines()[0]}") from error
+    cpu = sum(outcome.figures.get("cpu_s", 0.0) for outcome in outcomes)
+    broken = [outcome for outcome in outcomes if not outcome.ok and outcome.locked]
 
-    def scenario(name):
-        try:
-            return modelsim.run(path, name, workdir)
-        except modelsim.ModelError as error:
-            raise BenchError(f"model, {name} scenario: {str(error).splitlines()[0]}") from error
+    def scenario(*names):
+        return [outcome for outcome in outcomes if outcome.case.scenario in names]
 
-    cold = scenario("cold")
-    code, band = int(round(cold["pump_code"])), int(round(cold["band"]))
-    # The model prints its locked VCTRL. The DAC level of the tracked code
-    # stands in where it does not.
-    if "vctrl_v" in cold:
-        vctrl = cold["vctrl_v"]
-    else:
-        vctrl = values["dac_offset_v"] + values["dac_lsb_v"] * cold["dac_code"]
-    rows = loop_rows(values, code, band, vctrl)
-    print(f"icp_code = {code}")
-    print(f"band = {band}")
-    print(f"vctrl_lock_v = {vctrl:.4f}")
-    print(f"kv_lock_ghz_per_v = {rows['kv_lock_ghz_per_v']:.4f}")
-    print(f"model_kv_ghz_per_v = {cold['kv_ghz_per_v']:.4f}")
-    print(f"icp_lock_ua = {rows['icp_lock_ua']:.3f}")
-    for name in sorted(rows):
-        if name.startswith(("bandwidth", "phase_margin")):
-            print(f"{name} = {rows[name]:.4f}")
-    print(f"cold_start_us = {cold['cold_start_us']:.4f}")
+    # Lock point at N = 18.4, seed 1
+    nominal = next(outcome for outcome in outcomes if outcome.case == cases[0])
+    if "pump_code" in nominal.figures:
+        figures = nominal.figures
+        code, band, vctrl = pump_code_of(figures), int(round(figures["band"])), lock_vctrl(values, figures)
+        rows = loop_rows(values, code, band, vctrl)
+        print(f"icp_code = {code}")
+        print(f"band = {band}")
+        print(f"vctrl_lock_v = {vctrl:.4f}")
+        print(f"kv_lock_ghz_per_v = {rows['kv_lock_ghz_per_v']:.4f}")
+        print(f"model_kv_ghz_per_v = {figures['kv_ghz_per_v']:.4f}")
+        print(f"icp_lock_ua = {rows['icp_lock_ua']:.3f}")
+        for name in sorted(rows):
+            if name.startswith(("bandwidth_code", "phase_margin_code")):
+                print(f"{name} = {rows[name]:.4f}")
 
-    relock = scenario("relock")
-    # The row bounds the size of the mean phase error, and the sign is kept apart
-    print(f"relock_us = {relock['relock_us']:.4f}")
-    print(f"relock_phase_ps = {abs(relock['relock_phase_ps']):.4f}")
-    print(f"relock_phase_signed_ps = {relock['relock_phase_ps']:.4f}")
+    bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
+    cold_rows(outcomes)
+    relock_rows(scenario("relock"))
+    spur_rows(scenario("spur"))
+    lock_event_rows([nominal], "")
+    lock_event_rows([outcome for outcome in scenario("spur") if dict(outcome.case.options).get("hold_us")], "_spur")
 
-    spur = scenario("spur")
-    print(f"spur_dbc = {spur['spur_dbc']:.3f}")
+    print(f"model_cpu_s = {cpu:.0f}")
+    setup["cpu"] += cpu
+    if broken:
+        raise BenchError(f"{len(broken)} model runs failed other than by not locking, first "
+                         f"{broken[0].case.label()}: {broken[0].error}")
 
 
 def main():
+    arguments = argparse.ArgumentParser(description="model parameters from block runs, then model rows")
+    arguments.add_argument("--params", type=Path, help="run only the model step on this parameter file")
+    arguments.add_argument("--out", type=Path, help="work folder of a model step run on its own")
+    options = arguments.parse_args()
+    if options.params:
+        if not options.out:
+            raise BenchError("--params needs --out")
+        model_step({"folder": options.out, "cpu": 0.0}, options.params)
+        return
+
     setup = setting()
     mode = os.environ.get("ATIWAKE_MODEL", "all")
     if mode not in ("all", "params"):

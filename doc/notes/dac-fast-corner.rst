@@ -4,11 +4,13 @@ DAC at the fast corner and the dac bench's run time
 1 Design
 --------
 
-While the strong preset drive is idle (DRIVEB high), its output stage
-is cut off at both ends. The rvt header Nhdr opens the source of the
-48-fin slvt device Ndsrc, whose gate DX1 is also pulled to VDD, and the
-rvt footer Nftr opens the 20-fin sink Ndsnk, whose gate DBIAS is pulled
-to VSS. The stack nodes DHEAD and DFOOT are then held only by leakage.
+In the first drive, while the strong preset drive was idle (DRIVEB
+high), its output stage was cut off at both ends. The rvt header Nhdr
+opened the source of the 48-fin slvt device Ndsrc, whose gate DX1 was
+also pulled to VDD, and the rvt footer Nftr opened the 20-fin sink
+Ndsnk, whose gate DBIAS was pulled to VSS. The stack nodes DHEAD and
+DFOOT were then held only by leakage. Section 7 gives the drive that
+replaced it.
 
 2 Failure
 ---------
@@ -105,10 +107,129 @@ the bench no longer ran cleanly at tt_0v70_25c, where it had met its
 rows before. They were therefore taken out again, with the nodesets,
 and the DAC is as it was. Nothing short of a start that needs no
 operating point (``uic`` with every state node given) was found to be
-robust, and that has not been tried. The dac bench stays without a
-figure at ff_0v735_m40c (dac_ff in the pending list).
+robust, and that has not been tried. Sections 5 to 7 give the changes
+that made the bench run at ff_0v735_m40c.
 
-5 Run time
+5 Nodes held by leakage
+-----------------------
+
+The failure was reproduced in a short deck of the DAC and filter alone
+with ideal code and mode sources at ff_0v735_m40c (operating point
+only, 35 s of CPU), which stopped with "timestep too small" at NORMID.
+The committed bench at ff_0v735_m40c stopped at its first operating
+point as before (``signoff sim signoff/atiwakeclock.toml dac --corner
+ff_0v735_m40c``, run ff0). Every node was then read for a path through
+an on device or a resistor in each mode of the bench. The nodes held
+only by leakage or by off devices are listed in the table below with
+the change made to each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - State that leaves it to leakage
+     - Change
+   * - DHEAD, DFOOT
+     - drive idle: header and Ndsrc, or footer and Ndsnk, both off
+     - header and footer removed, the amplifier runs whenever EN is
+       high (section 7)
+   * - DRV
+     - drive idle: every device on it off
+     - driven by the amplifier closed on itself while idle, parked on
+       VSS by a 1-fin nmos while EN is low
+   * - DTAIL, DXD
+     - drive idle: no tail current
+     - tail current flows whenever EN is high
+   * - NORMID
+     - EN high: the top pmos off, the lower one passing a low level
+     - 1-fin nmos to VSS, gate EN
+   * - PASSMID
+     - PRESET low
+     - 1-fin nmos to VSS, gate PRESETB
+   * - DRMID1, DRMID2
+     - PRESET or STRONG low
+     - 1-fin pmos to VDD on each, gates PRESET and STRONG
+   * - SVMID (new input select)
+     - ZERO high
+     - 1-fin nmos to VSS, gate ZERO
+   * - TAIL of the latch
+     - CLK low: tail device off, input pair without current
+     - none kept (below)
+
+With these changes the short deck converged by dynamic gmin stepping in
+under 1 s at every corner, in eight states: idle with VCTRL at 0.1,
+0.35 and 0.7 V, standby (EN and HOLD high), plain and strong preset,
+EN low with HOLD high and both low.
+
+6 Bench operating points
+------------------------
+
+With the nodes of section 5 defined, the whole bench still stopped at
+some operating points, with NaN on every node and "timestep too small"
+at the input gate of the kit buffer on V0. Which runs failed changed
+with every small change of the deck: removing the INVx1 load, the code
+buffers or the mode buffers each made the first operating point at
+ff_0v735_m40c converge, and the DAC alone with ideal sources converged
+in every state tried. The warnings of the converging runs name the
+inner nodes of single devices (``n.xdut.nsn1#t``, ``n.xdut.nsap#t``,
+``n.xdut.nfdn#di``) as singular. The attempts are listed in the table
+below. Each was run in decks cut from the bench, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - 1-fin pmos precharging the latch TAIL with the clock
+     - comparator run at ff converges, first operating point at tt
+       fails, and at ff the comparator run stops 47 ps after the clock
+       edge, while the clock buffer's output rises. Taken out
+   * - ``rshunt=1e11``
+     - tt first operating point and ff comparator run converge, ff
+       first operating point fails
+   * - ``rshunt=1e10``
+     - ff first operating point converges, ff comparator run fails
+   * - gmin of 1e-10 or 1e-14, KLU, ``pivrel=1e-2``, ``abstol=1e-12``,
+       ``.optran``
+     - none made both failing cases converge
+   * - a second try of a failed run with another nodeset
+     - the second try converged, but signoff counts the first failure's
+       error lines against the whole bench. Taken out
+   * - nodesets on the drive's nodes near their solution, with 1e11
+     - ff first operating point converges. In the whole bench at ff the
+       comparator run failed (run r6), and at tt three runs failed
+   * - as above, ``gminfactor=2``
+     - 2 of 28 operating points fail at ff
+   * - as above, ``rshunt=1e9``
+     - 28 of 28 operating points converge at each corner
+
+The last row was tried in a copy of the bench with every run cut to
+10 ps after its operating point and the levels set from the static run.
+The bench carries ``.option rshunt=1e9`` and the nodesets. The shunt
+draws 0.35 nA from each of VC1 and VCTRL at 0.35 V, which the hold
+supplies in standby, so the standby figures carry it. On the 30 fF
+hold capacitor of the comparator input it moves the held level by about
+0.02 mV in the 1.6 ns that one step of the offset search holds it. The
+other figures measure currents of microamperes or charges that settle
+within nanoseconds, against which 1 G is negligible.
+
+7 Drive that runs with EN
+-------------------------
+
+The preset drive's amplifier now runs whenever EN is high. While the
+drive is idle its feedback input FB is moved from VCTRL onto its own
+output DRV by a pair of transmission gates, so the amplifier holds DRV
+on OUT. When PRESET and STRONG rise, FB moves to VCTRL and the output
+switches close with DRV already at the level that VCTRL should take.
+This removes the start from off that threw VCTRL at every wake (design
+note "Strong preset drive at enable"). While EN is low the bias, tail
+and sink are off, DX1 is pulled to VDD and DRV is parked on VSS.
+
+The amplifier's 8 uA tail and 40 uA sink now flow whenever EN is high,
+about 35 uW at 0.7 V. The logic keeps EN high in standby, so this is
+part of the standby power (stretch limit 0.3 mW for the whole IP).
+
+8 Run time
 ----------
 
 The bench's CPU time is spent mostly in the clocked runs, which need a
@@ -177,11 +298,30 @@ command, with other runs beside it).
    * - ff_0v735_m40c
      - 485 s, operating points failed
 
-6 Results
+The bench with the drive start case, the offset search and the shunt
+(runs r7) took the times in the table below, read as the wall time of
+its ngspice process, which ps showed near one whole core at ss
+(587 s of CPU in 589 s). ``rusage cputime`` at the end of the deck
+prints nothing in this ngspice build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Time of the ngspice run
+   * - tt_0v70_25c
+     - 696 s
+   * - ss_0v665_125c
+     - 634 s
+   * - ff_0v735_m40c
+     - 757 s
+
+9 Results
 ---------
 
-The row figures of those runs are listed in the table below (schematic,
-no mismatch). They equal the figures before the cuts.
+The row figures of runs r7 are listed in the table below (schematic, no
+mismatch except cmp_zero_search_ok, seed 1). Every row of the dac bench
+is met at every corner, and no operating point failed.
 
 .. list-table::
    :header-rows: 1
@@ -193,32 +333,26 @@ no mismatch). They equal the figures before the cuts.
    * - cmp_ok
      - 1
      - 1
-     - no figure
+     - 1
    * - cmp_kick_mv
-     - 0.0472
-     - 0.0295
-     - no figure
+     - 0.0096
+     - 0.0089
+     - 0.0184
    * - preset_strong_error_300ns_mv
-     - 0.433
-     - 0.596
-     - no figure
+     - 0.365
+     - 0.443
+     - 0.15
+   * - drive_dip_mv
+     - 0.0496
+     - 0.0379
+     - 0.127
+   * - cmp_zero_search_ok
+     - 1
+     - 1
+     - 1
 
-With the keepers of attempt 1 and the bench before the cuts (run ff1),
-the three rows at ff gave cmp_ok = 1, a kick of 0.0767 mV and a preset
+Before the changes the bench gave no figure at ff_0v735_m40c. With the
+keepers of attempt 1 and the bench before the time cuts (run ff1), the
+three rows at ff gave cmp_ok = 1, a kick of 0.0767 mV and a preset
 error of 0.272 mV, while the seeded runs after them failed their
 operating points.
-
-7 Offset against a held level
------------------------------
-
-The comparator offset measurement of the logic (seven
-successive-approximation steps of the DAC code around the preset code,
-with ZERO high) needs the VCTRL-side input to keep the level that it
-had when ZERO rose. As built, ZERO moves that input onto OUT, so both
-inputs follow the code and HIGHER keeps one value at every step. The
-search then ends at an end value, which the logic treats as a failed
-measurement. No run of the logic with the transistor DAC was made to
-confirm this. VCTRL itself can serve as the held level, because with
-the pump and the drive off it sits on the filter. For this the input
-select would leave CINP on VCTRL, and VCTRL would be preset through the
-plain switch at the preset code before the search.

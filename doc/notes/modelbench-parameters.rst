@@ -32,9 +32,14 @@ Run                Deck                                                        P
 =================  ==========================================================  =========================================
 ring_band00..15    ring and outbuf, VCTRL stepped through 5 levels from 0.20   ring, ring_start_s (lock band)
                    V to VDD - 0.20 V by a stiff source, 30 fF on each output
+ring_lock_bandNN   the same deck at the band whose lock VCTRL is nearest       ring (lock pairs), Kv at the lock
+                   mid-range and at the nearest on the other side, VCTRL at    point
+                   its lock point and 10 mV either side, windows of 5 floor
+                   periods
 divider            MMD at N = 18, DIVIN at 4.6 GHz through 1 kohm              mmd_delay_s
-dtc                one DTC a code, code lines through kit buffers, PFD and     dtc
-                   BBPD inputs as loads, from the operating point
+dtc_0..3           one DTC, code lines through kit buffers, PFD and BBPD       dtc
+                   inputs as loads, each code of the group (every fourth)
+                   from its own operating point
 pump               bias and pump, DC sweeps of a stiff VCTRL source at every   cp_up, cp_dn, bleed_step_a
                    code (idle, UP, DN) and at trims 0, 64 and 127
 lock_pump          PFD, bias, pump and BBPD on one REF and DDIV, six 4 ns      pump_lock_offset_s, pfd_reset_s
@@ -74,7 +79,10 @@ Key                    Definition
 =====================  ================================================================================
 ring_start_s           EN to the first CK0 rising edge, lock band, lowest VCTRL
 mmd_delay_s            falling DIVIN to the rising DIV that it clocks
-dtc                    DIV rising to DDIV rising, first edge from the operating point with DIV low
+ring (lock pairs)      frequency at the lock VCTRL - 10 mV and + 10 mV of each band with a lock run,
+                       which replaces that band's inner points within 30 mV of the lock VCTRL
+dtc                    DIV rising to DDIV rising, first edge from the operating point with DIV low,
+                       every code from 0 to 255
 cp_up, cp_dn           current into and out of VCTRL with UP or DN held, less the idle current
 bleed_step_a           (I(trim 127) - I(trim 0)) / 127 into VCTRL at VDD / 2, code 7
 pump_lock_offset_s     DDIV minus REF time at which the charge a cycle (the integral of the VCTRL
@@ -117,7 +125,7 @@ in its cold, relock and spur scenarios and prints the rows. Bandwidth and
 phase margin come from ``atiwake/loopeq.py``: the open loop
 G(s) = (Icp / 2 pi) Z(s) 2 pi Kv / (N s) with the second-order filter and
 2 ns of sampling delay, at N = 18.4, with Kv of the lock band at the
-model's locked VCTRL from a quadratic through that band's points and Icp
+model's locked VCTRL and Icp
 the mean of up and down at the pump code that the logic picked. The
 figures are repeated with the code one step either side. The area
 estimate is printed first (``atiwake/area.py``).
@@ -125,39 +133,53 @@ estimate is printed first (``atiwake/area.py``).
 5. Results
 ----------
 
-The committed files ``model/params/CORNER.txt`` were written by
-``make model-params``. The ff_0v735_m40c corner was run again on its own
-with the same command after the fixes of the comparator and bias decks
-(design note "Time step of the block decks"). Selected values of the
-files are listed below (schematic). The lock point is the bench's own,
-used for the pump code of the lock decks and for the ring start.
+The committed files ``model/params/CORNER.txt`` were written by the
+parameter step (``ATIWAKE_MODEL=params signoff sim
+signoff/atiwakeclock.toml model --corner C``) at each corner, by the
+versions of the bench listed in the design note "DTC code lines in the
+operating point", section 5. Selected values of the files are listed
+below (schematic). The lock point is the bench's own, used for the pump
+code of the lock decks and for the ring start.
 
 ==============================  =============  =============  =============
 Figure                          tt_0v70_25c    ss_0v665_125c  ff_0v735_m40c
 ==============================  =============  =============  =============
-lock band, Kv (GHz/V)           8, 4.00        14, 2.09       1, 3.80
-ring_start_s (ps)               295            287            98
+lock band, Kv (GHz/V)           9, 3.164       14, 2.158      1, 4.025
+other lock band, Kv (GHz/V)     (not run)      (none)         2, 4.480
+ring_start_s (ps)               96             287            98
 mmd_delay_s (ps)                28.4           36.5           23.0
-DTC at code 0, span (ps)        150.2, 359.9   223.7, 437.4   100.3, 306.0
-pump_lock_offset_s (ps)         -4.45          -9.02          +1.61
-bbpd_offset_s (ps)              +5.46          +9.78          -0.35
+DTC at code 0, span (ps)        150.2, 359.9   223.6, 437.7   100.3, 306.2
+DTC INL, DNL (LSB)              -0.38, +0.38   -0.39, -0.33   -0.75, -0.74
+pump_lock_offset_s (ps)         -0.55          -9.70          +1.46
+bbpd_offset_s (ps)              +1.56          +10.46         -0.20
 pfd_reset_s (ps)                56             80             42
-bleed_step_a (nA)               2.17           2.31           2.52
+bleed_step_a (nA)               2.15           2.34           2.52
 dac_lsb_v (mV)                  0.683          0.648          0.718
 dac_source_ohm (kohm)           19.5           23.1           16.2
-cmp_offset_v (mV)               -0.246         +0.249         -0.246
+cmp_offset_v (mV)               -0.246         -0.246         -0.246
 drive_offset_v (mV)             +0.180         -0.333         +0.404
 preset_settle_s (ns)            36.6           48.6           26.6
-standby level offset (uV)       -57            -372           +218
-leak_vc1_v_per_s (V/s)          +0.009         -0.025         +0.005
-bias_start_s (ns)               21.4           37.8           11.6
-CPU of the step (s)             609            479            796
+standby level offset (uV)       -57            -366           +218
+leak_vc1_v_per_s (V/s)          +0.014         -0.016         +0.005
+bias_start_s (ns)               21.1           36.4           11.6
+CPU of the DTC runs (s)         492            1,126          243
+CPU of the step (s)             1,353          1,912          1,055
 ==============================  =============  =============  =============
 
-The CPU times were taken with the machine fully loaded by other runs. An
-earlier version of the step, with shorter ring windows, took 406 s at
-tt_0v70_25c on a lighter load. The target of about 8 minutes a corner is
-not met under load. The ring's 16 bands take about half of the time.
+INL is against a least-squares line and DNL the largest step error, both
+in LSB of that line (``params.dtc_linearity``). At ff_0v735_m40c both
+worst values are at the step to code 128. The CPU times were taken with
+the machine loaded by other runs, at ss_0v665_125c most heavily. The same
+step with ten DTC codes took 892 s at tt_0v70_25c on the same machine.
+The target of about 8 minutes a corner is not met. The DTC runs take
+23 to 59% of the time, and the ring's 16 bands most of the rest.
+
+The model rows below predate the files above. With the new files the
+model's cold start locked in band 9 at 0.3637 V (tt_0v70_25c), band 14 at
+0.3229 V (ss_0v665_125c) and band 2 at 0.3459 V (ff_0v735_m40c), and the
+loop equations gave 5.11, 6.01 and 7.60 MHz with Kv of 3.164, 2.158 and
+4.480 GHz/V, equal to the model's own (model, scratch runs of
+``modelsim.run`` and ``loop_rows``).
 
 The model rows below come from the model step of the bench run on the
 committed files (model, with the parameters of the schematic runs).

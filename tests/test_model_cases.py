@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------
+# test_model_cases.py   case set and loop rows of the model bench
+# ------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+def starts(scenarios):
+    return {(case.n, case.seed, case.jitter) for case in bench.model_cases() if case.scenario in scenarios}
+
+
+# Case set
+
+def test_cold_starts_cover_every_n_seed_and_scale():
+    cold = starts(("cold", "relock", "locked", "spur"))
+    for n in bench.LOOP_N:
+        assert {seed for m, seed, scale in cold if m == n and scale == 1.0} == set(bench.SEEDS)
+        assert {scale for m, _, scale in cold if m == n} == set(bench.JITTERS)
+
+
+def test_relock_covers_every_axis():
+    relock = starts(("relock",))
+    assert {n for n, _, _ in relock} == set(bench.LOOP_N)
+    assert {seed for _, seed, _ in relock} == set(bench.SEEDS)
+    assert {scale for _, _, scale in relock} == set(bench.JITTERS)
+    assert {seed for n, seed, scale in relock if n == bench.N_LOCK and scale == 1.0} == set(bench.SEEDS)
+
+
+def test_spur_runs_five_seeds_and_both_outer_scales():
+    spur = starts(("spur",))
+    assert {seed for _, seed, scale in spur if scale == 1.0} == set(bench.SEEDS)
+    assert {scale for _, _, scale in spur} == set(bench.JITTERS)
+    assert {n for n, _, _ in spur} == {bench.SPUR_N}
+
+
+def test_locked_time_at_both_n():
+    held = {}
+    for case in bench.model_cases():
+        if case.jitter == 1.0:
+            held[case.n] = held.get(case.n, 0.0) + dict(case.options).get("hold_us", 0.0)
+    assert held[bench.N_LOCK] >= 300.0
+    assert held[bench.SPUR_N] >= 1000.0
+
+
+def test_cases_have_distinct_names():
+    names = [case.name for case in bench.model_cases()]
+    assert len(names) == len(set(names))
+
+
+# Rows
+
+def test_pump_code_of_the_low_range():
+    assert bench.pump_code_of({"pump_code": 3.0}) == 3
+    assert bench.pump_code_of({"pump_code": 3.0, "pump_low": 1.0}) == 19
+
+
+def loop_values(kv=3e9, current=20e-6):
+    levels = np.linspace(0.2, 0.5, 7)
+    ring = [(9, level, 4.6e9 + kv * (level - 0.35)) for level in levels]
+    table = [(code, level, current * (code + 1)) for code in range(16) for level in levels]
+    return {"ring": ring, "cp_up": table, "cp_dn": table, "lpf_r_ohm": 10e3, "lpf_c1_f": 24e-12,
+            "lpf_c2_f": 1.2e-12}
+
+
+def test_loop_rows_follow_n_and_the_pump_code():
+    values = loop_values()
+    low_n = bench.loop_rows(values, 2, 9, 0.35, n=16.25)
+    high_n = bench.loop_rows(values, 2, 9, 0.35, n=19.2)
+    assert low_n["bandwidth_mhz"] > high_n["bandwidth_mhz"]
+    assert low_n["kv_lock_ghz_per_v"] == pytest.approx(3.0, rel=1e-6)
+    assert low_n["icp_lock_ua"] == pytest.approx(60.0)
+    assert "bandwidth_code_minus_mhz" in low_n and "bandwidth_code_plus_mhz" in low_n
+    assert bench.loop_rows(values, 4, 9, 0.35)["bandwidth_mhz"] > bench.loop_rows(values, 2, 9, 0.35)["bandwidth_mhz"]
+    with pytest.raises(bench.BenchError):
+        bench.loop_rows(values, 16, 9, 0.35)
+
+
+def test_bandwidth_band_is_5_mhz_plus_minus_40_percent():
+    low, high = bench.BANDWIDTH * (1 - bench.BANDWIDTH_SPREAD), bench.BANDWIDTH * (1 + bench.BANDWIDTH_SPREAD)
+    assert (low, high) == pytest.approx((3.0, 7.0))
+
+
+def test_error_text_prints_no_figure():
+    assert bench.plain("cold: N = 21.5 is outside 16 to 19.99") == "cold: N is 21.5 is outside 16 to 19.99"
+
+
+# Row figures from cases
+
+def spur_case(seed, level, slip=0.1, lock_at_end=1.0, error=""):
+    figures = {} if level is None else {
+        "spur_dbc": level, "spur_floor_dbc": level - 15.0, "slip_cycles": slip, "lock_at_end": lock_at_end,
+        "period_cycles": 64.0, "spur_lines": [(1, level, level - 15.0)], "cpu_s": 1.0}
+    return bench.modelsim.Outcome(bench.modelsim.Case("spur", bench.SPUR_N, seed, 1.0), figures, error=error)
+
+
+def printed(capsys, name):
+    found = [line.split(" = ")[1] for line in capsys.readouterr().out.splitlines() if line.startswith(f"{name} = ")]
+    return [float(value) for value in found]
+
+
+def test_spur_row_is_the_largest_line_in_either_order(capsys):
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -38.0)])
+    assert printed(capsys, "spur_dbc") == [-38.0]
+    bench.spur_rows([spur_case(2, -38.0), spur_case(1, -45.0)])
+    assert printed(capsys, "spur_dbc") == [-38.0]
+
+
+def test_spur_row_fails_on_a_slip_a_lost_lock_or_a_case_without_lock(capsys):
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -50.0, slip=12.0)])
+    assert printed(capsys, "spur_dbc") == []
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, -50.0, lock_at_end=0.0)])
+    assert printed(capsys, "spur_dbc") == []
+    bench.spur_rows([spur_case(1, -45.0), spur_case(2, None, error="spur: no lock within 60.0 us")])
+    assert printed(capsys, "spur_dbc") == []
+
+
+def relock_case(seed, relock_us, phase_ps, error=""):
+    figures = {} if relock_us is None else {"relock_us": relock_us, "relock_phase_ps": phase_ps}
+    return bench.modelsim.Outcome(bench.modelsim.Case("relock", bench.N_LOCK, seed, 1.0), figures, error=error)
+
+
+def test_relock_rows_take_each_worst_in_either_order(capsys):
+    cases = [relock_case(1, 0.9, -11.2), relock_case(2, 0.95, 6.0)]
+    for order in (cases, cases[::-1]):
+        bench.relock_rows(order)
+        out = capsys.readouterr().out
+        assert "relock_us = 0.9500" in out
+        assert "relock_phase_ps = 11.2000" in out
+        assert "relock_phase_signed_ps = -11.2000" in out
+
+
+def test_relock_rows_fail_on_a_case_that_did_not_relock(capsys):
+    bench.relock_rows([relock_case(1, 0.9, -3.0), relock_case(2, None, None, error="relock: no relock after 10 us")])
+    assert printed(capsys, "relock_us") == []
+    assert printed(capsys, "relock_phase_ps") == []
+
+
+def test_lock_events_sum_over_runs(capsys):
+    runs = [bench.modelsim.Outcome(bench.modelsim.Case("spur", bench.SPUR_N, seed, 1.0),
+                                   {"retests": count, "losses": lost, "locked_span_us": 200.0})
+            for seed, count, lost in ((1, 150.0, 0.0), (2, 160.0, 2.0))]
+    bench.lock_event_rows(runs, "_spur")
+    out = capsys.readouterr().out
+    assert "retests_per_ms_spur = 775.000" in out
+    assert "losses_per_ms_spur = 5.000" in out
+    bench.lock_event_rows(runs + [bench.modelsim.Outcome(runs[0].case, {}, error="spur: no lock")], "_spur")
+    assert "retests_per_ms_spur =" not in capsys.readouterr().out
+
+
+def test_bandwidth_rows_print_the_worst_n_and_fail_without_one(capsys):
+    values = loop_values(current=60e-6)
+    lock = {"pump_code": 4.0, "band": 9.0, "vctrl_v": 0.35}
+    runs = [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, 1, 1.0), dict(lock)) for n in bench.LOOP_N]
+    expected = [bench.loop_rows(values, 4, 9, 0.35, n)["bandwidth_mhz"] for n in bench.LOOP_N]
+    bench.bandwidth_rows(values, runs)
+    assert printed(capsys, "bandwidth_mhz") == [pytest.approx(bench.modelsim.worst_bandwidth(expected, 3.0, 7.0),
+                                                              abs=1e-4)]
+    bench.bandwidth_rows(values, runs[:2])
+    assert printed(capsys, "bandwidth_mhz") == []
