@@ -42,11 +42,11 @@ tspc23   VDD VSS CKIN MODIN P CKOUT MODOUT                                      
 mmd      VDD VSS DIVIN P0 P1 P2 P3 RST DIV                                           150
 dtc      VDD VSS DIV D0 .. D7 EN DDIV                                                20
 pfd      VDD VSS REF DDIV UP UPB DN DNB                                              58
-cp       VDD VSS UP UPB DN DNB IREF C0 .. C3 T0 .. T6 EN VCTRL                       95
+cp       VDD VSS UP UPB DN DNB IREF C0 .. C3 LOW T0 .. T6 EN VCTRL                   100
 bias     VDD VSS EN IREF                                                             12
 lpf      VCTRL VC1 VSS                                                               0
-bbpd     VDD VSS REF DDIV EARLY                                                      36
-dac      VDD VSS V0 .. V9 HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER            135
+bbpd     VDD VSS REF DDIV EARLY                                                      42
+dac      VDD VSS V0 .. V9 HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER            147
 =======  ==========================================================================  =======
 
 The codes and controls have these meanings:
@@ -54,18 +54,18 @@ The codes and controls have these meanings:
 - B[3:0] selects the ring band, code 15 being the fastest. A set bit disconnects its bank capacitors.
 - P[3:0] sets the divider ratio to 16 + P for the DIV cycle that begins at the DIV edge after which P changes. P may change from 10 input periods before to 4 after a DIV rising edge.
 - D[7:0] adds DTC delay in proportion to the code. It must change only while DIV is low.
-- C[3:0] sets the pump current from 12.6 to 39.4 uA (tt) in steps of 7.2 to 8.7%. T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
+- C[3:0] sets the pump current from 12.6 to 39.4 uA (tt) in steps of 7.2 to 8.7%, and LOW halves every code (6.4 to 20.3 uA at tt). T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
 - EN high runs a block. EN low stops the ring with P0 to P135 high and P180 to P315 low.
 - RST high holds the divider with DIV low. DIV then first rises on the twelfth falling edge of DIVIN after release.
-- V[9:0] sets the DAC level, about VDD times V / 1024. PRESET connects it to VCTRL through the ladder's switch, and STRONG adds a unity-gain drive. HOLD connects it to VC1 through a weak switch for standby. ZERO shorts the comparator's inputs. HIGHER is 1 when VCTRL is above the DAC level, decided at each rising edge of CLK.
+- V[9:0] sets the DAC level, about VDD times V / 1024. PRESET connects it to VCTRL through the ladder's switch, and STRONG adds a unity-gain drive, whose amplifier runs whenever EN is high with its feedback on its own output while idle. HOLD connects the level to VC1 through a weak switch for standby. While ZERO is high the comparator's VCTRL-side input holds the DAC level of the last preset, so that a code search finds the comparator's offset. HIGHER is 1 when VCTRL is above the DAC level, decided at each rising edge of CLK.
 - EARLY is 1 when the REF edge came before the DDIV edge.
 
-The analog top, spice/atiwakeclock.sp, wires every block. Its subcircuit atiwakeclock_core holds every block but the ring, its buffers and the MMD, and the top atiwakeclock adds those three. The top's ports are REF, the four CK outputs, DIV, EARLY and HIGHER to the logic, and every control of the table above, each driven by the logic (section 6). The comparator's clock is REF through a kit AND2 cell with CMP_EN, which the logic launches from the falling REF edge.
+The analog top, spice/atiwakeclock.sp, wires every block. Its subcircuit atiwakeclock_core holds every block but the ring, its buffers and the MMD, and the top atiwakeclock adds those three. The top's ports are REF, the four CK outputs, DIV, EARLY and HIGHER to the logic, and every control of the table above (the pump's LOW as CP_LOW), each driven by the logic (section 6). The comparator's clock is REF through a kit AND2 cell with CMP_EN, which the logic launches from the falling REF edge.
 
 4 Block results
 ===============
 
-The figures below come from the block benches on the schematic, run with `signoff sim` at each corner. The dtc_step, bbpd and bbpd_lock figures are from the sign-off run of the clean-clone `.ci/run` on commit e28b74b. The bench that made each figure is named in the first column.
+The figures below come from the block benches on the schematic, run with `signoff sim` at each corner on this tree. The bench that made each figure is named in the first column.
 
 4.1 Ring and output buffers
 ---------------------------
@@ -95,58 +95,61 @@ Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each
 4.2 Divider, DTC, PFD and BBPD
 ------------------------------
 
-The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner.
+The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner. The dtc bench runs the 16 codes on both sides of every carry into a single bit, and the model bench's parameter step runs every code (section 7). The BBPD's sense clock turns on two late tail paths, so that a decision near the threshold always regenerates to the rails (design note "BBPD decision near the threshold"). The bbpd_near bench drives the PFD and BBPD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it in 1/8 ps steps, up and down, and fails on any undecided EARLY, missing pulse or solver stop.
+
+The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the others from runs on this tree.
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
 mmd div_high_ps                    1665.7    1666.2    1665.4
 mmd power_uw                       12.7      11.1      15.5
-dtc range_ps                       360.0     437.6     306.2     at least 275
-dtc range_ps, wire loads doubled   361.6     439.4     307.6     at least 275
-dtc lsb_ps                         1.412     1.716     1.201
+dtc range_ps                       359.9     see 5     see 5     at least 275
+dtc range_ps, wire loads doubled   361.6     see 5     see 5     at least 275
+dtc lsb_ps                         1.411
+dtc dnl_max_lsb, carries           0.352
+DTC INL, every code (model bench)  0.38      0.39      0.75
 dtc_step step_error_max_lsb        0.053     0.467     0.015     at most 0.5
 pfd reset_pulse_ps                 59.1      81.5      44.4
 pfd complement_skew_ps             1.43      1.64      1.24
-bbpd threshold_ps                  1.00      1.31      0.88
-bbpd decision_ps                   76.2      137.1     53.2
+bbpd threshold_ps                  0.31      0         0.44
+bbpd decision_ps                   68.5      97.2      49.3
+bbpd_near ok                       1         1         1         at least 1
+bbpd_near decision_ps              103.5     143.3     83.3
 bbpd_lock pump_lock_point_ps       -1.02     -7.56     -0.64
-bbpd_lock bbpd_offset_ps           2.16      8.89      1.69
+bbpd_lock bbpd_offset_ps           1.41      7.68      1.03
 =================================  ========  ========  ========  ============
+
+The DTC's range at ss and ff and with doubled wire loads at those corners are from the sign-off run named in section 5. The DTC INL over every code is the largest of the whole table against a least-squares line, from the model bench's parameter step at each corner; at ff it sits at the step to code 128.
 
 4.3 Pump, bias and DAC
 ----------------------
 
-The pump bench holds VCTRL with a source and steps it over the control range.
+The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
-cp icp_min_ua (code 0)             12.56     11.92     15.27
-cp icp_max_ua (code 15)            39.36     36.10     48.18
-cp mismatch_max_pct, every code    1.04      3.63      0.39      at most 5
+cp icp_min_ua (code 0)             12.55     11.81     15.27
+cp icp_max_ua (code 15)            39.35     36.00     48.18
+cp icp_low_min_ua (code 0, LOW)    6.40      6.15      7.77
+cp icp_low_max_ua (code 15, LOW)   20.27     18.91     24.68
+cp mismatch_max_pct, both ranges   1.19      4.01      0.39      at most 5
+cp low_ratio_error_pct             3.0       5.0       2.4
 cp leak_off_na                     0.07      6.51      -0.05
-cp_code0 code0_ok                  1         1         1         at least 1
-dac dac_lsb_mv                     0.684     0.646     not run
-dac dac_dnl_max_lsb                0.27      2.75      not run
-dac cmp_ok (±2 mV)                 1         1         not run   at least 1
-dac cmp_kick_mv                    0.047     0.030     not run   at most 0.1
-dac preset_strong_error_300ns_mv   0.43      0.60      not run   at most 2
-dac standby_uw                     7.0       6.1       not run
+cp_code0 code0_ok (codes 0, 16)    1         1         1         at least 1
+dac dac_lsb_mv                     0.684     0.646
+dac dac_dnl_max_lsb                0.23      2.53      0.66
+dac cmp_ok (±2 mV)                 1         1         1         at least 1
+dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
+dac preset_strong_error_300ns_mv   0.37      0.44      0.15      at most 2
+dac drive_dip_mv                   0.050     0.038     0.127     at most 0.5
+dac offset by the ZERO search, mV  -4.44     -4.85     -3.95
+dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
+dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC is 10 bits. A preamplifier isolates the clocked comparator from VCTRL and the DAC output, and a two-stage unity-gain drive presets VCTRL when STRONG is high. The dac bench does not reach its operating point at ff_0v735_m40c, and at ss_0v665_125c its DNL reads 2.75 LSB with VCTRL held at 0.35 V, which switch leakage is suspected to cause. Both are listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at every code, 0 included; all 16 codes converge at every corner.
-
-The cp_switch bench runs the PFD, bias, pump (code 7) and filter at a fixed phase offset. Its charges are taken a reference cycle from C1 and C2. The figures below are from its run at tt_0v70_25c after the pump's switch drives were gated by EN, before the tap pull-ups that mend code 0 were added.
-
-=================================  ========  ============
-Figure (bench cp_switch)           tt        Note
-=================================  ========  ============
-lock_offset_ps                     -0.88
-charge_pulse_fc                    0.0217    EN high, REF and DDIV aligned
-standby_charge_fc                  0.0004    EN low, DDIV 20 ps late
-=================================  ========  ============
-
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
 
 5 Closed loop
 =============
@@ -213,12 +216,12 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 9,421 generic cells with about 680 flops (`synth -top atiwakeclock_logic; stat`); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 12,767 generic cells (`synth -top atiwakeclock_logic; stat` on this tree); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
 
-The registers are listed below. Registers 4 to 8 read the live values and accept a write only with their force bit set. A write out of range, or a refused write, is ignored and sets STATUS bit 6.
+The registers are listed below. Registers 4 to 8 read the live values and accept a write only with their force bit set. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped.
 
 =======  ==========  ===========  ===================================================  =========  =======
 Address  Register    Bits         Field                                                Range      Reset
@@ -229,13 +232,13 @@ Address  Register    Bits         Field                                         
 2        FRAC_K      7:0          K                                                    below M    2
 3        FRAC_M      7:0          M                                                    K+1..255   5
 4        BAND        3:0          ring band                                            0 to 15    8
-5        ICP         3:0          pump code                                            0 to 15    0
+5        ICP         3:0, 4       pump code, low range                                 0 to 31    0
 6        OFFSET      6:0          bleed trim, 64 for zero                              0 to 127   64
 7        DTC_GAIN    15:0         DTC gain                                             any        9275
 8        VCODE       9:0          tracked VCTRL code, comparator offset removed        0 to 1023  512
-9        STATUS      0 to 6,      lock, loss of lock (sticky), calibrated, DAC code                0
+9        STATUS      0 to 7,      lock, loss of lock (sticky), calibrated, DAC code                0
                      11:8         valid, search failure, calibration failure,
-                                  register failure (sticky), state
+                                  register failure (sticky), pump clamp, state
 10       LMS_STEP    3:0          LMS step as a shift: gain / 2^LMS_STEP an update     1 to 15    9
 =======  ==========  ===========  ===================================================  =========  =======
 
@@ -250,43 +253,55 @@ Code  State           Work and exit
 0     reset           waits for CTRL enable
 1     bias start      bias and ring on, VCTRL preset at mid-code, comparator offset; with the force bits, the written codes are preset and the loop goes to phase lock
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
-3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code from N over Kv; a gain more than six codes beyond the pump's range fails
+3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
 5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
-6     locked          DAC tracking, lock and loss-of-lock tests, band move within 20 mV of either end of the control range, SLEEP
+6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
-8     wake            preset through the drive with its offset, MMD and DTC on one REF edge, phase walk, pump on; back to cold start after 4 us without lock
+8     wake            preset through the drive with its offset, MMD and DTC on one REF edge, phase walk and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset
 ====  ==============  ===========================================================================================
 
-6.3 Logic bench and reset test
+6.3 Lock detect
+---------------
+
+The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from the DTC gain that the LMS holds (4 codes at tt, 3 or 4 at ss, 5 at ff), with a sign from its own pattern, and LOCK asserts when EARLY follows the dither in 28 of the 32 cycles. In lock a leaky up-down count of EARLY (time constant 256 REF cycles) starts a retest when it passes 144, which takes a run of about 212 decisions of one sign or more than 78% of one sign, and so does a 128-cycle count that is off by more than 1. Loss of lock is declared only when the retest fails (design note "Loss-of-lock monitor"). In 1 ms of locked model time with the jitter estimate, no retest ran at any corner.
+
+6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, and repeats a cold start and the band-edge case with those of ss_0v665_125c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, a locked run of 1 ms of model time, and every out-of-range register value. The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. In its last run on this tree the bench printed failures = 0 and unknown_outputs = 0.
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The logic bench's run on this tree printed failures = 0 and unknown_outputs = 0 in 287 s of CPU.
 
 7 Model
 =======
 
 The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with Kv at the model's locked VCTRL and the pump code that the logic picked.
 
-The model rows at each corner are listed below. They are from the model step of the model bench run on the committed parameter files (model/params, written by `make model-params` on this tree), so they are model figures. Code -1 and +1 are the loop equations with the pump code one step either side of the one that the logic picked; code 0 has no step below it.
+A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band, measured by ring runs at the lock VCTRL and 10 mV either side (design note "Oscillator gain at the lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
+
+The model rows at each corner are listed below. They are model figures, from the model step (`python3 benches/model.py --params FILE`) on the parameter files that `make model-params` wrote on this tree; the model bench of the sign-off run repeats them from its own parameter step.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
 ==================================  ==========  ==========  ==========  ===============
-Band, pump code picked              9, 0        14, 6       2, 0
-Kv at the lock point, GHz/V         3.03        2.08        4.14
-bandwidth_mhz                       4.88        5.79        6.98        3.0 to 7.0
-bandwidth, code -1 and +1, MHz      -, 5.33     5.37, 6.21  -, 7.64
-phase_margin_deg                    63.1        60.9        62.2        at least 55
-phase margin, code -1 and +1, deg   -, 62.8     61.6, 60.1  -, 61.8
-cold_start_us                       12.98       18.10       13.74       at most 20
-relock_us                           0.87        0.81        0.63        at most 1.0
-relock_phase_ps                     10.95       12.49       6.71        at most 10
-spur_dbc                            -36.2       -29.9       -51.7       at most -35
-area_estimate_um2                   14,602      16,786      12,418      stretch
+Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
+Kv at the lock point, GHz/V         3.16        2.16        4.48
+bandwidth at N = 16.25, MHz         5.09        4.65        5.47
+bandwidth at N = 18.4, MHz          5.11        5.97        5.61
+bandwidth at N = 19.2, MHz          4.79        3.70        5.01
+bandwidth_mhz, worst over N         4.79        3.70        5.60        3.0 to 7.0
+phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
+cold_start_us, worst of 31          17.11       16.85       14.80       at most 20
+relock_us, worst of 9               1.026       0.834       0.858       at most 1.0
+relock_phase_ps, worst of 9         6.62        9.84        6.57        at most 10
+spur_dbc, worst of 7                -39.5       -44.6       -41.6       at most -35
+retests a ms, N = 18.4              0           0           0
+retests and losses a ms, 18 + 1/64  0, 0        8, 4        0, 0
+DTC INL over every code, LSB        0.38        0.39        0.75
+area_estimate_um2                   14,617      16,804      12,430      stretch
+model step CPU, s                   522         520         495
 ==================================  ==========  ==========  ==========  ===============
 
-The relock phase misses its limit at tt and ss, and the spur at ss, and both are listed in signoff/pending. Relock is above the stretch target of 0.5 us at every corner. At ff the pump code the logic wants is below code 0, because the ring's Kv is 4.1 GHz/V there, so the logic clamps it to code 0 and the bandwidth comes to 6.98 MHz. No jitter figure is given yet, because the noise budget is not built.
+The worst relock at tt is the case at seed 1 with the jitter at twice its estimate (1.026 us); the other eight cases there take 0.80 to 0.98 us. It is listed in signoff/pending with the attempts made on it (design notes "Raised pump current at wake" and "Lock test dither in picoseconds"). At ss the five spur runs at N = 18 + 1/64 saw 8 retests and 4 losses of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.

@@ -20,7 +20,7 @@ atiwakeclock is a fractional-N clock PLL for the forwarded clock of a die-to-die
 
 ## 1 Results
 
-The table below holds every row of the specification and the project's own rows of the block repairs. Block and loop figures are from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in the row. Model figures are from the real-number model in Icarus with parameters measured by the model bench at each corner. Nothing is drawn or extracted. Every row not met is listed in signoff/pending with its reason.
+The table below holds every row of the specification and the project's own rows of the block repairs. Block and loop figures are from the schematic (pre-layout, ideal passives with the corner spread, 0.15 fF on every local net), simulated in ngspice by the bench named in the row. Model figures are from the real-number model in Icarus, each the worst over its cases (N = 16.25 to 19.2, seeds 1 to 5, the jitter at 0 to 2 times its estimate), with parameters measured by the model bench's parameter step at each corner. Nothing is drawn or extracted. Every row not met is listed in signoff/pending with its reason.
 
 | Row | Limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | Bench, source |
 |---|---|---|---|---|---|
@@ -29,29 +29,31 @@ The table below holds every row of the specification and the project's own rows 
 | Band overlap | at least 30% of a step | 180% | 41% | 384% | ring, schematic |
 | Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.63 | 2.22 | ring, schematic |
 | Largest Kv of the bands in use (project row) | at most 3.2 GHz/V | 3.91 (pending) | 2.87 | 4.72 (pending) | ring, schematic |
-| DTC span | at least 275 ps | 360.0 | 437.6 | 306.2 | dtc, schematic |
-| DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.4 | 307.6 | dtc, schematic |
-| Pump up and down mismatch, every code (project row) | at most 5% | 1.04 | 3.63 | 0.39 | cp, schematic |
-| Pump solved at code 0 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
-| DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.047, 0.43 | 1, 0.030, 0.60 | bench does not run (pending) | dac, schematic |
-| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 2.16 ps | 1, 8.89 ps | 1, 1.69 ps | bbpd and bbpd_lock, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.33 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -1.14 ps, transistor run 10 of 10 signs) | no figure, settling run stops at 192 ns (pending) | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.70 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Model against transistors | at most 20% | 3.97 | 7.58 | 41.69, no bench figure (pending) | loop and model |
-| Bandwidth | 3.0 to 7.0 MHz | 4.88 | 5.79 | 6.98 | model |
-| Phase margin | at least 55° | 63.1 | 60.9 | 62.2 | model |
-| Cold start to lock | at most 20 us | 12.98 | 18.10 | 13.74 | model |
-| Relock from standby | at most 1.0 us (stretch 0.5) | 0.87 | 0.81 | 0.63 | model |
-| Mean phase at relock | at most 10 ps | 10.95 (pending) | 12.49 (pending) | 6.71 | model |
-| Fractional spur, N = 18 + 1/64 | at most -35 dBc | -36.2 | -29.9 (pending) | -51.7 | model |
-| Area estimate | stretch | 14,602 um² | 16,786 um² | 12,418 um² | model bench, estimate |
+| DTC span | at least 275 ps | 359.9 | CI | CI | dtc, schematic |
+| DTC span, wire loads doubled | at least 275 ps | 361.6 | CI | CI | dtc, schematic |
+| Pump up and down mismatch, every code of both ranges (project row) | at most 5% | 1.19 | 4.01 | 0.39 | cp, schematic |
+| Pump solved at codes 0 and 16 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
+| DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
+| DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.050 | 0.038 | 0.127 | dac, schematic |
+| BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
+| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.68 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
+| Loop locks at N = 18.4, typical | locked = 1 | CI | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | CI | CI | 1 (settling run -2.25 ps, transistor run 10 of 10 signs) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | CI | | | loop, schematic |
+| Model against transistors | at most 20% | CI | CI | 41.69 (pending) | loop and model |
+| Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.70 | 5.60 | model |
+| Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
+| Cold start to lock, worst of 31 cases | at most 20 us | 17.11 | 16.85 | 14.80 | model |
+| Relock from standby, worst of 9 cases | at most 1.0 us (stretch 0.5) | 1.026 (pending) | 0.834 | 0.858 | model |
+| Mean phase at relock, worst of 9 cases | at most 10 ps | 6.62 | 9.84 | 6.57 | model |
+| Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -44.6 | -41.6 | model |
+| Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built (pending) | | | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The block figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on this design (the BBPD figures from the sign-off run of the clean-clone `.ci/run` on commit e28b74b), the loop and model-against-transistor figures from the loop bench at each corner in that same sign-off run (datasheet, section 5), and the model figures from the model bench's model step on the committed parameter files (datasheet, section 7). The sign-off run of `.ci/run` repeats all of them.
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, the model figures from the model step on the committed parameter files (datasheet, section 7), and the loop figure at ff from the loop bench on the committed BBPD before the pump and DAC changes were merged. Cells marked CI are filled from the clean-clone run of `.ci/run` in section 3, whose sign-off repeats every figure of the table.
 
 ## 2 Set-up
 
