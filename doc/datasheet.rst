@@ -104,11 +104,11 @@ Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
 mmd div_high_ps                    1665.7    1666.2    1665.4
 mmd power_uw                       12.7      11.1      15.5
-dtc range_ps                       359.9     see 5     see 5     at least 275
-dtc range_ps, wire loads doubled   361.6     see 5     see 5     at least 275
-dtc lsb_ps                         1.411
-dtc dnl_max_lsb, carries           0.352
-DTC INL, every code (model bench)  0.38      0.39      0.75
+dtc range_ps                       359.9     437.7     306.2     at least 275
+dtc range_ps, wire loads doubled   361.6     439.5     307.5     at least 275
+dtc lsb_ps                         1.411     1.716     1.201
+dtc dnl_max_lsb, carries           0.352     0.332     0.739
+DTC INL, every code (model bench)  0.33      0.31      0.75
 dtc_step step_error_max_lsb        0.053     0.467     0.015     at most 0.5
 pfd reset_pulse_ps                 59.1      81.5      44.4
 pfd complement_skew_ps             1.43      1.64      1.24
@@ -120,7 +120,7 @@ bbpd_lock pump_lock_point_ps       -1.02     -7.56     -0.64
 bbpd_lock bbpd_offset_ps           1.41      7.68      1.03
 =================================  ========  ========  ========  ============
 
-The DTC's range at ss and ff and with doubled wire loads at those corners are from the sign-off run named in section 5. The DTC INL over every code is the largest of the whole table against a least-squares line, from the model bench's parameter step at each corner; at ff it sits at the step to code 128.
+The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The DTC INL over every code is the largest of the whole table against a least-squares line, from the model bench's parameter step at each corner; at ff it sits at the step to code 128.
 
 4.3 Pump, bias and DAC
 ----------------------
@@ -164,39 +164,41 @@ The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so loc
 
 The bench prints locked = 1 only when both runs show lock. It then runs the model's step scenario from each run's own state at its first closed REF edge (filter voltages, codes, DTC gain, start offset, and the ring's frequency error that the open-loop cycles measured) and prints the largest difference of the two phase errors over the ten cycles as a percentage of the 40 ps step, model_error_pct for the transistor run and settle_model_error_pct for the settling run (design note "Model agreement with the loop runs"). The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below. They are from the sign-off run of the clean-clone `.ci/run` on commit e28b74b, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The doubled wire loads (lock_wire2, tt) locked in the same run (settling run 0.70 ps, transistor run 10 of 10 signs, trim 67).
+The figures of the two runs at each corner are listed below, with the doubled wire loads (lock_wire2) at tt in the last column. They are from the sign-off run of the clean-clone `.ci/run` on commit a96ad89, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The first-cycle figures are the largest differences of phase and VCO frequency between the model and the run over its first four closed cycles.
 
-==============================================  =========  =========  ============
-Figure                                          tt         ss         ff
-==============================================  =========  =========  ============
-Band, pump code, bleed trim                     9, 1, 65   14, 5, 49  1, 1, 68
-Kv at the preset, GHz/V                         3.00       2.08       3.75
-MMD delay, ps                                   20.4       26.9       16.0
-Idle pump current at trim 64, nA                1.74       33.60      -1.96
-Pump lock point at trim 64, ps                  0.85       -7.94      2.28
-Settling run, locked                            1          1          no figure
-Settling run, first offset, ps                  39.7       39.2       
-Settling run, mean of the last 32 cycles, ps    0.33       -1.14      
-Settling run, within 10 ps from, ns             60         60         
-Settling run, time points                       102,982    102,975    
-Settling run, CPU, s                            1,679      1,663      
-Transistor run, locked                          1          1          1
-Transistor run, right signs of 10 cycles        10         10         10
-Transistor run, offset first and last, ps       39.8, 19.6 38.7, 20.0 48.3, 35.8
-Transistor run, VCO count (184)                 184        184        184
-Open-loop VCTRL drift, mV                       0.029      0.050      0.009
-Open-loop frequency error, MHz                  -0.32      -1.63      4.71
-Frequency error at the close, MHz               0.79       0.81       -4.51
-Transistor run, CPU, s                          1,206      1,147      1,207
-model_error_pct (transistor run)                3.97       7.58       41.69
-settle_model_error_pct                          4.75       8.05       
-Settling path, transistor path, CPU, s          2260/2289  2225/2186  603/2428
-Whole bench, CPU and wall time, s               4341/3352  4213/3318  2815/3620
-==============================================  =========  =========  ============
+==============================================  ==========  ==========  ==========  ==========
+Figure                                          tt          ss          ff          tt, wire2
+==============================================  ==========  ==========  ==========  ==========
+Band, pump code, bleed trim                     9, 1, 65    14, 5, 49   1, 1, 68    9, 1, 67
+Kv at the preset, GHz/V                         3.00        2.08        3.75        2.86
+MMD delay, ps                                   20.4        26.9        16.0        25.6
+Idle pump current at trim 64, nA                1.74        33.60       -1.96       0.02
+Pump lock point at trim 64, ps                  0.86        -8.02       2.28        2.11
+Settling run, locked                            1           1           1           1
+Settling run, first offset, ps                  39.7        39.2        39.5        39.3
+Settling run, mean of the last 32 cycles, ps    0.54        -0.93       -2.10       0.91
+Settling run, within 10 ps from, ns             60          60          44          64
+Settling run, time points                       102,982     102,975     102,958     102,945
+Settling run, CPU, s                            1,556       1,589       1,492       1,612
+Transistor run, locked                          1           1           1           1
+Transistor run, right signs of 10 cycles        10          10          10          10
+Transistor run, offset first and last, ps       39.7, 19.4  38.5, 20.4  50.9, 49.4  40.3, 21.7
+Transistor run, VCO count (184)                 184         184         184         184
+Open-loop VCTRL drift, mV                       0.044       0.095       0.031       0.045
+Open-loop frequency error, MHz                  -0.40       -1.95       3.45        0.29
+Frequency error at the close, MHz               0.58        0.70        -8.08       0.73
+Transistor run, CPU, s                          1,145       1,098       1,068       1,057
+model_error_pct (transistor run)                4.64        5.54        43.57       6.48
+first cycles, phase and frequency, ps, MHz      1.86, 1.71  2.22, 1.68  14.17, 4.18 2.59, 2.85
+settle_model_error_pct                          8.11        7.11        6.19        7.84
+settle first cycles, ps, MHz                    2.04, 1.64  2.27, 1.54  1.88, 1.00  2.63, 2.55
+Settling path, transistor path, CPU, s          2085/2012   2028/1916   1969/2127   2095/1972
+Whole bench, CPU and wall time, s               3953/3170   3805/3097   3936/3012   3903/2893
+==============================================  ==========  ==========  ==========  ==========
 
-The bleed trim preset brought the ss settling run from -10.29 ps (trim 64) to -1.14 ps, so both runs lock at tt and ss. The largest difference between the model and the transistor run is 1.6 ps at tt and 3.0 ps at ss, against the 8 ps that the 20% of the row allows (design note "Model agreement with the loop runs").
+Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 
-At ff the transistor deck's operating point fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 4.5 MHz slow and its first offset is 48.3 ps instead of 40 ps, and the model, started from that state, differs from it by 41.69%. The settling run stops with "timestep too small" at 192.2 ns, so the bench gives no locked figure (design note "Loop at the fast corner"). The CPU of that failed settling run (about 2,400 s) and of the failed first open-loop run (about 80 s) are not in the path and bench figures at ff. Both rows stand in signoff/pending.
+At ff the transistor deck's operating point still fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 8 MHz slow and its first offset is 50.9 ps instead of 40 ps, and the model, started from that state, differs from it by 43.57%. That row stands in signoff/pending (loop_ff_op), with the settling run's own comparison at 6.19%.
 
 The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py through `make plots` from the settling run of the loop bench at tt_0v70_25c).
 
@@ -297,7 +299,7 @@ relock_phase_ps, worst of 9         6.62        9.84        6.57        at most 
 spur_dbc, worst of 7                -39.5       -44.6       -41.6       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        8, 4        0, 0
-DTC INL over every code, LSB        0.38        0.39        0.75
+DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
 model step CPU, s                   522         520         495
 ==================================  ==========  ==========  ==========  ===============

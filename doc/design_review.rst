@@ -228,7 +228,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - The fast corner stops the solver: the dac bench's and the loop deck's operating points and the settling run's time step at a near-zero REF to DDIV offset
      - high
      - stack nodes of the DAC parked by devices, and the dac bench solved with rshunt 1 G (its standby figures carry that load); BBPD tail paths so that a near-threshold decision regenerates to the rails
-     - bbpd_near bench (BBPD and PFD with DDIV 0 to 1 ps from REF in both orders) at every corner; dac bench at ff; loop bench rows lock_corners and model_agreement at ff
+     - bbpd_near bench (BBPD and PFD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it, up and down) at every corner; dac bench at ff; loop bench row lock_corners, met at ff in the CI run of commit a96ad89; model_agreement at ff is still 43.57%, because the transistor deck's operating point fails there (pending: loop_ff_op)
    * - DR-28
      - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
      - low

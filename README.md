@@ -29,18 +29,18 @@ The table below holds every row of the specification and the project's own rows 
 | Band overlap | at least 30% of a step | 180% | 41% | 384% | ring, schematic |
 | Quadrature error, 3 sigma of 30 seeds, 4.8 GHz | at most 3° | 2.40 | 2.63 | 2.22 | ring, schematic |
 | Largest Kv of the bands in use (project row) | at most 3.2 GHz/V | 3.91 (pending) | 2.87 | 4.72 (pending) | ring, schematic |
-| DTC span | at least 275 ps | 359.9 | CI | CI | dtc, schematic |
-| DTC span, wire loads doubled | at least 275 ps | 361.6 | CI | CI | dtc, schematic |
+| DTC span | at least 275 ps | 359.9 | 437.7 | 306.2 | dtc, schematic |
+| DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.5 | 307.5 | dtc, schematic |
 | Pump up and down mismatch, every code of both ranges (project row) | at most 5% | 1.19 | 4.01 | 0.39 | cp, schematic |
 | Pump solved at codes 0 and 16 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
 | DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.050 | 0.038 | 0.127 | dac, schematic |
 | BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
 | BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.68 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
-| Loop locks at N = 18.4, typical | locked = 1 | CI | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | CI | CI | 1 (settling run -2.25 ps, transistor run 10 of 10 signs) | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | CI | | | loop, schematic |
-| Model against transistors | at most 20% | CI | CI | 41.69 (pending) | loop and model |
+| Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.54 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.93 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.91 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Model against transistors | at most 20% | 4.64 | 5.54 | 43.57 (pending) | loop and model |
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.70 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
 | Cold start to lock, worst of 31 cases | at most 20 us | 17.11 | 16.85 | 14.80 | model |
@@ -53,7 +53,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, the model figures from the model step on the committed parameter files (datasheet, section 7), and the loop figure at ff from the loop bench on the committed BBPD before the pump and DAC changes were merged. Cells marked CI are filled from the clean-clone run of `.ci/run` in section 3, whose sign-off repeats every figure of the table.
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the model figures from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
@@ -72,11 +72,11 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. At tt and ss both runs lock (settling run 0.33 and -1.14 ps over the last 32 cycles, transistor run 10 of 10 signs), and the model started from each transistor run's state stays within 3.97% and 7.58% of the 40 ps step. At ff the transistor run locks from a start at rest, and the settling run stops with "timestep too small" at 192 ns; both are in signoff/pending.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit a96ad89 both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.93 and -2.10 ps over the last 32 cycles at tt, ss and ff, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.57%, which stands in signoff/pending.
 
-The loop bench takes 4,213 to 4,341 s of CPU a corner in CI (its settling path 2,225 to 2,291 s and its transistor path 2,186 to 2,428 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
+The loop bench took 3,805 to 3,953 s of CPU a corner in that run (its settling path 1,969 to 2,095 s and its transistor path 1,916 to 2,127 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-A clean-clone run of `.ci/run` on commit e28b74b (8 cores, empty HOME) took 4,828 s (80 minutes) and ended SIGNOFF OPEN. Its spec check printed OPEN (19 of 32 items passed in 4,313 s), and every item that missed is on the pending list. The faults took 496 s after it, and both were caught. CI is over its 60-minute budget (ci_time in signoff/pending): the four loop benches (three corners and the doubled wire loads) take about 15,700 s of CPU between them (the failed settling run at ff not counted) and 55 to 60 minutes of wall time each.
+The clean-clone run of `.ci/run` on commit a96ad89 (8 cores, empty HOME, no other run on the machine after its first minutes) took 4,780 s (80 minutes). It ran the tests (274 passed), the spec check in 3,911 s and the faults in 849 s, and both planted faults were caught. Every item of the spec check that missed was on the pending list but one: the stretch row standby_power, which gates nothing, stood in signoff/pending as a row of the check, and signoff reported it as a row under which nothing fails, so that run ended SIGNOFF FAIL. That row now stands under a project key (standby_power), and no source, bench or configuration changed after the run, so the same sign-off is expected to end SIGNOFF OPEN; it has not been run again. The four loop benches took 15,597 s of CPU between them and 48 to 53 minutes of wall time each, and the model bench 1,323 to 1,697 s a corner.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
