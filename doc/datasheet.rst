@@ -200,7 +200,7 @@ Both runs lock at every corner and with the doubled wire loads. At ff the settli
 
 At ff the transistor deck's operating point still fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 8 MHz slow and its first offset is 50.9 ps instead of 40 ps, and the model, started from that state, differs from it by 43.57%. That row stands in signoff/pending (loop_ff_op), with the settling run's own comparison at 6.19%.
 
-The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py through `make plots` from the settling run of the loop bench at tt_0v70_25c).
+The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py, the script of `make plots`, from the settling run of the loop bench at tt_0v70_25c in the clean-clone CI run of commit a96ad89, schematic).
 
 .. image:: img/lock_transient.png
 
