@@ -166,35 +166,36 @@ The bench prints locked = 1 only when both runs show lock. It then runs the mode
 
 The figures of the two runs at each corner are listed below, with the doubled wire loads (lock_wire2) at tt in the last column. They are from the sign-off run of the clean-clone `.ci/run` on commit a96ad89, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The first-cycle figures are the largest differences of phase and VCO frequency between the model and the run over its first four closed cycles.
 
-==============================================  ==========  ==========  ==========  ==========
-Figure                                          tt          ss          ff          tt, wire2
-==============================================  ==========  ==========  ==========  ==========
-Band, pump code, bleed trim                     9, 1, 65    14, 5, 49   1, 1, 68    9, 1, 67
-Kv at the preset, GHz/V                         3.00        2.08        3.75        2.86
-MMD delay, ps                                   20.4        26.9        16.0        25.6
-Idle pump current at trim 64, nA                1.74        33.60       -1.96       0.02
-Pump lock point at trim 64, ps                  0.86        -8.02       2.28        2.11
-Settling run, locked                            1           1           1           1
-Settling run, first offset, ps                  39.7        39.2        39.5        39.3
-Settling run, mean of the last 32 cycles, ps    0.54        -0.93       -2.10       0.91
-Settling run, within 10 ps from, ns             60          60          44          64
-Settling run, time points                       102,982     102,975     102,958     102,945
-Settling run, CPU, s                            1,556       1,589       1,492       1,612
-Transistor run, locked                          1           1           1           1
-Transistor run, right signs of 10 cycles        10          10          10          10
-Transistor run, offset first and last, ps       39.7, 19.4  38.5, 20.4  50.9, 49.4  40.3, 21.7
-Transistor run, VCO count (184)                 184         184         184         184
-Open-loop VCTRL drift, mV                       0.044       0.095       0.031       0.045
-Open-loop frequency error, MHz                  -0.40       -1.95       3.45        0.29
-Frequency error at the close, MHz               0.58        0.70        -8.08       0.73
-Transistor run, CPU, s                          1,145       1,098       1,068       1,057
-model_error_pct (transistor run)                4.64        5.54        43.57       6.48
-first cycles, phase and frequency, ps, MHz      1.86, 1.71  2.22, 1.68  14.17, 4.18 2.59, 2.85
-settle_model_error_pct                          8.11        7.11        6.19        7.84
-settle first cycles, ps, MHz                    2.04, 1.64  2.27, 1.54  1.88, 1.00  2.63, 2.55
-Settling path, transistor path, CPU, s          2085/2012   2028/1916   1969/2127   2095/1972
-Whole bench, CPU and wall time, s               3953/3170   3805/3097   3936/3012   3903/2893
-==============================================  ==========  ==========  ==========  ==========
+==============================================  ===========  ===========  ===========  ===========
+Figure                                          tt           ss           ff           tt, wire2
+==============================================  ===========  ===========  ===========  ===========
+Band, pump code, bleed trim                     9, 1, 65     14, 5, 49    1, 1, 68     9, 1, 67
+Kv at the preset, GHz/V                         3.00         2.08         3.75         2.86
+MMD delay, ps                                   20.4         26.9         16.0         25.6
+Idle pump current at trim 64, nA                1.74         33.60        -1.96        0.02
+Pump lock point at trim 64, ps                  0.86         -8.02        2.28         2.11
+Settling run, locked                            1            1            1            1
+Settling run, first offset, ps                  39.7         39.2         39.5         39.3
+Settling run, mean of the last 32 cycles, ps    0.54         -0.93        -2.10        0.91
+Settling run, within 10 ps from, ns             60           60           44           64
+Settling run, time points                       102,982      102,975      102,958      102,945
+Settling run, CPU, s                            1,556        1,589        1,492        1,612
+Transistor run, locked                          1            1            1            1
+Transistor run, right signs of 10 cycles        10           10           10           10
+Transistor run, offset first and last, ps       39.7, 19.4   38.5, 20.4   50.9, 49.4   40.3, 21.7
+Transistor run, VCO count (184)                 184          184          184          184
+Open-loop VCTRL drift, mV                       0.044        0.095        0.031        0.045
+Open-loop frequency error, MHz                  -0.40        -1.95        3.45         0.29
+Frequency error at the close, MHz               0.58         0.70         -8.08        0.73
+Transistor run, CPU, s                          1,145        1,098        1,068        1,057
+model_error_pct (transistor run)                4.64         5.54         43.57        6.48
+first cycles, phase and frequency, ps, MHz      1.86, 1.71   2.22, 1.68   14.17, 4.18  2.59, 2.85
+settle_model_error_pct                          8.11         7.11         6.19         7.84
+settle first cycles, ps, MHz                    2.04, 1.64   2.27, 1.54   1.88, 1.00   2.63, 2.55
+Settling path, transistor path, CPU, s          2085/2012    2028/1916    1969/2127    2095/1972
+Whole bench, CPU and wall time, s               3953/3170    3805/3097    3936/3012    3903/2893
+==============================================  ===========  ===========  ===========  ===========
+
 
 Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 

@@ -61,16 +61,8 @@ and standby runs included.
 5. State of the parameter files
 -------------------------------
 
-Reruns of every corner could not all be finished on the loaded machine.
-The files in model/params come from these runs:
-
-=============  ============================================  ==========================================
-Corner         Run                                           Known DTC errors
-=============  ============================================  ==========================================
-tt_0v70_25c    first run, one lock band, no line check        code 69, 0.40 ps low
-ss_0v665_125c  lock run in band 14 only, gmin stepping,        codes 55, 115, 125 and 180, up to 0.25 ps
-               20 mV line limit                               (code 115)
-ff_0v735_m40c  lock runs in bands 1 and 2, source stepping     none found by the check (0.14 mV at most)
-=============  ============================================  ==========================================
-
-``make model-params`` with the committed bench rewrites all three.
+The files in model/params were rewritten at all three corners by the
+parameter step of the committed model bench (``make model-params``), with
+source stepping and the line check at every code. The model benches of the
+clean-clone CI run of commit a96ad89 measured the same tables at each
+corner.

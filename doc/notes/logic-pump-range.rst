@@ -47,9 +47,10 @@ above 20       calibration failure
 The model (``model/cp.sv``) takes the low range as code 16 + c of the
 ``cp_up`` and ``cp_dn`` tables. A parameter file may leave codes 16 to 31
 out, and the model then stops with ``model_error`` as soon as the logic
-selects one of them. The committed parameter files hold codes 0 to 15
-only, so the model's cold start at ff_0v735_m40c stops when the logic
-selects low code 5 ("no pump table for code 21").
+selects one of them. Parameter files with codes 0 to 15 only make the
+model's cold start at ff_0v735_m40c stop when the logic selects low code 5
+("no pump table for code 21"). The committed files now hold all 32 codes,
+measured by the model bench's parameter step.
 
 4. Results
 ----------
@@ -91,3 +92,10 @@ compiled with the RTL of this change, with a copy that also printed the
 low range, and run on the stand-in files at N = 16 + 1/4, 18 + 2/5 and
 19 + 1/5. The same runs with the previous RTL on the committed files gave
 the ff figures of section 1.
+
+With the parameter files that the model bench's parameter step wrote with
+the measured low range, the model step gives the bandwidth at
+N = 16.25, 18.4 and 19.2 as 5.09, 5.11 and 4.79 MHz at tt_0v70_25c, 4.65,
+5.97 and 3.70 MHz at ss_0v665_125c, and 5.47, 5.61 and 5.01 MHz at
+ff_0v735_m40c (model, loop equations with the Kv of the lock band; the
+datasheet, section 7, lists the rows).

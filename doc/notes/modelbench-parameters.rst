@@ -201,3 +201,7 @@ spur_dbc                        -45.7          -30.4
 At ff_0v735_m40c the model's cold start ends in the fail state (design
 note "Cold start of the model at the lowest pump code"), so the bench
 exits non-zero there and prints no model row.
+
+The committed parameter files were written again by ``make model-params``
+after the pump's low range and the BBPD's late tail paths were added, and
+the model rows on them are in the datasheet, section 7.
