@@ -117,7 +117,7 @@ bbpd decision_ps                   68.5      97.2      49.3
 bbpd_near ok                       1         1         1         at least 1
 bbpd_near decision_ps              103.5     143.3     83.3
 bbpd_lock pump_lock_point_ps       -1.02     -7.56     -0.64
-bbpd_lock bbpd_offset_ps           1.41      7.68      1.03
+bbpd_lock bbpd_offset_ps           1.41      7.71      1.03
 =================================  ========  ========  ========  ============
 
 The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The DTC INL over every code is the largest of the whole table against a least-squares line, from the model bench's parameter step at each corner; at ff it sits at the step to code 128.

@@ -36,7 +36,7 @@ The table below holds every row of the specification and the project's own rows 
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
 | DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.050 | 0.038 | 0.127 | dac, schematic |
 | BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
-| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.68 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
+| BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.71 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
 | Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.54 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.93 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
 | Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.91 ps, transistor run 10 of 10 signs) | | | loop, schematic |
@@ -53,7 +53,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the model figures from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures, and the model figures from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
