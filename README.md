@@ -53,7 +53,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures, and the model figures from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The model figures are from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
