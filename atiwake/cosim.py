@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 
 class CosimError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU of this process and of every simulator run it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def run(argv, folder, log):

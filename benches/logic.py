@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 import tempfile
@@ -15,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from atiwake.cosim import cpu_seconds  # noqa: E402
 from atiwake.modelsim import MODEL_FILES  # noqa: E402
 
 BENCH = ROOT / "tests" / "cases" / "logic_bench_tb.sv"
@@ -98,15 +98,6 @@ def simulate(program, arguments, source):
     if done.returncode != 0:
         raise BenchError(f"{source}: vvp exited with {done.returncode}\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
     return done.stdout + done.stderr
-
-
-def cpu_seconds():
-    """CPU of this process and of every simulator run it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def main():

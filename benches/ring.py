@@ -4,7 +4,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from atiwake import edges, ring  # noqa: E402
+from atiwake.cosim import cpu_seconds  # noqa: E402
 
 WORKERS       = 1
 SEEDS         = range(1, 31)
@@ -212,15 +212,6 @@ def quadrature_run(setup, band, vctrl, seed):
 # ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
-
-def cpu_seconds():
-    """CPU of this process and of every simulator run it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
 
 def main():
     setup = setting()

@@ -65,12 +65,12 @@ The analog top, spice/atiwakeclock.sp, wires every block. Its subcircuit atiwake
 4 Block results
 ===============
 
-The figures below come from the block benches on the schematic, run with `signoff sim` at each corner on this tree. The bench that made each figure is named in the first column.
+The figures below come from the block benches on the schematic, run with `signoff sim` at each corner. The bench that made each figure is named in the first column, and each table says which run it comes from.
 
 4.1 Ring and output buffers
 ---------------------------
 
-The ring bench sweeps every band at five control voltages from 0.20 V to VDD - 0.20 V and runs 30 seeds of threshold mismatch at 4.8 GHz. Kv is the steepest segment of those five points in the bands that the band search can keep for 4.0 to 4.8 GHz.
+The ring bench sweeps every band at five control voltages from 0.20 V to VDD - 0.20 V and runs 30 seeds of threshold mismatch at 4.8 GHz. The figures below are from the sign-off run of the clean-clone `.ci/run` on commit e28b74b; the ring and its buffers have not changed since. Kv is the steepest segment of those five points in the bands that the band search can keep for 4.0 to 4.8 GHz.
 
 =================================  ========  ========  ========  ============
 Figure (bench ring)                tt        ss        ff        Limit
@@ -97,7 +97,7 @@ Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each
 
 The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner. The dtc bench runs the 16 codes on both sides of every carry into a single bit, and the model bench's parameter step runs every code (section 7). The BBPD's sense clock turns on two late tail paths, so that a decision near the threshold always regenerates to the rails (design note "BBPD decision near the threshold"). The bbpd_near bench drives the PFD and BBPD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it in 1/8 ps steps, up and down, and fails on any undecided EARLY, missing pulse or solver stop.
 
-The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the others from runs on this tree.
+The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the dtc figures from the sign-off run of commit a96ad89, and the bbpd, bbpd_near and bbpd_lock figures from `signoff sim` runs of the BBPD as committed (the sign-off run of a96ad89 printed the same bbpd_near decision and, at ss, a BBPD offset of 7.71 ps).
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
@@ -125,7 +125,7 @@ The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The D
 4.3 Pump, bias and DAC
 ----------------------
 
-The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
+The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off run of commit a96ad89 printed the same cp mismatch, low-range current, comparator kick, preset error and drive dip. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
@@ -138,7 +138,6 @@ cp mismatch_max_pct, both ranges   1.19      4.01      0.39      at most 5
 cp low_ratio_error_pct             3.0       5.0       2.4
 cp leak_off_na                     0.07      6.51      -0.05
 cp_code0 code0_ok (codes 0, 16)    1         1         1         at least 1
-dac dac_lsb_mv                     0.684     0.646
 dac dac_dnl_max_lsb                0.23      2.53      0.66
 dac cmp_ok (±2 mV)                 1         1         1         at least 1
 dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
@@ -273,7 +272,7 @@ The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from t
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The logic bench's run on this tree printed failures = 0 and unknown_outputs = 0 in 287 s of CPU.
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit a96ad89 (306 s of CPU) and again after its CPU count moved into atiwake/cosim.py (299 s of CPU).
 
 7 Model
 =======

@@ -76,7 +76,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 3,805 to 3,953 s of CPU a corner in that run (its settling path 1,969 to 2,095 s and its transistor path 1,916 to 2,127 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit a96ad89 (8 cores, empty HOME, no other run on the machine after its first minutes) took 4,780 s (80 minutes). It ran the tests (274 passed), the spec check in 3,911 s and the faults in 849 s, and both planted faults were caught. Every item of the spec check that missed was on the pending list but one: the stretch row standby_power, which gates nothing, stood in signoff/pending as a row of the check, and signoff reported it as a row under which nothing fails, so that run ended SIGNOFF FAIL. That row now stands under a project key (standby_power), and no source, bench or configuration changed after the run, so the same sign-off is expected to end SIGNOFF OPEN; it has not been run again. The four loop benches took 15,597 s of CPU between them and 48 to 53 minutes of wall time each, and the model bench 1,323 to 1,697 s a corner.
+The clean-clone run of `.ci/run` on commit a96ad89 (8 cores, empty HOME, no other run on the machine after its first minutes) took 4,780 s (80 minutes). It ran the tests (274 passed), the spec check in 3,911 s and the faults in 849 s, and both planted faults were caught. Every item of the spec check that missed was on the pending list but one: the stretch row standby_power, which gates nothing, stood in signoff/pending as a row of the check, and signoff reported it as a row under which nothing fails, so that run ended SIGNOFF FAIL. That row now stands under a project key (standby_power) (design note "Stretch row on the pending list"). After the run, the CPU count that the ring and logic benches print moved into atiwake/cosim.py, with a test; the logic bench was run again with it (failures = 0), and the ring bench was only imported. No other source, bench or configuration changed, so the same sign-off is expected to end SIGNOFF OPEN, but `.ci/run` has not been run again. The four loop benches took 15,597 s of CPU between them and 48 to 53 minutes of wall time each, and the model bench 1,323 to 1,697 s a corner.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
