@@ -15,6 +15,9 @@ module dac_control #(
     input  logic [2:0]        mode,
     input  logic [9:0]        preset_code,
     input  logic              clear_offsets,
+    input  logic              load_offsets,
+    input  logic signed [7:0] cmp_offset_load,
+    input  logic signed [7:0] drive_offset_load,
     input  logic              invalidate,
     input  logic              count_changes,
     output logic [9:0]        vcode,
@@ -22,11 +25,10 @@ module dac_control #(
     output logic [9:0]        true_code,
     output logic              valid,
     output logic              measure_done,
-    output logic              measure_fail
+    output logic              measure_fail,
+    output logic signed [7:0] cmp_offset,
+    output logic signed [7:0] drive_offset
 );
-
-    logic signed [7:0] cmp_offset;
-    logic signed [7:0] drive_offset;
 
     // ==============================================================
     // Modes
@@ -134,6 +136,11 @@ module dac_control #(
         end else if (clear_offsets) begin
             cmp_offset   <= 8'sd0;
             drive_offset <= 8'sd0;
+            measure_done <= 1'b0;
+            measure_fail <= 1'b0;
+        end else if (load_offsets) begin
+            cmp_offset   <= cmp_offset_load;
+            drive_offset <= drive_offset_load;
             measure_done <= 1'b0;
             measure_fail <= 1'b0;
         end else if (mode_entry) begin

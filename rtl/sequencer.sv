@@ -22,6 +22,7 @@ module sequencer #(
     parameter int WAKE_START_CYCLES   = 20,
     parameter int WALK_TIMEOUT_CYCLES = 150,
     parameter int WAKE_LOCK_CYCLES    = 25,
+    parameter int WAKE_HOLD_CYCLES    = 2,
     parameter int WAKE_BOOST_CYCLES   = 0,
     parameter int WAKE_TIMEOUT_CYCLES = 1000,
     parameter int SLEEP_TRACK_CYCLES  = 100,
@@ -65,6 +66,7 @@ module sequencer #(
     output logic [2:0]  dac_mode,
     output logic [9:0]  preset_code,
     output logic        clear_offsets,
+    output logic        load_offsets,
     output logic        invalidate,
     output logic        count_changes,
 
@@ -371,6 +373,7 @@ module sequencer #(
             pump_passed      <= 6'd0;
             divide_start     <= 1'b0;
             clear_offsets    <= 1'b0;
+            load_offsets     <= 1'b0;
             invalidate       <= 1'b0;
             counter_start    <= 1'b0;
             counter_window   <= 10'(SEARCH_WINDOW);
@@ -387,6 +390,7 @@ module sequencer #(
             ctrl_seen     <= {force_trims, force_band, enable};
             divide_start  <= 1'b0;
             clear_offsets <= 1'b0;
+            load_offsets  <= 1'b0;
             invalidate    <= 1'b0;
             counter_start <= 1'b0;
             start_test    <= 1'b0;
@@ -443,9 +447,27 @@ module sequencer #(
                         case (step)
                             // The DAC clears its done flag two cycles after
                             // a step change, so the flag is read after three.
+                            // A forced start with forced trims takes both
+                            // offsets from DAC_OFFSET instead of searching,
+                            // and skips the drive's settling as well, which
+                            // only serves the drive offset search.
                             BIAS_WAIT: if (timer == 16'd0) begin
-                                step  <= BIAS_CMP;
-                                timer <= 16'd3;
+                                if (force_band && force_trims) begin
+                                    load_offsets <= 1'b1;
+                                    band         <= band_set;
+                                    pump_code    <= icp_set[3:0];
+                                    pump_low     <= icp_set[4];
+                                    pump_clamp   <= 1'b0;
+                                    cold         <= 1'b1;
+                                    relock_code  <= vcode_set;
+                                    state        <= S_PHASE_LOCK;
+                                    step         <= LOOP_PRESET;
+                                    timer        <= 16'(PRESET_CYCLES);
+                                    lock_timer   <= 16'd0;
+                                end else begin
+                                    step  <= BIAS_CMP;
+                                    timer <= 16'd3;
+                                end
                             end
                             // Without a gain measurement to hold VCTRL, a forced
                             // start drives it long enough for C1 to follow
@@ -840,6 +862,20 @@ module sequencer #(
     assign boosting = state == S_WAKE && step == LOOP_SETTLE
                    && 32'(timer) + 32'(WAKE_BOOST_CYCLES) > 32'(WAKE_LOCK_CYCLES);
 
+    // Hold at a wake
+    // HOLD stays closed for the first WAKE_HOLD_CYCLES of the wake after
+    // PRESET and STRONG rise, because the drive needs that long to take
+    // VCTRL and C1 would otherwise lose charge through the opening switch.
+    logic wake_holding;
+
+    assign wake_holding = state == S_WAKE && step == LOOP_PRESET
+                       && 32'(timer) > 32'(WAKE_START_CYCLES) - 32'(WAKE_HOLD_CYCLES);
+
+    initial
+        if (WAKE_HOLD_CYCLES >= WAKE_START_CYCLES)
+            $fatal(1, "sequencer: WAKE_HOLD_CYCLES = %0d must be below WAKE_START_CYCLES = %0d",
+                   WAKE_HOLD_CYCLES, WAKE_START_CYCLES);
+
     logic drive_on;
 
     assign drive_on = state == S_BAND || state == S_FAIL || loop_open_preset
@@ -876,7 +912,7 @@ module sequencer #(
             dtc_en        <= loop_closed || walking;
             walk          <= walking;
             mmd_rst       <= !(loop_closed || walking || state == S_BAND || state == S_GAIN);
-            dac_hold      <= state == S_STANDBY;
+            dac_hold      <= state == S_STANDBY || wake_holding;
             lock          <= state == S_LOCKED;
             monitor       <= state == S_LOCKED;
             trim_run      <= state == S_TRIM && !force_trims;
