@@ -12,17 +12,18 @@ module logic_bench_tb;
     // Registers
     // ------------------------------------------------------------------
 
-    localparam logic [3:0] CTRL     = 4'd0;
-    localparam logic [3:0] NINT     = 4'd1;
-    localparam logic [3:0] FRAC_K   = 4'd2;
-    localparam logic [3:0] FRAC_M   = 4'd3;
-    localparam logic [3:0] BAND     = 4'd4;
-    localparam logic [3:0] ICP      = 4'd5;
-    localparam logic [3:0] OFFSET   = 4'd6;
-    localparam logic [3:0] DTC_GAIN = 4'd7;
-    localparam logic [3:0] VCODE    = 4'd8;
-    localparam logic [3:0] STATUS   = 4'd9;
-    localparam logic [3:0] LMS_STEP = 4'd10;
+    localparam logic [3:0] CTRL       = 4'd0;
+    localparam logic [3:0] NINT       = 4'd1;
+    localparam logic [3:0] FRAC_K     = 4'd2;
+    localparam logic [3:0] FRAC_M     = 4'd3;
+    localparam logic [3:0] BAND       = 4'd4;
+    localparam logic [3:0] ICP        = 4'd5;
+    localparam logic [3:0] OFFSET     = 4'd6;
+    localparam logic [3:0] DTC_GAIN   = 4'd7;
+    localparam logic [3:0] VCODE      = 4'd8;
+    localparam logic [3:0] STATUS     = 4'd9;
+    localparam logic [3:0] LMS_STEP   = 4'd10;
+    localparam logic [3:0] DAC_OFFSET = 4'd11;
 
     // STATUS bits and states
     localparam int LOSS_BIT       = 1;
@@ -642,6 +643,118 @@ module logic_bench_tb;
         expect_refused("reg_offset_wide", OFFSET, 16'd128);
         expect_refused("reg_vcode_wide", VCODE, 16'd1024);
         expect_refused("reg_unmapped", 4'd12, 16'd1);
+        dac_offset_ranges();
+    endtask
+
+    // ------------------------------------------------------------------
+    // DAC_OFFSET
+    // ------------------------------------------------------------------
+
+    // DAC_OFFSET reads the offsets in use, so a refused write is judged on
+    // the stored pair inside the register block.
+    function automatic logic [15:0] stored_offsets();
+        return {model.logic_top.registers.drive_offset_set, model.logic_top.registers.cmp_offset_set};
+    endfunction
+
+    task automatic offset_write(input string name, input logic [15:0] value, input bit accepted);
+        logic [15:0] old_value, status;
+        old_value = stored_offsets();
+        write_register(DAC_OFFSET, value);
+        read_register(STATUS, status);
+        if (accepted) begin
+            check({name, "_accepted"}, !status[REGISTER_BIT] && stored_offsets() == value,
+                  $sformatf("write of %h flagged %0d, stored %h", value, status[REGISTER_BIT], stored_offsets()));
+        end else begin
+            check({name, "_flag"}, status[REGISTER_BIT], $sformatf("write of %h not flagged", value));
+            check({name, "_kept"}, stored_offsets() == old_value,
+                  $sformatf("stored pair went from %h to %h", old_value, stored_offsets()));
+        end
+        clear_register_fail();
+    endtask
+
+    // The comparator's offset must lie in -63 to +62 codes, and so must its
+    // sum with the drive's, which is what the drive's search finds
+    task automatic dac_offset_ranges();
+        reset_logic();
+        write_register(CTRL, 16'd0);
+        offset_write("reg_dac_offset_unforced", 16'h0102, 1'b0);
+        write_register(CTRL, 16'h000C);
+        offset_write("reg_dac_offset_edge_high", 16'h003E, 1'b1);
+        offset_write("reg_dac_offset_edge_sum", 16'h7DC1, 1'b1);
+        offset_write("reg_dac_offset_cmp_high", 16'h003F, 1'b0);
+        offset_write("reg_dac_offset_cmp_low", 16'h00C0, 1'b0);
+        offset_write("reg_dac_offset_sum_high", 16'h1E28, 1'b0);
+        offset_write("reg_dac_offset_sum_low", 16'hE2D8, 1'b0);
+    endtask
+
+    // Searches seen during a start
+    int zero_rises  = 0;
+    int drive_modes = 0;
+
+    always @(posedge model.cmp_zero) zero_rises++;
+    always @(posedge ref_clk) if (model.logic_top.dac_control.mode == 3'd2) drive_modes++;
+
+    // A forced start from the calibration of a cold start. With forced
+    // trims the offsets come from DAC_OFFSET and neither search runs, and
+    // a refused pair written after the good one is not used. Without
+    // forced trims both searches run as before.
+    task automatic forced_offsets();
+        bit          locked, reached;
+        real         taken_us;
+        logic [15:0] band, icp, trim, gain, vcode, offsets, live;
+        cold_start("forced_source", 18, 2, 5, locked);
+        if (!locked)
+            return;
+        read_register(BAND, band);
+        read_register(ICP, icp);
+        read_register(OFFSET, trim);
+        read_register(DTC_GAIN, gain);
+        read_register(VCODE, vcode);
+        read_register(DAC_OFFSET, offsets);
+        $display("case forced_source: offsets comparator %0d drive %0d codes", $signed(offsets[7:0]),
+                 $signed(offsets[15:8]));
+
+        for (int trims = 1; trims >= 0; trims--) begin
+            string name;
+            name = trims ? "forced_trims" : "forced_searches";
+            reset_logic();
+            write_register(CTRL, 16'd0);
+            write_ratio(18, 2, 5);
+            write_register(CTRL, 16'h000C);
+            write_register(BAND, band);
+            write_register(ICP, icp);
+            write_register(OFFSET, trim);
+            write_register(DTC_GAIN, gain);
+            write_register(VCODE, vcode);
+            write_register(DAC_OFFSET, offsets);
+            write_register(DAC_OFFSET, 16'h003F);
+            clear_register_fail();
+            zero_rises  = 0;
+            drive_modes = 0;
+            released_at = $realtime;
+            write_register(CTRL, trims ? 16'h000F : 16'h0007);
+            wait_lock(3.0 * COLD_LIMIT_US, taken_us);
+            locked = taken_us >= 0.0;
+            if (locked)
+                taken_us = ($realtime - released_at) * 1e-3;
+            read_register(DAC_OFFSET, live);
+            if (trims) begin
+                check({name, "_no_search"}, zero_rises == 0 && drive_modes == 0,
+                      $sformatf("ZERO rose %0d times, drive search %0d cycles", zero_rises, drive_modes));
+                check({name, "_offsets"}, live == offsets, $sformatf("DAC_OFFSET reads %h against %h", live, offsets));
+            end else begin
+                check({name, "_searched"}, zero_rises == 1 && drive_modes > 0,
+                      $sformatf("ZERO rose %0d times, drive search %0d cycles", zero_rises, drive_modes));
+            end
+            check({name, "_lock"}, locked && taken_us <= COLD_LIMIT_US,
+                  $sformatf("forced start %.3f us (state %0d)", taken_us, state()));
+            if (locked) begin
+                #(2000.0);
+                check_locked(name, 18, 2, 5);
+            end
+            $display("case %s: forced start %.3f us, offsets comparator %0d drive %0d codes, ZERO rises %0d",
+                     name, taken_us, $signed(live[7:0]), $signed(live[15:8]), zero_rises);
+        end
     endtask
 
     // ------------------------------------------------------------------
@@ -819,7 +932,7 @@ module logic_bench_tb;
             band_edge($sformatf("band_edge_%s", corner.substr(0, 1)));
         end
         if (wanted("band_move")) sleep_after_band_move();
-        if (wanted("registers")) begin out_of_range_registers(); forced_low_range(); end
+        if (wanted("registers")) begin out_of_range_registers(); forced_low_range(); forced_offsets(); end
         if (wanted("pump"))      pump_cases();
         if (only == "boost")     wake_boost("wake_boost");
         if (only == "low_range") begin
