@@ -863,9 +863,9 @@ module sequencer #(
                    && 32'(timer) + 32'(WAKE_BOOST_CYCLES) > 32'(WAKE_LOCK_CYCLES);
 
     // Hold at a wake
-    // HOLD stays closed for the first WAKE_HOLD_CYCLES of the wake after
-    // PRESET and STRONG rise, because the drive needs that long to take
-    // VCTRL and C1 would otherwise lose charge through the opening switch.
+    // HOLD stays closed for the first WAKE_HOLD_CYCLES of a wake after
+    // PRESET and STRONG rise, so that VC1 is still held while the drive's
+    // amplifier starts and takes VCTRL.
     logic wake_holding;
 
     assign wake_holding = state == S_WAKE && step == LOOP_PRESET

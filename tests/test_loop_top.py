@@ -15,8 +15,8 @@ SOURCES = [BENCH, ROOT / "benches" / "cosim" / "loop_top.sv", ROOT / "benches" /
 
 COMPARE_CYCLES = 100
 
-# Shortest start that still measures both offsets right with the bench's
-# comparator (DAC_SETTLE_CYCLES below 3 reads a stale HIGHER)
+# Shortest start timing. DAC_SETTLE_CYCLES = 3 is kept from the start that
+# still searched both offsets, where a smaller value read a stale HIGHER.
 SHORT_START = {"BIAS_CYCLES": 1, "PRESET_CYCLES": 1, "DRIVE_SETTLE_CYCLES": 1, "DAC_SETTLE_CYCLES": 3}
 
 

@@ -8,10 +8,10 @@ Whole logic in the loop's co-simulation
 unchanged for one ``d_cosim`` instance in Icarus. The presets of the loop
 are parameters of the wrapper and become the reset values of the register
 block, with both force bits set in CTRL. From the release of RST_N the
-sequencer therefore runs the product's own forced cold start: bias start
-with the comparator offset, 550 cycles of preset drive and the drive
-offset, the preset of the loop start, and then phase lock with the MMD
-released. The register bus is tied idle. A defparam sets the reset values,
+sequencer therefore runs the product's own forced start with forced trims:
+bias start, both DAC offsets loaded from DAC_OFFSET at its reset value of
+zero without a search, the preset of the loop start, and then phase lock
+with the MMD released. The register bus is tied idle. A defparam sets the reset values,
 because the top passes on only GAIN_RESET, TRIM_RESET and VCODE_RESET, and
 Verilator refuses a defparam two levels down, so the wrapper runs in Icarus
 only. Reset values skip the range checks of a register write, so the
@@ -23,6 +23,8 @@ The vectors are listed below in ``d_cosim`` order, most significant bit
 first. The Icarus shim passes at most 32 bits a port (section 4.1), so
 VCODE, the DAC and comparator lines (DAC_EN, PRESET, STRONG, HOLD, CMP_EN,
 ZERO) and LOCK stay inside the wrapper and the deck keeps its ties for them.
+``wake_top`` carries them on a second output port (design note "Whole logic
+in the wake's co-simulation").
 
 =========  =====  ============================================================
 Vector     Bits   Nodes, first to last
@@ -45,7 +47,7 @@ TRIM, VCODE            64, 512   OFFSET and VCODE registers
 LMS_ENABLE             1         CTRL bit 1
 BIAS_CYCLES            50        bias start
 PRESET_CYCLES          25        preset before the loop start
-DRIVE_SETTLE_CYCLES    550       forced start, preset before the drive offset
+DRIVE_SETTLE_CYCLES    550       drive offset search, not run by this start
 PHASE_LOCK_CYCLES      375       phase lock before the trim and LMS
 DAC_STEP_CYCLES        6         cycles a DAC decision
 DAC_SETTLE_CYCLES      16        first DAC decision of a mode
@@ -64,27 +66,23 @@ its time scale:
 --------
 
 The MMD reset is released from a flop on a rising REF edge, and CP_EN and
-DTC_EN rise on the same edge. The release comes a fixed number of REF cycles
-after RST_N, which the bench of section 3 measured with a comparator model
-that sits three codes above mid-code. The shortest timing that still reads both
-offsets right with that comparator is BIAS_CYCLES = PRESET_CYCLES =
-DRIVE_SETTLE_CYCLES = 1 and DAC_SETTLE_CYCLES = 3. A DAC_SETTLE_CYCLES below
-3 or a DAC_STEP_CYCLES below 6 gave a wrong comparator offset (-1 or 32
-codes against 2), because a decision then reads HIGHER less than three
-cycles after the comparator was clocked, or before it was clocked at all.
+DTC_EN rise on the same edge. The release comes a fixed number of REF
+cycles after RST_N, which the bench of section 3 measured. Because both
+force bits are set, the start runs neither offset search nor the drive's
+settling, and both offsets are zero. The shortest timing is BIAS_CYCLES =
+PRESET_CYCLES = 1.
 
 =====================================  ===============  =================
 Timing                                 REF cycles       Time
 =====================================  ===============  =================
-product                                744              2.98 us
-shortest (above)                       96               0.38 us
+product                                81               0.32 us
+shortest (above)                       8                0.03 us
 =====================================  ===============  =================
 
-Both offset searches need HIGHER to change within 64 codes of the preset
-code.
-A HIGHER that does not change ends the search at one end, and the forced
-start stops in the fail state with the MMD held, band 8, pump code 0 and
-trim 64 (section 4.2).
+Before the forced start loaded its offsets from DAC_OFFSET, it searched
+both, and the release came 744 REF cycles after RST_N at product timing
+and 96 at the shortest timing that still read both offsets right
+(DAC_SETTLE_CYCLES = 3 with the comparator model of section 3).
 
 3. Against loop_logic
 ---------------------
@@ -97,8 +95,9 @@ the cycle and the DTC code that delays the edge, and compares the two edge
 by edge. ``tests/test_loop_top.py`` runs it at N = 18.4 (product and
 shortest timing) and 17 + 200/255, with a wrong reference gain that must
 fail and a preset out of range that must stop. At N = 18.4 the two agree on
-392 edges at product timing and 379 at the shortest, until the LMS first
-moves the gain. Every output stays known after reset.
+379 edges at product timing and 382 at the shortest, until the LMS first
+moves the gain (392 and 379 while the start still searched the offsets).
+Every output stays known after reset.
 
 The differences are listed below.
 
@@ -117,7 +116,7 @@ DIV-domain reset            RST_N directly      RST_N through two DIV flops, and
                                                 cycles run at P = NINT - 16 with
                                                 D = 7 and the sequence lags by
                                                 two DIV edges
-MMD release                 the deck's own      a REF rising edge, 744 REF
+MMD release                 the deck's own      a REF rising edge, 81 REF
                             source              cycles after RST_N (section 2)
 DTC gain                    fixed               held through phase lock (375 REF
                                                 cycles after the release), then
@@ -156,7 +155,8 @@ every 8 ns the MMD was released at 382 ns, on the 96th REF edge after RST_N,
 as in the Icarus bench. The transistor DAC gives only the sign of its offset
 while ZERO is high (the note "Control logic: sequencer, calibration and
 registers", section 9), so the forced start on it would stop in the same
-way.
+way. A forced start with both force bits set no longer searches (section
+2), so a constant HIGHER no longer stops it.
 
 5. Runs
 -------
@@ -164,7 +164,9 @@ way.
 The figures above come from the RTL in Icarus (``python3 -m pytest -q
 tests/test_loop_top.py``, and the bench compiled as in that test) and from
 the scratch decks of section 4 in ngspice 45 with ``simulation="ivlng"``.
-The loop bench was not run with the wrapper, and no deck of the loop uses it
+The release counts of section 2 and the matched edges of section 3 for the
+start that loads DAC_OFFSET come from the same test after that change. The
+loop bench was not run with the wrapper, and no deck of the loop uses it
 yet.
 
 6. Open points
@@ -176,10 +178,7 @@ REF edge, so the first DDIV comes some 1.4 ns, less the DTC delay, ahead of
 the next REF edge (an estimate), against the 40 ps step of the lock runs. The step can't be set by moving REF, because REF also times the
 release.
 
-Even at the shortest timing, 96 REF cycles pass before the MMD starts,
-which the transistor run can't afford at about 16 s of CPU a nanosecond.
-Most of them are the two offset searches. A forced start that skips them
-when both force bits are set, with both offsets left at zero, releases the
-MMD 8 REF cycles after RST_N at the shortest timing and 81 at product
-timing (the same bench on a patched copy of ``rtl/sequencer.sv``). That
-change is not in the RTL.
+A start with both offsets at zero leaves the comparator and drive offsets
+of the transistor DAC uncorrected in the preset and in tracking. A deck
+that needs them sets them through ``wake_top``, which takes both as
+presets.

@@ -82,10 +82,10 @@ it settles while DIV is low.
 3. Registers
 ------------
 
-The registers are listed below. Registers 4 to 8 read the values in use
-and accept a write only while the matching force bit is set. A write of
-a value out of range, to a read-only field or to addresses 11 to 15 is
-ignored and sets the register failure bit.
+The registers are listed below. Registers 4 to 8 and 11 read the values
+in use and accept a write only while the matching force bit is set. A
+write of a value out of range, to a read-only field or to addresses 12 to
+15 is ignored and sets the register failure bit.
 
 =======  =========  ======  ====================  ===================  =======
 Address  Register   Bits    Field                 Range                Reset
@@ -94,7 +94,8 @@ Address  Register   Bits    Field                 Range                Reset
 0        CTRL       1       LMS enable            0, 1                 1
 0        CTRL       2       force band and ICP    0, 1                 0
 0        CTRL       3       force OFFSET,         0, 1                 0
-                            DTC_GAIN and VCODE
+                            DTC_GAIN, VCODE and
+                            DAC_OFFSET
 0        CTRL       15:4    none                  0                    0
 1        NINT       4:0     integer part N        16 to 19             18
 2        FRAC_K     7:0     numerator K           below M              2
@@ -121,9 +122,18 @@ Address  Register   Bits    Field                 Range                Reset
 9        STATUS     11:8    sequencer state       read only            0
 10       LMS_STEP   3:0     LMS step, gain        1 to 15              9
                             divided by 2^step
+11       DAC_OFFSET 7:0     comparator offset,    -63 to +62           0
+                            DAC codes, signed
+11       DAC_OFFSET 15:8    drive offset, DAC     sum with bits 7:0    0
+                            codes, signed         in -63 to +62
 =======  =========  ======  ====================  ===================  =======
 
-The written values of registers 4 to 8 reset to 8, 5, 64, 9275 and 512.
+The written values of registers 4 to 8 and 11 reset to 8, 5, 64, 9275,
+512 and 0. DAC_OFFSET reads the two offsets that the DAC control holds,
+which the last cold start measured or the last forced start loaded. Its
+range is the reach of the two searches (section 5.2). The drive's search
+finds the sum of both offsets, so a pair is accepted only when the
+comparator offset and that sum both lie within -63 to +62 codes.
 ICP reads the calibrated code and range. STATUS bit 7 is written at every
 choice of the pump code, cleared by a forced start and by a restart from
 CTRL.
@@ -264,6 +274,13 @@ forced start has no gain measurement, so it holds the preset for 550
 more cycles (2.2 us) in the bias start instead. A result at either end
 of a search (-64 or +63 codes) fails the calibration.
 
+A forced start with forced trims (CTRL bits 2 and 3 set) loads both
+offsets from DAC_OFFSET at the end of the bias wait and goes straight to
+the preset of the loop start. It skips both searches and the 550 cycles
+of drive settling, which only serve the drive's search, so ZERO never
+rises. With CTRL bit 3 clear the forced start searches as before. A cold
+start always searches.
+
 The offsets are applied where they act. The tracked code carries the
 comparator offset, and the VCODE register, the VC1 hold and the band-move
 window use the code with it removed. Presets through the drive subtract
@@ -366,7 +383,11 @@ code. The ring, pump, DTC and bias are off, the MMD is held in reset and
 removed (10 bits). ``dac_en`` stays on for the hold.
 
 Wake turns on bias and ring and presets VCTRL through the strong drive
-with the drive offset removed. After 20 cycles the MMD and the DTC start,
+with the drive offset removed. ``dac_hold`` stays high for the first
+WAKE_HOLD_CYCLES (2) cycles after PRESET and STRONG rise, so that the
+drive has taken VCTRL before the hold switch opens and C1 does not lose
+charge into a drive that is still starting. After 20 cycles the MMD and
+the DTC start,
 while the pump is still off and the preset still holds VCTRL. The first
 DIV edge after the reset of the MMD comes a fixed number of DIVIN periods
 after the release rather than one REF period later, so the DIV-domain
@@ -409,6 +430,9 @@ LOCK_TIMEOUT_CYCLES   16000    sequencer     no lock: fail
 WAKE_START_CYCLES     20       sequencer     bias, ring and preset at wake
 WALK_TIMEOUT_CYCLES   150      sequencer     longest phase walk
 WAKE_LOCK_CYCLES      25       sequencer     settling before wake tests
+WAKE_HOLD_CYCLES      2        sequencer     HOLD kept after PRESET and
+                                             STRONG rise at wake, below
+                                             WAKE_START_CYCLES
 WAKE_BOOST_CYCLES     0        sequencer     raised pump current at wake,
                                              at most WAKE_LOCK_CYCLES
 WAKE_TIMEOUT_CYCLES   1000     sequencer     wake without lock: cold start
@@ -447,12 +471,26 @@ LEAK_LIMIT            144      lock_detect   decision count to retest
 LMS_SETTLE_WINDOW     64       lms           settle window (DIV cycles)
 LMS_SETTLE_NET        16       lms           settled net updates
 P_LATENCY             0        accumulator   divider latency
+CTRL_RESET            3        registers     reset value of CTRL
+NINT_RESET            18       registers     reset value of NINT
+FRAC_K_RESET          2        registers     reset value of FRAC_K
+FRAC_M_RESET          5        registers     reset value of FRAC_M
+BAND_RESET            8        registers     reset value of BAND
+ICP_RESET             5        registers     reset value of ICP
+TRIM_RESET            64       registers     reset value of OFFSET
+VCODE_RESET           512      registers     reset value of VCODE
+CMP_OFFSET_RESET      0        registers     reset value of DAC_OFFSET
+                                             7:0
+DRIVE_OFFSET_RESET    0        registers     reset value of DAC_OFFSET
+                                             15:8
 ====================  =======  ============  ===============================
 
 The modules also have these fixed parameters: ``lock_detect``
 COUNT_ERROR = 1, ``lms`` SNAPSHOT_EVERY = 8 and REF_PERIOD_FS =
 4000000, ``phase_walk`` SETTLE_EDGES = 5, MAX_STEPS = 24 and MAX_WAITS = 8, ``sync_bit``
-RESET_VALUE = 0, and the reset values of ``registers`` (section 3).
+RESET_VALUE = 0, and ``registers`` LMS_STEP_RESET = 9. A reset value
+skips the range check of a write, so a wrapper that sets one checks it
+itself.
 
 8. Verification
 ---------------
@@ -535,13 +573,25 @@ ICP = 19 (low range, code 3). With the committed parameter files, which
 hold no low range, the ``low_range`` group stops at its first cold start
 ("no pump table for code 20").
 
+With the DAC_OFFSET register the group ``registers`` (101 checks at
+tt_0v70_25c) also writes offset pairs at and beyond the reach of the
+searches, with and without force trims, and restores the calibration of a
+cold start at N = 18.4 (comparator offset +2, drive offset -9 codes) in two
+forced starts. With forced trims the start ran no search, used the written
+pair although a refused pair was written after it, and locked 3.04 us
+after the CTRL write. Without forced trims it searched both offsets and
+locked after 6.72 us (model figures, committed parameter files). The whole
+bench (``python3 benches/logic.py``) then printed failures = 0 and
+unknown_outputs = 0 with 393 s of CPU, the listed miss loss_step_retest
+apart.
+
 The results of the reset test and of synthesis are listed below.
 
 ==============================================================  ==========
 Run                                                             Result
 ==============================================================  ==========
 ``iverilog -g2012 -s logic_reset_tb``, unknown_outputs          0
-``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    12767 cells
+``yosys read_slang rtl/*.sv; synth -top atiwakeclock_logic``    12949 cells
 ==============================================================  ==========
 
 9. Open points
