@@ -91,9 +91,10 @@ DAC_OFFSET at the end of the bias wait and goes straight to the preset
 of the loop start. It skips the comparator search, the drive's 550
 cycles of settling and the drive search, and ZERO never rises. With CTRL
 bit 3 clear the forced start searches both offsets as before, and a cold
-start always does. A restored calibration is therefore written as BAND,
-ICP, OFFSET, DTC_GAIN, VCODE and DAC_OFFSET, read back from a cold start,
-followed by CTRL = 15.
+start always does. A calibration read back after a cold start (BAND, ICP,
+OFFSET, DTC_GAIN, VCODE and DAC_OFFSET) is therefore restored by writing
+CTRL = 12, then those six registers, then CTRL = 15, as the logic bench's
+case forced_trims does.
 
 3. Start and wake
 -----------------
@@ -155,8 +156,20 @@ not left to a drive whose output switches close while its amplifier is
 still starting. The sequencer refuses a WAKE_HOLD_CYCLES that is not below
 WAKE_START_CYCLES, because the hold ends inside the preset step. In the
 model (``model/dac.sv``) the drive and the hold then act together for two
-cycles, and the logic bench's standby group passed with 96 checks (section
-7). The transistor drive's dip is measured by the dac bench, not here.
+cycles. The model's drive is a fitted resistor that holds VCTRL at once,
+so the model cannot show what the change saves. The transistor drive's dip
+is measured by the dac bench, not here.
+
+The model step at tt_0v70_25c (``python3 benches/model.py --params
+model/params/tt_0v70_25c.txt``, one worker) was run on this tree and on the
+tree before the change. Every printed figure was the same except the
+relock, whose worst case of nine moved from 1.026 us (N = 18.4, seed 1,
+jitter at twice its estimate) to 1.006 us (N = 16.25, seed 2, jitter at
+twice its estimate). The nine cases moved by -0.140 to +0.040 us, with no
+common sign, which looks like a shift in the timing of the lock tests
+rather than a systematic effect of the hold. That was not analysed
+further. The model step took 384 and 403 s of CPU. It was not run at
+the other corners.
 
 5. Scratch decks
 ----------------
