@@ -87,46 +87,46 @@ in use and accept a write only while the matching force bit is set. A
 write of a value out of range, to a read-only field or to addresses 12 to
 15 is ignored and sets the register failure bit.
 
-=======  =========  ======  ====================  ===================  =======
-Address  Register   Bits    Field                 Range                Reset
-=======  =========  ======  ====================  ===================  =======
-0        CTRL       0       enable                0, 1                 1
-0        CTRL       1       LMS enable            0, 1                 1
-0        CTRL       2       force band and ICP    0, 1                 0
-0        CTRL       3       force OFFSET,         0, 1                 0
-                            DTC_GAIN, VCODE and
-                            DAC_OFFSET
-0        CTRL       15:4    none                  0                    0
-1        NINT       4:0     integer part N        16 to 19             18
-2        FRAC_K     7:0     numerator K           below M              2
-3        FRAC_M     7:0     modulus M             K + 1 to 255         5
-4        BAND       3:0     band                  0 to 15              8
-5        ICP        3:0     pump code             0 to 15              0
-5        ICP        4       pump low range        0, 1                 0
-6        OFFSET     6:0     bleed trim            0 to 127             64
-7        DTC_GAIN   15:0    DTC gain              0 to 65535           9275
-8        VCODE      9:0     VCTRL as a DAC code,  0 to 1023            512
-                            comparator offset
-                            removed
-9        STATUS     0       lock                  read only            0
-9        STATUS     1       loss of lock,         write 1 to clear     0
-                            sticky
-9        STATUS     2       calibrated            read only            0
-9        STATUS     3       DAC code valid        read only            0
-9        STATUS     4       search failure        read only            0
-9        STATUS     5       calibration failure   read only            0
-9        STATUS     6       register failure,     write 1 to clear     0
-                            sticky
-9        STATUS     7       pump code clamped by  read only            0
-                            more than one step
-9        STATUS     11:8    sequencer state       read only            0
-10       LMS_STEP   3:0     LMS step, gain        1 to 15              9
-                            divided by 2^step
-11       DAC_OFFSET 7:0     comparator offset,    -63 to +62           0
-                            DAC codes, signed
-11       DAC_OFFSET 15:8    drive offset, DAC     sum with bits 7:0    0
-                            codes, signed         in -63 to +62
-=======  =========  ======  ====================  ===================  =======
+=======  ==========  ======  ====================  ===================  =======
+Address  Register    Bits    Field                 Range                Reset
+=======  ==========  ======  ====================  ===================  =======
+0        CTRL        0       enable                0, 1                 1
+0        CTRL        1       LMS enable            0, 1                 1
+0        CTRL        2       force band and ICP    0, 1                 0
+0        CTRL        3       force OFFSET,         0, 1                 0
+                             DTC_GAIN, VCODE and
+                             DAC_OFFSET
+0        CTRL        15:4    none                  0                    0
+1        NINT        4:0     integer part N        16 to 19             18
+2        FRAC_K      7:0     numerator K           below M              2
+3        FRAC_M      7:0     modulus M             K + 1 to 255         5
+4        BAND        3:0     band                  0 to 15              8
+5        ICP         3:0     pump code             0 to 15              0
+5        ICP         4       pump low range        0, 1                 0
+6        OFFSET      6:0     bleed trim            0 to 127             64
+7        DTC_GAIN    15:0    DTC gain              0 to 65535           9275
+8        VCODE       9:0     VCTRL as a DAC code,  0 to 1023            512
+                             comparator offset
+                             removed
+9        STATUS      0       lock                  read only            0
+9        STATUS      1       loss of lock,         write 1 to clear     0
+                             sticky
+9        STATUS      2       calibrated            read only            0
+9        STATUS      3       DAC code valid        read only            0
+9        STATUS      4       search failure        read only            0
+9        STATUS      5       calibration failure   read only            0
+9        STATUS      6       register failure,     write 1 to clear     0
+                             sticky
+9        STATUS      7       pump code clamped by  read only            0
+                             more than one step
+9        STATUS      11:8    sequencer state       read only            0
+10       LMS_STEP    3:0     LMS step, gain        1 to 15              9
+                             divided by 2^step
+11       DAC_OFFSET  7:0     comparator offset,    -63 to +62           0
+                             DAC codes, signed
+11       DAC_OFFSET  15:8    drive offset, DAC     sum with bits 7:0    0
+                             codes, signed         in -63 to +62
+=======  ==========  ======  ====================  ===================  =======
 
 The written values of registers 4 to 8 and 11 reset to 8, 5, 64, 9275,
 512 and 0. DAC_OFFSET reads the two offsets that the DAC control holds,
