@@ -218,18 +218,18 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 12,767 generic cells (`synth -top atiwakeclock_logic; stat` on this tree); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 12,949 generic cells (`synth -top atiwakeclock_logic; stat` on this tree); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
 
-The registers are listed below. Registers 4 to 8 read the live values and accept a write only with their force bit set. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped.
+The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped.
 
 =======  ==========  ===========  ===================================================  =========  =======
 Address  Register    Bits         Field                                                Range      Reset
 =======  ==========  ===========  ===================================================  =========  =======
 0        CTRL        0, 1, 2, 3   enable, LMS enable, force BAND and ICP,              0 or 1     1,1,0,0
-                                  force OFFSET, DTC_GAIN and VCODE
+                                  force OFFSET, DTC_GAIN, VCODE and DAC_OFFSET
 1        NINT        4:0          integer part of N                                    16 to 19   18
 2        FRAC_K      7:0          K                                                    below M    2
 3        FRAC_M      7:0          M                                                    K+1..255   5
@@ -242,6 +242,7 @@ Address  Register    Bits         Field                                         
                      11:8         valid, search failure, calibration failure,
                                   register failure (sticky), pump clamp, state
 10       LMS_STEP    3:0          LMS step as a shift: gain / 2^LMS_STEP an update     1 to 15    9
+11       DAC_OFFSET  7:0, 15:8    comparator offset, drive offset (signed DAC codes)   -63..62    0, 0
 =======  ==========  ===========  ===================================================  =========  =======
 
 6.2 Sequencer
@@ -253,14 +254,14 @@ The sequencer's states are listed below with their codes in STATUS bits 11:8.
 Code  State           Work and exit
 ====  ==============  ===========================================================================================
 0     reset           waits for CTRL enable
-1     bias start      bias and ring on, VCTRL preset at mid-code, comparator offset; with the force bits, the written codes are preset and the loop goes to phase lock
+1     bias start      bias and ring on, VCTRL preset at mid-code, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
 3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
 5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
-8     wake            preset through the drive with its offset, MMD and DTC on one REF edge, phase walk and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
+8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset
 ====  ==============  ===========================================================================================
 
