@@ -35,6 +35,7 @@
 .param v_init1   = 0.35
 .param h_init    = 0
 .param t_mode    = 1
+.param t_hold    = 1
 .param hold_to   = 0
 .param pre_to    = 0
 .param strong_to = 0
@@ -42,6 +43,8 @@
 .param t_code    = 1
 .param code_to   = 0
 .param t_clk     = 0.5n
+.param r_force1  = 1e15
+.param v_force1  = 0.35
 
 * ==================================================================
 * Supplies
@@ -58,7 +61,8 @@ vdda vdda 0 {vdd}
 * Static codes, 3 ns each: 0, every single bit, the major carries, full
 * scale, 341, 682 and the two preset levels 322 and 686. A code is
 * added in series for the other runs, which moves from code to code_to
-* at t_code. The mode lines move to their _to levels at t_mode.
+* at t_code. The mode lines move to their _to levels at t_mode, except
+* HOLD, which moves at t_hold.
 
 vs0 s0 0 pwl(0 0 3n 0 3.05n {vdd*sweep} 6n {vdd*sweep} 6.05n 0 33n 0
 + 33.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 72n 0)
@@ -115,7 +119,7 @@ vc9 c9 s9 pwl(0 {vdd*(floor(code/512) - 2*floor(code/1024))} {t_code} {vdd*(floo
 + {t_code+50p} {vdd*(floor(code_to/512) - 2*floor(code_to/1024))})
 
 ven     en_in     0 {vdd*en_on}
-vhold   hold_in   0 pwl(0 {vdd*hold_on} {t_mode} {vdd*hold_on} {t_mode+50p} {vdd*hold_to})
+vhold   hold_in   0 pwl(0 {vdd*hold_on} {t_hold} {vdd*hold_on} {t_hold+50p} {vdd*hold_to})
 vpreset preset_in 0 pwl(0 {vdd*pre_on} {t_mode} {vdd*pre_on} {t_mode+50p} {vdd*pre_to})
 vstrong strong_in 0 pwl(0 {vdd*strong_on} {t_mode} {vdd*strong_on} {t_mode+50p} {vdd*strong_to})
 vzero   zero_in   0 pwl(0 {vdd*zero_on} {t_mode} {vdd*zero_on} {t_mode+50p} {vdd*zero_to})
@@ -143,7 +147,8 @@ xbc 0 vdd clk_in    clk    BUFx2_ASAP7_75t_R
 * ==================================================================
 * HIGHER drives one INVx1, about the D pin of the logic flop that
 * samples it. VCTRL can be forced through 100 ohm for the comparator
-* runs and is left on 1 G otherwise.
+* runs and is left on 1 G otherwise. VC1 is forced the same way in the
+* hold runs and is left on 1e15 ohm, below a femtoampere, otherwise.
 
 xdut vdda 0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 hold preset strong zero en clk vctrl vc1 higher dac
 xflt vctrl vc1 0 lpf
@@ -151,6 +156,8 @@ xld  0 vdd higher higher_load INVx1_ASAP7_75t_R
 
 vforce force 0 pulse({v_force} {v_force-v_step} 3n 50p 50p 3.9n 1u)
 rforce force vctrl {r_force*rfactor}
+vforce1 force1 0 {v_force1}
+rforce1 force1 vc1 {r_force1}
 
 Cw_v0          v0          0 {cwire}
 Cw_v1          v1          0 {cwire}
@@ -478,43 +485,127 @@ echo preset_strong_vc1_error_300ns_mv = $&preset_strong_vc1_error_300ns_mv
 echo preset_settle_ns = $&preset_settle_ns
 
 * ==================================================================
-* Drive start from standby
+* Standby hold
 * ==================================================================
-* Code 512 in standby (EN and HOLD high, as the logic keeps them), with
-* VCTRL and VC1 on the filter at the DAC level. At 1 ns HOLD falls as
-* PRESET and STRONG rise, as at every wake. The dip is the largest
-* excursion of VCTRL beyond its levels before the edge and 20 ns after
-* it, so the drive's own offset, which the logic corrects, is left out.
+* Code 512 with EN and HOLD high, as the logic keeps them in standby.
+* VC1 is forced through 100 ohm 1 mV below and above the static level,
+* and the hold's source resistance, switch and ladder together, is the
+* change of VC1 over the change of its current. The standby level is
+* where that current would be zero, and the leak is the current that
+* VC1 and VCTRL then draw through the hold. The 1 G shunts of the
+* options draw about 0.35 nA of it at each of the two nodes and add
+* nothing measurable to the resistance. The option applies at every
+* reset, and cancelling it on these two nodes alone stopped the
+* operating points, so the leak is printed with it.
 
-alterparam code      = 512
 alterparam pre_on    = 0
 alterparam strong_on = 0
 alterparam hold_on   = 1
+alterparam code      = 512
+alterparam r_force1  = 100
+let v_try = $level512 - 1m
+alterparam v_force1 = $&v_try
+alterparam v_init   = $&v_try
+alterparam v_init1  = $&v_try
+reset
+tran 1n 100n 0 1n
+meas tran hold_low_vc1   find v(vc1)       at=100n
+meas tran hold_low_vctrl find v(vctrl)     at=100n
+meas tran hold_low_i     find i(vforce1)   at=100n
+set hold_low_vc1   = "$&hold_low_vc1"
+set hold_low_vctrl = "$&hold_low_vctrl"
+set hold_low_i     = "$&hold_low_i"
+
+let v_try = $level512 + 1m
+alterparam v_force1 = $&v_try
+alterparam v_init   = $&v_try
+alterparam v_init1  = $&v_try
+reset
+tran 1n 100n 0 1n
+meas tran hold_high_vc1   find v(vc1)     at=100n
+meas tran hold_high_vctrl find v(vctrl)   at=100n
+meas tran hold_high_i     find i(vforce1) at=100n
+
+* The source current flows out of VC1, so the current into it is -i
+let hold_ohm   = (hold_high_vc1 - $hold_low_vc1)/($hold_low_i - hold_high_i)
+let hold_level = $hold_low_vc1 + $hold_low_i*hold_ohm
+let hold_leak  = ($level512 - hold_level)/hold_ohm
+let hold_gap   = (hold_high_vctrl - hold_high_vc1 + $hold_low_vctrl - $hold_low_vc1)/2
+let hold_resistance_kohm = hold_ohm/1e3
+let hold_leak_na         = hold_leak*1e9
+let hold_level_mv        = (hold_level - $level512)*1e3
+echo hold_resistance_kohm = $&hold_resistance_kohm
+echo hold_leak_na = $&hold_leak_na
+echo hold_level_mv = $&hold_level_mv
+let vctrl_held = hold_level + hold_gap
+set level_held = "$&hold_level"
+set vctrl_held = "$&vctrl_held"
+
+* The drift is read from the standby level, so that the pull of the
+* hold onto that level, about 0.1 mV in the first microsecond from the
+* static level at tt_0v70_25c, is left out.
+
+alterparam r_force1 = 1e15
+alterparam v_init   = $vctrl_held
+alterparam v_init1  = $level_held
+reset
+tran 100p 1.1u 0 2n
+meas tran vc1_start find v(vc1) at=100n
+meas tran vc1_end   find v(vc1) at=1.1u
+meas tran i_standby avg i(vdda) from=100n to=1.1u
+let hold_drift_mv_per_us = (vc1_end - vc1_start)*1e3
+let standby_uw = -i_standby*vsup*1e6
+echo hold_drift_mv_per_us = $&hold_drift_mv_per_us
+echo standby_uw = $&standby_uw
+
+* ==================================================================
+* Drive start from standby
+* ==================================================================
+* Code 512 in standby, with VCTRL and VC1 on the filter at their standby
+* levels. DRIVE rises at 1 ns as PRESET and STRONG rise, and HOLD falls
+* 8 ns later, two REF cycles, as at every wake. The dip is the largest
+* excursion of VCTRL beyond its levels before the edge and 20 ns after
+* it, so the drive's own offset, which the logic corrects, is left out.
+* The move is the largest change of VCTRL and of VC1 within 50 ns of
+* the edge against each one's level before it, offset included.
+
 alterparam t_mode    = 1n
+alterparam t_hold    = 9n
 alterparam hold_to   = 0
 alterparam pre_to    = 1
 alterparam strong_to = 1
-alterparam v_init    = $level512
-alterparam v_init1   = $level512
+alterparam v_init    = $vctrl_held
+alterparam v_init1   = $level_held
 reset
-tran 1p 21n 0 5p
+tran 1p 51n 0 5p
 meas tran start_vctrl find v(vctrl) at=0.95n
 meas tran end_vctrl   find v(vctrl) at=21n
 meas tran low_vctrl   min  v(vctrl) from=1n to=21n
 meas tran high_vctrl  max  v(vctrl) from=1n to=21n
 meas tran start_vc1   find v(vc1)   at=0.95n
 meas tran end_vc1     find v(vc1)   at=21n
+meas tran move_low_vctrl  min v(vctrl) from=1n to=51n
+meas tran move_high_vctrl max v(vctrl) from=1n to=51n
+meas tran move_low_vc1    min v(vc1)   from=1n to=51n
+meas tran move_high_vc1   max v(vc1)   from=1n to=51n
 let drive_dip_mv = max(0, max(min(start_vctrl, end_vctrl) - low_vctrl, high_vctrl - max(start_vctrl, end_vctrl)))*1e3
 let drive_start_shift_mv = (end_vctrl - start_vctrl)*1e3
 let drive_start_vc1_mv   = (end_vc1 - start_vc1)*1e3
+let drive_move_vctrl_mv  = max(move_high_vctrl - start_vctrl, start_vctrl - move_low_vctrl)*1e3
+let drive_move_vc1_mv    = max(move_high_vc1 - start_vc1, start_vc1 - move_low_vc1)*1e3
+let drive_move_50ns_mv   = max(drive_move_vctrl_mv, drive_move_vc1_mv)
 echo drive_dip_mv = $&drive_dip_mv
 echo drive_start_shift_mv = $&drive_start_shift_mv
 echo drive_start_vc1_mv = $&drive_start_vc1_mv
+echo drive_move_vctrl_mv = $&drive_move_vctrl_mv
+echo drive_move_vc1_mv = $&drive_move_vc1_mv
+echo drive_move_50ns_mv = $&drive_move_50ns_mv
 
 alterparam hold_on   = 0
 alterparam pre_on    = 1
 alterparam strong_on = 1
 alterparam t_mode    = 1
+alterparam t_hold    = 1
 alterparam hold_to   = 0
 alterparam pre_to    = 0
 alterparam strong_to = 0
@@ -614,30 +705,6 @@ alterparam zero_to = 0
 alterparam t_code  = 1
 alterparam t_clk   = 0.5n
 
-* ==================================================================
-* Standby hold
-* ==================================================================
-* Code 512, EN and HOLD high from the operating point, as the logic
-* keeps them in standby
-
-alterparam mismatch  = 0
-alterparam clk_on    = 0
-alterparam pre_on    = 0
-alterparam strong_on = 0
-alterparam r_force   = 1e9
-alterparam hold_on   = 1
-alterparam code      = 512
-alterparam v_init   = $level512
-alterparam v_init1  = $level512
-reset
-tran 100p 1.1u 0 2n
-meas tran vc1_start find v(vc1) at=100n
-meas tran vc1_end   find v(vc1) at=1.1u
-meas tran i_standby avg i(vdda) from=100n to=1.1u
-let hold_drift_mv_per_us = abs(vc1_end - vc1_start)*1e3
-let standby_uw = -i_standby*vsup*1e6
-echo hold_drift_mv_per_us = $&hold_drift_mv_per_us
-echo standby_uw = $&standby_uw
 * CPU seconds of this run. rusage prints no CPU time in batch mode, so the
 * process table is read. ngspice expands $$ to its own process id only
 * when a character follows it, hence /proc/$$/.
