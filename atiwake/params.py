@@ -39,8 +39,8 @@ class ParamsError(ValueError):
 
 SCALARS = (
     "vdd", "mmd_delay_s", "bleed_step_a", "pfd_reset_s", "pump_lock_offset_s", "bbpd_offset_s",
-    "dac_lsb_v", "dac_offset_v", "dac_source_ohm", "cmp_offset_v", "drive_offset_v",
-    "cmp_offset_sigma_v", "drive_offset_sigma_v", "preset_settle_s", "leak_vc1_v_per_s",
+    "dac_lsb_v", "dac_offset_v", "dac_source_ohm", "dac_hold_ohm", "dac_hold_offset_v", "cmp_offset_v",
+    "drive_offset_v", "cmp_offset_sigma_v", "drive_offset_sigma_v", "preset_settle_s", "leak_vc1_v_per_s",
     "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "bias_start_s", "ring_start_s", "ring_jitter_s", "ref_jitter_s",
 )
 TABLES = {"ring": 3, "dtc": 2, "cp_up": 3, "cp_dn": 3}
@@ -51,7 +51,7 @@ PUMP_LOW   = 16
 
 # Keys that must be positive; the offsets and the drift carry a sign
 POSITIVE = {
-    "vdd", "mmd_delay_s", "pfd_reset_s", "dac_lsb_v", "dac_source_ohm", "cmp_offset_sigma_v",
+    "vdd", "mmd_delay_s", "pfd_reset_s", "dac_lsb_v", "dac_source_ohm", "dac_hold_ohm", "cmp_offset_sigma_v",
     "drive_offset_sigma_v", "preset_settle_s", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "bias_start_s",
     "ring_start_s", "ring_jitter_s", "ref_jitter_s",
 }
@@ -439,6 +439,24 @@ def drift_rate(time, value, start, stop):
     if np.count_nonzero(keep) < 3:
         raise ParamsError("fewer than three samples in the drift window")
     return float(np.polyfit(time[keep], value[keep], 1)[0])
+
+
+def hold_fit(levels, currents, level):
+    """Source resistance, standby level and leak of the VC1 hold from VC1 forced at two or more levels.
+
+    currents flow into VC1 from the force. The standby level is where that
+    current is zero, and the leak is the current that the hold supplies
+    there against the DAC's own level at the code.
+    """
+    levels, currents = _finite(levels, currents)
+    if np.ptp(levels) <= 0:
+        raise ParamsError("the forced levels of VC1 do not differ")
+    slope, intercept = np.polyfit(levels, currents, 1)
+    if not slope > 0:
+        raise ParamsError(f"the current into VC1 does not rise with VC1 ({slope:.3g} A/V)")
+    ohm = 1.0 / slope
+    standby = -intercept / slope
+    return float(ohm), float(standby), float((level - standby) / ohm)
 
 
 def charges(time, current, centres, before, after):
@@ -944,6 +962,35 @@ def dac_static_control(layout, codes, middle, strong_codes):
         for code in strong_codes:
             point(f"strong_{code}", code=code, preset_on=1, strong_on=1, iload=0)
     return control
+
+
+HOLD_FORCE_OHMS = 100
+HOLD_FORCE_TIME = 100e-9
+
+
+def hold_deck(setup, layout, code, points, stop, step=2e-9):
+    """Standby hold at one code, EN and HOLD high, the pump off on VCTRL.
+
+    VC1 is forced through HOLD_FORCE_OHMS at each of points in turn, and
+    each run prints VC1 and the current into it at HOLD_FORCE_TIME. A last
+    run with the force let go goes to stop from the standby operating
+    point and writes VC1.
+    """
+    deck = dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1, "en": 1})
+    deck.add(".param rforce1=1e15 vforce1=0",
+             "vforce1 force1 0 dc {vforce1}",
+             "rforce1 force1 vc1 {rforce1}")
+    control = []
+    for index, point in enumerate(points):
+        control += [f"alterparam rforce1={HOLD_FORCE_OHMS}", f"alterparam vforce1={point:.6f}", "reset",
+                    f"tran 1n {HOLD_FORCE_TIME:.4e} 0 1n",
+                    f"meas tran point_v find v(vc1) at={HOLD_FORCE_TIME:.4e}",
+                    f"meas tran point_i find i(vforce1) at={HOLD_FORCE_TIME:.4e}",
+                    "let point_i = -point_i",
+                    f"echo hold_v_{index} = $&point_v", f"echo hold_i_{index} = $&point_i"]
+    control += ["alterparam rforce1=1e15", "reset", f"tran 1n {stop:.4e} 0 {step:.3e}",
+                *wrdata("waves.txt", "v(vc1)")]
+    return deck.text(control)
 
 
 def staircase(levels, edges, lead):

@@ -42,6 +42,7 @@ SETTLE_WITHIN  = 2e-3
 SETTLE_STOP    = 0.8e-6
 LEAK_START     = 0.1e-6
 LEAK_STOP      = 1.1e-6
+HOLD_STEP      = 1e-3
 START_WITHIN   = 0.02
 LOCK_PERIODS   = 5.0
 LOCK_SETTLE    = 0.5e-9
@@ -410,9 +411,8 @@ def dac_parameters(setup, found, missing):
     level = plain_level(plain, codes, code, slope, intercept)
     found["cmp_offset_v"] = comparator_offset(setup, layout, code, level)
 
-    # Standby drift of VC1 with the hold on and the pump off
-    found["leak_vc1_v_per_s"] = standby_drift(setup, layout, middle, plain_level(plain, codes, middle, slope,
-                                                                                 intercept))
+    # VC1 hold in standby: the hold's resistance and leak, and the drift left
+    found.update(standby_hold(setup, layout, middle, found["dac_offset_v"] + middle * slope))
 
 
 def plain_level(plain, codes, code, slope, intercept):
@@ -460,22 +460,25 @@ def comparator_offset(setup, layout, code, level):
     return -flip
 
 
-def standby_drift(setup, layout, code, level):
-    """Drift of VC1 held in standby, from the standby operating point.
+def standby_hold(setup, layout, code, level):
+    """Hold of VC1 in standby, as the dac bench's hold case, against the model's level at code.
 
-    The hold switch pulls VC1 onto its own standby level, a little off the
-    preset level, with a time constant of microseconds. That offset is
-    printed, and the drift is read from the settled state.
+    VC1 is forced HOLD_STEP below and above the level, which gives the
+    resistance that VC1 sees through the hold switch and the ladder. With
+    the force let go, the standby operating point gives the standby level,
+    and the run from it the drift.
     """
-    # EN stays high through standby, as the logic keeps it
-    deck = params.dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1, "en": 1})
-    deck.add(f".tran 1n {LEAK_STOP:.4e} 0 2n")
-    control = ["run", *params.wrdata("waves.txt", "v(vc1)")]
-    _, data, _ = simulate(setup, "dac_standby", deck.text(control))
-    rate = params.drift_rate(data["time"], data["v(vc1)"], LEAK_START, LEAK_STOP)
+    points = (level - HOLD_STEP, level + HOLD_STEP)
+    log, data, _ = simulate(setup, "dac_standby", params.hold_deck(setup, layout, code, points, LEAK_STOP))
+    levels = [echoed(log, f"hold_v_{index}", "dac_standby") for index in range(len(points))]
+    currents = [echoed(log, f"hold_i_{index}", "dac_standby") for index in range(len(points))]
+    ohm, standby, leak = params.hold_fit(levels, currents, level)
     offset = float(data["v(vc1)"][0] - level)
-    say(f"standby: VC1 held {offset * 1e6:+.1f} uV off the preset level, drifting {rate * 1e-3:+.5f} mV/us")
-    return rate
+    rate = params.drift_rate(data["time"], data["v(vc1)"], LEAK_START, LEAK_STOP)
+    say(f"standby hold: {ohm / 1e3:.2f} kohm, leak {leak * 1e9:+.3f} nA against the model's level; standby level "
+        f"{offset * 1e6:+.1f} uV off it ({(standby - level) * 1e6:+.1f} uV by the forced points), "
+        f"drifting {rate * 1e-3:+.5f} mV/us")
+    return {"dac_hold_ohm": ohm, "dac_hold_offset_v": offset, "leak_vc1_v_per_s": rate}
 
 
 # ------------------------------------------------------------------
@@ -506,7 +509,8 @@ def parameter_step(setup):
 
     # Runs that need nothing from another, side by side
     levels = params.ring_levels(setup["vdd"])
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         dac = pool.submit(quiet, dac_parameters, setup, found, missing)
         pump = pool.submit(quiet, pump_tables, setup)
         dtc = [pool.submit(quiet, dtc_delays, setup, group) for group in range(DTC_GROUPS)]

@@ -78,11 +78,19 @@ module dac (
     // Preset drive and VC1 hold
     // ------------------------------------------------------------------
     //
-    // The drive carries its own offset, and the weak hold switch has none.
-    // In standby VC1 drifts at leak_vc1_v_per_s, stretched by standby_scale
-    // when a bench simulates a shortened standby.
+    // The drive carries its own offset. The hold drives VC1 through
+    // dac_hold_ohm, the switch and ladder together, toward its standby
+    // level, which the leaks on VC1 and VCTRL move off the DAC level by
+    // dac_hold_offset_v. In standby VC1 drifts at leak_vc1_v_per_s,
+    // stretched by standby_scale when a bench simulates a shortened
+    // standby.
 
     real hold_start;
+
+    function automatic real hold_level(input logic [9:0] code);
+        return level(code) + dac_hold_offset_v
+               + leak_vc1_v_per_s * standby_scale * ($realtime * 1e-9 - hold_start);
+    endfunction
 
     initial begin
         v_drive = 0.0; g_drive = 0.0;
@@ -106,8 +114,8 @@ module dac (
 
     always @(vcode or en or hold) begin
         if (en === 1'b1 && hold === 1'b1) begin
-            v_hold = level(vcode) + leak_vc1_v_per_s * standby_scale * ($realtime * 1e-9 - hold_start);
-            g_hold = 1.0 / dac_source_ohm;
+            v_hold = hold_level(vcode);
+            g_hold = 1.0 / dac_hold_ohm;
         end else begin
             g_hold = 0.0;
         end
@@ -116,7 +124,7 @@ module dac (
     initial forever begin
         #(HOLD_UPDATE_S * 1e9);
         if (en === 1'b1 && hold === 1'b1)
-            v_hold = level(vcode) + leak_vc1_v_per_s * standby_scale * ($realtime * 1e-9 - hold_start);
+            v_hold = hold_level(vcode);
     end
 
     // ------------------------------------------------------------------

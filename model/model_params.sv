@@ -40,6 +40,8 @@ package model_params;
     real   dac_lsb_v;
     real   dac_offset_v;
     real   dac_source_ohm;
+    real   dac_hold_ohm;
+    real   dac_hold_offset_v;
     real   cmp_offset_v;
     real   drive_offset_v;
     real   cmp_offset_sigma_v;
@@ -137,6 +139,8 @@ package model_params;
         else if (key == "dac_lsb_v")             dac_lsb_v             = value;
         else if (key == "dac_offset_v")          dac_offset_v          = value;
         else if (key == "dac_source_ohm")        dac_source_ohm        = value;
+        else if (key == "dac_hold_ohm")          dac_hold_ohm          = value;
+        else if (key == "dac_hold_offset_v")     dac_hold_offset_v     = value;
         else if (key == "cmp_offset_v")          cmp_offset_v          = value;
         else if (key == "drive_offset_v")        drive_offset_v        = value;
         else if (key == "cmp_offset_sigma_v")    cmp_offset_sigma_v    = value;
@@ -156,10 +160,10 @@ package model_params;
     function automatic void check_complete();
         string keys [$] = '{"corner", "vdd", "mmd_delay_s", "bleed_step_a", "pfd_reset_s",
                             "pump_lock_offset_s", "bbpd_offset_s", "dac_lsb_v", "dac_offset_v",
-                            "dac_source_ohm", "cmp_offset_v", "drive_offset_v", "cmp_offset_sigma_v",
-                            "drive_offset_sigma_v", "preset_settle_s", "leak_vc1_v_per_s", "lpf_r_ohm",
-                            "lpf_c1_f", "lpf_c2_f", "bias_start_s", "ring_start_s", "ring_jitter_s",
-                            "ref_jitter_s"};
+                            "dac_source_ohm", "dac_hold_ohm", "dac_hold_offset_v", "cmp_offset_v",
+                            "drive_offset_v", "cmp_offset_sigma_v", "drive_offset_sigma_v", "preset_settle_s",
+                            "leak_vc1_v_per_s", "lpf_r_ohm", "lpf_c1_f", "lpf_c2_f", "bias_start_s",
+                            "ring_start_s", "ring_jitter_s", "ref_jitter_s"};
         foreach (keys[index]) begin
             bit found = 0;
             foreach (seen[place])
@@ -182,7 +186,8 @@ package model_params;
         for (int code = 0; code < DTC_CODES; code++)
             if (table_x[DTC_TABLE][code] != code)
                 fail($sformatf("the dtc table holds no row for code %0d", code));
-        if (vdd <= 0.4 || lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || dac_lsb_v <= 0 || dac_source_ohm <= 0)
+        if (vdd <= 0.4 || lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || dac_lsb_v <= 0 || dac_source_ohm <= 0
+            || dac_hold_ohm <= 0)
             fail("a supply, filter or DAC value is out of range");
     endfunction
 

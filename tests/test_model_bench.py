@@ -96,3 +96,51 @@ def test_ring_lock_reads_each_window(monkeypatch):
     kv, lock = params.lock_gain(found_levels, frequencies, 4.6e9)
     assert kv == pytest.approx((4.6374e9 - 4.5742e9) / 0.02, rel=1e-3)
     assert lock == pytest.approx(vctrl - 0.0061e9 / kv, abs=1e-5)
+
+
+# Standby hold
+
+DAC_LAYOUT = params.dac_ports(".subckt dac VDD VSS " + " ".join(f"V{bit}" for bit in range(10))
+                              + " HOLD PRESET STRONG ZERO EN CLK VCTRL VC1 HIGHER\n.ends dac\n")
+
+
+def hold_log(ohm, standby, points, skip=()):
+    lines = []
+    for index, point in enumerate(points):
+        if index not in skip:
+            lines += [f"hold_v_{index} = {point:.6E}", f"hold_i_{index} = {(point - standby) / ohm:.6E}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def hold_run(monkeypatch):
+    state = {}
+
+    def simulate(setup, name, text, waves="waves.txt"):
+        assert name == "dac_standby"
+        state["text"] = text
+        time = np.linspace(0, model.LEAK_STOP, 551)
+        return state["log"], {"time": time, "v(vc1)": state["standby"] + state["drift"] * time}, None
+    monkeypatch.setattr(model, "simulate", simulate)
+    return state
+
+
+def test_standby_hold_fits_the_forced_points(hold_run):
+    level = 0.35
+    points = (level - model.HOLD_STEP, level + model.HOLD_STEP)
+    hold_run.update(log=hold_log(26e3, 0.3498, points), standby=0.3498, drift=-0.02)
+    found = model.standby_hold(SETUP, DAC_LAYOUT, 512, level)
+    assert found["dac_hold_ohm"] == pytest.approx(26e3, rel=1e-5)
+    assert found["dac_hold_offset_v"] == pytest.approx(-0.2e-3, rel=1e-6)
+    assert found["leak_vc1_v_per_s"] == pytest.approx(-0.02, rel=1e-6)
+    text = hold_run["text"]
+    assert "alterparam vforce1=0.349000" in text and "alterparam vforce1=0.351000" in text
+    assert f"alterparam rforce1={params.HOLD_FORCE_OHMS}" in text
+    assert text.index("alterparam rforce1=1e15") > text.index("alterparam vforce1=0.351000")
+
+
+def test_standby_hold_with_a_point_missing_fails(hold_run):
+    points = (0.349, 0.351)
+    hold_run.update(log=hold_log(26e3, 0.3498, points, skip=(1,)), standby=0.3498, drift=0.0)
+    with pytest.raises(model.BenchError, match="hold_v_1"):
+        model.standby_hold(SETUP, DAC_LAYOUT, 512, 0.35)

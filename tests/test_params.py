@@ -375,6 +375,55 @@ def test_drift_rate_signed():
     assert params.drift_rate(time, 0.35 + 40.0 * time, 0.1e-6, 1.1e-6) == pytest.approx(40.0)
 
 
+# VC1 hold
+
+def hold_points(ohm, standby, levels=(0.349, 0.351)):
+    return list(levels), [(level - standby) / ohm for level in levels]
+
+
+def test_hold_fit_known():
+    levels, currents = hold_points(25e3, 0.3498)
+    ohm, standby, leak = params.hold_fit(levels, currents, 0.35)
+    assert ohm == pytest.approx(25e3, rel=1e-6)
+    assert standby == pytest.approx(0.3498, abs=1e-9)
+    assert leak == pytest.approx(8e-9, rel=1e-6)
+
+
+def test_hold_fit_twice_the_resistance_halves_the_leak():
+    levels, currents = hold_points(50e3, 0.3498)
+    ohm, standby, leak = params.hold_fit(levels, currents, 0.35)
+    assert ohm == pytest.approx(50e3, rel=1e-6)
+    assert leak == pytest.approx(4e-9, rel=1e-6)
+
+
+def test_hold_fit_in_either_order_and_with_the_level_above():
+    levels, currents = hold_points(25e3, 0.3503)
+    forward = params.hold_fit(levels, currents, 0.35)
+    backward = params.hold_fit(levels[::-1], currents[::-1], 0.35)
+    assert forward == pytest.approx(backward, rel=1e-9)
+    assert forward[2] == pytest.approx(-12e-9, rel=1e-6)
+
+
+def test_hold_fit_current_of_the_wrong_sign_fails():
+    levels, currents = hold_points(25e3, 0.3498)
+    with pytest.raises(params.ParamsError, match="does not rise"):
+        params.hold_fit(levels, [-current for current in currents], 0.35)
+
+
+@pytest.mark.parametrize("levels, currents", [([0.349], [1e-9]), ([0.35, 0.35], [1e-9, 2e-9]),
+                                              ([0.349, float("nan")], [1e-9, 2e-9]), ([0.349, 0.351], [1e-9])])
+def test_hold_fit_garbled_fails(levels, currents):
+    with pytest.raises(params.ParamsError):
+        params.hold_fit(levels, currents, 0.35)
+
+
+def test_hold_resistance_must_be_positive():
+    values = full_params()
+    values["dac_hold_ohm"] = 0.0
+    with pytest.raises(params.ParamsError, match="dac_hold_ohm"):
+        params.check_params(values)
+
+
 def test_charge_of_a_pulse():
     time = np.linspace(0, 8e-9, 8001)
     current = np.where((time > 1e-9) & (time < 1.05e-9), 20e-6, 0.0) + 1e-9
