@@ -43,8 +43,6 @@
 .param t_code    = 1
 .param code_to   = 0
 .param t_clk     = 0.5n
-.param r_force1  = 1e15
-.param v_force1  = 0.35
 
 * ==================================================================
 * Supplies
@@ -147,8 +145,7 @@ xbc 0 vdd clk_in    clk    BUFx2_ASAP7_75t_R
 * ==================================================================
 * HIGHER drives one INVx1, about the D pin of the logic flop that
 * samples it. VCTRL can be forced through 100 ohm for the comparator
-* runs and is left on 1 G otherwise. VC1 is forced the same way in the
-* hold runs and is left on 1e15 ohm, below a femtoampere, otherwise.
+* and hold runs and is left on 1 G otherwise.
 
 xdut vdda 0 v0 v1 v2 v3 v4 v5 v6 v7 v8 v9 hold preset strong zero en clk vctrl vc1 higher dac
 xflt vctrl vc1 0 lpf
@@ -156,8 +153,6 @@ xld  0 vdd higher higher_load INVx1_ASAP7_75t_R
 
 vforce force 0 pulse({v_force} {v_force-v_step} 3n 50p 50p 3.9n 1u)
 rforce force vctrl {r_force*rfactor}
-vforce1 force1 0 {v_force1}
-rforce1 force1 vc1 {r_force1}
 
 Cw_v0          v0          0 {cwire}
 Cw_v1          v1          0 {cwire}
@@ -488,66 +483,83 @@ echo preset_settle_ns = $&preset_settle_ns
 * Standby hold
 * ==================================================================
 * Code 512 with EN and HOLD high, as the logic keeps them in standby.
-* VC1 is forced through 100 ohm 1 mV below and above the static level,
-* and the hold's source resistance, switch and ladder together, is the
-* change of VC1 over the change of its current. The standby level is
-* where that current would be zero, and the leak is the current that
-* VC1 and VCTRL then draw through the hold. The 1 G shunts of the
-* options draw about 0.35 nA of it at each of the two nodes and add
-* nothing measurable to the resistance. The option applies at every
-* reset, and cancelling it on these two nodes alone stopped the
-* operating points, so the leak is printed with it.
+* VCTRL is forced through 100 ohm 1 mV below and above the static
+* level for 1 us, and its current reaches the hold through the filter
+* resistor. The hold's source resistance, switch and ladder together,
+* is the change of VC1 over the change of that current, and the
+* standby levels of VC1 and VCTRL are where the current would be zero.
+* A force on VC1 itself gave a resistance 0.4% lower, but the extra
+* source moved one seeded operating point at tt_0v70_25c into failure,
+* so the bench keeps its netlist. The leak is the current that VC1 and
+* VCTRL draw at their standby levels with HOLD low, which the hold
+* supplies in standby. It is read directly, because the static level
+* of code 512 came out 0.06 mV (tt_0v70_25c) and 0.3 mV
+* (ss_0v665_125c) apart in the sweep and in a run of that code alone.
+* The 1 G shunts of the options draw about 0.35 nA of it at each of
+* the two nodes and add nothing measurable to the resistance. The
+* option applies at every reset, and -1 G on those two nodes to cancel
+* it made gmin stepping fail at tt_0v70_25c, so the leak is printed
+* with the shunts.
 
 alterparam pre_on    = 0
 alterparam strong_on = 0
 alterparam hold_on   = 1
 alterparam code      = 512
-alterparam r_force1  = 100
+alterparam r_force   = 100
 let v_try = $level512 - 1m
-alterparam v_force1 = $&v_try
-alterparam v_init   = $&v_try
-alterparam v_init1  = $&v_try
+alterparam v_force = $&v_try
+alterparam v_init  = $&v_try
+alterparam v_init1 = $&v_try
 reset
-tran 1n 100n 0 1n
-meas tran hold_low_vc1   find v(vc1)       at=100n
-meas tran hold_low_vctrl find v(vctrl)     at=100n
-meas tran hold_low_i     find i(vforce1)   at=100n
+tran 2n 1u 0 2n
+meas tran hold_low_vc1   find v(vc1)     at=1u
+meas tran hold_low_vctrl find v(vctrl)   at=1u
+meas tran hold_low_i     find i(vforce)  at=1u
 set hold_low_vc1   = "$&hold_low_vc1"
 set hold_low_vctrl = "$&hold_low_vctrl"
 set hold_low_i     = "$&hold_low_i"
 
 let v_try = $level512 + 1m
-alterparam v_force1 = $&v_try
-alterparam v_init   = $&v_try
-alterparam v_init1  = $&v_try
+alterparam v_force = $&v_try
+alterparam v_init  = $&v_try
+alterparam v_init1 = $&v_try
 reset
-tran 1n 100n 0 1n
-meas tran hold_high_vc1   find v(vc1)     at=100n
-meas tran hold_high_vctrl find v(vctrl)   at=100n
-meas tran hold_high_i     find i(vforce1) at=100n
+tran 2n 1u 0 2n
+meas tran hold_high_vc1   find v(vc1)    at=1u
+meas tran hold_high_vctrl find v(vctrl)  at=1u
+meas tran hold_high_i     find i(vforce) at=1u
 
-* The source current flows out of VC1, so the current into it is -i
-let hold_ohm   = (hold_high_vc1 - $hold_low_vc1)/($hold_low_i - hold_high_i)
-let hold_level = $hold_low_vc1 + $hold_low_i*hold_ohm
-let hold_leak  = ($level512 - hold_level)/hold_ohm
-let hold_gap   = (hold_high_vctrl - hold_high_vc1 + $hold_low_vctrl - $hold_low_vc1)/2
+* The source current flows out of VCTRL, so the current into it is -i
+let hold_ohm    = (hold_high_vc1 - $hold_low_vc1)/($hold_low_i - hold_high_i)
+let hold_share  = $hold_low_i/($hold_low_i - hold_high_i)
+let hold_level  = $hold_low_vc1 + hold_share*(hold_high_vc1 - $hold_low_vc1)
+let vctrl_held  = $hold_low_vctrl + hold_share*(hold_high_vctrl - $hold_low_vctrl)
 let hold_resistance_kohm = hold_ohm/1e3
-let hold_leak_na         = hold_leak*1e9
 let hold_level_mv        = (hold_level - $level512)*1e3
 echo hold_resistance_kohm = $&hold_resistance_kohm
-echo hold_leak_na = $&hold_leak_na
 echo hold_level_mv = $&hold_level_mv
-let vctrl_held = hold_level + hold_gap
 set level_held = "$&hold_level"
 set vctrl_held = "$&vctrl_held"
+
+alterparam hold_on = 0
+alterparam v_force = $vctrl_held
+alterparam v_init  = $vctrl_held
+alterparam v_init1 = $level_held
+reset
+tran 2n 1u 0 2n
+meas tran leak_i find i(vforce) at=1u
+let hold_leak_na = -leak_i*1e9
+echo hold_leak_na = $&hold_leak_na
+alterparam hold_on = 1
 
 * The drift is read from the standby level, so that the pull of the
 * hold onto that level, about 0.1 mV in the first microsecond from the
 * static level at tt_0v70_25c, is left out.
 
-alterparam r_force1 = 1e15
-alterparam v_init   = $vctrl_held
-alterparam v_init1  = $level_held
+alterparam r_force = 1e9
+alterparam v_force = $vctrl_held
+alterparam v_init  = $vctrl_held
+alterparam v_init1 = $level_held
 reset
 tran 100p 1.1u 0 2n
 meas tran vc1_start find v(vc1) at=100n
@@ -609,6 +621,8 @@ alterparam t_hold    = 1
 alterparam hold_to   = 0
 alterparam pre_to    = 0
 alterparam strong_to = 0
+let v_try = $level512 - 1m
+alterparam v_force   = $&v_try
 
 * ==================================================================
 * Seeded mismatch case

@@ -74,9 +74,13 @@ start. At the Kv of the bands in use, which the ring bench reads as
 3.91 GHz/V at tt_0v70_25c and 4.72 GHz/V at ff_0v735_m40c, 0.5 mV is
 2.0 to 2.4 MHz.
 
-The bench results are listed in the table below (schematic, no
+The bench results of that order, with HOLD falling on the edge of
+PRESET and STRONG, are listed in the table below (schematic, no
 mismatch), each column from ``signoff sim signoff/atiwakeclock.toml
-dac --corner CORNER`` (runs r7).
+dac --corner CORNER`` (runs r7). The bench now lets HOLD fall 8 ns
+after DRIVE rises, as the logic does at a wake, and starts from the
+standby levels of its hold case. The design note "DAC at a wake: drive
+start and VC1 hold" gives the figures of that order.
 
 .. list-table::
    :header-rows: 1

@@ -55,15 +55,16 @@ bbpd.sv        EARLY = 1 when DDIV rises later than REF by more than
                ``pump_lock_offset_s`` + ``bbpd_offset_s``.
 dac.sv         The level is ``dac_offset_v`` + code ``dac_lsb_v``. The preset
                drive on VCTRL carries its own offset, the weak hold on VC1
-               none, and the clocked comparator its own.
+               the offset of its standby level, and the clocked comparator
+               its own.
 =============  ======================================================================
 
 Three values are fitted at time 0 rather than read:
 
 - The strong preset drive is a resistance on VCTRL chosen by bisection so that
   the filter comes within 2 mV of a 0.13 V step at ``preset_settle_s``, with
-  C1 charging through R behind it. The weak drive and the hold use
-  ``dac_source_ohm``.
+  C1 charging through R behind it. The weak drive uses
+  ``dac_source_ohm``, and the hold its own ``dac_hold_ohm``.
 - The PFD's path skew puts the pump's zero-charge point at
   ``pump_lock_offset_s`` for pump code 7 at VDD / 2. The overlap of the up
   and down pulses already accounts for Iup (dt + tr) = Idn tr, and the rest
@@ -77,7 +78,9 @@ output and keeps that level on its sampling capacitor, so a sweep of the code
 from there finds the comparator's offset in codes. The logic measures the
 offset this way, and the model follows it.
 
-In standby VC1 drifts at ``leak_vc1_v_per_s`` on top of the held level. A
+The hold pulls VC1 toward the DAC level plus ``dac_hold_offset_v``, the
+standby level that the leaks on VC1 and VCTRL set, and in standby VC1
+drifts at ``leak_vc1_v_per_s`` on top of it. A
 bench that shortens a standby sets ``standby_scale`` so that the drift of the
 whole time is applied.
 

@@ -51,8 +51,9 @@ dac_static         DAC and filter, operating points                            d
 dac_settle         strong preset from 0.35 V to 0.22 V with the filter         preset_settle_s
 dac_comparator     VCTRL forced through 100 ohm in 0.5 mV steps about the      cmp_offset_v
                    DAC level, CLK at 2 ns
-dac_standby        EN low, HOLD high, pump and bias off, 1.1 us from the       leak_vc1_v_per_s
-                   standby operating point
+dac_standby        EN and HOLD high, pump and bias off, VC1 forced through     dac_hold_ohm, dac_hold_offset_v,
+                   100 ohm 1 mV either side of the model's level at mid code,  leak_vc1_v_per_s
+                   then 1.1 us from the standby operating point
 bias_start         bias and pump from standby, EN through 1 kohm               bias_start_s
 =================  ==========================================================  =========================================
 
@@ -98,6 +99,9 @@ cmp_offset_v           minus the VCTRL step from the DAC level at which HIGHER c
                        model's decision (VCTRL - level + offset > 0) matches
 preset_settle_s        strong preset step from the code nearest 0.35 V to the code nearest 0.22 V,
                        VCTRL within 2 mV of its final level for good
+dac_hold_ohm           change of VC1 over the change of its current with VC1 forced 1 mV either side
+                       of the model's level at mid code, hold switch and ladder together
+dac_hold_offset_v      VC1 at the standby operating point less the model's level at mid code
 leak_vc1_v_per_s       slope of VC1 from 0.1 to 1.1 us, started from the standby operating point
 bias_start_s           EN to the reference current within 2% of its value at 300 ns
 =====================  ================================================================================
@@ -114,8 +118,9 @@ of the bench read the drift 2 to 3 us after a start at the preset level
 and found -1.9 uV/us at tt_0v70_25c and -28 uV/us at ss_0v665_125c,
 which is that pull and not a drift. The model carried it linearly through
 100 ms of standby, and VC1 ran below 0 V. The drift is now read from the
-standby operating point. The offset of the standby level (-63 uV at
-tt_0v70_25c) has no key in the file and is printed in the log.
+standby operating point. The offset of the standby level is the key
+dac_hold_offset_v (design note "DAC at a wake: drive start and VC1
+hold").
 
 4. Model rows
 -------------
