@@ -488,18 +488,18 @@ echo preset_settle_ns = $&preset_settle_ns
 * resistor. The hold's source resistance, switch and ladder together,
 * is the change of VC1 over the change of that current, and the
 * standby levels of VC1 and VCTRL are where the current would be zero.
-* A force on VC1 itself gave a resistance 0.4% lower, but the extra
-* source moved one seeded operating point at tt_0v70_25c into failure,
-* so the bench keeps its netlist. The leak is the current that VC1 and
-* VCTRL draw at their standby levels with HOLD low, which the hold
-* supplies in standby. It is read directly, because the static level
-* of code 512 came out 0.06 mV (tt_0v70_25c) and 0.3 mV
-* (ss_0v665_125c) apart in the sweep and in a run of that code alone.
-* The 1 G shunts of the options draw about 0.35 nA of it at each of
-* the two nodes and add nothing measurable to the resistance. The
-* option applies at every reset, and -1 G on those two nodes to cancel
-* it made gmin stepping fail at tt_0v70_25c, so the leak is printed
-* with the shunts.
+* A force on VC1 itself gave a resistance 0.4% lower at tt_0v70_25c
+* and 1.9% lower at ss_0v665_125c, but the extra source moved one
+* seeded operating point at tt_0v70_25c into failure, so the bench
+* keeps its netlist. The leak is the current that VC1 and VCTRL draw
+* at their standby levels with HOLD low, which the hold supplies in
+* standby. It is read directly, because the static level of code 512
+* came out 0.06 mV (tt_0v70_25c) and 0.3 mV (ss_0v665_125c) apart in
+* the sweep and in a run of that code alone. The 1 G shunts of the
+* options draw about 0.35 nA of it at each of the two nodes and add
+* nothing measurable to the resistance. The option applies at every
+* reset, and -1 G on those two nodes to cancel it made gmin stepping
+* fail at tt_0v70_25c, so the leak is printed with the shunts.
 
 alterparam pre_on    = 0
 alterparam strong_on = 0
