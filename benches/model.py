@@ -461,7 +461,7 @@ def comparator_offset(setup, layout, code, level):
 
 
 def standby_hold(setup, layout, code, level):
-    """Hold of VC1 in standby, as the dac bench's hold case, against the model's level at code.
+    """Hold of VC1 in standby at code, the case of the dac bench's hold runs, against the model's level.
 
     VC1 is forced HOLD_STEP below and above the level, which gives the
     resistance that VC1 sees through the hold switch and the ladder. With
