@@ -142,13 +142,16 @@ dac dac_dnl_max_lsb                0.23      2.53      0.66
 dac cmp_ok (±2 mV)                 1         1         1         at least 1
 dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
 dac preset_strong_error_300ns_mv   0.37      0.44      0.15      at most 2
-dac drive_dip_mv                   0.050     0.038     0.127     at most 0.5
+dac drive_dip_mv                   0.049     0.037     0.065     at most 0.5
+dac drive_move_50ns_mv             0.330     0.529     0.248     at most 2
+dac hold_resistance_kohm           25.71     32.45     20.26
+dac hold_leak_na                   6.21      5.71      6.61
 dac offset by the ZERO search, mV  -4.44     -4.85     -3.95
 dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
 dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner on this tree (706, 773 and 759 s of CPU). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
 
 5 Closed loop
 =============
@@ -295,8 +298,8 @@ bandwidth at N = 19.2, MHz          4.79        3.70        5.01
 bandwidth_mhz, worst over N         4.79        3.70        5.60        3.0 to 7.0
 phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
 cold_start_us, worst of 31          17.11       16.85       14.80       at most 20
-relock_us, worst of 9               1.026       0.834       0.858       at most 1.0
-relock_phase_ps, worst of 9         6.62        9.84        6.57        at most 10
+relock_us, worst of 9               0.986       0.902       0.882       at most 1.0
+relock_phase_ps, worst of 9         6.57        7.82        6.85        at most 10
 spur_dbc, worst of 7                -39.5       -44.6       -41.6       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        8, 4        0, 0
@@ -305,6 +308,6 @@ area_estimate_um2                   14,617      16,804      12,430      stretch
 model step CPU, s                   522         520         495
 ==================================  ==========  ==========  ==========  ===============
 
-The worst relock at tt is the case at seed 1 with the jitter at twice its estimate (1.026 us); the other eight cases there take 0.80 to 0.98 us. It is listed in signoff/pending with the attempts made on it (design notes "Raised pump current at wake" and "Lock test dither in picoseconds"). At ss the five spur runs at N = 18 + 1/64 saw 8 retests and 4 losses of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The relock figures are from the model step on the committed parameter files with the VC1 hold fitted from the dac bench and with HOLD kept two REF cycles into the wake's drive (`python3 benches/model.py --params model/params/C.txt`, 369, 387 and 359 s of CPU). The nine relock cases at tt take 0.78 to 0.99 us, the worst at seed 4 with the jitter at its estimate. Before these two changes the worst was 1.026 us at seed 1 with the jitter at twice its estimate, and that case now takes 0.78 us, so the relock cases move by tens of nanoseconds with small changes of the parameters and the margin at tt is small (design notes "Raised pump current at wake", "Lock test dither in picoseconds" and "DAC at a wake: drive start and VC1 hold"). The relock rows still come from the model's own standby and wake; a wake of the transistors has not finished a run (section 8). At ss the five spur runs at N = 18 + 1/64 saw 8 retests and 4 losses of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.

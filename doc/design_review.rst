@@ -222,8 +222,8 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
    * - DR-26
      - Every wake starts the strong drive with its output switches closed, and ZERO gives only the sign of the comparator's offset
      - high
-     - the drive's amplifier runs whenever EN is high with its feedback on its own output while idle; the comparator's VCTRL-side input holds the last preset level while ZERO is high
-     - dac bench row dac_drive_start (drive_dip_mv) and the offset search case (cmp_zero_search_ok) at every corner; the transistor wake run is not built yet (pending: wake_transistors)
+     - the drive's amplifier runs whenever EN is high with its feedback on its own output while idle; the comparator's VCTRL-side input holds the last preset level while ZERO is high; at a wake the sequencer keeps HOLD high for two REF cycles after PRESET and STRONG rise (WAKE_HOLD_CYCLES); a DAC_OFFSET register lets a forced start restore both offsets without a search
+     - dac bench rows dac_drive_start (drive_dip_mv) and dac_drive_dip (drive_move_50ns_mv, HOLD falling 8 ns after DRIVE) and the offset search case (cmp_zero_search_ok) at every corner; tests/test_wake_top.py checks that HOLD falls two REF cycles after PRESET rises, through benches/cosim/wake_top.sv in Icarus; the wake bench (benches/wake.py, make wake-state) is built, but no run of it has finished and the relock rows do not yet take its start state (pending: wake_transistors)
    * - DR-27
      - The fast corner stops the solver: the dac bench's and the loop deck's operating points and the settling run's time step at a near-zero REF to DDIV offset
      - high
@@ -232,5 +232,5 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
    * - DR-28
      - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
      - low
-     - the DTC table holds every code and the model bench prints its INL and DNL (the dtc bench keeps its 16 carry codes to save CPU); the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
-     - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the VC1 hold is not yet fitted from the dac bench (pending: model_vc1_hold); README records the CI time
+     - the DTC table holds every code and the model bench prints its INL and DNL (the dtc bench keeps its 16 carry codes to save CPU); the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the model holds VC1 through the hold switch and ladder, fitted from the dac bench's hold case; the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
+     - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the parameter step fits dac_hold_ohm and dac_hold_offset_v from the hold case, and the dac bench prints hold_resistance_kohm and hold_leak_na; the drift key is not resolved (pending: model_vc1_drift); README records the CI time

@@ -34,7 +34,8 @@ The table below holds every row of the specification and the project's own rows 
 | Pump up and down mismatch, every code of both ranges (project row) | at most 5% | 1.19 | 4.01 | 0.39 | cp, schematic |
 | Pump solved at codes 0 and 16 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
-| DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.050 | 0.038 | 0.127 | dac, schematic |
+| DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.049 | 0.037 | 0.065 | dac, schematic |
+| DAC at a wake, largest move of VCTRL and VC1 in 50 ns (project row) | at most 2 mV | 0.330 | 0.529 | 0.248 | dac, schematic |
 | BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
 | BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.71 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
 | Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.54 ps, transistor run 10 of 10 signs) | | | loop, schematic |
@@ -44,8 +45,8 @@ The table below holds every row of the specification and the project's own rows 
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.70 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
 | Cold start to lock, worst of 31 cases | at most 20 us | 17.11 | 16.85 | 14.80 | model |
-| Relock from standby, worst of 9 cases | at most 1.0 us (stretch 0.5) | 1.026 (pending) | 0.834 | 0.858 | model |
-| Mean phase at relock, worst of 9 cases | at most 10 ps | 6.62 | 9.84 | 6.57 | model |
+| Relock from standby, worst of 9 cases | at most 1.0 us (stretch 0.5) | 0.986 | 0.902 | 0.882 | model |
+| Mean phase at relock, worst of 9 cases | at most 10 ps | 6.57 | 7.82 | 6.85 | model |
 | Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -44.6 | -41.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
@@ -53,7 +54,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, DAC, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The model figures are from the model step on the committed parameter files (datasheet, section 7), which the model bench of the sign-off run repeated exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files (datasheet, section 7), which now hold the VC1 hold fitted from the dac bench; the relock figures moved with that fit and with HOLD kept two REF cycles into the wake's drive, and the sign-off run of the CI run below printed the other model figures exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
