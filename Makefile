@@ -10,7 +10,7 @@ SIM     := signoff sim $(CONFIG)
 BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch cp_code0 bbpd bbpd_lock bbpd_near dac model
 CORNERS       := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 
-.PHONY: build test loop loop-full loop-behavioural model-params plots signoff clean $(BLOCK_BENCHES)
+.PHONY: build test loop loop-full loop-behavioural model-params wake-state plots signoff clean $(BLOCK_BENCHES)
 
 # ------------------------------------------------------------------
 # Build
@@ -70,6 +70,20 @@ model-params:
 		cp build/model_params/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
 
+# Wake bench at each corner side by side, its start state kept as
+# model/params/wake_CORNER.txt for the model's relock. A run whose
+# state_current row fails still writes its state file, so the exit status
+# of signoff is not used. A run with a failure writes none, and the copy
+# then stops the target.
+wake-state:
+	mkdir -p model/params build/wake_state
+	for corner in $(CORNERS); do \
+		$(SIM) wake --corner $$corner --out build/wake_state/$$corner > build/wake_state/$$corner.log 2>&1 & \
+	done; wait
+	for corner in $(CORNERS); do \
+		cp build/wake_state/$$corner/spec/wake/$$corner/wake_$$corner.txt model/params/wake_$$corner.txt || exit 1; \
+	done
+
 # ------------------------------------------------------------------
 # Plots from the last bench runs at tt
 # ------------------------------------------------------------------
@@ -78,6 +92,7 @@ plots:
 	$(PYTHON) scripts/plot_ring.py
 	$(PYTHON) scripts/plot_lock.py --waves build/loop/spec/loop/tt_0v70_25c/settle/waves.txt \
 		--title "Settling run (behavioural ring and MMD), N = 18.4, tt_0v70_25c, schematic"
+	$(PYTHON) scripts/plot_wake.py --traces build/wake_state/tt_0v70_25c/spec/wake/tt_0v70_25c/wake_traces.txt
 
 # ------------------------------------------------------------------
 # Sign-off
