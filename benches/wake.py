@@ -430,6 +430,13 @@ def main():
     # Wake run
     deck = wake_deck(setup, fit, lead, vvp, bridge, start, vctrl)
     data, cpu["wake"], timepoints, stopped = run_deck(setup, deck)
+    report(setup, data, fit, cpu, timepoints, stopped)
+    print(f"wall_s = {time.time() - started:.0f}")
+
+
+def report(setup, data, fit, cpu, timepoints, stopped):
+    """Figures of the wake run, its traces and state file; raises on any failure after printing."""
+    corner = setup["corner"]
     vdd = setup["vdd"]
     code = wake.state_codes(data["time"], [data[f"v(state{index})"] for index in (3, 2, 1, 0)], vdd)
     failures = [] if stopped else [f"the run reached {RUN_LIMIT * 1e9:.0f} ns before the end of the wake"]
@@ -445,28 +452,26 @@ def main():
         half = vdd / 2
         reference = crossings(data["time"], data["v(ref)"], half)
         ddiv = crossings(data["time"], data["v(ddiv)"], half)
-        release = wake.release_after(data["time"], data["v(mmd_rst)"], points["wake"], vdd)
-        period_at = float(np.polyval(fit, 0.0))
-        figures = None
         try:
+            points["release"] = wake.release_after(data["time"], data["v(mmd_rst)"], points["wake"], vdd)
             vctrl_before = wake.before_standby(data["time"], data["v(vctrl)"], reference, points["standby"])
-            period_at = 1 / float(np.polyval(fit, vctrl_before))
-            figures = wake.wake_figures(data, reference, ddiv, release, points, vdd, period_at)
+            period = 1 / float(np.polyval(fit, vctrl_before))
+            figures = wake.wake_figures(data, reference, ddiv, points["release"], points, vdd, period)
         except wake.WakeError as error:
             failures.append(str(error))
         save_traces(setup["folder"], data, reference, ddiv, points)
-        points["release"] = release
 
     # Figures
     print(f"states_ok = {states_ok}")
     if points is not None:
         for name in ("locked", "standby", "wake", "release", "pump"):
-            print(f"{name}_at_ns = {points[name] * 1e9:.3f}")
+            if name in points:
+                print(f"{name}_at_ns = {points[name] * 1e9:.3f}")
         print(f"standby_ns = {(points['wake'] - points['standby']) * 1e9:.2f}")
         for name, (share, span_ns) in phase_costs(data, points, cpu["wake"]).items():
-            print(f"{name}_ns = {span_ns:.1f}")
-            print(f"{name}_cpu_s = {share:.0f}")
-            print(f"{name}_cpu_s_per_ns = {share / span_ns:.2f}")
+            print(f"{name}_phase_ns = {span_ns:.1f}")
+            print(f"{name}_phase_cpu_s = {share:.0f}")
+            print(f"{name}_phase_cpu_s_per_ns = {share / span_ns:.2f}")
     if figures is not None:
         for name in ("vctrl_error_mv", "vc1_error_mv"):
             print(f"{name} = {figures[name]:.4f}")
@@ -500,7 +505,6 @@ def main():
     for name, seconds in cpu.items():
         print(f"{name}_run_cpu_s = {seconds:.1f}")
     print(f"cpu_s = {cosim.cpu_seconds():.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
     if failures:
         raise WakeBenchError("; ".join(failures))
 
