@@ -111,6 +111,16 @@ module wake_deck #(
         .rise_at  (rise_at)
     );
 
+    // Lock test progress in the simulator's log, once in 32 REF cycles
+    int ref_cycles = 0;
+
+    always @(posedge ref_clk) begin
+        ref_cycles++;
+        if (dac_lines[3:0] == 4'd5 && ref_cycles % 32 == 0)
+            $display("wake_sequence: %0.3f ns lock test window %0d matches after %0d edges", $realtime / 1ns,
+                     logic_top.logic_top.lms.window_matches, logic_top.logic_top.lms.edges_checked);
+    end
+
     wake_sequence #(
         .STANDBY_CYCLES (STANDBY_CYCLES),
         .AFTER_CYCLES   (AFTER_CYCLES)
