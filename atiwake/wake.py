@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atiwake.edges import WaveformError, crossings
+from atiwake.edges import crossings
 
 # Sequencer states as STATE gives them
 S_LOCKED  = 6

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import importlib.util
-import os
 import re
 import sys
 import time
@@ -27,8 +26,6 @@ spec.loader.exec_module(loop)
 # Run constants
 # ------------------------------------------------------------------
 
-F_REF          = loop.F_REF
-RATIO          = loop.RATIO
 F_TARGET       = loop.F_TARGET
 N_TARGET       = 18.4
 REF_PERIOD     = loopdeck.REF_PERIOD
