@@ -169,11 +169,13 @@ divider latency (ps)   18.14         23.19           14.36
 =====================  ============  ==============  ==============
 
 Every run reached the trim state 46 ns after the start, with the lock
-test started, and at 445 ns (tt_0v70_25c) and 438 ns (ff_0v735_m40c) the
-first lock test had not yet passed. The run at ss_0v665_125c was stopped
-at 329 ns to free its core. Through the lock test the deck cost 7.5 s of
-CPU a simulated nanosecond at tt_0v70_25c (6.0 to 9.9 s over two-minute
-spans, on a loaded machine), and its first 256 ns took 2,046 s with the
+test started, and none passed its first lock test. The runs at
+tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out of the
+time (90 minutes) at 683 ns and 694 ns, still in the trim state, so they
+wrote no waveforms. The run at ss_0v665_125c was stopped at 329 ns to
+free its core. Through the lock test the deck cost 7.5 s of CPU a
+simulated nanosecond at tt_0v70_25c (6.0 to 9.9 s over two-minute spans,
+on a loaded machine), and its first 256 ns took 2,046 s with the
 operating point.
 
 The run cannot meet the 15 minutes of CPU of the row wake_cpu. The wake
@@ -231,3 +233,24 @@ The deck was first written for a 24-bit dac_lines and stopped with
 reset, after d_cosim had warned "mismatched XSPICE/co-simulator output
 counts: 69/71". The port carries 22 bits, and the deck now lists 70
 output nodes.
+
+5.4 Lock test against the transistor BBPD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The forced start's first lock test did not pass in any run (section 4).
+A run at tt_0v70_25c on a copy of the bench with the lock test's progress
+in the log (``wake_deck.sv`` as committed) and the first whole count
+placed so that the third DDIV edge meets REF at code 7 gave 2 matches of
+the dither sign in its first 10 dithered edges (126 ns) and 7 in the
+last 32 of 43 (254 ns), against 28 to pass. A static error beyond the
+dither would give about half, so the BBPD's decisions run against the
+dither sign that the lock test pairs them with. The same logic with a
+first-order stand-in for the loop, EARLY high when DDIV follows REF as
+the BBPD netlist gives it, passed its lock test in Icarus. The cause in
+the deck was not found: the BBPD's sense at the logic's falling-edge
+sample, the pairing of each decision with its dithered edge, and the
+DTC's response to the dither codes through the kit buffers are the
+candidates, and none was checked in a waveform, because no run wrote its
+waveforms before it was stopped. The loop bench judges lock from the
+waveforms in Python, so the logic's lock test had not been run against
+the transistor BBPD before.
