@@ -72,8 +72,8 @@ model-params:
 
 # Wake bench at each corner side by side, its start state kept as
 # model/params/wake_CORNER.txt for the model's relock. A run whose
-# state_current row fails still writes its state file, so the exit status
-# of signoff is not used. A run with a failure writes none, and the copy
+# state_current figure is 0 still writes its state file, so the exit
+# status of signoff is not used. A run with a failure writes none, and the copy
 # then stops the target.
 wake-state:
 	mkdir -p model/params build/wake_state

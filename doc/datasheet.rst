@@ -311,3 +311,21 @@ model step CPU, s                   522         520         495
 The relock figures are from the model step on the committed parameter files with the VC1 hold fitted from the dac bench and with HOLD kept two REF cycles into the wake's drive (`python3 benches/model.py --params model/params/C.txt`, 369, 387 and 359 s of CPU). The nine relock cases at tt take 0.78 to 0.99 us, the worst at seed 4 with the jitter at its estimate. Before these two changes the worst was 1.026 us at seed 1 with the jitter at twice its estimate, and that case now takes 0.78 us, so the relock cases move by tens of nanoseconds with small changes of the parameters and the margin at tt is small (design notes "Raised pump current at wake", "Lock test dither in picoseconds" and "DAC at a wake: drive start and VC1 hold"). The relock rows still come from the model's own standby and wake; a wake of the transistors has not finished a run (section 8). At ss the five spur runs at N = 18 + 1/64 saw 8 retests and 4 losses of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
+
+8 Wake on transistors
+=====================
+
+The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds.
+
+No run has finished, so no wake figure is given. The runs at tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out at 683 and 694 ns, still in the forced start's first lock test, and the one at ss_0v665_125c was stopped at 329 ns. In a run at tt the BBPD followed the lock test's dither on 7 of 32 edges against the 28 needed. The deck costs about 7.5 s of CPU a simulated nanosecond, so standby and the wake alone would take about 3,200 s a corner, and the bench is not run by the sign-off (design note "Wake bench"). The presets printed by those runs are listed below.
+
+=====================  ============  ==============  ==============
+Preset                 tt_0v70_25c   ss_0v665_125c   ff_0v735_m40c
+=====================  ============  ==============  ==============
+band                   9             14              2
+pump code, range       0, high       6, high         5, low
+bleed trim             64            45              65
+DAC code               535           500             485
+DTC gain               7941          6488            9347
+lock VCTRL (V)         0.36367       0.32305         0.34586
+=====================  ============  ==============  ==============

@@ -178,7 +178,7 @@ simulated nanosecond at tt_0v70_25c (6.0 to 9.9 s over two-minute spans,
 on a loaded machine), and its first 256 ns took 2,046 s with the
 operating point.
 
-The run cannot meet the 15 minutes of CPU of the row wake_cpu. The wake
+The run cannot meet a budget of 15 minutes of CPU a corner. The bench is listed in the sign-off configuration, so that `signoff sim` and ``make wake-state`` can run it, but no row reads its figures yet, so the sign-off does not run it. Its rows (VC1 within 1 mV and VCTRL within 2 mV of their levels before standby at the pump's start, the start phase, the state sequence, its CPU and the match of the committed state file) come with a run that finishes inside CI's time. The wake
 at the product's timing takes 20 REF cycles of preset, the phase walk
 (54 REF cycles in the wrapper's Icarus bench with a behavioural plant) and
 the 21 cycles after the pump starts, about 380 ns, and standby takes
