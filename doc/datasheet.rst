@@ -166,7 +166,7 @@ The whole transistor loop costs about 16 s of CPU a simulated nanosecond, so loc
 
 The bench prints locked = 1 only when both runs show lock. It then runs the model's step scenario from each run's own state at its first closed REF edge (filter voltages, codes, DTC gain, start offset, and the ring's frequency error that the open-loop cycles measured) and prints the largest difference of the two phase errors over the ten cycles as a percentage of the 40 ps step, model_error_pct for the transistor run and settle_model_error_pct for the settling run (design note "Model agreement with the loop runs"). The figures below are from the schematic.
 
-The figures of the two runs at each corner are listed below, with the doubled wire loads (lock_wire2) at tt in the last column. They are from the sign-off run of the clean-clone `.ci/run` on commit a96ad89, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The first-cycle figures are the largest differences of phase and VCO frequency between the model and the run over its first four closed cycles.
+The figures of the two runs at each corner are listed below, with the doubled wire loads (lock_wire2) at tt in the last column. They are from the sign-off run of the clean-clone `.ci/run` on commit 9c2418e, which printed the same lock figures as the run of commit a96ad89, on the schematic of the analog top (spice/atiwakeclock.sp) at each corner, with every other bench of the sign-off beside them, so the CPU times are those of a loaded machine. The first-cycle figures are the largest differences of phase and VCO frequency between the model and the run over its first four closed cycles.
 
 ==============================================  ===========  ===========  ===========  ===========
 Figure                                          tt           ss           ff           tt, wire2
@@ -181,7 +181,7 @@ Settling run, first offset, ps                  39.7         39.2         39.5  
 Settling run, mean of the last 32 cycles, ps    0.54         -0.93        -2.10        0.91
 Settling run, within 10 ps from, ns             60           60           44           64
 Settling run, time points                       102,982      102,975      102,958      102,945
-Settling run, CPU, s                            1,556        1,589        1,492        1,612
+Settling run, CPU, s                            1,564        1,631        1,454        1,530
 Transistor run, locked                          1            1            1            1
 Transistor run, right signs of 10 cycles        10           10           10           10
 Transistor run, offset first and last, ps       39.7, 19.4   38.5, 20.4   50.9, 49.4   40.3, 21.7
@@ -189,13 +189,13 @@ Transistor run, VCO count (184)                 184          184          184   
 Open-loop VCTRL drift, mV                       0.044        0.095        0.031        0.045
 Open-loop frequency error, MHz                  -0.40        -1.95        3.45         0.29
 Frequency error at the close, MHz               0.58         0.70         -8.08        0.73
-Transistor run, CPU, s                          1,145        1,098        1,068        1,057
+Transistor run, CPU, s                          1,117        1,095        992          1,061
 model_error_pct (transistor run)                4.64         5.54         43.57        6.48
 first cycles, phase and frequency, ps, MHz      1.86, 1.71   2.22, 1.68   14.17, 4.18  2.59, 2.85
 settle_model_error_pct                          8.11         7.11         6.19         7.84
 settle first cycles, ps, MHz                    2.04, 1.64   2.27, 1.54   1.88, 1.00   2.63, 2.55
-Settling path, transistor path, CPU, s          2085/2012    2028/1916    1969/2127    2095/1972
-Whole bench, CPU and wall time, s               3953/3170    3805/3097    3936/3012    3903/2893
+Settling path, transistor path, CPU, s          2171/2054    2103/2019    2011/2110    2079/1979
+Whole bench, CPU and wall time, s               4059/3350    3968/3298    3933/3070    3872/2959
 ==============================================  ===========  ===========  ===========  ===========
 
 
@@ -276,7 +276,7 @@ The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from t
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit a96ad89 (306 s of CPU) and again after its CPU count moved into atiwake/cosim.py (299 s of CPU).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU).
 
 7 Model
 =======

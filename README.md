@@ -73,11 +73,11 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit a96ad89 both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.93 and -2.10 ps over the last 32 cycles at tt, ss and ff, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.57%, which stands in signoff/pending.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit 9c2418e, as in that of commit a96ad89, both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.93 and -2.10 ps over the last 32 cycles at tt, ss and ff, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.57%, which stands in signoff/pending.
 
-The loop bench took 3,805 to 3,953 s of CPU a corner in that run (its settling path 1,969 to 2,095 s and its transistor path 1,916 to 2,127 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
+The loop bench took 3,872 to 4,059 s of CPU a corner in that run (its settling path 2,011 to 2,171 s and its transistor path 1,979 to 2,110 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit a96ad89 (8 cores, empty HOME, no other run on the machine after its first minutes) took 4,780 s (80 minutes). It ran the tests (274 passed), the spec check in 3,911 s and the faults in 849 s, and both planted faults were caught. Every item of the spec check that missed was on the pending list but one: the stretch row standby_power, which gates nothing, stood in signoff/pending as a row of the check, and signoff reported it as a row under which nothing fails, so that run ended SIGNOFF FAIL. That row now stands under a project key (standby_power) (design note "Stretch row on the pending list"). After the run, the CPU count that the ring and logic benches print moved into atiwake/cosim.py, with a test; the logic bench was run again with it (failures = 0), and the ring bench was only imported. No other source, bench or configuration changed, so the same sign-off is expected to end SIGNOFF OPEN, but `.ci/run` has not been run again. The four loop benches took 15,597 s of CPU between them and 48 to 53 minutes of wall time each, and the model bench 1,323 to 1,697 s a corner.
+The clean-clone run of `.ci/run` on commit 9c2418e (8 cores, empty HOME, no other run on the machine) took 4,964 s (83 minutes) and ended SIGNOFF OPEN, with exit 0. It ran the tests (321 passed), the spec check in 4,148 s (28 of 35 items passed, every miss on the pending list) and the faults in 781 s, and both planted faults were caught. The four loop benches took 15,832 s of CPU between them and 49 to 56 minutes of wall time each, the model bench 1,652 to 2,103 s a corner, the dac bench 802 to 807 s and the logic bench 426 s. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The README, datasheet and signoff/pending changed after that run, with no source, bench or configuration change.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
