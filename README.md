@@ -54,7 +54,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files (datasheet, section 7), which now hold the VC1 hold fitted from the dac bench; the relock figures moved with that fit and with HOLD kept two REF cycles into the wake's drive, and the sign-off run of the CI run below printed the other model figures exactly. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files (datasheet, section 7), which now hold the VC1 hold fitted from the dac bench; the relock figures moved with that fit and with HOLD kept two REF cycles into the wake's drive, and the model bench of the CI run below printed every model figure exactly, as did the dac bench every DAC figure. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
