@@ -125,7 +125,7 @@ The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The D
 4.3 Pump, bias and DAC
 ----------------------
 
-The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off run of commit a96ad89 printed the same cp mismatch, low-range current, comparator kick, preset error and drive dip. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
+The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off run of commit a96ad89 printed the same cp mismatch and low-range current, and that of commit 9c2418e the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit

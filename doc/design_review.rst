@@ -81,29 +81,29 @@ The cases are listed in the table below.
      - Covered by
    * - R2-1
      - In perfect lock a same-sign run of 16 BBPD decisions comes about every 65,535 REF cycles (262 us), more often with ring noise correlated over about ten cycles, so loss of lock is declared falsely
-     - not built
+     - built
      - a run of 16 only triggers a repeat of the dithered window test, and loss is declared when that test fails; the count check stays
-     - logic bench and a long locked run of the model, with the loss-of-lock detect (pending: lock_detect)
+     - logic bench locked run of 1 ms that must keep LOCK with no retest, and the model bench's retests_per_ms, 0 at every corner in the model step on the committed parameter files; a REF step in lock is still a listed miss (pending: lock_monitor_step)
    * - R2-2
      - Wake after a change of temperature or supply, or after NINT was written in standby, reuses a band that no longer reaches the target, and the sequencer stops with a status bit
-     - not built
+     - built
      - wake that has not locked within a few microseconds, or a write of NINT during standby, clears the calibrated flag and runs a cold start
-     - logic bench case with drift during standby (pending: sequencer)
+     - logic bench cases of a NINT write and a ring drift in standby (failures = 0 in the sign-off run of commit 9c2418e)
    * - R2-3
      - The comparator offset is stored in the tracked DAC code, so standby holds VC1 off by about two sigma of offset and relock takes over 1 us
-     - open
+     - built
      - at cold start the sequencer isolates VCTRL, steps the DAC until HIGHER flips and keeps the difference as a correction; the model's relock run carries a seeded comparator offset. The comparator as drawn has 6.25 mV sigma (8 fins at 84 nm, from the mismatch sigma of the repository), 25 MHz a sigma at the ring's 4 GHz/V
-     - DAC bench, and the model relock run (pending: sequencer, model, dac_comparator)
+     - dac bench offset search with ZERO (cmp_zero_search_ok, cmp_zero_error_lsb) at every corner, and the model bench's relock cases with seeded offsets (relock met at every corner in the sign-off run of commit 9c2418e)
    * - R2-4
      - The DAC is too slow to preset C1 for the gain measurement, so Kv reads low and the pump code high
-     - open, shown
+     - built
      - a strong preset drive during cold start (a low-resistance string or a switched buffer) and 0.3 us of settling after each code change, the DAC resistance in the model, and bandwidth taken at the calibrated pump code
-     - DAC bench at tt: after a step from 0.35 to 0.22 V the preset leaves 118 mV on VCTRL at 32 ns and 81 mV at 300 ns (pending: dac_preset_drive)
+     - dac bench row dac_preset_drive (VCTRL within 2 mV of the level 0.3 us after a step from 0.35 to 0.22 V), 0.37, 0.44 and 0.15 mV at tt, ss and ff in the sign-off run of commit 9c2418e; before the strong drive the preset left 81 mV at 300 ns at tt
    * - R2-5
      - At N = 18.5 with the DTC gain 40% off, EARLY alternates at every trim setting, so the offset trim learns nothing and LMS stalls
-     - not built
+     - built
      - the offset trim runs together with LMS until both settle, the lock dither is independent of the residue's parity, and the logic bench adds N = 18.5 and 18.25
-     - logic bench with the offset trim and LMS (pending: lms)
+     - logic bench cases at N = 18.5 and 18.25 with the offset trim and LMS together (failures = 0 in the sign-off run of commit 9c2418e)
 
 3 Review of the first loop
 ==========================
@@ -138,7 +138,7 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - The DAC comparator reads HIGHER = 1 at a 2 mV underdrive and kicks VCTRL at each decision
      - high
      - isolate the comparator from VCTRL and the DAC output, clock it only while tracking
-     - dac bench rows dac_comparator, dac_kick and dac_preset_drive, met at tt and ss; the bench does not reach its operating point at ff (pending: dac_ff)
+     - dac bench rows dac_comparator, dac_kick and dac_preset_drive, met at every corner in the sign-off run of commit 9c2418e; the bench solves its operating points with a 1 G ohm shunt (pending: dac_rshunt)
    * - DR-13
      - The pump's operating point fails at code 0, and up and down currents differ by 7.4% at ss
      - medium
@@ -158,7 +158,7 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - Wake holds C1 within an 8-bit step and an uncorrected drive offset, relock 1.05 to 1.23 us at ss
      - high
      - offsets measured apart and applied where each acts, a finer hold step, divider restart on one REF edge
-     - 10-bit DAC (dac bench, dac_lsb_mv), offsets applied apart in rtl/sequencer.sv and rtl/dac_control.sv, divider restart and phase walk on wake (rtl/phase_walk.sv); model bench relock_us and relock_phase_ps at every corner after 10 us, 1 ms and 100 ms of standby with seeded offsets; logic bench standby cases. The DAC's ZERO gives only the comparator offset's sign, while the logic reads a held level (pending: dac_zero_offset)
+     - 10-bit DAC (dac bench, dac_lsb_mv), offsets applied apart in rtl/sequencer.sv and rtl/dac_control.sv, divider restart and phase walk on wake (rtl/phase_walk.sv); model bench relock_us and relock_phase_ps at every corner after 10 us, 1 ms and 100 ms of standby with seeded offsets; logic bench standby cases. The comparator's VCTRL-side input holds the last preset level while ZERO is high, and the dac bench reads the offset that the logic's search finds within half an LSB of the seeded offset at every corner
    * - DR-17
      - The band-move window is narrower than a band step, so the sequencer can move bands without end
      - medium
