@@ -371,6 +371,13 @@ below 1.0 us is not a margin that the hold fit alone explains. At
 ss_0v665_125c the worst case rose from 0.834 to 0.902 us. Its cause
 was not separated from the same spread.
 
+These runs were made before the sequencer kept HOLD two REF cycles into
+the wake's drive. With both changes the model step on the committed
+parameter files gave 0.986, 0.902 and 0.882 us at tt_0v70_25c,
+ss_0v665_125c and ff_0v735_m40c (worst at tt: seed 4 with the jitter at
+its estimate), and the sign-off run of the clean-clone CI on commit
+9c2418e printed the same figures.
+
 6 Open
 ------
 
