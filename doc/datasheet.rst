@@ -317,7 +317,7 @@ The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (
 
 The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds.
 
-No run has finished, so no wake figure is given. The runs at tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out at 683 and 694 ns, still in the forced start's first lock test, and the one at ss_0v665_125c was stopped at 329 ns. In a run at tt the BBPD followed the lock test's dither on 7 of 32 edges against the 28 needed. The deck costs about 7.5 s of CPU a simulated nanosecond, so standby and the wake alone would take about 3,200 s a corner, and the bench is not run by the sign-off (design note "Wake bench"). The presets printed by those runs are listed below.
+No run has finished, so no wake figure is given. The runs at tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out at 683 and 694 ns, still in the forced start's first lock test, and the one at ss_0v665_125c was stopped at 329 ns. In a run at tt the BBPD followed the lock test's dither on 7 of 32 edges against the 28 needed. The deck costs about 7.5 s of CPU a simulated nanosecond, so standby and the wake alone would take about 3,200 s a corner, and the bench is not run by the sign-off (design note "Wake bench"). The presets printed by those runs (`signoff sim signoff/atiwakeclock.toml wake --corner C`, schematic) are listed below.
 
 =====================  ============  ==============  ==============
 Preset                 tt_0v70_25c   ss_0v665_125c   ff_0v735_m40c
