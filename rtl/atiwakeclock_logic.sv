@@ -5,6 +5,7 @@
 module atiwakeclock_logic #(
     // Sequencer timing in REF cycles
     parameter int BIAS_CYCLES         = 50,
+    parameter int DRIVE_START_CYCLES  = 16,
     parameter int PRESET_CYCLES       = 25,
     parameter int DRIVE_SETTLE_CYCLES = 550,
     parameter int BAND_SETTLE_CYCLES  = 8,
@@ -261,6 +262,7 @@ module atiwakeclock_logic #(
 
     sequencer #(
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .BAND_SETTLE_CYCLES  (BAND_SETTLE_CYCLES),

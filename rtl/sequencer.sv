@@ -4,6 +4,7 @@
 
 module sequencer #(
     parameter int BIAS_CYCLES         = 50,
+    parameter int DRIVE_START_CYCLES  = 16,
     parameter int PRESET_CYCLES       = 25,
     parameter int DRIVE_SETTLE_CYCLES = 550,
     parameter int BAND_SETTLE_CYCLES  = 8,
@@ -876,11 +877,27 @@ module sequencer #(
             $fatal(1, "sequencer: WAKE_HOLD_CYCLES = %0d must be below WAKE_START_CYCLES = %0d",
                    WAKE_HOLD_CYCLES, WAKE_START_CYCLES);
 
+    // Drive start after reset
+    // DAC_EN rises on the first cycle of the bias start, and the preset
+    // drive's amplifier then needs about 40 ns at tt_0v70_25c to bring its
+    // own output up to the ladder's level. Output switches closed before
+    // that pulled VCTRL to 0.16 V and VC1 down by 13 mV (design note on the
+    // drive start after reset), so PRESET and STRONG wait DRIVE_START_CYCLES
+    // after DAC_EN. DAC_EN stays high through standby, so a wake needs no
+    // such wait.
     logic drive_on;
+    logic drive_waiting;
 
+    assign drive_waiting = state == S_BIAS_START && step == BIAS_WAIT
+                        && 32'(timer) + 32'(DRIVE_START_CYCLES) > 32'(BIAS_CYCLES);
     assign drive_on = state == S_BAND || state == S_FAIL || loop_open_preset
                    || (state == S_GAIN && step != GAIN_DRIVE)
-                   || (state == S_BIAS_START && (step == BIAS_WAIT || step == BIAS_PRESET));
+                   || (state == S_BIAS_START && ((step == BIAS_WAIT && !drive_waiting) || step == BIAS_PRESET));
+
+    initial
+        if (DRIVE_START_CYCLES > BIAS_CYCLES)
+            $fatal(1, "sequencer: DRIVE_START_CYCLES = %0d must not exceed BIAS_CYCLES = %0d",
+                   DRIVE_START_CYCLES, BIAS_CYCLES);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

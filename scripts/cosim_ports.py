@@ -38,7 +38,7 @@ DAC_LINES = bus("v", 10) + ["dac_en", "preset", "strong", "hold", "cmp_en", "zer
 
 # Presets of the wake_top run and what they give at the MMD release
 WAKE_PRESETS = {"BAND": 9, "ICP": 22, "VCODE": 520, "CMP_OFFSET": 6, "DRIVE_OFFSET": -9, "BIAS_CYCLES": 1,
-                "PRESET_CYCLES": 1, "DRIVE_SETTLE_CYCLES": 1, "PHASE_LOCK_CYCLES": 1, "DAC_SETTLE_CYCLES": 3}
+                "DRIVE_START_CYCLES": 0, "PRESET_CYCLES": 1, "DRIVE_SETTLE_CYCLES": 1, "PHASE_LOCK_CYCLES": 1, "DAC_SETTLE_CYCLES": 3}
 WAKE_RELEASE_CYCLES = 8
 WAKE_STATES = [0, 1, 4, 5]
 

@@ -17,7 +17,7 @@ COMPARE_CYCLES = 100
 
 # Shortest start timing. DAC_SETTLE_CYCLES = 3 is kept from the start that
 # still searched both offsets, where a smaller value read a stale HIGHER.
-SHORT_START = {"BIAS_CYCLES": 1, "PRESET_CYCLES": 1, "DRIVE_SETTLE_CYCLES": 1, "DAC_SETTLE_CYCLES": 3}
+SHORT_START = {"BIAS_CYCLES": 1, "DRIVE_START_CYCLES": 0, "PRESET_CYCLES": 1, "DRIVE_SETTLE_CYCLES": 1, "DAC_SETTLE_CYCLES": 3}
 
 
 def figure(text, name):

@@ -26,6 +26,7 @@ module loop_top #(
 
     // Start timing in REF cycles
     parameter int BIAS_CYCLES         = 50,
+    parameter int DRIVE_START_CYCLES  = 16,
     parameter int PRESET_CYCLES       = 25,
     parameter int DRIVE_SETTLE_CYCLES = 550,
     parameter int PHASE_LOCK_CYCLES   = 375,
@@ -113,6 +114,7 @@ module loop_top #(
     // with the reset gain of the product.
     atiwakeclock_logic #(
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),

@@ -26,6 +26,7 @@ module wake_deck #(
 
     // Start timing in REF cycles
     parameter int BIAS_CYCLES         = 50,
+    parameter int DRIVE_START_CYCLES  = 16,
     parameter int PRESET_CYCLES       = 25,
     parameter int DRIVE_SETTLE_CYCLES = 550,
     parameter int PHASE_LOCK_CYCLES   = 375,
@@ -87,6 +88,7 @@ module wake_deck #(
         .DRIVE_OFFSET        (DRIVE_OFFSET),
         .LMS_ENABLE          (LMS_ENABLE),
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),

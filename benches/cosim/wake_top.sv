@@ -23,6 +23,7 @@ module wake_top #(
 
     // Start timing in REF cycles
     parameter int BIAS_CYCLES         = 50,
+    parameter int DRIVE_START_CYCLES  = 16,
     parameter int PRESET_CYCLES       = 25,
     parameter int DRIVE_SETTLE_CYCLES = 550,
     parameter int PHASE_LOCK_CYCLES   = 375,
@@ -101,6 +102,7 @@ module wake_top #(
     // GAIN_RESET also sets the gain of the LMS itself, as in loop_top
     atiwakeclock_logic #(
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),

@@ -103,6 +103,28 @@ module logic_bench_tb;
                   $sformatf("mean phase %.1f ps from the BBPD threshold after LOCK rose", offset * 1e12));
     end
 
+    // At every start from reset the preset drive waits 16 REF cycles
+    // (64 ns) after DAC_EN rises, so that the drive's amplifier has reached
+    // the ladder's level before its output switches close. Each first rise
+    // of PRESET or STRONG after a rise of DAC_EN is judged.
+    localparam real DRIVE_START_NS = 16 * 4.0;
+
+    real dac_en_rose   = -1.0;
+    bit  drive_judged  = 1'b1;
+
+    always @(posedge model.dac_en) begin
+        dac_en_rose  = $realtime;
+        drive_judged = 1'b0;
+    end
+
+    always @(posedge model.dac_preset or posedge model.dac_strong) begin
+        if (!drive_judged) begin
+            drive_judged = 1'b1;
+            check("drive_start_wait", model.dac_en === 1'b1 && $realtime - dac_en_rose > DRIVE_START_NS - 1.0,
+                  $sformatf("PRESET or STRONG rose %.1f ns after DAC_EN", $realtime - dac_en_rose));
+        end
+    end
+
     // A ternary of two string literals of different lengths is padded in
     // Icarus, so the range goes through a function
     function automatic string range_name(input logic low);

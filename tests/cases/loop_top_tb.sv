@@ -15,6 +15,7 @@ module loop_top_tb;
     parameter int TRIM                = 70;
     parameter int VCODE               = 520;
     parameter int BIAS_CYCLES         = 50;
+    parameter int DRIVE_START_CYCLES  = 16;
     parameter int PRESET_CYCLES       = 25;
     parameter int DRIVE_SETTLE_CYCLES = 550;
     parameter int DAC_SETTLE_CYCLES   = 16;
@@ -130,6 +131,7 @@ module loop_top_tb;
         .TRIM                (TRIM),
         .VCODE               (VCODE),
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .DAC_SETTLE_CYCLES   (DAC_SETTLE_CYCLES),

@@ -22,6 +22,7 @@ module wake_top_tb;
     parameter int DRIVE_OFFSET        = -9;
     parameter int LMS_ENABLE          = 0;
     parameter int BIAS_CYCLES         = 1;
+    parameter int DRIVE_START_CYCLES  = 0;
     parameter int PRESET_CYCLES       = 1;
     parameter int DRIVE_SETTLE_CYCLES = 1;
     parameter int PHASE_LOCK_CYCLES   = 1;
@@ -105,6 +106,7 @@ module wake_top_tb;
         .DRIVE_OFFSET        (DRIVE_OFFSET),
         .LMS_ENABLE          (LMS_ENABLE),
         .BIAS_CYCLES         (BIAS_CYCLES),
+        .DRIVE_START_CYCLES  (DRIVE_START_CYCLES),
         .PRESET_CYCLES       (PRESET_CYCLES),
         .DRIVE_SETTLE_CYCLES (DRIVE_SETTLE_CYCLES),
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),
