@@ -23,6 +23,8 @@
 .param sweep     = 1
 .param code      = 0
 .param en_on     = 1
+.param en_to     = 1
+.param t_en      = 1
 .param hold_on   = 0
 .param pre_on    = 0
 .param strong_on = 0
@@ -60,7 +62,7 @@ vdda vdda 0 {vdd}
 * scale, 341, 682 and the two preset levels 322 and 686. A code is
 * added in series for the other runs, which moves from code to code_to
 * at t_code. The mode lines move to their _to levels at t_mode, except
-* HOLD, which moves at t_hold.
+* HOLD, which moves at t_hold, and EN, which moves at t_en.
 
 vs0 s0 0 pwl(0 0 3n 0 3.05n {vdd*sweep} 6n {vdd*sweep} 6.05n 0 33n 0
 + 33.05n {vdd*sweep} 63n {vdd*sweep} 63.05n 0 72n 0)
@@ -116,7 +118,7 @@ vc8 c8 s8 pwl(0 {vdd*(floor(code/256) - 2*floor(code/512))} {t_code} {vdd*(floor
 vc9 c9 s9 pwl(0 {vdd*(floor(code/512) - 2*floor(code/1024))} {t_code} {vdd*(floor(code/512) - 2*floor(code/1024))}
 + {t_code+50p} {vdd*(floor(code_to/512) - 2*floor(code_to/1024))})
 
-ven     en_in     0 {vdd*en_on}
+ven     en_in     0 pwl(0 {vdd*en_on} {t_en} {vdd*en_on} {t_en+50p} {vdd*en_to})
 vhold   hold_in   0 pwl(0 {vdd*hold_on} {t_hold} {vdd*hold_on} {t_hold+50p} {vdd*hold_to})
 vpreset preset_in 0 pwl(0 {vdd*pre_on} {t_mode} {vdd*pre_on} {t_mode+50p} {vdd*pre_to})
 vstrong strong_in 0 pwl(0 {vdd*strong_on} {t_mode} {vdd*strong_on} {t_mode+50p} {vdd*strong_to})
@@ -612,6 +614,54 @@ echo drive_start_vc1_mv = $&drive_start_vc1_mv
 echo drive_move_vctrl_mv = $&drive_move_vctrl_mv
 echo drive_move_vc1_mv = $&drive_move_vc1_mv
 echo drive_move_50ns_mv = $&drive_move_50ns_mv
+
+* ==================================================================
+* Drive start after reset
+* ==================================================================
+* Code 512 with the DAC off at the operating point and VCTRL and VC1 on
+* the filter at the static level. EN rises at 1 ns, and PRESET and
+* STRONG rise 64 ns later (16 REF cycles), as the logic raises them at
+* a start from reset. The throw has the form of the dip above, against
+* VCTRL just before the edge and 30 ns after it. The settling time of
+* DRV is read only before the edge, because closing the output
+* switches pulls OUT for a fraction of a nanosecond.
+
+alterparam hold_on   = 0
+alterparam en_on     = 0
+alterparam t_en      = 1n
+alterparam t_mode    = 65n
+alterparam v_init    = $level512
+alterparam v_init1   = $level512
+reset
+tran 1p 95n 0 5p
+let en_half = vsup/2
+meas tran en_rise      when v(en)=$&en_half rise=1
+meas tran reset_start  find v(vctrl) at=64.95n
+meas tran reset_end    find v(vctrl) at=95n
+meas tran reset_low    min  v(vctrl) from=65n to=95n
+meas tran reset_high   max  v(vctrl) from=65n to=95n
+meas tran reset_vc1    find v(vc1)   at=64.95n
+meas tran reset_vc1_lo min  v(vc1)   from=65n to=95n
+meas tran reset_vc1_hi max  v(vc1)   from=65n to=95n
+let reset_drive_throw_mv = max(0, max(min(reset_start, reset_end) - reset_low, reset_high - max(reset_start, reset_end)))*1e3
+let reset_drive_vc1_mv   = max(reset_vc1_hi - reset_vc1, reset_vc1 - reset_vc1_lo)*1e3
+let drv_window = time lt 64.95n
+let drv_index  = vector(length(time))
+let drv_bad    = (abs(v(xdut.drv) - v(xdut.out)) gt 5m)*drv_window
+let drv_last   = vecmax(drv_bad*drv_index)
+let drv_end    = vecmax(drv_window*drv_index)
+echo reset_drive_throw_mv = $&reset_drive_throw_mv
+echo reset_drive_vc1_mv = $&reset_drive_vc1_mv
+if drv_last lt drv_end
+  let drv_pick = drv_last + 1
+  let reset_drv_settle_ns = (time[drv_pick] - en_rise)*1e9
+  echo reset_drv_settle_ns = $&reset_drv_settle_ns
+else
+  echo Error: DRV is not within 5 mV of OUT when PRESET and STRONG rise
+end
+
+alterparam en_on     = 1
+alterparam t_en      = 1
 
 alterparam hold_on   = 0
 alterparam pre_on    = 1
