@@ -524,6 +524,7 @@ module atiwakeclock_logic #(
         .div_rst_n  (div_rst_n),
         .early_fall (early_fall),
         .run        (walk),
+        .nint       (div_nint),
         .p_in       (accumulator_p),
         .p_out      (mmd_p),
         .probe      (walk_probe),

@@ -11,6 +11,7 @@ module phase_walk #(
     input  logic       div_rst_n,
     input  logic       early_fall,
     input  logic       run,
+    input  logic [4:0] nint,
     input  logic [3:0] p_in,
     output logic [3:0] p_out,
     output logic       probe,
@@ -33,9 +34,22 @@ module phase_walk #(
     logic armed;
     logic shorten;
     logic feasible;
+    logic lengthen;
+
+    // First cycle
+    // The MMD's first edge after its release comes 12 VCO periods after a
+    // REF edge, so DDIV starts about NINT - 12 periods ahead of REF. The
+    // walk lengthens its first cycle by that many periods and then walks
+    // only what the fraction, the delays and the ring's restart phase leave.
+    logic [4:0] lead_steps;
+    logic [5:0] lengthened;
+
+    assign lead_steps = (nint > 5'd12) ? nint - 5'd12 : 5'd0;
+    assign lengthened = {2'd0, p_in} + {1'b0, lead_steps};
 
     assign feasible = shorten ? (p_in != 4'd0) : (p_in != 4'd15);
-    assign p_out    = !(armed && feasible) ? p_in
+    assign p_out    = lengthen             ? ((lengthened > 6'd15) ? 4'd15 : lengthened[3:0])
+                    : !(armed && feasible) ? p_in
                     : shorten              ? p_in - 4'd1
                     :                        p_in + 4'd1;
 
@@ -86,12 +100,14 @@ module phase_walk #(
             steps      <= '0;
             armed      <= 1'b0;
             shorten    <= 1'b0;
+            lengthen   <= 1'b0;
             probe      <= 1'b0;
             done       <= 1'b0;
         end else if (!run_div) begin
             walk_state <= WALK_IDLE;
             count      <= '0;
             armed      <= 1'b0;
+            lengthen   <= 1'b0;
             probe      <= 1'b0;
             done       <= 1'b0;
         end else begin
@@ -100,11 +116,13 @@ module phase_walk #(
                     count      <= '0;
                     steps      <= '0;
                     after_step <= AFTER_CHECK;
+                    lengthen   <= 1'b1;
                     walk_state <= WALK_SETTLE;
                 end
 
                 WALK_SETTLE: begin
-                    count <= count + 1'b1;
+                    lengthen <= 1'b0;
+                    count    <= count + 1'b1;
                     if (count == COUNT_BITS'(SETTLE_EDGES - 1)) begin
                         shorten    <= early_div;
                         armed      <= 1'b1;
