@@ -58,6 +58,93 @@ def lock_vctrl(fit, target, low, high):
     return float(min(roots, key=lambda root: abs(root - (low + high) / 2)))
 
 
+# ------------------------------------------------------------------
+# Loop start
+# ------------------------------------------------------------------
+
+def edge_errors(first_errors, start, pump, filter_rc, gain, edges):
+    """DDIV time errors of a linear charge-pump loop, one a REF cycle.
+
+    first_errors are the errors that the divider's own start gives the
+    first edges, the last of them holding after that. start is the offset
+    of (VC1, VCTRL) from the lock level at the first edge. pump is
+    (current, REF period), filter_rc is (R, C1, C2) and gain is Kv over the
+    VCO frequency in 1/V. A positive error is a late DDIV, which pumps up,
+    and a higher VCTRL makes the following edges earlier.
+    """
+    current, period = pump
+    r, c1, c2 = filter_rc
+    if not (current > 0 and period > 0 and r > 0 and c1 > 0 and c2 > 0 and gain > 0):
+        raise WakeError("the loop needs a positive pump current, period, filter and gain")
+    if len(first_errors) == 0 or edges < len(first_errors):
+        raise WakeError("the loop needs its first errors and at least as many edges")
+
+    # Each pump pulse is short beside R C2, so its charge lands on C2 at
+    # once, and the two capacitors then share it through R
+    tau = r * c1 * c2 / (c1 + c2)
+    decay = math.exp(-period / tau)
+    share = c1 / (c1 + c2)
+    vc1, vctrl = (float(value) for value in start)
+    drift = 0.0
+    errors = np.empty(edges)
+    for edge in range(edges):
+        error = first_errors[min(edge, len(first_errors) - 1)] + drift
+        errors[edge] = error
+        vctrl += current * error / c2
+        mean = (c1 * vc1 + c2 * vctrl) / (c1 + c2)
+        difference = vctrl - vc1
+        drift -= gain * (mean * period + share * difference * tau * (1 - decay))
+        difference *= decay
+        vctrl = mean + share * difference
+        vc1 = mean - (1 - share) * difference
+    return errors
+
+
+def start_levels(first_errors, pump, filter_rc, gain, drive, edges=48, settled=6):
+    """VC1 offset and preset code step that settle the loop fastest.
+
+    Before the MMD's release the preset drive holds VCTRL at the level of
+    the preset code for drive = (time, LSB, codes, base), where base is the
+    level of the unstepped code from the lock level, and pulls VC1 towards
+    it through R. Both offsets are chosen together, since a late start alone
+    would leave the slow tail of R C1 that one offset cannot cancel. They
+    minimise the squared DDIV errors from edge `settled` on. Returns the
+    VC1 offset at the run's start and the code step.
+    """
+    duration, lsb, codes, base = drive
+    r, c1, _ = filter_rc
+    if not (duration >= 0 and lsb > 0 and codes >= 0):
+        raise WakeError("the preset drive needs a time, a positive LSB and a code range")
+    pull = 1 - math.exp(-duration / (r * c1))
+
+    def cost(offset, step):
+        vctrl = base + step * lsb
+        vc1 = offset + (vctrl - offset) * pull
+        errors = edge_errors(first_errors, (vc1, vctrl), pump, filter_rc, gain, edges)
+        return float(np.sum(errors[settled:] ** 2))
+
+    def best_offset(step):
+        low, high = -SEARCH_SPAN, SEARCH_SPAN
+        ratio = (math.sqrt(5) - 1) / 2
+        for _ in range(60):
+            left = high - ratio * (high - low)
+            right = low + ratio * (high - low)
+            if cost(left, step) < cost(right, step):
+                high = right
+            else:
+                low = left
+        return (low + high) / 2
+
+    choices = [(best_offset(step), step) for step in range(-codes, codes + 1)]
+    offset, step = min(choices, key=lambda choice: cost(*choice))
+    if abs(offset) > SEARCH_SPAN * 0.99:
+        raise WakeError(f"no VC1 offset within {SEARCH_SPAN * 1e3:.0f} mV settles the loop")
+    return offset, step
+
+
+SEARCH_SPAN = 5e-3
+
+
 def start_phase(frequency, ring_on, crossing):
     """First whole count and start phase so that the phase reaches that count at the crossing time.
 

@@ -32,21 +32,31 @@ REF_PERIOD     = loopdeck.REF_PERIOD
 REF_DELAY      = 2e-9
 LOGIC_RELEASE  = 1e-9
 MAX_STEP       = "2p"
+LATENCY_STEP   = "2p"
 RUN_LIMIT      = 1.6e-6
-FIRST_DELAY    = 25e-12
+FIRST_MARGIN   = 10e-12
+REF_BUFFER     = 20e-12
 STANDBY_CYCLES = 13
 AFTER_CYCLES   = 21
 LATENCY_STOP   = 6e-9
+CODE_STEPS     = 12
 
 # Start timing of the forced start, in REF cycles. The run starts in lock
 # from the presets, so the cold start's waits for the preset drive and the
 # phase lock only cost CPU here, and each is cut to the least the
 # sequencer accepts. BIAS_CYCLES = 4 lets the bias start (21 ns at tt,
-# 36 ns at ss) before the pump is enabled at the MMD's release.
+# 36 ns at ss) before the pump is enabled at the MMD's release. The DAC
+# runs from the operating point, so the drive needs no start wait, and
+# DRIVE_START_CYCLES = BIAS_CYCLES leaves it two cycles before the release.
 # DAC_SETTLE_CYCLES = 3 is the least with which the DAC's first decision
-# reads a clocked comparator. The wake's own timing is the product's.
+# reads a clocked comparator. The lock test of the start takes 7 of 8
+# edges, since the run starts settled. None of these acts before the run
+# ends at the wake, whose timing is the product's.
 START_TIMING = {
     "BIAS_CYCLES":         4,
+    "DRIVE_START_CYCLES":  4,
+    "TEST_CYCLES":         8,
+    "TEST_MATCHES":        7,
     "PRESET_CYCLES":       1,
     "DRIVE_SETTLE_CYCLES": 1,
     "PHASE_LOCK_CYCLES":   1,
@@ -75,7 +85,8 @@ DAC_LINES   = ([f"v{index}" for index in range(9, -1, -1)]
 BENCH_LINES = ["sleep", "done", "dac_on"] + [f"rise{index}" for index in range(12, -1, -1)]
 
 # Lines into the analog core, in its port order, and lines the run only
-# records. The core's DAC_EN is the bench's DAC_ON (see wake_deck.sv).
+# records. The core's DAC_EN is the logic's DAC_EN, held high from the
+# operating point by the deck until the logic raises it.
 CORE_LINES   = ([f"d{index}" for index in range(8)] + [f"c{index}" for index in range(4)] + ["cp_low"]
                 + [f"t{index}" for index in range(7)] + [f"v{index}" for index in range(10)]
                 + ["bias_en", "cp_en", "dtc_en", "dac_on", "preset", "strong", "hold", "cmp_en", "zero"])
@@ -148,6 +159,24 @@ def dtc_delay(params, code):
     return table[code]
 
 
+def pump_current(params, code, low, vctrl):
+    """Mean of the up and down currents of the pump's table code at vctrl."""
+    table = code + 16 * low
+    currents = []
+    for key in ("cp_up", "cp_dn"):
+        rows = np.asarray([row for row in params[key] if int(row[0]) == table], dtype=float)
+        if len(rows) < 2 or not rows[:, 1].min() <= vctrl <= rows[:, 1].max():
+            raise WakeBenchError(f"{key} of code {table} does not cover VCTRL = {vctrl:.4f} V")
+        rows = rows[np.argsort(rows[:, 1])]
+        currents.append(float(np.interp(vctrl, rows[:, 1], rows[:, 2])))
+    return sum(currents) / 2
+
+
+def circuit_code(params, vctrl):
+    """DAC code whose level on the schematic's ladder lies nearest vctrl."""
+    return int(round((vctrl - params["dac_offset_v"]) / params["dac_lsb_v"]))
+
+
 # ------------------------------------------------------------------
 # Divider latency
 # ------------------------------------------------------------------
@@ -172,7 +201,7 @@ def latency_deck(setup, frequency):
         f"Xload_pfd 0 vdd ddiv ddiv_pfd {loopdeck.KIT_INV}",
         f"Xload_bbpd 0 vdd ddiv ddiv_bbpd {loopdeck.KIT_INV}",
         loop.OPTIONS,
-        f".tran 0.5p {LATENCY_STOP:.4e} 0 {MAX_STEP}",
+        f".tran 0.5p {LATENCY_STOP:.4e} 0 {LATENCY_STEP}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -224,17 +253,18 @@ def start_edges(folder, parameters):
     tb = dict(parameters, REF_DELAY_PS=round(REF_DELAY * 1e12), RELEASE_PS=round(LOGIC_RELEASE * 1e12))
     program = compile_top(folder, "wake_start_tb", tb, "wake_start_tb.sv")
     log, cpu = cosim.run_timed(["vvp", "-n", program], folder, "wake_start_tb.run.log")
-    found = {name: re.search(rf"^{name} = (\d+)", log, re.M) for name in ("ring_en_edge", "release_edge")}
+    names = ("ring_en_edge", "preset_edge", "release_edge")
+    found = {name: re.search(rf"^{name} = (\d+)", log, re.M) for name in names}
     if not all(found.values()):
-        raise WakeBenchError(f"the forced start gave no RING_EN rise or MMD release, see {folder}")
-    return int(found["ring_en_edge"][1]), int(found["release_edge"][1]), cpu
+        raise WakeBenchError(f"the forced start gave no RING_EN rise, PRESET rise or MMD release, see {folder}")
+    return [int(found[name][1]) for name in names], cpu
 
 
 # ------------------------------------------------------------------
 # Wake deck
 # ------------------------------------------------------------------
 
-def wake_deck(setup, fit, lead, vvp, bridge, start, vctrl):
+def wake_deck(setup, fit, lead, vvp, bridge, start, vctrl, ring_on):
     """Analog core, behavioural oscillator and divider, and the whole logic from reset to the end of the wake."""
     vdd = setup["vdd"]
     deck = loopdeck.Deck()
@@ -280,9 +310,16 @@ def wake_deck(setup, fit, lead, vvp, bridge, start, vctrl):
     loopdeck.bridge_models(deck, vvp, bridge, vdd)
     deck.add(f".model count_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p")
 
+    # The DAC runs from the operating point, so that the drive's amplifier
+    # has settled, and follows the logic's DAC_EN from its rise on
+    deck.add("", "* DAC enable from the operating point",
+             f"vdac_start dac_start 0 pwl(0 {{vdd}} {ring_on + 2e-9:.4e} {{vdd}} {ring_on + 2.02e-9:.4e} 0)",
+             "Bdac_en dac_en_core 0 v = max(v(dac_on), v(dac_start))")
+
     # Analog core
+    pins = ["dac_en_core" if net == "dac_on" else net for net in CORE_LINES]
     deck.add("", "* analog core",
-             "Xcore vdd 0 ref div vctrl ddiv early higher " + " ".join(CORE_LINES) + " atiwakeclock_core")
+             "Xcore vdd 0 ref div vctrl ddiv early higher " + " ".join(pins) + " atiwakeclock_core")
     deck.wire("div", "ring_clk")
 
     deck.add(
@@ -392,12 +429,48 @@ def main():
     mmd_delay = params["mmd_delay_s"]
     lead = (latency - mmd_delay) * frequency
 
-    # Start phase from the forced start's REF edges
+    # The model's DAC code sits about 3 LSB from the schematic's ladder at
+    # the lock level, and the preset drive holds VCTRL at the code's level
+    # for the last cycles before the release. The start takes the ladder's
+    # own code for the lock level instead, stepped as the start levels need.
+    presets["model_vcode"] = presets["vcode"]
+    presets["vcode"] = circuit_code(params, vctrl)
+
+    # First DDIV errors
+    # DIV's first edge follows DTC_EN, so the DTC times it, and the two
+    # cycles that the DIV-domain reset runs without the fraction each come
+    # K / M VCO periods short.
     parameters = logic_parameters(presets, offsets)
-    ring_edge, release_edge, cpu["start_edges"] = start_edges(setup["folder"] / "cosim", parameters)
+    (ring_edge, preset_edge, release_edge), cpu["start_edges"] = start_edges(setup["folder"] / "cosim", parameters)
+    enabled = REF_BUFFER + bridge["clk_to_q"] + bridge["ramp"] / 2
+    first_delay = max(25e-12, enabled + FIRST_MARGIN - mmd_delay)
+    short = loop.FRAC_K / loop.FRAC_M / frequency
+    first_edge = first_delay + mmd_delay + dtc_seven - params["pump_lock_offset_s"]
+    first_errors = [first_edge, first_edge - short, first_edge - 2 * short]
+
+    # Start levels of VC1 and of the preset code that settle the loop on
+    # its first edges
+    icp = pump_current(params, presets["pump_code"], presets["pump_low"], vctrl)
+    kv = float(np.polyval(np.polyder(fit), vctrl))
+    filter_rc = (params["lpf_r_ohm"], params["lpf_c1_f"], params["lpf_c2_f"])
     ring_on = REF_DELAY + ring_edge * REF_PERIOD + bridge["clk_to_q"]
-    crossing = REF_DELAY + release_edge * REF_PERIOD + FIRST_DELAY
-    first, start = wake.start_phase(frequency, ring_on, crossing)
+    drive_on = REF_DELAY + preset_edge * REF_PERIOD + bridge["clk_to_q"]
+    crossing = REF_DELAY + release_edge * REF_PERIOD + first_delay
+    if not ring_on < drive_on < crossing:
+        raise WakeBenchError("the forced start does not raise RING_EN, PRESET and release the MMD in that order")
+    level = params["dac_offset_v"] + presets["vcode"] * params["dac_lsb_v"]
+    drive = (crossing - drive_on, params["dac_lsb_v"], CODE_STEPS, level - vctrl)
+    offset, step = wake.start_levels(first_errors, (icp, REF_PERIOD), filter_rc, kv / frequency, drive)
+    vstart = vctrl + offset
+    presets["vcode"] += step
+    parameters = logic_parameters(presets, offsets)
+    vpreset = level + step * params["dac_lsb_v"]
+
+    # Start phase. The ring runs at the start level until the drive takes
+    # VCTRL to the preset level.
+    cycles = float(np.polyval(fit, vstart)) * (drive_on - ring_on) \
+        + float(np.polyval(fit, vpreset)) * (crossing - drive_on)
+    first, start = wake.start_phase(cycles / (crossing - ring_on), ring_on, crossing)
     deck_parameters = dict(parameters, FIRST=first, COUNT_START=0, STANDBY_CYCLES=STANDBY_CYCLES,
                            AFTER_CYCLES=AFTER_CYCLES)
     before = cosim.cpu_seconds()
@@ -409,6 +482,7 @@ def main():
     print(f"pump_low = {presets['pump_low']}")
     print(f"bleed_trim = {presets['trim']}")
     print(f"dac_code = {presets['vcode']}")
+    print(f"model_dac_code = {presets['model_vcode']}")
     print(f"dtc_gain = {presets['dtc_gain']}")
     print(f"cmp_offset_code = {offsets[0]}")
     print(f"drive_offset_code = {offsets[1]}")
@@ -419,13 +493,20 @@ def main():
     print(f"dtc_code7_delay_ps = {dtc_seven * 1e12:.2f}")
     print(f"mmd_delay_ps = {mmd_delay * 1e12:.2f}")
     print(f"ring_on_edge = {ring_edge}")
+    print(f"preset_edge = {preset_edge}")
     print(f"release_edge = {release_edge}")
+    print(f"first_delay_ps = {first_delay * 1e12:.2f}")
+    print(f"first_errors_ps = " + " ".join(f"{error * 1e12:.1f}" for error in first_errors))
+    print(f"pump_ua = {icp * 1e6:.3f}")
+    print(f"kv_ghz_per_v = {kv / 1e9:.3f}")
+    print(f"start_offset_mv = {offset * 1e3:.4f}")
+    print(f"preset_code_step = {step}")
     print(f"first_count = {first}")
     print(f"start_phase = {start:.4f}")
     sys.stdout.flush()
 
     # Wake run
-    deck = wake_deck(setup, fit, lead, vvp, bridge, start, vctrl)
+    deck = wake_deck(setup, fit, lead, vvp, bridge, start, vstart, ring_on)
     data, cpu["wake"], timepoints, stopped = run_deck(setup, deck)
     report(setup, data, fit, cpu, timepoints, stopped)
     print(f"wall_s = {time.time() - started:.0f}")

@@ -253,3 +253,52 @@ def test_start_phase():
     assert 0 <= start < 1
     with pytest.raises(wake.WakeError):
         wake.start_phase(4.6e9, 30e-9, 14e-9)
+
+
+# ------------------------------------------------------------------
+# Loop start
+# ------------------------------------------------------------------
+
+LOOP_PUMP = (12.6e-6, PERIOD)
+LOOP_FILTER = (1e4, 24e-12, 1.2e-12)
+LOOP_GAIN = 3.2 / 4.6
+LATE = [244e-12, 157e-12, 70e-12]
+DRIVE = (12e-9, 0.683e-3, 12, 0.0)
+
+
+def test_held_offset_moves_edges_earlier():
+    # A tiny pump leaves VCTRL at its 1 mV offset, so the second edge
+    # comes Kv / f * 1 mV * Tref earlier
+    errors = wake.edge_errors([0.0], (1e-3, 1e-3), (1e-15, PERIOD), LOOP_FILTER, LOOP_GAIN, 2)
+    assert errors[0] == 0.0
+    assert errors[1] == pytest.approx(-LOOP_GAIN * 1e-3 * PERIOD, rel=1e-3)
+
+
+def test_late_edges_pump_up():
+    errors = wake.edge_errors([10e-12], (0.0, 0.0), LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, 3)
+    assert errors[0] == 10e-12
+    assert errors[1] < errors[0]
+
+
+def test_start_levels_settle_a_late_start():
+    offset, step = wake.start_levels(LATE, LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, DRIVE)
+    assert offset < 0
+    vctrl = step * DRIVE[1]
+    vc1 = offset + (vctrl - offset) * (1 - np.exp(-DRIVE[0] / (LOOP_FILTER[0] * LOOP_FILTER[1])))
+    settled = wake.edge_errors(LATE, (vc1, vctrl), LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, 48)
+    plain = wake.edge_errors(LATE, (0.0, 0.0), LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, 48)
+    assert np.max(np.abs(settled[12:])) < 3e-12
+    assert np.max(np.abs(plain[12:])) > 6e-12
+
+
+def test_start_levels_follow_the_sign_of_the_start():
+    late = wake.start_levels(LATE, LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, DRIVE)
+    early = wake.start_levels([-error for error in LATE], LOOP_PUMP, LOOP_FILTER, LOOP_GAIN, DRIVE)
+    assert early[0] == pytest.approx(-late[0], rel=1e-3, abs=1e-6)
+    assert early[1] == -late[1]
+
+
+@pytest.mark.parametrize("pump, first", [((0.0, PERIOD), LATE), (LOOP_PUMP, [])])
+def test_loop_start_needs_its_inputs(pump, first):
+    with pytest.raises(wake.WakeError):
+        wake.edge_errors(first, (0.0, 0.0), pump, LOOP_FILTER, LOOP_GAIN, 8)

@@ -32,6 +32,8 @@ module wake_deck #(
     parameter int PHASE_LOCK_CYCLES   = 375,
     parameter int TRIM_MIN_CYCLES     = 256,
     parameter int SLEEP_TRACK_CYCLES  = 100,
+    parameter int TEST_CYCLES         = 32,
+    parameter int TEST_MATCHES        = 28,
     parameter int DAC_STEP_CYCLES     = 6,
     parameter int DAC_SETTLE_CYCLES   = 16,
     parameter int P_LATENCY           = 0,
@@ -55,24 +57,14 @@ module wake_deck #(
     wire        done;
     wire [12:0] rise_at;
     wire        dac_on;
-    logic       dac_seen;
 
     assign bench_lines = {sleep, done, dac_on, rise_at};
 
-    // Early DAC enable
-    // DAC_ON enables the DAC from the start of the run until the logic's
-    // own DAC_EN rises, and follows DAC_EN after that. The forced start
-    // raises DAC_EN, PRESET and STRONG on one REF edge, and the drive's
-    // amplifier, starting from off with its output switches closed, then
-    // pulled VCTRL to 0.14 V and VC1 down by 15 mV at tt, which is no
-    // start in lock. With the DAC running from the operating point the
-    // drive takes VCTRL to its level without a throw.
-    assign dac_on = dac_lines[11] || !dac_seen;
-
-    initial dac_seen = 1'b0;
-
-    always @(posedge dac_lines[11])
-        dac_seen = 1'b1;
+    // DAC enable
+    // The deck ORs DAC_ON with a start pulse that holds the DAC on from the
+    // operating point, so the drive's amplifier has settled before the
+    // logic's start.
+    assign dac_on = dac_lines[11];
 
     // Inputs of wake_top: {REF, DIV, RST_N, EARLY, HIGHER, SLEEP}
     wake_top #(
@@ -94,6 +86,8 @@ module wake_deck #(
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),
         .TRIM_MIN_CYCLES     (TRIM_MIN_CYCLES),
         .SLEEP_TRACK_CYCLES  (SLEEP_TRACK_CYCLES),
+        .TEST_CYCLES         (TEST_CYCLES),
+        .TEST_MATCHES        (TEST_MATCHES),
         .DAC_STEP_CYCLES     (DAC_STEP_CYCLES),
         .DAC_SETTLE_CYCLES   (DAC_SETTLE_CYCLES),
         .P_LATENCY           (P_LATENCY)

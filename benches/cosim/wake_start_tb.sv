@@ -27,6 +27,8 @@ module wake_start_tb #(
     parameter int PHASE_LOCK_CYCLES   = 375,
     parameter int TRIM_MIN_CYCLES     = 256,
     parameter int SLEEP_TRACK_CYCLES  = 100,
+    parameter int TEST_CYCLES         = 32,
+    parameter int TEST_MATCHES        = 28,
     parameter int DAC_STEP_CYCLES     = 6,
     parameter int DAC_SETTLE_CYCLES   = 16,
     parameter int P_LATENCY           = 0,
@@ -61,6 +63,8 @@ module wake_start_tb #(
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),
         .TRIM_MIN_CYCLES     (TRIM_MIN_CYCLES),
         .SLEEP_TRACK_CYCLES  (SLEEP_TRACK_CYCLES),
+        .TEST_CYCLES         (TEST_CYCLES),
+        .TEST_MATCHES        (TEST_MATCHES),
         .DAC_STEP_CYCLES     (DAC_STEP_CYCLES),
         .DAC_SETTLE_CYCLES   (DAC_SETTLE_CYCLES),
         .P_LATENCY           (P_LATENCY)
@@ -88,6 +92,9 @@ module wake_start_tb #(
 
     always @(posedge loop_lines[2])
         $display("ring_en_edge = %0d", edges);
+
+    always @(posedge dac_lines[10])
+        $display("preset_edge = %0d", edges);
 
     always @(negedge loop_lines[19]) begin
         $display("release_edge = %0d", edges);

@@ -29,6 +29,8 @@ module wake_top #(
     parameter int PHASE_LOCK_CYCLES   = 375,
     parameter int TRIM_MIN_CYCLES     = 256,
     parameter int SLEEP_TRACK_CYCLES  = 100,
+    parameter int TEST_CYCLES         = 32,
+    parameter int TEST_MATCHES        = 28,
     parameter int DAC_STEP_CYCLES     = 6,
     parameter int DAC_SETTLE_CYCLES   = 16,
     parameter int P_LATENCY           = 0
@@ -108,6 +110,8 @@ module wake_top #(
         .PHASE_LOCK_CYCLES   (PHASE_LOCK_CYCLES),
         .TRIM_MIN_CYCLES     (TRIM_MIN_CYCLES),
         .SLEEP_TRACK_CYCLES  (SLEEP_TRACK_CYCLES),
+        .TEST_CYCLES         (TEST_CYCLES),
+        .TEST_MATCHES        (TEST_MATCHES),
         .DAC_STEP_CYCLES     (DAC_STEP_CYCLES),
         .DAC_SETTLE_CYCLES   (DAC_SETTLE_CYCLES),
         .P_LATENCY           (P_LATENCY),

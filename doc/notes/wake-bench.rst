@@ -57,38 +57,55 @@ timing is the product's.
 
 Every preset comes from the committed parameter file of the corner,
 ``model/params/CORNER.txt``. The model's cold start at N = 18.4 (seed 1)
-gives the band, the pump code and range, the bleed trim and the DAC code.
-Its cold scenario prints no DTC gain, so the gain is read from the spur
-scenario, which runs the same cold start and holds lock for 0.1 us. The
-comparator and drive offsets of DAC_OFFSET are the parameter file's
-offsets (``cmp_offset_v``, ``drive_offset_v``, schematic, no mismatch) in
-whole DAC codes, which is where each search finds HIGHER changing. No
-DAC deck runs the logic's search here.
+gives the band, the pump code and range and the bleed trim. Its cold
+scenario prints no DTC gain, so the gain is read from the spur scenario,
+which runs the same cold start and holds lock for 0.1 us. The comparator
+and drive offsets of DAC_OFFSET are the parameter file's offsets
+(``cmp_offset_v``, ``drive_offset_v``, schematic, no mismatch) in whole DAC
+codes, which is where each search finds HIGHER changing. No DAC deck runs
+the logic's search here.
 
 The oscillator's frequency against VCTRL is a quadratic through the
 band's lock pair in the parameter file's ring table, with the lock pair's
 frequency and slope at its centre and the curvature of a quadratic through
-every point of the band. VCTRL and VC1 start at the level where that
-frequency is 18.4 times 250 MHz.
+every point of the band. The lock level is where that frequency is 18.4
+times 250 MHz.
+
+The DAC code is the one exception to the model's presets. The model's cold
+start ends three codes above the code whose level on the schematic's
+ladder (``dac_offset_v`` plus the code times ``dac_lsb_v``) lies nearest
+the lock level, at every corner, and the preset drive holds VCTRL at the
+code's level for the last cycles before the MMD's release. The bench takes
+the ladder's code and steps it as the start below needs. The held code of
+the wake comes from the logic's own tracking in the run, not from this
+preset.
 
 The logic starts from RST_N with both force bits set, so the sequencer
 takes the forced start that loads both offsets from DAC_OFFSET and skips
 both searches. Its start timing is cut as listed below, because the run
 starts in lock and the waits only cost CPU here. None of these
-parameters acts in standby or at a wake. LMS_ENABLE is 0, since the LMS
-settling test alone would add 64 DIV cycles before the first lock test,
-and the gain preset is the one the model's LMS settled on.
+parameters acts before the run ends at the wake: the wake's preset, walk
+and pump timing are the product's, and its own lock test would begin
+WAKE_LOCK_CYCLES (25) after the pump starts, after the run has ended.
+LMS_ENABLE is 0, since the LMS settling test alone would add 64 DIV cycles
+before the first lock test, and the gain preset is the one the model's LMS
+settled on.
 
 =====================  =========  ========  ===================================
 Parameter              Product    Bench     Reason
 =====================  =========  ========  ===================================
 BIAS_CYCLES            50         4         the bias starts in 21 ns (tt) to
                                             36 ns (ss) before the pump
+DRIVE_START_CYCLES     16         4         the DAC runs from the operating
+                                            point (below)
 PRESET_CYCLES          25         1         VCTRL starts at its lock level
 DRIVE_SETTLE_CYCLES    550        1         not used by this start
 PHASE_LOCK_CYCLES      375        1         the first lock test slides until
                                             it passes
 TRIM_MIN_CYCLES        256        1         the trim is forced
+TEST_CYCLES            32         8         the start settles within about
+TEST_MATCHES           28         7         12 edges, so a short window
+                                            serves the first lock test
 DAC_SETTLE_CYCLES      16         3         least that reads a clocked
                                             comparator (design note "Whole
                                             logic in the loop's
@@ -97,18 +114,48 @@ DAC_STEP_CYCLES        6          6         least that reads right
 SLEEP_TRACK_CYCLES     100        100       a time-out only
 =====================  =========  ========  ===================================
 
+The d_cosim outputs are low while ngspice solves the operating point, so
+the logic's DAC_EN cannot hold the DAC on there. The deck drives the
+core's DAC_EN from the larger of the logic's line and a start source that
+is high from the operating point until 2 ns after RING_EN rises, on the
+edge on which the logic raises DAC_EN. The drive's amplifier has then
+settled on the ladder before PRESET rises (section 5.1).
+
 An Icarus run of ``wake_top`` alone (``benches/cosim/wake_start_tb.sv``)
-gives the REF edges on which RING_EN rises and the MMD is released
-(edges 3 and 10 from the first REF edge at 2 ns). The phase starts at the
-fraction of a cycle, and the divider's first count is the whole number of
-cycles, that put the first whole count 25 ps after the release edge, the
-earliest after the MMD's release. The DIV-domain reset then gives two
-cycles at P = NINT - 16, 0.8 VCO cycles short, so the third DDIV edge
-meets its REF edge with the offset of the first less 174 ps: at code 7 of
-the DTC that is about 33 ps late at tt_0v70_25c, 114 ps at ss_0v665_125c
-and 22 ps early at ff_0v735_m40c (from the printed delays). A first DDIV
-1.4 ns from REF, as the MMD's 12 cycles would give, would take the run
-far longer to pull in.
+gives the REF edges on which RING_EN and PRESET rise and the MMD is
+released (edges 3, 7 and 10 from the first REF edge at 2 ns). The first
+DIV edge is placed 10 ps after DTC_EN has reached the supply, since a DIV
+edge ahead of DTC_EN would leave the DTC to time DDIV from its enable. The
+DIV-domain reset then gives two cycles at P = NINT - 16, each K / M = 0.4
+VCO periods short, so the first three DDIV edges lie a, a - 87 ps and
+a - 174 ps from REF (at 4.6 GHz), where a is the first edge's delay with
+the DTC at code 7. From the printed delays a is 244 ps at tt_0v70_25c,
+353 ps at ss_0v665_125c and 174 ps at ff_0v735_m40c.
+
+A loop started at the lock level from those errors settles on the slow
+tail of R C1. A linear model of the pump and filter (``edge_errors`` in
+``atiwake/wake.py``, with the pump current, Kv and filter below) gave
+errors of up to 15 ps at tt and 63 ps at ss over the forty edges after the
+tenth, against a lock-test dither of about 6 ps. The start therefore sets two levels from that model
+(``start_levels``): VC1 and VCTRL start at an offset from the lock level,
+and the preset code is stepped by whole codes within 12 of the ladder's
+code, so that the drive leaves VCTRL at another level at the release. The
+pair is the one that minimises the squared errors from the sixth edge on,
+with the pump's current at its code and the lock level from the parameter
+file's tables, the filter's R, C1 and C2, and Kv from the fit. The phase's
+start then accounts for the ring running at the start level until PRESET
+rises and at the preset level after. In the linear model the tt start
+stays within 4.5 ps from the tenth edge on. At ss the step reaches its
+limit of 12 codes, and the error is still 43 ps at the tenth edge and
+falls below 6 ps at the nineteenth.
+
+=========================  ============  ==============  ==============
+Start                      tt_0v70_25c   ss_0v665_125c   ff_0v735_m40c
+=========================  ============  ==============  ==============
+first errors (ps)          244, 157, 70  353, 266, 179   174, 87, 0
+VC1 start offset (mV)      -0.80         -1.37           +0.20
+preset code step           +7            +12             -4
+=========================  ============  ==============  ==============
 
 3. Figures
 ----------
@@ -196,24 +243,38 @@ calibrated logic, which the wrapper does not offer.
 5.1 Drive throw at the forced start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The forced start with forced trims raises DAC_EN, PRESET and STRONG on
-one REF edge and, with both offsets preset, skips the drive's settling.
-The drive's amplifier then starts from off with its output switches
-closed. A short deck of the DAC and filter at tt_0v70_25c (code 535,
-VCTRL and VC1 at 0.3637 V, EN, PRESET and STRONG rising together at 1 ns)
-took VCTRL down to 0.144 V within 12 ns and back to VC1 after about
-30 ns, and VC1 fell by 15 mV. This is the case of DR-26 at a forced
-start instead of a wake. With EN high from the operating point and
-PRESET and STRONG rising at 10 ns, the same deck took VCTRL smoothly to
-the DAC level (0.3657 V, 2 mV above the start) and moved VC1 by
-0.2 mV in 30 ns.
+The forced start with forced trims raised DAC_EN, PRESET and STRONG on
+one REF edge. The drive's amplifier then started from off with its output
+switches closed. A short deck of the DAC and filter at tt_0v70_25c (code
+535, VCTRL and VC1 at 0.3637 V, EN, PRESET and STRONG rising together at
+1 ns) took VCTRL down to 0.144 V within 12 ns and back to VC1 after about
+30 ns, and VC1 fell by 15 mV. This is the case of DR-26 at a forced start
+instead of a wake. With EN high from the operating point and PRESET and
+STRONG rising at 10 ns, the same deck took VCTRL smoothly to the DAC level
+(0.3657 V, 2 mV above the start) and moved VC1 by 0.2 mV in 30 ns.
 
-The bench therefore enables the DAC from the start of the run: DAC_ON
-drives the core's DAC_EN, high from the operating point until the logic's
-DAC_EN rises at the forced start and equal to it after that. DAC_EN stays
-high through standby and the wake, so the wake itself runs the product's
-lines. The forced start of the product is unchanged and still throws
-VCTRL.
+The same deck with EN rising at 1 ns and PRESET and STRONG 4, 8, 12, 40,
+60 and 80 ns later gave the cause and the wait. The drive's output DRV,
+parked at VSS while EN is low, stays there for about 10 ns and reaches the
+ladder's level about 40 ns after EN. With 4 to 12 ns of wait VCTRL still
+fell to 0.16 to 0.21 V and VC1 by 13 to 8 mV, and with 40 ns or more
+VCTRL moved only between its start and the DAC level and VC1 by 0.4 mV.
+The sequencer now holds PRESET and STRONG for DRIVE_START_CYCLES (16 REF
+cycles, 64 ns) after DAC_EN at every start from reset (design note
+"Drive start after reset"), and the logic bench checks that wait at every
+start it runs (drive_start_wait). DAC_EN stays high through standby, so a
+wake needs no wait.
+
+The first wake deck meant to enable the DAC from the operating point with
+a line of the bench sequence (DAC_ON), but the d_cosim outputs are low
+while ngspice solves the operating point, so the DAC was off there and the
+throw still happened. The saved waveforms of a 150 ns copy of that deck at
+tt_0v70_25c show PRESET rising at 14.08 ns, VCTRL down to 0.230 V at 20 ns,
+and VC1 and VCTRL at 0.3565 V, 7 mV below the start, at 40 ns, two cycles
+before the loop closed. The ring had lost about 6.5 cycles by the release,
+so the first DDIV edge came 1.60 ns after its REF edge, and the 27 DDIV
+edges of the run lay 1.24 to 1.71 ns after theirs. The deck now holds DAC_EN on from the operating
+point with a voltage source (section 2).
 
 5.2 Kit buffers on every line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -237,20 +298,31 @@ output nodes.
 5.4 Lock test against the transistor BBPD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The forced start's first lock test did not pass in any run (section 4).
-A run at tt_0v70_25c on a copy of the bench with the lock test's progress
-in the log (``wake_deck.sv`` as committed) and the first whole count
-placed so that the third DDIV edge meets REF at code 7 gave 2 matches of
-the dither sign in its first 10 dithered edges (126 ns) and 7 in the
-last 32 of 43 (254 ns), against 28 to pass. A static error beyond the
-dither would give about half, so the BBPD's decisions run against the
-dither sign that the lock test pairs them with. The same logic with a
-first-order stand-in for the loop, EARLY high when DDIV follows REF as
-the BBPD netlist gives it, passed its lock test in Icarus. The cause in
-the deck was not found: the BBPD's sense at the logic's falling-edge
-sample, the pairing of each decision with its dithered edge, and the
-DTC's response to the dither codes through the kit buffers are the
-candidates, and none was checked in a waveform, because no run wrote its
-waveforms before it was stopped. The loop bench judges lock from the
-waveforms in Python, so the logic's lock test had not been run against
-the transistor BBPD before.
+The forced start's first lock test did not pass in any run of the first
+deck. A run at tt_0v70_25c on a copy of the bench with the lock test's
+progress in the log gave 2 matches of the dither sign in its first 10
+dithered edges and 7 in the last 32 of 43, against 28 to pass, which read
+as a BBPD running against the dither. The 150 ns copy of section 5.1,
+with each checked edge of the test in the log, settled it: EARLY was high
+on all 16 checked edges from 87 ns to 147 ns, so the BBPD said REF first,
+and DDIV was in fact 1.2 to 1.7 ns after REF there. The test counted a
+match only on the edges where the dither was positive, 2 of the 16. The
+test's 15-bit LFSR leaves the DIV-domain reset holding a single 1, so its
+sign bit is low for 13 of its first 14 shifts, which is why so few edges
+matched. The
+BBPD and the pairing were right, and the cause was the drive throw of
+section 5.1.
+
+5.5 Maximum time step
+~~~~~~~~~~~~~~~~~~~~~
+
+Copies of the first deck at tt_0v70_25c with 4 and 5 ps maximum steps
+ran 150 ns at 4.2 and 3.3 s of CPU a simulated nanosecond against about
+7 s at 2 ps, on a loaded machine. Their DDIV edges came 1.8 to 2.4 ps (5 ps)
+and 2.3 to 3.3 ps (4 ps) earlier than at 2 ps over the 27 edges, REF
+within 0.17 ps, and VCTRL and VC1 within 0.06 mV. A 10 ps step stopped
+with "Timestep too small" at the first REF edge. With the start of
+section 2, a 5 ps step stopped the same way at 2.03 ns at ff_0v735_m40c and
+at 74 ns at tt_0v70_25c, and a 4 ps step at 6.0 ns at ff_0v735_m40c, while
+3 ps ran the first 12 ns at ff_0v735_m40c. The bench keeps the 2 ps step
+of the other transistor decks.
