@@ -143,6 +143,7 @@ dac cmp_ok (±2 mV)                 1         1         1         at least 1
 dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
 dac preset_strong_error_300ns_mv   0.37      0.44      0.15      at most 2
 dac drive_dip_mv                   0.049     0.037     0.065     at most 0.5
+dac reset_drive_throw_mv           0.049     0.037     0.076     at most 0.5
 dac drive_move_50ns_mv             0.330     0.529     0.248     at most 2
 dac hold_resistance_kohm           25.71     32.45     20.26
 dac hold_leak_na                   6.21      5.71      6.61
@@ -151,7 +152,7 @@ dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
 dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner on this tree (706, 773 and 759 s of CPU). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
 
 5 Closed loop
 =============
@@ -257,14 +258,14 @@ The sequencer's states are listed below with their codes in STATUS bits 11:8.
 Code  State           Work and exit
 ====  ==============  ===========================================================================================
 0     reset           waits for CTRL enable
-1     bias start      bias and ring on, VCTRL preset at mid-code, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
+1     bias start      bias and ring on, VCTRL preset at mid-code from 16 REF cycles after DAC_EN, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
 3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
 5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
-8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
+8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset
 ====  ==============  ===========================================================================================
 
@@ -276,7 +277,7 @@ The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from t
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step does not start a retest within 4 us at tt, and the loop recovers by itself (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again with the logic of commit 5dc7442, which adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs (`python3 benches/logic.py`, 364 s).
 
 7 Model
 =======
@@ -294,21 +295,21 @@ Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
 Kv at the lock point, GHz/V         3.16        2.16        4.48
 bandwidth at N = 16.25, MHz         5.09        4.65        5.47
 bandwidth at N = 18.4, MHz          5.11        5.97        5.61
-bandwidth at N = 19.2, MHz          4.79        3.70        5.01
-bandwidth_mhz, worst over N         4.79        3.70        5.60        3.0 to 7.0
+bandwidth at N = 19.2, MHz          4.79        3.69        5.01
+bandwidth_mhz, worst over N         4.79        3.69        5.60        3.0 to 7.0
 phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
-cold_start_us, worst of 31          17.11       16.85       14.80       at most 20
-relock_us, worst of 9               0.986       0.902       0.882       at most 1.0
-relock_phase_ps, worst of 9         6.57        7.82        6.85        at most 10
-spur_dbc, worst of 7                -39.5       -44.6       -41.6       at most -35
+cold_start_us, worst of 31          15.06       18.64       14.88       at most 20
+relock_us, worst of 9               0.918       0.914       0.762       at most 1.0
+relock_phase_ps, worst of 9         5.73        8.20        6.78        at most 10
+spur_dbc, worst of 7                -39.5       -45.0       -41.6       at most -35
 retests a ms, N = 18.4              0           0           0
-retests and losses a ms, 18 + 1/64  0, 0        8, 4        0, 0
+retests and losses a ms, 18 + 1/64  0, 0        6, 1        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   522         520         495
+model step CPU, s                   339         394         368
 ==================================  ==========  ==========  ==========  ===============
 
-The relock figures are from the model step on the committed parameter files with the VC1 hold fitted from the dac bench and with HOLD kept two REF cycles into the wake's drive (`python3 benches/model.py --params model/params/C.txt`, 369, 387 and 359 s of CPU). The nine relock cases at tt take 0.78 to 0.99 us, the worst at seed 4 with the jitter at its estimate. Before these two changes the worst was 1.026 us at seed 1 with the jitter at twice its estimate, and that case now takes 0.78 us, so the relock cases move by tens of nanoseconds with small changes of the parameters and the margin at tt is small (design notes "Raised pump current at wake", "Lock test dither in picoseconds" and "DAC at a wake: drive start and VC1 hold"). The relock rows still come from the model's own standby and wake; a wake of the transistors has not finished a run (section 8). At ss the five spur runs at N = 18 + 1/64 saw 8 retests and 4 losses of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (`ATIWAKE_MODEL_WORKERS=1 python3 benches/model.py --params model/params/C.txt`, 339, 394 and 368 s of CPU), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The wait alone moved the cold starts' final trims and gains a little and took the worst relock at tt to 1.010 us (seed 1 with the jitter at twice its estimate, 100 ms of standby, restart phase 0.5). The first-cycle step is meant to save the six or so walk steps of four DIV cycles that the MMD's fixed first count of 12 periods needs at N = 18.4 (the walk's steps were not counted in these runs), and the nine relock cases now take 0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows still come from the model's own standby and wake; a wake of the transistors has not yet given a start state (section 8). At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

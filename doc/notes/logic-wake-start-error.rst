@@ -44,3 +44,57 @@ ff_0v735_m40c.
 The model bench (``model/model_bench.sv``) with ``+scenario=relock`` at
 tt_0v70_25c and ss_0v665_125c before the change, and at all three
 corners after it, with a monitor on the phase error and the walk.
+
+5. First cycle of the walk
+--------------------------
+
+5.1 Failure
+~~~~~~~~~~~
+
+After the preset drive was made to wait 16 REF cycles after DAC_EN at a
+start from reset (design note "Drive start after reset"), the cold starts
+of the model bench ended with slightly different trims and gains, and the
+worst relock at tt_0v70_25c went from 0.986 us to 1.010 us against the
+specification's 1 us (seed 1 with the jitter at twice its estimate, 100 ms
+of standby, restart phase 0.5).
+
+5.2 Cause
+~~~~~~~~~
+
+The MMD's first edge after its release comes 12 VCO periods after the
+release's REF edge, so at N = 18.4 the first DDIV edges sit about six VCO
+periods ahead of REF, less the delays and the ring's restart phase. The
+walk steps one period every fourth DIV cycle, so most of the walk is
+spent on an error that is known before it starts. The relock cases had
+little margin for that.
+
+5.3 Fix
+~~~~~~~
+
+``phase_walk`` now lengthens the first divider cycle of the walk by
+NINT - 12 VCO periods (P + NINT - 12, held within 15), on the DIV edge on
+which the walk leaves its idle state. The walk's settling edges then read
+the sign of what the fraction, the MMD and DTC delays and the restart
+phase leave, which is within about one period, and the steps, the probe
+and the end are unchanged. At N = 16.25 the step is 4 periods and at
+N = 19.2 it is 7, with P at most 11.
+
+5.4 Run
+~~~~~~~
+
+The model step on the committed parameter files with the logic of commit
+5dc7442 (``ATIWAKE_MODEL_WORKERS=1 python3 benches/model.py --params
+model/params/C.txt``) gave these relock rows, with the figures of the
+same step on the logic of commit e5a8734, which has the drive wait
+without the first-cycle step, at tt_0v70_25c beside them.
+
+==============  ==================  =================  ===================
+Corner          Relock, worst of 9  Relock phase (ps)  e5a8734, relock
+==============  ==================  =================  ===================
+tt_0v70_25c     0.918 us            5.73               1.010 us
+ss_0v665_125c   0.914 us            8.20               not run
+ff_0v735_m40c   0.762 us            6.78               not run
+==============  ==================  =================  ===================
+
+The logic bench printed failures = 0 and unknown_outputs = 0 with the
+change (``python3 benches/logic.py``, 364 s of CPU).

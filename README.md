@@ -35,6 +35,7 @@ The table below holds every row of the specification and the project's own rows 
 | Pump solved at codes 0 and 16 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
 | DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.049 | 0.037 | 0.065 | dac, schematic |
+| DAC drive start after reset, VCTRL throw (project row) | at most 0.5 mV | 0.049 | 0.037 | 0.076 | dac, schematic |
 | DAC at a wake, largest move of VCTRL and VC1 in 50 ns (project row) | at most 2 mV | 0.330 | 0.529 | 0.248 | dac, schematic |
 | BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
 | BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.71 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
@@ -42,19 +43,19 @@ The table below holds every row of the specification and the project's own rows 
 | Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.93 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
 | Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.91 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Model against transistors | at most 20% | 4.64 | 5.54 | 43.57 (pending) | loop and model |
-| Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.70 | 5.60 | model |
+| Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
-| Cold start to lock, worst of 31 cases | at most 20 us | 17.11 | 16.85 | 14.80 | model |
-| Relock from standby, worst of 9 cases | at most 1.0 us (stretch 0.5) | 0.986 | 0.902 | 0.882 | model |
-| Mean phase at relock, worst of 9 cases | at most 10 ps | 6.57 | 7.82 | 6.85 | model |
-| Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -44.6 | -41.6 | model |
+| Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
+| Relock from standby, worst of 9 cases | at most 1.0 us (stretch 0.5) | 0.918 | 0.914 | 0.762 | model |
+| Mean phase at relock, worst of 9 cases | at most 10 ps | 5.73 | 8.20 | 6.78 | model |
+| Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -45.0 | -41.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built (pending) | | | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files (datasheet, section 7), which now hold the VC1 hold fitted from the dac bench; the relock figures moved with that fit and with HOLD kept two REF cycles into the wake's drive, and the model bench of the CI run below printed every model figure exactly, as did the dac bench every DAC figure. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (datasheet, section 7), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
