@@ -965,6 +965,10 @@ module sequencer #(
                 preset_code <= true_code;
             else if (state == S_PHASE_LOCK)
                 preset_code <= relock_code;
+            // A forced start with forced trims drives its written code from
+            // the start, so VCTRL is not taken to mid-code and back
+            else if (state == S_BIAS_START && force_band && force_trims)
+                preset_code <= vcode_set;
             else
                 preset_code <= 10'(MID_CODE);
         end
