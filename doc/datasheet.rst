@@ -258,7 +258,7 @@ The sequencer's states are listed below with their codes in STATUS bits 11:8.
 Code  State           Work and exit
 ====  ==============  ===========================================================================================
 0     reset           waits for CTRL enable
-1     bias start      bias and ring on, VCTRL preset at mid-code from 16 REF cycles after DAC_EN, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
+1     bias start      bias and ring on, VCTRL preset at mid-code (at the written code with both force bits) from 16 REF cycles after DAC_EN, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
 3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
