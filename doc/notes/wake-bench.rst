@@ -326,3 +326,25 @@ section 2, a 5 ps step stopped the same way at 2.03 ns at ff_0v735_m40c and
 at 74 ns at tt_0v70_25c, and a 4 ps step at 6.0 ns at ff_0v735_m40c, while
 3 ps ran the first 12 ns at ff_0v735_m40c. The bench keeps the 2 ps step
 of the other transistor decks.
+
+5.6 Slow start after the release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 200 ns copy of the bench's deck at tt_0v70_25c (3 ps step, the start of
+section 2 with the logic of commit 0edd857, waveforms written at its end)
+gave first DDIV errors of 272, 174 and 79 ps against 244, 140 and 38 ps
+from the start model, and the error then stayed at 73 to 81 ps to 78 ns,
+grew to 141 ps at 130 ns and fell to 44 ps at 198 ns. The DTC cancelled
+the residue within about 5 ps over each five-edge pattern of the fraction,
+so the drift is the ring's: from 60 to 100 ns VCTRL sat at 361.6 to
+363.8 mV, up to 1.4 mV below VC1 and 2 mV below the lock level, while
+DDIV was 73 to 116 ps late. With the pump pumping up for about 300 nA on
+average and about 140 nA flowing from C1 into VCTRL, some 0.4 uA left the
+VCTRL node elsewhere. A copy with BIAS_EN also held high from the
+operating point gave the same edges to 0.1 ps, so the bias start is not
+the cause. The bleed source of the pump, whose mirror is parked while
+CP_EN is low and returns slowly (signoff/pending: cp_bleed_wake), is the
+likely one and was not checked in a waveform. The wake bench's runs at
+2 ps reached the locked state at 286 ns at ss_0v665_125c and 270 ns at
+ff_0v735_m40c, and at tt_0v70_25c the start's lock test had 4 of its 8
+edges matching at 254 ns.
