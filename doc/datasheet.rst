@@ -316,17 +316,26 @@ The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (
 8 Wake on transistors
 =====================
 
-The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds.
+The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds. The start, its cuts of the start timing and the DAC code of the ladder at the lock level are described in the design note "Wake bench".
 
-No run has finished, so no wake figure is given. The runs at tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out at 683 and 694 ns, still in the forced start's first lock test, and the one at ss_0v665_125c was stopped at 329 ns. In a run at tt the BBPD followed the lock test's dither on 7 of 32 edges against the 28 needed. The deck costs about 7.5 s of CPU a simulated nanosecond, so standby and the wake alone would take about 3,200 s a corner, and the bench is not run by the sign-off (design note "Wake bench"). The presets printed by those runs (`signoff sim signoff/atiwakeclock.toml wake --corner C`, schematic) are listed below.
+The figures below are from that command with the logic of commit 0edd857, schematic, at 2 ps steps, three runs at a time. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, and the pump's start offset is that of the first DDIV edge after CP_EN rises.
 
-=====================  ============  ==============  ==============
-Preset                 tt_0v70_25c   ss_0v665_125c   ff_0v735_m40c
-=====================  ============  ==============  ==============
-band                   9             14              2
-pump code, range       0, high       6, high         5, low
-bleed trim             64            45              65
-DAC code               535           500             485
-DTC gain               7941          6488            9347
-lock VCTRL (V)         0.36367       0.32305         0.34586
-=====================  ============  ==============  ==============
+The figures of the three runs are listed below.
+
+=================================  =============  ==============  ==============
+Figure (bench wake)                tt_0v70_25c    ss_0v665_125c   ff_0v735_m40c
+=================================  =============  ==============  ==============
+states_ok                          1              1               1
+locked, standby, wake at (ns)      494, 610, 678  286, 442, 510   270, 370, 438
+pump start at (ns)                 850            698             610
+VCTRL before standby (V)           0.36451        0.32386         0.34620
+vctrl_error_mv                     -0.160         -0.420          -0.352
+vc1_error_mv                       +0.047         -0.239          -0.174
+first_offset_ps (VCO periods)      -1106 (-5.09)  -1338 (-6.16)   -1117 (-5.14)
+pump_start_offset_ps               3.0            5.5             10.1
+cpu_s                              6,892          6,019           5,175
+=================================  =============  ==============  ==============
+
+The deck costs about 7 s of CPU a simulated nanosecond, and the whole run 5,175 to 6,892 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7).
+
+After the pump starts at the wake, VCTRL fell by 2.3 mV in 20 ns at ff while DDIV was late, and DDIV drifted from 10 ps to 99 ps late over the next 70 ns, the same net sink on VCTRL that slows the bench's own start (design note "Wake bench", section 5.6). The model's wake has no such sink, so the relock on transistors may be slower than the model's until the pump's bleed source is mended (signoff/pending: cp_bleed_wake).
