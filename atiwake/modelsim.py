@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_FILES = ["model_params.sv", "bias.sv", "ring.sv", "mmd.sv", "dtc.sv", "pfd.sv", "cp.sv",
                "lpf.sv", "bbpd.sv", "dac.sv", "atiwakeclock_model.sv"]
-SCENARIOS = ("cold", "relock", "spur", "locked", "step")
+SCENARIOS = ("cold", "relock", "wake_state", "spur", "locked", "step")
 SPUR_N = 18 + Fraction(1, 64)
 RUN_SECONDS = 1800
 FIGURE = re.compile(r"^(\w+) = (.*)$")
@@ -26,6 +26,10 @@ REQUIRED = {
     "cold":   ["cold_start_us", "pump_code", "band", "dac_code", "kv_ghz_per_v"],
     "relock": ["cold_start_us", "relock_us", "relock_phase_ps", "case_standby_us", "case_restart_phase",
                "case_relock_us", "case_phase_ps"],
+    "wake_state": ["cold_start_us", "relock_us", "relock_phase_ps", "start_vctrl_error_mv", "start_vc1_error_mv",
+                   "start_offset_ps", "case_relock_us", "case_phase_ps", "case_vctrl_before_v",
+                   "case_vc1_before_v", "case_own_vctrl_error_mv", "case_own_vc1_error_mv", "case_own_offset_ps",
+                   "case_start_offset_ps"],
     "spur":   ["cold_start_us", "output_phase_cycles", "period_cycles"],
     "locked": ["cold_start_us", "locked_span_us", "retests", "losses", "lock_at_end"],
     "step":   ["step_error_ps", "step_cycles", "step_start_hz"],
@@ -204,7 +208,8 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
 
     options: n (N, default 18.4, 18 + 1/64 for spur), jitter (scale of the
     jitter estimates, default 1), timeout_us, lms_step (written to LMS_STEP
-    when given), periods, settle_us and hold_us (spur), hold_us (locked), and
+    when given), periods, settle_us and hold_us (spur), hold_us (locked),
+    vctrl_error_mv, vc1_error_mv and start_offset_ps (wake_state), and
     for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles,
     and ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF,
     and the VCTRL it was measured at) to start the ring off its own table.

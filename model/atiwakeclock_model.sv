@@ -60,7 +60,11 @@ module atiwakeclock_model #(
     // ------------------------------------------------------------------
     //
     // Edges are placed on an absolute grid so that the jitter (ref_jitter_s
-    // rms, an estimate) stays white and does not accumulate.
+    // rms, an estimate) stays white and does not accumulate. Each edge is
+    // scheduled REF_AHEAD_S before it is due, after the DIV edge before it
+    // has ended, so that a bench can still move it from the divider's state.
+
+    localparam real REF_AHEAD_S = 1.5e-9;
 
     longint ref_count = 0;
     real    ref_rise_s;
@@ -80,6 +84,7 @@ module atiwakeclock_model #(
             ref_clk = 1'b1;
             #(REF_PERIOD_S / 2.0 * 1e9);
             ref_clk = 1'b0;
+            #((REF_PERIOD_S / 2.0 - REF_AHEAD_S) * 1e9);
         end
     end
 

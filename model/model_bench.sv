@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// model_bench.sv   model scenarios: cold, relock, spur, locked, step
+// model_bench.sv   model scenarios: cold, relock, wake_state, spur, locked, step
 // ------------------------------------------------------------------
 
 `timescale 1ns/1fs
@@ -214,20 +214,25 @@ module model_bench;
     endfunction
 
     // Standby is simulated for at most 10 us. A longer one applies the VC1
-    // drift of its whole time through the model's standby_scale.
-    task automatic relock();
-        real taken_us, standby_us, simulated_us, worst_us, worst_phase_ps, phase_ps;
+    // drift of its whole time through the model's standby_scale. With
+    // given_state each wake starts the pump from the given start state, after
+    // the 10 us standby only, since that state replaces what standby left.
+    task automatic relock(input bit given_state);
+        real taken_us, standby_us, simulated_us, worst_us, worst_phase_ps, phase_ps, wake_ns;
         real standby_cases [0:2] = '{10.0, 1000.0, 100000.0};
         real restart_cases [0:1] = '{0.0, 0.5};
-        bit  locked;
+        int  standbys = given_state ? 1 : 3;
+        bit  locked, placed;
 
+        if (given_state && !given_start_state())
+            return;
         cold_start(locked);
         if (!locked)
             return;
 
         worst_us       = 0.0;
         worst_phase_ps = 0.0;
-        for (int standby = 0; standby < 3; standby++)
+        for (int standby = 0; standby < standbys; standby++)
             for (int restart = 0; restart < 2; restart++) begin
                 standby_us          = standby_cases[standby];
                 simulated_us        = (standby_us > 10.0) ? 10.0 : standby_us;
@@ -237,11 +242,23 @@ module model_bench;
                 // Tracking settles the DAC code before standby
                 #(3000.0);
                 wait_residue();
+                if (given_state)
+                    fork
+                        mean_before_standby();
+                    join_none
                 sleep = 1'b1;
                 #(simulated_us * 1e3);
                 @(negedge ref_clk);
-                sleep = 1'b0;
-                wait_lock(20.0, taken_us);
+                sleep   = 1'b0;
+                wake_ns = $realtime;
+                if (given_state) begin
+                    place_start_state(placed);
+                    if (!placed)
+                        return;
+                end
+                wait_lock(20.0 - ($realtime - wake_ns) * 1e-3, taken_us);
+                if (taken_us >= 0.0)
+                    taken_us = ($realtime - wake_ns) * 1e-3;
                 phase_ps = recent_mean_ps();
                 $display("case_standby_us = %.1f", standby_us);
                 $display("case_restart_phase = %.2f", model.restart_phase);
@@ -261,6 +278,167 @@ module model_bench;
         $display("relock_phase_ps = %.3f", worst_phase_ps);
         $display("cmp_offset_mv = %.3f", model.cmp_offset * 1e3);
         $display("drive_offset_mv = %.3f", model.drive_offset * 1e3);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Start state of a wake
+    // ------------------------------------------------------------------
+    //
+    // A wake of the wake_state scenario starts its pump from a given state:
+    // at the REF edge on which CP_EN rises, VCTRL and VC1 are set to their
+    // means over the last REF cycle before standby plus the given errors, and
+    // the REF edges are moved so that the first DDIV edge after that REF edge
+    // comes start_offset_ps after its own REF edge. The model's own wake
+    // reaches that point with its own phase and filter state, and the given
+    // state replaces both, because it comes from the transistor run of the
+    // wake, which is the reference for what standby and wake leave behind.
+
+    localparam logic [3:0] S_STANDBY   = 4'd7;
+    localparam logic [3:0] S_WAKE      = 4'd8;
+    localparam logic [2:0] LOOP_SETTLE = 3'd1;
+    localparam int         SAMPLES     = 8;
+    localparam int         WAKE_CYCLES = 400;
+
+    // The model schedules each REF edge 1.5 ns ahead, so the placement comes
+    // 0.1 ns before that
+    localparam real PLACE_BEFORE_S = 1.6e-9;
+
+    real vctrl_error_v, vc1_error_v, start_offset_s;
+    real vctrl_before_v, vc1_before_v, own_vctrl_error_v, own_vc1_error_v;
+    bit  before_taken = 1'b0;
+    bit  state_armed  = 1'b0;
+
+    function automatic bit given_start_state();
+        real vctrl_error_mv, vc1_error_mv, start_offset_ps;
+        if (!($value$plusargs("vctrl_error_mv=%f", vctrl_error_mv) && $value$plusargs("vc1_error_mv=%f", vc1_error_mv)
+              && $value$plusargs("start_offset_ps=%f", start_offset_ps))) begin
+            $display("model_error = wake_state needs +vctrl_error_mv, +vc1_error_mv and +start_offset_ps");
+            return 1'b0;
+        end
+        vctrl_error_v  = vctrl_error_mv * 1e-3;
+        vc1_error_v    = vc1_error_mv * 1e-3;
+        start_offset_s = start_offset_ps * 1e-12;
+        $display("start_vctrl_error_mv = %.4f", vctrl_error_mv);
+        $display("start_vc1_error_mv = %.4f", vc1_error_mv);
+        $display("start_offset_ps = %.3f", start_offset_ps);
+        return 1'b1;
+    endfunction
+
+    // Means over each REF cycle until the REF edge on which the sequencer
+    // enters standby
+    task automatic mean_before_standby();
+        real vctrl_sum, vc1_sum;
+        before_taken = 1'b0;
+        @(posedge ref_clk);
+        #0.01;
+        while (!before_taken) begin
+            vctrl_sum = 0.0;
+            vc1_sum   = 0.0;
+            for (int sample = 0; sample < SAMPLES; sample++) begin
+                #(REF_PERIOD_S / SAMPLES * ((sample == 0) ? 0.5 : 1.0) * 1e9);
+                model.lpf.advance($realtime * 1e-9);
+                vctrl_sum += model.lpf.vctrl;
+                vc1_sum   += model.lpf.vc1;
+            end
+            @(posedge ref_clk);
+            #0.01;
+            if (model.logic_top.state == S_STANDBY) begin
+                vctrl_before_v = vctrl_sum / SAMPLES;
+                vc1_before_v   = vc1_sum / SAMPLES;
+                before_taken   = 1'b1;
+            end
+        end
+    endtask
+
+    always @(posedge model.cp_en)
+        if (state_armed) begin
+            state_armed = 1'b0;
+            model.lpf.advance($realtime * 1e-9);
+            own_vctrl_error_v = model.lpf.vctrl - vctrl_before_v;
+            own_vc1_error_v   = model.lpf.vc1 - vc1_before_v;
+            model.lpf.set_state(vctrl_before_v + vctrl_error_v, vc1_before_v + vc1_error_v);
+        end
+
+    // Moves the REF edges from the next one on so that the coming DDIV edge
+    // lands offset_s after it. own_s is where that DDIV would have landed,
+    // placed_s where it did, both from the REF edge.
+    task automatic place_next_ddiv(input real offset_s, output real own_s, output real placed_s, output bit ok);
+        real now_s, remaining, ddiv_s, ref_s, ddiv_seen_s, ref_seen_s;
+        ok = 1'b0;
+        #((model.ref_rise_s + REF_PERIOD_S - PLACE_BEFORE_S) * 1e9 - $realtime);
+
+        // Filter and ring brought up to now
+        model.lpf.advance($realtime * 1e-9);
+        #0.001;
+
+        // The last DIV edge has ended, so the DTC code of the next is set
+        now_s     = $realtime * 1e-9;
+        remaining = model.mmd.next_edge - model.mmd.phase_now();
+        if (model.div !== 1'b0 || !(remaining > 0.0) || !(model.frequency > 0.0)) begin
+            $display("model_error = no coming DIV edge to place at %.4f us", now_s * 1e6);
+            return;
+        end
+        ddiv_s = now_s + remaining / model.frequency + mmd_delay_s + dtc_delay_of(int'(model.dtc_code));
+        ref_s  = real'(model.ref_count + 1) * REF_PERIOD_S + model.ref_shift_s;
+        own_s  = ddiv_s - ref_s;
+        if (ddiv_s - offset_s < now_s + 0.2e-9) begin
+            $display("model_error = a start offset of %.1f ps puts the REF edge before it can be placed",
+                     offset_s * 1e12);
+            return;
+        end
+        model.ref_shift_s = model.ref_shift_s + own_s - offset_s;
+
+        // The offset is read from the edges, since the phase record folds
+        // with the REF period that this shift changes for one cycle
+        fork
+            begin
+                @(posedge ref_clk);
+                ref_seen_s = model.ref_rise_s;
+            end
+            begin
+                @(model.phase_sampled);
+                ddiv_seen_s = $realtime * 1e-9;
+            end
+        join
+        placed_s = ddiv_seen_s - ref_seen_s;
+        ok       = 1'b1;
+    endtask
+
+    // From the wake to the pump's start. CP_EN rises on the REF edge after
+    // the one on which the sequencer leaves the phase walk. A negative
+    // offset puts that REF edge's DDIV ahead of it, so the first DDIV after
+    // CP_EN is the next one, which is placed again.
+    task automatic place_start_state(output bit placed);
+        real own_s, next_own_s, placed_s;
+        bit  ok;
+        placed = 1'b0;
+        if (!before_taken) begin
+            $display("model_error = the sequencer did not enter standby");
+            return;
+        end
+        for (int cycle = 0; cycle < WAKE_CYCLES; cycle++) begin
+            @(posedge ref_clk);
+            #0.01;
+            if (model.logic_top.state == S_WAKE && model.logic_top.sequencer.step == LOOP_SETTLE)
+                break;
+        end
+        if (!(model.logic_top.state == S_WAKE && model.logic_top.sequencer.step == LOOP_SETTLE)) begin
+            $display("model_error = the wake did not reach the pump's start within %0d REF cycles", WAKE_CYCLES);
+            return;
+        end
+        state_armed = 1'b1;
+        place_next_ddiv(start_offset_s, own_s, placed_s, ok);
+        if (ok && start_offset_s < 0.0)
+            place_next_ddiv(start_offset_s, next_own_s, placed_s, ok);
+        if (!ok)
+            return;
+        $display("case_vctrl_before_v = %.5f", vctrl_before_v);
+        $display("case_vc1_before_v = %.5f", vc1_before_v);
+        $display("case_own_vctrl_error_mv = %.4f", own_vctrl_error_v * 1e3);
+        $display("case_own_vc1_error_mv = %.4f", own_vc1_error_v * 1e3);
+        $display("case_own_offset_ps = %.3f", own_s * 1e12);
+        $display("case_start_offset_ps = %.3f", placed_s * 1e12);
+        placed = 1'b1;
     endtask
 
     // SLEEP lands where the kept residue is largest, the worst start error
@@ -423,7 +601,9 @@ module model_bench;
         if (scenario == "cold")
             cold();
         else if (scenario == "relock")
-            relock();
+            relock(1'b0);
+        else if (scenario == "wake_state")
+            relock(1'b1);
         else if (scenario == "spur")
             spur();
         else if (scenario == "locked")
