@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import area, cosim, loopeq, modelsim, params  # noqa: E402
+from atiwake import area, cosim, loopeq, modelsim, params, wakestate  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -606,6 +606,13 @@ BANDWIDTH_SPREAD = 0.4
 RELOCK_CASES = ([(N_LOCK, seed, 1.0) for seed in SEEDS]
                 + [(N_LOCK, 1, 0.0), (N_LOCK, 1, 2.0), (16.25, 2, 2.0), (19.2, 3, 0.0)])
 
+# The relock cases run again from the wake bench's start state at the pump's
+# start, two wakes a case after 10 us of standby, since that state replaces
+# what standby leaves. The placed start offset carries the REF edge's jitter
+# and the ring's over its last 4 ns, 1.5 ps rms at twice the estimates, so a
+# wake may start up to START_WITHIN_PS from it.
+START_WITHIN_PS = 8.0
+
 # Cold starts: every N and seed with the jitter on, and every N at the outer
 # scales for seed 1. Relock, spur and locked runs start cold as well.
 COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
@@ -617,12 +624,19 @@ COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
 # LOCK, 1 ms over five seeds. The run at 18.4 is held to 300 us because the
 # bench runs six times a sign-off; the logic bench's long group holds lock
 # for 1 ms at that N.
-def model_cases():
+def start_options(state):
+    """Plusargs of the wake_state scenario from a wake state file's keys."""
+    return (("vctrl_error_mv", state["vctrl_error_mv"]), ("vc1_error_mv", state["vc1_error_mv"]),
+            ("start_offset_ps", state["pump_start_offset_ps"]))
+
+
+def model_cases(state):
     """The model step's runs, longest first so that side-by-side runs end together."""
     cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
     cases += [modelsim.Case("spur", SPUR_N, seed, 1.0, (("hold_us", SHARE_US),)) for seed in SEEDS]
     cases += [modelsim.Case("spur", SPUR_N, 1, scale) for scale in (0.0, 2.0)]
     cases += [modelsim.Case("relock", n, seed, scale) for n, seed, scale in RELOCK_CASES]
+    cases += [modelsim.Case("wake_state", n, seed, scale, start_options(state)) for n, seed, scale in RELOCK_CASES]
     started = {(case.n, case.seed, case.jitter) for case in cases}
     cases += [modelsim.Case("cold", n, seed, scale) for n, seed, scale in COLD_CASES
               if (n, seed, scale) not in started]
@@ -721,21 +735,77 @@ def bandwidth_rows(values, outcomes):
     print(f"phase_margin_deg = {min(margins):.4f}")
 
 
-def relock_rows(outcomes):
-    for outcome in outcomes:
+def listed(values, unit):
+    values = values if isinstance(values, list) else [values]
+    return ", ".join(f"{value:+.2f}" for value in values) + f" {unit}"
+
+
+def start_miss(outcome, state):
+    """Why a wake_state case did not start from the state, or an empty text."""
+    figures = outcome.figures
+    given = {"start_vctrl_error_mv": (state["vctrl_error_mv"], 1e-4),
+             "start_vc1_error_mv":   (state["vc1_error_mv"], 1e-4),
+             "start_offset_ps":      (state["pump_start_offset_ps"], 1e-3)}
+    for name, (value, within) in given.items():
+        if name in figures and not abs(figures[name] - value) <= within:
+            return f"the model read {name} = {figures[name]} for {value}"
+    placed = figures.get("case_start_offset_ps", [])
+    for offset in (placed if isinstance(placed, list) else [placed]):
+        if not abs(offset - state["pump_start_offset_ps"]) <= START_WITHIN_PS:
+            return (f"a wake started {offset:+.2f} ps from REF for {state['pump_start_offset_ps']:+.2f} ps "
+                    f"(limit {START_WITHIN_PS} ps)")
+    return ""
+
+
+def relock_rows(own, wake, state):
+    """Relock rows over the model's own wakes and over the wakes from the wake bench's start state."""
+    for outcome in own + wake:
         figures = outcome.figures
-        if "relock_us" in figures:
-            case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps")
-        else:
+        if "relock_us" not in figures:
             case_line(outcome, f"no relock figure ({outcome.error})")
-    found = modelsim.worst(outcomes, "relock_us")
-    phase = modelsim.worst(outcomes, "relock_phase_ps")
-    if found is None or phase is None:
-        withheld("relock_us and relock_phase_ps", outcomes)
+        elif outcome.case.scenario == "wake_state":
+            case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps, "
+                               f"own start {listed(figures['case_own_offset_ps'], 'ps')}, "
+                               f"{listed(figures['case_own_vctrl_error_mv'], 'mV')} VCTRL, "
+                               f"{listed(figures['case_own_vc1_error_mv'], 'mV')} VC1, "
+                               f"placed {listed(figures['case_start_offset_ps'], 'ps')}")
+        else:
+            case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps")
+    print(f"wake start state: VCTRL {state['vctrl_error_mv']:+.3f} mV, VC1 {state['vc1_error_mv']:+.3f} mV, "
+          f"DDIV {state['pump_start_offset_ps']:+.2f} ps from REF at the pump's start ({state['path']})")
+    print(f"relock_cases = {len(own) + len(wake)}")
+
+    found = {}
+    for name, outcomes in (("own", own), ("wake_state", wake)):
+        rows = f"relock_{name}_us and relock_phase_{name}_ps"
+        if not outcomes:
+            print(f"{rows} not printed: no cases")
+            continue
+        missed = [(outcome, start_miss(outcome, state)) for outcome in outcomes]
+        missed = [(outcome, reason) for outcome, reason in missed if reason]
+        if missed:
+            print(plain(f"{rows} not printed: {len(missed)} of {len(outcomes)} cases did not start from the wake "
+                        f"state ({missed[0][0].case.label()}: {missed[0][1]})"))
+            continue
+        slow = modelsim.worst(outcomes, "relock_us")
+        phase = modelsim.worst(outcomes, "relock_phase_ps")
+        if slow is None or phase is None:
+            withheld(rows, outcomes)
+            continue
+        print(f"relock worst of the {len(outcomes)} {name} cases: {slow.case.label()}, phase {phase.case.label()}")
+        print(f"relock_{name}_cases = {len(outcomes)}")
+        print(f"relock_{name}_us = {slow.figures['relock_us']:.4f}")
+        print(f"relock_phase_{name}_ps = {abs(phase.figures['relock_phase_ps']):.4f}")
+        found[name] = (slow, phase)
+
+    if len(found) != 2:
+        print("relock_us and relock_phase_ps not printed: a set of relock cases has no figure")
         return
-    print(f"relock worst of {len(outcomes)} cases: {found.case.label()}, phase {phase.case.label()}")
+    slow = max((pair[0] for pair in found.values()), key=lambda outcome: outcome.figures["relock_us"])
+    phase = max((pair[1] for pair in found.values()), key=lambda outcome: abs(outcome.figures["relock_phase_ps"]))
+    print(f"relock worst of {len(own) + len(wake)} cases: {slow.case.label()}, phase {phase.case.label()}")
     # The row bounds the size of the mean phase error, and the sign is kept apart
-    print(f"relock_us = {found.figures['relock_us']:.4f}")
+    print(f"relock_us = {slow.figures['relock_us']:.4f}")
     print(f"relock_phase_ps = {abs(phase.figures['relock_phase_ps']):.4f}")
     print(f"relock_phase_signed_ps = {phase.figures['relock_phase_ps']:.4f}")
 
@@ -789,18 +859,18 @@ def lock_event_rows(outcomes, suffix):
     print(f"losses_per_ms{suffix} = {modelsim.event_rate(total, 'losses'):.3f}")
 
 
-def model_step(setup, path):
+def model_step(setup, path, state):
     """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
     values = params.read_params(path)
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
-    cases = model_cases()
+    cases = model_cases(state)
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
           f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
           f"for every seed at 1, and seed 1 at 0 and 2; locked {HOLD_US:.0f} us at N = {N_LOCK} (seed 1, 1) and "
-          f"{SHARE_US:.0f} us in each spur run at 1. "
+          f"{SHARE_US:.0f} us in each spur run at 1; each relock case again from the wake start state. "
           f"Jitter scales multiply the ring and REF jitter estimates")
     try:
         outcomes = modelsim.run_cases(path, cases, workdir, workers)
@@ -830,11 +900,12 @@ def model_step(setup, path):
 
     bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
     cold_rows(outcomes)
-    relock_rows(scenario("relock"))
+    relock_rows(scenario("relock"), scenario("wake_state"), state)
     spur_rows(scenario("spur"))
     lock_event_rows([nominal], "")
     lock_event_rows([outcome for outcome in scenario("spur") if dict(outcome.case.options).get("hold_us")], "_spur")
 
+    print(f"model_wake_state_cpu_s = {sum(outcome.figures.get('cpu_s', 0.0) for outcome in scenario('wake_state')):.0f}")
     print(f"model_cpu_s = {cpu:.0f}")
     setup["cpu"] += cpu
     if broken:
@@ -842,21 +913,36 @@ def model_step(setup, path):
                          f"{broken[0].case.label()}: {broken[0].error}")
 
 
+def start_state(path, corner):
+    state = wakestate.read_wake_state(path, corner)
+    state["path"] = str(path)
+    return state
+
+
 def main():
     arguments = argparse.ArgumentParser(description="model parameters from block runs, then model rows")
     arguments.add_argument("--params", type=Path, help="run only the model step on this parameter file")
     arguments.add_argument("--out", type=Path, help="work folder of a model step run on its own")
+    arguments.add_argument("--wake-state", type=Path,
+                           help="wake state file of a model step run on its own (default: that of its corner)")
     options = arguments.parse_args()
     if options.params:
         if not options.out:
             raise BenchError("--params needs --out")
-        model_step({"folder": options.out, "cpu": 0.0}, options.params)
+        corner = params.read_params(options.params)["corner"]
+        state = start_state(options.wake_state or wakestate.state_path(corner), corner)
+        model_step({"folder": options.out, "cpu": 0.0}, options.params, state)
         return
+    if options.wake_state:
+        raise BenchError("--wake-state is for a model step run on its own (--params)")
 
     setup = setting()
     mode = os.environ.get("ATIWAKE_MODEL", "all")
     if mode not in ("all", "params"):
         raise BenchError(f"ATIWAKE_MODEL={mode} is neither all nor params")
+
+    # Read ahead of the block runs, so that a missing state file costs no run
+    state = start_state(wakestate.state_path(setup["corner"]), setup["corner"]) if mode == "all" else None
 
     estimate = area.estimate(setup["text"], setup["factors"])
     print(f"area_estimate_um2 = {estimate['total_um2']:.1f}")
@@ -868,12 +954,13 @@ def main():
     path = write_parameters(setup, found, missing, mode)
     if mode == "params":
         return
-    model_step(setup, path)
+    model_step(setup, path, state)
     print(f"cpu_s = {setup['cpu']:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, params.ParamsError, loopeq.LoopError, WaveformError, OSError) as error:
+    except (BenchError, params.ParamsError, wakestate.WakeStateError, loopeq.LoopError, WaveformError,
+            OSError) as error:
         sys.exit(f"model: {error}")

@@ -96,3 +96,69 @@ def test_ring_lock_reads_each_window(monkeypatch):
     kv, lock = params.lock_gain(found_levels, frequencies, 4.6e9)
     assert kv == pytest.approx((4.6374e9 - 4.5742e9) / 0.02, rel=1e-3)
     assert lock == pytest.approx(vctrl - 0.0061e9 / kv, abs=1e-5)
+
+
+# Wake start state
+
+CASES = ROOT / "tests" / "cases"
+TT_PARAMS = ROOT / "model" / "params" / "tt_0v70_25c.txt"
+
+
+class BlockRunsStarted(Exception):
+    pass
+
+
+def no_block_runs(*arguments):
+    raise BlockRunsStarted
+
+
+def test_model_step_alone_reads_the_state_of_its_parameter_files_corner(monkeypatch, tmp_path):
+    taken = {}
+    monkeypatch.setattr(model, "model_step", lambda setup, path, state: taken.update(state))
+    monkeypatch.setattr("sys.argv", ["model.py", "--params", str(TT_PARAMS), "--out", str(tmp_path),
+                                     "--wake-state", str(CASES / "wake_tt_0v70_25c.txt")])
+    model.main()
+    assert taken["corner"] == "tt_0v70_25c"
+    assert taken["pump_start_offset_ps"] == pytest.approx(-12.0)
+
+
+@pytest.mark.parametrize("text", [None, "corner = ss_0v665_125c\n", "corner = tt_0v70_25c\nvctrl_error_mv = x\n"])
+def test_model_step_alone_fails_on_a_missing_or_garbled_state(monkeypatch, tmp_path, text):
+    path = tmp_path / "wake.txt"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(model, "model_step", no_block_runs)
+    monkeypatch.setattr("sys.argv", ["model.py", "--params", str(TT_PARAMS), "--out", str(tmp_path),
+                                     "--wake-state", str(path)])
+    with pytest.raises(model.wakestate.WakeStateError):
+        model.main()
+
+
+def test_bench_exits_non_zero_without_a_state_file(tmp_path):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(TT_PARAMS),
+                           "--out", str(tmp_path), "--wake-state", str(tmp_path / "wake_tt_0v70_25c.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "model: wake state" in done.stderr and "No such file" in done.stderr
+
+
+def test_signoff_run_reads_the_state_before_any_block_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "setting", lambda: {"corner": "tt_0v70_25c", "text": "", "factors": {}})
+    monkeypatch.setattr(model.wakestate, "state_path", lambda corner: tmp_path / f"wake_{corner}.txt")
+    monkeypatch.setattr(model.area, "estimate", no_block_runs)
+    monkeypatch.setattr("sys.argv", ["model.py"])
+    monkeypatch.delenv("ATIWAKE_MODEL", raising=False)
+    with pytest.raises(model.wakestate.WakeStateError, match="wake_tt_0v70_25c.txt"):
+        model.main()
+
+    # The parameter step alone needs no state
+    monkeypatch.setenv("ATIWAKE_MODEL", "params")
+    with pytest.raises(BlockRunsStarted):
+        model.main()
+
+    (tmp_path / "wake_tt_0v70_25c.txt").write_text((CASES / "wake_tt_0v70_25c.txt").read_text())
+    monkeypatch.delenv("ATIWAKE_MODEL")
+    with pytest.raises(BlockRunsStarted):
+        model.main()

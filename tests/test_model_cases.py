@@ -13,9 +13,12 @@ SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
+STATE = {"corner": "tt_0v70_25c", "vctrl_error_mv": 2.0, "vc1_error_mv": -0.5, "pump_start_offset_ps": 50.0,
+         "path": "wake_tt_0v70_25c.txt"}
+
 
 def starts(scenarios):
-    return {(case.n, case.seed, case.jitter) for case in bench.model_cases() if case.scenario in scenarios}
+    return {(case.n, case.seed, case.jitter) for case in bench.model_cases(STATE) if case.scenario in scenarios}
 
 
 # Case set
@@ -35,6 +38,13 @@ def test_relock_covers_every_axis():
     assert {seed for n, seed, scale in relock if n == bench.N_LOCK and scale == 1.0} == set(bench.SEEDS)
 
 
+def test_wake_state_cases_repeat_the_relock_cases_from_the_state():
+    assert starts(("wake_state",)) == starts(("relock",))
+    for case in bench.model_cases(STATE):
+        if case.scenario == "wake_state":
+            assert dict(case.options) == {"vctrl_error_mv": 2.0, "vc1_error_mv": -0.5, "start_offset_ps": 50.0}
+
+
 def test_spur_runs_five_seeds_and_both_outer_scales():
     spur = starts(("spur",))
     assert {seed for _, seed, scale in spur if scale == 1.0} == set(bench.SEEDS)
@@ -44,7 +54,7 @@ def test_spur_runs_five_seeds_and_both_outer_scales():
 
 def test_locked_time_at_both_n():
     held = {}
-    for case in bench.model_cases():
+    for case in bench.model_cases(STATE):
         if case.jitter == 1.0:
             held[case.n] = held.get(case.n, 0.0) + dict(case.options).get("hold_us", 0.0)
     assert held[bench.N_LOCK] >= 300.0
@@ -52,7 +62,7 @@ def test_locked_time_at_both_n():
 
 
 def test_cases_have_distinct_names():
-    names = [case.name for case in bench.model_cases()]
+    names = [case.name for case in bench.model_cases(STATE)]
     assert len(names) == len(set(names))
 
 
@@ -123,25 +133,89 @@ def test_spur_row_fails_on_a_slip_a_lost_lock_or_a_case_without_lock(capsys):
     assert printed(capsys, "spur_dbc") == []
 
 
-def relock_case(seed, relock_us, phase_ps, error=""):
+def relock_case(seed, relock_us, phase_ps, error="", scenario="relock", placed=(50.0, 49.2)):
     figures = {} if relock_us is None else {"relock_us": relock_us, "relock_phase_ps": phase_ps}
-    return bench.modelsim.Outcome(bench.modelsim.Case("relock", bench.N_LOCK, seed, 1.0), figures, error=error)
+    if scenario == "wake_state" and relock_us is not None:
+        figures.update({"start_vctrl_error_mv": 2.0, "start_vc1_error_mv": -0.5, "start_offset_ps": 50.0,
+                        "case_start_offset_ps": list(placed), "case_own_offset_ps": [-20.0, 88.0],
+                        "case_own_vctrl_error_mv": [0.01, 0.64], "case_own_vc1_error_mv": [0.42, 0.58]})
+    options = bench.start_options(STATE) if scenario == "wake_state" else ()
+    return bench.modelsim.Outcome(bench.modelsim.Case(scenario, bench.N_LOCK, seed, 1.0, options), figures,
+                                  error=error)
+
+
+def wake_case(seed, relock_us, phase_ps, **changes):
+    return relock_case(seed, relock_us, phase_ps, scenario="wake_state", **changes)
 
 
 def test_relock_rows_take_each_worst_in_either_order(capsys):
-    cases = [relock_case(1, 0.9, -11.2), relock_case(2, 0.95, 6.0)]
-    for order in (cases, cases[::-1]):
-        bench.relock_rows(order)
+    own = [relock_case(1, 0.9, -11.2), relock_case(2, 0.95, 6.0)]
+    wake = [wake_case(1, 0.8, 3.0), wake_case(2, 0.85, -4.0)]
+    for first, second in ((own, wake), (own[::-1], wake[::-1])):
+        bench.relock_rows(first, second, STATE)
         out = capsys.readouterr().out
         assert "relock_us = 0.9500" in out
         assert "relock_phase_ps = 11.2000" in out
         assert "relock_phase_signed_ps = -11.2000" in out
+        assert "relock_own_us = 0.9500" in out
+        assert "relock_wake_state_us = 0.8500" in out
+        assert "relock_phase_own_ps = 11.2000" in out
+        assert "relock_phase_wake_state_ps = 4.0000" in out
+        assert "relock_cases = 4" in out
+
+
+def test_relock_rows_take_the_worst_from_either_set(capsys):
+    own = [relock_case(1, 0.7, 2.0), relock_case(2, 0.75, -3.0)]
+    wake = [wake_case(1, 1.1, 9.5), wake_case(2, 0.9, -12.5)]
+    for first, second in ((own, wake), (own[::-1], wake[::-1])):
+        bench.relock_rows(first, second, STATE)
+        assert printed(capsys, "relock_us") == [1.1]
+    bench.relock_rows(own, wake, STATE)
+    assert printed(capsys, "relock_phase_ps") == [12.5]
+    bench.relock_rows(own, wake, STATE)
+    assert printed(capsys, "relock_phase_signed_ps") == [-12.5]
 
 
 def test_relock_rows_fail_on_a_case_that_did_not_relock(capsys):
-    bench.relock_rows([relock_case(1, 0.9, -3.0), relock_case(2, None, None, error="relock: no relock after 10 us")])
-    assert printed(capsys, "relock_us") == []
-    assert printed(capsys, "relock_phase_ps") == []
+    wake = [wake_case(1, 0.8, 3.0)]
+    bench.relock_rows([relock_case(1, 0.9, -3.0), relock_case(2, None, None, error="relock: no relock after 10 us")],
+                      wake, STATE)
+    out = capsys.readouterr().out
+    assert "relock_us =" not in out and "relock_phase_ps =" not in out and "relock_own_us =" not in out
+    assert "relock_wake_state_us = 0.8000" in out
+    bench.relock_rows([relock_case(1, 0.9, -3.0)], wake + [wake_case(2, None, None, error="wake_state: no relock")],
+                      STATE)
+    out = capsys.readouterr().out
+    assert "relock_us =" not in out and "relock_wake_state_us =" not in out
+    assert "relock_own_us = 0.9000" in out
+
+
+def test_relock_rows_fail_without_wake_state_cases(capsys):
+    bench.relock_rows([relock_case(1, 0.9, -3.0)], [], STATE)
+    out = capsys.readouterr().out
+    assert "relock_us =" not in out and "relock_phase_ps =" not in out
+    assert "relock_wake_state_us and relock_phase_wake_state_ps not printed: no cases" in out
+
+
+def test_relock_rows_fail_on_a_wake_that_did_not_start_from_the_state(capsys):
+    own = [relock_case(1, 0.9, -3.0)]
+    for placed in ((50.0, -50.0), (50.0, 50.0 + 4000.0), (50.0 + bench.START_WITHIN_PS + 0.5,)):
+        bench.relock_rows(own, [wake_case(1, 0.8, 3.0), wake_case(2, 0.7, 1.0, placed=placed)], STATE)
+        out = capsys.readouterr().out
+        assert "relock_us =" not in out and "relock_wake_state_us =" not in out
+        assert "did not start from the wake state" in out
+    bench.relock_rows(own, [wake_case(1, 0.8, 3.0, placed=(50.0 - bench.START_WITHIN_PS + 0.5,))], STATE)
+    assert printed(capsys, "relock_us") == [0.9]
+
+
+def test_start_miss_names_a_state_the_model_read_wrongly():
+    outcome = wake_case(1, 0.8, 3.0)
+    assert bench.start_miss(outcome, STATE) == ""
+    outcome.figures["start_vc1_error_mv"] = 0.5
+    assert "start_vc1_error_mv" in bench.start_miss(outcome, STATE)
+    outcome = wake_case(1, 0.8, 3.0)
+    outcome.figures["start_offset_ps"] = -50.0
+    assert "start_offset_ps" in bench.start_miss(outcome, STATE)
 
 
 def test_lock_events_sum_over_runs(capsys):
