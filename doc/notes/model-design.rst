@@ -131,7 +131,9 @@ Variable            Default       Use
 ``jitter_scale``    1             multiple of the ring and REF jitter estimates
 ==================  ============  ==================================================
 
-The filter's state can be set with ``lpf.set_state(vctrl, vc1)``.
+The filter's state can be set with ``lpf.set_state(vctrl, vc1)``. Each REF
+edge is scheduled 1.5 ns before it is due, so a change of ``ref_shift_s``
+made earlier than that moves the next edge, and a later one the edge after.
 
 6. Scenarios
 ------------
@@ -144,23 +146,26 @@ raises ``ModelError``, which keeps the figures printed before a
 ``model_error``. Every scenario but step begins with the cold start and
 prints its figures.
 
-========  ======================================================  ========================================
-Scenario  Run                                                     Figures
-========  ======================================================  ========================================
-cold      RST_N released, N written, until LOCK                   cold_start_us, band, pump_code, dac_code,
-                                                                  trim, vctrl_v, kv_ghz_per_v
-relock    cold start, then standby of 10 us, 1 ms and 100 ms,     relock_us, relock_phase_ps (worst), and
-          each with ring restart phase 0 and 0.5. SLEEP lands     case_standby_us, case_restart_phase,
-          where the kept residue is M - 1                         case_relock_us, case_phase_ps each case
-spur      N = 18 + 1/64, 20 us after LOCK, output phase at        spur_dbc, spur_floor_dbc and each line
-          every REF edge over 512 periods of the fraction;        with its floor (computed in Python);
-          with ``+hold_us`` the run goes on to that time          with ``+hold_us`` the lock events too
-          after LOCK
-locked    cold start, then ``+hold_us`` (default 1000) more       locked_span_us, retests, losses,
-                                                                  lock_at_end
-step      registers forced, lock, then VCTRL and VC1 set and      step_error_ps, one a REF cycle;
-          REF moved by the start error                            step_start_hz, step_ring_drift
-========  ======================================================  ========================================
+==========  ======================================================  ========================================
+Scenario    Run                                                     Figures
+==========  ======================================================  ========================================
+cold        RST_N released, N written, until LOCK                   cold_start_us, band, pump_code, dac_code,
+                                                                    trim, vctrl_v, kv_ghz_per_v
+relock      cold start, then standby of 10 us, 1 ms and 100 ms,     relock_us, relock_phase_ps (worst), and
+            each with ring restart phase 0 and 0.5. SLEEP lands     case_standby_us, case_restart_phase,
+            where the kept residue is M - 1                         case_relock_us, case_phase_ps each case
+wake_state  cold start, then two wakes after 10 us of standby       as relock, and each wake's levels before
+            (restart phase 0 and 0.5), each started from a given    standby, its own start state and the
+            state at the pump's start                               placed offset (case_start_offset_ps)
+spur        N = 18 + 1/64, 20 us after LOCK, output phase at        spur_dbc, spur_floor_dbc and each line
+            every REF edge over 512 periods of the fraction;        with its floor (computed in Python);
+            with ``+hold_us`` the run goes on to that time          with ``+hold_us`` the lock events too
+            after LOCK
+locked      cold start, then ``+hold_us`` (default 1000) more       locked_span_us, retests, losses,
+                                                                    lock_at_end
+step        registers forced, lock, then VCTRL and VC1 set and      step_error_ps, one a REF cycle;
+            REF moved by the start error                            step_start_hz, step_ring_drift
+==========  ======================================================  ========================================
 
 A standby longer than 10 us is simulated as 10 us with ``standby_scale`` set,
 so that VC1 drifts as it would over the whole time. The REF-domain logic is

@@ -29,8 +29,10 @@ cold      16.25, 18.4, 19.2  1 to 5  1             to LOCK (those not run above)
 cold      16.25, 18.4, 19.2  1       0 and 2       to LOCK (those not run above)
 ========  =================  ======  ============  ====================================
 
-Relock runs cost about four cold starts, so they cover each axis rather
-than the whole cross product. Every cold start of every run counts for the
+Each relock case runs a second time in the wake_state scenario, with the
+pump started from the wake bench's start state of the corner (design note
+"Relock from the wake start state"). Relock runs cost about four cold
+starts, so they cover each axis rather than the whole cross product. Every cold start of every run counts for the
 cold start row, the spur runs' at N = 18 + 1/64 included.
 
 2. Figures
@@ -54,8 +56,9 @@ bandwidth_mhz          the loop equations at the lock point (band, VCTRL, pump
                        the row's range or nearest its edge, and each N printed
 phase_margin_deg       the same lock points, smallest
 cold_start_us          every run, longest
-relock_us              relock runs, longest
-relock_phase_ps        relock runs, largest size (the signed value beside it)
+relock_us              relock and wake_state runs, longest
+relock_phase_ps        relock and wake_state runs, largest size (the signed value
+                       beside it)
 spur_dbc               spur runs, largest line
 retests_per_ms         retests over the locked time at N = 18.4
 losses_per_ms          falls of LOCK over the same time
