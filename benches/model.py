@@ -771,8 +771,14 @@ def relock_rows(own, wake, state):
                                f"placed {listed(figures['case_start_offset_ps'], 'ps')}")
         else:
             case_line(outcome, f"relock {figures['relock_us']:.3f} us, phase {figures['relock_phase_ps']:+.2f} ps")
+    # The errors are applied to the model's own levels before standby. The
+    # wake bench's levels, its first offset and its VCO period are printed
+    # for comparison only.
     print(f"wake start state: VCTRL {state['vctrl_error_mv']:+.3f} mV, VC1 {state['vc1_error_mv']:+.3f} mV, "
           f"DDIV {state['pump_start_offset_ps']:+.2f} ps from REF at the pump's start ({state['path']})")
+    print(f"wake bench before standby: VCTRL {state['vctrl_before_v']:.4f} V, VC1 {state['vc1_before_v']:.4f} V; "
+          f"first DDIV {state['first_offset_ps']:+.2f} ps from REF at the release, VCO period "
+          f"{state['vco_period_ps']:.1f} ps")
     print(f"relock_cases = {len(own) + len(wake)}")
 
     found = {}

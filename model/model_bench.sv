@@ -382,7 +382,7 @@ module model_bench;
         ref_s  = real'(model.ref_count + 1) * REF_PERIOD_S + model.ref_shift_s;
         own_s  = ddiv_s - ref_s;
         if (ddiv_s - offset_s < now_s + 0.2e-9) begin
-            $display("model_error = a start offset of %.1f ps puts the REF edge before it can be placed",
+            $display("model_error = a start offset of %.1f ps needs a REF edge that is already scheduled",
                      offset_s * 1e12);
             return;
         end

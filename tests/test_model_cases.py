@@ -13,7 +13,8 @@ SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
-STATE = {"corner": "tt_0v70_25c", "vctrl_error_mv": 2.0, "vc1_error_mv": -0.5, "pump_start_offset_ps": 50.0,
+STATE = {"corner": "tt_0v70_25c", "vctrl_before_v": 0.364, "vc1_before_v": 0.3641, "vctrl_error_mv": 2.0,
+         "vc1_error_mv": -0.5, "first_offset_ps": 37.5, "pump_start_offset_ps": 50.0, "vco_period_ps": 217.4,
          "path": "wake_tt_0v70_25c.txt"}
 
 
