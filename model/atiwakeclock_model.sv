@@ -25,7 +25,8 @@ module atiwakeclock_model #(
     // ------------------------------------------------------------------
     //
     // Benches set these by hierarchical name. ref_shift_s moves every later
-    // REF edge (a phase step), ring_drift scales the ring's frequency,
+    // REF edge (a phase step), ref_ahead_s is how long before it is due each
+    // REF edge is scheduled, ring_drift scales the ring's frequency,
     // standby_scale stretches the VC1 drift of a shortened standby, and
     // jitter_scale multiplies the ring and REF jitter estimates (0 for none).
 
@@ -33,6 +34,7 @@ module atiwakeclock_model #(
     real restart_phase = 0.0;
     real standby_scale = 1.0;
     real ref_shift_s   = 0.0;
+    real ref_ahead_s   = REF_PERIOD_S / 2.0;
     real jitter_scale  = 1.0;
     real cmp_offset;
     real drive_offset;
@@ -60,11 +62,7 @@ module atiwakeclock_model #(
     // ------------------------------------------------------------------
     //
     // Edges are placed on an absolute grid so that the jitter (ref_jitter_s
-    // rms, an estimate) stays white and does not accumulate. Each edge is
-    // scheduled REF_AHEAD_S before it is due, after the DIV edge before it
-    // has ended, so that a bench can still move it from the divider's state.
-
-    localparam real REF_AHEAD_S = 1.5e-9;
+    // rms, an estimate) stays white and does not accumulate.
 
     longint ref_count = 0;
     real    ref_rise_s;
@@ -84,7 +82,11 @@ module atiwakeclock_model #(
             ref_clk = 1'b1;
             #(REF_PERIOD_S / 2.0 * 1e9);
             ref_clk = 1'b0;
-            #((REF_PERIOD_S / 2.0 - REF_AHEAD_S) * 1e9);
+
+            // By default the next edge is scheduled on the falling edge
+            // itself, where the logic bench times its phase steps
+            if (ref_ahead_s < REF_PERIOD_S / 2.0)
+                #((REF_PERIOD_S / 2.0 - ref_ahead_s) * 1e9);
         end
     end
 

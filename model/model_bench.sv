@@ -213,6 +213,11 @@ module model_bench;
         return int'(model.logic_top.state);
     endfunction
 
+    // The wake_state scenario schedules REF edges 1.5 ns ahead, after the DIV
+    // edge before has ended at every N, and places each 0.1 ns before that
+    localparam real REF_AHEAD_S    = 1.5e-9;
+    localparam real PLACE_BEFORE_S = 1.6e-9;
+
     // Standby is simulated for at most 10 us. A longer one applies the VC1
     // drift of its whole time through the model's standby_scale. With
     // given_state each wake starts the pump from the given start state, after
@@ -224,8 +229,11 @@ module model_bench;
         int  standbys = given_state ? 1 : 3;
         bit  locked, placed;
 
-        if (given_state && !given_start_state())
-            return;
+        if (given_state) begin
+            if (!given_start_state())
+                return;
+            model.ref_ahead_s = REF_AHEAD_S;
+        end
         cold_start(locked);
         if (!locked)
             return;
@@ -298,10 +306,6 @@ module model_bench;
     localparam logic [2:0] LOOP_SETTLE = 3'd1;
     localparam int         SAMPLES     = 8;
     localparam int         WAKE_CYCLES = 400;
-
-    // The model schedules each REF edge 1.5 ns ahead, so the placement comes
-    // 0.1 ns before that
-    localparam real PLACE_BEFORE_S = 1.6e-9;
 
     real vctrl_error_v, vc1_error_v, start_offset_s;
     real vctrl_before_v, vc1_before_v, own_vctrl_error_v, own_vc1_error_v;

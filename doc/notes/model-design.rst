@@ -128,12 +128,14 @@ Variable            Default       Use
 ``restart_phase``   0             phase (cycles) at which the ring restarts
 ``standby_scale``   1             VC1 drift time over simulated standby time
 ``ref_shift_s``     0             shift of every later REF edge (a phase step)
+``ref_ahead_s``     2 ns          time before it is due that a REF edge is scheduled
 ``jitter_scale``    1             multiple of the ring and REF jitter estimates
 ==================  ============  ==================================================
 
-The filter's state can be set with ``lpf.set_state(vctrl, vc1)``. Each REF
-edge is scheduled 1.5 ns before it is due, so a change of ``ref_shift_s``
-made earlier than that moves the next edge, and a later one the edge after.
+The filter's state can be set with ``lpf.set_state(vctrl, vc1)``. A change
+of ``ref_shift_s`` made more than ``ref_ahead_s`` before a REF edge is due
+moves that edge, and a later one the edge after. By default each edge is
+scheduled on the falling edge before it.
 
 6. Scenarios
 ------------

@@ -75,13 +75,16 @@ offset, about 1.5 ps rms at twice the estimates. The bench therefore
 withholds the relock rows when a wake starts more than 8 ps from the
 file's offset, or when the model echoes another state than the one given.
 
-The REF generator of the model top used to schedule each edge at the fall
-of the one before, 2 ns ahead. At N = 16.25 the DIV edge before it stays
-high for 8 VCO periods, about 2 ns, so the DTC code of the coming edge was
-not always settled by then. It now schedules each edge 1.5 ns ahead. The edges are
-the same (one jitter draw an edge from the same stream), and a relock run at
-seed 1 and N = 18.4 printed the same figures and ended at the same time
-before and after the change.
+The REF generator of the model top schedules each edge on the fall of the
+one before, 2 ns ahead. At N = 16.25 the DIV edge before stays high for
+8 VCO periods, about 2 ns, so the DTC code of the coming edge is not always
+settled by then. The scenario therefore sets the model's ``ref_ahead_s`` to
+1.5 ns, and the edges are then scheduled 0.5 ns after the fall. The edges
+are the same (one jitter draw an edge from the same stream), and the other
+scenarios and the logic bench keep the default, so a phase step made on a
+falling REF edge still moves the edge after next. A relock run at seed 1
+and N = 18.4 printed the same figures and ended at the same time with the
+model top of this change as before it.
 
 3. Cases
 --------
