@@ -619,17 +619,17 @@ COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
               + [(n, 1, scale) for n in LOOP_N for scale in (0.0, 2.0)])
 
 
-# Locked time: one run of HOLD_US at N = 18.4. At N = 18 + 1/64 the five
-# spur runs with the jitter at its estimate each go on to SHARE_US after
-# LOCK, 1 ms over five seeds. The run at 18.4 is held to 300 us because the
-# bench runs six times a sign-off; the logic bench's long group holds lock
-# for 1 ms at that N.
 def start_options(state):
     """Plusargs of the wake_state scenario from a wake state file's keys."""
     return (("vctrl_error_mv", state["vctrl_error_mv"]), ("vc1_error_mv", state["vc1_error_mv"]),
             ("start_offset_ps", state["pump_start_offset_ps"]))
 
 
+# Locked time: one run of HOLD_US at N = 18.4. At N = 18 + 1/64 the five
+# spur runs with the jitter at its estimate each go on to SHARE_US after
+# LOCK, 1 ms over five seeds. The run at 18.4 is held to 300 us because the
+# bench runs six times a sign-off; the logic bench's long group holds lock
+# for 1 ms at that N.
 def model_cases(state):
     """The model step's runs, longest first so that side-by-side runs end together."""
     cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
