@@ -116,10 +116,10 @@ that set's rows.
 4. Trial runs
 -------------
 
-The model step was run alone at tt_0v70_25c on the committed parameter
-file with ``ATIWAKE_MODEL_WORKERS=2``, on a machine shared with other runs,
-with two trial state files written by hand in ``/tmp`` (not from the wake
-bench), as follows::
+The model step of commit 0a340f6 was run alone at tt_0v70_25c on the
+committed parameter file with ``ATIWAKE_MODEL_WORKERS=2``, on a machine
+shared with other runs, with two trial state files written by hand in
+``/tmp`` (not from the wake bench), as follows::
 
     python3 benches/model.py --params model/params/tt_0v70_25c.txt \
         --out /tmp/relock/trial_zero/run --wake-state /tmp/relock/trial_zero/wake_tt_0v70_25c.txt
@@ -140,16 +140,18 @@ relock_phase_wake_state_ps            3.762            4.967
 relock_us                             1.026            1.026
 relock_phase_ps                       6.615            6.615
 placed offset, range (ps)             -0.85 to +1.25   +49.15 to +51.38
-model_wake_state_cpu_s                32               29
-model_cpu_s                           422              432
+model_wake_state_cpu_s                29               35
+model_cpu_s                           360              330
 ====================================  ===============  =====================
 
 The own set is the same in both runs, and its worst case (N = 18.4,
 seed 1, jitter at twice the estimate) is the one of the pending row. In the
 wake_state set the slowest case took 0.598 us with no errors (seed 1,
 jitter at twice the estimate) and 0.694 us with the errors (seed 4, jitter
-at the estimate). The nine cases add 29 to 32 s of CPU to the model step,
-about 7%.
+at the estimate). The nine cases add 29 to 35 s of CPU to the model step,
+8 to 11% of it. An earlier version of the change, which scheduled the REF
+edges 1.5 ns ahead in every scenario, printed the same figures in both
+runs.
 
 The model's own state at the pump's start, printed by the same runs
 (18 wakes a run), differs from the trial states. Its start offsets spanned
