@@ -144,3 +144,69 @@ def test_standby_hold_with_a_point_missing_fails(hold_run):
     hold_run.update(log=hold_log(26e3, 0.3498, points, skip=(1,)), standby=0.3498, drift=0.0)
     with pytest.raises(model.BenchError, match="hold_v_1"):
         model.standby_hold(SETUP, DAC_LAYOUT, 512, 0.35)
+
+
+# Wake start state
+
+CASES = ROOT / "tests" / "cases"
+TT_PARAMS = ROOT / "model" / "params" / "tt_0v70_25c.txt"
+
+
+class BlockRunsStarted(Exception):
+    pass
+
+
+def no_block_runs(*arguments):
+    raise BlockRunsStarted
+
+
+def test_model_step_alone_reads_the_state_of_its_parameter_files_corner(monkeypatch, tmp_path):
+    taken = {}
+    monkeypatch.setattr(model, "model_step", lambda setup, path, state: taken.update(state))
+    monkeypatch.setattr("sys.argv", ["model.py", "--params", str(TT_PARAMS), "--out", str(tmp_path),
+                                     "--wake-state", str(CASES / "wake_tt_0v70_25c.txt")])
+    model.main()
+    assert taken["corner"] == "tt_0v70_25c"
+    assert taken["pump_start_offset_ps"] == pytest.approx(-12.0)
+
+
+@pytest.mark.parametrize("text", [None, "corner = ss_0v665_125c\n", "corner = tt_0v70_25c\nvctrl_error_mv = x\n"])
+def test_model_step_alone_fails_on_a_missing_or_garbled_state(monkeypatch, tmp_path, text):
+    path = tmp_path / "wake.txt"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(model, "model_step", no_block_runs)
+    monkeypatch.setattr("sys.argv", ["model.py", "--params", str(TT_PARAMS), "--out", str(tmp_path),
+                                     "--wake-state", str(path)])
+    with pytest.raises(model.wakestate.WakeStateError):
+        model.main()
+
+
+def test_bench_exits_non_zero_without_a_state_file(tmp_path):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(TT_PARAMS),
+                           "--out", str(tmp_path), "--wake-state", str(tmp_path / "wake_tt_0v70_25c.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "model: wake state" in done.stderr and "No such file" in done.stderr
+
+
+def test_signoff_run_reads_the_state_before_any_block_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "setting", lambda: {"corner": "tt_0v70_25c", "text": "", "factors": {}})
+    monkeypatch.setattr(model.wakestate, "state_path", lambda corner: tmp_path / f"wake_{corner}.txt")
+    monkeypatch.setattr(model.area, "estimate", no_block_runs)
+    monkeypatch.setattr("sys.argv", ["model.py"])
+    monkeypatch.delenv("ATIWAKE_MODEL", raising=False)
+    with pytest.raises(model.wakestate.WakeStateError, match="wake_tt_0v70_25c.txt"):
+        model.main()
+
+    # The parameter step alone needs no state
+    monkeypatch.setenv("ATIWAKE_MODEL", "params")
+    with pytest.raises(BlockRunsStarted):
+        model.main()
+
+    (tmp_path / "wake_tt_0v70_25c.txt").write_text((CASES / "wake_tt_0v70_25c.txt").read_text())
+    monkeypatch.delenv("ATIWAKE_MODEL")
+    with pytest.raises(BlockRunsStarted):
+        model.main()
