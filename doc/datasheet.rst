@@ -309,7 +309,7 @@ area_estimate_um2                   14,617      16,804      12,430      stretch
 model step CPU, s                   339         394         368
 ==================================  ==========  ==========  ==========  ===============
 
-The figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (`ATIWAKE_MODEL_WORKERS=1 python3 benches/model.py --params model/params/C.txt`, 339, 394 and 368 s of CPU), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The wait alone moved the cold starts' final trims and gains a little and took the worst relock at tt to 1.010 us (seed 1 with the jitter at twice its estimate, 100 ms of standby, restart phase 0.5). The first-cycle step is meant to save the six or so walk steps of four DIV cycles that the MMD's fixed first count of 12 periods needs at N = 18.4 (the walk's steps were not counted in these runs), and the nine relock cases now take 0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows still come from the model's own standby and wake; a wake of the transistors has not yet given a start state (section 8). At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (`ATIWAKE_MODEL_WORKERS=1 python3 benches/model.py --params model/params/C.txt`, 339, 394 and 368 s of CPU), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The wait alone moved the cold starts' final trims and gains a little and took the worst relock at tt to 1.010 us (seed 1 with the jitter at twice its estimate, 100 ms of standby, restart phase 0.5). The first-cycle step is meant to save the six or so walk steps of four DIV cycles that the MMD's fixed first count of 12 periods needs at N = 18.4 (the walk's steps were not counted in these runs), and the nine relock cases now take 0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake, and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"). The second set alone, run with the state files of section 8 (the model bench's wake_state cases on their own, logic of commit 0edd857), took 0.48 to 0.56 us at tt, 0.50 to 0.60 us at ss and 0.48 to 0.53 us at ff, with mean phases within 3.6, 4.0 and 4.4 ps, so the model's own wakes set both rows; the model's wake leaves out the pump's sink after its start that the transistor wake shows (signoff/pending: cp_bleed_wake). At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

@@ -185,3 +185,27 @@ R C1 = 240 ns and is within the lock test's 8 ps window only after
 ln(160 / 8) R C1 = 0.72 us of pump, while the zero state locks 0.58 us after
 the wake. A VCTRL error alone shares onto C1 within about 11 ns and leaves
 5 mV C2 / (C1 + C2) = 0.24 mV on both nodes.
+
+6. Runs from the wake bench's states
+------------------------------------
+
+The wake bench ran at every corner with the logic of commit 0edd857
+(``signoff sim signoff/atiwakeclock.toml wake --corner C``, schematic), and
+its state files are committed as ``model/params/wake_CORNER.txt``. The
+nine wake_state cases of each corner were then run on their own on those
+files, with the model step's case list and the committed parameter files.
+
+==============  ===============  =================  ======================
+Corner          Relock (us)      Mean phase (ps)    State: VCTRL, VC1 (mV),
+                                                    DDIV at the pump (ps)
+==============  ===============  =================  ======================
+tt_0v70_25c     0.482 to 0.558   within 3.64        -0.160, +0.047, +3.0
+ss_0v665_125c   0.498 to 0.598   within 3.96        -0.420, -0.239, +5.5
+ff_0v735_m40c   0.482 to 0.526   within 4.44        -0.352, -0.174, +10.1
+==============  ===============  =================  ======================
+
+Every case started from its state (no start miss). The transistor wakes
+reach the pump's start closer to lock than the model's own wakes, whose
+nine cases took up to 0.918, 0.914 and 0.762 us in the model step of the
+same logic, so the own set still sets the relock rows.
+
