@@ -223,7 +223,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - Every wake starts the strong drive with its output switches closed, and ZERO gives only the sign of the comparator's offset
      - high
      - the drive's amplifier runs whenever EN is high with its feedback on its own output while idle; the comparator's VCTRL-side input holds the last preset level while ZERO is high; at a wake the sequencer keeps HOLD high for two REF cycles after PRESET and STRONG rise (WAKE_HOLD_CYCLES); a DAC_OFFSET register lets a forced start restore both offsets without a search; at a start from reset PRESET and STRONG wait 16 REF cycles after DAC_EN (DRIVE_START_CYCLES), because the drive's output starts at VSS
-     - dac bench rows dac_drive_start (drive_dip_mv) and dac_drive_dip (drive_move_50ns_mv, HOLD falling 8 ns after DRIVE) and the offset search case (cmp_zero_search_ok) at every corner, dac bench row dac_reset_drive_start (reset_drive_throw_mv, PRESET and STRONG 64 ns after EN from reset) at every corner and the logic bench's check drive_start_wait; tests/test_wake_top.py checks that HOLD falls two REF cycles after PRESET rises, through benches/cosim/wake_top.sv in Icarus; the wake bench (benches/wake.py, make wake-state) is built, but no run of it has finished, because the forced start's first lock test did not pass on transistors, and the relock rows do not yet take its start state (pending: wake_transistors, wake_lock_test, wake_cpu)
+     - dac bench rows dac_drive_start (drive_dip_mv) and dac_drive_dip (drive_move_50ns_mv, HOLD falling 8 ns after DRIVE) and the offset search case (cmp_zero_search_ok) at every corner, dac bench row dac_reset_drive_start (reset_drive_throw_mv, PRESET and STRONG 64 ns after EN from reset) at every corner and the logic bench's check drive_start_wait; tests/test_wake_top.py checks that HOLD falls two REF cycles after PRESET rises, through benches/cosim/wake_top.sv in Icarus; the wake bench (benches/wake.py, make wake-state) ran at every corner (VCTRL within 0.42 mV and VC1 within 0.24 mV of their levels before standby at the pump's start, DDIV 3 to 10 ps from REF there), and the model bench's relock rows take its state files as a second set of start states; its own rows are not in the configuration because a run costs 5,175 to 6,892 s of CPU (pending: wake_transistors, wake_cpu, wake_lock_test)
    * - DR-27
      - The fast corner stops the solver: the dac bench's and the loop deck's operating points and the settling run's time step at a near-zero REF to DDIV offset
      - high
