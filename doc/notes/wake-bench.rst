@@ -196,46 +196,49 @@ traces that ``scripts/plot_wake.py`` plots (``make plots``).
 4. Results
 ----------
 
-No run of the bench has finished yet, so no figure of the wake is given
-here and no state file is committed. The runs below were made with the
-bench as committed (``signoff sim signoff/atiwakeclock.toml wake
---corner C``, schematic), three at a time on a machine shared with other
-runs. They printed these presets.
+The bench ran at every corner with the logic of commit 0edd857
+(``signoff sim signoff/atiwakeclock.toml wake --corner C``, schematic,
+2 ps steps), three runs at a time on a machine shared with other runs.
+Each run went locked, standby and wake in that order and wrote its state
+file, which is committed in ``model/params/``.
 
-=====================  ============  ==============  ==============
-Preset                 tt_0v70_25c   ss_0v665_125c   ff_0v735_m40c
-=====================  ============  ==============  ==============
-band                   9             14              2
-pump code, range       0, high       6, high         5, low
-bleed trim             64            45              65
-DAC code               535           500             485
-DTC gain               7941          6488            9347
-offsets (codes)        0, 0          0, 0            0, 1
-lock VCTRL (V)         0.36367       0.32305         0.34586
-divider latency (ps)   18.14         23.19           14.36
-=====================  ============  ==============  ==============
+=================================  =============  ==============  ==============
+Figure                             tt_0v70_25c    ss_0v665_125c   ff_0v735_m40c
+=================================  =============  ==============  ==============
+band, pump code and range          9, 0 high      14, 6 high      2, 5 low
+bleed trim, DTC gain               63, 7956       45, 6488        65, 9419
+DAC code (model's code)            539 (535)      510 (500)       478 (486)
+locked, standby, wake at (ns)      494, 610, 678  286, 442, 510   270, 370, 438
+MMD release, pump start at (ns)    766, 850       598, 698        526, 610
+VCTRL, VC1 before standby (V)      0.36451,       0.32386,        0.34620,
+                                   0.36424        0.32388         0.34615
+vctrl_error_mv                     -0.160         -0.420          -0.352
+vc1_error_mv                       +0.047         -0.239          -0.174
+first_offset_ps (VCO periods)      -1106 (-5.09)  -1338 (-6.16)   -1117 (-5.14)
+pump_start_offset_ps               +3.0           +5.5            +10.1
+CPU of lock, standby, wake (s)     4,462, 495,    3,366, 516,     2,727, 499,
+                                   1,916          2,115           1,929
+cpu_s                              6,892          6,019           5,175
+=================================  =============  ==============  ==============
 
-Every run reached the trim state 46 ns after the start, with the lock
-test started, and none passed its first lock test. The runs at
-tt_0v70_25c and ff_0v735_m40c were ended by the bench's time-out of the
-time (90 minutes) at 683 ns and 694 ns, still in the trim state, so they
-wrote no waveforms. The run at ss_0v665_125c was stopped at 329 ns to
-free its core. Through the lock test the deck cost 7.5 s of CPU a
-simulated nanosecond at tt_0v70_25c (6.0 to 9.9 s over two-minute spans,
-on a loaded machine), and its first 256 ns took 2,046 s with the
-operating point.
+The DAC codes are the ladder's codes for the lock level, stepped by the
+start (section 2). The phase CPU is apportioned by time points. Standby
+lasted 68 ns from the state's entry to the wake's, 13 REF cycles of SLEEP
+and the synchroniser's cycles. The first DDIV edges after the MMD's
+release lay five to six VCO periods ahead of REF, and the walk, with its
+first cycle lengthened by NINT - 12 periods, left DDIV within 10.1 ps of
+REF at the pump's start. After the pump started, VCTRL fell by about 2 mV
+within 20 to 40 ns while DDIV was late, and DDIV drifted to 84 to 99 ps
+late at ss and ff by the end of the run (section 5.6 and
+``doc/img/wake_tt.png``, made by ``scripts/plot_wake.py`` from the tt
+run's traces).
 
-The run cannot meet a budget of 15 minutes of CPU a corner. The bench is listed in the sign-off configuration, so that `signoff sim` and ``make wake-state`` can run it, but no row reads its figures yet, so the sign-off does not run it. Its rows (VC1 within 1 mV and VCTRL within 2 mV of their levels before standby at the pump's start, the start phase, the state sequence, its CPU and the match of the committed state file) come with a run that finishes inside CI's time. The wake
-at the product's timing takes 20 REF cycles of preset, the phase walk
-(54 REF cycles in the wrapper's Icarus bench with a behavioural plant) and
-the 21 cycles after the pump starts, about 380 ns, and standby takes
-52 ns, so at 7.5 s a nanosecond these alone cost about 3,200 s. The first
-lock test of the forced start slides until the static phase error sits
-well inside the lock test's dither of about 6 ps, which took 516 ns after
-the trim state began in an Icarus check of ``wake_deck.sv`` with a
-first-order stand-in for the loop (not a figure of the PLL). A shorter
-run needs a cheaper deck a nanosecond, or a start in standby with a
-calibrated logic, which the wrapper does not offer.
+The run cannot meet a budget of 15 minutes of CPU a corner. The bench is
+listed in the sign-off configuration, so that ``signoff sim`` and ``make
+wake-state`` can run it, but no row reads its figures, so the sign-off
+does not run it. Most of the CPU goes to the forced start, whose loop took
+228 to 452 ns after its close to pass the start's lock test (section 5.6),
+while standby and the wake took about 2,400 to 2,600 s.
 
 5. Failures met
 ---------------
