@@ -238,7 +238,7 @@ listed in the sign-off configuration, so that ``signoff sim`` and ``make
 wake-state`` can run it, but no row reads its figures, so the sign-off
 does not run it. Most of the CPU goes to the forced start, whose loop took
 228 to 452 ns after its close to pass the start's lock test (section 5.6),
-while standby and the wake took about 2,400 to 2,600 s.
+while standby and the wake took 2,410 to 2,630 s.
 
 5. Failures met
 ---------------
