@@ -299,8 +299,8 @@ bandwidth at N = 19.2, MHz          4.79        3.69        5.01
 bandwidth_mhz, worst over N         4.79        3.69        5.60        3.0 to 7.0
 phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
 cold_start_us, worst of 31          15.06       18.64       14.88       at most 20
-relock_us, worst of 9               0.918       0.914       0.762       at most 1.0
-relock_phase_ps, worst of 9         5.73        8.20        6.78        at most 10
+relock_us, worst of 18              0.918       0.914       0.762       at most 1.0
+relock_phase_ps, worst of 18        5.73        8.20        6.78        at most 10
 spur_dbc, worst of 7                -39.5       -45.0       -41.6       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        6, 1        0, 0
