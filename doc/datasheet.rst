@@ -338,4 +338,8 @@ cpu_s                              6,892          6,019           5,175
 
 The deck costs about 7 s of CPU a simulated nanosecond, and the whole run 5,175 to 6,892 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7).
 
+One wake at tt_0v70_25c is shown below (doc/img/wake_tt.png, written by scripts/plot_wake.py, the script of `make plots`, from the traces of the tt_0v70_25c run above, schematic). The dashed lines mark the wake and the pump's start.
+
+.. image:: img/wake_tt.png
+
 After the pump starts at the wake, VCTRL fell by 2.3 mV in 20 ns at ff while DDIV was late, and DDIV drifted from 10 ps to 99 ps late over the next 70 ns, the same net sink on VCTRL that slows the bench's own start (design note "Wake bench", section 5.6). The model's wake has no such sink, so the relock on transistors may be slower than the model's until the pump's bleed source is mended (signoff/pending: cp_bleed_wake).
