@@ -79,7 +79,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 3,872 to 4,059 s of CPU a corner in that run (its settling path 2,011 to 2,171 s and its transistor path 1,979 to 2,110 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit 9c2418e (8 cores, empty HOME, no other run on the machine) took 4,964 s (83 minutes) and ended SIGNOFF OPEN, with exit 0. It ran the tests (321 passed), the spec check in 4,148 s (28 of 35 items passed, every miss on the pending list) and the faults in 781 s, and both planted faults were caught. The four loop benches took 15,832 s of CPU between them and 49 to 56 minutes of wall time each, the model bench 1,652 to 2,103 s a corner, the dac bench 802 to 807 s and the logic bench 426 s. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The README, datasheet and signoff/pending changed after that run, with no source, bench or configuration change.
+The clean-clone run of `.ci/run` on commit 4bb0277 (8 cores, empty HOME, no other run on the machine) took 4,935 s (82 minutes) and ended SIGNOFF OPEN, with exit 0. It ran the tests (369 passed), the spec check in 4,022 s (29 of 36 items passed, every miss on the pending list) and the faults in 879 s, and both planted faults were caught. The four loop benches took 3,737 to 3,930 s of CPU each, the model bench 1,591 to 1,947 s a corner, the dac bench 853 to 927 s and the logic bench 326 s. The model bench printed every model figure of the model step of section 7 of the datasheet exactly, with the relock rows over the model's own wakes and the wake bench's start states, and the dac bench printed dac_reset_drive_start at 0.0492, 0.0374 and 0.0758 mV. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change only the README, the datasheet, the wake bench's design note and signoff/pending.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
