@@ -351,3 +351,17 @@ likely one and was not checked in a waveform. The wake bench's runs at
 2 ps reached the locked state at 286 ns at ss_0v665_125c and 270 ns at
 ff_0v735_m40c, and at tt_0v70_25c the start's lock test had 4 of its 8
 edges matching at 254 ns.
+
+5.7 Mid-code drive at the forced start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 160 ns copy of the deck at tt_0v70_25c (3 ps step, the start of
+section 2 before commit 0edd857) gave a first DDIV edge 392 ps after REF
+against 244 ps planned, and errors of 257 to 405 ps to its end. VCTRL was
+at 349.4 mV at 40 ns, against a preset code seven steps above the lock
+level. The sequencer drove mid-code (512) through the whole bias start,
+forced start or not, and the forced start's written code only from its
+one preset cycle, so the drive took VCTRL towards 0.35 V for the two
+cycles before that. A forced start with both force bits now drives its
+written code from the drive's start (commit 0edd857), and the logic bench
+printed failures = 0 with it (``python3 benches/logic.py``, 409 s of CPU).
