@@ -357,7 +357,7 @@ edges matching at 254 ns.
 
 A 160 ns copy of the deck at tt_0v70_25c (3 ps step, the start of
 section 2 before commit 0edd857) gave a first DDIV edge 392 ps after REF
-against 244 ps planned, and errors of 257 to 405 ps to its end. VCTRL was
+against 244 ps planned, and errors of 255 to 405 ps to its end. VCTRL was
 at 349.4 mV at 40 ns, against a preset code seven steps above the lock
 level. The sequencer drove mid-code (512) through the whole bias start,
 forced start or not, and the forced start's written code only from its
