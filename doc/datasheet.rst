@@ -277,7 +277,7 @@ The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from t
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again with the logic of commit 5dc7442, which adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs (`python3 benches/logic.py`, 364 s).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs.
 
 7 Model
 =======

@@ -200,7 +200,8 @@ The bench ran at every corner with the logic of commit 0edd857
 (``signoff sim signoff/atiwakeclock.toml wake --corner C``, schematic,
 2 ps steps), three runs at a time on a machine shared with other runs.
 Each run went locked, standby and wake in that order and wrote its state
-file, which is committed in ``model/params/``.
+file, which was copied into ``model/params/`` as ``make wake-state`` does
+(the target runs the same command at each corner).
 
 =================================  =============  ==============  ==============
 Figure                             tt_0v70_25c    ss_0v665_125c   ff_0v735_m40c

@@ -48,7 +48,7 @@ The table below holds every row of the specification and the project's own rows 
 | Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
 | Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.918 | 0.914 | 0.762 | model |
 | Mean phase at relock, worst of 18 cases | at most 10 ps | 5.73 | 8.20 | 6.78 | model |
-| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | (pending) | -0.16, +0.05 mV | -0.42, -0.24 mV | -0.35, -0.17 mV | wake, schematic, not in CI |
+| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.16, +0.05 mV | -0.42, -0.24 mV | -0.35, -0.17 mV | wake bench with the logic of commit 0edd857, schematic |
 | Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -45.0 | -41.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
