@@ -802,7 +802,7 @@ def pump_deck(setup, vdd, points=RING_POINTS):
     enable = deck.tie(1)
     deck.add(
         f"Xbias vdd 0 {enable} iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} {enable} vctrl cp",
         "* A stiff source holds VCTRL so that the pump current reads from it",
         "vctl vctrl 0 dc {vdd/2}",
     )
@@ -857,7 +857,7 @@ def lock_deck(setup, pump_code, vctrl, edges, skews, period=REF_PERIOD, ramp=20e
     deck.add(
         f"Xbias vdd 0 {enable} iref bias",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + f" {enable} {enable} vctrl cp",
         "Xbbpd vdd 0 ref ddiv early bbpd",
         f"Xearly_load 0 vdd early early_load {KIT_INV}",
         f"vctl vctrl 0 dc {vctrl:.5f}",
@@ -939,7 +939,7 @@ def dac_deck(setup, layout, title, clock=None, force=None, pump=False, fixed=Non
         deck.static("dnb", 1)
         deck.add(f"Xbias vdd 0 {off} iref bias",
                  "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7))
-                 + f" {off} vctrl cp")
+                 + f" {off} {off} vctrl cp")
         deck.wire("iref")
     deck.add(".nodeset v(higher)=0")
     deck.wire("vctrl", "vc1", "higher", "higher_load")
@@ -1033,7 +1033,7 @@ def bias_deck(setup, vctrl, pump_code=7):
     deck.add(
         "Xbias vdd 0 en iref_bias bias",
         "viref iref_bias iref dc 0",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + " en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 low " + " ".join(f"t{bit}" for bit in range(7)) + " en en vctrl cp",
         f"vctl vctrl 0 dc {vctrl:.5f}",
         f".tran 10p {BIAS_STOP:.4e} 0 100p",
     )

@@ -290,6 +290,26 @@ def wake_figures(data, reference, ddiv, release, points, vdd, period):
     }
 
 
+def pump_run(reference, ddiv, pump, span):
+    """DDIV against REF over span after the pump's start: the largest offset with its sign, and the mean.
+
+    Every REF period of the span must hold a DDIV edge, so a run that ends
+    early or loses edges fails.
+    """
+    reference = np.asarray(reference)
+    ddiv = np.asarray(ddiv)
+    if reference.size < 2 or not span > 0:
+        raise WakeError("the pump's run needs REF edges and a positive span")
+    period = float(np.median(np.diff(reference)))
+    inside = ddiv[(ddiv > pump) & (ddiv <= pump + span)]
+    if inside.size < round(span / period) or inside.size == 0 or inside[-1] < pump + span - period:
+        raise WakeError(f"{inside.size} DDIV edges in the {span * 1e9:.0f} ns after the pump's start")
+    offsets = np.array([nearest_offset(reference, edge) for edge in inside])
+    largest = offsets[np.argmax(np.abs(offsets))]
+    return {"pump_run_max_ps": float(largest) * 1e12, "pump_run_mean_ps": float(np.mean(offsets)) * 1e12,
+            "pump_run_edges": int(inside.size)}
+
+
 def release_after(time, mmd_rst, after, vdd):
     """Fall of MMD_RST after a time."""
     falls = crossings(time, mmd_rst, vdd / 2, "fall")

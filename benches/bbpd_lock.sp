@@ -56,7 +56,7 @@ xlobuf 0 vdd lo_src lo BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd 0 ref ddiv up upb dn dnb pfd
 xbias vdd 0 hi iref bias
-xcp   vdd 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo lo hi hi vctrl cp
+xcp   vdd 0 up upb dn dnb iref hi hi hi lo lo lo lo lo lo lo lo hi hi hi vctrl cp
 xbbpd vdd 0 ref ddiv early bbpd
 
 * The filter charge is read through vsense.

@@ -72,7 +72,7 @@ xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 * Devices under test
 * ------------------------------------------------------------------
 xbias vdd_pump 0 en iref bias
-xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 low t0 t1 t2 t3 t4 t5 t6 en vctrl cp
+xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 low t0 t1 t2 t3 t4 t5 t6 en en vctrl cp
 
 * A DC source holds VCTRL so that the pump and bleed currents are read
 * directly from it. It stands in for the filter, whose only role here

@@ -62,7 +62,7 @@ xenbuf 0 vdd en_src en BUFx2_ASAP7_75t_R
 * ------------------------------------------------------------------
 xpfd  vdd_pfd  0 ref ddiv up upb dn dnb pfd
 xbias vdd_pump 0 en iref bias
-xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 low lo lo lo lo lo lo hi en vctrl cp
+xcp   vdd_pump 0 up upb dn dnb iref c0 c1 c2 c3 low lo lo lo lo lo lo hi en en vctrl cp
 xlpf  vctrl vc1 0 lpf
 
 * ------------------------------------------------------------------

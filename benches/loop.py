@@ -362,7 +362,7 @@ def pump_state(setup, preset, record, name="pump_state"):
     probes = [f"v(x{block}.{node})" for block, nodes in names.items() for node in nodes] + ["v(iref)"]
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en pump_en vctrl cp",
         "Xlpf vctrl vc1 0 lpf",
         f".ic v(vctrl)={preset.vctrl:.5f} v(vc1)={preset.vctrl:.5f}",
         OPTIONS,
@@ -454,7 +454,7 @@ def idle_current(setup, vctrl, pump_code, trim, record):
         loopdeck.tie(deck, net, level)
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en pump_en vctrl cp",
         f"vctl vctrl 0 dc {vctrl:.5f}",
         OPTIONS,
         ".op",
@@ -490,7 +490,7 @@ def lock_point_deck(setup, vctrl, pump_code, trim, first, stop):
     deck.add(
         "Xbias vdd 0 pump_en iref bias",
         "Xpfd vdd 0 ref ddiv up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en vctrl cp",
+        "Xcp vdd 0 up upb dn dnb iref c0 c1 c2 c3 cp_low " + " ".join(f"t{index}" for index in range(7)) + " pump_en pump_en vctrl cp",
         f"Xref_load_bbpd 0 vdd ref ref_bbpd {loopdeck.KIT_INV}",
         f"Xref_load_gate 0 vdd ref ref_gate {loopdeck.KIT_INV}",
         f"Xddiv_load_bbpd 0 vdd ddiv ddiv_bbpd {loopdeck.KIT_INV}",

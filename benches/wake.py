@@ -37,15 +37,16 @@ RUN_LIMIT      = 1.6e-6
 FIRST_MARGIN   = 10e-12
 REF_BUFFER     = 20e-12
 STANDBY_CYCLES = 13
-AFTER_CYCLES   = 21
+AFTER_CYCLES   = 27
+PUMP_RUN_SPAN  = 100e-9
 LATENCY_STOP   = 6e-9
 CODE_STEPS     = 12
 
 # Start timing of the forced start, in REF cycles. The run starts in lock
 # from the presets, so the cold start's waits for the preset drive and the
 # phase lock only cost CPU here, and each is cut to the least the
-# sequencer accepts. BIAS_CYCLES = 4 lets the bias start (21 ns at tt,
-# 36 ns at ss) before the pump is enabled at the MMD's release. The DAC
+# sequencer accepts. The deck holds BIAS_EN from the operating point, so
+# the bias and the pump's OTA have settled before the MMD's release. The DAC
 # runs from the operating point, so the drive needs no start wait, and
 # DRIVE_START_CYCLES = BIAS_CYCLES leaves it two cycles before the release.
 # DAC_SETTLE_CYCLES = 3 is the least with which the DAC's first decision
@@ -85,8 +86,8 @@ DAC_LINES   = ([f"v{index}" for index in range(9, -1, -1)]
 BENCH_LINES = ["sleep", "done", "dac_on"] + [f"rise{index}" for index in range(12, -1, -1)]
 
 # Lines into the analog core, in its port order, and lines the run only
-# records. The core's DAC_EN is the logic's DAC_EN, held high from the
-# operating point by the deck until the logic raises it.
+# records. The core's DAC_EN and BIAS_EN are the logic's, held high from
+# the operating point by the deck until the logic raises them.
 CORE_LINES   = ([f"d{index}" for index in range(8)] + [f"c{index}" for index in range(4)] + ["cp_low"]
                 + [f"t{index}" for index in range(7)] + [f"v{index}" for index in range(10)]
                 + ["bias_en", "cp_en", "dtc_en", "dac_on", "preset", "strong", "hold", "cmp_en", "zero"])
@@ -310,14 +311,18 @@ def wake_deck(setup, fit, lead, vvp, bridge, start, vctrl, ring_on):
     loopdeck.bridge_models(deck, vvp, bridge, vdd)
     deck.add(f".model count_output dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p")
 
-    # The DAC runs from the operating point, so that the drive's amplifier
-    # has settled, and follows the logic's DAC_EN from its rise on
-    deck.add("", "* DAC enable from the operating point",
+    # The DAC and the bias run from the operating point, so that the
+    # drive's amplifier and the pump's OTA have settled before the forced
+    # start closes the loop, and follow the logic's DAC_EN and BIAS_EN from
+    # their rise on. The logic raises both on its first cycle after reset,
+    # before RING_EN.
+    deck.add("", "* DAC and bias enables from the operating point",
              f"vdac_start dac_start 0 pwl(0 {{vdd}} {ring_on + 2e-9:.4e} {{vdd}} {ring_on + 2.02e-9:.4e} 0)",
-             "Bdac_en dac_en_core 0 v = max(v(dac_on), v(dac_start))")
+             "Bdac_en dac_en_core 0 v = max(v(dac_on), v(dac_start))",
+             "Bbias_en bias_en_core 0 v = max(v(bias_en), v(dac_start))")
 
     # Analog core
-    pins = ["dac_en_core" if net == "dac_on" else net for net in CORE_LINES]
+    pins = [{"dac_on": "dac_en_core", "bias_en": "bias_en_core"}.get(net, net) for net in CORE_LINES]
     deck.add("", "* analog core",
              "Xcore vdd 0 ref div vctrl ddiv early higher " + " ".join(pins) + " atiwakeclock_core")
     deck.wire("div", "ring_clk")
@@ -561,6 +566,14 @@ def report(setup, data, fit, cpu, timepoints, stopped):
             print(f"{name}_periods = {figures[name + '_periods']:.4f}")
             print(f"{name}_abs_periods = {abs(figures[name + '_periods']):.4f}")
         print(f"vco_period_ps = {figures['vco_period_ps']:.2f}")
+        try:
+            run = wake.pump_run(reference, ddiv, points["pump"], PUMP_RUN_SPAN)
+            print(f"pump_run_edges = {run['pump_run_edges']}")
+            print(f"pump_run_max_ps = {run['pump_run_max_ps']:.2f}")
+            print(f"pump_run_max_abs_ps = {abs(run['pump_run_max_ps']):.2f}")
+            print(f"pump_run_mean_ps = {run['pump_run_mean_ps']:.2f}")
+        except wake.WakeError as error:
+            failures.append(str(error))
 
         # State file of this run, kept only from a run without failures,
         # and its match with the committed one

@@ -138,6 +138,7 @@ cp mismatch_max_pct, both ranges   1.19      4.01      0.39      at most 5
 cp low_ratio_error_pct             3.0       5.0       2.4
 cp leak_off_na                     0.07      6.51      -0.05
 cp_code0 code0_ok (codes 0, 16)    1         1         1         at least 1
+cp_start start_error_max_pct       0.110     0.113     0.059     at most 2
 dac dac_dnl_max_lsb                0.23      2.53      0.66
 dac cmp_ok (±2 mV)                 1         1         1         at least 1
 dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
@@ -152,7 +153,7 @@ dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
 dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner.
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.110, 0.113 and 0.059% and the bleed 0.0006, 0.0005 and 0.0005% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 690, 705 and 710 s of CPU). With the old pump, whose OTA started at CP_EN, the up current stayed under 1 uA for over 30 ns after CP_EN.
 
 5 Closed loop
 =============
@@ -265,7 +266,7 @@ Code  State           Work and exit
 5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
-8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on; back to cold start after 4 us without lock
+8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset
 ====  ==============  ===========================================================================================
 

@@ -234,3 +234,53 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - low
      - the DTC table holds every code and the model bench prints its INL and DNL (the dtc bench keeps its 16 carry codes to save CPU); the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the model holds VC1 through the hold switch and ladder, fitted from the dac bench's hold case; the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
      - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the parameter step fits dac_hold_ohm and dac_hold_offset_v from the hold case, and the dac bench prints hold_resistance_kohm and hold_leak_na; the drift key is not resolved (pending: model_vc1_drift); README records the CI time
+
+5 Review of the wake work
+=========================
+
+The design after the wake bench's runs was read again, with the loop waveforms of a clean-clone CI run and model runs at fractions and restarts that the project's cases left out. The findings are listed in the table below with the test or run that covers each, or the pending key of the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 6 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - Every restart of the pump brings its up source back 60 to 70 ns after its down source, because vbp starts from VDD through the 2 pF Cc at CP_EN, and the bleed's source returns after its sink
+     - high
+     - the pump's mirrors, replica, OTA and bleed run on BIAS_EN and only the up and down switches on CP_EN; the sequencer starts the pump at a wake no sooner than 36 REF cycles after BIAS_EN (PUMP_START_CYCLES); the wake bench holds BIAS_EN from its operating point (design note "Pump start after standby")
+     - cp_start bench row cp_start_error_pct (UP and DN held on, bleed sink and full-scale source, CP_EN 144 ns after BIAS_EN) at every corner; logic bench check pump_start_wait at every rise of CP_EN; wake bench pump_run_max_ps and pump_run_mean_ps over the 100 ns after the pump's start (make wake-state, datasheet section 8)
+   * - DR-30
+     - The ring's tuning path alone may take 1.9 to 2.8 ps of the jitter, two to three times the ring's share
+     - high
+     - not built yet
+     - the noise budget, which will print the tuning path's share (pending: noise_budget, tuning_path_noise)
+   * - DR-31
+     - DIV cycles run up to 5.8% shorter than REF, and the DTC code gets less time than dtc_step gives it
+     - medium
+     - not built yet
+     - the flow's constraints with DIV at 3.7 ns, and dtc_step at ss with the product's window (pending: flow, div_constraints)
+   * - DR-32
+     - A stopped REF leaves LOCK high while VCTRL runs to the rail
+     - medium
+     - not built yet
+     - a logic bench case that stops REF in lock (pending: ref_loss)
+   * - DR-33
+     - SLEEP is ignored in the fail state
+     - low
+     - not built yet
+     - a logic bench case with SLEEP in the fail state (pending: sleep_in_fail)
+   * - DR-34
+     - The DTC gain's LMS runs away at long fraction periods (N = 18 + 1/128), and LOCK stays asserted
+     - high
+     - not built yet
+     - a model row over fractions with M up to 255 and a logic bench case at a long fraction period (pending: dtc_gain_long_fraction)
+   * - DR-35
+     - Away from N = 18.4 the bandwidth row takes Kv from a quadratic fit of the band
+     - medium
+     - not built yet
+     - the bandwidth at each N from Kv at its own lock point, checked against the model's step response (pending: bandwidth_kv_per_n)

@@ -30,12 +30,13 @@ module cp (
         return int'({low, code});
     endfunction
 
-    // Current into VCTRL, taken at the VCTRL of the moment a switch moves
+    // Current into VCTRL, taken at the VCTRL of the moment a switch moves.
+    // The bleed runs with the bias and the up and down sources with EN.
     always @(up or dn or code or low or trim or en or bias_ready) begin
         real i_up, i_dn, i_bleed;
-        if (en === 1'b1 && bias_ready === 1'b1 && loaded) begin
-            i_up    = up ? pump_up(table_code(), vctrl) * clip((vdd - vctrl) / HEADROOM_V) : 0.0;
-            i_dn    = dn ? pump_down(table_code(), vctrl) * clip(vctrl / HEADROOM_V) : 0.0;
+        if (bias_ready === 1'b1 && loaded) begin
+            i_up    = (en === 1'b1 && up) ? pump_up(table_code(), vctrl) * clip((vdd - vctrl) / HEADROOM_V) : 0.0;
+            i_dn    = (en === 1'b1 && dn) ? pump_down(table_code(), vctrl) * clip(vctrl / HEADROOM_V) : 0.0;
             i_bleed = (real'(trim) - 64.0) * bleed_step_a;
             i_out   = i_up - i_dn + i_bleed;
         end else begin
@@ -50,6 +51,10 @@ module cp (
     always @(code or low or trim or en)
         if ($time > 0 && en === 1'b1 && (^{low, code, trim}) === 1'bx)
             $error("cp: code %b, range %b or trim %b unknown while enabled", code, low, trim);
+
+    always @(trim or bias_ready)
+        if ($time > 0 && bias_ready === 1'b1 && (^trim) === 1'bx)
+            $error("cp: trim %b unknown while the bias runs", trim);
 
     // A code without a table stops the run rather than read a neighbour
     always @(code or low or en)

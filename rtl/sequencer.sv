@@ -21,6 +21,7 @@ module sequencer #(
     parameter int TRIM_MIN_CYCLES     = 256,
     parameter int LOCK_TIMEOUT_CYCLES = 16000,
     parameter int WAKE_START_CYCLES   = 20,
+    parameter int PUMP_START_CYCLES   = 36,
     parameter int WALK_TIMEOUT_CYCLES = 150,
     parameter int WAKE_LOCK_CYCLES    = 25,
     parameter int WAKE_HOLD_CYCLES    = 2,
@@ -328,6 +329,33 @@ module sequencer #(
 
     // ICP reads the calibrated code, never the raised one
     assign pump_live = {pump_low, pump_code};
+
+    // ==============================================================
+    // Pump bias age
+    // ==============================================================
+
+    // The pump's OTA brings vbp down from VDD through its 2 pF
+    // compensation capacitor in 86 to 129 ns after BIAS_EN, and a pump
+    // enabled before that starts with its down source alone (design note
+    // "Pump start after standby"). A wake's walk normally ends later, but
+    // the pump waits for PUMP_START_CYCLES of BIAS_EN all the same.
+    logic [7:0] bias_age;
+    logic       bias_ready;
+
+    assign bias_ready = 32'(bias_age) >= 32'(PUMP_START_CYCLES);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            bias_age <= 8'd0;
+        else if (!bias_en)
+            bias_age <= 8'd0;
+        else if (bias_age != 8'hff)
+            bias_age <= bias_age + 8'd1;
+    end
+
+    initial
+        if (PUMP_START_CYCLES > 255)
+            $fatal(1, "sequencer: PUMP_START_CYCLES = %0d must not exceed 255", PUMP_START_CYCLES);
 
     // ==============================================================
     // Sequence
@@ -797,7 +825,7 @@ module sequencer #(
                                 step  <= LOOP_WALK;
                                 timer <= 16'(WALK_TIMEOUT_CYCLES);
                             end
-                            LOOP_WALK: if (walk_done || timer == 16'd0) begin
+                            LOOP_WALK: if ((walk_done || timer == 16'd0) && bias_ready) begin
                                 step  <= LOOP_SETTLE;
                                 timer <= 16'(WAKE_LOCK_CYCLES);
                             end

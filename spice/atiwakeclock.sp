@@ -19,7 +19,7 @@
 Xbias VDD VSS BIAS_EN IREF bias
 Xdtc  VDD VSS DIV D0 D1 D2 D3 D4 D5 D6 D7 DTC_EN DDIV dtc
 Xpfd  VDD VSS REF DDIV UP UPB DN DNB pfd
-Xcp   VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6 CP_EN VCTRL cp
+Xcp   VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 CP_LOW T0 T1 T2 T3 T4 T5 T6 BIAS_EN CP_EN VCTRL cp
 Xlpf  VCTRL VC1 VSS lpf
 Xbbpd VDD VSS REF DDIV EARLY bbpd
 Xdac  VDD VSS V0 V1 V2 V3 V4 V5 V6 V7 V8 V9 HOLD PRESET STRONG ZERO DAC_EN CMP_CLK VCTRL VC1 HIGHER dac

@@ -2,11 +2,19 @@
 * cp.sp   replica charge pump with code and bleed DAC
 * ------------------------------------------------------------------
 
-.subckt cp VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 LOW T0 T1 T2 T3 T4 T5 T6 EN VCTRL
+.subckt cp VDD VSS UP UPB DN DNB IREF C0 C1 C2 C3 LOW T0 T1 T2 T3 T4 T5 T6 BIAS_EN EN VCTRL
 
 * ------------------------------------------------------------------
-* Enable
+* Enables
 * ------------------------------------------------------------------
+* BIAS_EN runs the mirrors, the replica, the OTA and the bleed, and EN
+* only the up and down switches. The OTA needs about 95 ns to bring vbp
+* down from VDD through Cc, while the down source is back in 25 ns, so
+* a pump that started both at EN began every restart with its down
+* source alone. With BIAS_EN raised at the first REF edge of a wake,
+* vbp has settled before the pump starts.
+Nbiasp  biasb   BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Nbiasn  biasb   BIAS_EN VSS     VSS nmos_rvt  nfin=1
 Nenp    enb     EN      VDD     VDD pmos_rvt  nfin=1
 Nenn    enb     EN      VSS     VSS nmos_rvt  nfin=1
 
@@ -92,8 +100,8 @@ Ndnoff  dngate  enb     VSS     VSS nmos_rvt  nfin=1              $ holds the sw
 * matches the down source where the output sits. Two input pairs
 * in parallel cover 0.2 V to VDD - 0.2 V.
 Nprep   repp    vbp     VDD     VDD pmos_slvt nfin=5  l=42n       $ quarter scale of the output branch
-Npswr   rep     enb     repp    VDD pmos_rvt  nfin=3              $ quarter scale of the switches
-Nnswr   rep     EN      repn    VSS nmos_rvt  nfin=3
+Npswr   rep     biasb   repp    VDD pmos_rvt  nfin=3              $ quarter scale of the switches
+Nnswr   rep     BIAS_EN repn    VSS nmos_rvt  nfin=3
 Nnrep   repn    vbn     VSS     VSS nmos_slvt nfin=5  l=42n
 
 Nntail  tailn   ref1    VSS     VSS nmos_slvt nfin=5  l=42n       $ 2 uA
@@ -115,13 +123,17 @@ Cc      vbp     VDD     {2p*cfactor}                              $ dominant pol
 * ------------------------------------------------------------------
 * The sink equals the source at T = 64, so the offset-binary code
 * gives 2 nA a step about zero. Off bits leave their drains near VDD
-* and the switch turns off hard.
+* and the switch turns off hard. The bleed is a static trim, so it runs
+* with BIAS_EN, while the preset drive holds VCTRL. Switched with EN,
+* the on bits' drains fell from VDD to VCTRL at the pump's start and
+* kicked bleedp, which its 31 nA diode took tens of nanoseconds to
+* restore (75% error at full scale one REF cycle after EN at ss).
 Npbr    bleedn  IREF    VDD     VDD pmos_slvt nfin=2  l=42n       $ 0.46 uA
 Nnbd    bleedn  bleedn  VSS     VSS nmos_rvt  nfin=15 l=42n
 Nnbu    bleedp  bleedn  VSS     VSS nmos_rvt  nfin=1  l=42n       $ 31 nA
 Npbd    bleedp  bleedp  VDD     VDD pmos_rvt  nfin=18 l=42n       $ 18 not 16, the unit mirror runs 15% high at its larger Vds
 Nsink   sink    bleedn  VSS     VSS nmos_rvt  nfin=4  l=42n       $ 128 nA
-Nsinken VCTRL   EN      sink    VSS nmos_rvt  nfin=1
+Nsinken VCTRL   BIAS_EN sink    VSS nmos_rvt  nfin=1
 
 Npt0    bit0    bleedp  VDD     VDD pmos_rvt  nfin=1  l=42n
 Npt1    bit1    bleedp  VDD     VDD pmos_rvt  nfin=2  l=42n
@@ -137,7 +149,7 @@ Nst3    bleed   T3      bit3    VSS nmos_slvt nfin=1
 Nst4    bleed   T4      bit4    VSS nmos_slvt nfin=1
 Nst5    bleed   T5      bit5    VSS nmos_slvt nfin=1
 Nst6    bleed   T6      bit6    VSS nmos_slvt nfin=1
-Nbleeden VCTRL  EN      bleed   VSS nmos_slvt nfin=2
+Nbleeden VCTRL  BIAS_EN bleed   VSS nmos_slvt nfin=2
 
 * ------------------------------------------------------------------
 * Standby
@@ -147,37 +159,46 @@ Nbleeden VCTRL  EN      bleed   VSS nmos_slvt nfin=2
 * point (at ff_0v735_m40c among others). The nodes beside VCTRL go to
 * VDD, where the switches leak least with negative Vgs. The tail pull-ups
 * leave both OTA input pairs off whatever VCTRL is.
-Noff0   IREF    EN      VDD     VDD pmos_rvt  nfin=1
-Noff1   ref1    enb     VSS     VSS nmos_rvt  nfin=1
-Noff2   ref2    EN      VDD     VDD pmos_rvt  nfin=1
-Noff3   vbn     enb     VSS     VSS nmos_rvt  nfin=1
-Noff4   vbp     EN      VDD     VDD pmos_rvt  nfin=2              $ overrides both OTA outputs
-Noff5   bleedn  enb     VSS     VSS nmos_rvt  nfin=1
-Noff6   bleedp  EN      VDD     VDD pmos_rvt  nfin=1
-Noff7   bleed   EN      VDD     VDD pmos_rvt  nfin=1              $ parks high, so the output switches see negative Vgs
-Noff8   sink    EN      VDD     VDD pmos_rvt  nfin=1
+
+* bias chain, replica and OTA, off with BIAS_EN
+Noff0   IREF    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff1   ref1    biasb   VSS     VSS nmos_rvt  nfin=1
+Noff2   ref2    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff3   vbn     biasb   VSS     VSS nmos_rvt  nfin=1
+Noff4   vbp     BIAS_EN VDD     VDD pmos_rvt  nfin=2              $ overrides both OTA outputs
+Noff5   bleedn  biasb   VSS     VSS nmos_rvt  nfin=1
+Noff6   bleedp  BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff11  repp    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff12  repn    biasb   VSS     VSS nmos_rvt  nfin=1
+Noff13  rep     BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff14  tailn   BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff15  tailp   BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noff16  loadp   biasb   VSS     VSS nmos_rvt  nfin=1
+Noff17  loadn   BIAS_EN VDD     VDD pmos_rvt  nfin=1
+
+* bleed, off with BIAS_EN
+Noff7   bleed   BIAS_EN VDD     VDD pmos_rvt  nfin=1              $ parks high, so the output switches see negative Vgs
+Noff8   sink    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb0  bit0    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb1  bit1    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb2  bit2    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb3  bit3    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb4  bit4    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb5  bit5    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+Noffb6  bit6    BIAS_EN VDD     VDD pmos_rvt  nfin=1
+
+* output side, off with EN
+* The source drains sit at the rails with no current while their gates
+* are biased, so the up and down sources start at the first edge of EN.
 Noff9   upsrc   EN      VDD     VDD pmos_rvt  nfin=1
 Noff10  dnsrc   enb     VSS     VSS nmos_rvt  nfin=1
-Noff11  repp    EN      VDD     VDD pmos_rvt  nfin=1
-Noff12  repn    enb     VSS     VSS nmos_rvt  nfin=1
-Noff13  rep     EN      VDD     VDD pmos_rvt  nfin=1
-Noff14  tailn   EN      VDD     VDD pmos_rvt  nfin=1
-Noff15  tailp   EN      VDD     VDD pmos_rvt  nfin=1
-Noff16  loadp   enb     VSS     VSS nmos_rvt  nfin=1
-Noff17  loadn   EN      VDD     VDD pmos_rvt  nfin=1
 Noff18  upmid   EN      VDD     VDD pmos_rvt  nfin=1
 Noff19  dnmid   enb     VSS     VSS nmos_rvt  nfin=1
-Noffb0  bit0    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb1  bit1    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb2  bit2    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb3  bit3    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb4  bit4    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb5  bit5    EN      VDD     VDD pmos_rvt  nfin=1
-Noffb6  bit6    EN      VDD     VDD pmos_rvt  nfin=1
 
 * ------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------
+Cw_biasb  biasb  VSS {cwire}
 Cw_enb    enb    VSS {cwire}
 Cw_ref1   ref1   VSS {cwire}
 Cw_ref2   ref2   VSS {cwire}

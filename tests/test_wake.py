@@ -132,6 +132,49 @@ def test_before_standby_takes_the_last_cycle():
 
 
 # ------------------------------------------------------------------
+# DDIV after the pump's start
+
+def pump_edges(offsets, start=100e-9):
+    reference = np.arange(0, 260e-9, PERIOD)
+    ddiv = reference[reference > start][:len(offsets)] + np.asarray(offsets)
+    return reference, ddiv
+
+
+def test_pump_run_known_offsets():
+    offsets = np.full(26, 5e-12)
+    offsets[3] = 40e-12
+    reference, ddiv = pump_edges(offsets)
+    run = wake.pump_run(reference, ddiv, 100e-9, 100e-9)
+    assert run["pump_run_edges"] == 25
+    assert run["pump_run_max_ps"] == pytest.approx(40.0, abs=1e-6)
+    assert run["pump_run_mean_ps"] == pytest.approx((24 * 5 + 40) / 25, abs=1e-6)
+
+
+def test_pump_run_keeps_the_sign_of_the_largest_in_both_orders():
+    early_first = np.full(26, 2e-12)
+    early_first[2], early_first[10] = -30e-12, 20e-12
+    late_first = np.full(26, 2e-12)
+    late_first[2], late_first[10] = 20e-12, -30e-12
+    for offsets in (early_first, late_first):
+        reference, ddiv = pump_edges(offsets)
+        assert wake.pump_run(reference, ddiv, 100e-9, 100e-9)["pump_run_max_ps"] == pytest.approx(-30.0, abs=1e-6)
+    reference, ddiv = pump_edges(-early_first)
+    assert wake.pump_run(reference, ddiv, 100e-9, 100e-9)["pump_run_max_ps"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_pump_run_short_run_fails():
+    reference, ddiv = pump_edges(np.zeros(20))
+    with pytest.raises(wake.WakeError, match="DDIV edges"):
+        wake.pump_run(reference, ddiv, 100e-9, 100e-9)
+
+
+def test_pump_run_lost_edge_fails():
+    reference, ddiv = pump_edges(np.zeros(26))
+    with pytest.raises(wake.WakeError, match="DDIV edges"):
+        wake.pump_run(reference, np.delete(ddiv, 5), 100e-9, 100e-9)
+
+
+# ------------------------------------------------------------------
 # Failing input
 # ------------------------------------------------------------------
 

@@ -125,6 +125,20 @@ module logic_bench_tb;
         end
     end
 
+    // The pump starts at least 36 REF cycles (144 ns) after BIAS_EN, so
+    // that its OTA has brought vbp to its running level (the cp_start
+    // bench runs the pump with that lead). Every rise of CP_EN is judged.
+    localparam real PUMP_START_NS = 36 * 4.0;
+
+    real bias_en_rose = -1.0;
+
+    always @(posedge model.bias_en)
+        bias_en_rose = $realtime;
+
+    always @(posedge model.cp_en)
+        check("pump_start_wait", model.bias_en === 1'b1 && $realtime - bias_en_rose > PUMP_START_NS - 1.0,
+              $sformatf("CP_EN rose %.1f ns after BIAS_EN", $realtime - bias_en_rose));
+
     // A ternary of two string literals of different lengths is padded in
     // Icarus, so the range goes through a function
     function automatic string range_name(input logic low);

@@ -33,6 +33,7 @@ The table below holds every row of the specification and the project's own rows 
 | DTC span, wire loads doubled | at least 275 ps | 361.6 | 439.5 | 307.5 | dtc, schematic |
 | Pump up and down mismatch, every code of both ranges (project row) | at most 5% | 1.19 | 4.01 | 0.39 | cp, schematic |
 | Pump solved at codes 0 and 16 with PFD and filter (project row) | 1 | 1 | 1 | 1 | cp_code0, schematic |
+| Pump and bleed currents one REF cycle after CP_EN, 144 ns after BIAS_EN (project row) | at most 2% | 0.110 | 0.113 | 0.059 | cp_start, schematic |
 | DAC comparator at ±2 mV, kick, strong preset error (project rows) | 1, 0.1 mV, 2 mV | 1, 0.010, 0.37 | 1, 0.009, 0.44 | 1, 0.018, 0.15 | dac, schematic |
 | DAC drive start, VCTRL dip (project row) | at most 0.5 mV | 0.049 | 0.037 | 0.065 | dac, schematic |
 | DAC drive start after reset, VCTRL throw (project row) | at most 0.5 mV | 0.049 | 0.037 | 0.076 | dac, schematic |
