@@ -301,16 +301,16 @@ bandwidth_mhz, worst over N         4.79        3.69        5.60        3.0 to 7
 phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
 cold_start_us, worst of 31          15.06       18.64       14.88       at most 20
 relock_us, worst of 18              0.918       0.914       0.762       at most 1.0
-relock_phase_ps, worst of 18        5.73        8.20        6.78        at most 10
+relock_phase_ps, worst of 18        5.85        8.22        6.67        at most 10
 spur_dbc, worst of 7                -39.5       -45.0       -41.6       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        6, 1        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   339         394         368
+model step CPU, s                   213         228         212
 ==================================  ==========  ==========  ==========  ===============
 
-The figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (`ATIWAKE_MODEL_WORKERS=1 python3 benches/model.py --params model/params/C.txt`, 339, 394 and 368 s of CPU), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The wait alone moved the cold starts' final trims and gains a little and took the worst relock at tt to 1.010 us (seed 1 with the jitter at twice its estimate, 100 ms of standby, restart phase 0.5). The first-cycle step is meant to save the six or so walk steps of four DIV cycles that the MMD's fixed first count of 12 periods needs at N = 18.4 (the walk's steps were not counted in these runs), and the nine relock cases now take 0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake, and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"). The second set alone, run with the state files of section 8 (the model bench's wake_state cases on their own, logic of commit 0edd857), took 0.48 to 0.56 us at tt, 0.50 to 0.60 us at ss and 0.48 to 0.53 us at ff, with mean phases within 3.6, 4.0 and 4.4 ps, so the model's own wakes set both rows; the model's wake leaves out the pump's sink after its start that the transistor wake shows (signoff/pending: cp_bleed_wake). At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 
@@ -319,7 +319,7 @@ The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (
 
 The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds. The start, its cuts of the start timing and the DAC code of the ladder at the lock level are described in the design note "Wake bench".
 
-The figures below are from that command with the logic of commit 0edd857, schematic, at 2 ps steps, three runs at a time. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, and the pump's start offset is that of the first DDIV edge after CP_EN rises.
+The figures below are from `make wake-state`, which runs that command at every corner side by side, with the pump, logic and model of this tree, schematic, at 2 ps steps. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, the pump's start offset is that of the first DDIV edge after CP_EN rises, and the pump's run gives the largest and the mean REF to DDIV offset over the 100 ns after it.
 
 The figures of the three runs are listed below.
 
@@ -327,20 +327,21 @@ The figures of the three runs are listed below.
 Figure (bench wake)                tt_0v70_25c    ss_0v665_125c   ff_0v735_m40c
 =================================  =============  ==============  ==============
 states_ok                          1              1               1
-locked, standby, wake at (ns)      494, 610, 678  286, 442, 510   270, 370, 438
-pump start at (ns)                 850            698             610
-VCTRL before standby (V)           0.36451        0.32386         0.34620
-vctrl_error_mv                     -0.160         -0.420          -0.352
-vc1_error_mv                       +0.047         -0.239          -0.174
-first_offset_ps (VCO periods)      -1106 (-5.09)  -1338 (-6.16)   -1117 (-5.14)
-pump_start_offset_ps               3.0            5.5             10.1
-cpu_s                              6,892          6,019           5,175
+locked, standby, wake at (ns)      494, 610, 678  214, 466, 534   134, 346, 414
+pump start at (ns)                 882            754             602
+VCTRL before standby (V)           0.36453        0.32396         0.34618
+vctrl_error_mv                     -0.858         -0.990          -0.520
+vc1_error_mv                       -0.325         -0.360          -0.458
+first_offset_ps (VCO periods)      -1067 (-4.91)  -878 (-4.04)    -1297 (-5.97)
+pump_start_offset_ps               105.5          74.3            100.3
+pump_run_max_ps, 100 ns            106.5          77.8            100.3
+pump_run_mean_ps, 100 ns           64.9           47.2            53.6
+cpu_s                              4,024          3,450           2,687
 =================================  =============  ==============  ==============
 
-The deck costs about 7 s of CPU a simulated nanosecond, and the whole run 5,175 to 6,892 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7).
+The deck costs about 4 to 5 s of CPU a simulated nanosecond, and the whole run 2,687 to 4,024 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7). VCTRL and VC1 stay within 1 mV of their levels before standby at the pump's start, and the walk leaves DDIV 74 to 105 ps late there, within half a VCO period as it is built to (signoff/pending: wake_start_error). The loop then pulls DDIV in steadily, to 16 to 17 ps late 100 ns after the pump's start, with VCTRL rising. The earlier pump, whose up source came back 60 to 70 ns after its down source, let DDIV drift from 10 to 99 ps late over the same time (design note "Pump start after standby").
 
 One wake at tt_0v70_25c is shown below (doc/img/wake_tt.png, written by scripts/plot_wake.py, the script of `make plots`, from the traces of the tt_0v70_25c run above, schematic). The dashed lines mark the wake and the pump's start.
 
 .. image:: img/wake_tt.png
 
-After the pump starts at the wake, VCTRL fell by 2.3 mV in 20 ns at ff while DDIV was late, and DDIV drifted from 10 ps to 99 ps late over the next 70 ns, the same net sink on VCTRL that slows the bench's own start (design note "Wake bench", section 5.6). The model's wake has no such sink, so the relock on transistors may be slower than the model's until the pump's bleed source is mended (signoff/pending: cp_bleed_wake).

@@ -48,7 +48,7 @@ which carries the kit flop's clock to Q and edge (section 5.2).
 
 The bench sequence raises SLEEP on the first REF edge on which the state
 is locked and the DAC code is valid, lowers it after 13 REF cycles of
-standby (52 ns), and raises DONE 21 REF cycles after CP_EN rises again at
+standby (52 ns), and raises DONE 27 REF cycles after CP_EN rises again at
 the wake. ngspice stops on DONE (``stop when``). The logic's own wake
 timing is the product's.
 
@@ -86,7 +86,8 @@ both searches. Its start timing is cut as listed below, because the run
 starts in lock and the waits only cost CPU here. None of these
 parameters acts before the run ends at the wake: the wake's preset, walk
 and pump timing are the product's, and its own lock test would begin
-WAKE_LOCK_CYCLES (25) after the pump starts, after the run has ended.
+WAKE_LOCK_CYCLES (25) after the pump starts, two REF cycles before the
+run ends, and is not read.
 LMS_ENABLE is 0, since the LMS settling test alone would add 64 DIV cycles
 before the first lock test, and the gain preset is the one the model's LMS
 settled on.
@@ -94,8 +95,8 @@ settled on.
 =====================  =========  ========  ===================================
 Parameter              Product    Bench     Reason
 =====================  =========  ========  ===================================
-BIAS_CYCLES            50         4         the bias starts in 21 ns (tt) to
-                                            36 ns (ss) before the pump
+BIAS_CYCLES            50         4         the bias and the pump's OTA run
+                                            from the operating point (below)
 DRIVE_START_CYCLES     16         4         the DAC runs from the operating
                                             point (below)
 PRESET_CYCLES          25         1         VCTRL starts at its lock level
@@ -115,7 +116,8 @@ SLEEP_TRACK_CYCLES     100        100       a time-out only
 =====================  =========  ========  ===================================
 
 The d_cosim outputs are low while ngspice solves the operating point, so
-the logic's DAC_EN cannot hold the DAC on there. The deck drives the
+the logic's DAC_EN and BIAS_EN cannot hold the DAC and the pump's bias on
+there. The deck drives the
 core's DAC_EN from the larger of the logic's line and a start source that
 is high from the operating point until 2 ns after RING_EN rises, on the
 edge on which the logic raises DAC_EN. The drive's amplifier has then
@@ -177,6 +179,9 @@ first_offset_ps            t(DDIV) - t(REF) of the first DDIV edge after the
 pump_start_offset_ps       the same for the first DDIV edge after CP_EN rises
 \*_periods                 the offsets in VCO periods at the VCTRL before
                            standby
+pump_run_max_ps,           the largest REF to DDIV offset, with its sign,
+pump_run_mean_ps           and the mean over the DDIV edges of the 100 ns
+                           after CP_EN rises at the wake
 state_current              1 when the run's state file matches
                            model/params/wake_CORNER.txt within 0.05 mV and
                            1 ps
@@ -196,50 +201,53 @@ traces that ``scripts/plot_wake.py`` plots (``make plots``).
 4. Results
 ----------
 
-The bench ran at every corner with the logic of commit 0edd857
-(``signoff sim signoff/atiwakeclock.toml wake --corner C``, schematic,
-2 ps steps), three runs at a time on a machine shared with other runs.
-Each run went locked, standby and wake in that order and wrote its state
-file, which was copied into ``model/params/`` as ``make wake-state`` does
-(the target runs the same command at each corner).
+The bench ran at every corner with the pump of design note "Pump start
+after standby" and the logic of this tree (``make wake-state``, which
+runs ``signoff sim signoff/atiwakeclock.toml wake --corner C`` at every
+corner side by side, schematic, 2 ps steps). Each run went locked,
+standby and wake in that order and wrote its state file, which the
+target copied into ``model/params/``.
 
 =================================  =============  ==============  ==============
 Figure                             tt_0v70_25c    ss_0v665_125c   ff_0v735_m40c
 =================================  =============  ==============  ==============
 band, pump code and range          9, 0 high      14, 6 high      2, 5 low
-bleed trim, DTC gain               63, 7956       45, 6488        65, 9419
+bleed trim, DTC gain               63, 7956       44, 6477        65, 9419
 DAC code (model's code)            539 (535)      510 (500)       478 (486)
-locked, standby, wake at (ns)      494, 610, 678  286, 442, 510   270, 370, 438
-MMD release, pump start at (ns)    766, 850       598, 698        526, 610
-VCTRL, VC1 before standby (V)      0.36451,       0.32386,        0.34620,
-                                   0.36424        0.32388         0.34615
-vctrl_error_mv                     -0.160         -0.420          -0.352
-vc1_error_mv                       +0.047         -0.239          -0.174
-first_offset_ps (VCO periods)      -1106 (-5.09)  -1338 (-6.16)   -1117 (-5.14)
-pump_start_offset_ps               +3.0           +5.5            +10.1
-CPU of lock, standby, wake (s)     4,462, 495,    3,366, 516,     2,727, 499,
-                                   1,916          2,115           1,929
-cpu_s                              6,892          6,019           5,175
+locked, standby, wake at (ns)      494, 610, 678  214, 466, 534   134, 346, 414
+MMD release, pump start at (ns)    766, 882       622, 754        502, 602
+VCTRL, VC1 before standby (V)      0.36453,       0.32396,        0.34618,
+                                   0.36420        0.32364         0.34605
+vctrl_error_mv                     -0.858         -0.990          -0.520
+vc1_error_mv                       -0.325         -0.360          -0.458
+first_offset_ps (VCO periods)      -1067 (-4.91)  -878 (-4.04)    -1297 (-5.97)
+pump_start_offset_ps (periods)     +105.5 (0.49)  +74.3 (0.34)    +100.3 (0.46)
+pump_run_max_ps, 100 ns            +106.5         +77.8           +100.3
+pump_run_mean_ps, 100 ns           +64.9          +47.2           +53.6
+CPU of lock, standby, wake (s)     2,458, 273,    1,846, 268,     1,293, 253,
+                                   1,281          1,322           1,128
+cpu_s                              4,024          3,450           2,687
 =================================  =============  ==============  ==============
 
 The DAC codes are the ladder's codes for the lock level, stepped by the
 start (section 2). The phase CPU is apportioned by time points. Standby
-lasted 68 ns from the state's entry to the wake's, 13 REF cycles of SLEEP
-and the synchroniser's cycles. The first DDIV edges after the MMD's
-release lay five to six VCO periods ahead of REF, and the walk, with its
-first cycle lengthened by NINT - 12 periods, left DDIV within 10.1 ps of
-REF at the pump's start. After the pump started, VCTRL fell by about 2 mV
-within 20 to 40 ns while DDIV was late, and DDIV drifted to 84 to 99 ps
-late at ss and ff by the end of the run (section 5.6 and
-``doc/img/wake_tt.png``, made by ``scripts/plot_wake.py`` from the tt
-run's traces).
+lasted 68 ns from the state's entry to the wake's. The pump started 188
+to 220 ns after the wake, past the sequencer's least of 36 REF cycles of
+BIAS_EN. The walk left DDIV 74 to 105 ps late at the pump's start, within
+half a VCO period as it is built to (signoff/pending: wake_start_error),
+and the loop then pulled it in steadily: at tt_0v70_25c from 106 ps to
+16 ps over the 100 ns after the pump's start with VCTRL rising by 2 mV,
+at ss_0v665_125c from 78 ps to 17 ps and at ff_0v735_m40c from 100 ps to
+16 ps. The drift to 84 to 99 ps late that the earlier pump gave after
+its start (section 5.6) is gone.
 
 The run cannot meet a budget of 15 minutes of CPU a corner. The bench is
 listed in the sign-off configuration, so that ``signoff sim`` and ``make
 wake-state`` can run it, but no row reads its figures, so the sign-off
-does not run it. Most of the CPU goes to the forced start, whose loop took
-228 to 452 ns after its close to pass the start's lock test (section 5.6),
-while standby and the wake took 2,410 to 2,630 s.
+does not run it. The forced start's loop closes at 42 ns and passed its
+lock test 92 ns later at ff_0v735_m40c and 172 ns later at
+ss_0v665_125c, against 228 and 244 ns with the earlier pump, and 452 ns
+later at tt_0v70_25c as before (section 5.8).
 
 5. Failures met
 ---------------
@@ -345,10 +353,11 @@ so the drift is the ring's: from 60 to 100 ns VCTRL sat at 361.6 to
 DDIV was 73 to 116 ps late. With the pump pumping up for about 300 nA on
 average and about 140 nA flowing from C1 into VCTRL, some 0.4 uA left the
 VCTRL node elsewhere. A copy with BIAS_EN also held high from the
-operating point gave the same edges to 0.1 ps, so the bias start is not
-the cause. The bleed source of the pump, whose mirror is parked while
-CP_EN is low and returns slowly (signoff/pending: cp_bleed_wake), is the
-likely one and was not checked in a waveform. The wake bench's runs at
+operating point gave the same edges to 0.1 ps. In that pump the OTA
+and the bleed started with CP_EN, not with BIAS_EN, so the copy could
+not show the pump's own start, which section 5.8 found to be the cause.
+The bleed's source was then thought the likely one and was not checked
+in a waveform. The wake bench's runs at
 2 ps reached the locked state at 286 ns at ss_0v665_125c and 270 ns at
 ff_0v735_m40c, and at tt_0v70_25c the start's lock test had 4 of its 8
 edges matching at 254 ns.
@@ -366,3 +375,21 @@ one preset cycle, so the drive took VCTRL towards 0.35 V for the two
 cycles before that. A forced start with both force bits now drives its
 written code from the drive's start (commit 0edd857), and the logic bench
 printed failures = 0 with it (``python3 benches/logic.py``, 409 s of CPU).
+
+5.8 Pump start and the forced start at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The net sink of section 5.6 was the pump's own start: its up source came
+back 60 to 70 ns after its down source, because vbp started from VDD at
+CP_EN (design note "Pump start after standby"). With the pump's bias on
+BIAS_EN and the deck holding BIAS_EN from its operating point, the
+forced start at ss_0v665_125c and ff_0v735_m40c passed its lock test
+about twice as soon. A 260 ns copy of the tt_0v70_25c deck with EARLY,
+UP and DN written gave DDIV within 4 ps of REF from 90 to 150 ns, and
+3 to 9 ps late from 150 to 260 ns while VC1 still rose by about 0.1 mV
+on the tail of R C1. EARLY stayed high on every edge through the lock
+test's dither of about 6 ps, so no window passed before 494 ns. The
+linear loop model of section 2 had placed the tt start within 4.5 ps
+from the tenth edge on; why the run sat 3 to 9 ps late instead was not
+found (signoff/pending: wake_lock_test).
+

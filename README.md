@@ -48,8 +48,8 @@ The table below holds every row of the specification and the project's own rows 
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
 | Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
 | Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.918 | 0.914 | 0.762 | model |
-| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.73 | 8.20 | 6.78 | model |
-| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.16, +0.05 mV | -0.42, -0.24 mV | -0.35, -0.17 mV | wake bench with the logic of commit 0edd857, schematic |
+| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.85 | 8.22 | 6.67 | model |
+| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.33 mV | -0.99, -0.36 mV | -0.52, -0.46 mV | wake bench (make wake-state) on this tree, schematic |
 | Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -45.0 | -41.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
@@ -57,7 +57,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter files with the logic of commit 5dc7442 (datasheet, section 7), in which the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
 
 ## 2 Set-up
 
