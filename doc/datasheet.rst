@@ -285,7 +285,7 @@ The logic bench (`python3 benches/logic.py`, a command bench with no corners) cl
 
 The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with Kv at the model's locked VCTRL and the pump code that the logic picked.
 
-A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band, measured by ring runs at the lock VCTRL and 10 mV either side (design note "Oscillator gain at the lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
+A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), so no model row is judged yet at a fraction with M above 64, where the DTC gain's LMS is known to run away (signoff/pending: dtc_gain_long_fraction). Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band, measured by ring runs at the lock VCTRL and 10 mV either side (design note "Oscillator gain at the lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
 
 The model rows at each corner are listed below. They are model figures, from the model step (`python3 benches/model.py --params FILE`) on the parameter files that `make model-params` wrote on this tree; the model bench of the sign-off run repeats them from its own parameter step.
 
