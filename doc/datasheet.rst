@@ -201,6 +201,8 @@ Whole bench, CPU and wall time, s               4059/3350    3968/3298    3933/3
 ==============================================  ===========  ===========  ===========  ===========
 
 
+The sign-off run of the clean-clone `.ci/run` on commit fadc99c, whose pump runs its bias on BIAS_EN (both enables are high through these runs), printed settling means of 0.54, -0.92, -2.10 and 0.92 ps, 10 of 10 right signs in every transistor run, model_error_pct of 4.64, 5.54, 43.08 and 6.48% and settle_model_error_pct of 8.12, 7.12, 6.19 and 7.84% in the columns above, and took 2,186 to 2,321 s of CPU a bench (settling path 829 to 871 s, transistor path 610 to 667 s) on an otherwise idle machine.
+
 Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 
 At ff the transistor deck's operating point still fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 8 MHz slow and its first offset is 50.9 ps instead of 40 ps, and the model, started from that state, differs from it by 43.57%. That row stands in signoff/pending (loop_ff_op), with the settling run's own comparison at 6.19%.
@@ -310,7 +312,7 @@ area_estimate_um2                   14,617      16,804      12,430      stretch
 model step CPU, s                   213         228         212
 ==================================  ==========  ==========  ==========  ===============
 
-The figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

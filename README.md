@@ -41,9 +41,9 @@ The table below holds every row of the specification and the project's own rows 
 | BBPD and PFD near zero offset (project row) | 1 | 1 | 1 | 1 | bbpd_near, schematic |
 | BBPD decides, and its offset against the pump's lock point (project rows) | runs | 1, 1.41 ps | 1, 7.71 ps | 1, 1.03 ps | bbpd and bbpd_lock, schematic |
 | Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.54 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.93 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
-| Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.91 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Model against transistors | at most 20% | 4.64 | 5.54 | 43.57 (pending) | loop and model |
+| Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.92 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
+| Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.92 ps, transistor run 10 of 10 signs) | | | loop, schematic |
+| Model against transistors | at most 20% | 4.64 | 5.54 | 43.08 (pending) | loop and model |
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
 | Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
@@ -57,7 +57,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The DTC, loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
 
 ## 2 Set-up
 
@@ -76,11 +76,11 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit 9c2418e, as in that of commit a96ad89, both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.93 and -2.10 ps over the last 32 cycles at tt, ss and ff, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.57%, which stands in signoff/pending.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit fadc99c, as in those of commits 9c2418e and a96ad89, both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.92 and -2.10 ps over the last 32 cycles at tt, ss and ff and 0.92 ps with doubled wires, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.08%, which stands in signoff/pending.
 
-The loop bench took 3,872 to 4,059 s of CPU a corner in that run (its settling path 2,011 to 2,171 s and its transistor path 1,979 to 2,110 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
+The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit 4bb0277 (8 cores, empty HOME, no other run on the machine) took 4,935 s (82 minutes) and ended SIGNOFF OPEN, with exit 0. It ran the tests (369 passed), the spec check in 4,022 s (29 of 36 items passed, every miss on the pending list) and the faults in 879 s, and both planted faults were caught. The four loop benches took 3,737 to 3,930 s of CPU each, the model bench 1,591 to 1,947 s a corner, the dac bench 853 to 927 s and the logic bench 326 s. The model bench printed every model figure of the model step of section 7 of the datasheet exactly, with the relock rows over the model's own wakes and the wake bench's start states, and the dac bench printed dac_reset_drive_start at 0.0492, 0.0374 and 0.0758 mV. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change only the README, the datasheet, the wake bench's design note and signoff/pending.
+The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window does not resolve it (signoff/pending: model_vc1_drift), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change only the README, the datasheet and signoff/pending.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
