@@ -125,7 +125,7 @@ The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The D
 4.3 Pump, bias and DAC
 ----------------------
 
-The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off run of commit a96ad89 printed the same cp mismatch and low-range current, and that of commit 9c2418e the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
+The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off runs of commit a96ad89 and of commit fadc99c (pump bias on BIAS_EN) printed the same cp mismatch and low-range current, and that of commit 9c2418e the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
@@ -153,7 +153,7 @@ dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
 dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.110, 0.113 and 0.059% and the bleed 0.0006, 0.0005 and 0.0005% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 690, 705 and 710 s of CPU). With the old pump, whose OTA started at CP_EN, the up current stayed under 1 uA for over 30 ns after CP_EN.
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.110, 0.113 and 0.059% and the bleed 0.0006, 0.0005 and 0.0005% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 690, 705 and 710 s of CPU). In a short deck of the first cut of this pump with BIAS_EN and CP_EN rising together, as the old pump started, the up current stayed under 1 uA for over 30 ns after CP_EN (design note "Pump start after standby").
 
 5 Closed loop
 =============
@@ -280,7 +280,7 @@ The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from t
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs.
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU).
 
 7 Model
 =======

@@ -61,9 +61,11 @@ Short decks of bias and pump with the first fix (VCTRL held at VDD / 2,
 UP held on, codes 0 and 15 of the high range, gear integration, 2 ps
 steps) gave vbp within 1 mV of its final level 86 to 129 ns after
 BIAS_EN over the three corners, the slowest at ss_0v665_125c code 15.
-With CP_EN 80 ns after BIAS_EN the up current was still 58% low one REF
-cycle after CP_EN at tt_0v70_25c, and with both enables rising together,
-as in the old pump, it stayed under 1 uA for over 30 ns.
+Two more of those decks at tt_0v70_25c, code 7, ran under trap
+integration, so each reading carries the alternation described below.
+With CP_EN 80 ns after BIAS_EN the up current was still about 58% low
+one REF cycle after CP_EN, and with both enables rising together, as in
+the old pump, it stayed under 1 uA for over 30 ns.
 
 Under trap integration the current in the VCTRL source alternated by
 about 9% between time points while every node voltage stood still, so
