@@ -201,33 +201,66 @@ def band_curve(ring, band):
 def kv_at(ring, band, vctrl):
     """Oscillator gain (Hz/V) of band at vctrl.
 
-    Within 2 LOCK_SPAN of the lock point, where the band holds the pair of
-    lock points, it is the slope between them, which is also the slope of
-    the model's table there. Elsewhere it is the slope of a quadratic
-    through the band's points.
+    Within 2 LOCK_SPAN of a lock point, where the band holds a pair of lock
+    points, it is the slope between them, which is also the slope of the
+    model's table there. Elsewhere it is the slope of a quadratic through
+    the band's points.
     """
     levels, frequencies = band_curve(ring, band)
     if not levels[0] - 1e-6 <= vctrl <= levels[-1] + 1e-6:
         raise ParamsError(f"VCTRL {vctrl:.4f} V is outside band {band}'s points")
-    pair = lock_pair(ring, band)
-    if pair is not None and abs(vctrl - pair[0]) <= 2 * LOCK_SPAN:
+    pair = nearest_pair(ring, band, vctrl)
+    if pair is not None:
         return pair[1]
     fit = np.polyfit(levels, frequencies, 2)
     return float(np.polyval(np.polyder(fit), vctrl))
 
 
-def lock_pair(ring, band):
-    """Centre and slope of the two neighbouring points 2 LOCK_SPAN apart in band, or None."""
+def lock_kv(ring, band, vctrl):
+    """Slope of the lock pair of band within 2 LOCK_SPAN of vctrl, with its centre.
+
+    Unlike kv_at there is no fit to fall back on, so a lock point that no
+    lock run has covered fails.
+    """
+    pair = nearest_pair(ring, band, vctrl)
+    if pair is None:
+        raise ParamsError(f"band {band} holds no lock pair within {2 * LOCK_SPAN * 1e3:.0f} mV of "
+                          f"VCTRL {vctrl:.4f} V")
+    return pair[1], pair[0]
+
+
+def nearest_pair(ring, band, vctrl):
+    """Centre and slope of the lock pair of band within 2 LOCK_SPAN of vctrl, or None."""
+    near = [pair for pair in lock_pairs(ring, band) if abs(vctrl - pair[0]) <= 2 * LOCK_SPAN]
+    if not near:
+        return None
+    return min(near, key=lambda pair: abs(vctrl - pair[0]))
+
+
+def lock_pairs(ring, band):
+    """Centre and slope of every two neighbouring points 2 LOCK_SPAN apart in band.
+
+    Two such gaps side by side would leave it open which two points are a
+    pair, so they fail.
+    """
     levels, frequencies = band_curve(ring, band)
     spacing = np.diff(levels)
     found = np.nonzero(np.abs(spacing - 2 * LOCK_SPAN) < 1e-5)[0]
-    if found.size > 1:
-        raise ParamsError(f"band {band} holds {found.size} lock pairs")
-    if found.size == 0:
-        return None
-    index = found[0]
-    slope = (frequencies[index + 1] - frequencies[index]) / spacing[index]
-    return float((levels[index] + levels[index + 1]) / 2), float(slope)
+    if np.any(np.diff(found) == 1):
+        raise ParamsError(f"band {band} holds two gaps of {2 * LOCK_SPAN * 1e3:.0f} mV side by side")
+    pairs = []
+    for index in found:
+        slope = (frequencies[index + 1] - frequencies[index]) / spacing[index]
+        pairs.append((float((levels[index] + levels[index + 1]) / 2), float(slope)))
+    return pairs
+
+
+def lock_pair(ring, band):
+    """Centre and slope of the one lock pair of band, or None."""
+    pairs = lock_pairs(ring, band)
+    if len(pairs) > 1:
+        raise ParamsError(f"band {band} holds {len(pairs)} lock pairs")
+    return pairs[0] if pairs else None
 
 
 def lock_levels(vctrl, span=LOCK_SPAN):
@@ -259,18 +292,26 @@ def with_lock_pair(ring, band, levels, frequencies, clear=LOCK_CLEAR):
 
     Inner points of the band within clear of the lock level give way to
     the pair, so that no short segment joins two runs. The band's end
-    points stay, to keep the control range covered.
+    points stay, to keep the control range covered, unless the pair
+    reaches past them. A pair already in the band must keep both points.
     """
     ring = np.asarray(ring, dtype=float)
     levels, frequencies = _finite(levels, frequencies, least=3)
     centre = levels[1]
     rows = ring[ring[:, 0] == band]
-    ends = (rows[:, 1].min(), rows[:, 1].max())
+    before = lock_pairs(ring, band)
+    low, high = rows[:, 1].min(), rows[:, 1].max()
+    ends = [end for end, beyond in ((low, levels[0] <= low + 1e-6), (high, levels[2] >= high - 1e-6)) if not beyond]
     keep = [row for row in rows if row[1] in ends or abs(row[1] - centre) > clear]
     added = [(band, levels[0], frequencies[0]), (band, levels[2], frequencies[2])]
     table = np.vstack([ring[ring[:, 0] != band], np.array(keep), np.array(added)])
     order = np.lexsort((table[:, 1], table[:, 0]))
-    return table[order]
+    table = table[order]
+    after = [pair[0] for pair in lock_pairs(table, band)]
+    for pair in before:
+        if not any(abs(pair[0] - other) < 1e-6 for other in after):
+            raise ParamsError(f"the lock pair at {centre:.4f} V in band {band} would break the one at {pair[0]:.4f} V")
+    return table
 
 
 def lock_point(ring, target):
@@ -678,7 +719,7 @@ def ring_schedule(levels, band, periods=1.3, settle=RING_SETTLE):
     return starts, windows
 
 
-def ring_deck(setup, band, levels, periods=1.3, settle=RING_SETTLE):
+def ring_deck(setup, band, levels, periods=1.3, settle=RING_SETTLE, step=2e-12):
     """Ring and buffers at one band, VCTRL stepped through levels from a stiff source.
 
     Two kit inverters on DIVIN stand in for the input gate of the MMD.
@@ -703,7 +744,7 @@ def ring_deck(setup, band, levels, periods=1.3, settle=RING_SETTLE):
         ".ic v(vdd)={vdd}",
         # The run goes on past the last window, because one run at ss_0v665_125c
         # stopped with "timestep too small" on its very last step.
-        f".tran 1p {windows[-1][1] + 30e-12:.5e} 0 2p uic",
+        f".tran 1p {windows[-1][1] + 30e-12:.5e} 0 {step * 1e12:g}p uic",
     )
     deck.wire("vctrl", "divin", "divin_load1", "divin_load2", *PHASES, *OUTPUTS)
     probes = ["v(en)", *(f"v({net})" for net in OUTPUTS)]

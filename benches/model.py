@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import area, cosim, loopeq, modelsim, params, wakestate  # noqa: E402
+from atiwake import area, cosim, loopeq, modelsim, params, stepfit, wakestate  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -659,7 +659,7 @@ def loop_rows(values, code, band, vctrl, n=N_LOCK):
     codes = set(up[:, 0].astype(int))
     if code not in codes:
         raise BenchError(f"pump code {code} is not in the parameter tables")
-    kv = params.kv_at(ring, band, vctrl)
+    kv, _ = params.lock_kv(ring, band, vctrl)
     figures = {}
     # The codes either side stay in the range of code
     for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
@@ -714,7 +714,11 @@ def cold_rows(outcomes):
 
 
 def bandwidth_rows(values, outcomes):
-    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed."""
+    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed.
+
+    Kv comes from the lock pair about each lock point, so a cold start that
+    ends where no lock run has been withholds the row.
+    """
     low, high = BANDWIDTH * (1 - BANDWIDTH_SPREAD), BANDWIDTH * (1 + BANDWIDTH_SPREAD)
     bandwidths, margins = [], []
     for n in LOOP_N:
@@ -723,20 +727,43 @@ def bandwidth_rows(values, outcomes):
             print(f"bandwidth_mhz not printed: no cold start locked at N = {n}")
             return
         found = []
-        for outcome in locked:
-            figures = outcome.figures
-            rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
-                             lock_vctrl(values, figures), n)
-            found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+        try:
+            for outcome in locked:
+                figures = outcome.figures
+                rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
+                                 lock_vctrl(values, figures), n)
+                found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+            kv_lines = lock_kv_lines(values, n, locked)
+        except (BenchError, params.ParamsError) as error:
+            print(plain(f"bandwidth_mhz not printed: {error} (N {n})"))
+            return
         bandwidth = modelsim.worst_bandwidth([value for value, _ in found], low, high)
         margin = min(value for _, value in found)
         codes = sorted({pump_code_of(outcome.figures) for outcome in locked})
+        for line in kv_lines:
+            print(line)
         print(f"loop at N = {n}: bandwidth {bandwidth:.3f} MHz, phase margin {margin:.2f} deg, "
               f"pump codes {codes}, over {len(locked)} locked cold starts")
         bandwidths.append(bandwidth)
         margins.append(margin)
     print(f"bandwidth_mhz = {modelsim.worst_bandwidth(bandwidths, low, high):.4f}")
     print(f"phase_margin_deg = {min(margins):.4f}")
+
+
+def lock_kv_lines(values, n, locked):
+    """Kv of each band that the cold starts at n locked in, at the mean of their lock VCTRL."""
+    ring = np.asarray(values["ring"])
+    bands = sorted({int(round(outcome.figures["band"])) for outcome in locked})
+    lines = []
+    for band in bands:
+        levels = [lock_vctrl(values, outcome.figures) for outcome in locked
+                  if int(round(outcome.figures["band"])) == band]
+        vctrl = float(np.mean(levels))
+        kv, centre = params.lock_kv(ring, band, vctrl)
+        lines.append(f"Kv at N = {n}: band {band}, VCTRL {vctrl:.4f} V over {len(levels)} cold starts "
+                     f"({min(levels):.4f} to {max(levels):.4f} V), {kv / 1e9:.3f} GHz/V from the lock pair "
+                     f"about {centre:.4f} V")
+    return lines
 
 
 def listed(values, unit):
@@ -869,12 +896,190 @@ def lock_event_rows(outcomes, suffix):
     print(f"losses_per_ms{suffix} = {modelsim.event_rate(total, 'losses'):.3f}")
 
 
+# ------------------------------------------------------------------
+# Kv at the lock point of every N
+# ------------------------------------------------------------------
+
+def loop_lock_targets(ring, n_values=LOOP_N):
+    """N, band and VCTRL of every lock candidate of n_values whose band holds no lock pair there."""
+    targets = []
+    for n in n_values:
+        for band, vctrl in params.lock_candidates(ring, n * F_REF):
+            if params.nearest_pair(ring, band, vctrl) is None:
+                targets.append((n, band, vctrl))
+    return targets
+
+
+def loop_lock_run(setup, n, band, vctrl):
+    """Band at vctrl and LOCK_SPAN either side, in a run named after N.
+
+    A run that stops is run again at 1 ps steps, because the run of band 0
+    at N = 16.25 at ff_0v735_m40c stopped with "timestep too small" on
+    VCTRL at its second level step at 2 ps.
+    """
+    levels = params.lock_levels(vctrl)
+    name = f"ring_lock_n{n:.4f}_band{band:02d}".replace(".", "p")
+    try:
+        _, data, _ = simulate(setup, name, params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE))
+    except BenchError as error:
+        say(f"{name} again at 1 ps steps: {error}")
+        deck = params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE, step=1e-12)
+        _, data, _ = simulate(setup, f"{name}_1ps", deck)
+    _, windows = params.ring_schedule(levels, band, LOCK_PERIODS, LOCK_SETTLE)
+    frequencies = np.array([window_frequency(setup, data, begin, end) for begin, end in windows])
+    return levels, frequencies
+
+
+def loop_lock_pairs(setup, values, workers):
+    """Ring table with a lock pair at both lock candidates of every N of LOOP_N, from ring runs on transistors."""
+    ring = np.asarray(values["ring"], dtype=float)
+    targets = loop_lock_targets(ring)
+    cpu = setup["cpu"]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = [pool.submit(quiet, loop_lock_run, setup, *target) for target in targets]
+        found = [shown(run) for run in runs]
+    for (n, band, guess), (levels, frequencies) in zip(targets, found):
+        fitted = params.kv_at(ring, band, guess)
+        kv, vctrl = params.lock_gain(levels, frequencies, n * F_REF)
+        ring = params.with_lock_pair(ring, band, levels, frequencies)
+        print(f"lock pair at N = {n}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
+              f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
+    for n in LOOP_N:
+        for band, vctrl in params.lock_candidates(ring, n * F_REF):
+            kv, centre = params.lock_kv(ring, band, vctrl)
+            print(f"lock point at N = {n}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
+                  f"(lock pair about {centre:.4f} V)")
+    print(f"loop_lock_pair_cpu_s = {setup['cpu'] - cpu:.0f}")
+    return ring
+
+
+def loop_parameters(setup, path, workdir, workers):
+    """The parameter file with the lock pairs of every N added, written into workdir, or path without them.
+
+    The pairs need the transistor decks, so a model step run on its own
+    from --params keeps the file as it is, and the rows that need a pair
+    at a lock point are withheld.
+    """
+    values = params.read_params(path)
+    if "header" not in setup:
+        print(f"lock pairs of every N not measured: no transistor decks in a model step on its own; {path} as it is")
+        return path, values
+    values["ring"] = loop_lock_pairs(setup, values, workers)
+    loop_path = workdir / "params_loop.txt"
+    command = f"benches/model.py, model step: {path} with a lock pair at both lock candidates of N = " \
+              + ", ".join(f"{n}" for n in LOOP_N)
+    loop_path.write_text(params.format_params(values, command, ["Block runs on the schematic at this corner."]))
+    params.read_params(loop_path)
+    print(f"parameters with the lock pairs written to {loop_path}")
+    return loop_path, values
+
+
+# ------------------------------------------------------------------
+# Bandwidth from the model's step response
+# ------------------------------------------------------------------
+
+STEP_PS     = 5.0
+STEP_CYCLES = 256
+# The equations are judged against a fit of the model's own step at the
+# same lock point, within 5%
+STEP_WITHIN_PCT = 5.0
+
+
+def dtc_gain_for(values, n):
+    """DTC gain register that maps the residue at n onto the DTC table's mean LSB."""
+    dtc = np.asarray(values["dtc"], dtype=float)
+    lsb = params.dtc_linearity(dtc[:, 0], dtc[:, 1])["lsb"]
+    _, _, modulus = modelsim.ratio(n)
+    return int(round(256 * params.REF_PERIOD / (n * modulus * lsb)))
+
+
+def step_cases(values, outcomes):
+    """A step case at each N of LOOP_N from its cold start without jitter (seed 1), or the reason it has none."""
+    cases, missing = [], {}
+    for n in LOOP_N:
+        cold = [outcome for outcome in outcomes if outcome.case.n == n and outcome.case.seed == 1
+                and outcome.case.jitter == 0.0 and "pump_code" in outcome.figures and "trim" in outcome.figures]
+        if not cold:
+            missing[n] = "no cold start without jitter locked"
+            continue
+        figures = cold[0].figures
+        vctrl = lock_vctrl(values, figures)
+        options = (("band", int(round(figures["band"]))), ("pump_code", pump_code_of(figures)),
+                   ("trim", int(round(figures["trim"]))), ("dtc_gain", dtc_gain_for(values, n)),
+                   ("vctrl", f"{vctrl:.6f}"), ("vc1", f"{vctrl:.6f}"), ("step_ps", STEP_PS),
+                   ("cycles", STEP_CYCLES))
+        cases.append(modelsim.Case("step", n, 1, 0.0, options))
+    return cases, missing
+
+
+def step_fit(values, outcome):
+    """Loop equations at a step case's lock point, and the fit of their gain to its record."""
+    options = dict(outcome.case.options)
+    band, code = options["band"], options["pump_code"]
+    vctrl = float(options["vctrl"])
+    ring = np.asarray(values["ring"])
+    up, down = np.asarray(values["cp_up"]), np.asarray(values["cp_dn"])
+    kv, _ = params.lock_kv(ring, band, vctrl)
+    icp = (pump_current(up, code, vctrl) + pump_current(down, code, vctrl)) / 2
+    loop = loopeq.Loop(icp=icp, kv=kv, n=outcome.case.n, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
+                       c2=values["lpf_c2_f"], delay=SAMPLING_DELAY)
+    record = np.atleast_1d(np.asarray(outcome.figures["step_error_ps"], dtype=float)) * 1e-12
+    if record.size != STEP_CYCLES:
+        raise stepfit.StepFitError(f"the model printed {record.size} step cycles for {STEP_CYCLES}")
+    _, _, modulus = modelsim.ratio(outcome.case.n)
+    found = stepfit.fit(record, loop, STEP_PS * 1e-12, modulus)
+    found.update({"row_hz": loopeq.bandwidth(loop), "sampled_hz": loopeq.sampled_bandwidth(loop), "kv": kv,
+                  "icp": icp, "band": band, "code": code, "vctrl": vctrl})
+    return found
+
+
+def bandwidth_step_rows(path, values, outcomes, workdir, workers):
+    """Model steps at every N of LOOP_N, the bandwidth of a fit of each beside the equations', worst printed.
+
+    Returns the CPU seconds of the step runs.
+    """
+    cases, missing = step_cases(values, outcomes)
+    print(f"step cases: a {STEP_PS:g} ps REF step at each N of {LOOP_N} from the band, pump code and trim of its "
+          f"cold start without jitter, the loop's own state, {STEP_CYCLES} REF cycles recorded")
+    runs = modelsim.run_cases(path, cases, workdir, workers) if cases else []
+    cpu = sum(outcome.figures.get("cpu_s", 0.0) for outcome in runs)
+    pairs, reasons = [], dict(missing)
+    for outcome in runs:
+        n = outcome.case.n
+        if not outcome.ok:
+            reasons[n] = outcome.error
+            continue
+        try:
+            found = step_fit(values, outcome)
+        except (stepfit.StepFitError, params.ParamsError, loopeq.LoopError) as error:
+            reasons[n] = str(error)
+            continue
+        ratio = found["bandwidth_hz"] / found["row_hz"]
+        case_line(outcome, f"band {found['band']}, pump code {found['code']}, VCTRL {found['vctrl']:.4f} V, "
+                           f"Kv {found['kv'] / 1e9:.3f} GHz/V, Icp {found['icp'] * 1e6:.2f} uA: equations "
+                           f"{found['row_hz'] / 1e6:.3f} MHz, step fit {found['bandwidth_hz'] / 1e6:.3f} MHz, "
+                           f"ratio {ratio:.4f}, gain factor {found['factor']:.4f}, misfit "
+                           f"{found['misfit_s'] * 1e12:.4f} ps rms ({found['unscaled_misfit_s'] * 1e12:.4f} ps "
+                           f"unscaled); sampled pump without the delay {found['sampled_hz'] / 1e6:.3f} MHz")
+        pairs.append((n, found["row_hz"], found["bandwidth_hz"]))
+    for n, reason in sorted(reasons.items()):
+        print(plain(f"step fit, N {n}: none ({reason})"))
+    print(f"model_step_cpu_s = {cpu:.0f}")
+    if reasons:
+        print("bandwidth_step_error_pct not printed: a step at an N of LOOP_N has no fit")
+        return cpu
+    worst, error = stepfit.worst_error([(row, fitted) for _, row, fitted in pairs])
+    print(f"bandwidth step fit worst at N = {pairs[worst][0]}: {error:+.3f}% against the equations")
+    print(f"bandwidth_step_error_pct = {abs(error):.4f}")
+    return cpu
+
+
 def model_step(setup, path, state):
     """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
-    values = params.read_params(path)
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
+    path, values = loop_parameters(setup, path, workdir, workers)
     cases = model_cases(state)
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
@@ -909,6 +1114,10 @@ def model_step(setup, path, state):
                 print(f"{name} = {rows[name]:.4f}")
 
     bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
+    try:
+        cpu += bandwidth_step_rows(path, values, outcomes, workdir, workers)
+    except modelsim.ModelError as error:
+        raise BenchError(f"model steps: {str(error).splitlines()[0]}") from error
     cold_rows(outcomes)
     relock_rows(scenario("relock"), scenario("wake_state"), state)
     spur_rows(scenario("spur"))
@@ -948,11 +1157,11 @@ def main():
 
     setup = setting()
     mode = os.environ.get("ATIWAKE_MODEL", "all")
-    if mode not in ("all", "params"):
-        raise BenchError(f"ATIWAKE_MODEL={mode} is neither all nor params")
+    if mode not in ("all", "params", "model"):
+        raise BenchError(f"ATIWAKE_MODEL={mode} is none of all, params and model")
 
     # Read ahead of the block runs, so that a missing state file costs no run
-    state = start_state(wakestate.state_path(setup["corner"]), setup["corner"]) if mode == "all" else None
+    state = start_state(wakestate.state_path(setup["corner"]), setup["corner"]) if mode != "params" else None
 
     estimate = area.estimate(setup["text"], setup["factors"])
     print(f"area_estimate_um2 = {estimate['total_um2']:.1f}")
@@ -960,10 +1169,15 @@ def main():
     for part, value in sorted(estimate["parts"].items()):
         print(f"area of {part}: {value:.1f} um2")
 
-    found, missing = parameter_step(setup)
-    path = write_parameters(setup, found, missing, mode)
-    if mode == "params":
-        return
+    # ATIWAKE_MODEL=model runs the model step on the committed parameter
+    # file, with the block runs that the model step needs itself
+    if mode == "model":
+        path = ROOT / "model" / "params" / f"{setup['corner']}.txt"
+    else:
+        found, missing = parameter_step(setup)
+        path = write_parameters(setup, found, missing, mode)
+        if mode == "params":
+            return
     model_step(setup, path, state)
     print(f"cpu_s = {setup['cpu']:.0f}")
 

@@ -490,10 +490,14 @@ module model_bench;
     // ring_error_hz, when given, is a measured ring frequency less N F_REF at
     // ring_vctrl (the start VCTRL by default). The band's table is then scaled
     // through ring_drift to pass through that point, which keeps its Kv.
+    // step_ps, when given, places the first sample that far from the loop's
+    // own steady error instead of at start_ps, and the loop keeps its own
+    // filter state. A given VCTRL would start it off its lock frequency
+    // wherever the bleed gives VCTRL a ripple within the REF cycle.
     task automatic step();
-        real vctrl_v = 0.35, vc1_v = 0.35, start_ps = 40.0, ring_error_hz, ring_vctrl_v, taken_us;
+        real vctrl_v = 0.35, vc1_v = 0.35, start_ps = 40.0, ring_error_hz, ring_vctrl_v, taken_us, step_ps;
         real residue_error_s, residue_delay_s, change_s, locked_hz, start_hz, crossing_s, shift_s;
-        bit  measured_ring, steady;
+        bit  measured_ring, steady, relative;
         int  band = 8, pump = 5, trim = 64, gain = 9275, vcode, cycles = 64, disturbed = 0;
         logic [3:0] state;
         void'($value$plusargs("vctrl=%f", vctrl_v));
@@ -505,6 +509,7 @@ module model_bench;
         void'($value$plusargs("start_ps=%f", start_ps));
         void'($value$plusargs("cycles=%d", cycles));
         measured_ring = $value$plusargs("ring_error_hz=%f", ring_error_hz);
+        relative      = $value$plusargs("step_ps=%f", step_ps);
         if (!$value$plusargs("ring_vctrl=%f", ring_vctrl_v))
             ring_vctrl_v = vctrl_v;
         vcode = int'(vctrl_v / dac_lsb_v);
@@ -554,9 +559,19 @@ module model_bench;
             @(model.phase_sampled);
         while (int'(model.logic_top.accumulator.acc) != 0);
 
+        if (relative)
+            start_ps = residue_error_s * 1e12 + step_ps;
+        $display("step_steady_ps = %.4f", residue_error_s * 1e12);
+
         // State 0.2 ns after a DDIV edge, once its pump pulse has ended
         #(0.2);
         locked_hz = model.frequency;
+        if (relative) begin
+            model.lpf.advance($realtime * 1e-9);
+            vctrl_v = model.lpf.vctrl;
+            vc1_v   = model.lpf.vc1;
+            $display("step_vctrl_v = %.6f", vctrl_v);
+        end
         model.lpf.set_state(vctrl_v, vc1_v);
         if (measured_ring)
             model.ring_drift = ((real'(nint) + real'(frac_k) / real'(frac_m)) / REF_PERIOD_S + ring_error_hz)

@@ -75,7 +75,8 @@ def test_pump_code_of_the_low_range():
 
 
 def loop_values(kv=3e9, current=20e-6):
-    levels = np.linspace(0.2, 0.5, 7)
+    # A lock pair about 0.35 V, as the lock runs leave it
+    levels = np.array([0.2, 0.25, 0.3, 0.34, 0.36, 0.4, 0.45, 0.5])
     ring = [(9, level, 4.6e9 + kv * (level - 0.35)) for level in levels]
     table = [(code, level, current * (code + 1)) for code in range(16) for level in levels]
     return {"ring": ring, "cp_up": table, "cp_dn": table, "lpf_r_ohm": 10e3, "lpf_c1_f": 24e-12,
@@ -241,3 +242,101 @@ def test_bandwidth_rows_print_the_worst_n_and_fail_without_one(capsys):
                                                               abs=1e-4)]
     bench.bandwidth_rows(values, runs[:2])
     assert printed(capsys, "bandwidth_mhz") == []
+
+
+def test_bandwidth_rows_need_a_lock_pair_at_every_lock_point(capsys):
+    values = loop_values(current=60e-6)
+    runs = [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, 1, 1.0),
+                                   {"pump_code": 4.0, "band": 9.0, "vctrl_v": 0.35 if n != 19.2 else 0.42})
+            for n in bench.LOOP_N]
+    bench.bandwidth_rows(values, runs)
+    out = capsys.readouterr().out
+    assert "bandwidth_mhz = " not in out and "no lock pair" in out
+    assert "Kv at N = 16.25: band 9, VCTRL 0.3500 V over 1 cold starts" in out
+
+
+# Kv at every lock point
+
+def test_lock_targets_skip_the_bands_that_hold_a_pair():
+    ring = np.array([(band, level, 3.6e9 + 0.25e9 * band + 3e9 * (level - 0.35))
+                     for band in range(16) for level in np.linspace(0.2, 0.5, 5)])
+    targets = bench.loop_lock_targets(ring)
+    assert {n for n, _, _ in targets} == set(bench.LOOP_N)
+    n, band, vctrl = targets[0]
+    levels = bench.params.lock_levels(vctrl)
+    paired = bench.params.with_lock_pair(ring, band, levels, 3.6e9 + 0.25e9 * band + 3e9 * (levels - 0.35))
+    left = bench.loop_lock_targets(paired)
+    assert (n, band) not in {(m, other) for m, other, _ in left}
+    assert len(left) == len(targets) - 1
+
+
+def test_model_step_on_its_own_keeps_the_file(tmp_path, capsys):
+    path = ROOT / "model" / "params" / "tt_0v70_25c.txt"
+    found, values = bench.loop_parameters({"folder": tmp_path, "cpu": 0.0}, path, tmp_path, 1)
+    assert found == path and "lock pairs of every N not measured" in capsys.readouterr().out
+    assert len(values["ring"]) == len(bench.params.read_params(path)["ring"])
+
+
+# Bandwidth from the model's step
+
+def step_values():
+    values = loop_values(current=2.4e-6)
+    values["dtc"] = [(code, 150e-12 + 1.2e-12 * code) for code in range(256)]
+    return values
+
+
+def test_dtc_gain_for_a_known_lsb():
+    assert bench.dtc_gain_for(step_values(), 18.4) == 9275
+    assert bench.dtc_gain_for(step_values(), 16.25) == round(256 * 4e-9 / (16.25 * 4 * 1.2e-12))
+
+
+def test_step_cases_start_from_the_cold_start_without_jitter():
+    values = step_values()
+    lock = {"pump_code": 4.0, "pump_low": 1.0, "band": 9.0, "vctrl_v": 0.351, "trim": 60.0}
+    cold = [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, 1, scale), dict(lock, band=float(8 + scale)))
+            for n in bench.LOOP_N[:2] for scale in (1.0, 0.0)]
+    cases, missing = bench.step_cases(values, cold)
+    assert [case.n for case in cases] == list(bench.LOOP_N[:2]) and list(missing) == [bench.LOOP_N[2]]
+    options = dict(cases[0].options)
+    assert (options["band"], options["pump_code"], options["trim"]) == (8, 20, 60)
+    assert options["vctrl"] == "0.351000" and options["step_ps"] == bench.STEP_PS
+    assert cases[0].jitter == 0.0 and cases[0].scenario == "step"
+
+
+def step_outcome(values, case, factor):
+    options = dict(case.options)
+    up = np.asarray(values["cp_up"])
+    icp = bench.pump_current(up, options["pump_code"], float(options["vctrl"]))
+    loop = bench.loopeq.Loop(icp=icp, kv=3e9, n=case.n, r=10e3, c1=24e-12, c2=1.2e-12, delay=2e-9)
+    error = bench.loopeq.step_error(bench.stepfit.scaled(loop, factor), bench.STEP_CYCLES, advance=2e-9)
+    return bench.modelsim.Outcome(case, {"step_error_ps": list(bench.STEP_PS * error + 0.4), "cpu_s": 0.2})
+
+
+def run_steps(monkeypatch, capsys, factors, broken=()):
+    values = step_values()
+    lock = {"pump_code": 4.0, "band": 9.0, "vctrl_v": 0.35, "trim": 64.0}
+    cold = [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, 1, 0.0), dict(lock)) for n in bench.LOOP_N]
+
+    def fake(path, cases, workdir, workers):
+        return [bench.modelsim.Outcome(case, error="step: the forced loop did not lock") if case.n in broken
+                else step_outcome(values, case, factors[case.n]) for case in cases]
+
+    monkeypatch.setattr(bench.modelsim, "run_cases", fake)
+    cpu = bench.bandwidth_step_rows(Path("params.txt"), values, cold, Path("work"), 1)
+    return cpu, capsys.readouterr().out
+
+
+def test_step_rows_print_the_worst_n_in_either_order(monkeypatch, capsys):
+    for factors in ({16.25: 1.0, 18.4: 0.9, 19.2: 1.05}, {16.25: 0.9, 18.4: 1.05, 19.2: 1.0}):
+        cpu, out = run_steps(monkeypatch, capsys, factors)
+        worst = min(factors, key=factors.get)
+        assert f"bandwidth step fit worst at N = {worst}:" in out
+        error = float(out.split("bandwidth_step_error_pct = ")[1].split()[0])
+        assert 5 < error < 15 and cpu == pytest.approx(0.6)
+
+
+def test_step_rows_catch_a_factor_two_and_a_missing_fit(monkeypatch, capsys):
+    _, out = run_steps(monkeypatch, capsys, {16.25: 1.0, 18.4: 2.0, 19.2: 1.0})
+    assert float(out.split("bandwidth_step_error_pct = ")[1].split()[0]) > 50
+    _, out = run_steps(monkeypatch, capsys, {16.25: 1.0, 18.4: 1.0, 19.2: 1.0}, broken=(19.2,))
+    assert "bandwidth_step_error_pct = " not in out and "did not lock" in out

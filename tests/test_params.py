@@ -282,14 +282,43 @@ def test_lock_pair_replaces_near_points_and_keeps_the_ends():
     params.check_params(values)
 
 
-def test_two_lock_pairs_fail():
+def test_two_lock_pairs_each_give_their_own_kv():
+    ring = quadratic_ring()
+    first = params.lock_levels(0.3)
+    table = params.with_lock_pair(ring, 5, first, 4e9 + 4e9 * first)
+    second = params.lock_levels(0.45)
+    table = params.with_lock_pair(table, 5, second, 4e9 + 6e9 * second)
+    assert params.kv_at(table, 5, 0.3) == pytest.approx(4e9, rel=1e-9)
+    assert params.kv_at(table, 5, 0.46) == pytest.approx(6e9, rel=1e-9)
+    assert params.lock_kv(table, 5, 0.44) == pytest.approx((6e9, 0.45), rel=1e-9)
+    # The wake bench wants the one pair of its band
+    with pytest.raises(params.ParamsError, match="lock pairs"):
+        params.lock_pair(table, 5)
+
+
+def test_lock_kv_has_no_fit_to_fall_back_on():
     ring = quadratic_ring()
     levels = params.lock_levels(0.3)
     table = params.with_lock_pair(ring, 5, levels, 4e9 + 4e9 * levels)
-    levels = params.lock_levels(0.45)
-    table = params.with_lock_pair(table, 5, levels, 4e9 + 4e9 * levels)
-    with pytest.raises(params.ParamsError, match="lock pairs"):
-        params.kv_at(table, 5, 0.3)
+    assert params.lock_kv(table, 5, 0.319) == pytest.approx((4e9, 0.3), rel=1e-9)
+    for band, vctrl in ((5, 0.322), (5, 0.45), (6, 0.3)):
+        with pytest.raises(params.ParamsError, match="no lock pair"):
+            params.lock_kv(table, band, vctrl)
+
+
+def test_a_new_pair_must_not_break_an_old_one():
+    ring = quadratic_ring()
+    levels = params.lock_levels(0.3)
+    table = params.with_lock_pair(ring, 5, levels, 4e9 + 4e9 * levels)
+    levels = params.lock_levels(0.32)
+    with pytest.raises(params.ParamsError):
+        params.with_lock_pair(table, 5, levels, 4e9 + 4e9 * levels)
+
+
+def test_gaps_of_a_pair_side_by_side_fail():
+    ring = np.array([(5, level, 4e9 * level) for level in (0.2, 0.3, 0.32, 0.34, 0.5)])
+    with pytest.raises(params.ParamsError, match="side by side"):
+        params.lock_pairs(ring, 5)
 
 
 # DTC linearity
