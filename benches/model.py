@@ -733,37 +733,18 @@ def bandwidth_rows(values, outcomes):
                 rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
                                  lock_vctrl(values, figures), n)
                 found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
-            kv_lines = lock_kv_lines(values, n, locked)
         except (BenchError, params.ParamsError) as error:
             print(plain(f"bandwidth_mhz not printed: {error} (N {n})"))
             return
         bandwidth = modelsim.worst_bandwidth([value for value, _ in found], low, high)
         margin = min(value for _, value in found)
         codes = sorted({pump_code_of(outcome.figures) for outcome in locked})
-        for line in kv_lines:
-            print(line)
         print(f"loop at N = {n}: bandwidth {bandwidth:.3f} MHz, phase margin {margin:.2f} deg, "
               f"pump codes {codes}, over {len(locked)} locked cold starts")
         bandwidths.append(bandwidth)
         margins.append(margin)
     print(f"bandwidth_mhz = {modelsim.worst_bandwidth(bandwidths, low, high):.4f}")
     print(f"phase_margin_deg = {min(margins):.4f}")
-
-
-def lock_kv_lines(values, n, locked):
-    """Kv of each band that the cold starts at n locked in, at the mean of their lock VCTRL."""
-    ring = np.asarray(values["ring"])
-    bands = sorted({int(round(outcome.figures["band"])) for outcome in locked})
-    lines = []
-    for band in bands:
-        levels = [lock_vctrl(values, outcome.figures) for outcome in locked
-                  if int(round(outcome.figures["band"])) == band]
-        vctrl = float(np.mean(levels))
-        kv, centre = params.lock_kv(ring, band, vctrl)
-        lines.append(f"Kv at N = {n}: band {band}, VCTRL {vctrl:.4f} V over {len(levels)} cold starts "
-                     f"({min(levels):.4f} to {max(levels):.4f} V), {kv / 1e9:.3f} GHz/V from the lock pair "
-                     f"about {centre:.4f} V")
-    return lines
 
 
 def listed(values, unit):
@@ -900,14 +881,16 @@ def lock_event_rows(outcomes, suffix):
 # Kv at the lock point of every N
 # ------------------------------------------------------------------
 
-def loop_lock_targets(ring, n_values=LOOP_N):
-    """N, band and VCTRL of every lock candidate of n_values whose band holds no lock pair there."""
-    targets = []
+def lock_points(values, outcomes, n_values=LOOP_N):
+    """Band and mean lock VCTRL of the locked cold starts at each N, with their spread and count."""
+    points = []
     for n in n_values:
-        for band, vctrl in params.lock_candidates(ring, n * F_REF):
-            if params.nearest_pair(ring, band, vctrl) is None:
-                targets.append((n, band, vctrl))
-    return targets
+        locked = [outcome for outcome in outcomes if outcome.case.n == n and "pump_code" in outcome.figures]
+        for band in sorted({int(round(outcome.figures["band"])) for outcome in locked}):
+            levels = [lock_vctrl(values, outcome.figures) for outcome in locked
+                      if int(round(outcome.figures["band"])) == band]
+            points.append((n, band, float(np.mean(levels)), min(levels), max(levels), len(levels)))
+    return points
 
 
 def loop_lock_run(setup, n, band, vctrl):
@@ -930,10 +913,10 @@ def loop_lock_run(setup, n, band, vctrl):
     return levels, frequencies
 
 
-def loop_lock_pairs(setup, values, workers):
-    """Ring table with a lock pair at both lock candidates of every N of LOOP_N, from ring runs on transistors."""
+def loop_lock_pairs(setup, values, points, workers):
+    """Ring table with a lock pair at every lock point that has none, from ring runs on transistors."""
     ring = np.asarray(values["ring"], dtype=float)
-    targets = loop_lock_targets(ring)
+    targets = [(n, band, vctrl) for n, band, vctrl, *_ in points if params.nearest_pair(ring, band, vctrl) is None]
     cpu = setup["cpu"]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         runs = [pool.submit(quiet, loop_lock_run, setup, *target) for target in targets]
@@ -942,36 +925,48 @@ def loop_lock_pairs(setup, values, workers):
         fitted = params.kv_at(ring, band, guess)
         kv, vctrl = params.lock_gain(levels, frequencies, n * F_REF)
         ring = params.with_lock_pair(ring, band, levels, frequencies)
-        print(f"lock pair at N = {n}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
-              f"(quadratic through the band: {guess:.4f} V, {fitted / 1e9:.3f} GHz/V)")
-    for n in LOOP_N:
-        for band, vctrl in params.lock_candidates(ring, n * F_REF):
-            kv, centre = params.lock_kv(ring, band, vctrl)
-            print(f"lock point at N = {n}: band {band}, VCTRL {vctrl:.4f} V, Kv {kv / 1e9:.3f} GHz/V "
-                  f"(lock pair about {centre:.4f} V)")
+        print(f"lock pair at N = {n}: band {band}, about {guess:.4f} V, lock on transistors at {vctrl:.4f} V, "
+              f"Kv {kv / 1e9:.3f} GHz/V (quadratic through the band: {fitted / 1e9:.3f} GHz/V)")
     print(f"loop_lock_pair_cpu_s = {setup['cpu'] - cpu:.0f}")
     return ring
 
 
-def loop_parameters(setup, path, workdir, workers):
-    """The parameter file with the lock pairs of every N added, written into workdir, or path without them.
+def loop_parameters(setup, path, values, outcomes, workdir, workers):
+    """The parameter file with a lock pair at the lock point of every N, written into workdir.
 
-    The pairs need the transistor decks, so a model step run on its own
-    from --params keeps the file as it is, and the rows that need a pair
-    at a lock point are withheld.
+    The lock points are those of the cold starts, which run on the file as
+    it is, so that the pairs move no other row. The pairs need the
+    transistor decks, so a model step on its own keeps the file, and the
+    rows that need a pair at a lock point are withheld.
     """
-    values = params.read_params(path)
+    points = lock_points(values, outcomes)
     if "header" not in setup:
         print(f"lock pairs of every N not measured: no transistor decks in a model step on its own; {path} as it is")
-        return path, values
-    values["ring"] = loop_lock_pairs(setup, values, workers)
+        return path, values, points
+    values = dict(values)
+    values["ring"] = loop_lock_pairs(setup, values, points, workers)
     loop_path = workdir / "params_loop.txt"
-    command = f"benches/model.py, model step: {path} with a lock pair at both lock candidates of N = " \
+    command = f"benches/model.py, model step: {path} with a lock pair at the cold starts' lock points of N = " \
               + ", ".join(f"{n}" for n in LOOP_N)
     loop_path.write_text(params.format_params(values, command, ["Block runs on the schematic at this corner."]))
     params.read_params(loop_path)
     print(f"parameters with the lock pairs written to {loop_path}")
-    return loop_path, values
+    return loop_path, values, points
+
+
+def lock_kv_lines(values, points, outcomes):
+    """Kv of every lock point from its lock pair, beside the slope of the model's table at its cold starts."""
+    ring = np.asarray(values["ring"])
+    lines = []
+    for n, band, vctrl, low, high, count in points:
+        kv, centre = params.lock_kv(ring, band, vctrl)
+        own = [outcome.figures["kv_ghz_per_v"] for outcome in outcomes if outcome.case.n == n
+               and "kv_ghz_per_v" in outcome.figures and int(round(outcome.figures.get("band", -1))) == band]
+        table = f", model table {np.mean(own):.3f} GHz/V" if own else ""
+        lines.append(f"Kv at N = {n}: band {band}, VCTRL {vctrl:.4f} V over {count} cold starts "
+                     f"({low:.4f} to {high:.4f} V), {kv / 1e9:.3f} GHz/V from the lock pair about {centre:.4f} V"
+                     f"{table}")
+    return lines
 
 
 # ------------------------------------------------------------------
@@ -1074,12 +1069,31 @@ def bandwidth_step_rows(path, values, outcomes, workdir, workers):
     return cpu
 
 
+def loop_kv_rows(setup, path, values, outcomes, workdir, workers):
+    """Lock pairs at every N's lock point, the bandwidth row on their Kv, and the model steps that check it.
+
+    Returns the CPU seconds of the model steps.
+    """
+    cold = [outcome for outcome in outcomes if outcome.case.n in LOOP_N]
+    loop_path, loop_values, points = loop_parameters(setup, path, values, cold, workdir, workers)
+    try:
+        for line in lock_kv_lines(loop_values, points, cold):
+            print(line)
+    except params.ParamsError as error:
+        print(plain(f"Kv at the lock points: {error}"))
+    bandwidth_rows(loop_values, cold)
+    try:
+        return bandwidth_step_rows(loop_path, loop_values, outcomes, workdir, workers)
+    except modelsim.ModelError as error:
+        raise BenchError(f"model steps: {str(error).splitlines()[0]}") from error
+
+
 def model_step(setup, path, state):
     """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
-    path, values = loop_parameters(setup, path, workdir, workers)
+    values = params.read_params(path)
     cases = model_cases(state)
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
@@ -1113,11 +1127,7 @@ def model_step(setup, path, state):
             if name.startswith(("bandwidth_code", "phase_margin_code")):
                 print(f"{name} = {rows[name]:.4f}")
 
-    bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
-    try:
-        cpu += bandwidth_step_rows(path, values, outcomes, workdir, workers)
-    except modelsim.ModelError as error:
-        raise BenchError(f"model steps: {str(error).splitlines()[0]}") from error
+    cpu += loop_kv_rows(setup, path, values, outcomes, workdir, workers)
     cold_rows(outcomes)
     relock_rows(scenario("relock"), scenario("wake_state"), state)
     spur_rows(scenario("spur"))

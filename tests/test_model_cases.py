@@ -252,29 +252,47 @@ def test_bandwidth_rows_need_a_lock_pair_at_every_lock_point(capsys):
     bench.bandwidth_rows(values, runs)
     out = capsys.readouterr().out
     assert "bandwidth_mhz = " not in out and "no lock pair" in out
-    assert "Kv at N = 16.25: band 9, VCTRL 0.3500 V over 1 cold starts" in out
 
 
 # Kv at every lock point
 
-def test_lock_targets_skip_the_bands_that_hold_a_pair():
-    ring = np.array([(band, level, 3.6e9 + 0.25e9 * band + 3e9 * (level - 0.35))
-                     for band in range(16) for level in np.linspace(0.2, 0.5, 5)])
-    targets = bench.loop_lock_targets(ring)
-    assert {n for n, _, _ in targets} == set(bench.LOOP_N)
-    n, band, vctrl = targets[0]
-    levels = bench.params.lock_levels(vctrl)
-    paired = bench.params.with_lock_pair(ring, band, levels, 3.6e9 + 0.25e9 * band + 3e9 * (levels - 0.35))
-    left = bench.loop_lock_targets(paired)
-    assert (n, band) not in {(m, other) for m, other, _ in left}
-    assert len(left) == len(targets) - 1
+def lock_outcomes():
+    found = []
+    for n, band, levels in ((16.25, 9, (0.35, 0.352)), (18.4, 9, (0.36,)), (18.4, 10, (0.30,)), (19.2, 9, (0.42,))):
+        found += [bench.modelsim.Outcome(bench.modelsim.Case("cold", n, seed, 1.0),
+                                         {"pump_code": 4.0, "band": float(band), "vctrl_v": level,
+                                          "kv_ghz_per_v": 2.9})
+                  for seed, level in enumerate(levels, 1)]
+    found.append(bench.modelsim.Outcome(bench.modelsim.Case("cold", 18.4, 5, 1.0), error="no lock"))
+    return found
+
+
+def test_lock_points_take_the_mean_of_each_band():
+    points = bench.lock_points(loop_values(), lock_outcomes())
+    assert [(n, band, count) for n, band, _, _, _, count in points] == [(16.25, 9, 2), (18.4, 9, 1), (18.4, 10, 1),
+                                                                        (19.2, 9, 1)]
+    assert points[0][2:5] == pytest.approx((0.351, 0.35, 0.352))
+
+
+def test_lock_kv_lines_fail_without_a_pair(capsys):
+    values = loop_values(kv=3e9)
+    points = bench.lock_points(values, lock_outcomes())
+    lines = bench.lock_kv_lines(values, points[:2], lock_outcomes())
+    assert lines[0].startswith("Kv at N = 16.25: band 9, VCTRL 0.3510 V over 2 cold starts (0.3500 to 0.3520 V), "
+                               "3.000 GHz/V from the lock pair about 0.3500 V, model table 2.900 GHz/V")
+    with pytest.raises(bench.params.ParamsError, match="no lock pair"):
+        bench.lock_kv_lines(values, points[3:], lock_outcomes())
+    with pytest.raises(bench.params.ParamsError, match="band 10"):
+        bench.lock_kv_lines(values, points[2:3], lock_outcomes())
 
 
 def test_model_step_on_its_own_keeps_the_file(tmp_path, capsys):
     path = ROOT / "model" / "params" / "tt_0v70_25c.txt"
-    found, values = bench.loop_parameters({"folder": tmp_path, "cpu": 0.0}, path, tmp_path, 1)
-    assert found == path and "lock pairs of every N not measured" in capsys.readouterr().out
-    assert len(values["ring"]) == len(bench.params.read_params(path)["ring"])
+    values = bench.params.read_params(path)
+    found, kept, points = bench.loop_parameters({"folder": tmp_path, "cpu": 0.0}, path, values, lock_outcomes(),
+                                                tmp_path, 1)
+    assert found == path and kept is values and len(points) == 4
+    assert "lock pairs of every N not measured" in capsys.readouterr().out
 
 
 # Bandwidth from the model's step
