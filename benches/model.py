@@ -1149,7 +1149,12 @@ def start_state(path, corner):
 
 
 def main():
-    arguments = argparse.ArgumentParser(description="model parameters from block runs, then model rows")
+    arguments = argparse.ArgumentParser(
+        description="model parameters from block runs, then model rows",
+        epilog="Under signoff, ATIWAKE_MODEL=params stops after the parameter file, ATIWAKE_MODEL=model runs the "
+               "model step on model/params/CORNER.txt with the lock runs that it needs, and ATIWAKE_MODEL_WORKERS "
+               "sets the runs side by side. A model step on its own (--params) has no transistor decks, so it "
+               "withholds the bandwidth rows wherever a lock point has no lock pair in the file.")
     arguments.add_argument("--params", type=Path, help="run only the model step on this parameter file")
     arguments.add_argument("--out", type=Path, help="work folder of a model step run on its own")
     arguments.add_argument("--wake-state", type=Path,
