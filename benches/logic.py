@@ -30,7 +30,7 @@ WORKERS     = 4
 # and the pump's low range is taken with the fast corner's. The boost group
 # runs in a build with the raised wake current switched on.
 GROUPS = ("long", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail", "registers",
-          "boost")
+          "ref_stop", "boost")
 RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
                                                         ("ff_0v735_m40c", "low_range")]
 

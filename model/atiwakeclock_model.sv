@@ -27,8 +27,9 @@ module atiwakeclock_model #(
     // Benches set these by hierarchical name. ref_shift_s moves every later
     // REF edge (a phase step), ref_ahead_s is how long before it is due each
     // REF edge is scheduled, ring_drift scales the ring's frequency,
-    // standby_scale stretches the VC1 drift of a shortened standby, and
-    // jitter_scale multiplies the ring and REF jitter estimates (0 for none).
+    // standby_scale stretches the VC1 drift of a shortened standby,
+    // jitter_scale multiplies the ring and REF jitter estimates (0 for none),
+    // and ref_stopped holds REF low from its next falling edge until cleared.
 
     real ring_drift    = 0.0;
     real restart_phase = 0.0;
@@ -36,6 +37,7 @@ module atiwakeclock_model #(
     real ref_shift_s   = 0.0;
     real ref_ahead_s   = REF_PERIOD_S / 2.0;
     real jitter_scale  = 1.0;
+    bit  ref_stopped   = 1'b0;
     real cmp_offset;
     real drive_offset;
 
@@ -87,6 +89,12 @@ module atiwakeclock_model #(
             // itself, where the logic bench times its phase steps
             if (ref_ahead_s < REF_PERIOD_S / 2.0)
                 #((REF_PERIOD_S / 2.0 - ref_ahead_s) * 1e9);
+
+            // A stopped REF comes back on its own grid
+            if (ref_stopped) begin
+                wait (!ref_stopped);
+                ref_count = longint'($floor(($realtime * 1e-9 - ref_shift_s) / REF_PERIOD_S));
+            end
         end
     end
 
@@ -227,6 +235,11 @@ module atiwakeclock_model #(
     always @(posedge ref_clk)
         if (rst_n === 1'b1 && !(logic_top.state <= 4'd9))
             $error("model: sequencer state %0d is not a defined state", logic_top.state);
+
+    // The REF watch must not fire while REF runs
+    always @(posedge logic_top.ref_lost)
+        if (!ref_stopped)
+            $error("model: the REF watch fired with REF running at %0.3f us", $realtime * 1e-3);
 
     // Preset and closed loop exclusive
     always @(posedge ref_clk)

@@ -164,6 +164,7 @@ module atiwakeclock_logic #(
     logic        dac_valid;
     logic [9:0]  true_code;
     logic [15:0] gain_ref;
+    logic        ref_return;
 
     logic        load_offsets;
     logic [7:0]  cmp_offset_set;
@@ -192,6 +193,7 @@ module atiwakeclock_logic #(
         .rdata             (reg_rdata),
         .lock              (lock),
         .loss_event        (loss),
+        .ref_stop_event    (ref_return),
         .calibrated        (calibrated),
         .dac_valid         (dac_valid),
         .search_fail       (search_fail),
@@ -260,6 +262,8 @@ module atiwakeclock_logic #(
     logic [3:0]  div_lms_step;
     logic        walk;
     logic        walk_done_ref;
+    logic        lock_ref;
+    logic        cp_en_ref;
 
     sequencer #(
         .BIAS_CYCLES         (BIAS_CYCLES),
@@ -339,6 +343,7 @@ module atiwakeclock_logic #(
         .test_valid       (test_valid),
         .test_pass        (test_pass_ref),
         .loss             (loss),
+        .ref_return       (ref_return),
         .start_test       (start_test),
         .monitor          (monitor),
         .div_nint         (div_nint),
@@ -346,7 +351,7 @@ module atiwakeclock_logic #(
         .div_frac_m       (div_frac_m),
         .div_lms_step     (div_lms_step),
         .state            (state),
-        .lock             (lock),
+        .lock             (lock_ref),
         .calibrated       (calibrated),
         .search_fail      (search_fail),
         .cal_fail         (cal_fail),
@@ -363,7 +368,7 @@ module atiwakeclock_logic #(
         .cmp_zero         (cmp_zero),
         .bias_en          (bias_en),
         .ring_en          (ring_en),
-        .cp_en            (cp_en),
+        .cp_en            (cp_en_ref),
         .dtc_en           (dtc_en)
     );
 
@@ -463,6 +468,85 @@ module atiwakeclock_logic #(
     );
 
     // ==============================================================
+    // REF watch
+    // ==============================================================
+
+    // A toggle of every REF edge crosses to DIV, and five equal samples in
+    // a row (four DIV cycles) mean that REF has stopped. While REF runs the
+    // toggle changes once a REF period, so equal samples come in runs of one
+    // or two (an alias or a late resolution) unless DIV runs at three times
+    // REF or more. The watch is armed only while the pump runs, and it fires
+    // at most seven DIV cycles (30 ns) after the last REF edge.
+    localparam int REF_QUIET = 4;
+
+    logic       ref_toggle;
+    logic       toggle_div;
+    logic       toggle_last;
+    logic       armed_div;
+    logic       ack_div;
+    logic [2:0] quiet;
+    logic       ref_lost;
+    logic       ref_lost_ref;
+    logic       ref_taken;
+    logic       ref_ack;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            ref_toggle <= 1'b0;
+        else
+            ref_toggle <= !ref_toggle;
+    end
+
+    sync_bit toggle_synchroniser (.clk(div_clk), .rst_n(div_rst_n), .d(ref_toggle), .q(toggle_div));
+    sync_bit armed_synchroniser  (.clk(div_clk), .rst_n(div_rst_n), .d(cp_en_ref),  .q(armed_div));
+    sync_bit ack_synchroniser    (.clk(div_clk), .rst_n(div_rst_n), .d(ref_ack),    .q(ack_div));
+
+    // A new stop wins over the acknowledge, so that REF stopping again
+    // before the acknowledge has fallen still stops the pump.
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            toggle_last <= 1'b0;
+            quiet       <= 3'd0;
+            ref_lost    <= 1'b0;
+        end else begin
+            toggle_last <= toggle_div;
+            if (toggle_div != toggle_last)
+                quiet <= 3'd0;
+            else if (quiet != 3'(REF_QUIET))
+                quiet <= quiet + 3'd1;
+            if (armed_div && toggle_div == toggle_last && quiet >= 3'(REF_QUIET - 1))
+                ref_lost <= 1'b1;
+            else if (ack_div)
+                ref_lost <= 1'b0;
+        end
+    end
+
+    // Return of REF
+    // The sequencer takes the stop when REF is back, and the acknowledge
+    // rises only once its own LOCK and CP_EN flops are low, so the DIV side
+    // releases the gates below after the flops have fallen.
+    sync_bit lost_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_ref));
+
+    assign ref_return = ref_lost_ref && !ref_taken;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            ref_taken <= 1'b0;
+            ref_ack   <= 1'b0;
+        end else begin
+            ref_taken <= ref_lost_ref;
+            ref_ack   <= ref_lost_ref && (ref_ack || (!lock_ref && !cp_en_ref));
+        end
+    end
+
+    // LOCK and CP_EN are REF-domain flops that can't fall while REF is
+    // stopped, so each leaves through an AND with the DIV-domain stop flag.
+    // The handshake above lets only one input of each gate move at a time,
+    // which keeps the outputs free of glitches.
+    assign lock  = lock_ref && !ref_lost;
+    assign cp_en = cp_en_ref && !ref_lost;
+
+    // ==============================================================
     // DIV domain
     // ==============================================================
 
@@ -487,6 +571,7 @@ module atiwakeclock_logic #(
         .dtc_code (residue_code)
     );
 
+    // The LMS stops with REF, because EARLY then holds its last decision
     lms #(
         .PEDESTAL_CODE (DITHER_PEDESTAL),
         .DITHER_FS     (DITHER_FS),
@@ -500,7 +585,7 @@ module atiwakeclock_logic #(
         .div_clk         (div_clk),
         .div_rst_n       (div_rst_n),
         .early_fall      (early_fall),
-        .run             (lms_run),
+        .run             (lms_run && !ref_lost),
         .step_shift      (div_lms_step),
         .nint            (div_nint),
         .frac_k          (div_frac_k),

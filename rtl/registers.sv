@@ -26,6 +26,7 @@ module registers #(
     // Status and live values
     input  logic        lock,
     input  logic        loss_event,
+    input  logic        ref_stop_event,
     input  logic        calibrated,
     input  logic        dac_valid,
     input  logic        search_fail,
@@ -77,7 +78,7 @@ module registers #(
     localparam logic [3:0] ADDR_LMS_STEP   = 4'd10;
     localparam logic [3:0] ADDR_DAC_OFFSET = 4'd11;
 
-    localparam logic [15:0] STATUS_CLEAR = 16'h0042;
+    localparam logic [15:0] STATUS_CLEAR = 16'h1042;
 
     // ==============================================================
     // Range check
@@ -130,6 +131,7 @@ module registers #(
 
     logic loss_sticky;
     logic register_fail;
+    logic ref_stop_sticky;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -147,6 +149,7 @@ module registers #(
             drive_offset_set <= 8'(DRIVE_OFFSET_RESET);
             loss_sticky      <= 1'b0;
             register_fail    <= 1'b0;
+            ref_stop_sticky  <= 1'b0;
             ctrl_written     <= 1'b0;
             config_written   <= 1'b0;
         end else begin
@@ -155,6 +158,8 @@ module registers #(
 
             if (loss_event)
                 loss_sticky <= 1'b1;
+            if (ref_stop_event)
+                ref_stop_sticky <= 1'b1;
 
             if (we && !accept) begin
                 register_fail <= 1'b1;
@@ -186,6 +191,8 @@ module registers #(
                             loss_sticky <= 1'b0;
                         if (wdata[6])
                             register_fail <= 1'b0;
+                        if (wdata[12] && !ref_stop_event)
+                            ref_stop_sticky <= 1'b0;
                     end
                     ADDR_LMS_STEP:   lms_step  <= wdata[3:0];
                     ADDR_DAC_OFFSET: begin
@@ -216,7 +223,7 @@ module registers #(
             ADDR_OFFSET:     rdata = {9'd0, trim_live};
             ADDR_DTC_GAIN:   rdata = gain_live;
             ADDR_VCODE:      rdata = {6'd0, vcode_live};
-            ADDR_STATUS:     rdata = {4'd0, state, pump_clamp, register_fail, cal_fail, search_fail,
+            ADDR_STATUS:     rdata = {3'd0, ref_stop_sticky, state, pump_clamp, register_fail, cal_fail, search_fail,
                                       dac_valid, calibrated, loss_sticky, lock};
             ADDR_LMS_STEP:   rdata = {12'd0, lms_step};
             ADDR_DAC_OFFSET: rdata = {drive_offset_live, cmp_offset_live};

@@ -92,6 +92,7 @@ module sequencer #(
     input  logic        test_valid,
     input  logic        test_pass,
     input  logic        loss,
+    input  logic        ref_return,
     output logic        start_test,
     output logic        monitor,
 
@@ -455,6 +456,22 @@ module sequencer #(
                          || state == S_GAIN || state == S_PHASE_LOCK || state == S_TRIM)) begin
                 state <= S_STANDBY;
                 step  <= 3'd0;
+
+            // A failed calibration stops the ring in standby, and the next
+            // wake runs a cold start
+            end else if (sleep && state == S_FAIL) begin
+                state      <= S_STANDBY;
+                step       <= 3'd0;
+                calibrated <= 1'b0;
+
+            // REF stopped with the pump running, and is back. The band and
+            // the tracked code are kept, as at a loss of lock.
+            end else if (ref_return && cp_en) begin
+                state       <= S_PHASE_LOCK;
+                step        <= LOOP_PRESET;
+                timer       <= 16'(PRESET_CYCLES);
+                lock_timer  <= 16'd0;
+                relock_code <= dac_valid ? true_code : 10'(MID_CODE);
 
             end else begin
                 case (state)
@@ -862,7 +879,7 @@ module sequencer #(
 
                     // --------------------------------------------------
                     default: begin
-                        // Fail holds until a reset or a write of CTRL
+                        // Fail holds until a reset, a write of CTRL or SLEEP
                     end
                 endcase
             end

@@ -32,6 +32,7 @@ module logic_bench_tb;
     localparam int CAL_FAIL_BIT   = 5;
     localparam int REGISTER_BIT   = 6;
     localparam int CLAMP_BIT      = 7;
+    localparam int REF_STOP_BIT   = 12;
 
     localparam int BIAS_STATE    = 1;
     localparam int BAND_STATE    = 2;
@@ -332,6 +333,47 @@ module logic_bench_tb;
         model.ring_drift = 0.0;
     endtask
 
+    // SLEEP after a failed calibration stops the ring and buffers, and the
+    // wake runs a cold start
+    task automatic sleep_in_fail();
+        bit  reached, searched;
+        real taken_us;
+        reset_logic();
+        model.ring_drift = -0.4;
+        wait_state(FAIL_STATE, 40.0, reached);
+        check("fail_sleep_reached", reached, $sformatf("state %0d", state()));
+        if (!reached) begin
+            model.ring_drift = 0.0;
+            return;
+        end
+        #(1000.0);
+        @(negedge ref_clk);
+        sleep = 1'b1;
+        wait_state(STANDBY_STATE, 1.0, reached);
+        #(500.0);
+        check("fail_sleep_standby", state() == STANDBY_STATE, $sformatf("state %0d", state()));
+        check("fail_sleep_outputs",
+              model.bias_en === 1'b0 && model.ring_en === 1'b0 && model.dac_preset === 1'b0
+              && model.dac_strong === 1'b0 && model.cp_en === 1'b0 && model.frequency == 0.0,
+              $sformatf("bias %b ring %b preset %b strong %b pump %b, %.3f GHz", model.bias_en, model.ring_en,
+                        model.dac_preset, model.dac_strong, model.cp_en, model.frequency * 1e-9));
+        check("fail_sleep_uncalibrated", !status_bit(CALIBRATED_BIT), "calibrated bit high");
+
+        model.ring_drift = 0.0;
+        @(negedge ref_clk);
+        sleep = 1'b0;
+        searched = 0;
+        for (int cycle = 0; cycle < 40 * 250 && lock !== 1'b1; cycle++) begin
+            @(negedge ref_clk);
+            if (state() == BAND_STATE)
+                searched = 1;
+        end
+        check("fail_sleep_wake_search", searched, "no band search after standby from the fail state");
+        wait_lock(1.0, taken_us);
+        check("fail_sleep_relock", lock === 1'b1, $sformatf("no lock after the wake (state %0d)", state()));
+        $display("case fail_sleep: standby from the fail state, band search %0d, LOCK %0d", searched, lock);
+    endtask
+
     // Standby keeps the ring, pump and DTC off and VC1 held
     task automatic check_standby(input string name);
         check({name, "_standby_state"}, state() == STANDBY_STATE, $sformatf("state %0d", state()));
@@ -606,6 +648,98 @@ module logic_bench_tb;
         $display("case %s: %.0f us of model time locked, jitter %0d, %0d drops, %0d retests, %0d loss flags, %0d dithered REF cycles",
                  name, length_us, jitter, drops, retests, losses, dithered);
         model.jitter_scale = 1.0;
+    endtask
+
+    // ------------------------------------------------------------------
+    // Stopped reference
+    // ------------------------------------------------------------------
+
+    // REF stops low for 2 us in lock. LOCK and CP_EN must fall within 50 ns
+    // of the last rising REF edge, VCTRL must hold, and the loop must relock
+    // at its band without a search once REF is back.
+    localparam real REF_LOSS_NS     = 50.0;
+    localparam real REF_AWAY_NS     = 2000.0;
+    localparam real HOLD_SETTLE_NS  = 100.0;
+    localparam real HOLD_DRIFT_V    = 5e-3;
+    localparam real HOLD_STEP_V     = 25e-3;
+
+    real last_ref_rise = 0.0;
+
+    always @(posedge ref_clk)
+        last_ref_rise = $realtime;
+
+    task automatic ref_stop(input string name);
+        bit          locked, searched, pump_on;
+        logic [3:0]  band_before;
+        logic [15:0] status;
+        real         vc1_before, vctrl_low, vctrl_high, lock_ns, pump_ns, stopped_at, taken_us;
+        cold_start(name, 18, 2, 5, locked);
+        if (!locked)
+            return;
+        #(3000.0);
+        check({name, "_bit_clear"}, !status_bit(REF_STOP_BIT), "REF stop bit set before the stop");
+        band_before = model.band;
+        vc1_before  = model.vc1;
+
+        @(negedge ref_clk);
+        model.ref_stopped = 1'b1;
+        @(negedge ref_clk);
+        stopped_at = last_ref_rise;
+        lock_ns = -1.0;
+        pump_ns = -1.0;
+        while ($realtime - stopped_at < 4.0 * REF_LOSS_NS && (lock_ns < 0.0 || pump_ns < 0.0)) begin
+            #(0.1);
+            if (lock_ns < 0.0 && lock !== 1'b1)
+                lock_ns = $realtime - stopped_at;
+            if (pump_ns < 0.0 && model.cp_en !== 1'b1)
+                pump_ns = $realtime - stopped_at;
+        end
+        check({name, "_lock_falls"}, lock_ns >= 0.0 && lock_ns <= REF_LOSS_NS,
+              $sformatf("LOCK fell %.1f ns after the last REF edge (-1 for not within %.0f ns)", lock_ns,
+                        4.0 * REF_LOSS_NS));
+        check({name, "_pump_stops"}, pump_ns >= 0.0 && pump_ns <= REF_LOSS_NS,
+              $sformatf("CP_EN fell %.1f ns after the last REF edge", pump_ns));
+
+        // VCTRL is read after the filter has settled from the last DN pulse
+        #(HOLD_SETTLE_NS);
+        vctrl_low  = model.vctrl;
+        vctrl_high = model.vctrl;
+        pump_on    = 0;
+        while ($realtime - stopped_at < REF_AWAY_NS) begin
+            #(10.0);
+            if (model.cp_en !== 1'b0)
+                pump_on = 1;
+            if (model.vctrl < vctrl_low)
+                vctrl_low = model.vctrl;
+            if (model.vctrl > vctrl_high)
+                vctrl_high = model.vctrl;
+        end
+        check({name, "_pump_off"}, !pump_on && lock !== 1'b1, "CP_EN or LOCK high while REF is stopped");
+        check({name, "_vctrl_held"}, vctrl_high - vctrl_low < HOLD_DRIFT_V
+              && vctrl_high - vc1_before < HOLD_STEP_V && vc1_before - vctrl_low < HOLD_STEP_V,
+              $sformatf("VCTRL %.4f to %.4f V while REF is stopped, VC1 %.4f V before", vctrl_low, vctrl_high,
+                        vc1_before));
+
+        model.ref_stopped = 1'b0;
+        searched = 0;
+        for (int cycle = 0; cycle < 1000 && lock !== 1'b1; cycle++) begin
+            @(negedge ref_clk);
+            if (state() == BAND_STATE || state() == BIAS_STATE || state() == GAIN_STATE)
+                searched = 1;
+        end
+        taken_us = ($realtime - stopped_at - REF_AWAY_NS) * 1e-3;
+        check({name, "_relock"}, lock === 1'b1 && !searched && model.band == band_before,
+              $sformatf("LOCK %b %.3f us after REF came back, search %0d, band %0d from %0d", lock, taken_us,
+                        searched, model.band, band_before));
+        check({name, "_bit_set"}, status_bit(REF_STOP_BIT), "REF stop bit low after REF came back");
+        #(2000.0);
+        check_locked(name, 18, 2, 5);
+        write_register(STATUS, 16'h1000);
+        read_register(STATUS, status);
+        check({name, "_bit_cleared"}, !status[REF_STOP_BIT] && !status[REGISTER_BIT],
+              $sformatf("STATUS %h after the clear", status));
+        $display("case %s: LOCK %.1f ns and CP_EN %.1f ns after the last REF edge, VCTRL %.4f to %.4f V against VC1 %.4f V, relock %.3f us",
+                 name, lock_ns, pump_ns, vctrl_low, vctrl_high, vc1_before, taken_us);
     endtask
 
     // A REF phase step of half a period holds EARLY at one sign while the
@@ -958,7 +1092,8 @@ module logic_bench_tb;
 
         if (wanted("cold"))      cold_starts();
         if (wanted("lms"))       begin trim_and_lms("n_18_5", 18, 1, 2); trim_and_lms("n_18_25", 18, 1, 4); end
-        if (wanted("fail"))      impossible_calibration();
+        if (wanted("fail"))      begin impossible_calibration(); sleep_in_fail(); end
+        if (wanted("ref_stop"))  ref_stop("ref_stop");
         if (wanted("sleep"))     sleep_everywhere();
         if (wanted("standby"))   begin standby_changes(); sleep_during_retest(); end
         if (wanted("band_edge")) band_edge($sformatf("band_edge_%s", corner.substr(0, 1)));
