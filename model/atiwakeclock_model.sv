@@ -236,10 +236,23 @@ module atiwakeclock_model #(
         if (rst_n === 1'b1 && !(logic_top.state <= 4'd9))
             $error("model: sequencer state %0d is not a defined state", logic_top.state);
 
-    // The REF watch must not fire while REF runs
+    // The REF watch must not fire while REF runs. Its longest run of DIV
+    // cycles without a change of the REF count, with REF running and the
+    // pump on, is printed at the end.
+    int ref_quiet_longest = 0;
+
     always @(posedge logic_top.ref_lost)
         if (!ref_stopped)
             $error("model: the REF watch fired with REF running at %0.3f us", $realtime * 1e-3);
+
+    always @(posedge div)
+        if (!ref_stopped && logic_top.armed_div === 1'b1 && logic_top.ref_lost === 1'b0
+            && int'(logic_top.quiet) > ref_quiet_longest)
+            ref_quiet_longest = int'(logic_top.quiet);
+
+    final
+        $display("model: REF watch, at most %0d DIV cycles without a REF count change, %0d fire it",
+                 ref_quiet_longest, logic_top.REF_QUIET);
 
     // Preset and closed loop exclusive
     always @(posedge ref_clk)

@@ -471,17 +471,19 @@ module atiwakeclock_logic #(
     // REF watch
     // ==============================================================
 
-    // A toggle of every REF edge crosses to DIV, and five equal samples in
-    // a row (four DIV cycles) mean that REF has stopped. While REF runs the
-    // toggle changes once a REF period, so equal samples come in runs of one
-    // or two (an alias or a late resolution) unless DIV runs at three times
-    // REF or more. The watch is armed only while the pump runs, and it fires
-    // at most seven DIV cycles (30 ns) after the last REF edge.
+    // A two-bit Gray count of REF edges crosses to DIV. In lock the DIV
+    // edges sit within a VCO period of the REF edges, so a single toggle
+    // would be sampled on its own transitions. With the count, a DIV sample
+    // equal to the one before means that both fell inside one REF period,
+    // which can't happen twice in a row unless DIV runs at twice REF. Five
+    // equal samples (four DIV cycles) therefore mean that REF has stopped.
+    // The watch is armed only while the pump runs, and it fires at most
+    // seven DIV cycles (30 ns) after the last REF edge.
     localparam int REF_QUIET = 4;
 
-    logic       ref_toggle;
-    logic       toggle_div;
-    logic       toggle_last;
+    logic [1:0] ref_count;
+    logic [1:0] count_div;
+    logic [1:0] count_last;
     logic       armed_div;
     logic       ack_div;
     logic [2:0] quiet;
@@ -492,29 +494,30 @@ module atiwakeclock_logic #(
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            ref_toggle <= 1'b0;
+            ref_count <= 2'd0;
         else
-            ref_toggle <= !ref_toggle;
+            ref_count <= {ref_count[0], !ref_count[1]};
     end
 
-    sync_bit toggle_synchroniser (.clk(div_clk), .rst_n(div_rst_n), .d(ref_toggle), .q(toggle_div));
-    sync_bit armed_synchroniser  (.clk(div_clk), .rst_n(div_rst_n), .d(cp_en_ref),  .q(armed_div));
-    sync_bit ack_synchroniser    (.clk(div_clk), .rst_n(div_rst_n), .d(ref_ack),    .q(ack_div));
+    sync_bit count_synchroniser0 (.clk(div_clk), .rst_n(div_rst_n), .d(ref_count[0]), .q(count_div[0]));
+    sync_bit count_synchroniser1 (.clk(div_clk), .rst_n(div_rst_n), .d(ref_count[1]), .q(count_div[1]));
+    sync_bit armed_synchroniser  (.clk(div_clk), .rst_n(div_rst_n), .d(cp_en_ref),    .q(armed_div));
+    sync_bit ack_synchroniser    (.clk(div_clk), .rst_n(div_rst_n), .d(ref_ack),      .q(ack_div));
 
     // A new stop wins over the acknowledge, so that REF stopping again
     // before the acknowledge has fallen still stops the pump.
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            toggle_last <= 1'b0;
-            quiet       <= 3'd0;
-            ref_lost    <= 1'b0;
+            count_last <= 2'd0;
+            quiet      <= 3'd0;
+            ref_lost   <= 1'b0;
         end else begin
-            toggle_last <= toggle_div;
-            if (toggle_div != toggle_last)
+            count_last <= count_div;
+            if (count_div != count_last)
                 quiet <= 3'd0;
             else if (quiet != 3'(REF_QUIET))
                 quiet <= quiet + 3'd1;
-            if (armed_div && toggle_div == toggle_last && quiet >= 3'(REF_QUIET - 1))
+            if (armed_div && count_div == count_last && quiet >= 3'(REF_QUIET - 1))
                 ref_lost <= 1'b1;
             else if (ack_div)
                 ref_lost <= 1'b0;

@@ -1117,6 +1117,8 @@ module logic_bench_tb;
             loss_on_phase_step();
         end
 
+        $display("case ref_watch: at most %0d DIV cycles without a REF count change while the pump ran, %0d fire the watch",
+                 model.ref_quiet_longest, model.logic_top.REF_QUIET);
         foreach (misses[index])
             $display("listed_miss = %s", misses[index]);
         $display("checks = %0d", checks);
