@@ -28,11 +28,14 @@ WORKERS     = 4
 # there, each group in a simulator of its own, longest first. A cold start and
 # the band-edge case are repeated with the slow corner's ring, pump and filter,
 # and the pump's low range is taken with the fast corner's. The boost group
-# runs in a build with the raised wake current switched on.
+# runs in a build with the raised wake current switched on. The stopped REF
+# is also taken at both other corners.
 GROUPS = ("long", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail", "registers",
           "ref_stop", "boost")
 RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
-                                                        ("ff_0v735_m40c", "low_range")]
+                                                        ("ff_0v735_m40c", "low_range"),
+                                                        ("ss_0v665_125c", "ref_stop"),
+                                                        ("ff_0v735_m40c", "ref_stop")]
 
 
 class BenchError(RuntimeError):

@@ -230,7 +230,7 @@ The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two
 6.1 Registers
 -------------
 
-The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped.
+The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped. STATUS bit 12 is set when REF has stopped with the pump running (section 6.3), and it is cleared by writing 1 to it.
 
 =======  ==========  ===========  ===================================================  =========  =======
 Address  Register    Bits         Field                                                Range      Reset
@@ -246,8 +246,9 @@ Address  Register    Bits         Field                                         
 7        DTC_GAIN    15:0         DTC gain                                             any        9275
 8        VCODE       9:0          tracked VCTRL code, comparator offset removed        0 to 1023  512
 9        STATUS      0 to 7,      lock, loss of lock (sticky), calibrated, DAC code                0
-                     11:8         valid, search failure, calibration failure,
-                                  register failure (sticky), pump clamp, state
+                     11:8, 12     valid, search failure, calibration failure,
+                                  register failure (sticky), pump clamp, state,
+                                  REF stopped (sticky)
 10       LMS_STEP    3:0          LMS step as a shift: gain / 2^LMS_STEP an update     1 to 15    9
 11       DAC_OFFSET  7:0, 15:8    comparator offset, drive offset (signed DAC codes)   -63..62    0, 0
 =======  ==========  ===========  ===================================================  =========  =======
@@ -269,7 +270,7 @@ Code  State           Work and exit
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
 8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
-9     fail            ring at the last band, pump off; left by a CTRL write or reset
+9     fail            ring at the last band, pump off; left by a CTRL write or reset, or by SLEEP to standby with the calibrated flag cleared, so that the next wake runs a cold start
 ====  ==============  ===========================================================================================
 
 6.3 Lock detect
@@ -277,10 +278,12 @@ Code  State           Work and exit
 
 The lock test dithers the DTC code for 32 REF cycles by about 6 ps, sized from the DTC gain that the LMS holds (4 codes at tt, 3 or 4 at ss, 5 at ff), with a sign from its own pattern, and LOCK asserts when EARLY follows the dither in 28 of the 32 cycles. In lock a leaky up-down count of EARLY (time constant 256 REF cycles) starts a retest when it passes 144, which takes a run of about 212 decisions of one sign or more than 78% of one sign, and so does a 128-cycle count that is off by more than 1. Loss of lock is declared only when the retest fails (design note "Loss-of-lock monitor"). In 1 ms of locked model time with the jitter estimate, no retest ran at any corner.
 
+The DIV domain watches REF through a two-bit Gray count of its edges. While the pump runs, four DIV cycles without a change of the count stop the LMS and take LOCK and CP_EN low at their output gates, 29 to 30 ns after the last REF edge in the logic bench, while BIAS_EN stays on and VCTRL holds on the filter. When REF returns, the sequencer relocks from the preset step of phase lock with the band and the tracked DAC code kept, as after a loss of lock, and sets STATUS bit 12 (design note "Stopped reference and SLEEP in the fail state").
+
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU).
 
 7 Model
 =======

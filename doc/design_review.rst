@@ -267,13 +267,13 @@ The design after the wake bench's runs was read again, with the loop waveforms o
    * - DR-32
      - A stopped REF leaves LOCK high while VCTRL runs to the rail
      - medium
-     - not built yet
-     - a logic bench case that stops REF in lock (pending: ref_loss)
+     - a two-bit Gray count of REF edges crosses to DIV; while the pump runs, four DIV cycles without a change stop the LMS and take LOCK and CP_EN low at their output gates with BIAS_EN kept on; when REF returns the sequencer relocks from the preset step of phase lock at the same band and tracked code and sets STATUS bit 12 (design note "Stopped reference and SLEEP in the fail state")
+     - logic bench case ref_stop at every corner's parameters (REF stopped 2 us in lock: LOCK and CP_EN low 29 to 30 ns after the last REF edge, VCTRL held within 2.7 mV, relock without a search, STATUS bit 12 set and cleared); the model asserts that the watch never fires with REF running, and the model step at tt_0v70_25c ran its 40 cases with at most one quiet DIV cycle against the four that fire it
    * - DR-33
      - SLEEP is ignored in the fail state
      - low
-     - not built yet
-     - a logic bench case with SLEEP in the fail state (pending: sleep_in_fail)
+     - SLEEP takes the fail state to standby with the calibrated flag cleared, so BIAS_EN, RING_EN and the preset drive go off and the next wake runs a cold start
+     - logic bench case fail_sleep (standby outputs, calibrated bit low, band search and lock after the wake)
    * - DR-34
      - The DTC gain's LMS runs away at long fraction periods (N = 18 + 1/128), and LOCK stays asserted
      - high

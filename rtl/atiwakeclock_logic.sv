@@ -484,6 +484,7 @@ module atiwakeclock_logic #(
     logic [1:0] ref_count;
     logic [1:0] count_div;
     logic [1:0] count_last;
+    logic       ref_seen;
     logic       armed_div;
     logic       ack_div;
     logic [2:0] quiet;
@@ -504,16 +505,22 @@ module atiwakeclock_logic #(
     sync_bit armed_synchroniser  (.clk(div_clk), .rst_n(div_rst_n), .d(cp_en_ref),    .q(armed_div));
     sync_bit ack_synchroniser    (.clk(div_clk), .rst_n(div_rst_n), .d(ref_ack),      .q(ack_div));
 
-    // A new stop wins over the acknowledge, so that REF stopping again
-    // before the acknowledge has fallen still stops the pump.
+    // After a reset the synchroniser holds zeros, which the first DIV
+    // cycles of a forced start would read as a quiet REF, so the quiet run
+    // is counted only once a change of the count has been seen. A new stop
+    // wins over the acknowledge, so that REF stopping again before the
+    // acknowledge has fallen still stops the pump.
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             count_last <= 2'd0;
+            ref_seen   <= 1'b0;
             quiet      <= 3'd0;
             ref_lost   <= 1'b0;
         end else begin
             count_last <= count_div;
             if (count_div != count_last)
+                ref_seen <= 1'b1;
+            if (count_div != count_last || !ref_seen)
                 quiet <= 3'd0;
             else if (quiet != 3'(REF_QUIET))
                 quiet <= quiet + 3'd1;

@@ -120,6 +120,8 @@ Address  Register    Bits    Field                 Range                Reset
 9        STATUS      7       pump code clamped by  read only            0
                              more than one step
 9        STATUS      11:8    sequencer state       read only            0
+9        STATUS      12      REF stopped with the  write 1 to clear     0
+                             pump on, sticky
 10       LMS_STEP    3:0     LMS step, gain        1 to 15              9
                              divided by 2^step
 11       DAC_OFFSET  7:0     comparator offset,    -63 to +62           0
@@ -191,8 +193,8 @@ Code  State         Action                              Exit
                     then pump on and preset off on
                     one REF edge, tests after 25
                     cycles
-9     fail          ring at the last band, bias on,     write of CTRL or reset: reset
-                    pump and DTC off, MMD held,
+9     fail          ring at the last band, bias on,     write of CTRL or reset: reset; SLEEP:
+                    pump and DTC off, MMD held,         standby, not calibrated
                     VCTRL preset at mid-code
 ====  ============  ==================================  ========================================
 

@@ -671,7 +671,7 @@ module logic_bench_tb;
     task automatic ref_stop(input string name);
         bit          locked, searched, pump_on;
         logic [3:0]  band_before;
-        logic [15:0] status;
+        logic [15:0] status, gain_before, gain_stopped;
         real         vc1_before, vctrl_low, vctrl_high, lock_ns, pump_ns, stopped_at, taken_us;
         cold_start(name, 18, 2, 5, locked);
         if (!locked)
@@ -680,6 +680,7 @@ module logic_bench_tb;
         check({name, "_bit_clear"}, !status_bit(REF_STOP_BIT), "REF stop bit set before the stop");
         band_before = model.band;
         vc1_before  = model.vc1;
+        gain_before = model.logic_top.dtc_gain;
 
         @(negedge ref_clk);
         model.ref_stopped = 1'b1;
@@ -720,6 +721,12 @@ module logic_bench_tb;
               $sformatf("VCTRL %.4f to %.4f V while REF is stopped, VC1 %.4f V before", vctrl_low, vctrl_high,
                         vc1_before));
 
+        // A few LMS updates take the stale EARLY before the stop is seen
+        gain_stopped = model.logic_top.dtc_gain;
+        check({name, "_gain_kept"}, real'(gain_stopped) > 0.99 * real'(gain_before)
+              && real'(gain_stopped) < 1.01 * real'(gain_before),
+              $sformatf("DTC gain %0d after the stop, %0d before", gain_stopped, gain_before));
+
         model.ref_stopped = 1'b0;
         searched = 0;
         for (int cycle = 0; cycle < 1000 && lock !== 1'b1; cycle++) begin
@@ -738,8 +745,8 @@ module logic_bench_tb;
         read_register(STATUS, status);
         check({name, "_bit_cleared"}, !status[REF_STOP_BIT] && !status[REGISTER_BIT],
               $sformatf("STATUS %h after the clear", status));
-        $display("case %s: LOCK %.1f ns and CP_EN %.1f ns after the last REF edge, VCTRL %.4f to %.4f V against VC1 %.4f V, relock %.3f us",
-                 name, lock_ns, pump_ns, vctrl_low, vctrl_high, vc1_before, taken_us);
+        $display("case %s: LOCK %.1f ns and CP_EN %.1f ns after the last REF edge, VCTRL %.4f to %.4f V against VC1 %.4f V, DTC gain %0d to %0d, relock %.3f us",
+                 name, lock_ns, pump_ns, vctrl_low, vctrl_high, vc1_before, gain_before, gain_stopped, taken_us);
     endtask
 
     // A REF phase step of half a period holds EARLY at one sign while the
