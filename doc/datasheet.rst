@@ -225,7 +225,7 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 12,949 generic cells (`synth -top atiwakeclock_logic; stat` on this tree); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
@@ -283,7 +283,7 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on this tree (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
 
 7 Model
 =======

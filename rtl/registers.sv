@@ -223,8 +223,8 @@ module registers #(
             ADDR_OFFSET:     rdata = {9'd0, trim_live};
             ADDR_DTC_GAIN:   rdata = gain_live;
             ADDR_VCODE:      rdata = {6'd0, vcode_live};
-            ADDR_STATUS:     rdata = {3'd0, ref_stop_sticky, state, pump_clamp, register_fail, cal_fail, search_fail,
-                                      dac_valid, calibrated, loss_sticky, lock};
+            ADDR_STATUS:     rdata = {3'd0, ref_stop_sticky, state, pump_clamp, register_fail, cal_fail,
+                                      search_fail, dac_valid, calibrated, loss_sticky, lock};
             ADDR_LMS_STEP:   rdata = {12'd0, lms_step};
             ADDR_DAC_OFFSET: rdata = {drive_offset_live, cmp_offset_live};
             default:         rdata = 16'd0;

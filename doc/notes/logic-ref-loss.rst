@@ -7,7 +7,7 @@ Stopped reference and SLEEP in the fail state
 LOCK, the loss monitor and the count check are clocked by REF, so none of
 them can act when REF stops. The PFD then holds DN from the next DDIV
 edge, and at tt_0v70_25c the pump's 12.55 uA takes VCTRL below 0.20 V
-within about 0.5 us while LOCK stays high. The DIV domain, which keeps
+within about 0.33 us while LOCK stays high. The DIV domain, which keeps
 running on the ring, therefore watches REF and takes the pump and LOCK
 down itself. The signals of the watch are listed below.
 
@@ -43,6 +43,9 @@ during the preset, so the clear waits for the first DIV cycles of the
 settling step, and CP_EN follows the sequencer's flop two to three DIV
 cycles late there. A new stop has priority over the acknowledge, so REF
 stopping again before the acknowledge has fallen still stops the pump.
+The paths from ref_lost to the LOCK and CP_EN ports cross from DIV to
+the REF domain's outputs, so the flow's constraints must treat them as
+asynchronous.
 
 2. Quiet count
 --------------
@@ -53,10 +56,10 @@ REF, so equal samples come singly, and two in a row need DIV at twice
 REF. The watch is armed only while the pump runs, which leaves out the
 band search (N held at 18, where DIV runs at 0.4 to 2.0 times REF over
 the bank and the corners), the gain measurement, the presets and the
-phase walk of a wake. Four quiet cycles leave a margin of
-three over the single equal sample of normal operation and fire at most
-seven DIV cycles after the last REF edge (one to sample, two in the
-synchroniser, four quiet). That is 29 ns with DIV cycles of up to 4.2 ns
+phase walk of a wake. Four quiet cycles leave a margin of three over the
+single equal sample of normal operation and fire at most seven DIV
+cycles after the last REF edge (one to sample, two in the synchroniser,
+four quiet). That is 29 ns with DIV cycles of up to 4.2 ns
 (17 VCO periods at N = 16.25), against the 50 ns that LOCK is allowed.
 
 The first version synchronised a single toggle of REF. It fired with REF
@@ -77,11 +80,15 @@ counted only once a change of the count has been seen since reset.
 3. SLEEP in the fail state
 --------------------------
 
-SLEEP in the fail state now takes the sequencer to standby and clears the
-calibrated flag, which turns off BIAS_EN, RING_EN and the preset drive and
-holds VC1 as in any standby. The next wake runs a cold start with a band
-search. The search and calibration failure bits stay set until a write of
-CTRL, so that the cause of the failure can still be read in standby.
+The fail state used to ignore SLEEP and kept the ring, its buffers and
+the preset drive on until a write of CTRL or a reset, 1.4 to 2.2 mW (ring
+bench at 4.8 GHz) with the CK outputs at an uncalibrated frequency. SLEEP
+in the fail state now takes the sequencer to standby and clears the
+calibrated flag, which turns off BIAS_EN, RING_EN and the preset drive
+and holds VC1 as in any standby. The next wake runs a cold start with a
+band search. The search and calibration failure bits stay set until a
+write of CTRL, so that the cause of the failure can still be read in
+standby.
 
 4. Runs
 -------
@@ -97,6 +104,7 @@ STATUS bit 12 and its clear. The results are listed below.
 =================  ==========  =================  =========  ======  =========
 Corner             LOCK low    VCTRL held         VC1        DTC     relock
                    after, ns   over the stop, V   before, V  gain    after, us
+                                                             before
 =================  ==========  =================  =========  ======  =========
 tt_0v70_25c        29.3        0.3509 to 0.3510   0.3637     7956    1.918
 ss_0v665_125c      29.2        0.3036 to 0.3063   0.3231     6525    1.810
@@ -112,13 +120,15 @@ case fail_sleep of the fail group reached the fail state with the ring at
 STRONG and CP_EN low and the calibrated bit clear, and locked after a
 band search once the ring was restored.
 
+The bench printed failures = 0 and unknown_outputs = 0 (183 s of CPU).
 Over every group of the bench the longest run of quiet DIV cycles with REF
 running and the pump on was 1. The model step at tt_0v70_25c (``python3
 benches/model.py --params model/params/tt_0v70_25c.txt``, two cases at a
-time) asserts that the watch never fires with REF running and prints the
-same run length. Its 40 runs (cold starts at N = 16.25, 18.4 and 19.2,
-relocks from the model's own standby and from the wake start state, the
-spur runs and the 300 us locked run, with the jitter at 0, 1 and 2 times
-its estimate) passed with a longest run of 1, and its rows repeated those
-of the datasheet, section 7. These are model figures. The jitter is the
+time, 188 s of CPU) asserts that the watch never fires with REF running
+and prints the same run length. Its 40 runs (cold starts at N = 16.25,
+18.4 and 19.2, relocks from the model's own standby and from the wake
+start state, the spur runs with 200 us of lock each and the 300 us locked
+run, with the jitter at 0, 1 and 2 times its estimate) passed with a
+longest run of 1, and its rows repeated those of the datasheet, section
+7, to the printed digit. These are model figures. The jitter is the
 model's estimate from the noise budget.
