@@ -42,6 +42,8 @@ ENABLE_AT         = 0.2e-9
 DIVIDER_RELEASE   = 1.5e-9
 LOGIC_RELEASE     = 1.0e-9
 REST_LEAD         = 20e-9
+HOLD_RAMP         = 0.1e-9
+HOLD_OHMS         = 100
 MAX_STEP          = "2p"
 SETTLE_STEP       = "2p"
 PROBE_CYCLES      = 5
@@ -553,7 +555,8 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     preset.vcode, as in standby and at the start of a wake. HOLD also keeps
     the ladder alive before EN rises, so VCTRL does not follow the unpowered
     ladder down at the start. A lead other than zero starts the deck from
-    its initial conditions (uic) and holds every stimulus for lead first.
+    its initial conditions (uic) and holds them and every stimulus for lead
+    first.
     """
     deck = loopdeck.Deck()
     loopdeck.header(deck, "* atiwakeclock closed loop", setup["header"], setup["netlist"], ROOT)
@@ -577,17 +580,19 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     loopdeck.logic(deck, vvp, bridge, lead + LOGIC_RELEASE, setup["vdd"])
     loopdeck.analog_blocks(deck, "pump_en")
     vctrl, vc1 = loopdeck.node("vctrl"), loopdeck.node("vc1")
+    levels = [(vctrl, f"{preset.vctrl:.5f}"), (vc1, f"{preset.vctrl:.5f}")]
+    levels.extend(pair for group in start_levels(pump_preset, ring=True) for pair in group)
     deck.add(
         "",
         "* start from reset with the control voltage preset",
         f".ic v({vctrl})={preset.vctrl:.5f} v({vc1})={preset.vctrl:.5f}",
         *start_state(pump_preset, ring=True),
+        *(rest_hold(levels, lead) if lead > 0 else []),
         OPTIONS,
         # From the operating point with the initial conditions held, not from
         # uic: under uic the inner nodes of every device start at 0 V, which
-        # kicks the pump's bleed mirror 0.7 V above VDD, and it takes tens of
-        # nanoseconds to come back on 31 nA. Where the operating point fails,
-        # the rest period gives the mirror that time before any stimulus moves.
+        # kicks the pump's bleed mirror gate above VDD. Where the operating
+        # point fails, the rest lead holds the initial conditions instead.
         f".tran 0.5p {stop:.4e} 0 {MAX_STEP}" + (" uic" if lead > 0 else ""),
         ".control",
         "run",
@@ -602,16 +607,40 @@ def loop_deck(setup, preset, bridge, vvp, stop, pump_enable, pump_preset=None, h
     return deck.text()
 
 
-def start_state(pump_preset, ring):
+def start_levels(pump_preset, ring):
+    """Nets that a start from reset sets, in groups, each net with its level."""
     def inner(name):
         return loopdeck.node(name, ring)
 
     return [
-        f".ic v({inner('xpfd.up_n')})={{vdd}} v({inner('xpfd.dn_n')})={{vdd}} v({inner('xpfd.rst')})=0",
-        f".ic v({inner('xbbpd.early_int')})=0 v({inner('xbbpd.early_int_n')})={{vdd}}",
-        f".ic v(higher)=0 v({inner('xdac.higherb')})={{vdd}}",
-        *(f".ic v({inner(node)})={value:.5f}" for node, value in (pump_preset or {}).items()),
+        [(inner("xpfd.up_n"), "{vdd}"), (inner("xpfd.dn_n"), "{vdd}"), (inner("xpfd.rst"), "0")],
+        [(inner("xbbpd.early_int"), "0"), (inner("xbbpd.early_int_n"), "{vdd}")],
+        [("higher", "0"), (inner("xdac.higherb"), "{vdd}")],
+        *([(inner(node), f"{value:.5f}")] for node, value in (pump_preset or {}).items()),
     ]
+
+
+def start_state(pump_preset, ring):
+    return [".ic " + " ".join(f"v({net})={level}" for net, level in group)
+            for group in start_levels(pump_preset, ring)]
+
+
+def rest_hold(levels, lead):
+    """Clamps that hold every initial condition of a start from uic until the end of its rest lead.
+
+    Under uic the inner nodes of every device start at 0 V and kick the nets
+    around them at the first step. The weakly biased nets of the pump need
+    far longer than the lead to come back (the bleed mirror gate, kicked above
+    1.1 V at ff_0v735_m40c, falls about 16 mV/ns), so each net is held at
+    its solved level while the inner nodes settle, and let go before EN rises.
+    """
+    if lead <= HOLD_RAMP:
+        raise LoopError(f"rest lead of {lead:.3g} s is no longer than the {HOLD_RAMP:.3g} s release of its clamps")
+    lines = ["", "* initial conditions held through the rest lead",
+             f"vrest_hold rest_hold 0 pwl(0 1 {lead - HOLD_RAMP:.4e} 1 {lead:.4e} 0)"]
+    lines.extend(f"Brest_hold{index} {net} 0 i = v(rest_hold)*(v({net}) - {level})/{HOLD_OHMS}"
+                 for index, (net, level) in enumerate(levels))
+    return lines
 
 
 def edges_of(setup, data, nets=("ref", "ddiv", "div", "divin"), after=0.0):
@@ -887,6 +916,8 @@ def print_transistor(transistor):
     print(f"transistor_last_offset_ps = {charges['offset'][-1] * 1e12:.2f}")
     print(f"transistor_first_charge_fc = {charges['charge'][0] * 1e15:.3f}")
     print(f"transistor_rest_lead_ns = {transistor['probe']['lead'] * 1e9:.1f}")
+    print(f"transistor_start_vctrl_v = {transistor['state']['vctrl']:.5f}")
+    print(f"transistor_start_vc1_v = {transistor['state']['vc1']:.5f}")
     print(f"transistor_probe_drift_mv = {transistor['probe']['drift'] * 1e3:.3f}")
     print(f"transistor_probe_error_mhz = {transistor['probe']['error'] * RATIO / 1e6:.2f}")
     print(f"transistor_probe_residual_ps = {transistor['probe']['residual'] * 1e12:.3f}")
