@@ -205,7 +205,7 @@ The sign-off run of the clean-clone `.ci/run` on commit fadc99c, whose pump runs
 
 Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 
-At ff the transistor deck's operating point still fails, so the transistor decks start at rest under uic with a 20 ns lead. The transistor run then shows lock, but it closes 8 MHz slow and its first offset is 50.9 ps instead of 40 ps, and the model, started from that state, differs from it by 43.57%. That row stands in signoff/pending (loop_ff_op), with the settling run's own comparison at 6.19%.
+At ff the transistor deck's operating point still fails, so the transistor decks start at rest under uic with a 20 ns lead, in which every net that carries an initial condition is held at its level and released 0.2 ns before EN rises (design note "Transistor loop start at the fast corner"). Before that hold the transistor run closed 8 MHz slow from a first offset of 50.9 ps, and the model, started from that state, differed from it by 43.57%. With the hold, `signoff sim signoff/atiwakeclock.toml loop --corner ff_0v735_m40c` on the loop bench of this tree started the closed run with VCTRL and VC1 at 0.38049 and 0.38074 V, closed 1.58 MHz fast, moved the offset from 43.77 to 15.32 ps, and printed model_error_pct of 3.15% (schematic). The ff column of the table above is from the run before the hold.
 
 The lock transient of the settling run at tt_0v70_25c is shown below (doc/img/lock_transient.png, written by scripts/plot_lock.py, the script of `make plots`, from the settling run of the loop bench at tt_0v70_25c in the clean-clone CI run of commit a96ad89, schematic).
 

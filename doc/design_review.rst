@@ -173,7 +173,7 @@ The first transistor loop was reviewed from its netlists, benches and sign-off l
      - The model is compared only with runs fitted to the same data
      - high
      - the model starts from the transistor run's own state and is compared with it cycle by cycle
-     - loop bench model_error_pct (the model's step scenario from the transistor run's state, atiwake/agreement.py) and settle_model_error_pct, tests/test_agreement.py; no figure at ff_0v735_m40c, where the loop bench gives none (pending: model_agreement)
+     - loop bench model_error_pct (the model's step scenario from the transistor run's state, atiwake/agreement.py) and settle_model_error_pct, tests/test_agreement.py; at ff_0v735_m40c the transistor run starts under uic with its initial conditions held through the rest lead (design note "Transistor loop start at the fast corner", tests/test_loop_start.py)
    * - DR-20
      - Ten transistor cycles from 10 ps can't show the sign of the correction
      - medium
@@ -228,7 +228,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - The fast corner stops the solver: the dac bench's and the loop deck's operating points and the settling run's time step at a near-zero REF to DDIV offset
      - high
      - stack nodes of the DAC parked by devices, and the dac bench solved with rshunt 1 G (its standby figures carry that load); BBPD tail paths so that a near-threshold decision regenerates to the rails
-     - bbpd_near bench (BBPD and PFD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it, up and down) at every corner; dac bench at ff; loop bench row lock_corners, met at ff in the CI run of commit a96ad89; model_agreement at ff is still 43.57%, because the transistor deck's operating point fails there (pending: loop_ff_op)
+     - bbpd_near bench (BBPD and PFD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it, up and down) at every corner; dac bench at ff; loop bench row lock_corners, met at ff in the CI run of commit a96ad89; the transistor deck's operating point still fails at ff (pending: loop_ff_op), so its run starts under uic with every initial condition held through the rest lead, and model_agreement read 3.15% there on the loop bench (design note "Transistor loop start at the fast corner")
    * - DR-28
      - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
      - low

@@ -43,7 +43,7 @@ The table below holds every row of the specification and the project's own rows 
 | Loop locks at N = 18.4, typical | locked = 1 | 1 (settling run 0.54 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.92 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
 | Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.92 ps, transistor run 10 of 10 signs) | | | loop, schematic |
-| Model against transistors | at most 20% | 4.64 | 5.54 | 43.08 (pending) | loop and model |
+| Model against transistors | at most 20% | 4.64 | 5.54 | 3.15 | loop and model |
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
 | Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
