@@ -288,9 +288,9 @@ The logic bench (`python3 benches/logic.py`, a command bench with no corners) cl
 7 Model
 =======
 
-The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with Kv at the model's locked VCTRL and the pump code that the logic picked.
+The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with the pump code that the logic picked and Kv from a ring run on transistors at each N's lock point.
 
-A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), so no model row is judged yet at a fraction with M above 64, where the DTC gain's LMS is known to run away (signoff/pending: dtc_gain_long_fraction). Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band, measured by ring runs at the lock VCTRL and 10 mV either side (design note "Oscillator gain at the lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
+A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), so no model row is judged yet at a fraction with M above 64, where the DTC gain's LMS is known to run away (signoff/pending: dtc_gain_long_fraction). Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
 
 The model rows at each corner are listed below. They are model figures, from the model step (`python3 benches/model.py --params FILE`) on the parameter files that `make model-params` wrote on this tree; the model bench of the sign-off run repeats them from its own parameter step.
 
@@ -299,11 +299,13 @@ Figure (bench model)                tt          ss          ff          Limit
 ==================================  ==========  ==========  ==========  ===============
 Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
 Kv at the lock point, GHz/V         3.16        2.16        4.48
-bandwidth at N = 16.25, MHz         5.09        4.65        5.47
+Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.48  1.50, 1.31  4.53, 4.48
+bandwidth at N = 16.25, MHz         5.46        4.69        5.81
 bandwidth at N = 18.4, MHz          5.11        5.97        5.61
-bandwidth at N = 19.2, MHz          4.79        3.69        5.01
-bandwidth_mhz, worst over N         4.79        3.69        5.60        3.0 to 7.0
-phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
+bandwidth at N = 19.2, MHz          5.38        3.42        5.39
+bandwidth_mhz, worst over N         5.46        3.42        5.81        3.0 to 7.0
+bandwidth_step_error_pct            0.89        0.50        1.35        at most 5
+phase_margin_deg, worst over N      62.7        60.5        62.4        at least 55
 cold_start_us, worst of 31          15.06       18.64       14.88       at most 20
 relock_us, worst of 18              0.918       0.914       0.762       at most 1.0
 relock_phase_ps, worst of 18        5.85        8.22        6.67        at most 10
@@ -315,7 +317,7 @@ area_estimate_um2                   14,617      16,804      12,430      stretch
 model step CPU, s                   213         228         212
 ==================================  ==========  ==========  ==========  ===============
 
-The figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The Kv and bandwidth figures and bandwidth_step_error_pct are from `ATIWAKE_MODEL=model ATIWAKE_MODEL_WORKERS=3 signoff sim signoff/atiwakeclock.toml model --corner C` on this tree, which runs the model step on the committed parameter files with the lock runs on the schematic (180, 179 and 207 s of CPU at tt, ss and ff). Its phase margin at tt moved to 62.7 degrees (63.0 with the quadratic Kv at N = 16.25), and its cold start, relock, relock phase and spur figures repeated those of the table. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit. The other figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

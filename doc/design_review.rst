@@ -282,5 +282,5 @@ The design after the wake bench's runs was read again, with the loop waveforms o
    * - DR-35
      - Away from N = 18.4 the bandwidth row takes Kv from a quadratic fit of the band
      - medium
-     - not built yet
-     - the bandwidth at each N from Kv at its own lock point, checked against the model's step response (pending: bandwidth_kv_per_n)
+     - a ring run on transistors at each N's lock point after the cold starts, its lock pair added to the model's table, and a 5 ps REF step in the model at each N fitted by the loop equations
+     - model bench rows bandwidth (Kv from each N's lock pair) and bandwidth_step_error_pct (at most 5%), 0.89, 0.50 and 1.35% at tt, ss and ff from ``ATIWAKE_MODEL=model signoff sim signoff/atiwakeclock.toml model --corner C`` on the committed parameter files (design note "Bandwidth at every N from its own lock point"); tests/test_stepfit.py, tests/test_params.py, tests/test_model_cases.py

@@ -44,8 +44,9 @@ The table below holds every row of the specification and the project's own rows 
 | Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.92 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
 | Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.92 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Model against transistors | at most 20% | 4.64 | 5.54 | 3.15 | loop and model |
-| Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
-| Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
+| Bandwidth, worst of N = 16.25, 18.4, 19.2, Kv from each N's lock point | 3.0 to 7.0 MHz | 5.46 | 3.42 | 5.81 | model, lock runs on the schematic |
+| Bandwidth of a fit to the model's REF step against the equations, worst of N (project row) | at most 5% | 0.89 | 0.50 | 1.35 | model, lock runs on the schematic |
+| Phase margin, worst of N | at least 55° | 62.7 | 60.5 | 62.4 | model, lock runs on the schematic |
 | Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
 | Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.918 | 0.914 | 0.762 | model |
 | Mean phase at relock, worst of 18 cases | at most 10 ps | 5.85 | 8.22 | 6.67 | model |
@@ -57,7 +58,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the two bandwidth rows from `ATIWAKE_MODEL=model signoff sim signoff/atiwakeclock.toml model --corner C`, which adds the ring's lock runs at each N's lock point, and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
 
 ## 2 Set-up
 
@@ -76,7 +77,7 @@ Every package named by the specification is served here.
 
 The whole transistor loop holds about 780 FinFETs with the kit cells around the logic and costs about 16 s of CPU a simulated nanosecond, so its first closed 200 ns took 51 minutes of CPU at tt. That is over the 30 minutes a corner past which the specification's two-run form applies, and the loop bench (`make loop`, or `signoff sim signoff/atiwakeclock.toml loop --corner C`) uses that form at every corner. The settling run holds every block on transistors but the ring, its buffers and the MMD, which follow their fits at the corner, and runs 200 ns from a 40 ps phase step. The transistor run holds every block on transistors, corrects VCTRL and the DTC gain from ten open-loop cycles, and runs ten closed cycles from the same step. The datasheet, section 5, describes both runs and the lock test of each.
 
-Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit fadc99c, as in those of commits 9c2418e and a96ad89, both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.92 and -2.10 ps over the last 32 cycles at tt, ss and ff and 0.92 ps with doubled wires, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails, the transistor run starts at rest and closes 8 MHz slow, and the model differs from it by 43.08%, which stands in signoff/pending.
+Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run its top level and the settling run its core without the ring, its buffers and the MMD. Both start from the bleed trim that the logic's offset trim would reach, measured at the corner. The latest figures of each corner are in the datasheet, section 5.1. In the clean-clone CI run of commit fadc99c, as in those of commits 9c2418e and a96ad89, both runs locked at every corner and with the doubled wire loads (settling run 0.54, -0.92 and -2.10 ps over the last 32 cycles at tt, ss and ff and 0.92 ps with doubled wires, transistor run 10 of 10 signs), and the model started from each transistor run's state stayed within 4.64% at tt and 5.54% at ss of the 40 ps step. At ff the transistor deck's operating point still fails (signoff/pending: loop_ff_op), so the transistor run starts at rest under uic. In that CI run it closed 8 MHz slow and the model differed from it by 43.08%. With every net that carries an initial condition held at its level through the rest lead, the loop bench of a later tree printed 3.15% there (datasheet, section 5.1, design note "Transistor loop start at the fast corner").
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
