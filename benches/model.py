@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from atiwake import area, cosim, loopeq, modelsim, params, wakestate  # noqa: E402
+from atiwake import area, cosim, loopeq, modelsim, params, stepfit, wakestate  # noqa: E402
 from atiwake.edges import WaveformError, crossings, read_wrdata  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -659,7 +659,7 @@ def loop_rows(values, code, band, vctrl, n=N_LOCK):
     codes = set(up[:, 0].astype(int))
     if code not in codes:
         raise BenchError(f"pump code {code} is not in the parameter tables")
-    kv = params.kv_at(ring, band, vctrl)
+    kv, _ = params.lock_kv(ring, band, vctrl)
     figures = {}
     # The codes either side stay in the range of code
     for name, trial in (("", code), ("_code_minus", code - 1), ("_code_plus", code + 1)):
@@ -714,7 +714,11 @@ def cold_rows(outcomes):
 
 
 def bandwidth_rows(values, outcomes):
-    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed."""
+    """Loop equations at the lock point of every cold start at each N of LOOP_N, worst printed.
+
+    Kv comes from the lock pair about each lock point, so a cold start that
+    ends where no lock run has been withholds the row.
+    """
     low, high = BANDWIDTH * (1 - BANDWIDTH_SPREAD), BANDWIDTH * (1 + BANDWIDTH_SPREAD)
     bandwidths, margins = [], []
     for n in LOOP_N:
@@ -723,11 +727,15 @@ def bandwidth_rows(values, outcomes):
             print(f"bandwidth_mhz not printed: no cold start locked at N = {n}")
             return
         found = []
-        for outcome in locked:
-            figures = outcome.figures
-            rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
-                             lock_vctrl(values, figures), n)
-            found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+        try:
+            for outcome in locked:
+                figures = outcome.figures
+                rows = loop_rows(values, pump_code_of(figures), int(round(figures["band"])),
+                                 lock_vctrl(values, figures), n)
+                found.append((rows["bandwidth_mhz"], rows["phase_margin_deg"]))
+        except (BenchError, params.ParamsError) as error:
+            print(plain(f"bandwidth_mhz not printed: {error} (N {n})"))
+            return
         bandwidth = modelsim.worst_bandwidth([value for value, _ in found], low, high)
         margin = min(value for _, value in found)
         codes = sorted({pump_code_of(outcome.figures) for outcome in locked})
@@ -869,12 +877,223 @@ def lock_event_rows(outcomes, suffix):
     print(f"losses_per_ms{suffix} = {modelsim.event_rate(total, 'losses'):.3f}")
 
 
+# ------------------------------------------------------------------
+# Kv at the lock point of every N
+# ------------------------------------------------------------------
+
+def lock_points(values, outcomes, n_values=LOOP_N):
+    """Band and mean lock VCTRL of the locked cold starts at each N, with their spread and count."""
+    points = []
+    for n in n_values:
+        locked = [outcome for outcome in outcomes if outcome.case.n == n and "pump_code" in outcome.figures]
+        for band in sorted({int(round(outcome.figures["band"])) for outcome in locked}):
+            levels = [lock_vctrl(values, outcome.figures) for outcome in locked
+                      if int(round(outcome.figures["band"])) == band]
+            points.append((n, band, float(np.mean(levels)), min(levels), max(levels), len(levels)))
+    return points
+
+
+def loop_lock_run(setup, n, band, vctrl):
+    """Band at vctrl and LOCK_SPAN either side, in a run named after N.
+
+    A run that stops is run again at 1 ps steps, because the run of band 0
+    at N = 16.25 at ff_0v735_m40c stopped with "timestep too small" on
+    VCTRL at its second level step at 2 ps.
+    """
+    levels = params.lock_levels(vctrl)
+    name = f"ring_lock_n{n:.4f}_band{band:02d}".replace(".", "p")
+    try:
+        _, data, _ = simulate(setup, name, params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE))
+    except BenchError as error:
+        say(f"{name} again at 1 ps steps: {error}")
+        deck = params.ring_deck(setup, band, levels, LOCK_PERIODS, LOCK_SETTLE, step=1e-12)
+        _, data, _ = simulate(setup, f"{name}_1ps", deck)
+    _, windows = params.ring_schedule(levels, band, LOCK_PERIODS, LOCK_SETTLE)
+    frequencies = np.array([window_frequency(setup, data, begin, end) for begin, end in windows])
+    return levels, frequencies
+
+
+def loop_lock_pairs(setup, values, points, workers):
+    """Ring table with a lock pair at every lock point that has none, from ring runs on transistors."""
+    ring = np.asarray(values["ring"], dtype=float)
+    targets = [(n, band, vctrl) for n, band, vctrl, *_ in points if params.nearest_pair(ring, band, vctrl) is None]
+    cpu = setup["cpu"]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        runs = [pool.submit(quiet, loop_lock_run, setup, *target) for target in targets]
+        found = [shown(run) for run in runs]
+    for (n, band, guess), (levels, frequencies) in zip(targets, found):
+        fitted = params.kv_at(ring, band, guess)
+        kv, vctrl = params.lock_gain(levels, frequencies, n * F_REF)
+        ring = params.with_lock_pair(ring, band, levels, frequencies)
+        print(f"lock pair at N = {n}: band {band}, about {guess:.4f} V, lock on transistors at {vctrl:.4f} V, "
+              f"Kv {kv / 1e9:.3f} GHz/V (quadratic through the band: {fitted / 1e9:.3f} GHz/V)")
+    print(f"loop_lock_pair_cpu_s = {setup['cpu'] - cpu:.0f}")
+    return ring
+
+
+def loop_parameters(setup, path, values, outcomes, workdir, workers):
+    """The parameter file with a lock pair at the lock point of every N, written into workdir.
+
+    The lock points are those of the cold starts, which run on the file as
+    it is, so that the pairs move no other row. The pairs need the
+    transistor decks, so a model step on its own keeps the file, and the
+    rows that need a pair at a lock point are withheld.
+    """
+    points = lock_points(values, outcomes)
+    if "header" not in setup:
+        print(f"lock pairs of every N not measured: no transistor decks in a model step on its own; {path} as it is")
+        return path, values, points
+    values = dict(values)
+    values["ring"] = loop_lock_pairs(setup, values, points, workers)
+    loop_path = workdir / "params_loop.txt"
+    command = f"benches/model.py, model step: {path} with a lock pair at the cold starts' lock points of N = " \
+              + ", ".join(f"{n}" for n in LOOP_N)
+    loop_path.write_text(params.format_params(values, command, ["Block runs on the schematic at this corner."]))
+    params.read_params(loop_path)
+    print(f"parameters with the lock pairs written to {loop_path}")
+    return loop_path, values, points
+
+
+def lock_kv_lines(values, points, outcomes):
+    """Kv of every lock point from its lock pair, beside the slope of the model's table at its cold starts."""
+    ring = np.asarray(values["ring"])
+    lines = []
+    for n, band, vctrl, low, high, count in points:
+        kv, centre = params.lock_kv(ring, band, vctrl)
+        own = [outcome.figures["kv_ghz_per_v"] for outcome in outcomes if outcome.case.n == n
+               and "kv_ghz_per_v" in outcome.figures and int(round(outcome.figures.get("band", -1))) == band]
+        table = f", model table {np.mean(own):.3f} GHz/V" if own else ""
+        lines.append(f"Kv at N = {n}: band {band}, VCTRL {vctrl:.4f} V over {count} cold starts "
+                     f"({low:.4f} to {high:.4f} V), {kv / 1e9:.3f} GHz/V from the lock pair about {centre:.4f} V"
+                     f"{table}")
+    return lines
+
+
+# ------------------------------------------------------------------
+# Bandwidth from the model's step response
+# ------------------------------------------------------------------
+
+STEP_PS     = 5.0
+STEP_CYCLES = 256
+# The equations are judged against a fit of the model's own step at the
+# same lock point, within 5%
+STEP_WITHIN_PCT = 5.0
+
+
+def dtc_gain_for(values, n):
+    """DTC gain register that maps the residue at n onto the DTC table's mean LSB."""
+    dtc = np.asarray(values["dtc"], dtype=float)
+    lsb = params.dtc_linearity(dtc[:, 0], dtc[:, 1])["lsb"]
+    _, _, modulus = modelsim.ratio(n)
+    return int(round(256 * params.REF_PERIOD / (n * modulus * lsb)))
+
+
+def step_cases(values, outcomes):
+    """A step case at each N of LOOP_N from its cold start without jitter (seed 1), or the reason it has none."""
+    cases, missing = [], {}
+    for n in LOOP_N:
+        cold = [outcome for outcome in outcomes if outcome.case.n == n and outcome.case.seed == 1
+                and outcome.case.jitter == 0.0 and "pump_code" in outcome.figures and "trim" in outcome.figures]
+        if not cold:
+            missing[n] = "no cold start without jitter locked"
+            continue
+        figures = cold[0].figures
+        vctrl = lock_vctrl(values, figures)
+        options = (("band", int(round(figures["band"]))), ("pump_code", pump_code_of(figures)),
+                   ("trim", int(round(figures["trim"]))), ("dtc_gain", dtc_gain_for(values, n)),
+                   ("vctrl", f"{vctrl:.6f}"), ("vc1", f"{vctrl:.6f}"), ("step_ps", STEP_PS),
+                   ("cycles", STEP_CYCLES))
+        cases.append(modelsim.Case("step", n, 1, 0.0, options))
+    return cases, missing
+
+
+def step_fit(values, outcome):
+    """Loop equations at a step case's lock point, and the fit of their gain to its record."""
+    options = dict(outcome.case.options)
+    band, code = options["band"], options["pump_code"]
+    vctrl = float(options["vctrl"])
+    ring = np.asarray(values["ring"])
+    up, down = np.asarray(values["cp_up"]), np.asarray(values["cp_dn"])
+    kv, _ = params.lock_kv(ring, band, vctrl)
+    icp = (pump_current(up, code, vctrl) + pump_current(down, code, vctrl)) / 2
+    loop = loopeq.Loop(icp=icp, kv=kv, n=outcome.case.n, r=values["lpf_r_ohm"], c1=values["lpf_c1_f"],
+                       c2=values["lpf_c2_f"], delay=SAMPLING_DELAY)
+    record = np.atleast_1d(np.asarray(outcome.figures["step_error_ps"], dtype=float)) * 1e-12
+    if record.size != STEP_CYCLES:
+        raise stepfit.StepFitError(f"the model printed {record.size} step cycles for {STEP_CYCLES}")
+    _, _, modulus = modelsim.ratio(outcome.case.n)
+    found = stepfit.fit(record, loop, STEP_PS * 1e-12, modulus)
+    found.update({"row_hz": loopeq.bandwidth(loop), "sampled_hz": loopeq.sampled_bandwidth(loop), "kv": kv,
+                  "icp": icp, "band": band, "code": code, "vctrl": vctrl})
+    return found
+
+
+def bandwidth_step_rows(path, values, outcomes, workdir, workers):
+    """Model steps at every N of LOOP_N, the bandwidth of a fit of each beside the equations', worst printed.
+
+    Returns the CPU seconds of the step runs.
+    """
+    cases, missing = step_cases(values, outcomes)
+    print(f"step cases: a {STEP_PS:g} ps REF step at each N of {LOOP_N} from the band, pump code and trim of its "
+          f"cold start without jitter, the loop's own state, {STEP_CYCLES} REF cycles recorded")
+    runs = modelsim.run_cases(path, cases, workdir, workers) if cases else []
+    cpu = sum(outcome.figures.get("cpu_s", 0.0) for outcome in runs)
+    pairs, reasons = [], dict(missing)
+    for outcome in runs:
+        n = outcome.case.n
+        if not outcome.ok:
+            reasons[n] = outcome.error
+            continue
+        try:
+            found = step_fit(values, outcome)
+        except (stepfit.StepFitError, params.ParamsError, loopeq.LoopError) as error:
+            reasons[n] = str(error)
+            continue
+        ratio = found["bandwidth_hz"] / found["row_hz"]
+        case_line(outcome, f"band {found['band']}, pump code {found['code']}, VCTRL {found['vctrl']:.4f} V, "
+                           f"Kv {found['kv'] / 1e9:.3f} GHz/V, Icp {found['icp'] * 1e6:.2f} uA: equations "
+                           f"{found['row_hz'] / 1e6:.3f} MHz, step fit {found['bandwidth_hz'] / 1e6:.3f} MHz, "
+                           f"ratio {ratio:.4f}, gain factor {found['factor']:.4f}, misfit "
+                           f"{found['misfit_s'] * 1e12:.4f} ps rms ({found['unscaled_misfit_s'] * 1e12:.4f} ps "
+                           f"unscaled); sampled pump without the delay {found['sampled_hz'] / 1e6:.3f} MHz")
+        pairs.append((n, found["row_hz"], found["bandwidth_hz"]))
+    for n, reason in sorted(reasons.items()):
+        print(plain(f"step fit, N {n}: none ({reason})"))
+    print(f"model_step_cpu_s = {cpu:.0f}")
+    if reasons:
+        print("bandwidth_step_error_pct not printed: a step at an N of LOOP_N has no fit")
+        return cpu
+    worst, error = stepfit.worst_error([(row, fitted) for _, row, fitted in pairs])
+    print(f"bandwidth step fit worst at N = {pairs[worst][0]}: {error:+.3f}% against the equations")
+    print(f"bandwidth_step_error_pct = {abs(error):.4f}")
+    return cpu
+
+
+def loop_kv_rows(setup, path, values, outcomes, workdir, workers):
+    """Lock pairs at every N's lock point, the bandwidth row on their Kv, and the model steps that check it.
+
+    Returns the CPU seconds of the model steps.
+    """
+    cold = [outcome for outcome in outcomes if outcome.case.n in LOOP_N]
+    loop_path, loop_values, points = loop_parameters(setup, path, values, cold, workdir, workers)
+    try:
+        for line in lock_kv_lines(loop_values, points, cold):
+            print(line)
+    except params.ParamsError as error:
+        print(plain(f"Kv at the lock points: {error}"))
+    bandwidth_rows(loop_values, cold)
+    try:
+        return bandwidth_step_rows(loop_path, loop_values, outcomes, workdir, workers)
+    except modelsim.ModelError as error:
+        raise BenchError(f"model steps: {str(error).splitlines()[0]}") from error
+
+
 def model_step(setup, path, state):
     """Model runs over N, seeds and jitter scales, side by side, and the rows from their worst cases."""
-    values = params.read_params(path)
     workdir = setup["folder"] / "model"
     workdir.mkdir(parents=True, exist_ok=True)
     workers = int(os.environ.get("ATIWAKE_MODEL_WORKERS", WORKERS))
+    values = params.read_params(path)
     cases = model_cases(state)
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
@@ -908,7 +1127,7 @@ def model_step(setup, path, state):
             if name.startswith(("bandwidth_code", "phase_margin_code")):
                 print(f"{name} = {rows[name]:.4f}")
 
-    bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
+    cpu += loop_kv_rows(setup, path, values, outcomes, workdir, workers)
     cold_rows(outcomes)
     relock_rows(scenario("relock"), scenario("wake_state"), state)
     spur_rows(scenario("spur"))
@@ -930,7 +1149,12 @@ def start_state(path, corner):
 
 
 def main():
-    arguments = argparse.ArgumentParser(description="model parameters from block runs, then model rows")
+    arguments = argparse.ArgumentParser(
+        description="model parameters from block runs, then model rows",
+        epilog="Under signoff, ATIWAKE_MODEL=params stops after the parameter file, ATIWAKE_MODEL=model runs the "
+               "model step on model/params/CORNER.txt with the lock runs that it needs, and ATIWAKE_MODEL_WORKERS "
+               "sets the runs side by side. A model step on its own (--params) has no transistor decks, so it "
+               "withholds the bandwidth rows wherever a lock point has no lock pair in the file.")
     arguments.add_argument("--params", type=Path, help="run only the model step on this parameter file")
     arguments.add_argument("--out", type=Path, help="work folder of a model step run on its own")
     arguments.add_argument("--wake-state", type=Path,
@@ -948,11 +1172,11 @@ def main():
 
     setup = setting()
     mode = os.environ.get("ATIWAKE_MODEL", "all")
-    if mode not in ("all", "params"):
-        raise BenchError(f"ATIWAKE_MODEL={mode} is neither all nor params")
+    if mode not in ("all", "params", "model"):
+        raise BenchError(f"ATIWAKE_MODEL={mode} is none of all, params and model")
 
     # Read ahead of the block runs, so that a missing state file costs no run
-    state = start_state(wakestate.state_path(setup["corner"]), setup["corner"]) if mode == "all" else None
+    state = start_state(wakestate.state_path(setup["corner"]), setup["corner"]) if mode != "params" else None
 
     estimate = area.estimate(setup["text"], setup["factors"])
     print(f"area_estimate_um2 = {estimate['total_um2']:.1f}")
@@ -960,10 +1184,15 @@ def main():
     for part, value in sorted(estimate["parts"].items()):
         print(f"area of {part}: {value:.1f} um2")
 
-    found, missing = parameter_step(setup)
-    path = write_parameters(setup, found, missing, mode)
-    if mode == "params":
-        return
+    # ATIWAKE_MODEL=model runs the model step on the committed parameter
+    # file, with the block runs that the model step needs itself
+    if mode == "model":
+        path = ROOT / "model" / "params" / f"{setup['corner']}.txt"
+    else:
+        found, missing = parameter_step(setup)
+        path = write_parameters(setup, found, missing, mode)
+        if mode == "params":
+            return
     model_step(setup, path, state)
     print(f"cpu_s = {setup['cpu']:.0f}")
 
