@@ -208,7 +208,9 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
 
     options: n (N, default 18.4, 18 + 1/64 for spur), jitter (scale of the
     jitter estimates, default 1), timeout_us, lms_step (written to LMS_STEP
-    when given), periods, settle_us and hold_us (spur), hold_us (locked),
+    when given), periods, settle_us and hold_us (spur), min_periods (spur,
+    fewest fraction periods the spur is read from, default MIN_PERIODS; not
+    passed to the model), hold_us (locked),
     vctrl_error_mv, vc1_error_mv and start_offset_ps (wake_state), and
     for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles,
     and ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF,
@@ -226,6 +228,7 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
     program = Path(program or compile_model(workdir)).resolve()
 
     n = options.pop("n", SPUR_N if scenario == "spur" else 18.4)
+    min_periods = int(options.pop("min_periods", MIN_PERIODS))
     nint, frac_k, frac_m = ratio(n)
     arguments = [f"+params={params_path}", f"+scenario={scenario}", f"+seed={int(seed)}",
                  f"+nint={nint}", f"+frac_k={frac_k}", f"+frac_m={frac_m}"]
@@ -240,7 +243,7 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
         figures = check_figures(parse_figures(stdout), scenario, stdout)
         if scenario == "spur":
             phase = figures.pop("output_phase_cycles")
-            lines = spur_lines(phase, figures["period_cycles"])
+            lines = spur_lines(phase, figures["period_cycles"], min_periods)
             figures["spur_lines"] = lines
             _, figures["spur_dbc"], figures["spur_floor_dbc"] = max(lines, key=lambda line: line[1])
             figures["slip_cycles"] = slip_cycles(phase, nint + Fraction(frac_k, frac_m))

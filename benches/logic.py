@@ -22,7 +22,7 @@ RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 BOOST = ROOT / "tests" / "cases" / "logic_bench_boost.sv"
 KNOWN = ROOT / "tests" / "cases" / "logic_bench_misses.txt"
 RUN_SECONDS = 900
-WORKERS     = 4
+WORKERS     = int(os.environ.get("ATIWAKE_LOGIC_WORKERS", 4))
 
 # Runs of the bench: corner of the parameters and the group of cases it runs
 # there, each group in a simulator of its own, longest first. A cold start and

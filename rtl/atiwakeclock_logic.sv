@@ -164,6 +164,7 @@ module atiwakeclock_logic #(
     logic        dac_valid;
     logic [9:0]  true_code;
     logic [15:0] gain_ref;
+    logic        gain_outside;
 
     logic        load_offsets;
     logic [7:0]  cmp_offset_set;
@@ -197,6 +198,7 @@ module atiwakeclock_logic #(
         .search_fail       (search_fail),
         .cal_fail          (cal_fail),
         .pump_clamp        (pump_clamp),
+        .gain_outside      (gain_outside),
         .state             (state),
         .band_live         (band),
         .icp_live          (pump_live),
@@ -327,7 +329,7 @@ module atiwakeclock_logic #(
         .trim_settled     (trim_settled),
         .trim_at_limit    (trim_at_limit),
         .lms_settled      (lms_settled_ref),
-        .lms_at_limit     (lms_at_limit_ref),
+        .lms_at_limit     (lms_at_limit_ref || gain_outside),
         .trim_run         (trim_run),
         .trim_load        (trim_load),
         .trim_load_value  (trim_load_value),
@@ -475,6 +477,7 @@ module atiwakeclock_logic #(
     logic        snapshot_toggle;
     logic        lms_settled;
     logic        lms_at_limit;
+    logic        lms_outside;
 
     accumulator #(.P_LATENCY(P_LATENCY)) accumulator (
         .div      (div_clk),
@@ -517,6 +520,7 @@ module atiwakeclock_logic #(
         .snapshot_toggle (snapshot_toggle),
         .settled         (lms_settled),
         .at_limit        (lms_at_limit),
+        .out_of_window   (lms_outside),
         .test_echo       (test_echo),
         .test_pass       (test_pass_div)
     );
@@ -541,6 +545,7 @@ module atiwakeclock_logic #(
 
     sync_bit settled_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(lms_settled),  .q(lms_settled_ref));
     sync_bit limit_synchroniser   (.clk(ref_clk), .rst_n(ref_rst_n), .d(lms_at_limit), .q(lms_at_limit_ref));
+    sync_bit window_synchroniser  (.clk(ref_clk), .rst_n(ref_rst_n), .d(lms_outside),  .q(gain_outside));
 
     // Gain read-back
     // The snapshot is still for several DIV cycles after its toggle, so it

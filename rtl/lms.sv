@@ -12,7 +12,10 @@ module lms #(
     parameter int SETTLE_WINDOW  = 64,
     parameter int SETTLE_NET     = 16,
     parameter int SNAPSHOT_EVERY = 8,
-    parameter int GAIN_RESET     = 9275
+    parameter int GAIN_RESET     = 9275,
+    parameter int DEAD_ZONE      = 16,
+    parameter int PERIOD_MIN     = 100,
+    parameter int PERIOD_MAX     = 240
 ) (
     input  logic        div_clk,
     input  logic        div_rst_n,
@@ -40,6 +43,7 @@ module lms #(
     output logic        snapshot_toggle,
     output logic        settled,
     output logic        at_limit,
+    output logic        out_of_window,
     output logic [1:0]  test_echo,
     output logic        test_pass
 );
@@ -63,23 +67,59 @@ module lms #(
     sync_bit test_sync1 (.clk(div_clk), .rst_n(div_rst_n), .d(test_request[1]), .q(test_div[1]));
 
     // ==============================================================
-    // Residue sign
+    // Filtered residue
     // ==============================================================
 
-    // The code is compared with the code of the mean residue (M - 1) / 2.
-    // A difference of one half code counts as zero to absorb the floor of
-    // the product, and M = 1 then gives no update at all.
-    logic [23:0] mean_product;
-    logic [15:0] mean_twice;
-    logic [16:0] code_twice;
-    logic        residue_high;
-    logic        residue_low;
+    // The loop follows the DTC's error below its bandwidth, so EARLY carries
+    // the error through 1 / (1 + G) and not the residue itself. At a long
+    // fraction period that turns the fraction's tone by 90 degrees or more,
+    // and a plain sign-sign correlation goes to zero or drives the gain the
+    // wrong way (N = 18 + 1/128 ran away to 527 for 315). The residue code is
+    // therefore passed through two one-pole high-passes at about 2.5 and
+    // 1.2 MHz, y[n] = a (y[n-1] + x[n] - x[n-1]) with a = 1 - 2^-4 and
+    // 1 - 2^-5. Like the loop they give +180 degrees well inside the loop
+    // bandwidth and none well above it, and against the loop equations at
+    // 3 to 7 MHz bandwidth they stay within 25 degrees of 1 / (1 + G) at
+    // every tone of every fraction with M from 2 to 255. They also remove
+    // the mean residue. Filtered values within DEAD_ZONE codes give no
+    // update, so that M = 1 and the flat part of a long ramp do not move
+    // the gain.
+    localparam int FRACTION_BITS = 6;
+    localparam int FILTER_BITS   = 18;
+    localparam int FIRST_SHIFT   = 4;
+    localparam int SECOND_SHIFT  = 5;
 
-    assign mean_product = (frac_m == 8'd0) ? 24'd0 : (24'(frac_m) - 24'd1) * 24'(dtc_gain);
-    assign mean_twice   = mean_product[23:8];
-    assign code_twice   = {8'd0, residue_code, 1'b0};
-    assign residue_high = code_twice > {1'b0, mean_twice} + 17'd1;
-    assign residue_low  = code_twice + 17'd1 < {1'b0, mean_twice};
+    localparam logic signed [FILTER_BITS-1:0] DEAD_LEVEL = FILTER_BITS'(DEAD_ZONE << FRACTION_BITS);
+
+    logic        [7:0]             residue_last;
+
+    logic signed [FILTER_BITS-1:0] first, second;
+    logic signed [FILTER_BITS-1:0] first_sum, second_sum;
+    logic signed [FILTER_BITS-1:0] first_next, second_next;
+    logic signed [FILTER_BITS-1:0] residue_step;
+    logic                          residue_high;
+    logic                          residue_low;
+
+    assign residue_step = ($signed({{(FILTER_BITS-8){1'b0}}, residue_code})
+                           - $signed({{(FILTER_BITS-8){1'b0}}, residue_last})) <<< FRACTION_BITS;
+    assign first_sum    = first + residue_step;
+    assign first_next   = first_sum - (first_sum >>> FIRST_SHIFT);
+    assign second_sum   = second + first_next - first;
+    assign second_next  = second_sum - (second_sum >>> SECOND_SHIFT);
+    assign residue_high = second_next > DEAD_LEVEL;
+    assign residue_low  = second_next < -DEAD_LEVEL;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            residue_last <= 8'd0;
+            first        <= '0;
+            second       <= '0;
+        end else begin
+            residue_last <= residue_code;
+            first        <= first_next;
+            second       <= second_next;
+        end
+    end
 
     // ==============================================================
     // Dither for the lock test
@@ -308,35 +348,44 @@ module lms #(
     // Sign-sign update
     // ==============================================================
 
-    // A high residue with EARLY low means the DTC corrected too little.
-    // The step is a fixed fraction of the gain, because the gain itself
-    // scales with 1/M and a fixed step would be coarse at a long modulus.
-    logic        update;
-    logic        increase;
-    logic [15:0] step_size;
-    logic [16:0] gain_up;
-    logic [16:0] gain_down;
+    // A high filtered residue with EARLY low means the DTC corrected too
+    // little. The step is a fraction of the gain, 2^-shift, because the gain
+    // itself scales with 1/M. The gain carries FINE_BITS below the DTC's
+    // codes, so that the step stays a fraction at a long modulus, where the
+    // whole gain is below 512.
+    localparam int FINE_BITS = 8;
+    localparam int GAIN_BITS = 16 + FINE_BITS;
+
+    logic                 update;
+    logic                 increase;
+    logic [4:0]           shift;
+    logic [GAIN_BITS-1:0] gain_fine;
+    logic [GAIN_BITS-1:0] step_size;
+    logic [GAIN_BITS:0]   gain_up;
+    logic [GAIN_BITS:0]   gain_down;
+    logic                 load_seen;
+    logic                 loading;
 
     assign update    = run_div && !testing && (decided[HIGH] || decided[LOW]);
     assign increase  = decided[HIGH] ? !early_div : early_div;
-    assign step_size = ((dtc_gain >> step_shift) == 16'd0) ? 16'd1 : dtc_gain >> step_shift;
-    assign gain_up   = {1'b0, dtc_gain} + {1'b0, step_size};
-    assign gain_down = {1'b0, dtc_gain} - {1'b0, step_size};
-
-    logic load_seen;
+    assign step_size = ((gain_fine >> shift) == '0) ? GAIN_BITS'(1) : gain_fine >> shift;
+    assign gain_up   = {1'b0, gain_fine} + {1'b0, step_size};
+    assign gain_down = {1'b0, gain_fine} - {1'b0, step_size};
+    assign loading   = load_div != load_seen;
+    assign dtc_gain  = gain_fine[GAIN_BITS-1:FINE_BITS];
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            dtc_gain  <= 16'(GAIN_RESET);
+            gain_fine <= {16'(GAIN_RESET), FINE_BITS'(0)};
             load_seen <= 1'b0;
-        end else if (load_div != load_seen) begin
+        end else if (loading) begin
             load_seen <= load_div;
-            dtc_gain  <= load_value;
+            gain_fine <= {load_value, FINE_BITS'(0)};
         end else if (update) begin
             if (increase)
-                dtc_gain <= gain_up[16] ? 16'hFFFF : gain_up[15:0];
+                gain_fine <= gain_up[GAIN_BITS] ? '1 : gain_up[GAIN_BITS-1:0];
             else
-                dtc_gain <= gain_down[16] ? 16'd0 : gain_down[15:0];
+                gain_fine <= gain_down[GAIN_BITS] ? '0 : gain_down[GAIN_BITS-1:0];
         end
     end
 
@@ -344,48 +393,137 @@ module lms #(
 
     // Settle test
     // Over each window the updates should cancel once the gain sits at its
-    // optimum. A window with no update at all (M = 1) also counts as settled.
-    // Without noise, sign-sign updates at a long modulus settle into a cycle
-    // of two windows whose nets are large and of opposite sign (+-29 at
-    // M = 64), so two successive reversals of the net's sign also count.
-    localparam int WINDOW_BITS = $clog2(SETTLE_WINDOW);
+    // optimum. A window holds whole periods of the fraction, at least
+    // SETTLE_WINDOW DIV cycles, because a window that ends part way
+    // through a long period weighs some residues more than others and its
+    // net is biased. The net may be at most SETTLE_NET / SETTLE_WINDOW of
+    // the window's updates, and a window without updates (M = 1) counts as
+    // settled. Without noise, sign-sign updates can settle into a cycle of
+    // two windows whose nets are large and of opposite sign, so two
+    // successive reversals of the net's sign also count. Either counts only
+    // once the step has reached its finest gear.
+    localparam int WINDOW_BITS = $clog2(SETTLE_WINDOW + 1);
+    localparam int COUNT_BITS  = $clog2(SETTLE_WINDOW + 256);
 
-    logic [WINDOW_BITS-1:0] window_count;
-    logic [WINDOW_BITS+1:0] net;
-    logic [WINDOW_BITS+1:0] net_magnitude;
-    logic                   net_negative;
-    logic                   last_negative;
-    logic                   reversed;
-    logic                   reversal;
+    logic [7:0]              period_count;
+    logic [WINDOW_BITS-1:0]  window_cycles;
+    logic [COUNT_BITS-1:0]   updates_seen;
+    logic [COUNT_BITS-1:0]   updates_next;
+    logic [COUNT_BITS:0]     net;
+    logic [COUNT_BITS:0]     net_next;
+    logic [COUNT_BITS-1:0]   net_magnitude;
+    logic                    net_negative;
+    logic                    last_negative;
+    logic                    reversed;
+    logic                    reversal;
+    logic                    balanced;
+    logic                    period_end;
+    logic                    window_end;
+    logic                    finest;
+    logic                    fraction_on;
 
-    assign net_magnitude = net[WINDOW_BITS+1] ? -net : net;
-    assign net_negative  = net[WINDOW_BITS+1];
-    assign reversal      = net_negative != last_negative && net != '0;
+    assign net_next      = !update ? net : increase ? net + 1'b1 : net - 1'b1;
+    assign updates_next  = updates_seen + COUNT_BITS'(update);
+    assign net_negative  = net_next[COUNT_BITS];
+    assign net_magnitude = net_negative ? COUNT_BITS'(-net_next) : COUNT_BITS'(net_next);
+    assign reversal      = net_negative != last_negative && net_next != '0;
+    assign balanced      = (COUNT_BITS+8)'(net_magnitude) * (COUNT_BITS+8)'(SETTLE_WINDOW)
+                        <= (COUNT_BITS+8)'(updates_next) * (COUNT_BITS+8)'(SETTLE_NET);
+    assign period_end    = period_count + 8'd1 >= modulus;
+    assign window_end    = period_end && window_cycles >= WINDOW_BITS'(SETTLE_WINDOW - 1);
+    assign fraction_on   = frac_m != 8'd0 && frac_k != 8'd0 && frac_k < frac_m;
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            window_count  <= '0;
+            period_count  <= 8'd0;
+            window_cycles <= '0;
+            updates_seen  <= '0;
             net           <= '0;
             settled       <= 1'b0;
             last_negative <= 1'b0;
             reversed      <= 1'b0;
         end else if (!run_div) begin
-            window_count  <= '0;
+            period_count  <= 8'd0;
+            window_cycles <= '0;
+            updates_seen  <= '0;
             net           <= '0;
             settled       <= 1'b0;
             last_negative <= 1'b0;
             reversed      <= 1'b0;
         end else begin
-            window_count <= window_count + 1'b1;
-            if (window_count == WINDOW_BITS'(SETTLE_WINDOW - 1)) begin
-                settled       <= (net_magnitude <= (WINDOW_BITS+2)'(SETTLE_NET)) || (reversal && reversed);
+            period_count <= period_end ? 8'd0 : period_count + 8'd1;
+            if (window_end) begin
+                settled       <= (finest || !fraction_on) && (balanced || (reversal && reversed));
                 reversed      <= reversal;
                 last_negative <= net_negative;
+                window_cycles <= '0;
+                updates_seen  <= '0;
                 net           <= '0;
-            end else if (update) begin
-                net <= increase ? net + 1'b1 : net - 1'b1;
+            end else begin
+                if (window_cycles != WINDOW_BITS'(SETTLE_WINDOW))
+                    window_cycles <= window_cycles + 1'b1;
+                updates_seen <= updates_next;
+                net          <= net_next;
             end
         end
+    end
+
+    // Step gear
+    // At a long fraction period the loop shows the gain's error mainly after
+    // each wrap of the residue, and the many updates there all take one
+    // sign, so the step that suits M = 5 swings the gain by tens of percent
+    // (115 to 195 for 158 at N = 18 + 1/255). The finest step is therefore
+    // one bit finer than LMS_STEP for each doubling of M from EXTRA_FROM on.
+    // A gain load starts the step GEAR_FAST bits coarser for a fast first
+    // approach, and each window whose net reverses or passes the settle test
+    // makes it one bit finer. The gear never goes back to a coarser step,
+    // because at the slow corner a window one-sided by a gain error of 1%
+    // then threw the gain 10% the other way. Wakes and relocks keep the
+    // gear.
+    localparam int GEAR_FAST  = 3;
+    localparam int EXTRA_FROM = 32;
+
+    logic [2:0] extra;
+    logic [4:0] shift_fast;
+    logic [4:0] shift_fine;
+
+    always_comb begin
+        extra = 3'd0;
+        for (int level = $clog2(EXTRA_FROM); level < 8; level++)
+            if (frac_m >= 8'(1 << level))
+                extra = extra + 3'd1;
+    end
+
+    assign shift_fine = 5'(step_shift) + 5'(extra);
+    assign shift_fast = (shift_fine > 5'(GEAR_FAST)) ? shift_fine - 5'(GEAR_FAST) : 5'd1;
+    assign finest     = shift >= shift_fine;
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n)
+            shift <= 5'd9;
+        else if (loading)
+            shift <= shift_fast;
+        else if (shift > shift_fine)
+            shift <= shift_fine;
+        else if (shift < shift_fast)
+            shift <= shift_fast;
+        else if (run_div && window_end && (reversal || balanced) && shift < shift_fine)
+            shift <= shift + 5'd1;
+    end
+
+    // Gain window
+    // The gain in codes a VCO period, gain M / 256, must lie within the span
+    // that the DTC's slope allows: 117 to 209 codes over the three corners
+    // and every N that the registers take, and 15% either side. Outside it
+    // the gain has not converged or cannot cancel the residue, and the
+    // sequencer stops in the fail state. Without a fraction the gain is not
+    // used and not judged.
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n)
+            out_of_window <= 1'b0;
+        else
+            out_of_window <= fraction_on && (period_product[23:8] < 16'(PERIOD_MIN)
+                                             || period_product[23:8] > 16'(PERIOD_MAX));
     end
 
     // ==============================================================

@@ -31,6 +31,7 @@ module registers #(
     input  logic        search_fail,
     input  logic        cal_fail,
     input  logic        pump_clamp,
+    input  logic        gain_outside,
     input  logic [3:0]  state,
     input  logic [3:0]  band_live,
     input  logic [4:0]  icp_live,
@@ -216,7 +217,7 @@ module registers #(
             ADDR_OFFSET:     rdata = {9'd0, trim_live};
             ADDR_DTC_GAIN:   rdata = gain_live;
             ADDR_VCODE:      rdata = {6'd0, vcode_live};
-            ADDR_STATUS:     rdata = {4'd0, state, pump_clamp, register_fail, cal_fail, search_fail,
+            ADDR_STATUS:     rdata = {2'd0, gain_outside, 1'd0, state, pump_clamp, register_fail, cal_fail, search_fail,
                                       dac_valid, calibrated, loss_sticky, lock};
             ADDR_LMS_STEP:   rdata = {12'd0, lms_step};
             ADDR_DAC_OFFSET: rdata = {drive_offset_live, cmp_offset_live};

@@ -792,6 +792,14 @@ module sequencer #(
                                 step       <= 3'd0;
                             end
                         end
+
+                        // A DTC gain that leaves its window in lock no longer
+                        // cancels the residue, which the lock test cannot see
+                        if (lms_at_limit && lms_enable) begin
+                            state      <= S_FAIL;
+                            cal_fail   <= 1'b1;
+                            calibrated <= 1'b0;
+                        end
                     end
 
                     // --------------------------------------------------

@@ -32,6 +32,7 @@ module logic_bench_tb;
     localparam int CAL_FAIL_BIT   = 5;
     localparam int REGISTER_BIT   = 6;
     localparam int CLAMP_BIT      = 7;
+    localparam int GAIN_BIT       = 13;
 
     localparam int BIAS_STATE    = 1;
     localparam int BAND_STATE    = 2;
@@ -314,6 +315,75 @@ module logic_bench_tb;
         check({name, "_lms_gain"}, real'(gain) > 0.9 * ideal && real'(gain) < 1.1 * ideal,
               $sformatf("DTC gain %0d against %.0f", gain, ideal));
         check({name, "_keeps_lock"}, lock === 1'b1 && !status_bit(LOSS_BIT), "lock lost after LMS");
+    endtask
+
+    // Long fraction period
+    // The fraction's tone lies inside the loop bandwidth, where the loop
+    // follows the DTC's error. The gain must reach the DTC's slope over the
+    // codes of one VCO period above the pedestal before LOCK rises and stay
+    // there, and a gain thrown out of its window in lock must stop the
+    // logic in the fail state.
+    localparam int  PEDESTAL        = 7;
+    localparam real LOCK_GAIN_SHARE = 0.03;
+    localparam real GAIN_SHARE      = 0.02;
+
+    function automatic real slope_gain(input int n, input int k, input int m);
+        real period_s, span_s, codes;
+        period_s = 1.0 / wanted_hz(n, k, m);
+        codes    = -1.0;
+        for (int code = PEDESTAL + 1; code < 256 && codes < 0.0; code++) begin
+            span_s = dtc_delay_of(code) - dtc_delay_of(PEDESTAL);
+            if (span_s >= period_s)
+                codes = real'(code - 1 - PEDESTAL) + (period_s - (dtc_delay_of(code - 1) - dtc_delay_of(PEDESTAL)))
+                        / (dtc_delay_of(code) - dtc_delay_of(code - 1));
+        end
+        return (codes < 0.0) ? 0.0 : 256.0 * codes / real'(m);
+    endfunction
+
+    task automatic long_fraction(input string name, input int n, input int k, input int m);
+        real         taken_us, ideal, at_lock;
+        logic [15:0] gain;
+        reset_logic();
+        write_ratio(n, k, m);
+        wait_lock(3.0 * COLD_LIMIT_US, taken_us);
+        ideal = slope_gain(n, k, m);
+        if (taken_us < 0.0) begin
+            check({name, "_lock"}, 1'b0, $sformatf("no lock within %.0f us (state %0d)", 3.0 * COLD_LIMIT_US, state()));
+            return;
+        end
+        taken_us = ($realtime - released_at) * 1e-3;
+        at_lock  = real'(model.logic_top.dtc_gain);
+        check({name, "_cold_start"}, taken_us <= COLD_LIMIT_US, $sformatf("cold start %.3f us", taken_us));
+        check({name, "_gain_at_lock"}, at_lock > (1.0 - LOCK_GAIN_SHARE) * ideal && at_lock < (1.0 + LOCK_GAIN_SHARE) * ideal,
+              $sformatf("DTC gain %.0f at LOCK against %.1f", at_lock, ideal));
+        #(20000.0);
+        read_register(DTC_GAIN, gain);
+        check({name, "_lms_gain"}, real'(gain) > (1.0 - GAIN_SHARE) * ideal && real'(gain) < (1.0 + GAIN_SHARE) * ideal,
+              $sformatf("DTC gain %0d against %.1f", gain, ideal));
+        check({name, "_keeps_lock"}, lock === 1'b1 && !status_bit(LOSS_BIT) && !status_bit(GAIN_BIT),
+              $sformatf("LOCK %b, loss bit %0d, gain bit %0d", lock, status_bit(LOSS_BIT), status_bit(GAIN_BIT)));
+        $display("case %s: cold start %.3f us, DTC gain %.0f at LOCK and %0d 20 us later against %.1f from the slope",
+                 name, taken_us, at_lock, gain, ideal);
+    endtask
+
+    // The gain is set to twice its value in lock, as a runaway would leave it
+    task automatic gain_out_of_window(input string name, input int n, input int k, input int m);
+        bit  reached;
+        real taken_us;
+        reset_logic();
+        write_ratio(n, k, m);
+        wait_lock(3.0 * COLD_LIMIT_US, taken_us);
+        if (taken_us < 0.0) begin
+            check({name, "_lock"}, 1'b0, $sformatf("no lock within %.0f us", 3.0 * COLD_LIMIT_US));
+            return;
+        end
+        #(2000.0);
+        check({name, "_in_window"}, !status_bit(GAIN_BIT), "gain bit high in lock");
+        model.logic_top.lms.gain_fine = model.logic_top.lms.gain_fine << 1;
+        wait_state(FAIL_STATE, 1.0, reached);
+        check({name, "_fail"}, reached && lock === 1'b0, $sformatf("state %0d, LOCK %b", state(), lock));
+        check({name, "_status"}, status_bit(GAIN_BIT) && status_bit(CAL_FAIL_BIT),
+              $sformatf("gain bit %0d, calibration fail bit %0d", status_bit(GAIN_BIT), status_bit(CAL_FAIL_BIT)));
     endtask
 
     // No band reaches the wanted count when the ring runs at 60% of its table
@@ -958,6 +1028,11 @@ module logic_bench_tb;
 
         if (wanted("cold"))      cold_starts();
         if (wanted("lms"))       begin trim_and_lms("n_18_5", 18, 1, 2); trim_and_lms("n_18_25", 18, 1, 4); end
+        if (wanted("lms"))       begin
+            long_fraction("long_fraction_128", 18, 1, 128);
+            long_fraction("long_fraction_255", 18, 254, 255);
+            gain_out_of_window("gain_window", 18, 1, 128);
+        end
         if (wanted("fail"))      impossible_calibration();
         if (wanted("sleep"))     sleep_everywhere();
         if (wanted("standby"))   begin standby_changes(); sleep_during_retest(); end
