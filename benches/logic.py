@@ -28,11 +28,15 @@ WORKERS     = int(os.environ.get("ATIWAKE_LOGIC_WORKERS", 4))
 # there, each group in a simulator of its own, longest first. A cold start and
 # the band-edge case are repeated with the slow corner's ring, pump and filter,
 # and the pump's low range is taken with the fast corner's. The boost group
-# runs in a build with the raised wake current switched on.
-GROUPS = ("long", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail", "registers",
-          "boost")
-RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
-                                                        ("ff_0v735_m40c", "low_range")]
+# runs in a build with the raised wake current switched on. The stopped REF
+# and the long fraction periods are also taken at both other corners.
+GROUPS = ("long", "long_fraction", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail",
+          "registers", "ref_stop", "boost")
+RUNS = [("ss_0v665_125c", "long_fraction"), ("ff_0v735_m40c", "long_fraction")]
+RUNS += [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
+                                                        ("ff_0v735_m40c", "low_range"),
+                                                        ("ss_0v665_125c", "ref_stop"),
+                                                        ("ff_0v735_m40c", "ref_stop")]
 
 
 class BenchError(RuntimeError):

@@ -165,6 +165,7 @@ module atiwakeclock_logic #(
     logic [9:0]  true_code;
     logic [15:0] gain_ref;
     logic        gain_outside;
+    logic        ref_return;
 
     logic        load_offsets;
     logic [7:0]  cmp_offset_set;
@@ -193,6 +194,7 @@ module atiwakeclock_logic #(
         .rdata             (reg_rdata),
         .lock              (lock),
         .loss_event        (loss),
+        .ref_stop_event    (ref_return),
         .calibrated        (calibrated),
         .dac_valid         (dac_valid),
         .search_fail       (search_fail),
@@ -262,6 +264,8 @@ module atiwakeclock_logic #(
     logic [3:0]  div_lms_step;
     logic        walk;
     logic        walk_done_ref;
+    logic        lock_ref;
+    logic        cp_en_ref;
 
     sequencer #(
         .BIAS_CYCLES         (BIAS_CYCLES),
@@ -341,6 +345,7 @@ module atiwakeclock_logic #(
         .test_valid       (test_valid),
         .test_pass        (test_pass_ref),
         .loss             (loss),
+        .ref_return       (ref_return),
         .start_test       (start_test),
         .monitor          (monitor),
         .div_nint         (div_nint),
@@ -348,7 +353,7 @@ module atiwakeclock_logic #(
         .div_frac_m       (div_frac_m),
         .div_lms_step     (div_lms_step),
         .state            (state),
-        .lock             (lock),
+        .lock             (lock_ref),
         .calibrated       (calibrated),
         .search_fail      (search_fail),
         .cal_fail         (cal_fail),
@@ -365,7 +370,7 @@ module atiwakeclock_logic #(
         .cmp_zero         (cmp_zero),
         .bias_en          (bias_en),
         .ring_en          (ring_en),
-        .cp_en            (cp_en),
+        .cp_en            (cp_en_ref),
         .dtc_en           (dtc_en)
     );
 
@@ -465,6 +470,95 @@ module atiwakeclock_logic #(
     );
 
     // ==============================================================
+    // REF watch
+    // ==============================================================
+
+    // A two-bit Gray count of REF edges crosses to DIV. In lock the DIV
+    // edges sit within a VCO period of the REF edges, so a single toggle
+    // would be sampled on its own transitions. With the count, a DIV sample
+    // equal to the one before means that both fell inside one REF period,
+    // which can't happen twice in a row unless DIV runs at twice REF. Five
+    // equal samples (four DIV cycles) therefore mean that REF has stopped.
+    // The watch is armed only while the pump runs, and it fires at most
+    // seven DIV cycles (30 ns) after the last REF edge.
+    localparam int REF_QUIET = 4;
+
+    logic [1:0] ref_count;
+    logic [1:0] count_div;
+    logic [1:0] count_last;
+    logic       ref_seen;
+    logic       armed_div;
+    logic       ack_div;
+    logic [2:0] quiet;
+    logic       ref_lost;
+    logic       ref_lost_ref;
+    logic       ref_taken;
+    logic       ref_ack;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            ref_count <= 2'd0;
+        else
+            ref_count <= {ref_count[0], !ref_count[1]};
+    end
+
+    sync_bit count_synchroniser0 (.clk(div_clk), .rst_n(div_rst_n), .d(ref_count[0]), .q(count_div[0]));
+    sync_bit count_synchroniser1 (.clk(div_clk), .rst_n(div_rst_n), .d(ref_count[1]), .q(count_div[1]));
+    sync_bit armed_synchroniser  (.clk(div_clk), .rst_n(div_rst_n), .d(cp_en_ref),    .q(armed_div));
+    sync_bit ack_synchroniser    (.clk(div_clk), .rst_n(div_rst_n), .d(ref_ack),      .q(ack_div));
+
+    // After a reset the synchroniser holds zeros, which the first DIV
+    // cycles of a forced start would read as a quiet REF, so the quiet run
+    // is counted only once a change of the count has been seen. A new stop
+    // wins over the acknowledge, so that REF stopping again before the
+    // acknowledge has fallen still stops the pump.
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
+            count_last <= 2'd0;
+            ref_seen   <= 1'b0;
+            quiet      <= 3'd0;
+            ref_lost   <= 1'b0;
+        end else begin
+            count_last <= count_div;
+            if (count_div != count_last)
+                ref_seen <= 1'b1;
+            if (count_div != count_last || !ref_seen)
+                quiet <= 3'd0;
+            else if (quiet != 3'(REF_QUIET))
+                quiet <= quiet + 3'd1;
+            if (armed_div && count_div == count_last && quiet >= 3'(REF_QUIET - 1))
+                ref_lost <= 1'b1;
+            else if (ack_div)
+                ref_lost <= 1'b0;
+        end
+    end
+
+    // Return of REF
+    // The sequencer takes the stop when REF is back, and the acknowledge
+    // rises only once its own LOCK and CP_EN flops are low, so the DIV side
+    // releases the gates below after the flops have fallen.
+    sync_bit lost_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_ref));
+
+    assign ref_return = ref_lost_ref && !ref_taken;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            ref_taken <= 1'b0;
+            ref_ack   <= 1'b0;
+        end else begin
+            ref_taken <= ref_lost_ref;
+            ref_ack   <= ref_lost_ref && (ref_ack || (!lock_ref && !cp_en_ref));
+        end
+    end
+
+    // LOCK and CP_EN are REF-domain flops that can't fall while REF is
+    // stopped, so each leaves through an AND with the DIV-domain stop flag.
+    // The handshake above lets only one input of each gate move at a time,
+    // which keeps the outputs free of glitches.
+    assign lock  = lock_ref && !ref_lost;
+    assign cp_en = cp_en_ref && !ref_lost;
+
+    // ==============================================================
     // DIV domain
     // ==============================================================
 
@@ -490,6 +584,7 @@ module atiwakeclock_logic #(
         .dtc_code (residue_code)
     );
 
+    // The LMS stops with REF, because EARLY then holds its last decision
     lms #(
         .PEDESTAL_CODE (DITHER_PEDESTAL),
         .DITHER_FS     (DITHER_FS),
@@ -503,7 +598,7 @@ module atiwakeclock_logic #(
         .div_clk         (div_clk),
         .div_rst_n       (div_rst_n),
         .early_fall      (early_fall),
-        .run             (lms_run),
+        .run             (lms_run && !ref_lost),
         .step_shift      (div_lms_step),
         .nint            (div_nint),
         .frac_k          (div_frac_k),

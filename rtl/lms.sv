@@ -480,7 +480,7 @@ module lms #(
     // because at the slow corner a window one-sided by a gain error of 1%
     // then threw the gain 10% the other way. Wakes and relocks keep the
     // gear.
-    localparam int GEAR_FAST  = 3;
+    localparam int GEAR_FAST  = 4;
     localparam int EXTRA_FROM = 32;
 
     logic [2:0] extra;
