@@ -158,6 +158,33 @@ def slip_cycles(phase_cycles, n):
     return float(deviation.max() - deviation.min())
 
 
+def spur_over_fractions(outcomes):
+    """Worst spur case of each fraction and of all, from spur outcomes at several N.
+
+    Returns ([(nint, k, m, worst outcome, case count)], worst outcome), fractions
+    by rising M. Raises when a case has no spur figure, left N cycles a REF
+    cycle by more than SLIP_LIMIT or ended with LOCK low, because a run that
+    slipped or lost lock reads a line that the loop does not make in lock.
+    """
+    if not outcomes:
+        raise ModelError("spur over fractions: no cases")
+    groups = {}
+    for outcome in outcomes:
+        figures = outcome.figures
+        values = [figures.get(name) for name in ("spur_dbc", "slip_cycles", "lock_at_end")]
+        if outcome.error or not all(isinstance(value, float) and np.isfinite(value) for value in values):
+            raise ModelError(f"spur over fractions: {outcome.case.label()} has no figure "
+                             f"({outcome.error or 'spur_dbc, slip_cycles or lock_at_end missing'})")
+        if values[1] > SLIP_LIMIT or values[2] != 1.0:
+            raise ModelError(f"spur over fractions: {outcome.case.label()} left the phase by {values[1]:.3f} cycles "
+                             f"with LOCK {values[2]:.0f} at the end")
+        groups.setdefault(ratio(outcome.case.n), []).append(outcome)
+    found = []
+    for (nint, k, m), members in sorted(groups.items(), key=lambda item: (item[0][2], item[0][0], item[0][1])):
+        found.append((nint, k, m, max(members, key=lambda outcome: outcome.figures["spur_dbc"]), len(members)))
+    return found, max((row[3] for row in found), key=lambda outcome: outcome.figures["spur_dbc"])
+
+
 def decibels(amplitude_rad):
     return float(20 * np.log10(amplitude_rad / 2)) if amplitude_rad > 0 else -np.inf
 

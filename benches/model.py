@@ -9,6 +9,7 @@ import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -623,6 +624,13 @@ COLD_CASES = ([(n, seed, 1.0) for n in LOOP_N for seed in SEEDS]
               + [(n, 1, scale) for n in LOOP_N for scale in (0.0, 2.0)])
 
 
+# Fractions of the spur_fractions row besides SPUR_N, M from 2 to 255. Each
+# takes the seeds and jitter scales of the spur cases at SPUR_N, whose runs
+# the row reads as well.
+SPUR_FRACTIONS = (Fraction(37, 2), Fraction(55, 3), Fraction(289, 16), 18 + Fraction(1, 128), 18 + Fraction(7, 200),
+                  18 + Fraction(254, 255), 16 + Fraction(1, 255))
+
+
 def start_options(state):
     """Plusargs of the wake_state scenario from a wake state file's keys."""
     return (("vctrl_error_mv", state["vctrl_error_mv"]), ("vc1_error_mv", state["vc1_error_mv"]),
@@ -639,6 +647,9 @@ def model_cases(state):
     cases = [modelsim.Case("locked", N_LOCK, 1, 1.0, (("hold_us", HOLD_US),))]
     cases += [modelsim.Case("spur", SPUR_N, seed, 1.0, (("hold_us", SHARE_US),)) for seed in SEEDS]
     cases += [modelsim.Case("spur", SPUR_N, 1, scale) for scale in (0.0, 2.0)]
+    for n in sorted(SPUR_FRACTIONS, key=lambda fraction: -fraction.denominator):
+        cases += [modelsim.Case("spur", n, seed, 1.0) for seed in SEEDS]
+        cases += [modelsim.Case("spur", n, 1, scale) for scale in (0.0, 2.0)]
     cases += [modelsim.Case("relock", n, seed, scale) for n, seed, scale in RELOCK_CASES]
     cases += [modelsim.Case("wake_state", n, seed, scale, start_options(state)) for n, seed, scale in RELOCK_CASES]
     started = {(case.n, case.seed, case.jitter) for case in cases}
@@ -852,6 +863,29 @@ def spur_rows(outcomes):
     print(f"spur_dbc = {found.figures['spur_dbc']:.3f}")
 
 
+def spur_fraction_rows(outcomes):
+    """Worst spur of each fraction, and spur_fractions_dbc over all of them."""
+    for outcome in outcomes:
+        figures = outcome.figures
+        if "spur_dbc" in figures:
+            case_line(outcome, f"largest line {figures['spur_dbc']:.2f} dBc, DTC gain {figures.get('dtc_gain', -1):.0f} "
+                               f"at the record's start and {figures.get('dtc_gain_end', -1):.0f} at its end, phase "
+                               f"excursion {figures['slip_cycles']:.3f} cycles, lock at end {figures['lock_at_end']:.0f}")
+        else:
+            case_line(outcome, f"no spur figure ({outcome.error})")
+    try:
+        found, overall = modelsim.spur_over_fractions(outcomes)
+    except modelsim.ModelError as error:
+        print(plain(f"spur_fractions_dbc not printed: {error}"))
+        return
+    for nint, k, m, outcome, count in found:
+        print(f"spur at N = {nint} + {k}/{m}: worst {outcome.figures['spur_dbc']:.2f} dBc of {count} cases, "
+              f"{outcome.case.label()}")
+    print(f"spur over fractions worst: {overall.case.label()}")
+    print(f"spur_fractions_cases = {sum(count for *_, count in found)}")
+    print(f"spur_fractions_dbc = {overall.figures['spur_dbc']:.3f}")
+
+
 def lock_event_rows(outcomes, suffix):
     """Retests and losses of lock a millisecond, summed over the locked time of the outcomes."""
     total = {"retests": 0.0, "losses": 0.0, "locked_span_us": 0.0}
@@ -879,7 +913,8 @@ def model_step(setup, path, state):
     print(f"model cases: {len(cases)} runs, {workers} at a time; cold starts at every N of {LOOP_N} and seed "
           f"with the jitter at 1, and at 0 and 2 for seed 1; relock at N = {N_LOCK} for every seed at 1, "
           f"and at 0 and 2 for seed 1, at N = 16.25 (seed 2, 2) and 19.2 (seed 3, 0); spur at N = 18 + 1/64 "
-          f"for every seed at 1, and seed 1 at 0 and 2; locked {HOLD_US:.0f} us at N = {N_LOCK} (seed 1, 1) and "
+          f"for every seed at 1, and seed 1 at 0 and 2, and so at N = "
+          f"{', '.join(f'{int(n)} + {n - int(n)}' for n in SPUR_FRACTIONS)}; locked {HOLD_US:.0f} us at N = {N_LOCK} (seed 1, 1) and "
           f"{SHARE_US:.0f} us in each spur run at 1; each relock case again from the wake start state. "
           f"Jitter scales multiply the ring and REF jitter estimates")
     try:
@@ -911,7 +946,8 @@ def model_step(setup, path, state):
     bandwidth_rows(values, [outcome for outcome in outcomes if outcome.case.n in LOOP_N])
     cold_rows(outcomes)
     relock_rows(scenario("relock"), scenario("wake_state"), state)
-    spur_rows(scenario("spur"))
+    spur_rows([outcome for outcome in scenario("spur") if outcome.case.n == SPUR_N])
+    spur_fraction_rows(scenario("spur"))
     lock_event_rows([nominal], "")
     lock_event_rows([outcome for outcome in scenario("spur") if dict(outcome.case.options).get("hold_us")], "_spur")
 

@@ -476,6 +476,7 @@ module model_bench;
             @(model.output_sampled);
             $display("output_phase_cycles = %.9f", model.output_phase);
         end
+        $display("dtc_gain_end = %0d", int'(model.logic_top.dtc_gain));
         if (hold_us > 0.0) begin
             if (end_ns > $realtime)
                 #(end_ns - $realtime);

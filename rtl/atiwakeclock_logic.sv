@@ -30,7 +30,7 @@ module atiwakeclock_logic #(
     parameter int GAIN_CODE_LOW       = 300,
     parameter int GAIN_CODE_HIGH      = 720,
     parameter int PUMP_TARGET         = 6746,
-    parameter int DTC_FULL_GAIN       = 46377,
+    parameter int DTC_FULL_GAIN       = 39680,
     parameter int MID_CODE            = 512,
     parameter int GAIN_RESET          = 9275,
     parameter int BAND_MOVE_LOW       = 322,

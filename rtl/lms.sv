@@ -13,7 +13,6 @@ module lms #(
     parameter int SETTLE_NET     = 16,
     parameter int SNAPSHOT_EVERY = 8,
     parameter int GAIN_RESET     = 9275,
-    parameter int DEAD_ZONE      = 16,
     parameter int PERIOD_MIN     = 100,
     parameter int PERIOD_MAX     = 240
 ) (
@@ -81,15 +80,15 @@ module lms #(
     // bandwidth and none well above it, and against the loop equations at
     // 3 to 7 MHz bandwidth they stay within 25 degrees of 1 / (1 + G) at
     // every tone of every fraction with M from 2 to 255. They also remove
-    // the mean residue. Filtered values within DEAD_ZONE codes give no
-    // update, so that M = 1 and the flat part of a long ramp do not move
-    // the gain.
+    // the mean residue. The update is weighted by the filtered value in
+    // whole codes (see the update below), so M = 1 moves nothing.
     localparam int FRACTION_BITS = 6;
     localparam int FILTER_BITS   = 18;
     localparam int FIRST_SHIFT   = 4;
     localparam int SECOND_SHIFT  = 5;
 
-    localparam logic signed [FILTER_BITS-1:0] DEAD_LEVEL = FILTER_BITS'(DEAD_ZONE << FRACTION_BITS);
+    localparam int WEIGHT_BITS   = 9;
+    localparam int WEIGHT_MAX    = (1 << WEIGHT_BITS) - 1;
 
     logic        [7:0]             residue_last;
 
@@ -97,8 +96,9 @@ module lms #(
     logic signed [FILTER_BITS-1:0] first_sum, second_sum;
     logic signed [FILTER_BITS-1:0] first_next, second_next;
     logic signed [FILTER_BITS-1:0] residue_step;
-    logic                          residue_high;
-    logic                          residue_low;
+    logic                          residue_negative;
+    logic        [FILTER_BITS-1:0] residue_size;
+    logic        [WEIGHT_BITS-1:0] residue_weight;
 
     assign residue_step = ($signed({{(FILTER_BITS-8){1'b0}}, residue_code})
                            - $signed({{(FILTER_BITS-8){1'b0}}, residue_last})) <<< FRACTION_BITS;
@@ -106,8 +106,10 @@ module lms #(
     assign first_next   = first_sum - (first_sum >>> FIRST_SHIFT);
     assign second_sum   = second + first_next - first;
     assign second_next  = second_sum - (second_sum >>> SECOND_SHIFT);
-    assign residue_high = second_next > DEAD_LEVEL;
-    assign residue_low  = second_next < -DEAD_LEVEL;
+    assign residue_negative = second_next[FILTER_BITS-1];
+    assign residue_size     = residue_negative ? FILTER_BITS'(-second_next) : FILTER_BITS'(second_next);
+    assign residue_weight   = (residue_size[FILTER_BITS-1:FRACTION_BITS] > (FILTER_BITS-FRACTION_BITS)'(WEIGHT_MAX))
+                              ? WEIGHT_BITS'(WEIGHT_MAX) : WEIGHT_BITS'(residue_size[FILTER_BITS-1:FRACTION_BITS]);
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -243,22 +245,24 @@ module lms #(
     // The decision on the edge that a code corrects reaches early_div three
     // rising edges later: REF samples it, the falling REF edge launches it,
     // and two DIV flops take it in.
-    localparam int DITHERED = 3;
-    localparam int POSITIVE = 2;
-    localparam int HIGH     = 1;
-    localparam int LOW      = 0;
+    localparam int DITHERED   = WEIGHT_BITS + 2;
+    localparam int POSITIVE   = WEIGHT_BITS + 1;
+    localparam int NEGATIVE   = WEIGHT_BITS;
+    localparam int PIPE_BITS  = WEIGHT_BITS + 3;
 
-    logic [3:0] pipe [0:2];
-    logic [3:0] decided;
+    logic [PIPE_BITS-1:0]   pipe [0:2];
+    logic [PIPE_BITS-1:0]   decided;
+    logic [WEIGHT_BITS-1:0] weight;
 
     assign decided = pipe[2];
+    assign weight  = decided[WEIGHT_BITS-1:0];
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             for (int stage = 0; stage < 3; stage++)
-                pipe[stage] <= 4'd0;
+                pipe[stage] <= '0;
         end else begin
-            pipe[0] <= {dither_on, dither_positive, residue_high, residue_low};
+            pipe[0] <= {dither_on, dither_positive, residue_negative, residue_weight};
             pipe[1] <= pipe[0];
             pipe[2] <= pipe[1];
         end
@@ -348,27 +352,40 @@ module lms #(
     // Sign-sign update
     // ==============================================================
 
-    // A high filtered residue with EARLY low means the DTC corrected too
-    // little. The step is a fraction of the gain, 2^-shift, because the gain
-    // itself scales with 1/M. The gain carries FINE_BITS below the DTC's
+    // A positive filtered residue with EARLY low means the DTC corrected
+    // too little. The step is gain 2^-shift, because the gain itself scales
+    // with 1/M, times the filtered residue in codes over 2^WEIGHT_SHIFT.
+    // The sign of the filtered residue alone does not serve at a long
+    // fraction period. Outside a dead zone of 16 codes three quarters of
+    // those signs at N = 18 + 1/128 were positive, so any bias of EARLY (an
+    // offset trim still moving, a loop transient) drove the gain by half the
+    // updates, and at ff_0v735_m40c a cold start at N = 18 + 254/255 first
+    // took the gain from 181 to 156 for 177. The filtered value has no mean
+    // over a period, so the weighted sum carries no bias of EARLY. The gain carries FINE_BITS below the DTC's
     // codes, so that the step stays a fraction at a long modulus, where the
     // whole gain is below 512.
-    localparam int FINE_BITS = 8;
-    localparam int GAIN_BITS = 16 + FINE_BITS;
+    localparam int FINE_BITS    = 8;
+    localparam int GAIN_BITS    = 16 + FINE_BITS;
+    localparam int WEIGHT_SHIFT = 6;
 
-    logic                 update;
-    logic                 increase;
-    logic [4:0]           shift;
-    logic [GAIN_BITS-1:0] gain_fine;
-    logic [GAIN_BITS-1:0] step_size;
+    logic                             update;
+    logic                             increase;
+    logic [4:0]                       shift;
+    logic [GAIN_BITS-1:0]             gain_fine;
+    logic [GAIN_BITS-1:0]             step_base;
+    logic [GAIN_BITS+WEIGHT_BITS-1:0] step_weighted;
+    logic [GAIN_BITS-1:0]             step_size;
     logic [GAIN_BITS:0]   gain_up;
     logic [GAIN_BITS:0]   gain_down;
     logic                 load_seen;
     logic                 loading;
 
-    assign update    = run_div && !testing && (decided[HIGH] || decided[LOW]);
-    assign increase  = decided[HIGH] ? !early_div : early_div;
-    assign step_size = ((gain_fine >> shift) == '0) ? GAIN_BITS'(1) : gain_fine >> shift;
+    assign update        = run_div && !testing && weight != '0;
+    assign increase      = decided[NEGATIVE] ? early_div : !early_div;
+    assign step_base     = gain_fine >> shift;
+    assign step_weighted = (GAIN_BITS+WEIGHT_BITS)'(step_base) * (GAIN_BITS+WEIGHT_BITS)'(weight);
+    assign step_size     = (step_weighted[GAIN_BITS+WEIGHT_BITS-1:WEIGHT_SHIFT] == '0) ? GAIN_BITS'(1)
+                         : GAIN_BITS'(step_weighted[GAIN_BITS+WEIGHT_BITS-1:WEIGHT_SHIFT]);
     assign gain_up   = {1'b0, gain_fine} + {1'b0, step_size};
     assign gain_down = {1'b0, gain_fine} - {1'b0, step_size};
     assign loading   = load_div != load_seen;
@@ -397,13 +414,13 @@ module lms #(
     // SETTLE_WINDOW DIV cycles, because a window that ends part way
     // through a long period weighs some residues more than others and its
     // net is biased. The net may be at most SETTLE_NET / SETTLE_WINDOW of
-    // the window's updates, and a window without updates (M = 1) counts as
-    // settled. Without noise, sign-sign updates can settle into a cycle of
-    // two windows whose nets are large and of opposite sign, so two
-    // successive reversals of the net's sign also count. Either counts only
-    // once the step has reached its finest gear.
+    // the window's updates, both summed by weight, and a window without
+    // updates (M = 1) counts as settled. Without noise, the updates can
+    // settle into a cycle of two windows whose nets are large and of
+    // opposite sign, so two successive reversals of the net's sign also
+    // count. Either counts only once the step has reached its finest gear.
     localparam int WINDOW_BITS = $clog2(SETTLE_WINDOW + 1);
-    localparam int COUNT_BITS  = $clog2(SETTLE_WINDOW + 256);
+    localparam int COUNT_BITS  = $clog2((SETTLE_WINDOW + 256) * (WEIGHT_MAX + 1));
 
     logic [7:0]              period_count;
     logic [WINDOW_BITS-1:0]  window_cycles;
@@ -422,8 +439,8 @@ module lms #(
     logic                    finest;
     logic                    fraction_on;
 
-    assign net_next      = !update ? net : increase ? net + 1'b1 : net - 1'b1;
-    assign updates_next  = updates_seen + COUNT_BITS'(update);
+    assign net_next      = !update ? net : increase ? net + (COUNT_BITS+1)'(weight) : net - (COUNT_BITS+1)'(weight);
+    assign updates_next  = updates_seen + (update ? COUNT_BITS'(weight) : '0);
     assign net_negative  = net_next[COUNT_BITS];
     assign net_magnitude = net_negative ? COUNT_BITS'(-net_next) : COUNT_BITS'(net_next);
     assign reversal      = net_negative != last_negative && net_next != '0;
@@ -470,18 +487,16 @@ module lms #(
 
     // Step gear
     // At a long fraction period the loop shows the gain's error mainly after
-    // each wrap of the residue, and the many updates there all take one
-    // sign, so the step that suits M = 5 swings the gain by tens of percent
-    // (115 to 195 for 158 at N = 18 + 1/255). The finest step is therefore
-    // one bit finer than LMS_STEP for each doubling of M from EXTRA_FROM on.
-    // A gain load starts the step GEAR_FAST bits coarser for a fast first
-    // approach, and each window whose net reverses or passes the settle test
-    // makes it one bit finer. The gear never goes back to a coarser step,
+    // each wrap of the residue, where the weights are largest and all take
+    // one sign, so the finest step is one bit finer than LMS_STEP for M of
+    // EXTRA_FROM and more. A gain load starts the step GEAR_FAST bits
+    // coarser for a fast first approach, and each window whose net reverses
+    // or passes the settle test makes it one bit finer. The gear never goes back to a coarser step,
     // because at the slow corner a window one-sided by a gain error of 1%
     // then threw the gain 10% the other way. Wakes and relocks keep the
     // gear.
-    localparam int GEAR_FAST  = 4;
-    localparam int EXTRA_FROM = 32;
+    localparam int GEAR_FAST  = 3;
+    localparam int EXTRA_FROM = 128;
 
     logic [2:0] extra;
     logic [4:0] shift_fast;

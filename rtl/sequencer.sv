@@ -15,7 +15,7 @@ module sequencer #(
     parameter int GAIN_CODE_LOW       = 300,
     parameter int GAIN_CODE_HIGH      = 720,
     parameter int PUMP_TARGET         = 6746,
-    parameter int DTC_FULL_GAIN       = 46377,
+    parameter int DTC_FULL_GAIN       = 39680,
     parameter int MID_CODE            = 512,
     parameter int PHASE_LOCK_CYCLES   = 375,
     parameter int TRIM_MIN_CYCLES     = 256,
@@ -179,6 +179,8 @@ module sequencer #(
     logic        counting;
     logic        testing;
     logic        cold;
+    logic        trim_seen;
+    logic        lms_seen;
     logic [3:0]  band_kept;
     logic [9:0]  relock_code;
     logic [2:0]  ctrl_seen;
@@ -187,33 +189,42 @@ module sequencer #(
     // Initial DTC gain
     // ==============================================================
 
-    // DTC_FULL_GAIN / M by restoring division, one bit a cycle during
-    // the bias start.
-    logic        divide_start;
-    logic [4:0]  divide_count;
-    logic [7:0]  remainder;
-    logic [15:0] quotient;
-    logic [8:0]  shifted;
+    // DTC_FULL_GAIN 18 / (M N) by restoring division, one bit a cycle
+    // during the bias start. The gain scales with the VCO period as well as
+    // with 1/M, so the start at N = 16.25 or 19.99 is as close as at 18.
+    localparam int DIVIDEND      = DTC_FULL_GAIN * SEARCH_N;
+    localparam int DIVIDEND_BITS = $clog2(DIVIDEND + 1);
 
-    assign shifted = {remainder, quotient[15]};
+    logic [12:0]              n_scaled;
+    logic                     divide_start;
+    logic [4:0]               divide_count;
+    logic [12:0]              divisor;
+    logic [12:0]              remainder;
+    logic [DIVIDEND_BITS-1:0] quotient_bits;
+    logic [15:0]              quotient;
+    logic [13:0]              shifted;
+
+    assign divisor  = (frac_m == 8'd0) ? 13'(nint) : n_scaled;
+    assign shifted  = {remainder, quotient_bits[DIVIDEND_BITS-1]};
+    assign quotient = (quotient_bits > DIVIDEND_BITS'(16'hFFFF)) ? 16'hFFFF : 16'(quotient_bits);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            divide_count <= 5'd0;
-            remainder    <= 8'd0;
-            quotient     <= 16'd0;
+            divide_count  <= 5'd0;
+            remainder     <= 13'd0;
+            quotient_bits <= '0;
         end else if (divide_start) begin
-            divide_count <= 5'd16;
-            remainder    <= 8'd0;
-            quotient     <= 16'(DTC_FULL_GAIN);
+            divide_count  <= 5'(DIVIDEND_BITS);
+            remainder     <= 13'd0;
+            quotient_bits <= DIVIDEND_BITS'(DIVIDEND);
         end else if (divide_count != 5'd0) begin
             divide_count <= divide_count - 5'd1;
-            if (shifted >= {1'b0, frac_m}) begin
-                remainder <= 8'(shifted - {1'b0, frac_m});
-                quotient  <= {quotient[14:0], 1'b1};
+            if (shifted >= {1'b0, divisor}) begin
+                remainder     <= 13'(shifted - {1'b0, divisor});
+                quotient_bits <= {quotient_bits[DIVIDEND_BITS-2:0], 1'b1};
             end else begin
-                remainder <= shifted[7:0];
-                quotient  <= {quotient[14:0], 1'b0};
+                remainder     <= shifted[12:0];
+                quotient_bits <= {quotient_bits[DIVIDEND_BITS-2:0], 1'b0};
             end
         end
     end
@@ -224,7 +235,6 @@ module sequencer #(
 
     // Counts at N = 18 are compared with W * (NINT + K/M) / 18, both sides
     // multiplied by 18 M.
-    logic [12:0] n_scaled;
     logic [23:0] count_scaled;
     logic [23:0] search_target;
     logic [23:0] pair_target;
@@ -739,8 +749,8 @@ module sequencer #(
                     // --------------------------------------------------
                     S_TRIM: begin
                         if (step == 3'd0) begin
-                            if (timer == 16'd0 && (trim_settled || force_trims)
-                                && (lms_settled || !lms_enable)) begin
+                            if (timer == 16'd0 && (trim_seen || force_trims)
+                                && (lms_seen || !lms_enable)) begin
                                 step    <= 3'd1;
                                 testing <= 1'b0;
                             end
@@ -915,6 +925,25 @@ module sequencer #(
 
     assign boosting = state == S_WAKE && step == LOOP_SETTLE
                    && 32'(timer) + 32'(WAKE_BOOST_CYCLES) > 32'(WAKE_LOCK_CYCLES);
+
+    // Settle flags of the trim
+    // Each settle test flickers over its own windows, and at a long fraction
+    // period the two seldom read settled in the same cycle, which cost up to
+    // 6 us of a cold start. Each flag is therefore kept from its first
+    // settled window after the trim's wait, and the lock test that follows
+    // judges the phase.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_seen <= 1'b0;
+            lms_seen  <= 1'b0;
+        end else if (state != S_TRIM || step != 3'd0 || timer != 16'd0) begin
+            trim_seen <= 1'b0;
+            lms_seen  <= 1'b0;
+        end else begin
+            trim_seen <= trim_seen || trim_settled;
+            lms_seen  <= lms_seen || lms_settled;
+        end
+    end
 
     // Hold at a wake
     // HOLD stays closed for the first WAKE_HOLD_CYCLES of a wake after
