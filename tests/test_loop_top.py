@@ -52,7 +52,7 @@ def test_top_matches_reference(tmp_path, timing):
 
 
 def test_top_matches_long_modulus(tmp_path):
-    # N = 17 + 200/255 with the initial gain 46377 / 255
+    # N = 17 + 200/255 with a DTC gain of 182
     parameters = dict(SHORT_START, NINT=17, FRAC_K=200, FRAC_M=255, DTC_GAIN=182)
     check_match(run_bench(tmp_path, parameters))
 

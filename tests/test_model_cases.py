@@ -46,11 +46,19 @@ def test_wake_state_cases_repeat_the_relock_cases_from_the_state():
             assert dict(case.options) == {"vctrl_error_mv": 2.0, "vc1_error_mv": -0.5, "start_offset_ps": 50.0}
 
 
-def test_spur_runs_five_seeds_and_both_outer_scales():
+def test_spur_runs_five_seeds_and_both_outer_scales_at_every_fraction():
     spur = starts(("spur",))
-    assert {seed for _, seed, scale in spur if scale == 1.0} == set(bench.SEEDS)
-    assert {scale for _, _, scale in spur} == set(bench.JITTERS)
-    assert {n for n, _, _ in spur} == {bench.SPUR_N}
+    fractions = {bench.SPUR_N, *bench.SPUR_FRACTIONS}
+    assert {n for n, _, _ in spur} == fractions
+    for n in fractions:
+        assert {seed for m, seed, scale in spur if m == n and scale == 1.0} == set(bench.SEEDS)
+        assert {(seed, scale) for m, seed, scale in spur if m == n and scale != 1.0} == {(1, 0.0), (1, 2.0)}
+
+
+def test_spur_fractions_span_the_modulus():
+    moduli = {bench.modelsim.ratio(n)[2] for n in (bench.SPUR_N, *bench.SPUR_FRACTIONS)}
+    assert min(moduli) == 2 and max(moduli) == 255
+    assert {(18, 1, 64), (18, 1, 128)} <= {bench.modelsim.ratio(n) for n in bench.SPUR_FRACTIONS + (bench.SPUR_N,)}
 
 
 def test_locked_time_at_both_n():
@@ -132,6 +140,32 @@ def test_spur_row_fails_on_a_slip_a_lost_lock_or_a_case_without_lock(capsys):
     assert printed(capsys, "spur_dbc") == []
     bench.spur_rows([spur_case(1, -45.0), spur_case(2, None, error="spur: no lock within 60.0 us")])
     assert printed(capsys, "spur_dbc") == []
+
+
+def fraction_case(n, seed, level, slip=0.1, lock_at_end=1.0, error=""):
+    outcome = spur_case(seed, level, slip, lock_at_end, error)
+    return bench.modelsim.Outcome(bench.modelsim.Case("spur", n, seed, 1.0), outcome.figures, error=error)
+
+
+def test_spur_fractions_row_is_the_worst_fraction_in_either_order(capsys):
+    cases = [fraction_case(bench.SPUR_N, 1, -45.0), fraction_case(18 + bench.Fraction(1, 128), 5, -38.0),
+             fraction_case(18 + bench.Fraction(1, 128), 1, -52.0)]
+    for ordered in (cases, cases[::-1]):
+        bench.spur_fraction_rows(ordered)
+        text = capsys.readouterr().out
+        assert [float(line.split(" = ")[1]) for line in text.splitlines()
+                if line.startswith("spur_fractions_dbc = ")] == [-38.0]
+        assert "spur at N = 18 + 1/64: worst -45.00 dBc of 1 cases" in text
+        assert "spur at N = 18 + 1/128: worst -38.00 dBc of 2 cases" in text
+
+
+def test_spur_fractions_row_fails_on_a_slip_a_lost_lock_or_a_case_without_lock(capsys):
+    good = fraction_case(bench.SPUR_N, 1, -45.0)
+    for bad in (fraction_case(18 + bench.Fraction(1, 2), 2, -60.0, slip=12.0),
+                fraction_case(18 + bench.Fraction(1, 2), 2, -60.0, lock_at_end=0.0),
+                fraction_case(18 + bench.Fraction(1, 2), 2, None, error="spur: no lock within 60.0 us")):
+        bench.spur_fraction_rows([good, bad])
+        assert printed(capsys, "spur_fractions_dbc") == []
 
 
 def relock_case(seed, relock_us, phase_ps, error="", scenario="relock", placed=(50.0, 49.2)):

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from atiwake.modelsim import (NO_LOCK, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
-                              parse_figures, ratio, run, run_cases, slip_cycles, spur_dbc, spur_lines, worst, worst_bandwidth)
+                              parse_figures, ratio, run, run_cases, slip_cycles, spur_dbc, spur_lines, spur_over_fractions,
+                              worst, worst_bandwidth)
 
 COLD_OUTPUT = """\
 corner = tt_0v70_25c
@@ -230,3 +231,42 @@ def test_garbled_parameter_file_fails_in_the_model(tmp_path):
     params.write_text("# written by hand\ncorner tt_0v70_25c\nvdd 0.7\nring 0 0.2 four\n")
     with pytest.raises(ModelError):
         run(params, "cold", tmp_path / "work")
+
+
+# Spur over fractions
+
+def fraction_outcome(n, seed, phase=None, level=None, slip=0.1, lock_at_end=1.0, error=""):
+    figures = {"slip_cycles": slip, "lock_at_end": lock_at_end}
+    if phase is not None:
+        figures["spur_dbc"] = spur_dbc(phase, PERIOD)[0]
+    if level is not None:
+        figures["spur_dbc"] = level
+    return Outcome(Case("spur", n, seed, 1.0), figures, error=error)
+
+
+def test_spur_over_fractions_of_known_lines_in_either_order():
+    # 0.02 rad reads -40 dBc and 0.04 rad -34 dBc
+    small = fraction_outcome(18 + 1 / 64, 1, sine_phase(0.02, 1))
+    large = fraction_outcome(18 + 254 / 255, 2, sine_phase(0.04, 2))
+    other = fraction_outcome(18 + 254 / 255, 3, sine_phase(0.02, 3))
+    for outcomes in ([small, large, other], [other, large, small]):
+        found, overall = spur_over_fractions(outcomes)
+        assert [(nint, k, m, count) for nint, k, m, _, count in found] == [(18, 1, 64, 1), (18, 254, 255, 2)]
+        assert found[0][3] is small and found[1][3] is large
+        assert overall is large
+        assert overall.figures["spur_dbc"] == pytest.approx(-34.0, abs=0.5)
+
+
+def test_spur_over_fractions_fails_on_a_slip_a_lost_lock_or_a_missing_figure():
+    good = fraction_outcome(18 + 1 / 128, 1, level=-50.0)
+    bad = [fraction_outcome(18 + 1 / 2, 1, level=-60.0, slip=0.8),
+           fraction_outcome(18 + 1 / 2, 1, level=-60.0, lock_at_end=0.0),
+           fraction_outcome(18 + 1 / 2, 1, error="spur: no lock within 60.0 us"),
+           fraction_outcome(18 + 1 / 2, 1, level="-60.0"),
+           fraction_outcome(18 + 1 / 2, 1, level=float("nan"))]
+    for outcome in bad:
+        for outcomes in ([good, outcome], [outcome, good]):
+            with pytest.raises(ModelError):
+                spur_over_fractions(outcomes)
+    with pytest.raises(ModelError):
+        spur_over_fractions([])
