@@ -163,7 +163,7 @@ Code  State         Action                              Exit
 0     reset         everything off, MMD held            enable set: bias start
 1     bias start    bias, ring and DAC on, VCTRL        comparator offset measured: band search;
                     preset at mid-code; initial DTC     with force band, 550 more cycles of
-                    gain = 46377 / M; comparator        preset and the drive offset, then phase
+                    gain 39680 18 / (M N); comparator   preset and the drive offset, then phase
                     offset                              lock; an offset out of reach: fail
 2     band search   N = 18, DAC at mid-code with the    pair done: gain measurement; band 15
                     strong drive, four SAR steps of     still slow: fail (search failure)
@@ -311,17 +311,19 @@ state").
 5.4 LMS
 ~~~~~~~
 
-On each DIV edge the DTC code is compared with the code of the mean
-residue, (M - 1) gain / 512. A code more than half a code above it is a
-high residue, one more than half a code below it a low residue, and
-others give no update. A high residue with EARLY low means the DTC
-corrected too little, so the gain rises by gain / 2^LMS_STEP (at least
-1), and the other three cases follow by sign. The gain has settled when
-the updates of a 64-cycle window sum to 16 or less in magnitude, or when
-the sign of that sum has reversed in two successive windows. The second
-rule covers the noise-free cycle of two windows that sign-sign updates
-fall into at a long modulus. The initial gain is 46377 / M, which is 256
-times the VCO period over the 1.2 ps LSB at N = 18.4.
+On each DIV edge the residue code passes through two one-pole
+high-passes (a = 1 - 2^-4 and 1 - 2^-5), which follow the phase of the
+loop's error transfer at the fraction's tones. A positive filtered value
+with EARLY low means the DTC corrected too little, so the gain rises by
+gain / 2^shift times the filtered value in codes over 64, and the other
+cases follow by sign. The finest shift is LMS_STEP, one more from
+M = 128, and a gain load starts the shift three bits coarser. Each window
+of whole fraction periods, at least 64 cycles, whose weighted net
+reverses or is within a quarter of its updates makes it one bit finer. At the finest gear such a
+window, or two successive reversals, reads settled. The trim state moves
+on once the trim and the LMS have each read settled after its wait. The
+initial gain is 39680 18 / (M NINT + K), 256 times the codes of one VCO
+period at tt (design note "DTC gain LMS at long fraction periods").
 
 5.5 DAC tracking and the valid bit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -444,7 +446,7 @@ CHECK_WINDOW          128      sequencer,    lock count check window
 GAIN_CODE_LOW         300      sequencer     lower gain code
 GAIN_CODE_HIGH        720      sequencer     upper gain code
 PUMP_TARGET           6746     sequencer     Icp D / N in 10 nA
-DTC_FULL_GAIN         46377    sequencer     initial gain times M
+DTC_FULL_GAIN         39680    sequencer     initial gain times M N / 18
 MID_CODE              512      sequencer,    mid-code, comparator offset
                                dac_control   base
 GAIN_RESET            9275     registers,    DTC gain after reset
