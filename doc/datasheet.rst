@@ -225,12 +225,12 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
 
-The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped. STATUS bit 12 is set when REF has stopped with the pump running (section 6.3), and it is cleared by writing 1 to it.
+The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped. STATUS bit 12 is set when REF has stopped with the pump running (section 6.3), and it is cleared by writing 1 to it. STATUS bit 13 reads high while a fraction is set and the DTC gain, taken as codes of one VCO period (gain M / 256), lies outside 100 to 240, the span of the DTC's slope over the corners and every N with 15% either side. In the trim and locked states that stops the sequencer in the fail state with the calibration failure bit (design note "DTC gain LMS at long fraction periods").
 
 =======  ==========  ===========  ===================================================  =========  =======
 Address  Register    Bits         Field                                                Range      Reset
@@ -266,8 +266,8 @@ Code  State           Work and exit
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
 3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
-5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
-6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
+5     trim            offset trim and LMS together until each has settled once and the lock test passes; fail at a trim or gain limit, a gain outside its window (STATUS bit 13) or after 64 us
+6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP; fail when the DTC gain leaves its window
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
 8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset, or by SLEEP to standby with the calibrated flag cleared, so that the next wake runs a cold start
@@ -283,7 +283,20 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on this tree (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on the tree before the weighted LMS (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
+
+The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the weighted LMS of this tree `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 (166 s of CPU, 92 s wall with four runs side by side), and the long fraction cases read as follows.
+
+=============  ===============  =============  ============  ===========  ==========
+Corner         N                Cold start us  Gain at LOCK  20 us later  From slope
+=============  ===============  =============  ============  ===========  ==========
+tt_0v70_25c    18 + 1/128       15.33          317           311          315.4
+tt_0v70_25c    18 + 254/255     15.83          152           149          150.0
+ss_0v665_125c  18 + 1/128       18.40          261           260          259.6
+ss_0v665_125c  18 + 254/255     17.87          123           123          123.6
+ff_0v735_m40c  18 + 1/128       15.84          373           371          370.4
+ff_0v735_m40c  18 + 254/255     18.89          178           177          176.6
+=============  ===============  =============  ============  ===========  ==========
 
 7 Model
 =======
