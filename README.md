@@ -46,18 +46,19 @@ The table below holds every row of the specification and the project's own rows 
 | Model against transistors | at most 20% | 4.64 | 5.54 | 43.08 (pending) | loop and model |
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
-| Cold start to lock, worst of 31 cases | at most 20 us | 15.06 | 18.64 | 14.88 | model |
-| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.918 | 0.914 | 0.762 | model |
-| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.85 | 8.22 | 6.67 | model |
+| Cold start to lock, worst of 89 cases | at most 20 us | 20.93 (pending) | 20.93 (pending) | 18.89 | model |
+| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 1.002 (pending) | 0.854 | 0.742 | model |
+| Mean phase at relock, worst of 18 cases | at most 10 ps | 6.86 | 7.84 | 5.43 | model |
 | Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.33 mV | -0.99, -0.36 mV | -0.52, -0.46 mV | wake bench (make wake-state) on this tree, schematic |
-| Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -39.5 | -45.0 | -41.6 | model |
+| Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -48.2 | -49.1 | -48.9 | model |
+| Fractional spur over eight fractions, M = 2 to 255, worst of 56 cases (project row) | at most -35 dBc | -47.1 | -48.4 | -42.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built (pending) | | | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model step on the committed parameter and wake state files with the logic and model of this tree (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model bench of this tree under `signoff sim signoff/atiwakeclock.toml model --corner C` with its own parameter step (datasheet, section 7), and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
 
 ## 2 Set-up
 
@@ -80,7 +81,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window does not resolve it (signoff/pending: model_vc1_drift), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change only the README, the datasheet, one design note, signoff/pending and a comment in the sign-off configuration.
+The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window does not resolve it (signoff/pending: model_vc1_drift), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change the logic (the REF watch, SLEEP in the fail state and the DTC gain's LMS) and add the spur cases over fractions, and the figures of section 1 that they move name their own runs.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
