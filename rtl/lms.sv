@@ -415,10 +415,13 @@ module lms #(
     // through a long period weighs some residues more than others and its
     // net is biased. The net may be at most SETTLE_NET / SETTLE_WINDOW of
     // the window's updates, both summed by weight, and a window without
-    // updates (M = 1) counts as settled. Without noise, the updates can
-    // settle into a cycle of two windows whose nets are large and of
-    // opposite sign, so two successive reversals of the net's sign also
-    // count. Either counts only once the step has reached its finest gear.
+    // updates (M = 1) counts as settled. Near the optimum a long fraction
+    // period gives nets that are large and of either sign, because each
+    // window's updates come from a few wraps of the residue, so a reversal
+    // of the net's sign also counts. Either counts only once the step has
+    // reached its finest gear, where one window moves the gain by 2 to 3%
+    // at M = 255. Waiting for two successive reversals there held the cold
+    // start at N = 16 + 1/255 to 20.9 us.
     localparam int WINDOW_BITS = $clog2(SETTLE_WINDOW + 1);
     localparam int COUNT_BITS  = $clog2((SETTLE_WINDOW + 256) * (WEIGHT_MAX + 1));
 
@@ -431,7 +434,6 @@ module lms #(
     logic [COUNT_BITS-1:0]   net_magnitude;
     logic                    net_negative;
     logic                    last_negative;
-    logic                    reversed;
     logic                    reversal;
     logic                    balanced;
     logic                    period_end;
@@ -458,7 +460,6 @@ module lms #(
             net           <= '0;
             settled       <= 1'b0;
             last_negative <= 1'b0;
-            reversed      <= 1'b0;
         end else if (!run_div) begin
             period_count  <= 8'd0;
             window_cycles <= '0;
@@ -466,12 +467,10 @@ module lms #(
             net           <= '0;
             settled       <= 1'b0;
             last_negative <= 1'b0;
-            reversed      <= 1'b0;
         end else begin
             period_count <= period_end ? 8'd0 : period_count + 8'd1;
             if (window_end) begin
-                settled       <= (finest || !fraction_on) && (balanced || (reversal && reversed));
-                reversed      <= reversal;
+                settled       <= (finest || !fraction_on) && (balanced || reversal);
                 last_negative <= net_negative;
                 window_cycles <= '0;
                 updates_seen  <= '0;
