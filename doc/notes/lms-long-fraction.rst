@@ -35,13 +35,16 @@ period, so a bias of EARLY no longer moves the gain. The finest gear is
 one bit finer from M = 128, and a gain load starts three bits coarser.
 The initial gain is 39680 18 / (M NINT + K), the slope at tt scaled by N.
 The sequencer keeps each settle flag from its first settled window after
-the trim's wait. Recorded attempts in 54 model cold starts (three
-corners, M = 5, 16, 64, 128 and 255 at NINT = 18 and 16 + 1/255, seeds 1
-to 3): weight / 128 was slow (31.7 us at ss, M = 128); weight / 32 threw
-the gain out of its window at M = 16; a fast gear two bits coarser, or
-the LMS already in the phase-lock settle, let M = 128 settle 13 to 16%
-high at ss. The chosen set reads the gain at LOCK within 2.5% of the
-slope at NINT = 18 and cold starts up to 20.93 us.
+the trim's wait. At the finest gear one reversal of a window's net reads
+settled, because near the optimum each net comes from a few wraps and is
+large. Recorded attempts in 54 model cold starts (three corners, M = 5,
+16, 64, 128 and 255 at NINT = 18 and 16 + 1/255, seeds 1 to 3): weight /
+128 was slow (31.7 us at ss, M = 128); weight / 32 threw the gain out of
+its window at M = 16; a fast gear only two bits coarser, or the LMS
+already in the phase-lock settle, let M = 128 settle 13 to 16% high at
+ss; two successive reversals at the finest gear took 20.93 us at
+16 + 1/255. The chosen set locks within 19.91 us with the gain at LOCK
+within 2.5% of the slope at NINT = 18.
 
 4. Run
 ------

@@ -319,8 +319,8 @@ gain / 2^shift times the filtered value in codes over 64, and the other
 cases follow by sign. The finest shift is LMS_STEP, one more from
 M = 128, and a gain load starts the shift three bits coarser. Each window
 of whole fraction periods, at least 64 cycles, whose weighted net
-reverses or is within a quarter of its updates makes it one bit finer. At the finest gear such a
-window, or two successive reversals, reads settled. The trim state moves
+reverses or is within a quarter of its updates makes it one bit finer,
+and at the finest gear such a window reads settled. The trim state moves
 on once the trim and the LMS have each read settled after its wait. The
 initial gain is 39680 18 / (M NINT + K), 256 times the codes of one VCO
 period at tt (design note "DTC gain LMS at long fraction periods").
