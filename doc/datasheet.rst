@@ -285,17 +285,17 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 
 The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on the tree before the weighted LMS (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
 
-The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the weighted LMS of this tree `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 (166 s of CPU, 92 s wall with four runs side by side), and the long fraction cases read as follows.
+The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the weighted LMS of this tree `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 (165 s of CPU, 91 s wall with four runs side by side), and the long fraction cases read as follows.
 
 =============  ===============  =============  ============  ===========  ==========
 Corner         N                Cold start us  Gain at LOCK  20 us later  From slope
 =============  ===============  =============  ============  ===========  ==========
-tt_0v70_25c    18 + 1/128       15.33          317           311          315.4
-tt_0v70_25c    18 + 254/255     15.83          152           149          150.0
+tt_0v70_25c    18 + 1/128       14.82          316           317          315.4
+tt_0v70_25c    18 + 254/255     16.85          150           149          150.0
 ss_0v665_125c  18 + 1/128       18.40          261           260          259.6
-ss_0v665_125c  18 + 254/255     17.87          123           123          123.6
+ss_0v665_125c  18 + 254/255     16.85          122           123          123.6
 ff_0v735_m40c  18 + 1/128       15.84          373           371          370.4
-ff_0v735_m40c  18 + 254/255     18.89          178           177          176.6
+ff_0v735_m40c  18 + 254/255     17.87          179           177          176.6
 =============  ===============  =============  ============  ===========  ==========
 
 7 Model
@@ -305,7 +305,7 @@ The real-number model in model/ wraps the unchanged RTL in Icarus with one file 
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band, measured by ring runs at the lock VCTRL and 10 mV either side (design note "Oscillator gain at the lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures from the model bench of this tree under the sign-off command with its own parameter step on the schematic (`signoff sim signoff/atiwakeclock.toml model --corner C --out DIR`, ATIWAKE_MODEL_WORKERS=4 as in CI), 443, 492 and 452 s wall and 1,499, 1,660 and 1,513 s of CPU at tt, ss and ff, of which the model step took 1,050, 1,091 and 1,039 s. The cases of the row spur_fractions add about 700 s of CPU a corner.
+The model rows at each corner are listed below. They are model figures from the model bench of this tree under the sign-off command with its own parameter step on the schematic (`signoff sim signoff/atiwakeclock.toml model --corner C --out DIR`, ATIWAKE_MODEL_WORKERS=4 as in CI), 446, 494 and 440 s wall and 1,510, 1,666 and 1,473 s of CPU at tt, ss and ff, of which the model step took 1,063, 1,102 and 1,000 s. The cases of the row spur_fractions add about 700 s of CPU a corner.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -317,7 +317,7 @@ bandwidth at N = 18.4, MHz          5.11        5.97        5.61
 bandwidth at N = 19.2, MHz          4.79        3.69        5.01
 bandwidth_mhz, worst over N         4.79        3.69        5.60        3.0 to 7.0
 phase_margin_deg, worst over N      63.0        60.5        62.4        at least 55
-cold_start_us, worst of 89          20.93       20.93       18.89       at most 20
+cold_start_us, worst of 89          19.91       19.91       18.89       at most 20
 relock_us, worst of 18              1.002       0.854       0.742       at most 1.0
 relock_phase_ps, worst of 18        6.86        7.84        5.43        at most 10
 spur_dbc, worst of 7                -48.2       -49.1       -48.9       at most -35
@@ -326,7 +326,7 @@ retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   1,050       1,091       1,039
+model step CPU, s                   1,063       1,102       1,000
 ==================================  ==========  ==========  ==========  ===============
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
@@ -338,13 +338,13 @@ Fraction         tt          ss          ff
 18 + 1/3         -61.8       -63.8       -67.2
 18 + 1/16        -60.5       -58.0       -60.8
 18 + 1/64        -48.2       -49.1       -48.9
-18 + 1/128       -47.1       -48.9       -44.6
+18 + 1/128       -47.1       -48.9       -48.0
 18 + 7/200       -49.1       -51.0       -45.5
 18 + 254/255     -49.7       -48.4       -43.9
 16 + 1/255       -47.4       -50.0       -42.6
 ===============  ==========  ==========  ==========
 
-The cold start misses at tt and ss at N = 16 + 1/255 (seeds 2 and 3), where the LMS moves in windows of one fraction period, about 1 us, and needs five to nine of them after the trim state starts at 11.6 us; the cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 18.39 us at tt, ss and ff (signoff/pending). The relock at tt reads 1.002 us in the fifth wake of N = 18.4, seed 2, against 0.950 us on the committed parameter file and 0.938 us with the logic before the weighted LMS on the sign-off run's parameters, so the wakes' spread of 0.47 to 1.06 us with small changes of the logic reaches the limit (signoff/pending).
+The slowest cold starts are at N = 16 + 1/255, where the LMS moves in windows of one fraction period, about 1 us, and needs five to eight of them after the trim state starts at 11.6 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 18.39 us at tt, ss and ff. The relock at tt reads 1.002 us in the fifth wake of N = 18.4, seed 2, against 0.950 us on the committed parameter file and 0.938 us with the logic before the weighted LMS on the sign-off run's parameters, so the wakes' spread of 0.47 to 1.06 us with small changes of the logic reaches the limit (signoff/pending).
 
 Before the weighted LMS and the spur over fractions, the model step on the committed parameter files and wake state files (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU) read cold start 15.06, 18.64 and 14.88 us, relock 0.918, 0.914 and 0.762 us, relock phase 5.85, 8.22 and 6.67 ps and spur -39.5, -45.0 and -41.6 dBc, with a logic in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 

@@ -278,7 +278,7 @@ The design after the wake bench's runs was read again, with the loop waveforms o
      - The DTC gain's LMS runs away at long fraction periods (N = 18 + 1/128), and LOCK stays asserted
      - high
      - the LMS correlates EARLY with the residue code after two one-pole high-passes that follow the loop's error transfer, each update weighted by that filtered value so that a bias of EARLY moves nothing; the initial gain is scaled by M N; STATUS bit 13 reads a gain outside 100 to 240 codes a VCO period, which stops the trim and locked states in the fail state (design note "DTC gain LMS at long fraction periods")
-     - row spur_fractions of the model bench (eight fractions with M from 2 to 255, N = 18 + 1/128 among them, five seeds and jitter at 0, 1 and 2 times): -47.1, -48.4 and -42.6 dBc at tt, ss and ff in the sign-off model bench of this tree; logic bench cases long_fraction_128 and long_fraction_255 at every corner's parameters and gain_window at tt; the cold start at N = 16 + 1/255 still reads 20.93 us at tt and ss (pending: cold_start)
+     - row spur_fractions of the model bench (eight fractions with M from 2 to 255, N = 18 + 1/128 among them, five seeds and jitter at 0, 1 and 2 times): -47.1, -48.4 and -42.6 dBc at tt, ss and ff in the sign-off model bench of this tree; logic bench cases long_fraction_128 and long_fraction_255 at every corner's parameters and gain_window at tt; cold start at most 19.91, 19.91 and 18.89 us over the 89 cases, the slowest at N = 16 + 1/255
    * - DR-35
      - Away from N = 18.4 the bandwidth row takes Kv from a quadratic fit of the band
      - medium

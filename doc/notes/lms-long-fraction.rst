@@ -51,9 +51,10 @@ within 2.5% of the slope at NINT = 18.
 
 The attempts ran the cold scenario of model/model_bench.sv alone on the
 committed parameter files. With the chosen set `python3 benches/logic.py`
-printed failures = 0 (166 s of CPU), its long fraction cases locking in
-15.3 to 18.9 us with the gain within 1.3% of the slope. The model bench
+printed failures = 0 (165 s of CPU), its long fraction cases locking in
+14.8 to 18.4 us with the gain within 1.4% of the slope. The model bench
 under `signoff sim ... model --corner C` read spur_fractions -47.1, -48.4
 and -42.6 dBc and spur_dbc -48.2, -49.1 and -48.9 dBc at tt, ss and ff
-(-39.5, -45.0 and -41.6 in the model step before the change), and a cold start of 20.93, 20.93 and
-18.89 us, which misses at N = 16 + 1/255.
+(-39.5, -45.0 and -41.6 in the model step before the change), and cold
+starts of at most 19.91, 19.91 and 18.89 us, the slowest at
+N = 16 + 1/255.

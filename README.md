@@ -46,7 +46,7 @@ The table below holds every row of the specification and the project's own rows 
 | Model against transistors | at most 20% | 4.64 | 5.54 | 43.08 (pending) | loop and model |
 | Bandwidth, worst of N = 16.25, 18.4, 19.2 | 3.0 to 7.0 MHz | 4.79 | 3.69 | 5.60 | model |
 | Phase margin, worst of N | at least 55° | 63.0 | 60.5 | 62.4 | model |
-| Cold start to lock, worst of 89 cases | at most 20 us | 20.93 (pending) | 20.93 (pending) | 18.89 | model |
+| Cold start to lock, worst of 89 cases | at most 20 us | 19.91 | 19.91 | 18.89 | model |
 | Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 1.002 (pending) | 0.854 | 0.742 | model |
 | Mean phase at relock, worst of 18 cases | at most 10 ps | 6.86 | 7.84 | 5.43 | model |
 | Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.33 mV | -0.99, -0.36 mV | -0.52, -0.46 mV | wake bench (make wake-state) on this tree, schematic |
