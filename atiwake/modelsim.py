@@ -158,6 +158,33 @@ def slip_cycles(phase_cycles, n):
     return float(deviation.max() - deviation.min())
 
 
+def spur_over_fractions(outcomes):
+    """Worst spur case of each fraction and of all, from spur outcomes at several N.
+
+    Returns ([(nint, k, m, worst outcome, case count)], worst outcome), fractions
+    by rising M. Raises when a case has no spur figure, left N cycles a REF
+    cycle by more than SLIP_LIMIT or ended with LOCK low, because a run that
+    slipped or lost lock reads a line that the loop does not make in lock.
+    """
+    if not outcomes:
+        raise ModelError("spur over fractions: no cases")
+    groups = {}
+    for outcome in outcomes:
+        figures = outcome.figures
+        values = [figures.get(name) for name in ("spur_dbc", "slip_cycles", "lock_at_end")]
+        if outcome.error or not all(isinstance(value, float) and np.isfinite(value) for value in values):
+            raise ModelError(f"spur over fractions: {outcome.case.label()} has no figure "
+                             f"({outcome.error or 'spur_dbc, slip_cycles or lock_at_end missing'})")
+        if values[1] > SLIP_LIMIT or values[2] != 1.0:
+            raise ModelError(f"spur over fractions: {outcome.case.label()} left the phase by {values[1]:.3f} cycles "
+                             f"with LOCK {values[2]:.0f} at the end")
+        groups.setdefault(ratio(outcome.case.n), []).append(outcome)
+    found = []
+    for (nint, k, m), members in sorted(groups.items(), key=lambda item: (item[0][2], item[0][0], item[0][1])):
+        found.append((nint, k, m, max(members, key=lambda outcome: outcome.figures["spur_dbc"]), len(members)))
+    return found, max((row[3] for row in found), key=lambda outcome: outcome.figures["spur_dbc"])
+
+
 def decibels(amplitude_rad):
     return float(20 * np.log10(amplitude_rad / 2)) if amplitude_rad > 0 else -np.inf
 
@@ -208,7 +235,9 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
 
     options: n (N, default 18.4, 18 + 1/64 for spur), jitter (scale of the
     jitter estimates, default 1), timeout_us, lms_step (written to LMS_STEP
-    when given), periods, settle_us and hold_us (spur), hold_us (locked),
+    when given), periods, settle_us and hold_us (spur), min_periods (spur,
+    fewest fraction periods the spur is read from, default MIN_PERIODS; not
+    passed to the model), hold_us (locked),
     vctrl_error_mv, vc1_error_mv and start_offset_ps (wake_state), and
     for step: vctrl, vc1, band, pump_code, trim, dtc_gain, start_ps, cycles,
     and ring_error_hz with ring_vctrl (a measured ring frequency less N F_REF,
@@ -226,6 +255,7 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
     program = Path(program or compile_model(workdir)).resolve()
 
     n = options.pop("n", SPUR_N if scenario == "spur" else 18.4)
+    min_periods = int(options.pop("min_periods", MIN_PERIODS))
     nint, frac_k, frac_m = ratio(n)
     arguments = [f"+params={params_path}", f"+scenario={scenario}", f"+seed={int(seed)}",
                  f"+nint={nint}", f"+frac_k={frac_k}", f"+frac_m={frac_m}"]
@@ -240,7 +270,7 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
         figures = check_figures(parse_figures(stdout), scenario, stdout)
         if scenario == "spur":
             phase = figures.pop("output_phase_cycles")
-            lines = spur_lines(phase, figures["period_cycles"])
+            lines = spur_lines(phase, figures["period_cycles"], min_periods)
             figures["spur_lines"] = lines
             _, figures["spur_dbc"], figures["spur_floor_dbc"] = max(lines, key=lambda line: line[1])
             figures["slip_cycles"] = slip_cycles(phase, nint + Fraction(frac_k, frac_m))

@@ -22,17 +22,18 @@ RESET = ROOT / "tests" / "cases" / "logic_reset_tb.sv"
 BOOST = ROOT / "tests" / "cases" / "logic_bench_boost.sv"
 KNOWN = ROOT / "tests" / "cases" / "logic_bench_misses.txt"
 RUN_SECONDS = 900
-WORKERS     = 4
+WORKERS     = int(os.environ.get("ATIWAKE_LOGIC_WORKERS", 4))
 
 # Runs of the bench: corner of the parameters and the group of cases it runs
 # there, each group in a simulator of its own, longest first. A cold start and
 # the band-edge case are repeated with the slow corner's ring, pump and filter,
 # and the pump's low range is taken with the fast corner's. The boost group
 # runs in a build with the raised wake current switched on. The stopped REF
-# is also taken at both other corners.
-GROUPS = ("long", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail", "registers",
-          "ref_stop", "boost")
-RUNS = [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
+# and the long fraction periods are also taken at both other corners.
+GROUPS = ("long", "long_fraction", "sleep", "cold", "lms", "standby", "pump", "band_move", "band_edge", "fail",
+          "registers", "ref_stop", "boost")
+RUNS = [("ss_0v665_125c", "long_fraction"), ("ff_0v735_m40c", "long_fraction")]
+RUNS += [("tt_0v70_25c", group) for group in GROUPS] + [("ss_0v665_125c", "corner"),
                                                         ("ff_0v735_m40c", "low_range"),
                                                         ("ss_0v665_125c", "ref_stop"),
                                                         ("ff_0v735_m40c", "ref_stop")]

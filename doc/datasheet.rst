@@ -225,12 +225,12 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the sign-sign LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
 
-The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped. STATUS bit 12 is set when REF has stopped with the pump running (section 6.3), and it is cleared by writing 1 to it.
+The registers are listed below. Registers 4 to 8 and 11 read the live values and accept a write only with their force bit set. DAC_OFFSET accepts a pair only when the comparator offset and its sum with the drive offset both lie within -63 to +62 codes, the reach of the two searches. A write out of range, or a refused write, is ignored and sets STATUS bit 6. STATUS bit 7 is set when the gain measurement asks for a pump current more than one 8% step beyond either end of the two ranges, so that the code was clamped. STATUS bit 12 is set when REF has stopped with the pump running (section 6.3), and it is cleared by writing 1 to it. STATUS bit 13 reads high while a fraction is set and the DTC gain, taken as codes of one VCO period (gain M / 256), lies outside 100 to 240, the span of the DTC's slope over the corners and every N with 15% either side. In the trim and locked states that stops the sequencer in the fail state with the calibration failure bit (design note "DTC gain LMS at long fraction periods").
 
 =======  ==========  ===========  ===================================================  =========  =======
 Address  Register    Bits         Field                                                Range      Reset
@@ -266,8 +266,8 @@ Code  State           Work and exit
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
 3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
-5     trim            offset trim and LMS together until both settle and the lock test passes; fail at a trim or gain limit or after 64 us
-6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP
+5     trim            offset trim and LMS together until each has settled once and the lock test passes; fail at a trim or gain limit, a gain outside its window (STATUS bit 13) or after 64 us
+6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP; fail when the DTC gain leaves its window
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
 8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset, or by SLEEP to standby with the calibrated flag cleared, so that the next wake runs a cold start
@@ -283,16 +283,29 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 6.4 Logic bench and reset test
 ------------------------------
 
-The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on this tree (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
+The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on the tree before the weighted LMS (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
+
+The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the weighted LMS of this tree `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 (165 s of CPU, 91 s wall with four runs side by side), and the long fraction cases read as follows.
+
+=============  ===============  =============  ============  ===========  ==========
+Corner         N                Cold start us  Gain at LOCK  20 us later  From slope
+=============  ===============  =============  ============  ===========  ==========
+tt_0v70_25c    18 + 1/128       14.82          316           317          315.4
+tt_0v70_25c    18 + 254/255     16.85          150           149          150.0
+ss_0v665_125c  18 + 1/128       18.40          261           260          259.6
+ss_0v665_125c  18 + 254/255     16.85          122           123          123.6
+ff_0v735_m40c  18 + 1/128       15.84          373           371          370.4
+ff_0v735_m40c  18 + 254/255     17.87          179           177          176.6
+=============  ===============  =============  ============  ===========  ==========
 
 7 Model
 =======
 
 The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with the pump code that the logic picked and Kv from a ring run on transistors at each N's lock point.
 
-A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), so no model row is judged yet at a fraction with M above 64, where the DTC gain's LMS is known to run away (signoff/pending: dtc_gain_long_fraction). Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 31 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each; the spur at N = 18 + 1/64 for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it.
+A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures, from the model step (`python3 benches/model.py --params FILE`) on the parameter files that `make model-params` wrote on this tree; the model bench of the sign-off run repeats them from its own parameter step.
+The model rows at each corner are listed below. They are model figures from the model bench of this tree under the sign-off command with its own parameter step on the schematic (`signoff sim signoff/atiwakeclock.toml model --corner C --out DIR`, ATIWAKE_MODEL_WORKERS=4 as in CI), 446, 494 and 440 s wall and 1,510, 1,666 and 1,473 s of CPU at tt, ss and ff, of which the model step took 1,063, 1,102 and 1,000 s. The cases of the row spur_fractions add about 700 s of CPU a corner.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -306,18 +319,38 @@ bandwidth at N = 19.2, MHz          5.38        3.42        5.39
 bandwidth_mhz, worst over N         5.46        3.42        5.81        3.0 to 7.0
 bandwidth_step_error_pct            0.89        0.50        1.35        at most 5
 phase_margin_deg, worst over N      62.7        60.5        62.4        at least 55
-cold_start_us, worst of 31          15.06       18.64       14.88       at most 20
-relock_us, worst of 18              0.918       0.914       0.762       at most 1.0
-relock_phase_ps, worst of 18        5.85        8.22        6.67        at most 10
-spur_dbc, worst of 7                -39.5       -45.0       -41.6       at most -35
+cold_start_us, worst of 89          19.91       19.91       18.89       at most 20
+relock_us, worst of 18              1.002       0.854       0.742       at most 1.0
+relock_phase_ps, worst of 18        6.86        7.84        5.43        at most 10
+spur_dbc, worst of 7                -48.2       -49.1       -48.9       at most -35
+spur_fractions_dbc, worst of 56     -47.1       -48.4       -42.6       at most -35
 retests a ms, N = 18.4              0           0           0
-retests and losses a ms, 18 + 1/64  0, 0        6, 1        0, 0
+retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   213         228         212
+model step CPU, s                   1,063       1,102       1,000
 ==================================  ==========  ==========  ==========  ===============
 
-The Kv and bandwidth figures and bandwidth_step_error_pct are from `ATIWAKE_MODEL=model ATIWAKE_MODEL_WORKERS=3 signoff sim signoff/atiwakeclock.toml model --corner C` on this tree, which runs the model step on the committed parameter files with the lock runs on the schematic (180, 179 and 207 s of CPU at tt, ss and ff). Its phase margin at tt moved to 62.7 degrees (63.0 with the quadratic Kv at N = 16.25), and its cold start, relock, relock phase and spur figures repeated those of the table. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit. The other figures are from the model step on the committed parameter files and wake state files with the logic and model of this tree (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU), in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The Kv and bandwidth figures and bandwidth_step_error_pct are from `ATIWAKE_MODEL=model ATIWAKE_MODEL_WORKERS=3 signoff sim signoff/atiwakeclock.toml model --corner C` on the tree before the spur over fractions and the weighted LMS, which runs the model step on the committed parameter files with the lock runs on the schematic (180, 179 and 207 s of CPU at tt, ss and ff). The model bench of this tree, with its own parameter step, runs the same lock runs and step fits. Its phase margin at tt moved to 62.7 degrees (63.0 with the quadratic Kv at N = 16.25), and its cold start, relock, relock phase and spur figures repeated those of that tree's model step (below). At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
+
+The worst spur of each fraction is listed below, in dBc, from the same runs.
+
+===============  ==========  ==========  ==========
+Fraction         tt          ss          ff
+===============  ==========  ==========  ==========
+18 + 1/2         -68.9       -64.1       -64.8
+18 + 1/3         -61.8       -63.8       -67.2
+18 + 1/16        -60.5       -58.0       -60.8
+18 + 1/64        -48.2       -49.1       -48.9
+18 + 1/128       -47.1       -48.9       -48.0
+18 + 7/200       -49.1       -51.0       -45.5
+18 + 254/255     -49.7       -48.4       -43.9
+16 + 1/255       -47.4       -50.0       -42.6
+===============  ==========  ==========  ==========
+
+The slowest cold starts are at N = 16 + 1/255, where the LMS moves in windows of one fraction period, about 1 us, and needs five to eight of them after the trim state starts at 11.6 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 18.39 us at tt, ss and ff. The relock at tt reads 1.002 us in the fifth wake of N = 18.4, seed 2, against 0.950 us on the committed parameter file and 0.938 us with the logic before the weighted LMS on the sign-off run's parameters, so the wakes' spread of 0.47 to 1.06 us with small changes of the logic reaches the limit (signoff/pending).
+
+Before the weighted LMS and the spur over fractions, the model step on the committed parameter files and wake state files (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU) read cold start 15.06, 18.64 and 14.88 us, relock 0.918, 0.914 and 0.762 us, relock phase 5.85, 8.22 and 6.67 ps and spur -39.5, -45.0 and -41.6 dBc, with a logic in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 
