@@ -630,7 +630,7 @@ def rest_hold(levels, lead):
 
     Under uic the inner nodes of every device start at 0 V and kick the nets
     around them at the first step. The weakly biased nets of the pump need
-    far longer than the lead to come back (the bleed mirror gate, kicked above
+    far longer than the rest lead to come back (the bleed mirror gate, kicked above
     1.1 V at ff_0v735_m40c, falls about 16 mV/ns), so each net is held at
     its solved level while the inner nodes settle, and let go before EN rises.
     """

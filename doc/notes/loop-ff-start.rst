@@ -22,8 +22,8 @@ At the first step they kick the nets around them. The pump's bleed mirror
 gate (bleedp, 510 mV when solved) jumped to 1.11 V and then fell only
 about 16 mV/ns, so the bleed sources stayed off through the whole lead
 while the 128 nA sink ran. A 23.9 ns copy of the closed deck with VCTRL
-and VC1 held at the preset through the lead showed the pump sinking
-about 184 nA from VCTRL from 1 ns to the end of the lead, with bleedp
+and VC1 held at the preset through the rest lead showed the pump sinking
+about 184 nA from VCTRL from 1 ns to the end of the rest lead, with bleedp
 still at 606 mV at 21.9 ns. A short deck of the bias and pump with VCTRL
 held at 0.38075 V gave the same kick, and 73.7 nA in the VCTRL source
 after 20 ns against 7.04 nA at its operating point.
@@ -33,7 +33,7 @@ after 20 ns against 7.04 nA at its operating point.
 
 Where a deck starts under uic, the loop bench now holds every net that
 has an initial condition at its level through the rest lead, each through
-a 100 ohm clamp that is released over the last 0.1 ns of the lead, 0.2 ns
+a 100 ohm clamp that is released over the last 0.1 ns of the rest lead, 0.2 ns
 before EN rises.
 The nets are VCTRL and VC1 at the preset, the PFD, BBPD and DAC states,
 and every net of the bias and pump at the level that the pump's own
