@@ -269,7 +269,7 @@ Code  State           Work and exit
 5     trim            offset trim and LMS together until each has settled once and the lock test passes; fail at a trim or gain limit, a gain outside its window (STATUS bit 13) or after 64 us
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP; fail when the DTC gain leaves its window
 7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
-8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a half-period DTC probe edge, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
+8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a fine delay through the accumulator's phase, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset, or by SLEEP to standby with the calibrated flag cleared, so that the next wake runs a cold start
 ====  ==============  ===========================================================================================
 

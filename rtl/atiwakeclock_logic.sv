@@ -565,7 +565,9 @@ module atiwakeclock_logic #(
     logic [7:0]  residue_code;
     logic [3:0]  accumulator_p;
     logic        walk_done;
-    logic        walk_probe;
+    logic        walk_jump;
+    logic [12:0] walk_jump_size;
+    logic        jump_ok;
     logic [15:0] dtc_gain;
     logic [15:0] gain_snapshot;
     logic        snapshot_toggle;
@@ -574,14 +576,17 @@ module atiwakeclock_logic #(
     logic        lms_outside;
 
     accumulator #(.P_LATENCY(P_LATENCY)) accumulator (
-        .div      (div_clk),
-        .rst_n    (div_rst_n),
-        .nint     (div_nint),
-        .frac_k   (div_frac_k),
-        .frac_m   (div_frac_m),
-        .dtc_gain (dtc_gain),
-        .mmd_p    (accumulator_p),
-        .dtc_code (residue_code)
+        .div       (div_clk),
+        .rst_n     (div_rst_n),
+        .nint      (div_nint),
+        .frac_k    (div_frac_k),
+        .frac_m    (div_frac_m),
+        .dtc_gain  (dtc_gain),
+        .jump      (walk_jump),
+        .jump_size (walk_jump_size),
+        .jump_ok   (jump_ok),
+        .mmd_p     (accumulator_p),
+        .dtc_code  (residue_code)
     );
 
     // The LMS stops with REF, because EARLY then holds its last decision
@@ -607,7 +612,6 @@ module atiwakeclock_logic #(
         .load_value      (gain_load_value),
         .test_request    (test_request),
         .test_long       (test_long),
-        .probe           (walk_probe),
         .residue_code    (residue_code),
         .dtc_gain        (dtc_gain),
         .dtc_code        (dtc_code),
@@ -627,8 +631,11 @@ module atiwakeclock_logic #(
         .run        (walk),
         .nint       (div_nint),
         .p_in       (accumulator_p),
+        .frac_m     (div_frac_m),
+        .jump_ok    (jump_ok),
         .p_out      (mmd_p),
-        .probe      (walk_probe),
+        .jump       (walk_jump),
+        .jump_size  (walk_jump_size),
         .done       (walk_done)
     );
 

@@ -30,7 +30,6 @@ module lms #(
     input  logic [15:0] load_value,
     input  logic [1:0]  test_request,
     input  logic        test_long,
-    input  logic        probe,
 
     // Accumulator
     input  logic [7:0]  residue_code,
@@ -170,21 +169,10 @@ module lms #(
             dither_code = 3'(dither_rounded);
     end
 
-    // Half a VCO period in codes, M gain / 512, for the probe edge of the
-    // phase walk
+    // Period in codes for the gain window, M gain / 256
     logic [23:0] period_product;
-    logic [7:0]  half_period;
-    logic [7:0]  half_period_held;
-    logic        probe_on;
 
     assign period_product = {16'd0, modulus} * {8'd0, dtc_gain};
-
-    always_ff @(posedge div_clk or negedge div_rst_n) begin
-        if (!div_rst_n)
-            half_period <= 8'd0;
-        else
-            half_period <= (period_product[23:9] > 15'd255) ? 8'd255 : period_product[16:9];
-    end
 
     // Dither sign from a 15-bit LFSR, independent of the residue
     logic [14:0] lfsr;
@@ -200,20 +188,16 @@ module lms #(
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
     end
 
-    // Offset joins the code on the falling edge, as the residue code does
+    // Dither joins the code on the falling edge, as the residue code does
     always_ff @(negedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             dither_on        <= 1'b0;
             dither_positive  <= 1'b0;
             dither_held      <= 3'd1;
-            probe_on         <= 1'b0;
-            half_period_held <= 8'd0;
         end else begin
             dither_on        <= dither_active;
             dither_positive  <= lfsr[0];
             dither_held      <= dither_code;
-            probe_on         <= probe;
-            half_period_held <= half_period;
         end
     end
 
@@ -226,9 +210,7 @@ module lms #(
     logic [8:0] code_sum;
 
     always_comb begin
-        if (probe_on)
-            code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE) + {1'b0, half_period_held};
-        else if (!dither_on)
+        if (!dither_on)
             code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE);
         else if (dither_positive)
             code_sum = {1'b0, residue_code} + 9'(PEDESTAL_CODE) + {6'd0, dither_held};

@@ -13,8 +13,11 @@ module phase_walk #(
     input  logic       run,
     input  logic [4:0] nint,
     input  logic [3:0] p_in,
+    input  logic [7:0] frac_m,
+    input  logic       jump_ok,
     output logic [3:0] p_out,
-    output logic       probe,
+    output logic       jump,
+    output logic [12:0] jump_size,
     output logic       done
 );
 
@@ -62,29 +65,34 @@ module phase_walk #(
     // changes. A step shows in the decision three edges after the edge
     // that it moved, so steps are four DIV cycles apart.
     //
-    // The walk then halves what is left. It ends with DDIV early, one step
-    // back if it had crossed from early to late, so the error lies within
-    // one VCO period before REF. One probe edge carries half a VCO period
-    // of extra DTC delay (added in the LMS block), and if DDIV is still
-    // early with it, one more step makes the error that of the other side.
-    // The error at the pump's start is then within half a VCO period.
+    // The walk ends with DDIV early, one step back if it had crossed from
+    // early to late, so the error lies within one VCO period before REF.
+    // A successive approximation then delays DDIV by what is left, through
+    // jumps of the accumulator's fine phase, which move every later edge.
+    // A trial bit stays unless DDIV turns late with it, and the bits stop
+    // below a sixteenth of a period. The next bit is added at the end, so
+    // the error at the pump's start is within about a thirtieth of a
+    // period (7 ps at 4.6 GHz).
+    //
+    // A whole period of error left at the pump's start is charge on C1 that
+    // leaves only through the filter zero, and half a period of it cost up
+    // to 0.6 us of relock.
     typedef enum logic [2:0] {
         WALK_IDLE,
         WALK_SETTLE,
         WALK_ARMED,
         WALK_WAIT,
-        WALK_PROBE,
-        WALK_PROBE_WAIT,
+        WALK_FINE,
+        WALK_FINE_WAIT,
         WALK_DONE
     } walk_state_t;
 
     localparam int COUNT_BITS = $clog2(SETTLE_EDGES + MAX_STEPS + MAX_WAITS + 1);
 
-    // What follows a step: a sign check, the probe, or the end
+    // What follows a step: a sign check or the fine delay
     typedef enum logic [1:0] {
         AFTER_CHECK,
-        AFTER_PROBE,
-        AFTER_END
+        AFTER_FINE
     } after_t;
 
     walk_state_t           walk_state;
@@ -92,23 +100,56 @@ module phase_walk #(
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] steps;
 
+    // Fine delay
+    // A jump moves the DDIV edge after the one on which it is taken, and
+    // its decision is read three edges after that. Delays are in 1/16 of
+    // 1/M of a VCO period, the accumulator's fine unit.
+    localparam int FINE_WAIT = 4;
+
+    logic [7:0]  modulus;
+    logic [12:0] modulus_fine;
+    logic [12:0] fine_bit;
+    logic [12:0] fine_kept;
+    logic [12:0] fine_applied;
+    logic [12:0] fine_trial;
+    logic        fine_fits;
+    logic        fine_last;
+
+    assign modulus      = (frac_m == 8'd0) ? 8'd1 : frac_m;
+    assign modulus_fine = {1'b0, modulus, 4'd0};
+    assign fine_trial   = fine_kept + fine_bit;
+    assign fine_fits    = fine_trial < modulus_fine;
+    assign fine_last    = fine_bit < {5'd0, modulus};
+
+    // Largest power of two below M in fine units, the first trial bit
+    function automatic logic [12:0] first_bit(input logic [12:0] limit);
+        first_bit = 13'd1;
+        for (int bit_index = 1; bit_index < 13; bit_index++)
+            if ((13'd1 << bit_index) < limit)
+                first_bit = 13'd1 << bit_index;
+    endfunction
+
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
-            walk_state <= WALK_IDLE;
-            after_step <= AFTER_CHECK;
-            count      <= '0;
-            steps      <= '0;
-            armed      <= 1'b0;
-            shorten    <= 1'b0;
-            lengthen   <= 1'b0;
-            probe      <= 1'b0;
-            done       <= 1'b0;
+            walk_state   <= WALK_IDLE;
+            after_step   <= AFTER_CHECK;
+            count        <= '0;
+            steps        <= '0;
+            armed        <= 1'b0;
+            shorten      <= 1'b0;
+            lengthen     <= 1'b0;
+            fine_bit     <= '0;
+            fine_kept    <= '0;
+            fine_applied <= '0;
+            jump         <= 1'b0;
+            jump_size    <= '0;
+            done         <= 1'b0;
         end else if (!run_div) begin
             walk_state <= WALK_IDLE;
             count      <= '0;
             armed      <= 1'b0;
             lengthen   <= 1'b0;
-            probe      <= 1'b0;
+            jump       <= 1'b0;
             done       <= 1'b0;
         end else begin
             case (walk_state)
@@ -149,17 +190,16 @@ module phase_walk #(
                     count <= count + 1'b1;
                     if (count == COUNT_BITS'(2)) begin
                         count <= '0;
-                        if (after_step == AFTER_END) begin
-                            walk_state <= WALK_DONE;
-                        end else if (after_step == AFTER_PROBE) begin
-                            walk_state <= WALK_PROBE;
-                        end else if (early_div != shorten && !early_div) begin
-                            walk_state <= WALK_PROBE;
+                        if (after_step == AFTER_FINE || (early_div != shorten && !early_div)) begin
+                            fine_bit     <= first_bit(modulus_fine);
+                            fine_kept    <= '0;
+                            fine_applied <= '0;
+                            walk_state   <= WALK_FINE;
                         end else if (early_div != shorten) begin
                             // Crossed to late: one step back to early
                             shorten    <= 1'b1;
                             armed      <= 1'b1;
-                            after_step <= AFTER_PROBE;
+                            after_step <= AFTER_FINE;
                             walk_state <= WALK_ARMED;
                         end else if (steps == COUNT_BITS'(MAX_STEPS)) begin
                             walk_state <= WALK_DONE;
@@ -170,27 +210,52 @@ module phase_walk #(
                     end
                 end
 
-                // The probe edge is the one after this, and its decision is
-                // read three edges after it
-                WALK_PROBE: begin
-                    probe      <= 1'b1;
-                    count      <= '0;
-                    walk_state <= WALK_PROBE_WAIT;
+                // Bits that would reach a whole period are passed over. A
+                // jump is held until the accumulator takes it, and one that
+                // is not taken within MAX_WAITS edges ends the walk.
+                WALK_FINE: begin
+                    if (jump) begin
+                        count <= count + 1'b1;
+                        if (jump_ok) begin
+                            jump         <= 1'b0;
+                            fine_applied <= fine_applied + jump_size;
+                            count        <= '0;
+                            walk_state   <= WALK_FINE_WAIT;
+                            if (fine_last)
+                                walk_state <= WALK_DONE;
+                        end else if (count == COUNT_BITS'(MAX_WAITS - 1)) begin
+                            jump       <= 1'b0;
+                            walk_state <= WALK_DONE;
+                        end
+                    end else if (fine_last) begin
+                        if (fine_fits && fine_trial != fine_applied) begin
+                            jump      <= 1'b1;
+                            jump_size <= fine_trial - fine_applied;
+                            count     <= '0;
+                        end else if (fine_kept != fine_applied) begin
+                            jump      <= 1'b1;
+                            jump_size <= fine_kept - fine_applied;
+                            count     <= '0;
+                        end else begin
+                            walk_state <= WALK_DONE;
+                        end
+                    end else if (fine_fits) begin
+                        jump      <= 1'b1;
+                        jump_size <= fine_trial - fine_applied;
+                        count     <= '0;
+                    end else begin
+                        fine_bit <= fine_bit >> 1;
+                    end
                 end
 
-                WALK_PROBE_WAIT: begin
-                    probe <= 1'b0;
+                WALK_FINE_WAIT: begin
                     count <= count + 1'b1;
-                    if (count == COUNT_BITS'(3)) begin
+                    if (count == COUNT_BITS'(FINE_WAIT - 1)) begin
                         count <= '0;
-                        if (early_div) begin
-                            walk_state <= WALK_DONE;
-                        end else begin
-                            shorten    <= 1'b0;
-                            armed      <= 1'b1;
-                            after_step <= AFTER_END;
-                            walk_state <= WALK_ARMED;
-                        end
+                        if (!early_div)
+                            fine_kept <= fine_trial;
+                        fine_bit   <= fine_bit >> 1;
+                        walk_state <= WALK_FINE;
                     end
                 end
 

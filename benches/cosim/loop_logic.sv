@@ -22,14 +22,17 @@ module loop_logic #(
     wire [7:0] dtc_code;
 
     accumulator #(.P_LATENCY(P_LATENCY)) accumulator (
-        .div      (inputs[1]),
-        .rst_n    (inputs[0]),
-        .nint     (5'(NINT)),
-        .frac_k   (8'(FRAC_K)),
-        .frac_m   (8'(FRAC_M)),
-        .dtc_gain (16'(DTC_GAIN)),
-        .mmd_p    (mmd_p),
-        .dtc_code (dtc_code)
+        .div       (inputs[1]),
+        .rst_n     (inputs[0]),
+        .nint      (5'(NINT)),
+        .frac_k    (8'(FRAC_K)),
+        .frac_m    (8'(FRAC_M)),
+        .dtc_gain  (16'(DTC_GAIN)),
+        .jump      (1'b0),
+        .jump_size (13'd0),
+        .jump_ok   (),
+        .mmd_p     (mmd_p),
+        .dtc_code  (dtc_code)
     );
 
     assign outputs = {mmd_p, dtc_code};

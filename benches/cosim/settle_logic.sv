@@ -27,14 +27,17 @@ module settle_logic #(
     wire [12:0] rise_at;
 
     accumulator #(.P_LATENCY(0)) accumulator (
-        .div      (div),
-        .rst_n    (rst_n),
-        .nint     (5'(NINT)),
-        .frac_k   (8'(FRAC_K)),
-        .frac_m   (8'(FRAC_M)),
-        .dtc_gain (16'(DTC_GAIN)),
-        .mmd_p    (mmd_p),
-        .dtc_code (dtc_code)
+        .div       (div),
+        .rst_n     (rst_n),
+        .nint      (5'(NINT)),
+        .frac_k    (8'(FRAC_K)),
+        .frac_m    (8'(FRAC_M)),
+        .dtc_gain  (16'(DTC_GAIN)),
+        .jump      (1'b0),
+        .jump_size (13'd0),
+        .jump_ok   (),
+        .mmd_p     (mmd_p),
+        .dtc_code  (dtc_code)
     );
 
     phase_divider #(.FIRST(FIRST)) divider (

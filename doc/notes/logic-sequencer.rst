@@ -399,13 +399,14 @@ block ``phase_walk`` reads the sign of the first BBPD decisions and
 shortens or lengthens one divider cycle by one VCO period (P - 1 or
 P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
 A walk that crossed from early to late takes one step back, so DDIV is
-then early by less than one VCO period. One probe edge carries half a
-VCO period of extra DTC delay, M gain / 512 codes, and if DDIV is still
-early on it, one more step puts the error on the late side. The pump
-then starts and the preset lets go on one REF edge, with the error
-within half a VCO period (see the notes "Wake start error of the
-divider" and "Lock test dither in picoseconds"). Lock tests start 25
-cycles later. A pump current raised by nine steps for the first
+then early by less than one VCO period. A successive approximation then
+delays DDIV by what is left, through jumps of the accumulator's fine
+phase (1/16 of 1/M of a VCO period), about four trials of four DIV
+cycles each, and the error at the pump's start is within about a
+thirtieth of a period plus what the held VCTRL lets the ring drift
+meanwhile. The pump then starts and the preset lets go on one REF edge
+(see the notes "Wake start error of the divider" and "Fine delay at
+wake"). Lock tests start 25 cycles later. A pump current raised by nine steps for the first
 ``WAKE_BOOST_CYCLES`` of those cycles is in the logic and off by default
 (see the note "Raised pump current at wake").
 
@@ -609,11 +610,11 @@ sign of the offset, the search ends at one end and a cold start on the
 transistor DAC would stop in the fail state. The DAC must hold the level
 sampled as ZERO rises, or the measurement must change.
 
-After the phase walk the wake error is still up to half a VCO period
-(109 ps at N = 18.4), not the "well under one VCO period" of the plan,
-because a step is a whole VCO period and the DTC's range (255 codes,
-1.4 VCO periods at ff_0v735_m40c) leaves no room to hold a sub-period
-offset on top of the residue. The walk also assumes
+After the phase walk alone the wake error was up to half a VCO period
+(109 ps at N = 18.4), because a step is a whole VCO period and the
+DTC's range leaves no room to hold a sub-period offset on top of the
+residue. The fine delay now holds that offset in the accumulator's
+phase instead (design note "Fine delay at wake"). The walk also assumes
 P_LATENCY = 0. With P_LATENCY = 1 a step shows one edge later than the
 walk reads it, and the walk would overshoot by one step.
 

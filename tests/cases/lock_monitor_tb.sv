@@ -97,7 +97,6 @@ module lock_monitor_tb;
         .load_value      (load_value),
         .test_request    (2'd0),
         .test_long       (1'b0),
-        .probe           (1'b0),
         .residue_code    (8'd0),
         .dtc_gain        (dtc_gain),
         .dtc_code        (dtc_code),
