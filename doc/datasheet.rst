@@ -381,7 +381,9 @@ cpu_s                              4,024          3,450           2,687
 
 The deck costs about 4 to 5 s of CPU a simulated nanosecond, and the whole run 2,687 to 4,024 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7). VCTRL and VC1 stay within 1 mV of their levels before standby at the pump's start, and the walk leaves DDIV 74 to 105 ps late there, within half a VCO period as it is built to (signoff/pending: wake_start_error). The loop then pulls DDIV in steadily, to 16 to 17 ps late 100 ns after the pump's start, with VCTRL rising. The earlier pump, whose up source came back 60 to 70 ns after its down source, let DDIV drift from 10 to 99 ps late over the same time (design note "Pump start after standby").
 
-One wake at tt_0v70_25c is shown below (doc/img/wake_tt.png, written by scripts/plot_wake.py, the script of `make plots`, from the traces of the tt_0v70_25c run above, schematic). The dashed lines mark the wake and the pump's start.
+With the fine delay of the phase walk (section 6, design note "Fine delay at wake"), `make wake-state` ran again on this tree. At tt_0v70_25c and ss_0v665_125c VCTRL was -0.858 and -0.853 mV and VC1 -0.378 and -0.416 mV off their levels before standby at the pump's start, and DDIV was 44.6 and 49.9 ps late there (0.21 and 0.23 VCO periods), at most 48.8 and 51.7 ps late over the next 100 ns, in runs of 3,263 and 2,843 s of CPU (schematic). Those two state files replaced the ones above. The fine delay halves the start error on transistors but does not bring it to the few picoseconds of the model, because the ring drifts about 3 ps a REF cycle on the held VCTRL while the trials run (design note "Wake bench", section 6). The run at ff_0v735_m40c stopped with "Timestep too small" at 251.7 ns, in the forced start before standby, so its state file is still the one above (signoff/pending: wake_transistors).
+
+One wake at tt_0v70_25c is shown below (doc/img/wake_tt.png, written by scripts/plot_wake.py, the script of `make plots`, from the traces of the tt_0v70_25c run in the table above, before the fine delay, schematic). The dashed lines mark the wake and the pump's start.
 
 .. image:: img/wake_tt.png
 

@@ -393,3 +393,48 @@ linear loop model of section 2 had placed the tt start within 4.5 ps
 from the tenth edge on; why the run sat 3 to 9 ps late instead was not
 found (signoff/pending: wake_lock_test).
 
+
+6. Wake with the fine delay
+---------------------------
+
+``make wake-state`` ran again with the fine delay of the phase walk
+(design note "Fine delay at wake") and the pump and logic of this tree,
+the three corners side by side. The runs at tt_0v70_25c and
+ss_0v665_125c went locked, standby and wake and wrote their state files,
+which replaced the earlier ones. The run at ff_0v735_m40c stopped with
+"Timestep too small" at 251.7 ns, in the forced start before standby,
+where the fine delay takes no part. Its state file is still that of
+section 4. The logic of commit 092b3dc, which has no fine delay, was not
+run there, so whether the stop is new is not known
+(signoff/pending: wake_transistors).
+
+The figures are listed in the table below (schematic, 2 ps steps).
+
+=================================  =============  ==============
+Figure                             tt_0v70_25c    ss_0v665_125c
+=================================  =============  ==============
+locked, standby, wake at (ns)      494, 610, 678  218, 466, 534
+MMD release, pump start at (ns)    766, 950       622, 822
+vctrl_error_mv                     -0.858         -0.853
+vc1_error_mv                       -0.378         -0.416
+pump_start_offset_ps (periods)     +44.6 (0.21)   +49.9 (0.23)
+pump_run_max_ps, 100 ns            +48.8          +51.7
+pump_run_mean_ps, 100 ns           +43.1          +38.7
+CPU of lock, standby, wake (s)     1,867, 207,    1,412, 205,
+                                   1,181          1,217
+cpu_s                              3,263          2,843
+=================================  =============  ==============
+
+The fine delay halved the error at the pump's start, from 105 to 45 ps
+at tt_0v70_25c and from 74 to 50 ps at ss_0v665_125c, but not to the
+few picoseconds that the model reaches. With VCTRL held 0.86 mV below its
+level before standby, the ring ran slow, and DDIV drifted later by about
+3 ps each REF cycle through the walk (from the run's waveforms at
+tt_0v70_25c). Each trial of the approximation takes six DIV cycles, so
+every decision was some 15 ps stale by the next trial, and the last one
+16 ns before the pump's start. The model's ring drifts a quarter to a
+third as fast at its own wake. The pump then took 100 ns to stop the
+drift, and
+DDIV was still 33 ps late 110 ns after the pump's start at tt_0v70_25c.
+The pump started 68 ns later than with the half-period probe at
+tt_0v70_25c and ss_0v665_125c.
