@@ -28,6 +28,9 @@ OUTPUTS      = ("ck0", "ck90", "ck180", "ck270")
 # shunt keep Newton off the gate leakage of the kit cells.
 OPTIONS = ".option method=trap abstol=1e-11 vntol=1e-5 rshunt=1e9"
 
+# Significant digits of a value in a wrdata file
+WAVE_DIGITS = 9
+
 
 class ParamsError(ValueError):
     pass
@@ -473,13 +476,28 @@ def settle_time(time, value, final, tolerance, start):
     return float(time[outside[-1] + 1] - start)
 
 
-def drift_rate(time, value, start, stop):
-    """Signed slope of the least-squares line over start to stop."""
-    time, value = _finite(time, value)
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 3:
-        raise ParamsError("fewer than three samples in the drift window")
-    return float(np.polyfit(time[keep], value[keep], 1)[0])
+def standby_drift(time, value, span):
+    """Rate of change of VC1 over a standby run of length span from its operating point, and its resolution.
+
+    The rate is the change from the first point to the last over span. The
+    resolution is the spread of the run about the straight line between
+    those points, and never finer than the last digit that wrdata writes.
+    Both are in V/s.
+    """
+    time, value = _finite(time, value, least=3)
+    if time[0] != 0.0:
+        raise ParamsError(f"the standby run starts at {time[0]:.3g} s, not at its operating point")
+    if np.any(np.diff(time) <= 0):
+        raise ParamsError("the standby run's times do not rise")
+    if not math.isclose(time[-1], span, rel_tol=1e-6):
+        raise ParamsError(f"the standby run ends at {time[-1]:.4g} s, not at {span:.4g} s")
+    largest = np.max(np.abs(value))
+    if not largest > 0:
+        raise ParamsError("VC1 reads 0 V through the standby run")
+    change = value[-1] - value[0]
+    spread = np.ptp(value - (value[0] + change * time / span))
+    digit = 10.0 ** (math.floor(math.log10(largest)) - WAVE_DIGITS + 1)
+    return float(change / span), float(max(spread, digit) / span)
 
 
 def hold_fit(levels, currents, level):
@@ -1009,13 +1027,13 @@ HOLD_FORCE_OHMS = 100
 HOLD_FORCE_TIME = 100e-9
 
 
-def hold_deck(setup, layout, code, points, stop, step=2e-9):
+def hold_deck(setup, layout, code, points, stop, step):
     """Standby hold at one code, EN and HOLD high, the pump off on VCTRL.
 
     VC1 is forced through HOLD_FORCE_OHMS at each of points in turn, and
     each run prints VC1 and the current into it at HOLD_FORCE_TIME. A last
     run with the force let go goes to stop from the standby operating
-    point and writes VC1.
+    point, at steps of at most step, and writes VC1.
     """
     deck = dac_deck(setup, layout, "dac standby hold", pump=True, fixed={"code": code, "hold": 1, "en": 1})
     deck.add(".param rforce1=1e15 vforce1=0",

@@ -41,8 +41,8 @@ SETTLE_FROM    = 0.35
 SETTLE_TO      = 0.22
 SETTLE_WITHIN  = 2e-3
 SETTLE_STOP    = 0.8e-6
-LEAK_START     = 0.1e-6
-LEAK_STOP      = 1.1e-6
+LEAK_STOP      = 100e-3
+LEAK_STEP      = 1e-3
 HOLD_STEP      = 1e-3
 START_WITHIN   = 0.02
 LOCK_PERIODS   = 5.0
@@ -466,20 +466,29 @@ def standby_hold(setup, layout, code, level):
 
     VC1 is forced HOLD_STEP below and above the level, which gives the
     resistance that VC1 sees through the hold switch and the ladder. With
-    the force let go, the standby operating point gives the standby level,
-    and the run from it the drift.
+    the force let go, the standby operating point gives the standby level.
+    The run from it over the longest standby of the relock rows gives the
+    drift and the drift that the run resolves.
     """
     points = (level - HOLD_STEP, level + HOLD_STEP)
-    log, data, _ = simulate(setup, "dac_standby", params.hold_deck(setup, layout, code, points, LEAK_STOP))
+    deck = params.hold_deck(setup, layout, code, points, LEAK_STOP, LEAK_STEP)
+    log, data, _ = simulate(setup, "dac_standby", deck)
     levels = [echoed(log, f"hold_v_{index}", "dac_standby") for index in range(len(points))]
     currents = [echoed(log, f"hold_i_{index}", "dac_standby") for index in range(len(points))]
     ohm, standby, leak = params.hold_fit(levels, currents, level)
     offset = float(data["v(vc1)"][0] - level)
-    rate = params.drift_rate(data["time"], data["v(vc1)"], LEAK_START, LEAK_STOP)
+    rate, resolution = params.standby_drift(data["time"], data["v(vc1)"], LEAK_STOP)
     say(f"standby hold: {ohm / 1e3:.2f} kohm, leak {leak * 1e9:+.3f} nA against the model's level; standby level "
-        f"{offset * 1e6:+.1f} uV off it ({(standby - level) * 1e6:+.1f} uV by the forced points), "
-        f"drifting {rate * 1e-3:+.5f} mV/us")
-    return {"dac_hold_ohm": ohm, "dac_hold_offset_v": offset, "leak_vc1_v_per_s": rate}
+        f"{offset * 1e6:+.1f} uV off it ({(standby - level) * 1e6:+.1f} uV by the forced points)")
+    say(f"standby drift: VC1 moved {rate * LEAK_STOP * 1e9:+.1f} nV in {LEAK_STOP * 1e3:g} ms from the standby "
+        f"operating point, {drift_note(rate, resolution)}")
+    return {"dac_hold_ohm": ohm, "dac_hold_offset_v": offset, "leak_vc1_v_per_s": rate,
+            "leak_vc1_resolution_v_per_s": resolution}
+
+
+def drift_note(rate, resolution):
+    verdict = "a resolved drift" if abs(rate) > resolution else "so no drift is resolved"
+    return f"{rate:+.2e} V/s against a resolution of {resolution:.2e} V/s, {verdict}"
 
 
 # ------------------------------------------------------------------
@@ -572,6 +581,10 @@ def write_parameters(setup, found, missing, mode):
     notes = ["Block runs on the schematic at this corner; ring_jitter_s and ref_jitter_s are estimates",
              "from the noise budget, not simulated.",
              "Sigmas of the comparator and drive offsets are designed values from the device sizes."]
+    if "leak_vc1_resolution_v_per_s" in found:
+        notes += [f"leak_vc1_v_per_s is the mean rate of VC1 over {LEAK_STOP * 1e3:g} ms of standby from its "
+                  "operating point,",
+                  drift_note(found["leak_vc1_v_per_s"], found["leak_vc1_resolution_v_per_s"]) + "."]
     if missing:
         partial = setup["folder"] / "params_partial.txt"
         lines = [f"# partial, not for the model: {command}"]

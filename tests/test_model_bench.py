@@ -119,8 +119,9 @@ def hold_run(monkeypatch):
     def simulate(setup, name, text, waves="waves.txt"):
         assert name == "dac_standby"
         state["text"] = text
-        time = np.linspace(0, model.LEAK_STOP, 551)
-        return state["log"], {"time": time, "v(vc1)": state["standby"] + state["drift"] * time}, None
+        time = np.linspace(0, state.get("stop", model.LEAK_STOP), 101)
+        wander = state.get("wander", 0.0) * np.sin(np.pi * time / time[-1])
+        return state["log"], {"time": time, "v(vc1)": state["standby"] + state["drift"] * time + wander}, None
     monkeypatch.setattr(model, "simulate", simulate)
     return state
 
@@ -134,9 +135,29 @@ def test_standby_hold_fits_the_forced_points(hold_run):
     assert found["dac_hold_offset_v"] == pytest.approx(-0.2e-3, rel=1e-6)
     assert found["leak_vc1_v_per_s"] == pytest.approx(-0.02, rel=1e-6)
     text = hold_run["text"]
+    assert f"tran 1n {model.LEAK_STOP:.4e} 0 {model.LEAK_STEP:.3e}" in text
     assert "alterparam vforce1=0.349000" in text and "alterparam vforce1=0.351000" in text
     assert f"alterparam rforce1={params.HOLD_FORCE_OHMS}" in text
     assert text.index("alterparam rforce1=1e15") > text.index("alterparam vforce1=0.351000")
+
+
+@pytest.mark.parametrize("drift, verdict", [(-4e-6, "a resolved drift"), (1e-7, "so no drift is resolved")])
+def test_standby_hold_says_whether_its_drift_is_resolved(hold_run, drift, verdict):
+    level = 0.35
+    points = (level - model.HOLD_STEP, level + model.HOLD_STEP)
+    hold_run.update(log=hold_log(26e3, 0.3498, points), standby=0.3498, drift=drift, wander=50e-9)
+    found, lines = model.quiet(model.standby_hold, SETUP, DAC_LAYOUT, 512, level)
+    assert found["leak_vc1_v_per_s"] == pytest.approx(drift, rel=1e-6)
+    assert found["leak_vc1_resolution_v_per_s"] == pytest.approx(50e-9 / model.LEAK_STOP, rel=1e-6)
+    assert lines[-1].startswith(f"standby drift: VC1 moved {drift * model.LEAK_STOP * 1e9:+.1f} nV in 100 ms")
+    assert lines[-1].endswith(verdict)
+
+
+def test_standby_hold_cut_short_fails(hold_run):
+    points = (0.349, 0.351)
+    hold_run.update(log=hold_log(26e3, 0.3498, points), standby=0.3498, drift=0.0, stop=model.LEAK_STOP / 2)
+    with pytest.raises(params.ParamsError, match="ends at"):
+        model.standby_hold(SETUP, DAC_LAYOUT, 512, 0.35)
 
 
 def test_standby_hold_with_a_point_missing_fails(hold_run):

@@ -398,10 +398,53 @@ def test_settle_time_known():
         params.settle_time(time, 0.22 + 0.13 * np.exp(-time / 500e-9), 0.22, 2e-3, 0.0)
 
 
-def test_drift_rate_signed():
-    time = np.linspace(0, 1.1e-6, 200)
-    assert params.drift_rate(time, 0.35 - 40.0 * time, 0.1e-6, 1.1e-6) == pytest.approx(-40.0)
-    assert params.drift_rate(time, 0.35 + 40.0 * time, 0.1e-6, 1.1e-6) == pytest.approx(40.0)
+# Standby drift
+
+def standby_run(rate, wander=20e-9, span=0.1):
+    time = np.concatenate([[0.0], np.geomspace(1e-9, span, 120)])
+    sign = np.where(np.arange(time.size) % 2, 1.0, -1.0)
+    sign[0] = sign[-1] = 0.0
+    return time, 0.3497 + rate * time + wander * sign
+
+
+@pytest.mark.parametrize("rate", [2e-5, -2e-5])
+def test_standby_drift_signed_with_its_resolution(rate):
+    found, resolution = params.standby_drift(*standby_run(rate), 0.1)
+    assert found == pytest.approx(rate, rel=1e-9)
+    assert resolution == pytest.approx(40e-9 / 0.1, rel=1e-6)
+
+
+def test_standby_drift_within_its_wander_is_not_resolved():
+    found, resolution = params.standby_drift(*standby_run(3e-7), 0.1)
+    assert found == pytest.approx(3e-7, rel=1e-6)
+    assert abs(found) < resolution
+
+
+def test_standby_drift_of_a_flat_run_resolves_the_written_digit():
+    time = np.linspace(0.0, 0.1, 101)
+    found, resolution = params.standby_drift(time, np.full(time.size, 0.3497), 0.1)
+    assert found == 0.0
+    assert resolution == pytest.approx(1e-9 / 0.1)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "late", "reversed", "few", "zero"])
+def test_standby_drift_of_a_bad_run_fails(change):
+    time, value = standby_run(1e-5)
+    span = 0.1
+    if change == "nan":
+        value[40] = np.nan
+    elif change == "short":
+        span = 0.2
+    elif change == "late":
+        time = time + 1e-9
+    elif change == "reversed":
+        time[[30, 31]] = time[[31, 30]]
+    elif change == "few":
+        time, value = time[[0, -1]], value[[0, -1]]
+    else:
+        value = np.zeros(time.size)
+    with pytest.raises(params.ParamsError):
+        params.standby_drift(time, value, span)
 
 
 # VC1 hold
