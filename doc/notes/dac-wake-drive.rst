@@ -129,9 +129,11 @@ cells, and HIGHER loaded by a kit inverter. The pump is there because
 its standby leakage loads VCTRL in the analog top. VC1 is forced
 through 100 ohm 1 mV either side of the model's level at mid code for
 100 ns each, and ``params.hold_fit`` takes the resistance from a line
-through the two points. The force is then let go, and the standby
-operating point gives VC1's standby level, and the run from it the
-drift as before. The keys are listed in the table below.
+through the two points. The force is then let go. The standby
+operating point gives VC1's standby level, and a run from it over
+100 ms, the longest standby of the model's relock cases, gives the
+drift. That run takes steps of at most 1 ms, because nothing in the
+deck switches. The keys are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +147,8 @@ drift as before. The keys are listed in the table below.
      - VC1 at the standby operating point less the model's level at
        mid code (dac_offset_v + code dac_lsb_v)
    * - leak_vc1_v_per_s
-     - slope of VC1 from 0.1 to 1.1 us from the standby operating
-       point, as before
+     - change of VC1 in 100 ms from the standby operating point,
+       divided by 100 ms (signed)
 
 In the model the hold drives VC1 through ``dac_hold_ohm`` toward the
 code's level plus ``dac_hold_offset_v``, with the drift on top. The
@@ -189,11 +191,11 @@ included, is the same. The hold's keys are listed in the table below
      - -89.6 uV
      - -193.1 uV
      - +181.6 uV
-   * - leak_vc1_v_per_s, before
+   * - leak_vc1_v_per_s by a 1 us slope, before
      - +0.0124 V/s
      - +0.0099 V/s
      - -0.0077 V/s
-   * - leak_vc1_v_per_s, now
+   * - leak_vc1_v_per_s by a 1 us slope, after
      - +0.0099 V/s
      - -0.0084 V/s
      - -0.0135 V/s
@@ -211,12 +213,131 @@ the slope of a line through six codes, sits 0.35 mV below the dac
 bench's static level of code 512 there, and not because the leak
 changes sign.
 
-leak_vc1_v_per_s changed sign at ss_0v665_125c, with no change to the
-circuit but the force's source in the deck. Over the 1 us window it is
-a change of about 10 nV, far below what the run resolves (vntol
-10 uV), so it is solver noise and not a leak. The relock runs carry it
-through 100 ms of standby, which makes it about 1 mV. That is open
-(section 6).
+The drift used to be the least-squares slope of VC1 from 0.1 to 1.1 us
+of the same run. It changed sign at ss_0v665_125c with no change to the
+circuit but the force's source in the deck. Over that window it was a
+change of about 10 nV, which is solver noise and not a leak, and the
+relock cases multiplied it by up to 1e5 through standby_scale, into
+about 1 mV over 100 ms.
+
+In standby the deck is time-invariant, so its operating point is a DC
+equilibrium. A run from it can only move through something that the
+operating point does not settle, or through the solver. The drift is
+therefore taken as the change of VC1 over the whole 100 ms that the
+model applies, and ``params.standby_drift`` gives it with its
+resolution. The resolution is the spread of VC1 about the straight line
+from the first point of the run to the last, and never finer than the
+last of the nine digits that wrdata writes (1 nV at 0.35 V). A drift
+counts as resolved only when it exceeds that resolution. The bench
+prints both, and the parameter file's notes repeat them.
+
+The Newton tolerance at VC1 (reltol 1e-3 of 0.35 V plus vntol 10 uV,
+0.36 mV in all) does not limit the run. Scratch copies of run
+dac_standby at tt_0v70_25c, with only the last run changed or a
+current added on VC1, gave the following results.
+
+- With reltol 1e-6, vntol 1 nV and abstol 1e-14 A, VC1 stayed within
+  -2 to +47 nV of its operating point over 100 ms, as with the bench's
+  options (-11 to +46 nV), and the operating point moved by 6 nV. With
+  reltol 1e-8 the operating point did not converge.
+- Gear integration gave -6 to +29 nV, and steps of at most 100 us gave
+  -11 to +46 nV at twice the CPU.
+- A current into VC1 that ramps from 0 to 39.06 pA over the 100 ms
+  should move VC1 by +1.000 uV through the 25.60 k of the hold, and
+  VC1 moved +1.006 uV. A ramp to -7.81 pA (-0.200 uV) moved it
+  -0.204 uV.
+
+The run therefore resolves a few tens of nanovolts over 100 ms, and the
+tolerances do not set that limit.
+
+The parameter files were written again by ``ATIWAKE_MODEL=params
+ATIWAKE_MODEL_WORKERS=1 signoff sim signoff/atiwakeclock.toml model
+--corner CORNER`` on commit fb9c724, with the three corners side by side,
+and copied as the Makefile's model-params target copies them. The
+drift at each corner is listed in the table below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - change of VC1 in 100 ms
+     - -2.0 nV
+     - +14.0 nV
+     - -11.0 nV
+   * - spread about the line (resolution)
+     - 61.0 nV
+     - 60.0 nV
+     - 34.1 nV
+   * - leak_vc1_v_per_s
+     - -2.0e-8 V/s
+     - +1.4e-7 V/s
+     - -1.1e-7 V/s
+   * - resolution of leak_vc1_v_per_s
+     - 6.1e-7 V/s
+     - 6.0e-7 V/s
+     - 3.4e-7 V/s
+   * - leak_vc1_v_per_s by a 1 us slope, before
+     - +0.0099 V/s
+     - -0.0084 V/s
+     - -0.0135 V/s
+   * - CPU of run dac_standby
+     - 2.2 s
+     - 1.9 s
+     - 2.4 s
+   * - CPU of the parameter step (parameter_cpu_s)
+     - 488 s
+     - 605 s
+     - 513 s
+
+No drift is resolved at any corner. The relock cases now carry 2 to
+14 nV into a wake after 100 ms of standby, and the resolution bounds
+that at 61 nV, against the 1 mV within which the architecture holds VC1
+(section 2). The run costs about 2 s of CPU a corner, less than the
+1.1 us run at 2 ns steps that it replaces.
+
+Of the other keys, only those of runs with the pump moved beyond their
+last digits, since the pump's schematic changed after the files before
+(design note "Pump start after standby"). pump_lock_offset_s and
+bbpd_offset_s moved by 0.003 ps at tt_0v70_25c and by less at the other
+corners, and the pump tables, bleed_step_a and bias_start_s by at most
+2e-5 of their values. dac_hold_ohm and dac_hold_offset_v moved by less
+than 0.01%. The ring and DTC tables are unchanged.
+
+The model step on the new files (``python3 benches/model.py --params
+model/params/CORNER.txt --out DIR``, ATIWAKE_MODEL_WORKERS=1, the three
+corners side by side) gave the figures in the table below (model, with
+the parameters of the schematic runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - relock_us (at most 1.0)
+     - 1.122
+     - 0.730
+     - 0.742
+   * - relock_phase_ps (at most 10)
+     - 6.86
+     - 7.84
+     - 6.43
+   * - model_cpu_s
+     - 1,168 s
+     - 1,223 s
+     - 1,127 s
+
+At tt_0v70_25c the worst wake is the one after 100 ms of standby at
+seed 2 with the jitter at its estimate. The same step at tt_0v70_25c on
+the files before read 0.950 us, and on the new file with the earlier
+leak_vc1_v_per_s (+0.0099 V/s) put back it read 1.114 us in the same
+wake. The rise above 1.0 us therefore follows the pump's keys and not
+the drift, which moved that wake by 8 ns. The relock spread is the one
+that the relock line of the pending list describes.
 
 5 Results
 ---------
@@ -381,9 +502,7 @@ its estimate), and the sign-off run of the clean-clone CI on commit
 6 Open
 ------
 
-1. leak_vc1_v_per_s is not resolved by its 1 us run (section 4), and
-   the relock runs carry it into about 1 mV over 100 ms of standby.
-2. No wake has been run on transistors, so the drive start and the
+1. No wake has been run on transistors, so the drive start and the
    hold are checked only in the dac bench and in the model.
-3. The bench and the parameter step force different nodes (VCTRL and
+2. The bench and the parameter step force different nodes (VCTRL and
    VC1), which gave resistances up to 1.9% apart at ss_0v665_125c.

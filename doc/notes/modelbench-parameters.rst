@@ -53,7 +53,7 @@ dac_comparator     VCTRL forced through 100 ohm in 0.5 mV steps about the      c
                    DAC level, CLK at 2 ns
 dac_standby        EN and HOLD high, pump and bias off, VC1 forced through     dac_hold_ohm, dac_hold_offset_v,
                    100 ohm 1 mV either side of the model's level at mid code,  leak_vc1_v_per_s
-                   then 1.1 us from the standby operating point
+                   then 100 ms from the standby operating point
 bias_start         bias and pump from standby, EN through 1 kohm               bias_start_s
 =================  ==========================================================  =========================================
 
@@ -102,7 +102,7 @@ preset_settle_s        strong preset step from the code nearest 0.35 V to the co
 dac_hold_ohm           change of VC1 over the change of its current with VC1 forced 1 mV either side
                        of the model's level at mid code, hold switch and ladder together
 dac_hold_offset_v      VC1 at the standby operating point less the model's level at mid code
-leak_vc1_v_per_s       slope of VC1 from 0.1 to 1.1 us, started from the standby operating point
+leak_vc1_v_per_s       change of VC1 in 100 ms from the standby operating point, divided by 100 ms
 bias_start_s           EN to the reference current within 2% of its value at 300 ns
 =====================  ================================================================================
 
