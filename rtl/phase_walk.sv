@@ -72,7 +72,8 @@ module phase_walk #(
     // A trial bit stays unless DDIV turns late with it, and the bits stop
     // below a sixteenth of a period. The next bit is added at the end, so
     // the error at the pump's start is within about a thirtieth of a
-    // period (7 ps at 4.6 GHz).
+    // period (7 ps at 4.6 GHz) plus what the ring drifts meanwhile on the
+    // held VCTRL.
     //
     // A whole period of error left at the pump's start is charge on C1 that
     // leaves only through the filter zero, and half a period of it cost up

@@ -65,3 +65,30 @@ shortest wake rose from 0.466 to 0.51 us, the time of the trials. The
 logic bench (``python3 benches/logic.py``) printed failures = 0, and the
 accumulator bench (``tests/test_accumulator.py``) checks the jumps at
 both latencies.
+
+5. Drift of the ring during the trials
+--------------------------------------
+
+While the trials run, VCTRL is held by the preset drive, whose level is
+off the lock level by the DAC's step and the drive's offset, so the ring
+drifts. On transistors (design note "Wake bench", section 6) DDIV moved
+about 3 ps a REF cycle later, and the error at the pump's start was 45
+and 50 ps at tt_0v70_25c and ss_0v665_125c. The logic bench, whose
+comparator and drive offsets come from seed 1, now prints the error and
+the drift of every wake (``case wake_start``). Of its 28 wakes, 27
+drifted by at most 1.9 ps a REF cycle and started the pump -94.7 to
+-1.2 ps from REF, and the one with a ring moved in standby drifted by
+156 ps a cycle and started at +156 ps. A trial read on the edge that it
+first moves is right for that edge, but the drift over the next trial
+can carry the error beyond what the smaller bits can reach.
+
+A search that moves at every decision in the direction of the latest
+sign and halves its step only when the sign turns follows the drift.
+In a trace of the logic bench's standby cases its errors were -31 to
+-57 ps where the approximation's were -35 to -97 ps, but on the nine
+relock cases of the model, with the parameter files of the 100 ms drift
+window, it took 0.898, 0.818 and 0.986 us at tt_0v70_25c, ss_0v665_125c
+and ff_0v735_m40c, against 0.702, 0.702 and 0.790 us with the
+approximation, because it spends more trials. It was not kept. A wake
+that leads the drift, measured over the walk's first edges, is not built
+(signoff/pending: wake_start_error).

@@ -141,6 +141,20 @@ module logic_bench_tb;
         check("pump_start_wait", model.bias_en === 1'b1 && $realtime - bias_en_rose > PUMP_START_NS - 1.0,
               $sformatf("CP_EN rose %.1f ns after BIAS_EN", $realtime - bias_en_rose));
 
+    // Phase at the pump's start of each wake, with the ring's drift on the
+    // held VCTRL in ps a REF cycle (DDIV later for a positive drift)
+    real wake_n;
+
+    always @(posedge model.cp_en)
+        if (int'(model.logic_top.state) == WAKE_STATE) begin
+            wake_n = real'(model.logic_top.div_nint);
+            if (model.logic_top.div_frac_m != 0 && model.logic_top.div_frac_k < model.logic_top.div_frac_m)
+                wake_n += real'(model.logic_top.div_frac_k) / real'(model.logic_top.div_frac_m);
+            @(model.phase_sampled);
+            $display("case wake_start: first DDIV edge %.1f ps from REF at the pump's start, ring drift %.2f ps a REF cycle",
+                     model.phase_error_s * 1e12, (wake_n - model.frequency * 4.0e-9) / model.frequency * 1e12);
+        end
+
     // A ternary of two string literals of different lengths is padded in
     // Icarus, so the range goes through a function
     function automatic string range_name(input logic low);
