@@ -350,7 +350,7 @@ Fraction         tt          ss          ff
 
 The slowest cold starts are at N = 16 + 1/255, where the LMS moves in windows of one fraction period, about 1 us, and needs five to eight of them after the trim state starts at 11.6 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 18.39 us at tt, ss and ff. The relock at tt reads 1.002 us in the fifth wake of N = 18.4, seed 2, against 0.950 us on the committed parameter file and 0.938 us with the logic before the weighted LMS on the sign-off run's parameters, so the wakes' spread of 0.47 to 1.06 us with small changes of the logic reaches the limit (signoff/pending).
 
-Before the weighted LMS and the spur over fractions, the model step on the committed parameter files and wake state files (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU) read cold start 15.06, 18.64 and 14.88 us, relock 0.918, 0.914 and 0.762 us, relock phase 5.85, 8.22 and 6.67 ps and spur -39.5, -45.0 and -41.6 dBc, with a logic in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window does not resolve it, signoff/pending: model_vc1_drift), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+Before the weighted LMS and the spur over fractions, the model step on the committed parameter files and wake state files (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU) read cold start 15.06, 18.64 and 14.88 us, relock 0.918, 0.914 and 0.762 us, relock phase 5.85, 8.22 and 6.67 ps and spur -39.5, -45.0 and -41.6 dBc, with a logic in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window did not resolve it, and the parameter step now reads the drift over 100 ms, design note "DAC at a wake: drive start and VC1 hold"), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

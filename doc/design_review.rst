@@ -233,7 +233,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
      - Smaller findings: DTC table of ten codes, gain measurement against the supply, VC1 hold fit, a weak model comparison, CI time
      - low
      - the DTC table holds every code and the model bench prints its INL and DNL (the dtc bench keeps its 16 carry codes to save CPU); the supply factor was shown to be the smallest of the loop gain's four factors, so the logic was left unchanged (design note "Gain measurement and the supply"); the model holds VC1 through the hold switch and ladder, fitted from the dac bench's hold case; the first closed cycles' frequency and phase error are printed beside model_error_pct; every bench prints its CPU seconds
-     - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the parameter step fits dac_hold_ohm and dac_hold_offset_v from the hold case, and the dac bench prints hold_resistance_kohm and hold_leak_na; the drift key is not resolved (pending: model_vc1_drift); README records the CI time
+     - model bench parameter step (dtc_inl_max_lsb and dtc_dnl_max_lsb over every code), loop bench first-cycle figures; the parameter step fits dac_hold_ohm and dac_hold_offset_v from the hold case, and the dac bench prints hold_resistance_kohm and hold_leak_na; the drift key is the change of VC1 over 100 ms of standby from its operating point, printed with its resolution, and no drift is resolved at any corner (design note "DAC at a wake: drive start and VC1 hold", section 4); README records the CI time
 
 5 Review of the wake work
 =========================

@@ -82,7 +82,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window does not resolve it (signoff/pending: model_vc1_drift), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change the logic (the REF watch, SLEEP in the fail state and the DTC gain's LMS) and add the spur cases over fractions, and the figures of section 1 that they move name their own runs.
+The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window did not resolve it (the parameter step now reads it over 100 ms), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change the logic (the REF watch, SLEEP in the fail state and the DTC gain's LMS) and add the spur cases over fractions, and the figures of section 1 that they move name their own runs.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
