@@ -305,7 +305,7 @@ The real-number model in model/ wraps the unchanged RTL in Icarus with one file 
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures from the model bench of this tree under the sign-off command with its own parameter step on the schematic (`signoff sim signoff/atiwakeclock.toml model --corner C --out DIR`, ATIWAKE_MODEL_WORKERS=4 as in CI), 446, 494 and 440 s wall and 1,510, 1,666 and 1,473 s of CPU at tt, ss and ff, of which the model step took 1,063, 1,102 and 1,000 s. The cases of the row spur_fractions add about 700 s of CPU a corner.
+The model rows at each corner are listed below. They are model figures from the model bench of the sign-off run of the clean-clone `.ci/run` on commit 46c7be9, under the sign-off command with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,834, 2,005 and 1,821 s of CPU at tt, ss and ff, of which the model step took 1,225, 1,278 and 1,169 s. The cases of the row spur_fractions add about 700 s of CPU a corner. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -313,25 +313,25 @@ Figure (bench model)                tt          ss          ff          Limit
 Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
 Kv at the lock point, GHz/V         3.16        2.16        4.48
 Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.48  1.50, 1.31  4.53, 4.48
-bandwidth at N = 16.25, MHz         5.46        4.69        5.81
+bandwidth at N = 16.25, MHz         5.46        4.69        5.80
 bandwidth at N = 18.4, MHz          5.11        5.97        5.61
 bandwidth at N = 19.2, MHz          5.38        3.42        5.39
-bandwidth_mhz, worst over N         5.46        3.42        5.81        3.0 to 7.0
-bandwidth_step_error_pct            0.89        0.50        1.35        at most 5
+bandwidth_mhz, worst over N         5.46        3.42        5.80        3.0 to 7.0
+bandwidth_step_error_pct            0.89        0.49        1.36        at most 5
 phase_margin_deg, worst over N      62.7        60.5        62.4        at least 55
 cold_start_us, worst of 89          19.91       19.91       18.89       at most 20
-relock_us, worst of 18              1.002       0.854       0.742       at most 1.0
-relock_phase_ps, worst of 18        6.86        7.84        5.43        at most 10
+relock_us, worst of 18              0.702       0.702       0.790       at most 1.0
+relock_phase_ps, worst of 18        5.19        6.31        5.04        at most 10
 spur_dbc, worst of 7                -48.2       -49.1       -48.9       at most -35
 spur_fractions_dbc, worst of 56     -47.1       -48.4       -42.6       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   1,063       1,102       1,000
+model step CPU, s                   1,225       1,278       1,169
 ==================================  ==========  ==========  ==========  ===============
 
-The Kv and bandwidth figures and bandwidth_step_error_pct are from `ATIWAKE_MODEL=model ATIWAKE_MODEL_WORKERS=3 signoff sim signoff/atiwakeclock.toml model --corner C` on the tree before the spur over fractions and the weighted LMS, which runs the model step on the committed parameter files with the lock runs on the schematic (180, 179 and 207 s of CPU at tt, ss and ff). The model bench of this tree, with its own parameter step, runs the same lock runs and step fits. Its phase margin at tt moved to 62.7 degrees (63.0 with the quadratic Kv at N = 16.25), and its cold start, relock, relock phase and spur figures repeated those of that tree's model step (below). At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
+The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. Against the runs before the fine delay and the 100 ms drift window, only the relock rows, the model step's CPU, the bandwidth at N = 16.25 at ff (5.81 before) and bandwidth_step_error_pct at ss and ff (0.50 and 1.35 before) moved. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
 

@@ -44,13 +44,13 @@ The table below holds every row of the specification and the project's own rows 
 | Loop locks at N = 18.4, every corner | locked = 1 | 1 | 1 (settling run -0.92 ps, transistor run 10 of 10 signs) | 1 (settling run -2.10 ps, transistor run 10 of 10 signs) | loop, schematic |
 | Loop locks, wire loads doubled | locked = 1 | 1 (settling run 0.92 ps, transistor run 10 of 10 signs) | | | loop, schematic |
 | Model against transistors | at most 20% | 4.64 | 5.54 | 3.15 | loop and model |
-| Bandwidth, worst of N = 16.25, 18.4, 19.2, Kv from each N's lock point | 3.0 to 7.0 MHz | 5.46 | 3.42 | 5.81 | model, lock runs on the schematic |
-| Bandwidth of a fit to the model's REF step against the equations, worst of N (project row) | at most 5% | 0.89 | 0.50 | 1.35 | model, lock runs on the schematic |
+| Bandwidth, worst of N = 16.25, 18.4, 19.2, Kv from each N's lock point | 3.0 to 7.0 MHz | 5.46 | 3.42 | 5.80 | model, lock runs on the schematic |
+| Bandwidth of a fit to the model's REF step against the equations, worst of N (project row) | at most 5% | 0.89 | 0.49 | 1.36 | model, lock runs on the schematic |
 | Phase margin, worst of N | at least 55° | 62.7 | 60.5 | 62.4 | model, lock runs on the schematic |
 | Cold start to lock, worst of 89 cases | at most 20 us | 19.91 | 19.91 | 18.89 | model |
-| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 1.002 (pending) | 0.854 | 0.742 | model |
-| Mean phase at relock, worst of 18 cases | at most 10 ps | 6.86 | 7.84 | 5.43 | model |
-| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.33 mV | -0.99, -0.36 mV | -0.52, -0.46 mV | wake bench (make wake-state) on this tree, schematic |
+| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.702 | 0.702 | 0.790 | model |
+| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.19 | 6.31 | 5.04 | model |
+| Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.38 mV | -0.85, -0.42 mV | -0.52, -0.46 mV (before the fine delay) | wake bench (make wake-state) on this tree, schematic |
 | Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -48.2 | -49.1 | -48.9 | model |
 | Fractional spur over eight fractions, M = 2 to 255, worst of 56 cases (project row) | at most -35 dBc | -47.1 | -48.4 | -42.6 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
@@ -59,7 +59,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model bench of this tree under `signoff sim signoff/atiwakeclock.toml model --corner C` with its own parameter step (datasheet, section 7), the two bandwidth rows and the phase margin from `ATIWAKE_MODEL=model signoff sim signoff/atiwakeclock.toml model --corner C` on the tree before the spur over fractions, which adds the ring's lock runs at each N's lock point, and the wake figures from `make wake-state` on this tree, whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged). The pump, BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the sign-off of the CI run below printed the same figures (the BBPD offset at ss is that run's). The DAC figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` on this tree. The model figures are from the model bench of the sign-off run of the clean-clone `.ci/run` on commit 46c7be9, with its own parameter step (datasheet, section 7), and the wake figures from `make wake-state` on this tree (at ff_0v735_m40c from the run before the fine delay of the phase walk, whose rerun stopped before standby), whose state files the model's relock rows take (datasheet, section 8). The pump's start figures are from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree. The loop and model-against-transistor figures are from the clean-clone run of `.ci/run` on commit fadc99c and the DTC figures from that of commit a96ad89 (section 3).
 
 ## 2 Set-up
 
@@ -82,7 +82,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit fadc99c (8 cores, empty HOME, no other run on the machine) took 2,876 s (48 minutes) and 21,504 s of CPU, and ended SIGNOFF OPEN, with exit 0. It ran the tests (373 passed), the spec check in 2,440 s (30 of 37 items passed, every miss on the pending list) and the faults in 406 s, and both planted faults were caught. The cp_start bench printed start_error_max_pct at 0.110, 0.113 and 0.059%, exactly as in section 1, the model bench took 835 to 983 s a corner and the dac bench 441 to 459 s. The model bench's own parameter step moved leak_vc1_v_per_s, whose 1 us window did not resolve it (the parameter step now reads it over 100 ms), and so its relock cases: it printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps and spur -42.6, -43.9 and -41.6 dBc at tt, ss and ff, all within their limits, with bandwidth, phase margin and area as in section 1 and cold start as there but 14.80 us at ff. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). Later commits change the logic (the REF watch, SLEEP in the fail state and the DTC gain's LMS) and add the spur cases over fractions, and the figures of section 1 that they move name their own runs.
+The clean-clone run of `.ci/run` on commit 46c7be9 (8 cores, empty HOME, no other run on the machine) took 3,224 s (54 minutes) and about 23,800 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (431 passed), the spec check in 2,361 s (33 of 39 items passed, every miss on the pending list) and the faults in 798 s, and both planted faults were caught. The model bench took 1,834, 2,005 and 1,821 s of CPU at tt, ss and ff (its model step 1,169 to 1,278 s), the loop bench 1,579 to 1,678 s a run and the logic bench 177 s with failures = 0. Its model figures are those of section 1: relock 0.702, 0.702 and 0.790 us and relock phase 5.19, 6.31 and 5.04 ps with the fine delay of the phase walk, and a VC1 drift over 100 ms of standby of -2, +14 and -11 nV, below the run's resolution at every corner. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of commit fadc99c took 2,876 s and 21,504 s of CPU; the spur cases over fractions since then add about 700 s of CPU to each of the six model bench runs of a sign-off.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
