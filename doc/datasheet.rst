@@ -312,7 +312,7 @@ Figure (bench model)                tt          ss          ff          Limit
 ==================================  ==========  ==========  ==========  ===============
 Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
 Kv at the lock point, GHz/V         3.16        2.16        4.48
-Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.48  1.50, 1.31  4.53, 4.48
+Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.48  1.50, 1.31  4.52, 4.48
 bandwidth at N = 16.25, MHz         5.46        4.69        5.80
 bandwidth at N = 18.4, MHz          5.11        5.97        5.61
 bandwidth at N = 19.2, MHz          5.38        3.42        5.39
@@ -332,6 +332,8 @@ model step CPU, s                   1,225       1,278       1,169
 ==================================  ==========  ==========  ==========  ===============
 
 The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. Against the runs before the fine delay and the 100 ms drift window, only the relock rows, the model step's CPU, the bandwidth at N = 16.25 at ff (5.81 before) and bandwidth_step_error_pct at ss and ff (0.50 and 1.35 before) moved. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
+
+The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the committed parameter files (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
 

@@ -207,7 +207,7 @@ The design as landed (netlists, RTL, model and benches) was read once more, and 
    * - DR-23
      - The lock test's dither is 7 DTC codes (8.4 to 12.0 ps), so LOCK asserts with the mean phase above 10 ps
      - high
-     - dither sized from the DTC gain that the LMS holds, about 6 ps at every corner; wake error brought within about a thirtieth of a VCO period, plus the ring's drift on the held VCTRL, by a successive approximation through the accumulator's fine phase (design note "Fine delay at wake"); a raised pump current at wake was built and left off, because it did not shorten the relock (design note "Raised pump current at wake")
+     - dither sized from the DTC gain that the LMS holds, about 6 ps at every corner; wake error brought within a sixteenth to a thirty-second of a VCO period, plus the ring's drift on the held VCTRL, by a successive approximation through the accumulator's fine phase (design note "Fine delay at wake"); a raised pump current at wake was built and left off, because it did not shorten the relock (design note "Raised pump current at wake")
      - model bench relock_us and relock_phase_ps as the worst of nine relock cases (seeds 1 to 5, N = 16.25 to 19.2, jitter 0 to 2 times its estimate) at every corner
    * - DR-24
      - The spur figure reads a noise floor and depends on the seed, and the noise-free model slips cycles in lock

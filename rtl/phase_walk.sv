@@ -69,11 +69,11 @@ module phase_walk #(
     // early to late, so the error lies within one VCO period before REF.
     // A successive approximation then delays DDIV by what is left, through
     // jumps of the accumulator's fine phase, which move every later edge.
-    // A trial bit stays unless DDIV turns late with it, and the bits stop
-    // below a sixteenth of a period. The next bit is added at the end, so
-    // the error at the pump's start is within about a thirtieth of a
-    // period (7 ps at 4.6 GHz) plus what the ring drifts meanwhile on the
-    // held VCTRL.
+    // A trial bit stays unless DDIV turns late with it, and the last bit
+    // tried is between a sixteenth and an eighth of a period. Half of it
+    // is added at the end, so the error at the pump's start is within a
+    // sixteenth to a thirty-second of a period (7 to 14 ps at 4.6 GHz)
+    // plus what the ring drifts meanwhile on the held VCTRL.
     //
     // A whole period of error left at the pump's start is charge on C1 that
     // leaves only through the filter zero, and half a period of it cost up

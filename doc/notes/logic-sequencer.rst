@@ -401,10 +401,10 @@ P + 1) every fourth DIV cycle until EARLY changes sign (at most 24 steps).
 A walk that crossed from early to late takes one step back, so DDIV is
 then early by less than one VCO period. A successive approximation then
 delays DDIV by what is left, through jumps of the accumulator's fine
-phase (1/16 of 1/M of a VCO period), about four trials of four DIV
-cycles each, and the error at the pump's start is within about a
-thirtieth of a period plus what the held VCTRL lets the ring drift
-meanwhile. The pump then starts and the preset lets go on one REF edge
+phase (1/16 of 1/M of a VCO period), in four trials of about six DIV
+cycles each, and the error at the pump's start is within a sixteenth to
+a thirty-second of a period plus what the held VCTRL lets the ring
+drift meanwhile. The pump then starts and the preset lets go on one REF edge
 (see the notes "Wake start error of the divider" and "Fine delay at
 wake"). Lock tests start 25 cycles later. A pump current raised by nine steps for the first
 ``WAKE_BOOST_CYCLES`` of those cycles is in the logic and off by default

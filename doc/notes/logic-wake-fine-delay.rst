@@ -17,9 +17,9 @@ moved single wakes by up to 0.2 us before.
 The phase walk left the error at the pump's start anywhere within half a
 VCO period (-102 to +115 ps over the five seeds). A trace of the worst
 wake (leak_vc1_v_per_s set to 0, where that wake took 1.122 us) started
-the pump 99.6 ps late. The loop pulled the phase to zero in 80 ns and
-left VC1 0.47 mV above its final level, which then drained through the
-filter zero, holding the mean phase 5 to 14 ps early from 0.3 to 0.7 us.
+the pump 99.6 ps late. The loop pulled the phase to zero in 84 ns and
+raised VC1 by 0.47 mV, to 0.66 mV above its final level, which then
+drained through the filter zero, holding the mean phase 5 to 14 ps early from 0.3 to 0.7 us.
 The lock test failed until 1.12 us. Setting the drift to 0 therefore did
 not help. In a copy of the model bench (not the product), which moved
 the ring's phase at the pump's start so that the error was within half of
@@ -35,8 +35,9 @@ accumulator now carries, 4 bits below its count of 1/M periods. A jump
 moves every later DDIV edge, and the carries that it causes (-1 to 2)
 go into P of that cycle, so the DTC code stays within one period. A
 jump that would take P below 0 waits for a cycle with a carry. Each trial
-bit stays unless DDIV turns late with it, four trials cover every M, and
-the next smaller bit is added at the end. The old half-period DTC probe
+bit stays unless DDIV turns late with it, four trials cover every M
+(from the largest power of two below one period down to the first bit
+of at least a sixteenth), and half the last bit is added at the end. The old half-period DTC probe
 edge is gone. The first read of the decision four DIV cycles after a jump
 was checked against the phase in a traced run.
 
@@ -92,3 +93,10 @@ and ff_0v735_m40c, against 0.702, 0.702 and 0.790 us with the
 approximation, because it spends more trials. It was not kept. A wake
 that leads the drift, measured over the walk's first edges, is not built
 (signoff/pending: wake_start_error).
+
+Wakes at long fraction periods were run apart from the sign-off (model
+step relock scenario, committed parameter files, seeds 1 and 2). They
+took at most 0.830 us at tt_0v70_25c and 0.990 us at ff_0v735_m40c, the
+slowest at N = 16 + 1/255, where P = 0 between carries makes a trial
+that moves DDIV earlier wait for a carry that comes once in 255 DIV
+cycles, so the walk ends short (signoff/pending: relock_fractions).

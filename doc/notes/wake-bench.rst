@@ -431,10 +431,10 @@ few picoseconds that the model reaches. With VCTRL held 0.86 mV below its
 level before standby, the ring ran slow, and DDIV drifted later by about
 3 ps each REF cycle through the walk (from the run's waveforms at
 tt_0v70_25c). Each trial of the approximation takes six DIV cycles, so
-every decision was some 15 ps stale by the next trial, and the last one
+every decision was about 18 ps stale by the next trial, and the last one
 16 ns before the pump's start. The model's ring drifts a quarter to a
-third as fast at its own wake. The pump then took 100 ns to stop the
-drift, and
-DDIV was still 33 ps late 110 ns after the pump's start at tt_0v70_25c.
+third as fast at its own wake. The pump stopped the drift within
+20 ns (DDIV at most 48.8 ps late), and DDIV then came in slowly, still
+33 ps late 110 ns after the pump's start at tt_0v70_25c.
 The pump started 68 ns later than with the half-period probe at
 tt_0v70_25c and ss_0v665_125c.
