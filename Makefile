@@ -7,7 +7,7 @@ CORNER  ?= tt_0v70_25c
 PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 
-BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch cp_code0 bbpd bbpd_lock bbpd_near dac model
+BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch cp_code0 cp_start bias bbpd bbpd_lock bbpd_near dac model
 CORNERS       := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 
 .PHONY: build test loop loop-full loop-behavioural model-params wake-state plots signoff clean $(BLOCK_BENCHES)
