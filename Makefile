@@ -10,7 +10,11 @@ SIM     := signoff sim $(CONFIG)
 BLOCK_BENCHES := ring dtc dtc_step mmd pfd cp cp_switch cp_code0 cp_start bias bbpd bbpd_lock bbpd_near dac model
 CORNERS       := tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 
-.PHONY: build test loop loop-full loop-behavioural model-params wake-state plots signoff clean $(BLOCK_BENCHES)
+comma := ,
+space := $(subst ,, )
+
+.PHONY: build test loop loop-full loop-behavioural model-params model-crossings wake-state plots signoff clean \
+        $(BLOCK_BENCHES)
 
 # ------------------------------------------------------------------
 # Build
@@ -69,6 +73,15 @@ model-params:
 		ATIWAKE_MODEL=params $(SIM) model --corner $$corner --out build/model_params/$$corner; \
 		cp build/model_params/$$corner/spec/model/$$corner/params.txt model/params/$$corner.txt || exit 1; \
 	done
+
+# Model bench at every crossing of process, supply and temperature, each
+# corner with its own passives: 27 runs of about 1,650 s of CPU, two at a
+# time with four model workers each. The log keeps every run's figures.
+model-crossings:
+	mkdir -p build
+	$(SIM) model --corner $(subst $(space),$(comma),$(CORNERS)) --at vdd=0.665,0.7,0.735 --at temp=-40,25,125 \
+		-j 2 --out build/model_crossings > build/model_crossings.log 2>&1; status=$$?; \
+		grep '^row\|^model ' build/model_crossings.log; exit $$status
 
 # Wake bench at each corner side by side, its start state kept as
 # model/params/wake_CORNER.txt for the model's relock. A run whose
