@@ -75,7 +75,7 @@ model-params:
 	done
 
 # Model bench at every crossing of process, supply and temperature, each
-# corner with its own passives: 27 runs of about 1,650 s of CPU, two at a
+# corner with its own passives: 27 runs of 1,600 to 1,900 s of CPU, two at a
 # time with four model workers each. The log keeps every run's figures.
 model-crossings:
 	mkdir -p build

@@ -33,6 +33,9 @@ COARSE_SKEWS   = tuple(step * 1e-12 for step in range(-8, 9, 2))
 FINE_STEP      = 0.5e-12
 FINE_SPAN      = 1.0e-12
 BBPD_PERIOD    = 1e-9
+# At a 2 ps step the 1 ns cycles of the BBPD runs stop with "timestep too
+# small" at a REF edge at ff_0v735_m40c
+BBPD_STEP      = 1e-12
 CMP_SPAN       = 4e-3
 CMP_STEP       = 0.5e-3
 CMP_PERIOD     = 2e-9
@@ -330,15 +333,14 @@ def lock_runs(setup, pump_code, vctrl):
 
     # BBPD threshold: a coarse sweep, then a fine one up and down about it
     coarse = [*COARSE_SKEWS]
-    text = bbpd_text(setup, pump_code, vctrl, coarse)
-    _, data, _ = simulate(setup, "lock_bbpd_coarse", text)
+    data = bbpd_run(setup, "lock_bbpd_coarse", pump_code, vctrl, coarse)
     ref, measured = edge_skews(setup, data, 0.5e-9)
     found = decisions(setup, data, ref, BBPD_PERIOD)
     rough = params.flip_point(measured[1:], found[1:])
     count = int(round(FINE_SPAN / FINE_STEP))
     rising = [rough + FINE_STEP * (index - count) for index in range(2 * count + 1)]
     fine = [rising[0] - 10e-12, *rising, rising[-1] + 10e-12, *rising[::-1]]
-    _, data, _ = simulate(setup, "lock_bbpd_fine", bbpd_text(setup, pump_code, vctrl, fine))
+    data = bbpd_run(setup, "lock_bbpd_fine", pump_code, vctrl, fine)
     ref, measured = edge_skews(setup, data, 0.5e-9)
     found = decisions(setup, data, ref, BBPD_PERIOD)
     up = slice(2, 2 + len(rising))
@@ -350,13 +352,29 @@ def lock_runs(setup, pump_code, vctrl):
             "charge_slope": slope}
 
 
-def bbpd_text(setup, pump_code, vctrl, skews):
+def bbpd_text(setup, pump_code, vctrl, skews, step=BBPD_STEP):
     """The lock deck at BBPD_PERIOD with a settling cycle first."""
     edges = np.array([1e-9 + BBPD_PERIOD * index for index in range(len(skews) + 1)])
-    # At a 2 ps step the 1 ns cycles stop with "timestep too small" at a REF
-    # edge at ff_0v735_m40c, so these runs take 1 ps.
     return params.lock_deck(setup, pump_code, vctrl, edges, np.array([0.0, *skews]), period=BBPD_PERIOD,
-                            step=1e-12)
+                            step=step)
+
+
+def bbpd_run(setup, name, pump_code, vctrl, skews):
+    """Waveforms of a BBPD lock deck, run again at half the step where the solver stopped on its time step.
+
+    At 0.665 V and -40 C with tt transistors the fine run stops with
+    "Timestep too small" at a REF edge at 1 ps and runs through at 0.5 ps.
+    """
+    try:
+        _, data, _ = simulate(setup, name, bbpd_text(setup, pump_code, vctrl, skews))
+        return data
+    except BenchError:
+        log = setup["folder"] / "blocks" / name / "run.log"
+        if not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+    say(f"{name}: time step too small at {BBPD_STEP * 1e12:g} ps, run again at {BBPD_STEP * 0.5e12:g} ps")
+    _, data, _ = simulate(setup, f"{name}_half_step", bbpd_text(setup, pump_code, vctrl, skews, BBPD_STEP / 2))
+    return data
 
 
 # ------------------------------------------------------------------

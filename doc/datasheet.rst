@@ -54,7 +54,7 @@ The codes and controls have these meanings:
 - B[3:0] selects the ring band, code 15 being the fastest. A set bit disconnects its bank capacitors.
 - P[3:0] sets the divider ratio to 16 + P for the DIV cycle that begins at the DIV edge after which P changes. P may change from 10 input periods before to 4 after a DIV rising edge.
 - D[7:0] adds DTC delay in proportion to the code. It must change only while DIV is low.
-- C[3:0] sets the pump current from 12.6 to 39.4 uA (tt) in steps of 7.2 to 8.7%, and LOW halves every code (6.4 to 20.3 uA at tt). T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
+- C[3:0] sets the pump current from 12.5 to 39.2 uA (tt) in steps of 7.2 to 8.7%, and LOW halves every code (6.4 to 20.2 uA at tt). T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
 - EN high runs a block. EN low stops the ring with P0 to P135 high and P180 to P315 low.
 - RST high holds the divider with DIV low. DIV then first rises on the twelfth falling edge of DIVIN after release.
 - V[9:0] sets the DAC level, about VDD times V / 1024. PRESET connects it to VCTRL through the ladder's switch, and STRONG adds a unity-gain drive, whose amplifier runs whenever EN is high with its feedback on its own output while idle. HOLD connects the level to VC1 through a weak switch for standby. While ZERO is high the comparator's VCTRL-side input holds the DAC level of the last preset, so that a code search finds the comparator's offset. HIGHER is 1 when VCTRL is above the DAC level, decided at each rising edge of CLK.
@@ -97,7 +97,7 @@ Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each
 
 The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner. The dtc bench runs the 16 codes on both sides of every carry into a single bit, and the model bench's parameter step runs every code (section 7). The BBPD's sense clock turns on two late tail paths, so that a decision near the threshold always regenerates to the rails (design note "BBPD decision near the threshold"). The bbpd_near bench drives the PFD and BBPD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it in 1/8 ps steps, up and down, and fails on any undecided EARLY, missing pulse or solver stop.
 
-The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the dtc figures from the sign-off run of commit a96ad89, and the bbpd, bbpd_near and bbpd_lock figures from `signoff sim` runs of the BBPD as committed (the sign-off run of a96ad89 printed the same bbpd_near decision and, at ss, a BBPD offset of 7.71 ps).
+The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the dtc figures from the sign-off run of commit a96ad89, the bbpd and bbpd_near figures from `signoff sim` runs of the BBPD as committed (the sign-off run of a96ad89 printed the same bbpd_near decision), and the bbpd_lock figures from `signoff sim signoff/atiwakeclock.toml bbpd_lock --corner C` on this tree.
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
@@ -116,8 +116,8 @@ bbpd threshold_ps                  0.31      0         0.44
 bbpd decision_ps                   68.5      97.2      49.3
 bbpd_near ok                       1         1         1         at least 1
 bbpd_near decision_ps              103.5     143.3     83.3
-bbpd_lock pump_lock_point_ps       -1.02     -7.56     -0.64
-bbpd_lock bbpd_offset_ps           1.41      7.71      1.03
+bbpd_lock pump_lock_point_ps       -1.02     -7.45     -0.65
+bbpd_lock bbpd_offset_ps           1.41      7.56      1.04
 =================================  ========  ========  ========  ============
 
 The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The DTC INL over every code is the largest of the whole table against a least-squares line, from the model bench's parameter step at each corner; at ff it sits at the step to code 128.
@@ -125,20 +125,25 @@ The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The D
 4.3 Pump, bias and DAC
 ----------------------
 
-The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The figures below are from `signoff sim` runs of the pump, cp_code0 and dac benches at each corner on these circuits as committed; the sign-off runs of commit a96ad89 and of commit fadc99c (pump bias on BIAS_EN) printed the same cp mismatch and low-range current, and that of commit 9c2418e the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
+The bias forces the gate-source voltage of Nm1 across R1, so IREF times R1, and with it the pump current times the filter resistor, holds over the passive spread. Its mirror is slvt, so that Nm2 keeps its drain voltage and Np2 its saturation with slow transistors at 0.665 V and -40 °C (design note "Bias headroom at the low supply and -40 °C"). The bias bench solves the bias with the pump's input mirror as its load, and prints IREF scaled to the typical R1, the scale on which the logic picks the pump code. The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The bias, pump, cp_code0 and cp_start figures below are from `signoff sim` runs at each corner on this tree, the bias range rows with `--at temp=-40,125 --at vdd=0.665,0.735`. The dac figures are from runs of the DAC as committed, and the sign-off run of commit 9c2418e printed the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
 =================================  ========  ========  ========  ============
 Figure                             tt        ss        ff        Limit
 =================================  ========  ========  ========  ============
-cp icp_min_ua (code 0)             12.55     11.81     15.27
-cp icp_max_ua (code 15)            39.35     36.00     48.18
-cp icp_low_min_ua (code 0, LOW)    6.40      6.15      7.77
-cp icp_low_max_ua (code 15, LOW)   20.27     18.91     24.68
-cp mismatch_max_pct, both ranges   1.19      4.01      0.39      at most 5
-cp low_ratio_error_pct             3.0       5.0       2.4
+cp icp_min_ua (code 0)             12.51     12.12     15.05
+cp icp_max_ua (code 15)            39.23     36.88     47.48
+cp icp_low_min_ua (code 0, LOW)    6.38      6.31      7.65
+cp icp_low_max_ua (code 15, LOW)   20.20     19.39     24.32
+cp mismatch_max_pct, both ranges   1.19      3.91      0.39      at most 5
+cp low_ratio_error_pct             3.0       5.1       2.4
 cp leak_off_na                     0.07      6.51      -0.05
 cp_code0 code0_ok (codes 0, 16)    1         1         1         at least 1
-cp_start start_error_max_pct       0.110     0.113     0.059     at most 2
+cp_start start_error_max_pct       0.111     0.110     0.061     at most 2
+bias iref_scaled_ua                4.548     4.544     4.619     4.1 to 5.0
+bias iref_scaled_ua, range lowest  4.403     4.544     4.300     4.1 to 5.0
+bias iref_scaled_ua, range highest 4.699     4.800     4.619     4.1 to 5.0
+bias headroom_mv (VDD less drive)  260.2     285.7     262.9
+bias headroom_mv, range lowest     176.6     155.8     192.5
 dac dac_dnl_max_lsb                0.23      2.53      0.66
 dac cmp_ok (±2 mV)                 1         1         1         at least 1
 dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
@@ -153,7 +158,7 @@ dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
 dac standby_uw (EN high)           41.0      32.1      55.0
 =================================  ========  ========  ========  ============
 
-The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.110, 0.113 and 0.059% and the bleed 0.0006, 0.0005 and 0.0005% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 690, 705 and 710 s of CPU). In a short deck of the first cut of this pump with BIAS_EN and CP_EN rising together, as the old pump started, the up current stayed under 1 uA for over 30 ns after CP_EN (design note "Pump start after standby").
+The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.111, 0.110 and 0.061% and the bleed 0.0005, 0.0006 and 0.0006% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 588, 588 and 587 s of CPU). In a short deck of the first cut of this pump with BIAS_EN and CP_EN rising together, as the old pump started, the up current stayed under 1 uA for over 30 ns after CP_EN (design note "Pump start after standby").
 
 5 Closed loop
 =============
@@ -202,6 +207,8 @@ Whole bench, CPU and wall time, s               4059/3350    3968/3298    3933/3
 
 
 The sign-off run of the clean-clone `.ci/run` on commit fadc99c, whose pump runs its bias on BIAS_EN (both enables are high through these runs), printed settling means of 0.54, -0.92, -2.10 and 0.92 ps, 10 of 10 right signs in every transistor run, model_error_pct of 4.64, 5.54, 43.08 and 6.48% and settle_model_error_pct of 8.12, 7.12, 6.19 and 7.84% in the columns above, and took 2,186 to 2,321 s of CPU a bench (settling path 829 to 871 s, transistor path 610 to 667 s) on an otherwise idle machine.
+
+With the bias of section 4.3 and the parameter files of section 7, `signoff sim signoff/atiwakeclock.toml loop --corner C` on this tree locked at tt, ss and ff with settling means of 0.57, -1.60 and -2.07 ps, 10 of 10 right signs in every transistor run and model_error_pct of 4.64, 5.57 and 3.32%, and with the doubled wire loads at each of those corners with settling means of 0.95, -2.13 and -0.11 ps and model_error_pct of 6.49, 7.48 and 5.29% (schematic, 1,652 to 1,762 s of CPU a run, several runs side by side).
 
 Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 
@@ -285,17 +292,17 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 
 The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on the tree before the weighted LMS (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
 
-The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the weighted LMS of this tree `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 (165 s of CPU, 91 s wall with four runs side by side), and the long fraction cases read as follows.
+The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the parameter files of section 7, `signoff sim signoff/atiwakeclock.toml logic` on this tree printed failures = 0 and unknown_outputs = 0 (170 s of CPU), and the long fraction cases read as follows.
 
 =============  ===============  =============  ============  ===========  ==========
 Corner         N                Cold start us  Gain at LOCK  20 us later  From slope
 =============  ===============  =============  ============  ===========  ==========
-tt_0v70_25c    18 + 1/128       14.82          316           317          315.4
-tt_0v70_25c    18 + 254/255     16.85          150           149          150.0
+tt_0v70_25c    18 + 1/128       14.31          314           311          315.4
+tt_0v70_25c    18 + 254/255     15.83          148           151          150.0
 ss_0v665_125c  18 + 1/128       18.40          261           260          259.6
-ss_0v665_125c  18 + 254/255     16.85          122           123          123.6
-ff_0v735_m40c  18 + 1/128       15.84          373           371          370.4
-ff_0v735_m40c  18 + 254/255     17.87          179           177          176.6
+ss_0v665_125c  18 + 254/255     16.85          123           124          123.6
+ff_0v735_m40c  18 + 1/128       15.84          376           372          370.4
+ff_0v735_m40c  18 + 254/255     18.89          178           177          176.6
 =============  ===============  =============  ============  ===========  ==========
 
 7 Model
@@ -305,54 +312,70 @@ The real-number model in model/ wraps the unchanged RTL in Icarus with one file 
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures from the model bench of the sign-off run of the clean-clone `.ci/run` on commit 46c7be9, under the sign-off command with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,834, 2,005 and 1,821 s of CPU at tt, ss and ff, of which the model step took 1,225, 1,278 and 1,169 s. The cases of the row spur_fractions add about 700 s of CPU a corner. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
+The model rows at each corner are listed below. They are model figures from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,594, 1,761 and 1,803 s of CPU at tt, ss and ff, of which the model step took 1,087, 1,148 and 1,204 s. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
 ==================================  ==========  ==========  ==========  ===============
 Band, pump code at N = 18.4         9, 0        14, 6       2, low 5
 Kv at the lock point, GHz/V         3.16        2.16        4.48
-Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.48  1.50, 1.31  4.52, 4.48
-bandwidth at N = 16.25, MHz         5.46        4.69        5.80
-bandwidth at N = 18.4, MHz          5.11        5.97        5.61
-bandwidth at N = 19.2, MHz          5.38        3.42        5.39
-bandwidth_mhz, worst over N         5.46        3.42        5.80        3.0 to 7.0
-bandwidth_step_error_pct            0.89        0.49        1.36        at most 5
-phase_margin_deg, worst over N      62.7        60.5        62.4        at least 55
-cold_start_us, worst of 89          19.91       19.91       18.89       at most 20
-relock_us, worst of 18              0.702       0.702       0.790       at most 1.0
-relock_phase_ps, worst of 18        5.19        6.31        5.04        at most 10
-spur_dbc, worst of 7                -48.2       -49.1       -48.9       at most -35
-spur_fractions_dbc, worst of 56     -47.1       -48.4       -42.6       at most -35
+Kv at N = 16.25 and 19.2, GHz/V     3.16, 3.47  1.50, 1.31  4.52, 4.48
+bandwidth at N = 16.25, MHz         5.44        4.82        5.71
+bandwidth at N = 18.4, MHz          5.09        6.13        5.52
+bandwidth at N = 19.2, MHz          5.36        3.51        5.31
+bandwidth_mhz, worst over N         5.44        3.51        5.71        3.0 to 7.0
+bandwidth_step_error_pct            0.90        0.49        1.32        at most 5
+phase_margin_deg, worst over N      62.7        60.2        62.3        at least 55
+cold_start_us, worst of 89          18.89       19.91       19.91       at most 20
+relock_us, worst of 18              0.894       0.714       0.718       at most 1.0
+relock_phase_ps, worst of 18        4.38        6.02        6.16        at most 10
+spur_dbc, worst of 7                -50.7       -49.3       -47.6       at most -35
+spur_fractions_dbc, worst of 56     -47.0       -47.3       -38.8       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   1,225       1,278       1,169
+model step CPU, s                   1,087       1,148       1,204
 ==================================  ==========  ==========  ==========  ===============
 
-The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. Against the runs before the fine delay and the 100 ms drift window, only the relock rows, the model step's CPU, the bandwidth at N = 16.25 at ff (5.81 before) and bandwidth_step_error_pct at ss and ff (0.50 and 1.35 before) moved. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
+The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
-The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the committed parameter files (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
+The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
 
 ===============  ==========  ==========  ==========
 Fraction         tt          ss          ff
 ===============  ==========  ==========  ==========
-18 + 1/2         -68.9       -64.1       -64.8
-18 + 1/3         -61.8       -63.8       -67.2
-18 + 1/16        -60.5       -58.0       -60.8
-18 + 1/64        -48.2       -49.1       -48.9
-18 + 1/128       -47.1       -48.9       -48.0
-18 + 7/200       -49.1       -51.0       -45.5
-18 + 254/255     -49.7       -48.4       -43.9
-16 + 1/255       -47.4       -50.0       -42.6
+18 + 1/2         -67.6       -68.2       -61.8
+18 + 1/3         -63.2       -61.5       -62.3
+18 + 1/16        -55.5       -59.2       -57.4
+18 + 1/64        -50.7       -49.3       -47.6
+18 + 1/128       -47.1       -49.0       -49.7
+18 + 7/200       -49.8       -52.6       -50.4
+18 + 254/255     -49.7       -47.3       -38.8
+16 + 1/255       -47.0       -51.0       -43.5
 ===============  ==========  ==========  ==========
 
-The slowest cold starts are at N = 16 + 1/255, where the LMS moves in windows of one fraction period, about 1 us, and needs five to eight of them after the trim state starts at 11.6 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 18.39 us at tt, ss and ff. The relock at tt reads 1.002 us in the fifth wake of N = 18.4, seed 2, against 0.950 us on the committed parameter file and 0.938 us with the logic before the weighted LMS on the sign-off run's parameters, so the wakes' spread of 0.47 to 1.06 us with small changes of the logic reaches the limit (signoff/pending).
+The slowest cold starts are at the long fraction periods (N = 16 + 1/255 at tt and ss, 18 + 254/255 at ff), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 15.32, 17.11 and 16.34 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.89 us at tt, 0.55 to 0.71 us at ss and ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 us at tt, 0.55 to 0.57 us at ss and 0.55 to 0.72 us at ff with mean phases within 3.4, 4.2 and 6.2 ps. The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
-Before the weighted LMS and the spur over fractions, the model step on the committed parameter files and wake state files (`python3 benches/model.py --params model/params/C.txt --out DIR`, four cases at a time, 213, 228 and 212 s of CPU) read cold start 15.06, 18.64 and 14.88 us, relock 0.918, 0.914 and 0.762 us, relock phase 5.85, 8.22 and 6.67 ps and spur -39.5, -45.0 and -41.6 dBc, with a logic in which the pump's bleed runs with the bias and its up and down sources with CP_EN, and the pump starts at a wake no sooner than 36 REF cycles after BIAS_EN. Against the step with the logic of commit 5dc7442, only the relock phase moved (5.73, 8.20 and 6.78 ps before); bandwidth, phase margin, cold start, relock time and spur repeated to the printed digit. In that logic the preset drive waits 16 REF cycles after DAC_EN at a start from reset and the phase walk lengthens its first cycle by NINT - 12 VCO periods (design note "Wake start error of the divider", section 5). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.72 to 0.92 us at tt, 0.58 to 0.91 us at ss and 0.60 to 0.76 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.57 to 0.75 us at tt, 0.50 to 0.53 us at ss and 0.48 to 0.67 us at ff with mean phases within 5.9, 6.3 and 4.9 ps. The model's own wakes set the relock time at every corner, and the wake bench's state sets the relock phase at tt. The model bench of the sign-off run of the clean-clone `.ci/run` on commit fadc99c measured its own parameters, in which only leak_vc1_v_per_s moved beyond the last printed digits (17.1, -4.5 and -4.0 mV/s against 9.9, -8.4 and -13.5 mV/s in the committed files; its 1 us window did not resolve it, and the parameter step now reads the drift over 100 ms, design note "DAC at a wake: drive start and VC1 hold"), and printed relock 0.918, 0.874 and 0.762 us, relock phase 6.61, 8.69 and 6.12 ps, spur -42.6, -43.9 and -41.6 dBc and cold start 15.06, 18.64 and 14.80 us, with bandwidth and phase margin as in the table. At ss the five spur runs at N = 18 + 1/64 saw 6 retests and 1 loss of lock in their 1 ms of lock together, while none of the seven spur records slipped; the loss monitor at that fraction is still open. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on this tree, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). The worst bandwidth over N and the phase margin are listed below, in MHz and degrees.
+
+=====  =======  ==============  ==============  ==============
+Proc.  Temp     0.665 V         0.700 V         0.735 V
+=====  =======  ==============  ==============  ==============
+tt     -40 °C   5.60, 62.6      5.29, 62.9      5.32, 62.8
+tt     25 °C    5.55, 62.6      5.44, 62.7      5.39, 62.8
+tt     125 °C   5.80, 62.4      6.70, 61.4      6.71, 61.4
+ss     -40 °C   5.72, 61.0      5.59, 61.2      5.69, 61.0
+ss     25 °C    no figure       no figure       5.68, 61.1
+ss     125 °C   3.51, 60.2      6.46, 59.6      6.43, 59.7
+ff     -40 °C   no figure       5.45, 62.3      5.71, 62.3
+ff     25 °C    5.62, 62.5      5.71, 62.2      5.88, 62.3
+ff     125 °C   6.03, 62.4      6.29, 62.3      6.40, 62.4
+=====  =======  ==============  ==============  ==============
+
+Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc, the spur over fractions at most -38.8 dBc and the relock phase at most 8.7 ps. Three other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), the relock took 1.094 and 1.006 us at ss, -40 °C, 0.70 and 0.735 V, and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (signoff/pending: crossings).
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 
@@ -361,7 +384,7 @@ The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (
 
 The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds. The start, its cuts of the start timing and the DAC code of the ladder at the lock level are described in the design note "Wake bench".
 
-The figures below are from `make wake-state`, which runs that command at every corner side by side, with the pump, logic and model of this tree, schematic, at 2 ps steps. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, the pump's start offset is that of the first DDIV edge after CP_EN rises, and the pump's run gives the largest and the mean REF to DDIV offset over the 100 ns after it.
+The figures below are from `make wake-state`, which runs that command at every corner side by side, with the pump of this tree on the bias before section 4.3 and the logic and model of this tree, schematic, at 2 ps steps. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, the pump's start offset is that of the first DDIV edge after CP_EN rises, and the pump's run gives the largest and the mean REF to DDIV offset over the 100 ns after it.
 
 The figures of the three runs are listed below.
 
@@ -383,7 +406,7 @@ cpu_s                              4,024          3,450           2,687
 
 The deck costs about 4 to 5 s of CPU a simulated nanosecond, and the whole run 2,687 to 4,024 s a corner, against 15 minutes, so the bench is not run by the sign-off and its figures are not rows of the configuration yet (signoff/pending: wake_cpu). The runs wrote the state files ``model/params/wake_CORNER.txt``, and the model bench's relock rows take them as a second set of start states (section 7). VCTRL and VC1 stay within 1 mV of their levels before standby at the pump's start, and the walk leaves DDIV 74 to 105 ps late there, within half a VCO period as it is built to (signoff/pending: wake_start_error). The loop then pulls DDIV in steadily, to 16 to 17 ps late 100 ns after the pump's start, with VCTRL rising. The earlier pump, whose up source came back 60 to 70 ns after its down source, let DDIV drift from 10 to 99 ps late over the same time (design note "Pump start after standby").
 
-With the fine delay of the phase walk (section 6, design note "Fine delay at wake"), `make wake-state` ran again on this tree. At tt_0v70_25c and ss_0v665_125c VCTRL was -0.858 and -0.853 mV and VC1 -0.378 and -0.416 mV off their levels before standby at the pump's start, and DDIV was 44.6 and 49.9 ps late there (0.21 and 0.23 VCO periods), at most 48.8 and 51.7 ps late over the next 100 ns, in runs of 3,263 and 2,843 s of CPU (schematic). Those two state files replaced the ones above. The fine delay halves the start error on transistors but does not bring it to the few picoseconds of the model, because the ring drifts about 3 ps a REF cycle on the held VCTRL while the trials run (design note "Wake bench", section 6). The run at ff_0v735_m40c stopped with "Timestep too small" at 251.7 ns, in the forced start before standby, so its state file is still the one above (signoff/pending: wake_transistors).
+With the fine delay of the phase walk (section 6, design note "Fine delay at wake"), `make wake-state` ran again, on the tree before the bias of section 4.3. At tt_0v70_25c and ss_0v665_125c VCTRL was -0.858 and -0.853 mV and VC1 -0.378 and -0.416 mV off their levels before standby at the pump's start, and DDIV was 44.6 and 49.9 ps late there (0.21 and 0.23 VCO periods), at most 48.8 and 51.7 ps late over the next 100 ns, in runs of 3,263 and 2,843 s of CPU (schematic). Those two state files replaced the ones above. The fine delay halves the start error on transistors but does not bring it to the few picoseconds of the model, because the ring drifts about 3 ps a REF cycle on the held VCTRL while the trials run (design note "Wake bench", section 6). The run at ff_0v735_m40c stopped with "Timestep too small" at 251.7 ns, in the forced start before standby, so its state file is still the one above (signoff/pending: wake_transistors).
 
 One wake at tt_0v70_25c is shown below (doc/img/wake_tt.png, written by scripts/plot_wake.py, the script of `make plots`, from the traces of the tt_0v70_25c run in the table above, before the fine delay, schematic). The dashed lines mark the wake and the pump's start.
 

@@ -284,3 +284,23 @@ The design after the wake bench's runs was read again, with the loop waveforms o
      - medium
      - a ring run on transistors at each N's lock point after the cold starts, its lock pair added to the model's table, and a 5 ps REF step in the model at each N fitted by the loop equations
      - model bench rows bandwidth (Kv from each N's lock pair) and bandwidth_step_error_pct (at most 5%), 0.89, 0.50 and 1.35% at tt, ss and ff from ``ATIWAKE_MODEL=model signoff sim signoff/atiwakeclock.toml model --corner C`` on the committed parameter files (design note "Bandwidth at every N from its own lock point"); tests/test_stepfit.py, tests/test_params.py, tests/test_model_cases.py
+
+6 Findings of later runs
+========================
+
+Runs after the wake work found the faults below, each with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 6 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F-1
+     - At ss, 0.665 V and -40 °C the bias mirror leaves saturation, so the bandwidth falls to 2.57 MHz
+     - high
+     - slvt mirror, wider Nm1 and Nm2
+     - rows bias_current, bias_current_range and bandwidth_ss_cold

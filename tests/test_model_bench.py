@@ -98,6 +98,57 @@ def test_ring_lock_reads_each_window(monkeypatch):
     assert lock == pytest.approx(vctrl - 0.0061e9 / kv, abs=1e-5)
 
 
+# BBPD runs
+
+@pytest.fixture
+def bbpd_runs(monkeypatch, tmp_path):
+    """BBPD lock runs that stop with the log text given for a name, and the steps that they were run at."""
+    stops, taken = {}, []
+
+    def simulate(setup, name, text, waves="waves.txt"):
+        step = next(line.split()[-1] for line in text.splitlines() if line.startswith(".tran"))
+        taken.append((name, float(step)))
+        if name in stops:
+            folder = tmp_path / "blocks" / name
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(stops[name])
+            raise model.BenchError(f"{name}: ngspice failed")
+        return "", {"time": np.zeros(2)}, None
+    monkeypatch.setattr(model, "simulate", simulate)
+    return dict(SETUP, folder=tmp_path), stops, taken
+
+
+def test_bbpd_run_takes_its_step_where_the_solver_runs_through(bbpd_runs):
+    setup, _, taken = bbpd_runs
+    model.quiet(model.bbpd_run, setup, "lock_bbpd_fine", 3, 0.35, [0.0, 1e-12])
+    assert taken == [("lock_bbpd_fine", pytest.approx(model.BBPD_STEP))]
+
+
+def test_bbpd_run_stopped_on_its_time_step_runs_again_at_half_the_step(bbpd_runs):
+    setup, stops, taken = bbpd_runs
+    stops["lock_bbpd_fine"] = 'doAnalyses: TRAN:  Timestep too small; time = 1.1e-08\nrun simulation(s) aborted\n'
+    _, lines = model.quiet(model.bbpd_run, setup, "lock_bbpd_fine", 3, 0.35, [0.0, 1e-12])
+    assert taken == [("lock_bbpd_fine", pytest.approx(1e-12)), ("lock_bbpd_fine_half_step", pytest.approx(0.5e-12))]
+    assert "run again at 0.5 ps" in lines[0]
+
+
+@pytest.mark.parametrize("text", ["Error: singular matrix\nrun simulation(s) aborted\n", ""])
+def test_bbpd_run_stopped_otherwise_fails(bbpd_runs, text):
+    setup, stops, taken = bbpd_runs
+    stops["lock_bbpd_coarse"] = text
+    with pytest.raises(model.BenchError):
+        model.quiet(model.bbpd_run, setup, "lock_bbpd_coarse", 3, 0.35, [0.0, 1e-12])
+    assert len(taken) == 1
+
+
+def test_bbpd_run_that_stops_again_at_half_the_step_fails(bbpd_runs):
+    setup, stops, taken = bbpd_runs
+    stops["lock_bbpd_fine"] = stops["lock_bbpd_fine_half_step"] = "Timestep too small\n"
+    with pytest.raises(model.BenchError):
+        model.quiet(model.bbpd_run, setup, "lock_bbpd_fine", 3, 0.35, [0.0, 1e-12])
+    assert len(taken) == 2
+
+
 # Standby hold
 
 DAC_LAYOUT = params.dac_ports(".subckt dac VDD VSS " + " ".join(f"V{bit}" for bit in range(10))

@@ -79,7 +79,10 @@ comparator and drive offsets come from seed 1, now prints the error and
 the drift of every wake (``case wake_start``). Of its 28 wakes, 27
 drifted by at most 1.9 ps a REF cycle and started the pump -94.7 to
 -1.2 ps from REF, and the one with a ring moved in standby drifted by
-156 ps a cycle and started at +156 ps. A trial read on the edge that it
+156 ps a cycle and started at +156 ps. With the parameter files measured on the
+bias of design note "Bias headroom at the low supply and -40 °C", the 27
+wakes drifted by at most 4.7 ps a REF cycle and started the pump -81.9
+to -1.6 ps from REF. A trial read on the edge that it
 first moves is right for that edge, but the drift over the next trial
 can carry the error beyond what the smaller bits can reach.
 
