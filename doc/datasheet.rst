@@ -53,10 +53,10 @@ The codes and controls have these meanings:
 
 - B[3:0] selects the ring band, code 15 being the fastest. A set bit disconnects its bank capacitors.
 - P[3:0] sets the divider ratio to 16 + P for the DIV cycle that begins at the DIV edge after which P changes. P may change from 10 input periods before to 4 after a DIV rising edge.
-- D[7:0] adds DTC delay in proportion to the code. It must change only while DIV is low.
+- D[7:0] adds DTC delay in proportion to the code. It must change only while DIV is low. Each code line must be driven by a cell of at least the kit BUFx2_ASAP7_75t_R strength, for which D6 and D7 are sized. With weaker drivers the DTC is not monotonic at code 128 and the fractional spur fails.
 - C[3:0] sets the pump current from 12.5 to 39.2 uA (tt) in steps of 7.2 to 8.7%, and LOW halves every code (6.4 to 20.2 uA at tt). T[6:0] is the bleed trim in offset binary, 64 for zero, about 2 nA a step.
 - EN high runs a block. EN low stops the ring with P0 to P135 high and P180 to P315 low.
-- RST high holds the divider with DIV low. DIV then first rises on the twelfth falling edge of DIVIN after release.
+- RST high holds the divider with DIV low. DIV then first rises on the twelfth falling edge of DIVIN after a release while DIVIN is high. A release while DIVIN is low counts as the first edge, and one just before DIVIN rises can give one extra DIV pulse first.
 - V[9:0] sets the DAC level, about VDD times V / 1024. PRESET connects it to VCTRL through the ladder's switch, and STRONG adds a unity-gain drive, whose amplifier runs whenever EN is high with its feedback on its own output while idle. HOLD connects the level to VC1 through a weak switch for standby. While ZERO is high the comparator's VCTRL-side input holds the DAC level of the last preset, so that a code search finds the comparator's offset. HIGHER is 1 when VCTRL is above the DAC level, decided at each rising edge of CLK.
 - EARLY is 1 when the REF edge came before the DDIV edge.
 
@@ -95,7 +95,7 @@ Kv was lowered by a stronger degeneration of the V-to-I and a fixed load on each
 4.2 Divider, DTC, PFD and BBPD
 ------------------------------
 
-The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner. The dtc bench runs the 16 codes on both sides of every carry into a single bit, and the model bench's parameter step runs every code (section 7). The BBPD's sense clock turns on two late tail paths, so that a decision near the threshold always regenerates to the rails (design note "BBPD decision near the threshold"). The bbpd_near bench drives the PFD and BBPD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it in 1/8 ps steps, up and down, and fails on any undecided EARLY, missing pulse or solver stop.
+The divider divides correctly at 16 to 20 and 31 with a 4.8 GHz and a 6.0 GHz input at every corner. The dtc bench runs the 16 codes on both sides of every carry into a single bit, and the model bench's parameter step runs every code (section 7). Both drive every code line through a kit BUFx2. The BBPD's sense clock turns on two late tail paths, so that a decision near the threshold always regenerates to the rails (design note "BBPD decision near the threshold"). The bbpd_near bench drives the PFD and BBPD with DDIV from 0.5 ps ahead of REF to 1.5 ps behind it in 1/8 ps steps, up and down, and fails on any undecided EARLY, missing pulse or solver stop.
 
 The figures are listed below. The mmd, dtc_step and pfd figures are from the sign-off run of commit e28b74b (those blocks are unchanged), the dtc figures from the sign-off run of commit a96ad89, the bbpd and bbpd_near figures from `signoff sim` runs of the BBPD as committed (the sign-off run of a96ad89 printed the same bbpd_near decision), and the bbpd_lock figures from `signoff sim signoff/atiwakeclock.toml bbpd_lock --corner C` on this tree.
 

@@ -304,3 +304,8 @@ Runs after the wake work found the faults below, each with its fix and the test 
      - high
      - slvt mirror, wider Nm1 and Nm2
      - rows bias_current, bias_current_range and bandwidth_ss_cold
+   * - F-2
+     - The datasheet omits the drive that D[7:0] needs and the early DIV edge after a release while DIVIN is low
+     - low
+     - both stated in the datasheet, section 3
+     - dtc bench, kit BUFx2 on every code line; design note "MMD interface", section 4
