@@ -64,6 +64,8 @@ loop-behavioural: build
 	$(PYTHON) benches/loop_behavioural.py
 
 # Parameter step of the model bench at each corner, kept as model/params.
+# The row bandwidth_ss_cold adds a run at -40 C at each corner, whose
+# file is not kept.
 # signoff reports the model rows as not measured in this step, so its exit
 # status is not used. A corner whose bench failed leaves no params.txt, and
 # the copy then stops the target.

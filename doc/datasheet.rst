@@ -208,7 +208,7 @@ Whole bench, CPU and wall time, s               4059/3350    3968/3298    3933/3
 
 The sign-off run of the clean-clone `.ci/run` on commit fadc99c, whose pump runs its bias on BIAS_EN (both enables are high through these runs), printed settling means of 0.54, -0.92, -2.10 and 0.92 ps, 10 of 10 right signs in every transistor run, model_error_pct of 4.64, 5.54, 43.08 and 6.48% and settle_model_error_pct of 8.12, 7.12, 6.19 and 7.84% in the columns above, and took 2,186 to 2,321 s of CPU a bench (settling path 829 to 871 s, transistor path 610 to 667 s) on an otherwise idle machine.
 
-With the bias of section 4.3 and the parameter files of section 7, `signoff sim signoff/atiwakeclock.toml loop --corner C` on this tree locked at tt, ss and ff with settling means of 0.57, -1.60 and -2.07 ps, 10 of 10 right signs in every transistor run and model_error_pct of 4.64, 5.57 and 3.32%, and with the doubled wire loads at each of those corners with settling means of 0.95, -2.13 and -0.11 ps and model_error_pct of 6.49, 7.48 and 5.29% (schematic, 1,652 to 1,762 s of CPU a run, several runs side by side).
+With the bias of section 4.3 and the parameter files of section 7, the loop bench in the sign-off of the clean-clone `.ci/run` on commit 52735e1 (schematic, otherwise idle machine) locked at tt, ss and ff. The settling runs read means of 0.57, -1.60 and -2.07 ps in 593, 614 and 553 s of CPU, the transistor runs 10 of 10 right signs in 435, 441 and 453 s, and model_error_pct 4.64, 5.57 and 3.32%. With the doubled wire loads at tt the settling run read 0.95 ps in 582 s and the transistor run 10 of 10 signs in 417 s, with model_error_pct 6.49%. `signoff sim signoff/atiwakeclock.toml loop --corner C --at cwire=0.3e-15` on the same circuits also locked with the doubled wire loads at ss and ff, with settling means of -2.13 and -0.11 ps (656 and 658 s of CPU), 10 of 10 signs (505 and 454 s) and model_error_pct 7.48 and 5.29%, with other runs side by side.
 
 Both runs lock at every corner and with the doubled wire loads. At ff the settling run no longer stops the solver near a REF edge that DDIV meets within a picosecond, since the BBPD's late tail paths finish every near-threshold decision at the rails (design note "BBPD decision near the threshold"). Whether that change is the cause is not shown, because the stop never reproduced in a short deck with the former BBPD (design note "Loop at the fast corner").
 
@@ -312,7 +312,7 @@ The real-number model in model/ wraps the unchanged RTL in Icarus with one file 
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,594, 1,761 and 1,803 s of CPU at tt, ss and ff, of which the model step took 1,087, 1,148 and 1,204 s. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
+The model rows at each corner are listed below. They are model figures from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,594, 1,761 and 1,803 s of CPU at tt, ss and ff, of which the model step took 1,087, 1,148 and 1,204 s. The sign-off of the clean-clone `.ci/run` on commit 52735e1 printed the same rows. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -359,7 +359,7 @@ Fraction         tt          ss          ff
 
 The slowest cold starts are at the long fraction periods (N = 16 + 1/255 at tt and ss, 18 + 254/255 at ff), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 15.32, 17.11 and 16.34 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.89 us at tt, 0.55 to 0.71 us at ss and ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 us at tt, 0.55 to 0.57 us at ss and 0.55 to 0.72 us at ff with mean phases within 3.4, 4.2 and 6.2 ps. The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
-The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on this tree, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). The worst bandwidth over N and the phase margin are listed below, in MHz and degrees.
+The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on this tree, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). Each entry below is the worst bandwidth and the least phase margin over the cold starts at N = 16.25, 18.4 and 19.2, for seeds 1 to 5 with the jitter at its estimate and for seed 1 at 0 and 2 times, in MHz and degrees.
 
 =====  =======  ==============  ==============  ==============
 Proc.  Temp     0.665 V         0.700 V         0.735 V
@@ -375,7 +375,7 @@ ff     25 °C    5.62, 62.5      5.71, 62.2      5.88, 62.3
 ff     125 °C   6.03, 62.4      6.29, 62.3      6.40, 62.4
 =====  =======  ==============  ==============  ==============
 
-Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc, the spur over fractions at most -38.8 dBc and the relock phase at most 8.7 ps. Three other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), the relock took 1.094 and 1.006 us at ss, -40 °C, 0.70 and 0.735 V, and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (signoff/pending: crossings).
+Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc, the spur over fractions at most -38.8 dBc and the relock phase at most 8.7 ps. Three other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), the relock took 1.094 and 1.006 us at ss, -40 °C, 0.70 and 0.735 V, and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (design note "Model bench at the crossings of the ranges", signoff/pending: crossings).
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 
