@@ -64,8 +64,9 @@ loop-behavioural: build
 	$(PYTHON) benches/loop_behavioural.py
 
 # Parameter step of the model bench at each corner, kept as model/params.
-# The row bandwidth_ss_cold adds a run at -40 C at each corner, whose
-# file is not kept.
+# The rows bandwidth_ss_cold (-40 C) and relock_ss_cold with
+# relock_phase_ss_cold (-40 C at 0.70 and 0.735 V) add three runs at each
+# corner, whose files are not kept.
 # signoff reports the model rows as not measured in this step, so its exit
 # status is not used. A corner whose bench failed leaves no params.txt, and
 # the copy then stops the target.
