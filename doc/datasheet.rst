@@ -232,7 +232,7 @@ The first transistor loop ran away from its phase step. Under `uic` the supply n
 6 Logic
 =======
 
-The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 13,207 generic cells, 901 of them flops (`synth -top atiwakeclock_logic; stat` on this tree, 13,028 and 879 before the REF watch); the kit's flow is not run yet.
+The logic is synthesisable SystemVerilog in rtl/, top atiwakeclock_logic, in two clock domains. The DIV domain holds the accumulator and the LMS of the DTC gain with the lock detect's dither on the DTC code. The REF domain holds the sequencer, the band counter (DIV cycles crossing as a Gray count), the gain measurement and pump code, the offset trim, the DAC tracking with the comparator offset correction, lock detect and the registers. Yosys with read_slang synthesises it to 15,980 generic cells, 1,070 of them flops (`yosys -p "read_slang rtl/*.sv --top atiwakeclock_logic; synth -top atiwakeclock_logic; stat"` on this tree, 16,055 cells and 1,070 flops with the same command on the tree before the hold code of section 6.2); the kit's flow is not run yet.
 
 6.1 Registers
 -------------
@@ -271,11 +271,11 @@ Code  State           Work and exit
 0     reset           waits for CTRL enable
 1     bias start      bias and ring on, VCTRL preset at mid-code (at the written code with both force bits) from 16 REF cycles after DAC_EN, comparator offset; with both force bits the written codes and both offsets from DAC_OFFSET are loaded without a search and the loop goes to phase lock; with force band alone both offsets are searched first
 2     band search     N held at 18, four successive-approximation steps of 128-cycle counts and a pair of 256-cycle counts; fail when band 15 is still slow
-3     gain            512-cycle counts at DAC codes 300 and 720 with the strong drive, drive offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
+3     gain            drive offset at the mid code held through the band search, 512-cycle counts at DAC codes 300 and 720 through the strong drive with that offset, pump code and range from N over Kv (25 steps of 8% from 6.3 to 40 uA, the high range where both reach); a clamp of more than one step sets STATUS bit 7, and a gain beyond the table fails
 4     phase lock      preset, then MMD, DTC and pump on one REF edge; fail after 64 us without lock
 5     trim            offset trim and LMS together until each has settled once and the lock test passes; fail at a trim or gain limit, a gain outside its window (STATUS bit 13) or after 64 us
 6     locked          DAC tracking, offset trim with a dead band, retest on the leaky decision count or the count check, band move within 20 mV of either end of the control range, SLEEP; fail when the DTC gain leaves its window
-7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC; wake to 8 if calibrated, else to 1
+7     standby         ring, pump and DTC off, MMD held, VC1 held by the DAC at the whole part of the tracked code's mean less the comparator offset (design note "DAC code bias at a wake"); wake to 8 if calibrated, else to 1
 8     wake            preset through the drive with its offset, HOLD kept for 2 REF cycles after the drive starts, MMD and DTC on one REF edge, phase walk with its first cycle lengthened by NINT - 12 VCO periods and a fine delay through the accumulator's phase, pump on no sooner than 36 REF cycles after BIAS_EN; back to cold start after 4 us without lock
 9     fail            ring at the last band, pump off; left by a CTRL write or reset, or by SLEEP to standby with the calibrated flag cleared, so that the next wake runs a cold start
 ====  ==============  ===========================================================================================
@@ -292,17 +292,17 @@ The DIV domain watches REF through a two-bit Gray count of its edges. While the 
 
 The logic bench (`python3 benches/logic.py`, a command bench with no corners) closes the logic's loops around the real-number model in Icarus with the committed model parameters of tt_0v70_25c, repeats a cold start and the band-edge case with those of ss_0v665_125c, and takes the pump's low range with those of ff_0v735_m40c. Its cases are cold starts at N = 16.25, 18.4 and 19.2, N = 18.5 and 18.25, a calibration that can't succeed, SLEEP in every state and at every search step, a NINT write and a ring drift in standby, a lock point 0.45 of a band step from a band centre, SLEEP right after a band move, gains that need the low range or a clamp, a raised pump current at wake, a locked run of 1 ms at N = 18.4 and of 300 us at N = 18 + 1/64 without jitter that must keep lock with no retest, a 2 ns REF step in lock, REF stopped for 2 us in lock with the parameters of every corner, SLEEP in the fail state, and every out-of-range register value. Cases known to fail are listed in tests/cases/logic_bench_misses.txt with their reason, printed by the bench and not counted in its failures. The one listed is loss_step_retest: the REF step started a retest within 4 us at tt with the logic of commit 5dc7442 and did not with that of commit ea68069, where only the cold start's end state differed, so the retest is not assured (signoff/pending). The reset test (tests/cases/logic_reset_tb.sv) asserts RST_N with every input at X, 0 and 1, with the clocks stopped and running, and counts every unknown output bit. The bench also runs forced starts with and without forced trims that restore a cold start's calibration, and DAC_OFFSET writes beyond the searches' reach. The logic bench printed failures = 0 and unknown_outputs = 0 in the sign-off run of commit 9c2418e (426 s of CPU), and again in the clean-clone CI run of commit 4bb0277 (326 s), whose logic adds the check that PRESET and STRONG rise 16 REF cycles after DAC_EN at every start it runs. The logic of this tree adds the check that CP_EN rises at least 36 REF cycles after BIAS_EN at every pump start (pump_start_wait), and the bench printed failures = 0 and unknown_outputs = 0 with it in the clean-clone CI run of commit fadc99c (169 s of CPU). The REF watch and SLEEP in the fail state (section 6.3, design note "Stopped reference and SLEEP in the fail state") add the cases ref_stop at every corner's parameters and fail_sleep, and with them `python3 benches/logic.py` printed failures = 0 and unknown_outputs = 0 on the tree before the weighted LMS (183 s of CPU). The listed miss passed in that run (retest 1.000 us after the step), as it did with the logic before them (0.904 us).
 
-The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the parameter files of section 7, `signoff sim signoff/atiwakeclock.toml logic` on this tree printed failures = 0 and unknown_outputs = 0 (170 s of CPU), and the long fraction cases read as follows.
+The cases long_fraction_128 and long_fraction_255 run cold starts at N = 18 + 1/128 and 18 + 254/255 with the parameters of every corner. Each must lock within 20 us with the DTC gain within 3% of the DTC's slope over one VCO period at LOCK and within 2% of it 20 us later, and keep LOCK with the loss and gain window bits of STATUS low. The case gain_window doubles the gain in lock at tt and must see the fail state with STATUS bit 13 and the calibration failure bit. With the parameter files of section 7, `signoff sim signoff/atiwakeclock.toml logic` on this tree printed failures = 0 and unknown_outputs = 0 (386 s of CPU, with model runs beside it), the listed miss loss_step_retest saw no retest within 4 us of the step, and the long fraction cases read as follows.
 
 =============  ===============  =============  ============  ===========  ==========
 Corner         N                Cold start us  Gain at LOCK  20 us later  From slope
 =============  ===============  =============  ============  ===========  ==========
-tt_0v70_25c    18 + 1/128       14.31          314           311          315.4
-tt_0v70_25c    18 + 254/255     15.83          148           151          150.0
+tt_0v70_25c    18 + 1/128       14.31          312           311          315.4
+tt_0v70_25c    18 + 254/255     16.85          149           149          150.0
 ss_0v665_125c  18 + 1/128       18.40          261           260          259.6
-ss_0v665_125c  18 + 254/255     16.85          123           124          123.6
-ff_0v735_m40c  18 + 1/128       15.84          376           372          370.4
-ff_0v735_m40c  18 + 254/255     18.89          178           177          176.6
+ss_0v665_125c  18 + 254/255     17.87          123           124          123.6
+ff_0v735_m40c  18 + 1/128       16.36          376           377          370.4
+ff_0v735_m40c  18 + 254/255     19.91          172           180          176.6
 =============  ===============  =============  ============  ===========  ==========
 
 7 Model
@@ -312,7 +312,7 @@ The real-number model in model/ wraps the unchanged RTL in Icarus with one file 
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below. They are model figures from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), 1,594, 1,761 and 1,803 s of CPU at tt, ss and ff, of which the model step took 1,087, 1,148 and 1,204 s. The sign-off of the clean-clone `.ci/run` on commit 52735e1 printed the same rows. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
+The model rows at each corner are listed below, all model figures. The band, Kv, bandwidth, step error, phase margin, DTC INL and area rows are from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), whose parameter files are the committed ones. The cold start, relock, spur and retest rows are from the model step of this tree on the committed parameter files (`python3 benches/model.py --params model/params/C.txt --out DIR` with ATIWAKE_MODEL_WORKERS=2, five such runs side by side on 8 cores, so the CPU times are those of a loaded machine). A model step on its own has no lock pairs at N = 16.25 and 19.2 and prints no bandwidth rows. With the hold code and drive offset order of this tree (section 6.2) the gain measurement picks a pump code one step apart from that of the logic before at N = 19.2 in some seeds at tt and ss (the cold cases of both logics on the committed parameter files), so the bandwidth rows of this logic are those that the sign-off prints. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -326,40 +326,40 @@ bandwidth at N = 19.2, MHz          5.36        3.51        5.31
 bandwidth_mhz, worst over N         5.44        3.51        5.71        3.0 to 7.0
 bandwidth_step_error_pct            0.90        0.49        1.32        at most 5
 phase_margin_deg, worst over N      62.7        60.2        62.3        at least 55
-cold_start_us, worst of 89          18.89       19.91       19.91       at most 20
-relock_us, worst of 18              0.894       0.714       0.718       at most 1.0
-relock_phase_ps, worst of 18        4.38        6.02        6.16        at most 10
-spur_dbc, worst of 7                -50.7       -49.3       -47.6       at most -35
-spur_fractions_dbc, worst of 56     -47.0       -47.3       -38.8       at most -35
+cold_start_us, worst of 89          18.89       18.92       19.91       at most 20
+relock_us, worst of 18              0.874       0.710       0.798       at most 1.0
+relock_phase_ps, worst of 18        5.99        4.76        6.52        at most 10
+spur_dbc, worst of 7                -50.7       -49.1       -50.5       at most -35
+spur_fractions_dbc, worst of 56     -47.1       -47.3       -38.8       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   1,087       1,148       1,204
+model step CPU, s                   2,702       2,787       2,586
 ==================================  ==========  ==========  ==========  ===============
 
 The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
 The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
 
-The worst spur of each fraction is listed below, in dBc, from the same runs.
+The worst spur of each fraction is listed below, in dBc, from the model step of this tree on the committed parameter files.
 
 ===============  ==========  ==========  ==========
 Fraction         tt          ss          ff
 ===============  ==========  ==========  ==========
-18 + 1/2         -67.6       -68.2       -61.8
-18 + 1/3         -63.2       -61.5       -62.3
-18 + 1/16        -55.5       -59.2       -57.4
-18 + 1/64        -50.7       -49.3       -47.6
-18 + 1/128       -47.1       -49.0       -49.7
-18 + 7/200       -49.8       -52.6       -50.4
-18 + 254/255     -49.7       -47.3       -38.8
-16 + 1/255       -47.0       -51.0       -43.5
+18 + 1/2         -60.8       -63.9       -63.9
+18 + 1/3         -67.8       -64.2       -66.2
+18 + 1/16        -55.6       -62.1       -61.8
+18 + 1/64        -50.7       -49.1       -50.5
+18 + 1/128       -47.1       -48.9       -48.8
+18 + 7/200       -49.9       -52.7       -50.4
+18 + 254/255     -49.5       -47.3       -38.8
+16 + 1/255       -48.6       -51.0       -43.8
 ===============  ==========  ==========  ==========
 
-The slowest cold starts are at the long fraction periods (N = 16 + 1/255 at tt and ss, 18 + 254/255 at ff), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 15.32, 17.11 and 16.34 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.89 us at tt, 0.55 to 0.71 us at ss and ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 us at tt, 0.55 to 0.57 us at ss and 0.55 to 0.72 us at ff with mean phases within 3.4, 4.2 and 6.2 ps. The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The slowest cold starts are at the long fraction periods (N = 18 + 254/255 at tt and ff, 18 + 1/128 at ss), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 15.06 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.87 us at tt, 0.55 to 0.71 us at ss and 0.55 to 0.73 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 to 0.57 us at tt and ss and 0.55 to 0.80 us at ff with mean phases within 4.3, 2.9 and 6.5 ps. In the model's own wakes of those cases, after 10 us of standby, VCTRL and VC1 start the pump within -0.61 to +0.76 mV and -0.54 to +0.28 mV of their levels before standby at the three corners (design note "DAC code bias at a wake"). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
 
-The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on this tree, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). Each entry below is the worst bandwidth and the least phase margin over the cold starts at N = 16.25, 18.4 and 19.2, for seeds 1 to 5 with the jitter at its estimate and for seed 1 at 0 and 2 times, in MHz and degrees.
+The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on commit bdd35cf, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). Each entry below is the worst bandwidth and the least phase margin over the cold starts at N = 16.25, 18.4 and 19.2, for seeds 1 to 5 with the jitter at its estimate and for seed 1 at 0 and 2 times, in MHz and degrees.
 
 =====  =======  ==============  ==============  ==============
 Proc.  Temp     0.665 V         0.700 V         0.735 V
@@ -375,7 +375,25 @@ ff     25 °C    5.62, 62.5      5.71, 62.2      5.88, 62.3
 ff     125 °C   6.03, 62.4      6.29, 62.3      6.40, 62.4
 =====  =======  ==============  ==============  ==============
 
-Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc, the spur over fractions at most -38.8 dBc and the relock phase at most 8.7 ps. Three other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), the relock took 1.094 and 1.006 us at ss, -40 °C, 0.70 and 0.735 V, and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (design note "Model bench at the crossings of the ranges", signoff/pending: crossings).
+Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc and the spur over fractions at most -38.8 dBc. Two other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (design note "Model bench at the crossings of the ranges", signoff/pending: crossings). These figures come from the logic before the hold code and drive offset order of section 6.2.
+
+With the logic of this tree the relock cases ran at the 24 crossings where the parameter step runs. The parameter step ran at 20 of them on this tree (`ATIWAKE_MODEL=params signoff sim signoff/atiwakeclock.toml model --corner C --at vdd=V --at temp=T`, ATIWAKE_MODEL_WORKERS=2), and the 18 relock cases of the model step (relock and wake_state, the cases of the relock rows) ran on each parameter file through a short script outside the repository that calls the model bench's own case list and row code, 70 to 114 s of CPU a crossing. At ss_0v665_125c and ff_0v735_m40c (committed parameter files) and at ss, -40 °C, 0.70 and 0.735 V (parameter files of the model bench on commit 83cd94b, whose circuits this tree keeps) the entries are from the whole model step of this tree (section 7, design note "DAC code bias at a wake"), and at tt_0v70_25c both gave 0.874 us. Each entry is the worst relock in us and the largest mean phase at lock detect in ps over the 18 cases, model figures.
+
+=====  =======  ==============  ==============  ==============
+Proc.  Temp     0.665 V         0.700 V         0.735 V
+=====  =======  ==============  ==============  ==============
+tt     -40 °C   0.778, 7.0      0.742, 6.3      0.842, 5.9
+tt     25 °C    0.690, 5.2      0.874, 6.0      0.678, 6.4
+tt     125 °C   0.710, 5.1      0.638, 5.7      0.730, 5.2
+ss     -40 °C   0.946, 6.5      0.918, 6.6      0.854, 6.8
+ss     25 °C    no figure       no figure       0.710, 5.1
+ss     125 °C   0.710, 4.8      0.658, 6.3      0.710, 5.7
+ff     -40 °C   no figure       0.662, 5.6      0.798, 6.5
+ff     25 °C    0.730, 5.2      0.814, 6.0      0.770, 6.4
+ff     125 °C   0.778, 5.5      0.790, 5.7      0.758, 4.6
+=====  =======  ==============  ==============  ==============
+
+Relock is within 1 us and its mean phase within 10 ps at every crossing that ran, at most 0.946 us (ss, -40 °C, 0.665 V) and 7.0 ps. The three crossings without a figure are those where the parameter step stopped in the DTC table on commit 8d04349, whose circuits this tree keeps, and they were not run again. With this logic the cold start, spur and bandwidth rows have run only at the three corners and at ss, -40 °C, 0.70 and 0.735 V (signoff/pending: crossings).
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 
@@ -384,7 +402,7 @@ The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (
 
 The wake bench (`signoff sim signoff/atiwakeclock.toml wake --corner C`, or `make wake-state` at every corner) runs one standby and wake of the analog core on transistors with the whole logic through d_cosim (benches/cosim/wake_top.sv), with the ring and MMD replaced by the behavioural oscillator and divider of the settling run. It starts in lock at N = 18.4 from the presets that the model's cold start reaches at the corner, written through the force bits with both DAC offsets in DAC_OFFSET, raises SLEEP once the logic is locked with a valid DAC code, holds standby for 13 REF cycles and wakes at the product's timing. It prints VCTRL and VC1 at the pump's start against their levels before standby, the REF to DDIV offsets of the first edges after the wake, the state sequence and its CPU seconds. The start, its cuts of the start timing and the DAC code of the ladder at the lock level are described in the design note "Wake bench".
 
-The figures below are from `make wake-state`, which runs that command at every corner side by side, with the pump of this tree on the bias before section 4.3 and the logic and model of this tree, schematic, at 2 ps steps. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, the pump's start offset is that of the first DDIV edge after CP_EN rises, and the pump's run gives the largest and the mean REF to DDIV offset over the 100 ns after it.
+The figures below are from `make wake-state`, which runs that command at every corner side by side, with the pump of this tree on the bias before section 4.3 and the model of this tree, with the logic before the hold code and drive offset order of section 6.2, schematic, at 2 ps steps. VCTRL and VC1 are read on the REF edge on which CP_EN rises after the wake, against their means over the last REF cycle before standby. The first offset is that of the first DDIV edge after the MMD's release, which the walk's lengthened first cycle then moves, the pump's start offset is that of the first DDIV edge after CP_EN rises, and the pump's run gives the largest and the mean REF to DDIV offset over the 100 ns after it.
 
 The figures of the three runs are listed below.
 

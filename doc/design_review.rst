@@ -309,3 +309,8 @@ Runs after the wake work found the faults below, each with its fix and the test 
      - low
      - both stated in the datasheet, section 3
      - dtc bench, kit BUFx2 on every code line; design note "MMD interface", section 4
+   * - F-3
+     - At ss and -40 °C the wake's preset and hold sit up to 1.4 mV high, so relock takes 1.094 us
+     - high
+     - unbiased hold code; drive offset searched at mid code
+     - rows relock_ss_cold and relock_phase_ss_cold

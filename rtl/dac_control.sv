@@ -225,16 +225,23 @@ module dac_control #(
     // In fine tracking the code steps by one LSB about VCTRL at every
     // decision, so the code of one decision can be a whole LSB (0.68 mV)
     // off, and a hold from it leaves the wake with a VC1 error that drains
-    // for most of a microsecond. The code that leaves the block is a mean
-    // over about eight fine decisions, in 1/16 LSB, rounded. Outside fine
-    // tracking the mean follows the code at once.
+    // for most of a microsecond. The block keeps a mean over about eight
+    // fine decisions, in 1/16 LSB. Outside fine tracking the mean follows
+    // the code at once.
+    //
+    // A dither between codes c and c + 1 has its mean half an LSB above c,
+    // and the comparator's offset from the search is the code below the
+    // crossing, on average half an LSB below the offset. So the code that
+    // leaves the block is the mean less half an LSB, rounded, which is the
+    // mean's whole part: VCTRL's own code then errs by less than one LSB and
+    // by none on average (design note "DAC code bias at a wake").
     logic        [13:0] code_mean;
     logic        [9:0]  raw_next;
     logic signed [14:0] mean_error;
 
     assign raw_next   = higher_sync ? track_up : track_down;
     assign mean_error = $signed({1'b0, raw_next, 4'd0}) - $signed({1'b0, code_mean});
-    assign mean_code  = (code_mean[13:4] == 10'd1023) ? 10'd1023 : code_mean[13:4] + {9'd0, code_mean[3]};
+    assign mean_code  = code_mean[13:4];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

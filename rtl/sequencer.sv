@@ -611,8 +611,8 @@ module sequencer #(
                                     else
                                         band      <= band_kept;
                                     state <= S_GAIN;
-                                    step  <= GAIN_LOW;
-                                    timer <= 16'(GAIN_SETTLE_CYCLES);
+                                    step  <= GAIN_DRIVE;
+                                    timer <= 16'd3;
                                 end
                                 default: ;
                             endcase
@@ -634,24 +634,29 @@ module sequencer #(
                                         step      <= GAIN_HIGH;
                                         timer     <= 16'(GAIN_SETTLE_CYCLES);
                                     end else begin
-                                        count_high <= counter_count;
-                                        step       <= GAIN_DRIVE;
-                                        timer      <= 16'd3;
+                                        count_high  <= counter_count;
+                                        step        <= GAIN_PUMP;
+                                        pump_index  <= 6'd0;
+                                        pump_passed <= 6'd0;
                                     end
                                 end
                             end
 
-                            // The drive has held VCTRL at the upper code for
-                            // the whole count, so C1 has followed it and VCTRL
-                            // stays put when the drive lets go.
+                            // The drive's offset is measured first, at the
+                            // mid code that the drive has held through the
+                            // whole band search, so C1 has followed it and
+                            // VCTRL stays put when the drive lets go. After
+                            // the upper code's 2 us count C1 would still lag
+                            // the step from the lower code (0.19 mV at ss and
+                            // -40 C), and the search would read that lag as
+                            // drive offset into every wake's preset.
                             GAIN_DRIVE: if (timer == 16'd0 && dac_done) begin
                                 if (dac_fail) begin
                                     state    <= S_FAIL;
                                     cal_fail <= 1'b1;
                                 end else begin
-                                    step        <= GAIN_PUMP;
-                                    pump_index  <= 6'd0;
-                                    pump_passed <= 6'd0;
+                                    step  <= GAIN_LOW;
+                                    timer <= 16'(GAIN_SETTLE_CYCLES);
                                 end
                             end
                             GAIN_PUMP: begin
@@ -1041,7 +1046,9 @@ module sequencer #(
             else
                 dac_mode <= MODE_PRESET;
 
-            if (state == S_GAIN)
+            if (state == S_GAIN && step == GAIN_DRIVE)
+                preset_code <= 10'(MID_CODE);
+            else if (state == S_GAIN)
                 preset_code <= (step == GAIN_LOW) ? 10'(GAIN_CODE_LOW) : 10'(GAIN_CODE_HIGH);
             else if (state == S_WAKE)
                 preset_code <= true_code;

@@ -37,7 +37,9 @@ margin at the sign-off corners too (datasheet, section 7).
 3. Fix
 ------
 
-None yet. The misses stand in signoff/pending under crossings.
+The relock misses at ss and -40 °C came from a bias of the DAC's hold
+and preset codes, mended in the logic (design note "DAC code bias at a
+wake"). The other misses stand in signoff/pending under crossings.
 
 4. Run
 ------
