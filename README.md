@@ -85,7 +85,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The model bench ran seven times in that sign-off: three corners, the crossing of row bandwidth_ss_cold and the planted filter fault at the three corners. The configuration of this tree adds two more, the crossings of rows relock_ss_cold and relock_phase_ss_cold at slow transistors, -40 °C, 0.70 and 0.735 V.
+The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of `.ci/run` on commit 3bbf9d8 had passed the tests (436) and the lock check and was still in the spec check after 114 minutes, over the 100-minute limit, with the model bench at 4,147 to 4,596 s and the loop bench at 3,441 to 3,887 s of CPU a run, about twice those of the run of 52735e1; its end was not seen (signoff/pending: ci_time). The model bench ran seven times in the sign-off of 52735e1: three corners, the crossing of row bandwidth_ss_cold and the planted filter fault at the three corners. The configuration of this tree adds two more, the crossings of rows relock_ss_cold and relock_phase_ss_cold at slow transistors, -40 °C, 0.70 and 0.735 V.
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
