@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# modelsim.py   Icarus runs of the real-number model
+# modelsim.py   Verilator runs of the real-number model
 # ------------------------------------------------------------------
 
 import os
@@ -211,22 +211,34 @@ def ratio(n, denominator_limit=255):
     return nint, rest.numerator, rest.denominator
 
 
-def compile_model(workdir, rtl=None):
-    """Compile the model bench with the RTL into workdir, once."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    program = workdir / "model_bench.vvp"
-    if program.exists():
-        return program
+# Verilator builds the model bench with its timing support. The model's
+# delays are computed at run time, which Verilator warns of (ZERODLY);
+# lint and style warnings of the RTL are the logic flow's to judge.
+VERILATOR_FLAGS = ["--binary", "--timing", "-O3", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+                   "--top-module", "model_bench", "-j", "2"]
+
+
+def model_sources(rtl=None):
+    """The model's files, the RTL and the model bench, in compile order."""
     rtl_files = sorted(Path(rtl or ROOT / "rtl").glob("*.sv"))
     if not rtl_files:
         raise ModelError("no RTL found for the model")
-    sources = [ROOT / "model" / name for name in MODEL_FILES] + rtl_files + [ROOT / "model" / "model_bench.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "model_bench"] + [str(s) for s in sources],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
+    return [ROOT / "model" / name for name in MODEL_FILES] + rtl_files + [ROOT / "model" / "model_bench.sv"]
+
+
+def compile_model(workdir, rtl=None):
+    """Build the model bench with the RTL into workdir, once, and return the program's path."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    program = workdir / "obj" / "Vmodel_bench"
+    if program.exists():
+        return program
+    sources = model_sources(rtl)
+    done = subprocess.run(["verilator"] + VERILATOR_FLAGS + ["-Mdir", str(workdir / "obj")]
+                          + [str(s) for s in sources], capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
         program.unlink(missing_ok=True)
-        raise ModelError(f"iverilog failed:\n{done.stderr[-3000:]}")
+        raise ModelError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-3000:]}")
     return program
 
 
@@ -251,7 +263,7 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
         raise ModelError(f"no parameter file {params_path}")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    # vvp runs in workdir, so the program's path must not be relative
+    # the program runs in workdir, so its path must not be relative
     program = Path(program or compile_model(workdir)).resolve()
 
     n = options.pop("n", SPUR_N if scenario == "spur" else 18.4)
@@ -262,9 +274,11 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
     arguments += [f"+{name}={value}" for name, value in options.items()]
 
     log = workdir / f"{scenario}_{seed}.log"
-    stdout, cpu = timed(["vvp", "-n", str(program)] + arguments, workdir, log, scenario)
+    # Every $error is printed and the run goes on, as the model's checks count them
+    arguments.append("+verilator+error+limit+1000000")
+    stdout, cpu = timed([str(program)] + arguments, workdir, log, scenario)
     try:
-        errors = [line for line in stdout.splitlines() if line.startswith(("ERROR", "FATAL"))]
+        errors = assertion_lines(stdout)
         if errors:
             raise ModelError(f"{scenario}: {len(errors)} model assertions failed, first: {errors[0]}")
         figures = check_figures(parse_figures(stdout), scenario, stdout)
@@ -279,6 +293,14 @@ def run(params_path, scenario, workdir, seed=1, program=None, **options):
         raise
     figures["cpu_s"] = cpu
     return figures
+
+
+ASSERTION = re.compile(r"^(\[[^\]]*\] )?(%Error|%Fatal|ERROR|FATAL)")
+
+
+def assertion_lines(text):
+    """Lines in which a check of the model failed: Verilator's $error and $fatal ("[time] %Error: ..."), and Icarus's."""
+    return [line for line in text.splitlines() if ASSERTION.match(line)]
 
 
 def timed(argv, workdir, log, scenario):
@@ -298,7 +320,7 @@ def timed(argv, workdir, log, scenario):
         process.returncode = os.waitstatus_to_exitcode(status)
     text = Path(log).read_text(errors="replace")
     if process.returncode != 0:
-        raise ModelError(f"{scenario}: vvp exited with {process.returncode}\n{text[-2000:]}",
+        raise ModelError(f"{scenario}: the model exited with {process.returncode}\n{text[-2000:]}",
                          {"cpu_s": usage.ru_utime + usage.ru_stime})
     return text, usage.ru_utime + usage.ru_stime
 

@@ -308,11 +308,11 @@ ff_0v735_m40c  18 + 254/255     19.91          172           180          176.6
 7 Model
 =======
 
-The real-number model in model/ wraps the unchanged RTL in Icarus with one file a block. The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with the pump code that the logic picked and Kv from a ring run on transistors at each N's lock point.
+The real-number model in model/ wraps the unchanged RTL with one file a block; the model bench builds it with Verilator and the logic bench runs it in Icarus (design note "Model bench run time and its simulator"). The ring and MMD run at DIV-edge resolution, the filter is solved exactly between events, and the ring and reference carry seeded random jitter whose size is an estimate from the noise budget of the plan, not a simulation. The model bench (`signoff sim signoff/atiwakeclock.toml model --corner C`) measures every parameter of the model from block runs at its corner (design note "Model bench parameters") and then runs the model. Bandwidth and phase margin come from the loop equations in atiwake/loopeq.py with the pump code that the logic picked and Kv from a ring run on transistors at each N's lock point.
 
 A model row counts as met only when it holds over N = 16.25 to 19.2, over five seeds and with the jitter at 0 to 2 times its estimate. The fractions that the cases run are 1/4 (N = 16.25), 2/5 (18.4), 1/5 (19.2) and 1/64 (the spur), and for the row spur_fractions also 18 + 1/2, 18 + 1/3, 18 + 1/16, 18 + 1/128, 18 + 7/200, 18 + 254/255 and 16 + 1/255, so M runs from 2 to 255 and the DTC gain's LMS is judged at fraction periods whose tone lies inside the loop bandwidth. Of the pump's restarts the relock cases run the wake, and none runs a band move or a relock after a loss of lock. The model step runs 89 cases a corner, four side by side, each with its own cold start: cold starts at N = 16.25, 18.4 and 19.2 for seeds 1 to 5 with the jitter at its estimate, and for seed 1 at 0 and 2 times; relocks at N = 18.4 for seeds 1 to 5, at 0 and 2 times for seed 1, and at N = 16.25 and 19.2 once each, and the same wakes from the wake bench's start state; the spur at each of the eight fractions for seeds 1 to 5 and at 0 and 2 times for seed 1; and a locked run at N = 18.4. Each row prints the worst of its cases, and a case that does not lock withholds the row's figure (design note "Model figures over N, seeds and jitter"). The cold start row takes every case's cold start, the long fractions among them. Bandwidth and phase margin come from the loop equations at each N with the pump code that the logic picked there and the Kv of the lock band. After the cold starts the model step runs the ring on transistors at each N's mean lock VCTRL and 10 mV either side and adds that lock pair to its table, and a 5 ps REF step in the model at each N, from the state of its cold start without jitter, is fitted by the same equations with one free factor on the loop gain. The project row bandwidth_step_error_pct takes the worst difference of the fitted bandwidth from the equations' over N (design notes "Oscillator gain at the lock point" and "Bandwidth at every N from its own lock point"). The spur is read from the output phase, detrended and folded over 512 periods of the fraction, with the noise floor of each line printed beside it. Every spur record must stay within half a VCO cycle of N cycles a REF cycle and end with LOCK high, or the row is not printed.
 
-The model rows at each corner are listed below, all model figures. The band, Kv, bandwidth, step error, phase margin, DTC INL and area rows are from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step on the schematic (ATIWAKE_MODEL_WORKERS=4), whose parameter files are the committed ones. The cold start, relock, spur and retest rows are from the model step of this tree on the committed parameter files (`python3 benches/model.py --params model/params/C.txt --out DIR` with ATIWAKE_MODEL_WORKERS=2, five such runs side by side on 8 cores, so the CPU times are those of a loaded machine). A model step on its own has no lock pairs at N = 16.25 and 19.2 and prints no bandwidth rows. With the hold code and drive offset order of this tree (section 6.2) the gain measurement picks a pump code one step apart from that of the logic before at N = 19.2 in some seeds at tt and ss (the cold cases of both logics on the committed parameter files), so the bandwidth rows of this logic are those that the sign-off prints. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
+The model rows at each corner are listed below, all model figures, from the model bench of this tree at each corner (`signoff sim signoff/atiwakeclock.toml model --corner C`, ATIWAKE_MODEL_WORKERS=4, its parameter step on the schematic and its model step in Verilator; the three corners and the three crossings at ss and -40 °C side by side on 8 cores, so the CPU times are those of a loaded machine). Their parameter files equal the committed ones. The relock rows take the fine delay of the phase walk (section 6, design note "Fine delay at wake") and the VC1 drift of the 100 ms standby run, in which no drift is resolved.
 
 ==================================  ==========  ==========  ==========  ===============
 Figure (bench model)                tt          ss          ff          Limit
@@ -327,37 +327,40 @@ bandwidth_mhz, worst over N         5.44        3.51        5.71        3.0 to 7
 bandwidth_step_error_pct            0.90        0.49        1.32        at most 5
 phase_margin_deg, worst over N      62.7        60.2        62.3        at least 55
 cold_start_us, worst of 89          18.89       18.92       19.91       at most 20
-relock_us, worst of 18              0.874       0.710       0.798       at most 1.0
-relock_phase_ps, worst of 18        5.99        4.76        6.52        at most 10
+relock_us, worst of 18              0.710       0.710       0.798       at most 1.0
+relock_phase_ps, worst of 18        5.83        4.76        5.43        at most 10
 spur_dbc, worst of 7                -50.7       -49.1       -50.5       at most -35
-spur_fractions_dbc, worst of 56     -47.1       -47.3       -38.8       at most -35
+spur_fractions_dbc, worst of 56     -47.1       -47.3       -38.7       at most -35
 retests a ms, N = 18.4              0           0           0
 retests and losses a ms, 18 + 1/64  0, 0        0, 0        0, 0
 DTC INL over every code, LSB        0.33        0.31        0.75
 area_estimate_um2                   14,617      16,804      12,430      stretch
-model step CPU, s                   2,702       2,787       2,586
+model step CPU, s                   140         177         133
+model bench CPU, s                  1,190       1,445       1,214
 ==================================  ==========  ==========  ==========  ===============
 
 The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
 The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
 
-The worst spur of each fraction is listed below, in dBc, from the model step of this tree on the committed parameter files.
+The worst spur of each fraction is listed below, in dBc, from the same runs.
 
 ===============  ==========  ==========  ==========
 Fraction         tt          ss          ff
 ===============  ==========  ==========  ==========
-18 + 1/2         -60.8       -63.9       -63.9
-18 + 1/3         -67.8       -64.2       -66.2
-18 + 1/16        -55.6       -62.1       -61.8
+18 + 1/2         -68.1       -64.0       -67.3
+18 + 1/3         -61.3       -62.8       -63.6
+18 + 1/16        -55.6       -61.0       -58.8
 18 + 1/64        -50.7       -49.1       -50.5
-18 + 1/128       -47.1       -48.9       -48.8
+18 + 1/128       -47.1       -49.0       -49.2
 18 + 7/200       -49.9       -52.7       -50.4
-18 + 254/255     -49.5       -47.3       -38.8
-16 + 1/255       -48.6       -51.0       -43.8
+18 + 254/255     -50.1       -47.3       -38.7
+16 + 1/255       -48.6       -51.0       -42.3
 ===============  ==========  ==========  ==========
 
-The slowest cold starts are at the long fraction periods (N = 18 + 254/255 at tt and ff, 18 + 1/128 at ss), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 15.06 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.87 us at tt, 0.55 to 0.71 us at ss and 0.55 to 0.73 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 to 0.57 us at tt and ss and 0.55 to 0.80 us at ff with mean phases within 4.3, 2.9 and 6.5 ps. In the model's own wakes of those cases, after 10 us of standby, VCTRL and VC1 start the pump within -0.61 to +0.76 mV and -0.54 to +0.28 mV of their levels before standby at the three corners (design note "DAC code bias at a wake"). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+The slowest cold starts are at the long fraction periods (N = 16 + 1/255 at tt, 18 + 1/128 at ss, 18 + 254/255 at ff), where the LMS moves in windows of one fraction period, about 1 us, so they leave a margin of less than one window. The cold starts at N = 16.25, 18.4 and 19.2 take at most 14.81, 16.86 and 15.06 us at tt, ss and ff. The relock rows are the worst of two sets of nine wakes: the model's own standby and wake (0.55 to 0.71 us at tt, 0.57 to 0.71 us at ss and 0.55 to 0.70 us at ff), and the same wakes started at the pump's start from the state that the wake bench measured on transistors at the corner (section 8, design note "Relock from the wake start state"), which took 0.55 to 0.57 us at tt and ss and 0.55 to 0.80 us at ff with mean phases within 4.3, 2.9 and 4.7 ps. In the model's own wakes of those cases, after 10 us of standby, VCTRL and VC1 start the pump within -0.57 to +0.76 mV and -0.55 to +0.28 mV of their levels before standby at the three corners (design note "DAC code bias at a wake"). The relock cases move by tens of nanoseconds with small changes of the logic or the parameters. Relock is above the stretch target of 0.5 us at every corner. No jitter figure is given yet, because the noise budget is not built.
+
+The two crossing tables below come from runs of the model in Icarus, before the model bench built it with Verilator. The cases without jitter agree between the two simulators, and the jittered cases draw another sequence in each (design note "Model bench run time and its simulator").
 
 The model bench also ran at every crossing of ss, tt and ff transistors with 0.665, 0.70 and 0.735 V and -40, 25 and 125 °C, each with its corner's passives (`make model-crossings` on commit 8d04349, 1,571 to 1,906 s of CPU a run and 2 hours 9 minutes in all on 8 cores with other runs beside it, model, lock runs on the schematic). The crossing of tt transistors, 0.665 V and -40 °C was run on commit bdd35cf, whose BBPD lock runs are run again at half the step where the solver stops on its time step, as the fine run did there at 1 ps (design note "BBPD lock runs of the parameter step at the low supply and -40 °C"). Each entry below is the worst bandwidth and the least phase margin over the cold starts at N = 16.25, 18.4 and 19.2, for seeds 1 to 5 with the jitter at its estimate and for seed 1 at 0 and 2 times, in MHz and degrees.
 
@@ -377,7 +380,7 @@ ff     125 °C   6.03, 62.4      6.29, 62.3      6.40, 62.4
 
 Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc and the spur over fractions at most -38.8 dBc. Two other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (design note "Model bench at the crossings of the ranges", signoff/pending: crossings). These figures come from the logic before the hold code and drive offset order of section 6.2.
 
-With the logic of this tree the relock cases ran at the 24 crossings where the parameter step runs. The parameter step ran at 20 of them on this tree (`ATIWAKE_MODEL=params signoff sim signoff/atiwakeclock.toml model --corner C --at vdd=V --at temp=T`, ATIWAKE_MODEL_WORKERS=2), and the 18 relock cases of the model step (relock and wake_state, the cases of the relock rows) ran on each parameter file through a short script outside the repository that calls the model bench's own case list and row code, 70 to 114 s of CPU a crossing. At ss_0v665_125c and ff_0v735_m40c (committed parameter files) and at ss, -40 °C, 0.70 and 0.735 V (parameter files of the model bench on commit 83cd94b, whose circuits this tree keeps) the entries are from the whole model step of this tree (section 7, design note "DAC code bias at a wake"), and at tt_0v70_25c both gave 0.874 us. Each entry is the worst relock in us and the largest mean phase at lock detect in ps over the 18 cases, model figures.
+With the logic of this tree the relock cases ran at the 24 crossings where the parameter step runs. The parameter step ran at 20 of them on this tree (`ATIWAKE_MODEL=params signoff sim signoff/atiwakeclock.toml model --corner C --at vdd=V --at temp=T`, ATIWAKE_MODEL_WORKERS=2), and the 18 relock cases of the model step (relock and wake_state, the cases of the relock rows) ran on each parameter file through a short script outside the repository that calls the model bench's own case list and row code, 70 to 114 s of CPU a crossing. At ss_0v665_125c and ff_0v735_m40c (committed parameter files) and at ss, -40 °C, 0.70 and 0.735 V (parameter files of the model bench on commit 83cd94b, whose circuits this tree keeps) the entries are from the whole model step of this tree (section 7, design note "DAC code bias at a wake"), and at tt_0v70_25c both gave 0.874 us; in Verilator the sign-off's crossing runs of this tree at ss, -40 °C read 0.918 us and 6.59 ps at 0.70 V and 0.794 us and 6.10 ps at 0.735 V, with cold starts of 18.89 and 21.46 us there. Each entry is the worst relock in us and the largest mean phase at lock detect in ps over the 18 cases, model figures.
 
 =====  =======  ==============  ==============  ==============
 Proc.  Temp     0.665 V         0.700 V         0.735 V

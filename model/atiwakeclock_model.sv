@@ -78,9 +78,9 @@ module atiwakeclock_model #(
             next_s = real'(ref_count) * REF_PERIOD_S + ref_shift_s;
             if (jitter_scale > 0.0)
                 next_s += jitter_scale * ref_jitter_s * gauss(REF_NOISE);
-            if (next_s > $realtime * 1e-9)
-                #((next_s - $realtime * 1e-9) * 1e9);
-            ref_rise_s = $realtime * 1e-9;
+            if (next_s > $realtime / 1e9)
+                #((next_s - $realtime / 1e9) * 1e9);
+            ref_rise_s = $realtime / 1e9;
             ref_clk = 1'b1;
             #(REF_PERIOD_S / 2.0 * 1e9);
             ref_clk = 1'b0;
@@ -93,7 +93,7 @@ module atiwakeclock_model #(
             // A stopped REF comes back on its own grid
             if (ref_stopped) begin
                 wait (!ref_stopped);
-                ref_count = longint'($floor(($realtime * 1e-9 - ref_shift_s) / REF_PERIOD_S));
+                ref_count = longint'($floor(($realtime / 1e9 - ref_shift_s) / REF_PERIOD_S));
             end
         end
     end
@@ -208,14 +208,14 @@ module atiwakeclock_model #(
     logic output_sampled = 1'b0;
 
     always @(posedge ddiv) begin
-        phase_error_s = $realtime * 1e-9 - ref_rise_s;
+        phase_error_s = $realtime / 1e9 - ref_rise_s;
         if (phase_error_s > REF_PERIOD_S / 2.0)
             phase_error_s -= REF_PERIOD_S;
         phase_sampled = ~phase_sampled;
     end
 
     always @(posedge ref_clk) begin
-        output_phase   = phase + frequency * ($realtime * 1e-9 - phase_time);
+        output_phase   = phase + frequency * ($realtime / 1e9 - phase_time);
         output_sampled = ~output_sampled;
     end
 
@@ -243,7 +243,7 @@ module atiwakeclock_model #(
 
     always @(posedge logic_top.ref_lost)
         if (!ref_stopped)
-            $error("model: the REF watch fired with REF running at %0.3f us", $realtime * 1e-3);
+            $error("model: the REF watch fired with REF running at %0.3f us", $realtime / 1e3);
 
     always @(posedge div)
         if (!ref_stopped && logic_top.armed_div === 1'b1 && logic_top.ref_lost === 1'b0

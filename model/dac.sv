@@ -89,7 +89,7 @@ module dac (
 
     function automatic real hold_level(input logic [9:0] code);
         return level(code) + dac_hold_offset_v
-               + leak_vc1_v_per_s * standby_scale * ($realtime * 1e-9 - hold_start);
+               + leak_vc1_v_per_s * standby_scale * ($realtime / 1e9 - hold_start);
     endfunction
 
     initial begin
@@ -110,7 +110,7 @@ module dac (
     end
 
     always @(posedge hold)
-        hold_start = $realtime * 1e-9;
+        hold_start = $realtime / 1e9;
 
     always @(vcode or en or hold) begin
         if (en === 1'b1 && hold === 1'b1) begin

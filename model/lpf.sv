@@ -84,7 +84,7 @@ module lpf #(
 
     // Bench access to the state, for runs that start from a given point
     task automatic set_state(input real vctrl_value, input real vc1_value);
-        advance($realtime * 1e-9);
+        advance($realtime / 1e9);
         vctrl   = vctrl_value;
         vc1     = vc1_value;
         updated = ~updated;
@@ -106,14 +106,14 @@ module lpf #(
         c2 = lpf_c2_f;
         forever begin
             #(STEP_S * 1e9);
-            advance($realtime * 1e-9);
+            advance($realtime / 1e9);
         end
     end
 
     // The state is brought up to now with the old inputs before the new ones apply
     always @(i_pump or v_drive or g_drive or v_hold or g_hold) begin
         if (loaded)
-            advance($realtime * 1e-9);
+            advance($realtime / 1e9);
         applied_i  = i_pump;
         applied_vd = v_drive;
         applied_gd = g_drive;
@@ -124,7 +124,7 @@ module lpf #(
     // The divider asks for the state at the moment of an edge
     always @(refresh)
         if (loaded)
-            advance($realtime * 1e-9);
+            advance($realtime / 1e9);
 
     // ------------------------------------------------------------------
     // Checks
@@ -133,6 +133,6 @@ module lpf #(
     always @(updated)
         if (loaded && (vctrl < -0.01 || vctrl > vdd + 0.01 || vc1 < -0.01 || vc1 > vdd + 0.01))
             $error("lpf: VCTRL %.4f V or VC1 %.4f V outside 0 to VDD at %0.3f us",
-                   vctrl, vc1, $realtime * 1e-3);
+                   vctrl, vc1, $realtime / 1e3);
 
 endmodule

@@ -52,7 +52,7 @@ module mmd #(
     end
 
     function automatic real phase_now();
-        return phase + frequency * ($realtime * 1e-9 - phase_time);
+        return phase + frequency * ($realtime / 1e9 - phase_time);
     endfunction
 
     always @(rst) begin

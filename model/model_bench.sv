@@ -340,7 +340,7 @@ module model_bench;
             vc1_sum   = 0.0;
             for (int sample = 0; sample < SAMPLES; sample++) begin
                 #(REF_PERIOD_S / SAMPLES * ((sample == 0) ? 0.5 : 1.0) * 1e9);
-                model.lpf.advance($realtime * 1e-9);
+                model.lpf.advance($realtime / 1e9);
                 vctrl_sum += model.lpf.vctrl;
                 vc1_sum   += model.lpf.vc1;
             end
@@ -357,7 +357,7 @@ module model_bench;
     always @(posedge model.cp_en)
         if (state_armed) begin
             state_armed = 1'b0;
-            model.lpf.advance($realtime * 1e-9);
+            model.lpf.advance($realtime / 1e9);
             own_vctrl_error_v = model.lpf.vctrl - vctrl_before_v;
             own_vc1_error_v   = model.lpf.vc1 - vc1_before_v;
             model.lpf.set_state(vctrl_before_v + vctrl_error_v, vc1_before_v + vc1_error_v);
@@ -372,11 +372,11 @@ module model_bench;
         #((model.ref_rise_s + REF_PERIOD_S - PLACE_BEFORE_S) * 1e9 - $realtime);
 
         // Filter and ring brought up to now
-        model.lpf.advance($realtime * 1e-9);
+        model.lpf.advance($realtime / 1e9);
         #0.001;
 
         // The last DIV edge has ended, so the DTC code of the next is set
-        now_s     = $realtime * 1e-9;
+        now_s     = $realtime / 1e9;
         remaining = model.mmd.next_edge - model.mmd.phase_now();
         if (model.div !== 1'b0 || !(remaining > 0.0) || !(model.frequency > 0.0)) begin
             $display("model_error = no coming DIV edge to place at %.4f us", now_s * 1e6);
@@ -401,7 +401,7 @@ module model_bench;
             end
             begin
                 @(model.phase_sampled);
-                ddiv_seen_s = $realtime * 1e-9;
+                ddiv_seen_s = $realtime / 1e9;
             end
         join
         placed_s = ddiv_seen_s - ref_seen_s;
@@ -568,7 +568,7 @@ module model_bench;
         #(0.2);
         locked_hz = model.frequency;
         if (relative) begin
-            model.lpf.advance($realtime * 1e-9);
+            model.lpf.advance($realtime / 1e9);
             vctrl_v = model.lpf.vctrl;
             vc1_v   = model.lpf.vc1;
             $display("step_vctrl_v = %.6f", vctrl_v);
@@ -583,7 +583,7 @@ module model_bench;
         // first sample is the start error itself, as in a run from reset.
         crossing_s = model.ref_rise_s + REF_PERIOD_S + residue_error_s - residue_delay_s;
         start_hz   = ring_frequency(band, vctrl_v) * (1.0 + model.ring_drift);
-        shift_s    = (crossing_s - $realtime * 1e-9) * (locked_hz - start_hz) / start_hz;
+        shift_s    = (crossing_s - $realtime / 1e9) * (locked_hz - start_hz) / start_hz;
         model.ref_shift_s = model.ref_shift_s - start_ps * 1e-12 + residue_error_s + shift_s;
         state = model.logic_top.state;
         $display("step_ring_drift = %.6e", model.ring_drift);

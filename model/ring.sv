@@ -49,7 +49,7 @@ module ring (
     task automatic integrate();
         real now, dt, next_frequency, cycles;
 
-        now = $realtime * 1e-9;
+        now = $realtime / 1e9;
         dt  = now - phase_time;
         next_frequency = table_frequency();
         if (dt > 0.0) begin

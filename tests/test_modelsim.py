@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atiwake.modelsim import (NO_LOCK, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
+from atiwake.modelsim import (NO_LOCK, assertion_lines, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
                               parse_figures, ratio, run, run_cases, slip_cycles, spur_dbc, spur_lines, spur_over_fractions,
                               worst, worst_bandwidth)
 
@@ -203,7 +203,7 @@ def test_case_names_and_lock_failures():
     assert Case("cold", 18.4, 2, 0.0).name != Case("cold", 18.4, 2, 2.0).name
     assert NO_LOCK.search("cold: no lock within 60.0 us (state 5)")
     assert NO_LOCK.search("relock: no relock after 1000 us of standby")
-    assert not NO_LOCK.search("cold: vvp exited with 1")
+    assert not NO_LOCK.search("cold: the model exited with 1")
     with pytest.raises(ModelError, match="share a name"):
         run_cases("absent.txt", [Case("cold", 18.4, 1, 1.0)] * 2, "unused")
     with pytest.raises(ModelError, match="no model cases"):
@@ -212,25 +212,38 @@ def test_case_names_and_lock_failures():
 
 # Build
 
-def test_model_compiles_with_the_rtl(tmp_path):
-    program = compile_model(tmp_path)
+def test_model_check_failures_are_found():
+    text = ("cold_start_us = 13.2\n[503082047] %Error: ring.sv:130: Assertion failed in ring: VCTRL 0.8000 V\n"
+            "-Info: ring.sv:130: Verilog $stop, ignored due to +verilator+error+limit\n%Warning: a note\n"
+            "%Fatal: bbpd.sv:31: bbpd: threshold\nERROR: lpf: VCTRL\nmodel_done = 1\n")
+    assert assertion_lines(text) == ["[503082047] %Error: ring.sv:130: Assertion failed in ring: VCTRL 0.8000 V",
+                                     "%Fatal: bbpd.sv:31: bbpd: threshold", "ERROR: lpf: VCTRL"]
+    assert assertion_lines("cold_start_us = 13.2\n  %Error in the middle\nmodel_done = 1\n") == []
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return compile_model(tmp_path_factory.mktemp("model_build"))
+
+
+def test_model_compiles_with_the_rtl(program):
     assert program.is_file()
 
 
-def test_jitter_scale_reaches_the_model(tmp_path, monkeypatch):
+def test_jitter_scale_reaches_the_model(tmp_path, monkeypatch, program):
     params = Path(__file__).resolve().parent.parent / "model" / "params" / "tt_0v70_25c.txt"
     monkeypatch.chdir(tmp_path)
-    figures = run(params, "cold", "relative", seed=2, jitter=2)
+    figures = run(params, "cold", "relative", seed=2, program=program, jitter=2)
     assert figures["jitter_scale"] == 2.0
     assert figures["cpu_s"] > 0
     assert figures["cold_start_us"] > 0
 
 
-def test_garbled_parameter_file_fails_in_the_model(tmp_path):
+def test_garbled_parameter_file_fails_in_the_model(tmp_path, program):
     params = tmp_path / "broken.txt"
     params.write_text("# written by hand\ncorner tt_0v70_25c\nvdd 0.7\nring 0 0.2 four\n")
     with pytest.raises(ModelError):
-        run(params, "cold", tmp_path / "work")
+        run(params, "cold", tmp_path / "work", program=program)
 
 
 # Spur over fractions

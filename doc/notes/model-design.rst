@@ -5,8 +5,10 @@ Real-number model
 ---------
 
 The model in ``model/`` wraps the unchanged logic top ``atiwakeclock_logic``
-with SystemVerilog models of the analog blocks, one block a file, and runs in
-Icarus Verilog 13 (``iverilog -g2012``). It is event driven, and nothing is
+with SystemVerilog models of the analog blocks, one block a file. The model
+bench builds it with Verilator 5.046 and the logic bench runs it in Icarus
+Verilog 13 (design note "Model bench run time and its simulator"); the
+text below was first run in Icarus alone. It is event driven, and nothing is
 evaluated at the VCO rate. The ring's phase is integrated in cycles between
 events, and the divider places each DIV edge where that phase reaches
 16 + P cycles past the last one, plus the MMD delay. The filter is solved

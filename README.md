@@ -50,23 +50,23 @@ The table below holds every row of the specification and the project's own rows 
 | Bandwidth of a fit to the model's REF step against the equations, worst of N (project row) | at most 5% | 0.90 | 0.49 | 1.32 | model, lock runs on the schematic |
 | Phase margin, worst of N | at least 55° | 62.7 | 60.2 | 62.3 | model, lock runs on the schematic |
 | Cold start to lock, worst of 89 cases | at most 20 us | 18.89 | 18.92 | 19.91 | model |
-| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.874 | 0.710 | 0.798 | model |
-| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.99 | 4.76 | 6.52 | model |
-| Relock and its mean phase at ss transistors, -40 °C, 0.70 and 0.735 V (project rows) | at most 1.0 us, 10 ps | | 0.918 and 0.854 us, 6.59 and 6.75 ps | | model |
+| Relock from standby, worst of 18 cases (9 from the wake bench's start states) | at most 1.0 us (stretch 0.5) | 0.710 | 0.710 | 0.798 | model |
+| Mean phase at relock, worst of 18 cases | at most 10 ps | 5.83 | 4.76 | 5.43 | model |
+| Relock and its mean phase at ss transistors, -40 °C, 0.70 and 0.735 V (project rows) | at most 1.0 us, 10 ps | | 0.918 and 0.794 us, 6.59 and 6.10 ps | | model |
 | Wake on transistors: VCTRL, VC1 at the pump's start against before standby | within 2 mV, 1 mV (bench not in the configuration, pending) | -0.86, -0.38 mV | -0.85, -0.42 mV | -0.52, -0.46 mV (before the fine delay) | wake bench (make wake-state) on the tree before this bias and hold code, schematic |
 | Fractional spur, N = 18 + 1/64, worst of 7 cases | at most -35 dBc | -50.7 | -49.1 | -50.5 | model |
-| Fractional spur over eight fractions, M = 2 to 255, worst of 56 cases (project row) | at most -35 dBc | -47.1 | -47.3 | -38.8 | model |
+| Fractional spur over eight fractions, M = 2 to 255, worst of 56 cases (project row) | at most -35 dBc | -47.1 | -47.3 | -38.7 | model |
 | Area estimate | stretch | 14,617 um² | 16,804 um² | 12,430 um² | model bench, estimate |
 | Jitter, 10 kHz to 125 MHz | at most 5 ps | not built (pending) | | | model, estimate |
 | Power at 4.8 GHz, standby power | 32 mW, 0.3 mW | not built (pending) | | | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged), and the DTC figures from that of commit a96ad89. The BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the DAC figures from the dac bench on this tree. The bias, pump, cp_start and bbpd_lock figures are from `signoff sim` at each corner on this tree, the bias range with `--at temp=-40,125 --at vdd=0.665,0.735`. The loop and model-against-transistor figures, with the CPU seconds of each run, are from the sign-off of the clean-clone `.ci/run` on commit 52735e1 (section 3). The bandwidth, step error and phase margin figures are from the model bench at each corner in `make model-crossings` on commit 8d04349, with its own parameter step (datasheet, section 7), the bandwidth at ss, 0.665 V and -40 °C among them, on the logic before the hold code of this tree. The cold start, relock and spur figures are from the model step of this tree on the committed parameter files, and the relock at ss, -40 °C, 0.70 and 0.735 V from the model step of this tree on the parameter files of the model bench run there (`python3 benches/model.py --params FILE`). Each model row is the worst over its cases at N = 16.25, 18.4 and 19.2 (the spur at N = 18 + 1/64), seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times. The spur over fractions adds M up to 255, and of the pump's restarts only the wake is run (datasheet, section 7). The model bench over every crossing of process, supply and temperature held the bandwidth and phase margin wherever it ran on commit 8d04349 and missed the cold start at some crossings, and the relock cases of this tree's logic are within 1 us at every crossing that they ran (datasheet, section 7, signoff/pending: crossings). The wake figures are from `make wake-state` on the tree before the bias and the DAC hold code of this tree (at ff_0v735_m40c from the run before the fine delay of the phase walk, whose rerun stopped before standby), whose state files the model's relock rows take (datasheet, section 8).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged), and the DTC figures from that of commit a96ad89. The BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the DAC figures from the dac bench on this tree. The bias, pump, cp_start and bbpd_lock figures are from `signoff sim` at each corner on this tree, the bias range with `--at temp=-40,125 --at vdd=0.665,0.735`. The loop and model-against-transistor figures, with the CPU seconds of each run, are from the sign-off of the clean-clone `.ci/run` on commit 52735e1 (section 3). The model figures are from the model bench of this tree at each corner and at ss, -40 °C, 0.665, 0.70 and 0.735 V (`signoff sim signoff/atiwakeclock.toml model --corner C`, its own parameter step on the schematic and its model step in Verilator, datasheet, section 7). Each model row is the worst over its cases at N = 16.25, 18.4 and 19.2 (the spur at N = 18 + 1/64), seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times. The spur over fractions adds M up to 255, and of the pump's restarts only the wake is run (datasheet, section 7). The model bench over every crossing of process, supply and temperature held the bandwidth and phase margin wherever it ran on commit 8d04349 and missed the cold start at some crossings, and the relock cases of this tree's logic are within 1 us at every crossing that they ran (datasheet, section 7, signoff/pending: crossings). The wake figures are from `make wake-state` on the tree before the bias and the DAC hold code of this tree (at ff_0v735_m40c from the run before the fine delay of the phase walk, whose rerun stopped before standby), whose state files the model's relock rows take (datasheet, section 8).
 
 ## 2 Set-up
 
-The project needs these tools on the PATH, which the machine image carries: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH, which the machine image carries: ngspice 45 with XSPICE and d_cosim, Icarus Verilog (logic bench, reset test and co-simulation), Verilator 5 (the model bench's model runs, design note "Model bench run time and its simulator"), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands set up a fresh machine and run the work:
 
@@ -85,7 +85,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of `.ci/run` on commit 3bbf9d8 had passed the tests (436) and the lock check and was still in the spec check after 114 minutes, over the 100-minute limit, with the model bench at 4,147 to 4,596 s and the loop bench at 3,441 to 3,887 s of CPU a run, about twice those of the run of 52735e1; its end was not seen (signoff/pending: ci_time). The model bench ran seven times in the sign-off of 52735e1: three corners, the crossing of row bandwidth_ss_cold and the planted filter fault at the three corners. The configuration of this tree adds two more, the crossings of rows relock_ss_cold and relock_phase_ss_cold at slow transistors, -40 °C, 0.70 and 0.735 V.
+The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of `.ci/run` on commit 3bbf9d8 did not end within 120 minutes: it had passed the tests (436) and the lock check and was still in the spec check after 114 minutes, with the model bench at 4,147 to 4,596 s of CPU a run (its model step in Icarus 2,736 to 2,901 s) and the loop bench at 3,441 to 3,887 s, and its configuration ran the model bench nine times (three corners, three crossings at ss and -40 °C, the filter fault at three corners). The model step now runs in Verilator, 133 to 177 s a run, and the filter fault is caught by row bandwidth_ss_cold at one crossing (2.53 MHz with the fault, `signoff sim` at ss, -40 °C, 0.665 V), so the model bench runs seven times (design note "Model bench run time and its simulator"; signoff/pending: ci_time).
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
