@@ -2,9 +2,11 @@
 # modelsim.py   Verilator runs of the real-number model
 # ------------------------------------------------------------------
 
+import hashlib
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -226,20 +228,38 @@ def model_sources(rtl=None):
     return [ROOT / "model" / name for name in MODEL_FILES] + rtl_files + [ROOT / "model" / "model_bench.sv"]
 
 
+# Programs built in this process, by the digest of their sources, so that
+# runs in other work folders reuse a build of the same files
+BUILT = {}
+BUILD_LOCK = threading.Lock()
+
+
+def sources_digest(sources):
+    digest = hashlib.sha256()
+    for source in sources:
+        digest.update(str(source).encode() + b"\0" + Path(source).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def compile_model(workdir, rtl=None):
-    """Build the model bench with the RTL into workdir, once, and return the program's path."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    program = workdir / "obj" / "Vmodel_bench"
-    if program.exists():
-        return program
+    """Build the model bench with the RTL into workdir, or reuse this process's build of the same sources."""
     sources = model_sources(rtl)
-    done = subprocess.run(["verilator"] + VERILATOR_FLAGS + ["-Mdir", str(workdir / "obj")]
-                          + [str(s) for s in sources], capture_output=True, text=True)
-    if done.returncode != 0 or not program.exists():
-        program.unlink(missing_ok=True)
-        raise ModelError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-3000:]}")
-    return program
+    key = sources_digest(sources)
+    with BUILD_LOCK:
+        built = BUILT.get(key)
+        if built is not None and built.is_file():
+            return built
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        program = workdir / "obj" / "Vmodel_bench"
+        if not program.exists():
+            done = subprocess.run(["verilator"] + VERILATOR_FLAGS + ["-Mdir", str(workdir / "obj")]
+                                  + [str(s) for s in sources], capture_output=True, text=True)
+            if done.returncode != 0 or not program.exists():
+                program.unlink(missing_ok=True)
+                raise ModelError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-3000:]}")
+        BUILT[key] = program.resolve()
+        return BUILT[key]
 
 
 def run(params_path, scenario, workdir, seed=1, program=None, **options):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atiwake.modelsim import (NO_LOCK, assertion_lines, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
+from atiwake.modelsim import (NO_LOCK, assertion_lines, sources_digest, Case, ModelError, Outcome, check_figures, compile_model, event_rate,
                               parse_figures, ratio, run, run_cases, slip_cycles, spur_dbc, spur_lines, spur_over_fractions,
                               worst, worst_bandwidth)
 
@@ -228,6 +228,24 @@ def program(tmp_path_factory):
 
 def test_model_compiles_with_the_rtl(program):
     assert program.is_file()
+
+
+def test_a_build_of_the_same_sources_is_reused(program, tmp_path):
+    assert compile_model(tmp_path / "other") == program
+    assert not (tmp_path / "other").exists()
+
+
+def test_sources_digest_follows_every_byte_and_name(tmp_path):
+    first, second = tmp_path / "a.sv", tmp_path / "b.sv"
+    first.write_text("module a; endmodule\n")
+    second.write_text("module b; endmodule\n")
+    digest = sources_digest([first, second])
+    assert sources_digest([first, second]) == digest
+    assert sources_digest([second, first]) != digest
+    second.write_text("module b; endmodule \n")
+    assert sources_digest([first, second]) != digest
+    with pytest.raises(OSError):
+        sources_digest([tmp_path / "absent.sv"])
 
 
 def test_jitter_scale_reaches_the_model(tmp_path, monkeypatch, program):

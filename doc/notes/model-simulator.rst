@@ -19,8 +19,8 @@ the 56 spur cases over eight fractions: their records are 512 fraction
 periods long, up to 130,560 REF cycles at M = 255, and vvp took about
 0.6 ms of CPU a REF cycle. A perf profile of one such case put a third of
 vvp's time in its own dynamic casts and the string compares behind them,
-and an empty loop of real arithmetic took 1.6 us an iteration in the same
-vvp. The record is not what can be cut: at N = 18 + 254/255, seed 4,
+and a loop of one real product and sum took 1.6 us an iteration in the
+same vvp. The record is not what can be cut: at N = 18 + 254/255, seed 4,
 jitter 1 the spur read -49.51 dBc over 512 periods and -53.25 dBc over
 128, so a shorter record reads the spur low.
 
@@ -34,7 +34,8 @@ the same cases. The logic bench and its reset test stay in Icarus.
 In a scratch module Verilator took ``$realtime`` in a product as whole
 time units: ``$realtime * 1e-9`` gave 1e-9 at 1.2345 ns, while a
 difference or a quotient was exact. The first cold start under Verilator
-therefore placed every DIV edge on a whole nanosecond and never locked.
+therefore read the ring's phase and the phase error at whole nanoseconds,
+and its trim ended in the fail state.
 The model now reads time as ``$realtime / 1e9`` (and ``/ 1e3`` in us),
 which both simulators give alike.
 
