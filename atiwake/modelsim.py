@@ -252,12 +252,11 @@ def compile_model(workdir, rtl=None):
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
         program = workdir / "obj" / "Vmodel_bench"
-        if not program.exists():
-            done = subprocess.run(["verilator"] + VERILATOR_FLAGS + ["-Mdir", str(workdir / "obj")]
-                                  + [str(s) for s in sources], capture_output=True, text=True)
-            if done.returncode != 0 or not program.exists():
-                program.unlink(missing_ok=True)
-                raise ModelError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-3000:]}")
+        done = subprocess.run(["verilator"] + VERILATOR_FLAGS + ["-Mdir", str(workdir / "obj")]
+                              + [str(s) for s in sources], capture_output=True, text=True)
+        if done.returncode != 0 or not program.exists():
+            program.unlink(missing_ok=True)
+            raise ModelError(f"verilator failed:\n{done.stdout[-2000:]}{done.stderr[-3000:]}")
         BUILT[key] = program.resolve()
         return BUILT[key]
 

@@ -380,7 +380,7 @@ ff     125 °C   6.03, 62.4      6.29, 62.3      6.40, 62.4
 
 Where no figure is given, the parameter step stopped in its DTC table, whose operating point failed at code 252 or 253 ("Timestep too small" at the initial time point), so the model did not run. At every crossing that ran, the bandwidth held 3.0 to 7.0 MHz and the phase margin 55°, the spur at N = 18 + 1/64 read at most -43.6 dBc and the spur over fractions at most -38.8 dBc. Two other rows missed there. The cold start took 20.93 us at ss, -40 °C, 0.70 and 0.735 V (N = 16 + 1/255) and 20.44 us at ff, -40 °C, 0.70 V (N = 18 + 1/16), and at ss, 25 °C, 0.735 V the spur case at N = 18 + 1/128 without jitter did not lock within 60 us, which withheld its cold start and spur over fractions (design note "Model bench at the crossings of the ranges", signoff/pending: crossings). These figures come from the logic before the hold code and drive offset order of section 6.2.
 
-With the logic of this tree the relock cases ran at the 24 crossings where the parameter step runs. The parameter step ran at 20 of them on this tree (`ATIWAKE_MODEL=params signoff sim signoff/atiwakeclock.toml model --corner C --at vdd=V --at temp=T`, ATIWAKE_MODEL_WORKERS=2), and the 18 relock cases of the model step (relock and wake_state, the cases of the relock rows) ran on each parameter file through a short script outside the repository that calls the model bench's own case list and row code, 70 to 114 s of CPU a crossing. At ss_0v665_125c and ff_0v735_m40c (committed parameter files) and at ss, -40 °C, 0.70 and 0.735 V (parameter files of the model bench on commit 83cd94b, whose circuits this tree keeps) the entries are from the whole model step of this tree (section 7, design note "DAC code bias at a wake"), and at tt_0v70_25c both gave 0.874 us; in Verilator the sign-off's crossing runs of this tree at ss, -40 °C read 0.918 us and 6.59 ps at 0.70 V and 0.794 us and 6.10 ps at 0.735 V, with cold starts of 18.89 and 21.46 us there. Each entry is the worst relock in us and the largest mean phase at lock detect in ps over the 18 cases, model figures.
+With the logic of this tree the relock cases ran at the 24 crossings where the parameter step runs. The parameter step ran at 20 of them on this tree (`ATIWAKE_MODEL=params signoff sim signoff/atiwakeclock.toml model --corner C --at vdd=V --at temp=T`, ATIWAKE_MODEL_WORKERS=2), and the 18 relock cases of the model step (relock and wake_state, the cases of the relock rows) ran on each parameter file through a short script outside the repository that calls the model bench's own case list and row code, 70 to 114 s of CPU a crossing. At ss_0v665_125c and ff_0v735_m40c (committed parameter files) and at ss, -40 °C, 0.70 and 0.735 V (parameter files of the model bench on commit 83cd94b, whose circuits this tree keeps) the entries are from the whole model step of this tree (section 7, design note "DAC code bias at a wake"), and at tt_0v70_25c both gave 0.874 us; in Verilator the model bench of this tree at ss, -40 °C (`signoff sim` with the rows' crossings) read 0.918 us and 6.59 ps at 0.70 V and 0.794 us and 6.10 ps at 0.735 V, with cold starts of 18.89 and 21.46 us there. Each entry is the worst relock in us and the largest mean phase at lock detect in ps over the 18 cases, model figures.
 
 =====  =======  ==============  ==============  ==============
 Proc.  Temp     0.665 V         0.700 V         0.735 V
