@@ -341,7 +341,7 @@ model bench CPU, s                  1,190       1,445       1,214
 
 The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
-The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short (signoff/pending: relock_fractions).
+The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short. At slow transistors and -40 °C, wakes at N = 16 + 1/255 fail the relock row: they take over 1 us at 0.665 and 0.70 V, and at 0.735 V the mean phase at lock detect exceeds 10 ps (relock scenario of the model step, seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times, six wakes each, on parameter files of the model bench's parameter step at ss_0v665_125c with -40 °C and each supply, run apart from the sign-off; signoff/pending: relock_fractions).
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
 
@@ -396,7 +396,7 @@ ff     25 °C    0.730, 5.2      0.814, 6.0      0.770, 6.4
 ff     125 °C   0.778, 5.5      0.790, 5.7      0.758, 4.6
 =====  =======  ==============  ==============  ==============
 
-Relock is within 1 us and its mean phase within 10 ps at every crossing that ran, at most 0.946 us (ss, -40 °C, 0.665 V) and 7.0 ps. The three crossings without a figure are those where the parameter step stopped in the DTC table on commit 8d04349, whose circuits this tree keeps, and they were not run again. With this logic the cold start, spur and bandwidth rows have run only at the three corners and at ss, -40 °C, 0.70 and 0.735 V (signoff/pending: crossings).
+For the 18 cases of the relock rows (M = 4 and 5), relock is within 1 us and its mean phase within 10 ps at every crossing that ran, at most 0.946 us (ss, -40 °C, 0.665 V) and 7.0 ps. Wakes at N = 16 + 1/255 fail the relock row at slow transistors and -40 °C (this section, the paragraph on wakes at long fraction periods). The three crossings without a figure are those where the parameter step stopped in the DTC table on commit 8d04349, whose circuits this tree keeps, and they were not run again. With this logic the cold start, spur and bandwidth rows have run only at the three corners and at ss, -40 °C, 0.70 and 0.735 V (signoff/pending: crossings).
 
 The area estimate counts each transistor as (nfin + 2) fin pitches of 27 nm by (L / 21 nm + 1) gate pitches of 54 nm, each capacitor at 2 fF/um² and each resistor in squares of 500 ohm at 0.2 um with as much again for spacing. C1 takes most of it.
 

@@ -314,3 +314,8 @@ Runs after the wake work found the faults below, each with its fix and the test 
      - high
      - unbiased hold code; drive offset searched at mid code
      - rows relock_ss_cold and relock_phase_ss_cold
+   * - F-4
+     - At ss and -40 °C, wakes at N = 16 + 1/255 miss the relock row
+     - high
+     - none yet; stated in the datasheet, section 7
+     - signoff/pending: relock_fractions; the sign-off does not run these wakes

@@ -62,7 +62,7 @@ The table below holds every row of the specification and the project's own rows 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus |
 | Setup and hold slack, routing violations | 0 ns, 0 ns, 0 | not built (pending) | | | flow |
 
-The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged), and the DTC figures from that of commit a96ad89. The BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the DAC figures from the dac bench on this tree. The bias, pump, cp_start and bbpd_lock figures are from `signoff sim` at each corner on this tree, the bias range with `--at temp=-40,125 --at vdd=0.665,0.735`. The loop and model-against-transistor figures, with the CPU seconds of each run, are from the sign-off of the clean-clone `.ci/run` on commit 52735e1 (section 3). The model figures are from the model bench of this tree at each corner and at ss, -40 °C, 0.665, 0.70 and 0.735 V (`signoff sim signoff/atiwakeclock.toml model --corner C`, its own parameter step on the schematic and its model step in Verilator, datasheet, section 7). Each model row is the worst over its cases at N = 16.25, 18.4 and 19.2 (the spur at N = 18 + 1/64), seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times. The spur over fractions adds M up to 255, and of the pump's restarts only the wake is run (datasheet, section 7). The model bench over every crossing of process, supply and temperature held the bandwidth and phase margin wherever it ran on commit 8d04349 and missed the cold start at some crossings, and the relock cases of this tree's logic are within 1 us at every crossing that they ran (datasheet, section 7, signoff/pending: crossings). The wake figures are from `make wake-state` on the tree before the bias and the DAC hold code of this tree (at ff_0v735_m40c from the run before the fine delay of the phase walk, whose rerun stopped before standby), whose state files the model's relock rows take (datasheet, section 8).
+The ring figures are from the sign-off run of commit e28b74b (the ring is unchanged), and the DTC figures from that of commit a96ad89. The BBPD and bbpd_near figures are from `signoff sim signoff/atiwakeclock.toml BENCH --corner C` at each corner on these blocks as committed, and the DAC figures from the dac bench on this tree. The bias, pump, cp_start and bbpd_lock figures are from `signoff sim` at each corner on this tree, the bias range with `--at temp=-40,125 --at vdd=0.665,0.735`. The loop and model-against-transistor figures, with the CPU seconds of each run, are from the sign-off of the clean-clone `.ci/run` on commit 52735e1 (section 3). The model figures are from the model bench of this tree at each corner and at ss, -40 °C, 0.665, 0.70 and 0.735 V (`signoff sim signoff/atiwakeclock.toml model --corner C`, its own parameter step on the schematic and its model step in Verilator, datasheet, section 7). Each model row is the worst over its cases at N = 16.25, 18.4 and 19.2 (the spur at N = 18 + 1/64), seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times. The spur over fractions adds M up to 255, and of the pump's restarts only the wake is run (datasheet, section 7). The model bench over every crossing of process, supply and temperature held the bandwidth and phase margin wherever it ran on commit 8d04349 and missed the cold start at some crossings, and for the 18 cases of the relock rows (M = 4 and 5) the relock of this tree's logic is within 1 us at every crossing that they ran (datasheet, section 7, signoff/pending: crossings); for wakes at long fraction periods see the datasheet, section 7, the paragraph on them (signoff/pending: relock_fractions). The wake figures are from `make wake-state` on the tree before the bias and the DAC hold code of this tree (at ff_0v735_m40c from the run before the fine delay of the phase walk, whose rerun stopped before standby), whose state files the model's relock rows take (datasheet, section 8).
 
 ## 2 Set-up
 
