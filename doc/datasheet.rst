@@ -127,36 +127,36 @@ The dtc figures are from the sign-off run of commit a96ad89 (section 5.1). The D
 
 The bias forces the gate-source voltage of Nm1 across R1, so IREF times R1, and with it the pump current times the filter resistor, holds over the passive spread. Its mirror is slvt, so that Nm2 keeps its drain voltage and Np2 its saturation with slow transistors at 0.665 V and -40 °C (design note "Bias headroom at the low supply and -40 °C"). The bias bench solves the bias with the pump's input mirror as its load, and prints IREF scaled to the typical R1, the scale on which the logic picks the pump code. The pump bench holds VCTRL with a source and steps it over the control range at every code of both ranges. The bias, pump, cp_code0 and cp_start figures below are from `signoff sim` runs at each corner on this tree, the bias range rows with `--at temp=-40,125 --at vdd=0.665,0.735`. The dac figures are from runs of the DAC as committed, and the sign-off run of commit 9c2418e printed the same comparator kick, preset error, drive dip and drive move. LOW switches a second diode beside the output sink's mirror, so the output and the replica sinks halve together and the OTA brings the up source down with them (design note "Pump low range").
 
-=================================  ========  ========  ========  ============
-Figure                             tt        ss        ff        Limit
-=================================  ========  ========  ========  ============
-cp icp_min_ua (code 0)             12.51     12.12     15.05
-cp icp_max_ua (code 15)            39.23     36.88     47.48
-cp icp_low_min_ua (code 0, LOW)    6.38      6.31      7.65
-cp icp_low_max_ua (code 15, LOW)   20.20     19.39     24.32
-cp mismatch_max_pct, both ranges   1.19      3.91      0.39      at most 5
-cp low_ratio_error_pct             3.0       5.1       2.4
-cp leak_off_na                     0.07      6.51      -0.05
-cp_code0 code0_ok (codes 0, 16)    1         1         1         at least 1
-cp_start start_error_max_pct       0.111     0.110     0.061     at most 2
-bias iref_scaled_ua                4.548     4.544     4.619     4.1 to 5.0
-bias iref_scaled_ua, range lowest  4.403     4.544     4.300     4.1 to 5.0
-bias iref_scaled_ua, range highest 4.699     4.800     4.619     4.1 to 5.0
-bias headroom_mv (VDD less drive)  260.2     285.7     262.9
-bias headroom_mv, range lowest     176.6     155.8     192.5
-dac dac_dnl_max_lsb                0.23      2.53      0.66
-dac cmp_ok (±2 mV)                 1         1         1         at least 1
-dac cmp_kick_mv                    0.010     0.009     0.018     at most 0.1
-dac preset_strong_error_300ns_mv   0.37      0.44      0.15      at most 2
-dac drive_dip_mv                   0.049     0.037     0.065     at most 0.5
-dac reset_drive_throw_mv           0.049     0.037     0.076     at most 0.5
-dac drive_move_50ns_mv             0.330     0.529     0.248     at most 2
-dac hold_resistance_kohm           25.71     32.45     20.26
-dac hold_leak_na                   6.21      5.71      6.61
-dac offset by the ZERO search, mV  -4.44     -4.85     -3.95
-dac offset by a VCTRL sweep, mV    -4.13     -4.88     -4.13
-dac standby_uw (EN high)           41.0      32.1      55.0
-=================================  ========  ========  ========  ============
+==================================  ========  ========  ========  ============
+Figure                              tt        ss        ff        Limit
+==================================  ========  ========  ========  ============
+cp icp_min_ua (code 0)              12.51     12.12     15.05
+cp icp_max_ua (code 15)             39.23     36.88     47.48
+cp icp_low_min_ua (code 0, LOW)     6.38      6.31      7.65
+cp icp_low_max_ua (code 15, LOW)    20.20     19.39     24.32
+cp mismatch_max_pct, both ranges    1.19      3.91      0.39      at most 5
+cp low_ratio_error_pct              3.0       5.1       2.4
+cp leak_off_na                      0.07      6.51      -0.05
+cp_code0 code0_ok (codes 0, 16)     1         1         1         at least 1
+cp_start start_error_max_pct        0.111     0.110     0.061     at most 2
+bias iref_scaled_ua                 4.548     4.544     4.619     4.1 to 5.0
+bias iref_scaled_ua, range lowest   4.403     4.544     4.300     4.1 to 5.0
+bias iref_scaled_ua, range highest  4.699     4.800     4.619     4.1 to 5.0
+bias headroom_mv (VDD less drive)   260.2     285.7     262.9
+bias headroom_mv, range lowest      176.6     155.8     192.5
+dac dac_dnl_max_lsb                 0.23      2.53      0.66
+dac cmp_ok (±2 mV)                  1         1         1         at least 1
+dac cmp_kick_mv                     0.010     0.009     0.018     at most 0.1
+dac preset_strong_error_300ns_mv    0.37      0.44      0.15      at most 2
+dac drive_dip_mv                    0.049     0.037     0.065     at most 0.5
+dac reset_drive_throw_mv            0.049     0.037     0.076     at most 0.5
+dac drive_move_50ns_mv              0.330     0.529     0.248     at most 2
+dac hold_resistance_kohm            25.71     32.45     20.26
+dac hold_leak_na                    6.21      5.71      6.61
+dac offset by the ZERO search, mV   -4.44     -4.85     -3.95
+dac offset by a VCTRL sweep, mV     -4.13     -4.88     -4.13
+dac standby_uw (EN high)            41.0      32.1      55.0
+==================================  ========  ========  ========  ============
 
 The DAC's drive amplifier runs whenever EN is high, so VCTRL moves by less than 0.13 mV when the drive's switches close at a wake, where it was thrown about 0.2 V for some 25 ns (design note "Strong preset drive at enable"). At a wake HOLD falls 8 ns after the drive's switches close, so VCTRL is thrown by less than 0.07 mV beyond its levels, and VCTRL and VC1 move by at most 0.53 mV in the first 50 ns, most of it VCTRL going to the drive's level at the code (design note "DAC at a wake: drive start and VC1 hold"). The limit of 2 mV on that move (project row dac_drive_dip) is twice the 1 mV budget of VC1 through standby and below the 2.7 mV step that gave a relock of 1.0 to 1.2 us at ss. The hold's resistance and leak are read from two forced levels of VCTRL with HOLD closed and from VC1 with HOLD open, and the model's parameter step fits its VC1 hold (dac_hold_ohm, dac_hold_offset_v) from the same case. At a start from reset the drive's amplifier starts with EN, so the sequencer raises PRESET and STRONG 16 REF cycles (64 ns) after DAC_EN, and VCTRL is then thrown by at most 0.076 mV beyond its levels (project row dac_reset_drive_start), where a 12 ns wait threw it by 149 mV at tt and 14 cycles is the least that meets the row at ss (design note "Drive start after reset"). The drive start, hold and offset figures are from `signoff sim signoff/atiwakeclock.toml dac --corner C` at each corner, the reset drive start on commit 233d383 and the others on the tree before it, whose figures that commit repeated exactly (874, 957 and 913 s of CPU with the reset case). The limit of 0.5 mV on drive_dip_mv is half of the 1 mV budget of VC1 through standby, about 2 MHz at the largest Kv in use. The dac bench solves its operating points at every corner with a 1 G ohm shunt on every node, which loads VC1 and VCTRL with about 0.35 nA, so its standby figures carry that load (design note "DAC at the fast corner and the dac bench's run time"). At ss the DNL of 2.53 LSB is listed in signoff/pending. The cp_code0 bench solves the PFD, pump and filter at all 32 codes at every corner. The pump's mirrors, replica, OTA and bleed run on BIAS_EN and only its up and down switches on CP_EN, so at a wake vbp has settled before the pump starts, and the sequencer starts the pump no sooner than 36 REF cycles (144 ns) after BIAS_EN (design note "Pump start after standby"). The cp_start bench enables the pump 144 ns after the bias with UP and then DN held on at code 15 of the high range and code 0 of the low range, and with the bleed's sink alone and its full-scale source, and gives the largest error of any of these currents one REF cycle after CP_EN against its final value (project row cp_start_error_pct). The up and down currents read 0.111, 0.110 and 0.061% and the bleed 0.0005, 0.0006 and 0.0006% at tt, ss and ff, from `signoff sim signoff/atiwakeclock.toml cp_start --corner C` on this tree (schematic, 588, 588 and 587 s of CPU). In a short deck of the first cut of this pump with BIAS_EN and CP_EN rising together, as the old pump started, the up current stayed under 1 uA for over 30 ns after CP_EN (design note "Pump start after standby").
 
@@ -341,7 +341,7 @@ model bench CPU, s                  1,190       1,445       1,214
 
 The Kv and bandwidth figures are from the same runs, whose lock runs on the schematic give Kv at each N's lock point. At ss the lock point of N = 19.2 lies near the top of band 14 (0.439 V), where Kv is 1.31 GHz/V, so that N holds the smallest margin to the 3 MHz limit.
 
-The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short. At slow transistors and -40 °C, wakes at N = 16 + 1/255 fail the relock row: they take over 1 us at 0.665 and 0.70 V, and at 0.735 V the mean phase at lock detect exceeds 10 ps (relock scenario of the model step, seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times, six wakes each, on parameter files of the model bench's parameter step at ss_0v665_125c with -40 °C and each supply, run apart from the sign-off; signoff/pending: relock_fractions).
+The relock rows cover N = 18.4 for seeds 1 to 5 with the jitter at its estimate, seed 1 at 0 and 2 times, and N = 16.25 and 19.2 once each, so M is 4 or 5, and of the pump's restarts only the wake. Wakes at long fraction periods were run apart from the sign-off, with the relock scenario of the model step on the parameter files committed before the bias of section 4.3 (seeds 1 and 2, jitter at its estimate, six wakes each). At tt_0v70_25c the worst wakes were 0.566, 0.830 and 0.678 us at N = 18 + 1/128, 16 + 1/255 and 18 + 254/255, and at ff_0v735_m40c 0.658, 0.990 and 0.862 us. At N = 16 + 1/255 the divider runs at P = 0 between carries, which come once in 255 DIV cycles, so a trial that must move DDIV earlier waits for a carry and the fine delay ends short. At slow transistors and -40 °C, wakes at N = 16 + 1/255 fail the relock row: they take over 1 us at 0.665 and 0.70 V, and at 0.735 V the mean phase at lock detect exceeds 10 ps (relock scenario of the model step with the model and logic of this tree, seeds 1 to 5 with the jitter at its estimate and seed 1 at 0 and 2 times, six wakes each, on parameter files of the model bench's parameter step at ss_0v665_125c with -40 °C and each supply, run apart from the sign-off; signoff/pending: relock_fractions).
 
 The worst spur of each fraction is listed below, in dBc, from the same runs.
 

@@ -40,12 +40,12 @@ The third design keeps the rvt pair and pulls every inner node of the pump to a 
 
 The table gives the worst mismatch over the control range at selected codes for the third design. The runs are ``signoff sim signoff/atiwakeclock.toml cp`` at each corner.
 
-=====================  ==========  ==========  ==========  ==========
-Corner                 Code 0 (%)  Code 7 (%)  Code 15 (%) All (%)
-=====================  ==========  ==========  ==========  ==========
-tt_0v70_25c            0.69        0.36        1.04        1.04
-ss_0v665_125c          2.80        1.89        3.63        3.63
-ff_0v735_m40c          0.19        0.11        0.39        0.39
-=====================  ==========  ==========  ==========  ==========
+=====================  ==========  ==========  ===========  ==========
+Corner                 Code 0 (%)  Code 7 (%)  Code 15 (%)  All (%)
+=====================  ==========  ==========  ===========  ==========
+tt_0v70_25c            0.69        0.36        1.04         1.04
+ss_0v665_125c          2.80        1.89        3.63         3.63
+ff_0v735_m40c          0.19        0.11        0.39         0.39
+=====================  ==========  ==========  ===========  ==========
 
 The worst case is code 15 at ss_0v665_125c, 1.4 percentage points inside the limit. The standby pull-ups on the bleed bit nodes leak into the bleed sum while EN is high, so at ss_0v665_125c ``bleed_zero_na`` rose from 30.05 to 30.83 nA and ``bleed_max_na`` from 170.3 to 175.7 nA. The tt and ff figures moved by less than 0.1 nA.

@@ -102,4 +102,10 @@ step relock scenario, committed parameter files, seeds 1 and 2). They
 took at most 0.830 us at tt_0v70_25c and 0.990 us at ff_0v735_m40c, the
 slowest at N = 16 + 1/255, where P = 0 between carries makes a trial
 that moves DDIV earlier wait for a carry that comes once in 255 DIV
-cycles, so the walk ends short (signoff/pending: relock_fractions).
+cycles, so the walk ends short. At slow transistors and -40 °C the same
+wakes at N = 16 + 1/255, with the model and logic of this tree, fail
+the relock row: over 1 us at 0.665 and 0.70 V, and a mean phase over
+10 ps at lock detect at 0.735 V (model step relock scenario, seeds 1 to
+5 at the jitter estimate and seed 1 at 0 and 2 times, parameter files
+of the parameter step at ss_0v665_125c with -40 °C). No fix is built
+(signoff/pending: relock_fractions).

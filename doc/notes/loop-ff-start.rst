@@ -1,5 +1,5 @@
 Transistor loop start at the fast corner
-=======================================
+========================================
 
 1. Failure
 ----------

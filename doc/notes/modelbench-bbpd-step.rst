@@ -1,5 +1,5 @@
 BBPD lock runs of the parameter step at the low supply and -40 °C
-================================================================
+=================================================================
 
 1. Failure
 ----------

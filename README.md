@@ -85,7 +85,7 @@ Both runs instantiate the analog top, spice/atiwakeclock.sp: the transistor run 
 
 The loop bench took 2,186 to 2,321 s of CPU a corner in that run (its settling path 829 to 871 s and its transistor path 610 to 667 s, run side by side), against a budget of 25 minutes, because the kit cells need a 2 ps step through their edges. This is listed in signoff/pending as loop_settle_cpu.
 
-The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of `.ci/run` on commit 3bbf9d8 did not end within 120 minutes: it had passed the tests (436) and the lock check and was still in the spec check after 114 minutes, with the model bench at 4,147 to 4,596 s of CPU a run (its model step in Icarus 2,736 to 2,901 s) and the loop bench at 3,441 to 3,887 s, and its configuration ran the model bench nine times (three corners, three crossings at ss and -40 °C, the filter fault at three corners). The model step now runs in Verilator, 133 to 177 s a run, and the filter fault is caught by row bandwidth_ss_cold at one crossing (2.53 MHz with the fault, `signoff sim` at ss, -40 °C, 0.665 V), so the model bench runs seven times (design note "Model bench run time and its simulator"; signoff/pending: ci_time). The clean-clone run of `.ci/run` on commit c1603ae (8 cores, empty HOME, no other run on the machine) took 5,196 s (87 minutes) and about 36,900 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0: the tests (437 passed in 347 s), the spec check in 4,450 s (38 of 44 items passed, every miss on the pending list) and the faults in 388 s, both caught (the filter fault by bandwidth_ss_cold at 2.53 MHz, the logic fault with 50 failures). The model bench took 1,400, 1,722 and 1,459 s of CPU at tt, ss and ff and 1,079 to 1,172 s at the three crossings (model step 132 to 199 s), the loop bench 3,292 to 3,476 s a run (44 to 49 minutes of wall time), the ring bench 675 to 751 s and the logic bench 446 s with failures = 0. The clean-clone run of commit 7a90111 took 5,360 s (89 minutes; tests 439 passed in 113 s, spec check 4,753 s, faults 487 s, both caught) and ended SIGNOFF FAIL with exit 1: the cp_start deck, about 1,170 s of CPU a corner and 28 minutes of wall time in the run of c1603ae, passed the default 30 minutes at every corner beside the other benches, and gave no figure. The configuration now gives that bench 60 minutes; no whole clean-clone run of that change has ended yet (signoff/pending: ci_time).
+The clean-clone run of `.ci/run` on commit 52735e1 (8 cores, empty HOME, no other run on the machine) took 3,319 s (55 minutes) and about 24,100 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0. It ran the tests (436 passed), the spec check in 2,567 s (36 of 42 items passed, every miss on the pending list) and the faults in 694 s, and both planted faults were caught. The model bench took 1,698, 1,872 and 1,671 s of CPU at tt, ss and ff and 1,581 s at ss, 0.665 V and -40 °C (its model step 1,057 to 1,219 s), the loop bench 1,523 to 1,597 s a run (settling runs 553 to 614 s, transistor runs 417 to 453 s) and the logic bench 175 s with failures = 0. The wake bench is in the configuration without rows, so the sign-off does not run it (datasheet, section 8). The clean-clone run of `.ci/run` on commit 3bbf9d8 did not end within 120 minutes: it had passed the tests (436) and the lock check and was still in the spec check after 114 minutes, with the model bench at 4,147 to 4,596 s of CPU a run (its model step in Icarus 2,736 to 2,901 s) and the loop bench at 3,441 to 3,887 s, and its configuration ran the model bench nine times (three corners, three crossings at ss and -40 °C, the filter fault at three corners). The model step now runs in Verilator, 133 to 177 s a run, and the filter fault is caught by row bandwidth_ss_cold at one crossing (2.53 MHz with the fault, `signoff sim` at ss, -40 °C, 0.665 V), so the model bench runs seven times (design note "Model bench run time and its simulator"; signoff/pending: ci_time). The clean-clone run of `.ci/run` on commit c1603ae (8 cores, empty HOME, no other run on the machine) took 5,196 s (87 minutes) and about 36,900 s of CPU (the machine's busy time over the run, from /proc/stat), and ended SIGNOFF OPEN, with exit 0: the tests (437 passed in 347 s), the spec check in 4,450 s (38 of 44 items passed, every miss on the pending list) and the faults in 388 s, both caught (the filter fault by bandwidth_ss_cold at 2.53 MHz, the logic fault with 50 failures). The model bench took 1,400, 1,722 and 1,459 s of CPU at tt, ss and ff and 1,079 to 1,172 s at the three crossings (model step 132 to 199 s), the loop bench 3,292 to 3,476 s a run (44 to 49 minutes of wall time), the ring bench 675 to 751 s and the logic bench 446 s with failures = 0. The clean-clone run of commit 7a90111 took 5,360 s (89 minutes; tests 439 passed in 113 s, spec check 4,753 s, faults 487 s, both caught) and ended SIGNOFF FAIL with exit 1: the cp_start deck, about 1,170 s of CPU a corner and 28 minutes of wall time in the run of c1603ae, passed the default 30 minutes at every corner beside the other benches, and gave no figure. The configuration now gives that bench 60 minutes. The clean-clone run of `.ci/run` on commit 5df6bad, whose code is that of the change (8 cores, empty HOME, no other run on the machine), took 3,568 s (59 minutes) and about 25,800 s of CPU (from /proc/stat), and ended SIGNOFF OPEN, with exit 0: the tests (439 passed in 93 s), the spec check in 3,134 s (38 of 44 items passed, every miss on the pending list) and the faults in 333 s, both caught (the filter fault by bandwidth_ss_cold at 2.53 MHz, the logic fault with 50 failures). The cp_start bench took 770 to 785 s of CPU a corner, the model bench 958, 1,192 and 1,010 s at tt, ss and ff and 832 to 877 s at the crossings, the loop bench 2,361 to 2,480 s a run, the dac bench 457 to 523 s, the ring bench 469 to 519 s and the logic bench 238 s (signoff/pending: ci_time).
 
 The whole transistor run at tt from the same step is `make loop-full`. Its one run so far gave no figure, because the 110-minute time-out of the loop bench ended it at 249 ns of 304 (datasheet, section 5.2).
 
